@@ -1,0 +1,35 @@
+CELLS := pcl_ring_inv pcl_band_bank pcl_fine_array pcl_offset_div pcl_dac6 \
+         pcl_div_buf pcl_out_buf pcl_tspc_dff pcl_sample_dff pcl_ref_buf
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+PYTHON ?= python3
+export SPICE_USERINIT_DIR := $(CURDIR)/build/spiceinit
+
+.PHONY: all netlist spiceinit test loop clean
+
+all: loop
+
+-include rtl/rtl.mk
+
+loop: netlist cosim spiceinit
+	$(PYTHON) benches/loop.py --corner tt
+
+test: netlist cosim spiceinit
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/peptileclock.toml
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym cells/devices/*.sym) xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o build/netlist -N $*.spice $< >/dev/null
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
+
+spiceinit: build/spiceinit/.spiceinit
+
+# ngspice expands no variables here, so the kit's path is written in.
+build/spiceinit/.spiceinit:
+	@mkdir -p $(dir $@)
+	printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n' "$(PDK_ROOT)" > $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,117 @@
+// Frequency-locked loop controller for the tile clock ring.
+module pcl_ctrl (
+  input  logic        ref_clk,
+  input  logic        div_clk,
+  input  logic        rst_n,
+  input  logic [3:0]  state,
+  input  logic [2:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  input  logic        reg_we,
+  output logic [15:0] reg_rdata,
+  output logic [4:0]  band,
+  output logic [5:0]  fine,
+  output logic        lock,
+  output logic        lol,
+  output logic        cal_fail
+);
+
+  // REF DOMAIN RESET
+  logic [1:0] ref_sync;
+  logic       ref_rst_n;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) ref_sync <= '0;
+    else        ref_sync <= {ref_sync[0], 1'b1};
+
+  assign ref_rst_n = ref_sync[1];
+
+  // PHASE
+  logic [9:0] phase;
+  logic [6:0] illegal_count;
+
+  pcl_counter counter (
+    .ref_clk       (ref_clk),
+    .ref_rst_n     (ref_rst_n),
+    .div_clk       (div_clk),
+    .rst_n         (rst_n),
+    .state         (state),
+    .phase         (phase),
+    .illegal_count (illegal_count)
+  );
+
+  // REGISTERS
+  logic        enable, hold_short, start, go, preset;
+  logic [8:0]  target;
+  logic [9:0]  gain_override, gain;
+  logic [4:0]  preset_band, point_band;
+  logic [13:0] preset_fine, point_fine, fine_word;
+  logic        point_valid;
+  logic [9:0]  point_gain;
+  logic        busy;
+  logic [3:0]  seq_state;
+
+  pcl_regs regs (
+    .clk           (ref_clk),
+    .rst_n         (ref_rst_n),
+    .reg_addr      (reg_addr),
+    .reg_wdata     (reg_wdata),
+    .reg_we        (reg_we),
+    .reg_rdata     (reg_rdata),
+    .enable        (enable),
+    .hold_short    (hold_short),
+    .start         (start),
+    .go            (go),
+    .preset        (preset),
+    .target        (target),
+    .gain_override (gain_override),
+    .preset_band   (preset_band),
+    .preset_fine   (preset_fine),
+    .point_valid   (point_valid),
+    .point_band    (point_band),
+    .point_fine    (point_fine),
+    .point_gain    (point_gain),
+    .band          (band),
+    .fine          (fine_word),
+    .gain          (gain),
+    .lock          (lock),
+    .lol           (lol),
+    .cal_fail      (cal_fail),
+    .busy          (busy),
+    .seq_state     (seq_state),
+    .illegal_count (illegal_count)
+  );
+
+  // SEQUENCER
+  pcl_sequencer sequencer (
+    .clk           (ref_clk),
+    .rst_n         (ref_rst_n),
+    .phase         (phase),
+    .enable        (enable),
+    .hold_short    (hold_short),
+    .start         (start),
+    .go            (go),
+    .preset        (preset),
+    .target        (target),
+    .gain_override (gain_override),
+    .preset_band   (preset_band),
+    .preset_fine   (preset_fine),
+    .point_valid   (point_valid),
+    .point_band    (point_band),
+    .point_fine    (point_fine),
+    .point_gain    (point_gain),
+    .band          (band),
+    .fine          (fine_word),
+    .gain          (gain),
+    .lock          (lock),
+    .lol           (lol),
+    .cal_fail      (cal_fail),
+    .busy          (busy),
+    .seq_state     (seq_state),
+    .window_done   (),  // window record, read by the testbench
+    .window_count  (),
+    .window_long   ()
+  );
+
+  assign fine = fine_word[13:8];
+
+endmodule

@@ -1,0 +1,454 @@
+// Calibration sequencer, window counter and fine integrator of the frequency loop.
+module pcl_sequencer (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [9:0]  phase,
+  input  logic        enable,
+  input  logic        hold_short,
+  input  logic        start,
+  input  logic        go,
+  input  logic        preset,
+  input  logic [8:0]  target,         // N16
+  input  logic [9:0]  gain_override,
+  input  logic [4:0]  preset_band,
+  input  logic [13:0] preset_fine,
+  input  logic        point_valid,
+  input  logic [4:0]  point_band,
+  input  logic [13:0] point_fine,
+  input  logic [9:0]  point_gain,
+  output logic [4:0]  band,
+  output logic [13:0] fine,           // code in [13:8], fraction in [7:0]
+  output logic [9:0]  gain,           // short-window gain in use
+  output logic        lock,
+  output logic        lol,
+  output logic        cal_fail,
+  output logic        busy,
+  output logic [3:0]  seq_state,
+  output logic        window_done,
+  output logic [9:0]  window_count,
+  output logic        window_long
+);
+
+  typedef enum logic [3:0] {
+    IDLE        = 4'd0,
+    RESET       = 4'd1,
+    BAND_SEARCH = 4'd2,
+    GAIN_LOW    = 4'd3,
+    GAIN_HIGH   = 4'd4,
+    GAIN_CALC   = 4'd5,
+    FINE_SHORT  = 4'd6,
+    FINE_LONG   = 4'd7,
+    LOCKED      = 4'd8,
+    FAIL        = 4'd9,
+    RELOCK      = 4'd10
+  } seq_t;
+
+  // TIMING
+  // A window opened at an edge starts PIPE edges earlier in ring time (sampler, decode and
+  // phase registers), so every settle wait is lengthened by that much.
+  localparam int PIPE         = 3;
+  localparam int RESET_CYCLES = 16;  // 64 ns for the DAC after reset
+  localparam int BAND_SETTLE  = 2;   // bank switch and ring
+  localparam int FINE_SETTLE  = 12;  // full-scale DAC step, 4.8 time constants at 10 ns
+  localparam int LOOP_SETTLE  = 8;   // DAC step of half scale before the long loop runs
+  localparam int START_SETTLE = 2;   // the short loop absorbs the rest of the DAC step
+
+  localparam logic [13:0] FINE_MID  = 14'd32 << 8;
+  localparam logic [13:0] FINE_TOP  = 14'd63 << 8;
+  localparam logic [9:0]  GAIN_INIT = 10'd109;  // gain word for 36 counts over the fine span
+
+  // Thresholds in sixteenths of a cycle
+  localparam int GEAR_ERROR  = 16;   // 1 cycle on a short window
+  localparam int GROUP_ERROR = 16;   // 1 cycle over a group of four short windows, or two
+  localparam int LOCK_ERROR  = 16;   // 1 cycle over 64 reference cycles
+  localparam int LOL_ERROR   = 128;  // 8 cycles on a long window
+  localparam int LOL_COUNT   = 4;
+
+  seq_t        state;
+  logic [5:0]  wait_left;
+  logic [2:0]  trial_bit;
+  logic [9:0]  count_low;
+  logic [9:0]  gain_measured;
+  logic [2:0]  run_count;           // loss of lock run
+  logic signed [15:0] history [3];  // last three long-window errors
+  logic [1:0]  history_count;
+
+  // WINDOW
+  logic        window_run;
+  logic        window_is_long;
+  logic [3:0]  window_left;
+  logic [9:0]  window_start;
+  logic [9:0]  count;
+  logic        window_end;
+  logic signed [15:0] error;
+
+  assign count      = phase - window_start;
+  assign window_end = window_run && window_left == 4'd0;
+  assign error      = $signed({2'b00, count, 4'b0000})
+                    - $signed(window_is_long ? {3'b000, target, 4'b0000} : {5'b00000, target, 2'b00});
+
+  // INTEGRATOR
+  // Gain words are fine LSBs of 1/1024 code for each sixteenth of a cycle. The long window
+  // uses an eighth of the short gain on four times the count, hence the shifts of 2 and 5.
+  logic signed [11:0] error_clamped;
+  logic signed [22:0] product, correction;
+  logic signed [23:0] fine_sum;
+  logic        rail_high, rail_low;
+  logic [13:0] fine_next;
+
+  assign gain          = gain_override != 10'd0 ? gain_override : gain_measured;
+  assign error_clamped = error > 16'sd2047 ? 12'sd2047 : error < -16'sd2047 ? -12'sd2047 : error[11:0];
+  assign product       = $signed({1'b0, gain}) * error_clamped;
+  assign correction    = window_is_long ? (product + 23'sd16) >>> 5 : (product + 23'sd2) >>> 2;
+  assign fine_sum      = $signed({10'd0, fine}) - 24'(correction);
+  assign rail_high     = fine_sum > 24'sd16383;
+  assign rail_low      = fine_sum < 24'sd0;
+  assign fine_next     = rail_high ? 14'h3fff : rail_low ? 14'h0000 : fine_sum[13:0];
+
+  logic at_top, at_bottom, push_up, push_down;
+  assign at_top    = fine[13:8] == 6'd63;
+  assign at_bottom = fine[13:8] == 6'd0;
+  assign push_up   = at_top && rail_high;
+  assign push_down = at_bottom && rail_low;
+
+  // LOCK AND GEAR TESTS
+  logic signed [17:0] span_error;
+  logic        error_small, error_large, span_small;
+
+  assign span_error  = 18'(error) + 18'(history[0]) + 18'(history[1]) + 18'(history[2]);
+  assign span_small  = history_count == 2'd3 && span_error >= -18'(LOCK_ERROR) && span_error <= 18'(LOCK_ERROR);
+  assign error_small = error >= -16'(GEAR_ERROR) && error <= 16'(GEAR_ERROR);
+  assign error_large = error > 16'(LOL_ERROR) || error < -16'(LOL_ERROR);
+
+  // GEAR SHIFT
+  // Short windows are taken in groups of four. The loop moves to the long window after two
+  // groups in a row with every window within a cycle and each group and the pair within a
+  // cycle. It starts from the mean code of the last group, and the two group sums open the
+  // 64-cycle lock span.
+  logic [1:0]  group_windows;
+  logic [16:0] group_fine, group_fine_next;
+  logic signed [17:0] group_error, previous_error, group_error_next;
+  logic        group_small, previous_good, group_good;
+  logic [13:0] fine_mean;
+
+  assign group_fine_next  = group_fine + 17'(fine);
+  assign group_error_next = group_error + 18'(error);
+  assign group_good       = group_small && error_small && group_error_next >= -18'(GROUP_ERROR)
+                         && group_error_next <= 18'(GROUP_ERROR);
+  logic signed [17:0] pair_error;
+  logic        pair_small;
+
+  assign pair_error       = group_error_next + previous_error;
+  assign pair_small       = pair_error >= -18'(GROUP_ERROR) && pair_error <= 18'(GROUP_ERROR);
+  assign fine_mean        = 14'((group_fine_next + 17'd2) >> 2);
+
+  // BAND TRIAL
+  // A trial keeps its bit when the count is at or below target.
+  logic [4:0] band_kept;
+  assign band_kept = error <= 16'sd0 ? band : band & ~(5'd1 << trial_bit);
+
+  // GAIN STEP
+  // The span count is raised by one before the division, so a count one cycle short of the
+  // truth can never make the loop gain exceed its design value.
+  logic signed [10:0] span_count;
+  logic [10:0] span_clamped;
+  logic signed [10:0] target_offset;
+  logic        divider_start, gain_done, fine_done;
+  logic [11:0] gain_quotient;
+  logic [21:0] fine_dividend, fine_quotient;
+  logic [10:0] gain_divisor;
+
+  assign span_count    = $signed({1'b0, count}) - $signed({1'b0, count_low});
+  assign span_clamped  = span_count < 11'sd3 ? 11'd3 : span_count > 11'sd1000 ? 11'd1000 : span_count;
+  assign target_offset = $signed({2'b00, target}) - $signed({1'b0, count_low});
+
+  logic [10:0] span_held;
+  logic signed [10:0] offset_held;
+
+  assign divider_start = state == GAIN_HIGH && window_end;
+  assign gain_divisor  = span_clamped + 11'd1;
+  assign fine_dividend = 22'(target_offset[9:0]) * 22'd16128;
+
+  pcl_divider #(.WIDTH(12), .DIVISOR_WIDTH(11)) gain_divider (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .start    (divider_start),
+    .dividend (12'd4032),
+    .divisor  (gain_divisor),
+    .quotient (gain_quotient),
+    .done     (gain_done)
+  );
+
+  pcl_divider #(.WIDTH(22), .DIVISOR_WIDTH(11)) fine_divider (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .start    (divider_start),
+    .dividend (fine_dividend),
+    .divisor  (span_clamped),
+    .quotient (fine_quotient),
+    .done     (fine_done)
+  );
+
+  // SEQUENCE
+  task automatic open_window(input logic long_window);
+    window_run     <= 1'b1;
+    window_is_long <= long_window;
+    window_left    <= long_window ? 4'd15 : 4'd3;
+    window_start   <= phase;
+  endtask
+
+  task automatic clear_groups();
+    group_windows <= '0;
+    group_fine    <= '0;
+    group_error   <= '0;
+    group_small   <= 1'b1;
+    previous_good <= 1'b0;
+  endtask
+
+  task automatic pause(input int cycles);
+    window_run <= 1'b0;
+    wait_left  <= 6'(cycles + PIPE - 1);
+  endtask
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state          <= IDLE;
+      band           <= '0;
+      fine           <= FINE_MID;
+      gain_measured  <= GAIN_INIT;
+      lock           <= 1'b0;
+      lol            <= 1'b0;
+      cal_fail       <= 1'b0;
+      wait_left      <= '0;
+      trial_bit      <= '0;
+      count_low      <= '0;
+      run_count      <= '0;
+      for (int i = 0; i < 3; i++) history[i] <= '0;
+      history_count  <= '0;
+      window_run     <= 1'b0;
+      window_is_long <= 1'b0;
+      window_left    <= '0;
+      window_start   <= '0;
+      window_done    <= 1'b0;
+      window_count   <= '0;
+      window_long    <= 1'b0;
+      span_held      <= '0;
+      offset_held    <= '0;
+      group_windows  <= '0;
+      group_fine     <= '0;
+      group_error    <= '0;
+      group_small    <= 1'b1;
+      previous_error <= '0;
+      previous_good  <= 1'b0;
+    end else begin
+      window_done   <= 1'b0;
+      if (window_run) window_left <= window_left - 4'd1;
+      if (wait_left != 0) wait_left <= wait_left - 6'd1;
+
+      // Commands
+      if (!enable) begin
+        state      <= IDLE;
+        window_run <= 1'b0;
+        lock       <= 1'b0;
+      end else if (start || (go && !point_valid)) begin
+        state      <= RESET;
+        band       <= '0;
+        fine       <= FINE_MID;
+        lock       <= 1'b0;
+        lol        <= 1'b0;
+        cal_fail   <= 1'b0;
+        window_run <= 1'b0;
+        wait_left  <= 6'(RESET_CYCLES - 1);
+      end else if (go) begin
+        state         <= RELOCK;
+        band          <= point_band;
+        fine          <= point_fine;
+        gain_measured <= point_gain;
+        lock          <= 1'b0;
+        lol           <= 1'b0;
+        cal_fail      <= 1'b0;
+        pause(LOOP_SETTLE);
+      end else if (preset) begin
+        state     <= FINE_SHORT;
+        band      <= preset_band;
+        fine      <= preset_fine;
+        lock      <= 1'b0;
+        lol       <= 1'b0;
+        cal_fail  <= 1'b0;
+        clear_groups();
+        pause(0);
+      end else begin
+
+        // Window record for the testbench
+        if (window_end) begin
+          window_done  <= 1'b1;
+          window_count <= count;
+          window_long  <= window_is_long;
+        end
+
+        case (state)
+          IDLE, FAIL: window_run <= 1'b0;
+
+          RESET:
+            if (wait_left == 0) begin
+              state     <= BAND_SEARCH;
+              band      <= 5'b10000;
+              trial_bit <= 3'd4;
+              pause(BAND_SETTLE);
+            end
+
+          // Trial bits on 4-cycle windows, the last two on 16-cycle windows
+          BAND_SEARCH:
+            if (window_end) begin
+              if (trial_bit == 3'd0) begin
+                state <= GAIN_LOW;
+                band  <= band_kept;
+                fine  <= '0;
+                pause(FINE_SETTLE);
+              end else begin
+                trial_bit <= trial_bit - 3'd1;
+                band      <= band_kept | (5'd1 << (trial_bit - 3'd1));
+                pause(BAND_SETTLE);
+              end
+            end else if (wait_left == 0 && !window_run) begin
+              open_window(trial_bit < 3'd2);
+            end
+
+          GAIN_LOW:
+            if (window_end) begin
+              state     <= GAIN_HIGH;
+              count_low <= count;
+              fine      <= FINE_TOP;
+              pause(FINE_SETTLE);
+            end else if (wait_left == 0 && !window_run) begin
+              open_window(1'b1);
+            end
+
+          GAIN_HIGH:
+            if (window_end) begin
+              state      <= GAIN_CALC;
+              window_run <= 1'b0;
+              fine       <= FINE_MID;  // DAC heads for mid-scale during the division
+              span_held   <= span_clamped;
+              offset_held <= target_offset;
+            end else if (wait_left == 0 && !window_run) begin
+              open_window(1'b1);
+            end
+
+          // Gain word 4032 / (span + 1) sets a loop gain of 0.25 a short window; the start code
+          // interpolates the target between the counts at fine 0 and fine 63.
+          GAIN_CALC:
+            if (fine_done) begin
+              gain_measured <= gain_quotient[9:0];
+              state         <= FINE_SHORT;
+              clear_groups();
+              fine          <= offset_held <= 11'sd0 ? 14'd0
+                             : offset_held >= $signed(span_held) ? FINE_TOP : fine_quotient[13:0];
+              pause(START_SETTLE);
+            end
+
+          FINE_SHORT:
+            if (window_end) begin
+              if (push_up || push_down) begin
+                if ((push_up && band == 5'd31) || (push_down && band == 5'd0)) begin
+                  state      <= FAIL;
+                  cal_fail   <= 1'b1;
+                  window_run <= 1'b0;
+                  fine       <= fine_next;
+                end else begin
+                  band <= push_up ? band + 5'd1 : band - 5'd1;
+                  fine <= FINE_MID;
+                  clear_groups();
+                  pause(LOOP_SETTLE);
+                end
+              end else begin
+                fine <= fine_next;
+                open_window(1'b0);
+                if (group_windows != 2'd3) begin
+                  group_windows <= group_windows + 2'd1;
+                  group_fine    <= group_fine_next;
+                  group_error   <= group_error_next;
+                  group_small   <= group_small && error_small;
+                end else begin
+                  clear_groups();
+                  if (group_good) begin
+                    previous_good  <= 1'b1;
+                    previous_error <= group_error_next;
+                    if (previous_good && pair_small && !hold_short) begin
+                      state         <= FINE_LONG;
+                      fine          <= fine_mean;
+                      history[0]    <= 16'(group_error_next);
+                      history[1]    <= 16'(previous_error);
+                      history_count <= 2'd2;
+                      open_window(1'b1);
+                    end
+                  end
+                end
+              end
+            end else if (wait_left == 0 && !window_run) begin
+              open_window(1'b0);
+            end
+
+          FINE_LONG, LOCKED, RELOCK:
+            if (state == RELOCK) begin
+              if (wait_left == 0) begin
+                state         <= FINE_LONG;
+                history_count <= '0;
+                open_window(1'b1);
+              end
+            end else if (window_end) begin
+              if (push_up || push_down) begin
+                if ((push_up && band == 5'd31) || (push_down && band == 5'd0)) begin
+                  // No band left: flag loss of lock and hold the rail
+                  lol   <= 1'b1;
+                  lock  <= 1'b0;
+                  state <= FINE_LONG;
+                  fine  <= fine_next;
+                  history_count <= '0;
+                  open_window(1'b1);
+                end else begin
+                  band          <= push_up ? band + 5'd1 : band - 5'd1;
+                  fine          <= FINE_MID;
+                  history_count <= '0;
+                  pause(LOOP_SETTLE);
+                end
+              end else begin
+                fine <= fine_next;
+                open_window(1'b1);
+                history[0] <= error;
+                history[1] <= history[0];
+                history[2] <= history[1];
+                if (history_count != 2'd3) history_count <= history_count + 2'd1;
+                if (state == FINE_LONG) begin
+                  run_count <= '0;
+                  if (span_small) begin
+                    state <= LOCKED;
+                    lock  <= 1'b1;
+                  end
+                end else if (error_large) begin
+                  if (run_count == 3'(LOL_COUNT - 1)) begin
+                    lol           <= 1'b1;
+                    lock          <= 1'b0;
+                    state         <= FINE_LONG;
+                    history_count <= '0;
+                    run_count     <= '0;
+                  end else begin
+                    run_count <= run_count + 3'd1;
+                  end
+                end else begin
+                  run_count <= '0;
+                end
+              end
+            end else if (wait_left == 0 && !window_run) begin
+              open_window(1'b1);
+            end
+
+          default: state <= IDLE;
+        endcase
+      end
+    end
+
+  assign seq_state = state;
+  assign busy      = !(state == IDLE || state == LOCKED || state == FAIL);
+
+endmodule

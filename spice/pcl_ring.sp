@@ -1,0 +1,31 @@
+* peptileclock three-stage ring with band banks, fine arrays and buffers
+.subckt pcl_ring sw0 sw1 sw2 sw3 sw4 v_fine v_offa v_offb ring_clk clk_out vtile vss
+
+* STAGES
+x1 n3 n1 vtile vss pcl_ring_inv
+x2 n1 n2 vtile vss pcl_ring_inv
+x3 n2 n3 vtile vss pcl_ring_inv
+
+* BAND BANKS
+xb1 n1 sw0 sw1 sw2 sw3 sw4 vtile vss pcl_band_bank
+xb2 n2 sw0 sw1 sw2 sw3 sw4 vtile vss pcl_band_bank
+xb3 n3 sw0 sw1 sw2 sw3 sw4 vtile vss pcl_band_bank
+
+* FINE ARRAYS
+xf1 n1 v_fine v_offa v_offb vss pcl_fine_array
+xf2 n2 v_fine v_offa v_offb vss pcl_fine_array
+xf3 n3 v_fine v_offa v_offb vss pcl_fine_array
+
+* TAPS
+* The n3 tap drives a copy of the prescaler's clock load, so every stage sees the same buffer.
+xdiv n1 ring_clk vtile vss pcl_div_buf
+xout n2 clk_out vtile vss pcl_out_buf
+xdummy n3 spare vtile vss pcl_div_buf
+cspare spare vss {15f*cscale}
+
+* WIRE LOADS
+cw1 n1 vss {0.15f*cscale*wire}
+cw2 n2 vss {0.15f*cscale*wire}
+cw3 n3 vss {0.15f*cscale*wire}
+cw4 spare vss {0.15f*cscale*wire}
+.ends
