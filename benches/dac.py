@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Six-bit string DAC: every code at DC, then a transient that lands on every code."""
-
 import argparse
 import math
 import os
@@ -12,12 +10,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
-CORNERS = {
-    "tt": dict(process="TT", vdd=0.70, temp=25, scale=1.0),
-    "ss": dict(process="SS", vdd=0.665, temp=125, scale=1.15),
-    "ff": dict(process="FF", vdd=0.735, temp=-40, scale=0.85),
-}
+from pcl import kit  # noqa: E402
+
+CORNERS = kit.bench_corners()
 LOG_ERRORS = ("timestep too small", "error", "aborted", "no such", "non-existent")
 CODES = 64
 EDGE = 10e-12

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Johnson prescaler started from a chosen state, clocked at a chosen frequency and corner."""
-
 import argparse
 import os
 import subprocess
@@ -13,13 +11,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from pcl import kit  # noqa: E402
 from pcl.johnson import DecodeError, bits, check_sequence, entry_cycle, parse_state, sample_states  # noqa: E402
 
-CORNERS = {
-    "tt": dict(process="TT", vdd=0.70, temp=25, scale=1.0),
-    "ss": dict(process="SS", vdd=0.665, temp=125, scale=1.15),
-    "ff": dict(process="FF", vdd=0.735, temp=-40, scale=0.85),
-}
+CORNERS = kit.bench_corners()
 LOG_ERRORS = ("timestep too small", "error", "aborted", "no such", "non-existent")
 
 

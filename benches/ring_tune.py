@@ -8,12 +8,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from pcl import kit  # noqa: E402
 LEAVES = ["pcl_ring_inv", "pcl_band_bank", "pcl_fine_array", "pcl_offset_div", "pcl_div_buf", "pcl_out_buf"]
-CORNERS = {
-    "tt": dict(process="TT", vdd=0.70, temp=25, scale=1.0),
-    "ss": dict(process="SS", vdd=0.665, temp=125, scale=1.15),
-    "ff": dict(process="FF", vdd=0.735, temp=-40, scale=0.85),
-}
+CORNERS = kit.bench_corners()
 LOG_ERRORS = re.compile(r"(?i)timestep too small|error|aborted|no such|failed")
 RESULT = re.compile(r"(?m)^POINT (\S+) (\S+) (\S+) (\S+)$")
 USAGE = re.compile(r"(?m)^(Transient timepoints|Accepted timepoints|Rejected timepoints|"
@@ -164,7 +163,7 @@ def main():
     parser.add_argument("--wire", type=float, default=1)
     parser.add_argument("--split", action="store_true", help="read buffer power apart from the ring")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
-    parser.add_argument("--folder", default="/tmp/run_osc/tune")
+    parser.add_argument("--folder", default=str(ROOT / "build" / "ring_tune"))
     args = parser.parse_args()
 
     vdd = CORNERS[args.corner]["vdd"]

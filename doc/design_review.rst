@@ -19,12 +19,12 @@ First review
      - Counter A stepped entering s = 4 and B entering s = 0, so the two phase formulas differed by 4 cycles. At N = 15 7/16 the read switched counter every few long windows, each such window was off by 4 cycles and ``lock`` never set.
      - blocks lock
      - B is A copied on the falling edge of ``div_clk``. P = 8B + s for s = 2 to 5, 8A + s for s = 0 and 1, 8A + s - 8 for s = 6 and 7.
-     - logic testbench (``tests/test_logic.py``): every window count against the true count at N = 9, 9 1/8 and 15 7/16; ``loop`` checks the logic's long-window counts against the ring edges of the transistor run
+     - logic testbench (``tests/test_logic.py``): every window count against the true count at N = 9, 9 1/8 and 15 7/16; the ``loop`` bench's transistor run checks every window count against the ring's own edges
    * - 2
      - Non-inverting code buffers made band 0 the fastest, so the MSB-first search kept every bit and ended at band 31 (1.49 GHz) for N = 12.
      - blocks lock
      - Both codes raise the frequency. A bank switch is on when its bit is 0, through a kit inverter, and reset starts at band 0.
-     - ``tests/test_ring.py``: frequency rises with band (0, 15, 16, 31) and with fine code (0, 63) at tt on transistors; the full check over every band is the ``tuning`` bench (pending)
+     - ``tests/test_ring.py``: on transistors at tt, frequency rises with band (0, 15, 16, 31, through the kit inverters) and with fine code (0 and 63, at the DAC's taps); the full check over every band and corner is the ``tuning`` bench (pending)
    * - 3
      - A 4-cycle trial resolves 62.5 MHz, more than a band step near 2 GHz, so the search can drop a needed bit and ``cal_fail`` sets for a reachable target (N = 8 7/16 failed 65% of cold starts).
      - blocks cold start
@@ -59,7 +59,7 @@ First review
      - A transistor closed loop that settles and holds lock needs about 1.25 us, which at the plan's cost figures is 78 to 137 minutes a corner.
      - blocks ``lock_tt``, ``lock_all`` in CI
      - The two-run form at every corner unless a whole transistor run is measured under 30 minutes. Each figure names its run.
-     - ``loop``: the whole transistor run, its CPU time in its log and in the README
+     - ``loop``: the two-run form, since the whole transistor run was measured at about 126 minutes a corner (README)
    * - 10
      - A tuning ramp slow against the DAC's 10 ns pole needs about 100 ns a band, three times the CPU budget, and a faster ramp ends 0.28 V short at ss.
      - costs CI time
@@ -82,19 +82,19 @@ Second reading
      - After lock a lasting supply step (0.70 to 0.665 V) slows the ring by about 2.5%. With the search one band step above fine 32 at N = 8, fine rails at 63 and the clock stays 2% low, while the long-window error stays below the loss-of-lock threshold.
      - blocks ``freq_error`` under a lasting droop
      - In ``fine_long`` and ``locked`` a railed fine code with the error pushing outward steps the band and moves fine back by a band step's worth of codes. At band 0 or 31 loss of lock is set.
-     - logic testbench case with a lasting frequency step after lock (see ``tests/test_logic.py``)
+     - logic testbench: a lasting 2.5% slow-down and speed-up after lock with fine near its rail must step the band once and return within 0.3%; at band 31 a slow-down must set loss of lock
    * - 12
      - A stored point held N, band and fine but not the gain, so a relock from 2 GHz to 4 GHz ran the long window with a gain four times too high (at least 2 MHz against the 1 MHz limit).
      - blocks ``loop_bw_long`` after relock
      - Each point stores its measured gain and relock restores it. The long-window bandwidth is also to be measured after a relock from the opposite end of the range.
-     - logic testbench relock case; ``model`` bandwidth after relock (pending)
+     - logic testbench: points at N = 16 and 8 with gain words 96 and 310, relocked 0, 1, 0, must each use their own stored gain; ``model`` bandwidth after relock (pending)
    * - 13
      - The sampler's outputs change just after reference edge k, so logic that reads A, B and the state together on edge k pairs s(k-1) with A(k) and B(k). At N = 15 7/16 the slip is inside the read margin and hides the fault. At N = 11 counts jump by 8.
      - blocks lock at some N
      - The state read on edge k is paired with A and B captured on edge k-1. The transistor loop is also to be run at N = 10 11/16, where both this slip and a falling-edge sampler give wrong counts.
-     - logic testbench (sampler delay modelled); ``loop`` at N = 10 11/16 (pending)
+     - logic testbench, whose states appear just after the reference edge as the transistors give them; ``loop`` at N = 10 11/16 (pending)
    * - 14
      - At ff, N = 8, the plan measured the gain between fine 16 and 48, about 3.4 cycles in a 64 ns window. Whole-cycle counts read 2 to 5 by start phase, so the integrator gain could be 1.7 times too high and the short bandwidth 6.4 MHz.
      - blocks ``loop_bw_short``
      - The gain is measured between fine 0 and 63 after the DAC settles, which halves the relative error. The bandwidth rows are to be taken at the highest gain that any start phase can give.
-     - logic testbench gain cases; ``model`` bandwidth rows (pending)
+     - the gain step in ``pcl_sequencer`` (fine 0 and 63, with the span raised by one count so a short count never raises the gain); ``model`` bandwidth rows at the highest gain any start phase gives (pending)

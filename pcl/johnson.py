@@ -1,5 +1,3 @@
-"""Johnson counter states from transient waveforms."""
-
 import math
 
 import numpy as np

@@ -56,3 +56,9 @@ def cell_netlist(names, library="R"):
             body.append(line)
         out.append("\n".join(body))
     return "\n\n".join(out) + "\n"
+
+
+def bench_corners():
+    """{name: {process, vdd, temp, scale}} for benches that write their own model line."""
+    return {name: dict(process=entry["process"].upper(), vdd=entry["vdd"], temp=entry["temp"],
+                       scale=entry["params"]["rscale"]) for name, entry in corners().items()}

@@ -272,10 +272,11 @@ vreset rst_n 0 pwl(0 0 2n 0 2.02n {high})
 abridge_in [ref_source rst_n] [d_ref_clk d_rst_n] to_logic
 
 * ring in GHz, fine through the DAC pole
+* The codes read 0 until the logic's first event, so the control is held above 0.5 GHz.
 bfine fine_code 0 v = ({fine_sum})/{high}
 rdac fine_code fine_filtered {model.dac_tau_s * 1e12:.1f}
 cdac fine_filtered 0 1p
-bcontrol control_ghz 0 v = pwl(v(fine_filtered), {table}) + (({band_sum})/{high} - {model.band})*{model.band_step_hz / 1e9:.6f}
+bcontrol control_ghz 0 v = max(0.5, pwl(v(fine_filtered), {table}) + (({band_sum})/{high} - {model.band})*{model.band_step_hz / 1e9:.6f})
 aring control_ghz d_ring oscillator
 
 * Johnson counter, self-correcting

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <deque>
@@ -49,12 +50,15 @@ using Rate = std::function<double(int, int, long)>;
 
 // OSCILLATOR MODEL
 // Equal capacitance steps make 1/f linear in the band. The fine span is 14% of f with a slope
-// that changes by 1.86x across the code range, behind a 10 ns DAC pole.
+// that changes by 1.86x across the code range, behind a 10 ns DAC pole. With fixed_fine the
+// fine capacitance keeps its value while the node's total falls, so the relative span grows
+// with the band's rate and the gain in counts a code with its square.
 struct Ring {
     double scale = 1.0;
     double dac = 32.0;
     double droop = 0.0;  // fractional frequency drop
     long droop_from = -1, droop_to = -1;
+    bool fixed_fine = false;
 
     static double band_rate(int band) {
         const double fastest = 22.0, slowest = 5.8;
@@ -65,7 +69,8 @@ struct Ring {
     double operator()(int band, int fine, long cycle) {
         dac += (fine - dac) * (1.0 - std::exp(-4.0 / 10.0));
         const double x = dac / 63.0;
-        double rate = scale * band_rate(band) * (1.0 + 0.14 * x * (0.7 + 0.3 * x));
+        const double span = fixed_fine ? 0.14 * band_rate(band) / 11.0 : 0.14;
+        double rate = scale * band_rate(band) * (1.0 + span * x * (0.7 + 0.3 * x));
         if (cycle >= droop_from && cycle < droop_to) rate *= 1.0 - droop;
         return rate;
     }
@@ -99,6 +104,7 @@ class Bench {
         top_->ref_clk = 1;
         top_->eval();
         edges_.push_back(whole_);
+        phases_.push_back(static_cast<double>(whole_) + fraction_);
         top_->state = forced_state_ >= 0 ? forced_state_ : JOHNSON[whole_ & 7];
         forced_state_ = -1;
         top_->eval();
@@ -154,6 +160,9 @@ class Bench {
     // Ring cycles between reference edges a and b
     int64_t true_count(long a, long b) const { return edges_[b] - edges_[a]; }
 
+    // Exact ring phase advance between reference edges a and b
+    double true_cycles(long a, long b) const { return phases_[b] - phases_[a]; }
+
     void force_state(int code) { forced_state_ = code; }
     void pause_checks(long cycles) { quiet_until_ = cycle_ + cycles; }
 
@@ -204,6 +213,7 @@ class Bench {
     int forced_state_ = -1;
     int target_ = 192;
     std::vector<int64_t> edges_;
+    std::vector<double> phases_;
     std::deque<DivEdge> pending_;
 };
 
@@ -247,7 +257,7 @@ struct ColdResult {
 };
 
 void check_frequency(Bench& bench, int n16, long from, long cycles, double limit_pct, const char* check) {
-    const double mean = static_cast<double>(bench.true_count(from, from + cycles)) / cycles;
+    const double mean = bench.true_cycles(from, from + cycles) / cycles;
     const double error_pct = 100.0 * (mean / (n16 / 16.0) - 1.0);
     char detail[160];
     std::snprintf(detail, sizeof detail, "%s: mean %.4f over %ld cycles, %+.3f%%", bench.name.c_str(), mean, cycles,
@@ -345,6 +355,138 @@ void lol_case() {
     tally.check(lol && bench.top().lol && !bench.top().lock && !recalibrated, "lol_sticky", detail);
     bench.run(600);
     tally.check(bench.top().lol && !recalibrated && !bench.top().cal_fail, "lol_no_recalibration", detail);
+}
+
+// FINE RAIL AFTER LOCK
+// A cold start at N = 8 leaves fine between about 32 and 47, because a trial keeps its bit
+// when the count at fine 32 is at or below target and a band step there is only 3% against a
+// 14% fine span. A lasting 2.5% droop (vtile from 0.70 to 0.665 V) from such a lock ends near fine 53
+// without touching a rail, so a preset start first moves the loop one band down (slow-down)
+// or two bands up (speed-up), where the target sits near the rail it is pushed towards.
+void rail_case(double droop, int preset_offset, int seed) {
+    Ring ring;
+    Bench bench(std::ref(ring), start_phase());
+    bench.name = label(droop > 0 ? "rail slow-down" : "rail speed-up", 128, 0.0, seed);
+    if (cold_start(bench, 128) < 0) return;
+    bench.run(100);
+    const int searched = bench.top().band;
+    std::printf("%s: cold start held band %d fine %d\n", bench.name.c_str(), searched, bench.top().fine);
+
+    // Lock in the neighbouring band
+    const int start_band = searched + preset_offset;
+    bench.write(CODES, (32 << 8) | start_band);
+    bench.write(CTRL, ENABLE | PRESET);
+    const long begin = bench.now();
+    const long locked = bench.run_until_lock(1000);
+    char detail[200];
+    std::snprintf(detail, sizeof detail, "%s: preset lock at %ld cycles, band %d fine %d", bench.name.c_str(),
+                  locked < 0 ? -1 : locked - begin, bench.top().band, bench.top().fine);
+    tally.check(locked > 0 && bench.top().band == start_band, "rail_preset_lock", detail);
+    if (locked < 0) return;
+    bench.run(200);
+    const int held = bench.top().fine;
+
+    // Lasting droop
+    ring.droop = droop;
+    ring.droop_from = bench.now();
+    ring.droop_to = bench.now() + 1000000;
+    int band = start_band, steps = 0;
+    long stepped = -1, recovered = -1;
+    for (int i = 0; i < 2000; ++i) {
+        bench.cycle();
+        if (bench.top().band != band) {
+            band = bench.top().band;
+            ++steps;
+            stepped = i;
+            recovered = -1;
+        }
+        const long end = bench.now() - 1;
+        const double mean = bench.true_cycles(end - 64, end) / 64.0;
+        if (stepped >= 0 && recovered < 0 && std::fabs(mean / 8.0 - 1.0) <= 0.003) recovered = i;
+    }
+    std::printf("%s: fine %d before droop, band step at %ld cycles, within 0.3%% at %ld, now band %d fine %d\n",
+                bench.name.c_str(), held, stepped, recovered, bench.top().band, bench.top().fine);
+    const int expected = start_band + (droop > 0 ? 1 : -1);
+    std::snprintf(detail, sizeof detail, "%s: band %d to %d in %d steps, expected %d, lock %d lol %d",
+                  bench.name.c_str(), start_band, band, steps, expected, bench.top().lock, bench.top().lol);
+    tally.check(steps == 1 && band == expected, "rail_band_step", detail);
+    tally.check(bench.top().lock && !bench.top().lol && !bench.top().cal_fail, "rail_lock_held", detail);
+    check_frequency(bench, 128, bench.now() - 65, 64, 0.3, "rail_freq_recovered");
+}
+
+// A ring this slow needs band 31 at N = 8 with fine near 55, so the slow-down has no band left.
+void rail_top_case() {
+    Ring ring;
+    ring.scale = 0.325;
+    Bench bench(std::ref(ring), start_phase());
+    bench.name = label("rail at band 31", 128, 0.0, 0);
+    if (cold_start(bench, 128) < 0) return;
+    bench.run(200);
+    const int held = bench.top().fine;
+    tally.check(bench.top().band == 31, "rail_top_band", bench.name.c_str());
+
+    ring.droop = 0.025;
+    ring.droop_from = bench.now();
+    ring.droop_to = bench.now() + 1000000;
+    bool recalibrated = false;
+    long flagged = -1;
+    for (int i = 0; i < 2000 && flagged < 0; ++i) {
+        bench.cycle();
+        recalibrated |= bench.top().seq_state < FINE_SHORT;
+        if (bench.top().lol) flagged = i;
+    }
+    bench.run(200);
+    char detail[200];
+    std::snprintf(detail, sizeof detail, "%s: fine %d before droop, lol at %ld cycles, band %d fine %d lock %d cal_fail %d",
+                  bench.name.c_str(), held, flagged, bench.top().band, bench.top().fine, bench.top().lock,
+                  bench.top().cal_fail);
+    std::printf("%s\n", detail);
+    tally.check(flagged >= 0 && bench.top().lol && !bench.top().lock, "rail_top_lol", detail);
+    tally.check(bench.top().band == 31 && bench.top().fine == 63 && !bench.top().cal_fail && !recalibrated,
+                "rail_top_held", detail);
+}
+
+// GAIN RESTORED ON RELOCK
+// With a span fixed relative to f the two points' gain words differ by only about 1.9x, so the
+// ring keeps its fine capacitance fixed here. A relock must bring back its own point's word.
+void relock_gain_case() {
+    Ring ring;
+    ring.fixed_fine = true;
+    Bench bench(std::ref(ring), start_phase());
+    const int targets[2] = {256, 128};
+    int measured[2] = {0, 0};
+    for (int point = 0; point < 2; ++point) {
+        bench.name = label("gain store", targets[point], 0.0, point);
+        if (cold_start(bench, targets[point]) < 0) return;
+        bench.run(40);
+        measured[point] = bench.top().seq_gain;
+        bench.write(CTRL, ENABLE | STORE | (point << 4));
+        bench.run(2);
+        char detail[160];
+        std::snprintf(detail, sizeof detail, "%s: gain %d, stored %d", bench.name.c_str(), measured[point],
+                      bench.read(POINT_BAND) & 1023);
+        tally.check((bench.read(POINT_BAND) & 1023) == measured[point], "gain_stored", detail);
+    }
+    char detail[200];
+    std::snprintf(detail, sizeof detail, "gain words %d at N16=%d and %d at N16=%d", measured[0], targets[0],
+                  measured[1], targets[1]);
+    std::printf("%s\n", detail);
+    tally.check(std::max(measured[0], measured[1]) >= 2 * std::min(measured[0], measured[1]), "gain_spread", detail);
+
+    for (int point : {0, 1, 0}) {
+        bench.name = label("gain relock", targets[point], 0.0, point);
+        bench.write(CTRL, ENABLE | GO | (point << 4));
+        bench.run(2);
+        const int loaded = bench.top().seq_gain;
+        const long begin = bench.now();
+        const long locked = bench.run_until_lock(400);
+        std::snprintf(detail, sizeof detail, "%s: gain %d after go, %d at lock %ld cycles later, stored %d",
+                      bench.name.c_str(), loaded, bench.top().seq_gain, locked < 0 ? -1 : locked - begin,
+                      measured[point]);
+        tally.check(locked > 0, "relock_gain_lock", detail);
+        tally.check(loaded == measured[point] && bench.top().seq_gain == measured[point], "relock_gain", detail);
+        bench.run(20);
+    }
 }
 
 // STORED POINTS
@@ -461,7 +603,11 @@ int main(int argc, char** argv) {
     fail_case(247, 0.5);
     fail_case(128, 2.2);
     lol_case();
+    rail_case(0.025, -1, 0);
+    rail_case(-0.025, 2, 1);
+    rail_top_case();
     points_case();
+    relock_gain_case();
     register_case();
 
     for (const auto& [name, count] : tally.misses) std::printf("miss %s: %d\n", name.c_str(), count);

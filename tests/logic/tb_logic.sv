@@ -16,7 +16,8 @@ module tb_logic (
   output logic        window_done,
   output logic [9:0]  window_count,
   output logic        window_long,
-  output logic [3:0]  seq_state
+  output logic [3:0]  seq_state,
+  output logic [9:0]  seq_gain
 );
 
   pcl_ctrl dut (.*);
@@ -25,5 +26,6 @@ module tb_logic (
   assign window_count = dut.sequencer.window_count;
   assign window_long  = dut.sequencer.window_long;
   assign seq_state    = dut.sequencer.seq_state;
+  assign seq_gain     = dut.sequencer.gain;
 
 endmodule

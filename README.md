@@ -47,16 +47,23 @@ From `tests/test_ring.py` (schematic, tt): `pcl_ring` with the band code through
 | 16 | 1.8240 | 2.0532 |
 | 31 | 4.6174 | 6.3665 |
 
-Frequency rises with band and with fine code at every point. The loop's gains are set from the slope at the locked code, which the `loop` bench measures at each corner (10.2 MHz a code at band 28 for 3.86 GHz at tt).
+Frequency rises with band and with fine code at every point. The loop's gains are set from the slope at the locked code, which the `loop` bench measures at each corner with the same deck (14.9 MHz a code at band 27, fine 42.7, for 3.86 GHz at tt).
 
 ### The closed loop
 
-A whole transistor run that settles from a 3-cycle phase error and holds lock needs about 500 ns of simulated time. The whole deck (CELLS_DEVICES transistors with the kit cells) costs COST_STEP ms of CPU a time step, or COST_DEVICE us per device and step, at about STEPS_NS time points a nanosecond, so such a run is estimated at WHOLE_MIN minutes a corner. That is over 30 minutes, so the `loop` bench uses the two-run form, and `locked` is 1 only when both runs pass:
+A whole transistor run that settles from a 3-cycle phase error and holds lock needs about 570 ns of simulated time (lock near 440 ns in the settling run, then 128 ns held). We measured ngspice's cost on this kit as follows (tt, this machine, one thread).
+
+| Deck | Transistors | Time points a ns | CPU a time step | CPU a device and step |
+|---|---|---|---|---|
+| ring bench (`pcl_ring`, 5 kit inverters, ideal `v_fine`), 20 ns | 55 | 200 | 1.5 ms | 28 us |
+| whole closed loop (`pcl_analog`, kit cells, `pcl_ctrl` in d_cosim), 120 ns | 391 | 840 | 15.8 ms | 40 us |
+
+At that cost a whole transistor run is estimated at about 126 minutes a corner. That is over 30 minutes, so the `loop` bench uses the two-run form, and `locked` is 1 only when both runs pass:
 
 1. **Transistor run.** Every analog block as transistors and `pcl_ctrl` in d_cosim, started in lock at the trimmed codes at N = 15 7/16, for ten reference cycles after the loop opens its first window (120 ns in all). Each window count must equal the ring's own edge count over the same reference edges, and each window must move the fine integrator against its error.
 2. **Settling run.** The same `pcl_ctrl` around a behavioural ring, DAC pole, Johnson counter and sampler fitted to the transistor runs of the same corner (fine curve at the trimmed band, band step, prescaler and sampler delays), started with the fine code offset by the integrator's response to a 3-cycle phase error. Lock must rise once, hold for at least 128 ns with `lol` and `cal_fail` low, and every 64-cycle span after lock must count within one cycle of 64 N.
 
-The bench first trims the band by the logic's own rule and the fine code by interpolation between neighbouring codes, on transistors at that corner.
+The bench first trims the band by the logic's own rule and the fine code by interpolation between neighbouring codes, on the ring bench deck at that corner (transistors, with `v_fine` at the DAC's tap). The whole deck is not used for the trim, since its fine-array bias nodes and DAC output take about 40 ns to recover from start-up.
 
 LOOP_TABLE
 

@@ -26,11 +26,16 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **Cold start missed 1.5 us at N16 = 151 and at 1.35x ring scale.** The gear shift at an error within one cycle on a single 4-cycle window allowed about 2.6% frequency error, which the slow long-window loop took over 500 ns to remove. The loop now shifts after two groups of four short windows, each group and the pair within one cycle, starts the long loop from the last group's mean code, and seeds the 64-cycle lock span from the group sums. The worst cold start in the logic testbench went from 366 to 304 reference cycles.
 - **Two gain-step divisions in series slowed cold start**, so the two dividers run in parallel.
 - **The logic testbench could not see a wrong counter choice.** With no delay on `div_clk`, B equals A at s = 0 and 1. The testbench now delays `div_clk` by 1.5 ring cycles, as the buffer and prescaler do.
+- **A cold start could not bring fine to its rail at N = 8**, so a lasting droop after lock never exercised the rail rule. The search keeps a bit at fine 32, and a band step there is 3% of a 14% fine span, so fine ends between 32 and 47. The rail cases of the logic testbench start from a preset one band below (or two above) the searched band.
+- **A relock check failed at -0.694%** at N = 9 for some start phases. The testbench counted whole ring cycles over 16 reference cycles, a 0.69% step, coarser than the 0.5% bound. Mean-frequency checks now use the model's exact phase, and window counts still use whole cycles.
 - **Tool traps met.** Yosys took a variable declared inside `always_ff` for a flop with a missing asynchronous load. Icarus rejected `'{default: ...}` on arrays, and its `$isunknown` misreads long concatenations.
 
 ## Closed loop
 
 - **The whole deck's operating point failed** at most bands and corners. With the ring at mid-rail the prescaler and sampler also sit at mid-rail, and Newton's method and the transient fallback both give up. The loop decks start with `uic`, with every slow node (offset divider, DAC output, fine-array gates, band-bank switch nodes) at its running value, the ring at mid-rail and a 200 uA kick.
 - **Whole-deck runs stopped with "timestep too small"** within the first nanosecond, in the prescaler, both at `reltol=3e-3` and at the default tolerances with a 5 ps maximum step. Setting `trtol=1` cures it at the cost of about twice the time points (about 500 a nanosecond). At that cost a whole transistor run that settles from a 3-cycle phase error and holds lock (about 500 ns) is estimated at over 50 minutes a corner, so the loop bench uses the two-run form (see the README).
+- **The first trim read 3.82 GHz where the ring settles near 4.0 GHz** (band 28, fine 32, tt). From the whole deck's `uic` start, `v_fine` drops from 0.35 V to about 0.2 V within 0.1 ns and recovers with a time constant near 11 ns, as the ring's start-up couples through the large MOS capacitors into the DAC's output. A 3 to 10 ns window therefore read the frequency 4% low. The trim now uses the ring bench deck (`pcl_ring`, kit inverters for the band code, `v_fine` at the DAC's tap), whose operating point sets every slow node, and the whole deck is used only for the closed loop, whose first window opens after 56 ns. The recovery time also means the DAC's settling with its real load is slower than its bench with no load shows, which the `model` bench must fit.
+- **The first fine interpolation used a straight line through codes 0 and 63**, which missed the target by 8 codes on the curved fine characteristic. The trim now takes secant steps until two neighbouring codes straddle the target.
+- **The behavioural settling run hung**, because the codes read 0 until the logic's first event, which gave the fitted oscillator a negative frequency. Its control is held above 0.5 GHz.
 - **wrdata repeated time points**, so the waveform reader refused the file. ngspice writes 8 digits by default, which is coarser than its time steps. Our decks set `numdgt=12`.
 - **A measurement test failed by 2e-4** against its 1e-4 bound. Its made-up signal changed frequency exactly at a rising crossing, and linear interpolation across the slope break moved that crossing by about 1 ps. The case stays in as a listed miss, with a companion case that changes frequency at a peak.
