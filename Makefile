@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 export SPICE_USERINIT_DIR := $(CURDIR)/build/spiceinit
 
-.PHONY: all netlist spiceinit test loop clean
+.PHONY: all netlist spiceinit test loop plots clean
 
 all: loop
 
@@ -12,6 +12,10 @@ all: loop
 
 loop: netlist cosim spiceinit
 	$(PYTHON) benches/loop.py --corner tt
+
+# The lock plot reads the settling run that `make loop` leaves in build/loop/tt.
+plots: netlist spiceinit
+	$(PYTHON) benches/plots.py --corner tt
 
 test: netlist cosim spiceinit
 	$(PYTHON) -m pytest -q tests

@@ -47,11 +47,11 @@ def main():
     rings = measure.crossings(timeline, columns["v(xana.ring_clk)"], run.vdd / 2, "rise")
     refs = measure.crossings(timeline, columns["v(ref_clk)"], run.vdd / 2, "rise")
     counted = loop.count_mismatches(windows, rings, refs)
-    signs = loop.wrong_corrections(windows, fine, N16)
+    signs = loop.wrong_corrections(windows, fine, band, N16)
     seconds, points = cpu(log)
     print("run 1: ten reference cycles of the closed loop on transistors, pcl_ctrl in d_cosim")
-    for close, count, long_window, code in windows:
-        print(f"  window closed at {close * 1e9:.1f} ns: count {count}, fine {code:.4f}")
+    for close, count, long_window, code, window_band in windows:
+        print(f"  window closed at {close * 1e9:.1f} ns: count {count}, band {window_band}, fine {code:.4f}")
     print(f"transistor_windows = {len(windows)}")
     print(f"transistor_count_misses = {len(counted)}")
     print(f"transistor_sign_misses = {len(signs)}")
@@ -61,7 +61,8 @@ def main():
     if len(windows) < 2:
         misses.append(f"the transistor run closed {len(windows)} windows, fewer than 2")
     misses += [f"window at {close * 1e9:.1f} ns counted {count}, the ring gave {truth}" for close, count, truth in counted]
-    misses += [f"window at {close * 1e9:.1f} ns had error {error} and moved fine by {change:+.4f}" for close, error, change in signs]
+    misses += [f"window at {close * 1e9:.1f} ns had error {error} and moved {'band' if stepped else 'fine'} by {change:+.4f}"
+               for close, error, change, stepped in signs]
 
     # SETTLING RUN
     model = loop.fit(run, band, loop.edge_delay(timeline, columns, run.vdd, "v(xana.ring_clk)", ["v(div_clk)"]),
@@ -69,7 +70,7 @@ def main():
     offset = PHASE_ERROR_CYCLES * 16 * gain / 1024
     preset = loop.Preset(N16, band, max(fine - offset, 0.0), gain)
     log, probes = loop.behavioural_loop(run, preset, SETTLING_NS, model)
-    timeline, columns = measure.read_wrdata(run.folder / "loop.txt", probes)
+    timeline, columns = measure.read_wrdata(run.folder / "settling.txt", probes)
     verdict = loop.judge(timeline, columns, N16, run.vdd, ring="v(ring_clk)", ref="v(ref_source)")
     print("run 2: settling from a 3-cycle phase error, behavioural ring and dividers fitted at this corner, pcl_ctrl in d_cosim")
     print(f"  fitted ring: {len(model.fine_points)} fine points at band {band}, {model.band_step_hz / 1e6:.1f} MHz a band,"

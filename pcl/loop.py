@@ -303,7 +303,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 run
-wrdata loop.txt v(ring_clk) v(ref_source) {' '.join(f'v({name})' for name in OUTPUTS)}
+wrdata settling.txt v(ring_clk) v(ref_source) {' '.join(f'v({name})' for name in OUTPUTS)}
 .endc
 .end
 """
@@ -373,7 +373,7 @@ def judge(time, columns, n16, vdd, ring="v(xana.ring_clk)", ref="v(ref_clk)"):
 # WINDOW COUNTS
 
 def logic_windows(time, columns, vdd):
-    """(close time, count, long, fine) of every window the logic closed, read where its toggle flips.
+    """(close time, count, long, fine, band) of every window the logic closed, read where its toggle flips.
 
     fine is the integrator's code with four of its fraction bits, after this window's correction."""
     half = vdd / 2
@@ -385,19 +385,21 @@ def logic_windows(time, columns, vdd):
             return sum(int(columns[f"v({prefix}{bit})"][index] > half) << bit for bit in bits)
         count = word("count", range(10))
         fine = word("fine", range(6)) + (word("fraction", range(4, 8)) >> 4) / 16
-        found.append((time[index], count, bool(columns["v(window_long)"][index] > half), fine))
+        found.append((time[index], count, bool(columns["v(window_long)"][index] > half), fine, word("band", range(5))))
     return found
 
 
-def wrong_corrections(windows, start_fine, n16):
-    """Windows whose fine change does not oppose their count error (16 count - M N16)."""
-    wrong, before = [], start_fine
-    for close, count, long_window, fine in windows:
+def wrong_corrections(windows, start_fine, start_band, n16):
+    """Windows whose correction does not oppose their count error (16 count - M N16).
+
+    A band step at a fine rail is judged by the band's direction, since fine then moves back."""
+    wrong, fine_before, band_before = [], start_fine, start_band
+    for close, count, long_window, fine, band in windows:
         error = 16 * count - (16 if long_window else 4) * n16
-        change = fine - before
+        change = band - band_before if band != band_before else fine - fine_before
         if error and not change * error < 0:
-            wrong.append((close, error, change))
-        before = fine
+            wrong.append((close, error, change, band != band_before))
+        fine_before, band_before = fine, band
     return wrong
 
 
@@ -425,7 +427,7 @@ def count_mismatches(windows, ring_rises, ref_rises, delay=WINDOW_DELAY):
 
     A window that closes at reference edge k spans edges k - delay - M to k - delay, with M = 4 or 16."""
     misses = []
-    for close, count, long_window, _ in windows:
+    for close, count, long_window, *_ in windows:
         closing = int(np.searchsorted(ref_rises, close)) - 1
         span = 16 if long_window else 4
         last = closing - delay

@@ -66,7 +66,7 @@ def test_judge_needs_its_columns():
 
 # WINDOW COUNTS
 
-def windowed(time, closes, counts, fines, long_window=False):
+def windowed(time, closes, counts, fines, long_window=False, band=27):
     """Columns that show the logic closing windows at the given times."""
     columns = {f"v({name})": np.zeros_like(time) for name in loop.OUTPUTS}
     toggle = np.zeros_like(time)
@@ -81,6 +81,8 @@ def windowed(time, closes, counts, fines, long_window=False):
         for bit in range(4, 8):
             columns[f"v(fraction{bit})"][after] = VDD * ((fraction >> bit) & 1)
         columns["v(window_long)"][after] = VDD * long_window
+        for bit in range(5):
+            columns[f"v(band{bit})"][after] = VDD * ((band >> bit) & 1)
     columns["v(window_toggle)"] = toggle
     return columns
 
@@ -89,7 +91,7 @@ def test_logic_windows_reads_each_toggle():
     time = timeline(100e-9, 10e-12)
     columns = windowed(time, [20e-9, 36e-9, 52e-9], [61, 62, 1000], [40.5, 39.25, 3.0625])
     found = loop.logic_windows(time, columns, VDD)
-    assert [(count, fine) for _, count, _, fine in found] == [(61, 40.5), (62, 39.25), (1000, 3.0625)]
+    assert [(count, fine, band) for _, count, _, fine, band in found] == [(61, 40.5, 27), (62, 39.25, 27), (1000, 3.0625, 27)]
     assert [close for close, *_ in found] == pytest.approx([20e-9, 36e-9, 52e-9], abs=20e-12)
 
 
@@ -98,9 +100,9 @@ def test_count_mismatches_known_answer():
     rings = np.arange(0, 160e-9, 1 / (N16 / 16 * loop.F_REF)) + 1e-12
     closes = refs[[12, 16, 20]] + 1e-10
     truths = [int(np.searchsorted(rings, refs[k - 4]) - np.searchsorted(rings, refs[k - 8])) for k in (12, 16, 20)]
-    good = [(close, truth, False, 0.0) for close, truth in zip(closes, truths)]
+    good = [(close, truth, False, 0.0, 27) for close, truth in zip(closes, truths)]
     assert loop.count_mismatches(good, rings, refs, delay=4) == []
-    bad = good[:1] + [(closes[1], truths[1] + 1, False, 0.0)] + good[2:]
+    bad = good[:1] + [(closes[1], truths[1] + 1, False, 0.0, 27)] + good[2:]
     assert [count for _, count, _ in loop.count_mismatches(bad, rings, refs, delay=4)] == [truths[1] + 1]
 
 
@@ -109,7 +111,7 @@ def test_count_mismatches_sees_a_wrong_delay():
     rings = np.sort(np.concatenate([np.arange(0, 80e-9, 1 / 3.0e9), np.arange(80e-9, 160e-9, 1 / 4.5e9)]))
     closes = refs[[20, 24, 28]] + 1e-10
     truths = [int(np.searchsorted(rings, refs[k - 4]) - np.searchsorted(rings, refs[k - 8])) for k in (20, 24, 28)]
-    windows = [(close, truth, False, 0.0) for close, truth in zip(closes, truths)]
+    windows = [(close, truth, False, 0.0, 27) for close, truth in zip(closes, truths)]
     assert loop.count_mismatches(windows, rings, refs, delay=4) == []
     assert loop.count_mismatches(windows, rings, refs, delay=3) != []
 
@@ -117,19 +119,28 @@ def test_count_mismatches_sees_a_wrong_delay():
 def test_count_mismatches_reads_long_windows():
     refs = np.arange(60) * 4e-9
     rings = np.arange(0, 240e-9, 1 / (N16 / 16 * loop.F_REF)) + 1e-12
-    windows = [(refs[40] + 1e-10, 247, True, 0.0)]
+    windows = [(refs[40] + 1e-10, 247, True, 0.0, 27)]
     assert loop.count_mismatches(windows, rings, refs, delay=4) == []
-    assert loop.count_mismatches([(refs[40] + 1e-10, 247, False, 0.0)], rings, refs, delay=4) != []
+    assert loop.count_mismatches([(refs[40] + 1e-10, 247, False, 0.0, 27)], rings, refs, delay=4) != []
 
 
 def test_wrong_corrections_in_both_directions():
-    slow = [(1e-9, 61, False, 41.0)]   # 976 - 988 < 0, so fine must rise
-    fast = [(1e-9, 62, False, 39.5)]   # 992 - 988 > 0, so fine must fall
-    assert loop.wrong_corrections(slow, 40.0, N16) == []
-    assert loop.wrong_corrections(fast, 40.0, N16) == []
-    assert len(loop.wrong_corrections(slow, 42.0, N16)) == 1
-    assert len(loop.wrong_corrections(fast, 39.0, N16)) == 1
-    assert len(loop.wrong_corrections(slow, 41.0, N16)) == 1  # no move at all
+    slow = [(1e-9, 61, False, 41.0, 27)]   # 976 - 988 < 0, so fine must rise
+    fast = [(1e-9, 62, False, 39.5, 27)]   # 992 - 988 > 0, so fine must fall
+    assert loop.wrong_corrections(slow, 40.0, 27, N16) == []
+    assert loop.wrong_corrections(fast, 40.0, 27, N16) == []
+    assert len(loop.wrong_corrections(slow, 42.0, 27, N16)) == 1
+    assert len(loop.wrong_corrections(fast, 39.0, 27, N16)) == 1
+    assert len(loop.wrong_corrections(slow, 41.0, 27, N16)) == 1  # no move at all
+
+
+def test_wrong_corrections_judges_a_band_step_by_its_direction():
+    up = [(1e-9, 61, False, 32.0, 28)]     # fine railed high, band stepped up, fine moved back
+    down = [(1e-9, 62, False, 32.0, 26)]
+    assert loop.wrong_corrections(up, 63.0, 27, N16) == []
+    assert loop.wrong_corrections(down, 0.0, 27, N16) == []
+    assert len(loop.wrong_corrections([(1e-9, 61, False, 32.0, 26)], 63.0, 27, N16)) == 1
+    assert len(loop.wrong_corrections([(1e-9, 62, False, 32.0, 28)], 0.0, 27, N16)) == 1
 
 
 # DELAYS AND GAIN

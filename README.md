@@ -20,8 +20,8 @@ Every figure names the run that made it and whether it comes from the model, the
 
 | Row (specification) | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| `lock_tt`: closed loop on transistors reaches and holds lock, tt | locked = 1 | LOCK_TT | schematic, `loop` bench in the two-run form (below) | met |
-| `lock_all`: the same at ss and ff | locked = 1 | LOCK_ALL | schematic, `loop` bench | pending |
+| `lock_tt`: closed loop on transistors reaches and holds lock, tt | locked = 1 | 1 | schematic (transistor run) and model (settling run), `loop` bench in the two-run form (below) | met |
+| `lock_all`: the same at every corner | locked = 1 | 1 at tt, ss and ff | schematic (transistor run) and model (settling run), `loop` bench | met |
 | `freq_min`, `freq_max`: 2.0-4.0 GHz at every corner | <= 2.0, >= 4.0 GHz | 1.80 GHz (ff, band 0, fine 0), 4.47 GHz (ss, band 31, top fine) | schematic, `benches/ring_tune.py` with an ideal `v_fine` | pending: no `tuning` bench yet |
 | `band_overlap` | >= 40% | 44.8% (ss), 57.8% (tt), 68.8% (ff) | schematic, `benches/ring_tune.py`, all 32 bands | pending: no `tuning` bench yet |
 | `fine_gain_ratio` | <= 2.0 | 1.71 (ff, band 31), 1.43 (tt, band 31) | schematic, `benches/ring_tune.py` | pending: no `tuning` bench yet |
@@ -65,7 +65,17 @@ At that cost a whole transistor run is estimated at about 126 minutes a corner. 
 
 The bench first trims the band by the logic's own rule and the fine code by interpolation between neighbouring codes, on the ring bench deck at that corner (transistors, with `v_fine` at the DAC's tap). The whole deck is not used for the trim, since its fine-array bias nodes and DAC output take about 40 ns to recover from start-up.
 
-LOOP_TABLE
+| Corner | Trim: band, fine, MHz a code | Transistor run: windows, count misses, wrong corrections | Transistor run CPU | Settling run: lock at, worst 64-cycle span | locked |
+|---|---|---|---|---|---|
+| tt | 27, 42.71, 14.9 | 3, 0, 0 (fine 42.7 to 45.1) | 1074 s, 95,926 points | 437 ns, -1 cycle | 1 |
+| ss | 30, 62.34, 11.3 | 3, 0, 0 (band 30 to 31 at the fine rail) | 948 s, 75,313 points | 373 ns, -1 cycle | 1 |
+| ff | 21, 33.26, 14.1 | 3, 0, 0 (fine 33.3 to 34.6) | 1484 s, 112,795 points | 373 ns, -1 cycle | 1 |
+
+The tt row is from `signoff sim signoff/peptileclock.toml loop --corner tt`, the ss and ff rows from `python3 benches/loop.py --corner ss` (and `ff`), the same script outside the sign-off command. In every transistor run the first windows counted about 1% below the trim's prediction (61 against 61.75 at tt), so the loop raised fine, and at ss it stepped from band 30 to 31 at the fine rail. We have not yet separated the cause (the fine-array bias nodes still recovering from the `uic` start, the prescaler's real load, or the 0.5 Ohm supply resistance).
+
+![Settling run at tt](doc/lock_tt.png) ![Tuning at tt](doc/tuning_tt.png)
+
+The plots are written by `benches/plots.py` (tuning from the ring bench deck at tt, schematic; the lock transient from the settling run at tt, model).
 
 ## Setting up and running
 
