@@ -59,12 +59,12 @@ First review
      - A transistor closed loop that settles and holds lock needs about 1.25 us, which at the plan's cost figures is 78 to 137 minutes a corner.
      - blocks ``lock_tt``, ``lock_all`` in CI
      - The two-run form at every corner unless a whole transistor run is measured under 30 minutes. Each figure names its run.
-     - ``loop``: the two-run form, since the whole transistor run was measured at about 126 minutes a corner (README)
+     - ``loop``: the two-run form, since the whole transistor run is estimated from measured costs at about 83 minutes a corner
    * - 10
      - A tuning ramp slow against the DAC's 10 ns pole needs about 100 ns a band, three times the CPU budget, and a faster ramp ends 0.28 V short at ss.
      - costs CI time
      - Frequency is taken against the ``v_fine`` node voltage, so a short ramp serves.
-     - CI time in the README; ``tuning`` over the full ``v_fine`` range at ss (pending)
+     - CI time recorded with the results (24 minutes); ``tuning`` over the full ``v_fine`` range at ss (pending)
 
 Second reading
 --------------

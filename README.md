@@ -51,14 +51,14 @@ Frequency rises with band and with fine code at every point. The loop's gains ar
 
 ### The closed loop
 
-A whole transistor run that settles from a 3-cycle phase error and holds lock needs about 570 ns of simulated time (lock near 440 ns in the settling run, then 128 ns held). We measured ngspice's cost on this kit as follows (tt, this machine, one thread).
+A whole transistor run that settles from a 3-cycle phase error and holds lock needs about 570 ns of simulated time (lock near 440 ns in the settling run, then 128 ns held). We measured ngspice's cost on this kit as follows (tt, one thread, on the 8-core CI machine while other runs shared it).
 
 | Deck | Transistors | Time points a ns | CPU a time step | CPU a device and step |
 |---|---|---|---|---|
 | ring bench (`pcl_ring`, 5 kit inverters, ideal `v_fine`), 20 ns | 55 | 200 | 1.5 ms | 28 us |
-| whole closed loop (`pcl_analog`, kit cells, `pcl_ctrl` in d_cosim), 120 ns | 391 | 840 | 15.8 ms | 40 us |
+| whole closed loop (`pcl_analog`, kit cells, `pcl_ctrl` in d_cosim), 120 ns, CI's tt run | 391 | 800 | 10.9 ms | 28 us |
 
-At that cost a whole transistor run is estimated at about 126 minutes a corner. That is over 30 minutes, so the `loop` bench uses the two-run form, and `locked` is 1 only when both runs pass:
+At that cost a whole transistor run is estimated at about 83 minutes a corner. That is over 30 minutes, so the `loop` bench uses the two-run form, and `locked` is 1 only when both runs pass:
 
 1. **Transistor run.** Every analog block as transistors and `pcl_ctrl` in d_cosim, started in lock at the trimmed codes at N = 15 7/16, for ten reference cycles after the loop opens its first window (120 ns in all). Each window count must equal the ring's own edge count over the same reference edges, and each window must move the fine integrator against its error.
 2. **Settling run.** The same `pcl_ctrl` around a behavioural ring, DAC pole, Johnson counter and sampler fitted to the transistor runs of the same corner (fine curve at the trimmed band, band step, prescaler and sampler delays), started with the fine code offset by the integrator's response to a 3-cycle phase error. Lock must rise once, hold for at least 128 ns with `lol` and `cal_fail` low, and every 64-cycle span after lock must count within one cycle of 64 N.
@@ -67,11 +67,11 @@ The bench first trims the band by the logic's own rule and the fine code by inte
 
 | Corner | Trim: band, fine, MHz a code | Transistor run: windows, count misses, wrong corrections | Transistor run CPU | Settling run: lock at, worst 64-cycle span | locked |
 |---|---|---|---|---|---|
-| tt | 27, 42.71, 14.9 | 3, 0, 0 (fine 42.7 to 45.1) | 1074 s, 95,926 points | 437 ns, -1 cycle | 1 |
-| ss | 30, 62.34, 11.3 | 3, 0, 0 (band 30 to 31 at the fine rail) | 948 s, 75,313 points | 373 ns, -1 cycle | 1 |
-| ff | 21, 33.26, 14.1 | 3, 0, 0 (fine 33.3 to 34.6) | 1484 s, 112,795 points | 373 ns, -1 cycle | 1 |
+| tt | 27, 42.71, 14.9 | 3, 0, 0 (fine 42.7 to 45.1) | 1046 s, 95,926 points | 437 ns, -1 cycle | 1 |
+| ss | 30, 62.34, 11.3 | 3, 0, 0 (band 30 to 31 at the fine rail) | 1064 s, 75,313 points | 373 ns, -1 cycle | 1 |
+| ff | 21, 33.26, 14.1 | 3, 0, 0 (fine 33.3 to 34.6) | 1397 s, 112,795 points | 373 ns, -1 cycle | 1 |
 
-The tt row is from `signoff sim signoff/peptileclock.toml loop --corner tt`, the ss and ff rows from `python3 benches/loop.py --corner ss` (and `ff`), the same script outside the sign-off command. In every transistor run the first windows counted about 1% below the trim's prediction (61 against 61.75 at tt), so the loop raised fine, and at ss it stepped from band 30 to 31 at the fine rail. We have not yet separated the cause (the fine-array bias nodes still recovering from the `uic` start, the prescaler's real load, or the 0.5 Ohm supply resistance).
+All three rows are from the `signoff run` of CI (`.ci/run` on a fresh clone, which took 24 minutes on 8 cores, the three corners of the `loop` bench running side by side). In every transistor run the first windows counted about 1% below the trim's prediction (61 against 61.75 at tt), so the loop raised fine, and at ss it stepped from band 30 to 31 at the fine rail. We have not yet separated the cause (the fine-array bias nodes still recovering from the `uic` start, the prescaler's real load, or the 0.5 Ohm supply resistance).
 
 ![Settling run at tt](doc/lock_tt.png) ![Tuning at tt](doc/tuning_tt.png)
 

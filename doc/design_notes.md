@@ -33,7 +33,7 @@ Each entry is a failure met while building the first closed loop: what failed, i
 ## Closed loop
 
 - **The whole deck's operating point failed** at most bands and corners. With the ring at mid-rail the prescaler and sampler also sit at mid-rail, and Newton's method and the transient fallback both give up. The loop decks start with `uic`, with every slow node (offset divider, DAC output, fine-array gates, band-bank switch nodes) at its running value, the ring at mid-rail and a 200 uA kick.
-- **Whole-deck runs stopped with "timestep too small"** within the first nanosecond, in the prescaler, both at `reltol=3e-3` and at the default tolerances with a 5 ps maximum step. Setting `trtol=1` cures it at the cost of about twice the time points (about 500 a nanosecond). At that cost a whole transistor run that settles from a 3-cycle phase error and holds lock (about 500 ns) is estimated at over 50 minutes a corner, so the loop bench uses the two-run form (see the README).
+- **Whole-deck runs stopped with "timestep too small"** within the first nanosecond, in the prescaler, both at `reltol=3e-3` and at the default tolerances with a 5 ps maximum step. Setting `trtol=1` cures it at the cost of about twice the time points (about 800 a nanosecond in the closed loop). At that cost a whole transistor run that settles from a 3-cycle phase error and holds lock (about 570 ns) is estimated at about 83 minutes a corner, so the loop bench uses the two-run form.
 - **The first trim read 3.82 GHz where the ring settles near 4.0 GHz** (band 28, fine 32, tt). From the whole deck's `uic` start, `v_fine` drops from 0.35 V to about 0.2 V within 0.1 ns and recovers with a time constant near 11 ns, as the ring's start-up couples through the large MOS capacitors into the DAC's output. A 3 to 10 ns window therefore read the frequency 4% low. The trim now uses the ring bench deck (`pcl_ring`, kit inverters for the band code, `v_fine` at the DAC's tap), whose operating point sets every slow node, and the whole deck is used only for the closed loop, whose first window opens after 56 ns. The recovery time also means the DAC's settling with its real load is slower than its bench with no load shows, which the `model` bench must fit.
 - **The first fine interpolation used a straight line through codes 0 and 63**, which missed the target by 8 codes on the curved fine characteristic. The trim now takes secant steps until two neighbouring codes straddle the target.
 - **The whole deck's first windows ran about 1% slower than the trim predicted** at every corner (61 counts against 61.75 at tt), so the transistor run is started near lock rather than in it. The loop corrected in the right direction, and at ss it stepped from band 30 to 31 at the fine rail. The first sign check took that band step for a wrong fine move. It now judges a window with a band step by the band's direction. The cause of the offset is not separated yet.
