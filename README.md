@@ -71,7 +71,7 @@ The bench first trims the band by the logic's own rule and the fine code by inte
 | ss | 30, 62.34, 11.3 | 3, 0, 0 (band 30 to 31 at the fine rail) | 1064 s, 75,313 points | 373 ns, -1 cycle | 1 |
 | ff | 21, 33.26, 14.1 | 3, 0, 0 (fine 33.3 to 34.6) | 1397 s, 112,795 points | 373 ns, -1 cycle | 1 |
 
-All three rows are from the `signoff run` of CI (`.ci/run` on a fresh clone, which took 24 minutes on 8 cores, the three corners of the `loop` bench running side by side). In every transistor run the first windows counted about 1% below the trim's prediction (61 against 61.75 at tt), so the loop raised fine, and at ss it stepped from band 30 to 31 at the fine rail. We have not yet separated the cause (the fine-array bias nodes still recovering from the `uic` start, the prescaler's real load, or the 0.5 Ohm supply resistance).
+All three rows are from the `signoff run` of CI (`.ci/run` on a fresh clone, which took 24 minutes on 8 cores, the three corners of the `loop` bench running side by side). The whole `loop` bench, trim and both runs, took 1073 s of CPU at tt, 1088 s at ss and 1419 s at ff. In every transistor run the first windows counted about 1% below the trim's prediction (61 against 61.75 at tt), so the loop raised fine, and at ss it stepped from band 30 to 31 at the fine rail. We have not yet separated the cause (the fine-array bias nodes still recovering from the `uic` start, the prescaler's real load, or the 0.5 Ohm supply resistance).
 
 ![Settling run at tt](doc/lock_tt.png) ![Tuning at tt](doc/tuning_tt.png)
 
