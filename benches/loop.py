@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pcl import loop, measure  # noqa: E402
 
-N16 = 247  # N = 15 7/16
+N16 = loop.BENCH_N16
 PHASE_ERROR_CYCLES = 3
 LOOP_GAIN = 0.25  # per short window
 TRANSISTOR_NS = 120.0  # ten reference cycles after the loop opens its first window

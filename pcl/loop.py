@@ -9,6 +9,7 @@ import numpy as np
 from . import kit, measure, ngspice
 
 F_REF = 250e6
+BENCH_N16 = 247  # N = 15 7/16
 STEP = "5p"  # about 50 steps a cycle at 4 GHz
 TRIM_STEPS = 4
 PRESCALER_CLOCK_LOAD = "2f"  # four TSPC clock inputs, 36 fins
