@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 export SPICE_USERINIT_DIR := $(CURDIR)/build/spiceinit
 
-.PHONY: all netlist spiceinit test loop plots clean
+.PHONY: all netlist spiceinit test loop plots clean model-table
 
 all: loop
 
@@ -16,6 +16,10 @@ loop: netlist cosim spiceinit
 # The lock plot reads the settling run that `make loop` leaves in build/loop/tt.
 plots: netlist spiceinit
 	$(PYTHON) benches/plots.py --corner tt
+
+# The committed typical table for the logic bench, fitted from the block runs at tt.
+model-table: netlist spiceinit shim
+	$(PYTHON) benches/model.py --corner tt --table pcl/typical_fit.json
 
 test: netlist cosim spiceinit
 	$(PYTHON) -m pytest -q tests

@@ -1,92 +1,207 @@
 #!/usr/bin/env python3
 import argparse
+import csv
+import math
 import re
 import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pcl import loop, measure  # noqa: E402
+from pcl import loop, measure, model, ring  # noqa: E402
 
-N16 = loop.BENCH_N16
-PHASE_ERROR_CYCLES = 3
 LOOP_GAIN = 0.25  # per short window
-TRANSISTOR_NS = 120.0  # ten reference cycles after the loop opens its first window
-SETTLING_NS = 800.0
+START_ATTEMPTS = 3
+WINDOWS = 8
+PRE_WINDOW_SKIP_NS = 2.0
+PRE_WINDOW_LIMIT_PCT = 0.3
+PHASE_ERROR_CYCLES = 3
+MODEL_PHASES = 16
 
 
-def cpu(log):
-    analysis = re.findall(r"Total analysis time \(seconds\) = (\S+)", log)
+def cpu_seconds():
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in used)
+
+
+def analysis(log):
+    seconds = re.findall(r"Total analysis time \(seconds\) = (\S+)", log)
     points = re.findall(r"Transient timepoints = (\d+)", log)
-    return (float(analysis[-1]), int(points[-1])) if analysis and points else (None, None)
+    if not seconds or not points:
+        raise measure.MeasureError("the transistor run's log holds no analysis time or time point count")
+    return float(seconds[-1]), int(points[-1])
+
+
+def corner_fit(run):
+    """(fit, True) from this corner's block benches, or (development fit, False) while one of
+    them cannot run yet; the reason is printed."""
+    try:
+        return model.fit_corner(run), True
+    except (model.FitError, AttributeError) as error:
+        print(f"model fit: the block benches did not fit ({error})")
+        return model.development_fit(run.corner), False
+
+
+def start_codes(run, fit):
+    """Codes for the N16 nearest 15 7/16 whose step keeps fine inside codes 6 to 57 on the model,
+    searched on transistors and moved by sixteenths while the transistors' codes leave that range."""
+    n16 = loop.start_n16(fit)
+    for _ in range(START_ATTEMPTS):
+        target = n16 / 16 * loop.F_REF
+        band, fine, per_code = ring.search(run, target)
+        stepped = loop.step_n16(n16, fine)
+        final = fine + (stepped - n16) / 16 * loop.F_REF / per_code
+        print(f"search N16 = {n16}: band {band}, fine {fine:.3f}, {per_code / 1e6:.2f} MHz a code, "
+              f"step to N16 = {stepped} settles near code {final:.1f}")
+        shift = loop.start_shift(fine, final)
+        if shift == 0:
+            return n16, band, fine, per_code
+        sixteenths = shift * per_code / (loop.F_REF / 16)
+        n16 += math.floor(sixteenths) if sixteenths < 0 else math.ceil(sixteenths)
+    raise RuntimeError(f"no start N within {START_ATTEMPTS} searches keeps fine inside codes "
+                       f"{loop.FINE_LOW} to {loop.FINE_HIGH}")
+
+
+def model_phases():
+    """Start phases that cover every sixteenth of a ring cycle and every Johnson state."""
+    return [(index * 9 / MODEL_PHASES) % 8 for index in range(MODEL_PHASES)]
+
+
+def write_rows(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="closed loop on transistors, in the two-run form")
+    parser = argparse.ArgumentParser(description="closed loop on transistors and the model, in the two-run form")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--windows", type=int, default=WINDOWS, help="windows of the step on transistors")
     args = parser.parse_args()
     run = loop.setup(args.corner)
-    target = N16 / 16 * loop.F_REF
     misses = []
 
-    # TRIM
-    band, fine, per_code = loop.trim(run, target)
-    for trial_band, trial_fine, hertz in run.runs:
-        print(f"trim band {trial_band} fine {trial_fine}: {hertz / 1e9:.4f} GHz")
+    # MODEL FIT
+    fit, fitted = corner_fit(run)
+    if not fitted:
+        misses.append("the model is the development fit, not fitted to this corner's block benches")
+    print(f"model fit: {fit.source or 'block benches at ' + run.corner}")
+    print(f"fit_cpu_s = {cpu_seconds():.1f}")
+
+    # START CODES
+    searched = cpu_seconds()
+    n16, band, fine, per_code = start_codes(run, fit)
     gain = loop.short_gain(per_code, LOOP_GAIN)
-    print(f"target {target / 1e9:.4f} GHz: band {band}, fine {fine:.3f}, {per_code / 1e6:.2f} MHz a code, gain word {gain}")
+    preset = loop.Preset(n16, band, fine, gain, step_n16=loop.step_n16(n16, fine))
+    target = n16 / 16 * loop.F_REF
+    expected = target - (fine - preset.code) * per_code
+    averages = ring.running_averages(run, band, preset.code)
+    state = ring.settled(run, band, preset.code).state
+    searched = cpu_seconds() - searched
+    print(f"start: N16 = {n16}, band {band}, fine {preset.fine_word / 256:.4f} (DAC code {preset.code}), "
+          f"gain word {gain}, step to N16 = {preset.step_n16}")
+    print(f"trim frequency at DAC code {preset.code}: {expected / 1e9:.5f} GHz")
+    print(f"start_cpu_s = {searched:.1f}")
 
     # TRANSISTOR RUN
-    # Started in lock at the trimmed codes; each window must count the ring's own edges and
-    # move fine against its error.
-    in_lock = loop.Preset(N16, band, fine, gain)
-    log, probes = loop.closed_loop(run, in_lock, TRANSISTOR_NS)
-    timeline, columns = measure.read_wrdata(run.folder / "loop.txt", probes)
-    windows = loop.logic_windows(timeline, columns, run.vdd)
-    rings = measure.crossings(timeline, columns["v(xana.ring_clk)"], run.vdd / 2, "rise")
-    refs = measure.crossings(timeline, columns["v(ref_clk)"], run.vdd / 2, "rise")
-    counted = loop.count_mismatches(windows, rings, refs)
-    signs = loop.wrong_corrections(windows, fine, band, N16)
-    seconds, points = cpu(log)
-    print("run 1: ten reference cycles of the closed loop on transistors, pcl_ctrl in d_cosim")
-    for close, count, long_window, code, window_band in windows:
-        print(f"  window closed at {close * 1e9:.1f} ns: count {count}, band {window_band}, fine {code:.4f}")
+    # Every analog block as transistors and pcl_ctrl in d_cosim, in lock with hold_short set;
+    # N steps at the first window.
+    stop_ns = loop.run_length_ns(args.windows)
+    log, probes = loop.closed_loop(run, preset, stop_ns, averages, state)
+    seconds, points = analysis(log)
+    time, columns = measure.read_wrdata(run.folder / "loop.txt", probes)
+    half = run.vdd / 2
+    rings = measure.crossings(time, columns[loop.RING_PROBE], half, "rise")
+    refs = measure.crossings(time, columns[loop.REF_PROBE], half, "rise")
+    windows = loop.logic_windows(time, columns, run.vdd)
+    print(f"run 1: whole analog deck on transistors, pcl_ctrl in d_cosim, {stop_ns:.2f} ns")
+    if not windows:
+        raise RuntimeError("the transistor run closed no window")
+
+    first, _ = loop.window_edges(windows[0], refs)
+    hertz, error = loop.ring_error(time, columns[loop.RING_PROBE], run.vdd, PRE_WINDOW_SKIP_NS * 1e-9,
+                                   refs[first], expected)
+    print(f"  ring from {PRE_WINDOW_SKIP_NS:.1f} to {refs[first] * 1e9:.2f} ns: {hertz / 1e9:.5f} GHz")
+    prescaler = loop.edge_delay(time, columns, run.vdd, loop.RING_PROBE, loop.JOHNSON_PROBES)
+    sampler = loop.edge_delay(time, columns, run.vdd, loop.REF_PROBE, loop.SAMPLE_PROBES)
+    counted = loop.count_mismatches(windows, rings + prescaler, refs, early_s=loop.EARLY_S, late_s=sampler)
+    print(f"  prescaler delay {prescaler * 1e12:.1f} ps, sampler delay {sampler * 1e12:.1f} ps: a state change "
+          f"from {loop.EARLY_S * 1e12:.0f} ps before a reference edge to the sampler's output may fall either side")
+    signs = loop.wrong_corrections(windows, preset.fine_word / 256, band, preset.step_n16)
+    for window in windows:
+        print(f"  window closed at {window.close_s * 1e9:.2f} ns: count {window.count}, band {window.band}, "
+              f"fine {window.fine:.4f}")
+    print(f"pre_window_error_pct = {100 * error:.3f}")
     print(f"transistor_windows = {len(windows)}")
     print(f"transistor_count_misses = {len(counted)}")
     print(f"transistor_sign_misses = {len(signs)}")
-    if seconds is not None:
-        print(f"transistor_cpu_s = {seconds:.1f}")
-        print(f"transistor_timepoints = {points}")
-    if len(windows) < 2:
-        misses.append(f"the transistor run closed {len(windows)} windows, fewer than 2")
-    misses += [f"window at {close * 1e9:.1f} ns counted {count}, the ring gave {truth}" for close, count, truth in counted]
-    misses += [f"window at {close * 1e9:.1f} ns had error {error} and moved {'band' if stepped else 'fine'} by {change:+.4f}"
-               for close, error, change, stepped in signs]
+    print(f"transistor_cpu_s = {seconds:.1f}")
+    print(f"transistor_timepoints = {points}")
+    if abs(error) > PRE_WINDOW_LIMIT_PCT / 100:
+        misses.append(f"the ring ran {100 * error:+.3f}% off the trim before the first window")
+    if len(windows) != args.windows:
+        misses.append(f"the transistor run closed {len(windows)} windows, not {args.windows}")
+    misses += [f"window at {window.close_s * 1e9:.2f} ns counted {window.count}, the ring gave {truth}"
+               for window, truth in counted]
+    misses += [f"window at {window.close_s * 1e9:.2f} ns had error {error} and moved "
+               f"{'band' if stepped else 'fine'} by {change:+.4f}" for window, error, change, stepped in signs]
+    misses += [f"window at {window.close_s * 1e9:.2f} ns left band {band} or codes {loop.FINE_LOW} to "
+               f"{loop.FINE_HIGH} (band {window.band}, fine {window.fine:.2f})" for window in windows
+               if window.band != band or not loop.FINE_LOW <= window.fine <= loop.FINE_HIGH]
+
+    # STEP AGREEMENT
+    start = preset.fine_word / 256
+    transistors = loop.fit_step([window.fine for window in windows], start, loop.WINDOW_S)
+    fits, responses = [], []
+    for phase in model_phases():
+        records = loop.model_step(fit, preset, len(windows), phase)
+        responses.append([loop.quantised(record.fine_word) for record in records])
+        fits.append(loop.fit_step(responses[-1], start, loop.WINDOW_S))
+    taus = np.array([found.tau_s for found in fits])
+    print(f"run 2: the same preset and step on the model, {MODEL_PHASES} start phases, "
+          f"fine codes with four fraction bits")
+    print(f"  transistors: tau {transistors.tau_s * 1e9:.1f} ns, settling to code {transistors.final:.2f}, "
+          f"rms {transistors.rms:.3f} codes")
+    print(f"  model: tau {taus.mean() * 1e9:.1f} ns, {taus.min() * 1e9:.1f} to {taus.max() * 1e9:.1f} ns "
+          f"over start phases, settling to code {np.mean([found.final for found in fits]):.2f}")
+    print(f"transistor_tau_ns = {transistors.tau_s * 1e9:.2f}")
+    print(f"model_tau_ns = {taus.mean() * 1e9:.2f}")
+    print(f"model_tau_spread_pct = {100 * (taus.max() - taus.min()) / 2 / taus.mean():.2f}")
+    agreement = loop.agreement_pct(transistors.tau_s, taus.mean())
+    if fitted:
+        print(f"step_agreement_pct = {agreement:.2f}")
+    else:
+        print(f"  against the development fit the agreement would read {agreement:.2f}%, which is no figure")
+    write_rows(run.folder / "step.csv", ["window", "transistors"] + [f"model_{index}" for index in range(len(fits))],
+               [[index + 1, window.fine] + [response[index] for response in responses]
+                for index, window in enumerate(windows)])
 
     # SETTLING RUN
-    model = loop.fit(run, band, loop.edge_delay(timeline, columns, run.vdd, "v(xana.ring_clk)", ["v(div_clk)"]),
-                     loop.edge_delay(timeline, columns, run.vdd, "v(ref_clk)", ["v(s0)", "v(s1)", "v(s2)", "v(s3)"]))
+    # The model from the trimmed band with fine offset by the integrator's answer to a
+    # 3-cycle error, N held.
     offset = PHASE_ERROR_CYCLES * 16 * gain / 1024
-    preset = loop.Preset(N16, band, max(fine - offset, 0.0), gain)
-    log, probes = loop.behavioural_loop(run, preset, SETTLING_NS, model)
-    timeline, columns = measure.read_wrdata(run.folder / "settling.txt", probes)
-    verdict = loop.judge(timeline, columns, N16, run.vdd, ring="v(ring_clk)", ref="v(ref_source)")
-    print("run 2: settling from a 3-cycle phase error, behavioural ring and dividers fitted at this corner, pcl_ctrl in d_cosim")
-    print(f"  fitted ring: {len(model.fine_points)} fine points at band {band}, {model.band_step_hz / 1e6:.1f} MHz a band,"
-          f" prescaler delay {model.prescaler_delay_s * 1e12:.1f} ps, sampler delay {model.sampler_delay_s * 1e12:.1f} ps")
-    print(f"  preset fine {preset.fine:.3f}, final band {verdict.band} fine {verdict.fine}")
+    settling = loop.Preset(n16, band, max(fine - offset, 0.0), gain, mode=1)
+    records = loop.model_settling(fit, settling)
+    verdict = loop.judge(records, n16)
+    print(f"run 3: settling from a {PHASE_ERROR_CYCLES}-cycle phase error on the model, preset fine "
+          f"{settling.fine_word / 256:.3f}, final band {verdict.band} fine {verdict.fine}")
     print(f"settling_lock_ns = {verdict.lock_ns:.1f}")
     print(f"settling_held_ns = {verdict.held_ns:.1f}")
     print(f"settling_span_error_cycles = {verdict.span_error_cycles:.3f}")
     misses += verdict.reasons
     if verdict.band != band:
         misses.append(f"the settling run moved the band from {band} to {verdict.band}")
+    write_rows(run.folder / "settling.csv", ["time_ns", "mean_hz", "fine_word", "band", "lock"],
+               [[f"{(record.time_s - records[0].time_s) * 1e9:.3f}", f"{record.mean_hz:.1f}", record.fine_word,
+                 record.band, record.lock] for record in records])
 
     for reason in misses:
         print(f"miss: {reason}")
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"bench_cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
+    print(f"bench_cpu_s = {cpu_seconds():.1f}")
     print(f"locked = {int(not misses)}")
 
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import argparse
+import csv
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import matplotlib
@@ -12,57 +12,84 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pcl import loop, measure  # noqa: E402
+from pcl import loop  # noqa: E402
 
 BANDS = (0, 8, 15, 16, 24, 31)
-CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 
 
-def tuning(run, path):
-    points = [(band, code) for band in BANDS for code in CODES]
-    with ThreadPoolExecutor(4) as pool:
-        found = dict(zip(points, pool.map(lambda point: loop.ring_frequency(run, *point), points)))
+def table(path, columns):
+    """{column: array} of every column of a CSV file with a header line; a missing file or
+    one of the named columns missing fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"no {path}: run its bench first")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or any(column not in rows[0] for column in columns):
+        raise SystemExit(f"{path} lacks some of the columns {', '.join(columns)}")
+    return {column: np.array([float(row[column]) for row in rows]) for column in rows[0]}
+
+
+def tuning(corner, source, path):
+    found = table(source, ["band", "code", "hz"])
     figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
     for band in BANDS:
-        axes.plot(CODES, [found[band, code] / 1e9 for code in CODES], marker=".", label=f"band {band}")
+        chosen = found["band"] == band
+        order = np.argsort(found["code"][chosen])
+        axes.plot(found["code"][chosen][order], found["hz"][chosen][order] / 1e9, marker=".", label=f"band {band}")
     axes.axhspan(2.0, 4.0, color="0.9", zorder=0)
     axes.set_xlabel("fine code")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"Ring tuning, schematic, {run.corner}")
+    axes.set_title(f"Ring tuning with the transistor DAC, schematic, {corner}")
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(path)
 
 
-def lock(run, folder, path):
-    half = run.vdd / 2
-    names = ["v(ring_clk)", "v(ref_source)", "v(lock)"] + [f"v(fine{bit})" for bit in range(6)]
-    time, columns = measure.read_wrdata(folder / "settling.txt", names)
-    refs = measure.crossings(time, columns["v(ref_source)"], half, "rise")
-    rings = measure.crossings(time, columns["v(ring_clk)"], half, "rise")
-    counts = measure.true_counts(rings, refs, 16) / 16 * loop.F_REF / 1e9
-    code = sum((columns[f"v(fine{bit})"] > half) << bit for bit in range(6))
+def lock(corner, folder, path):
+    found = table(folder / "settling.csv", ["time_ns", "mean_hz", "fine_word", "lock"])
+    n16 = loop.BENCH_N16
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5, 4), dpi=100)
-    top.plot(refs[16:] * 1e9, counts, drawstyle="steps-post")
-    top.axhline(loop.BENCH_N16 / 16 * loop.F_REF / 1e9, color="0.5", linewidth=0.8)
+    span = 16
+    mean = np.convolve(found["mean_hz"], np.ones(span) / span, mode="valid")
+    top.plot(found["time_ns"][span - 1:], mean / 1e9, drawstyle="steps-post")
+    top.axhline(n16 / 16 * loop.F_REF / 1e9, color="0.5", linewidth=0.8)
     top.set_ylabel("16-cycle mean (GHz)")
-    top.set_title(f"Settling run, behavioural ring fitted at {run.corner}")
-    bottom.plot(time * 1e9, code, linewidth=0.8, label="fine code")
-    bottom.plot(time * 1e9, (columns["v(lock)"] > half) * 40, linewidth=0.8, label="lock")
-    bottom.set_xlabel("time (ns)")
+    top.set_title(f"Settling run on the model, {corner}")
+    bottom.plot(found["time_ns"], found["fine_word"] / 256, linewidth=0.8, label="fine code")
+    bottom.plot(found["time_ns"], found["lock"] * 40, linewidth=0.8, label="lock")
+    bottom.set_xlabel("time from the preset (ns)")
     bottom.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(path)
 
 
+def step(corner, folder, path):
+    found = table(folder / "step.csv", ["window", "transistors", "model_0"])
+    models = [name for name in found if name.startswith("model_")]
+    figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
+    for index, name in enumerate(models):
+        axes.plot(found["window"], found[name], color="0.7", linewidth=0.8, label="model" if index == 0 else None)
+    axes.plot(found["window"], found["transistors"], marker="o", label="transistors")
+    axes.set_xlabel("window after the step of N")
+    axes.set_ylabel("fine code")
+    axes.set_title(f"Step of one whole N with hold_short, {corner}")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def main():
-    parser = argparse.ArgumentParser(description="tuning and lock plots for the documents")
+    parser = argparse.ArgumentParser(description="tuning, step and lock plots for the documents")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--loop-folder", type=Path, help="run folder of the loop bench")
+    parser.add_argument("--tuning-table", type=Path, help="band, code and Hz table of the tuning bench")
     args = parser.parse_args()
-    run = loop.setup(args.corner, ROOT / "build" / "plots" / args.corner)
-    tuning(run, ROOT / "doc" / f"tuning_{args.corner}.png")
-    lock(run, args.loop_folder or ROOT / "build" / "loop" / args.corner, ROOT / "doc" / f"lock_{args.corner}.png")
+    folder = args.loop_folder or ROOT / "build" / "loop" / args.corner
+    tuning(args.corner, args.tuning_table or ROOT / "build" / "tuning" / f"{args.corner}_w1" / "tuning.csv",
+           ROOT / "doc" / f"tuning_{args.corner}.png")
+    step(args.corner, folder, ROOT / "doc" / f"step_{args.corner}.png")
+    lock(args.corner, folder, ROOT / "doc" / f"lock_{args.corner}.png")
 
 
 if __name__ == "__main__":

@@ -98,3 +98,73 @@ Second reading
      - blocks ``loop_bw_short``
      - The gain is measured between fine 0 and 63 after the DAC settles, which halves the relative error. The bandwidth rows are to be taken at the highest gain that any start phase can give.
      - the gain step in ``pcl_sequencer`` (fine 0 and 63, with the span raised by one count so a short count never raises the gain); ``model`` bandwidth rows at the highest gain any start phase gives (pending)
+
+Second review: the first loop on transistors
+--------------------------------------------
+
+The first loop was read at its landing, with waveforms from a copy of its transistor run at tt and ring runs with and without the transistor DAC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 15
+     - Tuning and the trim read about 0.6% high, because the ring bench drove ``v_fine`` from an ideal source and read 2 to 6 ns after the kick (band 27, code 42, tt: 3.849 GHz there, 3.826 GHz settled on the transistor DAC).
+     - understates margins, biases the trim
+     - Every ring figure that feeds a row, the trim or the model's fit comes from ``pcl/ring.py``: the transistor DAC and offset divider, codes through the kit cells, read after the slow nodes settle or started from a settled snapshot.
+     - ``tuning``, ``droop``, ``power``, ``model`` (block fits) and the ``loop`` trim at every corner
+   * - 16
+     - ``v_fine`` carried 38 to 50 mV peak to peak at three times the ring frequency, about 4 LSB, since the DAC's 100 fF output capacitor was small against the fine arrays' coupling, and the DAC bench had no fine arrays as load.
+     - moves the tuning curve, jitter risk
+     - Output capacitor 850 fF, string 64 x 400 Ohm, wider switches, so the loaded settling stays fast.
+     - ``dac`` bench with the ring running at the 4 GHz codes: ``dac_ripple_lsb`` (at most 1 LSB, every corner) and ``dac_tau_ns`` (at most 10 ns, tt)
+   * - 17
+     - Slow nodes after the start: ``v_offa`` moved 12 mV and relaxed over more than 50 ns, ``v_fine`` and the gate bias over 11 to 15 ns, so the transistor run started near lock ran 1.5% slow and drifted.
+     - blocks ``model_agreement``, weakens the count check
+     - A stiffer offset divider (8.8 uW, 0.5 pF on each offset). The loop deck no longer starts with ``uic``, which left every MOS capacitor uncharged; it solves its operating point with every slow node held at its settled value, and checks the ring against the trim before the first window.
+     - ``loop``: the pre-window frequency check and ``step_agreement_pct`` at each corner
+   * - 18
+     - The logic testbench's ring was hand-made (fine span 14% of f in every band, a 10 ns DAC pole, 5.8 to 22 ring cycles a reference cycle), so its cold starts said little about this ring.
+     - ``cold_start``, bandwidths unproven
+     - One fitted model, ``pcl/model.py``, drives the Verilator build of ``pcl_ctrl`` through a C shim. The C++ testbench and its ring are gone.
+     - ``model`` rows at each corner; ``logic`` on the committed typical table
+   * - 19
+     - The counters cross into the ref domain as binary words, safe only by the phase rule's two-cycle margin, which clock-tree insertion delay and clock-to-output eat into at the fastest band searched.
+     - silent wrong counts after layout
+     - The flow is to report the margin at its slow and fast corners, and the model is to take its div delay.
+     - not yet: the model prints the margin with an estimated 150 ps div delay; the ``flow`` bench is pending
+   * - 20
+     - A transistor nanosecond of the whole deck costs about 8.7 s of CPU, so separate transistor runs for the counts, the step and N = 10 11/16 would take CI past 30 minutes.
+     - costs CI time
+     - One transistor run a corner carries the count and sign windows and the step.
+     - CPU time of every bench at every corner recorded in the README
+   * - 21
+     - A +1/2 step of N rails fine at ss (trimmed at 62.3) and steps the band, and at tt moves only 8.4 codes, where a single 1/e crossing resolves 19 ns of a 60 ns time constant.
+     - blocks ``model_agreement``
+     - A step of one whole N toward the middle of the fine range, and a time constant fitted by least squares over every window's fine code.
+     - ``loop``: ``step_agreement_pct`` at each corner
+   * - 22
+     - Ten transistor reference cycles already cost 792 to 1397 s at ff, so a step run 100 ns later would take one corner past 30 minutes.
+     - CI fails
+     - The step is taken at the first window, about 10 ns after a settled start.
+     - ``loop`` CPU recorded in the README
+   * - 23
+     - ``go`` to an empty point runs a full calibration, so a relock figure that includes it fails 400 ns by definition.
+     - ``relock`` fails
+     - ``relock_ns`` is taken over the twelve ordered pairs of stored points. The empty point counts as a cold start.
+     - ``model``: ``relock_ns``; ``logic``: the empty-point case
+   * - 24
+     - The logic truncates the fine word to the DAC's code, so a 0.3% check against the target fails whenever the trim's fraction passes about 0.8.
+     - ``lock_tt``, ``lock_all`` flip with the trim
+     - The ring is judged against the trim's own frequency at the whole code the DAC receives.
+     - ``loop`` pre-window check
+   * - 25
+     - The ring with the transistor DAC cost over 10 CPU-minutes for 6 ns against 1.4 s on an ideal source, and a one-code gain slope carries the DAC's DNL.
+     - CI fails, gain ratio noisy
+     - The cost came from ngspice's default sparse solver failing to converge at the static kit buffers; decks with the transistor DAC use KLU. The gain is taken over segments of several codes.
+     - ``tuning`` CPU recorded in the README

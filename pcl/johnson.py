@@ -16,6 +16,22 @@ def next_state(state):
     return ((state << 1) & 0b1110) | d0
 
 
+def start_levels(state, prescaler, outputs):
+    """{node: level as a share of the supply} that holds pcl_prescaler in state with its clock low.
+
+    prescaler is the instance path with its dot, outputs the nets on j0..j3. Stage 1 holds ~D,
+    stage 2 is precharged and stage 3 holds ~Q. The parent's names must be used for q and qb,
+    since an .ic on the flop's own port names is ignored."""
+    j = [(state >> k) & 1 for k in range(4)]
+    d = [(1 - j[3]) & (j[1] | (1 - j[2])), j[0], j[1], j[2]]
+    levels = {}
+    for k in range(4):
+        flop = f"{prescaler}xstage{k}."
+        levels.update({flop + "n1": 1 - d[k], flop + "n2": 1, flop + "n3": 1 - j[k], flop + "mid3": 0,
+                       outputs[k]: j[k], f"{prescaler}qb{k}": 1 - j[k]})
+    return levels
+
+
 def legal_successor(state):
     return LEGAL_CYCLE[(LEGAL_CYCLE.index(state) + 1) % len(LEGAL_CYCLE)]
 

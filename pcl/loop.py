@@ -1,17 +1,16 @@
 import math
 import os
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
-from . import kit, measure, ngspice
+from . import kit, measure, model, ngspice
 
 F_REF = 250e6
 BENCH_N16 = 247  # N = 15 7/16
 STEP = "5p"  # about 50 steps a cycle at 4 GHz
-TRIM_STEPS = 4
 PRESCALER_CLOCK_LOAD = "2f"  # four TSPC clock inputs, 36 fins
 LEVELS = ("pcl_ring", "pcl_prescaler", "pcl_sampler", "pcl_analog")
 KIT_CELLS = ("INVx1_ASAP7_75t_R", "BUFx2_ASAP7_75t_R")
@@ -43,174 +42,56 @@ def setup(corner=None, folder=None):
     return Setup(corner, kit.corners()[corner]["vdd"], folder, header, netlist)
 
 
-def preamble(run, title):
-    levels = "\n".join(f".include {kit.ROOT / 'spice' / level}.sp" for level in LEVELS)
-    return f"""* {title}
-.include {run.header}
-.include {run.netlist}
-{levels}
-.param wire=1
-* The prescaler's sub-fF dynamic nodes abort the run at the default truncation tolerance,
-* and its off stacks float at -40 C.
-.option method=trap trtol=1 chgtol=1e-16 rshunt=1e10
-vsupply supply 0 {run.vdd}
-rsupply supply vtile 0.5
-vground vss 0 0
-vref ref_source 0 pulse(0 {run.vdd} 20p 20p 20p 1.98n 4n)
-rref ref_source ref_in 100
-xana ref_in band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5
-+ ref_clk div_clk s0 s1 s2 s3 clk_out vtile vss pcl_analog
-cspine clk_out vss {{20f*cscale}}
-"""
-
-
-def start_conditions(vdd, band, fine):
-    """Slow nodes start at their running values and the ring at mid-rail, and a kick starts it.
-
-    The operating point is not used: with the prescaler's dynamic nodes it fails at some bands and corners."""
-    volts = {"xana.v_offa": 0.2 * vdd, "xana.v_offb": 690 / 700 * vdd, "xana.v_fine": vdd * int(fine) / 64,
-             "vtile": vdd, "xana.xring.n1": vdd / 2, "xana.xring.n2": vdd / 2, "xana.xring.n3": vdd / 2}
-    for stage in (1, 2, 3):
-        volts[f"xana.xring.xf{stage}.gate_a"] = volts["xana.v_offa"]
-        volts[f"xana.xring.xf{stage}.gate_b"] = volts["xana.v_offb"]
-        for bit in range(5):
-            volts[f"xana.xring.xb{stage}.bot{bit}"] = vdd * ((band >> bit) & 1)
-    return (".ic " + " ".join(f"v({node})={value:.4f}" for node, value in volts.items()) + "\n"
-            "ikick 0 xana.xring.n1 pulse(0 200u 10p 5p 5p 20p 1)\n")
-
-
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-# TRIM
+# REFERENCE
+# The register master needs ten reference edges from reset to the preset. They come at
+# 2 GHz, so the first window opens about 9 ns into the run; every edge from the one that
+# takes the preset onward is 4 ns from the last, so every window spans exactly 16 ns.
 
-def ring_frequency(run, band, fine, stop_ns=6.0):
-    """Mean ring frequency at fixed codes, the band through the kit inverters and v_fine at the DAC's tap.
-
-    The ring stands alone here, since the fine array's bias nodes and the DAC output take about
-    40 ns to recover from the whole deck's start-up (see the design notes). The operating point
-    sets every slow node, and a kick starts the ring."""
-    name = f"trim_b{band}_f{fine}"
-    sources = [f"vband{i} band{i} 0 {bit * run.vdd}" for i, bit in enumerate(bits(band, 5))]
-    sources += [f"xbinv{i} vss vtile band{i} sw{i} INVx1_ASAP7_75t_R" for i in range(5)]
-    deck = f"""* peptileclock ring at band {band} fine {fine}
-.include {run.header}
-.include {run.netlist}
-.include {kit.ROOT / 'spice' / 'pcl_ring.sp'}
-.param wire=1
-.option method=trap
-vsupply vtile 0 {run.vdd}
-vground vss 0 0
-vfine v_fine 0 {run.vdd * fine / 64:.6f}
-xoff vtile v_offa v_offb vss pcl_offset_div
-xring sw0 sw1 sw2 sw3 sw4 v_fine v_offa v_offb ring_clk clk_out vtile vss pcl_ring
-cprescaler ring_clk vss {{{PRESCALER_CLOCK_LOAD}*cscale}}
-cspine clk_out vss {{20f*cscale}}
-ikick 0 xring.n1 pulse(0 200u 10p 5p 5p 20p 1)
-""" + "\n".join(sources) + f"""
-.save v(ring_clk)
-.tran {STEP} {stop_ns}n
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-run
-wrdata {name}.txt v(ring_clk)
-.endc
-.end
-"""
-    ngspice.run(deck, run.folder, name)
-    time, columns = measure.read_wrdata(run.folder / f"{name}.txt", ["v(ring_clk)"])
-    keep = time > 2e-9
-    frequency = measure.frequency(time[keep], columns["v(ring_clk)"][keep], run.vdd / 2)
-    run.runs.append((band, fine, frequency))
-    return frequency
+PREAMBLE_EDGES = 10
+PREAMBLE_PERIOD_NS = 0.5
+REFERENCE_PERIOD_NS = 1e9 / F_REF
+FIRST_EDGE_NS = 0.25
+RESET_RELEASE_NS = 0.5  # between the first and second edges
+EDGE_NS = 0.02
+PRESET_EDGE = PREAMBLE_EDGES        # index of the edge at which the logic takes the preset
+FIRST_CLOSE_EDGE = PRESET_EDGE + 7  # three edges of pause, then a 4-cycle window
+READ_DELAY_NS = 0.5
 
 
-def trim(run, target_hz):
-    """Band by the logic's rule (keep a bit when the ring is at or below target), then fine by interpolation."""
-    band = 0
-    for bit in reversed(range(5)):
-        trial = band | (1 << bit)
-        if ring_frequency(run, trial, 32) <= target_hz:
-            band = trial
-    low, high = both(run, band, 0, 63)
-    if high <= low:
-        raise RuntimeError(f"fine control does not raise the frequency at band {band}: {low:.4g} to {high:.4g} Hz")
-    if not low <= target_hz <= high:
-        raise RuntimeError(f"band {band} spans {low:.4g} to {high:.4g} Hz and misses the target {target_hz:.4g} Hz")
-
-    # Secant steps on the measured curve until two neighbouring codes straddle the target.
-    for _ in range(TRIM_STEPS):
-        measured = {fine: hertz for trial, fine, hertz in run.runs if trial == band}
-        below = max(fine for fine, hertz in measured.items() if hertz <= target_hz)
-        above = min(fine for fine, hertz in measured.items() if hertz > target_hz and fine > below)
-        if above == below + 1:
-            f_below, f_above = measured[below], measured[above]
-            return band, below + (target_hz - f_below) / (f_above - f_below), f_above - f_below
-        guess = below + (target_hz - measured[below]) / (measured[above] - measured[below]) * (above - below)
-        first = min(max(int(guess), below), above - 2) if above - below > 2 else below
-        both(run, band, *sorted({first, first + 1} - set(measured)) or (first,))
-    raise RuntimeError(f"no two neighbouring fine codes straddle {target_hz:.4g} Hz after {TRIM_STEPS} steps")
+def edge_time_ns(index):
+    if index < PREAMBLE_EDGES:
+        return FIRST_EDGE_NS + PREAMBLE_PERIOD_NS * index
+    return FIRST_EDGE_NS + PREAMBLE_PERIOD_NS * (PREAMBLE_EDGES - 1) + REFERENCE_PERIOD_NS * (index - PREAMBLE_EDGES + 1)
 
 
-def both(run, band, *codes):
-    with ThreadPoolExecutor(2) as pool:
-        return list(pool.map(lambda fine: ring_frequency(run, band, fine), codes))
+def reference_source(vdd, stop_ns):
+    edges = []
+    while not edges or edges[-1] < stop_ns:
+        edges.append(edge_time_ns(len(edges)))
+    points = [(0.0, 0.0)]
+    for index, rise in enumerate(edges):
+        high = (edge_time_ns(index + 1) - rise) / 2
+        points += [(rise - EDGE_NS / 2, 0.0), (rise + EDGE_NS / 2, vdd),
+                   (rise + high - EDGE_NS / 2, vdd), (rise + high + EDGE_NS / 2, 0.0)]
+    lines = [" ".join(f"{time:.4f}n {volts:g}" for time, volts in points[i:i + 8]) for i in range(0, len(points), 8)]
+    return "vref ref_source 0 pwl(" + "\n+ ".join(lines) + ")\n"
 
 
-# CLOSED LOOP
-
-COSIM = kit.ROOT / "build" / "cosim" / "pcl_cosim.so"
-INPUTS = ["ref_clk", "div_clk", "rst_n", "s3", "s2", "s1", "s0"]
-OUTPUTS = ([f"band{i}" for i in reversed(range(5))] + [f"fine{i}" for i in reversed(range(6))] + ["lock", "lol", "cal_fail"]
-           + ["window_long", "window_toggle"] + [f"count{i}" for i in reversed(range(10))] + [f"fraction{i}" for i in range(7, 3, -1)])
+def run_length_ns(windows):
+    """Stop time that shows the first `windows` windows of the preset start."""
+    return edge_time_ns(FIRST_CLOSE_EDGE + 4 * (windows - 1)) + READ_DELAY_NS + 0.5
 
 
-def closed_loop(run, preset, stop_ns):
-    """Transistor deck with pcl_ctrl in d_cosim; preset holds the register master's words."""
-    if not COSIM.is_file():
-        raise RuntimeError(f"no {COSIM.relative_to(kit.ROOT)}: run `make cosim` first")
-    (run.folder / "pcl_preset.hex").write_text("".join(f"{word:x}\n" for word in preset.words()))
-    high, threshold = run.vdd, run.vdd / 2
-    digital_in = " ".join(f"d_{name}" for name in INPUTS)
-    digital_out = " ".join(f"d_{name}" for name in OUTPUTS)
-    analog_out = " ".join(OUTPUTS)
-    deck = preamble(run, f"peptileclock closed loop at N16 = {preset.n16}")
-    deck += f"""vreset reset_source 0 pwl(0 0 2n 0 2.02n {high})
-rreset reset_source rst_n 100
-creset rst_n vss {{1f*cscale}}
-.model to_logic adc_bridge(in_low={threshold - 0.05 * high:.4f} in_high={threshold + 0.05 * high:.4f} rise_delay=10p fall_delay=10p)
-.model from_logic dac_bridge(out_low=0 out_high={high} out_undef={threshold} t_rise=10p t_fall=10p)
-.model control d_cosim(simulation="{COSIM}")
-abridge_in [{' '.join(INPUTS)}] [{digital_in}] to_logic
-actrl [{digital_in}] [{digital_out}] control
-abridge_out [{digital_out}] [{analog_out}] from_logic
-"""
-    deck += "".join(f"cload_{name} {name} vss {{0.15f*cscale*wire}}\n" for name in OUTPUTS[11:])
-    deck += start_conditions(run.vdd, preset.band, preset.fine)
-    probes = "v(xana.ring_clk) v(ref_clk) v(div_clk) v(s0) v(s1) v(s2) v(s3) " + " ".join(f"v({name})" for name in OUTPUTS)
-    deck += f""".save {probes}
-.tran {STEP} {stop_ns}n uic
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-run
-rusage everything
-wrdata loop.txt {probes}
-.endc
-.end
-"""
-    text = ngspice.run(deck, run.folder, "loop")
-    return text, probes.split()
+# PRESET AND STEP
 
-
-def short_gain(per_code_hz, loop_gain):
-    """Gain word: 1024 times the fine codes moved per 1/16 cycle of short-window error."""
-    codes_per_sixteenth = loop_gain / (16 * (4 / F_REF) * per_code_hz)
-    return max(1, min(1023, round(1024 * codes_per_sixteenth)))
+FINE_MIDDLE = 31.5
+FINE_LOW, FINE_HIGH = 6, 57  # 10 to 90% of the DAC's range
+CODE_MARGIN = 1.0
+STEP_CYCLE = 5  # the master's first cycle after its CTRL write, so the new target lands with the preset
 
 
 @dataclass
@@ -219,100 +100,368 @@ class Preset:
     band: int
     fine: float
     gain: int
-    mode: int = 1
+    mode: int = 2  # preset start with hold_short
+    step_n16: int = None
+
+    @property
+    def fine_word(self):
+        return min(int(round(self.fine * 256)), 0x3fff)
+
+    @property
+    def code(self):
+        """Whole code the DAC receives, since the logic truncates the fine word."""
+        return self.fine_word >> 8
 
     def words(self):
-        return [self.mode, self.n16, self.band, int(round(self.fine * 256)), self.gain]
+        words = [self.mode, self.n16, self.band, self.fine_word, self.gain]
+        if self.step_n16 is not None:
+            words += [STEP_CYCLE, self.step_n16]
+        return words
 
 
-# BEHAVIOURAL LOOP
-
-@dataclass
-class Fit:
-    """Ring and dividers as the transistor runs of this corner measured them."""
-    band: int
-    fine_points: list      # (code, Hz) at the trimmed band, rising codes
-    band_step_hz: float
-    prescaler_delay_s: float
-    sampler_delay_s: float
-    dac_tau_s: float = 5e-9
+def step_n16(n16, fine):
+    """One whole N toward the middle of the fine range."""
+    return n16 - 16 if fine >= FINE_MIDDLE else n16 + 16
 
 
-def fit(run, band, prescaler_delay_s, sampler_delay_s):
-    points = sorted({fine: hertz for trial, fine, hertz in run.runs if trial == band}.items())
-    searched = sorted({trial: hertz for trial, fine, hertz in run.runs if fine == 32}.items())
-    if len(points) < 2 or len(searched) < 2:
-        raise RuntimeError("the trim left too few points to fit the ring")
-    slope = np.polyfit([trial for trial, _ in searched], [hertz for _, hertz in searched], 1)[0]
-    return Fit(band, points, float(slope), prescaler_delay_s, sampler_delay_s)
+def start_shift(start_code, final_code):
+    """Codes to move the start by so that the start and the settled code of the step both sit
+    inside the fine gain's range with a code to spare, 0 when they already do."""
+    low, high = min(start_code, final_code), max(start_code, final_code)
+    if high - low > FINE_HIGH - FINE_LOW - 2 * CODE_MARGIN:
+        raise ValueError(f"the step moves fine from {start_code:.2f} to {final_code:.2f}, "
+                         f"wider than codes {FINE_LOW} to {FINE_HIGH}")
+    if high > FINE_HIGH - CODE_MARGIN:
+        return FINE_HIGH - CODE_MARGIN - high
+    if low < FINE_LOW + CODE_MARGIN:
+        return FINE_LOW + CODE_MARGIN - low
+    return 0.0
 
 
-def behavioural_loop(run, preset, stop_ns, model):
-    """The same logic around the fitted ring (piecewise linear in fine, linear in band), DAC pole,
-    Johnson counter and sampler."""
+MODEL_MARGIN = 3.0  # codes, for the model's own offset from the transistor ring
+N16_RANGE = (128, 256)
+
+
+def start_n16(fit, n16=BENCH_N16, reach=48):
+    """The N16 nearest to n16 whose start and stepped codes both sit inside the fine gain's
+    range on the model, with MODEL_MARGIN to spare, so the search on transistors lands there."""
+    for candidate in sorted(range(n16 - reach, n16 + reach + 1), key=lambda value: (abs(value - n16), value)):
+        target = candidate / 16 * F_REF
+        band = fit.band_for(target)
+        start = fit.code_for(band, target)
+        stepped = step_n16(candidate, start)
+        if not (N16_RANGE[0] <= candidate <= N16_RANGE[1] and N16_RANGE[0] <= stepped <= N16_RANGE[1]):
+            continue
+        final = fit.code_for(band, stepped / 16 * F_REF)
+        if FINE_LOW + MODEL_MARGIN <= min(start, final) and max(start, final) <= FINE_HIGH - MODEL_MARGIN:
+            return candidate
+    raise ValueError(f"no N16 within {reach} of {n16} keeps the step inside codes {FINE_LOW} to {FINE_HIGH}")
+
+
+def short_gain(per_code_hz, loop_gain):
+    """Gain word: 1024 times the fine codes moved per 1/16 cycle of short-window error."""
+    codes_per_sixteenth = loop_gain / (16 * (4 / F_REF) * per_code_hz)
+    return max(1, min(1023, round(1024 * codes_per_sixteenth)))
+
+
+# CLOSED LOOP ON TRANSISTORS
+
+COSIM = kit.ROOT / "build" / "cosim" / "pcl_cosim.so"
+INPUTS = ["ref_clk", "div_clk", "rst_n", "s3", "s2", "s1", "s0"]
+OUTPUTS = ([f"band{i}" for i in reversed(range(5))] + [f"fine{i}" for i in reversed(range(6))] + ["lock", "lol", "cal_fail"]
+           + ["window_long", "window_toggle"] + [f"count{i}" for i in reversed(range(10))] + [f"fraction{i}" for i in range(7, 3, -1)])
+STAGES = (1, 2, 3)
+SLOW_NODES = (["v_offa", "v_offb", "v_fine"] + [f"xring.xf{stage}.gate_{side}" for stage in STAGES for side in "ab"]
+              + [f"xring.xb{stage}.bot{bit}" for stage in STAGES for bit in range(5)])
+RING_PROBE = "v(xana.ring_clk)"
+REF_PROBE = "v(ref_clk)"
+JOHNSON_PROBES = ["v(xana.j0)", "v(xana.j1)", "v(xana.j2)", "v(div_clk)"]
+SAMPLE_PROBES = ["v(s0)", "v(s1)", "v(s2)", "v(s3)"]
+PORT_NODES = ("clk_out", "vtile")  # nets of pcl_analog's ports carry the top level's names
+
+
+def start_conditions(vdd, band, code, averages, state=None):
+    """.ic lines: slow nodes at their running averages, code lines at their levels, and the ring
+    nodes and fine-array gates at one instant of a settled ring run, so the ring runs on at once.
+
+    Without state the ring starts at mid-rail with a kick."""
+    missing = [node for node in SLOW_NODES if node not in averages]
+    if missing:
+        raise ValueError(f"no running average for {', '.join(missing)}")
+    volts = {node: float(value) for node, value in averages.items()}
+    volts["vtile"] = vdd
+    volts.update({f"d{i}": vdd * bit for i, bit in enumerate(bits(code, 6))})
+    volts.update({f"sw{i}": vdd * (1 - bit) for i, bit in enumerate(bits(band, 5))})
+    if state:
+        volts.update({node: float(value) for node, value in state.items()})
+        kick = ""
+    else:
+        volts.update({f"xring.n{stage}": vdd / 2 for stage in STAGES})
+        kick = "ikick 0 xana.xring.n1 pulse(0 200u 10p 5p 5p 20p 1)\n"
+    names = {node: node if node in PORT_NODES else f"xana.{node}" for node in volts}
+    return ".ic " + " ".join(f"v({names[node]})={value:.6f}" for node, value in volts.items()) + "\n" + kick
+
+
+def closed_loop(run, preset, stop_ns, averages, state=None, name="loop"):
+    """Whole analog deck on transistors with pcl_ctrl in d_cosim; returns (log, probes)."""
     if not COSIM.is_file():
         raise RuntimeError(f"no {COSIM.relative_to(kit.ROOT)}: run `make cosim` first")
     (run.folder / "pcl_preset.hex").write_text("".join(f"{word:x}\n" for word in preset.words()))
     high, threshold = run.vdd, run.vdd / 2
-    band_sum = " + ".join(f"v(band{i})*{1 << i}" for i in range(5))
-    fine_sum = " + ".join(f"v(fine{i})*{1 << i}" for i in range(6))
-    table = ", ".join(f"{code}, {hertz / 1e9:.6f}" for code, hertz in model.fine_points)
-    flop_delay = f"{model.prescaler_delay_s * 1e12:.1f}p"
-    sample_delay = f"{model.sampler_delay_s * 1e12:.1f}p"
-    deck = f"""* peptileclock behavioural loop at N16 = {preset.n16}
-vref ref_source 0 pulse(0 {high} 20p 20p 20p 1.98n 4n)
-vreset rst_n 0 pwl(0 0 2n 0 2.02n {high})
+    levels = "\n".join(f".include {kit.ROOT / 'spice' / level}.sp" for level in LEVELS)
+    probes = ([RING_PROBE, REF_PROBE] + JOHNSON_PROBES + SAMPLE_PROBES + [
+               "v(xana.v_fine)", "v(xana.v_offa)", "v(xana.v_offb)"] + [f"v({line})" for line in OUTPUTS])
+    deck = f"""* peptileclock closed loop at N16 = {preset.n16}, stepped to {preset.step_n16}
+.include {run.header}
+.include {run.netlist}
+{levels}
+.param wire=1
+* The prescaler's sub-fF dynamic nodes abort the run at the default truncation tolerance,
+* and its off stacks float at -40 C. SPARSE takes about 11 Newton iterations a time point
+* on the kit cells that sit static, KLU about 3.
+.option method=trap klu trtol=1 chgtol=1e-16 rshunt=1e10
+
+* SUPPLY AND REFERENCE
+vsupply supply 0 {run.vdd}
+rsupply supply vtile 0.5
+vground vss 0 0
+{reference_source(high, stop_ns)}rref ref_source ref_in 100
+vreset reset_source 0 pwl(0 0 {RESET_RELEASE_NS - 0.01:.2f}n 0 {RESET_RELEASE_NS + 0.01:.2f}n {high})
+rreset reset_source rst_n 100
+creset rst_n vss {{1f*cscale}}
+
+* ANALOG
+xana ref_in band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5
++ ref_clk div_clk s0 s1 s2 s3 clk_out vtile vss pcl_analog
+cspine clk_out vss {{20f*cscale}}
+
+* CONTROLLER
 .model to_logic adc_bridge(in_low={threshold - 0.05 * high:.4f} in_high={threshold + 0.05 * high:.4f} rise_delay=10p fall_delay=10p)
 .model from_logic dac_bridge(out_low=0 out_high={high} out_undef={threshold} t_rise=10p t_fall=10p)
-.model control d_cosim(simulation="{COSIM}")
-.model flop d_dff(clk_delay={flop_delay} set_delay=20p reset_delay=20p rise_delay=1p fall_delay=1p)
-.model sample d_dff(clk_delay={sample_delay} set_delay=20p reset_delay=20p rise_delay=1p fall_delay=1p)
-.model gate_and d_and(rise_delay=1p fall_delay=1p)
-.model gate_or d_or(rise_delay=1p fall_delay=1p)
-.model oscillator d_osc(cntl_array=[0 10] freq_array=[0 10e9] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
-abridge_in [ref_source rst_n] [d_ref_clk d_rst_n] to_logic
-
-* ring in GHz, fine through the DAC pole
-* The codes read 0 until the logic's first event, so the control is held above 0.5 GHz.
-bfine fine_code 0 v = ({fine_sum})/{high}
-rdac fine_code fine_filtered {model.dac_tau_s * 1e12:.1f}
-cdac fine_filtered 0 1p
-bcontrol control_ghz 0 v = max(0.5, pwl(v(fine_filtered), {table}) + (({band_sum})/{high} - {model.band})*{model.band_step_hz / 1e9:.6f})
-aring control_ghz d_ring oscillator
-
-* Johnson counter, self-correcting
-aj0 d_d0 d_ring NULL NULL d_j0 d_j0b flop
-aj1 d_j0 d_ring NULL NULL d_j1 d_j1b flop
-aj2 d_j1 d_ring NULL NULL d_j2 d_j2b flop
-aj3 d_j2 d_ring NULL NULL d_div_clk d_j3b flop
-aor [d_j1 d_j2b] d_rescue gate_or
-aand [d_j3b d_rescue] d_d0 gate_and
-
-* sampler
-as0 d_j0 d_ref_clk NULL NULL d_s0 NULL sample
-as1 d_j1 d_ref_clk NULL NULL d_s1 NULL sample
-as2 d_j2 d_ref_clk NULL NULL d_s2 NULL sample
-as3 d_div_clk d_ref_clk NULL NULL d_s3 NULL sample
-
-actrl [{' '.join(f'd_{name}' for name in INPUTS)}] [{' '.join(f'd_{name}' for name in OUTPUTS)}] control
-abridge_out [{' '.join(f'd_{name}' for name in OUTPUTS)}] [{' '.join(OUTPUTS)}] from_logic
-abridge_ring [d_ring] [ring_clk] from_logic
-.ic v(fine_filtered)={int(preset.fine)}
-.tran 5p {stop_ns}n
+* The outputs follow each reference edge by 10 ps rather than d_cosim's default of 1 ns.
+.model control d_cosim(delay=10p simulation="{COSIM}")
+abridge_in [{' '.join(INPUTS)}] [{' '.join(f'd_{line}' for line in INPUTS)}] to_logic
+actrl [{' '.join(f'd_{line}' for line in INPUTS)}] [{' '.join(f'd_{line}' for line in OUTPUTS)}] control
+abridge_out [{' '.join(f'd_{line}' for line in OUTPUTS)}] [{' '.join(OUTPUTS)}] from_logic
+{''.join(f"cload_{line} {line} vss {{0.15f*cscale*wire}}{chr(10)}" for line in OUTPUTS[11:])}
+* START
+* The operating point is solved with these nodes held. A uic start would begin every OSDI
+* device with zero charge, and each fine-array gate would jump by about 0.35 V.
+{start_conditions(run.vdd, preset.band, preset.code, averages, state)}
+.save {' '.join(probes)}
+.tran {STEP} {stop_ns:g}n
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 run
-wrdata settling.txt v(ring_clk) v(ref_source) {' '.join(f'v({name})' for name in OUTPUTS)}
+rusage everything
+wrdata {name}.txt {' '.join(probes)}
 .endc
 .end
 """
-    text = ngspice.run(deck, run.folder, "behavioural")
-    return text, ["v(ring_clk)", "v(ref_source)"] + [f"v({name})" for name in OUTPUTS]
+    log = ngspice.run(deck, run.folder, name)
+    if "non-existent" in log:
+        raise ngspice.SimulationError(f"an .ic line of {name}.sp names a node the deck lacks")
+    return log, probes
 
 
-# JUDGEMENT
+# WINDOWS
+
+WINDOW_DELAY = 3  # reference edges from a window's last sample to the edge that closes it
+
+
+@dataclass
+class Window:
+    close_s: float
+    count: int
+    long: bool
+    fine: float  # integrator code with four fraction bits, after this window's correction
+    band: int
+
+
+def word(columns, prefix, bits_read, index, half):
+    return sum(int(columns[f"v({prefix}{bit})"][index] > half) << bit for bit in bits_read)
+
+
+def logic_windows(time, columns, vdd, read_delay_s=READ_DELAY_NS * 1e-9):
+    """Every window the logic closed, read a little after its toggle flips."""
+    half = vdd / 2
+    toggle = columns["v(window_toggle)"] > half
+    flips = np.flatnonzero(toggle[1:] != toggle[:-1]) + 1
+    found = []
+    for flip in flips:
+        index = int(np.searchsorted(time, time[flip] + read_delay_s))
+        if index >= time.size:
+            raise measure.MeasureError(f"the run ends within {read_delay_s * 1e9:.1f} ns of the window "
+                                       f"closed at {time[flip] * 1e9:.2f} ns")
+        fine = word(columns, "fine", range(6), index, half) + (word(columns, "fraction", range(4, 8), index, half) >> 4) / 16
+        found.append(Window(float(time[flip]), word(columns, "count", range(10), index, half),
+                            bool(columns["v(window_long)"][index] > half), fine, word(columns, "band", range(5), index, half)))
+    return found
+
+
+def window_edges(window, ref_rises, delay=WINDOW_DELAY):
+    """(first, last) reference edge indices of the samples that bound a window."""
+    closing = int(np.searchsorted(ref_rises, window.close_s)) - 1
+    last = closing - delay
+    return last - (16 if window.long else 4), last
+
+
+def edge_delay(time, columns, vdd, source, targets):
+    """Median delay from a rising edge of source to each following change of any target line."""
+    half = vdd / 2
+    starts = measure.crossings(time, columns[source], half, "rise")
+    changes = np.sort(np.concatenate([measure.crossings(time, columns[name], half, edge)
+                                      for name in targets for edge in ("rise", "fall")]))
+    before = np.searchsorted(starts, changes) - 1
+    delays = changes[before >= 0] - starts[before[before >= 0]]
+    if not delays.size:
+        raise measure.MeasureError(f"no edge of {', '.join(targets)} follows {source}")
+    return float(np.median(delays))
+
+
+EARLY_S = 5e-12
+
+
+def count_mismatches(windows, ring_rises, ref_rises, delay=WINDOW_DELAY, early_s=0.0, late_s=0.0):
+    """(window, truth) for each logic count that differs from the ring's own edges between the
+    same reference edges; truth is None where the run does not reach back that far.
+
+    ring_rises should be the times at which the prescaler's state moves. A sampling flop decides
+    between its clock edge and its output's change, so an edge from early_s before a reference
+    edge to late_s after it may be counted on either side."""
+    misses = []
+    for window in windows:
+        first, last = window_edges(window, ref_rises, delay)
+        if first < 0:
+            misses.append((window, None))
+            continue
+        start, stop = ref_rises[first], ref_rises[last]
+        truth = int(np.searchsorted(ring_rises, stop) - np.searchsorted(ring_rises, start))
+        low = int(np.searchsorted(ring_rises, stop - early_s) - np.searchsorted(ring_rises, start + late_s))
+        high = int(np.searchsorted(ring_rises, stop + late_s) - np.searchsorted(ring_rises, start - early_s))
+        if not any(count % 1024 == window.count for count in range(low, high + 1)):
+            misses.append((window, truth))
+    return misses
+
+
+def wrong_corrections(windows, start_fine, start_band, n16):
+    """Windows whose correction does not oppose their count error (16 count - M N16).
+
+    A band step at a fine rail is judged by the band's direction, since fine then moves back."""
+    wrong, fine_before, band_before = [], start_fine, start_band
+    for window in windows:
+        error = 16 * window.count - (16 if window.long else 4) * n16
+        stepped = window.band != band_before
+        change = window.band - band_before if stepped else window.fine - fine_before
+        if error and not change * error < 0:
+            wrong.append((window, error, change, stepped))
+        fine_before, band_before = window.fine, window.band
+    return wrong
+
+
+def ring_error(time, ring, vdd, start_s, stop_s, expected_hz):
+    """(Hz, relative error) of the ring's mean frequency between two times."""
+    keep = (time >= start_s) & (time <= stop_s)
+    hertz = measure.frequency(time[keep], ring[keep], vdd / 2)
+    return hertz, hertz / expected_hz - 1
+
+
+# STEP RESPONSE
+
+MIN_FIT_WINDOWS = 3
+TAU_RANGE = (0.1, 100.0)  # in windows
+
+
+@dataclass
+class StepFit:
+    tau_s: float
+    final: float  # settled code
+    rms: float    # codes
+    windows: int
+
+
+def fit_step(fines, start, window_s):
+    """Least-squares time constant of a step response sampled once a window.
+
+    fines[k] is the code after window k + 1, start the code before the step; the model is
+    final + (start - final) exp(-t / tau), with final solved exactly for each tau."""
+    fines = np.asarray(fines, dtype=float)
+    if fines.ndim != 1 or fines.size < MIN_FIT_WINDOWS:
+        raise measure.MeasureError(f"a step fit needs at least {MIN_FIT_WINDOWS} windows, not {fines.size}")
+    if not (np.all(np.isfinite(fines)) and math.isfinite(start) and window_s > 0):
+        raise measure.MeasureError("the step response holds a value that is not a finite number")
+    times = window_s * np.arange(1, fines.size + 1)
+
+    def solve(log_tau):
+        decay = np.exp(-times / math.exp(log_tau))
+        rest = 1 - decay
+        final = float(np.dot(rest, fines - start * decay) / np.dot(rest, rest))
+        return final, fines - final - (start - final) * decay
+
+    def cost(log_tau):
+        return float(np.sum(solve(log_tau)[1] ** 2))
+
+    # A coarse scan first, so the bounded search starts in the right valley.
+    low, high = (math.log(window_s * bound) for bound in TAU_RANGE)
+    grid = np.linspace(low, high, 121)
+    best = int(np.argmin([cost(value) for value in grid]))
+    if best in (0, grid.size - 1):
+        raise measure.MeasureError("the response does not settle like a step")
+    found = minimize_scalar(cost, bounds=(grid[best - 1], grid[best + 1]), method="bounded")
+    final, residual = solve(found.x)
+    rms = float(np.sqrt(np.mean(residual ** 2)))
+    if abs(start - final) < 4 * max(rms, 1 / 16):
+        raise measure.MeasureError(f"the step of {start - final:.2f} codes is lost in {rms:.2f} codes of residual")
+    return StepFit(math.exp(found.x), final, rms, int(fines.size))
+
+
+def agreement_pct(transistors_s, model_s):
+    """Model against transistors, as a share of the transistors' time constant."""
+    if not (transistors_s > 0 and model_s > 0):
+        raise measure.MeasureError(f"time constants must be positive, not {transistors_s} and {model_s}")
+    return 100 * abs(model_s - transistors_s) / transistors_s
+
+
+def quantised(fine_word):
+    """The integrator's code with the four fraction bits the transistor run shows."""
+    return (int(fine_word) >> 4) / 16
+
+
+# MODEL RUNS
+
+WINDOW_S = 4 / F_REF
+
+
+def model_step(fit, preset, windows, start_phase=0.0):
+    """Fine codes after each of the first `windows` windows of the same preset and step, on the model."""
+    loop = model.Loop(fit, start_phase)
+    loop.write(model.TARGET, preset.n16)
+    loop.preset(preset.band, preset.fine_word / 256, gain=preset.gain, hold_short=True, settled=True)
+    loop.write(model.TARGET, preset.step_n16)
+    first = loop.last.cycle
+    loop.run(4 * windows + 8)
+    found = [record for record in loop.records if record.cycle >= first and record.window_done]
+    if len(found) < windows:
+        raise RuntimeError(f"the model closed {len(found)} windows after the step, not {windows}")
+    return found[:windows]
+
+
+SETTLING_CYCLES = 256
+
+
+def model_settling(fit, preset, start_phase=0.0, cycles=SETTLING_CYCLES):
+    """Records of the model from a preset start, from the edge that takes the preset."""
+    loop = model.Loop(fit, start_phase)
+    loop.write(model.TARGET, preset.n16)
+    loop.preset(preset.band, preset.fine_word / 256, gain=preset.gain, settled=True)
+    first = loop.last.cycle + 1
+    loop.run(cycles)
+    return [record for record in loop.records if record.cycle >= first]
+
+
+# LOCK JUDGEMENT
 
 HOLD_NS = 128.0
 SPAN = 64  # reference cycles of the lock rule
@@ -329,113 +478,41 @@ class Verdict:
     reasons: list
 
 
-def code(columns, prefix, width, index, half):
-    return sum(int(columns[f"v({prefix}{bit})"][index] > half) << bit for bit in range(width))
+def judge(records, n16):
+    """Lock must rise once and stay up for HOLD_NS with lol and cal_fail low, and the ring's
+    own edges over every 64-cycle span after lock must be within one cycle of 64 N.
 
-
-def judge(time, columns, n16, vdd, ring="v(xana.ring_clk)", ref="v(ref_clk)"):
-    """Lock must rise once and stay up for HOLD_NS, with lol and cal_fail low, and the ring's own
-    edge count over every 64-cycle span after lock within one cycle of 64 N."""
-    half = vdd / 2
-    band, fine = code(columns, "band", 5, -1, half), code(columns, "fine", 6, -1, half)
-    lock = columns["v(lock)"] > half
+    Times are from the first record."""
+    if len(records) < 2:
+        raise measure.MeasureError(f"{len(records)} records, a settling run needs more")
+    start_s = records[0].time_s
+    last = records[-1]
+    lock = np.array([record.lock for record in records], dtype=bool)
     if not lock.any():
-        return Verdict(0, math.nan, 0.0, math.nan, band, fine, ["lock never rose"])
+        return Verdict(0, math.nan, 0.0, math.nan, last.band, last.fine, ["lock never rose"])
     reasons = []
     if not lock[-1]:
         reasons.append("lock is low at the end")
-    last_low = np.flatnonzero(~lock)
-    start = last_low[-1] + 1 if last_low.size else 0
-    lock_s = time[min(start, time.size - 1)]
-    first_s = time[np.flatnonzero(lock)[0]]
-    if first_s < lock_s:
-        reasons.append(f"lock rose at {first_s * 1e9:.1f} ns and fell again")
-    held_ns = (time[-1] - lock_s) * 1e9
+    lows = np.flatnonzero(~lock)
+    held_from = lows[-1] + 1 if lows.size else 0
+    first = int(np.flatnonzero(lock)[0])
+    lock_ns = (records[min(held_from, len(records) - 1)].time_s - start_s) * 1e9
+    if first < held_from:
+        reasons.append(f"lock rose at {(records[first].time_s - start_s) * 1e9:.1f} ns and fell again")
+    held_ns = (last.time_s - records[min(held_from, len(records) - 1)].time_s) * 1e9
     if held_ns < HOLD_NS:
         reasons.append(f"lock held {held_ns:.0f} ns, less than {HOLD_NS:.0f} ns")
     for flag in ("lol", "cal_fail"):
-        if (columns[f"v({flag})"] > half).any():
+        if any(getattr(record, flag) for record in records):
             reasons.append(f"{flag} was set")
 
-    rings = measure.crossings(time, columns[ring], half, "rise")
-    refs = measure.crossings(time, columns[ref], half, "rise")
-    after = refs[refs >= lock_s]
+    edges = np.array([record.edges for record in records])
     worst = math.nan
-    if after.size > SPAN:
-        errors = measure.true_counts(rings, after, SPAN) - SPAN * n16 / 16
+    if edges.size - held_from > SPAN:
+        errors = edges[held_from + SPAN:] - edges[held_from:-SPAN] - SPAN * n16 / 16
         worst = float(errors[np.argmax(np.abs(errors))])
         if abs(worst) > 1:
             reasons.append(f"a {SPAN}-cycle span after lock counted {worst:+.2f} cycles off {SPAN} N")
     else:
         reasons.append(f"fewer than {SPAN} reference cycles after lock")
-    return Verdict(int(not reasons), lock_s * 1e9, held_ns, worst, band, fine, reasons)
-
-
-# WINDOW COUNTS
-
-def logic_windows(time, columns, vdd):
-    """(close time, count, long, fine, band) of every window the logic closed, read where its toggle flips.
-
-    fine is the integrator's code with four of its fraction bits, after this window's correction."""
-    half = vdd / 2
-    toggle = columns["v(window_toggle)"] > half
-    flips = np.flatnonzero(toggle[1:] != toggle[:-1]) + 1
-    found = []
-    for index in flips:
-        def word(prefix, bits):
-            return sum(int(columns[f"v({prefix}{bit})"][index] > half) << bit for bit in bits)
-        count = word("count", range(10))
-        fine = word("fine", range(6)) + (word("fraction", range(4, 8)) >> 4) / 16
-        found.append((time[index], count, bool(columns["v(window_long)"][index] > half), fine, word("band", range(5))))
-    return found
-
-
-def wrong_corrections(windows, start_fine, start_band, n16):
-    """Windows whose correction does not oppose their count error (16 count - M N16).
-
-    A band step at a fine rail is judged by the band's direction, since fine then moves back."""
-    wrong, fine_before, band_before = [], start_fine, start_band
-    for close, count, long_window, fine, band in windows:
-        error = 16 * count - (16 if long_window else 4) * n16
-        change = band - band_before if band != band_before else fine - fine_before
-        if error and not change * error < 0:
-            wrong.append((close, error, change, band != band_before))
-        fine_before, band_before = fine, band
-    return wrong
-
-
-def edge_delay(time, columns, vdd, source, targets):
-    """Mean delay from a rising edge of source to the next change of any target line."""
-    half = vdd / 2
-    starts = measure.crossings(time, columns[source], half, "rise")
-    changes = np.sort(np.concatenate([measure.crossings(time, columns[name], half, edge)
-                                      for name in targets for edge in ("rise", "fall")]))
-    delays = []
-    for change in changes:
-        before = starts[starts < change]
-        if before.size:
-            delays.append(change - before[-1])
-    if not delays:
-        raise measure.MeasureError(f"no edge of {', '.join(targets)} follows {source}")
-    return float(np.median(delays))
-
-
-WINDOW_DELAY = 4  # reference edges from a window's last sample to its toggle
-
-
-def count_mismatches(windows, ring_rises, ref_rises, delay=WINDOW_DELAY):
-    """Each logic count against the ring's own edges over the same reference edges.
-
-    A window that closes at reference edge k spans edges k - delay - M to k - delay, with M = 4 or 16."""
-    misses = []
-    for close, count, long_window, *_ in windows:
-        closing = int(np.searchsorted(ref_rises, close)) - 1
-        span = 16 if long_window else 4
-        last = closing - delay
-        if last - span < 0:
-            misses.append((close, count, None))
-            continue
-        truth = int(np.searchsorted(ring_rises, ref_rises[last]) - np.searchsorted(ring_rises, ref_rises[last - span]))
-        if truth % 1024 != count:
-            misses.append((close, count, truth))
-    return misses
+    return Verdict(int(not reasons), lock_ns, held_ns, worst, last.band, last.fine, reasons)

@@ -286,3 +286,248 @@ def count_devices(netlist_text, top=None, strict=False):
     if top.lower() not in definitions:
         raise MeasureError(f"subcircuit {top} is not defined")
     return count(definitions[top.lower()], (top.lower(),))
+
+
+# RUNNING AVERAGES
+
+def cycle_averages(t, clock, level, signals, after=None):
+    """{name: mean} of each signal over the whole clock cycles that start after the given time.
+
+    The span runs from the first to the last rising crossing of clock, so a ripple at the
+    clock's frequency or its harmonics averages out exactly."""
+    rises = crossings(t, clock, level, "rise")
+    if after is not None:
+        rises = rises[rises >= after]
+    if rises.size < 2:
+        raise MeasureError(f"{rises.size} rising crossings in the averaging span, at least 2 needed")
+    if not signals:
+        raise MeasureError("no signals to average")
+    t = np.asarray(t, dtype=float)
+    start, stop = rises[0], rises[-1]
+    averages = {}
+    for name, values in signals.items():
+        t_checked, values = _check_waveform(t, values)
+        inside = (t_checked > start) & (t_checked < stop)
+        span_t = np.concatenate(([start], t_checked[inside], [stop]))
+        span_v = np.concatenate(([np.interp(start, t_checked, values)], values[inside],
+                                 [np.interp(stop, t_checked, values)]))
+        averages[name] = float(np.trapezoid(span_v, span_t) / (stop - start))
+    return averages
+
+
+# SUPPLY DROOP
+
+def cycle_stretch(t, v, level, edge_s, cycles=3, before=8, guard_s=0.0, margin=None):
+    """Stretch in percent of each of the first whole cycles after edge_s, against the mean period before it.
+
+    Periods run between rising crossings. Cycle one starts at the first rising crossing no earlier
+    than a quarter period before edge_s, so an edge placed on a rising crossing starts it there.
+    The mean is taken over the last `before` whole cycles that end by edge_s - guard_s.
+    Returns (stretches, mean period)."""
+    if int(cycles) != cycles or cycles < 1 or int(before) != before or before < 1:
+        raise MeasureError(f"bad cycles {cycles} or before {before}")
+    if not (math.isfinite(edge_s) and math.isfinite(guard_s) and guard_s >= 0):
+        raise MeasureError(f"bad edge time {edge_s} or guard {guard_s}")
+    t, v = _check_waveform(t, v)
+    if not t[0] < edge_s < t[-1]:
+        raise MeasureError(f"edge at {edge_s:.4g} s lies outside the waveform")
+    rises = crossings(t, v, level, "rise", margin)
+
+    quiet = rises[rises <= edge_s - guard_s]
+    if quiet.size < before + 1:
+        raise MeasureError(f"{max(quiet.size - 1, 0)} whole cycles before the edge, {before} needed")
+    mean = float(np.mean(np.diff(quiet[-before - 1:])))
+
+    after = rises[rises >= edge_s - mean / 4]
+    if after.size < cycles + 1:
+        raise MeasureError(f"{max(after.size - 1, 0)} whole cycles after the edge, {cycles} needed")
+    periods = np.diff(after[:cycles + 1])
+    return 100 * (periods / mean - 1), mean
+
+
+def worst_stretch(stretches):
+    """(least stretch, its index) over runs, since the droop row is a minimum."""
+    values = np.asarray(stretches, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise MeasureError("no stretches to compare")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"non-finite stretch among {values.tolist()}")
+    index = int(np.argmin(values))
+    return float(values[index]), index
+
+
+# SUPPLY POWER
+
+def whole_cycles(t, clock, level, after_s, cycles):
+    """(start, stop) of `cycles` whole clock cycles from the first rising crossing at or after after_s."""
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError(f"cycles must be a positive whole number, not {cycles}")
+    rises = crossings(t, clock, level, "rise")
+    rises = rises[rises >= after_s]
+    if rises.size < cycles + 1:
+        raise MeasureError(f"{max(rises.size - 1, 0)} whole cycles after {after_s:.4g} s, {cycles} needed")
+    return float(rises[0]), float(rises[int(cycles)])
+
+
+def window_mean(t, v, start, stop):
+    """Mean of v from start to stop, the ends interpolated."""
+    t, v = _check_waveform(t, v)
+    if not (math.isfinite(start) and math.isfinite(stop) and t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"span {start:.4g} to {stop:.4g} s is not inside {t[0]:.4g} to {t[-1]:.4g} s")
+    inside = (t > start) & (t < stop)
+    span = np.concatenate(([start], t[inside], [stop]))
+    return float(np.trapezoid(np.interp(span, t, v), span) / (stop - start))
+
+
+def average_power(t, volts, amps, start, stop):
+    """Mean of volts times amps from start to stop."""
+    t, volts = _check_waveform(t, volts)
+    t, amps = _check_waveform(t, amps)
+    return window_mean(t, volts * amps, start, stop)
+
+
+# TUNING
+
+def _finite_line(values, name, least):
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} holds a value that is not a number") from error
+    if values.ndim != 1 or values.size < least:
+        raise MeasureError(f"{name} must be a list of at least {least} values")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} holds a value that is not finite")
+    return values
+
+
+def band_overlaps(bottoms, tops):
+    """Overlap of each band with the next, (top of b - bottom of b + 1) over the larger of their spans.
+
+    bottoms and tops are each band's frequency at the lowest and highest fine code, slowest band first."""
+    bottoms = _finite_line(bottoms, "band bottoms", 2)
+    tops = _finite_line(tops, "band tops", 2)
+    if bottoms.size != tops.size:
+        raise MeasureError(f"{bottoms.size} band bottoms and {tops.size} band tops")
+    spans = tops - bottoms
+    if np.any(spans <= 0):
+        raise MeasureError(f"band {int(np.argmax(spans <= 0))} does not rise over its fine range")
+    return (tops[:-1] - bottoms[1:]) / np.maximum(spans[:-1], spans[1:])
+
+
+def segment_gains(codes, hertz):
+    """Fine gain in Hz a code over each segment between neighbouring measured codes."""
+    codes = _finite_line(codes, "codes", 2)
+    hertz = _finite_line(hertz, "frequencies", 2)
+    if codes.size != hertz.size:
+        raise MeasureError(f"{codes.size} codes and {hertz.size} frequencies")
+    if np.any(np.diff(codes) <= 0):
+        raise MeasureError("codes do not increase")
+    return np.diff(hertz) / np.diff(codes)
+
+
+def gain_ratio(codes, hertz):
+    """Largest over smallest segment gain; a gain that is not positive fails."""
+    gains = segment_gains(codes, hertz)
+    if gains.size < 2:
+        raise MeasureError("a gain ratio needs at least two segments")
+    if np.any(gains <= 0):
+        raise MeasureError(f"fine gain is not positive over segment {int(np.argmax(gains <= 0))}")
+    return float(gains.max() / gains.min())
+
+
+def worst(values, largest=False):
+    """(index, value) of the least value, or of the largest one."""
+    values = _finite_line(values, "values", 1)
+    index = int(np.argmax(values) if largest else np.argmin(values))
+    return index, float(values[index])
+
+
+# FINE CONTROL
+
+def cycle_series(t, clock, level, value, start=None, stop=None):
+    """(centres, means, swings) of value over each whole clock cycle that lies between start and stop.
+
+    A cycle runs between rising crossings of clock, so its mean drops every harmonic of the clock
+    and its swing is the peak-to-peak ripple within that cycle."""
+    t, value = _check_waveform(t, value)
+    rises = crossings(t, clock, level, "rise")
+    if start is not None:
+        rises = rises[rises >= start]
+    if stop is not None:
+        rises = rises[rises <= stop]
+    if rises.size < 2:
+        raise MeasureError(f"{max(rises.size - 1, 0)} whole clock cycles in the span, at least 1 needed")
+    centres, means, swings = [], [], []
+    for first, last in zip(rises[:-1], rises[1:]):
+        inside = (t > first) & (t < last)
+        span = np.concatenate(([first], t[inside], [last]))
+        values = np.interp(span, t, value)
+        centres.append(0.5 * (first + last))
+        means.append(np.trapezoid(values, span) / (last - first))
+        swings.append(np.ptp(values))
+    return np.array(centres), np.array(means), np.array(swings)
+
+
+def ripple(t, clock, level, value, start, stop, cycles=2):
+    """Largest peak-to-peak swing of value within one clock cycle, over the whole cycles from start to stop."""
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError(f"cycles must be a positive whole number, not {cycles}")
+    _, _, swings = cycle_series(t, clock, level, value, start, stop)
+    if swings.size < cycles:
+        raise MeasureError(f"{swings.size} whole cycles from {start:.4g} to {stop:.4g} s, {cycles} needed")
+    return float(swings.max())
+
+
+def _exponentials(x, fast_share, fast_tau, slow_share, stretch):
+    return fast_share * np.exp(-x / fast_tau) + slow_share * np.exp(-x / (fast_tau * stretch))
+
+
+def settling(times, values, step_s, final, least=8):
+    """Settling of a step response towards a known final value, fitted by least squares.
+
+    The error from final, normalised to its first sample, is fitted once with a single exponential
+    (tau_s) and once with a fast and a slow one of the same sign, the slow one at least twice as
+    long (fast_tau_s, slow_tau_s, and slow_share of the slow one in the step). A response that
+    covers less than 1 - 1/e^2 of the step, or that one exponential misses by over 5%, fails."""
+    from scipy.optimize import curve_fit
+
+    times, values = _check_waveform(times, values)
+    if not (math.isfinite(step_s) and math.isfinite(final)):
+        raise MeasureError(f"bad step time {step_s} or final value {final}")
+    after = times > step_s
+    if np.count_nonzero(after) < least:
+        raise MeasureError(f"{np.count_nonzero(after)} samples after the step, at least {least} needed")
+    x, error = times[after] - step_s, values[after] - final
+    if error[0] == 0:
+        raise MeasureError("the response starts at its final value")
+    error = error / error[0]
+    if error[-1] > math.exp(-2):
+        raise MeasureError(f"the response covers only {100 * (1 - error[-1]):.0f}% of the step, "
+                           f"too little to fit a time constant")
+
+    # Time in units of the span, so the fit's parameters share one scale.
+    span = x[-1]
+    x = x / span
+
+    def rms(model, parameters):
+        return float(np.sqrt(np.mean((error - model(x, *parameters)) ** 2)))
+
+    single = lambda x, share, tau: share * np.exp(-x / tau)
+    try:
+        (share, tau), _ = curve_fit(single, x, error, p0=(1.0, 0.25), bounds=((0, 1e-4), (10, 100)))
+        pairs = [curve_fit(_exponentials, x, error, p0=start, bounds=((0, 1e-4, 0, 2.0), (10, 100, 10, 1e3)))[0]
+                 for start in ((0.9, tau * 0.7, 0.1, 4.0), (0.5, tau * 0.5, 0.5, 3.0), (0.2, tau * 0.3, 0.8, 2.5))]
+    except (RuntimeError, ValueError) as failure:
+        raise MeasureError(f"settling fit failed: {failure}") from failure
+    one = rms(single, (share, tau))
+    if one > 0.05:
+        raise MeasureError(f"one exponential misses the response by {100 * one:.1f}% of the step")
+    pair = min(pairs, key=lambda parameters: rms(_exponentials, parameters))
+
+    # A slow pole counts only where one exponential misses by over 0.1% of the step and the pair halves that.
+    if one < 1e-3 or rms(_exponentials, pair) > 0.5 * one:
+        return dict(tau_s=float(tau * span), fast_tau_s=float(tau * span), slow_tau_s=float(tau * span),
+                    slow_share=0.0, residual=one)
+    fast_share, fast_tau, slow_share, stretch = pair
+    return dict(tau_s=float(tau * span), fast_tau_s=float(fast_tau * span), slow_tau_s=float(fast_tau * stretch * span),
+                slow_share=float(slow_share / (fast_share + slow_share)), residual=one)

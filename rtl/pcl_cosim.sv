@@ -128,14 +128,16 @@ module pcl_cosim (
   // OUTPUTS
   // Until the controller takes the preset, the preset codes are shown, because the bench
   // starts the DAC and the ring at those codes. The window fields let the bench check each
-  // count against the ring's own edges: the toggle flips when a window closes.
+  // count against the ring's own edges. The toggle flips on the edge that closes a window,
+  // together with the count and the corrected fine word, so a run need not last one more
+  // reference cycle to show its last window.
   logic       window_toggle;
   logic [5:0] shown_fine;
   logic [4:0] shown_band;
 
   always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n)                           window_toggle <= 1'b0;
-    else if (ctrl.sequencer.window_done)  window_toggle <= ~window_toggle;
+    if (!rst_n)                          window_toggle <= 1'b0;
+    else if (ctrl.sequencer.window_end)  window_toggle <= ~window_toggle;
 
   assign shown_band = handover || mode == 2'd0 ? band : band_word;
   assign shown_fine = handover || mode == 2'd0 ? fine : fine_word[13:8];

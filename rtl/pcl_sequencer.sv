@@ -47,9 +47,9 @@ module pcl_sequencer (
   // A window opened at an edge starts PIPE edges earlier in ring time (sampler, decode and
   // phase registers), so every settle wait is lengthened by that much.
   localparam int PIPE         = 3;
-  localparam int RESET_CYCLES = 16;  // 64 ns for the DAC after reset
+  localparam int RESET_CYCLES = 8;   // with the band settle, 3.7 loaded DAC time constants at ss
   localparam int BAND_SETTLE  = 2;   // bank switch and ring
-  localparam int FINE_SETTLE  = 12;  // full-scale DAC step, 4.8 time constants at 10 ns
+  localparam int FINE_SETTLE  = 8;   // full-scale DAC step, 3 loaded time constants at ss
   localparam int LOOP_SETTLE  = 8;   // DAC step of half scale before the long loop runs
   localparam int START_SETTLE = 2;   // the short loop absorbs the rest of the DAC step
 
@@ -89,7 +89,9 @@ module pcl_sequencer (
 
   // INTEGRATOR
   // Gain words are fine LSBs of 1/1024 code for each sixteenth of a cycle. The long window
-  // uses an eighth of the short gain on four times the count, hence the shifts of 2 and 5.
+  // uses a quarter of the short gain on four times the count, hence the shifts of 2 and 4.
+  // At an eighth, a one-cycle long-window error moved the fine word by about 0.2 code at the
+  // top bands, and lock waited several windows for the code to dither to its mean.
   logic signed [11:0] error_clamped;
   logic signed [22:0] product, correction;
   logic signed [23:0] fine_sum;
@@ -99,7 +101,7 @@ module pcl_sequencer (
   assign gain          = gain_override != 10'd0 ? gain_override : gain_measured;
   assign error_clamped = error > 16'sd2047 ? 12'sd2047 : error < -16'sd2047 ? -12'sd2047 : error[11:0];
   assign product       = $signed({1'b0, gain}) * error_clamped;
-  assign correction    = window_is_long ? (product + 23'sd16) >>> 5 : (product + 23'sd2) >>> 2;
+  assign correction    = window_is_long ? (product + 23'sd8) >>> 4 : (product + 23'sd2) >>> 2;
   assign fine_sum      = $signed({10'd0, fine}) - 24'(correction);
   assign rail_high     = fine_sum > 24'sd16383;
   assign rail_low      = fine_sum < 24'sd0;
@@ -123,8 +125,9 @@ module pcl_sequencer (
   // GEAR SHIFT
   // Short windows are taken in groups of four. The loop moves to the long window after two
   // groups in a row with every window within a cycle and each group and the pair within a
-  // cycle. It starts from the mean code of the last group, and the two group sums open the
-  // 64-cycle lock span.
+  // cycle. The two group sums open the 64-cycle lock span. The last group covers 16 reference
+  // cycles, as a long window does, so the long loop starts from that group's mean code less
+  // one long-window step on its error.
   logic [1:0]  group_windows;
   logic [16:0] group_fine, group_fine_next;
   logic signed [17:0] group_error, previous_error, group_error_next;
@@ -142,6 +145,23 @@ module pcl_sequencer (
   assign pair_small       = pair_error >= -18'(GROUP_ERROR) && pair_error <= 18'(GROUP_ERROR);
   assign fine_mean        = 14'((group_fine_next + 17'd2) >> 2);
 
+  logic signed [16:0] seed_product;
+  logic signed [15:0] seed_sum;
+  logic [13:0] fine_seed;
+
+  // A group that passes the test is within 16 sixteenths, so six bits of its error serve.
+  assign seed_product = $signed({1'b0, gain}) * $signed(group_error_next[5:0]);
+  assign seed_sum     = $signed({2'b00, fine_mean}) - 16'((seed_product + 17'sd8) >>> 4);
+  assign fine_seed    = seed_sum < 16'sd0 ? 14'h0000 : seed_sum > 16'sd16383 ? 14'h3fff : seed_sum[13:0];
+
+  // TARGET CHANGE
+  // A new target leaves the held group and span errors stale, so they are dropped and lock
+  // must be earned again against the new target.
+  logic [8:0] target_seen;
+  logic       target_changed;
+
+  assign target_changed = target != target_seen;
+
   // BAND TRIAL
   // A trial keeps its bit when the count is at or below target.
   logic [4:0] band_kept;
@@ -149,13 +169,15 @@ module pcl_sequencer (
 
   // GAIN STEP
   // The span count is raised by one before the division, so a count one cycle short of the
-  // truth can never make the loop gain exceed its design value.
+  // truth can never make the loop gain exceed its design value. The start code is rounded to
+  // a whole code, since a straight line between the counts at fine 0 and 63 misses a curved
+  // fine characteristic by several codes, and the narrower division saves six cycles.
   logic signed [10:0] span_count;
   logic [10:0] span_clamped;
   logic signed [10:0] target_offset;
   logic        divider_start, gain_done, fine_done;
   logic [11:0] gain_quotient;
-  logic [21:0] fine_dividend, fine_quotient;
+  logic [15:0] fine_dividend, fine_quotient;
   logic [10:0] gain_divisor;
 
   assign span_count    = $signed({1'b0, count}) - $signed({1'b0, count_low});
@@ -167,19 +189,19 @@ module pcl_sequencer (
 
   assign divider_start = state == GAIN_HIGH && window_end;
   assign gain_divisor  = span_clamped + 11'd1;
-  assign fine_dividend = 22'(target_offset[9:0]) * 22'd16128;
+  assign fine_dividend = 16'(target_offset[9:0]) * 16'd63 + 16'(span_clamped >> 1);
 
   pcl_divider #(.WIDTH(12), .DIVISOR_WIDTH(11)) gain_divider (
     .clk      (clk),
     .rst_n    (rst_n),
     .start    (divider_start),
-    .dividend (12'd4032),
+    .dividend (12'd3024),
     .divisor  (gain_divisor),
     .quotient (gain_quotient),
     .done     (gain_done)
   );
 
-  pcl_divider #(.WIDTH(22), .DIVISOR_WIDTH(11)) fine_divider (
+  pcl_divider #(.WIDTH(16), .DIVISOR_WIDTH(11)) fine_divider (
     .clk      (clk),
     .rst_n    (rst_n),
     .start    (divider_start),
@@ -240,8 +262,10 @@ module pcl_sequencer (
       group_small    <= 1'b1;
       previous_error <= '0;
       previous_good  <= 1'b0;
+      target_seen    <= '0;
     end else begin
       window_done   <= 1'b0;
+      target_seen   <= target;
       if (window_run) window_left <= window_left - 4'd1;
       if (wait_left != 0) wait_left <= wait_left - 6'd1;
 
@@ -335,15 +359,18 @@ module pcl_sequencer (
               open_window(1'b1);
             end
 
-          // Gain word 4032 / (span + 1) sets a loop gain of 0.25 a short window; the start code
-          // interpolates the target between the counts at fine 0 and fine 63.
+          // Gain word 3024 / (span + 1) sets a loop gain of 3/16 a short window on the span's
+          // mean slope. The sampler pipeline and the DAC pole peak the loop, and a locked code
+          // sees up to 1.2 times the mean slope, so a gain of 1/4 measured 5 to 6 MHz where
+          // this one gives about 3 MHz. The start code interpolates the target between the
+          // counts at fine 0 and fine 63.
           GAIN_CALC:
             if (fine_done) begin
               gain_measured <= gain_quotient[9:0];
               state         <= FINE_SHORT;
               clear_groups();
               fine          <= offset_held <= 11'sd0 ? 14'd0
-                             : offset_held >= $signed(span_held) ? FINE_TOP : fine_quotient[13:0];
+                             : offset_held >= $signed(span_held) ? FINE_TOP : {fine_quotient[5:0], 8'd0};
               pause(START_SETTLE);
             end
 
@@ -376,7 +403,7 @@ module pcl_sequencer (
                     previous_error <= group_error_next;
                     if (previous_good && pair_small && !hold_short) begin
                       state         <= FINE_LONG;
-                      fine          <= fine_mean;
+                      fine          <= fine_seed;
                       history[0]    <= 16'(group_error_next);
                       history[1]    <= 16'(previous_error);
                       history_count <= 2'd2;
@@ -445,6 +472,15 @@ module pcl_sequencer (
 
           default: state <= IDLE;
         endcase
+
+        if (target_changed) begin
+          history_count <= '0;
+          clear_groups();
+          if (state == FINE_LONG || state == LOCKED) begin
+            state <= FINE_LONG;
+            lock  <= 1'b0;
+          end
+        end
       end
     end
 

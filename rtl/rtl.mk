@@ -1,6 +1,5 @@
 RTL_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 RTL_SOURCES := $(addprefix $(RTL_ROOT)/rtl/,pcl_ctrl.sv pcl_counter.sv pcl_regs.sv pcl_sequencer.sv pcl_divider.sv)
-LOGIC_BENCH := $(addprefix $(RTL_ROOT)/tests/logic/,tb_logic.sv bench.cpp)
 
 .PHONY: cosim logic-test
 
@@ -18,12 +17,26 @@ $(RTL_ROOT)/build/cosim/pcl_cosim.so: $(RTL_ROOT)/rtl/pcl_cosim.sv $(RTL_SOURCES
 	mv $(RTL_ROOT)/build/cosim/.so $@
 
 # LOGIC BENCH
-$(RTL_ROOT)/build/logic/Vtb_logic: $(RTL_SOURCES) $(LOGIC_BENCH)
-	mkdir -p $(RTL_ROOT)/build/logic
-	verilator --cc --exe --build -j 2 -O3 -Wno-fatal --top-module tb_logic \
-	    --Mdir $(RTL_ROOT)/build/logic $(LOGIC_BENCH) $(RTL_SOURCES) > $(RTL_ROOT)/build/logic/build.log 2>&1 \
-	    || { cat $(RTL_ROOT)/build/logic/build.log; exit 1; }
+# The bench drives pcl_ctrl through the model's shim, which the model rebuilds under its own lock.
+logic-test:
+	cd $(RTL_ROOT) && $(or $(PYTHON),python3) benches/logic.py
 
-logic-test: $(RTL_ROOT)/build/logic/Vtb_logic
-	$(RTL_ROOT)/build/logic/Vtb_logic > $(RTL_ROOT)/build/logic/bench.log; status=$$?; \
-	    cat $(RTL_ROOT)/build/logic/bench.log; exit $$status
+# MODEL SHIM
+# The loop model loads this library with ctypes. The shim source sits in the Verilator archive,
+# so the whole archive is linked in.
+SHIM_DIR := $(RTL_ROOT)/build/shim
+SHIM_SOURCES := $(addprefix $(RTL_ROOT)/pcl/shim/,pcl_model_top.sv pcl_shim.cpp)
+
+.PHONY: shim
+
+shim: $(SHIM_DIR)/libpcl_shim.so
+
+$(SHIM_DIR)/libpcl_shim.so: $(SHIM_SOURCES) $(RTL_SOURCES)
+	rm -rf $(SHIM_DIR)/obj
+	mkdir -p $(SHIM_DIR)
+	verilator --cc --build -j 2 -O3 -CFLAGS -fPIC -Wno-fatal --top-module pcl_model_top \
+	    --Mdir $(SHIM_DIR)/obj $(SHIM_SOURCES) $(RTL_SOURCES) > $(SHIM_DIR)/build.log 2>&1 \
+	    || { cat $(SHIM_DIR)/build.log; exit 1; }
+	g++ -shared -fPIC -o $@.part -Wl,--whole-archive $(SHIM_DIR)/obj/libVpcl_model_top.a \
+	    $(SHIM_DIR)/obj/libverilated.a -Wl,--no-whole-archive -lpthread -latomic
+	mv $@.part $@

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from pcl.johnson import (LEGAL_CYCLE, DecodeError, check_sequence, entry_cycle, next_state,
-                         parse_state, sample_states)
+                         parse_state, sample_states, start_levels)
 
 VDD = 0.7
 PERIOD = 250e-12
@@ -140,3 +140,22 @@ def test_bad_state_text_fails(text):
 def test_state_text_order():
     assert parse_state("1000") == 0b1000
     assert parse_state("0001") == 1
+
+
+def test_slow_rejoin_is_left_to_the_row_when_the_run_allows_it():
+    # A counter that stays off the count for seven cycles: the prescaler bench's bound of
+    # eight keeps the rejoin failure out and prints the entry for the row to judge.
+    off_count = [0b0010, 0b0101, 0b1011, 0b0110, 0b1101, 0b1010, 0b0100]
+    states = off_count + chain(0b1000, 9)
+    assert entry_cycle(states) == 7
+    assert any("legal cycle within 5" in failure for failure in check_sequence(states, rejoin=5))
+    assert not any("legal cycle within" in failure for failure in check_sequence(states, rejoin=8))
+
+
+def test_start_levels_hold_the_state_and_its_next_input():
+    levels = start_levels(0b0001, "xpre.", ["a", "b", "c", "d"])
+    assert [levels[net] for net in "abcd"] == [1, 0, 0, 0]
+    assert [levels[f"xpre.qb{k}"] for k in range(4)] == [0, 1, 1, 1]
+    # Stage 1 holds ~D: 0001 goes to 0011, so D is 1 for the first two flops.
+    assert [levels[f"xpre.xstage{k}.n1"] for k in range(4)] == [0, 0, 1, 1]
+    assert all(levels[f"xpre.xstage{k}.n2"] == 1 for k in range(4))

@@ -1,13 +1,20 @@
+import math
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic  # noqa: E402
+from pcl import model  # noqa: E402
+
 COSIM = ROOT / "build" / "cosim" / "pcl_cosim.so"
+SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
 
 
 def make(target, timeout):
@@ -17,26 +24,168 @@ def make(target, timeout):
                           capture_output=True, text=True, timeout=timeout)
 
 
-# LOGIC BENCH
+@pytest.fixture(scope="module")
+def fit():
+    table, _ = logic.load_table(model.TYPICAL_FIT)
+    return table
 
-def test_logic_bench():
-    if shutil.which("verilator") is None:
-        pytest.fail("verilator is not installed")
-    result = make("logic-test", timeout=900)
+
+# LOGIC BENCH CASES
+
+@pytest.mark.parametrize("name", sorted(logic.CASES))
+def test_logic_case(name, fit):
+    tally = logic.Tally(echo=False)
+    logic.run_case(name, fit, tally)
+    assert tally.passed > 0, f"{name} made no checks"
+    assert tally.failed == 0, "\n".join(tally.lines[-40:] + [f"{miss}: {count}" for miss, count in tally.misses.items()])
+
+
+def test_bench_prints_its_figures():
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "--case", "registers"],
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     found = SUMMARY.findall(result.stdout)
-    assert found, f"no summary line from the logic bench:\n{result.stdout[-3000:]}\n{result.stderr[-3000:]}"
-    passed, failed = map(int, found[-1])
-    misses = [line for line in result.stdout.splitlines() if line.startswith(("FAIL", "miss"))]
-    assert failed == 0, "logic bench misses:\n" + "\n".join(misses[:40])
-    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
-    assert passed >= 10000, f"only {passed} checks ran"
+    assert len(found) == 1 and int(found[0][0]) > 20
+    assert re.search(r"(?m)^failures = (\d+)$", result.stdout)
 
 
-def test_summary_pattern_needs_whole_line():
-    assert SUMMARY.findall("12 passed, 0 failed\n") == [("12", "0")]
-    assert SUMMARY.findall("12 passed, 3 failed") == [("12", "3")]
-    assert not SUMMARY.findall("passed, failed\n")
-    assert not SUMMARY.findall("x 12 passed, 0 failed\n")
+# RECORD CHECKS
+# One locked loop at N = 10 11/16, with single records altered afterwards.
+
+@pytest.fixture
+def locked_loop(fit):
+    tally = logic.Tally(echo=False)
+    loop = tally.loop(fit, 123.4, "altered")
+    assert logic.cold_start(tally, loop, 171) is not None
+    loop.run(80)
+    return tally, loop
+
+
+def windows_of(loop, long_window):
+    return [record for record in loop.records if record.window_done and record.window_long == long_window]
+
+
+def test_record_checks_pass_untouched(locked_loop):
+    tally, loop = locked_loop
+    tally.check_records()
+    assert tally.failed == 0 and tally.windows > 20
+
+
+@pytest.mark.parametrize("change", [1, -1, 8, -8])
+def test_window_check_catches_a_wrong_count(locked_loop, change):
+    tally, loop = locked_loop
+    windows_of(loop, True)[-1].window_count += change
+    tally.check_records()
+    assert tally.misses["window_count"] == 1
+    assert set(tally.misses) <= {"window_count", "rail_rule"}
+
+
+@pytest.mark.parametrize("change", [1, -1])
+def test_rail_rule_catches_a_wrong_fine_step(locked_loop, change):
+    tally, loop = locked_loop
+    windows_of(loop, True)[-1].fine_word += change
+    tally.check_records()
+    assert tally.misses == {"rail_rule": 1}
+
+
+def test_search_rule_catches_a_wrong_trial(locked_loop):
+    tally, loop = locked_loop
+    trial = next(record for record in loop.records
+                 if record.window_done and loop.records[record.cycle - 1].state == model.BAND_SEARCH)
+    trial.band ^= 1 << 3
+    tally.check_records()
+    assert tally.misses["search_rule"] >= 1
+
+
+def test_lock_span_check_catches_an_early_lock(locked_loop):
+    tally, loop = locked_loop
+    rise = next(record for record in loop.records if record.lock)
+    loop.records[rise.cycle - 1].lock = 1
+    tally.check_records()
+    assert tally.misses["lock_span"] == 1
+
+
+def test_lock_span_check_catches_a_span_off_target(locked_loop):
+    tally, loop = locked_loop
+    rise = next(record for record in loop.records if record.lock)
+    loop.records[rise.cycle].window_count += 2
+    tally.check_records()
+    assert tally.misses["lock_span"] == 1
+
+
+@pytest.mark.parametrize("band, fine, ok", [(31, 63, True), (0, 0, True), (31, 0, False), (0, 63, False),
+                                            (17, 63, False)])
+def test_fail_code_check(locked_loop, band, fine, ok):
+    tally, loop = locked_loop
+    record = loop.records[-1]
+    record.cal_fail, record.state, record.band, record.fine = 1, model.FAIL, band, fine
+    tally.check_records()
+    assert (tally.misses.get("cal_fail_rail", 0) == 0) == ok
+
+
+def test_lol_rule_needs_four_large_windows(fit):
+    tally = logic.Tally(echo=False)
+    loop = tally.loop(fit, 9.0, "lol")
+    last = logic.droop_after_lock(tally, loop, 256, logic.LOL_SLOWDOWN / fit.supply_sensitivity(4e9), 800)
+    assert last is not None and last.lol and tally.failed == 0
+    rose = next(record.cycle for record in loop.records if record.lol)
+    tally.check_records()
+    assert tally.failed == 0
+
+    # One window early
+    loop.records[rose - 16].lol = 1
+    early = logic.Tally(echo=False)
+    early.loops = [loop]
+    early.check_records()
+    assert early.misses == {"lol_rule": 1}
+
+    # Never raised
+    loop.records[rose - 16].lol = 0
+    for record in loop.records[rose:]:
+        record.lol = 0
+    missed = logic.Tally(echo=False)
+    missed.loops = [loop]
+    missed.check_records()
+    assert missed.misses == {"lol_rule": 1}
+
+
+# TABLE LOOK-UPS
+
+@pytest.mark.parametrize("band, hertz", [(16, 2.0e9), (28, 4.0e9)])
+def test_code_at_hits_the_frequency(fit, band, hertz):
+    code = logic.code_at(fit, band, hertz, fit.vdd)
+    assert 0 < code < 63
+    assert math.isclose(fit.frequency(band, code), hertz, rel_tol=1e-9)
+    assert logic.code_at(fit, band, hertz, fit.vdd - 0.035) > code + 1
+
+
+def test_code_at_reports_both_ends(fit):
+    assert logic.code_at(fit, 0, fit.frequency(0, 0) * 0.99, fit.vdd) == -1.0
+    assert logic.code_at(fit, 31, fit.frequency(31, 63) * 1.01, fit.vdd) == 64.0
+
+
+def test_rail_setup_sits_near_the_rail(fit):
+    for volts in (logic.DROOP_V, -logic.DROOP_V):
+        n16, band = logic.rail_setup(fit, volts)
+        start = logic.code_at(fit, band, n16 / 16 * model.F_REF, fit.vdd)
+        assert (start >= 40) if volts > 0 else (start <= 23)
+
+
+def test_garbled_table_fails(tmp_path):
+    table = tmp_path / "typical_fit.json"
+    with pytest.raises(model.FitError):
+        logic.load_table(table)
+    table.write_text("{ not json")
+    with pytest.raises(model.FitError):
+        logic.load_table(table)
+    table.write_text('{"corner": "tt"}')
+    with pytest.raises(model.FitError):
+        logic.load_table(table)
+    table.write_text(model.development_fit("ss").to_json())
+    with pytest.raises(model.FitError, match="not at tt"):
+        logic.load_table(table)
+    table.write_text(model.development_fit("tt").to_json())
+    assert logic.load_table(table)[1] == "typical table typical_fit.json"
 
 
 # CO-SIMULATION LIBRARY

@@ -1,10 +1,15 @@
+import math
+import re
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from pcl import loop, measure
+from pcl import loop, measure, model
 
 VDD = 0.7
 N16 = 247
+WINDOW_S = loop.WINDOW_S
 
 
 def square(time, hertz, delay=0.0):
@@ -15,53 +20,50 @@ def timeline(stop, step=2e-12):
     return np.arange(0, stop, step)
 
 
-def run_columns(time, ring_hz, lock_at, lol_at=None):
-    columns = {"v(xana.ring_clk)": square(time, ring_hz), "v(ref_clk)": square(time, loop.F_REF, 0.5e-9),
-               "v(lock)": VDD * (time >= lock_at), "v(lol)": np.zeros_like(time), "v(cal_fail)": np.zeros_like(time)}
-    if lol_at is not None:
-        columns["v(lol)"] = VDD * (time >= lol_at)
-    for name in loop.OUTPUTS:
-        columns.setdefault(f"v({name})", np.zeros_like(time))
-    return columns
-
-
 # LOCK JUDGEMENT
 
+def records(cycles, ring_hz, lock_at=None, lol_at=None, drop=None):
+    """One made-up model record a reference edge, the ring's whole edges from its frequency."""
+    found = []
+    for cycle in range(cycles):
+        time = cycle / loop.F_REF
+        lock = lock_at is not None and cycle >= lock_at and not (drop and drop[0] <= cycle < drop[1])
+        found.append(SimpleNamespace(cycle=cycle, time_s=time, lock=int(lock), band=27, fine=42,
+                                     lol=int(lol_at is not None and cycle >= lol_at), cal_fail=0,
+                                     edges=int(math.floor(ring_hz * time + 0.3))))
+    return found
+
+
 def test_judge_accepts_a_held_lock():
-    time = timeline(600e-9)
-    verdict = loop.judge(time, run_columns(time, N16 / 16 * loop.F_REF, 200e-9), N16, VDD)
+    verdict = loop.judge(records(200, N16 / 16 * loop.F_REF, lock_at=50), N16)
     assert verdict.locked == 1, verdict.reasons
-    assert verdict.lock_ns == pytest.approx(200, abs=0.01)
+    assert verdict.lock_ns == pytest.approx(200)
+    assert verdict.held_ns == pytest.approx(149 * 4)
     assert abs(verdict.span_error_cycles) <= 1
 
 
 def test_judge_refuses_a_wrong_count():
-    time = timeline(600e-9)
-    verdict = loop.judge(time, run_columns(time, N16 / 16 * loop.F_REF * 1.003, 200e-9), N16, VDD)
+    verdict = loop.judge(records(200, N16 / 16 * loop.F_REF * 1.003, lock_at=50), N16)
     assert verdict.locked == 0
     assert verdict.span_error_cycles == pytest.approx(3, abs=1)
 
 
-@pytest.mark.parametrize("lock_at, lol_at", [(500e-9, None), (200e-9, 400e-9), (1e-6, None)])
+@pytest.mark.parametrize("lock_at, lol_at", [(180, None), (50, 120), (None, None)], ids=["short", "lost", "absent"])
 def test_judge_refuses_short_lost_or_absent_lock(lock_at, lol_at):
-    time = timeline(600e-9)
-    assert loop.judge(time, run_columns(time, N16 / 16 * loop.F_REF, lock_at, lol_at), N16, VDD).locked == 0
+    assert loop.judge(records(200, N16 / 16 * loop.F_REF, lock_at, lol_at), N16).locked == 0
 
 
 def test_judge_refuses_a_lock_that_fell():
-    time = timeline(600e-9)
-    columns = run_columns(time, N16 / 16 * loop.F_REF, 100e-9)
-    columns["v(lock)"][(time > 150e-9) & (time < 160e-9)] = 0
-    verdict = loop.judge(time, columns, N16, VDD)
+    verdict = loop.judge(records(250, N16 / 16 * loop.F_REF, lock_at=20, drop=(40, 42)), N16)
     assert verdict.locked == 0 and any("fell" in reason for reason in verdict.reasons)
+    assert verdict.lock_ns == pytest.approx(42 * 4)
 
 
-def test_judge_needs_its_columns():
-    time = timeline(100e-9)
-    columns = run_columns(time, 3.86e9, 10e-9)
-    del columns["v(lock)"]
-    with pytest.raises(KeyError):
-        loop.judge(time, columns, N16, VDD)
+def test_judge_needs_records():
+    with pytest.raises(measure.MeasureError):
+        loop.judge([], N16)
+    with pytest.raises(AttributeError):
+        loop.judge([SimpleNamespace(time_s=0.0), SimpleNamespace(time_s=4e-9)], N16)
 
 
 # WINDOW COUNTS
@@ -91,59 +93,67 @@ def test_logic_windows_reads_each_toggle():
     time = timeline(100e-9, 10e-12)
     columns = windowed(time, [20e-9, 36e-9, 52e-9], [61, 62, 1000], [40.5, 39.25, 3.0625])
     found = loop.logic_windows(time, columns, VDD)
-    assert [(count, fine, band) for _, count, _, fine, band in found] == [(61, 40.5, 27), (62, 39.25, 27), (1000, 3.0625, 27)]
-    assert [close for close, *_ in found] == pytest.approx([20e-9, 36e-9, 52e-9], abs=20e-12)
+    assert [(window.count, window.fine, window.band) for window in found] == [(61, 40.5, 27), (62, 39.25, 27),
+                                                                               (1000, 3.0625, 27)]
+    assert [window.close_s for window in found] == pytest.approx([20e-9, 36e-9, 52e-9], abs=20e-12)
+
+
+def test_logic_windows_refuses_a_window_at_the_end():
+    time = timeline(52.2e-9, 10e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.logic_windows(time, windowed(time, [20e-9, 52e-9], [61, 62], [40.5, 39.25]), VDD)
+
+
+def window(close, count, fine=0.0, long=False, band=27):
+    return loop.Window(close, count, long, fine, band)
 
 
 def test_count_mismatches_known_answer():
     refs = np.arange(40) * 4e-9
     rings = np.arange(0, 160e-9, 1 / (N16 / 16 * loop.F_REF)) + 1e-12
     closes = refs[[12, 16, 20]] + 1e-10
-    truths = [int(np.searchsorted(rings, refs[k - 4]) - np.searchsorted(rings, refs[k - 8])) for k in (12, 16, 20)]
-    good = [(close, truth, False, 0.0, 27) for close, truth in zip(closes, truths)]
-    assert loop.count_mismatches(good, rings, refs, delay=4) == []
-    bad = good[:1] + [(closes[1], truths[1] + 1, False, 0.0, 27)] + good[2:]
-    assert [count for _, count, _ in loop.count_mismatches(bad, rings, refs, delay=4)] == [truths[1] + 1]
+    truths = [int(np.searchsorted(rings, refs[k - 3]) - np.searchsorted(rings, refs[k - 7])) for k in (12, 16, 20)]
+    good = [window(close, truth) for close, truth in zip(closes, truths)]
+    assert loop.count_mismatches(good, rings, refs) == []
+    bad = good[:1] + [window(closes[1], truths[1] + 1)] + good[2:]
+    assert [(found.count, truth) for found, truth in loop.count_mismatches(bad, rings, refs)] == [(truths[1] + 1,
+                                                                                                   truths[1])]
 
 
 def test_count_mismatches_sees_a_wrong_delay():
     refs = np.arange(40) * 4e-9
     rings = np.sort(np.concatenate([np.arange(0, 80e-9, 1 / 3.0e9), np.arange(80e-9, 160e-9, 1 / 4.5e9)]))
     closes = refs[[20, 24, 28]] + 1e-10
-    truths = [int(np.searchsorted(rings, refs[k - 4]) - np.searchsorted(rings, refs[k - 8])) for k in (20, 24, 28)]
-    windows = [(close, truth, False, 0.0, 27) for close, truth in zip(closes, truths)]
-    assert loop.count_mismatches(windows, rings, refs, delay=4) == []
-    assert loop.count_mismatches(windows, rings, refs, delay=3) != []
+    truths = [int(np.searchsorted(rings, refs[k - 3]) - np.searchsorted(rings, refs[k - 7])) for k in (20, 24, 28)]
+    windows = [window(close, truth) for close, truth in zip(closes, truths)]
+    assert loop.count_mismatches(windows, rings, refs, delay=3) == []
+    assert loop.count_mismatches(windows, rings, refs, delay=4) != []
+    assert loop.count_mismatches(windows, rings, refs, delay=2) != []
 
 
-def test_count_mismatches_reads_long_windows():
+def test_count_mismatches_reads_long_windows_and_early_ones():
     refs = np.arange(60) * 4e-9
     rings = np.arange(0, 240e-9, 1 / (N16 / 16 * loop.F_REF)) + 1e-12
-    windows = [(refs[40] + 1e-10, 247, True, 0.0, 27)]
-    assert loop.count_mismatches(windows, rings, refs, delay=4) == []
-    assert loop.count_mismatches([(refs[40] + 1e-10, 247, False, 0.0, 27)], rings, refs, delay=4) != []
+    assert loop.count_mismatches([window(refs[40] + 1e-10, 247, long=True)], rings, refs) == []
+    assert loop.count_mismatches([window(refs[40] + 1e-10, 247)], rings, refs) != []
+    assert loop.count_mismatches([window(refs[5] + 1e-10, 61)], rings, refs)[0][1] is None
 
 
-def test_wrong_corrections_in_both_directions():
-    slow = [(1e-9, 61, False, 41.0, 27)]   # 976 - 988 < 0, so fine must rise
-    fast = [(1e-9, 62, False, 39.5, 27)]   # 992 - 988 > 0, so fine must fall
-    assert loop.wrong_corrections(slow, 40.0, 27, N16) == []
-    assert loop.wrong_corrections(fast, 40.0, 27, N16) == []
-    assert len(loop.wrong_corrections(slow, 42.0, 27, N16)) == 1
-    assert len(loop.wrong_corrections(fast, 39.0, 27, N16)) == 1
-    assert len(loop.wrong_corrections(slow, 41.0, 27, N16)) == 1  # no move at all
+def test_count_mismatches_takes_edges_near_a_sample_either_way():
+    refs = np.arange(40) * 4e-9
+    rings = np.arange(0, 160e-9, 1 / (N16 / 16 * loop.F_REF)) + 1e-12
+    close = refs[20] + 1e-10
+    first, last = refs[13], refs[17]
+    clear = rings[(rings < last - 60e-12) | (rings > last + 60e-12)]
+    before = np.sort(np.concatenate([clear, [last - 2e-12]]))
+    after = np.sort(np.concatenate([clear, [last + 20e-12]]))
+    truth = int(np.searchsorted(before, last) - np.searchsorted(before, first))
+    assert loop.count_mismatches([window(close, truth - 1)], before, refs, early_s=5e-12) == []
+    assert loop.count_mismatches([window(close, truth - 1)], before, refs) != []
+    assert loop.count_mismatches([window(close, truth)], after, refs, late_s=30e-12) == []
+    assert loop.count_mismatches([window(close, truth)], after, refs, late_s=10e-12) != []
+    assert loop.count_mismatches([window(close, truth - 2)], before, refs, early_s=5e-12, late_s=30e-12) != []
 
-
-def test_wrong_corrections_judges_a_band_step_by_its_direction():
-    up = [(1e-9, 61, False, 32.0, 28)]     # fine railed high, band stepped up, fine moved back
-    down = [(1e-9, 62, False, 32.0, 26)]
-    assert loop.wrong_corrections(up, 63.0, 27, N16) == []
-    assert loop.wrong_corrections(down, 0.0, 27, N16) == []
-    assert len(loop.wrong_corrections([(1e-9, 61, False, 32.0, 26)], 63.0, 27, N16)) == 1
-    assert len(loop.wrong_corrections([(1e-9, 62, False, 32.0, 28)], 0.0, 27, N16)) == 1
-
-
-# DELAYS AND GAIN
 
 @pytest.mark.parametrize("delay", [30e-12, 75e-12])
 def test_edge_delay_known_answer(delay):
@@ -159,50 +169,165 @@ def test_edge_delay_needs_edges():
         loop.edge_delay(time, columns, VDD, "v(source)", ["v(target)"])
 
 
+def test_wrong_corrections_in_both_directions():
+    slow = [window(1e-9, 61, 41.0)]   # 976 - 988 < 0, so fine must rise
+    fast = [window(1e-9, 62, 39.5)]   # 992 - 988 > 0, so fine must fall
+    assert loop.wrong_corrections(slow, 40.0, 27, N16) == []
+    assert loop.wrong_corrections(fast, 40.0, 27, N16) == []
+    assert len(loop.wrong_corrections(slow, 42.0, 27, N16)) == 1
+    assert len(loop.wrong_corrections(fast, 39.0, 27, N16)) == 1
+    assert len(loop.wrong_corrections(slow, 41.0, 27, N16)) == 1  # no move at all
+
+
+def test_wrong_corrections_judges_a_band_step_by_its_direction():
+    assert loop.wrong_corrections([window(1e-9, 61, 32.0, band=28)], 63.0, 27, N16) == []
+    assert loop.wrong_corrections([window(1e-9, 62, 32.0, band=26)], 0.0, 27, N16) == []
+    assert len(loop.wrong_corrections([window(1e-9, 61, 32.0, band=26)], 63.0, 27, N16)) == 1
+    assert len(loop.wrong_corrections([window(1e-9, 62, 32.0, band=28)], 0.0, 27, N16)) == 1
+
+
+def test_ring_error_known_answer():
+    time = timeline(12e-9, 1e-12)
+    ring = square(time, 3.85e9)
+    hertz, error = loop.ring_error(time, ring, VDD, 2e-9, 10e-9, 3.85e9 * 1.002)
+    assert hertz == pytest.approx(3.85e9, rel=2e-4)
+    assert error == pytest.approx(-0.002, abs=2e-4)
+
+
+# REFERENCE AND PRESET
+
+def test_reference_edges_reach_the_first_window_at_the_reference_rate():
+    source = loop.reference_source(VDD, 60)
+    values = [float(value) for value in re.findall(r"([\d.]+)n", source)]
+    rises = np.array(values[1::4]) + loop.EDGE_NS / 2
+    assert rises[:loop.PREAMBLE_EDGES] == pytest.approx(loop.FIRST_EDGE_NS + 0.5 * np.arange(loop.PREAMBLE_EDGES))
+    assert np.diff(rises[loop.PRESET_EDGE - 1:]) == pytest.approx(4.0)
+    assert loop.edge_time_ns(loop.FIRST_CLOSE_EDGE) == pytest.approx(36.75)
+    assert loop.run_length_ns(5) == pytest.approx(36.75 + 64 + 1.0)
+
+
+def test_preset_words_and_whole_code():
+    preset = loop.Preset(247, 27, 44.608, 64, step_n16=231)
+    assert preset.words() == [2, 247, 27, 11420, 64, loop.STEP_CYCLE, 231]
+    assert preset.code == 44
+    assert loop.Preset(247, 27, 42.999, 64).code == 43
+    assert loop.Preset(247, 27, 63.999, 64).fine_word == 0x3fff
+    assert len(loop.Preset(247, 27, 42.0, 64, mode=1).words()) == 5
+
+
+@pytest.mark.parametrize("fine, stepped", [(42.7, 231), (33.3, 231), (31.6, 231), (31.4, 263), (12.0, 263)])
+def test_step_goes_toward_the_middle(fine, stepped):
+    assert loop.step_n16(247, fine) == stepped
+
+
+def test_start_shift():
+    assert loop.start_shift(44.6, 27.0) == 0
+    assert loop.start_shift(62.3, 40.0) == pytest.approx(-6.3)
+    assert loop.start_shift(40.0, 62.3) == pytest.approx(-6.3)
+    assert loop.start_shift(20.0, 3.0) == pytest.approx(4.0)
+    with pytest.raises(ValueError):
+        loop.start_shift(60.0, 5.0)
+
+
+@pytest.mark.parametrize("corner, scale, kept", [("tt", 1.0, True), ("ss", 0.9, False)], ids=["kept", "moved"])
+def test_start_n16_keeps_the_step_inside_the_fine_range(corner, scale, kept):
+    fit = model.development_fit(corner).scaled(scale)
+    n16 = loop.start_n16(fit)
+    band = fit.band_for(n16 / 16 * loop.F_REF)
+    start = fit.code_for(band, n16 / 16 * loop.F_REF)
+    final = fit.code_for(band, loop.step_n16(n16, start) / 16 * loop.F_REF)
+    assert (n16 == loop.BENCH_N16) == kept
+    assert loop.FINE_LOW + loop.MODEL_MARGIN <= min(start, final) <= max(start, final) <= loop.FINE_HIGH - loop.MODEL_MARGIN
+
+
+def test_start_conditions_need_every_slow_node():
+    averages = {node: 0.3 for node in loop.SLOW_NODES}
+    text = loop.start_conditions(VDD, 27, 44, averages)
+    assert "v(xana.xring.xf2.gate_b)=0.300000" in text
+    assert "v(xana.d2)=0.700000" in text and "v(xana.d0)=0.000000" in text
+    assert "v(xana.sw0)=0.000000" in text and "v(xana.sw2)=0.700000" in text
+    assert "v(xana.xring.n1)=0.350000" in text and "ikick" in text
+    del averages["v_offa"]
+    with pytest.raises(ValueError):
+        loop.start_conditions(VDD, 27, 44, averages)
+
+
+def test_start_conditions_take_the_ring_from_a_snapshot():
+    averages = {node: 0.3 for node in loop.SLOW_NODES}
+    state = {"xring.n1": 0.1, "xring.xf1.gate_a": 0.05, "clk_out": 0.69, "ring_clk": 0.02}
+    text = loop.start_conditions(VDD, 27, 44, averages, state)
+    assert "v(xana.xring.n1)=0.100000" in text and "v(xana.xring.xf1.gate_a)=0.050000" in text
+    assert "v(clk_out)=0.690000" in text and "v(xana.ring_clk)=0.020000" in text and "v(vtile)=0.700000" in text
+    assert "ikick" not in text
+
+
 def test_short_gain_word():
     assert loop.short_gain(9.2e6, 0.25) == 109
     assert loop.short_gain(4.6e6, 0.25) == 217
     assert loop.short_gain(9.2e6, 0.5) == 217
 
 
-# TRIM
+# STEP FIT
 
-def test_trim_follows_the_band_rule(monkeypatch, tmp_path):
-    def ring(run, band, fine, stop_ns=10.0):
-        hertz = 1.0e9 + band * 0.1e9 + fine * 5e6
-        run.runs.append((band, fine, hertz))
-        return hertz
-
-    monkeypatch.setattr(loop, "ring_frequency", ring)
-    run = loop.Setup("tt", VDD, tmp_path, tmp_path / "h", tmp_path / "n")
-    band, fine, per_code = loop.trim(run, 3.55e9)
-    # bands at fine 32 sit at 1.16 GHz + 0.1 GHz a band, so band 23 is the last at or below target
-    assert band == 23
-    assert fine == pytest.approx((3.55e9 - 3.3e9) / 5e6)
-    assert per_code == pytest.approx(5e6)
+def response(tau_s, start, final, windows, noise=0.0, seed=1):
+    times = WINDOW_S * np.arange(1, windows + 1)
+    exact = final + (start - final) * np.exp(-times / tau_s)
+    jitter = np.random.default_rng(seed).uniform(-noise, noise, windows)
+    return np.floor((exact + jitter) * 16) / 16
 
 
-def test_trim_refuses_a_falling_fine_control(monkeypatch, tmp_path):
-    def ring(run, band, fine, stop_ns=10.0):
-        hertz = 1.0e9 + band * 0.1e9 - fine * 5e6
-        run.runs.append((band, fine, hertz))
-        return hertz
-
-    monkeypatch.setattr(loop, "ring_frequency", ring)
-    with pytest.raises(RuntimeError):
-        loop.trim(loop.Setup("tt", VDD, tmp_path, tmp_path / "h", tmp_path / "n"), 3.0e9)
+@pytest.mark.parametrize("start, final", [(44.6, 27.0), (27.0, 44.6)], ids=["falling", "rising"])
+def test_fit_step_known_answer(start, final):
+    found = loop.fit_step(response(60e-9, start, final, 12), start, WINDOW_S)
+    assert found.tau_s == pytest.approx(60e-9, rel=0.03)
+    assert found.final == pytest.approx(final, abs=0.2)
 
 
-def test_trim_straddles_the_target_on_a_curved_fine_control(monkeypatch, tmp_path):
-    # Slope rises fourfold over the fine range, so a straight line through codes 0 and 63 misses.
-    def ring(run, band, fine, stop_ns=10.0):
-        hertz = 1.0e9 + band * 0.1e9 + 2e6 * fine + 0.1e6 * fine ** 2
-        run.runs.append((band, fine, hertz))
-        return hertz
+def test_fit_step_tells_a_factor_of_two():
+    slow = loop.fit_step(response(120e-9, 44.6, 27.0, 12, noise=0.5), 44.6, WINDOW_S)
+    fast = loop.fit_step(response(60e-9, 44.6, 27.0, 12, noise=0.5), 44.6, WINDOW_S)
+    assert slow.tau_s == pytest.approx(120e-9, rel=0.15)
+    assert fast.tau_s == pytest.approx(60e-9, rel=0.15)
+    assert loop.agreement_pct(fast.tau_s, slow.tau_s) > 60
+    assert loop.agreement_pct(slow.tau_s, fast.tau_s) > 30
 
-    monkeypatch.setattr(loop, "ring_frequency", ring)
-    target = 1.0e9 + 23 * 0.1e9 + 2e6 * 40.3 + 0.1e6 * 40.3 ** 2
-    band, fine, per_code = loop.trim(loop.Setup("tt", VDD, tmp_path, tmp_path / "h", tmp_path / "n"), target)
-    assert band == 23
-    assert fine == pytest.approx(40.3, abs=0.02)
-    assert per_code == pytest.approx(2e6 + 0.1e6 * (41 ** 2 - 40 ** 2), rel=1e-6)
+
+@pytest.mark.parametrize("fines, start", [([44.0, float("nan"), 40.0, 38.0], 45.0), ([44.0, 43.0], 45.0),
+                                          ([45.0] * 8, 45.0), ([46.0, 48.0, 52.0, 60.0, 76.0, 108.0], 45.0)],
+                         ids=["nan", "short", "flat", "growing"])
+def test_fit_step_refuses_garbled_responses(fines, start):
+    with pytest.raises(measure.MeasureError):
+        loop.fit_step(fines, start, WINDOW_S)
+
+
+def test_agreement_needs_positive_time_constants():
+    assert loop.agreement_pct(50e-9, 55e-9) == pytest.approx(10)
+    assert loop.agreement_pct(50e-9, 45e-9) == pytest.approx(10)
+    with pytest.raises(measure.MeasureError):
+        loop.agreement_pct(0.0, 55e-9)
+
+
+def test_quantised_keeps_four_fraction_bits():
+    assert loop.quantised(44 * 256 + 0x9f) == 44 + 9 / 16
+    assert loop.quantised(0) == 0.0
+
+
+# MODEL RUNS
+
+def test_model_step_and_settling_on_the_development_fit():
+    fit = model.development_fit("tt")
+    target = N16 / 16 * loop.F_REF
+    band = fit.band_for(target)
+    fine = fit.code_for(band, target)
+    gain = loop.short_gain(fit.frequency(band, int(fine) + 1) - fit.frequency(band, int(fine)), 0.25)
+    preset = loop.Preset(N16, band, fine, gain, step_n16=loop.step_n16(N16, fine))
+    records = loop.model_step(fit, preset, 10)
+    fines = [loop.quantised(record.fine_word) for record in records]
+    assert len(fines) == 10 and fines[0] < preset.fine_word / 256 and fines[-1] < fines[2]
+    found = loop.fit_step(fines, preset.fine_word / 256, WINDOW_S)
+    assert 30e-9 < found.tau_s < 120e-9
+    assert found.final == pytest.approx(fit.code_for(band, preset.step_n16 / 16 * loop.F_REF), abs=1.5)
+
+    offset = loop.Preset(N16, band, fine - 3 * 16 * gain / 1024, gain, mode=1)
+    verdict = loop.judge(loop.model_settling(fit, offset), N16)
+    assert verdict.locked == 1, verdict.reasons

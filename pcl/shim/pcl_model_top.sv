@@ -1,5 +1,5 @@
-// Bench top that brings the controller's window record out for the checker.
-module tb_logic (
+// Controller top for the loop model, with the sequencer's window record brought out.
+module pcl_model_top (
   input  logic        ref_clk,
   input  logic        div_clk,
   input  logic        rst_n,
@@ -13,6 +13,7 @@ module tb_logic (
   output logic        lock,
   output logic        lol,
   output logic        cal_fail,
+  output logic [13:0] fine_word,
   output logic        window_done,
   output logic [9:0]  window_count,
   output logic        window_long,
@@ -20,12 +21,13 @@ module tb_logic (
   output logic [9:0]  seq_gain
 );
 
-  pcl_ctrl dut (.*);
+  pcl_ctrl ctrl (.*);
 
-  assign window_done  = dut.sequencer.window_done;
-  assign window_count = dut.sequencer.window_count;
-  assign window_long  = dut.sequencer.window_long;
-  assign seq_state    = dut.sequencer.seq_state;
-  assign seq_gain     = dut.sequencer.gain;
+  assign fine_word    = ctrl.sequencer.fine;
+  assign window_done  = ctrl.sequencer.window_done;
+  assign window_count = ctrl.sequencer.window_count;
+  assign window_long  = ctrl.sequencer.window_long;
+  assign seq_state    = ctrl.sequencer.seq_state;
+  assign seq_gain     = ctrl.sequencer.gain;
 
 endmodule

@@ -1,0 +1,954 @@
+#!/usr/bin/env python3
+import argparse
+import resource
+import sys
+import time
+from collections import defaultdict
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from pcl import model  # noqa: E402
+from pcl.model import (BAND_SEARCH, CODES_REGISTER, CTRL, ENABLE, F_REF, FAIL, FINE_LONG, FINE_SHORT,  # noqa: E402
+                       FRACTION, GAIN, GO, HOLD_SHORT, IDLE, LOCKED, POINT_BAND, POINT_FINE, POINT_N, PRESET,
+                       RELOCK, RESET, START, STATUS, TARGET)
+
+SEED = 20240611
+COLD_CYCLES = 375          # 1.5 us from the start command
+RELOCK_CYCLES = 100        # 400 ns from the go command
+RELOCK_TOLERANCE = 0.005
+ERROR_CYCLES = 250         # 1 us after lock
+ERROR_LIMIT = 0.003
+LOCK_SPAN = 64
+DROOP_V = 0.035
+COUNTED_N16 = (144, 146, 171, 247)             # 9, 9 1/8, 10 11/16, 15 7/16
+COUNT_OFFSETS = (0.0, 2.5e-4, -3.5e-4)
+UNREACHABLE_HZ = 3.9e9     # top of band 31 in the scaled ring
+UNREACHABLE_FAST_HZ = 2.1e9  # bottom of band 0 in the scaled ring
+SWITCH_ORDER = (0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0)  # every ordered pair of the four points
+
+GAIN_RESET = 109           # gain word before any gain step
+LOL_CYCLES = 8             # long-window error that counts towards loss of lock
+LOL_WINDOWS = 4
+LOL_SLOWDOWN = 0.08        # 20 cycles a long window at N = 16, still over 8 after four windows
+CALIBRATING = (RESET, BAND_SEARCH, model.GAIN_LOW, model.GAIN_HIGH, model.GAIN_CALC)
+
+STATUS_FAIL, STATUS_BAD_TARGET, STATUS_BUSY = 4, 8, 16
+
+
+def hertz(n16):
+    return n16 / 16 * F_REF
+
+
+def phases(count, seed):
+    return model.start_phases(count, SEED + seed)
+
+
+# CHECK RECORD
+
+class Tally:
+    def __init__(self, echo=True):
+        self.passed = 0
+        self.failed = 0
+        self.misses = defaultdict(int)
+        self.loops = []
+        self.windows = 0
+        self.echo = echo
+        self.lines = []
+
+    def check(self, ok, name, detail=""):
+        if ok:
+            self.passed += 1
+            return True
+        self.failed += 1
+        self.misses[name] += 1
+        if self.misses[name] <= 5:
+            self.say(f"FAIL {name} {detail}")
+        return False
+
+    def say(self, text):
+        self.lines.append(text)
+        if self.echo:
+            print(text, flush=True)
+
+    def loop(self, fit, start_phase, name):
+        """A model loop whose records are checked at the end of the case."""
+        loop = Watched(fit, start_phase)
+        loop.name = name
+        self.loops.append(loop)
+        return loop
+
+    def check_records(self):
+        for loop in self.loops:
+            self.check_windows(loop)
+            self.check_lock_spans(loop)
+            self.check_fail_codes(loop)
+            misses = rule_misses(loop)
+            self.passed += sum(record.window_done for record in loop.records) - len(misses)
+            lol, events = lol_misses(loop)
+            self.passed += events - len(lol)
+            for name, detail in misses + lol:
+                self.check(False, name, detail)
+        self.loops = []
+
+    def check_windows(self, loop):
+        for record in loop.records:
+            if not record.window_done:
+                continue
+            length = 16 if record.window_long else 4
+            end = record.cycle - model.PIPE
+            begin = end - length
+            if begin < 0 or any(first <= end and begin <= last for first, last in loop.unchecked):
+                continue
+            truth = loop.true_count(record)
+            self.windows += 1
+            self.check(record.window_count == truth % 1024, "window_count",
+                       f"{loop.name}: window of {length} ending at edge {end} counted {record.window_count}, "
+                       f"the ring made {truth}")
+
+    def check_lock_spans(self, loop):
+        """Each rise of lock closes 64 reference cycles of back-to-back windows within one cycle of 64 N."""
+        records = loop.records
+        for record in records[1:]:
+            if not record.lock or records[record.cycle - 1].lock:
+                continue
+            windows, cycles, edge = [], 0, record.cycle
+            for earlier in reversed(records[:record.cycle + 1]):
+                if cycles >= LOCK_SPAN or not earlier.window_done:
+                    continue
+                length = 16 if earlier.window_long else 4
+                if earlier.cycle != edge:
+                    break
+                windows.append(earlier.window_count)
+                cycles += length
+                edge -= length
+            target = loop.targets[record.cycle - 1]
+            error = sum(windows) - 4 * target
+            self.check(cycles == LOCK_SPAN and abs(error) <= 1, "lock_span",
+                       f"{loop.name}: lock rose at edge {record.cycle} after {cycles} cycles of back-to-back "
+                       f"windows, {error:+d} cycles against 64 N at N16={target}")
+
+    def check_fail_codes(self, loop):
+        records = loop.records
+        for record in records[1:]:
+            if record.cal_fail and not records[record.cycle - 1].cal_fail:
+                self.check(record.state == FAIL and (record.band, record.fine) in ((31, 63), (0, 0)), "cal_fail_rail",
+                           f"{loop.name}: cal_fail rose at edge {record.cycle} in state {record.state}, "
+                           f"band {record.band} fine {record.fine}")
+
+
+class Watched(model.Loop):
+    """The model loop with the TARGET register read back at every reference edge, and the edges
+    at which a command or reset acts, where the record checks stand aside."""
+
+    def cycle(self):
+        super().cycle()
+        if not hasattr(self, "targets"):
+            self.targets = []
+            self.unchecked = []
+            self.commands = set()
+        self.targets.extend([self.read(TARGET)] * (len(self.records) - len(self.targets)))
+
+    def write(self, address, data):
+        if address == CTRL and (data & (START | GO | PRESET) or not data & ENABLE):
+            self.commands.add(self.cycle_index + 1)
+        super().write(address, data)
+
+    def reset(self, cycles=4):
+        self.commands.update(range(self.cycle_index, self.cycle_index + cycles + 5))
+        super().reset(cycles)
+
+
+# REFERENCE RULES
+# The band trial and the integrator's rail rule, taken from the window records alone.
+
+def window_error(record, target):
+    """Error of a closed window in sixteenths of a cycle."""
+    return 16 * record.window_count - (16 if record.window_long else 4) * target
+
+
+def fine_step(before, record, target):
+    """(fine word sum, pushed up, pushed down) for the window that record closes, from the code and
+    gain in use one edge earlier."""
+    error = max(-2047, min(2047, window_error(record, target)))
+    product = before.gain * error
+    correction = (product + 8) >> 4 if record.window_long else (product + 2) >> 2
+    total = before.fine_word - correction
+    return total, before.fine == 63 and total > 16383, before.fine == 0 and total < 0
+
+
+def rule_misses(loop):
+    """(name, detail) for every window whose band or fine code breaks the search or rail rule."""
+    records, misses = loop.records, []
+    for record in records[1:]:
+        before = records[record.cycle - 1]
+        if not record.window_done or record.cycle in loop.commands:
+            continue
+        target = loop.targets[record.cycle - 1]
+        where = f"{loop.name}: window closed at edge {record.cycle}, count {record.window_count}, N16={target}"
+        if before.state == BAND_SEARCH:
+            trial = (before.band & -before.band).bit_length() - 1
+            kept = before.band if window_error(record, target) <= 0 else before.band & ~(1 << trial)
+            band = kept | (1 << trial - 1 if trial > 0 else 0)
+            if record.band != band:
+                misses.append(("search_rule", f"{where}: trial band {before.band} went to {record.band}, "
+                                              f"the rule gives {band}"))
+            continue
+        if before.state not in (FINE_SHORT, FINE_LONG, LOCKED):
+            continue
+        total, up, down = fine_step(before, record, target)
+        end = (up and before.band == 31) or (down and before.band == 0)
+        if end and before.state == FINE_SHORT:
+            ok = record.cal_fail and record.state == FAIL
+        elif end:
+            ok = record.lol and not record.lock and record.band == before.band
+        elif up or down:
+            ok = record.band == before.band + (1 if up else -1) and record.fine_word == 32 << 8
+        elif record.state == FINE_SHORT or before.state != FINE_SHORT:
+            ok = record.band == before.band and record.fine_word == max(0, min(16383, total))
+        else:
+            ok = record.band == before.band
+        if not ok:
+            misses.append(("rail_rule", f"{where}: band {before.band} fine word {before.fine_word} gain {before.gain} "
+                                        f"went to band {record.band} fine word {record.fine_word} state {record.state} "
+                                        f"lol {record.lol} cal_fail {record.cal_fail}, the sum is {total}"))
+    return misses
+
+
+def lol_misses(loop):
+    """(name, detail) for every rise of lol that the rule does not give and every rule event that
+    left lol low. The rule: four long windows in a row closed in lock, each off by over 8 cycles,
+    or a railed fine code at band 0 or 31 pushed outward by a long window."""
+    records, events, run = loop.records, set(), 0
+    for record in records[1:]:
+        if record.cycle in loop.commands:
+            run = 0
+            continue
+        if not (record.window_done and record.window_long):
+            continue
+        before = records[record.cycle - 1]
+        if before.state not in (FINE_LONG, LOCKED):
+            run = 0
+            continue
+        target = loop.targets[record.cycle - 1]
+        _, up, down = fine_step(before, record, target)
+        if up or down:
+            if (up and before.band == 31) or (down and before.band == 0):
+                events.add(record.cycle)
+            continue
+        if before.state == LOCKED and abs(record.window_count - target) > LOL_CYCLES:
+            run += 1
+            if run == LOL_WINDOWS:
+                events.add(record.cycle)
+                run = 0
+        else:
+            run = 0
+    rises = {record.cycle for record in records[1:] if record.lol and not records[record.cycle - 1].lol}
+    misses = [("lol_rule", f"{loop.name}: lol rose at edge {cycle} with no cause under the rule")
+              for cycle in sorted(rises - events)]
+    misses += [("lol_rule", f"{loop.name}: the rule sets lol at edge {cycle}, which stayed low")
+               for cycle in sorted(events - rises) if not records[cycle - 1].lol]
+    return misses, len(rises | events)
+
+
+# STEPS
+
+def error_pct(loop, n16, first, last):
+    return 100 * (loop.mean_hz(first, last) / hertz(n16) - 1)
+
+
+def cold_start(tally, loop, n16, limit=COLD_CYCLES):
+    """Start command at n16; the edge of the first lock, or None."""
+    loop.write(TARGET, n16)
+    loop.control(START)
+    begin = loop.last.cycle
+    locked = loop.run_until_lock(limit)
+    last = loop.last
+    tally.check(locked is not None, "cold_start_lock",
+                f"{loop.name}: no lock within {limit} cycles of the start, band {last.band} fine {last.fine} "
+                f"state {last.state} cal_fail {last.cal_fail}")
+    if locked is not None:
+        loop.cold_cycles = locked - begin
+    return locked
+
+
+def check_error(tally, loop, n16, first, cycles, name, limit=ERROR_LIMIT):
+    error = error_pct(loop, n16, first, first + cycles)
+    return tally.check(abs(error) <= 100 * limit, name,
+                       f"{loop.name}: mean over {cycles} cycles from edge {first} is {error:+.3f}% off target")
+
+
+def first_record(loop, begin, test, span):
+    for record in loop.records[begin:begin + span]:
+        if test(record):
+            return record
+    return None
+
+
+def band_moves(loop, begin):
+    """(edge, from band, to band, fine code before) for every band change after begin."""
+    moves = []
+    records = loop.records
+    for before, after in zip(records[begin:], records[begin + 1:]):
+        if after.band != before.band:
+            moves.append((after.cycle, before.band, after.band, before.fine))
+    return moves
+
+
+def recalibrated(loop, begin):
+    return any(record.state in CALIBRATING for record in loop.records[begin:])
+
+
+# REGISTERS AND ILLEGAL CODES
+
+def case_registers(fit, tally):
+    loop = tally.loop(fit, phases(1, 1)[0], "registers")
+
+    # Target
+    loop.write(TARGET, 200)
+    tally.check(loop.read(TARGET) == 200 and not loop.read(STATUS) & STATUS_BAD_TARGET, "target_accepted", "200")
+    for refused in (127, 257, 300, 0):
+        loop.write(TARGET, refused)
+        tally.check(loop.read(TARGET) == 200 and loop.read(STATUS) & STATUS_BAD_TARGET, "target_refused",
+                    f"{refused}: TARGET reads {loop.read(TARGET)}, STATUS {loop.read(STATUS):04x}")
+    for accepted in (256, 128):
+        loop.write(TARGET, accepted)
+        tally.check(loop.read(TARGET) == accepted and not loop.read(STATUS) & STATUS_BAD_TARGET, "target_accepted",
+                    f"{accepted}: TARGET reads {loop.read(TARGET)}, STATUS {loop.read(STATUS):04x}")
+
+    # Control and gain
+    loop.write(GAIN, 77)
+    tally.check(loop.read(GAIN) == 77, "register_readback", f"GAIN reads {loop.read(GAIN)}")
+    loop.write(CTRL, ENABLE | HOLD_SHORT | 2 << 4)
+    tally.check(loop.read(CTRL) == ENABLE | HOLD_SHORT | 2 << 4, "register_readback",
+                f"CTRL reads {loop.read(CTRL):04x}")
+    tally.check(loop.last.state == IDLE and not loop.read(STATUS) & STATUS_BUSY, "enable_idles",
+                f"state {loop.last.state}")
+
+    # Preset codes with a fraction
+    loop.write(CODES_REGISTER, 45 << 8 | 21)
+    loop.write(FRACTION, 0x80)
+    loop.write(CTRL, ENABLE | PRESET | HOLD_SHORT)
+    loop.run(1)
+    codes, record = loop.read(CODES_REGISTER), loop.last
+    tally.check(codes & 31 == 21 and codes >> 8 & 63 == 45 and record.fine_word == 45 << 8 | 0x80
+                and record.state == FINE_SHORT, "preset_start",
+                f"CODES {codes:04x}, fine word {record.fine_word:04x}, state {record.state}")
+    status = loop.read(STATUS)
+    tally.check(status >> 5 & 15 == FINE_SHORT and status & STATUS_BUSY and record.gain == 77, "status_fields",
+                f"STATUS {status:04x}, gain {record.gain}")
+    begin = loop.last.cycle
+    loop.run(200)
+    tally.check(all(r.state == FINE_SHORT for r in loop.records[begin:]), "hold_short_holds",
+                f"states {sorted({r.state for r in loop.records[begin:]})}")
+
+    # Stored point read-back
+    loop.store(1)
+    loop.run(1)
+    stored = loop.records[-2]
+    point_n, point_fine, point_band = loop.read(POINT_N), loop.read(POINT_FINE), loop.read(POINT_BAND)
+    tally.check(point_n == 0x8000 | 128 and point_fine == stored.fine_word
+                and point_band == stored.band << 10 | 77, "point_readback",
+                f"POINT {point_n:04x} {point_fine:04x} {point_band:04x}, codes {stored.band} {stored.fine_word:04x}")
+    loop.write(CTRL, ENABLE | HOLD_SHORT | 2 << 4)
+    tally.check(loop.read(POINT_N) == 0, "empty_point_readback", f"POINT_N {loop.read(POINT_N):04x}")
+
+    # Illegal sampled codes
+    before = loop.read(STATUS) >> 9
+    first = loop.last.cycle + 1
+    for code in (0x2, 0x5, 0x9):
+        loop.force_state(code)
+        loop.cycle()
+    loop.run(3)
+    loop.unchecked.append((first, loop.last.cycle + 40))
+    after = loop.read(STATUS) >> 9
+    tally.check(after - before == 3, "illegal_counted", f"illegal count {before} to {after}")
+    begin = loop.last.cycle
+    loop.run(60)
+    tally.check(sum(r.window_done for r in loop.records[begin:]) >= 10, "windows_after_illegal", "")
+
+    # Gain override cleared, then disable
+    loop.write(GAIN, 0)
+    loop.run(1)
+    tally.check(loop.read(GAIN) == 0 and loop.last.gain == GAIN_RESET, "gain_override_cleared",
+                f"GAIN {loop.read(GAIN)}, gain in use {loop.last.gain}")
+    loop.write(CTRL, 0)
+    loop.run(2)
+    tally.check(loop.last.state == IDLE and not loop.last.lock and not loop.read(STATUS) & STATUS_BUSY,
+                "disable_idles", f"state {loop.last.state}")
+
+
+# WINDOW COUNTS AGAINST THE RING
+# After a cold start, a gain word of 1 holds the integrator at its preset, so the ring stays at
+# a fixed offset from N and the windows slide across every alignment of ring and reference
+# edges, first long, then short under hold_short. The ring is scaled so that the preset codes
+# give exactly that offset.
+
+def case_counts(fit, tally):
+    for n16 in COUNTED_N16:
+        target = hertz(n16)
+        band = fit.band_for(target)
+        code = min(max(round(fit.code_for(band, target)), 6), 57)
+        for index, offset in enumerate(COUNT_OFFSETS):
+            ring = fit.scaled(target * (1 + offset) / fit.frequency(band, code))
+            for seed, start_phase in enumerate(phases(4, 10 * n16 + index)):
+                loop = tally.loop(ring, start_phase, f"count N16={n16} offset={offset:+.1e} seed={seed}")
+                loop.write(TARGET, n16)
+                loop.control(START)
+                loop.run(500)
+                fixed = loop.last.cycle
+                loop.preset(band, code, gain=1)
+                loop.run(400)
+                loop.preset(band, code, hold_short=True)
+                loop.run(340)
+                held = loop.records[fixed:]
+                short = sum(r.window_done and not r.window_long for r in held)
+                long = sum(r.window_done and r.window_long for r in held)
+                tally.check(short >= 80 and long >= 20, "window_coverage",
+                            f"{loop.name}: {short} short and {long} long windows")
+
+
+# COLD START
+# Every target on the table and on rings 0.75 and 1.35 times as fast, whose bands still cover
+# 2.0 to 4.0 GHz, with more start phases at the targets of the counting and review cases.
+
+COLD_SCALES = (1.0, 0.75, 1.35)
+
+
+def case_cold_starts(fit, tally):
+    targets = [(n16, 0, scale) for scale in COLD_SCALES for n16 in range(128, 257)]
+    targets += [(n16, seed, 1.0) for n16 in (135, 144, 146, 147, 151, 171, 247, 256) for seed in (1, 2)]
+    slowest = (0, None)
+    for n16, seed, scale in targets:
+        ring = fit if scale == 1.0 else fit.scaled(scale)
+        loop = tally.loop(ring, phases(1, 1000 * seed + n16)[0], f"cold N16={n16} seed={seed} scale={scale}")
+        locked = cold_start(tally, loop, n16)
+        if locked is None:
+            continue
+        slowest = max(slowest, (loop.cold_cycles, n16))
+        loop.run(ERROR_CYCLES + 50)
+        check_error(tally, loop, n16, locked, ERROR_CYCLES, "freq_error_after_lock")
+        last = loop.last
+        tally.check(last.lock and not last.lol and not last.cal_fail, "lock_held",
+                    f"{loop.name}: lock {last.lock} lol {last.lol} cal_fail {last.cal_fail}")
+    tally.say(f"cold starts: {len(targets)}, slowest {slowest[0]} cycles at N16={slowest[1]}")
+
+
+def case_droop_in_trial(fit, tally):
+    """A droop during the first 16-cycle band trial, which the rail rule must absorb."""
+    for n16 in (146, 247):
+        loop = tally.loop(fit, phases(1, 77 + n16)[0], f"droop in trial N16={n16}")
+        loop.write(TARGET, n16)
+        loop.control(START)
+        trial = None
+        for _ in range(200):
+            loop.cycle()
+            if loop.last.state == BAND_SEARCH and loop.last.band & 3 == 2:
+                trial = loop.last.cycle
+                break
+        if not tally.check(trial is not None, "droop_trial_found", loop.name):
+            continue
+        loop.run(6)
+        loop.droop(DROOP_V)
+        loop.run(10)
+        loop.droop(0.0)
+        locked = loop.run_until_lock(COLD_CYCLES)
+        tally.check(locked is not None, "droop_trial_lock", f"{loop.name}: band {loop.last.band} fine {loop.last.fine}")
+        if locked is None:
+            continue
+        loop.run(ERROR_CYCLES + 10)
+        check_error(tally, loop, n16, locked, ERROR_CYCLES, "freq_error_after_lock")
+        tally.check(not any(r.cal_fail for r in loop.records), "droop_trial_no_fail", loop.name)
+
+
+# UNREACHABLE TARGET
+
+def fail_run(tally, loop, n16, band, code):
+    loop.write(TARGET, n16)
+    loop.control(START)
+    locked = False
+    for _ in range(1000):
+        loop.cycle()
+        locked |= bool(loop.last.lock)
+        if loop.last.cal_fail:
+            break
+    last, status = loop.last, loop.read(STATUS)
+    detail = (f"{loop.name}: cal_fail {last.cal_fail} lock {int(locked)} band {last.band} fine {last.fine} "
+              f"status {status:04x} after {last.cycle} edges")
+    tally.check(last.cal_fail and not locked and status & STATUS_FAIL and status >> 5 & 15 == FAIL
+                and not status & STATUS_BUSY, "cal_fail_set", detail)
+    tally.check(last.band == band and last.fine == code, "cal_fail_codes", detail)
+    begin = last.cycle
+    loop.run(100)
+    held = loop.records[begin:]
+    tally.check(all(r.state == FAIL and r.cal_fail and r.band == band and not r.window_done for r in held[1:]),
+                "cal_fail_holds", f"{loop.name}: states {sorted({r.state for r in held})}")
+
+
+def case_cal_fail(fit, tally):
+    slow = fit.scaled(UNREACHABLE_HZ / fit.frequency(31, 63))
+    loop = tally.loop(slow, phases(1, 5)[0], "fail slow ring N16=256")
+    fail_run(tally, loop, 256, 31, 63)
+
+    # The logic must answer a new start after a failure
+    locked = cold_start(tally, loop, 192)
+    tally.check(locked is not None and not loop.last.cal_fail, "start_after_fail",
+                f"{loop.name}: lock at {locked}, cal_fail {loop.last.cal_fail}")
+
+    fast = fit.scaled(UNREACHABLE_FAST_HZ / fit.frequency(0, 0))
+    loop = tally.loop(fast, phases(1, 6)[0], "fail fast ring N16=128")
+    fail_run(tally, loop, 128, 0, 0)
+
+
+# TARGETS REFUSED IN LOCK
+
+def case_bad_target(fit, tally):
+    loop = tally.loop(fit, phases(1, 9)[0], "bad target")
+    if cold_start(tally, loop, 192) is None:
+        return
+    loop.run(50)
+    for refused in (127, 257):  # 7 15/16 and 16 1/16
+        held = loop.last
+        loop.write(TARGET, refused)
+        begin = loop.last.cycle
+        loop.run(LOCK_SPAN)
+        status, records = loop.read(STATUS), loop.records[begin:]
+        detail = (f"N16={refused}: TARGET reads {loop.read(TARGET)}, STATUS {status:04x}, "
+                  f"band {held.band} to {sorted({r.band for r in records})}, fine {held.fine} to "
+                  f"{min(r.fine for r in records)}..{max(r.fine for r in records)}")
+        tally.check(loop.read(TARGET) == 192 and status & STATUS_BAD_TARGET, "bad_target_refused", detail)
+        tally.check(all(r.band == held.band and abs(r.fine - held.fine) <= 1 and r.lock and not r.lol
+                        for r in records), "bad_target_codes_kept", detail)
+        check_error(tally, loop, 192, begin, LOCK_SPAN, "bad_target_frequency")
+    loop.write(TARGET, 192)
+    tally.check(not loop.read(STATUS) & STATUS_BAD_TARGET, "bad_target_cleared", f"STATUS {loop.read(STATUS):04x}")
+
+
+# RESET AND RESTART IN THE BAND SEARCH
+
+def case_reset_in_search(fit, tally):
+    n16 = 171
+    loop = tally.loop(fit, phases(1, 11)[0], "reset in search")
+    loop.write(TARGET, 200)
+    loop.store(2)
+    loop.write(TARGET, n16)
+    loop.control(START)
+    searching = None
+    for _ in range(100):
+        loop.cycle()
+        if loop.last.state == BAND_SEARCH and loop.last.band & 7 == 4:
+            searching = loop.last
+            break
+    if not tally.check(searching is not None, "search_reached", loop.name):
+        return
+    loop.run(5)
+    loop.reset()
+    last = loop.last
+    values = {address: loop.read(address) for address in (CTRL, TARGET, GAIN, STATUS, CODES_REGISTER)}
+    loop.write(CTRL, 2 << 4)
+    values["POINT_N"] = loop.read(POINT_N)
+    tally.check(last.state == IDLE and last.band == 0 and last.fine_word == 32 << 8 and not last.lock
+                and not last.lol and not last.cal_fail, "reset_state",
+                f"state {last.state} band {last.band} fine word {last.fine_word:04x}")
+    tally.check(values == {CTRL: 0, TARGET: 192, GAIN: 0, STATUS: 0, CODES_REGISTER: 32 << 8, "POINT_N": 0},
+                "reset_registers", f"{values}")
+    locked = cold_start(tally, loop, n16)
+    if locked is not None:
+        loop.run(ERROR_CYCLES + 10)
+        check_error(tally, loop, n16, locked, ERROR_CYCLES, "freq_error_after_reset")
+
+    # A start command in the middle of the search restarts it from band 0
+    loop = tally.loop(fit, phases(1, 12)[0], "restart in search")
+    loop.write(TARGET, n16)
+    loop.control(START)
+    for _ in range(100):
+        loop.cycle()
+        if loop.last.state == BAND_SEARCH and loop.last.band & 7 == 4:
+            break
+    loop.control(START)
+    loop.run(1)
+    restarted = loop.last
+    tally.check(restarted.state == RESET and restarted.band == 0 and restarted.fine_word == 32 << 8,
+                "restart_state", f"state {restarted.state} band {restarted.band} fine word {restarted.fine_word:04x}")
+    begin = loop.last.cycle
+    locked = loop.run_until_lock(COLD_CYCLES)
+    tally.check(locked is not None, "restart_lock", loop.name)
+    trials = [r.band for r in loop.records[begin:] if r.state == BAND_SEARCH]
+    tally.check(trials and trials[0] == 16, "restart_search_from_top_bit", f"first trial band {trials[:1]}")
+    if locked is not None:
+        loop.run(ERROR_CYCLES + 10)
+        check_error(tally, loop, n16, locked, ERROR_CYCLES, "freq_error_after_restart")
+
+
+# STORED POINTS
+
+def store_point(tally, loop, point, n16):
+    locked = cold_start(tally, loop, n16)
+    if locked is None:
+        return None
+    loop.run(40)
+    loop.store(point)
+    loop.run(1)
+    at_store = loop.records[-2]
+    loop.write(CTRL, ENABLE | point << 4)
+    word, fine_word, band_word = loop.read(POINT_N), loop.read(POINT_FINE), loop.read(POINT_BAND)
+    stored = {"n16": word & 0x1ff, "band": band_word >> 10 & 31, "fine_word": fine_word, "gain": band_word & 1023}
+    tally.check(word & 0x8000 and stored["n16"] == n16 and stored["band"] == at_store.band
+                and stored["fine_word"] == at_store.fine_word and stored["gain"] == at_store.gain,
+                "point_stored", f"{loop.name} point {point}: read {stored}, codes at store band {at_store.band} "
+                f"fine word {at_store.fine_word} gain {at_store.gain}")
+    return stored
+
+
+def relock(tally, loop, point, stored):
+    loop.go(point)
+    command = loop.last.cycle
+    loop.run(3)
+    entered = first_record(loop, command, lambda r: r.state == RELOCK, 4)
+    detail = f"{loop.name} go {point}"
+    tally.check(entered is not None and entered.band == stored["band"] and entered.fine_word == stored["fine_word"]
+                and entered.gain == stored["gain"], "relock_codes",
+                f"{detail}: entered {entered and (entered.band, entered.fine_word, entered.gain)}, stored {stored}")
+    tally.check(loop.read(TARGET) == stored["n16"], "relock_target", f"{detail}: TARGET {loop.read(TARGET)}")
+    loop.run(RELOCK_CYCLES - 3)
+    check_error(tally, loop, stored["n16"], loop.last.cycle - 16, 16, "relock_400ns", RELOCK_TOLERANCE)
+    if not loop.last.lock:
+        loop.run_until_lock(300)
+    locked = first_record(loop, command + 1, lambda r: r.lock, len(loop.records))
+    tally.check(locked is not None, "relock_lock", detail)
+    if locked is None:
+        return None
+    tally.check(loop.last.gain == stored["gain"] and loop.last.band == stored["band"], "relock_gain",
+                f"{detail}: gain {loop.last.gain} band {loop.last.band} at lock, stored {stored}")
+    loop.run(20)
+    last = loop.last
+    tally.check(last.lock and not last.lol and not last.cal_fail and not recalibrated(loop, command), "relock_held",
+                f"{detail}: lock {last.lock} lol {last.lol} cal_fail {last.cal_fail}")
+    return locked.cycle - command
+
+
+def case_points(fit, tally):
+    loop = tally.loop(fit, phases(1, 21)[0], "points")
+    stored = [store_point(tally, loop, point, n16) for point, n16 in enumerate(model.STORED_N16)]
+    if None in stored:
+        return
+    times = []
+    for previous, point in zip((3,) + SWITCH_ORDER, SWITCH_ORDER):
+        loop.name = f"points {previous} to {point}"
+        cycles = relock(tally, loop, point, stored[point])
+        times.append(cycles)
+    known = [cycles for cycles in times if cycles is not None]
+    if known:
+        tally.say(f"relock between stored points: lock after {min(known)} to {max(known)} cycles")
+
+
+def case_empty_point(fit, tally):
+    loop = tally.loop(fit, phases(1, 23)[0], "empty point")
+    loop.write(TARGET, 200)
+    loop.go(2)
+    command = loop.last.cycle
+    loop.run(4)
+    tally.check(any(r.state == RESET for r in loop.records[command:]), "empty_point_calibrates",
+                f"states {[r.state for r in loop.records[command:]]}")
+    locked = loop.run_until_lock(COLD_CYCLES)
+    tally.check(locked is not None, "empty_point_lock", loop.name)
+    searched = {r.band for r in loop.records[command:] if r.state == BAND_SEARCH}
+    tally.check(16 in searched and any(r.state == model.GAIN_CALC for r in loop.records[command:]),
+                "empty_point_full_calibration", f"search bands {sorted(searched)}")
+    tally.check(loop.read(TARGET) == 200 and loop.read(POINT_N) == 0, "empty_point_kept",
+                f"TARGET {loop.read(TARGET)}, POINT_N {loop.read(POINT_N):04x}")
+    if locked is not None:
+        loop.run(ERROR_CYCLES + 10)
+        check_error(tally, loop, 200, locked, ERROR_CYCLES, "freq_error_after_lock")
+
+
+def case_relock_gain(fit, tally):
+    loop = tally.loop(fit, phases(1, 31)[0], "relock gain")
+    stored = [store_point(tally, loop, point, n16) for point, n16 in enumerate((256, 128))]
+    if None in stored:
+        return
+    gains = [point["gain"] for point in stored]
+    tally.say(f"gain words {gains[0]} at N16=256 and {gains[1]} at N16=128")
+    tally.check(max(gains) >= 2 * min(gains), "gain_spread", f"gain words {gains}")
+    for previous, point in ((1, 0), (0, 1), (1, 0)):
+        loop.name = f"relock gain {previous} to {point}"
+        relock(tally, loop, point, stored[point])
+
+
+# RAIL RULE
+
+def code_at(fit, band, target, vtile):
+    """Fine code (a float) that puts the ring at target in this band at vtile, or -1 or 64 off its ends."""
+    if fit.frequency(band, 0, vtile) > target:
+        return -1.0
+    if fit.frequency(band, 63, vtile) < target:
+        return 64.0
+    low, high = 0.0, 63.0
+    for _ in range(40):
+        middle = (low + high) / 2
+        low, high = (middle, high) if fit.frequency(band, middle, vtile) < target else (low, middle)
+    return (low + high) / 2
+
+
+def rail_setup(fit, volts):
+    """(N16, band) where the loop locks near a fine rail and a lasting supply change of volts pushes
+    fine past it, while the next band reaches the target inside codes 6 to 57."""
+    step = 1 if volts > 0 else -1
+    for n16 in range(128, 257):
+        target = hertz(n16)
+        for band in range(1, 31):
+            start = code_at(fit, band, target, fit.vdd)
+            after = code_at(fit, band + step, target, fit.vdd - volts)
+            near = 40 <= start <= 58 if step > 0 else 5 <= start <= 23
+            railed = code_at(fit, band, target, fit.vdd - volts) in (-1.0, 64.0)
+            if near and railed and 6 <= after <= 57:
+                return n16, band
+    return None
+
+
+def rail_run(tally, loop, n16, band, volts):
+    """Lock at band from a cold start's gain, then hold vtile volts low; the edge of the droop."""
+    if cold_start(tally, loop, n16) is None:
+        return None
+    loop.run(50)
+    loop.preset(band, 32)
+    begin = loop.last.cycle
+    locked = loop.run_until_lock(1000)
+    tally.check(locked is not None and loop.last.band == band, "rail_preset_lock",
+                f"{loop.name}: lock at {locked}, band {loop.last.band} fine {loop.last.fine}")
+    if locked is None:
+        return None
+    loop.run(150)
+    loop.droop(volts)
+    return begin
+
+
+def case_rails(fit, tally):
+    for volts, kind in ((DROOP_V, "slow-down"), (-DROOP_V, "speed-up")):
+        setup = rail_setup(fit, volts)
+        if not tally.check(setup is not None, "rail_setup", f"{kind}: no target sits near a rail in this table"):
+            continue
+        n16, band = setup
+        step = 1 if volts > 0 else -1
+        target = hertz(n16)
+        loop = tally.loop(fit, phases(1, 41 + step)[0], f"rail {kind} N16={n16} band {band}")
+        if rail_run(tally, loop, n16, band, volts) is None:
+            continue
+        drooped = loop.last.cycle
+        held = loop.records[drooped].fine
+        loop.run(2000)
+        moves = band_moves(loop, drooped)
+        rail = 63 if step > 0 else 0
+        supply = fit.vdd - volts
+        predicted = code_at(fit, band + step, target, supply)
+        settled = sum(r.dac_code for r in loop.records[-LOCK_SPAN:]) / LOCK_SPAN
+        band_step = abs(rail - code_at(fit, band + step, fit.frequency(band, rail, supply), supply))
+        tally.say(f"{loop.name}: fine {held} before the change, band steps "
+                  f"{[(c - drooped, a, b, f) for c, a, b, f in moves]}, settled at code {settled:.2f} against "
+                  f"{predicted:.2f} from the table, {abs(rail - settled):.1f} codes back from the rail "
+                  f"where a band step is {band_step:.1f} codes")
+        detail = f"{loop.name}: band moves {moves}, expected one to {band + step}"
+        tally.check(len(moves) == 1 and moves[0][2] == band + step, "rail_band_step", detail)
+        tally.check(all(fine == (63 if step > 0 else 0) for _, _, _, fine in moves), "rail_step_from_rail", detail)
+        tally.check(abs(settled - predicted) <= 2.0, "rail_fine_moved_back",
+                    f"{loop.name}: settled at {settled:.2f}, the table puts the target at {predicted:.2f}")
+        last = loop.last
+        tally.check(last.lock and not last.cal_fail and not recalibrated(loop, drooped), "rail_lock_held",
+                    f"{loop.name}: lock {last.lock} lol {last.lol} cal_fail {last.cal_fail}")
+        check_error(tally, loop, n16, last.cycle - LOCK_SPAN, LOCK_SPAN, "rail_freq_recovered")
+
+
+def case_rail_ends(fit, tally):
+    """At band 31 a slow-down and at band 0 a speed-up leave no band, so lol is set and held."""
+    for volts, band, code, n16 in ((DROOP_V, 31, 60, 256), (-DROOP_V, 0, 3, 128)):
+        ring = fit.scaled(hertz(n16) / fit.frequency(band, code))
+        rail = 63 if band == 31 else 0
+        loop = tally.loop(ring, phases(1, 51 + band)[0], f"rail at band {band} N16={n16}")
+        locked = cold_start(tally, loop, n16)
+        if locked is None:
+            continue
+        loop.run(200)
+        tally.check(loop.last.band == band, "rail_end_band", f"{loop.name}: searched band {loop.last.band}")
+        loop.droop(volts)
+        drooped = loop.last.cycle
+        loop.run(1500)
+        last = loop.last
+        detail = (f"{loop.name}: lol {last.lol} lock {last.lock} band {last.band} fine {last.fine} "
+                  f"cal_fail {any(r.cal_fail for r in loop.records[drooped:])}")
+        tally.say(detail)
+        tally.check(last.lol and not last.lock, "rail_end_lol", detail)
+        tally.check(last.band == band and last.fine == rail and not any(r.cal_fail for r in loop.records[drooped:])
+                    and not recalibrated(loop, drooped), "rail_end_held", detail)
+
+
+# DROOP AFTER LOCK
+
+def droop_after_lock(tally, loop, n16, volts, cycles):
+    locked = cold_start(tally, loop, n16)
+    if locked is None:
+        return None
+    loop.run(100)
+    loop.droop(volts)
+    drooped = loop.last.cycle
+    loop.run(cycles)
+    records = loop.records[drooped:]
+    moves = band_moves(loop, drooped)
+    last = loop.last
+    relocked = next((r.cycle for r in records if r.lock and not loop.records[r.cycle - 1].lock), None)
+    if all(r.lock for r in records):
+        outcome = "held lock"
+    elif last.lock:
+        outcome = f"relocked {relocked - drooped} cycles after the droop"
+    else:
+        outcome = "without lock at the end"
+    tally.say(f"{loop.name}: {outcome}, lol {last.lol}, band moves {[(c - drooped, a, b) for c, a, b, _ in moves]}, "
+              f"fine {records[0].fine} to {last.fine}")
+    tally.check(not any(r.cal_fail for r in records), "droop_no_cal_fail", loop.name)
+    tally.check(not recalibrated(loop, drooped), "droop_no_recalibration", loop.name)
+    tally.check(all(fine in (0, 63) and abs(after - before) == 1 for _, before, after, fine in moves),
+                "droop_band_from_rail", f"{loop.name}: {moves}")
+    tally.check(last.lock, "droop_lock_at_end", f"{loop.name}: relocked at {relocked}")
+    check_error(tally, loop, n16, last.cycle - LOCK_SPAN, LOCK_SPAN, "droop_freq_recovered")
+    return last
+
+
+def case_droop_after_lock(fit, tally):
+    for n16 in (128, 256):
+        loop = tally.loop(fit, phases(1, 61 + n16)[0], f"droop {DROOP_V * 1e3:.0f} mV after lock N16={n16}")
+        droop_after_lock(tally, loop, n16, DROOP_V, 1500)
+
+
+def case_loss_of_lock(fit, tally):
+    """A lasting slow-down at N = 16 that the long loop cannot bring within 8 cycles in four windows."""
+    n16 = 256
+    volts = LOL_SLOWDOWN / fit.supply_sensitivity(hertz(n16))
+    loop = tally.loop(fit, phases(1, 71)[0], f"lol N16={n16}")
+    last = droop_after_lock(tally, loop, n16, volts, 800)
+    if last is not None:
+        tally.check(last.lol, "lol_sticky", f"{loop.name}: lol {last.lol} at the end")
+
+
+# COMMANDS AT RANDOM
+# Fixed-seed sequences of commands at random edges, with the record checks above throughout.
+# Each sequence ends with a start at a reachable target, which must lock as from reset.
+
+STRESS_SEQUENCES = 40
+STRESS_COMMANDS = 60
+
+
+def stress_command(loop, random):
+    choice = random.integers(11)
+    if choice == 0:
+        loop.write(TARGET, int(random.choice([127, 257, 0, 300, *range(128, 257)])))
+    elif choice == 1:
+        loop.control(START)
+    elif choice == 2:
+        loop.store(int(random.integers(4)))
+    elif choice in (3, 4):
+        loop.go(int(random.integers(4)))
+    elif choice == 5:
+        loop.preset(int(random.integers(32)), float(random.uniform(0, 63.99)))
+    elif choice == 6:
+        loop.droop(float(random.choice([0.0, 0.0, DROOP_V, -DROOP_V])))
+    elif choice == 7:
+        loop.reset(int(random.integers(1, 6)))
+    elif choice == 8:
+        loop.hold_short = bool(random.integers(2))
+        loop.control(0, int(random.integers(4)))
+    elif choice == 9:
+        loop.write(CTRL, 0)
+    else:
+        loop.write(GAIN, int(random.choice([0, 0, *range(16, 600)])))
+    loop.run(int(random.integers(1, 300)))
+
+
+def case_command_stress(fit, tally):
+    for sequence in range(STRESS_SEQUENCES):
+        random = np.random.default_rng(SEED + sequence)
+        loop = tally.loop(fit, float(random.uniform(0, 1024)), f"commands seed={sequence}")
+        for _ in range(STRESS_COMMANDS):
+            stress_command(loop, random)
+        loop.droop(0.0)
+        loop.hold_short = False
+        loop.write(GAIN, 0)
+        n16 = int(random.integers(128, 257))
+        locked = cold_start(tally, loop, n16)
+        if locked is None:
+            continue
+        loop.run(ERROR_CYCLES + 10)
+        check_error(tally, loop, n16, locked, ERROR_CYCLES, "freq_error_after_commands")
+        last = loop.last
+        tally.check(last.lock and not last.lol and not last.cal_fail, "lock_held",
+                    f"{loop.name}: lock {last.lock} lol {last.lol} cal_fail {last.cal_fail}")
+
+
+CASES = {
+    "registers": case_registers,
+    "counts": case_counts,
+    "cold_starts": case_cold_starts,
+    "droop_in_trial": case_droop_in_trial,
+    "cal_fail": case_cal_fail,
+    "bad_target": case_bad_target,
+    "reset_in_search": case_reset_in_search,
+    "points": case_points,
+    "empty_point": case_empty_point,
+    "relock_gain": case_relock_gain,
+    "rails": case_rails,
+    "rail_ends": case_rail_ends,
+    "droop_after_lock": case_droop_after_lock,
+    "loss_of_lock": case_loss_of_lock,
+    "command_stress": case_command_stress,
+}
+
+
+def run_case(name, fit, tally):
+    CASES[name](fit, tally)
+    tally.check_records()
+
+
+# TABLE
+
+def load_table(path):
+    """The committed typical table; a missing or garbled table, or one from another corner, fails."""
+    path = Path(path)
+    fit = model.Fit.load(path)
+    if fit.corner != "tt":
+        raise model.FitError(f"{path.name} holds a fit at {fit.corner}, not at tt")
+    return fit, f"typical table {path.name}"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="pcl_ctrl around the loop model, self-checking")
+    parser.add_argument("--corner", default="tt", help="accepted for a uniform command line; the table is typical")
+    parser.add_argument("--table", default=str(model.TYPICAL_FIT))
+    parser.add_argument("--case", action="append", choices=sorted(CASES), help="run only these cases")
+    args = parser.parse_args()
+
+    try:
+        fit, source = load_table(args.table)
+    except model.FitError as error:
+        print(f"miss: {error}")
+        return 1
+    print(f"ring: {source}: {fit.source}")
+
+    tally = Tally()
+    for name in args.case or CASES:
+        begin = time.process_time()
+        passed, failed, windows = tally.passed, tally.failed, tally.windows
+        run_case(name, fit, tally)
+        print(f"case {name}: {tally.passed - passed} passed, {tally.failed - failed} failed, "
+              f"{tally.windows - windows} windows checked, {time.process_time() - begin:.1f} s", flush=True)
+
+    for name, count in sorted(tally.misses.items()):
+        print(f"miss {name}: {count}")
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
+    print(f"{tally.passed} passed, {tally.failed} failed")
+    print(f"failures = {tally.failed}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

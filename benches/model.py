@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import resource
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from pcl import kit, loop, model  # noqa: E402
+
+TARGETS = range(128, 257)   # N16 over 8 to 16
+PHASES = 16
+PHASE_SEED = 1
+BANDWIDTH_ENDS = ((128, 256), (256, 128))
+
+
+def cpu_seconds():
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in used)
+
+
+def show_fit(fit):
+    print(f"fit at {fit.corner}, {fit.vdd:.3f} V: {fit.source}")
+    for band in (0, 8, 16, 24, 31):
+        print(f"  band {band:2d}: {fit.frequency(band, 0) / 1e9:.4f} to {fit.frequency(band, 63) / 1e9:.4f} GHz")
+    print(f"  fine shortening at band {fit.fine_band}: "
+          + " ".join(f"{code}:{seconds * 1e12:.2f}" for code, seconds in zip(fit.fine_codes, fit.fine_shortening_s))
+          + f" ps, {100 * fit.fine_band_slope:+.3f}% a band")
+    print("  supply: " + ", ".join(f"{hertz / 1e9:.3f} GHz {slope:.3f} /V" for hertz, slope in fit.supply_points))
+    print(f"  DAC tau {fit.dac_tau_s * 1e9:.2f} ns, slow pole {fit.dac_slow_tau_s * 1e9:.1f} ns "
+          f"with {100 * fit.dac_slow_share:.1f}%")
+    print(f"  prescaler {fit.prescaler_delay_s * 1e12:.1f} ps, sampler {fit.sampler_delay_s * 1e12:.1f} ps, "
+          f"div_clk to counters {fit.div_delay_s * 1e12:.1f} ps (estimate)")
+    fastest = fit.frequency(model.BANDS - 1, model.CODES - 1)
+    margin = 2 / fastest - fit.prescaler_delay_s - fit.div_delay_s
+    print(f"  phase rule margin at band 31 code 63 ({fastest / 1e9:.3f} GHz): {margin * 1e12:.1f} ps")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="block fits, then the RTL around the fitted loop model")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--development", action="store_true",
+                        help="use the development fit from the first loop's ring figures instead of block runs")
+    parser.add_argument("--table", type=Path, help="write the fit as JSON here")
+    parser.add_argument("--fit", type=Path, help="take the fit from this JSON file instead of block runs")
+    args = parser.parse_args()
+    misses = []
+
+    # BLOCK FITS
+    if args.development:
+        fit = model.development_fit(args.corner)
+    elif args.fit:
+        fit = model.Fit.load(args.fit)
+    else:
+        run = loop.setup(args.corner, kit.ROOT / "build" / "model" / args.corner)
+        fit = model.fit_corner(run)
+        (run.folder / "fit.json").write_text(fit.to_json())
+    show_fit(fit)
+    blocks_s = cpu_seconds()
+    if args.table:
+        stamped = replace(fit, generated_by=f"make model-table: benches/model.py --corner {fit.corner}")
+        args.table.write_text(stamped.to_json())
+        print(f"fit written to {args.table}")
+
+    # COLD START AND FREQUENCY ERROR
+    phases = model.start_phases(PHASES, PHASE_SEED)
+    starts = [model.cold_start(fit, n16, phase)[0] for n16 in TARGETS for phase in phases]
+    slowest = max(starts, key=lambda start: start.lock_ns)
+    locked = [start for start in starts if math.isfinite(start.lock_ns)]
+    worst_error = max(locked, key=lambda start: abs(start.error_pct))
+    print(f"cold start: {len(starts)} runs, slowest at N16 = {slowest.n16} from phase {slowest.start_phase:.3f}, "
+          f"band {slowest.band} fine {slowest.fine_word / 256:.2f}")
+    print(f"frequency error: worst at N16 = {worst_error.n16}, {worst_error.error_pct:+.4f}%")
+    misses += [f"no lock at N16 = {start.n16} from phase {start.start_phase:.3f} within {model.COLD_LIMIT} cycles"
+               for start in starts if not math.isfinite(start.lock_ns)]
+
+    # RELOCK
+    points = model.store_points(fit, phases[0])
+    times = model.relock_times(points)
+    for (first, second), seconds in sorted(times.items()):
+        print(f"relock N16 {model.STORED_N16[first]} to {model.STORED_N16[second]}: {seconds * 1e9:.0f} ns")
+    misses += [f"relock {model.STORED_N16[a]} to {model.STORED_N16[b]} never settled" for (a, b), s in times.items()
+               if not math.isfinite(s)]
+
+    # BANDWIDTH
+    widths = {}
+    for n16, other in BANDWIDTH_ENDS:
+        highest = max((start for start in starts if start.n16 == n16), key=lambda start: start.gain)
+        found = model.bandwidths(fit, highest, other)
+        for (case, window), hertz in found.items():
+            print(f"bandwidth at N16 = {n16}, band {highest.band}, fine {highest.fine_word / 256:.2f}, "
+                  f"gain word {highest.gain}, {case}, {window} window: {hertz / 1e6:.3f} MHz")
+        widths.update({(n16, case, window): hertz for (case, window), hertz in found.items()})
+
+    # FIGURES
+    print("jitter term: zero, since the jitter estimate does not exist yet")
+    for miss in misses:
+        print(f"miss: {miss}")
+    print(f"block_cpu_s = {blocks_s:.1f}")
+    print(f"model_cpu_s = {cpu_seconds() - blocks_s:.1f}")
+    # A start that never locks, or a relock that never settles, is printed at its cycle limit,
+    # which fails the row, and its miss is listed.
+    print(f"cold_start_ns = {min(slowest.lock_ns, model.COLD_LIMIT * model.REF_PERIOD * 1e9):.1f}")
+    print(f"relock_ns = {min(max(times.values()), model.RELOCK_SPAN * model.REF_PERIOD) * 1e9:.1f}")
+    print(f"freq_error_pct = {abs(worst_error.error_pct):.4f}")
+    print(f"bw_short_mhz = {max(h for key, h in widths.items() if key[2] == 'short') / 1e6:.3f}")
+    print(f"bw_long_mhz = {max(h for key, h in widths.items() if key[2] == 'long') / 1e6:.3f}")
+    print("jitter_ps = 0")
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,269 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from pcl import kit, loop, measure, ngspice, ring  # noqa: E402
+from pcl.johnson import start_levels  # noqa: E402
+
+TARGET_HZ = 4.0e9
+STEP = "5p"
+SUPPLY_RESISTANCE = 0.5
+SOURCE_RESISTANCE = 100
+REF_PERIOD_NS = 4.0
+REF_DELAY_NS = 0.03
+CLEAR_OF_REF_NS = 1.0
+CYCLES = 32  # four prescaler cycles and two reference cycles at 4 GHz
+LOGIC_INPUTS = ("ref_clk", "div_clk", "s0", "s1", "s2", "s3")
+
+GROUPS = {
+    "ring": ("xring.x1", "xring.x2", "xring.x3", "xring.xb1", "xring.xb2", "xring.xb3"),
+    "taps": ("xring.xdiv", "xring.xout", "xring.xdummy"),
+    "dac": ("xdac",),
+    "offset": ("xoff",),
+    "codes": tuple(f"xbinv{i}" for i in range(5)) + tuple(f"xfbuf{i}" for i in range(6)),
+    "prescaler": ("xpre",),
+    "sampler": ("xsamp",),
+    "reference": ("xref",),
+}
+
+
+# METERED NETLIST
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw)
+    return lines
+
+
+def metered(text, subckt):
+    """The subcircuit with each instance's vtile fed through its own zero-volt source.
+
+    Returns (text, instance names)."""
+    out, names, inside = [], [], False
+    for line in logical_lines(text):
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt":
+            inside = words[1] == subckt
+        elif words[:1] and words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words and words[0][0] in "xX" and "vtile" in words[1:-1]:
+            name = words[0]
+            words = [word if word != "vtile" else f"vtile_{name}" for word in words]
+            out.append(f"vmeter_{name} vtile vtile_{name} 0")
+            line = " ".join(words)
+            names.append(name)
+        out.append(line)
+    if not names:
+        raise RuntimeError(f"no instance on vtile found in subcircuit {subckt}")
+    return "\n".join(out) + "\n", names
+
+
+def meter_names(folder):
+    analog, top = metered((kit.ROOT / "spice" / "pcl_analog.sp").read_text(), "pcl_analog")
+    oscillator, inner = metered((kit.ROOT / "spice" / "pcl_ring.sp").read_text(), "pcl_ring")
+    (folder / "pcl_analog_metered.sp").write_text(analog)
+    (folder / "pcl_ring_metered.sp").write_text(oscillator)
+    meters = [name for name in top if name != "xring"] + [f"xring.{name}" for name in inner]
+    missing = sorted(set(sum(GROUPS.values(), ())) - set(meters))
+    unlisted = sorted(set(meters) - set(sum(GROUPS.values(), ())))
+    if missing or unlisted:
+        raise RuntimeError(f"supply meters and groups differ: missing {missing}, not grouped {unlisted}")
+    return meters
+
+
+def analog_nodes(text, subckt):
+    """(ports, names used inside) of the subcircuit."""
+    found, inside = None, False
+    used = set()
+    for line in logical_lines(text):
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            inside = words[1] == subckt
+            if inside:
+                found = set(words[2:])
+        elif words[:1] and words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words and not words[0].startswith("*"):
+            used.update(words)
+    if found is None:
+        raise RuntimeError(f"no subcircuit {subckt}")
+    return found, used
+
+
+def low_phase_state(run, band, code, settled):
+    """The settled ring's state a quarter period into a low phase of ring_clk.
+
+    The counters can only be held at rest while their clock is low, so the whole deck starts
+    there."""
+    period = 1 / settled.hertz
+    name = "power_start"
+    probes = [f"v({node})" for node in settled.state]
+    text = ring.deck(run, band, code, 2.5 * period * 1e9, name=name, start=settled.state, kick=False, probes=probes)
+    ngspice.run(text, run.folder, name)
+    time, columns = measure.read_wrdata(run.folder / f"{name}.txt", probes)
+    falls = measure.crossings(time, columns["v(ring_clk)"], run.vdd / 2, "fall")
+    if falls.size == 0 or falls[0] + period / 4 > time[-1]:
+        raise measure.MeasureError(f"{name}: no low phase of ring_clk inside the run")
+    pick = falls[0] + period / 4
+    return {node: float(np.interp(pick, time, columns[f"v({node})"])) for node in settled.state}
+
+
+def whole_deck_names(volts, ports, used):
+    mapped = {}
+    for node, value in volts.items():
+        if node in ports:
+            mapped[node] = value
+        elif node in used or node.split(".")[0] in used:
+            mapped[f"xana.{node}"] = value
+        else:
+            raise RuntimeError(f"ring deck node {node} has no place in pcl_analog")
+    return mapped
+
+
+def probe(meter):
+    path, _, name = meter.rpartition(".")
+    return f"i(v.xana.{path + '.' if path else ''}vmeter_{name})"
+
+
+# DECK
+
+def deck(run, band, code, volts, stop_ns, meters):
+    vdd = run.vdd
+    codes = [(f"band{i}", (band >> i) & 1) for i in range(5)] + [(f"fine{i}", (code >> i) & 1) for i in range(6)]
+    sources = "".join(f"v{net} {net}_source 0 {bit * vdd}\nr{net} {net}_source {net} {SOURCE_RESISTANCE}\n"
+                      for net, bit in codes)
+    loads = "".join(f"xlogic_{net} vss vdigital {net} logic_{net} BUFx2_ASAP7_75t_R\n" for net in LOGIC_INPUTS)
+
+    levels = start_levels(0, "xana.xpre.", ["xana.j0", "xana.j1", "xana.j2", "div_clk"])
+    levels.update({f"s{k}": 0 for k in range(4)})
+    levels.update({f"xana.xsamp.xsample{k}.qn": 1 for k in range(4)})
+    volts = dict(volts, **{node: level * vdd for node, level in levels.items()})
+    probes = ["v(vtile)", "i(vsupply)", "v(xana.ring_clk)", "v(ref_clk)"] + [probe(meter) for meter in meters]
+    half = REF_PERIOD_NS / 2
+    return f"""* peptileclock whole analog at band {band} fine {code}
+.include {run.header}
+.include {run.netlist}
+.include {kit.ROOT / 'spice' / 'pcl_prescaler.sp'}
+.include {kit.ROOT / 'spice' / 'pcl_sampler.sp'}
+.include {run.folder / 'pcl_ring_metered.sp'}
+.include {run.folder / 'pcl_analog_metered.sp'}
+.param wire=1
+* The prescaler's sub-fF dynamic nodes abort the run at the default truncation tolerance,
+* and its off stacks float at -40 C.
+.option method=trap trtol=1 chgtol=1e-16 rshunt=1e10
+
+* SUPPLIES
+vsupply supply 0 {vdd}
+rsupply supply vtile {SUPPLY_RESISTANCE}
+vground vss 0 0
+vdigital vdigital 0 {vdd}
+
+* REFERENCE AND CODES
+vref ref_source 0 pulse(0 {vdd} 20p 20p 20p {half - 0.02:g}n {REF_PERIOD_NS:g}n)
+rref ref_source ref_in {SOURCE_RESISTANCE}
+{sources}
+xana ref_in band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5
++ ref_clk div_clk s0 s1 s2 s3 clk_out vtile vss pcl_analog
+
+* LOADS
+cspine clk_out vss {{20f*cscale}}
+{loads}
+* START
+* The ring starts from a settled state with ring_clk low, the prescaler at 0000 and the sampler
+* holding 0, all held through the operating point. A uic start is not used: its first point
+* drops v_fine by 0.17 V, and the DAC takes tens of nanoseconds to bring it back.
+.ic {' '.join(f"v({node})={value:.6f}" for node, value in volts.items())}
+
+.save {' '.join(probes)}
+.tran {STEP} {stop_ns:.4f}n
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+run
+rusage everything
+wrdata power.txt {' '.join(probes)}
+.endc
+.end
+""", probes
+
+
+def main():
+    parser = argparse.ArgumentParser(description="supply power of the whole analog at the 4.0 GHz codes")
+    parser.add_argument("--corner", default="tt", help="corner when run outside the sign-off command")
+    parser.add_argument("--folder", type=Path, help="run folder when run outside the sign-off command")
+    args = parser.parse_args()
+    run = loop.setup(args.corner, (args.folder or kit.ROOT / "build" / "power" / args.corner).resolve())
+
+    # CODES AND START
+    band, fine, per_code = ring.search(run, TARGET_HZ)
+    code = int(fine)  # the logic truncates its fine word to the DAC's code
+    settled = ring.settled(run, band, code)
+    print(f"corner {run.corner}: band {band}, fine {fine:.3f} ({per_code / 1e6:.2f} MHz a code), "
+          f"DAC at code {code}, ring deck settled at {settled.hertz / 1e9:.4f} GHz")
+
+    # WHOLE ANALOG
+    meters = meter_names(run.folder)
+    window_ns = CYCLES / settled.hertz * 1e9
+    # The window opens a nanosecond after the first reference edge, so its ends stay clear of
+    # every reference edge.
+    after_s = (REF_DELAY_NS + CLEAR_OF_REF_NS) * 1e-9
+    ports, used = analog_nodes((kit.ROOT / "spice" / "pcl_analog.sp").read_text(), "pcl_analog")
+    volts = whole_deck_names(low_phase_state(run, band, code, settled), ports, used)
+    text, probes = deck(run, band, code, volts, after_s * 1e9 + 1.1 * window_ns + 0.3, meters)
+    log = ngspice.run(text, run.folder, "power")
+    if "non-existent" in log:
+        raise ngspice.SimulationError("power: an initial condition names a node the deck lacks")
+    time, columns = measure.read_wrdata(run.folder / "power.txt", probes)
+
+    # AVERAGES OVER WHOLE CYCLES
+    half = run.vdd / 2
+    start_s, stop_s = measure.whole_cycles(time, columns["v(xana.ring_clk)"], half, after_s, CYCLES)
+    refs = measure.crossings(time, columns["v(ref_clk)"], half, "rise")
+    inside = int(((refs > start_s) & (refs < stop_s)).sum())
+    ring_hz = CYCLES / (stop_s - start_s)
+    pin = columns["v(vtile)"]
+    total = measure.average_power(time, pin, -columns["i(vsupply)"], start_s, stop_s)
+    middle = measure.whole_cycles(time, columns["v(xana.ring_clk)"], half, start_s, CYCLES // 2)[1]
+    halves = [(measure.average_power(time, pin, -columns["i(vsupply)"], a, b), CYCLES / 2 / (b - a))
+              for a, b in ((start_s, middle), (middle, stop_s))]
+    blocks = {meter: measure.average_power(time, pin, columns[probe(meter)], start_s, stop_s) for meter in meters}
+    shares = {group: sum(blocks[meter] for meter in members) for group, members in GROUPS.items()}
+
+    print(f"averaged over {CYCLES} ring cycles from {start_s * 1e9:.3f} to {stop_s * 1e9:.3f} ns "
+          f"({ring_hz / 1e9:.4f} GHz, {100 * (ring_hz / settled.hertz - 1):+.3f}% from the ring deck, "
+          f"{inside} reference edges inside)")
+    print("halves of the window: " + " and ".join(f"{watts * 1e3:.4f} mW at {hertz / 1e9:.4f} GHz"
+                                                  for watts, hertz in halves))
+    for group, watts in shares.items():
+        print(f"  {group}: {watts * 1e6:.2f} uW, {100 * watts / total:.1f}%")
+    print(f"  not metered: {(total - sum(shares.values())) * 1e6:.2f} uW")
+    seconds = re.findall(r"Total analysis time \(seconds\) = (\S+)", log)
+    points = re.findall(r"Transient timepoints = (\d+)", log)
+    if seconds and points:
+        print(f"whole deck: {float(seconds[-1]):.1f} s for {int(points[-1])} time points")
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    print(f"ring_ghz = {ring_hz / 1e9:.4f}")
+    print(f"ring_mw = {shares['ring'] * 1e3:.4f}")
+    print(f"ring_share_pct = {100 * shares['ring'] / total:.1f}")
+    print(f"dac_uw = {shares['dac'] * 1e6:.2f}")
+    print(f"dac_share_pct = {100 * shares['dac'] / total:.2f}")
+    print(f"analog_mw = {total * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1043 @@
+import bisect
+import ctypes
+import fcntl
+import json
+import math
+import subprocess
+from collections import deque
+from dataclasses import MISSING, asdict, dataclass, fields, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import kit
+
+F_REF = 250e6
+REF_PERIOD = 1 / F_REF
+SUBSTEPS = 4  # phase integration steps a reference cycle
+BANDS = 32
+CODES = 64
+
+JOHNSON = (0b0000, 0b0001, 0b0011, 0b0111, 0b1111, 0b1110, 0b1100, 0b1000)
+
+
+class FitError(ValueError):
+    pass
+
+
+# FIT
+
+@dataclass
+class Fit:
+    corner: str
+    vdd: float
+    band_period_s: list        # ring period at fine code 0, one entry a band
+    fine_codes: list           # whole codes where the fine curve was taken
+    fine_shortening_s: list    # period reduction against code 0 at fine_band
+    fine_band: int
+    fine_band_slope: float     # relative change of the shortening a band above fine_band
+    supply_points: list        # [Hz, d ln f / d vtile in 1/V] at the locked codes
+    dac_tau_s: float
+    dac_slow_tau_s: float
+    dac_slow_share: float
+    prescaler_delay_s: float   # ring edge to div_clk
+    sampler_delay_s: float     # ref_clk to the sampled state
+    div_delay_s: float         # div_clk to the counters
+    period_jitter_s: float = 0.0
+    source: str = ""
+    generated_by: str = ""
+
+    def __post_init__(self):
+        self.check()
+
+    # RING
+    def shortening(self, band, code):
+        shortening = _interpolate(code, self.fine_codes, self.fine_shortening_s)
+        return shortening * (1 + self.fine_band_slope * (band - self.fine_band))
+
+    def period(self, band, code):
+        return self.band_period_s[band] - self.shortening(band, code)
+
+    def supply_sensitivity(self, hertz):
+        frequencies = [point[0] for point in self.supply_points]
+        return _interpolate(hertz, frequencies, [point[1] for point in self.supply_points])
+
+    def frequency(self, band, code, vtile=None):
+        """Ring frequency in Hz at a band, a DAC output in code units (a float) and a supply."""
+        hertz = 1 / self.period(band, code)
+        if vtile is None or vtile == self.vdd:
+            return hertz
+        return hertz * (1 + self.supply_sensitivity(hertz) * (vtile - self.vdd))
+
+    def code_for(self, band, hertz):
+        """Fine code (a float) that puts the ring at hertz in this band, clipped to the range."""
+        low, high = 0.0, CODES - 1.0
+        for _ in range(40):
+            middle = (low + high) / 2
+            if self.frequency(band, middle) < hertz:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+    def band_for(self, hertz):
+        """Band by the logic's own rule: MSB first at fine 32, keep a bit when at or below target."""
+        band = 0
+        for bit in reversed(range(5)):
+            if self.frequency(band | 1 << bit, 32) <= hertz:
+                band |= 1 << bit
+        return band
+
+    def scaled(self, factor):
+        """The same fit with every frequency multiplied by factor."""
+        return replace(self, band_period_s=[period / factor for period in self.band_period_s],
+                       fine_shortening_s=[period / factor for period in self.fine_shortening_s],
+                       supply_points=[[hertz * factor, slope] for hertz, slope in self.supply_points])
+
+    # STORAGE
+    def to_json(self):
+        return json.dumps(asdict(self), indent=1) + "\n"
+
+    @classmethod
+    def from_json(cls, text):
+        try:
+            table = json.loads(text)
+        except (TypeError, json.JSONDecodeError) as error:
+            raise FitError(f"the fit is not JSON: {error}") from None
+        if not isinstance(table, dict):
+            raise FitError("the fit is not a JSON object")
+        names = {item.name for item in fields(cls)}
+        required = {item.name for item in fields(cls) if item.default is MISSING and item.default_factory is MISSING}
+        missing, unknown = required - table.keys(), table.keys() - names
+        if missing or unknown:
+            raise FitError(f"the fit lacks {sorted(missing)} and has unknown {sorted(unknown)}")
+        return cls(**table)
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise FitError(f"no fit at {path}")
+        return cls.from_json(path.read_text())
+
+    def check(self):
+        def number(name, low=-math.inf, high=math.inf):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
+                raise FitError(f"{name} = {value!r} is not a number from {low} to {high}")
+
+        def numbers(name, values, length=None):
+            if not isinstance(values, list) or (length is not None and len(values) != length):
+                raise FitError(f"{name} is not a list of {length or 'some'} numbers")
+            for value in values:
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise FitError(f"{name} holds {value!r}, not a finite number")
+
+        if not isinstance(self.corner, str) or not self.corner:
+            raise FitError("the fit names no corner")
+        number("vdd", 0.3, 1.5)
+        numbers("band_period_s", self.band_period_s, BANDS)
+        if not all(1e-11 < value < 1e-8 for value in self.band_period_s):
+            raise FitError("band_period_s holds a period outside 10 ps to 10 ns")
+        if any(later >= earlier for earlier, later in zip(self.band_period_s, self.band_period_s[1:])):
+            raise FitError("band_period_s does not fall with the band, so the frequency would not rise with it")
+        numbers("fine_codes", self.fine_codes)
+        numbers("fine_shortening_s", self.fine_shortening_s, len(self.fine_codes))
+        if len(self.fine_codes) < 2 or self.fine_codes[0] != 0 or self.fine_codes[-1] != CODES - 1:
+            raise FitError("fine_codes must run from 0 to 63")
+        if any(later <= earlier for earlier, later in zip(self.fine_codes, self.fine_codes[1:])):
+            raise FitError("fine_codes must rise")
+        if any(later <= earlier for earlier, later in zip(self.fine_shortening_s, self.fine_shortening_s[1:])):
+            raise FitError("fine_shortening_s does not rise with the code, so the frequency would not rise with it")
+        number("fine_band", 0, BANDS - 1)
+        number("fine_band_slope", -0.1, 0.1)
+        if not isinstance(self.supply_points, list) or not self.supply_points:
+            raise FitError("supply_points is not a list of [Hz, 1/V] pairs")
+        for point in self.supply_points:
+            numbers("supply_points", point, 2)
+        number("dac_tau_s", 1e-12, 1e-6)
+        number("dac_slow_tau_s", 0.0, 1e-5)
+        number("dac_slow_share", 0.0, 0.5)
+        number("prescaler_delay_s", 0.0, 2e-9)
+        number("sampler_delay_s", 0.0, 2e-9)
+        number("div_delay_s", 0.0, 2e-9)
+        number("period_jitter_s", 0.0, 1e-11)
+        if self.period(BANDS - 1, CODES - 1) <= 0:
+            raise FitError("the fine shortening exceeds the top band's period")
+
+
+def _interpolate(x, xs, ys):
+    if x <= xs[0]:
+        return ys[0]
+    if x >= xs[-1]:
+        return ys[-1]
+    i = bisect.bisect_right(xs, x)
+    x0, x1, y0, y1 = xs[i - 1], xs[i], ys[i - 1], ys[i]
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
+
+TYPICAL_FIT = kit.ROOT / "pcl" / "typical_fit.json"
+
+
+def typical_fit():
+    """The committed table at tt that `make model-table` writes."""
+    return Fit.load(TYPICAL_FIT)
+
+
+# DEVELOPMENT FIT
+
+# The first loop's ring bench at tt with v_fine at the DAC's tap ("Oscillator gain at tt"): band,
+# GHz at fine 0 and at fine 63. The fine curve's shape, the supply sensitivity, the DAC pole and
+# the delays are estimates that the block fits replace.
+FIRST_LOOP_TT = ((0, 1.0995, 1.1791), (15, 1.7518, 1.9621), (16, 1.8240, 2.0532), (31, 4.6174, 6.3665))
+CORNER_FACTORS = {"tt": (1.0, 1.0), "ss": (0.615, 0.70), "ff": (1.64, 1.40)}  # band 0, band 31
+
+
+def development_fit(corner="tt"):
+    bands = np.array([row[0] for row in FIRST_LOOP_TT], float)
+    low, top = CORNER_FACTORS[corner]
+    factor = low + (top - low) * bands / 31
+    period_low = 1 / (np.array([row[1] for row in FIRST_LOOP_TT]) * 1e9 * factor)
+    period_high = 1 / (np.array([row[2] for row in FIRST_LOOP_TT]) * 1e9 * factor)
+    law = np.polyfit(bands, period_low, 2)
+    band_period = np.polyval(law, np.arange(BANDS))
+    span = period_low - period_high
+    slope = np.polyfit(bands, span / span[0], 1)[0]
+    codes = list(range(0, CODES - 1, 8)) + [CODES - 1]
+    shape = [code / 63 * (0.8 + 0.2 * code / 63) for code in codes]
+    vdd = kit.corners()[corner]["vdd"]
+    return Fit(corner=corner, vdd=vdd, band_period_s=[float(p) for p in band_period], fine_codes=codes,
+               fine_shortening_s=[float(span[0] * s) for s in shape], fine_band=0, fine_band_slope=float(slope),
+               supply_points=[[2.0e9, 1.3 / vdd], [4.0e9, 1.3 / vdd]], dac_tau_s=11e-9, dac_slow_tau_s=0.0,
+               dac_slow_share=0.0, prescaler_delay_s=60e-12, sampler_delay_s=40e-12, div_delay_s=200e-12,
+               source="development fit from the first loop's ring figures at tt and the architecture's corner factors")
+
+
+# DAC
+
+class Dac:
+    """First-order pole toward the applied code, with an optional slow share behind its own pole."""
+
+    def __init__(self, fit, code):
+        self.fast = self.slow = float(code)
+        self.share = fit.dac_slow_share
+        self.decay_fast = {}
+        self.decay_slow = {}
+        self.tau, self.slow_tau = fit.dac_tau_s, fit.dac_slow_tau_s
+
+    @property
+    def value(self):
+        return (1 - self.share) * self.fast + self.share * self.slow
+
+    def _decays(self, dt):
+        if dt not in self.decay_fast:
+            self.decay_fast[dt] = math.exp(-dt / self.tau)
+            self.decay_slow[dt] = math.exp(-dt / self.slow_tau) if self.slow_tau > 0 else 0.0
+        return self.decay_fast[dt], self.decay_slow[dt]
+
+    def peek(self, code, dt):
+        fast, slow = self._decays(dt)
+        return ((1 - self.share) * (code + (self.fast - code) * fast)
+                + self.share * (code + (self.slow - code) * slow))
+
+    def advance(self, code, dt):
+        fast, slow = self._decays(dt)
+        self.fast = code + (self.fast - code) * fast
+        self.slow = code + (self.slow - code) * slow
+
+    def settle(self, code):
+        self.fast = self.slow = float(code)
+
+
+# CONTROLLER SHIM
+
+SHIM = kit.ROOT / "build" / "shim" / "libpcl_shim.so"
+_library = None
+
+
+def library():
+    """The Verilator build of pcl_ctrl, made by `make shim` under a lock so parallel benches share it."""
+    global _library
+    if _library is None:
+        SHIM.parent.mkdir(parents=True, exist_ok=True)
+        with open(SHIM.parent / ".lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            done = subprocess.run(["make", "-s", "-C", str(kit.ROOT), "shim"], stdout=subprocess.PIPE,
+                                  stderr=subprocess.STDOUT, text=True)
+        if done.returncode != 0 or not SHIM.is_file():
+            raise RuntimeError(f"`make shim` failed:\n{done.stdout}")
+        shim = ctypes.CDLL(str(SHIM))
+        shim.pcl_shim_create.restype = ctypes.c_void_p
+        shim.pcl_shim_delete.argtypes = [ctypes.c_void_p]
+        shim.pcl_shim_eval.restype = ctypes.c_uint64
+        shim.pcl_shim_eval.argtypes = [ctypes.c_void_p] + [ctypes.c_uint32] * 7
+        _library = shim
+    return _library
+
+
+class Controller:
+    """pcl_ctrl with its window record, one eval() per input change."""
+
+    def __init__(self):
+        self._shim = library()
+        self._handle = self._shim.pcl_shim_create()
+        self._eval = self._shim.pcl_shim_eval
+
+    def eval(self, ref_clk, div_clk, rst_n, state, reg_addr, reg_wdata, reg_we):
+        return self._eval(self._handle, ref_clk, div_clk, rst_n, state, reg_addr, reg_wdata, reg_we)
+
+    def close(self):
+        if self._handle:
+            self._shim.pcl_shim_delete(self._handle)
+            self._handle = None
+
+    def __del__(self):
+        self.close()
+
+
+def unpack(word):
+    """Fields of the shim's packed output word."""
+    return dict(band=word & 0x1f, fine_word=(word >> 5) & 0x3fff, lock=(word >> 19) & 1, lol=(word >> 20) & 1,
+                cal_fail=(word >> 21) & 1, window_done=(word >> 22) & 1, window_count=(word >> 23) & 0x3ff,
+                window_long=(word >> 33) & 1, state=(word >> 34) & 0xf, gain=(word >> 38) & 0x3ff,
+                rdata=(word >> 48) & 0xffff)
+
+
+# REGISTERS
+
+CTRL, TARGET, GAIN, STATUS, CODES_REGISTER, FRACTION, POINT_N, POINT_FINE, POINT_BAND = 0, 1, 2, 3, 4, 5, 5, 6, 7
+ENABLE, START, STORE, GO, HOLD_SHORT, PRESET = 1, 2, 4, 8, 64, 128
+IDLE, RESET, BAND_SEARCH, GAIN_LOW, GAIN_HIGH, GAIN_CALC, FINE_SHORT, FINE_LONG, LOCKED, FAIL, RELOCK = range(11)
+PIPE = 3  # reference edges from a window's last sample to its record
+
+
+# CLOSED LOOP
+
+@dataclass(slots=True)
+class Cycle:
+    cycle: int              # reference edge index
+    time_s: float
+    band: int
+    fine: int               # code the DAC receives
+    fine_word: int          # integrator with 8 fraction bits
+    lock: int
+    lol: int
+    cal_fail: int
+    state: int
+    gain: int
+    window_done: int
+    window_count: int
+    window_long: int
+    phase: float            # ring cycles at this edge, exact
+    edges: int              # ring edges the sampler has seen at this edge
+    mean_hz: float          # mean ring frequency over the reference cycle before this edge
+    dac_code: float         # DAC output in code units
+    vtile: float
+
+    @property
+    def busy(self):
+        return self.state not in (IDLE, LOCKED, FAIL)
+
+
+class Loop:
+    """pcl_ctrl driven edge by edge around the fitted ring, DAC, prescaler and sampler.
+
+    start_phase sets the ring's phase and Johnson state at power-up, in ring cycles."""
+
+    def __init__(self, fit, start_phase=0.0, *, seed=0):
+        self.fit = fit
+        self.controller = Controller()
+        self.random = np.random.default_rng(seed)
+        self.vtile = fit.vdd
+        self.records = []
+        self.cycle_index = 0
+        self.hold_short = False
+        self.target = 192
+
+        self._phase = float(start_phase)
+        self._dac = Dac(fit, 32)
+        self._shown = None
+        self._forced = None
+        self._div_clk = JOHNSON[int(math.floor(self._phase)) % 8] >> 3
+        self._state = JOHNSON[int(math.floor(self._phase)) % 8]
+        self._rst_n = 0
+        self._ref_high = False
+        self._register = (STATUS, 0, 0)
+        self._events = deque()
+        hertz = fit.frequency(0, 32, self.vtile)
+        self._breaks = [(-REF_PERIOD, self._phase - hertz * REF_PERIOD), (0.0, self._phase)]
+        self._delay = fit.prescaler_delay_s + fit.div_delay_s
+        if fit.prescaler_delay_s >= REF_PERIOD:
+            raise FitError("the prescaler delay exceeds a reference period")
+
+        self._apply(0)
+        for _ in range(4):
+            self.cycle()
+        self._rst_n = 1
+        self._apply(0)
+        for _ in range(3):
+            self.cycle()
+
+    # EDGES
+    def _apply(self, ref_clk):
+        address, data, write = self._register
+        return self.controller.eval(ref_clk, self._div_clk, self._rst_n, self._state, address, data, write)
+
+    def _deliver(self, until):
+        events = self._events
+        while events and events[0][0] < until:
+            self._div_clk = events.popleft()[1]
+            self._apply(1 if self._ref_high else 0)
+
+    def _phase_at(self, time):
+        breaks = self._breaks
+        for (t0, p0), (t1, p1) in zip(breaks, breaks[1:]):
+            if time <= t1:
+                return p0 + (p1 - p0) * (time - t0) / (t1 - t0)
+        return breaks[-1][1]
+
+    def cycle(self):
+        """One reference period from its rising edge."""
+        now = self.cycle_index * REF_PERIOD
+        self._ref_high = False
+        self._deliver(now)
+
+        # Rising edge and record
+        self._ref_high = True
+        word = self._apply(1)
+        out = unpack(word)
+        band, code = out["band"], out["fine_word"] >> 8
+        if self._shown is not None:
+            if self.cycle_index < self._shown[2]:
+                band, code = self._shown[0], self._shown[1]
+            else:
+                self._shown = None
+        previous = self.records[-1].phase if self.records else self._breaks[0][1]
+        seen = int(math.floor(self._phase_at(now - self.fit.prescaler_delay_s)))
+        self.records.append(Cycle(self.cycle_index, now, out["band"], out["fine_word"] >> 8, out["fine_word"],
+                                  out["lock"], out["lol"], out["cal_fail"], out["state"], out["gain"],
+                                  out["window_done"], out["window_count"], out["window_long"], self._phase, seen,
+                                  (self._phase - previous) * F_REF, self._dac.value, self.vtile))
+        self._register = (self._register[0], self._register[1], 0)
+
+        # Sampler output for the next edge
+        self._state = JOHNSON[seen % 8] if self._forced is None else self._forced
+        self._forced = None
+
+        # Ring over this period
+        self._ring(band, code, now)
+
+        # Falling edge
+        self._deliver(now + REF_PERIOD / 2)
+        self._ref_high = False
+        self._apply(0)
+        self.cycle_index += 1
+
+    def _ring(self, band, code, now):
+        fit, dac, dt = self.fit, self._dac, REF_PERIOD / SUBSTEPS
+        phase, time = self._phase, now
+        breaks = [(time, phase)]
+        delay = self._delay
+        sigma = fit.period_jitter_s
+        for _ in range(SUBSTEPS):
+            hertz = fit.frequency(band, dac.peek(code, dt / 2), self.vtile)
+            dac.advance(code, dt)
+            advance = hertz * dt
+            if sigma:
+                advance += self.random.normal(0.0, sigma * hertz * math.sqrt(advance))
+            after = phase + advance
+            edge = 4 * math.floor(phase / 4) + 4
+            while edge <= after:
+                at = time + (edge - phase) / hertz
+                self._events.append((at + delay, 1 if edge % 8 == 4 else 0))
+                edge += 4
+            phase, time = after, time + dt
+            breaks.append((time, phase))
+        self._phase = phase
+        self._breaks = breaks
+
+    # COMMANDS
+    def run(self, cycles):
+        for _ in range(cycles):
+            self.cycle()
+
+    def write(self, address, data):
+        if address == TARGET and 128 <= data <= 256:
+            self.target = data
+        self._register = (address, data, 1)
+        self.cycle()
+
+    def read(self, address):
+        self._register = (address, 0, 0)
+        word = self._apply(0)
+        return unpack(word)["rdata"]
+
+    def control(self, bits, point=0):
+        self.write(CTRL, ENABLE | bits | (HOLD_SHORT if self.hold_short else 0) | (point & 3) << 4)
+
+    def start(self, n16=None):
+        if n16 is not None:
+            self.write(TARGET, n16)
+        self.control(START)
+
+    def store(self, point):
+        self.control(STORE, point)
+
+    def go(self, point):
+        self.control(GO, point)
+
+    def preset(self, band, fine, *, gain=None, hold_short=False, settled=False):
+        """Start the fine loop from given codes; settled starts the DAC there and shows those codes
+        to the ring until the logic takes them, as the transistor run's preset does."""
+        self.hold_short = hold_short
+        word = min(int(round(fine * 256)), (CODES << 8) - 1)
+        whole = word >> 8
+        if gain is not None:
+            self.write(GAIN, gain)
+        self.write(CODES_REGISTER, whole << 8 | band)
+        self.write(FRACTION, word & 0xff)
+        if settled:
+            self._dac.settle(whole)
+            self._shown = (band, whole, self.cycle_index + 2)
+        self.control(PRESET)
+
+    def reset(self, cycles=4):
+        self._rst_n = 0
+        self._apply(0)
+        self.run(cycles)
+        self._rst_n = 1
+        self._apply(0)
+        self.run(3)
+
+    def force_state(self, code):
+        """Replace the next sampled state with a 4-bit code, legal or not."""
+        self._forced = code & 0xf
+
+    def droop(self, volts):
+        """Hold vtile volts below the nominal supply (0 ends the droop)."""
+        self.vtile = self.fit.vdd - volts
+
+    def run_until_lock(self, limit):
+        """Reference edge index of the first lock within limit cycles, or None."""
+        for _ in range(limit):
+            self.cycle()
+            last = self.records[-1]
+            if last.lock:
+                return last.cycle
+            if last.cal_fail:
+                return None
+        return None
+
+    # READS
+    @property
+    def last(self):
+        return self.records[-1]
+
+    def true_count(self, record):
+        """Ring edges over the window that record closes, as the counters should see them."""
+        length = 16 if record.window_long else 4
+        end = record.cycle - PIPE
+        return self.records[end].edges - self.records[end - length].edges
+
+    def mean_hz(self, first, last):
+        """Mean ring frequency between two reference edges, from the exact phase."""
+        return (self.records[last].phase - self.records[first].phase) / ((last - first) * REF_PERIOD)
+
+
+# FIGURES
+
+COLD_LIMIT = 1000        # reference cycles a cold start may take before it counts as never locking
+ERROR_CYCLES = 250       # 1 us after lock
+RELOCK_TOLERANCE = 0.005
+RELOCK_SPAN = 400        # reference cycles watched after go
+STORED_N16 = (128, 160, 213, 256)
+
+
+@dataclass
+class ColdStart:
+    n16: int
+    start_phase: float
+    lock_ns: float           # inf when lock never rose
+    error_pct: float         # mean frequency error over 1 us after lock
+    band: int
+    fine_word: int
+    gain: int
+
+
+def start_phases(count, seed):
+    """Fixed-seed ring phases at power-up, in ring cycles."""
+    return [float(phase) for phase in np.random.default_rng(seed).uniform(0.0, 1024.0, count)]
+
+
+def cold_start(fit, n16, start_phase, *, seed=0, limit=COLD_LIMIT):
+    """Time from the start command to lock, and the mean error over 1 us after lock."""
+    loop = Loop(fit, start_phase, seed=seed)
+    loop.write(TARGET, n16)
+    loop.control(START)
+    command = loop.last.cycle
+    locked = loop.run_until_lock(limit)
+    if locked is None:
+        return ColdStart(n16, start_phase, math.inf, math.nan, loop.last.band, loop.last.fine_word,
+                         loop.last.gain), loop
+    loop.run(ERROR_CYCLES)
+    error = 100 * (loop.mean_hz(locked, locked + ERROR_CYCLES) / (n16 / 16 * F_REF) - 1)
+    record = loop.records[locked]
+    return ColdStart(n16, start_phase, (locked - command) * REF_PERIOD * 1e9, error, record.band,
+                     record.fine_word, record.gain), loop
+
+
+def settle_time(frequencies, target_hz, tolerance=RELOCK_TOLERANCE):
+    """Seconds until every later cycle's mean frequency stays within tolerance of target_hz.
+
+    frequencies[i] is the mean over the (i + 1)th reference cycle after the command; a series
+    that ends outside never settled."""
+    outside = [i for i, hertz in enumerate(frequencies) if abs(hertz / target_hz - 1) > tolerance]
+    if not frequencies or (outside and outside[-1] == len(frequencies) - 1):
+        return math.inf
+    return (outside[-1] + 1 if outside else 0) * REF_PERIOD
+
+
+def store_points(fit, start_phase, *, seed=0, targets=STORED_N16):
+    """A loop with each target calibrated from a cold start and stored in points 0 to 3."""
+    loop = Loop(fit, start_phase, seed=seed)
+    for point, n16 in enumerate(targets):
+        loop.start(n16)
+        if loop.run_until_lock(COLD_LIMIT) is None:
+            raise RuntimeError(f"no lock at N16 = {n16} while storing point {point}")
+        loop.run(16)
+        loop.store(point)
+        loop.run(2)
+    return loop
+
+
+def relock_times(loop, targets=STORED_N16, span=RELOCK_SPAN):
+    """{(from, to): seconds to within tolerance} over every ordered pair of stored points."""
+    times = {}
+    for first in range(len(targets)):
+        for second in range(len(targets)):
+            if first == second:
+                continue
+            loop.go(first)
+            if loop.run_until_lock(COLD_LIMIT) is None:
+                raise RuntimeError(f"no lock after go to point {first}")
+            loop.run(8)
+            loop.go(second)
+            command = loop.last.cycle
+            loop.run(span)
+            frequencies = [record.mean_hz for record in loop.records[command + 1:]]
+            times[first, second] = settle_time(frequencies, targets[second] / 16 * F_REF)
+    return times
+
+
+def closed_loop_response(step, period=REF_PERIOD, points=4000):
+    """(Hz, |H|) of a sampled closed loop from its step response, one value a reference cycle.
+
+    The step must start at index 0 from 0 and end settled near 1. The impulse response is cut
+    at four times the 90% rise and tapered over its last quarter, because the loop's dither
+    after settling would otherwise ripple |H| across the -3 dB level."""
+    step = np.asarray(step, float)
+    if step.ndim != 1 or step.size < 16 or not np.all(np.isfinite(step)):
+        raise ValueError("the step response must be a finite series of at least 16 cycles")
+    tail = step[-max(4, step.size // 8):]
+    if abs(tail.mean() - 1) > 0.1:
+        raise ValueError(f"the step response ends at {tail.mean():.3f}, not settled near 1")
+    rise = int(np.argmax(step >= 0.9))
+    span = min(step.size, max(32, 4 * rise))
+    impulse = np.diff(np.concatenate([[0.0], step[:span]]))
+    fade = span // 4
+    impulse[span - fade:] *= 0.5 * (1 + np.cos(np.pi * np.arange(1, fade + 1) / fade))
+    hertz = np.linspace(0, 0.5 / period, points)
+    response = np.abs(np.exp(-2j * np.pi * np.outer(hertz, np.arange(span)) * period) @ impulse)
+    return hertz, response
+
+
+def bandwidth_hz(step, period=REF_PERIOD):
+    """The first frequency at which the closed loop falls 3 dB below its value at DC."""
+    hertz, response = closed_loop_response(step, period)
+    level = response[0] / math.sqrt(2)
+    below = np.flatnonzero(response < level)
+    if below.size == 0:
+        raise ValueError("the closed loop never falls 3 dB below its DC value")
+    i = below[0]
+    return float(hertz[i - 1] + (hertz[i] - hertz[i - 1]) * (response[i - 1] - level)
+                 / (response[i - 1] - response[i]))
+
+
+# BANDWIDTH
+
+STEP_CODES = 20         # largest step of N, in fine codes at the locked code
+STEP_LIMIT_N16 = 16
+BANDWIDTH_SEED = 2
+AVERAGING = {"short": (32, 8), "long": (8, 4)}  # start phases, and alternating steps from each
+SHORT_CYCLES = 256
+LONG_CYCLES = 768
+SETTLE_CYCLES = 64
+
+
+def step_size(fit, record, n16):
+    """A step of N16 toward the middle of the fine range, or inward at the ends of the range of N.
+
+    It spans at most STEP_CODES fine codes and half the codes left to the rail, since the short
+    loop overshoots and a rail would step the band."""
+    code = record.fine
+    per_code = (fit.frequency(record.band, min(code + 1, CODES - 1))
+                - fit.frequency(record.band, max(code - 1, 0))) / 2
+    sign = 1 if code < CODES // 2 else -1
+    if not 128 <= n16 + sign <= 256:
+        sign = -sign
+    room = (CODES - 1 - code if sign > 0 else code) / 2
+    size = max(1, min(STEP_LIMIT_N16, round(max(1, min(STEP_CODES, room)) * per_code / (F_REF / 16))))
+    return n16 + sign * size
+
+
+def step_responses(loop, short, start, steps):
+    """Normalised responses of the mean ring frequency to alternating steps of N.
+
+    The loop is first preset to the band, fine word and gain of the cold start `start`, held on
+    the short window or left to lock on the long one, so every start phase measures the same
+    operating point."""
+    n16 = start.n16
+    loop.write(TARGET, n16)
+    loop.write(GAIN, start.gain)
+    loop.preset(start.band, start.fine_word / 256, hold_short=short)
+    if short:
+        loop.run(SETTLE_CYCLES)
+    elif loop.run_until_lock(COLD_LIMIT) is None:
+        raise RuntimeError(f"no lock on the long window from band {start.band} at N16 = {n16}")
+    band, first = loop.last.band, loop.last.cycle
+    stepped = step_size(loop.fit, loop.last, n16)
+    responses = []
+    for index in range(steps):
+        before, after = (n16, stepped) if index % 2 == 0 else (stepped, n16)
+        loop.write(TARGET, after)
+        begin = loop.last.cycle
+        loop.run(SHORT_CYCLES if short else LONG_CYCLES)
+        responses.append([(record.mean_hz / F_REF * 16 - before) / (after - before) for record in loop.records[begin:]])
+    loop.hold_short = False
+    if any(record.band != band for record in loop.records[first:]):
+        raise RuntimeError(f"the band moved during the steps between N16 = {n16} and {stepped}")
+    return responses
+
+
+def locked_loop(fit, n16, start_phase, other_n16=None, *, seed=0):
+    """A loop locked at n16 by a cold start, or by a relock from other_n16 when it is given."""
+    loop = Loop(fit, start_phase, seed=seed)
+    loop.start(n16)
+    if loop.run_until_lock(COLD_LIMIT) is None:
+        raise RuntimeError(f"no lock at N16 = {n16} from start phase {start_phase:.3f}")
+    if other_n16 is not None:
+        loop.run(16)
+        loop.store(0)
+        loop.start(other_n16)
+        if loop.run_until_lock(COLD_LIMIT) is None:
+            raise RuntimeError(f"no lock at N16 = {other_n16}")
+        loop.run(16)
+        loop.store(1)
+        loop.go(0)
+        if loop.run_until_lock(COLD_LIMIT) is None:
+            raise RuntimeError(f"no relock to N16 = {n16} from {other_n16}")
+    return loop
+
+
+def bandwidths(fit, start, other_n16, seed=BANDWIDTH_SEED):
+    """{(case, window): Hz} at the operating point of the cold start `start`, reached by a cold
+    start and by a relock from other_n16.
+
+    Whole-cycle counts make one step's response depend on the phases at the step, and at the
+    ends of the range of N the step is only a few codes, so the responses from many start phases
+    and steps are averaged before the -3 dB point is taken."""
+    found = {}
+    for case, other in (("cold", None), ("relock", other_n16)):
+        for window, (count, steps) in AVERAGING.items():
+            responses = []
+            for phase in start_phases(count, seed):
+                loop = locked_loop(fit, start.n16, phase, other)
+                responses += step_responses(loop, window == "short", start, steps)
+            found[case, window] = bandwidth_hz(np.mean(responses, axis=0))
+    return found
+
+
+# RING FIT
+
+FIT_BAND = 16
+FIT_CODE = 32
+BAND_TRIALS = (0, 1, 2, 4, 8, 16, 24, 28, 31)   # at FIT_CODE, one band a bank bit, the top half and both ends
+FINE_TRIALS = (0, 10, 21, 42, 53, 63)   # at FIT_BAND, with FIT_CODE above
+SLOPE_TRIALS = ((1, 42), (31, 21))      # the fine span away from FIT_BAND
+FINE_KNOTS = (0, 10, 21, 32, 42, 53, 63)
+DROOP_V = 0.035
+SUPPLY_TARGETS = (2.0e9, 4.0e9)
+SUPPLY_NEAR = 0.03       # a read this close to a supply target serves for it
+
+
+def ring_law(parameters, band, code, knots=FINE_KNOTS, fine_band=FIT_BAND):
+    """Period from the bank's binary weights and the fine shortening at the knots (zero at code 0).
+
+    The bank term carries a square, since the stage delay is not quite linear in its load over the
+    5.8:1 range of node capacitance."""
+    base, weights, slope, curve = parameters[0], parameters[1:6], parameters[6], parameters[7]
+    shortening = parameters[8:]
+    band = np.asarray(band)
+    bank = sum(weights[k] * ((band >> k) & 1) for k in range(5))
+    fine = np.interp(code, knots, np.concatenate([[0.0], shortening]))
+    return base - bank + curve * bank ** 2 / base - fine * (1 + slope * (band - fine_band))
+
+
+def fit_ring(points, knots=FINE_KNOTS, fine_band=FIT_BAND):
+    """Ring law fitted to (band, code, Hz) points by least squares on the period.
+
+    Returns (band_period_s, fine_shortening_s at knots, slope, worst residual as a fraction)."""
+    from scipy.optimize import least_squares
+
+    table = np.array(points, float)
+    if table.ndim != 2 or table.shape[1] != 3 or not np.all(np.isfinite(table)) or np.any(table[:, 2] <= 0):
+        raise FitError("ring points must be finite (band, code, Hz) rows with positive frequencies")
+    band, code, period = table[:, 0].astype(int), table[:, 1], 1 / table[:, 2]
+    unknowns = 8 + len(knots) - 1
+    if len(points) < unknowns + 1:
+        raise FitError(f"{len(points)} ring points cannot fit {unknowns} parameters and show a residual")
+    slowest, fastest = period.max(), period.min()
+    guess = np.concatenate([[slowest], (slowest - fastest) / 31 * 2 ** np.arange(5), [0.0, 0.0],
+                            np.linspace(0, 0.1 * fastest, len(knots))[1:]])
+    scale = np.abs(guess) + 1e-13
+    scale[6:8] = 0.01
+    solution = least_squares(lambda p: ring_law(p, band, code, knots, fine_band) / period - 1, guess,
+                             x_scale=scale, method="lm", max_nfev=5000)
+    if not solution.success:
+        raise FitError(f"the ring fit did not converge: {solution.message}")
+    parameters = solution.x
+    residual = float(np.max(np.abs(solution.fun)))
+    bands = np.arange(BANDS)
+    band_period = ring_law(parameters, bands, np.zeros(BANDS), knots, fine_band)
+    shortening = np.concatenate([[0.0], parameters[8:]])
+    return [float(p) for p in band_period], [float(s) for s in shortening], float(parameters[6]), residual
+
+
+HOP_CODES = 11   # short runs that move the code further, or move it at low bands, can stop with "timestep too small"
+
+
+def measure_ring(run, log=print):
+    """(band, code, Hz) points at this corner with the transistor DAC, codes through the kit cells.
+
+    One settled read anchors the sweep at FIT_BAND and FIT_CODE. Every other point is a short run
+    started from the end state of a read at nearby codes, so it has no start-up transient."""
+    from . import ring
+
+    anchor = ring.settled(run, FIT_BAND, FIT_CODE)
+    reads = {(FIT_BAND, FIT_CODE): anchor}
+    for code in FINE_TRIALS:
+        walk(run, reads, FIT_BAND, code, log)
+    for band in BAND_TRIALS:
+        walk(run, reads, band, FIT_CODE, log)
+    for band, code in SLOPE_TRIALS:
+        walk(run, reads, band, code, log)
+    log(f"ring anchor at band {FIT_BAND} code {FIT_CODE}: {anchor.hertz / 1e9:.4f} GHz")
+    return [(band, code, read.hertz) for (band, code), read in reads.items()], reads
+
+
+def walk(run, reads, band, code, log=print):
+    """Read at band and code, reached from the anchor along FIT_BAND in steps of at most HOP_CODES
+    codes and then by one change of band at that code. Every read on the way is kept in reads.
+
+    Each short run is sized from the development fit's ratio of the two frequencies, since a hop
+    to a slower band would otherwise end before its cycles and a hop to a faster one would take
+    too few steps a cycle."""
+    from . import ngspice, ring
+
+    def hop(previous, to_band, to_code):
+        if (to_band, to_code) not in reads:
+            guide = development_fit(run.corner if run.corner in CORNER_FACTORS else "tt")
+            ratio = guide.frequency(to_band, to_code) / guide.frequency(previous.band, previous.code)
+            try:
+                read = ring.hop(run, previous, to_band, to_code, name=f"fit_b{to_band}_c{to_code}",
+                                slower=ring.HOP_MARGIN * max(1.0, 1 / ratio),
+                                steps=round(ring.STEPS_PER_CYCLE * max(1.0, ratio)))
+            except ngspice.SimulationError as error:
+                log(f"short run to band {to_band} code {to_code} failed ({error}), settled read instead")
+                read = ring.settled(run, to_band, to_code)
+            reads[to_band, to_code] = read
+            log(f"ring band {to_band} code {to_code}: {read.hertz / 1e9:.4f} GHz")
+        return reads[to_band, to_code]
+
+    previous, now = reads[FIT_BAND, FIT_CODE], FIT_CODE
+    while now != code:
+        candidates = [c for (b, c) in reads if b == FIT_BAND and abs(c - now) <= HOP_CODES
+                      and abs(c - code) < abs(now - code)]
+        now = min(candidates, key=lambda c: abs(c - code)) if candidates else \
+            now + max(-HOP_CODES, min(HOP_CODES, code - now))
+        previous = hop(previous, FIT_BAND, now)
+    return hop(previous, band, code)
+
+
+def measure_supply(run, fit, reads, log=print):
+    """d ln f / d vtile at whole codes near 2.0 and 4.0 GHz, from short runs at vdd and 35 mV below.
+
+    The drooped run starts from the nominal run's end state scaled with the supply, so it reads
+    the lasting response with every slow node moved in proportion."""
+    from . import ring
+
+    low = replace(run, vdd=run.vdd - DROOP_V)
+    ratio = low.vdd / run.vdd
+    table = []
+    for target in SUPPLY_TARGETS:
+        nearest = min(reads.values(), key=lambda read: abs(read.hertz / target - 1))
+        if abs(nearest.hertz / target - 1) <= SUPPLY_NEAR:
+            nominal = nearest
+        else:
+            band = fit.band_for(target)
+            nominal = walk(run, reads, band, int(round(fit.code_for(band, target))), log)
+        band, code = nominal.band, nominal.code
+        scaled = replace(nominal, state={node: volts * ratio for node, volts in nominal.state.items()})
+        drooped = ring.hop(low, scaled, band, code, name=f"droop_b{band}_c{code}", slower=1.5 * ring.HOP_MARGIN)
+        slope = math.log(drooped.hertz / nominal.hertz) / -DROOP_V
+        table.append([nominal.hertz, slope])
+        log(f"supply at band {band} code {code}: {nominal.hertz / 1e9:.4f} GHz, "
+            f"{100 * (drooped.hertz / nominal.hertz - 1):+.3f}% for -{DROOP_V * 1e3:.0f} mV, {slope:.3f} /V")
+    return sorted(table)
+
+
+# COUNTING FIT
+
+COUNT_CLOCK_HZ = 3.6e9     # 14.4 ring cycles a reference cycle, so most state bits change at each edge
+COUNT_STOP_NS = 6.0
+COUNT_SKIP_NS = 1.5        # the Johnson counter rejoins its count within five cycles of the start
+CLOCK_RESISTANCE = 500
+DIV_DELAY_S = 150e-12      # div_clk insertion and the counters' clock-to-output, an estimate
+
+
+def counting_deck(run, name):
+    period = 1 / COUNT_CLOCK_HZ
+    edge = period / 4
+    logic = "".join(f"xlogic{k} vss vtile s{k} logic{k} INVx1_ASAP7_75t_R\n"
+                    f"cw_s{k} s{k} vss {{0.15f*cscale*wire}}\ncw_logic{k} logic{k} vss {{0.15f*cscale*wire}}\n"
+                    for k in range(4))
+    wires = "".join(f"cw_{node} {node} vss {{0.15f*cscale*wire}}\n"
+                    for node in ("ring_clk", "j0", "j1", "j2", "div_clk", "ref_clk", "logic_clock"))
+    return f"""* peptileclock prescaler and sampler delays
+.include {run.header}
+.include {run.netlist}
+.include {kit.ROOT / 'spice' / 'pcl_prescaler.sp'}
+.include {kit.ROOT / 'spice' / 'pcl_sampler.sp'}
+.param wire=1
+.option method=trap rshunt=1e10
+
+* SUPPLY
+vsupply supply 0 {run.vdd}
+rsupply supply vtile 0.5
+vground vss 0 0
+
+* RING NODE INTO THE TAP BUFFER
+vclock clock_source 0 pulse(0 {run.vdd} {period / 2:.6g} {edge:.6g} {edge:.6g} {period / 2 - edge:.6g} {period:.6g})
+rclock clock_source ring_node {CLOCK_RESISTANCE}
+xtap ring_node ring_clk vtile vss pcl_div_buf
+
+* REFERENCE
+vref ref_source 0 pulse(0 {run.vdd} {COUNT_SKIP_NS}n 20p 20p 1.98n 4n)
+rref ref_source ref_in 100
+xref ref_in ref_clk vtile vss pcl_ref_buf
+
+* COUNTING
+xpre ring_clk j0 j1 j2 div_clk vtile vss pcl_prescaler
+xsamp ref_clk j0 j1 j2 div_clk s0 s1 s2 s3 vtile vss pcl_sampler
+xclock vss vtile div_clk logic_clock BUFx2_ASAP7_75t_R
+
+* LOADS
+{logic}{wires}
+* The TSPC flops' sub-fF dynamic nodes stop the run with a longer step.
+.tran 1p {COUNT_STOP_NS}n 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+run
+rusage everything
+wrdata {name}.txt v(ring_clk) v(j0) v(j1) v(j2) v(div_clk) v(ref_clk) v(s0) v(s1) v(s2) v(s3)
+.endc
+.end
+"""
+
+
+def edge_delays(time, columns, vdd, source, targets, after=0.0):
+    """Delay from each rising edge of source to the next change of any target, for changes after `after`."""
+    from . import measure
+
+    half = vdd / 2
+    starts = measure.crossings(time, columns[source], half, "rise")
+    changes = np.sort(np.concatenate([measure.crossings(time, columns[name], half, edge)
+                                      for name in targets for edge in ("rise", "fall")]))
+    delays = []
+    for change in changes[changes > after]:
+        before = starts[starts < change]
+        if before.size:
+            delays.append(change - before[-1])
+    return np.array(delays)
+
+
+def measure_counting(run, log=print):
+    """(prescaler delay, sampler delay) in seconds from one short transistor run."""
+    from . import measure, ngspice
+
+    name = "counting"
+    ngspice.run(counting_deck(run, name), run.folder, name)
+    probes = ["v(ring_clk)", "v(j0)", "v(j1)", "v(j2)", "v(div_clk)", "v(ref_clk)", "v(s0)", "v(s1)", "v(s2)", "v(s3)"]
+    time, columns = measure.read_wrdata(run.folder / f"{name}.txt", probes)
+    skip = COUNT_SKIP_NS * 1e-9
+    prescaler = edge_delays(time, columns, run.vdd, "v(ring_clk)", probes[1:5], skip)
+    sampler = edge_delays(time, columns, run.vdd, "v(ref_clk)", probes[6:], skip)
+    if prescaler.size < 8 or sampler.size < 2:
+        raise measure.MeasureError(f"the counting run gave {prescaler.size} prescaler and {sampler.size} sampler edges")
+    if np.ptp(prescaler) > 0.5 / COUNT_CLOCK_HZ:
+        raise measure.MeasureError("the prescaler's delays spread over more than half a clock period")
+    log(f"prescaler delay {np.median(prescaler) * 1e12:.1f} ps over {prescaler.size} edges, "
+        f"sampler delay {np.median(sampler) * 1e12:.1f} ps over {sampler.size} edges")
+    return float(np.median(prescaler)), float(np.median(sampler))
+
+
+# DAC FIT
+
+DAC_STEP = (FIT_CODE, FIT_CODE + 16)
+
+
+def measure_dac(run, log=print):
+    """(tau, slow tau, slow share) of v_fine's step with the three fine arrays as load and the ring
+    running, from the DAC bench's own step at FIT_BAND."""
+    from . import fine
+
+    result = fine.step_response(run, FIT_BAND, *DAC_STEP)
+    share = float(result["slow_share"])
+    if share > 0:
+        tau, slow_tau = float(result["fast_tau_s"]), float(result["slow_tau_s"])
+    else:
+        tau, slow_tau = float(result["tau_s"]), 0.0
+    log(f"DAC step {DAC_STEP[0]} to {DAC_STEP[1]} at band {FIT_BAND}, fine arrays as load: tau {tau * 1e9:.2f} ns, "
+        f"slow pole {slow_tau * 1e9:.1f} ns with {100 * share:.1f}% of the step")
+    return tau, slow_tau, share
+
+
+# CORNER FIT
+
+RING_RESIDUAL = 0.005
+
+def fit_corner(run, log=print):
+    """The model's parameters at run's corner, from this corner's own block runs."""
+    points, reads = measure_ring(run, log)
+    band_period, shortening, slope, residual = fit_ring(points)
+    prescaler, sampler = measure_counting(run, log)
+    tau, slow_tau, share = measure_dac(run, log)
+    fit = Fit(corner=run.corner, vdd=run.vdd, band_period_s=band_period, fine_codes=list(FINE_KNOTS),
+              fine_shortening_s=shortening, fine_band=FIT_BAND, fine_band_slope=slope, supply_points=[[1e9, 0.0]],
+              dac_tau_s=tau, dac_slow_tau_s=slow_tau, dac_slow_share=share, prescaler_delay_s=prescaler,
+              sampler_delay_s=sampler, div_delay_s=DIV_DELAY_S,
+              source=f"block runs at {run.corner}: ring with the transistor DAC, loaded DAC step, "
+                     "prescaler and sampler; div_clk delay estimated")
+    supply = measure_supply(run, fit, reads, log)
+
+    # Refit with the reads that the supply runs added on the way
+    points = [(band, code, read.hertz) for (band, code), read in reads.items()]
+    band_period, shortening, slope, residual = fit_ring(points)
+    log(f"ring law over {len(points)} points: worst residual {100 * residual:.3f}%, "
+        f"fine span {100 * slope:+.3f}% a band from band {FIT_BAND}")
+    if residual > RING_RESIDUAL:
+        raise FitError(f"the ring law misses a measured point by {100 * residual:.2f}%")
+    return replace(fit, band_period_s=band_period, fine_shortening_s=shortening, fine_band_slope=slope,
+                   supply_points=supply)

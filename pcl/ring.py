@@ -1,0 +1,377 @@
+import re
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, loop, measure, ngspice
+
+STEP = "5p"
+# Longer steps stop some runs with "timestep too small" at a ring_clk edge (7 ps at ff, band 0).
+STEP_LIMIT = 5e-12
+SUPPLY_RESISTANCE = 0.5
+CODE_RESISTANCE = 100
+SPINE_LOAD = "20f"
+KICK_NS = 4.0
+SHAPE_CYCLES = 3
+HOP_CYCLES = 6
+HOP_MARGIN = 1.15  # a hop may land this much slower
+STEPS_PER_CYCLE = 60
+SEARCH_CODE = 32
+SEARCH_STEPS = 4
+WORKERS = 2
+
+STAGES = (1, 2, 3)
+SLOW_NODES = (["v_offa", "v_offb", "v_fine"]
+              + [f"xring.xf{stage}.gate_{side}" for stage in STAGES for side in "ab"]
+              + [f"xring.xb{stage}.bot{bit}" for stage in STAGES for bit in range(5)])
+RING_NODES = (["xring.n1", "xring.n2", "xring.n3", "ring_clk", "clk_out", "xring.spare"]
+              + [f"xring.x{stage}.mid_{side}" for stage in STAGES for side in "pn"]
+              + [f"xring.x{tap}.mid" for tap in ("div", "out", "dummy")])
+STATE_NODES = RING_NODES + SLOW_NODES
+STATE_PROBES = [f"v({node})" for node in STATE_NODES]
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def check_codes(band, code):
+    if int(band) != band or not 0 <= band <= 31:
+        raise ValueError(f"band must be a whole number from 0 to 31, not {band!r}")
+    if int(code) != code or not 0 <= code <= 63:
+        raise ValueError(f"fine code must be a whole number from 0 to 63, not {code!r}")
+
+
+# DECK
+
+def deck(run, band, code, stop_ns, *, wire=1, name=None, supply=None, probes=("v(ring_clk)",), extra="",
+         start=None, kick=True, step=STEP, options=""):
+    """The ring with the transistor DAC and offset divider at fixed codes, as one ngspice deck.
+
+    supply replaces the ideal source and 0.5 Ohm in front of vtile. start maps node names to
+    volts held during the operating point, so the run begins near its running state. options is
+    added to the .option line."""
+    check_codes(band, code)
+    name = name or f"ring_b{band}_c{code}_w{wire:g}"
+    vdd = run.vdd
+    if supply is None:
+        supply = f"vsupply supply 0 {vdd}\nrsupply supply vtile {SUPPLY_RESISTANCE}\n"
+    codes = [f"vband{i} band_source{i} 0 {bit * vdd}\nrband{i} band_source{i} band{i} {CODE_RESISTANCE}\n"
+             f"xbinv{i} vss vtile band{i} sw{i} INVx1_ASAP7_75t_R\n" for i, bit in enumerate(bits(band, 5))]
+    codes += [f"vfine{i} fine_source{i} 0 {bit * vdd}\nrfine{i} fine_source{i} fine{i} {CODE_RESISTANCE}\n"
+              f"xfbuf{i} vss vtile fine{i} d{i} BUFx2_ASAP7_75t_R\n" for i, bit in enumerate(bits(code, 6))]
+    wires = [f"sw{i}" for i in range(5)] + [f"d{i}" for i in range(6)] + ["v_fine", "v_offa", "v_offb", "ring_clk"]
+    held = ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in (start or levels(run, code)).items()) + "\n"
+    return f"""* peptileclock ring at band {band} fine {code}
+.include {Path(run.header).resolve()}
+.include {Path(run.netlist).resolve()}
+.include {kit.ROOT / 'spice' / 'pcl_ring.sp'}
+.param wire={wire:g}
+.option method=trap rshunt=1e10 klu{" " + options if options else ""}
+
+* SUPPLY
+{supply}vground vss 0 0
+
+* CODES
+{''.join(codes)}
+* FINE CONTROL AND OSCILLATOR
+xdac d0 d1 d2 d3 d4 d5 v_fine vtile vss pcl_dac6
+xoff vtile v_offa v_offb vss pcl_offset_div
+xring sw0 sw1 sw2 sw3 sw4 v_fine v_offa v_offb ring_clk clk_out vtile vss pcl_ring
+
+* LOADS
+cprescaler ring_clk vss {{{loop.PRESCALER_CLOCK_LOAD}*cscale}}
+cspine clk_out vss {{{SPINE_LOAD}*cscale}}
+{''.join(f"cw_{node} {node} vss {{0.15f*cscale*wire}}{chr(10)}" for node in wires)}
+* START
+* From rest the ring sits balanced and a short kick starts it. An .ic on one ring node alone
+* would precharge the coupling capacitors 0.35 V off, so a running start holds every ring node.
+{"ikick 0 xring.n1 pulse(0 200u 10p 5p 5p 20p 1)" if kick else ""}
+{held}{extra}
+.save {' '.join(probes)}
+.tran {step} {stop_ns:g}n 0 {step}
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+run
+rusage everything
+wrdata {name}.txt {' '.join(probes)}
+.endc
+.end
+"""
+
+
+def simulate(run, band, code, stop_ns, *, wire=1, name=None, probes=("v(ring_clk)",), start=None, kick=True, extra=""):
+    """Run the deck and return (time, columns, log)."""
+    name = name or f"ring_b{band}_c{code}_w{wire:g}"
+    text = deck(run, band, code, stop_ns, wire=wire, name=name, probes=probes, start=start, kick=kick, extra=extra)
+    log = ngspice.run(text, run.folder, name)
+    time, columns = measure.read_wrdata(run.folder / f"{name}.txt", list(probes))
+    return time, columns, log
+
+
+# START
+
+_dividers = {}
+_lock = threading.RLock()
+
+
+def divider(run):
+    key = (str(run.header), str(run.netlist), run.vdd)
+    if key not in _dividers:
+        text = f"""* peptileclock offset divider at rest
+.include {Path(run.header).resolve()}
+.include {Path(run.netlist).resolve()}
+.param wire=1
+vsupply vtile 0 {run.vdd}
+xoff vtile v_offa v_offb 0 pcl_offset_div
+.control
+op
+let offset_a = v(v_offa)
+let offset_b = v(v_offb)
+print offset_a
+print offset_b
+.endc
+.end
+"""
+        found = ngspice.values(ngspice.run(text, run.folder, "divider"))
+        missing = {"offset_a", "offset_b"} - set(found)
+        if missing:
+            raise RuntimeError(f"the divider deck printed no {', '.join(sorted(missing))}")
+        _dividers[key] = {"v_offa": found["offset_a"], "v_offb": found["offset_b"]}
+    return dict(_dividers[key])
+
+
+_levels = {}
+_fine_guesses = {}
+FINE_PREFIXES = ("xdac.", "xfbuf", "fine", "d0", "d1", "d2", "d3", "d4", "d5")
+
+
+def levels(run, code):
+    """DC levels of the slow nodes at a fine code with the ring stopped, which are also their running means.
+
+    The ring's own operating point at low fine codes fails (NaN at every node) unless these are held."""
+    key = (str(run.header), str(run.netlist), run.vdd, code)
+    with _lock:
+        if key in _levels:
+            return dict(_levels[key])
+        codes = [f"vfine{i} fine_source{i} 0 {bit * run.vdd}\nrfine{i} fine_source{i} fine{i} {CODE_RESISTANCE}\n"
+                 f"xfbuf{i} 0 vtile fine{i} d{i} BUFx2_ASAP7_75t_R\n" for i, bit in enumerate(bits(code, 6))]
+        text = f"""* peptileclock fine control at rest, code {code}
+.include {Path(run.header).resolve()}
+.include {Path(run.netlist).resolve()}
+.param wire=1
+.option rshunt=1e10
+vsupply vtile 0 {run.vdd}
+{''.join(codes)}xdac d0 d1 d2 d3 d4 d5 v_fine vtile 0 pcl_dac6
+.control
+op
+let level = v(v_fine)
+print level
+print all
+.endc
+.end
+"""
+        log = ngspice.run(text, run.folder, f"level_c{code}")
+        found = ngspice.values(log)
+        if "level" not in found:
+            raise RuntimeError(f"the fine control deck at code {code} printed no level")
+        _fine_guesses[key] = {name: float(value) for name, value in re.findall(r"(?m)^(\S+) = (\S+)$", log)
+                              if name.startswith(FINE_PREFIXES) and not re.search(r"[#%]|_source", name)}
+        offsets = divider(run)
+        volts = {"v_fine": found["level"], **offsets}
+        for stage in STAGES:
+            volts[f"xring.xf{stage}.gate_a"] = offsets["v_offa"]
+            volts[f"xring.xf{stage}.gate_b"] = offsets["v_offb"]
+        _levels[key] = volts
+        return dict(volts)
+
+
+# READS
+
+@dataclass
+class Read:
+    band: int
+    code: int
+    hertz: float
+    averages: dict  # slow nodes over the read's whole cycles
+    state: dict  # every ring and slow node just before the last rising edge
+    cpu_s: float
+    wire: float = 1
+    operating: dict = None  # the run's starting solution, as a guess for the next one
+
+
+def analysis_seconds(log):
+    found = re.findall(r"(?m)^\s*Total analysis time \(seconds\)\s*=\s*(\S+)", log)
+    if not found:
+        raise measure.MeasureError("ngspice printed no total analysis time")
+    return float(found[-1])
+
+
+def starting_solution(log):
+    """{node: volts} from the log's initial transient solution, for .nodeset lines.
+
+    Device-internal nodes, the kit cells' parasitic subnodes and the sources' own nodes are left out."""
+    table = log.split("Initial Transient Solution", 1)
+    if len(table) < 2:
+        return {}
+    found = {}
+    for name, value in re.findall(r"(?m)^([a-z_][^\s#%]*)\s+([-+]?\d[^\s]*)\s*$", table[1].split("\n\n\n", 1)[0]):
+        if name not in ("supply", "vss") and "_source" not in name:
+            try:
+                found[name] = float(value)
+            except ValueError:
+                continue
+    return found
+
+
+def finish(run, band, code, wire, time, columns, log, rises, clock="ring_clk"):
+    """Read, averages and end state of one run, the read spanning the given rising crossings of clock."""
+    hertz = (rises.size - 1) / (rises[-1] - rises[0])
+    averages = measure.cycle_averages(time, columns[f"v({clock})"], run.vdd / 2,
+                                      {node: columns[f"v({node})"] for node in SLOW_NODES}, after=rises[0])
+
+    # The end state is the last point well below the threshold before the final rising edge, so a
+    # run started from it sees its first rising edge at once and counts it.
+    wave = columns[f"v({clock})"]
+    low = run.vdd / 2 - 0.25 * (wave.max() - wave.min())
+    index = np.flatnonzero((time < rises[-1]) & (wave < low))[-1]
+    state = {node: float(columns[f"v({node})"][index]) for node in STATE_NODES}
+    return Read(band, code, hertz, averages, state, analysis_seconds(log), wire, starting_solution(log))
+
+
+def kick(run, band, code, *, wire=1, stop_ns=KICK_NS):
+    """A short run from rest whose end state gives the ring's waveform, not its averages."""
+    name = f"kick_b{band}_c{code}_w{wire:g}"
+
+    # Without a guess for the fine control's nodes the operating point fails at ff, band 0, code 0.
+    levels(run, code)
+    guess = _fine_guesses[(str(run.header), str(run.netlist), run.vdd, code)]
+    extra = ".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in guess.items()) + "\n"
+    time, columns, log = simulate(run, band, code, stop_ns, wire=wire, name=name, probes=STATE_PROBES, extra=extra)
+    rises = measure.crossings(time, columns["v(ring_clk)"], run.vdd / 2, "rise")
+    if rises.size < 3:
+        raise measure.MeasureError(f"{name}: {rises.size} rising edges in {stop_ns:g} ns, at least 3 needed")
+    return finish(run, band, code, wire, time, columns, log, rises[-3:])
+
+
+def centred_start(run, donor, band, code):
+    """.ic values for a run at new codes from a donor read's end state, as described under hop."""
+    start = {node: donor.state[node] for node in RING_NODES}
+    for node, level in levels(run, code).items():
+        start[node] = level + donor.state[node] - donor.averages[node]
+    changed = donor.band ^ band
+    for stage in STAGES:
+        swing = donor.state[f"xring.n{stage}"] - run.vdd / 2
+        for bit in range(5):
+            node = f"xring.xb{stage}.bot{bit}"
+            if not (changed >> bit) & 1:
+                start[node] = donor.state[node]
+            elif (band >> bit) & 1:
+                start[node] = run.vdd + swing
+    return start
+
+
+def hop(run, donor, band, code, *, cycles=HOP_CYCLES, name=None, slower=HOP_MARGIN, steps=STEPS_PER_CYCLE,
+        lead=1, tail=1, period=None, clock="ring_clk", limit=None, options=""):
+    """A short run that starts from the waveform of an earlier read with every slow node centred on its level.
+
+    The ring nodes take the donor's end state, so the coupling capacitors start charged as they run.
+    Each slow node takes its DC level at the new codes plus the donor's deviation from its own mean,
+    so none has a start-up transient to recover from. A bank switch node whose switch turns off
+    starts at the supply plus its stage node's swing, and one whose switch turns on is left to the
+    operating point.
+
+    lead is the number of rising edges dropped before the read and tail the cycles run after its
+    last one. period, when given, replaces the donor's own as the guess that sets the step and the
+    stop time. clock names the node whose rising edges are counted, limit caps the step and options
+    goes to the deck's .option line."""
+    check_codes(band, code)
+    wire = donor.wire
+    start = centred_start(run, donor, band, code)
+    period = period or 1 / donor.hertz
+    step = min(period / steps, limit or STEP_LIMIT)
+    stop = (lead + cycles + tail) * period * slower
+    name = name or f"hop_b{band}_c{code}_w{wire:g}"
+
+    # The donor's own starting solution with the fine control's nodes at the new code is a guess
+    # that cuts the operating point from about 0.8 s to a few ms.
+    levels(run, code)
+    guess = {node: volts for node, volts in (donor.operating or {}).items() if not node.startswith(FINE_PREFIXES)}
+    guess.update(_fine_guesses[(str(run.header), str(run.netlist), run.vdd, code)])
+    guess = {node: volts for node, volts in guess.items() if node not in start}
+    extra = ".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in guess.items()) + "\n" if guess else ""
+    text = deck(run, band, code, stop * 1e9, wire=wire, name=name, probes=STATE_PROBES, start=start, kick=False,
+                step=f"{step * 1e12:.4f}p", extra=extra, options=options)
+    log = ngspice.run(text, run.folder, name)
+    time, columns = measure.read_wrdata(run.folder / f"{name}.txt", STATE_PROBES)
+    rises = measure.crossings(time, columns[f"v({clock})"], run.vdd / 2, "rise")[lead:lead + cycles + 1]
+    if rises.size < cycles + 1:
+        raise measure.MeasureError(f"{name}: {max(rises.size - 1, 0)} cycles after the first, {cycles} needed")
+    return finish(run, band, code, wire, time, columns, log, rises, clock)
+
+
+def settled(run, band, code, *, wire=1, steps=STEPS_PER_CYCLE):
+    """Settled read: a short kick from rest for the waveform, then two centred hops."""
+    key = (str(Path(run.folder).resolve()), str(run.header), band, code, wire, steps)
+    if key not in _settled:
+        first = kick(run, band, code, wire=wire)
+        shaped = hop(run, first, band, code, cycles=SHAPE_CYCLES, name=f"shape_b{band}_c{code}_w{wire:g}")
+        _settled[key] = hop(run, shaped, band, code, steps=steps, name=f"settled_b{band}_c{code}_w{wire:g}_s{steps}")
+        run.runs.append((band, code, _settled[key].hertz))
+    return _settled[key]
+
+
+_settled = {}
+
+
+def frequency(run, band, code, *, wire=1):
+    """Settled mean frequency in Hz."""
+    return settled(run, band, code, wire=wire).hertz
+
+
+def running_averages(run, band, code):
+    """{node: volts} of the slow nodes at their running state, for .ic lines."""
+    return dict(settled(run, band, code).averages)
+
+
+# SEARCH
+
+def search(run, target_hz):
+    """Band by the logic's own rule, then the fine code by interpolation between whole codes.
+
+    A trial at fine 32 keeps its bit when the ring is at or below target, MSB first."""
+    band = 0
+    for bit in reversed(range(5)):
+        trial = band | (1 << bit)
+        if frequency(run, trial, SEARCH_CODE) <= target_hz:
+            band = trial
+    measured = dict(zip((0, 63), parallel(run, band, (0, 63))))
+    if measured[63] <= measured[0]:
+        raise RuntimeError(f"fine control does not raise the frequency at band {band}: "
+                           f"{measured[0]:.4g} to {measured[63]:.4g} Hz")
+    if not measured[0] <= target_hz <= measured[63]:
+        raise RuntimeError(f"band {band} spans {measured[0]:.4g} to {measured[63]:.4g} Hz "
+                           f"and misses the target {target_hz:.4g} Hz")
+
+    # Secant steps on the measured curve until two neighbouring codes straddle the target.
+    for _ in range(SEARCH_STEPS):
+        below = max(code for code, hertz in measured.items() if hertz <= target_hz)
+        above = min(code for code, hertz in measured.items() if hertz > target_hz and code > below)
+        if above == below + 1:
+            low, high = measured[below], measured[above]
+            return band, below + (target_hz - low) / (high - low), high - low
+        guess = below + (target_hz - measured[below]) / (measured[above] - measured[below]) * (above - below)
+        first = min(max(int(guess), below), above - 2) if above - below > 2 else below
+        trials = sorted({first, first + 1} - set(measured)) or [first]
+        measured.update(zip(trials, parallel(run, band, trials)))
+    raise RuntimeError(f"no two neighbouring fine codes straddle {target_hz:.4g} Hz after {SEARCH_STEPS} steps")
+
+
+def parallel(run, band, codes):
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(lambda code: frequency(run, band, code), codes))

@@ -1,0 +1,60 @@
+#include <cstdint>
+
+#include "Vpcl_model_top.h"
+#include "verilated.h"
+
+// One packed word of outputs per call keeps the ctypes traffic to a single return value.
+// Bits from the bottom: band 5, fine word 14, lock, lol, cal_fail, window_done,
+// window_count 10, window_long, seq_state 4, seq_gain 10, reg_rdata 16.
+
+struct Shim {
+    VerilatedContext context;
+    Vpcl_model_top top{&context};
+};
+
+static uint64_t pack(const Vpcl_model_top& top) {
+    uint64_t word = 0;
+    int at = 0;
+    auto put = [&](uint64_t value, int width) {
+        word |= (value & ((uint64_t{1} << width) - 1)) << at;
+        at += width;
+    };
+    put(top.band, 5);
+    put(top.fine_word, 14);
+    put(top.lock, 1);
+    put(top.lol, 1);
+    put(top.cal_fail, 1);
+    put(top.window_done, 1);
+    put(top.window_count, 10);
+    put(top.window_long, 1);
+    put(top.seq_state, 4);
+    put(top.seq_gain, 10);
+    put(top.reg_rdata, 16);
+    return word;
+}
+
+extern "C" {
+
+void* pcl_shim_create() { return new Shim; }
+
+void pcl_shim_delete(void* handle) {
+    auto* shim = static_cast<Shim*>(handle);
+    shim->top.final();
+    delete shim;
+}
+
+uint64_t pcl_shim_eval(void* handle, uint32_t ref_clk, uint32_t div_clk, uint32_t rst_n, uint32_t state,
+                       uint32_t reg_addr, uint32_t reg_wdata, uint32_t reg_we) {
+    auto& top = static_cast<Shim*>(handle)->top;
+    top.ref_clk = ref_clk & 1;
+    top.div_clk = div_clk & 1;
+    top.rst_n = rst_n & 1;
+    top.state = state & 15;
+    top.reg_addr = reg_addr & 7;
+    top.reg_wdata = reg_wdata & 0xffff;
+    top.reg_we = reg_we & 1;
+    top.eval();
+    return pack(top);
+}
+
+}

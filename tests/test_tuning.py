@@ -1,0 +1,178 @@
+import csv
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pcl import measure, ring
+from pcl.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("tuning_bench", ROOT / "benches" / "tuning.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+
+def curve(band, scale=1.0):
+    """A made-up band: 1/f falls by a fixed step a band, and fine adds a bent curve."""
+    base = 1 / (0.9e-9 - 0.022e-9 * band)
+    return [scale * base * (1 + 0.002 * code + 1e-5 * code * code) for code in bench.CODES]
+
+
+def made_up_table():
+    return {band: curve(band) for band in range(bench.BANDS)}
+
+
+# OVERLAP
+
+def test_overlap_known_answer():
+    overlaps = measure.band_overlaps([1.0, 1.5, 2.1], [2.0, 2.6, 3.3])
+    assert overlaps == pytest.approx([0.5 / 1.1, 0.5 / 1.2])
+
+
+def test_overlap_takes_the_larger_span_in_both_orders():
+    # The same pair with the wide band below or above gives the same share.
+    assert measure.band_overlaps([1.0, 1.5], [3.0, 2.5]) == pytest.approx([0.75])
+    assert measure.band_overlaps([1.0, 2.0], [2.0, 4.0]) == pytest.approx([0.0])
+    assert measure.band_overlaps([1.0, 1.5], [2.0, 3.5]) == pytest.approx([0.25])
+
+
+def test_overlap_is_negative_for_a_gap():
+    assert measure.band_overlaps([1.0, 2.5], [2.0, 3.5]) == pytest.approx([-0.5])
+
+
+@pytest.mark.parametrize("bottoms, tops, message", [
+    ([1.0], [2.0], "at least 2"),
+    ([1.0, 1.5, 2.0], [2.0, 2.5], "band bottoms and"),
+    ([1.0, np.nan], [2.0, 2.5], "not finite"),
+    ([1.0, 2.5], [2.0, 2.5], "does not rise"),
+    ([[1.0, 1.5]], [[2.0, 2.5]], "list"),
+    (["1.0", "x"], [2.0, 2.5], "not a number"),
+])
+def test_overlap_garbled_fails(bottoms, tops, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.band_overlaps(bottoms, tops)
+
+
+# FINE GAIN
+
+def test_gain_ratio_known_answer_in_both_orders():
+    assert measure.segment_gains([6, 16, 27], [1.0e9, 1.01e9, 1.032e9]) == pytest.approx([1e6, 2e6])
+    assert measure.gain_ratio([6, 16, 27], [1.0e9, 1.01e9, 1.032e9]) == pytest.approx(2.0)
+    assert measure.gain_ratio([6, 16, 27], [1.0e9, 1.02e9, 1.031e9]) == pytest.approx(2.0)
+    assert measure.gain_ratio([6, 19, 32, 44, 57], [1.0e9, 1.013e9, 1.026e9, 1.038e9, 1.051e9]) == pytest.approx(1.0)
+
+
+def test_gain_ratio_uses_the_segment_length():
+    # Equal frequency steps over segments of 10 and 20 codes are gains a factor of 2 apart.
+    assert measure.gain_ratio([0, 10, 30], [1.0e9, 1.1e9, 1.2e9]) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("codes, hertz, message", [
+    ([6, 16], [1.0e9, 1.1e9], "two segments"),
+    ([6, 16, 27], [1.0e9, 1.1e9], "codes and"),
+    ([6, 16, 16], [1.0e9, 1.1e9, 1.2e9], "do not increase"),
+    ([16, 6, 27], [1.0e9, 1.1e9, 1.2e9], "do not increase"),
+    ([6, 16, 27], [1.0e9, 1.1e9, 1.1e9], "not positive"),
+    ([6, 16, 27], [1.2e9, 1.1e9, 1.3e9], "not positive"),
+    ([6, 16, 27], [1.0e9, np.inf, 1.2e9], "not finite"),
+    ([], [], "at least 2"),
+])
+def test_gain_ratio_garbled_fails(codes, hertz, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.gain_ratio(codes, hertz)
+
+
+def test_worst_picks_in_both_orders():
+    assert measure.worst([0.5, 0.4, 0.6]) == (1, 0.4)
+    assert measure.worst([0.4, 0.5, 0.6]) == (0, 0.4)
+    assert measure.worst([1.2, 1.7, 1.3], largest=True) == (1, 1.7)
+    assert measure.worst([1.7, 1.2, 1.3], largest=True) == (0, 1.7)
+    with pytest.raises(MeasureError):
+        measure.worst([])
+    with pytest.raises(MeasureError):
+        measure.worst([0.4, np.nan])
+
+
+# RUNNING AVERAGES
+
+def test_cycle_averages_known_answer():
+    period = 1 / 3.8e9
+    time = np.linspace(0, 20.25 * period, 20 * 200 + 51)
+    clock = 0.35 + 0.35 * np.sin(2 * np.pi * time / period)
+    ripple = 0.45 + 0.02 * np.sin(6 * np.pi * time / period + 0.4)
+    ramp = time / time[-1]
+    found = measure.cycle_averages(time, clock, 0.35, {"v_fine": ripple, "ramp": ramp}, after=5.5 * period)
+    assert found["v_fine"] == pytest.approx(0.45, abs=1e-5)
+
+    # The whole cycles after 5.5 periods run from 6 to 20 periods, so the ramp's mean is at 13.
+    assert found["ramp"] == pytest.approx(13 / 20.25, abs=1e-4)
+
+
+def test_cycle_averages_needs_cycles_and_signals():
+    time = np.linspace(0, 1e-9, 101)
+    clock = np.where(time < 0.5e-9, 0.0, 0.7)
+    with pytest.raises(MeasureError, match="rising crossings"):
+        measure.cycle_averages(time, clock, 0.35, {"v_fine": clock})
+    time = np.linspace(0, 4e-9, 401)
+    clock = 0.35 + 0.35 * np.sin(2 * np.pi * time / 1e-9)
+    with pytest.raises(MeasureError, match="no signals"):
+        measure.cycle_averages(time, clock, 0.35, {})
+    with pytest.raises(MeasureError, match="shapes"):
+        measure.cycle_averages(time, clock, 0.35, {"v_fine": clock[:-1]})
+
+
+# BENCH
+
+def test_walk_turns_at_each_band():
+    order = bench.walk(range(3), 0)
+    assert order[:len(bench.CODES)] == [(0, code) for code in bench.CODES]
+    assert order[len(bench.CODES)] == (1, 63) and order[2 * len(bench.CODES) - 1] == (1, 0)
+    assert order[-1] == (2, 63)
+    order = bench.walk(range(31, 28, -1), 63)
+    assert order[0] == (31, 63) and order[len(bench.CODES)] == (30, 0)
+    assert len(set(order)) == len(order) == 3 * len(bench.CODES)
+
+
+def test_figures_of_a_made_up_table():
+    curves = made_up_table()
+    assert bench.failures(curves) == []
+    overlaps, ratios = bench.figures(curves)
+    assert len(overlaps) == bench.BANDS - 1 and len(ratios) == bench.BANDS
+    low, high = curves[0], curves[1]
+    span = max(low[-1] - low[0], high[-1] - high[0])
+    assert overlaps[0] == pytest.approx((low[-1] - high[0]) / span)
+
+    # Fine gain grows linearly with code here, so the ratio is the end segments' midpoints' ratio.
+    codes = np.array(bench.GAIN_CODES)
+    middles = (codes[:-1] + codes[1:]) / 2
+    expected = (0.002 + 2e-5 * middles.max()) / (0.002 + 2e-5 * middles.min())
+    assert ratios[7] == pytest.approx(expected)
+
+
+def test_failures_see_falling_code_and_band():
+    curves = made_up_table()
+    curves[4][3], curves[4][4] = curves[4][4], curves[4][3]
+    curves[20] = curve(19)
+    found = bench.failures(curves)
+    assert any(line.startswith("band 4:") and "code 32" in line for line in found)
+    assert any("band 20" in line and "band 19" in line for line in found)
+    assert len(found) == 3
+
+
+def test_table_needs_every_point():
+    reads = {(band, code): ring.Read(band, code, hertz, {}, {}, 0.0)
+             for band, values in made_up_table().items() for code, hertz in zip(bench.CODES, values)}
+    assert bench.table(reads)[5] == pytest.approx(curve(5))
+    del reads[17, 44]
+    with pytest.raises(bench.BenchError, match="band 17 code 44"):
+        bench.table(reads)
+
+
+def test_table_file(tmp_path):
+    reads = {(1, 0): ring.Read(1, 0, 1.1234567e9, {}, {}, 0.0), (0, 63): ring.Read(0, 63, 1.2e9, {}, {}, 0.0)}
+    bench.write_table(tmp_path / "tuning.csv", reads)
+    with open(tmp_path / "tuning.csv", newline="") as handle:
+        rows = list(csv.reader(handle))
+    assert rows == [["band", "code", "hz"], ["0", "63", "1200000000.0"], ["1", "0", "1123456700.0"]]

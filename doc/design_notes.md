@@ -40,3 +40,40 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **The behavioural settling run hung**, because the codes read 0 until the logic's first event, which gave the fitted oscillator a negative frequency. Its control is held above 0.5 GHz.
 - **wrdata repeated time points**, so the waveform reader refused the file. ngspice writes 8 digits by default, which is coarser than its time steps. Our decks set `numdgt=12`.
 - **A measurement test failed by 2e-4** against its 1e-4 bound. Its made-up signal changed frequency exactly at a rising crossing, and linear interpolation across the slope break moved that crossing by about 1 ps. The case stays in as a listed miss, with a companion case that changes frequency at a peak.
+
+## Fine control
+
+- **The ring with the transistor DAC cost 57 times the ideal deck's CPU** (band 27, code 42, tt: 57 s against 1.0 s for 6 ns, 19 Newton iterations a time point against 3.7). The cause is ngspice's default SPARSE solver on this build. At the static kit buffers that carry the fine code, the solution at their sub-fF parasitic nodes never meets the Newton tolerance, so the step is cut down to 1e-16 s. Six static `BUFx2` cells beside the ring, with no DAC at all, did not finish 0.5 ns in 120 s. The switch tree's nodes do not float. Decks with the transistor DAC set `.option klu rshunt=1e10` (4.2 s for the same 6 ns, frequency within 0.02%). `rshunt` is needed because KLU otherwise finds the operating point singular at the fine arrays' internal drain nodes. KLU stays out of `.noise` decks.
+- **`v_fine` rippled 3.5 LSB peak to peak at tt** with the fine arrays as load. The ripple is the ring's third harmonic, injected at about 5.8 fC a cycle at tt and 7.7 fC at ff, and falls as 1/(C + 44 fF). The output capacitor is now 720 fF. To keep the loaded settling time constant under 10 ns the output resistance had to fall from 28 to 44 kOhm at mid codes to about 10 kOhm, so the string is 64 x 500 Ohm and the tree 24 fins.
+- **A wide lvt tree gave -0.30 LSB DNL at ss**, through leakage in the root, whose off half always sits 32 LSB away. The root transmission gates are rvt with 32 fins, and the worst DNL is -0.107 LSB.
+- **A 400 Ohm string drew 24.8 uW at ff**, over the DAC's 20 uW. 500 Ohm with 720 fF gives the same time constant within budget.
+- **`v_offa` dipped 3.7 mV at tt and 7.2 mV at ss after a cold ring start**, and was still 3.2 mV off after 20 ns. The divider is now 0.8k, 44k and 11.2k (8.75 uW at tt, 11.35 uW at ff) with 1 pF on `v_offa` and 0.5 pF on `v_offb`. The dip is 1.0 mV at tt and 1.9 mV at ss. It is back within 0.5 mV after 21 ns at tt and 40 ns at ss, because its tail follows the fine-array gates relaxing through their 50 kOhm feed (about 6 ns). Halving the feed raised the ring by 0.85% and sped up neither node, so the feed stays and the 20 ns settling stands on the pending list.
+- **The old tuning reads were high.** An ideal-source read at 2 to 6 ns against a settled read with the transistor DAC (band 27, code 42) was +0.73% at tt, +0.65% at ss and +0.71% at ff with the first DAC and divider, and +0.44%, +0.47% and +0.33% with the new ones. Every ring figure now comes from the transistor DAC.
+
+## Ring deck and tuning
+
+- **The ring's operating point was NaN at codes 0 and 1** (tt, band 27) with the transistor DAC. The ring deck holds `v_fine`, the offsets and the gates at their DC levels while the operating point is solved.
+- **A 44 ns settle still read 0.15% high** (tt, band 27, code 0, first DAC and divider), since `v_offa` recovered over more than 150 ns. Every read now starts from a running waveform with each slow node at its DC level plus its swing, which agrees with a 160 ns run within 0.015%.
+- **Runs stopped with "timestep too small" at a falling `ring_clk` edge** with maximum steps of 7 ps (ff, band 0), 12 ps (tt, band 17) and 15 ps (tt, band 0). Decoupling, `gmin`, `rshunt` and the supply resistance did not cure it, and `reltol=1e-4` did at its own cost. The ring deck limits the step to 5 ps. The cause is not separated.
+- **Each operating point took 0.8 s of gmin stepping.** A read now passes the previous run's solution, with the DAC's nodes from a DC run at the new code, as its starting guess.
+- **Chained reads drifted up to 0.1%** on the first DAC (band 24 gain ratio 1.25 against 1.19 settled). Each read is preceded by a 2-cycle run from its neighbour.
+- **Trap at 60 steps a cycle reads 0.07% low** (0.018% at 120). The range ends are read at 120 steps a cycle, and overlap and gain ratio compare reads made at the same steps.
+- **A read came up one cycle short** (tt, band 20) because its start sample sat close to the threshold. Reads start further below it.
+
+## Droop and power
+
+- **The whole deck's `uic` start left the ring 3 to 4% slow.** With `uic` the first time point does not keep the `.ic` values on the MOS capacitors and the DAC output (tt, band 27, code 42: `v_fine` 0.356 V at t = 0 against 0.442 V set, the ring at 3.64 to 3.71 GHz against 3.820 GHz). This was also the 1% offset and drift of the first loop's transistor runs. Whole decks now solve a normal operating point with the settled ring state, the prescaler at 0000 with its clock low and the sampler latches held, and run within 0.06% of the ring deck.
+- **The first droop supply rang**, overshooting the pin droop by 1.6 mV (0.5 Ohm, 10 pH and 10 pF, damping ratio 0.25). The source is now 0.5 Ohm and 1 pH in series with 20 pF of decoupling at `vtile` (damping ratio about 1.1).
+- **A droop run started at the running averages with a kick read 0.5% fast before the edge**, drifting 0.08% a nanosecond. It starts from the settled ring state, and the drift is under 0.012%.
+- **KLU stops the whole deck** with "timestep too small" at `vtile` at 0.81 ns (tt, band 28, code 32), so the power bench stays on SPARSE.
+- **The 4.0 GHz stretch fell from about 10.5% to 10.0% at tt** when the DAC and offset divider were resized. The cause is not separated.
+
+## Loop model and logic
+
+- **A ring law linear in the bank capacitance missed band 27 by 0.6 to 0.9%.** A squared bank term and fit points at bands 24 and 28 bring the worst residual to 0.09 to 0.14%.
+- **Short fit runs stopped with "timestep too small"** at band 0 or 1 with a code move of 10 or more codes. The fit moves the code only at band 16, in steps of at most 11 codes, and then changes band at a fixed code.
+- **One small step of N gave short-window bandwidths that varied by 25% with start phase**, since whole-cycle counts make each response depend on phase. The bandwidth runs start from the operating point of the highest-gain cold start and average 32 start phases, and the impulse response is cut at four times its 90% rise and tapered, because the dither after settling rippled the magnitude across the -3 dB level.
+- **Steps sized toward a rail stepped the band during a bandwidth run.** A step spans at most half the codes left to the rail.
+- **The short-window bandwidth measured 5.06 to 6.17 MHz.** The gain word 4032 / (span + 1) set a loop gain of 1/4 a window on the span's mean slope, which ignored the three reference cycles of count latency and the DAC pole, and locked codes see up to 1.2 times the mean slope. The dividend is now 3024 (3/16 a window), and the bandwidth is 3.3 to 3.7 MHz.
+- **The lower gain pushed cold start to 1472 to 1536 ns** over 16 start phases, because the long loop waited on the whole-code dither at an eighth of the short gain. The long window now uses a quarter of the short gain, the long loop starts from the last group's mean code less one long step on its error, the reset wait is 32 ns and the fine settle before each gain window 32 ns (3 time constants at ss), and the start code is a whole code from a 16-bit division. The worst cold start over 64 start phases is 1320 ns.
+- **`lock` rose with the ring 7 cycles off 64 N** after TARGET moved from N16 = 136 to 138 in `fine_long`. A TARGET write kept the held long-window errors and group sums, taken against the old target. A new target now clears them, and `fine_long` or `locked` returns to `fine_long` with `lock` low.
