@@ -10,7 +10,7 @@ all: loop
 
 -include rtl/rtl.mk
 
-loop: netlist cosim spiceinit
+loop: netlist cosim shim spiceinit
 	$(PYTHON) benches/loop.py --corner tt
 
 # The lock plot reads the settling run that `make loop` leaves in build/loop/tt.
@@ -21,7 +21,7 @@ plots: netlist spiceinit
 model-table: netlist spiceinit shim
 	$(PYTHON) benches/model.py --corner tt --table pcl/typical_fit.json
 
-test: netlist cosim spiceinit
+test: netlist cosim shim spiceinit
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/peptileclock.toml
 

@@ -19,6 +19,9 @@ READ_CYCLES = 4
 SHAPE_CYCLES = 2
 BAND_MARGIN = 1.3  # a band step down at band 31 slows the ring by up to 14%
 SAME_MARGIN = 1.02
+QUICK_CYCLES = 2
+QUICK_TAIL = 0.5  # cycles run past the quick read's last edge
+QUICK_NODE = "xring.n1"
 FINE_STEPS = 120
 CHECK_PAIRS = ((0, 1), (15, 16), (30, 31))
 CHECK_BAND = 24
@@ -38,19 +41,43 @@ def walk(bands, first_code):
     return order
 
 
-def chain(run, seed, bands):
+def expected(reads, previous, band, code, direction):
+    """(Hz, margin) for the next point: the previous read scaled by the step the walk's last band took there."""
+    if band == previous.band:
+        before, after = (band - direction, previous.code), (band - direction, code)
+    else:
+        before, after = (previous.band - direction, code), (previous.band, code)
+    if before in reads and after in reads:
+        return previous.hertz * reads[after].hertz / reads[before].hertz, SAME_MARGIN
+    return previous.hertz, BAND_MARGIN if band != previous.band else ring.HOP_MARGIN
+
+
+def chain(run, seed, bands, quick=False):
     """Reads along one walk, each started from the one before; the seed is the walk's first point.
 
     Each point takes a short run from its neighbour's end state and then the read, started from the
-    short run's end with every slow node centred again, so errors do not pile up along the walk."""
+    short run's end with every slow node centred again, so errors do not pile up along the walk.
+    A quick walk drops the short run and reads the ring node's first edges, with the stop time set
+    from the step the band read before took over the same codes."""
     reads = {(seed.band, seed.code): seed}
     previous = seed
+    direction = 1 if bands[-1] > bands[0] else -1
     for band, code in walk(bands, seed.code)[1:]:
-        slower = BAND_MARGIN if band != previous.band else ring.HOP_MARGIN
-        shaped = ring.hop(run, previous, band, code, cycles=SHAPE_CYCLES, slower=slower,
-                          name=f"shape_b{band:02d}_c{code:02d}")
-        previous = ring.hop(run, shaped, band, code, cycles=READ_CYCLES, slower=SAME_MARGIN,
-                            name=f"chain_b{band:02d}_c{code:02d}")
+        if quick:
+            hertz, slower = expected(reads, previous, band, code, direction)
+
+            # The seed ends just before an edge of ring_clk, after the ring node's own edge, so
+            # the first quick read waits most of a cycle for its first edge.
+            tail = QUICK_TAIL + (previous is seed)
+            previous = ring.hop(run, previous, band, code, cycles=QUICK_CYCLES, lead=0, tail=tail,
+                                period=1 / hertz, slower=slower, clock=QUICK_NODE,
+                                name=f"quick_b{band:02d}_c{code:02d}")
+        else:
+            slower = BAND_MARGIN if band != previous.band else ring.HOP_MARGIN
+            shaped = ring.hop(run, previous, band, code, cycles=SHAPE_CYCLES, slower=slower,
+                              name=f"shape_b{band:02d}_c{code:02d}")
+            previous = ring.hop(run, shaped, band, code, cycles=READ_CYCLES, slower=SAME_MARGIN,
+                                name=f"chain_b{band:02d}_c{code:02d}")
         reads[band, code] = previous
     return reads
 
@@ -149,9 +176,11 @@ def main():
 
     # CHAINS
     # One chain climbs from band 0 and one descends from band 31, so two workers share the sweep.
+    # Only the lower bands take quick reads. At ff a read in the upper bands moves by up to 0.3%
+    # with the way into its point, which is more than the gain ratio of band 31 can take.
     with ThreadPoolExecutor(2) as pool:
         upper = pool.submit(chain, run, highest, range(BANDS - 1, BANDS // 2 - 1, -1))
-        lower = pool.submit(chain, run, lowest, range(BANDS // 2))
+        lower = pool.submit(chain, run, lowest, range(BANDS // 2), quick=True)
         reads = {**lower.result(), **upper.result()}
     curves = table(reads)
     write_table(run.folder / "tuning.csv", reads)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand arithmetic and small scripts, with no circuit simulation, and the plan was fixed for every finding below. A second reading of the plan added four cases, listed after the first ten. The last column names the test or run that covers each case. Where that test does not exist yet, the row says so and the part stands on the pending list (``signoff/pending``).
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand arithmetic and small scripts, with no circuit simulation, and the plan was fixed for every finding below. A second reading of the plan added four cases, listed after the first ten. Findings 15 to 25 come from the review of the first loop on transistors and from a third reading of the plan. The last column names the test or run that covers each case. Where that test does not exist yet, the row says so and the part stands on the pending list (``signoff/pending``).
 
 First review
 ------------
@@ -19,42 +19,42 @@ First review
      - Counter A stepped entering s = 4 and B entering s = 0, so the two phase formulas differed by 4 cycles. At N = 15 7/16 the read switched counter every few long windows, each such window was off by 4 cycles and ``lock`` never set.
      - blocks lock
      - B is A copied on the falling edge of ``div_clk``. P = 8B + s for s = 2 to 5, 8A + s for s = 0 and 1, 8A + s - 8 for s = 6 and 7.
-     - logic testbench (``tests/test_logic.py``): every window count against the true count at N = 9, 9 1/8 and 15 7/16; the ``loop`` bench's transistor run checks every window count against the ring's own edges
+     - ``logic`` bench: every window count against the true count at N = 9, 9 1/8, 10 11/16 and 15 7/16; the ``loop`` bench's transistor run checks every window count against the ring's own edges
    * - 2
      - Non-inverting code buffers made band 0 the fastest, so the MSB-first search kept every bit and ended at band 31 (1.49 GHz) for N = 12.
      - blocks lock
      - Both codes raise the frequency. A bank switch is on when its bit is 0, through a kit inverter, and reset starts at band 0.
-     - ``tests/test_ring.py``: on transistors at tt, frequency rises with band (0, 15, 16, 31, through the kit inverters) and with fine code (0 and 63, at the DAC's taps); the full check over every band and corner is the ``tuning`` bench (pending)
+     - ``tuning`` at every corner: the bench fails unless frequency rises with band and with fine code over every band
    * - 3
      - A 4-cycle trial resolves 62.5 MHz, more than a band step near 2 GHz, so the search can drop a needed bit and ``cal_fail`` sets for a reachable target (N = 8 7/16 failed 65% of cold starts).
      - blocks cold start
      - The last two trials use 16-cycle windows. At a fine rail with the error pushing outward the band steps by one. ``cal_fail`` only at band 0 or 31.
-     - logic testbench cold starts; ``model`` cold start over all 129 targets at each corner (pending)
+     - ``model``: cold start over all 129 targets from 16 start phases at each corner; ``logic``: cold starts on the typical table
    * - 4
      - The 4-flop Johnson counter has a second closed cycle of 8 states, entered at power-up and never left, giving three ``div_clk`` pulses per 8 cycles and no lock.
      - blocks lock after some power-ups
      - One gate of feedback, D0 = ~J3 (J1 + ~J2), returns every illegal state to the count within five cycles.
-     - ``tests/test_prescaler.py``: the transistor prescaler started from an illegal state; the ``prescaler`` bench from all 16 states at every corner (pending)
+     - ``prescaler`` bench: all 16 start states at band 31, code 63 at every corner (``prescaler_recovery``)
    * - 5
      - Agreement on a +1/16 step in lock is about two fine codes on 64 ns windows with a time constant of 160 to 330 ns, so a sub-LSB fit error decides the row.
      - blocks ``model_agreement``
      - Agreement is taken on the short window (``hold_short``), from preset codes in lock, with a +1/2 step of N.
-     - ``loop``: ``step_agreement_pct`` at each corner (pending)
+     - ``loop``: ``step_agreement_pct`` at each corner, on the step of one whole N that finding 21 chose
    * - 6
      - A 2-cycle lock test on one long window is 1.56% at N = 8, so a slow loop could set ``lock`` and then average 0.53% over the next microsecond.
      - blocks ``freq_error``
      - ``lock`` when P(k) - P(k-64) - 64N is within 1 cycle (0.2% at N = 8).
-     - logic testbench (lock rule); ``model``: ``freq_error_pct`` at N = 8 and 16 (pending)
+     - ``logic`` (lock rule); ``model``: ``freq_error_pct`` over all 129 targets
    * - 7
      - Gains sized by K_DCO K / 2 pi ignore sampling, the DAC pole and latency, so a 5 MHz design measures 6.7 to 9.6 MHz, and the slowest loop takes 1.6 us to start at ff.
      - blocks ``loop_bw_short``, ``cold_start``
      - A ``gain`` step measures each band's gain, gains are sized on the sampled loop for about 2.5 and 0.5 MHz, and the figures are measured -3 dB points.
-     - ``model``: ``bw_short_mhz``, ``bw_long_mhz`` at each corner (pending)
+     - ``model``: ``bw_short_mhz``, ``bw_long_mhz`` at each corner (the first sizing measured 5.1 to 6.2 MHz, and the short gain is now 3/16 a window)
    * - 8
      - The band search runs bands above 4 GHz (up to about 7.5 GHz at ff), so ``div_clk`` reaches about 940 MHz while the flow timed it at 2 ns.
      - breaks the counter's timing
      - The divide-by-8 prescaler stays and the div domain is timed at the fastest band of the fast corner, about 1 ns.
-     - ``flow`` slack rows and ``prescaler`` at the fastest band (both pending)
+     - ``prescaler`` at band 31, code 63 of every corner; the ``flow`` slack rows are pending
    * - 9
      - A transistor closed loop that settles and holds lock needs about 1.25 us, which at the plan's cost figures is 78 to 137 minutes a corner.
      - blocks ``lock_tt``, ``lock_all`` in CI
@@ -64,7 +64,7 @@ First review
      - A tuning ramp slow against the DAC's 10 ns pole needs about 100 ns a band, three times the CPU budget, and a faster ramp ends 0.28 V short at ss.
      - costs CI time
      - Frequency is taken against the ``v_fine`` node voltage, so a short ramp serves.
-     - CI time recorded with the results (24 minutes); ``tuning`` over the full ``v_fine`` range at ss (pending)
+     - ``tuning`` at every corner reads every band at codes 0 and 63 on the transistor DAC, with CPU recorded in the README
 
 Second reading
 --------------
@@ -82,22 +82,22 @@ Second reading
      - After lock a lasting supply step (0.70 to 0.665 V) slows the ring by about 2.5%. With the search one band step above fine 32 at N = 8, fine rails at 63 and the clock stays 2% low, while the long-window error stays below the loss-of-lock threshold.
      - blocks ``freq_error`` under a lasting droop
      - In ``fine_long`` and ``locked`` a railed fine code with the error pushing outward steps the band and moves fine back by a band step's worth of codes. At band 0 or 31 loss of lock is set.
-     - logic testbench: a lasting 2.5% slow-down and speed-up after lock with fine near its rail must step the band once and return within 0.3%; at band 31 a slow-down must set loss of lock
+     - ``logic``: a lasting slow-down and speed-up after lock with fine near its rail must step the band once and return within 0.3%; at band 0 and 31 loss of lock must be set
    * - 12
      - A stored point held N, band and fine but not the gain, so a relock from 2 GHz to 4 GHz ran the long window with a gain four times too high (at least 2 MHz against the 1 MHz limit).
      - blocks ``loop_bw_long`` after relock
      - Each point stores its measured gain and relock restores it. The long-window bandwidth is also to be measured after a relock from the opposite end of the range.
-     - logic testbench: points at N = 16 and 8 with gain words 96 and 310, relocked 0, 1, 0, must each use their own stored gain; ``model`` bandwidth after relock (pending)
+     - ``logic``: two points with different gains, each relock restoring its own; ``model``: the bandwidths after a relock from the other end of the range
    * - 13
      - The sampler's outputs change just after reference edge k, so logic that reads A, B and the state together on edge k pairs s(k-1) with A(k) and B(k). At N = 15 7/16 the slip is inside the read margin and hides the fault. At N = 11 counts jump by 8.
      - blocks lock at some N
      - The state read on edge k is paired with A and B captured on edge k-1. The transistor loop is also to be run at N = 10 11/16, where both this slip and a falling-edge sampler give wrong counts.
-     - logic testbench, whose states appear just after the reference edge as the transistors give them; ``loop`` at N = 10 11/16 (pending)
+     - ``logic``, whose states appear just after the reference edge as the transistors give them; the transistor counting check at N = 10 11/16 is pending
    * - 14
      - At ff, N = 8, the plan measured the gain between fine 16 and 48, about 3.4 cycles in a 64 ns window. Whole-cycle counts read 2 to 5 by start phase, so the integrator gain could be 1.7 times too high and the short bandwidth 6.4 MHz.
      - blocks ``loop_bw_short``
      - The gain is measured between fine 0 and 63 after the DAC settles, which halves the relative error. The bandwidth rows are to be taken at the highest gain that any start phase can give.
-     - the gain step in ``pcl_sequencer`` (fine 0 and 63, with the span raised by one count so a short count never raises the gain); ``model`` bandwidth rows at the highest gain any start phase gives (pending)
+     - the gain step in ``pcl_sequencer`` (fine 0 and 63, with the span raised by one count so a short count never raises the gain); ``model`` bandwidth rows at the highest gain any start phase gives
 
 Second review: the first loop on transistors
 --------------------------------------------
@@ -121,12 +121,12 @@ The first loop was read at its landing, with waveforms from a copy of its transi
    * - 16
      - ``v_fine`` carried 38 to 50 mV peak to peak at three times the ring frequency, about 4 LSB, since the DAC's 100 fF output capacitor was small against the fine arrays' coupling, and the DAC bench had no fine arrays as load.
      - moves the tuning curve, jitter risk
-     - Output capacitor 850 fF, string 64 x 400 Ohm, wider switches, so the loaded settling stays fast.
+     - Output capacitor 720 fF, string 64 x 500 Ohm, 24-fin tree and an rvt root, so the loaded settling stays under 10 ns at tt and the DAC under 20 uW.
      - ``dac`` bench with the ring running at the 4 GHz codes: ``dac_ripple_lsb`` (at most 1 LSB, every corner) and ``dac_tau_ns`` (at most 10 ns, tt)
    * - 17
      - Slow nodes after the start: ``v_offa`` moved 12 mV and relaxed over more than 50 ns, ``v_fine`` and the gate bias over 11 to 15 ns, so the transistor run started near lock ran 1.5% slow and drifted.
      - blocks ``model_agreement``, weakens the count check
-     - A stiffer offset divider (8.8 uW, 0.5 pF on each offset). The loop deck no longer starts with ``uic``, which left every MOS capacitor uncharged; it solves its operating point with every slow node held at its settled value, and checks the ring against the trim before the first window.
+     - The drift came mostly from the ``uic`` start, which left every MOS capacitor uncharged. The loop deck now solves its operating point with every slow node held at a settled ring snapshot and checks the ring against the trim before the first window. The offset divider is stiffer (8.75 uW, 1 pF on ``v_offa``): it moves under 2 mV after a cold ring start, but settles within 0.5 mV only after 21 ns at tt and 40 ns at ss, which stands on the pending list.
      - ``loop``: the pre-window frequency check and ``step_agreement_pct`` at each corner
    * - 18
      - The logic testbench's ring was hand-made (fine span 14% of f in every band, a 10 ns DAC pole, 5.8 to 22 ring cycles a reference cycle), so its cold starts said little about this ring.
@@ -143,6 +143,21 @@ The first loop was read at its landing, with waveforms from a copy of its transi
      - costs CI time
      - One transistor run a corner carries the count and sign windows and the step.
      - CPU time of every bench at every corner recorded in the README
+
+Third reading
+-------------
+
+The plan for the model, the corners and the remaining benches was read against the project as it stood, with our own timing runs, hunting faults between the parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
    * - 21
      - A +1/2 step of N rails fine at ss (trimmed at 62.3) and steps the band, and at tt moves only 8.4 codes, where a single 1/e crossing resolves 19 ns of a 60 ns time constant.
      - blocks ``model_agreement``

@@ -48,12 +48,11 @@ def check_codes(band, code):
 # DECK
 
 def deck(run, band, code, stop_ns, *, wire=1, name=None, supply=None, probes=("v(ring_clk)",), extra="",
-         start=None, kick=True, step=STEP, options=""):
+         start=None, kick=True, step=STEP):
     """The ring with the transistor DAC and offset divider at fixed codes, as one ngspice deck.
 
     supply replaces the ideal source and 0.5 Ohm in front of vtile. start maps node names to
-    volts held during the operating point, so the run begins near its running state. options is
-    added to the .option line."""
+    volts held during the operating point, so the run begins near its running state."""
     check_codes(band, code)
     name = name or f"ring_b{band}_c{code}_w{wire:g}"
     vdd = run.vdd
@@ -70,7 +69,7 @@ def deck(run, band, code, stop_ns, *, wire=1, name=None, supply=None, probes=("v
 .include {Path(run.netlist).resolve()}
 .include {kit.ROOT / 'spice' / 'pcl_ring.sp'}
 .param wire={wire:g}
-.option method=trap rshunt=1e10 klu{" " + options if options else ""}
+.option method=trap rshunt=1e10 klu
 
 * SUPPLY
 {supply}vground vss 0 0
@@ -277,7 +276,7 @@ def centred_start(run, donor, band, code):
 
 
 def hop(run, donor, band, code, *, cycles=HOP_CYCLES, name=None, slower=HOP_MARGIN, steps=STEPS_PER_CYCLE,
-        lead=1, tail=1, period=None, clock="ring_clk", limit=None, options=""):
+        lead=1, tail=1, period=None, clock="ring_clk"):
     """A short run that starts from the waveform of an earlier read with every slow node centred on its level.
 
     The ring nodes take the donor's end state, so the coupling capacitors start charged as they run.
@@ -288,13 +287,12 @@ def hop(run, donor, band, code, *, cycles=HOP_CYCLES, name=None, slower=HOP_MARG
 
     lead is the number of rising edges dropped before the read and tail the cycles run after its
     last one. period, when given, replaces the donor's own as the guess that sets the step and the
-    stop time. clock names the node whose rising edges are counted, limit caps the step and options
-    goes to the deck's .option line."""
+    stop time. clock names the node whose rising edges are counted."""
     check_codes(band, code)
     wire = donor.wire
     start = centred_start(run, donor, band, code)
     period = period or 1 / donor.hertz
-    step = min(period / steps, limit or STEP_LIMIT)
+    step = min(period / steps, STEP_LIMIT)
     stop = (lead + cycles + tail) * period * slower
     name = name or f"hop_b{band}_c{code}_w{wire:g}"
 
@@ -306,7 +304,7 @@ def hop(run, donor, band, code, *, cycles=HOP_CYCLES, name=None, slower=HOP_MARG
     guess = {node: volts for node, volts in guess.items() if node not in start}
     extra = ".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in guess.items()) + "\n" if guess else ""
     text = deck(run, band, code, stop * 1e9, wire=wire, name=name, probes=STATE_PROBES, start=start, kick=False,
-                step=f"{step * 1e12:.4f}p", extra=extra, options=options)
+                step=f"{step * 1e12:.4f}p", extra=extra)
     log = ngspice.run(text, run.folder, name)
     time, columns = measure.read_wrdata(run.folder / f"{name}.txt", STATE_PROBES)
     rises = measure.crossings(time, columns[f"v({clock})"], run.vdd / 2, "rise")[lead:lead + cycles + 1]

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pcl import measure, ring
+from pcl import loop, measure, ring
 from pcl.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -176,3 +176,48 @@ def test_table_file(tmp_path):
     with open(tmp_path / "tuning.csv", newline="") as handle:
         rows = list(csv.reader(handle))
     assert rows == [["band", "code", "hz"], ["0", "63", "1200000000.0"], ["1", "0", "1123456700.0"]]
+
+
+# QUICK WALK
+
+def read(band, code, hertz):
+    return ring.Read(band, code, hertz, {}, {}, 0.0)
+
+
+def test_expected_scales_by_the_band_below_in_both_directions():
+    reads = {(0, 0): read(0, 0, 1.0e9), (0, 6): read(0, 6, 1.1e9), (1, 0): read(1, 0, 1.2e9)}
+    assert bench.expected(reads, reads[1, 0], 1, 6, 1) == (pytest.approx(1.32e9), bench.SAME_MARGIN)
+    reads[0, 6] = read(0, 6, 0.9e9)
+    assert bench.expected(reads, reads[1, 0], 1, 6, 1)[0] == pytest.approx(1.08e9)
+
+    # Walking down, the band above the current one is the one already read.
+    reads = {(31, 63): read(31, 63, 2.0e9), (31, 57): read(31, 57, 1.9e9), (30, 63): read(30, 63, 1.8e9)}
+    assert bench.expected(reads, reads[30, 63], 30, 57, -1)[0] == pytest.approx(1.71e9)
+
+
+def test_expected_across_a_band_step():
+    reads = {(0, 63): read(0, 63, 1.0e9), (1, 63): read(1, 63, 1.1e9)}
+    assert bench.expected(reads, reads[1, 63], 2, 63, 1) == (pytest.approx(1.21e9), bench.SAME_MARGIN)
+    reads = {(0, 63): read(0, 63, 1.1e9), (1, 63): read(1, 63, 1.0e9)}
+    assert bench.expected(reads, reads[1, 63], 2, 63, 1)[0] == pytest.approx(1.0e9 / 1.1)
+
+
+def test_expected_without_a_band_behind_keeps_the_margins():
+    reads = {(0, 0): read(0, 0, 1.0e9)}
+    assert bench.expected(reads, reads[0, 0], 0, 6, 1) == (1.0e9, ring.HOP_MARGIN)
+    assert bench.expected(reads, reads[0, 0], 1, 0, 1) == (1.0e9, bench.BAND_MARGIN)
+
+
+def test_read_counts_the_named_node():
+    # The ring node runs at 2 GHz and ring_clk, made up here, at 3 GHz, so a swapped node shows.
+    time = np.linspace(0, 3e-9, 3001)
+    columns = {probe: np.full(time.size, 0.3) for probe in ring.STATE_PROBES}
+    columns["v(xring.n1)"] = 0.35 + 0.3 * np.sin(2 * np.pi * 2e9 * time)
+    columns["v(ring_clk)"] = 0.35 + 0.3 * np.sin(2 * np.pi * 3e9 * time)
+    run = loop.Setup("tt", 0.7, Path("."), Path("header.spice"), Path("cells.spice"))
+    log = "Total analysis time (seconds) = 1.5\n"
+    for node, hertz in (("xring.n1", 2e9), ("ring_clk", 3e9)):
+        rises = measure.crossings(time, columns[f"v({node})"], 0.35, "rise")[:3]
+        found = ring.finish(run, 3, 6, 1, time, columns, log, rises, clock=node)
+        assert found.hertz == pytest.approx(hertz, rel=1e-4)
+        assert found.cpu_s == 1.5

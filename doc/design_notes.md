@@ -77,3 +77,17 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **The short-window bandwidth measured 5.06 to 6.17 MHz.** The gain word 4032 / (span + 1) set a loop gain of 1/4 a window on the span's mean slope, which ignored the three reference cycles of count latency and the DAC pole, and locked codes see up to 1.2 times the mean slope. The dividend is now 3024 (3/16 a window), and the bandwidth is 3.3 to 3.7 MHz.
 - **The lower gain pushed cold start to 1472 to 1536 ns** over 16 start phases, because the long loop waited on the whole-code dither at an eighth of the short gain. The long window now uses a quarter of the short gain, the long loop starts from the last group's mean code less one long step on its error, the reset wait is 32 ns and the fine settle before each gain window 32 ns (3 time constants at ss), and the start code is a whole code from a 16-bit division. The worst cold start over 64 start phases is 1320 ns.
 - **`lock` rose with the ring 7 cycles off 64 N** after TARGET moved from N16 = 136 to 138 in `fine_long`. A TARGET write kept the held long-window errors and group sums, taken against the old target. A new target now clears them, and `fine_long` or `locked` returns to `fine_long` with `lock` low.
+
+## Closed loop
+
+- **The whole deck's first windows counted 1% slow, then drifted.** With `uic`, ngspice starts every OSDI device with zero charge, so at the first step each fine-array `gate_a` jumped from 0.138 V to about 0.49 V, each `gate_b` from 0.689 V to about 1.05 V, and `v_fine` fell by about 0.1 V (tt, band 27, code 44). The gates then pulled `v_offa` about 13 mV off for more than 50 ns. The loop deck solves its operating point with the start values held as `.ic`.
+- **That start cost about 11 Newton iterations a time point on SPARSE** (about 20 s a simulated ns at tt). With `.option klu` it costs about 3.4 (5 s a ns), and the ring frequency agrees within 0.002%.
+- **Running averages alone left the ring 0.6 to 0.9% fast for about 10 ns**, because the gates follow the ring within each cycle and their average is not their value at the start's ring phase. The ring nodes and gates are taken from a snapshot of a settled ring run (`ring.settled`), and the pre-window error is 0.001 to 0.04%.
+- **Code changes reached the DAC 1 ns late**, which is d_cosim's default output delay. The loop deck sets `delay=10p`.
+- **The first window opened at 56 ns**, since the register master needs ten reference edges before the preset. The first ten reference edges come at 2 GHz and every edge from the preset on is 4 ns apart, so the first window samples from 8.75 ns.
+- **The count check showed two false misses at ss** (59 and 58 against 58 and 59), since a prescaler state change 9 ps after a reference edge was still sampled. The check shifts the ring edges by the measured prescaler delay and lets a state change from 5 ps before a reference edge to the sampler's output delay fall on either side of the window boundary.
+- **At ss the band rule cannot reach N = 15 7/16 inside the fine range**: it picks band 30, whose top code reaches only 3.851 GHz. The bench takes the N16 nearest 247 whose start and stepped codes both sit inside codes 6 to 57 with 3 codes to spare on the corner's fitted model (248 at ss).
+- **Five windows could not resolve the agreement row.** Over 16 start phases the model's fitted time constant spread by 14 to 20%, and a 15% change in the model's fine gain read anywhere from 10% to 115%. Eight windows bring the spread to 10 to 11%.
+- **The transistor run at ff costs 1277 s for eight windows**, over the 20 CPU-minutes planned. Ten windows cost 1085 s with the first DAC filter and 1330 s with the 720 fF one. The cause of the rise is not separated.
+- **The `tuning` bench took 1100 to 1900 CPU-seconds a corner**, against 360 planned. Bands 0 to 15 now take a 2-cycle read counted on `xring.n1` straight from the neighbouring point, with the stop time predicted from the band before, which is 3.4 times cheaper and within 0.05% (tt) to 0.11% (ff) of the chained reads. `ring_clk` scatters 0.14% from cycle to cycle at 60 steps a cycle because its edge finishes inside one step, while the ring node scatters 0.02%. Bands 16 to 31 keep the 2-cycle run and the 4-cycle read, because at ff their reads depend on how the point is reached by up to 0.3% (band 31, code 32: 7.3595 GHz chained, 7.3461 GHz on a quick `ring_clk` read, 7.3817 GHz on a quick `n1` read), and quick reads moved the band-31 gain ratio from 1.597 to 1.586 or 1.645. The cause of that path memory is not found. The bench is still over its budget (685 to 1085 s a corner on a loaded machine).
+- **The 5 ps step limit has a cause.** `ring_clk` carries only 2.15 fF behind a 16-fin stage, so its edge finishes inside one step, and its 1.5 fC swing is below ngspice's default `chgtol` of 10 fC, so truncation control never shortens the step there and Newton fails at the edge. Removing the divider buffer cures the failing deck, and `.option chgtol=1e-17` lets it pass at 15.2 ps. We have tried that option on one deck only, so the ring deck keeps the 5 ps limit.
