@@ -107,7 +107,7 @@ The ss row's time constants come from the first eight windows of a ten-window ru
 
 ### CPU time
 
-Measured by each bench's own count (ngspice's analysis time and the process's children) on the 8-core development machine while other runs shared it (load average up to 13), so each figure is good to about 30%. The whole run comes to about 150 CPU-minutes. CI runs every bench at every corner it has rows for.
+Measured by each bench's own count (ngspice's analysis time and the process's children) on the 8-core development machine while other runs shared it (load average up to 13), so each figure is good to about 30%. The whole run comes to about 150 CPU-minutes. CI runs every bench at every corner it has rows for, so `power` runs at tt alone.
 
 | Bench | tt | ss | ff | What dominates |
 |---|---|---|---|---|
