@@ -16,7 +16,7 @@ peptileclock is an adaptive clock for one tile of a many-core processor, designe
 
 ## Results
 
-Every figure names the bench that made it and whether it comes from the model, the schematic or an estimate. Nothing is drawn yet, so no figure is from an extracted layout. Figures are from the bench runs recorded in the closing runs of this work (`signoff sim signoff/peptileclock.toml BENCH --corner C`, or the bench command with `--corner C`, on the schematic netlists of this tree). Rows not met yet stand on `signoff/pending`.
+Every figure names the bench that made it and whether it comes from the model, the schematic or an estimate. Nothing is drawn yet, so no figure is from an extracted layout. Figures are from the `signoff run` of CI (`.ci/run` on a fresh clone at commit 06cd653, which took 34 minutes on 8 cores), except where a line names another run. Rows not met yet stand on `signoff/pending`.
 
 | Row (specification) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ Every figure names the bench that made it and whether it comes from the model, t
 | `cold_start` | <= 1500 ns | 1128 | 1192 | 1128 | model, `model` | met |
 | `relock` | <= 400 ns | 20 | 36 | 16 | model, `model` | met |
 | `freq_error` | <= 0.3% | 0.089 | 0.104 | 0.110 | model, `model` | met |
-| `loop_bw_short` | <= 5 MHz | 3.39 | 3.62 | 3.48 | model, `model` | met |
+| `loop_bw_short` | <= 5 MHz | 3.39 | 3.62 | 3.47 | model, `model` | met |
 | `loop_bw_long` | <= 1 MHz | 0.604 | 0.610 | 0.649 | model, `model` | met |
 | `lock_tt`, `lock_all` | locked = 1 | 1 | 1 | 1 | schematic and model, `loop` | met |
 | `model_agreement` | <= 20% | 6.6 | 1.0 | 6.1 | schematic against model, `loop` | met |
@@ -96,10 +96,10 @@ A whole transistor run that settles from a phase error and holds lock would cost
 | Corner | Start N16, band, fine | Pre-window error | Windows, count misses, sign misses | Time constant, transistors and model | Agreement | Settling: lock, worst span | locked |
 |---|---|---|---|---|---|---|---|
 | tt | 247, 27, 43.86 | +0.038% | 8, 0, 0 | 62.1, 58.1 ns | 6.6% | 332 ns, +1 cycle | 1 |
-| ss | 248, 31, 32.14 | +0.006% | 10, 0, 0 | 54.4, 53.8 ns | 1.0% | 396 ns, -1 cycle | 1 |
+| ss | 248, 31, 32.14 | +0.006% | 8, 0, 0 | 54.4, 53.8 ns | 1.0% | 396 ns, -1 cycle | 1 |
 | ff | 247, 21, 34.14 | +0.001% | 8, 0, 0 | 58.1, 54.5 ns | 6.1% | 396 ns, +1 cycle | 1 |
 
-The ss row's time constants come from the first eight windows of a ten-window run. The transistor run presets the gain word for a loop gain of 1/4 a short window, so its time constant resolves within eight windows; the model runs the same word. The model settles about 2.5 codes (0.9%) from the transistors at band 27, tt, since its fine curve is measured at band 16, while the time constants agree.
+The transistor run presets the gain word for a loop gain of 1/4 a short window, so its time constant resolves within eight windows; the model runs the same word. The model settles about 2.5 codes (0.9%) from the transistors at band 27, tt, since its fine curve is measured at band 16, while the time constants agree.
 
 ![Settling run at tt](doc/lock_tt.png) ![Step at tt](doc/step_tt.png) ![Tuning at tt](doc/tuning_tt.png)
 
@@ -107,21 +107,21 @@ The ss row's time constants come from the first eight windows of a ten-window ru
 
 ### CPU time
 
-Measured by each bench's own count (ngspice's analysis time and the process's children) on the 8-core development machine while other runs shared it (load average up to 13), so each figure is good to about 30%. The whole run comes to about 150 CPU-minutes. CI runs every bench at every corner it has rows for, so `power` runs at tt alone.
+Each bench's own count (ngspice's analysis time and the process's children) in the CI run above, where eight benches shared the 8 cores at a time, so each figure is good to about 30%. The whole run comes to about 158 CPU-minutes (pytest 60 s), and `signoff run` took 31 minutes of it on 8 cores. CI runs every bench at every corner it has rows for, so `power` runs at tt alone.
 
 | Bench | tt | ss | ff | What dominates |
 |---|---|---|---|---|
-| `loop` (fit, search, transistor run, model runs) | 1331 s | 1304 s | 1628 s | the transistor run: 997, 877 and 1277 s |
-| `tuning` | 877 s | 1085 s | 685 s | 224 ring reads with the transistor DAC, 570 to 680 s of them in bands 16 to 31 |
-| `model` (block fits, then the RTL around the model) | 255 s | 285 s | 262 s | block fits, 170 to 245 s |
-| `droop` | 254 s | 275 s | 289 s | the searches for 2.0 and 4.0 GHz |
-| `power` | 238 s | 220 s | 263 s | the whole deck, 91 to 145 s |
-| `dac` | 132 s | 133 s | 149 s | the 4.0 GHz search |
-| `prescaler` | 85 s | 99 s | 69 s | 16 start states |
-| `logic`, `reset` | 18 s, 0.4 s | | | no corner |
-| pytest (`make test`) | 77 s | | | ring and logic cases |
+| `loop` (fit, search, transistor run, model runs) | 1189 s | 1100 s | 1351 s | the transistor run: 875, 658 and 1017 s |
+| `tuning` | 847 s | 1135 s | 712 s | 224 ring reads with the transistor DAC, most of it in bands 16 to 31 |
+| `model` (block fits, then the RTL around the model) | 267 s | 352 s | 266 s | block fits, 223 to 306 s |
+| `droop` | 310 s | 307 s | 328 s | the searches for 2.0 and 4.0 GHz |
+| `power` | 279 s | | | the whole deck |
+| `dac` | 220 s | 229 s | 233 s | the 4.0 GHz search |
+| `prescaler` | 86 s | 94 s | 66 s | 16 start states |
+| `logic`, `reset` | 30 s, 0.3 s | | | no corner |
+| pytest (`make test`) | 60 s | | | ring and logic cases |
 
-Two benches are over their planned CPU. The `tuning` bench was planned at 6 CPU-minutes a corner. Its bands 0 to 15 take 2-cycle reads on the ring node straight from their neighbour (3.4 times cheaper than before, within 0.05% at tt and 0.11% at ff of the slower reads), but bands 16 to 31 keep a 2-cycle run and a 4-cycle read, since at ff their reads depend on how a point is reached by up to 0.3% and the band-31 gain ratio moved by 0.01 to 0.05 with quicker reads. The transistor run at ff takes 1277 s, over the 20 CPU-minutes planned for it. The DAC's larger filter (720 fF) raised its cost from 1085 s for ten windows, and the cause of the rise is not separated yet.
+The `tuning` bench was planned at 6 CPU-minutes a corner. Its bands 0 to 15 take 2-cycle reads on the ring node straight from their neighbour (3.4 times cheaper than before, within 0.05% at tt and 0.11% at ff of the slower reads), but bands 16 to 31 keep a 2-cycle run and a 4-cycle read, since at ff their reads depend on how a point is reached by up to 0.3% and the band-31 gain ratio moved by 0.01 to 0.05 with quicker reads. The transistor run at ff took 1017 s here, within the 20 CPU-minutes planned for it, but 1277 s in an earlier run on a more loaded machine, so its margin is small. The DAC's larger filter (720 fF) raised its cost, and the cause of the rise is not separated yet. CI's 34 minutes are over the 30 aimed at, since the loop benches start only when a worker is free and each needs about 20 minutes.
 
 ## Setting up and running
 

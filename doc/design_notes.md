@@ -88,7 +88,7 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **The count check showed two false misses at ss** (59 and 58 against 58 and 59), since a prescaler state change 9 ps after a reference edge was still sampled. The check shifts the ring edges by the measured prescaler delay and lets a state change from 5 ps before a reference edge to the sampler's output delay fall on either side of the window boundary.
 - **At ss the band rule cannot reach N = 15 7/16 inside the fine range**: it picks band 30, whose top code reaches only 3.851 GHz. The bench takes the N16 nearest 247 whose start and stepped codes both sit inside codes 6 to 57 with 3 codes to spare on the corner's fitted model (248 at ss).
 - **Five windows could not resolve the agreement row.** Over 16 start phases the model's fitted time constant spread by 14 to 20%, and a 15% change in the model's fine gain read anywhere from 10% to 115%. Eight windows bring the spread to 10 to 11%.
-- **The transistor run at ff costs 1277 s for eight windows**, over the 20 CPU-minutes planned. Ten windows cost 1085 s with the first DAC filter and 1330 s with the 720 fF one. The cause of the rise is not separated.
+- **The transistor run at ff cost 1277 s for eight windows** on a loaded machine, over the 20 CPU-minutes planned, and 1017 s in CI's run. Ten windows cost 1085 s with the first DAC filter and 1330 s with the 720 fF one. The cause of the rise is not separated.
 - **The `tuning` bench took 1100 to 1900 CPU-seconds a corner**, against 360 planned. Bands 0 to 15 now take a 2-cycle read counted on `xring.n1` straight from the neighbouring point, with the stop time predicted from the band before, which is 3.4 times cheaper and within 0.05% (tt) to 0.11% (ff) of the chained reads. `ring_clk` scatters 0.14% from cycle to cycle at 60 steps a cycle because its edge finishes inside one step, while the ring node scatters 0.02%. Bands 16 to 31 keep the 2-cycle run and the 4-cycle read, because at ff their reads depend on how the point is reached by up to 0.3% (band 31, code 32: 7.3595 GHz chained, 7.3461 GHz on a quick `ring_clk` read, 7.3817 GHz on a quick `n1` read), and quick reads moved the band-31 gain ratio from 1.597 to 1.586 or 1.645. The cause of that path memory is not found. The bench is still over its budget (685 to 1085 s a corner on a loaded machine).
 - **The 5 ps step limit has a cause.** `ring_clk` carries only 2.15 fF behind a 16-fin stage, so its edge finishes inside one step, and its 1.5 fC swing is below ngspice's default `chgtol` of 10 fC, so truncation control never shortens the step there and Newton fails at the edge. Removing the divider buffer cures the failing deck, and `.option chgtol=1e-17` lets it pass at 15.2 ps. We have tried that option on one deck only, so the ring deck keeps the 5 ps limit.
 - **The loop bench stopped at ff in its start-code search** with "Transient op failed, timestep too small" in a kick run at band 21, code 31, on a singular matrix at a fine-code buffer's internal node. The same deck passes on the netlist this tree builds and fails on the sign-off command's, whose only differences are the order of the subcircuits and a seed option, so KLU's pivoting decides it. The same deck converges on the default solver, so `pcl/ngspice.py` reruns a deck once without `klu` when its operating point fails, and keeps the first log.
