@@ -187,16 +187,7 @@ cspine clk_out vss {{20f*cscale}}
 
 .save {' '.join(probes)}
 .tran {STEP} {stop_ns:.4f}n
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-run
-rusage everything
-wrdata power.txt {' '.join(probes)}
-.endc
-.end
-""", probes
+{ngspice.control('power.txt', probes)}""", probes
 
 
 def main():

@@ -250,16 +250,7 @@ abridge_out [{' '.join(f'd_{line}' for line in OUTPUTS)}] [{' '.join(OUTPUTS)}] 
 {start_conditions(run.vdd, preset.band, preset.code, averages, state)}
 .save {' '.join(probes)}
 .tran {STEP} {stop_ns:g}n
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-run
-rusage everything
-wrdata {name}.txt {' '.join(probes)}
-.endc
-.end
-"""
+{ngspice.control(f'{name}.txt', probes)}"""
     log = ngspice.run(deck, run.folder, name)
     if "non-existent" in log:
         raise ngspice.SimulationError(f"an .ic line of {name}.sp names a node the deck lacks")

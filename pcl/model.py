@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
+from . import kit, ngspice
 
 F_REF = 250e6
 REF_PERIOD = 1 / F_REF
@@ -905,6 +905,9 @@ CLOCK_RESISTANCE = 500
 DIV_DELAY_S = 150e-12      # div_clk insertion and the counters' clock-to-output, an estimate
 
 
+COUNT_PROBES = ["v(ring_clk)", "v(j0)", "v(j1)", "v(j2)", "v(div_clk)", "v(ref_clk)", "v(s0)", "v(s1)", "v(s2)", "v(s3)"]
+
+
 def counting_deck(run, name):
     period = 1 / COUNT_CLOCK_HZ
     edge = period / 4
@@ -945,16 +948,7 @@ xclock vss vtile div_clk logic_clock BUFx2_ASAP7_75t_R
 {logic}{wires}
 * The TSPC flops' sub-fF dynamic nodes stop the run with a longer step.
 .tran 1p {COUNT_STOP_NS}n 0 1p
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-run
-rusage everything
-wrdata {name}.txt v(ring_clk) v(j0) v(j1) v(j2) v(div_clk) v(ref_clk) v(s0) v(s1) v(s2) v(s3)
-.endc
-.end
-"""
+{ngspice.control(f'{name}.txt', COUNT_PROBES)}"""
 
 
 def edge_delays(time, columns, vdd, source, targets, after=0.0):
@@ -975,12 +969,11 @@ def edge_delays(time, columns, vdd, source, targets, after=0.0):
 
 def measure_counting(run, log=print):
     """(prescaler delay, sampler delay) in seconds from one short transistor run."""
-    from . import measure, ngspice
+    from . import measure
 
     name = "counting"
     ngspice.run(counting_deck(run, name), run.folder, name)
-    probes = ["v(ring_clk)", "v(j0)", "v(j1)", "v(j2)", "v(div_clk)", "v(ref_clk)", "v(s0)", "v(s1)", "v(s2)", "v(s3)"]
-    time, columns = measure.read_wrdata(run.folder / f"{name}.txt", probes)
+    time, columns = measure.read_wrdata(run.folder / f"{name}.txt", COUNT_PROBES)
     skip = COUNT_SKIP_NS * 1e-9
     prescaler = edge_delays(time, columns, run.vdd, "v(ring_clk)", probes[1:5], skip)
     sampler = edge_delays(time, columns, run.vdd, "v(ref_clk)", probes[6:], skip)

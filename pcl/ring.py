@@ -92,16 +92,7 @@ cspine clk_out vss {{{SPINE_LOAD}*cscale}}
 {held}{extra}
 .save {' '.join(probes)}
 .tran {step} {stop_ns:g}n 0 {step}
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-run
-rusage everything
-wrdata {name}.txt {' '.join(probes)}
-.endc
-.end
-"""
+{ngspice.control(f'{name}.txt', probes)}"""
 
 
 def simulate(run, band, code, stop_ns, *, wire=1, name=None, probes=("v(ring_clk)",), start=None, kick=True, extra=""):
