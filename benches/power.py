@@ -187,7 +187,16 @@ cspine clk_out vss {{20f*cscale}}
 
 .save {' '.join(probes)}
 .tran {STEP} {stop_ns:.4f}n
-{ngspice.control('power.txt', probes)}""", probes
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+run
+rusage everything
+wrdata power.txt {' '.join(probes)}
+.endc
+.end
+""", probes
 
 
 def main():

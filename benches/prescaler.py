@@ -27,9 +27,6 @@ def initial_conditions(state, vdd):
     return ".ic " + " ".join(f"v({node})={vdd * level:g}" for node, level in levels.items())
 
 
-PROBES = ["v(ring_clk)"] + [f"v(j{k})" for k in range(4)]
-
-
 def deck(run, state, hertz, name):
     period = 1 / hertz
     edge = CLOCK_EDGE * period
@@ -64,7 +61,16 @@ cw_logic logic_clock vss {{0.15f*cscale*wire}}
 {initial_conditions(state, run.vdd)}
 * The TSPC flops' sub-fF dynamic nodes stop the run with a longer step.
 .tran 1p {stop:.6g} 0 {MAX_STEP}
-{ngspice.control(f'{name}.txt', PROBES)}"""
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+run
+rusage everything
+wrdata {name}.txt v(ring_clk) v(j0) v(j1) v(j2) v(j3)
+.endc
+.end
+"""
 
 
 def from_state(run, state, hertz):
@@ -73,7 +79,8 @@ def from_state(run, state, hertz):
     for line in log.splitlines():
         if "non-existent" in line.lower() or "not found" in line.lower():
             raise ngspice.SimulationError(f"{name}: {line.strip()}")
-    time, columns = measure.read_wrdata(run.folder / f"{name}.txt", PROBES)
+    names = ["v(ring_clk)"] + [f"v(j{k})" for k in range(4)]
+    time, columns = measure.read_wrdata(run.folder / f"{name}.txt", names)
     states = sample_states(time, columns["v(ring_clk)"], [columns[f"v(j{k})"] for k in range(4)], run.vdd, CYCLES)
     # Allow every cycle the run has room for, so a slow rejoin prints its count for the row to judge.
     failures = check_sequence(states, start=state, rejoin=CYCLES - len(LEGAL_CYCLE))

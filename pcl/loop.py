@@ -250,7 +250,16 @@ abridge_out [{' '.join(f'd_{line}' for line in OUTPUTS)}] [{' '.join(OUTPUTS)}] 
 {start_conditions(run.vdd, preset.band, preset.code, averages, state)}
 .save {' '.join(probes)}
 .tran {STEP} {stop_ns:g}n
-{ngspice.control(f'{name}.txt', probes)}"""
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+run
+rusage everything
+wrdata {name}.txt {' '.join(probes)}
+.endc
+.end
+"""
     log = ngspice.run(deck, run.folder, name)
     if "non-existent" in log:
         raise ngspice.SimulationError(f"an .ic line of {name}.sp names a node the deck lacks")

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, ngspice
+from . import kit
 
 F_REF = 250e6
 REF_PERIOD = 1 / F_REF
@@ -905,9 +905,6 @@ CLOCK_RESISTANCE = 500
 DIV_DELAY_S = 150e-12      # div_clk insertion and the counters' clock-to-output, an estimate
 
 
-COUNT_PROBES = ["v(ring_clk)", "v(j0)", "v(j1)", "v(j2)", "v(div_clk)", "v(ref_clk)", "v(s0)", "v(s1)", "v(s2)", "v(s3)"]
-
-
 def counting_deck(run, name):
     period = 1 / COUNT_CLOCK_HZ
     edge = period / 4
@@ -948,7 +945,16 @@ xclock vss vtile div_clk logic_clock BUFx2_ASAP7_75t_R
 {logic}{wires}
 * The TSPC flops' sub-fF dynamic nodes stop the run with a longer step.
 .tran 1p {COUNT_STOP_NS}n 0 1p
-{ngspice.control(f'{name}.txt', COUNT_PROBES)}"""
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+run
+rusage everything
+wrdata {name}.txt v(ring_clk) v(j0) v(j1) v(j2) v(div_clk) v(ref_clk) v(s0) v(s1) v(s2) v(s3)
+.endc
+.end
+"""
 
 
 def edge_delays(time, columns, vdd, source, targets, after=0.0):
@@ -969,11 +975,12 @@ def edge_delays(time, columns, vdd, source, targets, after=0.0):
 
 def measure_counting(run, log=print):
     """(prescaler delay, sampler delay) in seconds from one short transistor run."""
-    from . import measure
+    from . import measure, ngspice
 
     name = "counting"
     ngspice.run(counting_deck(run, name), run.folder, name)
-    time, columns = measure.read_wrdata(run.folder / f"{name}.txt", COUNT_PROBES)
+    probes = ["v(ring_clk)", "v(j0)", "v(j1)", "v(j2)", "v(div_clk)", "v(ref_clk)", "v(s0)", "v(s1)", "v(s2)", "v(s3)"]
+    time, columns = measure.read_wrdata(run.folder / f"{name}.txt", probes)
     skip = COUNT_SKIP_NS * 1e-9
     prescaler = edge_delays(time, columns, run.vdd, "v(ring_clk)", probes[1:5], skip)
     sampler = edge_delays(time, columns, run.vdd, "v(ref_clk)", probes[6:], skip)

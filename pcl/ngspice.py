@@ -57,23 +57,6 @@ def simulate(deck, folder, name):
     return done.stdout
 
 
-def control(data_file, probes):
-    """The batch block that runs the analysis and writes probes to data_file with full time resolution.
-
-    ngspice writes 8 digits by default, which repeats time points closer than its steps."""
-    return f"""\
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-run
-rusage everything
-wrdata {data_file} {' '.join(probes)}
-.endc
-.end
-"""
-
-
 def values(text):
     """{name: last value} of every 'name = number' line."""
     return {name.lower(): float(number) for name, number in VALUE.findall(text)}

@@ -92,7 +92,16 @@ cspine clk_out vss {{{SPINE_LOAD}*cscale}}
 {held}{extra}
 .save {' '.join(probes)}
 .tran {step} {stop_ns:g}n 0 {step}
-{ngspice.control(f'{name}.txt', probes)}"""
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+run
+rusage everything
+wrdata {name}.txt {' '.join(probes)}
+.endc
+.end
+"""
 
 
 def simulate(run, band, code, stop_ns, *, wire=1, name=None, probes=("v(ring_clk)",), start=None, kick=True, extra=""):
