@@ -21,6 +21,11 @@ plots: netlist spiceinit
 model-table: netlist spiceinit shim
 	$(PYTHON) benches/model.py --corner tt --table pcl/typical_fit.json
 
+# Range crossings beyond the sign-off corners, outside CI; results in build/crossings/results.md.
+.PHONY: crossings
+crossings: netlist cosim shim spiceinit
+	$(PYTHON) benches/crossings.py
+
 test: netlist cosim shim spiceinit
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/peptileclock.toml

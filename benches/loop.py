@@ -2,8 +2,6 @@
 import argparse
 import csv
 import math
-import re
-import resource
 import sys
 from pathlib import Path
 
@@ -22,17 +20,6 @@ PHASE_ERROR_CYCLES = 3
 MODEL_PHASES = 16
 
 
-def cpu_seconds():
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    return sum(usage.ru_utime + usage.ru_stime for usage in used)
-
-
-def analysis(log):
-    seconds = re.findall(r"Total analysis time \(seconds\) = (\S+)", log)
-    points = re.findall(r"Transient timepoints = (\d+)", log)
-    if not seconds or not points:
-        raise measure.MeasureError("the transistor run's log holds no analysis time or time point count")
-    return float(seconds[-1]), int(points[-1])
 
 
 def corner_fit(run):
@@ -90,10 +77,10 @@ def main():
     if not fitted:
         misses.append("the model is the development fit, not fitted to this corner's block benches")
     print(f"model fit: {fit.source or 'block benches at ' + run.corner}")
-    print(f"fit_cpu_s = {cpu_seconds():.1f}")
+    print(f"fit_cpu_s = {measure.cpu_seconds():.1f}")
 
     # START CODES
-    searched = cpu_seconds()
+    searched = measure.cpu_seconds()
     n16, band, fine, per_code = start_codes(run, fit)
     gain = loop.short_gain(per_code, LOOP_GAIN)
     preset = loop.Preset(n16, band, fine, gain, step_n16=loop.step_n16(n16, fine))
@@ -101,7 +88,7 @@ def main():
     expected = target - (fine - preset.code) * per_code
     averages = ring.running_averages(run, band, preset.code)
     state = ring.settled(run, band, preset.code).state
-    searched = cpu_seconds() - searched
+    searched = measure.cpu_seconds() - searched
     print(f"start: N16 = {n16}, band {band}, fine {preset.fine_word / 256:.4f} (DAC code {preset.code}), "
           f"gain word {gain}, step to N16 = {preset.step_n16}")
     print(f"trim frequency at DAC code {preset.code}: {expected / 1e9:.5f} GHz")
@@ -112,7 +99,7 @@ def main():
     # N steps at the first window.
     stop_ns = loop.run_length_ns(args.windows)
     log, probes = loop.closed_loop(run, preset, stop_ns, averages, state)
-    seconds, points = analysis(log)
+    seconds, points = measure.analysis(log)
     time, columns = measure.read_wrdata(run.folder / "loop.txt", probes)
     half = run.vdd / 2
     rings = measure.crossings(time, columns[loop.RING_PROBE], half, "rise")
@@ -128,7 +115,8 @@ def main():
     print(f"  ring from {PRE_WINDOW_SKIP_NS:.1f} to {refs[first] * 1e9:.2f} ns: {hertz / 1e9:.5f} GHz")
     prescaler = loop.edge_delay(time, columns, run.vdd, loop.RING_PROBE, loop.JOHNSON_PROBES)
     sampler = loop.edge_delay(time, columns, run.vdd, loop.REF_PROBE, loop.SAMPLE_PROBES)
-    counted = loop.count_mismatches(windows, rings + prescaler, refs, early_s=loop.EARLY_S, late_s=sampler)
+    counted = loop.count_mismatches(windows, rings + prescaler, refs, early_s=loop.EARLY_S,
+                                    late_s=loop.late_margin(sampler))
     print(f"  prescaler delay {prescaler * 1e12:.1f} ps, sampler delay {sampler * 1e12:.1f} ps: a state change "
           f"from {loop.EARLY_S * 1e12:.0f} ps before a reference edge to the sampler's output may fall either side")
     signs = loop.wrong_corrections(windows, preset.fine_word / 256, band, preset.step_n16)
@@ -201,7 +189,7 @@ def main():
 
     for reason in misses:
         print(f"miss: {reason}")
-    print(f"bench_cpu_s = {cpu_seconds():.1f}")
+    print(f"bench_cpu_s = {measure.cpu_seconds():.1f}")
     print(f"locked = {int(not misses)}")
 
 

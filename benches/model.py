@@ -1,24 +1,19 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import resource
 import sys
 from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pcl import kit, loop, model  # noqa: E402
+from pcl import kit, loop, measure, model  # noqa: E402
 
 TARGETS = range(128, 257)   # N16 over 8 to 16
 PHASES = 16
 PHASE_SEED = 1
 BANDWIDTH_ENDS = ((128, 256), (256, 128))
 
-
-def cpu_seconds():
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    return sum(usage.ru_utime + usage.ru_stime for usage in used)
 
 
 def show_fit(fit):
@@ -58,7 +53,7 @@ def main():
         fit = model.fit_corner(run)
         (run.folder / "fit.json").write_text(fit.to_json())
     show_fit(fit)
-    blocks_s = cpu_seconds()
+    blocks_s = measure.cpu_seconds()
     if args.table:
         stamped = replace(fit, generated_by=f"make model-table: benches/model.py --corner {fit.corner}")
         args.table.write_text(stamped.to_json())
@@ -95,11 +90,11 @@ def main():
         widths.update({(n16, case, window): hertz for (case, window), hertz in found.items()})
 
     # FIGURES
-    print("jitter term: zero, since the jitter estimate does not exist yet")
+    print(f"jitter term: {fit.period_jitter_s * 1e15:.1f} fs rms a cycle at 4 GHz, an estimate from impulse sensitivity and .noise")
     for miss in misses:
         print(f"miss: {miss}")
     print(f"block_cpu_s = {blocks_s:.1f}")
-    print(f"model_cpu_s = {cpu_seconds() - blocks_s:.1f}")
+    print(f"model_cpu_s = {measure.cpu_seconds() - blocks_s:.1f}")
     # A start that never locks, or a relock that never settles, is printed at its cycle limit,
     # which fails the row, and its miss is listed.
     print(f"cold_start_ns = {min(slowest.lock_ns, model.COLD_LIMIT * model.REF_PERIOD * 1e9):.1f}")
@@ -107,7 +102,7 @@ def main():
     print(f"freq_error_pct = {abs(worst_error.error_pct):.4f}")
     print(f"bw_short_mhz = {max(h for key, h in widths.items() if key[2] == 'short') / 1e6:.3f}")
     print(f"bw_long_mhz = {max(h for key, h in widths.items() if key[2] == 'long') / 1e6:.3f}")
-    print("jitter_ps = 0")
+    print(f"jitter_ps = {fit.period_jitter_s * 1e12:.4f}")
     return 1 if misses else 0
 
 

@@ -79,17 +79,34 @@ def step(corner, folder, path):
     figure.savefig(path)
 
 
+def phase_noise(corner, source, path):
+    found = table(source, ["frequency_hz", "ring_white_dbc", "ring_flicker_dbc", "fine_dbc", "total_dbc"])
+    figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
+    for column, label in (("ring_white_dbc", "ring devices, white"), ("ring_flicker_dbc", "ring devices, flicker"),
+                          ("fine_dbc", "fine control"), ("total_dbc", "total")):
+        axes.semilogx(found["frequency_hz"], found[column], label=label, linewidth=1.6 if column == "total_dbc" else 1)
+    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"Phase noise at 4.0 GHz by source, estimate, {corner}")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def main():
-    parser = argparse.ArgumentParser(description="tuning, step and lock plots for the documents")
+    parser = argparse.ArgumentParser(description="tuning, step, lock and phase noise plots for the documents")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--loop-folder", type=Path, help="run folder of the loop bench")
     parser.add_argument("--tuning-table", type=Path, help="band, code and Hz table of the tuning bench")
+    parser.add_argument("--jitter-table", type=Path, help="phase noise table of the jitter bench")
     args = parser.parse_args()
     folder = args.loop_folder or ROOT / "build" / "loop" / args.corner
     tuning(args.corner, args.tuning_table or ROOT / "build" / "tuning" / f"{args.corner}_w1" / "tuning.csv",
            ROOT / "doc" / f"tuning_{args.corner}.png")
     step(args.corner, folder, ROOT / "doc" / f"step_{args.corner}.png")
     lock(args.corner, folder, ROOT / "doc" / f"lock_{args.corner}.png")
+    phase_noise(args.corner, args.jitter_table or ROOT / "build" / "jitter" / args.corner / "phase_noise.csv",
+                ROOT / "doc" / f"phase_noise_{args.corner}.png")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import csv
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,70 +14,108 @@ BANDS = 32
 ENDS = (0, 63)
 GAIN_CODES = (6, 19, 32, 44, 57)  # segments of 12 or 13 codes over codes 6 to 57
 CODES = (ENDS[0],) + GAIN_CODES + (ENDS[1],)
-READ_CYCLES = 4
+SWEEPS = ((0, 6, 19, 32), (63, 57, 44))  # fine codes of the two chains, each swept over every band
 SHAPE_CYCLES = 2
-BAND_MARGIN = 1.3  # a band step down at band 31 slows the ring by up to 14%
-SAME_MARGIN = 1.02
-QUICK_CYCLES = 2
-QUICK_TAIL = 0.5  # cycles run past the quick read's last edge
-QUICK_NODE = "xring.n1"
+READ_CYCLES = 1
+READ_TAIL = 0.3  # cycles run past the read's last edge
+READ_NODE = "xring.n1"
+BAND_GROWTH = 1.06  # mean frequency step from one band to the next
+FIRST_MARGIN = 1.3  # a band step down at band 31 slows the ring by up to 14%
+SWEEP_MARGIN = 1.1
+SAME_MARGIN = 1.03
+RETRIES = 2
 FINE_STEPS = 120
 CHECK_PAIRS = ((0, 1), (15, 16), (30, 31))
 CHECK_BAND = 24
+CHECK_CYCLES = 6
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def walk(bands, first_code):
-    """(band, code) in the order one chain visits them: along each band's codes, then one band on at the same code."""
+def snake(bands, codes):
+    """(band, code) in the order one chain visits them: along every band at each code, turning at the ends."""
     order = []
-    rising = first_code == CODES[0]
-    for band in bands:
-        order += [(band, code) for code in (CODES if rising else CODES[::-1])]
-        rising = not rising
+    bands = list(bands)
+    for index, code in enumerate(codes):
+        order += [(band, code) for band in (bands if index % 2 == 0 else bands[::-1])]
     return order
 
 
-def expected(reads, previous, band, code, direction):
-    """(Hz, margin) for the next point: the previous read scaled by the step the walk's last band took there."""
-    if band == previous.band:
-        before, after = (band - direction, previous.code), (band - direction, code)
-    else:
-        before, after = (previous.band - direction, code), (previous.band, code)
-    if before in reads and after in reads:
-        return previous.hertz * reads[after].hertz / reads[before].hertz, SAME_MARGIN
-    return previous.hertz, BAND_MARGIN if band != previous.band else ring.HOP_MARGIN
+def expected(reads, previous, band, code):
+    """(Hz, margin) for a band step at one code: the previous read scaled by the same band step at another
+    code, or by the step before it along this sweep, or by a typical step."""
+    others = [other for (step_band, other) in reads if step_band == band and other != code
+              and (previous.band, other) in reads]
+    if others:
+        other = others[-1]
+        return previous.hertz * reads[band, other].hertz / reads[previous.band, other].hertz, SAME_MARGIN
+    behind = 2 * previous.band - band
+    if (behind, code) in reads:
+        return previous.hertz ** 2 / reads[behind, code].hertz, SWEEP_MARGIN
+    return previous.hertz * BAND_GROWTH ** (band - previous.band), FIRST_MARGIN
 
 
-def chain(run, seed, bands, quick=False):
-    """Reads along one walk, each started from the one before; the seed is the walk's first point.
+def quick(run, donor, band, code, hertz, slower, name, tail=READ_TAIL):
+    """A read of READ_CYCLES on the ring node straight from the donor; a run too short for its cycles is
+    run again with a longer stop time."""
+    for attempt in range(RETRIES + 1):
+        try:
+            return ring.hop(run, donor, band, code, cycles=READ_CYCLES, lead=0, tail=tail, period=1 / hertz,
+                            slower=slower * 1.5 ** attempt, clock=READ_NODE, bank_guess=True,
+                            name=name if attempt == 0 else f"{name}_r{attempt}")
+        except measure.MeasureError as error:
+            if "cycles after the first" not in str(error) or attempt == RETRIES:
+                raise
 
-    Each point takes a short run from its neighbour's end state and then the read, started from the
-    short run's end with every slow node centred again, so errors do not pile up along the walk.
-    A quick walk drops the short run and reads the ring node's first edges, with the stop time set
-    from the step the band read before took over the same codes."""
-    reads = {(seed.band, seed.code): seed}
-    previous = seed
-    direction = 1 if bands[-1] > bands[0] else -1
-    for band, code in walk(bands, seed.code)[1:]:
-        if quick:
-            hertz, slower = expected(reads, previous, band, code, direction)
 
-            # The seed ends just before an edge of ring_clk, after the ring node's own edge, so
-            # the first quick read waits most of a cycle for its first edge.
-            tail = QUICK_TAIL + (previous is seed)
-            previous = ring.hop(run, previous, band, code, cycles=QUICK_CYCLES, lead=0, tail=tail,
-                                period=1 / hertz, slower=slower, clock=QUICK_NODE,
-                                name=f"quick_b{band:02d}_c{code:02d}")
+def chain(run, seed, bands, codes):
+    """Reads along one snake over the given bands and codes, each started from the read before.
+
+    A band step at a fixed code keeps every fine-array gate near its running level, so a read counts the
+    ring node's first cycle at once. A code step moves the gates' swing, which a start centred on the
+    donor's swing gets wrong by up to 13 mV on each gate_b (ff, band 31), and the ring then reads up to
+    0.3% slow for over 14 cycles. A code step therefore takes a short run first, whose swing at the new
+    code centres the read that follows."""
+    order = snake(bands, codes)
+    if order[0] != (seed.band, seed.code):
+        raise BenchError(f"a chain over bands {bands[0]} to {bands[-1]} at codes {codes} cannot start from "
+                         f"band {seed.band} code {seed.code}")
+
+    # The seed ends before an edge of ring_clk, just after the ring node's own edge, so the first read
+    # waits most of a cycle for its first edge.
+    previous = quick(run, seed, seed.band, seed.code, seed.hertz, SAME_MARGIN,
+                     f"quick_b{seed.band:02d}_c{seed.code:02d}", tail=READ_TAIL + 1)
+    reads = {(seed.band, seed.code): previous}
+    for band, code in order[1:]:
+        name = f"quick_b{band:02d}_c{code:02d}"
+        if code != previous.code:
+            shaped = ring.hop(run, previous, band, code, cycles=SHAPE_CYCLES, slower=ring.HOP_MARGIN,
+                              clock=READ_NODE, tail=READ_TAIL, bank_guess=True, name=f"shape_b{band:02d}_c{code:02d}")
+            previous = quick(run, shaped, band, code, shaped.hertz, SAME_MARGIN, name)
         else:
-            slower = BAND_MARGIN if band != previous.band else ring.HOP_MARGIN
-            shaped = ring.hop(run, previous, band, code, cycles=SHAPE_CYCLES, slower=slower,
-                              name=f"shape_b{band:02d}_c{code:02d}")
-            previous = ring.hop(run, shaped, band, code, cycles=READ_CYCLES, slower=SAME_MARGIN,
-                                name=f"chain_b{band:02d}_c{code:02d}")
+            hertz, slower = expected(reads, previous, band, code)
+            previous = quick(run, previous, band, code, hertz, slower, name)
         reads[band, code] = previous
+    return reads
+
+
+def read_bands(run, bands, *, wire=1, log=print):
+    """{(band, code): Read} over every listed band at each of CODES, on two chains that share two workers.
+
+    One chain starts from a settled read at the first band and code 0, the other from one at the last
+    band and code 63."""
+    bands = sorted(set(bands))
+    if not bands or any(int(band) != band or not 0 <= band < BANDS for band in bands):
+        raise BenchError(f"bands must be whole numbers from 0 to {BANDS - 1}, not {bands!r}")
+    with ThreadPoolExecutor(2) as pool:
+        seeds = list(pool.map(lambda point: ring.settled(run, *point, wire=wire),
+                              ((bands[0], SWEEPS[0][0]), (bands[-1], SWEEPS[1][0]))))
+        chains = [pool.submit(chain, run, seeds[0], bands, SWEEPS[0]),
+                  pool.submit(chain, run, seeds[1], bands[::-1], SWEEPS[1])]
+        reads = {**chains[0].result(), **chains[1].result()}
+    log(f"read {len(reads)} points over bands {bands[0]} to {bands[-1]}")
     return reads
 
 
@@ -99,21 +136,39 @@ def failures(curves):
             if high <= low:
                 found.append(f"band {band}: {high / 1e9:.5f} GHz at code {high_code} is not above "
                              f"{low / 1e9:.5f} GHz at code {low_code}")
-    for band in range(BANDS - 1):
+    bands = sorted(curves)
+    for low, high in zip(bands, bands[1:]):
         for index, code in ((0, ENDS[0]), (-1, ENDS[1])):
-            if curves[band + 1][index] <= curves[band][index]:
-                found.append(f"code {code}: band {band + 1} at {curves[band + 1][index] / 1e9:.5f} GHz is not above "
-                             f"band {band} at {curves[band][index] / 1e9:.5f} GHz")
+            if curves[high][index] <= curves[low][index]:
+                found.append(f"code {code}: band {high} at {curves[high][index] / 1e9:.5f} GHz is not above "
+                             f"band {low} at {curves[low][index] / 1e9:.5f} GHz")
     return found
 
 
-def figures(curves):
-    """Overlaps of neighbouring bands and each band's gain ratio over the segments of GAIN_CODES."""
-    bands = sorted(curves)
-    overlaps = measure.band_overlaps([curves[band][0] for band in bands], [curves[band][-1] for band in bands])
+def tuning_figures(reads):
+    """The bench's four figures from reads at every code of CODES over any set of bands.
+
+    Overlap covers every pair of neighbouring bands that was read, and the range ends only appear when
+    band 0 code 0 and band 31 code 63 were read."""
+    bands = sorted({band for band, _ in reads})
+    missing = [(band, code) for band in bands for code in CODES if (band, code) not in reads]
+    if missing:
+        raise BenchError(f"{len(missing)} points were not read, the first at band {missing[0][0]} code {missing[0][1]}")
+    curves = {band: [reads[band, code].hertz for code in CODES] for band in bands}
     inner = slice(1, 1 + len(GAIN_CODES))
-    ratios = [measure.gain_ratio(GAIN_CODES, curves[band][inner]) for band in bands]
-    return overlaps, ratios
+    ratios = {band: measure.gain_ratio(GAIN_CODES, curves[band][inner]) for band in bands}
+    pairs = [band for band in bands if band + 1 in curves]
+    overlaps = {band: measure.band_overlaps([curves[band][0], curves[band + 1][0]],
+                                            [curves[band][-1], curves[band + 1][-1]])[0] for band in pairs}
+    found = {"fmin_ghz": reads[0, ENDS[0]].hertz / 1e9 if (0, ENDS[0]) in reads else None,
+             "fmax_ghz": reads[BANDS - 1, ENDS[1]].hertz / 1e9 if (BANDS - 1, ENDS[1]) in reads else None,
+             "overlap_min_pct": None, "overlap_pair": None, "failures": failures(curves)}
+    if pairs:
+        index, overlap = measure.worst([overlaps[band] for band in pairs])
+        found.update(overlap_min_pct=100 * overlap, overlap_pair=pairs[index])
+    index, ratio = measure.worst([ratios[band] for band in bands], largest=True)
+    found.update(gain_ratio_max=ratio, gain_band=bands[index])
+    return found
 
 
 def write_table(path, reads):
@@ -124,17 +179,23 @@ def write_table(path, reads):
             writer.writerow([band, code, f"{reads[band, code].hertz:.1f}"])
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
 
 def check(run, reads, wire):
-    """Settled reads at a few chained points, and the figures they give both ways."""
+    """Settled reads at a few chained points, and the figures they give both ways.
+
+    Each settled read is followed by a longer read on the ring node at the same codes, whose edges
+    scatter far less than those of ring_clk."""
     points = sorted({(band, code) for pair in CHECK_PAIRS for band in pair for code in ENDS}
                     | {(CHECK_BAND, code) for code in GAIN_CODES})
+
+    def reference(point):
+        band, code = point
+        alone = ring.settled(run, band, code, wire=wire)
+        return ring.hop(run, alone, band, code, cycles=CHECK_CYCLES, tail=1.5, slower=SAME_MARGIN, clock=READ_NODE,
+                        name=f"reference_b{band:02d}_c{code:02d}")
+
     with ThreadPoolExecutor(2) as pool:
-        settled = dict(zip(points, pool.map(lambda point: ring.settled(run, *point, wire=wire), points)))
+        settled = dict(zip(points, pool.map(reference, points)))
     for band, code in points:
         chained, alone = reads[band, code].hertz, settled[band, code].hertz
         print(f"check band {band:2d} code {code:2d}: chained {chained / 1e9:.5f} GHz, settled {alone / 1e9:.5f} GHz, "
@@ -156,8 +217,10 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(kit.corners()))
     parser.add_argument("--wire", type=float, default=1, help="scale of every wire load")
     parser.add_argument("--check", action="store_true", help="compare chained reads with settled reads at a few points")
+    parser.add_argument("--folder", type=Path, help="run folder, build/tuning/CORNER_wWIRE unless given")
     args = parser.parse_args()
-    run = loop.setup(args.corner, kit.ROOT / "build" / "tuning" / f"{args.corner}_w{args.wire:g}")
+    folder = args.folder or kit.ROOT / "build" / "tuning" / f"{args.corner}_w{args.wire:g}"
+    run = loop.setup(args.corner, folder)
     wire = args.wire
 
     # SETTLED ENDS
@@ -170,44 +233,36 @@ def main():
 
     with ThreadPoolExecutor(2) as pool:
         (lowest, fmin), (highest, fmax) = pool.map(end, ((0, ENDS[0]), (BANDS - 1, ENDS[1])))
-    ends_cpu = cpu_seconds()
+    ends_cpu = measure.cpu_seconds()
     print(f"settled ends: band 0 code 0 {lowest.hertz / 1e9:.5f} GHz ({fmin.hertz / 1e9:.5f} GHz at {FINE_STEPS} steps "
           f"a cycle), band 31 code 63 {highest.hertz / 1e9:.5f} GHz ({fmax.hertz / 1e9:.5f} GHz), {ends_cpu:.1f} s CPU")
 
     # CHAINS
-    # One chain climbs from band 0 and one descends from band 31, so two workers share the sweep.
-    # Only the lower bands take quick reads. At ff a read in the upper bands moves by up to 0.3%
-    # with the way into its point, which is more than the gain ratio of band 31 can take.
-    with ThreadPoolExecutor(2) as pool:
-        upper = pool.submit(chain, run, highest, range(BANDS - 1, BANDS // 2 - 1, -1))
-        lower = pool.submit(chain, run, lowest, range(BANDS // 2), quick=True)
-        reads = {**lower.result(), **upper.result()}
+    reads = read_bands(run, range(BANDS), wire=wire)
     curves = table(reads)
     write_table(run.folder / "tuning.csv", reads)
     for band in range(BANDS):
         print(f"band {band:2d}: " + " ".join(f"{code}:{hertz / 1e9:.5f}" for code, hertz in zip(CODES, curves[band])))
 
     # FIGURES
-    wrong = failures(curves)
-    overlaps, ratios = figures(curves)
-    pair, overlap = measure.worst(overlaps)
-    band, ratio = measure.worst(ratios, largest=True)
+    found = tuning_figures(reads)
+    band = found["gain_band"]
     gains = measure.segment_gains(GAIN_CODES, curves[band][1:1 + len(GAIN_CODES)])
-    print(f"least overlap at bands {pair}/{pair + 1}; worst gain ratio at band {band}, "
+    print(f"least overlap at bands {found['overlap_pair']}/{found['overlap_pair'] + 1}; worst gain ratio at band {band}, "
           f"segments {'/'.join(f'{a}-{b}' for a, b in zip(GAIN_CODES, GAIN_CODES[1:]))}, "
           f"MHz a code " + " ".join(f"{gain / 1e6:.3f}" for gain in gains))
-    total = cpu_seconds()
-    print(f"chains: {len(reads) - 2} points, {total - ends_cpu:.1f} s CPU")
+    total = measure.cpu_seconds()
+    print(f"chains: {len(reads)} points, {total - ends_cpu:.1f} s CPU")
     print(f"fmin_ghz = {fmin.hertz / 1e9:.4f}")
     print(f"fmax_ghz = {fmax.hertz / 1e9:.4f}")
-    print(f"overlap_min_pct = {100 * overlap:.2f}")
-    print(f"gain_ratio_max = {ratio:.4f}")
+    print(f"overlap_min_pct = {found['overlap_min_pct']:.2f}")
+    print(f"gain_ratio_max = {found['gain_ratio_max']:.4f}")
     print(f"cpu_s = {total:.1f}")
     if args.check:
         check(run, reads, wire)
-    for line in wrong:
+    for line in found["failures"]:
         print(f"FAIL {line}")
-    return 1 if wrong else 0
+    return 1 if found["failures"] else 0
 
 
 if __name__ == "__main__":

@@ -92,7 +92,7 @@ Second reading
      - The sampler's outputs change just after reference edge k, so logic that reads A, B and the state together on edge k pairs s(k-1) with A(k) and B(k). At N = 15 7/16 the slip is inside the read margin and hides the fault. At N = 11 counts jump by 8.
      - blocks lock at some N
      - The state read on edge k is paired with A and B captured on edge k-1. The transistor loop is also to be run at N = 10 11/16, where both this slip and a falling-edge sampler give wrong counts.
-     - ``logic``, whose states appear just after the reference edge as the transistors give them; the transistor counting check at N = 10 11/16 is pending
+     - ``logic``, whose states appear just after the reference edge as the transistors give them; ``counting``: ``count_misses`` at N = 10 11/16 on transistors, every corner (0 misses; a sampler clocked on the falling reference edge, applied by hand as a patch to a copy, gave 3 misses at each corner). The run at N = 15 7/16 with that patch, where the slip should hide, was not made.
    * - 14
      - At ff, N = 8, the plan measured the gain between fine 16 and 48, about 3.4 cycles in a 64 ns window. Whole-cycle counts read 2 to 5 by start phase, so the integrator gain could be 1.7 times too high and the short bandwidth 6.4 MHz.
      - blocks ``loop_bw_short``
@@ -142,7 +142,7 @@ The first loop was read at its landing, with waveforms from a copy of its transi
      - A transistor nanosecond of the whole deck costs about 8.7 s of CPU, so separate transistor runs for the counts, the step and N = 10 11/16 would take CI past 30 minutes.
      - costs CI time
      - One transistor run a corner carries the count and sign windows and the step.
-     - CPU time of every bench at every corner recorded in the README
+     - CPU time of every bench at every corner recorded in the README; the counting check at N = 10 11/16 is its own short run (``counting``, 309 to 609 CPU-seconds a corner), since it needs no step
 
 Third reading
 -------------

@@ -62,28 +62,41 @@ FIRST_CLOSE_EDGE = PRESET_EDGE + 7  # three edges of pause, then a 4-cycle windo
 READ_DELAY_NS = 0.5
 
 
-def edge_time_ns(index):
+def edge_time_ns(index, last_sample=None):
+    """Time of reference edge index. Past last_sample, edges come at the preamble's rate."""
+    if last_sample is not None and index > last_sample:
+        return edge_time_ns(last_sample) + PREAMBLE_PERIOD_NS * (index - last_sample)
     if index < PREAMBLE_EDGES:
         return FIRST_EDGE_NS + PREAMBLE_PERIOD_NS * index
     return FIRST_EDGE_NS + PREAMBLE_PERIOD_NS * (PREAMBLE_EDGES - 1) + REFERENCE_PERIOD_NS * (index - PREAMBLE_EDGES + 1)
 
 
-def reference_source(vdd, stop_ns):
+def reference_source(vdd, stop_ns, last_sample=None):
+    """PWL reference. With last_sample, the edges that only carry the last window's count out
+    of the logic's pipeline come at 2 GHz, and the reference stops low after the closing edge
+    so the logic's outputs hold for the read."""
     edges = []
     while not edges or edges[-1] < stop_ns:
-        edges.append(edge_time_ns(len(edges)))
+        if last_sample is not None and len(edges) > last_sample + WINDOW_DELAY:
+            break
+        edges.append(edge_time_ns(len(edges), last_sample))
     points = [(0.0, 0.0)]
     for index, rise in enumerate(edges):
-        high = (edge_time_ns(index + 1) - rise) / 2
+        high = (edge_time_ns(index + 1, last_sample) - rise) / 2
         points += [(rise - EDGE_NS / 2, 0.0), (rise + EDGE_NS / 2, vdd),
                    (rise + high - EDGE_NS / 2, vdd), (rise + high + EDGE_NS / 2, 0.0)]
     lines = [" ".join(f"{time:.4f}n {volts:g}" for time, volts in points[i:i + 8]) for i in range(0, len(points), 8)]
     return "vref ref_source 0 pwl(" + "\n+ ".join(lines) + ")\n"
 
 
-def run_length_ns(windows):
+def run_length_ns(windows, last_sample=None):
     """Stop time that shows the first `windows` windows of the preset start."""
-    return edge_time_ns(FIRST_CLOSE_EDGE + 4 * (windows - 1)) + READ_DELAY_NS + 0.5
+    return edge_time_ns(FIRST_CLOSE_EDGE + 4 * (windows - 1), last_sample) + READ_DELAY_NS + 0.5
+
+
+def last_sample_edge(windows):
+    """Index of the reference edge that takes the last sample of the first `windows` windows."""
+    return PRESET_EDGE + 4 * windows
 
 
 # PRESET AND STEP
@@ -202,8 +215,13 @@ def start_conditions(vdd, band, code, averages, state=None):
     return ".ic " + " ".join(f"v({names[node]})={value:.6f}" for node, value in volts.items()) + "\n" + kick
 
 
-def closed_loop(run, preset, stop_ns, averages, state=None, name="loop"):
-    """Whole analog deck on transistors with pcl_ctrl in d_cosim; returns (log, probes)."""
+OPTIONS = "method=trap klu trtol=1 chgtol=1e-16 rshunt=1e10"
+
+
+def closed_loop(run, preset, stop_ns, averages, state=None, name="loop", *, options=OPTIONS, last_sample=None):
+    """Whole analog deck on transistors with pcl_ctrl in d_cosim; returns (log, probes).
+
+    last_sample is passed to reference_source."""
     if not COSIM.is_file():
         raise RuntimeError(f"no {COSIM.relative_to(kit.ROOT)}: run `make cosim` first")
     (run.folder / "pcl_preset.hex").write_text("".join(f"{word:x}\n" for word in preset.words()))
@@ -219,13 +237,13 @@ def closed_loop(run, preset, stop_ns, averages, state=None, name="loop"):
 * The prescaler's sub-fF dynamic nodes abort the run at the default truncation tolerance,
 * and its off stacks float at -40 C. SPARSE takes about 11 Newton iterations a time point
 * on the kit cells that sit static, KLU about 3.
-.option method=trap klu trtol=1 chgtol=1e-16 rshunt=1e10
+.option {options}
 
 * SUPPLY AND REFERENCE
 vsupply supply 0 {run.vdd}
 rsupply supply vtile 0.5
 vground vss 0 0
-{reference_source(high, stop_ns)}rref ref_source ref_in 100
+{reference_source(high, stop_ns, last_sample)}rref ref_source ref_in 100
 vreset reset_source 0 pwl(0 0 {RESET_RELEASE_NS - 0.01:.2f}n 0 {RESET_RELEASE_NS + 0.01:.2f}n {high})
 rreset reset_source rst_n 100
 creset rst_n vss {{1f*cscale}}
@@ -322,6 +340,15 @@ def edge_delay(time, columns, vdd, source, targets):
 
 
 EARLY_S = 5e-12
+# The sampler's measured delay widens the count check's margin, so a delay far beyond the
+# flop's own (15 to 45 ps over the corners) is not taken as margin: a sampler clocked on the
+# wrong edge measures about 2 ns and would hide its own miscounts.
+LATE_LIMIT_S = 100e-12
+
+
+def late_margin(sampler_delay_s):
+    """The margin after a reference edge that the count check allows, from the sampler's delay."""
+    return min(sampler_delay_s, LATE_LIMIT_S)
 
 
 def count_mismatches(windows, ring_rises, ref_rises, delay=WINDOW_DELAY, early_s=0.0, late_s=0.0):

@@ -1,5 +1,6 @@
 import math
 import re
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -198,6 +199,19 @@ def cpu_cost(log_text, devices):
     steps = _log_figure(log_text, ("Transient timepoints", "Accepted timepoints"))
     seconds = _log_figure(log_text, ("Transient analysis time", "Total analysis time (seconds)"))
     return seconds / (devices * steps)
+
+
+def analysis(log_text):
+    """(analysis seconds, time points) of a transient run from its ngspice log."""
+    seconds = _log_figure(log_text, ("Total analysis time (seconds)", "Transient analysis time"))
+    points = _log_figure(log_text, ("Transient timepoints", "Accepted timepoints"))
+    return seconds, int(points)
+
+
+def cpu_seconds():
+    """CPU seconds of this process and its finished children."""
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in used)
 
 
 # NETLIST

@@ -18,6 +18,8 @@ SUBSTEPS = 4  # phase integration steps a reference cycle
 BANDS = 32
 CODES = 64
 
+JITTER_HZ = 4.0e9
+
 JOHNSON = (0b0000, 0b0001, 0b0011, 0b0111, 0b1111, 0b1110, 0b1100, 0b1000)
 
 
@@ -43,7 +45,7 @@ class Fit:
     prescaler_delay_s: float   # ring edge to div_clk
     sampler_delay_s: float     # ref_clk to the sampled state
     div_delay_s: float         # div_clk to the counters
-    period_jitter_s: float = 0.0
+    period_jitter_s: float = 0.0  # rms per cycle at JITTER_HZ, estimate
     source: str = ""
     generated_by: str = ""
 
@@ -444,7 +446,9 @@ class Loop:
             dac.advance(code, dt)
             advance = hertz * dt
             if sigma:
-                advance += self.random.normal(0.0, sigma * hertz * math.sqrt(advance))
+                # The period variance is given at JITTER_HZ and grows with the period, as a white
+                # source's integral over one cycle does, so the walk's variance per second is fixed.
+                advance += self.random.normal(0.0, sigma * math.sqrt(JITTER_HZ * hertz * advance))
             after = phase + advance
             edge = 4 * math.floor(phase / 4) + 4
             while edge <= after:
@@ -1039,5 +1043,20 @@ def fit_corner(run, log=print):
         f"fine span {100 * slope:+.3f}% a band from band {FIT_BAND}")
     if residual > RING_RESIDUAL:
         raise FitError(f"the ring law misses a measured point by {100 * residual:.2f}%")
-    return replace(fit, band_period_s=band_period, fine_shortening_s=shortening, fine_band_slope=slope,
-                   supply_points=supply)
+    fit = replace(fit, band_period_s=band_period, fine_shortening_s=shortening, fine_band_slope=slope,
+                  supply_points=supply)
+    return replace(fit, period_jitter_s=measure_jitter(run, fit, log))
+
+
+def measure_jitter(run, fit, log=print):
+    """Random period jitter per cycle at JITTER_HZ, an estimate from the jitter bench's method at its
+    reduced size, at the whole code nearest that frequency in the fit."""
+    from . import jitter
+
+    band = fit.band_for(JITTER_HZ)
+    code = int(round(fit.code_for(band, JITTER_HZ)))
+    found = jitter.estimate(run, jitter.REDUCED, codes=(band, code), log=log)
+    sigma = found.jitter["total"]
+    log(f"period jitter at band {band}, code {code} ({found.hertz / 1e9:.4f} GHz): {sigma * 1e12:.4f} ps rms, "
+        "estimate")
+    return sigma * math.sqrt(found.hertz / JITTER_HZ)

@@ -275,8 +275,32 @@ def centred_start(run, donor, band, code):
     return start
 
 
+def band_guesses(run, operating, old_band, band):
+    """Starting guesses for the band code's drivers and bank switch nodes after a band change.
+
+    The donor's own values are wrong for every changed bit, and with them the operating point needs
+    gmin and source stepping (about 2000 iterations, several times the cost of a short read). A
+    changed driver takes the values of an unchanged driver at the same level where there is one."""
+    guess = {}
+    changed = old_band ^ band
+    for bit in range(5):
+        if not (changed >> bit) & 1:
+            continue
+        level = (band >> bit) & 1
+        guess[f"band{bit}"] = level * run.vdd
+        guess[f"sw{bit}"] = (1 - level) * run.vdd
+        twins = [other for other in range(5) if not (changed >> other) & 1 and (band >> other) & 1 == level]
+        if twins:
+            prefix = f"xbinv{twins[0]}."
+            guess.update({f"xbinv{bit}." + node[len(prefix):]: volts for node, volts in operating.items()
+                          if node.startswith(prefix)})
+        if not level:
+            guess.update({f"xring.xb{stage}.bot{bit}": 0.0 for stage in STAGES})
+    return guess
+
+
 def hop(run, donor, band, code, *, cycles=HOP_CYCLES, name=None, slower=HOP_MARGIN, steps=STEPS_PER_CYCLE,
-        lead=1, tail=1, period=None, clock="ring_clk"):
+        lead=1, tail=1, period=None, clock="ring_clk", bank_guess=False):
     """A short run that starts from the waveform of an earlier read with every slow node centred on its level.
 
     The ring nodes take the donor's end state, so the coupling capacitors start charged as they run.
@@ -287,7 +311,8 @@ def hop(run, donor, band, code, *, cycles=HOP_CYCLES, name=None, slower=HOP_MARG
 
     lead is the number of rising edges dropped before the read and tail the cycles run after its
     last one. period, when given, replaces the donor's own as the guess that sets the step and the
-    stop time. clock names the node whose rising edges are counted."""
+    stop time. clock names the node whose rising edges are counted. bank_guess corrects the starting
+    guess of every band-code node that a band change moves."""
     check_codes(band, code)
     wire = donor.wire
     start = centred_start(run, donor, band, code)
@@ -301,6 +326,10 @@ def hop(run, donor, band, code, *, cycles=HOP_CYCLES, name=None, slower=HOP_MARG
     levels(run, code)
     guess = {node: volts for node, volts in (donor.operating or {}).items() if not node.startswith(FINE_PREFIXES)}
     guess.update(_fine_guesses[(str(run.header), str(run.netlist), run.vdd, code)])
+    if bank_guess and donor.band != band:
+        moved = tuple(f"xbinv{bit}." for bit in range(5) if ((donor.band ^ band) >> bit) & 1)
+        guess = {node: volts for node, volts in guess.items() if not node.startswith(moved)}
+        guess.update(band_guesses(run, donor.operating or {}, donor.band, band))
     guess = {node: volts for node, volts in guess.items() if node not in start}
     extra = ".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in guess.items()) + "\n" if guess else ""
     text = deck(run, band, code, stop * 1e9, wire=wire, name=name, probes=STATE_PROBES, start=start, kick=False,

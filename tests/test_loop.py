@@ -331,3 +331,15 @@ def test_model_step_and_settling_on_the_development_fit():
     offset = loop.Preset(N16, band, fine - 3 * 16 * gain / 1024, gain, mode=1)
     verdict = loop.judge(loop.model_settling(fit, offset), N16)
     assert verdict.locked == 1, verdict.reasons
+
+
+def test_late_margin_refuses_a_sampler_on_the_wrong_edge():
+    assert loop.late_margin(30e-12) == pytest.approx(30e-12)
+    assert loop.late_margin(2e-9) == pytest.approx(loop.LATE_LIMIT_S)
+    refs = np.arange(40) * 4e-9
+    rings = np.arange(0, 160e-9, 1 / (N16 / 16 * loop.F_REF)) + 1e-12
+    close = refs[20] + 1e-10
+    truth = int(np.searchsorted(rings, refs[17]) - np.searchsorted(rings, refs[13]))
+    early = [window(close, truth - 4)]  # the state taken 2 ns before each sample
+    assert loop.count_mismatches(early, rings, refs, late_s=2e-9) == []
+    assert loop.count_mismatches(early, rings, refs, late_s=loop.late_margin(2e-9)) != []

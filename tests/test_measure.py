@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from pcl import measure
 from pcl.measure import (
     MeasureError,
     check_counts,
@@ -360,3 +361,15 @@ def test_count_devices_flattens():
 def test_count_devices_garbled_fails(netlist):
     with pytest.raises(MeasureError):
         count_devices(netlist)
+
+
+def test_analysis_seconds_and_points():
+    log = "Transient timepoints = 4000\nTotal analysis time (seconds) = 2.5\nTotal analysis time (seconds) = 7.5\n"
+    assert measure.analysis(log) == (7.5, 4000)
+
+
+@pytest.mark.parametrize("log", ["", "Transient timepoints = 4000\n", "Total analysis time (seconds) = 2.5\n",
+                                 "Transient timepoints = 0\nTotal analysis time (seconds) = 2.5\n"])
+def test_analysis_missing_or_garbled_fails(log):
+    with pytest.raises(MeasureError):
+        measure.analysis(log)

@@ -125,30 +125,66 @@ def test_cycle_averages_needs_cycles_and_signals():
 
 # BENCH
 
-def test_walk_turns_at_each_band():
-    order = bench.walk(range(3), 0)
-    assert order[:len(bench.CODES)] == [(0, code) for code in bench.CODES]
-    assert order[len(bench.CODES)] == (1, 63) and order[2 * len(bench.CODES) - 1] == (1, 0)
-    assert order[-1] == (2, 63)
-    order = bench.walk(range(31, 28, -1), 63)
-    assert order[0] == (31, 63) and order[len(bench.CODES)] == (30, 0)
-    assert len(set(order)) == len(order) == 3 * len(bench.CODES)
+def test_snake_turns_at_each_end():
+    order = bench.snake(range(3), (0, 6, 19))
+    assert order == [(0, 0), (1, 0), (2, 0), (2, 6), (1, 6), (0, 6), (0, 19), (1, 19), (2, 19)]
+    order = bench.snake(range(31, 28, -1), (63, 57))
+    assert order[0] == (31, 63) and order[2] == (29, 63) and order[3] == (29, 57) and order[-1] == (31, 57)
 
 
-def test_figures_of_a_made_up_table():
+def reads_of(curves):
+    return {(band, code): ring.Read(band, code, hertz, {}, {}, 0.0)
+            for band, values in curves.items() for code, hertz in zip(bench.CODES, values)}
+
+
+def test_tuning_figures_of_a_made_up_table():
     curves = made_up_table()
-    assert bench.failures(curves) == []
-    overlaps, ratios = bench.figures(curves)
-    assert len(overlaps) == bench.BANDS - 1 and len(ratios) == bench.BANDS
+    found = bench.tuning_figures(reads_of(curves))
+    assert found["failures"] == []
     low, high = curves[0], curves[1]
     span = max(low[-1] - low[0], high[-1] - high[0])
-    assert overlaps[0] == pytest.approx((low[-1] - high[0]) / span)
+    assert found["fmin_ghz"] == pytest.approx(curves[0][0] / 1e9)
+    assert found["fmax_ghz"] == pytest.approx(curves[31][-1] / 1e9)
 
     # Fine gain grows linearly with code here, so the ratio is the end segments' midpoints' ratio.
     codes = np.array(bench.GAIN_CODES)
     middles = (codes[:-1] + codes[1:]) / 2
     expected = (0.002 + 2e-5 * middles.max()) / (0.002 + 2e-5 * middles.min())
-    assert ratios[7] == pytest.approx(expected)
+    assert found["gain_ratio_max"] == pytest.approx(expected)
+    overlaps = [measure.band_overlaps([curves[b][0], curves[b + 1][0]], [curves[b][-1], curves[b + 1][-1]])[0]
+                for b in range(bench.BANDS - 1)]
+    assert found["overlap_min_pct"] == pytest.approx(100 * min(overlaps))
+    assert found["overlap_pair"] == int(np.argmin(overlaps))
+    assert overlaps[0] == pytest.approx((low[-1] - high[0]) / span)
+
+
+def test_tuning_figures_pick_the_worst_in_both_orders():
+    for worse in (3, 28):
+        curves = made_up_table()
+        curves[worse] = [hertz * (1 + 0.01 * index * index) for index, hertz in enumerate(curves[worse])]
+        found = bench.tuning_figures(reads_of(curves))
+        assert found["gain_band"] == worse
+
+
+def test_tuning_figures_of_some_bands():
+    curves = {band: values for band, values in made_up_table().items() if band in (7, 8, 15, 16)}
+    found = bench.tuning_figures(reads_of(curves))
+    assert found["fmin_ghz"] is None and found["fmax_ghz"] is None
+    assert found["overlap_pair"] in (7, 15)
+    both = [measure.band_overlaps([curves[b][0], curves[b + 1][0]], [curves[b][-1], curves[b + 1][-1]])[0]
+            for b in (7, 15)]
+    assert found["overlap_min_pct"] == pytest.approx(100 * min(both))
+    reads = reads_of(curves)
+    del reads[15, 32]
+    with pytest.raises(bench.BenchError, match="band 15 code 32"):
+        bench.tuning_figures(reads)
+
+
+def test_read_bands_refuses_bad_bands(tmp_path):
+    run = loop.Setup("tt", 0.7, tmp_path, Path("header.spice"), Path("cells.spice"))
+    for bands in ([], [32], [-1, 3], [2.5]):
+        with pytest.raises(bench.BenchError, match="whole numbers"):
+            bench.read_bands(run, bands)
 
 
 def test_failures_see_falling_code_and_band():
@@ -156,6 +192,7 @@ def test_failures_see_falling_code_and_band():
     curves[4][3], curves[4][4] = curves[4][4], curves[4][3]
     curves[20] = curve(19)
     found = bench.failures(curves)
+    assert bench.failures({band: curves[band] for band in (3, 19, 20)}) == found[1:]
     assert any(line.startswith("band 4:") and "code 32" in line for line in found)
     assert any("band 20" in line and "band 19" in line for line in found)
     assert len(found) == 3
@@ -178,34 +215,69 @@ def test_table_file(tmp_path):
     assert rows == [["band", "code", "hz"], ["0", "63", "1200000000.0"], ["1", "0", "1123456700.0"]]
 
 
-# QUICK WALK
+# CHAIN
 
 def read(band, code, hertz):
     return ring.Read(band, code, hertz, {}, {}, 0.0)
 
 
-def test_expected_scales_by_the_band_below_in_both_directions():
-    reads = {(0, 0): read(0, 0, 1.0e9), (0, 6): read(0, 6, 1.1e9), (1, 0): read(1, 0, 1.2e9)}
-    assert bench.expected(reads, reads[1, 0], 1, 6, 1) == (pytest.approx(1.32e9), bench.SAME_MARGIN)
-    reads[0, 6] = read(0, 6, 0.9e9)
-    assert bench.expected(reads, reads[1, 0], 1, 6, 1)[0] == pytest.approx(1.08e9)
+def test_expected_takes_the_same_band_step_at_another_code_in_both_directions():
+    reads = {(0, 0): read(0, 0, 1.0e9), (1, 0): read(1, 0, 1.1e9), (0, 6): read(0, 6, 1.2e9)}
+    assert bench.expected(reads, reads[0, 6], 1, 6) == (pytest.approx(1.32e9), bench.SAME_MARGIN)
+    reads[1, 0] = read(1, 0, 0.9e9)
+    assert bench.expected(reads, reads[0, 6], 1, 6)[0] == pytest.approx(1.08e9)
 
-    # Walking down, the band above the current one is the one already read.
-    reads = {(31, 63): read(31, 63, 2.0e9), (31, 57): read(31, 57, 1.9e9), (30, 63): read(30, 63, 1.8e9)}
-    assert bench.expected(reads, reads[30, 63], 30, 57, -1)[0] == pytest.approx(1.71e9)
-
-
-def test_expected_across_a_band_step():
-    reads = {(0, 63): read(0, 63, 1.0e9), (1, 63): read(1, 63, 1.1e9)}
-    assert bench.expected(reads, reads[1, 63], 2, 63, 1) == (pytest.approx(1.21e9), bench.SAME_MARGIN)
-    reads = {(0, 63): read(0, 63, 1.1e9), (1, 63): read(1, 63, 1.0e9)}
-    assert bench.expected(reads, reads[1, 63], 2, 63, 1)[0] == pytest.approx(1.0e9 / 1.1)
+    # Walking down, the band below the current one is the one already read at the other code.
+    reads = {(31, 63): read(31, 63, 2.0e9), (30, 63): read(30, 63, 1.8e9), (31, 57): read(31, 57, 1.9e9)}
+    assert bench.expected(reads, reads[31, 57], 30, 57)[0] == pytest.approx(1.71e9)
 
 
-def test_expected_without_a_band_behind_keeps_the_margins():
-    reads = {(0, 0): read(0, 0, 1.0e9)}
-    assert bench.expected(reads, reads[0, 0], 0, 6, 1) == (1.0e9, ring.HOP_MARGIN)
-    assert bench.expected(reads, reads[0, 0], 1, 0, 1) == (1.0e9, bench.BAND_MARGIN)
+def test_expected_along_a_sweep():
+    reads = {(0, 0): read(0, 0, 1.0e9), (1, 0): read(1, 0, 1.1e9)}
+    assert bench.expected(reads, reads[1, 0], 2, 0) == (pytest.approx(1.21e9), bench.SWEEP_MARGIN)
+    reads = {(2, 0): read(2, 0, 1.1e9), (1, 0): read(1, 0, 1.0e9)}
+    assert bench.expected(reads, reads[1, 0], 0, 0)[0] == pytest.approx(1.0e9 / 1.1)
+
+
+def test_expected_without_reads_takes_a_typical_step():
+    reads = {(5, 0): read(5, 0, 1.0e9)}
+    assert bench.expected(reads, reads[5, 0], 6, 0) == (pytest.approx(bench.BAND_GROWTH * 1e9), bench.FIRST_MARGIN)
+    assert bench.expected(reads, reads[5, 0], 4, 0)[0] == pytest.approx(1e9 / bench.BAND_GROWTH)
+
+
+def test_quick_runs_again_only_when_too_short(monkeypatch, tmp_path):
+    asked = []
+
+    def hop(run, donor, band, code, **options):
+        asked.append(options["slower"])
+        if len(asked) < 2:
+            raise MeasureError("quick: 0 cycles after the first, 1 needed")
+        return read(band, code, 2e9)
+
+    monkeypatch.setattr(ring, "hop", hop)
+    run = loop.Setup("tt", 0.7, tmp_path, Path("header.spice"), Path("cells.spice"))
+    assert bench.quick(run, read(0, 0, 1e9), 1, 0, 1.1e9, 1.1, "quick").hertz == 2e9
+    assert asked == [pytest.approx(1.1), pytest.approx(1.65)]
+
+    def broken(run, donor, band, code, **options):
+        raise MeasureError("garbled waveform")
+
+    monkeypatch.setattr(ring, "hop", broken)
+    with pytest.raises(MeasureError, match="garbled"):
+        bench.quick(run, read(0, 0, 1e9), 1, 0, 1.1e9, 1.1, "quick")
+
+
+def test_band_guesses_follow_the_new_code(tmp_path):
+    run = loop.Setup("tt", 0.7, tmp_path, Path("header.spice"), Path("cells.spice"))
+    operating = {"xbinv2.n_a_3": 0.7, "xbinv1.n_a_3": 0.7, "xbinv0.n_a_3": 0.0, "sw0": 0.7}
+
+    # Band 6 to band 5: bit 0 rises and copies driver 2, which stays high, and bit 1 falls.
+    guess = ring.band_guesses(run, operating, 0b00110, 0b00101)
+    assert guess["band0"] == pytest.approx(0.7) and guess["sw0"] == 0.0
+    assert guess["band1"] == 0.0 and guess["sw1"] == pytest.approx(0.7)
+    assert guess["xbinv0.n_a_3"] == 0.7
+    assert guess["xring.xb2.bot1"] == 0.0 and "xring.xb2.bot0" not in guess
+    assert not any(name.startswith(("band2", "sw2", "xbinv2")) for name in guess)
 
 
 def test_read_counts_the_named_node():

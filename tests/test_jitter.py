@@ -1,0 +1,173 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pcl import jitter
+from pcl.measure import MeasureError
+
+PERIOD = 250e-12
+CASES = Path(__file__).parent / "cases"
+
+
+def ring_edges(cycles, shifts_at=()):
+    """Edge table of a three-node ring, each kick (time, shift) moving every later edge."""
+    table = {}
+    for node in range(3):
+        for edge, offset in (("rise", 0.0), ("fall", 0.5)):
+            times = (np.arange(cycles) + offset + node / 3) * PERIOD + 10e-12
+            for time, shift in shifts_at:
+                times = np.where(times > time, times + shift, times)
+            table[(f"v(n{node})", edge)] = times
+    return table
+
+
+# KICK SHIFTS
+
+def test_kick_shifts_return_each_kick_with_its_sign():
+    kicks = [(3.2 * PERIOD, 0.4e-12), (4.5 * PERIOD, -0.7e-12), (5.9 * PERIOD, 0.1e-12)]
+    shifts = jitter.kick_shifts(ring_edges(10), ring_edges(10, kicks), [time for time, _ in kicks], PERIOD)
+    assert shifts == pytest.approx([0.4e-12, -0.7e-12, 0.1e-12], abs=1e-16)
+
+
+def test_kick_shifts_swapped_runs_flip_the_sign():
+    kicks = [(3.2 * PERIOD, 0.4e-12), (4.5 * PERIOD, -0.7e-12)]
+    shifts = jitter.kick_shifts(ring_edges(10, kicks), ring_edges(10), [time for time, _ in kicks], PERIOD)
+    assert shifts == pytest.approx([-0.4e-12, 0.7e-12], abs=1e-16)
+
+
+def test_kick_shifts_fail_on_missing_or_unordered_input():
+    base = ring_edges(10)
+    with pytest.raises(MeasureError):
+        jitter.kick_shifts(base, {}, [3e-10], PERIOD)
+    with pytest.raises(MeasureError):
+        jitter.kick_shifts(base, base, [9e-10, 3e-10], PERIOD)
+    short = {key: edges[:3] for key, edges in base.items()}
+    with pytest.raises(MeasureError):
+        jitter.kick_shifts(base, short, [3e-10], PERIOD)
+
+
+def test_own_phases_count_from_the_kicked_node():
+    rises = [np.arange(5) * PERIOD, np.arange(5) * PERIOD + PERIOD / 3]
+    phases = jitter.own_phases(rises, [1.25 * PERIOD, 1.25 * PERIOD], [0, 1], PERIOD)
+    assert phases == pytest.approx([0.25, 0.25 - 1 / 3 + 1])
+
+
+# CYCLE INTEGRALS AND PHASE NOISE
+
+def test_white_variance_of_a_flat_isf_and_density():
+    phases = np.linspace(0, 1, 8, endpoint=False)
+    variance = jitter.white_variance(PERIOD, phases, np.full(8, 1e3), phases, np.full(8, 4e-23))
+    assert variance == pytest.approx(PERIOD * 4e-23 / 2 * 1e6, rel=1e-9)
+
+
+def test_flicker_weight_cancels_over_a_sine():
+    phases = np.linspace(0, 1, 40, endpoint=False)
+    isf = 1e3 * np.sin(2 * np.pi * phases)
+    assert abs(jitter.flicker_weight(phases, isf, phases, np.full(40, 1e-16))) < 1e-3 * 1e3 * 1e-8
+    assert jitter.flicker_weight(phases, isf + 500, phases, np.full(40, 1e-16)) == pytest.approx(500 * 1e-8, rel=1e-3)
+
+
+def test_white_phase_noise_integrates_back_to_its_period_variance():
+    f0, variance = 4e9, (0.3e-12) ** 2
+    found = jitter.jitter_from_phase_noise(lambda f: jitter.white_phase_noise(f, f0, variance), f0)
+    assert found == pytest.approx(variance, rel=0.02)
+
+
+def test_phase_noise_must_be_finite():
+    with pytest.raises(MeasureError):
+        jitter.jitter_from_phase_noise(lambda f: np.full_like(f, np.nan), 4e9)
+
+
+def test_measured_period_jitter_of_a_known_walk():
+    rng = np.random.default_rng(3)
+    periods = PERIOD + rng.normal(0, 1e-12, 4000)
+    sigma, error = jitter.measured_period_jitter(np.concatenate(([0.0], np.cumsum(periods))))
+    assert sigma == pytest.approx(1e-12, rel=0.05)
+    assert error == pytest.approx(1e-12 / math.sqrt(2 * 3999), rel=0.05)
+    with pytest.raises(MeasureError):
+        jitter.measured_period_jitter([0.0, 1e-10, 2e-10])
+
+
+def test_white_current_has_its_density():
+    times, amps = jitter.white_current(1e-22, 1e-12, 4e-8, seed=5)
+    assert np.var(amps) * 2 * 1e-12 == pytest.approx(1e-22, rel=0.05)
+    with pytest.raises(ValueError):
+        jitter.white_current(-1.0, 1e-12, 1e-9, seed=5)
+
+
+# NOISE FILES
+
+def test_noise_file_gives_white_and_flicker_by_device(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text(" frequency onoise_spectrum onoise_n.xring.x1.n3 onoise_n.xring.x1.n3_1overf "
+                    "onoise_n.xring.x1.n3_id onoise_n.xring.x1.n3_id\n"
+                    " 1e8 6e-12 5e-12 3e-12 1e-12 1e-12\n")
+    found = jitter.device_densities(jitter.read_noise(path), "n.xring")
+    assert list(found) == ["n.xring.x1.n3"]
+    white, coefficient = found["n.xring.x1.n3"]
+    assert white == pytest.approx(16e-24) and coefficient == pytest.approx(9e-24 * 1e8)
+
+
+def test_garbled_noise_file_fails():
+    with pytest.raises(MeasureError):
+        jitter.read_noise(CASES / "jitter_noise_garbled.txt")
+    with pytest.raises(MeasureError):
+        jitter.read_noise(CASES / "no_such_noise_file.txt")
+
+
+# KNOWN ANSWER
+
+RING_PROBES = ["v(n1)", "v(n2)", "v(n3)"]
+LEAD = 5  # cycles of start-up from uic
+KICKS = 24
+KICK_CHARGE = 0.05e-15
+DIRECT_CYCLES = 300  # the simulated jitter's standard error is 1/sqrt(2 * 300), 4.1%
+INJECTED = 6e-23  # A^2/Hz into n1, for about 1 ps rms
+
+
+def small_ring(run_folder, name, extra, stop, step):
+    from pcl import kit, ngspice
+    from pcl.measure import read_wrdata
+
+    deck = (f"* known-answer ring\n.include {run_folder / 'header.spice'}\n.include {CASES / 'jitter_ring.sp'}\n"
+            f"{extra}.tran {step * 1e12:.4f}p {stop * 1e9:.4f}n 0 {step * 1e12:.4f}p uic\n.control\nrun\n"
+            "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
+            f"wrdata {name}.txt {' '.join(RING_PROBES)}\nrusage everything\n.endc\n.end\n")
+    (run_folder / "header.spice").write_text(kit.header("tt"))
+    ngspice.run(deck, run_folder, name)
+    return read_wrdata(run_folder / f"{name}.txt", RING_PROBES)
+
+
+def test_method_predicts_the_jitter_of_an_injected_white_current(tmp_path):
+    from pcl.measure import crossings
+
+    # Impulse sensitivity of n1 from kicks
+    time, columns = small_ring(tmp_path, "start", "", 8 * 200e-12, 1e-12)
+    rises = crossings(time, columns["v(n1)"], 0.35, "rise")
+    period = float(np.diff(rises[-4:]).mean())
+    first = rises[rises > LEAD * 0.9 * period][0]
+    kicks = [first + (index + (index + 0.5) / KICKS) * period for index in range(KICKS)]
+    stop = kicks[-1] + 3 * period
+    edges = {}
+    for scale, name in ((0.0, "unkicked"), (1.0, "kicked")):
+        source = jitter.kick_source("ikick", "n1", kicks, KICK_CHARGE * scale)
+        time, columns = small_ring(tmp_path, name, source, stop, period / jitter.STEPS_PER_CYCLE)
+        edges[name] = jitter.edge_table(time, columns, 0.35, RING_PROBES)
+    shifts = jitter.kick_shifts(edges["unkicked"], edges["kicked"], kicks, period)
+    phases = jitter.own_phases([edges["unkicked"][("v(n1)", "rise")]], kicks, [0] * KICKS, period)
+    predicted = math.sqrt(jitter.white_variance(period, phases, shifts / KICK_CHARGE, np.array([0.0, 0.5]),
+                                                np.full(2, INJECTED)))
+
+    # Direct run with a seeded white current
+    step = period / jitter.STEPS_PER_CYCLE
+    stop = (LEAD + DIRECT_CYCLES + 1) * period
+    times, amps = jitter.white_current(INJECTED, step, stop, seed=11)
+    points = [f"{time:.6e} {amp:.6e}" for time, amp in zip(times, amps)]
+    source = "inoise 0 n1 pwl(" + "\n+ ".join(" ".join(points[i:i + 8]) for i in range(0, len(points), 8)) + ")\n"
+    time, columns = small_ring(tmp_path, "direct", source, stop, step)
+    rises = crossings(time, columns["v(n1)"], 0.35, "rise")
+    simulated, error = jitter.measured_period_jitter(rises[rises > LEAD * period])
+    assert error < 0.05 * simulated
+    assert predicted == pytest.approx(simulated, rel=0.2)

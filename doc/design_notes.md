@@ -92,3 +92,16 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **The `tuning` bench took 1100 to 1900 CPU-seconds a corner**, against 360 planned. Bands 0 to 15 now take a 2-cycle read counted on `xring.n1` straight from the neighbouring point, with the stop time predicted from the band before, which is 3.4 times cheaper and within 0.05% (tt) to 0.11% (ff) of the chained reads. `ring_clk` scatters 0.14% from cycle to cycle at 60 steps a cycle because its edge finishes inside one step, while the ring node scatters 0.02%. Bands 16 to 31 keep the 2-cycle run and the 4-cycle read, because at ff their reads depend on how the point is reached by up to 0.3% (band 31, code 32: 7.3595 GHz chained, 7.3461 GHz on a quick `ring_clk` read, 7.3817 GHz on a quick `n1` read), and quick reads moved the band-31 gain ratio from 1.597 to 1.586 or 1.645. The cause of that path memory is not found. The bench is still over its budget (685 to 1085 s a corner on a loaded machine).
 - **The 5 ps step limit has a cause.** `ring_clk` carries only 2.15 fF behind a 16-fin stage, so its edge finishes inside one step, and its 1.5 fC swing is below ngspice's default `chgtol` of 10 fC, so truncation control never shortens the step there and Newton fails at the edge. Removing the divider buffer cures the failing deck, and `.option chgtol=1e-17` lets it pass at 15.2 ps. We have tried that option on one deck only, so the ring deck keeps the 5 ps limit.
 - **The loop bench stopped at ff in its start-code search** with "Transient op failed, timestep too small" in a kick run at band 21, code 31, on a singular matrix at a fine-code buffer's internal node. The same deck passes on the netlist this tree builds and fails on the sign-off command's, whose only differences are the order of the subcircuits and a seed option, so KLU's pivoting decides it. The same deck converges on the default solver, so `pcl/ngspice.py` reruns a deck once without `klu` when its operating point fails, and keeps the first log.
+
+## Wire loads, jitter, mismatch and counting
+
+- **The path memory of the band-16-to-31 reads has a cause.** A fine-code hop leaves each fine array's `gate_b` 7 to 13 mV off its settled level, and it relaxes through the 50 kOhm feed over tens of nanoseconds, so a read taken soon after a code hop ran up to 0.27% slow at ff. The `tuning` bench now sweeps the bands at fixed codes, so the gates start settled, and reads one cycle on `xring.n1`.
+- **Band hops fell into gmin stepping** when the previous point's solution was a poor guess for the bank's switch nodes. `ring.hop(bank_guess=True)` seeds those nodes from the new band code.
+- **`.option chgtol=1e-17` on the ring deck was rejected**: 2.2 times the time points, and reads moved by -0.024 to +0.053%.
+- **With every wire load doubled, the margin of `freq_max` at ss moved most**, from 11.1% to 7.4% (4.443 to 4.296 GHz). The fixed wire load is a larger share of a ring node's capacitance at band 31, where the bank is mostly off. The overlap at ss fell from 45.5% to 42.7% at the 15/16 carry, which we take to come from the wire and drain loads on the bank's switch nodes not scaling with the binary weights; we have not checked it node by node.
+- **The `.noise` runs at the cycle's bias points fell into gmin stepping** (80 s a corner). Holding the taps' nodes, seeding each point from the transient and writing one deck a point brought it to 6.6 s.
+- **Charge kicks two cycles apart** let the ring's amplitude disturbance of one kick reach the next. Kicks are now one cycle apart.
+- **A 1 fC kick departed 5% from linear** on halving; 0.5 fC kicks agree with 0.25 fC within 2.8 to 4.1%.
+- **The count check's window was widened by the measured sampler delay**, so a sampler clocked on the falling reference edge (about 2 ns late) moved the window with it and hid part of the fault. The widening is capped at 100 ps (`loop.LATE_LIMIT_S`).
+- **The `counting` run costs 609 CPU-seconds at ff**, over the 3 minutes aimed at. 84% of the transistor time is matrix load. `trtol=1` had no effect on the whole deck; `chgtol=1e-17` cost 1.6 times as much; `chgtol=1e-15` with a 2 ps step limit was 21% cheaper at tt, but has not been tried at the other corners and is not applied.
+- **The DAC's loaded time constant exceeds 10 ns where the passives are 15% high** (11.5 ns at slow-cold, 11.2 ns at fast, high passives), since the time constant scales with R C (8.7 ns x 1.15 squared). The row is bound at tt only; the model takes each corner's own figure.
