@@ -21,6 +21,13 @@ plots: netlist spiceinit
 model-table: netlist spiceinit shim
 	$(PYTHON) benches/model.py --corner tt --table pcl/typical_fit.json
 
+# The OpenROAD flow in build/flow. It writes the loop model's div_clk delays to flow/timing.json, which
+# is committed, and draws the routed logic.
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py --folder build/flow --timing flow/timing.json
+	$(PYTHON) benches/plots.py --flow-folder build/flow --run "seed 42, make flow in build/flow"
+
 # Range crossings beyond the sign-off corners, outside CI; results in build/crossings/results.md.
 .PHONY: crossings
 crossings: netlist cosim shim spiceinit

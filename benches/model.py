@@ -27,10 +27,33 @@ def show_fit(fit):
     print(f"  DAC tau {fit.dac_tau_s * 1e9:.2f} ns, slow pole {fit.dac_slow_tau_s * 1e9:.1f} ns "
           f"with {100 * fit.dac_slow_share:.1f}%")
     print(f"  prescaler {fit.prescaler_delay_s * 1e12:.1f} ps, sampler {fit.sampler_delay_s * 1e12:.1f} ps, "
-          f"div_clk to counters {fit.div_delay_s * 1e12:.1f} ps (estimate)")
+          f"div_clk to counters {fit.div_delay_s * 1e12:.1f} ps (flow)")
     fastest = fit.frequency(model.BANDS - 1, model.CODES - 1)
     margin = 2 / fastest - fit.prescaler_delay_s - fit.div_delay_s
     print(f"  phase rule margin at band 31 code 63 ({fastest / 1e9:.3f} GHz): {margin * 1e12:.1f} ps")
+
+
+def report_no_lock(fit, starts, failed, blocks_s):
+    """Figures of a run in which some cold starts never locked.
+
+    The cold start is printed at the run's length, a lower bound that fails its row, and the
+    figures that need a locked loop are left out."""
+    unlocked = [start for start in starts if not math.isfinite(start.lock_ns)]
+    if not unlocked:
+        raise ValueError("every cold start locked")
+    limit_ns = model.COLD_LIMIT * model.REF_PERIOD * 1e9
+    targets = sorted({start.n16 for start in unlocked})
+    codes = [start.fine_word >> 8 for start in unlocked]
+    print(f"no lock: {len(unlocked)} of {len(starts)} cold starts did not lock within {model.COLD_LIMIT} reference "
+          f"cycles ({limit_ns:.0f} ns), {failed} of them with cal_fail, at {len(targets)} targets from "
+          f"N16 = {targets[0]} to {targets[-1]}, ending at fine codes {min(codes)} to {max(codes)}; "
+          f"the cold start is printed at the run's length, a lower bound")
+    print("skipped: stored points, relock, bandwidths and the error after lock, which need every cold start to lock")
+    print(f"jitter term: {fit.period_jitter_s * 1e15:.1f} fs rms a cycle at 4 GHz, an estimate from impulse sensitivity and .noise")
+    print(f"block_cpu_s = {blocks_s:.1f}")
+    print(f"model_cpu_s = {measure.cpu_seconds() - blocks_s:.1f}")
+    print(f"cold_start_ns = {limit_ns:.1f}")
+    print(f"jitter_ps = {fit.period_jitter_s * 1e12:.4f}")
 
 
 def main():
@@ -61,15 +84,22 @@ def main():
 
     # COLD START AND FREQUENCY ERROR
     phases = model.start_phases(PHASES, PHASE_SEED)
-    starts = [model.cold_start(fit, n16, phase)[0] for n16 in TARGETS for phase in phases]
+    starts, failed = [], 0
+    for n16 in TARGETS:
+        for phase in phases:
+            start, model_loop = model.cold_start(fit, n16, phase)
+            starts.append(start)
+            if not math.isfinite(start.lock_ns):
+                failed += model_loop.last.cal_fail
     slowest = max(starts, key=lambda start: start.lock_ns)
-    locked = [start for start in starts if math.isfinite(start.lock_ns)]
-    worst_error = max(locked, key=lambda start: abs(start.error_pct))
     print(f"cold start: {len(starts)} runs, slowest at N16 = {slowest.n16} from phase {slowest.start_phase:.3f}, "
           f"band {slowest.band} fine {slowest.fine_word / 256:.2f}")
+    locked = [start for start in starts if math.isfinite(start.lock_ns)]
+    if len(locked) < len(starts):
+        report_no_lock(fit, starts, failed, blocks_s)
+        return 0
+    worst_error = max(locked, key=lambda start: abs(start.error_pct))
     print(f"frequency error: worst at N16 = {worst_error.n16}, {worst_error.error_pct:+.4f}%")
-    misses += [f"no lock at N16 = {start.n16} from phase {start.start_phase:.3f} within {model.COLD_LIMIT} cycles"
-               for start in starts if not math.isfinite(start.lock_ns)]
 
     # RELOCK
     points = model.store_points(fit, phases[0])
@@ -95,9 +125,8 @@ def main():
         print(f"miss: {miss}")
     print(f"block_cpu_s = {blocks_s:.1f}")
     print(f"model_cpu_s = {measure.cpu_seconds() - blocks_s:.1f}")
-    # A start that never locks, or a relock that never settles, is printed at its cycle limit,
-    # which fails the row, and its miss is listed.
-    print(f"cold_start_ns = {min(slowest.lock_ns, model.COLD_LIMIT * model.REF_PERIOD * 1e9):.1f}")
+    print(f"cold_start_ns = {slowest.lock_ns:.1f}")
+    # A relock that never settles is printed at its span, which fails the row, and its miss is listed.
     print(f"relock_ns = {min(max(times.values()), model.RELOCK_SPAN * model.REF_PERIOD) * 1e9:.1f}")
     print(f"freq_error_pct = {abs(worst_error.error_pct):.4f}")
     print(f"bw_short_mhz = {max(h for key, h in widths.items() if key[2] == 'short') / 1e6:.3f}")

@@ -10,6 +10,10 @@ class MeasureError(ValueError):
     pass
 
 
+class Unsettled(MeasureError):
+    """A step response that ends too far from its final value to fit; a longer run may serve."""
+
+
 # WAVEFORMS
 
 def read_wrdata(path, names, min_rows=2):
@@ -241,13 +245,10 @@ def _instance_target(line):
     return words[-1].lower()
 
 
-def count_devices(netlist_text, top=None, strict=False):
-    """Transistor instances (N or M lines) in a flattened SPICE netlist.
+def subcircuits(netlist_text):
+    """({name: body lines}, top-level lines) of a netlist whose includes are already in the text.
 
-    Counting starts from the top-level lines, or from subcircuit top if given.
-    An X instance of a subcircuit not defined in the text counts nothing, or
-    fails when strict is set.
-    """
+    Names are in lower case, continuations joined, comments dropped, and reading stops at .end."""
     definitions = {}
     top_lines = []
     stack = []
@@ -274,32 +275,56 @@ def count_devices(netlist_text, top=None, strict=False):
             top_lines.append(line)
     if stack:
         raise MeasureError(f"subcircuit {stack[-1]} has no .ends")
+    return definitions, top_lines
 
+
+def hierarchy_total(definitions, lines, weigh, zero=0, strict=False, path=()):
+    """Sum of weigh(line) over the lines, flattened through the hierarchy.
+
+    weigh gives a line's share, or None for an X instance whose subcircuit's own total
+    stands in its place. An X instance of a subcircuit not defined adds zero, or fails
+    when strict is set."""
     totals = {}
 
-    def count(lines, path):
-        total = 0
+    def total(lines, path):
+        result = zero
         for line in lines:
-            letter = line[0].lower()
-            if letter in "nm":
-                total += 1
-            elif letter == "x":
-                target = _instance_target(line)
-                if target in path:
-                    raise MeasureError(f"subcircuit {target} instantiates itself")
-                if target in definitions:
-                    if target not in totals:
-                        totals[target] = count(definitions[target], path + (target,))
-                    total += totals[target]
-                elif strict:
-                    raise MeasureError(f"subcircuit {target} is not defined")
-        return total
+            share = weigh(line)
+            if share is not None:
+                result = result + share
+                continue
+            target = _instance_target(line)
+            if target in path:
+                raise MeasureError(f"subcircuit {target} instantiates itself")
+            if target in definitions:
+                if target not in totals:
+                    totals[target] = total(definitions[target], path + (target,))
+                result = result + totals[target]
+            elif strict:
+                raise MeasureError(f"subcircuit {target} is not defined")
+        return result
+
+    return total(lines, tuple(path))
+
+
+def count_devices(netlist_text, top=None, strict=False):
+    """Transistor instances (N or M lines) in a flattened SPICE netlist.
+
+    Counting starts from the top-level lines, or from subcircuit top if given.
+    An X instance of a subcircuit not defined in the text counts nothing, or
+    fails when strict is set.
+    """
+    definitions, top_lines = subcircuits(netlist_text)
+
+    def weigh(line):
+        letter = line[0].lower()
+        return None if letter == "x" else int(letter in "nm")
 
     if top is None:
-        return count(top_lines, ())
+        return hierarchy_total(definitions, top_lines, weigh, strict=strict)
     if top.lower() not in definitions:
         raise MeasureError(f"subcircuit {top} is not defined")
-    return count(definitions[top.lower()], (top.lower(),))
+    return hierarchy_total(definitions, definitions[top.lower()], weigh, strict=strict, path=(top.lower(),))
 
 
 # RUNNING AVERAGES
@@ -502,7 +527,7 @@ def settling(times, values, step_s, final, least=8):
     The error from final, normalised to its first sample, is fitted once with a single exponential
     (tau_s) and once with a fast and a slow one of the same sign, the slow one at least twice as
     long (fast_tau_s, slow_tau_s, and slow_share of the slow one in the step). A response that
-    covers less than 1 - 1/e^2 of the step, or that one exponential misses by over 5%, fails."""
+    covers less than 1 - 1/e^2 of the step (Unsettled), or that both fits miss by over 5%, fails."""
     from scipy.optimize import curve_fit
 
     times, values = _check_waveform(times, values)
@@ -516,8 +541,8 @@ def settling(times, values, step_s, final, least=8):
         raise MeasureError("the response starts at its final value")
     error = error / error[0]
     if error[-1] > math.exp(-2):
-        raise MeasureError(f"the response covers only {100 * (1 - error[-1]):.0f}% of the step, "
-                           f"too little to fit a time constant")
+        raise Unsettled(f"the response covers only {100 * (1 - error[-1]):.0f}% of the step, "
+                        f"too little to fit a time constant")
 
     # Time in units of the span, so the fit's parameters share one scale.
     span = x[-1]
@@ -534,12 +559,15 @@ def settling(times, values, step_s, final, least=8):
     except (RuntimeError, ValueError) as failure:
         raise MeasureError(f"settling fit failed: {failure}") from failure
     one = rms(single, (share, tau))
-    if one > 0.05:
-        raise MeasureError(f"one exponential misses the response by {100 * one:.1f}% of the step")
     pair = min(pairs, key=lambda parameters: rms(_exponentials, parameters))
+    two = rms(_exponentials, pair)
+    if min(one, two) > 0.05:
+        raise MeasureError(f"one exponential misses the response by {100 * one:.1f}% of the step "
+                           f"and two by {100 * two:.1f}%")
 
-    # A slow pole counts only where one exponential misses by over 0.1% of the step and the pair halves that.
-    if one < 1e-3 or rms(_exponentials, pair) > 0.5 * one:
+    # A slow pole counts only where one exponential misses by over 0.1% of the step and the pair
+    # halves that, and always where one misses by over 5%.
+    if one <= 0.05 and (one < 1e-3 or two > 0.5 * one):
         return dict(tau_s=float(tau * span), fast_tau_s=float(tau * span), slow_tau_s=float(tau * span),
                     slow_share=0.0, residual=one)
     fast_share, fast_tau, slow_share, stretch = pair

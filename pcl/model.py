@@ -72,15 +72,35 @@ class Fit:
         return hertz * (1 + self.supply_sensitivity(hertz) * (vtile - self.vdd))
 
     def code_for(self, band, hertz):
-        """Fine code (a float) that puts the ring at hertz in this band, clipped to the range."""
-        low, high = 0.0, CODES - 1.0
-        for _ in range(40):
-            middle = (low + high) / 2
-            if self.frequency(band, middle) < hertz:
-                low = middle
+        """Fine code (a float) that puts the ring at hertz in this band, clipped to the range.
+
+        The fine curve may rise or fall between its knots, so each stretch that moves one way is
+        searched on its own. Where several codes reach hertz, the one nearest the middle of the
+        range counts; where none does, the end of a stretch nearest hertz."""
+        found = []
+        for low, high, rising in self.fine_stretches(band):
+            for _ in range(40):
+                middle = (low + high) / 2
+                if (self.frequency(band, middle) < hertz) == rising:
+                    low = middle
+                else:
+                    high = middle
+            code = (low + high) / 2
+            miss = abs(self.frequency(band, code) / hertz - 1)
+            found.append((1, miss, code) if miss > 1e-9 else (0, abs(code - (CODES - 1) / 2), code))
+        return min(found)[2]
+
+    def fine_stretches(self, band):
+        """(first code, last code, rising) of each stretch of the fine curve that moves one way in this band."""
+        frequencies = [self.frequency(band, code) for code in self.fine_codes]
+        stretches = []
+        for index in range(len(self.fine_codes) - 1):
+            rising = frequencies[index + 1] >= frequencies[index]
+            if stretches and stretches[-1][2] == rising:
+                stretches[-1][1] = self.fine_codes[index + 1]
             else:
-                high = middle
-        return (low + high) / 2
+                stretches.append([self.fine_codes[index], self.fine_codes[index + 1], rising])
+        return [tuple(stretch) for stretch in stretches]
 
     def band_for(self, hertz):
         """Band by the logic's own rule: MSB first at fine 32, keep a bit when at or below target."""
@@ -149,8 +169,9 @@ class Fit:
             raise FitError("fine_codes must run from 0 to 63")
         if any(later <= earlier for earlier, later in zip(self.fine_codes, self.fine_codes[1:])):
             raise FitError("fine_codes must rise")
-        if any(later <= earlier for earlier, later in zip(self.fine_shortening_s, self.fine_shortening_s[1:])):
-            raise FitError("fine_shortening_s does not rise with the code, so the frequency would not rise with it")
+        # The fine curve is taken as measured: a DAC or array fault may make it fall with the code.
+        if self.fine_shortening_s[0] != 0:
+            raise FitError("fine_shortening_s is taken against code 0, so it must start at 0")
         number("fine_band", 0, BANDS - 1)
         number("fine_band_slope", -0.1, 0.1)
         if not isinstance(self.supply_points, list) or not self.supply_points:
@@ -159,13 +180,13 @@ class Fit:
             numbers("supply_points", point, 2)
         number("dac_tau_s", 1e-12, 1e-6)
         number("dac_slow_tau_s", 0.0, 1e-5)
-        number("dac_slow_share", 0.0, 0.5)
+        number("dac_slow_share", 0.0, 1.0)
         number("prescaler_delay_s", 0.0, 2e-9)
         number("sampler_delay_s", 0.0, 2e-9)
         number("div_delay_s", 0.0, 2e-9)
         number("period_jitter_s", 0.0, 1e-11)
-        if self.period(BANDS - 1, CODES - 1) <= 0:
-            raise FitError("the fine shortening exceeds the top band's period")
+        if any(self.period(band, code) <= 0 for band in range(BANDS) for code in self.fine_codes):
+            raise FitError("the fine shortening exceeds a band's period")
 
 
 def _interpolate(x, xs, ys):
@@ -805,8 +826,9 @@ def fit_ring(points, knots=FINE_KNOTS, fine_band=FIT_BAND):
                             np.linspace(0, 0.1 * fastest, len(knots))[1:]])
     scale = np.abs(guess) + 1e-13
     scale[6:8] = 0.01
+    # A ring whose fine curve falls with the code took 11,386 evaluations to converge.
     solution = least_squares(lambda p: ring_law(p, band, code, knots, fine_band) / period - 1, guess,
-                             x_scale=scale, method="lm", max_nfev=5000)
+                             x_scale=scale, method="lm", max_nfev=50000)
     if not solution.success:
         raise FitError(f"the ring fit did not converge: {solution.message}")
     parameters = solution.x
@@ -906,7 +928,21 @@ COUNT_CLOCK_HZ = 3.6e9     # 14.4 ring cycles a reference cycle, so most state b
 COUNT_STOP_NS = 6.0
 COUNT_SKIP_NS = 1.5        # the Johnson counter rejoins its count within five cycles of the start
 CLOCK_RESISTANCE = 500
-DIV_DELAY_S = 150e-12      # div_clk insertion and the counters' clock-to-output, an estimate
+
+# div_clk's insertion and the counters' clock-to-output come from the flow's final layout, which
+# `make flow` writes: its slow corner stands for tt and ss, its fast corner for ff.
+FLOW_TIMING = kit.ROOT / "flow" / "timing.json"
+FLOW_CORNER = {"tt": "slow", "ss": "slow", "ff": "fast"}
+
+
+def div_delay(corner):
+    try:
+        value = json.loads(FLOW_TIMING.read_text())["div_delay_s"][FLOW_CORNER[corner]]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise FitError(f"{FLOW_TIMING} gives no div_clk delay for {corner}: {error!r}") from error
+    if not isinstance(value, (int, float)) or not 0 < value < 2e-9:
+        raise FitError(f"{FLOW_TIMING} gives a div_clk delay of {value!r} s for {corner}")
+    return float(value)
 
 
 def counting_deck(run, name):
@@ -1000,14 +1036,23 @@ def measure_counting(run, log=print):
 # DAC FIT
 
 DAC_STEP = (FIT_CODE, FIT_CODE + 16)
+DAC_LONGER = 4      # a step that the DAC bench's run leaves unsettled runs again this many times longer
 
 
 def measure_dac(run, log=print):
     """(tau, slow tau, slow share) of v_fine's step with the three fine arrays as load and the ring
-    running, from the DAC bench's own step at FIT_BAND."""
-    from . import fine
+    running, from the DAC bench's own step at FIT_BAND, or from a longer run of the same step
+    where that one ends too far from the final level to fit."""
+    from . import fine, measure
 
-    result = fine.step_response(run, FIT_BAND, *DAC_STEP)
+    try:
+        result = fine.step_response(run, FIT_BAND, *DAC_STEP)
+    except measure.Unsettled as error:
+        after_ns = DAC_LONGER * fine.AFTER_NS
+        log(f"DAC step {DAC_STEP[0]} to {DAC_STEP[1]} over {fine.AFTER_NS:.0f} ns: {error}; "
+            f"run again over {after_ns:.0f} ns")
+        result = fine.step_response(run, FIT_BAND, *DAC_STEP, after_ns=after_ns,
+                                    name=f"fine_b{FIT_BAND}_c{DAC_STEP[0]}_c{DAC_STEP[1]}_long")
     share = float(result["slow_share"])
     if share > 0:
         tau, slow_tau = float(result["fast_tau_s"]), float(result["slow_tau_s"])
@@ -1031,9 +1076,9 @@ def fit_corner(run, log=print):
     fit = Fit(corner=run.corner, vdd=run.vdd, band_period_s=band_period, fine_codes=list(FINE_KNOTS),
               fine_shortening_s=shortening, fine_band=FIT_BAND, fine_band_slope=slope, supply_points=[[1e9, 0.0]],
               dac_tau_s=tau, dac_slow_tau_s=slow_tau, dac_slow_share=share, prescaler_delay_s=prescaler,
-              sampler_delay_s=sampler, div_delay_s=DIV_DELAY_S,
+              sampler_delay_s=sampler, div_delay_s=div_delay(run.corner),
               source=f"block runs at {run.corner}: ring with the transistor DAC, loaded DAC step, "
-                     "prescaler and sampler; div_clk delay estimated")
+                     f"prescaler and sampler; div_clk delay from the flow's {FLOW_CORNER[run.corner]} corner")
     supply = measure_supply(run, fit, reads, log)
 
     # Refit with the reads that the supply runs added on the way

@@ -1,11 +1,14 @@
+import importlib.util
 import json
 import math
+import re
+import sys
 from dataclasses import replace
 
 import numpy as np
 import pytest
 
-from pcl import kit, model
+from pcl import fine, kit, measure, model
 
 CASES = kit.ROOT / "tests" / "cases"
 
@@ -64,14 +67,15 @@ def test_dac_step_has_its_time_constant():
     assert dac.value == pytest.approx(63 * (1 - math.exp(-1)), rel=1e-9)
 
 
-def test_dac_slow_share_lags():
-    fit = replace(model.development_fit("tt"), dac_tau_s=5e-9, dac_slow_tau_s=50e-9, dac_slow_share=0.2)
+@pytest.mark.parametrize("share", [0.2, 0.54])
+def test_dac_slow_share_lags(share):
+    fit = replace(model.development_fit("tt"), dac_tau_s=5e-9, dac_slow_tau_s=50e-9, dac_slow_share=share)
     dac = model.Dac(fit, 0)
     for _ in range(20):
         dac.advance(10, 1e-9)
     fast = 1 - math.exp(-4)
     slow = 1 - math.exp(-0.4)
-    assert dac.value == pytest.approx(10 * (0.8 * fast + 0.2 * slow), rel=1e-9)
+    assert dac.value == pytest.approx(10 * ((1 - share) * fast + share * slow), rel=1e-9)
 
 
 def test_loop_dac_follows_the_code():
@@ -83,6 +87,53 @@ def test_loop_dac_follows_the_code():
     assert start.dac_code > 30
     later = loop.records[start.cycle + 3].dac_code
     assert later == pytest.approx(10 + (start.dac_code - 10) * math.exp(-3 * 4 / 12), rel=1e-9)
+
+
+def test_unsettled_step_is_told_from_a_garbled_one():
+    centres = np.arange(0.125e-9, 40e-9, 0.25e-9)
+    with pytest.raises(measure.Unsettled):
+        measure.settling(centres, 0.175 + 0.175 * np.exp(-centres / 30e-9), 0.0, 0.175)
+    values = 0.175 + 0.175 * np.exp(-centres / 5e-9)
+    values[7] = np.nan
+    with pytest.raises(measure.MeasureError) as garbled:
+        measure.settling(centres, values, 0.0, 0.175)
+    assert not isinstance(garbled.value, measure.Unsettled)
+
+
+def test_settling_takes_two_poles_where_one_misses():
+    centres = np.arange(0.125e-9, 160e-9, 0.25e-9)
+    error = 0.6 * np.exp(-centres / 4e-9) + 0.4 * np.exp(-centres / 120e-9)
+    found = measure.settling(centres, 0.175 + 0.175 * error, 0.0, 0.175)
+    assert found["residual"] > 0.05
+    assert found["fast_tau_s"] == pytest.approx(4e-9, rel=0.02)
+    assert found["slow_tau_s"] == pytest.approx(120e-9, rel=0.02)
+    assert found["slow_share"] == pytest.approx(0.4, rel=0.02)
+    ringing = np.cos(2 * np.pi * centres / 40e-9) * np.exp(-centres / 40e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settling(centres, 0.175 + 0.175 * ringing, 0.0, 0.175)
+
+
+def test_unsettled_dac_step_runs_again_longer(monkeypatch):
+    calls = []
+
+    def step_response(run, band, code_from, code_to, *, after_ns=fine.AFTER_NS, name=None):
+        calls.append(after_ns)
+        if after_ns < 100:
+            raise measure.Unsettled("the response covers only 78% of the step")
+        return dict(tau_s=34e-9, fast_tau_s=9e-9, slow_tau_s=59e-9, slow_share=0.41)
+
+    monkeypatch.setattr(fine, "step_response", step_response)
+    assert model.measure_dac(None, log=lambda line: None) == (9e-9, 59e-9, 0.41)
+    assert calls == [fine.AFTER_NS, model.DAC_LONGER * fine.AFTER_NS]
+
+
+def test_dac_step_unsettled_twice_fails(monkeypatch):
+    def step_response(*args, **options):
+        raise measure.Unsettled("the response covers only 50% of the step")
+
+    monkeypatch.setattr(fine, "step_response", step_response)
+    with pytest.raises(measure.Unsettled):
+        model.measure_dac(None, log=lambda line: None)
 
 
 # RING FIT
@@ -152,6 +203,9 @@ def test_garbled_fit_fails():
 @pytest.mark.parametrize("change", [
     {"band_period_s": None}, {"dac_tau_s": "10n"}, {"vdd": float("nan")}, {"surprise": 1},
     {"band_period_s": list(reversed(model.development_fit("tt").band_period_s))},
+    {"fine_shortening_s": [2e-12] * 9}, {"fine_shortening_s": [0.0] + [float("nan")] * 8},
+    {"fine_shortening_s": [0.0] + [5e-9] * 8}, {"fine_codes": [0], "fine_shortening_s": [0.0]},
+    {"dac_slow_share": 1.2}, {"dac_slow_share": -0.1},
 ])
 def test_wrong_fit_fields_fail(change):
     table = json.loads(model.development_fit("tt").to_json())
@@ -162,6 +216,47 @@ def test_wrong_fit_fields_fail(change):
             table[key] = value
     with pytest.raises(model.FitError):
         model.Fit.from_json(json.dumps(table))
+
+
+# FINE CURVES THAT FALL
+
+KNOTS = [0, 10, 21, 32, 42, 53, 63]
+FALLING = (0, -6, -12, -18, -24, -30, -36)
+PEAK_FIRST = (0, 40, 34, 27, 20, 13, 6)     # a reversed DAC: code 0 on vss, code 1 near vtile
+DIP_FIRST = (0, -40, -30, -20, -10, 0, 10)
+
+
+def fine_curve(shortening_ps):
+    return replace(model.typical_fit(), fine_codes=KNOTS, fine_shortening_s=[s * 1e-12 for s in shortening_ps])
+
+
+@pytest.mark.parametrize("band, code", [(16, 37.3), (3, 5.5), (29, 60.2)])
+def test_falling_fine_curve_finds_its_code(band, code):
+    fit = fine_curve(FALLING)
+    assert fit.frequency(band, 0) > fit.frequency(band, 63)
+    assert fit.fine_stretches(band) == [(0, 63, False)]
+    assert fit.code_for(band, fit.frequency(band, code)) == pytest.approx(code, abs=1e-6)
+    assert fit.band_for(fit.frequency(band, 32)) == band
+    assert model.Fit.from_json(fit.to_json()) == fit
+
+
+@pytest.mark.parametrize("shape, code, early, expected", [
+    (PEAK_FIRST, 40.0, 5.35, 40.0), (DIP_FIRST, 40.0, 3.0, 40.0),
+    (PEAK_FIRST, 62.5, 1.5875, 1.5875), (DIP_FIRST, 62.5, None, 62.5),
+])
+def test_turning_fine_curve_takes_the_code_nearest_the_middle(shape, code, early, expected):
+    fit = fine_curve(shape)
+    assert [rising for _, _, rising in fit.fine_stretches(16)] == [shape[1] > 0, shape[1] < 0]
+    hertz = fit.frequency(16, code)
+    if early is not None:
+        assert fit.frequency(16, early) == pytest.approx(hertz, rel=1e-9)
+    assert fit.code_for(16, hertz) == pytest.approx(expected, abs=1e-6)
+
+
+def test_turning_fine_curve_clips_to_the_nearest_end():
+    fit = fine_curve(PEAK_FIRST)
+    assert fit.code_for(16, 0.9 * fit.frequency(16, 0)) == pytest.approx(0, abs=1e-6)
+    assert fit.code_for(16, 1.1 * fit.frequency(16, 10)) == pytest.approx(10, abs=1e-6)
 
 
 # FIGURES
@@ -201,3 +296,59 @@ def test_bandwidth_ignores_dither_after_settling():
     step = first_order(0.9)
     dithered = step + np.where(np.arange(step.size) > 120, 0.02 * (-1) ** np.arange(step.size), 0.0)
     assert model.bandwidth_hz(dithered) == pytest.approx(model.bandwidth_hz(step), rel=0.02)
+
+
+# MODEL BENCH WITHOUT LOCK
+
+FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
+RUN_NS = model.COLD_LIMIT * model.REF_PERIOD * 1e9
+
+
+def model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", kit.ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def figures(text):
+    return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_no_lock_report_prints_the_run_length(order, capsys):
+    starts = [model.ColdStart(200, 1.5, math.inf, math.nan, 27, 63 * 256, 756),
+              model.ColdStart(150, 2.5, 900.0, 0.01, 20, 32 * 256, 80)][::order]
+    model_bench().report_no_lock(model.development_fit("tt"), starts, 0, 12.0)
+    out = capsys.readouterr().out
+    found = figures(out)
+    assert found["cold_start_ns"] == pytest.approx(4000.0) == RUN_NS
+    assert "1 of 2 cold starts did not lock" in out
+    assert not {"relock_ns", "freq_error_pct", "bw_short_mhz", "bw_long_mhz"} & found.keys()
+
+
+def test_no_lock_report_refuses_a_run_that_locked():
+    started = [model.ColdStart(150, 2.5, 900.0, 0.01, 20, 32 * 256, 80)]
+    with pytest.raises(ValueError):
+        model_bench().report_no_lock(model.development_fit("tt"), started, 0, 12.0)
+
+
+def test_model_bench_reports_a_falling_fine_curve(tmp_path, monkeypatch, capsys):
+    bench = model_bench()
+    table = tmp_path / "falling.json"
+    table.write_text(fine_curve(FALLING).to_json())
+    monkeypatch.setattr(bench, "TARGETS", (150, 240))
+    monkeypatch.setattr(bench, "PHASES", 2)
+    monkeypatch.setattr(sys, "argv", ["model.py", "--fit", str(table)])
+    assert bench.main() == 0
+    out = capsys.readouterr().out
+    assert figures(out)["cold_start_ns"] == pytest.approx(RUN_NS)
+    assert "4 of 4 cold starts did not lock" in out
+    assert "relock_ns" not in figures(out)
+
+
+def test_model_bench_fails_on_a_garbled_fit(monkeypatch):
+    bench = model_bench()
+    monkeypatch.setattr(sys, "argv", ["model.py", "--fit", str(CASES / "model_fit_garbled.json")])
+    with pytest.raises(model.FitError):
+        bench.main()

@@ -1,0 +1,147 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import flow  # noqa: E402
+from pcl import model  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+SLOW = (CASES / "flow_sta_slow.txt").read_text()
+FAST = (CASES / "flow_sta_fast.txt").read_text()
+ROUTE = (CASES / "flow_route_log_excerpt.txt").read_text()
+TWO_CYCLES_PS = {"slow": 2e12 / 4.443e9, "fast": 2e12 / 8.942e9}
+
+
+def timing(corner, insertion, output, setup=10.0, hold=5.0):
+    return flow.CornerTiming(corner=corner, setup_ps=setup, hold_ps=hold, insertion_ps=insertion, output_ps=output,
+                             cells=100, area_um2=20.0)
+
+
+# CORNER REPORTS
+
+def test_slow_report_known_answer():
+    found = flow.read_corner(SLOW, "slow")
+    assert found.setup_ps == pytest.approx(-12.464)
+    assert found.hold_ps == pytest.approx(49.612)
+    assert found.insertion_ps == pytest.approx(67.018)  # the latest of the four edge pairs
+    assert found.output_ps == pytest.approx(145.803)    # a_sample[0], the latest of the 14 bits
+    assert (found.cells, found.area_um2) == (5864, pytest.approx(675.13))
+    assert found.margin_ps == pytest.approx(TWO_CYCLES_PS["slow"] - 67.018 - 145.803 - 45.4)
+
+
+def test_fast_report_known_answer():
+    found = flow.read_corner(FAST, "fast")
+    assert (found.setup_ps, found.hold_ps) == (pytest.approx(83.349), pytest.approx(21.419))
+    assert (found.insertion_ps, found.output_ps) == (pytest.approx(31.489), pytest.approx(64.705))
+    assert found.margin_ps == pytest.approx(TWO_CYCLES_PS["fast"] - 31.489 - 64.705 - 22.5)
+
+
+def test_report_in_ns_is_scaled():
+    found = flow.read_corner(SLOW.replace(" time 1ps", " time 1ns"), "slow")
+    assert found.setup_ps == pytest.approx(-12464.0)
+    assert found.insertion_ps == pytest.approx(67018.0)
+
+
+def test_swapped_corners_fail():
+    with pytest.raises(flow.FlowError, match="made at the fast corner"):
+        flow.read_corner(FAST, "slow")
+    with pytest.raises(flow.FlowError, match="made at the slow corner"):
+        flow.read_corner(SLOW, "fast")
+    with pytest.raises(flow.FlowError, match="read the libraries"):
+        flow.read_corner(FAST.replace("corner = fast", "corner = slow"), "slow")
+
+
+@pytest.mark.parametrize("header", flow.SECTIONS)
+def test_missing_section_fails(header):
+    text = "\n".join(line for line in SLOW.splitlines() if line != header)
+    with pytest.raises(flow.FlowError):
+        flow.read_corner(text, "slow")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("worst slack max -12.464", "worst slack max INF"),
+    ("worst slack min 49.612", "worst slack min"),
+    (" time 1ps", " time 1fs"),
+    (" 48.559  67.018 latency", " 48.559  67.018 lat"),
+    ("Clock div_clk", "Clock ref_clk"),
+    ("cells = 5864", "cells = many"),
+    ("worst slack min 49.612", "worst slack max 49.612"),
+])
+def test_garbled_report_fails(old, new):
+    assert old in SLOW
+    with pytest.raises(flow.FlowError):
+        flow.read_corner(SLOW.replace(old, new), "slow")
+
+
+def test_lost_or_repeated_crossing_bit_fails():
+    lines = SLOW.splitlines()
+    row = next(line for line in lines if line.startswith("counter.b_sample[3]"))
+    with pytest.raises(flow.FlowError, match="counter crossings"):
+        flow.read_corner("\n".join(line for line in lines if line != row), "slow")
+    with pytest.raises(flow.FlowError, match="counter crossings"):
+        flow.read_corner(SLOW.replace(row, row + "\n" + row), "slow")
+
+
+# FIGURES
+
+@pytest.mark.parametrize("slow_output, fast_output", [(100.0, 60.0), (60.0, 150.0)])
+def test_worst_margin_in_both_orders(slow_output, fast_output):
+    slow, fast = timing("slow", 50.0, slow_output, setup=-3.0), timing("fast", 20.0, fast_output, hold=7.0)
+    found = flow.figures(0, slow, fast)
+    assert found["phase_rule_margin_slow_ps"] == pytest.approx(TWO_CYCLES_PS["slow"] - 50.0 - slow_output - 45.4)
+    assert found["phase_rule_margin_fast_ps"] == pytest.approx(TWO_CYCLES_PS["fast"] - 20.0 - fast_output - 22.5)
+    assert found["phase_rule_margin_ps"] == min(found["phase_rule_margin_slow_ps"], found["phase_rule_margin_fast_ps"])
+    assert (found["setup_slack_slow_ns"], found["hold_slack_fast_ns"]) == (pytest.approx(-0.003), pytest.approx(0.007))
+    assert (found["div_insertion_slow_ps"], found["div_insertion_fast_ps"]) == (50.0, 20.0)
+
+
+def test_figures_with_swapped_corners_fail():
+    with pytest.raises(flow.FlowError):
+        flow.figures(0, timing("fast", 20.0, 60.0), timing("slow", 50.0, 100.0))
+
+
+# DETAILED ROUTER
+
+def test_route_violations_known_answer():
+    assert flow.route_violations(ROUTE) == 0
+    last = ROUTE.rindex("Number of violations = 0.")
+    assert flow.route_violations(ROUTE[:last] + "Number of violations = 3." + ROUTE[last + 25:]) == 3
+
+
+def test_route_log_without_end_or_count_fails():
+    with pytest.raises(flow.FlowError, match="end of routing"):
+        flow.route_violations(ROUTE.replace("Complete detail routing", "detail routing"))
+    with pytest.raises(flow.FlowError, match="no count"):
+        flow.route_violations(ROUTE.replace("Number of violations", "violations"))
+
+
+# THE MODEL'S DIV DELAY
+
+def test_model_reads_slow_for_tt_and_ss_and_fast_for_ff(tmp_path, monkeypatch):
+    path = tmp_path / "timing.json"
+    flow.write_timing(path, tmp_path, {"slow": timing("slow", 60.0, 140.0), "fast": timing("fast", 30.0, 65.0)})
+    monkeypatch.setattr(model, "FLOW_TIMING", path)
+    assert model.div_delay("tt") == pytest.approx(200e-12)
+    assert model.div_delay("ss") == pytest.approx(200e-12)
+    assert model.div_delay("ff") == pytest.approx(95e-12)
+
+
+@pytest.mark.parametrize("text", [None, "{garbled", json.dumps({"div_delay_s": {"fast": 95e-12}}),
+                                  json.dumps({"div_delay_s": {"slow": "200 ps", "fast": 95e-12}})])
+def test_model_without_a_slow_delay_fails(tmp_path, monkeypatch, text):
+    path = tmp_path / "timing.json"
+    if text is not None:
+        path.write_text(text)
+    monkeypatch.setattr(model, "FLOW_TIMING", path)
+    with pytest.raises(model.FitError):
+        model.div_delay("ss")
+
+
+def test_committed_timing_serves_every_corner():
+    delays = {corner: model.div_delay(corner) for corner in ("tt", "ss", "ff")}
+    assert delays["tt"] == delays["ss"] > delays["ff"] > 0

@@ -16,36 +16,38 @@ peptileclock is an adaptive clock for one tile of a many-core processor, designe
 
 ## Results
 
-Every figure names the bench that made it and whether it comes from the model, the schematic or an estimate. Nothing is drawn yet, so no figure is from an extracted layout. Figures are from the `signoff run` of CI (`.ci/run` on a fresh clone at commit 06cd653, which took 34 minutes on 8 cores), except where a line names another run. The rows marked "bench run" come from that bench run alone on the present tree (`python3 benches/NAME.py --corner C`, the command `signoff` runs), before CI's run of this tree. Rows not met yet stand on `signoff/pending`.
+Every figure names the bench that made it and whether it comes from the model, the schematic or an estimate. Nothing is drawn yet, so no figure is from an extracted layout. Figures are from the `signoff run` of CI (`.ci/run` on a fresh clone at commit e388dd9, which took 25 minutes on 8 cores), except where a line names another run. The rows marked "bench run" come from `signoff sim signoff/peptileclock.toml BENCH --corner C` on the present tree, since the flow's `div_clk` delay replaced the model's estimate after that CI run. Rows not met yet stand on `signoff/pending`.
 
 | Row (specification) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| `freq_min` | <= 2.0 GHz | 1.097 | 0.675 | 1.795 | schematic, `tuning`, bench run | met |
-| `freq_max` | >= 4.0 GHz | 6.358 | 4.443 | 8.942 | schematic, `tuning`, bench run | met |
-| `band_overlap` | >= 40% | 58.2 (30/31) | 45.5 (27/28) | 69.1 (30/31) | schematic, `tuning`, bench run | met |
-| `fine_gain_ratio` | <= 2.0 | 1.34 (band 31) | 1.20 (band 31) | 1.59 (band 31) | schematic, `tuning`, bench run | met |
-| `freq_min_wire2` | <= 2.0 GHz | 1.095 | 0.674 | 1.793 | schematic, `tuning_wire2`, bench run | met |
-| `freq_max_wire2` | >= 4.0 GHz | 6.183 | 4.296 | 8.747 | schematic, `tuning_wire2`, bench run | met |
-| `band_overlap_wire2` | >= 40% | 57.6 (23/24) | 42.7 (15/16) | 69.0 (27/28) | schematic, `tuning_wire2`, bench run | met |
-| `fine_gain_ratio_wire2` | <= 2.0 | 1.33 | 1.19 | 1.57 | schematic, `tuning_wire2`, bench run | met |
-| `band_overlap_mc` | >= 40% | 59.8 (seed 101, 23/24) | | | schematic, `tuning_mc`, bench run | met |
-| `fine_gain_ratio_mc` | <= 2.0 | 1.35 (seed 505, band 31) | | | schematic, `tuning_mc`, bench run | met |
+| `freq_min` | <= 2.0 GHz | 1.097 | 0.675 | 1.795 | schematic, `tuning` | met |
+| `freq_max` | >= 4.0 GHz | 6.358 | 4.443 | 8.942 | schematic, `tuning` | met |
+| `band_overlap` | >= 40% | 58.2 (30/31) | 45.5 (27/28) | 69.1 (30/31) | schematic, `tuning` | met |
+| `fine_gain_ratio` | <= 2.0 | 1.34 (band 31) | 1.20 (band 31) | 1.59 (band 31) | schematic, `tuning` | met |
+| `freq_min_wire2` | <= 2.0 GHz | 1.095 | 0.674 | 1.793 | schematic, `tuning_wire2` | met |
+| `freq_max_wire2` | >= 4.0 GHz | 6.183 | 4.296 | 8.747 | schematic, `tuning_wire2` | met |
+| `band_overlap_wire2` | >= 40% | 57.6 (23/24) | 42.7 (15/16) | 69.0 (27/28) | schematic, `tuning_wire2` | met |
+| `fine_gain_ratio_wire2` | <= 2.0 | 1.33 | 1.19 | 1.57 | schematic, `tuning_wire2` | met |
+| `band_overlap_mc` | >= 40% | 59.8 (seed 101, 23/24) | | | schematic, `tuning_mc` | met |
+| `fine_gain_ratio_mc` | <= 2.0 | 1.35 (seed 505, band 31) | | | schematic, `tuning_mc` | met |
 | `droop_stretch_2g` | >= 2.5% | 10.57 | 10.60 | 9.54 | schematic, `droop` | met |
 | `droop_stretch_4g` | >= 2.5% | 10.03 | 9.75 | 9.15 | schematic, `droop` | met |
 | `analog_power` (tt) | <= 1.2 mW | 0.477 | 0.328 | 0.715 | schematic, `power` | met |
-| `cold_start` | <= 1500 ns | 1128 | 1192 | 1128 | model, `model` | met |
-| `relock` | <= 400 ns | 20 | 36 | 16 | model, `model` | met |
-| `freq_error` | <= 0.3% | 0.089 | 0.104 | 0.110 | model, `model` | met |
-| `loop_bw_short` | <= 5 MHz | 3.39 | 3.62 | 3.47 | model, `model` | met |
-| `loop_bw_long` | <= 1 MHz | 0.604 | 0.610 | 0.649 | model, `model` | met |
-| `lock_tt`, `lock_all` | locked = 1 | 1 | 1 | 1 | schematic and model, `loop` | met |
-| `model_agreement` | <= 20% | 6.6 | 1.0 | 6.1 | schematic against model, `loop` | met |
+| `cold_start` | <= 1500 ns | 1128 | 1192 | 1256 | model, `model`, bench run | met |
+| `relock` | <= 400 ns | 20 | 36 | 12 | model, `model`, bench run | met |
+| `freq_error` | <= 0.3% | 0.098 | 0.103 | 0.110 | model, `model`, bench run | met |
+| `loop_bw_short` | <= 5 MHz | 3.43 | 3.64 | 3.34 | model, `model`, bench run | met |
+| `loop_bw_long` | <= 1 MHz | 0.601 | 0.610 | 0.655 | model, `model`, bench run | met |
+| `lock_tt`, `lock_all` | locked = 1 | 1 | 1 | 1 | schematic and model, `loop`, bench run | met |
+| `model_agreement` | <= 20% | 6.6 | 1.8 | 6.1 | schematic against model, `loop`, bench run | met |
 | `logic_bench` | 0 failures | 0 | | | model (typical table), `logic` | met |
 | `reset_unknowns` | 0 | 0 | | | RTL in Icarus, `reset` | met |
-| `period_jitter` | <= 1.5 ps | 0.122 | 0.169 | 0.087 | estimate, `jitter`, bench run | met |
-| flow rows | | not built | | | | pending |
-| `relock_stretch` | <= 200 ns (stretch) | 20 | 36 | 16 | model, `model` | printed |
-| `period_jitter_stretch` | <= 0.8 ps (stretch) | 0.122 | 0.169 | 0.087 | estimate, `jitter`, bench run | printed |
+| `period_jitter` | <= 1.5 ps | 0.122 | 0.169 | 0.087 | estimate, `jitter` | met |
+| `route_violations` | 0 | 0 | | | OpenROAD flow, `flow`, bench run | met |
+| `setup_slack_slow`, `hold_slack_slow` | >= 0 ns | +0.020, +0.054 | | | OpenROAD flow, `flow`, bench run | met |
+| `setup_slack_fast`, `hold_slack_fast` | >= 0 ns | +0.107, +0.024 | | | OpenROAD flow, `flow`, bench run | met |
+| `relock_stretch` | <= 200 ns (stretch) | 20 | 36 | 12 | model, `model`, bench run | printed |
+| `period_jitter_stretch` | <= 0.8 ps (stretch) | 0.122 | 0.169 | 0.087 | estimate, `jitter` | printed |
 
 The project's own rows:
 
@@ -54,7 +56,8 @@ The project's own rows:
 | `dac_ripple_lsb`: `v_fine` ripple with the fine arrays as load, ring at 4.0 GHz | <= 1 LSB | 0.54 | 0.61 | 0.80 | schematic, `dac` |
 | `dac_tau_ns`: loaded settling time constant (bound at tt) | <= 10 ns | 8.7 | 11.4 | 6.8 | schematic, `dac` |
 | `prescaler_recovery`: worst of the 16 start states at band 31, code 63 | <= 5 cycles | 5 | 5 | 5 | schematic, `prescaler` |
-| `counting_misses`: window counts against the ring's own edges at N = 10 11/16 | 0 | 0 (4 windows) | 0 (5 windows) | 0 (4 windows) | schematic with RTL, `counting`, bench run |
+| `counting_misses`: window counts against the ring's own edges at N = 10 11/16 | 0 | 0 (4 windows) | 0 (5 windows) | 0 (4 windows) | schematic with RTL, `counting` |
+| `phase_rule_margin`: two ring cycles at band 31, code 63 less `div_clk`'s insertion delay, the counters' clock-to-output and the sampler's delay | >= 0 ps | 110.1 (fast; 213.2 slow) | | | OpenROAD flow, `flow`, bench run |
 
 Also measured: the DAC draws 15.3 uW at tt (12.1 uW ss, 19.9 uW ff) with a worst DNL of -0.107 LSB (ss), and the offset divider 8.75 uW at tt. Of the 0.477 mW at tt, the ring core takes 0.356 mW and the output taps 0.089 mW. The model's jitter term is 0.120 ps a cycle at tt (estimate, from the reduced jitter run in `make model-table`).
 
@@ -75,7 +78,7 @@ The droop bench drives `vtile` from a 35 mV step with a 100 ps edge behind 0.5 O
 
 ### Every wire load doubled
 
-Nothing analog is drawn on this kit, so the layout's stand-in is the `tuning` bench with every wire load of the ring doubled (`tuning_wire2`, `python3 benches/tuning.py --wire 2`), with the same transistor DAC and reads. Schematic, bench runs of both benches on the present tree; margins are to the specification's limits.
+Nothing analog is drawn on this kit, so the layout's stand-in is the `tuning` bench with every wire load of the ring doubled (`tuning_wire2`, `python3 benches/tuning.py --wire 2`), with the same transistor DAC and reads. Schematic, CI run at e388dd9; margins are to the specification's limits.
 
 | Row | Corner | Wire 1 | Wire 2 | Change | Margin, wire 1 | Margin, wire 2 |
 |---|---|---|---|---|---|---|
@@ -106,27 +109,27 @@ The `freq_max` margin at ss moved most: the wire load is fixed, so it is the lar
 | total, `period_jitter_ps` | 0.1220 | 0.1688 | 0.0865 |
 | 4.0 GHz codes (band, fine) | 27, 53 | 31, 39 | 21, 44 |
 
-All figures are estimates from the bench runs on the present tree. The worst, 0.169 ps at ss, is under the 1.5 ps limit and the 0.8 ps stretch. The method is checked on a case with a known answer (`tests/test_jitter.py`): a small ring of kit devices whose only noise is one injected white current of 6e-23 A^2/Hz (a seeded piecewise-linear source) is predicted at 0.995 ps, against 0.897 +- 0.045 ps measured over 200 simulated periods (+10.9%); the test bounds the error at 20% over 300 cycles.
+All figures are estimates from the CI run at e388dd9. The worst, 0.169 ps at ss, is under the 1.5 ps limit and the 0.8 ps stretch. The method is checked on a case with a known answer (`tests/test_jitter.py`): a small ring of kit devices whose only noise is one injected white current of 6e-23 A^2/Hz (a seeded piecewise-linear source) is predicted at 0.995 ps, against 0.897 +- 0.045 ps measured over 200 simulated periods (+10.9%); the test bounds the error at 20% over 300 cycles.
 
 ![Phase noise by source at tt](doc/phase_noise_tt.png)
 
 ### Mismatch
 
-`benches/tuning_mc.py` (tt, schematic, bench run on the present tree) adds `delvtrand = agauss(0, 0.02, 3)` to every transistor, the DAC's and the offset divider's included: sigma 6.67 mV, 20 mV at 3 sigma. The seeds are 101, 202, 303, 404 and 505, each set through `.option seed`. All 231 devices draw their own value (pooled sigma 6.65 mV over the five seeds). Each seed reads the bands around the carries 7/8, 15/16 and 23/24 and both ends.
+`benches/tuning_mc.py` (tt, schematic, CI run at e388dd9) adds `delvtrand = agauss(0, 0.02, 3)` to every transistor, the DAC's and the offset divider's included: sigma 6.67 mV, 20 mV at 3 sigma. The seeds are 101, 202, 303, 404 and 505, each set through `.option seed`. All 231 devices draw their own value (pooled sigma 6.65 mV over the five seeds). Each seed reads the bands around the carries 7/8, 15/16 and 23/24 and both ends.
 
-Over the seeds the least overlap ranges from 59.8 to 61.6%; the worst is 59.83% (seed 101, 23/24) and the largest gain ratio 1.354 (seed 505, band 31). Over the seeds `freq_min` spans 1.086 to 1.101 GHz and `freq_max` 6.311 to 6.374 GHz. The run took 380 CPU-seconds, inside the 10 minutes planned.
+Over the seeds the least overlap ranges from 59.8 to 61.6%; the worst is 59.83% (seed 101, 23/24) and the largest gain ratio 1.354 (seed 505, band 31). Over the seeds `freq_min` spans 1.086 to 1.101 GHz and `freq_max` 6.311 to 6.374 GHz. The run took 341 CPU-seconds, inside the 10 minutes planned.
 
 ### Counting at N = 10 11/16
 
-`benches/counting.py` runs the prescaler and the sampler as transistors with the ring, driven at N = 10 11/16, and `pcl_ctrl` in d_cosim, preset to N16 = 171 with the gain word 1 so the codes do not move. Each window's count is checked against the ring's own edges; `count_misses` is a row of the project's own configuration at every corner. The codes come from the corner's fit, a settled read and secant hops, within 1/32 of the target N. Schematic with RTL, bench runs on the present tree:
+`benches/counting.py` runs the prescaler and the sampler as transistors with the ring, driven at N = 10 11/16, and `pcl_ctrl` in d_cosim, preset to N16 = 171 with the gain word 1 so the codes do not move. Each window's count is checked against the ring's own edges; `count_misses` is a row of the project's own configuration at every corner. The codes come from the corner's fit, a settled read and secant hops, within 1/32 of the target N. Schematic with RTL, CI run at e388dd9:
 
 | Corner | Band, fine | Ring N | Windows (counts) | Misses | CPU |
 |---|---|---|---|---|---|
-| tt | 23, 18 | 10.681 | 4 (43 42 43 43) | 0 | 327 s |
-| ss | 28, 26 | 10.694 | 5 | 0 | 309 s |
-| ff | 12, 33 | 10.662 | 4 | 0 | 609 s |
+| tt | 23, 18 | 10.681 | 4 (43 42 43 43) | 0 | 262 s |
+| ss | 28, 26 | 10.694 | 5 (43 42 43 43 43) | 0 | 243 s |
+| ff | 12, 33 | 10.662 | 4 (42 43 43 42) | 0 | 345 s |
 
-A sampler clocked on the falling reference edge, applied by hand as a patch to a copy, gave 3 misses at each corner (3 of 4 windows at tt, 3 of 5 at ss, 3 of 4 at ff).
+The fault `fault_sampler_edge` (a sampler clocked on the falling reference edge, `tests/faults/sampler_edge.patch`) gave 3 misses at each corner when applied by hand to a copy (3 of 4 windows at tt, 3 of 5 at ss, 3 of 4 at ff), and signoff's fault check reruns the row with it.
 
 ### The crossings
 
@@ -151,9 +154,11 @@ Every row bound at every corner is met at the crossings. `dac_tau_ns` exceeds 10
 | loaded DAC time constant (32 to 48 at band 16) | 7.4 ns | 10.7 ns | 5.1 ns |
 | prescaler, sampler delay | 18.6, 31.5 ps | 26.6, 45.4 ps | 13.5, 22.5 ps |
 | lasting supply sensitivity near 2 and 4 GHz | 2.88, 2.52 /V | 2.84, 2.47 /V | 2.55, 2.43 /V |
-| `div_clk` to the counters | 150 ps, estimate | 150 ps, estimate | 150 ps, estimate |
+| `div_clk` to the counters (flow) | 191.5 ps, slow | 191.5 ps, slow | 91.1 ps, fast |
 
-The `div_clk` delay is an estimate until the flow reports the clock tree's insertion delay. With it, the phase rule's margin at band 31, code 63 is 146 ps at tt and 57 ps at ff.
+The `div_clk` delay is the flow's insertion delay plus the counters' clock-to-output (`flow/timing.json`); the model's figures were the same with it as with the earlier 150 ps estimate at every corner (bench runs of `model`).
+
+The fit takes the fine curve as measured, so a curve that falls with the code is modelled too, and the DAC step is rerun over 160 ns when 40 ns cover less than 1 - 1/e^2 of it. When a cold start never locks, the `model` bench prints `cold_start_ns` at the run's length (4000 ns), a lower bound that fails the row, and leaves out the figures that need lock.
 
 The loop's gains differ from the plan's first sizing. The short-window gain word is 3024 / (span + 1), a loop gain of 3/16 a window on the mean slope between fine 0 and 63, because the three reference cycles of count latency and the DAC pole raised the first sizing (1/4) to 5.1 to 6.2 MHz. The long window uses a quarter of the short gain, and the reset wait is 32 ns. The `model` bench runs cold start over 16 start phases a target, and 64 phases gave 1128, 1320 and 1256 ns at tt, ss and ff.
 
@@ -165,42 +170,79 @@ A whole transistor run that settles from a phase error and holds lock would cost
 
 1. **Start codes.** The model's fit at that corner picks the N16 nearest 15 7/16 whose start and stepped codes stay inside codes 6 to 57. `ring.search` then finds the band by the logic's own rule and the fine code by interpolation, on the ring with the transistor DAC.
 2. **Transistor run.** Every analog block as transistors (`pcl_analog`, kit cells for the codes) and `pcl_ctrl` in d_cosim. The deck solves its operating point with every slow node held at a settled ring snapshot, since a `uic` start leaves the MOS capacitors uncharged. Before the first window the ring must be within 0.3% of the trim's frequency at the whole code the DAC receives. With `hold_short` set, N steps down by one whole N at the first window, and every window of the response must count the ring's own edges and move fine against its error.
-3. **Step on the model.** The same preset and step run on the model from 16 start phases. `step_agreement_pct` compares the time constants fitted by least squares over every window's fine code, as a share of the transistors'. Over the start phases the model's fitted time constant spreads by 10 to 11% (half range) at eight windows, which is the resolution of one transistor run, so the row compares against the mean over phases.
+3. **Step on the model.** The same preset and step run on the model from 16 start phases. `step_agreement_pct` compares the time constants fitted by least squares over every window's fine code, as a share of the transistors'. Over the start phases the model's fitted time constant spreads by 9 to 11% (half range) at eight windows, which is the resolution of one transistor run, so the row compares against the mean over phases.
 4. **Settling run on the model.** The same logic from a 3-cycle phase error must raise lock once, hold it for at least 128 ns with `lol` and `cal_fail` low, and count every 64-cycle span after lock within one cycle of 64 N.
 
 | Corner | Start N16, band, fine | Pre-window error | Windows, count misses, sign misses | Time constant, transistors and model | Agreement | Settling: lock, worst span | locked |
 |---|---|---|---|---|---|---|---|
 | tt | 247, 27, 43.86 | +0.038% | 8, 0, 0 | 62.1, 58.1 ns | 6.6% | 332 ns, +1 cycle | 1 |
-| ss | 248, 31, 32.14 | +0.006% | 8, 0, 0 | 54.4, 53.8 ns | 1.0% | 396 ns, -1 cycle | 1 |
+| ss | 248, 31, 32.14 | +0.006% | 8, 0, 0 | 54.4, 53.4 ns | 1.8% | 396 ns, -1 cycle | 1 |
 | ff | 247, 21, 34.14 | +0.001% | 8, 0, 0 | 58.1, 54.5 ns | 6.1% | 396 ns, +1 cycle | 1 |
 
 The transistor run presets the gain word for a loop gain of 1/4 a short window, so its time constant resolves within eight windows; the model runs the same word. The model settles about 2.5 codes (0.9%) from the transistors at band 27, tt, since its fine curve is measured at band 16, while the time constants agree.
 
-![Settling run at tt](doc/lock_tt.png) ![Step at tt](doc/step_tt.png) ![Tuning at tt](doc/tuning_tt.png)
+![Settling run at tt](doc/lock_tt.png) ![Step at tt](doc/step_tt.png) ![Tuning at the three corners](doc/tuning.png)
 
-`benches/plots.py` writes the plots: tuning from the `tuning` bench's table at tt (schematic), the step from the `loop` bench at tt (schematic against model), and the lock transient from the loop bench's settling run at tt (model).
+`benches/plots.py` writes the plots from the CI run at e388dd9: tuning from the `tuning` bench's tables at tt, ss and ff (schematic), the step from the `loop` bench at tt (schematic against model), the lock transient from the loop bench's settling run at tt (model) and the phase noise from the `jitter` bench at tt (estimate). Each names its run in its title.
+
+### The logic flow
+
+`benches/flow.py` takes `pcl_ctrl` through ORFS's stock asap7 flow (`make flow` for a run of its own, `flow/` for its configuration, constraints and Tcl), with `OR_SEED` 42 and `NUM_CORES` from `nproc`. Synthesis maps at the slow corner, and placement, the clock tree and routing repair the slow and fast corners with 10 ps of hold margin. `ref_clk` is timed at 250 MHz and `div_clk` at 894.7 ps, the ring's top at ff (band 31, code 63, 8.942 GHz) divided by 8, which the band search never exceeds. Both have a 5% derate. The bench times the routed design with one library corner loaded at a time. The flow's `make lvs` fails as installed, and nothing here uses it.
+
+| Figure (bench run, seed 42) | Slow | Fast |
+|---|---|---|
+| setup slack | +0.0198 ns | +0.1066 ns |
+| hold slack | +0.0536 ns | +0.0237 ns |
+| `div_clk` insertion delay | 62.5 ps | 32.2 ps |
+| counters' clock-to-output, to the sampling flop's input | 129.1 ps | 58.9 ps |
+| two ring cycles at band 31, code 63 (ss for slow, ff for fast) | 450.1 ps | 223.7 ps |
+| sampler delay (the model's fit at ss and ff) | 45.4 ps | 22.5 ps |
+| phase-rule margin | 213.2 ps | 110.1 ps |
+
+The detailed router leaves no violation. The design has 5,884 cells (554 flops, 564 tie cells, 217 hold buffers) and 677 um^2 of logic on a 43.5 x 43.5 um die at 40% utilisation. The counters reach the ref domain as binary words, so the constraints bound their data path by two ring cycles at the fastest band less the sampler's delay (178 ps), and the phase-rule margin is a row of our own. The flow writes `flow/timing.json` (committed, generated by `make flow`), and the model takes its `div_clk` delay from it: insertion plus clock-to-output, 191.5 ps (slow) at tt and ss and 91.1 ps (fast) at ff. `div_clk` drives 16 registers, so it gets one strong buffer at their centre and no tree (see the design notes).
+
+![Routed pcl_ctrl](doc/flow_routed.png)
+
+### Faults
+
+Each fault is a patch in `tests/faults/` that the sign-off command applies to a copy, and each first says it is a deliberate test bug.
+
+| Fault | Patch | Row that must fail | Seen with the patch |
+|---|---|---|---|
+| `fault_dac_tap_order` | the DAC's resistor string hung upside down | `cold_start` (model) | 4000 ns, the run's length, at tt, ss and ff (at tt 1921 of 2064 cold starts never locked) |
+| `fault_sampler_edge` | the sampler clocked on the falling reference edge | `counting_misses` | 3 misses at tt, ss and ff |
+| `fault_band_compare` | a band trial keeps its bit when the count is at or above target | `logic_bench` | 5798 failures |
+| `fault_flow_hold` | the flow repairs the slow corner only | `hold_slack_fast` | +8.5 ps, not caught (by hand on a copy); on `signoff/pending` with no entry |
+
+The first three figures come from `signoff run signoff/peptileclock.toml --only faults` on the present tree, whose patched runs each failed their row; we stopped its clean pass, which reruns every row on one core, so that run gave no verdict of its own.
+
+### Area
+
+Area is an estimate and is not bound. `python3 benches/area.py` counts the schematic's devices: 391 transistors with 7,342 fins, 3.36 pF and 12.0 MOhm of passives. At 4,374 nm^2 a fin (27 nm fin pitch and 54 nm gate pitch from the kit's design rules, times 3), kit cells at their LEF size, and an assumed 2 fF/um^2 for capacitors and 0.04 um^2/kOhm for resistors (the kit has neither device), the analog part comes to about 2,190 um^2, 77% of it capacitors and 22% resistors. The logic adds 677 um^2 of cells from the flow. Wiring between blocks and guard rings are not included.
 
 ### CPU time
 
-Each bench's own count (ngspice's analysis time and the process's children) in the CI run above, where eight benches shared the 8 cores at a time, so each figure is good to about 30%. The whole run comes to about 158 CPU-minutes (pytest 60 s), and `signoff run` took 31 minutes of it on 8 cores. CI runs every bench at every corner it has rows for, so `power` runs at tt alone.
+Each bench's own count (ngspice's analysis time and the process's children) in the CI run at e388dd9, where eight benches shared the 8 cores at a time, so each figure is good to about 30%. That run came to about 126 CPU-minutes (pytest 94 s), and `signoff run` took 23 minutes of it on 8 cores. CI runs every bench at every corner it has rows for, so `power` runs at tt alone. The `flow` bench and the faults came after that run; their figures are from bench runs on the present tree.
 
 | Bench | tt | ss | ff | What dominates |
 |---|---|---|---|---|
-| `loop` (fit, search, transistor run, model runs) | 1189 s | 1100 s | 1351 s | the transistor run: 875, 658 and 1017 s |
-| `tuning` | 847 s | 1135 s | 712 s | 224 ring reads with the transistor DAC (246, 289 and 176 s for the present bench run alone) |
-| `model` (block fits, then the RTL around the model) | 267 s | 352 s | 266 s | block fits, 223 to 306 s; the jitter term adds about 46 s (also to `loop`) |
-| `droop` | 310 s | 307 s | 328 s | the searches for 2.0 and 4.0 GHz |
-| `power` | 279 s | | | the whole deck |
-| `dac` | 220 s | 229 s | 233 s | the 4.0 GHz search |
-| `prescaler` | 86 s | 94 s | 66 s | 16 start states |
-| `tuning_wire2` (bench run) | 185 s | 259 s | 173 s | as `tuning` |
-| `tuning_mc` (bench run) | 380 s | | | five seeds, 13 bands each |
-| `jitter` (bench run) | 88 s | 83 s | 80 s | 24 kicks, 20 `.noise` points |
-| `counting` (bench run) | 327 s | 309 s | 609 s | the transistor run, 4 to 5 windows |
-| `logic`, `reset` | 30 s, 0.3 s | | | no corner |
-| pytest (`make test`) | 60 s | | | ring and logic cases |
+| `loop` (fit, search, transistor run, model runs) | 900 s | 813 s | 1057 s | the transistor run: 632, 481 and 763 s |
+| `model` (block fits, then the RTL around the model) | 226 s | 286 s | 224 s | block fits with the jitter term, 187 to 245 s |
+| `tuning` | 173 s | 231 s | 141 s | 224 ring reads with the transistor DAC |
+| `tuning_wire2` | 171 s | 231 s | 140 s | as `tuning` |
+| `tuning_mc` | 341 s | | | five seeds, 13 bands each |
+| `counting` | 262 s | 243 s | 345 s | the transistor run, 4 to 5 windows |
+| `droop` | 203 s | 193 s | 214 s | the searches for 2.0 and 4.0 GHz |
+| `dac` | 139 s | 154 s | 167 s | the 4.0 GHz search |
+| `power` | 167 s | | | the whole deck |
+| `prescaler` | 64 s | 79 s | 56 s | 16 start states |
+| `jitter` | 78 s | 72 s | 77 s | 24 kicks, 20 `.noise` points |
+| `logic`, `reset` | 23 s, 0.3 s | | | no corner |
+| `flow` (bench run, 8 threads) | 1249 s (376 s wall) | | | detailed routing, about 80% |
+| faults (bench runs on patched copies) | | | | `fault_dac_tap_order` reruns `model`: 397, 430 and 406 s; `fault_sampler_edge` reruns `counting` (253 s at tt); `fault_band_compare` reruns `logic` (18 s) |
+| pytest (`make test`) | 94 s | | | ring, model and logic cases |
 
-The `tuning` bench was planned at 6 CPU-minutes a corner; since it sweeps the bands at fixed codes (see the design notes), a bench run alone takes 246, 289 and 176 s at tt, ss and ff. The transistor run at ff took 1017 s here, within the 20 CPU-minutes planned for it, but 1277 s in an earlier run on a more loaded machine, so its margin is small. The DAC's larger filter (720 fF) raised its cost, and the cause of the rise is not separated yet. CI's 34 minutes are over the 30 aimed at, since the loop benches start only when a worker is free and each needs about 20 minutes.
+With the flow (21 CPU-minutes) and the faults (about 36 CPU-minutes), CI comes to about 183 CPU-minutes, under the 200 that a 2-core machine can finish within its 120-minute limit. CI's run at e388dd9 had no faults and no flow, so their share of CI's wall time is not measured here.
 
 ## Setting up and running
 
@@ -209,9 +251,9 @@ On a fresh machine with the tools below, from a clone:
     python3 -m pip install -r requirements.txt
     make
 
-`make` builds everything (xschem netlists, the Verilator library for d_cosim, the model's shim) and runs the closed loop at tt, printing its figures. `make model-table` writes the logic bench's typical table from the block runs at tt. `make crossings` runs the crossings outside CI. `make test` builds everything, runs the tests (`python3 -m pytest -q tests`) and then `signoff run signoff/peptileclock.toml` whole. `.ci/run` installs what CI needs and calls `make test`.
+`make` builds everything (xschem netlists, the Verilator library for d_cosim, the model's shim) and runs the closed loop at tt, printing its figures. `make model-table` writes the logic bench's typical table from the block runs at tt. `make flow` runs the logic flow, writes `flow/timing.json` and draws the routed logic. `make crossings` runs the crossings outside CI. `make plots` writes the other plots from local bench runs, and `python3 benches/plots.py --bench-folder build/signoff/peptileclock/spec --run NAME` writes them from a sign-off run. `make test` builds everything, runs the tests (`python3 -m pytest -q tests`) and then `signoff run signoff/peptileclock.toml` whole. `.ci/run` installs what CI needs and calls `make test`.
 
-The project needs ngspice 45 (with d_cosim and vlnggen), xschem, Verilator, Icarus Verilog, Python 3.11 with numpy, scipy, matplotlib and pytest, the ASAP7 kit under `$PDK_ROOT/asap7`, and the sign-off command `signoff`. `signoff` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands on `signoff/pending` with its reason.
+The project needs ngspice 45 (with d_cosim and vlnggen), xschem, Verilator, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, KLayout (for the routed-logic plot only), Python 3.11 with numpy, scipy, matplotlib and pytest, the ASAP7 kit under `$PDK_ROOT/asap7`, and the sign-off command `signoff`. `signoff` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands on `signoff/pending` with its reason.
 
 ## Layout of the tree
 
@@ -221,10 +263,11 @@ The project needs ngspice 45 (with d_cosim and vlnggen), xschem, Verilator, Icar
 | `spice/` | SPICE levels `pcl_ring`, `pcl_prescaler`, `pcl_sampler`, `pcl_analog` |
 | `rtl/` | `pcl_ctrl` and its parts, the co-simulation wrapper `pcl_cosim` |
 | `pcl/` | the loop model and its shim, the ring deck, measurement code, kit helpers and the loop bench's decks |
-| `benches/` | bench commands (`tuning`, `tuning_mc`, `jitter`, `droop`, `power`, `dac`, `prescaler`, `model`, `loop`, `counting`, `logic`, `reset`, `crossings`) and plots |
-| `tests/` | pytest tests, the Icarus reset testbench in `tests/logic/`, our own inputs in `tests/cases/` |
+| `benches/` | bench commands (`tuning`, `tuning_mc`, `jitter`, `droop`, `power`, `dac`, `prescaler`, `model`, `loop`, `counting`, `logic`, `reset`, `flow`, `crossings`, `area`) and plots |
+| `flow/` | the ORFS configuration, constraints and Tcl of the logic flow, and the `div_clk` delay it writes for the model |
+| `tests/` | pytest tests, the Icarus reset testbench in `tests/logic/`, our own inputs in `tests/cases/`, the fault patches in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes and the design review table |
+| `doc/` | the datasheet, design notes, the design review table and the plots |
 
 ## Listed misses
 

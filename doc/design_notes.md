@@ -105,3 +105,19 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **The count check's window was widened by the measured sampler delay**, so a sampler clocked on the falling reference edge (about 2 ns late) moved the window with it and hid part of the fault. The widening is capped at 100 ps (`loop.LATE_LIMIT_S`).
 - **The `counting` run costs 609 CPU-seconds at ff**, over the 3 minutes aimed at. 84% of the transistor time is matrix load. `trtol=1` had no effect on the whole deck; `chgtol=1e-17` cost 1.6 times as much; `chgtol=1e-15` with a 2 ps step limit was 21% cheaper at tt, but has not been tried at the other corners and is not applied.
 - **The DAC's loaded time constant exceeds 10 ns where the passives are 15% high** (11.5 ns at slow-cold, 11.2 ns at fast, high passives), since the time constant scales with R C (8.7 ns x 1.15 squared). The row is bound at tt only; the model takes each corner's own figure.
+
+## Logic flow
+
+- **The register bus had 2000 ps in and 2000 ps out** of the 4 ns reference cycle, which left nothing for the combinational register read (setup -160 ps at ff). Each now has 1000 ps.
+- **A 100 ps bound on the counter crossing missed by 51 ps at the slow corner**, since the kit's only flop with an asynchronous reset (DFFASRHQNx1) takes about 100 ps from clock to output there. The bound is now two ring cycles at the fastest band less the sampler's delay (178 ps).
+- **The phase-rule margin read -13.3 ps at the slow corner** when two cycles of the ff ring's top (223.7 ps) were set against the slow library's delays (62.5 ps insertion, 129.1 ps clock to output, 45.4 ps sampler). The slow library corner is now paired with the ss ring's top (4.443 GHz, 450.1 ps for two cycles), which gives +213 ps; the fast corner keeps the ff ring and gives +110 ps. At the slow-cold crossing the ss ring reaches 5.149 GHz, which would leave about 151 ps at the slow corner.
+- **The stock two-level tree gave `div_clk` 111 ps of insertion delay** at the slow corner. `div_clk` drives 16 registers, so the flow places one BUFx12f at their centre instead, and only `ref_clk` gets a tree. Without any buffer the slow clock edge added 23 ps to the clock-to-output and missed the crossing bound by 6 ps.
+- **`get_name [get_libs *]` stops this OpenROAD's timer** (STA-2204). The timing script loops over the libraries.
+- **Two tries to cut the detailed router's CPU failed**: one shared tie cell (`SKIP_REPAIR_TIE_FANOUT=1`) raised it from 634 to 794 CPU-seconds, and 30% utilisation gave 690. One site of cell padding cut it by about a sixth and is kept.
+- **Without its fast-corner hold repair the flow still meets hold at the fast corner** (+8.5 ps against +23.7 ps with both corners repaired), so that fault is not caught and stands on the pending list.
+
+## Faults
+
+- **A reversed DAC string made every bench that sees it stop with an error** (the `model` bench on the loaded DAC step, `tuning` on a fine gain that is not positive, `dac` on the same step), which is no catch. With the taps reversed the fine curve rises from code 0 to 10 and then falls to code 63 (band 16, tt: 55.5 ps of period shortening at code 10, 1.7 ps at code 63), and the loaded step 32 to 48 settles as 8.8 ns plus a 59 ns tail carrying 41% of it, since the DAC's split tree (NMOS below half supply, PMOS above) depends on the tap order. The model now fits a fine curve that falls, reruns an unsettled DAC step over 160 ns and accepts two poles where one misses by over 5%, and the `model` bench prints a cold start that never locks at the run's length (4000 ns) and leaves out what needs lock.
+- **`pcl_ctrl`'s gain step clamps a fine span of 3 counts or less, negative ones included, to the largest gain word (756)** instead of flagging it. With the fine gain reversed the loop hunts in `fine_short` with `lock`, `lol` and `cal_fail` low (0 of 1921 unlocked cold starts at tt raised `cal_fail`), and lock rose on 143 of 2064 starts at tt. We have not changed the logic for this; a span that is not positive could set `cal_fail`.
+- **signoff's fault items are rows, not corners**, so each fault reruns its row at every corner: the DAC fault costs about 1230 CPU-seconds (the `model` bench three times) and the sampler fault about 850.
