@@ -107,7 +107,7 @@ Second reading
      - blocks lock at some N
      - The state read on edge k is paired with A and B captured on edge k-1. The transistor loop is also to be run at N = 10 11/16, where both this slip and a falling-edge sampler give wrong counts.
      - ``logic``, whose states appear just after the reference edge as the transistors give them; ``counting``: ``count_misses`` at N = 10 11/16 on transistors, every corner (0 misses; a sampler clocked on the falling reference edge, applied by hand as a patch to a copy, gave 3 misses at each corner). The run at N = 15 7/16 with that patch, where the slip should hide, was not made.
-     - closed: ``counting_misses`` 0 at every corner (CI run at e388dd9); ``fault_sampler_edge`` reruns it and gave 3 misses at every corner (``signoff run --only faults``)
+     - closed: ``counting_misses`` 0 at every corner (CI run at e388dd9); ``fault_sampler_edge`` reruns it and gave 3 misses at every corner (CI run at babf906)
    * - 14
      - At ff, N = 8, the plan measured the gain between fine 16 and 48, about 3.4 cycles in a 64 ns window. Whole-cycle counts read 2 to 5 by start phase, so the integrator gain could be 1.7 times too high and the short bandwidth 6.4 MHz.
      - blocks ``loop_bw_short``

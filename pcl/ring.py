@@ -15,6 +15,7 @@ SUPPLY_RESISTANCE = 0.5
 CODE_RESISTANCE = 100
 SPINE_LOAD = "20f"
 KICK_NS = 4.0
+KICK_TRIES = 3
 SHAPE_CYCLES = 3
 HOP_CYCLES = 6
 HOP_MARGIN = 1.15  # a hop may land this much slower
@@ -251,11 +252,14 @@ def kick(run, band, code, *, wire=1, stop_ns=KICK_NS):
     levels(run, code)
     guess = _fine_guesses[(str(run.header), str(run.netlist), run.vdd, code)]
     extra = ".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in guess.items()) + "\n"
-    time, columns, log = simulate(run, band, code, stop_ns, wire=wire, name=name, probes=STATE_PROBES, extra=extra)
-    rises = measure.crossings(time, columns["v(ring_clk)"], run.vdd / 2, "rise")
-    if rises.size < 3:
-        raise measure.MeasureError(f"{name}: {rises.size} rising edges in {stop_ns:g} ns, at least 3 needed")
-    return finish(run, band, code, wire, time, columns, log, rises[-3:])
+    # A ring slower than the run allows for (ss, -40 C, band 0) gets the run doubled, up to KICK_TRIES times.
+    for _ in range(KICK_TRIES):
+        time, columns, log = simulate(run, band, code, stop_ns, wire=wire, name=name, probes=STATE_PROBES, extra=extra)
+        rises = measure.crossings(time, columns["v(ring_clk)"], run.vdd / 2, "rise")
+        if rises.size >= 3:
+            return finish(run, band, code, wire, time, columns, log, rises[-3:])
+        stop_ns *= 2
+    raise measure.MeasureError(f"{name}: {rises.size} rising edges in {stop_ns / 2:g} ns, at least 3 needed")
 
 
 def centred_start(run, donor, band, code):

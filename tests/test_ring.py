@@ -126,3 +126,37 @@ def test_frequency_rises_with_band(ladder):
 
 def test_frequency_rises_with_code(ladder):
     assert ladder[15, 42] > 1.01 * ladder[15, 32]
+
+
+# KICK
+
+def slow_ring_runs(monkeypatch, hertz):
+    """ring.simulate replaced by a sine at hertz; returns the stop times asked for."""
+    import numpy as np
+    asked = []
+
+    def simulate(run, band, code, stop_ns, **options):
+        asked.append(stop_ns)
+        time = np.linspace(0, stop_ns * 1e-9, int(stop_ns * 200) + 1)
+        return time, {"v(ring_clk)": VDD / 2 * (1 - np.cos(2 * np.pi * hertz * time))}, ""
+
+    monkeypatch.setattr(ring, "levels", lambda run, code: {})
+    monkeypatch.setattr(ring, "simulate", simulate)
+    monkeypatch.setattr(ring, "finish", lambda run, band, code, wire, time, columns, log, rises: rises)
+    return asked
+
+
+def test_kick_doubles_its_run_for_a_slow_ring(tmp_path, monkeypatch):
+    asked = slow_ring_runs(monkeypatch, 0.55e9)
+    monkeypatch.setattr(ring, "_fine_guesses", {("header.spice", "cells.spice", VDD, 0): {"v_fine": 0.1}})
+    rises = ring.kick(paper_run(tmp_path), 0, 0)
+    assert asked == [ring.KICK_NS, 2 * ring.KICK_NS]
+    assert rises.size == 3
+
+
+def test_kick_fails_when_no_run_holds_three_edges(tmp_path, monkeypatch):
+    asked = slow_ring_runs(monkeypatch, 0.05e9)
+    monkeypatch.setattr(ring, "_fine_guesses", {("header.spice", "cells.spice", VDD, 0): {"v_fine": 0.1}})
+    with pytest.raises(ring.measure.MeasureError, match="at least 3 needed"):
+        ring.kick(paper_run(tmp_path), 0, 0)
+    assert asked == [ring.KICK_NS * 2 ** k for k in range(ring.KICK_TRIES)]

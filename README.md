@@ -133,7 +133,7 @@ The fault `fault_sampler_edge` (a sampler clocked on the falling reference edge,
 
 ### The crossings
 
-`make crossings` runs each block's shortest bench at the four crossings of the specification's ranges, outside CI, from `benches/crossings.toml` (`signoff sim benches/crossings.toml BENCH --corner CASE -D case=CASE`), and writes `build/crossings/results.md`. Schematic, one run of `make crossings` on the present tree:
+`make crossings` runs each block's shortest bench at the four crossings of the specification's ranges, outside CI, from `benches/crossings.toml` (`signoff sim benches/crossings.toml BENCH --corner CASE -D case=CASE`), and writes `build/crossings/results.md`. Schematic; the `dac`, `prescaler`, `droop` and `power` columns come from one run of `make crossings` at e388dd9's tree, and the `tuning` and `counting` columns from `python3 benches/crossings.py --bench tuning counting` on the present tree.
 
 | Case | Process, supply, temperature, passives | `dac_ripple_lsb` | `dac_tau_ns` | `prescaler_recovery` | band 31 top (GHz) | `droop_stretch_2g`, `_4g` (%) | `analog_power` (mW) |
 |---|---|---|---|---|---|---|---|
@@ -142,7 +142,14 @@ The fault `fault_sampler_edge` (a sampler clocked on the falling reference edge,
 | slow_passives_low | ss, 0.665 V, 125 C, x0.85 | 0.628 | 8.32 | 5 | 4.726 | 10.53, 9.77 | 0.317 |
 | fast_passives_high | ff, 0.735 V, -40 C, x1.15 | 0.616 | 11.15 | 5 | 8.453 | 9.62, 9.16 | 0.727 |
 
-Every row bound at every corner is met at the crossings. `dac_tau_ns` exceeds 10 ns where the passives are 15% high; that row is bound at tt only, and the model takes each corner's own time constant. The worst DNL was -0.141 LSB (fast_hot_low). At slow_cold the 2.0 GHz search lands at band 22, fine 59.5. The `tuning` and `counting` benches were not run at the crossings, which stands on `signoff/pending`.
+| Case | `freq_min` (GHz) | `freq_max` (GHz) | `band_overlap` (%) | `fine_gain_ratio` | `counting_misses` (windows) | CPU, tuning and counting |
+|---|---|---|---|---|---|---|
+| slow_cold | 0.752 | 5.152 | 46.5 | 1.20 | 0 (5) | 273 s, 429 s |
+| fast_hot_low | 1.343 | 6.564 | 67.2 | 1.35 | 0 (4) | 162 s, 349 s |
+| slow_passives_low | 0.869 | 4.729 | 55.3 | 1.24 | 0 (4) | 218 s, 302 s |
+| fast_passives_high | 1.408 | 8.457 | 63.0 | 1.52 | 0 (5) | 178 s, 520 s |
+
+Every row bound at every corner is met at the crossings. `dac_tau_ns` exceeds 10 ns where the passives are 15% high; that row is bound at tt only, and the model takes each corner's own time constant. The worst DNL was -0.141 LSB (fast_hot_low). At slow_cold the 2.0 GHz search lands at band 22, fine 59.5, and the tuning bench's first run at band 0 needed twice its usual length (see the design notes).
 
 ### The loop model
 
@@ -214,7 +221,7 @@ Each fault is a patch in `tests/faults/` that the sign-off command applies to a 
 | `fault_band_compare` | a band trial keeps its bit when the count is at or above target | `logic_bench` | 5798 failures |
 | `fault_flow_hold` | the flow repairs the slow corner only | `hold_slack_fast` | +8.5 ps, not caught (by hand on a copy); on `signoff/pending` with no entry |
 
-The first three figures come from `signoff run signoff/peptileclock.toml --only faults` on the present tree, whose patched runs each failed their row; we stopped its clean pass, which reruns every row on one core, so that run gave no verdict of its own.
+The first three figures come from CI's run at babf906, whose fault check caught all three (`faults`, 3 of 3 items passed, 925 s).
 
 ### Area
 
@@ -242,7 +249,7 @@ Each bench's own count (ngspice's analysis time and the process's children) in t
 | faults (bench runs on patched copies) | | | | `fault_dac_tap_order` reruns `model`: 397, 430 and 406 s; `fault_sampler_edge` reruns `counting` (253 s at tt); `fault_band_compare` reruns `logic` (18 s) |
 | pytest (`make test`) | 94 s | | | ring, model and logic cases |
 
-With the flow (21 CPU-minutes) and the faults (about 36 CPU-minutes), CI comes to about 183 CPU-minutes, under the 200 that a 2-core machine can finish within its 120-minute limit. CI's run at e388dd9 had no faults and no flow, so their share of CI's wall time is not measured here.
+With the flow (21 CPU-minutes) and the faults (about 36 CPU-minutes), CI comes to about 183 CPU-minutes, under the 200 that a 2-core machine can finish within its 120-minute limit. CI at babf906, the first with the flow and the faults, ended with SIGNOFF PASS in 51 minutes on 8 cores, while our crossings runs shared the machine: the rows took 33 minutes and the faults 15 more, since the faults rerun their rows only after the spec check, two cores each, and the DAC fault's three `model` runs take two rounds. That is over the 30 minutes aimed at.
 
 ## Setting up and running
 

@@ -104,6 +104,7 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **A 1 fC kick departed 5% from linear** on halving; 0.5 fC kicks agree with 0.25 fC within 2.8 to 4.1%.
 - **The count check's window was widened by the measured sampler delay**, so a sampler clocked on the falling reference edge (about 2 ns late) moved the window with it and hid part of the fault. The widening is capped at 100 ps (`loop.LATE_LIMIT_S`).
 - **The `counting` run costs 609 CPU-seconds at ff**, over the 3 minutes aimed at. 84% of the transistor time is matrix load. `trtol=1` had no effect on the whole deck; `chgtol=1e-17` cost 1.6 times as much; `chgtol=1e-15` with a 2 ps step limit was 21% cheaper at tt, but has not been tried at the other corners and is not applied.
+- **The tuning bench stopped at the slow-cold crossing** (ss, 0.665 V, -40 C): its first run at band 0, code 0 lasts 4 ns, and the ring at 0.75 GHz gave only 2 rising edges in it. A run with fewer than 3 edges is now doubled, up to three times.
 - **The DAC's loaded time constant exceeds 10 ns where the passives are 15% high** (11.5 ns at slow-cold, 11.2 ns at fast, high passives), since the time constant scales with R C (8.7 ns x 1.15 squared). The row is bound at tt only; the model takes each corner's own figure.
 
 ## Logic flow
