@@ -33,9 +33,19 @@ flow:
 crossings: netlist cosim shim spiceinit
 	$(PYTHON) benches/crossings.py
 
+# SIGN-OFF
+# signoff gives each fault an equal share of its cores, and a fault reruns its row at three corners:
+# eight cores make two a fault, so the third corner would wait a whole round. From eight cores up
+# signoff gets at least nine. The tests run beside the sign-off and print when they end.
+CORES := $(shell nproc)
+SIGNOFF_JOBS := $(shell if [ $(CORES) -ge 8 ] && [ $(CORES) -lt 9 ]; then echo 9; else echo $(CORES); fi)
+
 test: netlist cosim shim spiceinit
-	$(PYTHON) -m pytest -q tests
-	signoff run signoff/peptileclock.toml
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	signoff run -j $(SIGNOFF_JOBS) signoff/peptileclock.toml; verdict=$$?; \
+	wait $$tests; passed=$$?; \
+	echo "== pytest"; cat build/pytest.log; \
+	[ $$verdict -eq 0 ] && [ $$passed -eq 0 ]
 
 netlist: $(NETLISTS)
 

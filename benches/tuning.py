@@ -5,6 +5,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -146,28 +148,33 @@ def failures(curves):
 
 
 def tuning_figures(reads):
-    """The bench's four figures from reads at every code of CODES over any set of bands.
+    """The bench's figures from reads at every code of CODES over any set of bands.
 
     Overlap covers every pair of neighbouring bands that was read, and the range ends only appear when
-    band 0 code 0 and band 31 code 63 were read."""
+    band 0 code 0 and band 31 code 63 were read. Where frequency does not rise with code, a band's
+    gain ratio or a pair's overlap has no value, and the worst of them is left as None."""
     bands = sorted({band for band, _ in reads})
     missing = [(band, code) for band in bands for code in CODES if (band, code) not in reads]
     if missing:
         raise BenchError(f"{len(missing)} points were not read, the first at band {missing[0][0]} code {missing[0][1]}")
     curves = {band: [reads[band, code].hertz for code in CODES] for band in bands}
     inner = slice(1, 1 + len(GAIN_CODES))
-    ratios = {band: measure.gain_ratio(GAIN_CODES, curves[band][inner]) for band in bands}
     pairs = [band for band in bands if band + 1 in curves]
-    overlaps = {band: measure.band_overlaps([curves[band][0], curves[band + 1][0]],
-                                            [curves[band][-1], curves[band + 1][-1]])[0] for band in pairs}
     found = {"fmin_ghz": reads[0, ENDS[0]].hertz / 1e9 if (0, ENDS[0]) in reads else None,
              "fmax_ghz": reads[BANDS - 1, ENDS[1]].hertz / 1e9 if (BANDS - 1, ENDS[1]) in reads else None,
-             "overlap_min_pct": None, "overlap_pair": None, "failures": failures(curves)}
-    if pairs:
-        index, overlap = measure.worst([overlaps[band] for band in pairs])
+             "overlap_min_pct": None, "overlap_pair": None, "gain_ratio_max": None, "gain_band": None,
+             "failures": failures(curves)}
+    rising = {band for band in bands if np.all(measure.segment_gains(GAIN_CODES, curves[band][inner]) > 0)}
+    spanned = {band for band in bands if curves[band][-1] > curves[band][0]}
+    if pairs and all(band in spanned and band + 1 in spanned for band in pairs):
+        overlaps = [measure.band_overlaps([curves[band][0], curves[band + 1][0]],
+                                          [curves[band][-1], curves[band + 1][-1]])[0] for band in pairs]
+        index, overlap = measure.worst(overlaps)
         found.update(overlap_min_pct=100 * overlap, overlap_pair=pairs[index])
-    index, ratio = measure.worst([ratios[band] for band in bands], largest=True)
-    found.update(gain_ratio_max=ratio, gain_band=bands[index])
+    if rising == set(bands):
+        index, ratio = measure.worst([measure.gain_ratio(GAIN_CODES, curves[band][inner]) for band in bands],
+                                     largest=True)
+        found.update(gain_ratio_max=ratio, gain_band=bands[index])
     return found
 
 
@@ -245,24 +252,36 @@ def main():
         print(f"band {band:2d}: " + " ".join(f"{code}:{hertz / 1e9:.5f}" for code, hertz in zip(CODES, curves[band])))
 
     # FIGURES
+    # A curve that does not rise is a figure of its own, so the range ends still print and the
+    # exit status keeps its meaning of a failed simulation.
     found = tuning_figures(reads)
-    band = found["gain_band"]
-    gains = measure.segment_gains(GAIN_CODES, curves[band][1:1 + len(GAIN_CODES)])
-    print(f"least overlap at bands {found['overlap_pair']}/{found['overlap_pair'] + 1}; worst gain ratio at band {band}, "
-          f"segments {'/'.join(f'{a}-{b}' for a, b in zip(GAIN_CODES, GAIN_CODES[1:]))}, "
-          f"MHz a code " + " ".join(f"{gain / 1e6:.3f}" for gain in gains))
     total = measure.cpu_seconds()
+    if found["overlap_pair"] is not None:
+        print(f"least overlap at bands {found['overlap_pair']}/{found['overlap_pair'] + 1}")
+    if found["gain_band"] is not None:
+        band = found["gain_band"]
+        gains = measure.segment_gains(GAIN_CODES, curves[band][1:1 + len(GAIN_CODES)])
+        print(f"worst gain ratio at band {band}, segments "
+              f"{'/'.join(f'{a}-{b}' for a, b in zip(GAIN_CODES, GAIN_CODES[1:]))}, "
+              f"MHz a code " + " ".join(f"{gain / 1e6:.3f}" for gain in gains))
     print(f"chains: {len(reads)} points, {total - ends_cpu:.1f} s CPU")
+    for line in found["failures"]:
+        print(f"FAIL {line}")
     print(f"fmin_ghz = {fmin.hertz / 1e9:.4f}")
     print(f"fmax_ghz = {fmax.hertz / 1e9:.4f}")
-    print(f"overlap_min_pct = {found['overlap_min_pct']:.2f}")
-    print(f"gain_ratio_max = {found['gain_ratio_max']:.4f}")
+    if found["overlap_min_pct"] is None:
+        print("overlap: no figure, a band's frequency does not rise from code 0 to code 63")
+    else:
+        print(f"overlap_min_pct = {found['overlap_min_pct']:.2f}")
+    if found["gain_ratio_max"] is None:
+        print("gain ratio: no figure, a band's fine gain is not positive over codes 6 to 57")
+    else:
+        print(f"gain_ratio_max = {found['gain_ratio_max']:.4f}")
+    print(f"non_rising_points = {len(found['failures'])}")
     print(f"cpu_s = {total:.1f}")
     if args.check:
         check(run, reads, wire)
-    for line in found["failures"]:
-        print(f"FAIL {line}")
-    return 1 if found["failures"] else 0
+    return 0
 
 
 if __name__ == "__main__":

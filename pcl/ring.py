@@ -19,6 +19,11 @@ KICK_TRIES = 3
 SHAPE_CYCLES = 3
 HOP_CYCLES = 6
 HOP_MARGIN = 1.15  # a hop may land this much slower
+DONOR_SHAPE_CYCLES = 2
+DONOR_TAIL = 0.3
+DONOR_RETRIES = 2
+BAND_STEP = 1.06  # mean frequency step from one band to the next
+CODE_STEP = 1.0025  # mean frequency step from one fine code to the next
 STEPS_PER_CYCLE = 60
 SEARCH_CODE = 32
 SEARCH_STEPS = 4
@@ -346,12 +351,22 @@ def hop(run, donor, band, code, *, cycles=HOP_CYCLES, name=None, slower=HOP_MARG
     return finish(run, band, code, wire, time, columns, log, rises, clock)
 
 
-def settled(run, band, code, *, wire=1, steps=STEPS_PER_CYCLE):
-    """Settled read: a short kick from rest for the waveform, then two centred hops."""
-    key = (str(Path(run.folder).resolve()), str(run.header), band, code, wire, steps)
+def settled(run, band, code, *, wire=1, steps=STEPS_PER_CYCLE, donor=None):
+    """Settled read: a short run for the waveform, then a centred hop of HOP_CYCLES.
+
+    Without a donor the waveform comes from a short kick from rest and a centred hop; with one it
+    comes from a centred hop off the donor, an earlier read of the same run at other codes."""
+    if donor is not None and donor.wire != wire:
+        raise ValueError(f"a donor read at wire {donor.wire:g} cannot start a read at wire {wire:g}")
+
+    # The cache holds reads started from a donor as well as from rest, both settled reads of their codes.
+    key = (str(Path(run.folder).resolve()), str(run.header), run.corner, band, code, wire, steps)
     if key not in _settled:
-        first = kick(run, band, code, wire=wire)
-        shaped = hop(run, first, band, code, cycles=SHAPE_CYCLES, name=f"shape_b{band}_c{code}_w{wire:g}")
+        if donor is None:
+            first = kick(run, band, code, wire=wire)
+            shaped = hop(run, first, band, code, cycles=SHAPE_CYCLES, name=f"shape_b{band}_c{code}_w{wire:g}")
+        else:
+            shaped = donor_shape(run, donor, band, code)
         _settled[key] = hop(run, shaped, band, code, steps=steps, name=f"settled_b{band}_c{code}_w{wire:g}_s{steps}")
         run.runs.append((band, code, _settled[key].hertz))
     return _settled[key]
@@ -360,9 +375,50 @@ def settled(run, band, code, *, wire=1, steps=STEPS_PER_CYCLE):
 _settled = {}
 
 
-def frequency(run, band, code, *, wire=1):
+def earlier_reads(run, *, wire=1):
+    """Every settled read so far of this run's folder, corner and wire."""
+    here = (str(Path(run.folder).resolve()), str(run.header), run.corner)
+    return [read for key, read in list(_settled.items()) if key[:3] == here and key[5] == wire]
+
+
+def nearest(reads, band, code):
+    """The read closest in band, then in code; a tie goes to the lower band, then the lower code."""
+    check_codes(band, code)
+    reads = list(reads)
+    if not reads:
+        raise ValueError(f"no earlier read to start band {band} code {code} from")
+    return min(reads, key=lambda read: (abs(read.band - band), abs(read.code - code), read.band, read.code))
+
+
+def expected_hertz(donor, band, code):
+    """The donor's frequency moved by a typical step for each band and fine code between them."""
+    check_codes(band, code)
+    check_codes(donor.band, donor.code)
+    if not donor.hertz > 0:
+        raise ValueError(f"a donor read at {donor.hertz!r} Hz gives no period")
+    return donor.hertz * BAND_STEP ** (band - donor.band) * CODE_STEP ** (code - donor.code)
+
+
+def donor_shape(run, donor, band, code):
+    """A short centred hop from a donor read at other codes, whose end state starts the settled hop.
+
+    The period comes from a typical band and code step, which a jump of several bands misses by a few
+    percent (7% from band 24 to 28 at tt), so a run too short for its cycles is run again longer."""
+    hertz = expected_hertz(donor, band, code)
+    name = f"shape_b{band}_c{code}_w{donor.wire:g}_from_b{donor.band}_c{donor.code}"
+    for attempt in range(DONOR_RETRIES + 1):
+        try:
+            return hop(run, donor, band, code, cycles=DONOR_SHAPE_CYCLES, lead=0, tail=DONOR_TAIL, period=1 / hertz,
+                       slower=HOP_MARGIN * 1.5 ** attempt, bank_guess=True,
+                       name=name if attempt == 0 else f"{name}_r{attempt}")
+        except measure.MeasureError as error:
+            if "cycles after the first" not in str(error) or attempt == DONOR_RETRIES:
+                raise
+
+
+def frequency(run, band, code, *, wire=1, donor=None):
     """Settled mean frequency in Hz."""
-    return settled(run, band, code, wire=wire).hertz
+    return settled(run, band, code, wire=wire, donor=donor).hertz
 
 
 def running_averages(run, band, code):
@@ -375,11 +431,13 @@ def running_averages(run, band, code):
 def search(run, target_hz):
     """Band by the logic's own rule, then the fine code by interpolation between whole codes.
 
-    A trial at fine 32 keeps its bit when the ring is at or below target, MSB first."""
+    A trial at fine 32 keeps its bit when the ring is at or below target, MSB first. The first trial
+    starts from rest and every later one from the nearest earlier read of the run."""
     band = 0
     for bit in reversed(range(5)):
         trial = band | (1 << bit)
-        if frequency(run, trial, SEARCH_CODE) <= target_hz:
+        donor = nearest(earlier_reads(run), trial, SEARCH_CODE) if bit < 4 else None
+        if frequency(run, trial, SEARCH_CODE, donor=donor) <= target_hz:
             band = trial
     measured = dict(zip((0, 63), parallel(run, band, (0, 63))))
     if measured[63] <= measured[0]:
@@ -404,5 +462,8 @@ def search(run, target_hz):
 
 
 def parallel(run, band, codes):
+    """Frequencies at several codes of one band, each started from the nearest read before any of them."""
+    reads = earlier_reads(run)
+    donors = [nearest(reads, band, code) for code in codes]
     with ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(lambda code: frequency(run, band, code), codes))
+        return list(pool.map(lambda code, donor: frequency(run, band, code, donor=donor), codes, donors))

@@ -84,26 +84,187 @@ def fake_ring(band, code):
     return 1.1e9 + 0.1e9 * band + 2.0e6 * code + 8e3 * code * code
 
 
-def test_search_follows_the_band_rule(tmp_path, monkeypatch):
-    asked = []
+def fake_reads(monkeypatch):
+    """ring.frequency replaced by fake_ring; returns the (band, code, donor) of every trial."""
+    asked, reads = [], []
 
-    def frequency(run, band, code, wire=1):
-        asked.append((band, code))
-        return fake_ring(band, code)
+    def frequency(run, band, code, wire=1, donor=None):
+        asked.append((band, code, donor and (donor.band, donor.code)))
+        reads.append(ring.Read(band, code, fake_ring(band, code), {}, {}, 1.0))
+        return reads[-1].hertz
 
     monkeypatch.setattr(ring, "frequency", frequency)
+    monkeypatch.setattr(ring, "earlier_reads", lambda run, wire=1: list(reads))
+    return asked
+
+
+def test_search_follows_the_band_rule(tmp_path, monkeypatch):
+    asked = fake_reads(monkeypatch)
     target = fake_ring(19, 40.3)
     band, fine, per_code = ring.search(paper_run(tmp_path), target)
     assert band == 19
-    assert [point for point in asked[:5]] == [(16, 32), (24, 32), (20, 32), (18, 32), (19, 32)]
+    assert [(band, code) for band, code, _ in asked[:5]] == [(16, 32), (24, 32), (20, 32), (18, 32), (19, 32)]
     assert fine == pytest.approx(40.3, abs=0.01)
     assert per_code == pytest.approx(fake_ring(19, 41) - fake_ring(19, 40))
 
 
+def test_search_starts_each_later_trial_from_the_nearest_read(tmp_path, monkeypatch):
+    asked = fake_reads(monkeypatch)
+    ring.search(paper_run(tmp_path), fake_ring(19, 40.3))
+    assert asked[:7] == [(16, 32, None), (24, 32, (16, 32)), (20, 32, (16, 32)), (18, 32, (16, 32)),
+                         (19, 32, (18, 32)), (19, 0, (19, 32)), (19, 63, (19, 32))]
+    assert all(donor is not None for _, _, donor in asked[1:])
+
+
 def test_search_refuses_an_unreachable_target(tmp_path, monkeypatch):
-    monkeypatch.setattr(ring, "frequency", lambda run, band, code, wire=1: fake_ring(band, code))
+    fake_reads(monkeypatch)
     with pytest.raises(RuntimeError, match="misses the target"):
         ring.search(paper_run(tmp_path), fake_ring(31, 63) * 1.05)
+
+
+# DONORS
+
+def test_nearest_takes_the_closest_band_before_the_closest_code():
+    near_band, near_code = donor(18, 0), donor(14, 31)
+    for reads in ([near_band, near_code], [near_code, near_band]):
+        assert ring.nearest(reads, 17, 32) is near_band
+    same_band = [donor(17, 60), donor(17, 40)]
+    for reads in (same_band, same_band[::-1]):
+        assert ring.nearest(reads, 17, 32).code == 40
+
+
+def test_nearest_breaks_a_tie_the_same_way_in_either_order():
+    below, above = donor(16, 32), donor(20, 32)
+    for reads in ([below, above], [above, below]):
+        assert ring.nearest(reads, 18, 32) is below
+    lower, higher = donor(18, 30), donor(18, 34)
+    for reads in ([lower, higher], [higher, lower]):
+        assert ring.nearest(reads, 18, 32) is lower
+
+
+@pytest.mark.parametrize("reads, band, code", [([], 16, 32), ([donor(16, 32)], 32, 0), ([donor(16, 32)], 3, 64)])
+def test_nearest_refuses_no_reads_and_bad_codes(reads, band, code):
+    with pytest.raises(ValueError):
+        ring.nearest(reads, band, code)
+
+
+def test_expected_hertz_steps_by_band_and_code():
+    start = donor(16, 32)
+    assert ring.expected_hertz(start, 16, 32) == pytest.approx(2e9)
+    assert ring.expected_hertz(start, 24, 32) == pytest.approx(2e9 * ring.BAND_STEP ** 8)
+    assert ring.expected_hertz(start, 8, 32) == pytest.approx(2e9 / ring.BAND_STEP ** 8)
+    assert ring.expected_hertz(start, 16, 0) == pytest.approx(2e9 / ring.CODE_STEP ** 32)
+    assert ring.expected_hertz(start, 17, 33) == pytest.approx(2e9 * ring.BAND_STEP * ring.CODE_STEP)
+    assert 1.5 < ring.expected_hertz(start, 24, 32) / 2e9 < 1.7
+
+
+@pytest.mark.parametrize("hertz, band, code", [(0.0, 16, 32), (float("nan"), 16, 32), (2e9, 16, 64), (2e9, -1, 0)])
+def test_expected_hertz_refuses_bad_input(hertz, band, code):
+    start = donor(16, 32)
+    start.hertz = hertz
+    with pytest.raises(ValueError):
+        ring.expected_hertz(start, band, code)
+
+
+def test_earlier_reads_keep_to_the_run_corner_and_wire(tmp_path, monkeypatch):
+    run = paper_run(tmp_path)
+    here = (str(tmp_path.resolve()), "header.spice")
+    other = tmp_path / "other"
+    cache = {(*here, "tt", 16, 32, 1, 60): donor(16, 32),
+             (*here, "tt", 20, 32, 1, 120): donor(20, 32),
+             (*here, "tt", 24, 32, 2, 60): donor(24, 32),
+             (*here, "ss", 8, 32, 1, 60): donor(8, 32),
+             (str(other.resolve()), "header.spice", "tt", 4, 32, 1, 60): donor(4, 32)}
+    monkeypatch.setattr(ring, "_settled", cache)
+    assert sorted(read.band for read in ring.earlier_reads(run)) == [16, 20]
+    assert [read.band for read in ring.earlier_reads(run, wire=2)] == [24]
+
+
+# DONOR STARTS
+
+def test_donor_shape_runs_again_longer_when_too_short(tmp_path, monkeypatch):
+    asked = []
+
+    def hop(run, start, band, code, **options):
+        asked.append(options)
+        if len(asked) < 3:
+            raise ring.measure.MeasureError(f"{options['name']}: 1 cycles after the first, 2 needed")
+        return "shaped"
+
+    monkeypatch.setattr(ring, "hop", hop)
+    assert ring.donor_shape(paper_run(tmp_path), donor(16, 32), 24, 32) == "shaped"
+    assert [options["slower"] for options in asked] == pytest.approx([ring.HOP_MARGIN * 1.5 ** k for k in range(3)])
+    assert asked[0]["period"] == pytest.approx(1 / (2e9 * ring.BAND_STEP ** 8))
+    assert all(options["bank_guess"] for options in asked)
+    assert len({options["name"] for options in asked}) == 3
+
+
+def test_donor_shape_gives_up_after_its_retries(tmp_path, monkeypatch):
+    def hop(run, start, band, code, **options):
+        raise ring.measure.MeasureError("0 cycles after the first, 2 needed")
+
+    monkeypatch.setattr(ring, "hop", hop)
+    with pytest.raises(ring.measure.MeasureError, match="cycles after the first"):
+        ring.donor_shape(paper_run(tmp_path), donor(16, 32), 24, 32)
+
+
+def test_donor_shape_passes_other_failures_at_once(tmp_path, monkeypatch):
+    asked = []
+
+    def hop(run, start, band, code, **options):
+        asked.append(options)
+        raise ring.measure.MeasureError("ngspice printed no total analysis time")
+
+    monkeypatch.setattr(ring, "hop", hop)
+    with pytest.raises(ring.measure.MeasureError, match="analysis time"):
+        ring.donor_shape(paper_run(tmp_path), donor(16, 32), 24, 32)
+    assert len(asked) == 1
+
+
+def fake_starts(monkeypatch):
+    """kick, donor_shape and hop replaced; returns the starts asked for."""
+    asked = []
+
+    def kick(run, band, code, wire=1):
+        asked.append("kick")
+        return donor(band, code)
+
+    def donor_shape(run, start, band, code):
+        asked.append(("donor", start.band, start.code))
+        return donor(band, code)
+
+    def hop(run, start, band, code, **options):
+        asked.append("hop")
+        return ring.Read(band, code, 1e9 + band, {}, {}, 1.0)
+
+    monkeypatch.setattr(ring, "_settled", {})
+    monkeypatch.setattr(ring, "kick", kick)
+    monkeypatch.setattr(ring, "donor_shape", donor_shape)
+    monkeypatch.setattr(ring, "hop", hop)
+    return asked
+
+
+def test_settled_starts_from_rest_without_a_donor(tmp_path, monkeypatch):
+    asked = fake_starts(monkeypatch)
+    ring.settled(paper_run(tmp_path), 16, 32)
+    assert asked == ["kick", "hop", "hop"]
+
+
+def test_settled_starts_from_a_donor_and_caches_the_read(tmp_path, monkeypatch):
+    asked = fake_starts(monkeypatch)
+    run = paper_run(tmp_path)
+    read = ring.settled(run, 24, 32, donor=donor(16, 32))
+    assert asked == [("donor", 16, 32), "hop"]
+    assert ring.settled(run, 24, 32) is read and len(asked) == 2
+    assert run.runs == [(24, 32, read.hertz)]
+
+
+def test_settled_refuses_a_donor_at_another_wire(tmp_path, monkeypatch):
+    fake_starts(monkeypatch)
+    start = donor(16, 32)
+    start.wire = 2
+    with pytest.raises(ValueError, match="wire"):
+        ring.settled(paper_run(tmp_path), 24, 32, donor=start)
 
 
 # TRANSISTOR RUNS

@@ -180,6 +180,33 @@ def test_tuning_figures_of_some_bands():
         bench.tuning_figures(reads)
 
 
+def test_tuning_figures_of_a_reversed_fine_control():
+    curves = made_up_table()
+    curves[9] = curves[9][::-1]
+    found = bench.tuning_figures(reads_of(curves))
+    assert found["gain_ratio_max"] is None and found["gain_band"] is None
+    assert found["overlap_min_pct"] is None and found["overlap_pair"] is None
+    assert found["fmin_ghz"] == pytest.approx(curves[0][0] / 1e9)
+    assert found["fmax_ghz"] == pytest.approx(curves[31][-1] / 1e9)
+    assert sum(line.startswith("band 9:") for line in found["failures"]) == len(bench.CODES) - 1
+
+
+def test_tuning_figures_keep_ratio_and_overlap_for_a_dip_outside_the_gain_codes():
+    for band, index, other in ((5, 1, 0), (26, -1, -2)):
+        curves = made_up_table()
+        curves[band][index] = curves[band][other] * (0.999 if index > 0 else 0.9999)
+        found = bench.tuning_figures(reads_of(curves))
+        assert len(found["failures"]) == 1 and f"band {band}:" in found["failures"][0]
+        assert found["gain_ratio_max"] is not None and found["overlap_min_pct"] is not None
+
+
+def test_tuning_figures_leave_overlap_out_for_a_band_that_does_not_span():
+    curves = made_up_table()
+    curves[12][-1] = curves[12][0]
+    found = bench.tuning_figures(reads_of(curves))
+    assert found["overlap_min_pct"] is None and found["gain_ratio_max"] is not None
+
+
 def test_read_bands_refuses_bad_bands(tmp_path):
     run = loop.Setup("tt", 0.7, tmp_path, Path("header.spice"), Path("cells.spice"))
     for bands in ([], [32], [-1, 3], [2.5]):

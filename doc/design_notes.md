@@ -48,6 +48,7 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **A wide lvt tree gave -0.30 LSB DNL at ss**, through leakage in the root, whose off half always sits 32 LSB away. The root transmission gates are rvt with 32 fins, and the worst DNL is -0.107 LSB.
 - **A 400 Ohm string drew 24.8 uW at ff**, over the DAC's 20 uW. 500 Ohm with 720 fF gives the same time constant within budget.
 - **`v_offa` dipped 3.7 mV at tt and 7.2 mV at ss after a cold ring start**, and was still 3.2 mV off after 20 ns. The divider is now 0.8k, 44k and 11.2k (8.75 uW at tt, 11.35 uW at ff) with 1 pF on `v_offa` and 0.5 pF on `v_offb`. The dip is 1.0 mV at tt and 1.9 mV at ss. It is back within 0.5 mV after 21 ns at tt and 40 ns at ss, because its tail follows the fine-array gates relaxing through their 50 kOhm feed (about 6 ns). Halving the feed raised the ring by 0.85% and sped up neither node, so the feed stays and the 20 ns settling stands on the pending list.
+- **`v_offa` still took 38 ns at ss to come back within 0.5 mV after a cold ring start** (`benches/offset.py` at the 4.0 GHz codes: 19.2 ns tt, 37.9 ns ss, 1.4 ns ff; dips 0.91, 1.81 and 0.10 mV). Holding `v_fine` changed nothing: the ring's start draws a fixed charge from `v_offa` through the gate feeds (2.4 fC at tt, 5.2 fC at ss) over 10 to 20 ns, so the tail is 14 to 17 ns rather than the node's own 9 ns. Within the 10 uW budget the resistances can fall by only 12.5%. More capacitance on `v_offa` lowers the dip but lengthens the tail: 2 and 4 pF left ss outside 0.5 mV for about 45 ns, and only 8 pF holds it inside (0.39 mV at ss, the ring moved by 2 kHz at tt, band 27, code 42), at 2.6 times the analog area estimate and a `v_offa` that follows `vtile` eight times more slowly. We keep 1 pF, and the 20 ns settling stays on the pending list.
 - **The old tuning reads were high.** An ideal-source read at 2 to 6 ns against a settled read with the transistor DAC (band 27, code 42) was +0.73% at tt, +0.65% at ss and +0.71% at ff with the first DAC and divider, and +0.44%, +0.47% and +0.33% with the new ones. Every ring figure now comes from the transistor DAC.
 
 ## Ring deck and tuning
@@ -122,3 +123,5 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **A reversed DAC string made every bench that sees it stop with an error** (the `model` bench on the loaded DAC step, `tuning` on a fine gain that is not positive, `dac` on the same step), which is no catch. With the taps reversed the fine curve rises from code 0 to 10 and then falls to code 63 (band 16, tt: 55.5 ps of period shortening at code 10, 1.7 ps at code 63), and the loaded step 32 to 48 settles as 8.8 ns plus a 59 ns tail carrying 41% of it, since the DAC's split tree (NMOS below half supply, PMOS above) depends on the tap order. The model now fits a fine curve that falls, reruns an unsettled DAC step over 160 ns and accepts two poles where one misses by over 5%, and the `model` bench prints a cold start that never locks at the run's length (4000 ns) and leaves out what needs lock.
 - **`pcl_ctrl`'s gain step clamps a fine span of 3 counts or less, negative ones included, to the largest gain word (756)** instead of flagging it. With the fine gain reversed the loop hunts in `fine_short` with `lock`, `lol` and `cal_fail` low (0 of 1921 unlocked cold starts at tt raised `cal_fail`), and lock rose on 143 of 2064 starts at tt. We have not changed the logic for this; a span that is not positive could set `cal_fail`.
 - **signoff's fault items are rows, not corners**, so each fault reruns its row at every corner: the DAC fault costs about 1230 CPU-seconds (the `model` bench three times) and the sampler fault about 850.
+- **CI took 44 minutes on 8 cores and about 204 CPU-minutes** (at 2485768): the rows ran in the order of the configuration, so the `loop` runs (15 to 19 CPU-minutes each) started six minutes in; the faults ran only after the rows, and signoff gives each fault 8 // 3 = 2 cores, so the DAC fault's three `model` runs (1331 CPU-seconds) and the sampler fault's three `counting` runs took two rounds each (14 and 11 minutes). The benches now start dearest first, `make test` gives signoff nine cores on an 8-core machine so that each fault runs its three corners at once, and the tests run beside the sign-off.
+- **The tuning bench stopped with an error on a fine curve that does not rise**, so the reversed DAC could not be caught by the tuning rows. A curve that does not rise is now a figure of its own (`non_rising_points`, our rows `tuning_rising` and `tuning_rising_wire2`, at most 0), the range ends always print, and a band's gain ratio or a pair's overlap is left out where it has no value. With the taps reversed the ss bench gives `fmax_ghz` 3.373, `overlap_min_pct` -1564 and 160 points that do not rise (247 CPU-seconds, a copy with the patch applied by hand), so the DAC fault now fails `band_overlap` through the `tuning` bench, at about half the CPU of the `model` bench.
