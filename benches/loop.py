@@ -3,6 +3,8 @@ import argparse
 import csv
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -22,11 +24,11 @@ MODEL_PHASES = 16
 
 
 
-def corner_fit(run):
+def corner_fit(run, ring_runs=None):
     """(fit, True) from this corner's block benches, or (development fit, False) while one of
     them cannot run yet; the reason is printed."""
     try:
-        return model.fit_corner(run), True
+        return model.fit_corner(run, ring_runs=ring_runs), True
     except (model.FitError, AttributeError) as error:
         print(f"model fit: the block benches did not fit ({error})")
         return model.development_fit(run.corner), False
@@ -64,35 +66,20 @@ def write_rows(path, header, rows):
         writer.writerows(rows)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="closed loop on transistors and the model, in the two-run form")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--windows", type=int, default=WINDOWS, help="windows of the step on transistors")
-    args = parser.parse_args()
-    run = loop.setup(args.corner)
-    misses = []
-
-    # MODEL FIT
-    fit, fitted = corner_fit(run)
-    if not fitted:
-        misses.append("the model is the development fit, not fitted to this corner's block benches")
-    print(f"model fit: {fit.source or 'block benches at ' + run.corner}")
-    print(f"fit_cpu_s = {measure.cpu_seconds():.1f}")
-
+def transistor_part(run, args, misses, law):
+    """Start codes from the ring law, then the whole deck on transistors with the step at the
+    first window."""
     # START CODES
-    searched = measure.cpu_seconds()
-    n16, band, fine, per_code = start_codes(run, fit)
+    n16, band, fine, per_code = start_codes(run, law)
     gain = loop.short_gain(per_code, LOOP_GAIN)
     preset = loop.Preset(n16, band, fine, gain, step_n16=loop.step_n16(n16, fine))
     target = n16 / 16 * loop.F_REF
     expected = target - (fine - preset.code) * per_code
     averages = ring.running_averages(run, band, preset.code)
     state = ring.settled(run, band, preset.code).state
-    searched = measure.cpu_seconds() - searched
     print(f"start: N16 = {n16}, band {band}, fine {preset.fine_word / 256:.4f} (DAC code {preset.code}), "
           f"gain word {gain}, step to N16 = {preset.step_n16}")
     print(f"trim frequency at DAC code {preset.code}: {expected / 1e9:.5f} GHz")
-    print(f"start_cpu_s = {searched:.1f}")
 
     # TRANSISTOR RUN
     # Every analog block as transistors and pcl_ctrl in d_cosim, in lock with hold_short set;
@@ -140,6 +127,40 @@ def main():
     misses += [f"window at {window.close_s * 1e9:.2f} ns left band {band} or codes {loop.FINE_LOW} to "
                f"{loop.FINE_HIGH} (band {window.band}, fine {window.fine:.2f})" for window in windows
                if window.band != band or not loop.FINE_LOW <= window.fine <= loop.FINE_HIGH]
+
+    return windows, preset, band, gain, n16, fine
+
+
+def main():
+    parser = argparse.ArgumentParser(description="closed loop on transistors and the model, in the two-run form")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--windows", type=int, default=WINDOWS, help="windows of the step on transistors")
+    args = parser.parse_args()
+    run = loop.setup(args.corner)
+    misses = []
+
+    # MODEL FIT BESIDE THE TRANSISTOR RUN
+    # The ring law from the fit's ring runs chooses the start codes. The fit's other block runs
+    # then take a core of their own while the start codes are searched and the transistor run
+    # goes on, which shortens the bench by their time. The fit works in a folder of its own, so
+    # the search never starts from one of its reads and gives the same codes however the two
+    # threads interleave.
+    fitting_run = replace(run, folder=run.folder / "fit")
+    try:
+        ring_runs = model.measure_ring(fitting_run)
+        law = model.ring_law_fit(fitting_run, ring_runs[0])
+    except model.FitError as error:
+        print(f"model fit: the ring runs did not fit ({error})")
+        ring_runs, law = None, model.development_fit(run.corner)
+    with ThreadPoolExecutor(1) as pool:
+        fitting = pool.submit(corner_fit, fitting_run, ring_runs)
+        try:
+            windows, preset, band, gain, n16, fine = transistor_part(run, args, misses, law)
+        finally:
+            fit, fitted = fitting.result()
+    if not fitted:
+        misses.append("the model is the development fit, not fitted to this corner's block benches")
+    print(f"model fit: {fit.source or 'block benches at ' + run.corner}")
 
     # STEP AGREEMENT
     start = preset.fine_word / 256

@@ -21,61 +21,61 @@ First review
      - blocks lock
      - B is A copied on the falling edge of ``div_clk``. P = 8B + s for s = 2 to 5, 8A + s for s = 0 and 1, 8A + s - 8 for s = 6 and 7.
      - ``logic`` bench: every window count against the true count at N = 9, 9 1/8, 10 11/16 and 15 7/16; the ``loop`` bench's transistor run checks every window count against the ring's own edges
-     - closed: ``logic`` 0 failures and ``loop`` 0 count misses at every corner (CI run at e388dd9)
+     - closed: ``logic`` 0 failures and ``loop`` 0 count misses at every corner (CI run at ee71de1)
    * - 2
      - Non-inverting code buffers made band 0 the fastest, so the MSB-first search kept every bit and ended at band 31 (1.49 GHz) for N = 12.
      - blocks lock
      - Both codes raise the frequency. A bank switch is on when its bit is 0, through a kit inverter, and reset starts at band 0.
      - ``tuning`` at every corner: the bench fails unless frequency rises with band and with fine code over every band
-     - closed: ``tuning`` met at every corner (CI run at e388dd9)
+     - closed: ``tuning`` met at every corner (CI run at ee71de1)
    * - 3
      - A 4-cycle trial resolves 62.5 MHz, more than a band step near 2 GHz, so the search can drop a needed bit and ``cal_fail`` sets for a reachable target (N = 8 7/16 failed 65% of cold starts).
      - blocks cold start
      - The last two trials use 16-cycle windows. At a fine rail with the error pushing outward the band steps by one. ``cal_fail`` only at band 0 or 31.
      - ``model``: cold start over all 129 targets from 16 start phases at each corner; ``logic``: cold starts on the typical table
-     - closed: ``cold_start`` 1128 to 1256 ns (CI run at e388dd9)
+     - closed: ``cold_start`` 1128 to 1256 ns (CI run at ee71de1)
    * - 4
      - The 4-flop Johnson counter has a second closed cycle of 8 states, entered at power-up and never left, giving three ``div_clk`` pulses per 8 cycles and no lock.
      - blocks lock after some power-ups
      - One gate of feedback, D0 = ~J3 (J1 + ~J2), returns every illegal state to the count within five cycles.
      - ``prescaler`` bench: all 16 start states at band 31, code 63 at every corner (``prescaler_recovery``)
-     - closed: ``prescaler_recovery`` 5 cycles at every corner (CI run at e388dd9)
+     - closed: ``prescaler_recovery`` 5 cycles at every corner (CI run at ee71de1)
    * - 5
      - Agreement on a +1/16 step in lock is about two fine codes on 64 ns windows with a time constant of 160 to 330 ns, so a sub-LSB fit error decides the row.
      - blocks ``model_agreement``
      - Agreement is taken on the short window (``hold_short``), from preset codes in lock, with a +1/2 step of N.
      - ``loop``: ``step_agreement_pct`` at each corner, on the step of one whole N that finding 21 chose
-     - closed by finding 21: ``model_agreement`` 1.8 to 6.6% (CI run at e388dd9)
+     - closed by finding 21: ``model_agreement`` 1.8 to 7.4% (``loop`` bench runs of the present tree)
    * - 6
      - A 2-cycle lock test on one long window is 1.56% at N = 8, so a slow loop could set ``lock`` and then average 0.53% over the next microsecond.
      - blocks ``freq_error``
      - ``lock`` when P(k) - P(k-64) - 64N is within 1 cycle (0.2% at N = 8).
      - ``logic`` (lock rule); ``model``: ``freq_error_pct`` over all 129 targets
-     - closed: ``freq_error`` 0.098 to 0.110% (CI run at e388dd9)
+     - closed: ``freq_error`` 0.098 to 0.110% (CI run at ee71de1)
    * - 7
      - Gains sized by K_DCO K / 2 pi ignore sampling, the DAC pole and latency, so a 5 MHz design measures 6.7 to 9.6 MHz, and the slowest loop takes 1.6 us to start at ff.
      - blocks ``loop_bw_short``, ``cold_start``
      - A ``gain`` step measures each band's gain, gains are sized on the sampled loop for about 2.5 and 0.5 MHz, and the figures are measured -3 dB points.
      - ``model``: ``bw_short_mhz``, ``bw_long_mhz`` at each corner (the first sizing measured 5.1 to 6.2 MHz, and the short gain is now 3/16 a window)
-     - closed: ``loop_bw_short`` 3.34 to 3.64 MHz, ``loop_bw_long`` 0.60 to 0.66 MHz (CI run at e388dd9)
+     - closed: ``loop_bw_short`` 3.34 to 3.64 MHz, ``loop_bw_long`` 0.60 to 0.66 MHz (CI run at ee71de1)
    * - 8
      - The band search runs bands above 4 GHz (up to about 7.5 GHz at ff), so ``div_clk`` reaches about 940 MHz while the flow timed it at 2 ns.
      - breaks the counter's timing
      - The divide-by-8 prescaler stays and the div domain is timed at the fastest band of the fast corner, about 1 ns.
      - ``prescaler`` at band 31, code 63 of every corner; ``flow``: the slack rows with ``div_clk`` timed at 894.7 ps, the ring's top at ff divided by 8
-     - closed: ``prescaler_recovery`` 5 cycles at every corner (CI run at e388dd9); setup and hold slack met at both library corners (``flow`` bench run, seed 42)
+     - closed: ``prescaler_recovery`` 5 cycles at every corner (CI run at ee71de1); setup and hold slack met at both library corners (``flow``, seed 42, CI run at ee71de1)
    * - 9
      - A transistor closed loop that settles and holds lock needs about 1.25 us, which at the plan's cost figures is 78 to 137 minutes a corner.
      - blocks ``lock_tt``, ``lock_all`` in CI
      - The two-run form at every corner unless a whole transistor run is measured under 30 minutes. Each figure names its run.
      - ``loop``: the two-run form, since the whole transistor run is estimated from measured costs at about 83 minutes a corner
-     - closed: ``lock_tt`` and ``lock_all`` 1 (CI run at e388dd9)
+     - closed: ``lock_tt`` and ``lock_all`` 1 (CI run at ee71de1 and ``loop`` bench runs of the present tree)
    * - 10
      - A tuning ramp slow against the DAC's 10 ns pole needs about 100 ns a band, three times the CPU budget, and a faster ramp ends 0.28 V short at ss.
      - costs CI time
      - Frequency is taken against the ``v_fine`` node voltage, so a short ramp serves.
      - ``tuning`` at every corner reads every band at codes 0 and 63 on the transistor DAC, with CPU recorded in the README
-     - closed: ``tuning`` 141 to 231 CPU-seconds a corner (CI run at e388dd9)
+     - closed: ``tuning`` 147 to 253 CPU-seconds a corner (CI run at ee71de1)
 
 Second reading
 --------------
@@ -95,25 +95,25 @@ Second reading
      - blocks ``freq_error`` under a lasting droop
      - In ``fine_long`` and ``locked`` a railed fine code with the error pushing outward steps the band and moves fine back by a band step's worth of codes. At band 0 or 31 loss of lock is set.
      - ``logic``: a lasting slow-down and speed-up after lock with fine near its rail must step the band once and return within 0.3%; at band 0 and 31 loss of lock must be set
-     - closed: ``logic`` 0 failures (CI run at e388dd9)
+     - closed: ``logic`` 0 failures (CI run at ee71de1)
    * - 12
      - A stored point held N, band and fine but not the gain, so a relock from 2 GHz to 4 GHz ran the long window with a gain four times too high (at least 2 MHz against the 1 MHz limit).
      - blocks ``loop_bw_long`` after relock
      - Each point stores its measured gain and relock restores it. The long-window bandwidth is also to be measured after a relock from the opposite end of the range.
      - ``logic``: two points with different gains, each relock restoring its own; ``model``: the bandwidths after a relock from the other end of the range
-     - closed: ``logic`` 0 failures and ``loop_bw_long`` met (CI run at e388dd9)
+     - closed: ``logic`` 0 failures and ``loop_bw_long`` met (CI run at ee71de1)
    * - 13
      - The sampler's outputs change just after reference edge k, so logic that reads A, B and the state together on edge k pairs s(k-1) with A(k) and B(k). At N = 15 7/16 the slip is inside the read margin and hides the fault. At N = 11 counts jump by 8.
      - blocks lock at some N
      - The state read on edge k is paired with A and B captured on edge k-1. The transistor loop is also to be run at N = 10 11/16, where both this slip and a falling-edge sampler give wrong counts.
      - ``logic``, whose states appear just after the reference edge as the transistors give them; ``counting``: ``count_misses`` at N = 10 11/16 on transistors, every corner (0 misses; a sampler clocked on the falling reference edge, applied by hand as a patch to a copy, gave 3 misses at each corner). The run at N = 15 7/16 with that patch, where the slip should hide, was not made.
-     - closed: ``counting_misses`` 0 at every corner (CI run at e388dd9); ``fault_sampler_edge`` reruns it and gave 3 misses at every corner (CI run at babf906)
+     - closed: ``counting_misses`` 0 at every corner (CI run at ee71de1); ``fault_sampler_edge`` reruns it and gave 3 misses at every corner (CI run at ee71de1)
    * - 14
      - At ff, N = 8, the plan measured the gain between fine 16 and 48, about 3.4 cycles in a 64 ns window. Whole-cycle counts read 2 to 5 by start phase, so the integrator gain could be 1.7 times too high and the short bandwidth 6.4 MHz.
      - blocks ``loop_bw_short``
      - The gain is measured between fine 0 and 63 after the DAC settles, which halves the relative error. The bandwidth rows are to be taken at the highest gain that any start phase can give.
      - the gain step in ``pcl_sequencer`` (fine 0 and 63, with the span raised by one count so a short count never raises the gain); ``model`` bandwidth rows at the highest gain any start phase gives
-     - closed: ``loop_bw_short`` met at every corner (CI run at e388dd9)
+     - closed: ``loop_bw_short`` met at every corner (CI run at ee71de1)
 
 Second review: the first loop on transistors
 --------------------------------------------
@@ -135,37 +135,37 @@ The first loop was read at its landing, with waveforms from a copy of its transi
      - understates margins, biases the trim
      - Every ring figure that feeds a row, the trim or the model's fit comes from ``pcl/ring.py``: the transistor DAC and offset divider, codes through the kit cells, read after the slow nodes settle or started from a settled snapshot.
      - ``tuning``, ``droop``, ``power``, ``model`` (block fits) and the ``loop`` trim at every corner
-     - closed (CI run at e388dd9)
+     - closed (CI run at ee71de1)
    * - 16
      - ``v_fine`` carried 38 to 50 mV peak to peak at three times the ring frequency, about 4 LSB, since the DAC's 100 fF output capacitor was small against the fine arrays' coupling, and the DAC bench had no fine arrays as load.
      - moves the tuning curve, jitter risk
      - Output capacitor 720 fF, string 64 x 500 Ohm, 24-fin tree and an rvt root, so the loaded settling stays under 10 ns at tt and the DAC under 20 uW.
      - ``dac`` bench with the ring running at the 4 GHz codes: ``dac_ripple_lsb`` (at most 1 LSB, every corner) and ``dac_tau_ns`` (at most 10 ns, tt)
-     - closed: ``dac_ripple_lsb`` 0.54 to 0.80 LSB, ``dac_tau_ns`` 8.7 ns at tt (CI run at e388dd9)
+     - closed: ``dac_ripple_lsb`` 0.54 to 0.80 LSB, ``dac_tau_ns`` 8.7 ns at tt (CI run at ee71de1)
    * - 17
      - Slow nodes after the start: ``v_offa`` moved 12 mV and relaxed over more than 50 ns, ``v_fine`` and the gate bias over 11 to 15 ns, so the transistor run started near lock ran 1.5% slow and drifted.
      - blocks ``model_agreement``, weakens the count check
-     - The drift came mostly from the ``uic`` start, which left every MOS capacitor uncharged. The loop deck now solves its operating point with every slow node held at a settled ring snapshot and checks the ring against the trim before the first window. The offset divider is stiffer (8.75 uW, 1 pF on ``v_offa``): it moves under 2 mV after a cold ring start, but settles within 0.5 mV only after 21 ns at tt and 40 ns at ss, which stands on the pending list.
+     - The drift came mostly from the ``uic`` start, which left every MOS capacitor uncharged. The loop deck now solves its operating point with every slow node held at a settled ring snapshot and checks the ring against the trim before the first window. The offset divider is stiffer (8.75 uW, 1 pF on ``v_offa``): it moves under 2 mV after a cold ring start, but is back within 0.5 mV only after 19.2 ns at tt and 37.9 ns at ss (``benches/offset.py``), which stands on the pending list after three attempts.
      - ``loop``: the pre-window frequency check and ``step_agreement_pct`` at each corner
-     - open in part: ``model_agreement`` met (CI run at e388dd9); ``offset_settling`` stands on the pending list
+     - open in part: ``model_agreement`` met (CI run at ee71de1); ``offset_settling`` stands on the pending list
    * - 18
      - The logic testbench's ring was hand-made (fine span 14% of f in every band, a 10 ns DAC pole, 5.8 to 22 ring cycles a reference cycle), so its cold starts said little about this ring.
      - ``cold_start``, bandwidths unproven
      - One fitted model, ``pcl/model.py``, drives the Verilator build of ``pcl_ctrl`` through a C shim. The C++ testbench and its ring are gone.
      - ``model`` rows at each corner; ``logic`` on the committed typical table
-     - closed: ``model`` rows met at every corner (CI run at e388dd9)
+     - closed: ``model`` rows met at every corner (CI run at ee71de1)
    * - 19
      - The counters cross into the ref domain as binary words, safe only by the phase rule's two-cycle margin, which clock-tree insertion delay and clock-to-output eat into at the fastest band searched.
      - silent wrong counts after layout
      - The flow is to report the margin at its slow and fast corners, and the model is to take its div delay.
      - ``flow``: ``phase_rule_margin`` from the routed design's ``div_clk`` insertion delay and the counters' clock-to-output at the slow and fast corners; the model reads the flow's delay from ``flow/timing.json``
-     - closed: ``phase_rule_margin`` 110.1 ps at the fast corner and 213.2 ps at the slow one (``flow`` bench run, seed 42)
+     - closed: ``phase_rule_margin`` 110.1 ps at the fast corner and 213.2 ps at the slow one (``flow``, seed 42, CI run at ee71de1)
    * - 20
      - A transistor nanosecond of the whole deck costs about 8.7 s of CPU, so separate transistor runs for the counts, the step and N = 10 11/16 would take CI past 30 minutes.
      - costs CI time
      - One transistor run a corner carries the count and sign windows and the step.
-     - CPU time of every bench at every corner recorded in the README; the counting check at N = 10 11/16 is its own short run (``counting``, 309 to 609 CPU-seconds a corner), since it needs no step
-     - closed: the CI run at e388dd9 took 25 minutes on 8 cores
+     - CPU time of every bench at every corner recorded in the README; the counting check at N = 10 11/16 is its own short run (``counting``, 249 to 365 CPU-seconds a corner in the CI run at ee71de1), since it needs no step
+     - open in part: the CI run at ee71de1 took 32 minutes on 8 cores and about 167 CPU-minutes; the ``loop`` bench's fit now runs beside its transistor run (README, CPU time)
 
 Third reading
 -------------
@@ -187,28 +187,28 @@ The plan for the model, the corners and the remaining benches was read against t
      - blocks ``model_agreement``
      - A step of one whole N toward the middle of the fine range, and a time constant fitted by least squares over every window's fine code.
      - ``loop``: ``step_agreement_pct`` at each corner
-     - closed: ``model_agreement`` met at every corner (CI run at e388dd9)
+     - closed: ``model_agreement`` met at every corner (CI run at ee71de1)
    * - 22
      - Ten transistor reference cycles already cost 792 to 1397 s at ff, so a step run 100 ns later would take one corner past 30 minutes.
      - CI fails
      - The step is taken at the first window, about 10 ns after a settled start.
      - ``loop`` CPU recorded in the README
-     - closed: ``loop`` 813 to 1057 CPU-seconds a corner (CI run at e388dd9)
+     - closed: ``loop`` 809 to 1060 CPU-seconds a corner (CI run at ee71de1)
    * - 23
      - ``go`` to an empty point runs a full calibration, so a relock figure that includes it fails 400 ns by definition.
      - ``relock`` fails
      - ``relock_ns`` is taken over the twelve ordered pairs of stored points. The empty point counts as a cold start.
      - ``model``: ``relock_ns``; ``logic``: the empty-point case
-     - closed: ``relock`` 12 to 36 ns (CI run at e388dd9)
+     - closed: ``relock`` 12 to 36 ns (CI run at ee71de1)
    * - 24
      - The logic truncates the fine word to the DAC's code, so a 0.3% check against the target fails whenever the trim's fraction passes about 0.8.
      - ``lock_tt``, ``lock_all`` flip with the trim
      - The ring is judged against the trim's own frequency at the whole code the DAC receives.
      - ``loop`` pre-window check
-     - closed: pre-window error 0.001 to 0.038% (CI run at e388dd9)
+     - closed: pre-window error +0.010 to +0.056% (``loop`` bench runs of the present tree)
    * - 25
      - The ring with the transistor DAC cost over 10 CPU-minutes for 6 ns against 1.4 s on an ideal source, and a one-code gain slope carries the DAC's DNL.
      - CI fails, gain ratio noisy
      - The cost came from ngspice's default sparse solver failing to converge at the static kit buffers; decks with the transistor DAC use KLU. The gain is taken over segments of several codes.
      - ``tuning`` CPU recorded in the README
-     - closed: ``tuning`` 141 to 231 CPU-seconds a corner (CI run at e388dd9)
+     - closed: ``tuning`` 147 to 253 CPU-seconds a corner (CI run at ee71de1)

@@ -1067,9 +1067,20 @@ def measure_dac(run, log=print):
 
 RING_RESIDUAL = 0.005
 
-def fit_corner(run, log=print):
-    """The model's parameters at run's corner, from this corner's own block runs."""
-    points, reads = measure_ring(run, log)
+def ring_law_fit(run, points):
+    """The development fit with its ring law replaced by one fitted to (band, code, Hz) points of
+    this corner, enough to choose bands and codes before the other block runs."""
+    band_period, shortening, slope, _ = fit_ring(points)
+    return replace(development_fit(run.corner if run.corner in CORNER_FACTORS else "tt"), corner=run.corner,
+                   vdd=run.vdd, band_period_s=band_period, fine_codes=list(FINE_KNOTS),
+                   fine_shortening_s=shortening, fine_band=FIT_BAND, fine_band_slope=slope,
+                   source=f"ring law from {len(points)} ring runs at {run.corner}")
+
+
+def fit_corner(run, log=print, ring_runs=None):
+    """The model's parameters at run's corner, from this corner's own block runs; ring_runs, when
+    given, are measure_ring's (points, reads) of this run."""
+    points, reads = ring_runs or measure_ring(run, log)
     band_period, shortening, slope, residual = fit_ring(points)
     prescaler, sampler = measure_counting(run, log)
     tau, slow_tau, share = measure_dac(run, log)

@@ -360,19 +360,25 @@ def settled(run, band, code, *, wire=1, steps=STEPS_PER_CYCLE, donor=None):
         raise ValueError(f"a donor read at wire {donor.wire:g} cannot start a read at wire {wire:g}")
 
     # The cache holds reads started from a donor as well as from rest, both settled reads of their codes.
+    # Threads that ask for the same read wait for the first, since the runs' files share its name.
     key = (str(Path(run.folder).resolve()), str(run.header), run.corner, band, code, wire, steps)
-    if key not in _settled:
-        if donor is None:
-            first = kick(run, band, code, wire=wire)
-            shaped = hop(run, first, band, code, cycles=SHAPE_CYCLES, name=f"shape_b{band}_c{code}_w{wire:g}")
-        else:
-            shaped = donor_shape(run, donor, band, code)
-        _settled[key] = hop(run, shaped, band, code, steps=steps, name=f"settled_b{band}_c{code}_w{wire:g}_s{steps}")
-        run.runs.append((band, code, _settled[key].hertz))
+    with _lock:
+        making = _making.setdefault(key, threading.Lock())
+    with making:
+        if key not in _settled:
+            if donor is None:
+                first = kick(run, band, code, wire=wire)
+                shaped = hop(run, first, band, code, cycles=SHAPE_CYCLES, name=f"shape_b{band}_c{code}_w{wire:g}")
+            else:
+                shaped = donor_shape(run, donor, band, code)
+            _settled[key] = hop(run, shaped, band, code, steps=steps,
+                                name=f"settled_b{band}_c{code}_w{wire:g}_s{steps}")
+            run.runs.append((band, code, _settled[key].hertz))
     return _settled[key]
 
 
 _settled = {}
+_making = {}
 
 
 def earlier_reads(run, *, wire=1):

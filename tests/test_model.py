@@ -4,11 +4,12 @@ import math
 import re
 import sys
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from pcl import fine, kit, measure, model
+from pcl import fine, kit, loop, measure, model
 
 CASES = kit.ROOT / "tests" / "cases"
 
@@ -174,6 +175,17 @@ def test_ring_fit_sees_a_doubled_fine_span():
         truth = 1 / model.ring_law(law, band, code + 1) - 1 / model.ring_law(law, band, code)
         gain = fit.frequency(band, code + 1) - fit.frequency(band, code)
         assert gain / truth > 1.9
+
+
+def test_ring_law_fit_takes_the_corner_and_its_ring_law():
+    law = known_law()
+    run = loop.Setup("ss", 0.665, Path("."), Path("header.spice"), Path("cells.spice"))
+    fit = model.ring_law_fit(run, law_points(law))
+    assert fit.corner == "ss" and fit.vdd == pytest.approx(0.665)
+    for band, code in [(0, 0), (16, 32), (31, 63)]:
+        assert fit.frequency(band, code) == pytest.approx(1 / model.ring_law(law, band, code), rel=1e-4)
+    with pytest.raises(model.FitError):
+        model.ring_law_fit(run, law_points(law)[:3])
 
 
 def test_ring_fit_refuses_bad_points():

@@ -16,7 +16,7 @@ peptileclock is an adaptive clock for one tile of a many-core processor, designe
 
 ## Results
 
-Every figure names the bench that made it and whether it comes from the model, the schematic or an estimate. Nothing is drawn yet, so no figure is from an extracted layout. Figures are from the `signoff run` of CI (`.ci/run` on a fresh clone at commit e388dd9, which took 25 minutes on 8 cores), except where a line names another run. The rows marked "bench run" come from `signoff sim signoff/peptileclock.toml BENCH --corner C` on the present tree, since the flow's `div_clk` delay replaced the model's estimate after that CI run. Rows not met yet stand on `signoff/pending`.
+Every figure names the bench that made it and whether it comes from the model, the schematic or an estimate. Nothing is drawn yet, so no figure is from an extracted layout. Figures are from the `signoff run` of CI (`.ci/run` on a fresh clone at commit ee71de1, SIGNOFF PASS in 32 minutes on 8 cores), except where a line names another run. The `loop` rows marked "bench run" come from `python3 benches/loop.py --corner C` on the present tree, since the loop bench's model fit now runs beside its transistor run. Rows not met yet stand on `signoff/pending`.
 
 | Row (specification) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -31,22 +31,22 @@ Every figure names the bench that made it and whether it comes from the model, t
 | `band_overlap_mc` | >= 40% | 59.8 (seed 101, 23/24) | | | schematic, `tuning_mc` | met |
 | `fine_gain_ratio_mc` | <= 2.0 | 1.35 (seed 505, band 31) | | | schematic, `tuning_mc` | met |
 | `droop_stretch_2g` | >= 2.5% | 10.57 | 10.60 | 9.54 | schematic, `droop` | met |
-| `droop_stretch_4g` | >= 2.5% | 10.03 | 9.75 | 9.15 | schematic, `droop` | met |
+| `droop_stretch_4g` | >= 2.5% | 10.03 | 9.75 | 9.12 | schematic, `droop` | met |
 | `analog_power` (tt) | <= 1.2 mW | 0.477 | 0.328 | 0.715 | schematic, `power` | met |
-| `cold_start` | <= 1500 ns | 1128 | 1192 | 1256 | model, `model`, bench run | met |
-| `relock` | <= 400 ns | 20 | 36 | 12 | model, `model`, bench run | met |
-| `freq_error` | <= 0.3% | 0.098 | 0.103 | 0.110 | model, `model`, bench run | met |
-| `loop_bw_short` | <= 5 MHz | 3.43 | 3.64 | 3.34 | model, `model`, bench run | met |
-| `loop_bw_long` | <= 1 MHz | 0.601 | 0.610 | 0.655 | model, `model`, bench run | met |
+| `cold_start` | <= 1500 ns | 1128 | 1192 | 1256 | model, `model` | met |
+| `relock` | <= 400 ns | 20 | 36 | 12 | model, `model` | met |
+| `freq_error` | <= 0.3% | 0.098 | 0.103 | 0.110 | model, `model` | met |
+| `loop_bw_short` | <= 5 MHz | 3.43 | 3.64 | 3.34 | model, `model` | met |
+| `loop_bw_long` | <= 1 MHz | 0.601 | 0.610 | 0.655 | model, `model` | met |
 | `lock_tt`, `lock_all` | locked = 1 | 1 | 1 | 1 | schematic and model, `loop`, bench run | met |
-| `model_agreement` | <= 20% | 6.6 | 1.8 | 6.1 | schematic against model, `loop`, bench run | met |
+| `model_agreement` | <= 20% | 7.4 | 1.8 | 4.1 | schematic against model, `loop`, bench run | met |
 | `logic_bench` | 0 failures | 0 | | | model (typical table), `logic` | met |
 | `reset_unknowns` | 0 | 0 | | | RTL in Icarus, `reset` | met |
 | `period_jitter` | <= 1.5 ps | 0.122 | 0.169 | 0.087 | estimate, `jitter` | met |
-| `route_violations` | 0 | 0 | | | OpenROAD flow, `flow`, bench run | met |
-| `setup_slack_slow`, `hold_slack_slow` | >= 0 ns | +0.020, +0.054 | | | OpenROAD flow, `flow`, bench run | met |
-| `setup_slack_fast`, `hold_slack_fast` | >= 0 ns | +0.107, +0.024 | | | OpenROAD flow, `flow`, bench run | met |
-| `relock_stretch` | <= 200 ns (stretch) | 20 | 36 | 12 | model, `model`, bench run | printed |
+| `route_violations` | 0 | 0 | | | OpenROAD flow, `flow` | met |
+| `setup_slack_slow`, `hold_slack_slow` | >= 0 ns | +0.020, +0.054 | | | OpenROAD flow, `flow` | met |
+| `setup_slack_fast`, `hold_slack_fast` | >= 0 ns | +0.107, +0.024 | | | OpenROAD flow, `flow` | met |
+| `relock_stretch` | <= 200 ns (stretch) | 20 | 36 | 12 | model, `model` | printed |
 | `period_jitter_stretch` | <= 0.8 ps (stretch) | 0.122 | 0.169 | 0.087 | estimate, `jitter` | printed |
 
 The project's own rows:
@@ -57,7 +57,8 @@ The project's own rows:
 | `dac_tau_ns`: loaded settling time constant (bound at tt) | <= 10 ns | 8.7 | 11.4 | 6.8 | schematic, `dac` |
 | `prescaler_recovery`: worst of the 16 start states at band 31, code 63 | <= 5 cycles | 5 | 5 | 5 | schematic, `prescaler` |
 | `counting_misses`: window counts against the ring's own edges at N = 10 11/16 | 0 | 0 (4 windows) | 0 (5 windows) | 0 (4 windows) | schematic with RTL, `counting` |
-| `phase_rule_margin`: two ring cycles at band 31, code 63 less `div_clk`'s insertion delay, the counters' clock-to-output and the sampler's delay | >= 0 ps | 110.1 (fast; 213.2 slow) | | | OpenROAD flow, `flow`, bench run |
+| `tuning_rising`, `tuning_rising_wire2`: points of the tuning table where frequency does not rise with code, or with band at code 0 or 63 | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, `tuning`, `tuning_wire2` |
+| `phase_rule_margin`: two ring cycles at band 31, code 63 less `div_clk`'s insertion delay, the counters' clock-to-output and the sampler's delay | >= 0 ps | 110.1 (fast; 213.2 slow) | | | OpenROAD flow, `flow` |
 
 Also measured: the DAC draws 15.3 uW at tt (12.1 uW ss, 19.9 uW ff) with a worst DNL of -0.107 LSB (ss), and the offset divider 8.75 uW at tt. Of the 0.477 mW at tt, the ring core takes 0.356 mW and the output taps 0.089 mW. The model's jitter term is 0.120 ps a cycle at tt (estimate, from the reduced jitter run in `make model-table`).
 
@@ -78,7 +79,7 @@ The droop bench drives `vtile` from a 35 mV step with a 100 ps edge behind 0.5 O
 
 ### Every wire load doubled
 
-Nothing analog is drawn on this kit, so the layout's stand-in is the `tuning` bench with every wire load of the ring doubled (`tuning_wire2`, `python3 benches/tuning.py --wire 2`), with the same transistor DAC and reads. Schematic, CI run at e388dd9; margins are to the specification's limits.
+Nothing analog is drawn on this kit, so the layout's stand-in is the `tuning` bench with every wire load of the ring doubled (`tuning_wire2`, `python3 benches/tuning.py --wire 2`), with the same transistor DAC and reads. Schematic, CI run at ee71de1; margins are to the specification's limits.
 
 | Row | Corner | Wire 1 | Wire 2 | Change | Margin, wire 1 | Margin, wire 2 |
 |---|---|---|---|---|---|---|
@@ -109,25 +110,25 @@ The `freq_max` margin at ss moved most: the wire load is fixed, so it is the lar
 | total, `period_jitter_ps` | 0.1220 | 0.1688 | 0.0865 |
 | 4.0 GHz codes (band, fine) | 27, 53 | 31, 39 | 21, 44 |
 
-All figures are estimates from the CI run at e388dd9. The worst, 0.169 ps at ss, is under the 1.5 ps limit and the 0.8 ps stretch. The method is checked on a case with a known answer (`tests/test_jitter.py`): a small ring of kit devices whose only noise is one injected white current of 6e-23 A^2/Hz (a seeded piecewise-linear source) is predicted at 0.995 ps, against 0.897 +- 0.045 ps measured over 200 simulated periods (+10.9%); the test bounds the error at 20% over 300 cycles.
+All figures are estimates from the CI run at ee71de1. The worst, 0.169 ps at ss, is under the 1.5 ps limit and the 0.8 ps stretch. The method is checked on a case with a known answer (`tests/test_jitter.py`): a small ring of kit devices whose only noise is one injected white current of 6e-23 A^2/Hz (a seeded piecewise-linear source) is predicted at 0.995 ps, against 0.897 +- 0.045 ps measured over 200 simulated periods (+10.9%); the test bounds the error at 20% over 300 cycles.
 
 ![Phase noise by source at tt](doc/phase_noise_tt.png)
 
 ### Mismatch
 
-`benches/tuning_mc.py` (tt, schematic, CI run at e388dd9) adds `delvtrand = agauss(0, 0.02, 3)` to every transistor, the DAC's and the offset divider's included: sigma 6.67 mV, 20 mV at 3 sigma. The seeds are 101, 202, 303, 404 and 505, each set through `.option seed`. All 231 devices draw their own value (pooled sigma 6.65 mV over the five seeds). Each seed reads the bands around the carries 7/8, 15/16 and 23/24 and both ends.
+`benches/tuning_mc.py` (tt, schematic, CI run at ee71de1) adds `delvtrand = agauss(0, 0.02, 3)` to every transistor, the DAC's and the offset divider's included: sigma 6.67 mV, 20 mV at 3 sigma. The seeds are 101, 202, 303, 404 and 505, each set through `.option seed`. All 231 devices draw their own value (pooled sigma 6.65 mV over the five seeds). Each seed reads the bands around the carries 7/8, 15/16 and 23/24 and both ends.
 
-Over the seeds the least overlap ranges from 59.8 to 61.6%; the worst is 59.83% (seed 101, 23/24) and the largest gain ratio 1.354 (seed 505, band 31). Over the seeds `freq_min` spans 1.086 to 1.101 GHz and `freq_max` 6.311 to 6.374 GHz. The run took 341 CPU-seconds, inside the 10 minutes planned.
+Over the seeds the least overlap ranges from 59.8 to 61.6%; the worst is 59.83% (seed 101, 23/24) and the largest gain ratio 1.354 (seed 505, band 31). Over the seeds `freq_min` spans 1.086 to 1.101 GHz and `freq_max` 6.311 to 6.374 GHz. The run took 381 CPU-seconds, inside the 10 minutes planned.
 
 ### Counting at N = 10 11/16
 
-`benches/counting.py` runs the prescaler and the sampler as transistors with the ring, driven at N = 10 11/16, and `pcl_ctrl` in d_cosim, preset to N16 = 171 with the gain word 1 so the codes do not move. Each window's count is checked against the ring's own edges; `count_misses` is a row of the project's own configuration at every corner. The codes come from the corner's fit, a settled read and secant hops, within 1/32 of the target N. Schematic with RTL, CI run at e388dd9:
+`benches/counting.py` runs the prescaler and the sampler as transistors with the ring, driven at N = 10 11/16, and `pcl_ctrl` in d_cosim, preset to N16 = 171 with the gain word 1 so the codes do not move. Each window's count is checked against the ring's own edges; `count_misses` is a row of the project's own configuration at every corner. The codes come from the corner's fit, a settled read and secant hops, within 1/32 of the target N. Schematic with RTL, CI run at ee71de1:
 
 | Corner | Band, fine | Ring N | Windows (counts) | Misses | CPU |
 |---|---|---|---|---|---|
-| tt | 23, 18 | 10.681 | 4 (43 42 43 43) | 0 | 262 s |
-| ss | 28, 26 | 10.694 | 5 (43 42 43 43 43) | 0 | 243 s |
-| ff | 12, 33 | 10.662 | 4 (42 43 43 42) | 0 | 345 s |
+| tt | 23, 18 | 10.681 | 4 (43 42 43 43) | 0 | 269 s |
+| ss | 28, 26 | 10.694 | 5 (43 42 43 43 43) | 0 | 249 s |
+| ff | 12, 33 | 10.662 | 4 (42 43 43 42) | 0 | 365 s |
 
 The fault `fault_sampler_edge` (a sampler clocked on the falling reference edge, `tests/faults/sampler_edge.patch`) gave 3 misses at each corner when applied by hand to a copy (3 of 4 windows at tt, 3 of 5 at ss, 3 of 4 at ff), and signoff's fault check reruns the row with it.
 
@@ -175,18 +176,18 @@ The loop's gains differ from the plan's first sizing. The short-window gain word
 
 A whole transistor run that settles from a phase error and holds lock would cost over 30 minutes a corner, so the `loop` bench uses the two-run form, and `locked` is 1 only when every part passes:
 
-1. **Start codes.** The model's fit at that corner picks the N16 nearest 15 7/16 whose start and stepped codes stay inside codes 6 to 57. `ring.search` then finds the band by the logic's own rule and the fine code by interpolation, on the ring with the transistor DAC.
+1. **Start codes.** The ring law fitted to the corner's ring runs, the first of the model fit's block runs, picks the N16 nearest 15 7/16 whose start and stepped codes stay inside codes 6 to 57. The fit's other block runs (the DAC step, the counting run, the supply and jitter runs) go on beside the search and the transistor run, on a core of their own, which takes them off the bench's critical path. `ring.search` then finds the band by the logic's own rule and the fine code by interpolation, on the ring with the transistor DAC. Its first trial (band 16, fine 32) starts from rest, and every later trial from the nearest earlier read of the run (closest band, then code) with a 2-cycle hop before the usual 6-cycle read; against trials that all start from rest this cut the search's CPU by half or more (tt: 117 to 52 s at 2.0 GHz, 94 to 41 s at 4.0 GHz), with the same bands and fine codes within 0.04 code (bench runs of `droop` and `dac` at tt and ss).
 2. **Transistor run.** Every analog block as transistors (`pcl_analog`, kit cells for the codes) and `pcl_ctrl` in d_cosim. The deck solves its operating point with every slow node held at a settled ring snapshot, since a `uic` start leaves the MOS capacitors uncharged. Before the first window the ring must be within 0.3% of the trim's frequency at the whole code the DAC receives. With `hold_short` set, N steps down by one whole N at the first window, and every window of the response must count the ring's own edges and move fine against its error.
 3. **Step on the model.** The same preset and step run on the model from 16 start phases. `step_agreement_pct` compares the time constants fitted by least squares over every window's fine code, as a share of the transistors'. Over the start phases the model's fitted time constant spreads by 9 to 11% (half range) at eight windows, which is the resolution of one transistor run, so the row compares against the mean over phases.
 4. **Settling run on the model.** The same logic from a 3-cycle phase error must raise lock once, hold it for at least 128 ns with `lol` and `cal_fail` low, and count every 64-cycle span after lock within one cycle of 64 N.
 
 | Corner | Start N16, band, fine | Pre-window error | Windows, count misses, sign misses | Time constant, transistors and model | Agreement | Settling: lock, worst span | locked |
 |---|---|---|---|---|---|---|---|
-| tt | 247, 27, 43.86 | +0.038% | 8, 0, 0 | 62.1, 58.1 ns | 6.6% | 332 ns, +1 cycle | 1 |
-| ss | 248, 31, 32.14 | +0.006% | 8, 0, 0 | 54.4, 53.4 ns | 1.8% | 396 ns, -1 cycle | 1 |
-| ff | 247, 21, 34.14 | +0.001% | 8, 0, 0 | 58.1, 54.5 ns | 6.1% | 396 ns, +1 cycle | 1 |
+| tt | 247, 27, 43.95 | +0.056% | 8, 0, 0 | 53.9, 57.9 ns | 7.4% | 332 ns, -1 cycle | 1 |
+| ss | 248, 31, 32.15 | +0.010% | 8, 0, 0 | 54.3, 53.3 ns | 1.8% | 396 ns, -1 cycle | 1 |
+| ff | 247, 21, 34.22 | +0.032% | 8, 0, 0 | 53.2, 55.4 ns | 4.1% | 396 ns, +1 cycle | 1 |
 
-The transistor run presets the gain word for a loop gain of 1/4 a short window, so its time constant resolves within eight windows; the model runs the same word. The model settles about 2.5 codes (0.9%) from the transistors at band 27, tt, since its fine curve is measured at band 16, while the time constants agree.
+The transistor run presets the gain word for a loop gain of 1/4 a short window, so its time constant resolves within eight windows; the model runs the same word. The model settles about 2.2 codes (0.8%) from the transistors at band 27, tt, since its fine curve is measured at band 16, while the time constants agree.
 
 ![Settling run at tt](doc/lock_tt.png) ![Step at tt](doc/step_tt.png) ![Tuning at the three corners](doc/tuning.png)
 
@@ -196,7 +197,7 @@ The transistor run presets the gain word for a loop gain of 1/4 a short window, 
 
 `benches/flow.py` takes `pcl_ctrl` through ORFS's stock asap7 flow (`make flow` for a run of its own, `flow/` for its configuration, constraints and Tcl), with `OR_SEED` 42 and `NUM_CORES` from `nproc`. Synthesis maps at the slow corner, and placement, the clock tree and routing repair the slow and fast corners with 10 ps of hold margin. `ref_clk` is timed at 250 MHz and `div_clk` at 894.7 ps, the ring's top at ff (band 31, code 63, 8.942 GHz) divided by 8, which the band search never exceeds. Both have a 5% derate. The bench times the routed design with one library corner loaded at a time. The flow's `make lvs` fails as installed, and nothing here uses it.
 
-| Figure (bench run, seed 42) | Slow | Fast |
+| Figure (CI run at ee71de1, seed 42) | Slow | Fast |
 |---|---|---|
 | setup slack | +0.0198 ns | +0.1066 ns |
 | hold slack | +0.0536 ns | +0.0237 ns |
@@ -216,12 +217,12 @@ Each fault is a patch in `tests/faults/` that the sign-off command applies to a 
 
 | Fault | Patch | Row that must fail | Seen with the patch |
 |---|---|---|---|
-| `fault_dac_tap_order` | the DAC's resistor string hung upside down | `cold_start` (model) | 4000 ns, the run's length, at tt, ss and ff (at tt 1921 of 2064 cold starts never locked) |
+| `fault_dac_tap_order` | the DAC's resistor string hung upside down | `band_overlap` (`tuning`) | the band's span from code 0 to 63 all but vanishes: overlap -1251%, -1564% and -1450% at tt, ss and ff, `freq_max` 3.373 GHz at ss, 160 points that do not rise at each corner |
 | `fault_sampler_edge` | the sampler clocked on the falling reference edge | `counting_misses` | 3 misses at tt, ss and ff |
 | `fault_band_compare` | a band trial keeps its bit when the count is at or above target | `logic_bench` | 5798 failures |
 | `fault_flow_hold` | the flow repairs the slow corner only | `hold_slack_fast` | +8.5 ps, not caught (by hand on a copy); on `signoff/pending` with no entry |
 
-The first three figures come from CI's run at babf906, whose fault check caught all three (`faults`, 3 of 3 items passed, 925 s).
+The figures are from CI's run at ee71de1, which caught all three entries (`faults`, 3 of 3 items passed, 389 s). The DAC fault used to fail `cold_start` through the `model` bench (4000 ns, a start that never locks, at every corner; CI at babf906), which cost twice the CPU of the `tuning` bench; the `model` bench still fits and reports a fine curve that falls.
 
 ### Area
 
@@ -229,27 +230,29 @@ Area is an estimate and is not bound. `python3 benches/area.py` counts the schem
 
 ### CPU time
 
-Each bench's own count (ngspice's analysis time and the process's children) in the CI run at e388dd9, where eight benches shared the 8 cores at a time, so each figure is good to about 30%. That run came to about 126 CPU-minutes (pytest 94 s), and `signoff run` took 23 minutes of it on 8 cores. CI runs every bench at every corner it has rows for, so `power` runs at tt alone. The `flow` bench and the faults came after that run; their figures are from bench runs on the present tree.
+Each bench's own count (ngspice's analysis time and the process's children) in the CI run at ee71de1, where signoff ran nine benches at a time on the 8 cores beside the tests, so each figure is good to about 30%. CI runs every bench at every corner it has rows for, so `power` runs at tt alone.
 
 | Bench | tt | ss | ff | What dominates |
 |---|---|---|---|---|
-| `loop` (fit, search, transistor run, model runs) | 900 s | 813 s | 1057 s | the transistor run: 632, 481 and 763 s |
-| `model` (block fits, then the RTL around the model) | 226 s | 286 s | 224 s | block fits with the jitter term, 187 to 245 s |
-| `tuning` | 173 s | 231 s | 141 s | 224 ring reads with the transistor DAC |
-| `tuning_wire2` | 171 s | 231 s | 140 s | as `tuning` |
-| `tuning_mc` | 341 s | | | five seeds, 13 bands each |
-| `counting` | 262 s | 243 s | 345 s | the transistor run, 4 to 5 windows |
-| `droop` | 203 s | 193 s | 214 s | the searches for 2.0 and 4.0 GHz |
-| `dac` | 139 s | 154 s | 167 s | the 4.0 GHz search |
-| `power` | 167 s | | | the whole deck |
-| `prescaler` | 64 s | 79 s | 56 s | 16 start states |
-| `jitter` | 78 s | 72 s | 77 s | 24 kicks, 20 `.noise` points |
-| `logic`, `reset` | 23 s, 0.3 s | | | no corner |
-| `flow` (bench run, 8 threads) | 1249 s (376 s wall) | | | detailed routing, about 80% |
-| faults (bench runs on patched copies) | | | | `fault_dac_tap_order` reruns `model`: 397, 430 and 406 s; `fault_sampler_edge` reruns `counting` (253 s at tt); `fault_band_compare` reruns `logic` (18 s) |
-| pytest (`make test`) | 94 s | | | ring, model and logic cases |
+| `loop` (fit, search, transistor run, model runs) | 897 s | 809 s | 1060 s | the transistor run: 743, 550 and 895 s |
+| `model` (block fits, then the RTL around the model) | 243 s | 301 s | 242 s | block fits with the jitter term |
+| `tuning` | 186 s | 253 s | 147 s | 224 ring reads with the transistor DAC, two workers |
+| `tuning_wire2` | 185 s | 253 s | 146 s | as `tuning` |
+| `tuning_mc` | 381 s | | | five seeds, 13 bands each |
+| `counting` | 269 s | 249 s | 365 s | the transistor run, 4 to 5 windows |
+| `droop` | 106 s | 115 s | 123 s | the searches for 2.0 and 4.0 GHz |
+| `dac` | 92 s | 94 s | 100 s | the 4.0 GHz search |
+| `power` | 117 s | | | the whole deck |
+| `prescaler` | 59 s | 70 s | 53 s | 16 start states |
+| `jitter` | 85 s | 82 s | 83 s | 24 kicks, 20 `.noise` points |
+| `logic`, `reset` | 27 s, 0.6 s | | | no corner |
+| `flow` (8 threads) | 1113 s | | | detailed routing, about 60% |
+| faults | | | | `fault_dac_tap_order` reruns `tuning`: 184, 253 and 152 s; `fault_sampler_edge` reruns `counting`: 274, 252 and 376 s; `fault_band_compare` reruns `logic` (21 s) |
+| pytest (`make test`, beside the sign-off) | 211 s | | | ring, jitter and logic cases |
 
-With the flow (21 CPU-minutes) and the faults (about 36 CPU-minutes), CI comes to about 183 CPU-minutes, under the 200 that a 2-core machine can finish within its 120-minute limit. CI at babf906, the first with the flow and the faults, ended with SIGNOFF PASS in 51 minutes on 8 cores, while our crossings runs shared the machine: the rows took 33 minutes and the faults 15 more, since the faults rerun their rows only after the spec check, two cores each, and the DAC fault's three `model` runs take two rounds. That is over the 30 minutes aimed at.
+The rows took 138 CPU-minutes, the faults 25 and the tests 3.5: about 167 CPU-minutes, under the 200 that a 2-core machine can finish within its 120-minute limit. On 8 cores CI took 32 minutes: 25 for the rows (1516 s) and 6.5 for the faults (389 s). signoff starts the benches in the order of the specification's rows, so the three `loop` runs, the longest, start about five minutes in, and the last of them ended the rows 11 minutes after every other bench had finished. The `loop` bench now runs its model fit's block runs, after the ring runs that choose the start codes, on a thread of its own beside the search and the transistor run; in bench runs of the present tree, three corners at once beside the tests, it took 793, 683 and 926 s of wall time at tt, ss and ff (908, 830 and 1062 CPU-seconds), against 1050, 961 and 1208 s in the CI run, where it shared the cores with more benches.
+
+Against the CI run at 2485768 (44 minutes, about 204 CPU-minutes): the ring search starts every trial after its first from an earlier read (the `droop` bench fell from 725 to 344 CPU-seconds over the corners, `dac` from 510 to 286), the DAC fault reruns `tuning` instead of `model` (588 against 1331 CPU-seconds), and signoff gets nine cores on an 8-core machine, so that each fault runs its three corners at once.
 
 ## Setting up and running
 
@@ -258,7 +261,7 @@ On a fresh machine with the tools below, from a clone:
     python3 -m pip install -r requirements.txt
     make
 
-`make` builds everything (xschem netlists, the Verilator library for d_cosim, the model's shim) and runs the closed loop at tt, printing its figures. `make model-table` writes the logic bench's typical table from the block runs at tt. `make flow` runs the logic flow, writes `flow/timing.json` and draws the routed logic. `make crossings` runs the crossings outside CI. `make plots` writes the other plots from local bench runs, and `python3 benches/plots.py --bench-folder build/signoff/peptileclock/spec --run NAME` writes them from a sign-off run. `make test` builds everything, runs the tests (`python3 -m pytest -q tests`) and then `signoff run signoff/peptileclock.toml` whole. `.ci/run` installs what CI needs and calls `make test`.
+`make` builds everything (xschem netlists, the Verilator library for d_cosim, the model's shim) and runs the closed loop at tt, printing its figures. `make model-table` writes the logic bench's typical table from the block runs at tt. `make flow` runs the logic flow, writes `flow/timing.json` and draws the routed logic. `make crossings` runs the crossings outside CI. `make plots` writes the other plots from local bench runs, and `python3 benches/plots.py --bench-folder build/signoff/peptileclock/spec --run NAME` writes them from a sign-off run. `make test` builds everything, then runs the tests (`python3 -m pytest -q tests`) beside `signoff run -j J signoff/peptileclock.toml` whole, and prints the tests' output after the sign-off. J is the number of cores, but at least 9 on a machine of 8: signoff gives each of the three faults an equal share of its cores, and each fault reruns its row at three corners. `.ci/run` installs what CI needs and calls `make test`.
 
 The project needs ngspice 45 (with d_cosim and vlnggen), xschem, Verilator, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, KLayout (for the routed-logic plot only), Python 3.11 with numpy, scipy, matplotlib and pytest, the ASAP7 kit under `$PDK_ROOT/asap7`, and the sign-off command `signoff`. `signoff` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands on `signoff/pending` with its reason.
 

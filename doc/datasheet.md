@@ -55,7 +55,7 @@ The window count is the phase difference P(k) - P(k-M), where P is the prescaler
 
 ## Performance
 
-Specification rows at each corner. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C), with passives at their nominal, +15% and -15% values. Schematic and estimate figures are from the CI run at commit e388dd9 (`signoff run`, 25 minutes on 8 cores). Rows marked bench run come from `signoff sim` of the present tree, after the flow's `div_clk` delay replaced the model's estimate; the `model` and `loop` figures there equal the CI run's.
+Specification rows at each corner. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C), with passives at their nominal, +15% and -15% values. Figures are from the CI run at commit ee71de1 (`signoff run`, SIGNOFF PASS, 32 minutes on 8 cores). The `loop` rows marked bench run come from `python3 benches/loop.py --corner C` of the present tree, since the loop bench's model fit now runs beside its transistor run.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -70,21 +70,21 @@ Specification rows at each corner. The corners are tt (0.70 V, 25 °C), ss (0.66
 | least band overlap over 5 mismatch seeds (%) | >= 40 | 59.8 | | | schematic, `tuning_mc` |
 | fine gain ratio over 5 mismatch seeds | <= 2.0 | 1.35 | | | schematic, `tuning_mc` |
 | period stretch, 35 mV droop, 2.0 GHz (%) | >= 2.5 | 10.57 | 10.60 | 9.54 | schematic, `droop` |
-| period stretch, 35 mV droop, 4.0 GHz (%) | >= 2.5 | 10.03 | 9.75 | 9.15 | schematic, `droop` |
+| period stretch, 35 mV droop, 4.0 GHz (%) | >= 2.5 | 10.03 | 9.75 | 9.12 | schematic, `droop` |
 | random period jitter at 4.0 GHz (ps rms) | <= 1.5 (0.8 stretch) | 0.122 | 0.169 | 0.087 | estimate, `jitter` |
-| cold start to lock (ns) | <= 1500 | 1128 | 1192 | 1256 | model, `model`, bench run |
-| relock between stored points (ns) | <= 400 (200 stretch) | 20 | 36 | 12 | model, `model`, bench run |
-| mean frequency error over 1 us after lock (%) | <= 0.3 | 0.098 | 0.103 | 0.110 | model, `model`, bench run |
-| loop bandwidth, 4-cycle window (MHz) | <= 5 | 3.43 | 3.64 | 3.34 | model, `model`, bench run |
-| loop bandwidth, 16-cycle window (MHz) | <= 1 | 0.601 | 0.610 | 0.655 | model, `model`, bench run |
+| cold start to lock (ns) | <= 1500 | 1128 | 1192 | 1256 | model, `model` |
+| relock between stored points (ns) | <= 400 (200 stretch) | 20 | 36 | 12 | model, `model` |
+| mean frequency error over 1 us after lock (%) | <= 0.3 | 0.098 | 0.103 | 0.110 | model, `model` |
+| loop bandwidth, 4-cycle window (MHz) | <= 5 | 3.43 | 3.64 | 3.34 | model, `model` |
+| loop bandwidth, 16-cycle window (MHz) | <= 1 | 0.601 | 0.610 | 0.655 | model, `model` |
 | analog power at 4.0 GHz (mW) | <= 1.2 at tt | 0.477 | | | schematic, `power` (bound and run at tt) |
 | lock on transistors (two-run form) | locked | 1 | 1 | 1 | schematic and model, `loop`, bench run |
-| model against transistors, step response (%) | <= 20 | 6.6 | 1.8 | 6.1 | schematic against model, `loop`, bench run |
+| model against transistors, step response (%) | <= 20 | 7.4 | 1.8 | 4.1 | schematic against model, `loop`, bench run |
 | logic bench failures | 0 | 0 | | | RTL around the typical model table, `logic` |
 | unknown outputs after reset | 0 | 0 | | | RTL in Icarus, `reset` |
-| detailed router violations | 0 | 0 | | | OpenROAD flow, `flow`, seed 42, bench run |
-| setup slack, slow and fast library corners (ns) | >= 0 | +0.020, +0.107 | | | OpenROAD flow, `flow`, seed 42, bench run |
-| hold slack, slow and fast library corners (ns) | >= 0 | +0.054, +0.024 | | | OpenROAD flow, `flow`, seed 42, bench run |
+| detailed router violations | 0 | 0 | | | OpenROAD flow, `flow`, seed 42 |
+| setup slack, slow and fast library corners (ns) | >= 0 | +0.020, +0.107 | | | OpenROAD flow, `flow`, seed 42 |
+| hold slack, slow and fast library corners (ns) | >= 0 | +0.054, +0.024 | | | OpenROAD flow, `flow`, seed 42 |
 
 The project's own rows:
 
@@ -94,7 +94,8 @@ The project's own rows:
 | loaded DAC time constant (ns) | <= 10 at tt | 8.7 | 11.4 | 6.8 | schematic, `dac` |
 | prescaler recovery from the worst start state (ring cycles) | <= 5 | 5 | 5 | 5 | schematic, `prescaler` |
 | window count misses at N = 10 11/16 | 0 | 0 | 0 | 0 | schematic with RTL, `counting` |
-| phase-rule margin of the counter crossing (ps) | >= 0 | 110.1 (fast), 213.2 (slow) | | | OpenROAD flow, `flow`, seed 42, bench run |
+| tuning points where frequency does not rise, wire loads as drawn and doubled | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, `tuning`, `tuning_wire2` |
+| phase-rule margin of the counter crossing (ps) | >= 0 | 110.1 (fast), 213.2 (slow) | | | OpenROAD flow, `flow`, seed 42 |
 
 ### Margins
 
@@ -104,7 +105,7 @@ The project's own rows:
 | lowest frequency | ff | 1.795 GHz | 10.3% |
 | band overlap | ss | 45.5% (42.7% with wire loads doubled) | 5.5 points (2.7) |
 | fine gain ratio | ff | 1.59 | 0.41 |
-| period stretch | ff, 4.0 GHz | 9.15% | 3.7 times the limit |
+| period stretch | ff, 4.0 GHz | 9.12% | 3.6 times the limit |
 | random period jitter | ss | 0.169 ps | 8.9 times under the limit |
 | analog power | tt | 0.477 mW | 60% under the limit |
 | cold start | ff | 1256 ns | 16% under the limit |
@@ -119,11 +120,11 @@ The tightest margins are the band overlap at ss with doubled wire loads and the 
 
 ### Power
 
-At tt, 4.0 GHz (band 27, fine 53), the analog part draws 0.477 mW (schematic, `power`, CI run at e388dd9): the ring core 356 uW, the output and divider taps 89 uW, the DAC 15.3 uW, the offset divider 8.7 uW, the prescaler 6.2 uW, the sampler 0.9 uW and the reference buffer 0.4 uW. The logic's power is not estimated.
+At tt, 4.0 GHz (band 27, fine 53), the analog part draws 0.477 mW (schematic, `power`, CI run at ee71de1): the ring core 356 uW, the output and divider taps 89 uW, the DAC 15.3 uW, the offset divider 8.7 uW, the prescaler 6.2 uW, the sampler 0.9 uW and the reference buffer 0.4 uW. The logic's power is not estimated.
 
 ### Jitter by source
 
-Estimate, `jitter` bench, CI run at e388dd9, period jitter at 4.0 GHz in ps rms:
+Estimate, `jitter` bench, CI run at ee71de1, period jitter at 4.0 GHz in ps rms:
 
 | Source | tt | ss | ff |
 |---|---|---|---|
@@ -150,7 +151,7 @@ The lock transient is the model's settling run from a 3-cycle phase error (model
 
 The logic runs on two clocks, `ref_clk` (250 MHz) and `div_clk` (the ring divided by 8, at most 1.118 GHz at band 31, code 63, ff). The flow times `div_clk` at that top speed at both library corners, with a 5% derate on every delay.
 
-| Figure (OpenROAD flow, seed 42, bench run) | Slow | Fast |
+| Figure (OpenROAD flow, seed 42, CI run at ee71de1) | Slow | Fast |
 |---|---|---|
 | setup slack | +0.0198 ns | +0.1066 ns |
 | hold slack | +0.0536 ns | +0.0237 ns |
@@ -181,7 +182,7 @@ Fins are counted at 4,374 nm^2 each (27 nm fin pitch and 54 nm gate pitch from t
 
 Every binding row of the specification is met at every corner in the runs named above. These items stay open, or are worth knowing:
 
-- The offset divider settles within 0.5 mV only 21 ns (tt) and 40 ns (ss) after a cold ring start, against the plan's 20 ns. Its tail follows the fine-array gates' 50 kOhm feed.
+- After a cold ring start the offset divider is back within 0.5 mV in 19.2 ns (tt), 37.9 ns (ss) and 1.4 ns (ff), against the plan's 20 ns (schematic, `python3 benches/offset.py`, bench runs outside CI). The ring's start draws a fixed charge from `v_offa` through the gate feeds; only 8 pF on `v_offa` (now 1 pF) holds it within 0.5 mV, at 2.6 times the analog area, so we keep 1 pF.
 - At the four crossings of the specification's ranges (`make crossings`, outside CI) every bound row was met, but the DAC's loaded time constant exceeds 10 ns where the passives are 15% high (11.5 ns and 11.2 ns); that row is bound at tt only.
 - The fault that removes the flow's fast-corner hold repair is not caught: hold at the fast corner stays at +8.5 ps without that repair.
 - The gain step clamps a fine span that is not positive to its largest gain instead of setting `cal_fail`, so a reversed fine control hunts without a flag.

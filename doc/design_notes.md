@@ -123,5 +123,6 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **A reversed DAC string made every bench that sees it stop with an error** (the `model` bench on the loaded DAC step, `tuning` on a fine gain that is not positive, `dac` on the same step), which is no catch. With the taps reversed the fine curve rises from code 0 to 10 and then falls to code 63 (band 16, tt: 55.5 ps of period shortening at code 10, 1.7 ps at code 63), and the loaded step 32 to 48 settles as 8.8 ns plus a 59 ns tail carrying 41% of it, since the DAC's split tree (NMOS below half supply, PMOS above) depends on the tap order. The model now fits a fine curve that falls, reruns an unsettled DAC step over 160 ns and accepts two poles where one misses by over 5%, and the `model` bench prints a cold start that never locks at the run's length (4000 ns) and leaves out what needs lock.
 - **`pcl_ctrl`'s gain step clamps a fine span of 3 counts or less, negative ones included, to the largest gain word (756)** instead of flagging it. With the fine gain reversed the loop hunts in `fine_short` with `lock`, `lol` and `cal_fail` low (0 of 1921 unlocked cold starts at tt raised `cal_fail`), and lock rose on 143 of 2064 starts at tt. We have not changed the logic for this; a span that is not positive could set `cal_fail`.
 - **signoff's fault items are rows, not corners**, so each fault reruns its row at every corner: the DAC fault costs about 1230 CPU-seconds (the `model` bench three times) and the sampler fault about 850.
-- **CI took 44 minutes on 8 cores and about 204 CPU-minutes** (at 2485768): the rows ran in the order of the configuration, so the `loop` runs (15 to 19 CPU-minutes each) started six minutes in; the faults ran only after the rows, and signoff gives each fault 8 // 3 = 2 cores, so the DAC fault's three `model` runs (1331 CPU-seconds) and the sampler fault's three `counting` runs took two rounds each (14 and 11 minutes). The benches now start dearest first, `make test` gives signoff nine cores on an 8-core machine so that each fault runs its three corners at once, and the tests run beside the sign-off.
+- **CI took 44 minutes on 8 cores and about 204 CPU-minutes** (at 2485768): the `loop` runs (15 to 19 CPU-minutes each) started six minutes in, since signoff starts the benches in the order of the specification's rows, whatever their order in our configuration; the faults ran only after the rows, and signoff gives each fault 8 // 3 = 2 cores, so the DAC fault's three `model` runs (1331 CPU-seconds) and the sampler fault's three `counting` runs took two rounds each (14 and 11 minutes). `make test` now gives signoff nine cores on an 8-core machine so that each fault runs its three corners at once, and the tests run beside the sign-off. CI at ee71de1 then took 32 minutes and about 167 CPU-minutes: the faults 6.5 minutes, the rows 25, of which the last 11 held only the three `loop` runs.
+- **The `loop` bench's model fit stood in front of its transistor run** (about 205 to 260 CPU-seconds a corner). The ring runs that the start codes need now come first, and the fit's other block runs (DAC step, counting run, supply and jitter runs) go on a thread of their own beside the search and the transistor run, in a folder of their own, so that the search never starts from one of the fit's reads. Choosing the start N from the development fit instead was tried and failed at ss: it chose N16 = 247, whose target (3.859 GHz) the band rule puts in band 30, whose top is 3.85 GHz. Checked on the step records of the CI run at ee71de1, six windows instead of eight would save about 190 CPU-seconds at ff but spread the model's time constant over the start phases by 16.5% and read an agreement of 25% at ff, so the run keeps eight windows. `trtol=2` left the counting run's time points unchanged (44,269 at tt). Starting the `counting` bench's second read from its first moved the chosen code at ff (2.66394 against 2.66470 GHz at code 33) to one that needs five windows (458 against 365 CPU-seconds), so that read still starts from rest.
 - **The tuning bench stopped with an error on a fine curve that does not rise**, so the reversed DAC could not be caught by the tuning rows. A curve that does not rise is now a figure of its own (`non_rising_points`, our rows `tuning_rising` and `tuning_rising_wire2`, at most 0), the range ends always print, and a band's gain ratio or a pair's overlap is left out where it has no value. With the taps reversed the ss bench gives `fmax_ghz` 3.373, `overlap_min_pct` -1564 and 160 points that do not rise (247 CPU-seconds, a copy with the patch applied by hand), so the DAC fault now fails `band_overlap` through the `tuning` bench, at about half the CPU of the `model` bench.
