@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import resource
 import sys
 from pathlib import Path
 
@@ -100,11 +99,6 @@ def worse(settle_times):
 
 # BENCH
 
-def children_cpu():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
 def cold_start(run, band, code, stop_ns):
     """Figures of both offsets after the ring starts from rest with every slow node at its DC level."""
     name = f"offset_b{band}_c{code}"
@@ -146,7 +140,7 @@ def main():
     last = f"{node} settles last" if settle > 0 else "neither offset leaves the band"
     print(f"  ring at {hertz / 1e9:.4f} GHz over the settled window; {last}")
 
-    print(f"cpu_s = {children_cpu():.1f}")
+    print(f"cpu_s = {measure.cpu_seconds():.1f}")
     print(f"offa_dip_mv = {abs(figures['v_offa'][0]) * 1e3:.3f}")
     print(f"offb_dip_mv = {abs(figures['v_offb'][0]) * 1e3:.3f}")
     print(f"settle_ns = {settle * 1e9:.2f}")

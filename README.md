@@ -250,7 +250,7 @@ Each bench's own count (ngspice's analysis time and the process's children) in t
 | faults | | | | `fault_dac_tap_order` reruns `tuning`: 184, 253 and 152 s; `fault_sampler_edge` reruns `counting`: 274, 252 and 376 s; `fault_band_compare` reruns `logic` (21 s) |
 | pytest (`make test`, beside the sign-off) | 211 s | | | ring, jitter and logic cases |
 
-The rows took 138 CPU-minutes, the faults 25 and the tests 3.5: about 167 CPU-minutes, under the 200 that a 2-core machine can finish within its 120-minute limit. On 8 cores CI took 32 minutes: 25 for the rows (1516 s) and 6.5 for the faults (389 s). signoff starts the benches in the order of the specification's rows, so the three `loop` runs, the longest, start about five minutes in, and the last of them ended the rows 11 minutes after every other bench had finished. The `loop` bench now runs its model fit's block runs, after the ring runs that choose the start codes, on a thread of its own beside the search and the transistor run; in bench runs of the present tree, three corners at once beside the tests, it took 793, 683 and 926 s of wall time at tt, ss and ff (908, 830 and 1062 CPU-seconds), against 1050, 961 and 1208 s in the CI run, where it shared the cores with more benches.
+The rows took 138 CPU-minutes, the faults 25 and the tests 3.5: about 167 CPU-minutes, under the 200 that a 2-core machine can finish within its 120-minute limit. The next CI run, at fa7e5b1 (the `loop` fit beside its transistor run), counted about 198 CPU-minutes and took 36 minutes, but every bench counted 15 to 30% more than here, those whose code had not changed too (`model` 1034 against 786 CPU-seconds), so that run's machine was slower and the total stands close to the 200. On 8 cores CI took 32 minutes: 25 for the rows (1516 s) and 6.5 for the faults (389 s). signoff starts the benches in the order of the specification's rows, so the three `loop` runs, the longest, start about five minutes in, and the last of them ended the rows 11 minutes after every other bench had finished. The `loop` bench now runs its model fit's block runs, after the ring runs that choose the start codes, on a thread of its own beside the search and the transistor run; in bench runs of the present tree, three corners at once beside the tests, it took 793, 683 and 926 s of wall time at tt, ss and ff (908, 830 and 1062 CPU-seconds), against 1050, 961 and 1208 s in the CI run, where it shared the cores with more benches.
 
 Against the CI run at 2485768 (44 minutes, about 204 CPU-minutes): the ring search starts every trial after its first from an earlier read (the `droop` bench fell from 725 to 344 CPU-seconds over the corners, `dac` from 510 to 286), the DAC fault reruns `tuning` instead of `model` (588 against 1331 CPU-seconds), and signoff gets nine cores on an 8-core machine, so that each fault runs its three corners at once.
 
