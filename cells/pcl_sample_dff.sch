@@ -97,12 +97,12 @@ C {lab_pin.sym} 280 950 0 1 {name=l61 sig_type=std_logic lab=q}
 C {lab_pin.sym} 240 980 0 0 {name=l62 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 280 1010 0 1 {name=l63 sig_type=std_logic lab=vtile}
 C {lab_pin.sym} 280 980 0 1 {name=l64 sig_type=std_logic lab=vtile}
-C {devices/nfet.sym} 520 980 0 0 {name=N16 model=nmos_rvt l=20n nfin=2}
+C {devices/nfet.sym} 520 980 0 0 {name=N16 model=nmos_rvt l=20n nfin=2 sj=0.5}
 C {lab_pin.sym} 540 950 0 1 {name=l65 sig_type=std_logic lab=q}
 C {lab_pin.sym} 500 980 0 0 {name=l66 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 540 1010 0 1 {name=l67 sig_type=std_logic lab=sq}
 C {lab_pin.sym} 540 980 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 780 980 0 0 {name=N17 model=nmos_rvt l=20n nfin=2}
+C {devices/nfet.sym} 780 980 0 0 {name=N17 model=nmos_rvt l=20n nfin=2 dj=0.5}
 C {lab_pin.sym} 800 950 0 1 {name=l69 sig_type=std_logic lab=sq}
 C {lab_pin.sym} 760 980 0 0 {name=l70 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 800 1010 0 1 {name=l71 sig_type=std_logic lab=vss}
@@ -117,12 +117,12 @@ C {lab_pin.sym} 1320 950 0 1 {name=l77 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 1280 980 0 0 {name=l78 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1320 1010 0 1 {name=l79 sig_type=std_logic lab=vtile}
 C {lab_pin.sym} 1320 980 0 1 {name=l80 sig_type=std_logic lab=vtile}
-C {devices/nfet.sym} 0 1240 0 0 {name=N20 model=nmos_rvt l=20n nfin=2}
+C {devices/nfet.sym} 0 1240 0 0 {name=N20 model=nmos_rvt l=20n nfin=2 sj=0.5}
 C {lab_pin.sym} 20 1210 0 1 {name=l81 sig_type=std_logic lab=qn}
 C {lab_pin.sym} -20 1240 0 0 {name=l82 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 1270 0 1 {name=l83 sig_type=std_logic lab=sqn}
 C {lab_pin.sym} 20 1240 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 260 1240 0 0 {name=N21 model=nmos_rvt l=20n nfin=2}
+C {devices/nfet.sym} 260 1240 0 0 {name=N21 model=nmos_rvt l=20n nfin=2 dj=0.5}
 C {lab_pin.sym} 280 1210 0 1 {name=l85 sig_type=std_logic lab=sqn}
 C {lab_pin.sym} 240 1240 0 0 {name=l86 sig_type=std_logic lab=q}
 C {lab_pin.sym} 280 1270 0 1 {name=l87 sig_type=std_logic lab=vss}

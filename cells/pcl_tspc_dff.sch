@@ -19,12 +19,12 @@ C {lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=a}
 C {lab_pin.sym} 20 230 0 1 {name=l3 sig_type=std_logic lab=vtile}
 C {lab_pin.sym} 20 200 0 1 {name=l4 sig_type=std_logic lab=vtile}
 T {2 fins: input load 6 gates} -60 245 0 0 0.18 0.18 {}
-C {devices/pfet.sym} 260 200 0 0 {name=N2 model=pmos_rvt l=20n nfin=2}
+C {devices/pfet.sym} 260 200 0 0 {name=N2 model=pmos_rvt l=20n nfin=2 dj=0.5}
 C {lab_pin.sym} 280 170 0 1 {name=l5 sig_type=std_logic lab=upbc}
 C {lab_pin.sym} 240 200 0 0 {name=l6 sig_type=std_logic lab=b}
 C {lab_pin.sym} 280 230 0 1 {name=l7 sig_type=std_logic lab=vtile}
 C {lab_pin.sym} 280 200 0 1 {name=l8 sig_type=std_logic lab=vtile}
-C {devices/pfet.sym} 520 200 0 0 {name=N3 model=pmos_rvt l=20n nfin=2}
+C {devices/pfet.sym} 520 200 0 0 {name=N3 model=pmos_rvt l=20n nfin=2 sj=0.5}
 C {lab_pin.sym} 540 170 0 1 {name=l9 sig_type=std_logic lab=up}
 C {lab_pin.sym} 500 200 0 0 {name=l10 sig_type=std_logic lab=c}
 C {lab_pin.sym} 540 230 0 1 {name=l11 sig_type=std_logic lab=upbc}
@@ -55,13 +55,13 @@ C {lab_pin.sym} 20 430 0 1 {name=l29 sig_type=std_logic lab=n2}
 C {lab_pin.sym} -20 460 0 0 {name=l30 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 490 0 1 {name=l31 sig_type=std_logic lab=vtile}
 C {lab_pin.sym} 20 460 0 1 {name=l32 sig_type=std_logic lab=vtile}
-C {devices/nfet.sym} 260 460 0 0 {name=N9 model=nmos_rvt l=20n nfin=3}
+C {devices/nfet.sym} 260 460 0 0 {name=N9 model=nmos_rvt l=20n nfin=3 sj=0.5}
 C {lab_pin.sym} 280 430 0 1 {name=l33 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 240 460 0 0 {name=l34 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 280 490 0 1 {name=l35 sig_type=std_logic lab=mid2}
 C {lab_pin.sym} 280 460 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {3 fins: n2 must fall before stage 3 dips n3} 200 505 0 0 0.18 0.18 {}
-C {devices/nfet.sym} 520 460 0 0 {name=N10 model=nmos_rvt l=20n nfin=3}
+C {devices/nfet.sym} 520 460 0 0 {name=N10 model=nmos_rvt l=20n nfin=3 dj=0.5}
 C {lab_pin.sym} 540 430 0 1 {name=l37 sig_type=std_logic lab=mid2}
 C {lab_pin.sym} 500 460 0 0 {name=l38 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 540 490 0 1 {name=l39 sig_type=std_logic lab=vss}
@@ -72,12 +72,12 @@ C {lab_pin.sym} 20 690 0 1 {name=l41 sig_type=std_logic lab=n3}
 C {lab_pin.sym} -20 720 0 0 {name=l42 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 20 750 0 1 {name=l43 sig_type=std_logic lab=vtile}
 C {lab_pin.sym} 20 720 0 1 {name=l44 sig_type=std_logic lab=vtile}
-C {devices/nfet.sym} 260 720 0 0 {name=N12 model=nmos_rvt l=20n nfin=2}
+C {devices/nfet.sym} 260 720 0 0 {name=N12 model=nmos_rvt l=20n nfin=2 sj=0.5}
 C {lab_pin.sym} 280 690 0 1 {name=l45 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 240 720 0 0 {name=l46 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 280 750 0 1 {name=l47 sig_type=std_logic lab=mid3}
 C {lab_pin.sym} 280 720 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 520 720 0 0 {name=N13 model=nmos_rvt l=20n nfin=2}
+C {devices/nfet.sym} 520 720 0 0 {name=N13 model=nmos_rvt l=20n nfin=2 dj=0.5}
 C {lab_pin.sym} 540 690 0 1 {name=l49 sig_type=std_logic lab=mid3}
 C {lab_pin.sym} 500 720 0 0 {name=l50 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 540 750 0 1 {name=l51 sig_type=std_logic lab=vss}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=nmos
-format="@name @pinlist @model l=@l nfin=@nfin"
-template="name=N1 model=nmos_rvt l=20n nfin=2"}
+format="@name @pinlist @model l=@l nfin=@nfin asej=\{@nfin * @sj * 2.21e-16\} adej=\{@nfin * @dj * 2.21e-16\} psej=\{@nfin * @sj * 8.1e-8\} pdej=\{@nfin * @dj * 8.1e-8\}"
+template="name=N1 model=nmos_rvt l=20n nfin=2 sj=1 dj=1"}
 V {}
 S {}
 E {}
