@@ -22,6 +22,7 @@ HOP_MARGIN = 1.15  # a hop may land this much slower
 DONOR_SHAPE_CYCLES = 2
 DONOR_TAIL = 0.3
 DONOR_RETRIES = 2
+HOLD_SHARE = 0.5  # an off bank node's level against the supply
 BAND_STEP = 1.06  # mean frequency step from one band to the next
 CODE_STEP = 1.0025  # mean frequency step from one fine code to the next
 STEPS_PER_CYCLE = 60
@@ -280,12 +281,12 @@ def centred_start(run, donor, band, code):
             if not (changed >> bit) & 1:
                 start[node] = donor.state[node]
             elif (band >> bit) & 1:
-                start[node] = run.vdd + swing
+                start[node] = HOLD_SHARE * run.vdd + swing
     return start
 
 
 def band_guesses(run, operating, old_band, band):
-    """Starting guesses for the band code's drivers and bank switch nodes after a band change.
+    """Starting guesses for the band code's drivers, bank hold taps and switch nodes after a band change.
 
     The donor's own values are wrong for every changed bit, and with them the operating point needs
     gmin and source stepping (about 2000 iterations, several times the cost of a short read). A
@@ -303,6 +304,7 @@ def band_guesses(run, operating, old_band, band):
             prefix = f"xbinv{twins[0]}."
             guess.update({f"xbinv{bit}." + node[len(prefix):]: volts for node, volts in operating.items()
                           if node.startswith(prefix)})
+        guess.update({f"xring.xb{stage}.hold{bit}": level * run.vdd for stage in STAGES})
         if not level:
             guess.update({f"xring.xb{stage}.bot{bit}": 0.0 for stage in STAGES})
     return guess
@@ -315,8 +317,8 @@ def hop(run, donor, band, code, *, cycles=HOP_CYCLES, name=None, slower=HOP_MARG
     The ring nodes take the donor's end state, so the coupling capacitors start charged as they run.
     Each slow node takes its DC level at the new codes plus the donor's deviation from its own mean,
     so none has a start-up transient to recover from. A bank switch node whose switch turns off
-    starts at the supply plus its stage node's swing, and one whose switch turns on is left to the
-    operating point.
+    starts at its mid-supply hold plus its stage node's swing, and one whose switch turns on is left to
+    the operating point.
 
     lead is the number of rising edges dropped before the read and tail the cycles run after its
     last one. period, when given, replaces the donor's own as the guess that sets the step and the

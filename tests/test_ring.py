@@ -65,9 +65,16 @@ def test_centred_start_keeps_each_deviation(tmp_path, monkeypatch):
 
     # Bit 2 stays, bit 0 turns its switch off, bit 1 turns its switch on.
     assert start["xring.xb1.bot2"] == 0.1
-    assert start["xring.xb1.bot0"] == pytest.approx(VDD + 0.6 - VDD / 2)
-    assert start["xring.xb2.bot0"] == pytest.approx(VDD + 0.2 - VDD / 2)
+    assert start["xring.xb1.bot0"] == pytest.approx(VDD / 2 + 0.6 - VDD / 2)
+    assert start["xring.xb2.bot0"] == pytest.approx(VDD / 2 + 0.2 - VDD / 2)
     assert "xring.xb1.bot1" not in start
+
+
+def test_band_guesses_set_hold_taps_of_changed_bits_only(tmp_path):
+    guess = ring.band_guesses(paper_run(tmp_path), {}, 0b00110, 0b00101)
+    assert guess["xring.xb3.hold0"] == pytest.approx(VDD) and guess["sw0"] == 0.0
+    assert guess["xring.xb1.hold1"] == 0.0 and guess["xring.xb2.bot1"] == 0.0 and guess["sw1"] == pytest.approx(VDD)
+    assert not any(name.endswith(("hold2", "bot2", "bot0")) for name in guess)
 
 
 def test_starting_solution_reads_named_nodes():

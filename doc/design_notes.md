@@ -126,3 +126,18 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **CI took 44 minutes on 8 cores and about 204 CPU-minutes** (at 2485768): the `loop` runs (15 to 19 CPU-minutes each) started six minutes in, since signoff starts the benches in the order of the specification's rows, whatever their order in our configuration; the faults ran only after the rows, and signoff gives each fault 8 // 3 = 2 cores, so the DAC fault's three `model` runs (1331 CPU-seconds) and the sampler fault's three `counting` runs took two rounds each (14 and 11 minutes). `make test` now gives signoff nine cores on an 8-core machine so that each fault runs its three corners at once, and the tests run beside the sign-off. CI at ee71de1 then took 32 minutes and about 167 CPU-minutes: the faults 6.5 minutes, the rows 25, of which the last 11 held only the three `loop` runs.
 - **The `loop` bench's model fit stood in front of its transistor run** (about 205 to 260 CPU-seconds a corner). The ring runs that the start codes need now come first, and the fit's other block runs (DAC step, counting run, supply and jitter runs) go on a thread of their own beside the search and the transistor run, in a folder of their own, so that the search never starts from one of the fit's reads. Choosing the start N from the development fit instead was tried and failed at ss: it chose N16 = 247, whose target (3.859 GHz) the band rule puts in band 30, whose top is 3.85 GHz. Checked on the step records of the CI run at ee71de1, six windows instead of eight would save about 190 CPU-seconds at ff but spread the model's time constant over the start phases by 16.5% and read an agreement of 25% at ff, so the run keeps eight windows. `trtol=2` left the counting run's time points unchanged (44,269 at tt). Starting the `counting` bench's second read from its first moved the chosen code at ff (2.66394 against 2.66470 GHz at code 33) to one that needs five windows (458 against 365 CPU-seconds), so that read still starts from rest.
 - **The tuning bench stopped with an error on a fine curve that does not rise**, so the reversed DAC could not be caught by the tuning rows. A curve that does not rise is now a figure of its own (`non_rising_points`, our rows `tuning_rising` and `tuning_rising_wire2`, at most 0), the range ends always print, and a band's gain ratio or a pair's overlap is left out where it has no value. With the taps reversed the ss bench gives `fmax_ghz` 3.373, `overlap_min_pct` -1564 and 160 points that do not rise (247 CPU-seconds, a copy with the patch applied by hand), so the DAC fault now fails `band_overlap` through the `tuning` bench, at about half the CPU of the `model` bench.
+
+## Junctions and the re-sized ring
+
+- **No transistor carried junction capacitance.** The kit's cards leave the junction section empty and the device symbols passed only `l` and `nfin`, so BSIM-CMG's junction terms were exactly zero. The symbols now write `asej`, `adej`, `psej` and `pdej` from the fins (`cells/devices/README.md`). With the junctions alone, band 31, code 63 fell from 4.441 to 3.362 GHz at ss (3.353 GHz once a stack's shared diffusion counts once) and from 6.354 to 4.849 GHz at tt, so `freq_max` failed at ss. Band 0, code 0 at ff fell from 1.795 to 1.758 GHz.
+- **An off bank switch saw about 1.04 V** because its node was held at `vtile` and kicked by the ring through its capacitor. Each switch node is now held from a mid-supply tap, two equal resistors from a one-fin inverter of the switch's own gate signal to `vss`. The node then rests at half the supply when the switch is off, and no current flows when it is on. With the node at mid-supply its junction sees less reverse bias, and band 31, code 63 at ss fell to 3.327 GHz.
+- **We re-sized the ring for range in three recorded attempts**, every figure a settled read on the ring deck with the transistor DAC:
+
+| Attempt | Stage fins | Bank (x first design) | Switch fins a unit | Fine array | ss, band 31, code 63 | ff, band 0, code 0 | ss overlap, bands 0/1 |
+|---|---|---|---|---|---|---|---|
+| junctions, hold tap | 56 | 1.0, 4.1 fF fixed | 8 | 100 fF, 372 fins | 3.327 GHz | 1.759 GHz | |
+| 1 | 80 | 1.3, no fixed | 4 | 100 fF, 372 fins | 5.065 GHz | 2.075 GHz | |
+| 2 | 80 | 1.65, no fixed | 4 | 130 fF, 484 fins | 4.581 GHz | 1.669 GHz | 36.4% (`tuning`) |
+| 3 | 96 | 1.82, no fixed | 4 | 165 fF, 614 fins | 4.571 GHz | 1.777 GHz | 44.4% |
+
+  Attempt 1 met the top with room but left the bottom at ff above 2.0 GHz. Attempt 2 brought the bottom down with more bank capacitance, but the fine span no longer covered a band step at the low bands at ss. Attempt 3 scales the fine array with the bank and buys back the top with a larger stage. Single changes from the junction design at ss, band 31, code 63 (3.327 GHz) show where the capacitance sits: 80-fin stages 4.151 GHz, switches at half their fins 3.740 GHz, no fixed capacitor 3.679 GHz, 70 fF fine series capacitors 3.361 GHz. With 96-fin stages and the bank at 1.65 times (4.572 GHz at that point), removing the fine arrays raises the ring to 8.12 GHz and removing the banks to 5.10 GHz, so the fine array's capacitance at code 63 (set b is still half on) costs as much as the stages' own load.
