@@ -33,6 +33,16 @@ flow:
 crossings: netlist cosim shim spiceinit
 	$(PYTHON) benches/crossings.py
 
+# The tuning bench at ss with the estimated route on each ring node and the capacitors' lower plates,
+# outside CI; its log is build/tuning/ss_route/tuning.log.
+.PHONY: tuning-route
+tuning-route: netlist spiceinit
+	@mkdir -p build/tuning/ss_route
+	$(PYTHON) benches/tuning.py --corner ss --route --folder build/tuning/ss_route > build/tuning/ss_route/tuning.log 2>&1 \
+		|| { cat build/tuning/ss_route/tuning.log; exit 1; }
+	@grep -E '^(route |settled ends|least overlap|fmin_ghz|fmax_ghz|overlap|gain_ratio_max|non_rising_points|cpu_s)' \
+		build/tuning/ss_route/tuning.log
+
 # SIGN-OFF
 # signoff gives each fault an equal share of its cores, and a fault reruns its row at three corners:
 # eight cores make two a fault, so the third corner would wait a whole round. From eight cores up

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pcl import kit, loop, measure, ngspice, ring  # noqa: E402
+from pcl import kit, loop, measure, ngspice, ring, route  # noqa: E402
 
 BANDS = 32
 ENDS = (0, 63)
@@ -224,11 +224,26 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(kit.corners()))
     parser.add_argument("--wire", type=float, default=1, help="scale of every wire load")
     parser.add_argument("--check", action="store_true", help="compare chained reads with settled reads at a few points")
-    parser.add_argument("--folder", type=Path, help="run folder, build/tuning/CORNER_wWIRE unless given")
+    parser.add_argument("--route", action="store_true",
+                        help="add the estimated route on each ring node and the capacitors' lower plates")
+    parser.add_argument("--folder", type=Path,
+                        help="run folder, build/tuning/CORNER_wWIRE (CORNER_route with --route) unless given")
     args = parser.parse_args()
-    folder = args.folder or kit.ROOT / "build" / "tuning" / f"{args.corner}_w{args.wire:g}"
+    name = f"{args.corner}_w{args.wire:g}"
+    if args.route:
+        name = f"{args.corner}_route" if args.wire == 1 else f"{name}_route"
+    folder = args.folder or kit.ROOT / "build" / "tuning" / name
     run = loop.setup(args.corner, folder)
     wire = args.wire
+
+    # ROUTE ESTIMATE
+    if args.route:
+        nodes = route.estimate(route.ring_netlist(run.netlist))
+        run.loads = route.deck_lines(nodes)
+        for line in route.summary(nodes):
+            print(line)
+        print(f"route at {route.ROUTE_FF_PER_UM:g} fF/um, lower plates {100 * route.BOTTOM_PLATE_SHARE:g}% "
+              "of each capacitor, nominal, and both scale with cscale")
 
     # SETTLED ENDS
     # The range ends are read once more at twice the steps a cycle, since trap reads about 0.07% low

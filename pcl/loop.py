@@ -24,6 +24,7 @@ class Setup:
     header: Path
     netlist: Path
     runs: list = field(default_factory=list)
+    loads: str = ""  # deck lines every ring deck adds, such as an estimated route
 
 
 def setup(corner=None, folder=None):

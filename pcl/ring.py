@@ -91,7 +91,7 @@ xring sw0 sw1 sw2 sw3 sw4 v_fine v_offa v_offb ring_clk clk_out vtile vss pcl_ri
 cprescaler ring_clk vss {{{loop.PRESCALER_CLOCK_LOAD}*cscale}}
 cspine clk_out vss {{{SPINE_LOAD}*cscale}}
 {''.join(f"cw_{node} {node} vss {{0.15f*cscale*wire}}{chr(10)}" for node in wires)}
-* START
+{run.loads}* START
 * From rest the ring sits balanced and a short kick starts it. An .ic on one ring node alone
 * would precharge the coupling capacitors 0.35 V off, so a running start holds every ring node.
 {"ikick 0 xring.n1 pulse(0 200u 10p 5p 5p 20p 1)" if kick else ""}
