@@ -9,6 +9,7 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **Band overlap at ss was 31.6 to 38.7%** with the fine span sized for 2.2 band steps. The bank capacitors grow by 15% at ss, the MOS capacitors do not. The fine array was made 20% larger (372 fins, 100 fF series capacitor), and ss now overlaps by at least 44.8%.
 - **The 15/16 carry step was 12% larger than its neighbours.** The 0.15 fF wire load and the switch's drain capacitance on each switch node are not binary weighted. The small units were enlarged slightly.
 - **Fixed node capacitance was short of the 0.35 mW ring budget**, so the top band ran too fast. A fixed 4.1 fF capacitor from each stage node to `vss` was added in `pcl_band_bank`.
+- **The estimated route and lower plates cut the top of the range at ss from 3.35 to 1.84 GHz** (schematic with the estimate of `pcl/route.py`, `make tuning-route` against `python3 benches/tuning.py --corner ss` on the tree with junction terms; `fmin` fell from 0.664 to 0.608 GHz and the least overlap from 48.0 to 45.6%). At band 31, code 63 the bank switches are off and the MOS capacitors are depleted, so every bank and fine series capacitor passes nearly its whole lower-plate share (10%, 37 fF a node) to the ring node, whose own capacitance is smallest there. Settled reads at band 31, code 63 split the loss: the route alone (27 um, 5.1 fF a node) gives 2.99 GHz, the route with the bank's plates 2.31 GHz, with the fine array's plates 2.25 GHz, and with every plate at a 5% share 2.25 GHz. Turning the plates over puts the same share on the ring node at every code, so that is no fix. The ring must be sized with this load in view, and `make tuning-route` gives the figure after each change.
 - **An initial condition on n1 distorted the tuning runs.** It charged the fine and bank coupling capacitors 0.35 V off, and they relaxed over 6 to 11 ns, so band 31 read 6.20 GHz instead of 6.61 GHz. The ring bench starts from its balanced operating point with a 200 uA, 20 ps kick into n1.
 
 ## Counting and DAC
