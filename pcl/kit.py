@@ -1,3 +1,4 @@
+import functools
 import os
 import re
 import tomllib
@@ -34,8 +35,7 @@ def cell_netlist(names, library="R"):
     """The kit cells with the subcircuits they call, as ngspice on this kit wants them.
 
     ASAP7 devices are OSDI instances, so M becomes N, and the fin count alone sizes them."""
-    text = (pdk_root() / "asap7" / "netlist" / f"asap7sc7p5t_28_{library}.sp").read_text()
-    text = re.sub(r"\n\+", " ", text)
+    text = library_text(library)
     blocks = {match[1]: match[0] for match in re.finditer(r"(?ms)^\.subckt (\S+).*?^\.ends", text)}
     wanted, out = list(names), []
     while wanted:
@@ -56,6 +56,33 @@ def cell_netlist(names, library="R"):
             body.append(line)
         out.append("\n".join(body))
     return "\n\n".join(out) + "\n"
+
+
+@functools.lru_cache(maxsize=None)
+def library_text(library="R"):
+    """The kit's cell netlist with continuation lines joined."""
+    text = (pdk_root() / "asap7" / "netlist" / f"asap7sc7p5t_28_{library}.sp").read_text()
+    return re.sub(r"\n\+", " ", text)
+
+
+def ports(cell, library="R"):
+    """The kit cell's pins in the order of its subcircuit line."""
+    found = re.search(rf"(?m)^\.subckt {re.escape(cell)}\s+(.*)$", library_text(library))
+    if not found:
+        raise RuntimeError(f"the kit has no cell {cell}")
+    return found[1].split()
+
+
+def instance(name, cell, connections, library="R"):
+    """An instance line of a kit cell with its pins connected by name, since the kit's cells
+    differ in pin order (BUFx12f puts A after VSS VDD, BUFx16f before them)."""
+    pins = ports(cell, library)
+    missing = [pin for pin in pins if pin not in connections]
+    unknown = [pin for pin in connections if pin not in pins]
+    if missing or unknown:
+        raise RuntimeError(f"{cell} pins {' '.join(pins)}: {'missing ' + ' '.join(missing) if missing else ''}"
+                           f"{'; ' if missing and unknown else ''}{'no pin ' + ' '.join(unknown) if unknown else ''}")
+    return f"{name} {' '.join(connections[pin] for pin in pins)} {cell}"
 
 
 def bench_corners():
