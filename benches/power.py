@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pcl import kit, loop, measure, ngspice, ring  # noqa: E402
+from pcl import kit, loads, loop, measure, ngspice, ring  # noqa: E402
 from pcl.johnson import start_levels  # noqa: E402
 
 TARGET_HZ = 4.0e9
@@ -20,7 +20,6 @@ REF_PERIOD_NS = 4.0
 REF_DELAY_NS = 0.03
 CLEAR_OF_REF_NS = 1.0
 CYCLES = 32  # four prescaler cycles and two reference cycles at 4 GHz
-LOGIC_INPUTS = ("ref_clk", "div_clk", "s0", "s1", "s2", "s3")
 
 GROUPS = {
     "ring": ("xring.x1", "xring.x2", "xring.x3", "xring.xb1", "xring.xb2", "xring.xb3"),
@@ -143,7 +142,6 @@ def deck(run, band, code, volts, stop_ns, meters):
     codes = [(f"band{i}", (band >> i) & 1) for i in range(5)] + [(f"fine{i}", (code >> i) & 1) for i in range(6)]
     sources = "".join(f"v{net} {net}_source 0 {bit * vdd}\nr{net} {net}_source {net} {SOURCE_RESISTANCE}\n"
                       for net, bit in codes)
-    loads = "".join(f"xlogic_{net} vss vdigital {net} logic_{net} BUFx2_ASAP7_75t_R\n" for net in LOGIC_INPUTS)
 
     levels = start_levels(0, "xana.xpre.", ["xana.j0", "xana.j1", "xana.j2", "div_clk"])
     levels.update({f"s{k}": 0 for k in range(4)})
@@ -178,7 +176,8 @@ xana ref_in band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5
 
 * LOADS
 cspine clk_out vss {{20f*cscale}}
-{loads}
+* The logic's first cells run from their own supply, so their current stays out of the analog's.
+{loads.logic_loads("vdigital")}
 * START
 * The ring starts from a settled state with ring_clk low, the prescaler at 0000 and the sampler
 * holding 0, all held through the operating point. A uic start is not used: its first point

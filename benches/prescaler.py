@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pcl import kit, loop, measure, ngspice, ring  # noqa: E402
+from pcl import kit, loads, loop, measure, ngspice, ring  # noqa: E402
 from pcl.johnson import (LEGAL_CYCLE, bits, check_sequence, entry_cycle, parse_state, sample_states,  # noqa: E402
                          start_levels)
 
@@ -32,8 +32,8 @@ def deck(run, state, hertz, name):
     edge = CLOCK_EDGE * period
     high = period / 2 - edge
     stop = (CYCLES + 1.5) * period
-    loads = "".join(f"csample{k} j{k} vss {{{SAMPLER_INPUT}*cscale}}\ncw_j{k} j{k} vss {{0.15f*cscale*wire}}\n"
-                    for k in range(4))
+    sampler = "".join(f"csample{k} j{k} vss {{{SAMPLER_INPUT}*cscale}}\ncw_j{k} j{k} vss {{0.15f*cscale*wire}}\n"
+                      for k in range(4))
     return f"""* peptileclock prescaler from {bits(state)} at {hertz / 1e9:.4f} GHz
 .include {run.header}
 .include {run.netlist}
@@ -44,6 +44,7 @@ def deck(run, state, hertz, name):
 
 vsupply vtile 0 {run.vdd}
 vground vss 0 0
+vlogic vlogic 0 {run.vdd}
 
 * CLOCK
 * A ring node's slow edges through a source resistance into the ring's own tap buffer
@@ -55,9 +56,7 @@ cw_ring ring_clk vss {{0.15f*cscale*wire}}
 xdut ring_clk j0 j1 j2 j3 vtile vss pcl_prescaler
 
 * LOADS
-{loads}xlogic vss vtile j3 logic_clock BUFx2_ASAP7_75t_R
-cw_logic logic_clock vss {{0.15f*cscale*wire}}
-
+{sampler}{loads.div_clk_load("j3", "vlogic")}
 {initial_conditions(state, run.vdd)}
 * The TSPC flops' sub-fF dynamic nodes stop the run with a longer step.
 .tran 1p {stop:.6g} 0 {MAX_STEP}

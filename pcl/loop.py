@@ -6,12 +6,14 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from . import kit, measure, model, ngspice
+from . import kit, loads, measure, model, ngspice
 
 F_REF = 250e6
 BENCH_N16 = 247  # N = 15 7/16
 STEP = "5p"  # about 50 steps a cycle at 4 GHz
-PRESCALER_CLOCK_LOAD = "2f"  # four TSPC clock inputs, 36 fins
+# Four TSPC clock inputs and the prescaler's own clock wire, as charge an edge: 1.59 fF at tt,
+# 1.46 fF at ss and 1.82 fF at ff. The ring deck and the dummy tap in pcl_ring carry it.
+PRESCALER_CLOCK_LOAD = "1.6f"
 LEVELS = ("pcl_ring", "pcl_prescaler", "pcl_sampler", "pcl_analog")
 KIT_CELLS = ("INVx1_ASAP7_75t_R", "BUFx2_ASAP7_75t_R")
 
@@ -38,7 +40,7 @@ def setup(corner=None, folder=None):
     cells = sorted((kit.ROOT / "build" / "netlist").glob("pcl_*.spice"))
     if len(cells) < 10:
         raise RuntimeError("build/netlist lacks leaf cells: run `make netlist` first")
-    netlist.write_text("".join(path.read_text() for path in cells) + kit.cell_netlist(KIT_CELLS))
+    netlist.write_text("".join(path.read_text() for path in cells) + kit.cell_netlist(KIT_CELLS + loads.CELLS))
     return Setup(corner, kit.corners()[corner]["vdd"], folder, header, netlist)
 
 
@@ -262,6 +264,10 @@ abridge_in [{' '.join(INPUTS)}] [{' '.join(f'd_{line}' for line in INPUTS)}] to_
 actrl [{' '.join(f'd_{line}' for line in INPUTS)}] [{' '.join(f'd_{line}' for line in OUTPUTS)}] control
 abridge_out [{' '.join(f'd_{line}' for line in OUTPUTS)}] [{' '.join(OUTPUTS)}] from_logic
 {''.join(f"cload_{line} {line} vss {{0.15f*cscale*wire}}{chr(10)}" for line in OUTPUTS[11:])}
+* LOGIC INPUTS
+* The bridges take no charge, so the logic's first cells and their wires load the analog outputs.
+vlogic vlogic 0 {run.vdd}
+{loads.logic_loads("vlogic")}
 * START
 * The operating point is solved with these nodes held. A uic start would begin every OSDI
 * device with zero charge, and each fine-array gate would jump by about 0.35 V.
@@ -341,9 +347,9 @@ def edge_delay(time, columns, vdd, source, targets):
 
 EARLY_S = 5e-12
 # The sampler's measured delay widens the count check's margin, so a delay far beyond the
-# flop's own (15 to 45 ps over the corners) is not taken as margin: a sampler clocked on the
-# wrong edge measures about 2 ns and would hide its own miscounts.
-LATE_LIMIT_S = 100e-12
+# flop's own (50 to 130 ps over the corners into the logic's flops) is not taken as margin: a
+# sampler clocked on the wrong edge measures about 2 ns and would hide its own miscounts.
+LATE_LIMIT_S = 200e-12
 
 
 def late_margin(sampler_delay_s):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
+from . import kit, loads
 
 F_REF = 250e6
 REF_PERIOD = 1 / F_REF
@@ -948,11 +948,8 @@ def div_delay(corner):
 def counting_deck(run, name):
     period = 1 / COUNT_CLOCK_HZ
     edge = period / 4
-    logic = "".join(f"xlogic{k} vss vtile s{k} logic{k} INVx1_ASAP7_75t_R\n"
-                    f"cw_s{k} s{k} vss {{0.15f*cscale*wire}}\ncw_logic{k} logic{k} vss {{0.15f*cscale*wire}}\n"
-                    for k in range(4))
     wires = "".join(f"cw_{node} {node} vss {{0.15f*cscale*wire}}\n"
-                    for node in ("ring_clk", "j0", "j1", "j2", "div_clk", "ref_clk", "logic_clock"))
+                    for node in ("ring_clk", "j0", "j1", "j2", "div_clk", "ref_clk"))
     return f"""* peptileclock prescaler and sampler delays
 .include {run.header}
 .include {run.netlist}
@@ -965,6 +962,7 @@ def counting_deck(run, name):
 vsupply supply 0 {run.vdd}
 rsupply supply vtile 0.5
 vground vss 0 0
+vlogic vlogic 0 {run.vdd}
 
 * RING NODE INTO THE TAP BUFFER
 vclock clock_source 0 pulse(0 {run.vdd} {period / 2:.6g} {edge:.6g} {edge:.6g} {period / 2 - edge:.6g} {period:.6g})
@@ -979,10 +977,11 @@ xref ref_in ref_clk vtile vss pcl_ref_buf
 * COUNTING
 xpre ring_clk j0 j1 j2 div_clk vtile vss pcl_prescaler
 xsamp ref_clk j0 j1 j2 div_clk s0 s1 s2 s3 vtile vss pcl_sampler
-xclock vss vtile div_clk logic_clock BUFx2_ASAP7_75t_R
 
 * LOADS
-{logic}{wires}
+{wires}
+* LOGIC INPUTS
+{loads.logic_loads("vlogic")}
 * The TSPC flops' sub-fF dynamic nodes stop the run with a longer step.
 .tran 1p {COUNT_STOP_NS}n 0 1p
 .control
