@@ -13,20 +13,20 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vtile}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vtile}
-T {4 fins: light load on the ring} 60 -10 0 0 0.25 0.25 {}
+T {4 fins: light load on the ring, the same in every tap} 60 -10 0 0 0.25 0.25 {}
 C {devices/nfet.sym} 0 120 0 0 {name=N2 model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 20 90 0 0 {name=l5 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -20 120 0 0 {name=l6 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 150 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 120 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {same as N1} 60 110 0 0 0.25 0.25 {}
-C {devices/pfet.sym} 400 0 0 0 {name=N3 model=pmos_rvt l=20n nfin=16}
+C {devices/pfet.sym} 400 0 0 0 {name=N3 model=pmos_rvt l=20n nfin=6}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=out}
 C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=vtile}
 C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=vtile}
-T {16 fins: prescaler clock, 15 fF} 460 -10 0 0 0.25 0.25 {}
-C {devices/nfet.sym} 400 120 0 0 {name=N4 model=nmos_rvt l=20n nfin=16}
+T {6 fins: prescaler clock, four TSPC inputs and wire, 1.75 fF} 460 -10 0 0 0.25 0.25 {}
+C {devices/nfet.sym} 400 120 0 0 {name=N4 model=nmos_rvt l=20n nfin=6}
 C {lab_pin.sym} 420 90 0 0 {name=l13 sig_type=std_logic lab=out}
 C {lab_pin.sym} 380 120 0 0 {name=l14 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 420 150 0 0 {name=l15 sig_type=std_logic lab=vss}

@@ -17,11 +17,12 @@ xf2 n2 v_fine v_offa v_offb vss pcl_fine_array
 xf3 n3 v_fine v_offa v_offb vss pcl_fine_array
 
 * TAPS
-* The n3 tap drives a copy of the prescaler's clock load, so every stage sees the same buffer.
+* The n3 tap copies the divider tap and its prescaler clock load. Every tap has the same first
+* stage, so every ring node sees the same input load.
 xdiv n1 ring_clk vtile vss pcl_div_buf
 xout n2 clk_out vtile vss pcl_out_buf
 xdummy n3 spare vtile vss pcl_div_buf
-cspare spare vss {15f*cscale}
+cspare spare vss {1.6f*cscale}
 
 * WIRE LOADS
 cw1 n1 vss {0.15f*cscale*wire}
