@@ -107,6 +107,8 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **The `counting` run costs 609 CPU-seconds at ff**, over the 3 minutes aimed at. 84% of the transistor time is matrix load. `trtol=1` had no effect on the whole deck; `chgtol=1e-17` cost 1.6 times as much; `chgtol=1e-15` with a 2 ps step limit was 21% cheaper at tt, but has not been tried at the other corners and is not applied.
 - **The tuning bench stopped at the slow-cold crossing** (ss, 0.665 V, -40 C): its first run at band 0, code 0 lasts 4 ns, and the ring at 0.75 GHz gave only 2 rising edges in it. A run with fewer than 3 edges is now doubled, up to three times.
 - **The DAC's loaded time constant exceeds 10 ns where the passives are 15% high** (11.5 ns at slow-cold, 11.2 ns at fast, high passives), since the time constant scales with R C (8.7 ns x 1.15 squared). The row is bound at tt only; the model takes each corner's own figure.
+- **The sampler's delay nearly doubled once the logic loaded it.** The state bits, `ref_clk` and `div_clk` used to see only the co-simulation bridges and 0.15 fF. With the logic's first cells and wire estimates on them (`pcl/loads.py`: the kit's asynchronous-reset flop behind 21.75 um on each state bit, the `ref_clk` tree's root buffer and the `div_clk` buffer each behind 43.5 um of clock wire), the model's counting run reads a sampler delay of 80.8 ps at tt, 126.1 ps at ss and 51.8 ps at ff (43.8, 63.5 and 30.7 ps before), and a prescaler delay of 27.6, 40.4 and 19.5 ps (23.4, 33.7 and 16.8 ps). At tt the state load alone adds 28 ps and the `ref_clk` load 10 ps. The count check's cap on the sampler's delay (`loop.LATE_LIMIT_S`) is now 200 ps, which still refuses a sampler on the wrong edge (about 2 ns). The flow's state input delays and its crossing bound still take the light-load 45.4 and 22.5 ps.
+- **The divider tap drove its 1.75 fF clock from a last stage sized for 15 fF**, and the dummy tap on n3 carried 15 fF. The divider tap's last stage is now 6 fins, the output tap's 24 fins for the 20 fF spine, and the dummy carries the prescaler's clock load (1.6 fF). Every tap keeps its 4-fin first stage, so the ring nodes' load is unchanged: at ff, both trees read with a 10 ps step limit, band 0, code 0 moved by +0.008% and band 31, code 63 by -0.008%. Both of those reads ran at 10 ps before the change as well as after it, so the 16-fin stage no longer sets the limit there, while the band-31 kick stopped at 15 ps. The band-0 read moved by -0.06% at 10 ps, so the ring deck keeps 5 ps.
 
 ## Logic flow
 
