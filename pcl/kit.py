@@ -37,7 +37,7 @@ def cell_netlist(names, library="R"):
     ASAP7 devices are OSDI instances, so M becomes N, and the fin count alone sizes them."""
     text = library_text(library)
     blocks = {match[1]: match[0] for match in re.finditer(r"(?ms)^\.subckt (\S+).*?^\.ends", text)}
-    wanted, out = list(names), []
+    wanted, out = list(dict.fromkeys(names)), []
     while wanted:
         name = wanted.pop(0)
         if name not in blocks:

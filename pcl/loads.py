@@ -5,12 +5,12 @@ from . import kit
 # CELLS OF THE LOGIC
 # The asap7 platform's config.mk names no clock-tree buffer, so TritonCTS infers its own list. In the
 # flow's clock-tree step (seed 42) it reports BUFx8 as the root buffer, and ref_clk's port drives that
-# buffer alone. Every flop of pcl_ctrl maps to the kit's asynchronous-reset flop, and each state bit
-# goes to the D pin of one of them (state_held).
+# buffer alone. Each state bit is meant for the D pin of an asynchronous-reset flop (state_held), but
+# the flow's hold repair puts a BUFx2 on every state port in front of it, so that buffer is the load.
 DIV_CLK_BUFFER = "BUFx12f_ASAP7_75t_R"  # flow/pre_cts.tcl, at the centre of div_clk's registers
 REF_CLK_ROOT = "BUFx8_ASAP7_75t_R"
-STATE_FLOP = "DFFASRHQNx1_ASAP7_75t_R"
-CELLS = (DIV_CLK_BUFFER, REF_CLK_ROOT, STATE_FLOP)
+STATE_BUFFER = "BUFx2_ASAP7_75t_R"
+CELLS = (DIV_CLK_BUFFER, REF_CLK_ROOT, STATE_BUFFER)
 LOCAL_WIRE = "0.15f"
 
 
@@ -67,10 +67,7 @@ def ref_clk_load(node, supply, ground="vss"):
 
 
 def state_load(index, node, supply, ground="vss"):
-    # The flop's clock is held high: a state bit changes just after a reference edge, while the real
-    # flop's clock is high, and its master latch then stays closed, so the inner nodes hold still.
-    return load(f"state{index}", node, STATE_WIRE, STATE_FLOP, "D",
-                {"CLK": "supply", "RESETN": "supply", "SETN": "supply", "QN": "out"}, supply, ground)
+    return load(f"state{index}", node, STATE_WIRE, STATE_BUFFER, "A", {"Y": "out"}, supply, ground)
 
 
 def logic_loads(supply, ground="vss", *, div_clk="div_clk", ref_clk="ref_clk", states=("s0", "s1", "s2", "s3")):

@@ -68,9 +68,9 @@ def test_each_logic_input_drives_its_cell_through_its_wire():
     ref, cell = pins(text, "xload_ref_clk")
     assert cell == "BUFx8_ASAP7_75t_R" and ref["A"] == "load_ref_clk_in"
     for index in range(4):
-        flop, cell = pins(text, f"xload_state{index}")
-        assert cell == "DFFASRHQNx1_ASAP7_75t_R" and flop["D"] == f"load_state{index}_in"
-        assert flop["CLK"] == flop["RESETN"] == flop["SETN"] == "vlogic"
+        buffer, cell = pins(text, f"xload_state{index}")
+        assert cell == "BUFx2_ASAP7_75t_R" and buffer["A"] == f"load_state{index}_in"
+        assert buffer["VDD"] == "vlogic" and buffer["Y"] == f"load_state{index}_out"
         assert f"rwire_state{index} s{index} load_state{index}_in " in text
 
 
@@ -107,6 +107,7 @@ vground vss 0 0
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 run
 wrdata loads.txt v(div_clk) i(vdiv_clk) i(vref_clk) i(vs0)
 .endc
@@ -127,7 +128,7 @@ wrdata loads.txt v(div_clk) i(vdiv_clk) i(vref_clk) i(vs0)
 def test_model_counting_deck_loads_the_outputs_with_the_logic(tmp_path):
     text = model.counting_deck(fake_run(tmp_path), "counting")
     assert set(instances(text)) == {"xload_div_clk", "xload_ref_clk"} | {f"xload_state{k}" for k in range(4)}
-    assert "BUFx2_ASAP7_75t_R" not in text and "INVx1_ASAP7_75t_R" not in text
+    assert "INVx1_ASAP7_75t_R" not in text
     assert "vlogic vlogic 0 0.7" in text.splitlines()
 
 
@@ -177,3 +178,8 @@ def test_every_tap_has_the_same_first_stage_and_the_dummy_copies_the_divider_tap
     ring = (ROOT / "spice" / "pcl_ring.sp").read_text()
     assert "xdummy n3 spare vtile vss pcl_div_buf" in ring.splitlines()
     assert f"cspare spare vss {{{loop.PRESCALER_CLOCK_LOAD}*cscale}}" in ring.splitlines()
+
+
+def test_kit_cells_asked_twice_come_once():
+    text = kit.cell_netlist(["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "BUFx2_ASAP7_75t_R"])
+    assert text.count(".subckt BUFx2_ASAP7_75t_R ") == 1 and text.count(".subckt INVx1_ASAP7_75t_R ") == 1
