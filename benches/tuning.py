@@ -30,6 +30,7 @@ FINE_STEPS = 120
 CHECK_PAIRS = ((0, 1), (15, 16), (30, 31))
 CHECK_BAND = 24
 CHECK_CYCLES = 6
+FINE_GATES = {side: [f"xring.xf{stage}.gate_{side}" for stage in ring.STAGES] for side in "ab"}
 
 
 class BenchError(RuntimeError):
@@ -187,6 +188,23 @@ def write_table(path, reads):
 
 
 
+def device_voltages(run, name, lead=1):
+    """The bank switches' worst terminal voltage and the fine gates' extremes over the whole cycles of
+    ring_clk in one hop's waveform, its first lead edges dropped as in the hop's own read."""
+    time, columns = measure.read_wrdata(run.folder / f"{name}.txt", ring.STATE_PROBES + ring.BANK_PROBES)
+    clock = columns["v(ring_clk)"]
+    switches = {device: tuple(f"v({node})" for node in nodes) for device, nodes in ring.BANK_SWITCHES.items()}
+    peak, device, pair = measure.terminal_peak(time, clock, run.vdd / 2, columns, switches, skip=lead)
+    gates = measure.cycle_extremes(time, clock, run.vdd / 2,
+                                   {node: columns[f"v({node})"] for nodes in FINE_GATES.values() for node in nodes},
+                                   skip=lead)
+    found = {"bank_vmax_v": peak, "bank_vmax_device": device, "bank_vmax_pair": pair}
+    for side, nodes in FINE_GATES.items():
+        found[f"fine_gate_{side}_min_v"] = min(gates[node][0] for node in nodes)
+        found[f"fine_gate_{side}_max_v"] = max(gates[node][1] for node in nodes)
+    return found
+
+
 def check(run, reads, wire):
     """Settled reads at a few chained points, and the figures they give both ways.
 
@@ -235,7 +253,7 @@ def main():
     # at the chains' 60.
     def end(point):
         read = ring.settled(run, *point, wire=wire)
-        return read, ring.hop(run, read, *point, slower=SAME_MARGIN, steps=FINE_STEPS,
+        return read, ring.hop(run, read, *point, slower=SAME_MARGIN, steps=FINE_STEPS, probes=ring.BANK_PROBES,
                               name=f"fine_b{point[0]:02d}_c{point[1]:02d}")
 
     with ThreadPoolExecutor(2) as pool:
@@ -243,6 +261,12 @@ def main():
     ends_cpu = measure.cpu_seconds()
     print(f"settled ends: band 0 code 0 {lowest.hertz / 1e9:.5f} GHz ({fmin.hertz / 1e9:.5f} GHz at {FINE_STEPS} steps "
           f"a cycle), band 31 code 63 {highest.hertz / 1e9:.5f} GHz ({fmax.hertz / 1e9:.5f} GHz), {ends_cpu:.1f} s CPU")
+
+    # DEVICE VOLTAGES AT THE FASTEST POINT
+    stress = device_voltages(run, f"fine_b{BANDS - 1:02d}_c{ENDS[1]:02d}")
+    print(f"worst bank switch voltage: {stress['bank_vmax_v']:.4f} V, {stress['bank_vmax_device']} "
+          f"{stress['bank_vmax_pair']}, "
+          f"band {BANDS - 1} code {ENDS[1]}")
 
     # CHAINS
     reads = read_bands(run, range(BANDS), wire=wire)
@@ -278,6 +302,9 @@ def main():
     else:
         print(f"gain_ratio_max = {found['gain_ratio_max']:.4f}")
     print(f"non_rising_points = {len(found['failures'])}")
+    for key, volts in stress.items():
+        if key.endswith("_v"):
+            print(f"{key} = {volts:.4f}")
     print(f"cpu_s = {total:.1f}")
     if args.check:
         check(run, reads, wire)

@@ -573,3 +573,51 @@ def settling(times, values, step_s, final, least=8):
     fast_share, fast_tau, slow_share, stretch = pair
     return dict(tau_s=float(tau * span), fast_tau_s=float(fast_tau * span), slow_tau_s=float(fast_tau * stretch * span),
                 slow_share=float(slow_share / (fast_share + slow_share)), residual=one)
+
+
+# DEVICE VOLTAGES
+
+def cycle_extremes(t, clock, level, signals, skip=0):
+    """{name: (least, largest)} of each signal over the whole clock cycles after the first skip rising crossings.
+
+    The span runs from a rising crossing of clock to its last one, its ends interpolated, so the
+    start of a run and its tail past the last edge are left out."""
+    if int(skip) != skip or skip < 0:
+        raise MeasureError(f"skip must be a whole number of crossings, not {skip}")
+    if not signals:
+        raise MeasureError("no signals to measure")
+    t, clock = _check_waveform(t, clock)
+    rises = crossings(t, clock, level, "rise")[int(skip):]
+    if rises.size < 2:
+        raise MeasureError(f"{max(rises.size - 1, 0)} whole clock cycles after the first {skip} rising crossings, "
+                           f"at least 1 needed")
+    start, stop = rises[0], rises[-1]
+    span = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+    found = {}
+    for name, values in signals.items():
+        _, values = _check_waveform(t, values)
+        values = np.interp(span, t, values)
+        found[name] = (float(values.min()), float(values.max()))
+    return found
+
+
+def terminal_peak(t, clock, level, columns, devices, skip=0):
+    """(volts, device, pair) of the largest drain-to-source or drain-to-gate voltage, as a magnitude,
+    over every device and the whole clock cycles after the first skip rising crossings.
+
+    devices maps each device to the names of its drain, gate and source waveforms in columns."""
+    if not devices:
+        raise MeasureError("no devices to measure")
+    differences = {}
+    for device, terminals in devices.items():
+        if len(terminals) != 3:
+            raise MeasureError(f"{device}: {len(terminals)} terminals given, drain, gate and source needed")
+        missing = [name for name in terminals if name not in columns]
+        if missing:
+            raise MeasureError(f"{device}: no waveform {missing[0]!r}")
+        drain, gate, source = (_check_waveform(t, columns[name])[1] for name in terminals)
+        differences[device, "drain to source"] = drain - source
+        differences[device, "drain to gate"] = drain - gate
+    extremes = cycle_extremes(t, clock, level, differences, skip)
+    (device, pair), (least, largest) = max(extremes.items(), key=lambda item: max(-item[1][0], item[1][1]))
+    return max(-least, largest), device, pair

@@ -38,6 +38,9 @@ RING_NODES = (["xring.n1", "xring.n2", "xring.n3", "ring_clk", "clk_out", "xring
               + [f"xring.x{tap}.mid" for tap in ("div", "out", "dummy")])
 STATE_NODES = RING_NODES + SLOW_NODES
 STATE_PROBES = [f"v({node})" for node in STATE_NODES]
+BANK_SWITCHES = {f"xring.xb{stage}.n{bit + 1}": (f"xring.xb{stage}.bot{bit}", f"sw{bit}", "vss")
+                 for stage in STAGES for bit in range(5)}  # drain, gate, source
+BANK_PROBES = [f"v({node})" for node in [f"sw{bit}" for bit in range(5)] + ["vss"]]
 
 
 def bits(value, width):
@@ -309,7 +312,7 @@ def band_guesses(run, operating, old_band, band):
 
 
 def hop(run, donor, band, code, *, cycles=HOP_CYCLES, name=None, slower=HOP_MARGIN, steps=STEPS_PER_CYCLE,
-        lead=1, tail=1, period=None, clock="ring_clk", bank_guess=False):
+        lead=1, tail=1, period=None, clock="ring_clk", bank_guess=False, probes=()):
     """A short run that starts from the waveform of an earlier read with every slow node centred on its level.
 
     The ring nodes take the donor's end state, so the coupling capacitors start charged as they run.
@@ -321,7 +324,7 @@ def hop(run, donor, band, code, *, cycles=HOP_CYCLES, name=None, slower=HOP_MARG
     lead is the number of rising edges dropped before the read and tail the cycles run after its
     last one. period, when given, replaces the donor's own as the guess that sets the step and the
     stop time. clock names the node whose rising edges are counted. bank_guess corrects the starting
-    guess of every band-code node that a band change moves."""
+    guess of every band-code node that a band change moves. probes are saved beside STATE_PROBES."""
     check_codes(band, code)
     wire = donor.wire
     start = centred_start(run, donor, band, code)
@@ -341,8 +344,8 @@ def hop(run, donor, band, code, *, cycles=HOP_CYCLES, name=None, slower=HOP_MARG
         guess.update(band_guesses(run, donor.operating or {}, donor.band, band))
     guess = {node: volts for node, volts in guess.items() if node not in start}
     extra = ".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in guess.items()) + "\n" if guess else ""
-    text = deck(run, band, code, stop * 1e9, wire=wire, name=name, probes=STATE_PROBES, start=start, kick=False,
-                step=f"{step * 1e12:.4f}p", extra=extra)
+    text = deck(run, band, code, stop * 1e9, wire=wire, name=name, probes=STATE_PROBES + list(probes), start=start,
+                kick=False, step=f"{step * 1e12:.4f}p", extra=extra)
     log = ngspice.run(text, run.folder, name)
     time, columns = measure.read_wrdata(run.folder / f"{name}.txt", STATE_PROBES)
     rises = measure.crossings(time, columns[f"v({clock})"], run.vdd / 2, "rise")[lead:lead + cycles + 1]
