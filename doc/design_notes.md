@@ -9,6 +9,7 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **Band overlap at ss was 31.6 to 38.7%** with the fine span sized for 2.2 band steps. The bank capacitors grow by 15% at ss, the MOS capacitors do not. The fine array was made 20% larger (372 fins, 100 fF series capacitor), and ss now overlaps by at least 44.8%.
 - **The 15/16 carry step was 12% larger than its neighbours.** The 0.15 fF wire load and the switch's drain capacitance on each switch node are not binary weighted. The small units were enlarged slightly.
 - **Fixed node capacitance was short of the 0.35 mW ring budget**, so the top band ran too fast. A fixed 4.1 fF capacitor from each stage node to `vss` was added in `pcl_band_bank`.
+- **The estimated route and lower plates cut the top of the range at ss from 3.35 to 1.84 GHz** (schematic with the estimate of `pcl/route.py`, `make tuning-route` against `python3 benches/tuning.py --corner ss` on the tree with junction terms; `fmin` fell from 0.664 to 0.608 GHz and the least overlap from 48.0 to 45.6%). At band 31, code 63 the bank switches are off and the MOS capacitors are depleted, so every bank and fine series capacitor passes nearly its whole lower-plate share (10%, 37 fF a node) to the ring node, whose own capacitance is smallest there. Settled reads at band 31, code 63 split the loss: the route alone (27 um, 5.1 fF a node) gives 2.99 GHz, the route with the bank's plates 2.31 GHz, with the fine array's plates 2.25 GHz, and with every plate at a 5% share 2.25 GHz. Turning the plates over puts the same share on the ring node at every code, so that is no fix. The ring must be sized with this load in view, and `make tuning-route` gives the figure after each change.
 - **An initial condition on n1 distorted the tuning runs.** It charged the fine and bank coupling capacitors 0.35 V off, and they relaxed over 6 to 11 ns, so band 31 read 6.20 GHz instead of 6.61 GHz. The ring bench starts from its balanced operating point with a 200 uA, 20 ps kick into n1.
 
 ## Counting and DAC
@@ -126,3 +127,18 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **CI took 44 minutes on 8 cores and about 204 CPU-minutes** (at 2485768): the `loop` runs (15 to 19 CPU-minutes each) started six minutes in, since signoff starts the benches in the order of the specification's rows, whatever their order in our configuration; the faults ran only after the rows, and signoff gives each fault 8 // 3 = 2 cores, so the DAC fault's three `model` runs (1331 CPU-seconds) and the sampler fault's three `counting` runs took two rounds each (14 and 11 minutes). `make test` now gives signoff nine cores on an 8-core machine so that each fault runs its three corners at once, and the tests run beside the sign-off. CI at ee71de1 then took 32 minutes and about 167 CPU-minutes: the faults 6.5 minutes, the rows 25, of which the last 11 held only the three `loop` runs.
 - **The `loop` bench's model fit stood in front of its transistor run** (about 205 to 260 CPU-seconds a corner). The ring runs that the start codes need now come first, and the fit's other block runs (DAC step, counting run, supply and jitter runs) go on a thread of their own beside the search and the transistor run, in a folder of their own, so that the search never starts from one of the fit's reads. Choosing the start N from the development fit instead was tried and failed at ss: it chose N16 = 247, whose target (3.859 GHz) the band rule puts in band 30, whose top is 3.85 GHz. Checked on the step records of the CI run at ee71de1, six windows instead of eight would save about 190 CPU-seconds at ff but spread the model's time constant over the start phases by 16.5% and read an agreement of 25% at ff, so the run keeps eight windows. `trtol=2` left the counting run's time points unchanged (44,269 at tt). Starting the `counting` bench's second read from its first moved the chosen code at ff (2.66394 against 2.66470 GHz at code 33) to one that needs five windows (458 against 365 CPU-seconds), so that read still starts from rest.
 - **The tuning bench stopped with an error on a fine curve that does not rise**, so the reversed DAC could not be caught by the tuning rows. A curve that does not rise is now a figure of its own (`non_rising_points`, our rows `tuning_rising` and `tuning_rising_wire2`, at most 0), the range ends always print, and a band's gain ratio or a pair's overlap is left out where it has no value. With the taps reversed the ss bench gives `fmax_ghz` 3.373, `overlap_min_pct` -1564 and 160 points that do not rise (247 CPU-seconds, a copy with the patch applied by hand), so the DAC fault now fails `band_overlap` through the `tuning` bench, at about half the CPU of the `model` bench.
+
+## Junctions and the re-sized ring
+
+- **No transistor carried junction capacitance.** The kit's cards leave the junction section empty and the device symbols passed only `l` and `nfin`, so BSIM-CMG's junction terms were exactly zero. The symbols now write `asej`, `adej`, `psej` and `pdej` from the fins (`cells/devices/README.md`). With the junctions alone, band 31, code 63 fell from 4.441 to 3.362 GHz at ss (3.353 GHz once a stack's shared diffusion counts once) and from 6.354 to 4.849 GHz at tt, so `freq_max` failed at ss. Band 0, code 0 at ff fell from 1.795 to 1.758 GHz.
+- **An off bank switch saw about 1.04 V** because its node was held at `vtile` and kicked by the ring through its capacitor. Each switch node is now held from a mid-supply tap, two equal resistors from a one-fin inverter of the switch's own gate signal to `vss`. The node then rests at half the supply when the switch is off, and no current flows when it is on. With the node at mid-supply its junction sees less reverse bias, and band 31, code 63 at ss fell to 3.327 GHz.
+- **We re-sized the ring for range in three recorded attempts**, every figure a settled read on the ring deck with the transistor DAC:
+
+| Attempt | Stage fins | Bank (x first design) | Switch fins a unit | Fine array | ss, band 31, code 63 | ff, band 0, code 0 | ss overlap, bands 0/1 |
+|---|---|---|---|---|---|---|---|
+| junctions, hold tap | 56 | 1.0, 4.1 fF fixed | 8 | 100 fF, 372 fins | 3.327 GHz | 1.759 GHz | |
+| 1 | 80 | 1.3, no fixed | 4 | 100 fF, 372 fins | 5.065 GHz | 2.075 GHz | |
+| 2 | 80 | 1.65, no fixed | 4 | 130 fF, 484 fins | 4.581 GHz | 1.669 GHz | 36.4% (`tuning`) |
+| 3 | 96 | 1.82, no fixed | 4 | 165 fF, 614 fins | 4.571 GHz | 1.777 GHz | 44.4% |
+
+  Attempt 1 met the top with room but left the bottom at ff above 2.0 GHz. Attempt 2 brought the bottom down with more bank capacitance, but the fine span no longer covered a band step at the low bands at ss. Attempt 3 scales the fine array with the bank and buys back the top with a larger stage. Single changes from the junction design at ss, band 31, code 63 (3.327 GHz) show where the capacitance sits: 80-fin stages 4.151 GHz, switches at half their fins 3.740 GHz, no fixed capacitor 3.679 GHz, 70 fF fine series capacitors 3.361 GHz. With 96-fin stages and the bank at 1.65 times (4.572 GHz at that point), removing the fine arrays raises the ring to 8.12 GHz and removing the banks to 5.10 GHz, so the fine array's capacitance at code 63 (set b is still half on) costs as much as the stages' own load.
