@@ -1,9 +1,9 @@
 # Times in ps, loads in fF.
 
 # CLOCKS
-# div_clk is timed at band 31, code 63 at ff, 8.942 GHz divided by 8, a superset of what the band search reaches.
+# div_clk is timed at band 31, code 63 at ff, 8.955 GHz divided by 8, a superset of what the band search reaches.
 create_clock -name ref_clk -period 4000 [get_ports ref_clk]
-create_clock -name div_clk -period 894.7 [get_ports div_clk]
+create_clock -name div_clk -period 893.4 [get_ports div_clk]
 
 # DERATE
 set_timing_derate -early 0.95
@@ -15,9 +15,9 @@ set_load 2 [all_outputs]
 
 # SAMPLED STATE
 # The sampler is clocked by the same ref_clk edge that enters our ref_clk port, so its state counts
-# from the port, after the sampler's delay: 22.5 ps at ff and 45.4 ps at ss.
-set_input_delay -clock ref_clk -min 22.5 [get_ports {state[*]}]
-set_input_delay -clock ref_clk -max 45.4 [get_ports {state[*]}]
+# from the port, after the sampler's delay into the logic's first cell: 51.5 ps at ff and 125.6 ps at ss.
+set_input_delay -clock ref_clk -min 51.5 [get_ports {state[*]}]
+set_input_delay -clock ref_clk -max 125.6 [get_ports {state[*]}]
 
 # REGISTER BUS AND STATUS
 set ref_ports [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
@@ -33,7 +33,8 @@ set_false_path -from [get_ports rst_n]
 # COUNTER CROSSING
 # The counters reach the ref domain as binary words, which is safe because the phase rule reads only a
 # counter that last changed two ring cycles before the sample. STA bounds their data path alone by those
-# two cycles at the fastest band less the sampler's delay at ss (223.7 - 45.4 ps), and the flow bench
-# reports what div_clk's insertion delay leaves of the rule's margin.
-set_max_delay -ignore_clock_latency -from [get_clocks div_clk] -to [get_clocks ref_clk] 178
+# two cycles at the fastest band less the sampler's delay, at ff (223.3 - 51.5 ps); ss leaves more
+# (437.3 - 125.6 ps), and one bound serves both library corners. The flow bench reports what div_clk's
+# insertion delay leaves of the rule's margin at each corner.
+set_max_delay -ignore_clock_latency -from [get_clocks div_clk] -to [get_clocks ref_clk] 171
 set_false_path -hold -from [get_clocks div_clk] -to [get_clocks ref_clk]

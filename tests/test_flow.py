@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases"
 SLOW = (CASES / "flow_sta_slow.txt").read_text()
 FAST = (CASES / "flow_sta_fast.txt").read_text()
 ROUTE = (CASES / "flow_route_log_excerpt.txt").read_text()
-TWO_CYCLES_PS = {"slow": 2e12 / 4.443e9, "fast": 2e12 / 8.942e9}
+TWO_CYCLES_PS = {"slow": 2e12 / 4.574e9, "fast": 2e12 / 8.955e9}
 
 
 def timing(corner, insertion, output, setup=10.0, hold=5.0):
@@ -31,14 +31,14 @@ def test_slow_report_known_answer():
     assert found.insertion_ps == pytest.approx(67.018)  # the latest of the four edge pairs
     assert found.output_ps == pytest.approx(145.803)    # a_sample[0], the latest of the 14 bits
     assert (found.cells, found.area_um2) == (5864, pytest.approx(675.13))
-    assert found.margin_ps == pytest.approx(TWO_CYCLES_PS["slow"] - 67.018 - 145.803 - 45.4)
+    assert found.margin_ps == pytest.approx(TWO_CYCLES_PS["slow"] - 67.018 - 145.803 - 125.6)
 
 
 def test_fast_report_known_answer():
     found = flow.read_corner(FAST, "fast")
     assert (found.setup_ps, found.hold_ps) == (pytest.approx(83.349), pytest.approx(21.419))
     assert (found.insertion_ps, found.output_ps) == (pytest.approx(31.489), pytest.approx(64.705))
-    assert found.margin_ps == pytest.approx(TWO_CYCLES_PS["fast"] - 31.489 - 64.705 - 22.5)
+    assert found.margin_ps == pytest.approx(TWO_CYCLES_PS["fast"] - 31.489 - 64.705 - 51.5)
 
 
 def test_report_in_ns_is_scaled():
@@ -93,8 +93,8 @@ def test_lost_or_repeated_crossing_bit_fails():
 def test_worst_margin_in_both_orders(slow_output, fast_output):
     slow, fast = timing("slow", 50.0, slow_output, setup=-3.0), timing("fast", 20.0, fast_output, hold=7.0)
     found = flow.figures(0, slow, fast)
-    assert found["phase_rule_margin_slow_ps"] == pytest.approx(TWO_CYCLES_PS["slow"] - 50.0 - slow_output - 45.4)
-    assert found["phase_rule_margin_fast_ps"] == pytest.approx(TWO_CYCLES_PS["fast"] - 20.0 - fast_output - 22.5)
+    assert found["phase_rule_margin_slow_ps"] == pytest.approx(TWO_CYCLES_PS["slow"] - 50.0 - slow_output - 125.6)
+    assert found["phase_rule_margin_fast_ps"] == pytest.approx(TWO_CYCLES_PS["fast"] - 20.0 - fast_output - 51.5)
     assert found["phase_rule_margin_ps"] == min(found["phase_rule_margin_slow_ps"], found["phase_rule_margin_fast_ps"])
     assert (found["setup_slack_slow_ns"], found["hold_slack_fast_ns"]) == (pytest.approx(-0.003), pytest.approx(0.007))
     assert (found["div_insertion_slow_ps"], found["div_insertion_fast_ps"]) == (50.0, 20.0)
