@@ -7,11 +7,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pcl import kit, loop, measure, ngspice, ring  # noqa: E402
+from pcl import jitter, kit, loop, measure, ngspice, ring  # noqa: E402
 
 # The stored 4.0 GHz codes of each corner: the fastest ring swings its fine-array gates most often,
 # so a start there pulls the most charge through the gate feeds.
-CODES = {"tt": (27, 53), "ss": (31, 39), "ff": (21, 44)}
+CODES = jitter.CODES_4G  # the 4.0 GHz codes of each corner
 STOP_NS = {"tt": 130, "ss": 160, "ff": 90}
 
 TOLERANCE = 0.5e-3
