@@ -2,6 +2,7 @@
 import argparse
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,41 +14,20 @@ from pcl import fine, kit, loop, measure, ngspice, ring  # noqa: E402
 
 TARGET_HZ = 4.0e9
 CODES = 64
+# The steps run at the model fit's band, where the search's first read gives them a start. The band
+# barely moves the load: in the design review's finding 42, 48 to 32 at band 16 and 53 to 37 in the
+# 4 GHz band give the same tau / R at tt (0.75 pF).
+STEP_BAND = 16
+LONGER = 2
 
 
 # DC TRANSFER
 
-def dc_deck(run):
-    vdd = run.vdd
-    bits = [f"bd{k} d{k} 0 v = {vdd} * (floor((v(code) + 0.25) / {2 ** k}) "
-            f"- 2 * floor((v(code) + 0.25) / {2 ** (k + 1)}))" for k in range(6)]
-    return "\n".join([
-        "* peptileclock fine DAC transfer",
-        f".include {Path(run.header).resolve()}",
-        f".include {Path(run.netlist).resolve()}",
-        ".param wire=1",
-        # Off stacks at -40 C leave nodes without conductance, and the operating point fails.
-        ".option rshunt=1e10",
-        f"vsupply vtile 0 {vdd}",
-        "xdac d0 d1 d2 d3 d4 d5 v_fine vtile 0 pcl_dac6",
-        "vcode code 0 0",
-        *bits,
-        f".dc vcode 0 {CODES - 1} 1",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=12",
-        "run",
-        "wrdata dac_dc.txt v(code) v(v_fine) i(vsupply)",
-        ".endc",
-        ".end",
-    ]) + "\n"
-
-
 def dc_figures(run):
-    ngspice.run(dc_deck(run), run.folder, "dac_dc")
-    _, columns = measure.read_wrdata(Path(run.folder) / "dac_dc.txt", ["v(code)", "v(v_fine)", "i(vsupply)"])
-    return transfer(columns["v(code)"], columns["v(v_fine)"], columns["i(vsupply)"], run.vdd)
+    columns, loaded = fine.dc_sweep(run)
+    figures = transfer(columns["v(code)"], columns["v(v_fine)"], columns["i(vsupply)"], run.vdd)
+    resistance = fine.output_resistance(columns["v(code)"], columns["v(v_fine)"], loaded)
+    return figures, resistance
 
 
 def transfer(codes, volts, amps, vdd):
@@ -71,12 +51,37 @@ def transfer(codes, volts, amps, vdd):
                 power_uw=float(np.max(np.abs(amps)) * vdd * 1e6))
 
 
-# LOADED STEP AT 4 GHZ
+# LOADED RIPPLE AND STEPS
 
-def loaded(run):
+def loaded(run, resistance):
+    """Ripple at the 4 GHz codes, then both steps into the code of largest output resistance near
+    mid-scale at STEP_BAND."""
     band, fine_code, hz_per_code = ring.search(run, TARGET_HZ)
-    code = int(round(fine_code))
-    return fine.step_response(run, band, code, fine.step_target(code)), fine_code, hz_per_code
+    ripple = fine.ripple(run, band, int(round(fine_code)))
+    steps = fine.steps_into(fine.slowest_code(resistance))
+    with ThreadPoolExecutor(len(steps)) as pool:
+        stepped = list(pool.map(lambda step: step_from_read(run, STEP_BAND, *step), steps))
+    return ripple, stepped, fine_code, hz_per_code
+
+
+def step_from_read(run, band, code_from, code_to):
+    """A step whose settled start hops from the nearest earlier read instead of a kick from rest,
+    run again LONGER times longer where the first run ends too far from the final level to fit."""
+    ring.settled(run, band, code_from, donor=ring.nearest(ring.earlier_reads(run), band, code_from))
+    try:
+        return fine.step_response(run, band, code_from, code_to)
+    except measure.Unsettled as error:
+        print(f"step {code_from} to {code_to} over {fine.AFTER_NS:.0f} ns: {error}; "
+              f"run again over {LONGER * fine.AFTER_NS:.0f} ns")
+        return fine.step_response(run, band, code_from, code_to, after_ns=LONGER * fine.AFTER_NS,
+                                  name=f"fine_b{band}_c{code_from}_c{code_to}_long")
+
+
+def slowest(steps):
+    """The step that settles slowest, by its single time constant."""
+    if not steps:
+        raise measure.MeasureError("no loaded step to judge")
+    return max(steps, key=lambda step: step["tau_s"])
 
 
 def main():
@@ -88,16 +93,23 @@ def main():
     run = loop.setup(args.corner, folder)
 
     try:
-        dc = dc_figures(run)
-        step, fine_code, hz_per_code = loaded(run)
+        dc, resistance = dc_figures(run)
+        ripple, steps, fine_code, hz_per_code = loaded(run, resistance)
+        worst = slowest(steps)
     except (ngspice.SimulationError, measure.MeasureError, RuntimeError, ValueError) as error:
         print(f"dac bench failed at {run.corner}: {error}", file=sys.stderr)
         return 1
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    print(f"corner {run.corner}: DAC alone, then loaded by the three fine arrays with the ring "
-          f"at the 4 GHz codes (band {step['band']}, fine {fine_code:.2f} applied as code {step['code_from']}), "
-          f"stepped to code {step['code_to']}")
+    print(f"corner {run.corner}: DAC alone, then loaded by the three fine arrays with the ring running, "
+          f"at the 4 GHz codes (band {ripple['band']}, fine {fine_code:.2f} applied as code {ripple['code']}) "
+          f"for the ripple, and at band {STEP_BAND} for both steps into code {worst['code_to']}, the largest "
+          f"output resistance from code {fine.MIDDLE_CODES[0]} to {fine.MIDDLE_CODES[-1]}")
+    print("output resistance (kOhm): " + " ".join(f"{code}:{ohms / 1e3:.2f}" for code, ohms in enumerate(resistance)))
+    for step in steps:
+        print(f"step {step['code_from']} to {step['code_to']}: tau {step['tau_s'] * 1e9:.3f} ns, "
+              f"fast {step['fast_tau_s'] * 1e9:.3f} ns, slow {step['slow_tau_s'] * 1e9:.3f} ns "
+              f"with {100 * step['slow_share']:.1f}%, {step['step_cpu_s']:.1f} CPU-s")
     print(f"monotonic = {int(dc['monotonic'])}")
     print(f"dnl_min_lsb = {dc['dnl_min']:.4f}")
     print(f"dnl_min_code = {dc['dnl_code']}")
@@ -105,16 +117,21 @@ def main():
     print(f"inl_lsb = {dc['inl']:.4f}")
     print(f"lsb_mv = {dc['lsb'] * 1e3:.4f}")
     print(f"power_uw = {dc['power_uw']:.3f}")
-    print(f"band = {step['band']}")
-    print(f"code = {step['code_from']}")
-    print(f"f_ghz = {step['hertz'] / 1e9:.5f}")
+    print(f"resistance_kohm = {resistance[worst['code_to']] / 1e3:.3f}")
+    print(f"band = {ripple['band']}")
+    print(f"code = {ripple['code']}")
+    print(f"f_ghz = {ripple['hertz'] / 1e9:.5f}")
     print(f"mhz_per_code = {hz_per_code / 1e6:.3f}")
-    print(f"ripple_lsb = {step['ripple_lsb']:.4f}")
-    print(f"ripple_stepped_lsb = {step['ripple_after_lsb']:.4f}")
-    print(f"tau_ns = {step['tau_s'] * 1e9:.4f}")
-    print(f"fast_tau_ns = {step['fast_tau_s'] * 1e9:.4f}")
-    print(f"slow_tau_ns = {step['slow_tau_s'] * 1e9:.4f}")
-    print(f"slow_share = {step['slow_share']:.4f}")
+    print(f"ripple_lsb = {ripple['ripple_lsb']:.4f}")
+    print(f"tau_from_code = {worst['code_from']}")
+    print(f"tau_to_code = {worst['code_to']}")
+    for step in steps:
+        side = "above" if step["code_from"] > step["code_to"] else "below"
+        print(f"tau_from_{side}_ns = {step['tau_s'] * 1e9:.4f}")
+    print(f"tau_ns = {worst['tau_s'] * 1e9:.4f}")
+    print(f"fast_tau_ns = {worst['fast_tau_s'] * 1e9:.4f}")
+    print(f"slow_tau_ns = {worst['slow_tau_s'] * 1e9:.4f}")
+    print(f"slow_share = {worst['slow_share']:.4f}")
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
     return 0 if dc["monotonic"] else 1
 

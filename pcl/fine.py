@@ -1,4 +1,7 @@
 import re
+from pathlib import Path
+
+import numpy as np
 
 from . import measure, ngspice, ring
 
@@ -9,6 +12,84 @@ EDGE_NS = 0.02
 STEP_CODES = 16
 PROBES = ("v(ring_clk)", "v(v_fine)")
 FINE_SOURCE = re.compile(r"(?m)^vfine(\d) fine_source\d 0 \S+$")
+PROBE_AMPS = 0.5e-6
+MIDDLE_CODES = range(STEP_CODES, CODES - STEP_CODES)  # a step of STEP_CODES into any of them stays in range
+DC_COLUMNS = ("v(code)", "v(v_fine)", "i(vsupply)")
+
+
+# DC TRANSFER
+
+def dc_deck(run):
+    vdd = run.vdd
+    bits = [f"bd{k} d{k} 0 v = {vdd} * (floor((v(code) + 0.25) / {2 ** k}) "
+            f"- 2 * floor((v(code) + 0.25) / {2 ** (k + 1)}))" for k in range(6)]
+    return "\n".join([
+        "* peptileclock fine DAC transfer",
+        f".include {Path(run.header).resolve()}",
+        f".include {Path(run.netlist).resolve()}",
+        ".param wire=1",
+        # Off stacks at -40 C leave nodes without conductance, and the operating point fails.
+        ".option rshunt=1e10",
+        f"vsupply vtile 0 {vdd}",
+        "xdac d0 d1 d2 d3 d4 d5 v_fine vtile 0 pcl_dac6",
+        "iprobe 0 v_fine dc 0",
+        "vcode code 0 0",
+        *bits,
+        f".dc vcode 0 {CODES - 1} 1",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        "run",
+        f"wrdata dac_dc.txt {' '.join(DC_COLUMNS)}",
+
+        # The same sweep with a test current pushed into the output gives the output resistance.
+        # A second string in one sweep would cost twice as much, from gmin stepping at every code.
+        f"alter @iprobe[dc] = {PROBE_AMPS:g}",
+        "run",
+        "wrdata dac_probe.txt v(code) v(v_fine)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def dc_sweep(run):
+    """({column: values over codes 0 to 63}, v_fine over the same codes with PROBE_AMPS pushed into it)."""
+    ngspice.run(dc_deck(run), run.folder, "dac_dc")
+    _, columns = measure.read_wrdata(Path(run.folder) / "dac_dc.txt", list(DC_COLUMNS))
+    _, probed = measure.read_wrdata(Path(run.folder) / "dac_probe.txt", ["v(code)", "v(v_fine)"])
+    if not np.array_equal(columns["v(code)"], probed["v(code)"]):
+        raise measure.MeasureError("the DC sweeps without and with the test current visit different codes")
+    return columns, probed["v(v_fine)"]
+
+
+def output_resistance(codes, unloaded, loaded, amps=PROBE_AMPS):
+    """Output resistance in ohms at every code, from the output without and with amps pushed in."""
+    codes, unloaded, loaded = (np.asarray(values, dtype=float) for values in (codes, unloaded, loaded))
+    if not (codes.shape == unloaded.shape == loaded.shape == (CODES,)):
+        raise measure.MeasureError(f"the DC table holds {codes.size} codes, {CODES} expected")
+    if not np.array_equal(np.rint(codes), np.arange(CODES)):
+        raise measure.MeasureError("the DC sweep did not visit codes 0 to 63 in order")
+    resistance = (loaded - unloaded) / amps
+    if not (np.all(np.isfinite(resistance)) and np.all(resistance > 0)):
+        raise measure.MeasureError("the DAC's output resistance is not positive and finite at every code")
+    return resistance
+
+
+def slowest_code(resistance, codes=MIDDLE_CODES):
+    """The code of largest output resistance among codes, where a step into it settles slowest."""
+    codes = list(codes)
+    if len(resistance) != CODES or not codes:
+        raise measure.MeasureError(f"an output resistance table of {len(resistance)} codes, {CODES} expected")
+    return max(codes, key=lambda code: resistance[code])
+
+
+def steps_into(code, codes=STEP_CODES):
+    """Steps of the given size into code from above and from below."""
+    steps = [(code + codes, code), (code - codes, code)]
+    if not all(0 <= first < CODES for first, _ in steps):
+        raise ValueError(f"a step of {codes} codes into {code} leaves the range")
+    return steps
 
 
 def step_target(code, codes=STEP_CODES):
@@ -52,6 +133,23 @@ def step_response(run, band, code_from, code_to, *, before_ns=BEFORE_NS, after_n
                     ring.levels(run, code_to)["v_fine"])
     return dict(found, band=band, code_from=code_from, code_to=code_to, hertz=donor.hertz,
                 start_v=float(ring.levels(run, code_from)["v_fine"]), step_cpu_s=ring.analysis_seconds(log))
+
+
+def ripple(run, band, code, *, span_ns=BEFORE_NS):
+    """Largest swing of v_fine in one ring cycle over span_ns from a settled start at a fixed code,
+    the same window as the one before a step."""
+    ring.check_codes(band, code)
+    donor = ring.settled(run, band, code)
+    start = ring.centred_start(run, donor, band, code)
+    step = min(1 / donor.hertz / ring.STEPS_PER_CYCLE, ring.STEP_LIMIT)
+    name = f"ripple_b{band}_c{code}"
+    deck = ring.deck(run, band, code, span_ns, name=name, probes=PROBES, start=start, kick=False,
+                     step=f"{step * 1e12:.4f}p")
+    log = ngspice.run(deck, run.folder, name)
+    time, columns = measure.read_wrdata(run.folder / f"{name}.txt", list(PROBES))
+    volts = measure.ripple(time, columns["v(ring_clk)"], run.vdd / 2, columns["v(v_fine)"], time[0], time[-1])
+    return dict(band=band, code=code, hertz=donor.hertz, ripple_v=volts, ripple_lsb=volts / (run.vdd / CODES),
+                cpu_s=ring.analysis_seconds(log))
 
 
 def analyse(time, clock, fine, vdd, step_s, final):
