@@ -15,8 +15,8 @@ from pcl import fine, kit, loop, measure, ngspice, ring  # noqa: E402
 TARGET_HZ = 4.0e9
 CODES = 64
 # The steps run at the model fit's band, where the search's first read gives them a start. The band
-# barely moves the load: in the design review's finding 42, 48 to 32 at band 16 and 53 to 37 in the
-# 4 GHz band give the same tau / R at tt (0.75 pF).
+# barely moves the load: 48 to 32 at band 16 and 53 to 37 in the 4 GHz band give the same tau / R at
+# tt, 0.75 pF before junctions (design review, fourth review, finding 42).
 STEP_BAND = 16
 LONGER = 2
 
