@@ -24,8 +24,10 @@ def show_fit(fit):
           + " ".join(f"{code}:{seconds * 1e12:.2f}" for code, seconds in zip(fit.fine_codes, fit.fine_shortening_s))
           + f" ps, {100 * fit.fine_band_slope:+.3f}% a band")
     print("  supply: " + ", ".join(f"{hertz / 1e9:.3f} GHz {slope:.3f} /V" for hertz, slope in fit.supply_points))
-    print(f"  DAC tau {fit.dac_tau_s * 1e9:.2f} ns, slow pole {fit.dac_slow_tau_s * 1e9:.1f} ns "
-          f"with {100 * fit.dac_slow_share:.1f}%")
+    print(f"  DAC load {fit.dac_capacitance_f * 1e12:.3f} pF, slow load {fit.dac_slow_capacitance_f * 1e12:.3f} pF "
+          f"with {100 * fit.dac_slow_share:.1f}% of a step; tau, slow tau at codes "
+          + ", ".join(f"{code}: {fit.dac_tau(code)[0] * 1e9:.2f}, {fit.dac_tau(code)[1] * 1e9:.2f}"
+                      for code in (0, 16, 32, 48, 63)) + " ns")
     print(f"  prescaler {fit.prescaler_delay_s * 1e12:.1f} ps, sampler {fit.sampler_delay_s * 1e12:.1f} ps, "
           f"div_clk to counters {fit.div_delay_s * 1e12:.1f} ps (flow)")
     fastest = fit.frequency(model.BANDS - 1, model.CODES - 1)

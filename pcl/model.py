@@ -39,8 +39,9 @@ class Fit:
     fine_band: int
     fine_band_slope: float     # relative change of the shortening a band above fine_band
     supply_points: list        # [Hz, d ln f / d vtile in 1/V] at the locked codes
-    dac_tau_s: float
-    dac_slow_tau_s: float
+    dac_resistance_ohm: list   # DAC output resistance, one entry a code
+    dac_capacitance_f: float   # load behind the DAC's pole
+    dac_slow_capacitance_f: float  # load behind its slow pole, 0 without one
     dac_slow_share: float
     prescaler_delay_s: float   # ring edge to div_clk
     sampler_delay_s: float     # ref_clk to the sampled state
@@ -116,6 +117,12 @@ class Fit:
                        fine_shortening_s=[period / factor for period in self.fine_shortening_s],
                        supply_points=[[hertz * factor, slope] for hertz, slope in self.supply_points])
 
+    # DAC
+    def dac_tau(self, code):
+        """Time constants of the DAC's pole and slow pole while it moves to a whole code."""
+        resistance = self.dac_resistance_ohm[code]
+        return resistance * self.dac_capacitance_f, resistance * self.dac_slow_capacitance_f
+
     # STORAGE
     def to_json(self):
         return json.dumps(asdict(self), indent=1) + "\n"
@@ -178,8 +185,11 @@ class Fit:
             raise FitError("supply_points is not a list of [Hz, 1/V] pairs")
         for point in self.supply_points:
             numbers("supply_points", point, 2)
-        number("dac_tau_s", 1e-12, 1e-6)
-        number("dac_slow_tau_s", 0.0, 1e-5)
+        numbers("dac_resistance_ohm", self.dac_resistance_ohm, CODES)
+        if not all(1.0 <= value <= 1e7 for value in self.dac_resistance_ohm):
+            raise FitError("dac_resistance_ohm holds a resistance outside 1 ohm to 10 Mohm")
+        number("dac_capacitance_f", 1e-16, 1e-9)
+        number("dac_slow_capacitance_f", 0.0, 1e-8)
         number("dac_slow_share", 0.0, 1.0)
         number("prescaler_delay_s", 0.0, 2e-9)
         number("sampler_delay_s", 0.0, 2e-9)
@@ -231,40 +241,41 @@ def development_fit(corner="tt"):
     vdd = kit.corners()[corner]["vdd"]
     return Fit(corner=corner, vdd=vdd, band_period_s=[float(p) for p in band_period], fine_codes=codes,
                fine_shortening_s=[float(span[0] * s) for s in shape], fine_band=0, fine_band_slope=float(slope),
-               supply_points=[[2.0e9, 1.3 / vdd], [4.0e9, 1.3 / vdd]], dac_tau_s=11e-9, dac_slow_tau_s=0.0,
-               dac_slow_share=0.0, prescaler_delay_s=60e-12, sampler_delay_s=40e-12, div_delay_s=200e-12,
+               supply_points=[[2.0e9, 1.3 / vdd], [4.0e9, 1.3 / vdd]], dac_resistance_ohm=[10e3] * CODES,
+               dac_capacitance_f=1.1e-12, dac_slow_capacitance_f=0.0, dac_slow_share=0.0,
+               prescaler_delay_s=60e-12, sampler_delay_s=40e-12, div_delay_s=200e-12,
                source="development fit from the first loop's ring figures at tt and the architecture's corner factors")
 
 
 # DAC
 
 class Dac:
-    """First-order pole toward the applied code, with an optional slow share behind its own pole."""
+    """A pole toward the applied code, with an optional slow share behind a pole of its own. Both
+    time constants are the DAC's output resistance at the applied code times their loads."""
 
     def __init__(self, fit, code):
+        self.fit = fit
         self.fast = self.slow = float(code)
         self.share = fit.dac_slow_share
-        self.decay_fast = {}
-        self.decay_slow = {}
-        self.tau, self.slow_tau = fit.dac_tau_s, fit.dac_slow_tau_s
+        self.decays = {}
 
     @property
     def value(self):
         return (1 - self.share) * self.fast + self.share * self.slow
 
-    def _decays(self, dt):
-        if dt not in self.decay_fast:
-            self.decay_fast[dt] = math.exp(-dt / self.tau)
-            self.decay_slow[dt] = math.exp(-dt / self.slow_tau) if self.slow_tau > 0 else 0.0
-        return self.decay_fast[dt], self.decay_slow[dt]
+    def _decays(self, code, dt):
+        if (code, dt) not in self.decays:
+            tau, slow_tau = self.fit.dac_tau(code)
+            self.decays[code, dt] = math.exp(-dt / tau), math.exp(-dt / slow_tau) if slow_tau > 0 else 0.0
+        return self.decays[code, dt]
 
     def peek(self, code, dt):
-        fast, slow = self._decays(dt)
+        fast, slow = self._decays(code, dt)
         return ((1 - self.share) * (code + (self.fast - code) * fast)
                 + self.share * (code + (self.slow - code) * slow))
 
     def advance(self, code, dt):
-        fast, slow = self._decays(dt)
+        fast, slow = self._decays(code, dt)
         self.fast = code + (self.fast - code) * fast
         self.slow = code + (self.slow - code) * slow
 
@@ -1035,32 +1046,41 @@ def measure_counting(run, log=print):
 
 # DAC FIT
 
-DAC_STEP = (FIT_CODE, FIT_CODE + 16)
 DAC_LONGER = 4      # a step that the DAC bench's run leaves unsettled runs again this many times longer
 
 
 def measure_dac(run, log=print):
-    """(tau, slow tau, slow share) of v_fine's step with the three fine arrays as load and the ring
-    running, from the DAC bench's own step at FIT_BAND, or from a longer run of the same step
-    where that one ends too far from the final level to fit."""
+    """(output resistance at every code, load, slow load, slow share) of the DAC with the three fine
+    arrays as load and the ring running.
+
+    The resistance comes from the DAC bench's DC deck, and the loads are tau / R at the code of one
+    loaded step at FIT_BAND: the DAC bench's step from above into the code of largest resistance
+    near mid-scale. Its tail settles through that code's small-signal resistance, as a locked loop's
+    small steps do. A step up from below settles slower, because it starts with the switch tree
+    weakly on (the DAC bench prints both). A step that the first run leaves too far from its final
+    level runs again DAC_LONGER times longer."""
     from . import fine, measure
 
+    columns, loaded = fine.dc_sweep(run)
+    resistance = fine.output_resistance(columns["v(code)"], columns["v(v_fine)"], loaded)
+    code_from, code_to = fine.steps_into(fine.slowest_code(resistance))[0]
     try:
-        result = fine.step_response(run, FIT_BAND, *DAC_STEP)
+        result = fine.step_response(run, FIT_BAND, code_from, code_to)
     except measure.Unsettled as error:
         after_ns = DAC_LONGER * fine.AFTER_NS
-        log(f"DAC step {DAC_STEP[0]} to {DAC_STEP[1]} over {fine.AFTER_NS:.0f} ns: {error}; "
-            f"run again over {after_ns:.0f} ns")
-        result = fine.step_response(run, FIT_BAND, *DAC_STEP, after_ns=after_ns,
-                                    name=f"fine_b{FIT_BAND}_c{DAC_STEP[0]}_c{DAC_STEP[1]}_long")
+        log(f"DAC step {code_from} to {code_to} over {fine.AFTER_NS:.0f} ns: {error}; run again over {after_ns:.0f} ns")
+        result = fine.step_response(run, FIT_BAND, code_from, code_to, after_ns=after_ns,
+                                    name=f"fine_b{FIT_BAND}_c{code_from}_c{code_to}_long")
     share = float(result["slow_share"])
     if share > 0:
         tau, slow_tau = float(result["fast_tau_s"]), float(result["slow_tau_s"])
     else:
         tau, slow_tau = float(result["tau_s"]), 0.0
-    log(f"DAC step {DAC_STEP[0]} to {DAC_STEP[1]} at band {FIT_BAND}, fine arrays as load: tau {tau * 1e9:.2f} ns, "
-        f"slow pole {slow_tau * 1e9:.1f} ns with {100 * share:.1f}% of the step")
-    return tau, slow_tau, share
+    ohms = float(resistance[code_to])
+    log(f"DAC step {code_from} to {code_to} at band {FIT_BAND}, fine arrays as load: tau {tau * 1e9:.2f} ns, "
+        f"slow pole {slow_tau * 1e9:.1f} ns with {100 * share:.1f}% of the step, over {ohms / 1e3:.2f} kOhm; "
+        f"output resistance {resistance.min() / 1e3:.2f} to {resistance.max() / 1e3:.2f} kOhm")
+    return [float(value) for value in resistance], tau / ohms, slow_tau / ohms, share
 
 
 # CORNER FIT
@@ -1083,12 +1103,13 @@ def fit_corner(run, log=print, ring_runs=None):
     points, reads = ring_runs or measure_ring(run, log)
     band_period, shortening, slope, residual = fit_ring(points)
     prescaler, sampler = measure_counting(run, log)
-    tau, slow_tau, share = measure_dac(run, log)
+    resistance, capacitance, slow_capacitance, share = measure_dac(run, log)
     fit = Fit(corner=run.corner, vdd=run.vdd, band_period_s=band_period, fine_codes=list(FINE_KNOTS),
               fine_shortening_s=shortening, fine_band=FIT_BAND, fine_band_slope=slope, supply_points=[[1e9, 0.0]],
-              dac_tau_s=tau, dac_slow_tau_s=slow_tau, dac_slow_share=share, prescaler_delay_s=prescaler,
+              dac_resistance_ohm=resistance, dac_capacitance_f=capacitance,
+              dac_slow_capacitance_f=slow_capacitance, dac_slow_share=share, prescaler_delay_s=prescaler,
               sampler_delay_s=sampler, div_delay_s=div_delay(run.corner),
-              source=f"block runs at {run.corner}: ring with the transistor DAC, loaded DAC step, "
+              source=f"block runs at {run.corner}: ring with the transistor DAC, DAC output resistance and loaded step, "
                      f"prescaler and sampler; div_clk delay from the flow's {FLOW_CORNER[run.corner]} corner")
     supply = measure_supply(run, fit, reads, log)
 

@@ -60,9 +60,32 @@ def test_cold_start_locks_on_the_development_fit():
 
 # DAC
 
+def dac_fit(resistance, capacitance, slow_capacitance=0.0, share=0.0):
+    return replace(model.development_fit("tt"), dac_resistance_ohm=list(resistance), dac_capacitance_f=capacitance,
+                   dac_slow_capacitance_f=slow_capacitance, dac_slow_share=share)
+
+
+RISING = [4e3 + 150.0 * code for code in range(64)]
+
+
+def test_dac_tau_is_resistance_times_load():
+    fit = dac_fit(RISING, 0.8e-12, 3e-12)
+    for code in range(64):
+        assert fit.dac_tau(code) == pytest.approx((RISING[code] * 0.8e-12, RISING[code] * 3e-12), rel=1e-12)
+
+
+@pytest.mark.parametrize("low, high", [(10, 50), (50, 10)])
+def test_dac_pole_follows_the_code_it_moves_to(low, high):
+    fit = dac_fit(RISING, 1e-12)
+    dac = model.Dac(fit, low)
+    for _ in range(8):
+        dac.advance(high, 1e-9)
+    tau = RISING[high] * 1e-12
+    assert dac.value == pytest.approx(high + (low - high) * math.exp(-8e-9 / tau), rel=1e-9)
+
+
 def test_dac_step_has_its_time_constant():
-    fit = replace(model.development_fit("tt"), dac_tau_s=8e-9)
-    dac = model.Dac(fit, 0)
+    dac = model.Dac(dac_fit([8e3] * 64, 1e-12), 0)
     for _ in range(8):
         dac.advance(63, 1e-9)
     assert dac.value == pytest.approx(63 * (1 - math.exp(-1)), rel=1e-9)
@@ -70,8 +93,7 @@ def test_dac_step_has_its_time_constant():
 
 @pytest.mark.parametrize("share", [0.2, 0.54])
 def test_dac_slow_share_lags(share):
-    fit = replace(model.development_fit("tt"), dac_tau_s=5e-9, dac_slow_tau_s=50e-9, dac_slow_share=share)
-    dac = model.Dac(fit, 0)
+    dac = model.Dac(dac_fit([5e3] * 64, 1e-12, 10e-12, share), 0)
     for _ in range(20):
         dac.advance(10, 1e-9)
     fast = 1 - math.exp(-4)
@@ -80,8 +102,10 @@ def test_dac_slow_share_lags(share):
 
 
 def test_loop_dac_follows_the_code():
-    fit = replace(model.development_fit("tt"), dac_tau_s=12e-9)
-    loop = model.Loop(fit, 0.0)
+    # Only code 10 has a 12 ns pole, so the loop's DAC must take the pole of the code it is sent.
+    resistance = [6e3] * 64
+    resistance[10] = 12e3
+    loop = model.Loop(dac_fit(resistance, 1e-12), 0.0)
     loop.preset(20, 10.0, gain=1, hold_short=True)
     loop.run(8)
     start = next(record for record in loop.records if record.fine == 10)
@@ -114,6 +138,33 @@ def test_settling_takes_two_poles_where_one_misses():
         measure.settling(centres, 0.175 + 0.175 * ringing, 0.0, 0.175)
 
 
+def dc_table(resistance, amps=fine.PROBE_AMPS):
+    """The DAC's DC sweep as it would read with the given output resistance at every code."""
+    codes = np.arange(64, dtype=float)
+    volts = 0.7 * codes / 64
+    columns = {"v(code)": codes, "v(v_fine)": volts, "i(vsupply)": np.full(64, -19e-6)}
+    return columns, volts + np.asarray(resistance, dtype=float) * amps
+
+
+PEAKED = [8e3 + 100.0 * code if code < 40 else 13e3 - 150.0 * (code - 40) for code in range(64)]  # largest at 40
+
+
+def test_dac_fit_takes_the_load_at_the_slowest_code(monkeypatch):
+    calls = []
+
+    def step_response(run, band, code_from, code_to, *, after_ns=fine.AFTER_NS, name=None):
+        calls.append((band, code_from, code_to))
+        return dict(tau_s=10.9e-9, fast_tau_s=10.9e-9, slow_tau_s=10.9e-9, slow_share=0.0)
+
+    monkeypatch.setattr(fine, "dc_sweep", lambda run: dc_table(PEAKED))
+    monkeypatch.setattr(fine, "step_response", step_response)
+    resistance, capacitance, slow_capacitance, share = model.measure_dac(None, log=lambda line: None)
+    assert calls == [(model.FIT_BAND, 56, 40)]
+    assert resistance == pytest.approx(PEAKED, rel=1e-9)
+    assert capacitance == pytest.approx(10.9e-9 / PEAKED[40], rel=1e-9)
+    assert (slow_capacitance, share) == (0.0, 0.0)
+
+
 def test_unsettled_dac_step_runs_again_longer(monkeypatch):
     calls = []
 
@@ -123,8 +174,10 @@ def test_unsettled_dac_step_runs_again_longer(monkeypatch):
             raise measure.Unsettled("the response covers only 78% of the step")
         return dict(tau_s=34e-9, fast_tau_s=9e-9, slow_tau_s=59e-9, slow_share=0.41)
 
+    monkeypatch.setattr(fine, "dc_sweep", lambda run: dc_table([10e3] * 64))
     monkeypatch.setattr(fine, "step_response", step_response)
-    assert model.measure_dac(None, log=lambda line: None) == (9e-9, 59e-9, 0.41)
+    _, capacitance, slow_capacitance, share = model.measure_dac(None, log=lambda line: None)
+    assert (capacitance, slow_capacitance, share) == pytest.approx((0.9e-12, 5.9e-12, 0.41), rel=1e-9)
     assert calls == [fine.AFTER_NS, model.DAC_LONGER * fine.AFTER_NS]
 
 
@@ -132,8 +185,20 @@ def test_dac_step_unsettled_twice_fails(monkeypatch):
     def step_response(*args, **options):
         raise measure.Unsettled("the response covers only 50% of the step")
 
+    monkeypatch.setattr(fine, "dc_sweep", lambda run: dc_table([10e3] * 64))
     monkeypatch.setattr(fine, "step_response", step_response)
     with pytest.raises(measure.Unsettled):
+        model.measure_dac(None, log=lambda line: None)
+
+
+@pytest.mark.parametrize("table", [
+    ({key: values[:63] for key, values in dc_table([10e3] * 64)[0].items()}, dc_table([10e3] * 64)[1][:63]),
+    (dc_table([10e3] * 64)[0], dc_table([-10e3] * 64)[1]),
+])
+def test_dac_fit_fails_on_a_garbled_dc_table(monkeypatch, table):
+    monkeypatch.setattr(fine, "dc_sweep", lambda run: table)
+    monkeypatch.setattr(fine, "step_response", lambda *args, **options: pytest.fail("stepped without a table"))
+    with pytest.raises(measure.MeasureError):
         model.measure_dac(None, log=lambda line: None)
 
 
@@ -213,7 +278,10 @@ def test_garbled_fit_fails():
 
 
 @pytest.mark.parametrize("change", [
-    {"band_period_s": None}, {"dac_tau_s": "10n"}, {"vdd": float("nan")}, {"surprise": 1},
+    {"band_period_s": None}, {"dac_capacitance_f": "1p"}, {"vdd": float("nan")}, {"surprise": 1},
+    {"dac_resistance_ohm": None}, {"dac_resistance_ohm": [1e4] * 63}, {"dac_resistance_ohm": [1e4] * 63 + ["12k"]},
+    {"dac_resistance_ohm": [1e4] * 63 + [float("nan")]}, {"dac_resistance_ohm": [1e4] * 63 + [-1e4]},
+    {"dac_capacitance_f": 0.0}, {"dac_slow_capacitance_f": -1e-12},
     {"band_period_s": list(reversed(model.development_fit("tt").band_period_s))},
     {"fine_shortening_s": [2e-12] * 9}, {"fine_shortening_s": [0.0] + [float("nan")] * 8},
     {"fine_shortening_s": [0.0] + [5e-9] * 8}, {"fine_codes": [0], "fine_shortening_s": [0.0]},

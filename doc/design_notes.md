@@ -50,7 +50,7 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **`v_offa` dipped 3.7 mV at tt and 7.2 mV at ss after a cold ring start**, and was still 3.2 mV off after 20 ns. The divider is now 0.8k, 44k and 11.2k (8.75 uW at tt, 11.35 uW at ff) with 1 pF on `v_offa` and 0.5 pF on `v_offb`. The dip is 1.0 mV at tt and 1.9 mV at ss. It is back within 0.5 mV after 21 ns at tt and 40 ns at ss, because its tail follows the fine-array gates relaxing through their 50 kOhm feed (about 6 ns). Halving the feed raised the ring by 0.85% and sped up neither node, so the feed stays and the 20 ns settling stands on the pending list.
 - **`v_offa` still took 38 ns at ss to come back within 0.5 mV after a cold ring start** (`benches/offset.py` at the 4.0 GHz codes: 19.2 ns tt, 37.9 ns ss, 1.4 ns ff; dips 0.91, 1.81 and 0.10 mV). Holding `v_fine` changed nothing: the ring's start draws a fixed charge from `v_offa` through the gate feeds (2.4 fC at tt, 5.2 fC at ss) over 10 to 20 ns, so the tail is 14 to 17 ns rather than the node's own 9 ns. Within the 10 uW budget the resistances can fall by only 12.5%. More capacitance on `v_offa` lowers the dip but lengthens the tail: 2 and 4 pF left ss outside 0.5 mV for about 45 ns, and only 8 pF holds it inside (0.39 mV at ss, the ring moved by 2 kHz at tt, band 27, code 42), at 2.6 times the analog area estimate and a `v_offa` that follows `vtile` eight times more slowly. We keep 1 pF, and the 20 ns settling stays on the pending list.
 - **The old tuning reads were high.** An ideal-source read at 2 to 6 ns against a settled read with the transistor DAC (band 27, code 42) was +0.73% at tt, +0.65% at ss and +0.71% at ff with the first DAC and divider, and +0.44%, +0.47% and +0.33% with the new ones. Every ring figure now comes from the transistor DAC.
-- **The loaded DAC settled with tau 16.8 ns at tt, over the 10 ns limit,** once every device carried its junction capacitance (`dac` bench at tt and ff). The output resistance depends on the code (1.3 kOhm at code 0, 12.7 kOhm at 32, 8.4 kOhm at 48 and 2.2 kOhm at 63 at tt). It peaks at code 32, the first code of the tree's PMOS half, whose switches pass 0.35 V with 0.35 V of gate drive. Into code 32 at band 16, a step from 48 settles with 11.9 ns and a step from 16 with 16.8 ns, because the rising step starts with those switches near threshold (ff: 8.6 and 12.9 ns). The old bench stepped from the 4 GHz code into a code of lower resistance (8.7 ns at tt before junctions, CI run at ee71de1). The bench now takes both steps into the code of largest resistance between 16 and 47, and the model's pole follows the code. The DAC itself is unchanged, so `dac_tau_ns` stays missed until the tree or the string is resized.
+- **The loaded DAC settled with tau 16.8 ns at tt, over the 10 ns limit,** once every device carried its junction capacitance (`dac` bench at tt and ff). The output resistance depends on the code (1.3 kOhm at code 0, 12.7 kOhm at 32, 8.4 kOhm at 48 and 2.2 kOhm at 63 at tt). It peaks at code 32, the first code of the tree's PMOS half, whose switches pass 0.35 V with 0.35 V of gate drive. Into code 32 at band 16, a step from 48 settles with 11.9 ns and a step from 16 with 16.8 ns, because the rising step starts with those switches near threshold (ff: 8.6 and 12.9 ns; ss: 16.2 and 20.6 ns from the same steps run without the bench, whose 4 GHz search fails at ss on the present ring). The old bench stepped from the 4 GHz code into a code of lower resistance (8.7 ns at tt before junctions, CI run at ee71de1). The bench now takes both steps into the code of largest resistance between 16 and 47, and the model's pole follows the code. The DAC itself is unchanged, so `dac_tau_ns` stays missed until the tree or the string is resized.
 
 ## Ring deck and tuning
 
