@@ -44,7 +44,7 @@ def dc_deck(run):
         f"wrdata dac_dc.txt {' '.join(DC_COLUMNS)}",
 
         # The same sweep with a test current pushed into the output gives the output resistance.
-        # A second string in one sweep would cost twice as much, from gmin stepping at every code.
+        # Two more strings in the first sweep, one sourcing and one sinking, cost nearly twice as much.
         f"alter @iprobe[dc] = {PROBE_AMPS:g}",
         "run",
         "wrdata dac_probe.txt v(code) v(v_fine)",
