@@ -17,12 +17,12 @@ C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=node}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=bot0}
 T {unit: sets the band step against the fine span} 60 -10 0 0 0.25 0.25 {}
 T {HOLD TAP: an off switch node sits at mid-supply, so it swings inside the rails; no current flows while the switch is on} 0 -120 0 0 0.3 0.3 {}
-C {devices/nfet.sym} 0 140 0 0 {name=N1 model=nmos_rvt l=20n nfin=4}
+C {devices/nfet.sym} 0 140 0 0 {name=N1 model=nmos_rvt l=20n nfin=7}
 C {lab_pin.sym} 20 110 0 0 {name=l3 sig_type=std_logic lab=bot0}
 C {lab_pin.sym} -20 140 0 0 {name=l4 sig_type=std_logic lab=sw0}
 C {lab_pin.sym} 20 170 0 0 {name=l5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 140 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {4 fins a unit: 15 ps on at tt; its junction is the off-cap} 60 130 0 0 0.25 0.25 {}
+T {7 fins a unit: 9 ps on at tt; fewer fins cut the off-cap but bend the band law at the top} 60 130 0 0 0.25 0.25 {}
 C {devices/res.sym} 0 280 0 0 {name=R1 value=\{2000k*rscale\}}
 C {lab_pin.sym} 0 250 0 0 {name=l7 sig_type=std_logic lab=bot0}
 C {lab_pin.sym} 0 310 0 0 {name=l8 sig_type=std_logic lab=hold0}
@@ -34,7 +34,7 @@ C {devices/cap.sym} 400 0 0 0 {name=C2 value=\{20.33f*cscale\}}
 C {lab_pin.sym} 400 -30 0 0 {name=l11 sig_type=std_logic lab=node}
 C {lab_pin.sym} 400 30 0 0 {name=l12 sig_type=std_logic lab=bot1}
 T {2 units} 460 -10 0 0 0.25 0.25 {}
-C {devices/nfet.sym} 400 140 0 0 {name=N2 model=nmos_rvt l=20n nfin=8}
+C {devices/nfet.sym} 400 140 0 0 {name=N2 model=nmos_rvt l=20n nfin=14}
 C {lab_pin.sym} 420 110 0 0 {name=l13 sig_type=std_logic lab=bot1}
 C {lab_pin.sym} 380 140 0 0 {name=l14 sig_type=std_logic lab=sw1}
 C {lab_pin.sym} 420 170 0 0 {name=l15 sig_type=std_logic lab=vss}
@@ -51,7 +51,7 @@ C {devices/cap.sym} 800 0 0 0 {name=C3 value=\{40.43f*cscale\}}
 C {lab_pin.sym} 800 -30 0 0 {name=l21 sig_type=std_logic lab=node}
 C {lab_pin.sym} 800 30 0 0 {name=l22 sig_type=std_logic lab=bot2}
 T {4 units} 860 -10 0 0 0.25 0.25 {}
-C {devices/nfet.sym} 800 140 0 0 {name=N3 model=nmos_rvt l=20n nfin=16}
+C {devices/nfet.sym} 800 140 0 0 {name=N3 model=nmos_rvt l=20n nfin=28}
 C {lab_pin.sym} 820 110 0 0 {name=l23 sig_type=std_logic lab=bot2}
 C {lab_pin.sym} 780 140 0 0 {name=l24 sig_type=std_logic lab=sw2}
 C {lab_pin.sym} 820 170 0 0 {name=l25 sig_type=std_logic lab=vss}
@@ -68,7 +68,7 @@ C {devices/cap.sym} 1200 0 0 0 {name=C4 value=\{80.56f*cscale\}}
 C {lab_pin.sym} 1200 -30 0 0 {name=l31 sig_type=std_logic lab=node}
 C {lab_pin.sym} 1200 30 0 0 {name=l32 sig_type=std_logic lab=bot3}
 T {8 units} 1260 -10 0 0 0.25 0.25 {}
-C {devices/nfet.sym} 1200 140 0 0 {name=N4 model=nmos_rvt l=20n nfin=32}
+C {devices/nfet.sym} 1200 140 0 0 {name=N4 model=nmos_rvt l=20n nfin=56}
 C {lab_pin.sym} 1220 110 0 0 {name=l33 sig_type=std_logic lab=bot3}
 C {lab_pin.sym} 1180 140 0 0 {name=l34 sig_type=std_logic lab=sw3}
 C {lab_pin.sym} 1220 170 0 0 {name=l35 sig_type=std_logic lab=vss}
@@ -85,7 +85,7 @@ C {devices/cap.sym} 1600 0 0 0 {name=C5 value=\{160.9f*cscale\}}
 C {lab_pin.sym} 1600 -30 0 0 {name=l41 sig_type=std_logic lab=node}
 C {lab_pin.sym} 1600 30 0 0 {name=l42 sig_type=std_logic lab=bot4}
 T {16 units} 1660 -10 0 0 0.25 0.25 {}
-C {devices/nfet.sym} 1600 140 0 0 {name=N5 model=nmos_rvt l=20n nfin=64}
+C {devices/nfet.sym} 1600 140 0 0 {name=N5 model=nmos_rvt l=20n nfin=112}
 C {lab_pin.sym} 1620 110 0 0 {name=l43 sig_type=std_logic lab=bot4}
 C {lab_pin.sym} 1580 140 0 0 {name=l44 sig_type=std_logic lab=sw4}
 C {lab_pin.sym} 1620 170 0 0 {name=l45 sig_type=std_logic lab=vss}
