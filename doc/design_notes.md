@@ -52,6 +52,17 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **`v_offa` still took 38 ns at ss to come back within 0.5 mV after a cold ring start** (`benches/offset.py` at the 4.0 GHz codes: 19.2 ns tt, 37.9 ns ss, 1.4 ns ff; dips 0.91, 1.81 and 0.10 mV). Holding `v_fine` changed nothing: the ring's start draws a fixed charge from `v_offa` through the gate feeds (2.4 fC at tt, 5.2 fC at ss) over 10 to 20 ns, so the tail is 14 to 17 ns rather than the node's own 9 ns. Within the 10 uW budget the resistances can fall by only 12.5%. More capacitance on `v_offa` lowers the dip but lengthens the tail: 2 and 4 pF left ss outside 0.5 mV for about 45 ns, and only 8 pF holds it inside (0.39 mV at ss, the ring moved by 2 kHz at tt, band 27, code 42), at 2.6 times the analog area estimate and a `v_offa` that follows `vtile` eight times more slowly. We keep 1 pF, and the 20 ns settling stays on the pending list.
 - **The old tuning reads were high.** An ideal-source read at 2 to 6 ns against a settled read with the transistor DAC (band 27, code 42) was +0.73% at tt, +0.65% at ss and +0.71% at ff with the first DAC and divider, and +0.44%, +0.47% and +0.33% with the new ones. Every ring figure now comes from the transistor DAC.
 - **The loaded DAC settled with tau 16.8 ns at tt, over the 10 ns limit,** once every device carried its junction capacitance (`dac` bench at tt and ff). The output resistance depends on the code (1.3 kOhm at code 0, 12.7 kOhm at 32, 8.4 kOhm at 48 and 2.2 kOhm at 63 at tt). It peaks at code 32, the first code of the tree's PMOS half, whose switches pass 0.35 V with 0.35 V of gate drive. Into code 32 at band 16, a step from 48 settles with 11.9 ns and a step from 16 with 16.8 ns, because the rising step starts with those switches near threshold (ff: 8.6 and 12.9 ns; ss: 16.2 and 20.6 ns from the same steps run without the bench, whose 4 GHz search fails at ss on the present ring). The old bench stepped from the 4 GHz code into a code of lower resistance (8.7 ns at tt before junctions, CI run at ee71de1). The bench now takes both steps into the code of largest resistance between 16 and 47, and the model's pole follows the code. The DAC itself is unchanged, so `dac_tau_ns` stays missed until the tree or the string is resized.
+- **With the re-sized ring's larger fine arrays the slowest step read 20.0 ns at tt** (`dac` bench at tt on the schematic, 237 CPU-s: 16 to 32 in 19.98 ns, 48 to 32 in 13.67 ns, R(32) 12.69 kOhm, ripple 0.82 LSB, 15.3 uW, DNL -0.003 LSB). The load is now about 1.2 pF. Half of R(32) is the string itself (8 kOhm at mid-scale), and the rising step is slower still because its current pulls tap 32 down under the PMOS switches. We tried two sizes:
+  - The string alone at 64 x 250 Ohm (DC deck at tt, schematic): R(32) fell to 8.75 kOhm at 30.6 uW with DNL within 0.001 LSB. At 1.2 pF that is about 10.5 ns for the falling step (estimate), so no loaded step was run.
+  - The 250 Ohm string, and every single switch on the paths of taps 16 to 47 paired with an lvt 24-fin device of the other type (62 devices, 202 in the DAC). The tree at code 32 falls from 4.7 to 2.2 kOhm, and R is 4.6 to 6.3 kOhm over codes 16 to 47, largest at code 37. The steps into 37 settle with 7.61 ns from 53 and 7.46 ns from 21 (`dac` bench at tt, schematic, 307 CPU-s), so both directions now match. This is the present DAC, with the `dac` bench's figures below (schematic; code 37 at tt and ff, 39 at ss, where the row does not apply).
+
+  | Corner | tau from above (ns) | tau from below (ns) | R at the step's code (kOhm) | Ripple (LSB) | Power (uW) | DNL (LSB) | CPU (s) |
+  |---|---|---|---|---|---|---|---|
+  | tt | 7.61 | 7.46 | 6.33 | 0.82 | 30.6 | -0.0014 to +0.0004 | 307 |
+  | ff | 5.53 | 5.62 | 4.93 | 0.99 | 39.7 | -0.0002 to +0.0003 | 348 |
+  | ss | 10.11 | 9.86 | 7.94 (code 39) | 0.78 | 24.1 | -0.058 to +0.017 | 255 |
+
+  The string now draws more than the block's 20 uW estimate. We accept it because the whole analog side, about 0.73 mW at tt before, rises by only 15 uW against the specification's 1.2 mW. The ripple at ff is within 1% of its limit. The output capacitor and the root are unchanged, and the old DAC was not run at ff on the present ring, so the ripple's move against it is not known.
 
 ## Ring deck and tuning
 
