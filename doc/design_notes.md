@@ -62,7 +62,7 @@ Each entry is a failure met while building the first closed loop: what failed, i
   | ff | 5.53 | 5.62 | 4.93 | 0.99 | 39.7 | -0.0002 to +0.0003 | 348 |
   | ss | 10.11 | 9.86 | 7.94 (code 39) | 0.78 | 24.1 | -0.058 to +0.017 | 255 |
 
-  The string now draws more than the block's 20 uW estimate. We accept it because the whole analog side, about 0.73 mW at tt before, rises by only 15 uW against the specification's 1.2 mW. The ripple at ff is within 1% of its limit. The output capacitor and the root are unchanged, and the old DAC was not run at ff on the present ring, so the ripple's move against it is not known.
+  The string now draws more than the block's 20 uW estimate. We accept it because the whole analog side, about 0.73 mW at tt before, rises by only 15 uW against the specification's 1.2 mW. The ripple at ff is within 1% of its limit. The output capacitor and the root are unchanged, and the old DAC was not run at ff on the present ring, so the ripple's move against it is not known. The ring's tuning barely moved (`tuning` bench at tt, schematic, 369 CPU-s): 1.0836 to 6.4538 GHz against 6.4544 before, least overlap 59.47%, no non-rising point, and the worst gain ratio 1.5446 against 1.5403 at band 29.
 
 ## Ring deck and tuning
 
