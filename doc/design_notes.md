@@ -155,4 +155,6 @@ Each entry is a failure met while building the first closed loop: what failed, i
 | 2 | 80 | 1.65, no fixed | 4 | 130 fF, 484 fins | 4.581 GHz | 1.669 GHz | 36.4% (`tuning`) |
 | 3 | 96 | 1.82, no fixed | 4 | 165 fF, 614 fins | 4.571 GHz | 1.777 GHz | 44.4% |
 
-  Attempt 1 met the top with room but left the bottom at ff above 2.0 GHz. Attempt 2 brought the bottom down with more bank capacitance, but the fine span no longer covered a band step at the low bands at ss. Attempt 3 scales the fine array with the bank and buys back the top with a larger stage. Single changes from the junction design at ss, band 31, code 63 (3.327 GHz) show where the capacitance sits: 80-fin stages 4.151 GHz, switches at half their fins 3.740 GHz, no fixed capacitor 3.679 GHz, 70 fF fine series capacitors 3.361 GHz. With 96-fin stages and the bank at 1.65 times (4.572 GHz at that point), removing the fine arrays raises the ring to 8.12 GHz and removing the banks to 5.10 GHz, so the fine array's capacitance at code 63 (set b is still half on) costs as much as the stages' own load.
+| 4 | 100 | 1.82, no fixed | 7 | 165 fF, 614 fins | 4.375 GHz | 1.810 GHz | 43.7% (`tuning`) |
+
+  Attempt 1 met the top with room but left the bottom at ff above 2.0 GHz. Attempt 2 brought the bottom down with more bank capacitance, but the fine span no longer covered a band step at the low bands at ss. Attempt 3 scales the fine array with the bank and buys back the top with a larger stage, but its four-fin switches bent the model's band law: the ring law missed its own fit points by 1.07% at tt (0.5% allowed). The single-bit bands still stepped in exact binary ratios, while the top bands ran up to 26% slower than a linear sum of the bank's weights, more than the law's square term follows. More switch fins move the top band away from that bend: 6 fins a unit left 0.35, 0.52 and 0.23% at tt, ss and ff, 7 fins 0.27, 0.40 and 0.17%. Attempt 4 takes 7 fins and a 100-fin stage to win back the top (96 fins gave 4.27 GHz at ss and 104 fins 4.47 GHz with the bottom at ff at 1.88 GHz). Single changes from the junction design at ss, band 31, code 63 (3.327 GHz) show where the capacitance sits: 80-fin stages 4.151 GHz, switches at half their fins 3.740 GHz, no fixed capacitor 3.679 GHz, 70 fF fine series capacitors 3.361 GHz. With 96-fin stages and the bank at 1.65 times (4.572 GHz at that point), removing the fine arrays raises the ring to 8.12 GHz and removing the banks to 5.10 GHz, so the fine array's capacitance at code 63 (set b is still half on) costs as much as the stages' own load.
