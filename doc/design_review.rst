@@ -212,3 +212,121 @@ The plan for the model, the corners and the remaining benches was read against t
      - The cost came from ngspice's default sparse solver failing to converge at the static kit buffers; decks with the transistor DAC use KLU. The gain is taken over segments of several codes.
      - ``tuning`` CPU recorded in the README
      - closed: ``tuning`` 147 to 253 CPU-seconds a corner (CI run at ee71de1)
+
+Fourth review: the signed-off loop
+----------------------------------
+
+The loop that first ended with SIGNOFF PASS was read whole: cells, SPICE levels, ring deck, model, jitter method, benches, RTL and datasheet. Cases were run through our own model on the committed typical table and on CI's fits at ss and ff, and settled ring reads on our ring deck. Findings 29 to 41 are left to the issues that build the supply-excursion hold, the checked model and the modes; their rows and parts stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 24 18 11
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - 26
+     - No transistor had junction capacitance: the symbols passed only ``l`` and ``nfin`` and the kit's cards leave the junction section empty. With the junctions band 31, code 63 fell from 4.441 to 3.362 GHz at ss, under ``freq_max``.
+     - blocks ``freq_max``; moves every figure
+     - The symbols write ``asej``, ``adej``, ``psej`` and ``pdej`` from the fins, a stack's shared diffusion counted once. The ring was re-sized in four recorded attempts (design notes): 100-fin stages, the bank 1.82 times larger with 7-fin switches a unit, no fixed capacitor, the fine array at 165 fF and 614 fins.
+     - ``tests/test_junction.py`` on every generated netlist; ``tuning``, ``tuning_wire2``, ``tuning_mc`` at their corners
+     - closed: RESULT26
+   * - 27
+     - ``div_clk``, the sampled state and ``ref_clk`` drove only bridges and 0.15 fF, and the divider tap was sized for 15 fF while it drives about 2 fF.
+     - biases the model's delays and the phase margin
+     - ``pcl/loads.py`` puts the logic's first cells behind wire estimates on every output into the logic (BUFx12f on ``div_clk``, the tree's BUFx8 root on ``ref_clk``, the hold buffer BUFx2 on each state bit) in the ``loop``, ``counting``, ``prescaler`` and ``power`` decks and the model's delay run. The divider tap's last stage is 6 fins, the output tap's 24, and the dummy carries the prescaler clock's 1.6 fF.
+     - ``counting``, ``loop``, ``prescaler``; ``tests/test_loads.py``
+     - closed: RESULT27
+   * - 28
+     - An off bank switch's node was held at ``vtile`` and kicked by the ring, so the switch saw about 1.04 V.
+     - reliability
+     - Each switch node is held at mid-supply by two equal resistors from a one-fin inverter of the switch's gate signal, so no current flows while the switch is on. The fine-array gates are printed, not bound.
+     - ``tuning``: ``bank_vmax`` and ``bank_vmax_wire2`` (at most 0.8 V) and the fine gates' extremes at band 31, code 63
+     - RESULT28
+   * - 29
+     - The loop integrates a droop's count error while locked, so after the droop the ring runs 1.1 to 11% above target for 400 to 1000 ns.
+     - breaks the tile's timing after droops
+     - A hold on windows far off target, with the fine word kept at the hold's start.
+     - own model rows ``excursion_overshoot``, ``excursion_recovery``, ``excursion_fast_time``
+     - open: not built (pending list)
+   * - 30
+     - A fine span that is not positive is clamped to the largest gain word, and the loop hunts with ``lock``, ``lol`` and ``cal_fail`` low.
+     - silent failure
+     - A span under a minimum sets ``cal_fail``; calibration gets a time-out.
+     - ``logic`` cases; the DAC fault against ``cold_start``
+     - open
+   * - 31
+     - A TARGET write while busy or locked falls back to ``fine_long``, so a large step of N takes up to 8.6 us.
+     - DVFS steps unbounded
+     - A write beyond the present band's reach restarts or relocks through a stored point, bounded by the cold-start limit.
+     - ``logic`` case
+     - open
+   * - 32
+     - ``lock`` stays high far from target through a droop, while the datasheet defines lock by the one-cycle rule.
+     - status misleads software
+     - Lock-holding is defined with the hold of finding 29 and benched on its fall.
+     - ``logic`` cases
+     - open
+   * - 33
+     - The agreement row moves only 8 to 12% for a DAC pole twice as slow or for two or three extra reference cycles, and the transistor figure is one draw from a 13% spread over start phase.
+     - ``model_agreement`` too weak
+     - Start the model from the transistor run's own ring phase and Johnson state and compare window by window.
+     - ``loop``: ``agreement_windows``
+     - open: not built (pending list)
+   * - 34
+     - The ring law is judged on its own fit points; band 15, never read, missed the tuning bench by 0.65%.
+     - model error hidden
+     - More bands in the fit, and reads that the fit does not use.
+     - ``model``: ``ring_law_residual``
+     - open: not built (pending list); the fit's own worst residual is RESULT34
+   * - 35
+     - The bandwidth is taken at the start with the largest gain word, not the largest loop gain.
+     - ``loop_bw_*`` understated
+     - The start with the largest gain word times local slope, with the DAC's measured DNL in the fine curve.
+     - ``model``
+     - open
+   * - 36
+     - The jitter method's known answer checks only half of it: the noise density is typed in, so the ``.noise`` path is never checked.
+     - jitter figure unproven
+     - A resistor's 4kT/R through the same ``.noise`` path against a seeded transient.
+     - ``tests/test_jitter.py``
+     - open
+   * - 37
+     - In lock the code toggles between neighbours, which moves the period 0.27 to 0.43 ps rms, more than the random jitter; supply noise is absent.
+     - tile timing budget incomplete
+     - The datasheet gives the locked period spread and the supply sensitivity beside the random jitter.
+     - ``model``
+     - open
+   * - 38
+     - The phase-rule margin rests on typed numbers and leaves out the sampling flop's setup time and the prescaler-to-port path.
+     - margin overstated
+     - Take the ring's top from the tuning run and the sampler delay from the fit, and subtract the library setup.
+     - ``flow``
+     - open in part: RESULT38
+   * - 39
+     - Every flop is the kit's asynchronous-reset flop (564 tie cells) and a zero minimum input delay on the register bus buys 217 hold buffers.
+     - CI time, area
+     - Reset only the control state; a real minimum delay on the bus.
+     - ``flow``
+     - open
+   * - 40
+     - About half the logic bench's checks copy the RTL's arithmetic bit for bit, so they cannot disagree with it.
+     - checks that cannot fail
+     - Behavioural expectations for the fine step, the rail rule and loss of lock.
+     - ``logic``
+     - open
+   * - 41
+     - The register map is awkward for a driver (an address that reads one thing and writes another, no way to load a point, a store taken while unlocked).
+     - usability
+     - A map where every address reads what it writes and points can be loaded and read.
+     - ``logic``, ``reset``
+     - open
+   * - 42
+     - The DAC's output resistance depends on the code, so the slowest step near mid-scale settles more slowly than the row and the model assumed.
+     - model and row optimistic
+     - The row takes the slower of the two 16-code steps into the code of largest resistance near mid-scale, and the model's pole is the resistance at the code it moves to times the fitted load. The DAC was re-sized for it: a 250 Ohm string, transmission gates on the paths of taps 16 to 47 and an 800 fF output capacitor.
+     - ``dac``: ``dac_tau_ns``; ``tests/test_model.py``
+     - closed: RESULT42

@@ -10,7 +10,7 @@ from . import measure, ngspice, ring
 TARGET_HZ = 4.0e9
 LANDING = 0.01  # a read this close to the target serves as the 4 GHz point
 # Codes that ring.search found for 4.0 GHz; each run reads them again and searches when they miss.
-CODES_4G = {"tt": (27, 50), "ss": (31, 33), "ff": (21, 42)}
+CODES_4G = {"tt": (27, 50), "ss": (31, 41), "ff": (21, 42)}
 
 NODES = ("xring.n1", "xring.n2", "xring.n3")
 NODE_PROBES = [f"v({node})" for node in NODES]
