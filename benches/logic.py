@@ -114,18 +114,8 @@ class Tally:
         for record in records[1:]:
             if not record.lock or records[record.cycle - 1].lock:
                 continue
-            windows, cycles, edge = [], 0, record.cycle
-            for earlier in reversed(records[:record.cycle + 1]):
-                if cycles >= LOCK_SPAN or not earlier.window_done:
-                    continue
-                length = 16 if earlier.window_long else 4
-                if earlier.cycle != edge:
-                    break
-                windows.append(earlier.window_count)
-                cycles += length
-                edge -= length
+            cycles, error = span_error(loop, record.cycle)
             target = loop.targets[record.cycle - 1]
-            error = sum(windows) - 4 * target
             self.check(cycles == LOCK_SPAN and abs(error) <= 1, "lock_span",
                        f"{loop.name}: lock rose at edge {record.cycle} after {cycles} cycles of back-to-back "
                        f"windows, {error:+d} cycles against 64 N at N16={target}")
@@ -179,6 +169,32 @@ def fine_step(before, record, target):
     return total, before.fine == 63 and total > 16383, before.fine == 0 and total < 0
 
 
+def span_error(loop, cycle):
+    """(cycles, error) of the back-to-back windows that close at edge cycle, up to LOCK_SPAN cycles:
+    the cycles they cover and their count less 64 N, in whole cycles."""
+    records = loop.records
+    windows, cycles, edge = [], 0, cycle
+    for earlier in reversed(records[:cycle + 1]):
+        if cycles >= LOCK_SPAN or not earlier.window_done:
+            continue
+        length = 16 if earlier.window_long else 4
+        if earlier.cycle != edge:
+            break
+        windows.append(earlier.window_count)
+        cycles += length
+        edge -= length
+    return cycles, sum(windows) - 4 * loop.targets[cycle - 1]
+
+
+def pinned(loop, before, record):
+    """A long window before lock that meets the lock rule with the code at a rail a band step can leave."""
+    at_rail = (before.fine == 63 and before.band != 31) or (before.fine == 0 and before.band != 0)
+    if before.state != FINE_LONG or not at_rail:
+        return False
+    cycles, error = span_error(loop, record.cycle)
+    return cycles == LOCK_SPAN and abs(error) <= 1
+
+
 def rule_misses(loop):
     """(name, detail) for every window whose band or fine code breaks the search or rail rule."""
     records, misses = loop.records, []
@@ -206,6 +222,10 @@ def rule_misses(loop):
             ok = record.lol and not record.lock and record.band == before.band
         elif up or down:
             ok = record.band == before.band + (1 if up else -1) and record.fine_word == 32 << 8
+        elif pinned(loop, before, record):
+            # Lock would rise with the code at its rail, so the band steps toward that rail instead.
+            step = 1 if before.fine == 63 else -1
+            ok = record.band == before.band + step and record.fine_word == 32 << 8 and not record.lock
         elif record.state == FINE_SHORT or before.state != FINE_SHORT:
             ok = record.band == before.band and record.fine_word == max(0, min(16383, total))
         else:

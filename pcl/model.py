@@ -819,6 +819,17 @@ def ring_law(parameters, band, code, knots=FINE_KNOTS, fine_band=FIT_BAND):
     return base - bank + curve * bank ** 2 / base - fine * (1 + slope * (band - fine_band))
 
 
+def linear_guess(band, code, period, knots=FINE_KNOTS):
+    """Ring law parameters with no square and no band slope, solved as a linear least-squares problem."""
+    columns = [np.ones_like(period)] + [-((band >> k) & 1).astype(float) for k in range(5)]
+    for index in range(1, len(knots)):
+        unit = np.zeros(len(knots))
+        unit[index] = 1.0
+        columns.append(-np.interp(code, knots, unit))
+    solution, *_ = np.linalg.lstsq(np.array(columns).T, period, rcond=None)
+    return np.concatenate([solution[:6], [0.0, 0.0], solution[6:]])
+
+
 def fit_ring(points, knots=FINE_KNOTS, fine_band=FIT_BAND):
     """Ring law fitted to (band, code, Hz) points by least squares on the period.
 
@@ -837,11 +848,18 @@ def fit_ring(points, knots=FINE_KNOTS, fine_band=FIT_BAND):
                             np.linspace(0, 0.1 * fastest, len(knots))[1:]])
     scale = np.abs(guess) + 1e-13
     scale[6:8] = 0.01
+
+    # Two starts, the better fit kept: from the typical guess alone the fit stopped in a local minimum
+    # 2.1% off at ff with two extra points, and the linear law's own solution found 0.28%.
     # A ring whose fine curve falls with the code took 11,386 evaluations to converge.
-    solution = least_squares(lambda p: ring_law(p, band, code, knots, fine_band) / period - 1, guess,
+    def solve(start):
+        return least_squares(lambda p: ring_law(p, band, code, knots, fine_band) / period - 1, start,
                              x_scale=scale, method="lm", max_nfev=50000)
-    if not solution.success:
-        raise FitError(f"the ring fit did not converge: {solution.message}")
+
+    solutions = [solve(guess), solve(linear_guess(band, code, period, knots))]
+    solution = min((found for found in solutions if found.success), key=lambda found: found.cost, default=None)
+    if solution is None:
+        raise FitError(f"the ring fit did not converge: {solutions[0].message}")
     parameters = solution.x
     residual = float(np.max(np.abs(solution.fun)))
     bands = np.arange(BANDS)

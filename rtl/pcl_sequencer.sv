@@ -449,8 +449,17 @@ module pcl_sequencer (
                 if (state == FINE_LONG) begin
                   run_count <= '0;
                   if (span_small) begin
-                    state <= LOCKED;
-                    lock  <= 1'b1;
+                    if ((at_top && band != 5'd31) || (at_bottom && band != 5'd0)) begin
+                      // A code pinned at its rail cannot follow the ring and would step the band just
+                      // after lock, so the band steps now and lock waits for the next one.
+                      band          <= at_top ? band + 5'd1 : band - 5'd1;
+                      fine          <= FINE_MID;
+                      history_count <= '0;
+                      pause(LOOP_SETTLE);
+                    end else begin
+                      state <= LOCKED;
+                      lock  <= 1'b1;
+                    end
                   end
                 end else if (error_large) begin
                   if (run_count == 3'(LOL_COUNT - 1)) begin

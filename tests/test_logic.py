@@ -108,7 +108,8 @@ def test_lock_span_check_catches_an_early_lock(locked_loop):
 def test_lock_span_check_catches_a_span_off_target(locked_loop):
     tally, loop = locked_loop
     rise = next(record for record in loop.records if record.lock)
-    loop.records[rise.cycle].window_count += 2
+    _, error = logic.span_error(loop, rise.cycle)
+    loop.records[rise.cycle].window_count += 2 if error >= 0 else -2
     tally.check_records()
     assert tally.misses["lock_span"] == 1
 

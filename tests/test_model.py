@@ -432,3 +432,21 @@ def test_model_bench_fails_on_a_garbled_fit(monkeypatch):
     monkeypatch.setattr(sys, "argv", ["model.py", "--fit", str(CASES / "model_fit_garbled.json")])
     with pytest.raises(model.FitError):
         bench.main()
+
+
+# RING FIT STARTS
+
+def test_linear_guess_recovers_a_linear_law():
+    band = np.array([0, 1, 2, 4, 8, 16, 24, 31, 16, 16, 16, 16, 16, 16])
+    code = np.array([32] * 8 + [0, 10, 21, 42, 53, 63], float)
+    truth = np.concatenate([[900e-12], 25e-12 * 2.0 ** np.arange(5), [0.0, 0.0], [4e-12, 9e-12, 15e-12, 20e-12, 26e-12, 30e-12]])
+    period = model.ring_law(truth, band, code)
+    assert model.linear_guess(band, code, period) == pytest.approx(truth, rel=1e-9, abs=1e-18)
+
+
+def test_ring_fit_leaves_the_local_minimum_of_its_typical_start():
+    rows = [line.split() for line in (CASES / "ring_points_ff_two_starts.txt").read_text().splitlines()
+            if line and not line.startswith("#")]
+    points = [(int(band), int(code), float(ghz) * 1e9) for band, code, ghz in rows]
+    assert len(points) == 19
+    assert model.fit_ring(points)[3] < 0.005

@@ -158,3 +158,8 @@ Each entry is a failure met while building the first closed loop: what failed, i
 | 4 | 100 | 1.82, no fixed | 7 | 165 fF, 614 fins | 4.375 GHz | 1.810 GHz | 43.7% (`tuning`) |
 
   Attempt 1 met the top with room but left the bottom at ff above 2.0 GHz. Attempt 2 brought the bottom down with more bank capacitance, but the fine span no longer covered a band step at the low bands at ss. Attempt 3 scales the fine array with the bank and buys back the top with a larger stage, but its four-fin switches bent the model's band law: the ring law missed its own fit points by 1.07% at tt (0.5% allowed). The single-bit bands still stepped in exact binary ratios, while the top bands ran up to 26% slower than a linear sum of the bank's weights, more than the law's square term follows. More switch fins move the top band away from that bend: 6 fins a unit left 0.35, 0.52 and 0.23% at tt, ss and ff, 7 fins 0.27, 0.40 and 0.17%. Attempt 4 takes 7 fins and a 100-fin stage to win back the top (96 fins gave 4.27 GHz at ss and 104 fins 4.47 GHz with the bottom at ff at 1.88 GHz). Single changes from the junction design at ss, band 31, code 63 (3.327 GHz) show where the capacitance sits: 80-fin stages 4.151 GHz, switches at half their fins 3.740 GHz, no fixed capacitor 3.679 GHz, 70 fF fine series capacitors 3.361 GHz. With 96-fin stages and the bank at 1.65 times (4.572 GHz at that point), removing the fine arrays raises the ring to 8.12 GHz and removing the banks to 5.10 GHz, so the fine array's capacitance at code 63 (set b is still half on) costs as much as the stages' own load.
+
+## Loop on the re-sized ring
+
+- **The mean error after lock read 0.34% at tt** (`make model-table`, worst at N16 = 190), over the 0.3% limit. The band search put the target at the very top of band 23, lock rose with the code at 63, and the next window's push past the rail stepped the band to 24 while `lock` stayed high, so the 1 us after lock held the new band's settling. In `fine_long` a window that meets the lock rule with the code at its rail now steps the band toward that rail instead of raising lock (not at band 0 or 31, where no band is left). Over every target and four start phases the worst error after lock is then 0.09% on the typical table. The logic bench's rail check expects the step.
+- **The ring fit stopped in a local minimum at ff** (2.1% off, with the loop bench's two extra points), while the same law fits those points within 0.28%. The fit now also starts from the linear law's own least-squares solution and keeps the better of the two.
