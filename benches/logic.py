@@ -186,15 +186,6 @@ def span_error(loop, cycle):
     return cycles, sum(windows) - 4 * loop.targets[cycle - 1]
 
 
-def pinned(loop, before, record):
-    """A long window before lock that meets the lock rule with the code at a rail a band step can leave."""
-    at_rail = (before.fine == 63 and before.band != 31) or (before.fine == 0 and before.band != 0)
-    if before.state != FINE_LONG or not at_rail:
-        return False
-    cycles, error = span_error(loop, record.cycle)
-    return cycles == LOCK_SPAN and abs(error) <= 1
-
-
 def rule_misses(loop):
     """(name, detail) for every window whose band or fine code breaks the search or rail rule."""
     records, misses = loop.records, []
@@ -220,12 +211,11 @@ def rule_misses(loop):
             ok = record.cal_fail and record.state == FAIL
         elif end:
             ok = record.lol and not record.lock and record.band == before.band
+        elif (up or down) and before.state == LOCKED and abs(window_error(record, target)) <= 16 * LOL_CYCLES:
+            # In lock a code at its rail holds there while the error is within the loss-of-lock bound.
+            ok = record.band == before.band and record.fine_word == max(0, min(16383, total))
         elif up or down:
             ok = record.band == before.band + (1 if up else -1) and record.fine_word == 32 << 8
-        elif pinned(loop, before, record):
-            # Lock would rise with the code at its rail, so the band steps toward that rail instead.
-            step = 1 if before.fine == 63 else -1
-            ok = record.band == before.band + step and record.fine_word == 32 << 8 and not record.lock
         elif record.state == FINE_SHORT or before.state != FINE_SHORT:
             ok = record.band == before.band and record.fine_word == max(0, min(16383, total))
         else:

@@ -424,7 +424,9 @@ module pcl_sequencer (
                 open_window(1'b1);
               end
             end else if (window_end) begin
-              if (push_up || push_down) begin
+              // In lock a code at its rail holds there while the window's error is within the
+              // loss-of-lock bound, so a target at a band's edge cannot step the band just after lock.
+              if ((push_up || push_down) && !(state == LOCKED && !error_large)) begin
                 if ((push_up && band == 5'd31) || (push_down && band == 5'd0)) begin
                   // No band left: flag loss of lock and hold the rail
                   lol   <= 1'b1;
@@ -449,17 +451,8 @@ module pcl_sequencer (
                 if (state == FINE_LONG) begin
                   run_count <= '0;
                   if (span_small) begin
-                    if ((at_top && band != 5'd31) || (at_bottom && band != 5'd0)) begin
-                      // A code pinned at its rail cannot follow the ring and would step the band just
-                      // after lock, so the band steps now and lock waits for the next one.
-                      band          <= at_top ? band + 5'd1 : band - 5'd1;
-                      fine          <= FINE_MID;
-                      history_count <= '0;
-                      pause(LOOP_SETTLE);
-                    end else begin
-                      state <= LOCKED;
-                      lock  <= 1'b1;
-                    end
+                    state <= LOCKED;
+                    lock  <= 1'b1;
                   end
                 end else if (error_large) begin
                   if (run_count == 3'(LOL_COUNT - 1)) begin

@@ -161,5 +161,5 @@ Each entry is a failure met while building the first closed loop: what failed, i
 
 ## Loop on the re-sized ring
 
-- **The mean error after lock read 0.34% at tt** (`make model-table`, worst at N16 = 190), over the 0.3% limit. The band search put the target at the very top of band 23, lock rose with the code at 63, and the next window's push past the rail stepped the band to 24 while `lock` stayed high, so the 1 us after lock held the new band's settling. In `fine_long` a window that meets the lock rule with the code at its rail now steps the band toward that rail instead of raising lock (not at band 0 or 31, where no band is left). Over every target and four start phases the worst error after lock is then 0.09% on the typical table. The logic bench's rail check expects the step.
+- **The mean error after lock read 0.34% at tt** (`make model-table`, worst at N16 = 190), over the 0.3% limit. The band search put the target at the very top of band 23, lock rose with the code at 63, and the next window's push past the rail stepped the band to 24 while `lock` stayed high, so the 1 us after lock held the new band's settling. A first fix stepped the band instead of raising lock when the code sat at its rail, but the extra relock took the slowest cold start at ss to 1684 ns, over the 1500 ns limit. In lock a code at its rail now holds there while the window's error stays within the loss-of-lock bound (8 cycles a long window), and only a larger error steps the band. The ring then runs at most the lock rule's error from target, and over every target and four start phases the worst mean error after lock is 0.09% on the typical table, with the cold starts unchanged (1128 ns at most). The logic bench's rail check expects the hold.
 - **The ring fit stopped in a local minimum at ff** (2.1% off, with the loop bench's two extra points), while the same law fits those points within 0.28%. The fit now also starts from the linear law's own least-squares solution and keeps the better of the two.
