@@ -25,7 +25,7 @@ WORK_FOLDERS = ("logs", "objects", "reports", "results")
 
 # PHASE RULE
 # Band 31, code 63 from the tuning bench: ss for the slow library corner, ff for the fast one.
-RING_TOP_HZ = {"slow": 4.574e9, "fast": 8.955e9}
+RING_TOP_HZ = {"slow": 4.3745e9, "fast": 8.6147e9}
 SAMPLER_PS = {"slow": 125.6, "fast": 51.5}  # the loop model's fits at ss and ff, state bits loaded
 CROSSING_BITS = 7
 

@@ -1,9 +1,9 @@
 # Times in ps, loads in fF.
 
 # CLOCKS
-# div_clk is timed at band 31, code 63 at ff, 8.955 GHz divided by 8, a superset of what the band search reaches.
+# div_clk is timed at band 31, code 63 at ff, 8.615 GHz divided by 8, a superset of what the band search reaches.
 create_clock -name ref_clk -period 4000 [get_ports ref_clk]
-create_clock -name div_clk -period 893.4 [get_ports div_clk]
+create_clock -name div_clk -period 928.6 [get_ports div_clk]
 
 # DERATE
 set_timing_derate -early 0.95
@@ -33,8 +33,8 @@ set_false_path -from [get_ports rst_n]
 # COUNTER CROSSING
 # The counters reach the ref domain as binary words, which is safe because the phase rule reads only a
 # counter that last changed two ring cycles before the sample. STA bounds their data path alone by those
-# two cycles at the fastest band less the sampler's delay, at ff (223.3 - 51.5 ps); ss leaves more
-# (437.3 - 125.6 ps), and one bound serves both library corners. The flow bench reports what div_clk's
+# two cycles at the fastest band less the sampler's delay, at ff (232.2 - 51.5 ps); ss leaves more
+# (457.2 - 125.6 ps), and one bound serves both library corners. The flow bench reports what div_clk's
 # insertion delay leaves of the rule's margin at each corner.
-set_max_delay -ignore_clock_latency -from [get_clocks div_clk] -to [get_clocks ref_clk] 171
+set_max_delay -ignore_clock_latency -from [get_clocks div_clk] -to [get_clocks ref_clk] 180
 set_false_path -hold -from [get_clocks div_clk] -to [get_clocks ref_clk]

@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases"
 SLOW = (CASES / "flow_sta_slow.txt").read_text()
 FAST = (CASES / "flow_sta_fast.txt").read_text()
 ROUTE = (CASES / "flow_route_log_excerpt.txt").read_text()
-TWO_CYCLES_PS = {"slow": 2e12 / 4.574e9, "fast": 2e12 / 8.955e9}
+TWO_CYCLES_PS = {"slow": 2e12 / 4.3745e9, "fast": 2e12 / 8.6147e9}
 
 
 def timing(corner, insertion, output, setup=10.0, hold=5.0):
