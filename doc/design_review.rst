@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand arithmetic and small scripts, with no circuit simulation, and the plan was fixed for every finding below. A second reading of the plan added four cases, listed after the first ten. Findings 15 to 25 come from the review of the first loop on transistors and from a third reading of the plan. The last two columns name the test or run that covers each case and its status. Where a part is still open, it stands on the pending list (``signoff/pending``).
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand arithmetic and small scripts, with no circuit simulation, and the plan was fixed for every finding below. A second reading of the plan added four cases, listed after the first ten. Findings 15 to 25 come from the review of the first loop on transistors and from a third reading of the plan, and findings 26 to 42 from the review of the first signed-off loop. The last two columns name the test or run that covers each case and its status. Where a part is still open, it stands on the pending list (``signoff/pending``).
 
 First review
 ------------
@@ -233,19 +233,19 @@ The loop that first ended with SIGNOFF PASS was read whole: cells, SPICE levels,
      - blocks ``freq_max``; moves every figure
      - The symbols write ``asej``, ``adej``, ``psej`` and ``pdej`` from the fins, a stack's shared diffusion counted once. The ring was re-sized in four recorded attempts (design notes): 100-fin stages, the bank 1.82 times larger with 7-fin switches a unit, no fixed capacitor, the fine array at 165 fF and 614 fins.
      - ``tests/test_junction.py`` on every generated netlist; ``tuning``, ``tuning_wire2``, ``tuning_mc`` at their corners
-     - closed: RESULT26
+     - closed: ``tuning`` met at every corner, ``freq_max`` 4.375 GHz at ss (9.4% margin) and ``freq_min`` 1.810 GHz at ff (9.5%); every generated netlist carries the terms (CI run at 2bf4b7d)
    * - 27
      - ``div_clk``, the sampled state and ``ref_clk`` drove only bridges and 0.15 fF, and the divider tap was sized for 15 fF while it drives about 2 fF.
      - biases the model's delays and the phase margin
      - ``pcl/loads.py`` puts the logic's first cells behind wire estimates on every output into the logic (BUFx12f on ``div_clk``, the tree's BUFx8 root on ``ref_clk``, the hold buffer BUFx2 on each state bit) in the ``loop``, ``counting``, ``prescaler`` and ``power`` decks and the model's delay run. The divider tap's last stage is 6 fins, the output tap's 24, and the dummy carries the prescaler clock's 1.6 fF.
      - ``counting``, ``loop``, ``prescaler``; ``tests/test_loads.py``
-     - closed: RESULT27
+     - closed: ``counting`` 0 misses and ``loop`` locked at every corner with the loads; the sampler's delay into the logic is 80.4, 125.6 and 51.5 ps at tt, ss and ff (model fits, CI run at 2bf4b7d)
    * - 28
      - An off bank switch's node was held at ``vtile`` and kicked by the ring, so the switch saw about 1.04 V.
      - reliability
      - Each switch node is held at mid-supply by two equal resistors from a one-fin inverter of the switch's gate signal, so no current flows while the switch is on. The fine-array gates are printed, not bound.
      - ``tuning``: ``bank_vmax`` and ``bank_vmax_wire2`` (at most 0.8 V) and the fine gates' extremes at band 31, code 63
-     - RESULT28
+     - closed for the bank: ``bank_vmax`` 0.684, 0.637 and 0.723 V at tt, ss and ff (CI run at 2bf4b7d); open in part: the fine-array gates reach 1.05 V and -0.18 V at ff, printed and not bound
    * - 29
      - The loop integrates a droop's count error while locked, so after the droop the ring runs 1.1 to 11% above target for 400 to 1000 ns.
      - breaks the tile's timing after droops
@@ -281,7 +281,7 @@ The loop that first ended with SIGNOFF PASS was read whole: cells, SPICE levels,
      - model error hidden
      - More bands in the fit, and reads that the fit does not use.
      - ``model``: ``ring_law_residual``
-     - open: not built (pending list); the fit's own worst residual is RESULT34
+     - open: not built (pending list); the fit's own worst residual is 0.27 to 0.41% (CI run at 2bf4b7d), and band 31, code 63 at ff, which the fit never reads, is 2.4% above the ``tuning`` bench
    * - 35
      - The bandwidth is taken at the start with the largest gain word, not the largest loop gain.
      - ``loop_bw_*`` understated
@@ -305,7 +305,7 @@ The loop that first ended with SIGNOFF PASS was read whole: cells, SPICE levels,
      - margin overstated
      - Take the ring's top from the tuning run and the sampler delay from the fit, and subtract the library setup.
      - ``flow``
-     - open in part: RESULT38
+     - open in part: the ring's tops (4.375 and 8.615 GHz) and the loaded sampler delays (125.6 and 51.5 ps) are taken from this tree's runs but still typed; the setup time and the prescaler-to-port path are not subtracted; margin 146.6 ps slow and 93.0 ps fast (``make flow`` on this tree)
    * - 39
      - Every flop is the kit's asynchronous-reset flop (564 tie cells) and a zero minimum input delay on the register bus buys 217 hold buffers.
      - CI time, area
@@ -329,4 +329,4 @@ The loop that first ended with SIGNOFF PASS was read whole: cells, SPICE levels,
      - model and row optimistic
      - The row takes the slower of the two 16-code steps into the code of largest resistance near mid-scale, and the model's pole is the resistance at the code it moves to times the fitted load. The DAC was re-sized for it: a 250 Ohm string, transmission gates on the paths of taps 16 to 47 and an 800 fF output capacitor.
      - ``dac``: ``dac_tau_ns``; ``tests/test_model.py``
-     - closed: RESULT42
+     - closed: ``dac_tau_ns`` 8.1 ns at tt, the two steps into code 37 within 0.2 ns of each other (CI run at 2bf4b7d); the model's pole follows the code

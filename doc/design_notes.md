@@ -9,7 +9,7 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **Band overlap at ss was 31.6 to 38.7%** with the fine span sized for 2.2 band steps. The bank capacitors grow by 15% at ss, the MOS capacitors do not. The fine array was made 20% larger (372 fins, 100 fF series capacitor), and ss now overlaps by at least 44.8%.
 - **The 15/16 carry step was 12% larger than its neighbours.** The 0.15 fF wire load and the switch's drain capacitance on each switch node are not binary weighted. The small units were enlarged slightly.
 - **Fixed node capacitance was short of the 0.35 mW ring budget**, so the top band ran too fast. A fixed 4.1 fF capacitor from each stage node to `vss` was added in `pcl_band_bank`.
-- **The estimated route and lower plates cut the top of the range at ss from 3.35 to 1.84 GHz** (schematic with the estimate of `pcl/route.py`, `make tuning-route` against `python3 benches/tuning.py --corner ss` on the tree with junction terms; `fmin` fell from 0.664 to 0.608 GHz and the least overlap from 48.0 to 45.6%). At band 31, code 63 the bank switches are off and the MOS capacitors are depleted, so every bank and fine series capacitor passes nearly its whole lower-plate share (10%, 37 fF a node) to the ring node, whose own capacitance is smallest there. Settled reads at band 31, code 63 split the loss: the route alone (27 um, 5.1 fF a node) gives 2.99 GHz, the route with the bank's plates 2.31 GHz, with the fine array's plates 2.25 GHz, and with every plate at a 5% share 2.25 GHz. Turning the plates over puts the same share on the ring node at every code, so that is no fix. The ring must be sized with this load in view, and `make tuning-route` gives the figure after each change.
+- **The estimated route and lower plates cut the top of the range at ss from 4.375 to 2.153 GHz** (schematic with the estimate of `pcl/route.py`, `make tuning-route` against `python3 benches/tuning.py --corner ss` on the re-sized ring; `fmin` fell from 0.681 to 0.628 GHz and the least overlap from 43.7 to 39.9%). At band 31, code 63 the bank switches are off and the MOS capacitors are depleted, so every bank and fine series capacitor passes nearly its whole lower-plate share (10%, 64 fF a node) to the ring node, whose own capacitance is smallest there. On the ring before its re-sizing, settled reads at band 31, code 63 split the loss: the route alone (27 um, 5.1 fF a node) took 3.35 GHz to 2.99 GHz, the route with the bank's plates to 2.31 GHz, with the fine array's plates to 2.25 GHz, and every plate at a 5% share to 2.25 GHz. Turning the plates over puts the same share on the ring node at every code, so that is no fix. The figure is a margin estimate, not a row: it says the drawn ring must keep the capacitors' lower plates well under 10% or win the top back elsewhere.
 - **An initial condition on n1 distorted the tuning runs.** It charged the fine and bank coupling capacitors 0.35 V off, and they relaxed over 6 to 11 ns, so band 31 read 6.20 GHz instead of 6.61 GHz. The ring bench starts from its balanced operating point with a 200 uA, 20 ps kick into n1.
 
 ## Counting and DAC
@@ -163,3 +163,5 @@ Each entry is a failure met while building the first closed loop: what failed, i
 
 - **The mean error after lock read 0.34% at tt** (`make model-table`, worst at N16 = 190), over the 0.3% limit. The band search put the target at the very top of band 23, lock rose with the code at 63, and the next window's push past the rail stepped the band to 24 while `lock` stayed high, so the 1 us after lock held the new band's settling. A first fix stepped the band instead of raising lock when the code sat at its rail, but the extra relock took the slowest cold start at ss to 1684 ns, over the 1500 ns limit. In lock a code at its rail now holds there while the window's error stays within the loss-of-lock bound (8 cycles a long window), and only a larger error steps the band. The ring then runs at most the lock rule's error from target, and over every target and four start phases the worst mean error after lock is 0.09% on the typical table, with the cold starts unchanged (1128 ns at most). The logic bench's rail check expects the hold.
 - **The ring fit stopped in a local minimum at ff** (2.1% off, with the loop bench's two extra points), while the same law fits those points within 0.28%. The fit now also starts from the linear law's own least-squares solution and keeps the better of the two.
+- **CI's CPU rose from about 167 to about 270 CPU-minutes** (CI run at 2bf4b7d against ee71de1), past the 200 that a 2-core machine can finish in 120 minutes, and its wall time on 8 cores from 32 to about an hour. The `loop` runs rose most (897 to 1729 CPU-seconds at tt). In a 10 ns slice of the loop deck, the logic's first cells as loads took 18% of the time (their kit netlists carry about 1,300 extracted resistors and capacitors), the bank's hold inverters 6%, and junction terms none (without them the deck took more time points). The DAC's transmission gates add 62 devices to every deck with the DAC. The state bits first loaded the logic's flop, whose extracted netlist has about 1,100 elements, which more than doubled the `counting` run; the hold buffer that the flow places on each state port is the real first cell and costs a seventh as much. The faults now rerun one corner each. Nothing else has been cut yet.
+- **The ring deck's reads after a band change took 2.6 times as long** once the bank had hold taps: the donor read's operating point carried the old band's hold-tap levels, and each operating point fell into gmin stepping. `ring.band_guesses` now sets each changed bit's hold tap, and a read costs 0.55 s against 2.34 s (tt, band 16, code 32).
