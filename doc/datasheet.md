@@ -180,7 +180,7 @@ Area is an estimate and is not bound. From `python3 benches/area.py` (schematic 
 | offset divider | 1.5 pF, 56 kOhm | 752 | estimate |
 | prescaler, sampler, reference buffer, code cells | 206 transistors | 2 | estimate |
 | analog total | 483 transistors, 10,723 fins, 4.23 pF, 23.6 MOhm | 3,107 | estimate |
-| logic (`pcl_ctrl`) | 5,884 cells | 677 | OpenROAD flow, cell area (CI run at ee71de1) |
+| logic (`pcl_ctrl`) | 5,852 cells | 675 | OpenROAD flow, cell area (`make flow` on this tree) |
 
 Fins are counted at 4,374 nm^2 each (27 nm fin pitch and 54 nm gate pitch from the kit's design rules, times 3 for diffusion breaks and contacts), kit cells at their LEF size, capacitors at an assumed 2 fF/um^2 and resistors at an assumed 0.04 um^2/kOhm, since the kit has no resistor or capacitor device. Capacitors take 68% of the analog estimate and resistors 30%, so the estimate moves almost in proportion to those two assumptions. Wiring between blocks and guard rings are not included.
 

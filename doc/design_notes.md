@@ -120,7 +120,7 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **The `counting` run costs 609 CPU-seconds at ff**, over the 3 minutes aimed at. 84% of the transistor time is matrix load. `trtol=1` had no effect on the whole deck; `chgtol=1e-17` cost 1.6 times as much; `chgtol=1e-15` with a 2 ps step limit was 21% cheaper at tt, but has not been tried at the other corners and is not applied.
 - **The tuning bench stopped at the slow-cold crossing** (ss, 0.665 V, -40 C): its first run at band 0, code 0 lasts 4 ns, and the ring at 0.75 GHz gave only 2 rising edges in it. A run with fewer than 3 edges is now doubled, up to three times.
 - **The DAC's loaded time constant exceeds 10 ns where the passives are 15% high** (11.5 ns at slow-cold, 11.2 ns at fast, high passives), since the time constant scales with R C (8.7 ns x 1.15 squared). The row is bound at tt only; the model takes each corner's own figure.
-- **The sampler's delay nearly doubled once the logic loaded it.** The state bits, `ref_clk` and `div_clk` used to see only the co-simulation bridges and 0.15 fF. With the logic's first cells and wire estimates on them (`pcl/loads.py`: the kit's asynchronous-reset flop behind 21.75 um on each state bit, the `ref_clk` tree's root buffer and the `div_clk` buffer each behind 43.5 um of clock wire), the model's counting run reads a sampler delay of 80.8 ps at tt, 126.1 ps at ss and 51.8 ps at ff (43.8, 63.5 and 30.7 ps before), and a prescaler delay of 27.6, 40.4 and 19.5 ps (23.4, 33.7 and 16.8 ps). At tt the state load alone adds 28 ps and the `ref_clk` load 10 ps. The count check's cap on the sampler's delay (`loop.LATE_LIMIT_S`) is now 200 ps, which still refuses a sampler on the wrong edge (about 2 ns). The flow's state input delays and its crossing bound still take the light-load 45.4 and 22.5 ps.
+- **The sampler's delay nearly doubled once the logic loaded it.** The state bits, `ref_clk` and `div_clk` used to see only the co-simulation bridges and 0.15 fF. With the logic's first cells and wire estimates on them (`pcl/loads.py`: the kit's asynchronous-reset flop behind 21.75 um on each state bit, the `ref_clk` tree's root buffer and the `div_clk` buffer each behind 43.5 um of clock wire), the model's counting run reads a sampler delay of 80.8 ps at tt, 126.1 ps at ss and 51.8 ps at ff (43.8, 63.5 and 30.7 ps before), and a prescaler delay of 27.6, 40.4 and 19.5 ps (23.4, 33.7 and 16.8 ps). At tt the state load alone adds 28 ps and the `ref_clk` load 10 ps. The count check's cap on the sampler's delay (`loop.LATE_LIMIT_S`) is now 200 ps, which still refuses a sampler on the wrong edge (about 2 ns). The state bits now load the BUFx2 that the flow's hold repair places on each state port, the real first cell, which reads 80.4, 125.6 and 51.5 ps (CI run at 2bf4b7d), and the flow's state input delays, crossing bound and phase rule take those figures.
 - **The divider tap drove its 1.75 fF clock from a last stage sized for 15 fF**, and the dummy tap on n3 carried 15 fF. The divider tap's last stage is now 6 fins, the output tap's 24 fins for the 20 fF spine, and the dummy carries the prescaler's clock load (1.6 fF). Every tap keeps its 4-fin first stage, so the ring nodes' load is unchanged: at ff, both trees read with a 10 ps step limit, band 0, code 0 moved by +0.008% and band 31, code 63 by -0.008%. Both of those reads ran at 10 ps before the change as well as after it, so the 16-fin stage no longer sets the limit there, while the band-31 kick stopped at 15 ps. The band-0 read moved by -0.06% at 10 ps, so the ring deck keeps 5 ps.
 
 ## Logic flow
@@ -146,7 +146,7 @@ Each entry is a failure met while building the first closed loop: what failed, i
 
 - **No transistor carried junction capacitance.** The kit's cards leave the junction section empty and the device symbols passed only `l` and `nfin`, so BSIM-CMG's junction terms were exactly zero. The symbols now write `asej`, `adej`, `psej` and `pdej` from the fins (`cells/devices/README.md`). With the junctions alone, band 31, code 63 fell from 4.441 to 3.362 GHz at ss (3.353 GHz once a stack's shared diffusion counts once) and from 6.354 to 4.849 GHz at tt, so `freq_max` failed at ss. Band 0, code 0 at ff fell from 1.795 to 1.758 GHz.
 - **An off bank switch saw about 1.04 V** because its node was held at `vtile` and kicked by the ring through its capacitor. Each switch node is now held from a mid-supply tap, two equal resistors from a one-fin inverter of the switch's own gate signal to `vss`. The node then rests at half the supply when the switch is off, and no current flows when it is on. With the node at mid-supply its junction sees less reverse bias, and band 31, code 63 at ss fell to 3.327 GHz.
-- **We re-sized the ring for range in three recorded attempts**, every figure a settled read on the ring deck with the transistor DAC:
+- **We re-sized the ring for range in four recorded attempts**, every figure a settled read on the ring deck with the transistor DAC:
 
 | Attempt | Stage fins | Bank (x first design) | Switch fins a unit | Fine array | ss, band 31, code 63 | ff, band 0, code 0 | ss overlap, bands 0/1 |
 |---|---|---|---|---|---|---|---|
@@ -154,7 +154,6 @@ Each entry is a failure met while building the first closed loop: what failed, i
 | 1 | 80 | 1.3, no fixed | 4 | 100 fF, 372 fins | 5.065 GHz | 2.075 GHz | |
 | 2 | 80 | 1.65, no fixed | 4 | 130 fF, 484 fins | 4.581 GHz | 1.669 GHz | 36.4% (`tuning`) |
 | 3 | 96 | 1.82, no fixed | 4 | 165 fF, 614 fins | 4.571 GHz | 1.777 GHz | 44.4% |
-
 | 4 | 100 | 1.82, no fixed | 7 | 165 fF, 614 fins | 4.375 GHz | 1.810 GHz | 43.7% (`tuning`) |
 
   Attempt 1 met the top with room but left the bottom at ff above 2.0 GHz. Attempt 2 brought the bottom down with more bank capacitance, but the fine span no longer covered a band step at the low bands at ss. Attempt 3 scales the fine array with the bank and buys back the top with a larger stage, but its four-fin switches bent the model's band law: the ring law missed its own fit points by 1.07% at tt (0.5% allowed). The single-bit bands still stepped in exact binary ratios, while the top bands ran up to 26% slower than a linear sum of the bank's weights, more than the law's square term follows. More switch fins move the top band away from that bend: 6 fins a unit left 0.35, 0.52 and 0.23% at tt, ss and ff, 7 fins 0.27, 0.40 and 0.17%. Attempt 4 takes 7 fins and a 100-fin stage to win back the top (96 fins gave 4.27 GHz at ss and 104 fins 4.47 GHz with the bottom at ff at 1.88 GHz). Single changes from the junction design at ss, band 31, code 63 (3.327 GHz) show where the capacitance sits: 80-fin stages 4.151 GHz, switches at half their fins 3.740 GHz, no fixed capacitor 3.679 GHz, 70 fF fine series capacitors 3.361 GHz. With 96-fin stages and the bank at 1.65 times (4.572 GHz at that point), removing the fine arrays raises the ring to 8.12 GHz and removing the banks to 5.10 GHz, so the fine array's capacitance at code 63 (set b is still half on) costs as much as the stages' own load.
