@@ -254,3 +254,19 @@ def test_cosim_refuses_preset(library, tmp_path, preset):
     result = run_deck(tmp_path / "refused", library, preset)
     assert result.returncode != 0
     assert "pcl_cosim:" in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("slow_cycles, band_step, missed", [(1, 0, False), (1, 1, True), (10, 1, False), (10, 0, True)])
+def test_rail_rule_in_lock_holds_small_errors_and_steps_large_ones(locked_loop, slow_cycles, band_step, missed):
+    # A long window in lock with the code at its top rail and the ring slow: within the loss-of-lock
+    # bound (8 cycles) the code holds at the rail, beyond it the band steps up.
+    tally, loop = locked_loop
+    record = windows_of(loop, True)[-1]
+    before = loop.records[record.cycle - 1]
+    assert before.state == model.LOCKED and before.band < 31
+    before.fine, before.fine_word = 63, 16383
+    record.window_count = loop.targets[record.cycle - 1] - slow_cycles
+    record.band = before.band + band_step
+    record.fine_word = 32 << 8 if band_step else 16383
+    tally.check_records()
+    assert ("rail_rule" in tally.misses) == missed
