@@ -4,6 +4,7 @@ import resource
 import sys
 import time
 from collections import defaultdict
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pcl import model  # noqa: E402
 from pcl.model import (BAND_SEARCH, CODES_REGISTER, CTRL, ENABLE, F_REF, FAIL, FINE_LONG, FINE_SHORT,  # noqa: E402
                        FRACTION, GAIN, GO, HOLD_SHORT, IDLE, LOCKED, POINT_BAND, POINT_FINE, POINT_N, PRESET,
-                       RELOCK, RESET, START, STATUS, TARGET)
+                       RELOCK, RESET, START, STATUS, TARGET, TRACK)
 
 SEED = 20240611
 COLD_CYCLES = 375          # 1.5 us from the start command
@@ -29,10 +30,11 @@ UNREACHABLE_HZ = 3.9e9     # top of band 31 in the scaled ring
 UNREACHABLE_FAST_HZ = 2.1e9  # bottom of band 0 in the scaled ring
 SWITCH_ORDER = (0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0)  # every ordered pair of the four points
 
-GAIN_RESET = 109           # gain word before any gain step
-LOL_CYCLES = 8             # long-window error that counts towards loss of lock
-LOL_WINDOWS = 4
-LOL_SLOWDOWN = 0.08        # 20 cycles a long window at N = 16, still over 8 after four windows
+GAIN_RESET = 82            # gain word before any gain step
+HOLD_WINDOWS = 20          # long windows an excursion is held before it is integrated
+SPAN_MIN = 4               # counts over the fine range on a long window below which calibration fails
+CAL_TIMEOUT = 768          # reference cycles a calibration may run without lock
+LOL_SLOWDOWN = 0.08        # a lasting slow-down far beyond the hold threshold
 CALIBRATING = (RESET, BAND_SEARCH, model.GAIN_LOW, model.GAIN_HIGH, model.GAIN_CALC)
 
 STATUS_FAIL, STATUS_BAD_TARGET, STATUS_BUSY = 4, 8, 16
@@ -85,9 +87,8 @@ class Tally:
             self.check_windows(loop)
             self.check_lock_spans(loop)
             self.check_fail_codes(loop)
-            misses = rule_misses(loop)
+            misses, lol, events = expectation_misses(loop)
             self.passed += sum(record.window_done for record in loop.records) - len(misses)
-            lol, events = lol_misses(loop)
             self.passed += events - len(lol)
             for name, detail in misses + lol:
                 self.check(False, name, detail)
@@ -121,12 +122,23 @@ class Tally:
                        f"windows, {error:+d} cycles against 64 N at N16={target}")
 
     def check_fail_codes(self, loop):
-        records = loop.records
+        """cal_fail rises only at a fine rail at band 0 or 31, on a gain step whose span is under
+        its minimum, or when a calibration has run CAL_TIMEOUT cycles without lock."""
+        records, started = loop.records, None
         for record in records[1:]:
-            if record.cal_fail and not records[record.cycle - 1].cal_fail:
-                self.check(record.state == FAIL and (record.band, record.fine) in ((31, 63), (0, 0)), "cal_fail_rail",
-                           f"{loop.name}: cal_fail rose at edge {record.cycle} in state {record.state}, "
-                           f"band {record.band} fine {record.fine}")
+            before = records[record.cycle - 1]
+            if record.lock or record.state in (RELOCK, IDLE, FINE_SHORT) and record.cycle in loop.commands:
+                started = None
+            if record.state == RESET and before.state != RESET:
+                started = record.cycle
+            if not record.cal_fail or before.cal_fail:
+                continue
+            rail = (record.band, record.fine) in ((31, 63), (0, 0))
+            span = before.state == model.GAIN_HIGH and record.window_done and record.window_count - span_low(loop, record) < SPAN_MIN
+            timeout = started is not None and record.cycle - started >= CAL_TIMEOUT
+            self.check(record.state == FAIL and (rail or span or timeout), "cal_fail_cause",
+                       f"{loop.name}: cal_fail rose at edge {record.cycle} in state {record.state}, band {record.band} "
+                       f"fine {record.fine}, {record.cycle - started if started else 'no'} cycles into a calibration")
 
 
 class Watched(model.Loop):
@@ -139,11 +151,14 @@ class Watched(model.Loop):
             self.targets = []
             self.unchecked = []
             self.commands = set()
+            self.target_writes = set()
         self.targets.extend([self.read(TARGET)] * (len(self.records) - len(self.targets)))
 
     def write(self, address, data):
-        if address == CTRL and (data & (START | GO | PRESET) or not data & ENABLE):
+        if address == CTRL and (data & (START | GO | PRESET | TRACK) or not data & ENABLE):
             self.commands.add(self.cycle_index + 1)
+        if address == TARGET and 128 <= data <= 256 and data != self.read(TARGET):
+            self.target_writes.update(range(self.cycle_index + 1, self.cycle_index + 4))
         super().write(address, data)
 
     def reset(self, cycles=4):
@@ -151,22 +166,42 @@ class Watched(model.Loop):
         super().reset(cycles)
 
 
-# REFERENCE RULES
-# The band trial and the integrator's rail rule, taken from the window records alone.
+# EXPECTED BEHAVIOUR
+# The documented rules, taken from the window records alone: the band trial, the integrator's
+# law (the fine code moves against a window's error by gain x error / 1024 codes on a short
+# window and / 4096 on a long one, within one LSB of the fine word), the rail rule, the
+# excursion hold and loss of lock.
 
 def window_error(record, target):
     """Error of a closed window in sixteenths of a cycle."""
     return 16 * record.window_count - (16 if record.window_long else 4) * target
 
 
-def fine_step(before, record, target):
-    """(fine word sum, pushed up, pushed down) for the window that record closes, from the code and
-    gain in use one edge earlier."""
+def law_codes(before, record, target):
+    """(fine code the law gives, in codes, before clamping) for the window that record closes."""
     error = max(-2047, min(2047, window_error(record, target)))
-    product = before.gain * error
-    correction = (product + 8) >> 4 if record.window_long else (product + 2) >> 2
-    total = before.fine_word - correction
-    return total, before.fine == 63 and total > 16383, before.fine == 0 and total < 0
+    return before.fine_word / 256 - before.gain * error / (4096 if record.window_long else 1024)
+
+
+def law_holds(before, record, target):
+    """The fine word followed the law within one LSB, clamped to the DAC's range."""
+    expected = min(max(law_codes(before, record, target), 0.0), 16383 / 256)
+    return record.band == before.band and abs(record.fine_word / 256 - expected) <= 1 / 256 + 1e-9
+
+
+def pushed(before, record, target):
+    """(up, down, certain) for a window at a fine rail that the law pushes outward; certain is
+    False within one LSB of the rail, where either outcome is accepted."""
+    total = law_codes(before, record, target)
+    up, down = before.fine == 63 and total > 16383 / 256, before.fine == 0 and total < 0
+    certain = not (before.fine == 63 and abs(total - 16383 / 256) <= 1 / 256
+                   or before.fine == 0 and abs(total) <= 1 / 256)
+    return up, down, certain
+
+
+def hold_large(record, target):
+    """A long window off by more than 1/64 of its target count."""
+    return abs(window_error(record, target)) > 16 * target / 64
 
 
 def span_error(loop, cycle):
@@ -186,15 +221,41 @@ def span_error(loop, cycle):
     return cycles, sum(windows) - 4 * loop.targets[cycle - 1]
 
 
-def rule_misses(loop):
-    """(name, detail) for every window whose band or fine code breaks the search or rail rule."""
-    records, misses = loop.records, []
+class Expectation:
+    """The hold's state as the documented rule gives it, from the records and the commands."""
+
+    def __init__(self):
+        self.armed = False
+        self.held = 0              # large windows held in a row
+        self.away = False          # a lasting excursion was integrated
+        self.kept = None           # (band, fine word) from before the excursion
+        self.previous = None       # fine word before the last integrated window
+
+    def disarm(self):
+        self.armed, self.held, self.away = False, 0, False
+
+
+def expectation_misses(loop):
+    """(name, detail) for every window that breaks the search, law, rail or hold rule, and
+    (lol misses, lol events checked) for every rise of lol and fall of lock the rules do not give."""
+    records, misses, expect = loop.records, [], Expectation()
+    lol_causes, lock_causes = set(), set()
     for record in records[1:]:
         before = records[record.cycle - 1]
-        if not record.window_done or record.cycle in loop.commands:
-            continue
         target = loop.targets[record.cycle - 1]
+        if record.cycle in loop.commands or record.cycle in loop.target_writes:
+            expect.disarm()
+            lock_causes.add(record.cycle)
+        if record.state == RELOCK and before.state != RELOCK:
+            expect.armed, expect.held, expect.away = True, 0, False
+            expect.kept, expect.previous = (record.band, record.fine_word), record.fine_word
+        if record.lock and not before.lock and not expect.armed:
+            expect.armed, expect.kept = True, (record.band, record.fine_word)
+        if not record.window_done or record.cycle in loop.commands or record.cycle in loop.target_writes:
+            continue
         where = f"{loop.name}: window closed at edge {record.cycle}, count {record.window_count}, N16={target}"
+        codes = f"band {before.band} fine word {before.fine_word} gain {before.gain} went to band {record.band} " \
+                f"fine word {record.fine_word} state {record.state} lock {record.lock} lol {record.lol}"
         if before.state == BAND_SEARCH:
             trial = (before.band & -before.band).bit_length() - 1
             kept = before.band if window_error(record, target) <= 0 else before.band & ~(1 << trial)
@@ -205,62 +266,86 @@ def rule_misses(loop):
             continue
         if before.state not in (FINE_SHORT, FINE_LONG, LOCKED):
             continue
-        total, up, down = fine_step(before, record, target)
+
+        # Excursion hold
+        large = record.window_long and hold_large(record, target)
+        if expect.armed and record.window_long and before.state in (FINE_LONG, LOCKED):
+            now = (before.band, before.fine_word)
+            toward = expect.kept is not None and (window_error(record, target) < 0) == (expect.kept > now)
+            if large and expect.away and toward and expect.kept != now:
+                if (record.band, record.fine_word) != expect.kept:
+                    misses.append(("hold_return", f"{where}: {codes}, the codes from before the excursion are "
+                                                  f"{expect.kept}"))
+                expect.away, expect.held, expect.previous = False, 1, expect.kept[1]
+                continue
+            if large and not expect.away and expect.held < HOLD_WINDOWS:
+                if expect.held == 0:
+                    word = expect.previous if expect.previous is not None else before.fine_word
+                    expect.kept = (before.band, word)
+                else:
+                    word = before.fine_word
+                if record.band != before.band or record.fine_word != word or record.lol != before.lol \
+                        or record.lock != before.lock:
+                    misses.append(("hold_rule", f"{where}: {codes}, held window {expect.held + 1} of "
+                                                f"{HOLD_WINDOWS} keeps fine word {word}, lock and lol"))
+                expect.held += 1
+                continue
+            if not large and expect.held:
+                if record.band != before.band or record.fine_word != before.fine_word:
+                    misses.append(("hold_rule", f"{where}: {codes}, the window that ends a hold is not integrated"))
+                expect.held = 0
+                continue
+            if large and expect.held == HOLD_WINDOWS:
+                # The error outlasted the hold
+                lol_causes.add(record.cycle)
+                lock_causes.add(record.cycle)
+                expect.held, expect.away = 0, True
+                if not (record.lol and not record.lock):
+                    misses.append(("lol_rule", f"{where}: {codes}, an error that outlasts the hold drops lock "
+                                               f"and raises lol"))
+
+        # Law and rail rule
+        up, down, certain = pushed(before, record, target)
         end = (up and before.band == 31) or (down and before.band == 0)
-        if end and before.state == FINE_SHORT:
+        small = not (record.window_long and hold_large(record, target))
+        if not certain:
+            ok = record.band == before.band or abs(record.band - before.band) == 1
+        elif end and before.state == FINE_SHORT:
             ok = record.cal_fail and record.state == FAIL
         elif end:
             ok = record.lol and not record.lock and record.band == before.band
-        elif (up or down) and before.state == LOCKED and abs(window_error(record, target)) <= 16 * LOL_CYCLES:
-            # In lock a code at its rail holds there while the error is within the loss-of-lock bound.
-            ok = record.band == before.band and record.fine_word == max(0, min(16383, total))
+            lol_causes.add(record.cycle)
+            lock_causes.add(record.cycle)
+        elif (up or down) and before.state == LOCKED and small:
+            # In lock a code at its rail holds there while the window is within the hold threshold.
+            ok = record.band == before.band and record.fine_word == (16383 if up else 0)
         elif up or down:
             ok = record.band == before.band + (1 if up else -1) and record.fine_word == 32 << 8
         elif record.state == FINE_SHORT or before.state != FINE_SHORT:
-            ok = record.band == before.band and record.fine_word == max(0, min(16383, total))
+            ok = law_holds(before, record, target)
         else:
             ok = record.band == before.band
         if not ok:
-            misses.append(("rail_rule", f"{where}: band {before.band} fine word {before.fine_word} gain {before.gain} "
-                                        f"went to band {record.band} fine word {record.fine_word} state {record.state} "
-                                        f"lol {record.lol} cal_fail {record.cal_fail}, the sum is {total}"))
-    return misses
+            misses.append(("rail_rule" if up or down else "fine_law", f"{where}: {codes}, the law gives "
+                                                                      f"{law_codes(before, record, target):.4f}"))
+        if ok and record.window_long:
+            expect.previous = record.fine_word if record.band != before.band else before.fine_word
+
+    lol_rises = {r.cycle for r in records[1:] if r.lol and not records[r.cycle - 1].lol}
+    lock_falls = {r.cycle for r in records[1:] if records[r.cycle - 1].lock and not r.lock}
+    lol = [("lol_rule", f"{loop.name}: lol rose at edge {cycle} with no cause under the rules")
+           for cycle in sorted(lol_rises - lol_causes)]
+    lol += [("lock_fall", f"{loop.name}: lock fell at edge {cycle} with no cause under the rules")
+            for cycle in sorted(lock_falls - lock_causes - loop.commands)]
+    return misses, lol, len(lol_rises | lock_falls)
 
 
-def lol_misses(loop):
-    """(name, detail) for every rise of lol that the rule does not give and every rule event that
-    left lol low. The rule: four long windows in a row closed in lock, each off by over 8 cycles,
-    or a railed fine code at band 0 or 31 pushed outward by a long window."""
-    records, events, run = loop.records, set(), 0
-    for record in records[1:]:
-        if record.cycle in loop.commands:
-            run = 0
-            continue
-        if not (record.window_done and record.window_long):
-            continue
-        before = records[record.cycle - 1]
-        if before.state not in (FINE_LONG, LOCKED):
-            run = 0
-            continue
-        target = loop.targets[record.cycle - 1]
-        _, up, down = fine_step(before, record, target)
-        if up or down:
-            if (up and before.band == 31) or (down and before.band == 0):
-                events.add(record.cycle)
-            continue
-        if before.state == LOCKED and abs(record.window_count - target) > LOL_CYCLES:
-            run += 1
-            if run == LOL_WINDOWS:
-                events.add(record.cycle)
-                run = 0
-        else:
-            run = 0
-    rises = {record.cycle for record in records[1:] if record.lol and not records[record.cycle - 1].lol}
-    misses = [("lol_rule", f"{loop.name}: lol rose at edge {cycle} with no cause under the rule")
-              for cycle in sorted(rises - events)]
-    misses += [("lol_rule", f"{loop.name}: the rule sets lol at edge {cycle}, which stayed low")
-               for cycle in sorted(events - rises) if not records[cycle - 1].lol]
-    return misses, len(rises | events)
+def span_low(loop, record):
+    """The count at fine 0 of the gain step whose second window record closes."""
+    for earlier in reversed(loop.records[:record.cycle]):
+        if earlier.window_done and loop.records[earlier.cycle - 1].state == model.GAIN_LOW:
+            return earlier.window_count
+    return record.window_count
 
 
 # STEPS
@@ -840,6 +925,155 @@ def case_loss_of_lock(fit, tally):
         tally.check(last.lol, "lol_sticky", f"{loop.name}: lol {last.lol} at the end")
 
 
+# SUPPLY EXCURSIONS
+# The documented bounds after an excursion ends, at both ends of N, locked and within a relock,
+# and lock's fall when an error outlasts the hold.
+
+EXCURSION_OVERSHOOT = 0.5      # percent above target after the end
+EXCURSION_RECOVERY_S = 300e-9
+LASTING_ABOVE_S = 200e-9
+
+
+def case_excursions(fit, tally):
+    for length in model.EXCURSION_LENGTHS_S + (model.LASTING_S,):
+        for volts in (-model.EXCURSION_V, model.EXCURSION_V):
+            for n16 in model.EXCURSION_N16:
+                for relock, offset in ((False, 0.0), (False, 40e-9), (True, 0.0)):
+                    name = (f"excursion {volts * 1e3:+.0f} mV for {length * 1e9:.0f} ns N16={n16} "
+                            f"{'relock' if relock else f'locked +{offset * 1e9:.0f} ns'}")
+                    make = lambda ring, phase, seed=0, name=name: tally.loop(ring, phase, name)
+                    case, loop, first = model.excursion(fit, n16, volts, length, relock=relock, offset_s=offset,
+                                                        start_phase=phases(1, 81 + n16)[0], make_loop=make)
+                    detail = (f"{name}: overshoot {case.overshoot_pct:+.3f}%, recovery {case.recovery_s * 1e9:.0f} ns, "
+                              f"above +0.5% {case.above_s * 1e9:.0f} ns, lol {case.lol}")
+                    watched = loop.records[first:]
+                    if length < model.LASTING_S:
+                        tally.check(case.overshoot_pct <= EXCURSION_OVERSHOOT, "excursion_overshoot", detail)
+                        tally.check(case.recovery_s <= EXCURSION_RECOVERY_S, "excursion_recovery", detail)
+                        tally.check(not case.lol, "excursion_lol", detail)
+                        if not relock:
+                            tally.check(all(record.lock for record in watched), "excursion_lock_held", detail)
+                    else:
+                        tally.check(case.above_s <= LASTING_ABOVE_S, "lasting_above", detail)
+                        falls = [r.cycle for r in watched[1:] if loop.records[r.cycle - 1].lock and not r.lock]
+                        tally.check(relock or (falls and case.lol), "lasting_lock_falls", detail)
+                        tally.check(loop.last.lock and not loop.last.cal_fail, "lasting_relocked", detail)
+
+
+def case_track(fit, tally):
+    """A deliberate supply move with the track command, before it and during its hold."""
+    n16 = 200
+    for when in ("before", "during"):
+        loop = tally.loop(fit, phases(1, 91)[0], f"track {when} a move of {-DROOP_V * 1e3:.0f} mV")
+        if cold_start(tally, loop, n16) is None:
+            continue
+        loop.run(64)
+        if when == "before":
+            loop.track()
+            loop.run(4)
+        loop.droop(DROOP_V)
+        moved = loop.last.cycle
+        if when == "during":
+            loop.run(100)
+            loop.track()
+        command = loop.last.cycle
+        locked = loop.run_until_lock(COLD_CYCLES)
+        detail = f"{loop.name}: lock at {locked} after the command at {command}, lol {loop.last.lol}"
+        tally.check(locked is not None and locked - command <= COLD_CYCLES, "track_relock", detail)
+        tally.check(not any(r.lol for r in loop.records[moved:]), "track_no_lol", detail)
+        after = [r for r in loop.records[command + model.PIPE + 1:] if r.window_done and r.window_long]
+        tally.check(bool(after) and after[0].fine_word != loop.records[after[0].cycle - 1].fine_word,
+                    "track_ends_hold", f"{detail}: the first window after the command leaves fine where it was")
+        if locked is not None:
+            loop.run(ERROR_CYCLES + 10)
+            check_error(tally, loop, n16, locked, ERROR_CYCLES, "track_freq_error")
+
+
+# CALIBRATION THAT CANNOT SUCCEED
+
+def case_span_fail(fit, tally):
+    """A fine curve that does not rise ends the gain step in cal_fail."""
+    shapes = {"flat": ([0, 63], [0.0, 1e-20]), "reversed": ([0, 32, 63], [0.0, -10e-12, -20e-12])}
+    for name, (codes, shortening) in shapes.items():
+        ring = replace(fit, fine_codes=codes, fine_shortening_s=shortening)
+        for n16 in (140, 200, 250):
+            loop = tally.loop(ring, phases(1, 101 + n16)[0], f"span {name} N16={n16}")
+            loop.write(TARGET, n16)
+            loop.control(START)
+            begin = loop.last.cycle
+            loop.run(COLD_CYCLES)
+            failed = first_record(loop, begin, lambda r: r.cal_fail, COLD_CYCLES)
+            tally.check(failed is not None and failed.state == FAIL and loop.records[failed.cycle - 1].state
+                        == model.GAIN_HIGH and not any(r.lock for r in loop.records[begin:]), "span_cal_fail",
+                        f"{loop.name}: cal_fail {failed and failed.cycle - begin} cycles after the start")
+            status = loop.read(STATUS)
+            tally.check(status & STATUS_FAIL and not status & STATUS_BUSY, "span_status", f"STATUS {status:04x}")
+
+
+def case_timeout(fit, tally):
+    """A loop that never locks (an override gain twelve times too high) ends in fail at the time-out."""
+    loop = tally.loop(fit, phases(1, 111)[0], "time-out")
+    loop.write(GAIN, 1023)
+    loop.write(TARGET, 200)
+    loop.control(START)
+    begin = loop.last.cycle
+    loop.run(CAL_TIMEOUT + 20)
+    failed = first_record(loop, begin, lambda r: r.cal_fail, CAL_TIMEOUT + 20)
+    tally.check(not any(r.lock for r in loop.records[begin:]), "timeout_no_lock", loop.name)
+    tally.check(failed is not None and CAL_TIMEOUT - 4 <= failed.cycle - begin <= CAL_TIMEOUT + 4
+                and failed.state == FAIL, "timeout_fail",
+                f"{loop.name}: cal_fail {failed and failed.cycle - begin} cycles after the start")
+    loop.write(GAIN, 0)
+
+
+# TARGET CHANGES
+
+def case_target_change(fit, tally):
+    """A new TARGET in lock, during the band search and during the gain step, each locked within
+    the cold-start bound: within the band's reach the codes are kept, beyond it the loop relocks
+    through a stored point of that N or calibrates again."""
+    cases = (("in reach", 200, 203, None), ("stored point", 128, 256, 256), ("recalibrate", 128, 256, None),
+             ("in search", 160, 230, BAND_SEARCH), ("in gain step", 160, 230, model.GAIN_HIGH))
+    for name, first, second, extra in cases:
+        loop = tally.loop(fit, phases(1, 121)[0], f"target {name} {first} to {second}")
+        if extra == 256:
+            if cold_start(tally, loop, 256) is None:
+                continue
+            loop.run(20)
+            loop.store(3)
+        if extra in (BAND_SEARCH, model.GAIN_HIGH):
+            loop.write(TARGET, first)
+            loop.control(START)
+            for _ in range(COLD_CYCLES):
+                loop.cycle()
+                if loop.last.state == extra:
+                    break
+            tally.check(loop.last.state == extra, "target_state_reached", loop.name)
+        elif cold_start(tally, loop, first) is None:
+            continue
+        else:
+            loop.run(64)
+        held = loop.last
+        loop.write(TARGET, second)
+        command = loop.last.cycle
+        locked = loop.run_until_lock(COLD_CYCLES)
+        records = loop.records[command:]
+        detail = (f"{loop.name}: lock {locked and locked - command} cycles after the write, states "
+                  f"{sorted({r.state for r in records})}, bands {sorted({r.band for r in records})}")
+        tally.check(locked is not None, "target_change_lock", detail)
+        searched = any(r.state in CALIBRATING for r in records)
+        if name == "in reach":
+            tally.check(not searched and all(r.band == held.band for r in records), "target_codes_kept", detail)
+        elif name == "stored point":
+            tally.check(not searched and any(r.state == RELOCK for r in records), "target_point_relock", detail)
+        else:
+            tally.check(searched and all(not r.lock for r in records[2:-1]), "target_recalibrates", detail)
+            tally.check(all(r.busy for r in records[1:-1]), "target_busy", detail)
+        if locked is not None:
+            loop.run(ERROR_CYCLES + 10)
+            check_error(tally, loop, second, locked, ERROR_CYCLES, "target_freq_error")
+
+
 # COMMANDS AT RANDOM
 # Fixed-seed sequences of commands at random edges, with the record checks above throughout.
 # Each sequence ends with a start at a reachable target, which must lock as from reset.
@@ -909,6 +1143,11 @@ CASES = {
     "rail_ends": case_rail_ends,
     "droop_after_lock": case_droop_after_lock,
     "loss_of_lock": case_loss_of_lock,
+    "excursions": case_excursions,
+    "track": case_track,
+    "span_fail": case_span_fail,
+    "timeout": case_timeout,
+    "target_change": case_target_change,
     "command_stress": case_command_stress,
 }
 

@@ -26,9 +26,12 @@ MODEL_PHASES = 16
 
 def corner_fit(run, ring_runs=None):
     """(fit, True) from this corner's block benches, or (development fit, False) while one of
-    them cannot run yet; the reason is printed."""
+    them cannot run yet; the reason is printed.
+
+    The fit has no jitter term: a walk of 0.1 ps a cycle moves neither the step's time constant
+    nor the settling run's lock, and its block runs would add about a third of the fit's CPU."""
     try:
-        return model.fit_corner(run, ring_runs=ring_runs), True
+        return model.fit_corner(run, ring_runs=ring_runs, jitter=False), True
     except (model.FitError, AttributeError) as error:
         print(f"model fit: the block benches did not fit ({error})")
         return model.development_fit(run.corner), False
@@ -160,7 +163,7 @@ def main():
             fit, fitted = fitting.result()
     if not fitted:
         misses.append("the model is the development fit, not fitted to this corner's block benches")
-    print(f"model fit: {fit.source or 'block benches at ' + run.corner}")
+    print(f"model fit: {fit.source or 'block benches at ' + run.corner}; no jitter term")
 
     # STEP AGREEMENT
     start = preset.fine_word / 256

@@ -35,6 +35,19 @@ def show_fit(fit):
     print(f"  phase rule margin at band 31 code 63 ({fastest / 1e9:.3f} GHz): {margin * 1e12:.1f} ps")
 
 
+def show_excursions(cases):
+    """The worst case over the window offsets of each excursion, sign, target and start."""
+    groups = {}
+    for case in cases:
+        groups.setdefault((case.length_s, case.volts, case.n16, case.relock), []).append(case)
+    for (length, volts, n16, relock), group in groups.items():
+        print(f"excursion {volts * 1e3:+.0f} mV for {length * 1e9:.0f} ns at N16 = {n16}, "
+              f"{'within a relock' if relock else f'locked, {len(group)} offsets'}: overshoot "
+              f"{max(case.overshoot_pct for case in group):+.3f}%, within 0.5% after "
+              f"{max(case.recovery_s for case in group) * 1e9:.0f} ns, above +0.5% for "
+              f"{max(case.above_s for case in group) * 1e9:.0f} ns, lol {max(case.lol for case in group)}")
+
+
 def report_no_lock(fit, starts, failed, blocks_s):
     """Figures of a run in which some cold starts never locked.
 
@@ -49,7 +62,8 @@ def report_no_lock(fit, starts, failed, blocks_s):
     print(f"no lock: {len(unlocked)} of {len(starts)} cold starts did not lock within {model.COLD_LIMIT} reference "
           f"cycles ({limit_ns:.0f} ns), {failed} of them with cal_fail, at {len(targets)} targets from "
           f"N16 = {targets[0]} to {targets[-1]}, ending at fine codes {min(codes)} to {max(codes)}; "
-          f"the cold start is printed at the run's length, a lower bound")
+          f"the sweep ends at the first start that never locks, and the cold start is printed at the run's "
+          f"length, a lower bound")
     print("skipped: stored points, relock, bandwidths and the error after lock, which need every cold start to lock")
     print(f"jitter term: {fit.period_jitter_s * 1e15:.1f} fs rms a cycle at 4 GHz, an estimate from impulse sensitivity and .noise")
     print(f"block_cpu_s = {blocks_s:.1f}")
@@ -85,14 +99,15 @@ def main():
         print(f"fit written to {args.table}")
 
     # COLD START AND FREQUENCY ERROR
+    # The sweep ends at the first start that never locks, since that start alone fails the row.
     phases = model.start_phases(PHASES, PHASE_SEED)
     starts, failed = [], 0
-    for n16 in TARGETS:
-        for phase in phases:
-            start, model_loop = model.cold_start(fit, n16, phase)
-            starts.append(start)
-            if not math.isfinite(start.lock_ns):
-                failed += model_loop.last.cal_fail
+    for n16, phase in ((n16, phase) for n16 in TARGETS for phase in phases):
+        start, model_loop = model.cold_start(fit, n16, phase)
+        starts.append(start)
+        if not math.isfinite(start.lock_ns):
+            failed += model_loop.last.cal_fail
+            break
     slowest = max(starts, key=lambda start: start.lock_ns)
     print(f"cold start: {len(starts)} runs, slowest at N16 = {slowest.n16} from phase {slowest.start_phase:.3f}, "
           f"band {slowest.band} fine {slowest.fine_word / 256:.2f}")
@@ -121,6 +136,18 @@ def main():
                   f"gain word {highest.gain}, {case}, {window} window: {hertz / 1e6:.3f} MHz")
         widths.update({(n16, case, window): hertz for (case, window), hertz in found.items()})
 
+    # SUPPLY EXCURSIONS
+    cases = model.excursions(fit, phases[0])
+    short = [case for case in cases if case.length_s < model.LASTING_S]
+    lasting = [case for case in cases if case.length_s == model.LASTING_S]
+    show_excursions(cases)
+    misses += [f"lol rose after {case.volts * 1e3:+.0f} mV for {case.length_s * 1e9:.0f} ns at N16 = {case.n16}"
+               + (" within a relock" if case.relock else f", {case.offset_s * 1e9:.0f} ns after a window")
+               for case in short if case.lol]
+    watch_s = model.EXCURSION_WATCH * model.REF_PERIOD
+    misses += [f"no recovery within {watch_s * 1e9:.0f} ns after {case.volts * 1e3:+.0f} mV for "
+               f"{case.length_s * 1e9:.0f} ns at N16 = {case.n16}" for case in short if not math.isfinite(case.recovery_s)]
+
     # FIGURES
     print(f"jitter term: {fit.period_jitter_s * 1e15:.1f} fs rms a cycle at 4 GHz, an estimate from impulse sensitivity and .noise")
     for miss in misses:
@@ -134,6 +161,10 @@ def main():
     print(f"bw_short_mhz = {max(h for key, h in widths.items() if key[2] == 'short') / 1e6:.3f}")
     print(f"bw_long_mhz = {max(h for key, h in widths.items() if key[2] == 'long') / 1e6:.3f}")
     print(f"jitter_ps = {fit.period_jitter_s * 1e12:.4f}")
+    print(f"excursion_overshoot_pct = {max(case.overshoot_pct for case in short):.4f}")
+    # A recovery that never comes is printed at the watch's length, which fails the row, and its miss is listed.
+    print(f"excursion_recovery_ns = {min(max(case.recovery_s for case in short), watch_s) * 1e9:.1f}")
+    print(f"excursion_fast_time_ns = {max(case.above_s for case in lasting) * 1e9:.1f}")
     return 1 if misses else 0
 
 

@@ -14,6 +14,8 @@ from pcl.johnson import start_levels  # noqa: E402
 
 TARGET_HZ = 4.0e9
 STEP = "5p"
+OPTIONS = "method=trap rshunt=1e10"  # the closed loop's tolerances, without KLU
+TIGHT_OPTIONS = "method=trap trtol=1 chgtol=1e-16 rshunt=1e10"
 SUPPLY_RESISTANCE = 0.5
 SOURCE_RESISTANCE = 100
 REF_PERIOD_NS = 4.0
@@ -137,7 +139,7 @@ def probe(meter):
 
 # DECK
 
-def deck(run, band, code, volts, stop_ns, meters):
+def deck(run, band, code, volts, stop_ns, meters, options):
     vdd = run.vdd
     codes = [(f"band{i}", (band >> i) & 1) for i in range(5)] + [(f"fine{i}", (code >> i) & 1) for i in range(6)]
     sources = "".join(f"v{net} {net}_source 0 {bit * vdd}\nr{net} {net}_source {net} {SOURCE_RESISTANCE}\n"
@@ -157,9 +159,8 @@ def deck(run, band, code, volts, stop_ns, meters):
 .include {run.folder / 'pcl_ring_metered.sp'}
 .include {run.folder / 'pcl_analog_metered.sp'}
 .param wire=1
-* The prescaler's sub-fF dynamic nodes abort the run at the default truncation tolerance,
-* and its off stacks float at -40 C.
-.option method=trap trtol=1 chgtol=1e-16 rshunt=1e10
+* The prescaler's off stacks float at -40 C.
+.option {options}
 
 * SUPPLIES
 vsupply supply 0 {vdd}
@@ -220,8 +221,17 @@ def main():
     after_s = (REF_DELAY_NS + CLEAR_OF_REF_NS) * 1e-9
     ports, used = analog_nodes((kit.ROOT / "spice" / "pcl_analog.sp").read_text(), "pcl_analog")
     volts = whole_deck_names(low_phase_state(run, band, code, settled), ports, used)
-    text, probes = deck(run, band, code, volts, after_s * 1e9 + 1.1 * window_ns + 0.3, meters)
-    log = ngspice.run(text, run.folder, "power")
+    stop_ns = after_s * 1e9 + 1.1 * window_ns + 0.3
+    try:
+        text, probes = deck(run, band, code, volts, stop_ns, meters, OPTIONS)
+        log = ngspice.run(text, run.folder, "power")
+    except ngspice.SimulationError as error:
+        if not loop.TOO_SMALL.search(str(error)):
+            raise
+        (run.folder / "power.log").rename(run.folder / "power.loose.log")
+        print(f"power: timestep too small at the default tolerances, run again with {TIGHT_OPTIONS}")
+        text, probes = deck(run, band, code, volts, stop_ns, meters, TIGHT_OPTIONS)
+        log = ngspice.run(text, run.folder, "power")
     if "non-existent" in log:
         raise ngspice.SimulationError("power: an initial condition names a node the deck lacks")
     time, columns = measure.read_wrdata(run.folder / "power.txt", probes)

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -218,13 +219,31 @@ def start_conditions(vdd, band, code, averages, state=None):
     return ".ic " + " ".join(f"v({names[node]})={value:.6f}" for node, value in volts.items()) + "\n" + kick
 
 
-OPTIONS = "method=trap klu trtol=1 chgtol=1e-16 rshunt=1e10"
+# The default truncation tolerances take about a third of the time points of the tight set and
+# move the ring by under 0.06% and the prescaler and sampler delays by under 1 ps on the same
+# stimulus. A run that stops with "timestep too small" is run again with the tight set, since
+# the prescaler's sub-fF dynamic nodes once stopped every run at the defaults.
+OPTIONS = "method=trap klu rshunt=1e10"
+TIGHT_OPTIONS = "method=trap klu trtol=1 chgtol=1e-16 rshunt=1e10"
+TOO_SMALL = re.compile(r"(?i)timestep too small")
 
 
-def closed_loop(run, preset, stop_ns, averages, state=None, name="loop", *, options=OPTIONS, last_sample=None):
+def closed_loop(run, preset, stop_ns, averages, state=None, name="loop", *, options=OPTIONS, last_sample=None,
+                log=print):
     """Whole analog deck on transistors with pcl_ctrl in d_cosim; returns (log, probes).
 
     last_sample is passed to reference_source."""
+    try:
+        return _closed_loop(run, preset, stop_ns, averages, state, name, options, last_sample)
+    except ngspice.SimulationError as error:
+        if options == TIGHT_OPTIONS or not TOO_SMALL.search(str(error)):
+            raise
+        (run.folder / f"{name}.log").rename(run.folder / f"{name}.loose.log")
+        log(f"{name}: timestep too small at the default tolerances, run again with {TIGHT_OPTIONS}")
+        return _closed_loop(run, preset, stop_ns, averages, state, name, TIGHT_OPTIONS, last_sample)
+
+
+def _closed_loop(run, preset, stop_ns, averages, state, name, options, last_sample):
     if not COSIM.is_file():
         raise RuntimeError(f"no {COSIM.relative_to(kit.ROOT)}: run `make cosim` first")
     (run.folder / "pcl_preset.hex").write_text("".join(f"{word:x}\n" for word in preset.words()))
@@ -237,9 +256,8 @@ def closed_loop(run, preset, stop_ns, averages, state=None, name="loop", *, opti
 .include {run.netlist}
 {levels}
 .param wire=1
-* The prescaler's sub-fF dynamic nodes abort the run at the default truncation tolerance,
-* and its off stacks float at -40 C. SPARSE takes about 11 Newton iterations a time point
-* on the kit cells that sit static, KLU about 3.
+* The prescaler's off stacks float at -40 C. SPARSE takes about 11 Newton iterations a
+* time point on the kit cells that sit static, KLU about 3.
 .option {options}
 
 * SUPPLY AND REFERENCE

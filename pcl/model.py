@@ -340,7 +340,7 @@ def unpack(word):
 # REGISTERS
 
 CTRL, TARGET, GAIN, STATUS, CODES_REGISTER, FRACTION, POINT_N, POINT_FINE, POINT_BAND = 0, 1, 2, 3, 4, 5, 5, 6, 7
-ENABLE, START, STORE, GO, HOLD_SHORT, PRESET = 1, 2, 4, 8, 64, 128
+ENABLE, START, STORE, GO, HOLD_SHORT, PRESET, TRACK = 1, 2, 4, 8, 64, 128, 256
 IDLE, RESET, BAND_SEARCH, GAIN_LOW, GAIN_HIGH, GAIN_CALC, FINE_SHORT, FINE_LONG, LOCKED, FAIL, RELOCK = range(11)
 PIPE = 3  # reference edges from a window's last sample to its record
 
@@ -383,6 +383,7 @@ class Loop:
         self.controller = Controller()
         self.random = np.random.default_rng(seed)
         self.vtile = fit.vdd
+        self.excursions = []        # (start s, end s, volts) on top of vtile
         self.records = []
         self.cycle_index = 0
         self.hold_short = False
@@ -451,7 +452,7 @@ class Loop:
         self.records.append(Cycle(self.cycle_index, now, out["band"], out["fine_word"] >> 8, out["fine_word"],
                                   out["lock"], out["lol"], out["cal_fail"], out["state"], out["gain"],
                                   out["window_done"], out["window_count"], out["window_long"], self._phase, seen,
-                                  (self._phase - previous) * F_REF, self._dac.value, self.vtile))
+                                  (self._phase - previous) * F_REF, self._dac.value, self.supply(now)))
         self._register = (self._register[0], self._register[1], 0)
 
         # Sampler output for the next edge
@@ -474,7 +475,7 @@ class Loop:
         delay = self._delay
         sigma = fit.period_jitter_s
         for _ in range(SUBSTEPS):
-            hertz = fit.frequency(band, dac.peek(code, dt / 2), self.vtile)
+            hertz = fit.frequency(band, dac.peek(code, dt / 2), self.supply(time + dt / 2))
             dac.advance(code, dt)
             advance = hertz * dt
             if sigma:
@@ -522,6 +523,10 @@ class Loop:
     def go(self, point):
         self.control(GO, point)
 
+    def track(self):
+        """End a supply-excursion hold and let the loop follow the supply, as after a deliberate move."""
+        self.control(TRACK)
+
     def preset(self, band, fine, *, gain=None, hold_short=False, settled=False):
         """Start the fine loop from given codes; settled starts the DAC there and shows those codes
         to the ring until the logic takes them, as the transistor run's preset does."""
@@ -552,6 +557,13 @@ class Loop:
     def droop(self, volts):
         """Hold vtile volts below the nominal supply (0 ends the droop)."""
         self.vtile = self.fit.vdd - volts
+
+    def excursion(self, start_s, length_s, volts):
+        """A supply step of volts (negative for a droop) from start_s for length_s, in run time."""
+        self.excursions.append((start_s, start_s + length_s, volts))
+
+    def supply(self, time):
+        return self.vtile + sum(volts for start, end, volts in self.excursions if start <= time < end)
 
     def run_until_lock(self, limit):
         """Reference edge index of the first lock within limit cycles, or None."""
@@ -665,6 +677,75 @@ def relock_times(loop, targets=STORED_N16, span=RELOCK_SPAN):
     return times
 
 
+# SUPPLY EXCURSIONS
+
+EXCURSION_V = 0.035
+EXCURSION_LENGTHS_S = (50e-9, 200e-9, 1e-6)
+LASTING_S = 5e-6
+EXCURSION_N16 = (128, 256)
+EXCURSION_OFFSETS_S = (0.0, 16e-9, 32e-9, 48e-9)   # start against the long windows after lock
+EXCURSION_TOLERANCE = 0.005
+EXCURSION_WATCH = 400        # reference cycles watched after an excursion ends
+RELOCK_DELAY_S = 20e-9       # from go to the start of an excursion within a relock
+
+
+@dataclass
+class Excursion:
+    n16: int
+    volts: float
+    length_s: float
+    relock: bool
+    offset_s: float
+    overshoot_pct: float     # highest cycle's mean frequency above target after the end
+    recovery_s: float        # from the end until every later cycle is within tolerance
+    above_s: float           # time above +tolerance after the end
+    lol: int
+    lock_dropped: int        # cycles without lock from the start to the end of the watch
+
+
+def excursion(fit, n16, volts, length_s, *, relock=False, offset_s=0.0, start_phase=0.0, seed=0, make_loop=None):
+    """The loop locked at n16, or relocking to it from the other end of the range of N, through
+    one supply excursion; returns (Excursion, loop, first edge of the excursion).
+
+    A locked excursion starts offset_s after a window that followed lock; within a relock it
+    starts RELOCK_DELAY_S after go. make_loop(fit, start_phase, seed=seed) builds the loop."""
+    if relock:
+        other = EXCURSION_N16[1] if n16 == EXCURSION_N16[0] else EXCURSION_N16[0]
+        loop = locked_loop(fit, other, start_phase, n16, seed=seed, make_loop=make_loop)
+        loop.run(16)
+        loop.go(1)
+        start = loop.last.time_s + RELOCK_DELAY_S
+    else:
+        loop = locked_loop(fit, n16, start_phase, seed=seed, make_loop=make_loop)
+        loop.run(64)
+        start = loop.last.time_s + offset_s
+    first = loop.last.cycle
+    loop.excursion(start, length_s, volts)
+    end = start + length_s
+    loop.run(int(math.ceil((end - loop.last.time_s) / REF_PERIOD)) + 1 + EXCURSION_WATCH)
+    target_hz = n16 / 16 * F_REF
+    after = [record.mean_hz for record in loop.records if record.time_s - REF_PERIOD >= end]
+    ratios = np.array(after) / target_hz - 1
+    watched = loop.records[first:]
+    found = Excursion(n16, volts, length_s, relock, offset_s, float(100 * ratios.max()),
+                      settle_time(after, target_hz, EXCURSION_TOLERANCE),
+                      float(np.count_nonzero(ratios > EXCURSION_TOLERANCE) * REF_PERIOD),
+                      max(record.lol for record in watched), sum(1 for record in watched if not record.lock))
+    return found, loop, first
+
+
+def excursions(fit, start_phase=0.0, lengths=EXCURSION_LENGTHS_S + (LASTING_S,), offsets=EXCURSION_OFFSETS_S):
+    """Every excursion case: both signs, both ends of N, locked at each offset and within a relock."""
+    found = []
+    for length in lengths:
+        for volts in (-EXCURSION_V, EXCURSION_V):
+            for n16 in EXCURSION_N16:
+                for offset in offsets:
+                    found.append(excursion(fit, n16, volts, length, offset_s=offset, start_phase=start_phase)[0])
+                found.append(excursion(fit, n16, volts, length, relock=True, start_phase=start_phase)[0])
+    return found
+
+
 def closed_loop_response(step, period=REF_PERIOD, points=4000):
     """(Hz, |H|) of a sampled closed loop from its step response, one value a reference cycle.
 
@@ -755,9 +836,9 @@ def step_responses(loop, short, start, steps):
     return responses
 
 
-def locked_loop(fit, n16, start_phase, other_n16=None, *, seed=0):
+def locked_loop(fit, n16, start_phase, other_n16=None, *, seed=0, make_loop=None):
     """A loop locked at n16 by a cold start, or by a relock from other_n16 when it is given."""
-    loop = Loop(fit, start_phase, seed=seed)
+    loop = (make_loop or Loop)(fit, start_phase, seed=seed)
     loop.start(n16)
     if loop.run_until_lock(COLD_LIMIT) is None:
         raise RuntimeError(f"no lock at N16 = {n16} from start phase {start_phase:.3f}")
@@ -1114,9 +1195,9 @@ def ring_law_fit(run, points):
                    source=f"ring law from {len(points)} ring runs at {run.corner}")
 
 
-def fit_corner(run, log=print, ring_runs=None):
+def fit_corner(run, log=print, ring_runs=None, jitter=True):
     """The model's parameters at run's corner, from this corner's own block runs; ring_runs, when
-    given, are measure_ring's (points, reads) of this run."""
+    given, are measure_ring's (points, reads) of this run. Without jitter the jitter term is zero."""
     points, reads = ring_runs or measure_ring(run, log)
     band_period, shortening, slope, residual = fit_ring(points)
     prescaler, sampler = measure_counting(run, log)
@@ -1139,7 +1220,7 @@ def fit_corner(run, log=print, ring_runs=None):
         raise FitError(f"the ring law misses a measured point by {100 * residual:.2f}%")
     fit = replace(fit, band_period_s=band_period, fine_shortening_s=shortening, fine_band_slope=slope,
                   supply_points=supply)
-    return replace(fit, period_jitter_s=measure_jitter(run, fit, log))
+    return replace(fit, period_jitter_s=measure_jitter(run, fit, log) if jitter else 0.0)
 
 
 def measure_jitter(run, fit, log=print):

@@ -40,8 +40,13 @@ module pcl_ctrl (
   );
 
   // REGISTERS
-  logic        enable, hold_short, start, go, preset;
+  logic        enable, hold_short, start, go, preset, track;
+  logic        match_valid;
+  logic [4:0]  match_band;
+  logic [13:0] match_fine;
+  logic [9:0]  match_gain;
   logic [8:0]  target;
+  logic        target_write;
   logic [9:0]  gain_override, gain;
   logic [4:0]  preset_band, point_band;
   logic [13:0] preset_fine, point_fine, fine_word;
@@ -62,7 +67,9 @@ module pcl_ctrl (
     .start         (start),
     .go            (go),
     .preset        (preset),
+    .track         (track),
     .target        (target),
+    .target_write  (target_write),
     .gain_override (gain_override),
     .preset_band   (preset_band),
     .preset_fine   (preset_fine),
@@ -70,6 +77,10 @@ module pcl_ctrl (
     .point_band    (point_band),
     .point_fine    (point_fine),
     .point_gain    (point_gain),
+    .match_valid   (match_valid),
+    .match_band    (match_band),
+    .match_fine    (match_fine),
+    .match_gain    (match_gain),
     .band          (band),
     .fine          (fine_word),
     .gain          (gain),
@@ -91,7 +102,9 @@ module pcl_ctrl (
     .start         (start),
     .go            (go),
     .preset        (preset),
+    .track         (track),
     .target        (target),
+    .target_write  (target_write),
     .gain_override (gain_override),
     .preset_band   (preset_band),
     .preset_fine   (preset_fine),
@@ -99,6 +112,10 @@ module pcl_ctrl (
     .point_band    (point_band),
     .point_fine    (point_fine),
     .point_gain    (point_gain),
+    .match_valid   (match_valid),
+    .match_band    (match_band),
+    .match_fine    (match_fine),
+    .match_gain    (match_gain),
     .band          (band),
     .fine          (fine_word),
     .gain          (gain),
@@ -106,6 +123,7 @@ module pcl_ctrl (
     .lol           (lol),
     .cal_fail      (cal_fail),
     .busy          (busy),
+    .holding       (),
     .seq_state     (seq_state),
     .window_done   (),  // window record, read by the testbench
     .window_count  (),

@@ -12,7 +12,9 @@ module pcl_regs (
   output logic        start,
   output logic        go,
   output logic        preset,
+  output logic        track,
   output logic [8:0]  target,
+  output logic        target_write,   // an accepted TARGET write that changed it
   output logic [9:0]  gain_override,
   output logic [4:0]  preset_band,
   output logic [13:0] preset_fine,
@@ -20,6 +22,10 @@ module pcl_regs (
   output logic [4:0]  point_band,
   output logic [13:0] point_fine,
   output logic [9:0]  point_gain,
+  output logic        match_valid,
+  output logic [4:0]  match_band,
+  output logic [13:0] match_fine,
+  output logic [9:0]  match_gain,
 
   input  logic [4:0]  band,
   input  logic [13:0] fine,
@@ -59,6 +65,8 @@ module pcl_regs (
       store         <= 1'b0;
       go            <= 1'b0;
       preset        <= 1'b0;
+      track         <= 1'b0;
+      target_write  <= 1'b0;
       target        <= 9'd192;
       bad_target    <= 1'b0;
       gain_override <= '0;
@@ -76,6 +84,8 @@ module pcl_regs (
       store  <= 1'b0;
       go     <= 1'b0;
       preset <= 1'b0;
+      track        <= 1'b0;
+      target_write <= 1'b0;
 
       if (reg_we)
         case (reg_addr)
@@ -87,10 +97,12 @@ module pcl_regs (
             point      <= reg_wdata[5:4];
             hold_short <= reg_wdata[6];
             preset     <= reg_wdata[7] & reg_wdata[0];
+            track      <= reg_wdata[8] & reg_wdata[0];
           end
           TARGET: begin
             bad_target <= !target_ok;
             if (target_ok) target <= reg_wdata[8:0];
+            target_write <= target_ok && reg_wdata[8:0] != target;
           end
           GAIN:    gain_override <= reg_wdata[9:0];
           CODES: begin
@@ -116,6 +128,22 @@ module pcl_regs (
   assign point_band  = table_band[point];
   assign point_fine  = table_fine[point];
   assign point_gain  = table_gain[point];
+
+  // POINT OF THE TARGET
+  // The lowest valid point stored at the present target, for a relock after a TARGET write.
+  always_comb begin
+    match_valid = 1'b0;
+    match_band  = '0;
+    match_fine  = '0;
+    match_gain  = '0;
+    for (int i = 3; i >= 0; i--)
+      if (table_valid[i] && table_n16[i] == target) begin
+        match_valid = 1'b1;
+        match_band  = table_band[i];
+        match_fine  = table_fine[i];
+        match_gain  = table_gain[i];
+      end
+  end
 
   // READS
   always_comb

@@ -8,7 +8,9 @@ module pcl_sequencer (
   input  logic        start,
   input  logic        go,
   input  logic        preset,
+  input  logic        track,          // end a supply-excursion hold and follow the supply
   input  logic [8:0]  target,         // N16
+  input  logic        target_write,   // the write that changed target, with target_seen the old one
   input  logic [9:0]  gain_override,
   input  logic [4:0]  preset_band,
   input  logic [13:0] preset_fine,
@@ -16,6 +18,10 @@ module pcl_sequencer (
   input  logic [4:0]  point_band,
   input  logic [13:0] point_fine,
   input  logic [9:0]  point_gain,
+  input  logic        match_valid,    // a stored point of the present target
+  input  logic [4:0]  match_band,
+  input  logic [13:0] match_fine,
+  input  logic [9:0]  match_gain,
   output logic [4:0]  band,
   output logic [13:0] fine,           // code in [13:8], fraction in [7:0]
   output logic [9:0]  gain,           // short-window gain in use
@@ -23,6 +29,7 @@ module pcl_sequencer (
   output logic        lol,
   output logic        cal_fail,
   output logic        busy,
+  output logic        holding,
   output logic [3:0]  seq_state,
   output logic        window_done,
   output logic [9:0]  window_count,
@@ -55,21 +62,48 @@ module pcl_sequencer (
 
   localparam logic [13:0] FINE_MID  = 14'd32 << 8;
   localparam logic [13:0] FINE_TOP  = 14'd63 << 8;
-  localparam logic [9:0]  GAIN_INIT = 10'd109;  // gain word for 36 counts over the fine span
+  localparam logic [9:0]  GAIN_INIT = 10'd82;   // gain word for 36 counts over the fine span
 
   // Thresholds in sixteenths of a cycle
   localparam int GEAR_ERROR  = 16;   // 1 cycle on a short window
   localparam int GROUP_ERROR = 16;   // 1 cycle over a group of four short windows, or two
   localparam int LOCK_ERROR  = 16;   // 1 cycle over 64 reference cycles
-  localparam int LOL_ERROR   = 128;  // 8 cycles on a long window
-  localparam int LOL_COUNT   = 4;
+
+  // SUPPLY EXCURSIONS
+  // A 35 mV excursion moves the ring by about 9%. A long window off by more than 1/64 of its
+  // target (2 cycles at N = 8, 4 at N = 16, above a window's quantisation and the code dither)
+  // is held rather than integrated, so the correction does not outlast the excursion. Twenty
+  // long windows (1.28 us) outlast a 1 us excursion at any alignment with the windows.
+  localparam int HOLD_WINDOWS = 20;
+
+  // CALIBRATION BOUNDS
+  // A 2.0 GHz target spans about 8 counts over the fine range at ff, so a span under 4 is a
+  // curve that does not rise. A calibration that has not locked in 768 reference cycles
+  // (3.1 us, twice the cold-start limit) ends in fail, which also catches a fine curve that
+  // turns back inside the range while its ends still span enough.
+  localparam int SPAN_MIN    = 4;
+  localparam int CAL_TIMEOUT = 768;
+
+  // TARGET REACH
+  // A new target is within the present band's reach when the code it needs, from the gain
+  // word's mean slope (63 * gain / 3024 = gain / 48 codes a count), stays inside the fine
+  // range. A local slope off the mean can leave the code a few codes short of it, and the rail
+  // rule then steps the band.
+  localparam int REACH_LOW  = 0;
+  localparam int REACH_HIGH = 63;
 
   seq_t        state;
   logic [5:0]  wait_left;
   logic [2:0]  trial_bit;
   logic [9:0]  count_low;
   logic [9:0]  gain_measured;
-  logic [2:0]  run_count;           // loss of lock run
+  logic        armed;               // excursion hold enabled: locked, or after a relock
+  logic [4:0]  hold_left;
+  logic        away;                // a lasting excursion was integrated
+  logic [4:0]  kept_band;
+  logic [13:0] kept_fine, fine_prev;
+  logic        calibrating;
+  logic [10:0] cal_cycles;
   logic signed [15:0] history [3];  // last three long-window errors
   logic [1:0]  history_count;
 
@@ -115,12 +149,22 @@ module pcl_sequencer (
 
   // LOCK AND GEAR TESTS
   logic signed [17:0] span_error;
-  logic        error_small, error_large, span_small;
+  logic        error_small, span_small;
 
   assign span_error  = 18'(error) + 18'(history[0]) + 18'(history[1]) + 18'(history[2]);
   assign span_small  = history_count == 2'd3 && span_error >= -18'(LOCK_ERROR) && span_error <= 18'(LOCK_ERROR);
   assign error_small = error >= -16'(GEAR_ERROR) && error <= 16'(GEAR_ERROR);
-  assign error_large = error > 16'(LOL_ERROR) || error < -16'(LOL_ERROR);
+
+  // EXCURSION TESTS
+  logic signed [15:0] hold_threshold;
+  logic        hold_large, toward_kept;
+  logic [18:0] kept_code, now_code;
+
+  assign hold_threshold = $signed({9'd0, target[8:2]});
+  assign hold_large     = error > hold_threshold || error < -hold_threshold;
+  assign kept_code      = {kept_band, kept_fine};
+  assign now_code       = {band, fine};
+  assign toward_kept    = (error < 0 && kept_code > now_code) || (error > 0 && kept_code < now_code);
 
   // GEAR SHIFT
   // Short windows are taken in groups of four. The loop moves to the long window after two
@@ -156,11 +200,21 @@ module pcl_sequencer (
 
   // TARGET CHANGE
   // A new target leaves the held group and span errors stale, so they are dropped and lock
-  // must be earned again against the new target.
+  // must be earned again against the new target. A relock's own change of target is no write.
   logic [8:0] target_seen;
   logic       target_changed;
 
-  assign target_changed = target != target_seen;
+  assign target_changed = target_write;
+
+  logic signed [9:0]  target_step;
+  logic signed [20:0] reach_need, reach_up, reach_down;
+  logic        in_reach;
+
+  assign target_step = $signed({1'b0, target}) - $signed({1'b0, target_seen});
+  assign reach_need  = 21'(target_step) * $signed({11'd0, gain});
+  assign reach_up    = 21'sd48 * (21'(REACH_HIGH) - $signed({15'd0, fine[13:8]}));
+  assign reach_down  = 21'sd48 * (21'(REACH_LOW) - $signed({15'd0, fine[13:8]}));
+  assign in_reach    = reach_need <= reach_up && reach_need >= reach_down;
 
   // BAND TRIAL
   // A trial keeps its bit when the count is at or below target.
@@ -232,6 +286,41 @@ module pcl_sequencer (
     wait_left  <= 6'(cycles + PIPE - 1);
   endtask
 
+  task automatic disarm();
+    armed     <= 1'b0;
+    hold_left <= '0;
+    away      <= 1'b0;
+  endtask
+
+  task automatic restart();
+    state       <= RESET;
+    band        <= '0;
+    fine        <= FINE_MID;
+    lock        <= 1'b0;
+    cal_fail    <= 1'b0;
+    window_run  <= 1'b0;
+    wait_left   <= 6'(RESET_CYCLES - 1);
+    calibrating <= 1'b1;
+    cal_cycles  <= '0;
+  endtask
+
+  task automatic relock_to(input logic [4:0] to_band, input logic [13:0] to_fine, input logic [9:0] to_gain);
+    state         <= RELOCK;
+    band          <= to_band;
+    fine          <= to_fine;
+    gain_measured <= to_gain;
+    lock          <= 1'b0;
+    cal_fail      <= 1'b0;
+    armed         <= 1'b1;
+    hold_left     <= '0;
+    away          <= 1'b0;
+    kept_band     <= to_band;
+    kept_fine     <= to_fine;
+    fine_prev     <= to_fine;
+    calibrating   <= 1'b0;
+    pause(LOOP_SETTLE);
+  endtask
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state          <= IDLE;
@@ -244,7 +333,14 @@ module pcl_sequencer (
       wait_left      <= '0;
       trial_bit      <= '0;
       count_low      <= '0;
-      run_count      <= '0;
+      armed          <= 1'b0;
+      hold_left      <= '0;
+      away           <= 1'b0;
+      kept_band      <= '0;
+      kept_fine      <= '0;
+      fine_prev      <= '0;
+      calibrating    <= 1'b0;
+      cal_cycles     <= '0;
       for (int i = 0; i < 3; i++) history[i] <= '0;
       history_count  <= '0;
       window_run     <= 1'b0;
@@ -268,39 +364,40 @@ module pcl_sequencer (
       target_seen   <= target;
       if (window_run) window_left <= window_left - 4'd1;
       if (wait_left != 0) wait_left <= wait_left - 6'd1;
+      if (calibrating && cal_cycles != 11'(CAL_TIMEOUT)) cal_cycles <= cal_cycles + 11'd1;
 
       // Commands
       if (!enable) begin
-        state      <= IDLE;
-        window_run <= 1'b0;
-        lock       <= 1'b0;
+        state       <= IDLE;
+        window_run  <= 1'b0;
+        lock        <= 1'b0;
+        calibrating <= 1'b0;
+        disarm();
       end else if (start || (go && !point_valid)) begin
-        state      <= RESET;
-        band       <= '0;
-        fine       <= FINE_MID;
-        lock       <= 1'b0;
-        lol        <= 1'b0;
-        cal_fail   <= 1'b0;
-        window_run <= 1'b0;
-        wait_left  <= 6'(RESET_CYCLES - 1);
+        restart();
+        lol <= 1'b0;
+        disarm();
       end else if (go) begin
-        state         <= RELOCK;
-        band          <= point_band;
-        fine          <= point_fine;
-        gain_measured <= point_gain;
-        lock          <= 1'b0;
-        lol           <= 1'b0;
-        cal_fail      <= 1'b0;
-        pause(LOOP_SETTLE);
+        relock_to(point_band, point_fine, point_gain);
+        lol <= 1'b0;
       end else if (preset) begin
-        state     <= FINE_SHORT;
-        band      <= preset_band;
-        fine      <= preset_fine;
-        lock      <= 1'b0;
-        lol       <= 1'b0;
-        cal_fail  <= 1'b0;
+        state       <= FINE_SHORT;
+        band        <= preset_band;
+        fine        <= preset_fine;
+        lock        <= 1'b0;
+        lol         <= 1'b0;
+        cal_fail    <= 1'b0;
+        calibrating <= 1'b0;
+        disarm();
         clear_groups();
         pause(0);
+      end else if (calibrating && cal_cycles == 11'(CAL_TIMEOUT)) begin
+        state       <= FAIL;
+        cal_fail    <= 1'b1;
+        lock        <= 1'b0;
+        window_run  <= 1'b0;
+        calibrating <= 1'b0;
+        disarm();
       end else begin
 
         // Window record for the testbench
@@ -349,7 +446,12 @@ module pcl_sequencer (
             end
 
           GAIN_HIGH:
-            if (window_end) begin
+            if (window_end && span_count < 11'(SPAN_MIN)) begin
+              state       <= FAIL;
+              cal_fail    <= 1'b1;
+              window_run  <= 1'b0;
+              calibrating <= 1'b0;
+            end else if (window_end) begin
               state      <= GAIN_CALC;
               window_run <= 1'b0;
               fine       <= FINE_MID;  // DAC heads for mid-scale during the division
@@ -378,10 +480,11 @@ module pcl_sequencer (
             if (window_end) begin
               if (push_up || push_down) begin
                 if ((push_up && band == 5'd31) || (push_down && band == 5'd0)) begin
-                  state      <= FAIL;
-                  cal_fail   <= 1'b1;
-                  window_run <= 1'b0;
-                  fine       <= fine_next;
+                  state       <= FAIL;
+                  cal_fail    <= 1'b1;
+                  window_run  <= 1'b0;
+                  calibrating <= 1'b0;
+                  fine        <= fine_next;
                 end else begin
                   band <= push_up ? band + 5'd1 : band - 5'd1;
                   fine <= FINE_MID;
@@ -423,49 +526,77 @@ module pcl_sequencer (
                 history_count <= '0;
                 open_window(1'b1);
               end
+            end else if (window_end && armed && hold_large && away && toward_kept) begin
+              // The supply is back after a lasting excursion: return to the codes from before it
+              // at once, and hold the window that the return may straddle.
+              band          <= kept_band;
+              fine          <= kept_fine;
+              fine_prev     <= kept_fine;
+              away          <= 1'b0;
+              hold_left     <= 5'(HOLD_WINDOWS);
+              history_count <= '0;
+              if (band != kept_band) pause(BAND_SETTLE);
+              else open_window(1'b1);
+            end else if (window_end && armed && hold_large && !away && hold_left == 0) begin
+              // An excursion starts. The window before may have carried part of it, so its step is undone.
+              kept_band <= band;
+              kept_fine <= fine_prev;
+              fine      <= fine_prev;
+              hold_left <= 5'(HOLD_WINDOWS);
+              open_window(1'b1);
+            end else if (window_end && armed && hold_large && hold_left > 5'd1) begin
+              hold_left <= hold_left - 5'd1;
+              open_window(1'b1);
+            end else if (window_end && armed && !hold_large && hold_left != 0) begin
+              // The window that ends an excursion is not integrated either.
+              hold_left <= '0;
+              open_window(1'b1);
             end else if (window_end) begin
-              // In lock a code at its rail holds there while the window's error is within the
-              // loss-of-lock bound, so a target at a band's edge cannot step the band just after lock.
-              if ((push_up || push_down) && !(state == LOCKED && !error_large)) begin
+              if (armed && hold_large && hold_left == 5'd1) begin
+                // The error outlasted the hold: integrate it, and flag loss of lock.
+                hold_left     <= '0;
+                away          <= 1'b1;
+                lol           <= 1'b1;
+                lock          <= 1'b0;
+                state         <= FINE_LONG;
+                history_count <= '0;
+              end
+              // In lock a code at its rail holds there while the window is within the hold
+              // threshold, so a target at a band's edge cannot step the band just after lock.
+              if ((push_up || push_down) && !(state == LOCKED && !hold_large)) begin
                 if ((push_up && band == 5'd31) || (push_down && band == 5'd0)) begin
                   // No band left: flag loss of lock and hold the rail
-                  lol   <= 1'b1;
-                  lock  <= 1'b0;
-                  state <= FINE_LONG;
-                  fine  <= fine_next;
+                  lol           <= 1'b1;
+                  lock          <= 1'b0;
+                  state         <= FINE_LONG;
+                  fine          <= fine_next;
+                  fine_prev     <= fine;
                   history_count <= '0;
                   open_window(1'b1);
                 end else begin
                   band          <= push_up ? band + 5'd1 : band - 5'd1;
                   fine          <= FINE_MID;
+                  fine_prev     <= FINE_MID;
                   history_count <= '0;
                   pause(LOOP_SETTLE);
                 end
               end else begin
-                fine <= fine_next;
+                fine       <= fine_next;
+                fine_prev  <= fine;
                 open_window(1'b1);
                 history[0] <= error;
                 history[1] <= history[0];
                 history[2] <= history[1];
                 if (history_count != 2'd3) history_count <= history_count + 2'd1;
-                if (state == FINE_LONG) begin
-                  run_count <= '0;
-                  if (span_small) begin
-                    state <= LOCKED;
-                    lock  <= 1'b1;
+                if (state == FINE_LONG && span_small) begin
+                  state       <= LOCKED;
+                  lock        <= 1'b1;
+                  calibrating <= 1'b0;
+                  if (!armed) begin
+                    armed     <= 1'b1;
+                    kept_band <= band;
+                    kept_fine <= fine;
                   end
-                end else if (error_large) begin
-                  if (run_count == 3'(LOL_COUNT - 1)) begin
-                    lol           <= 1'b1;
-                    lock          <= 1'b0;
-                    state         <= FINE_LONG;
-                    history_count <= '0;
-                    run_count     <= '0;
-                  end else begin
-                    run_count <= run_count + 3'd1;
-                  end
-                end else begin
-                  run_count <= '0;
                 end
               end
             end else if (wait_left == 0 && !window_run) begin
@@ -475,12 +606,38 @@ module pcl_sequencer (
           default: state <= IDLE;
         endcase
 
+        // A new target that the present band reaches keeps the codes, with the hold off until lock
+        // is earned again, so a small step of N is a plain step. Beyond that reach the loop relocks
+        // through a stored point of the new target, or calibrates again. During the band search
+        // and the gain step the codes say nothing of the new target, so calibration starts over.
         if (target_changed) begin
           history_count <= '0;
           clear_groups();
+          disarm();
+          case (state)
+            RESET, BAND_SEARCH, GAIN_LOW, GAIN_HIGH, GAIN_CALC: restart();
+            FINE_SHORT, FINE_LONG, LOCKED, RELOCK:
+              if (in_reach) begin
+                if (state == LOCKED) state <= FINE_LONG;
+                lock <= 1'b0;
+              end else if (match_valid) begin
+                relock_to(match_band, match_fine, match_gain);
+              end else begin
+                restart();
+              end
+            default: ;
+          endcase
+        end
+
+        // A deliberate supply move is followed on the short window, which the gear shift leaves
+        // again once the loop has settled.
+        if (track) begin
+          disarm();
+          history_count <= '0;
           if (state == FINE_LONG || state == LOCKED) begin
-            state <= FINE_LONG;
+            state <= FINE_SHORT;
             lock  <= 1'b0;
+            clear_groups();
           end
         end
       end
@@ -488,5 +645,6 @@ module pcl_sequencer (
 
   assign seq_state = state;
   assign busy      = !(state == IDLE || state == LOCKED || state == FAIL);
+  assign holding   = hold_left != 0;
 
 endmodule

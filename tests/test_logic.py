@@ -77,15 +77,34 @@ def test_window_check_catches_a_wrong_count(locked_loop, change):
     windows_of(loop, True)[-1].window_count += change
     tally.check_records()
     assert tally.misses["window_count"] == 1
-    assert set(tally.misses) <= {"window_count", "rail_rule"}
+    assert set(tally.misses) <= {"window_count", "fine_law", "rail_rule", "hold_rule"}
 
 
-@pytest.mark.parametrize("change", [1, -1])
-def test_rail_rule_catches_a_wrong_fine_step(locked_loop, change):
+@pytest.mark.parametrize("change", [2, -2, 40])
+def test_fine_law_catches_a_wrong_fine_step(locked_loop, change):
     tally, loop = locked_loop
     windows_of(loop, True)[-1].fine_word += change
     tally.check_records()
-    assert tally.misses == {"rail_rule": 1}
+    assert tally.misses == {"fine_law": 1}
+
+
+def test_fine_law_allows_one_lsb(locked_loop):
+    tally, loop = locked_loop
+    windows_of(loop, True)[-1].fine_word += 1
+    tally.check_records()
+    assert tally.failed == 0
+
+
+@pytest.mark.parametrize("scale", [-1, 2])
+def test_fine_law_catches_a_swapped_or_doubled_step(locked_loop, scale):
+    tally, loop = locked_loop
+    record = next(r for r in reversed(windows_of(loop, False))
+                  if r.state == loop.records[r.cycle - 1].state == model.FINE_SHORT
+                  and abs(r.fine_word - loop.records[r.cycle - 1].fine_word) >= 8)
+    before = loop.records[record.cycle - 1]
+    record.fine_word = before.fine_word + scale * (record.fine_word - before.fine_word)
+    tally.check_records()
+    assert tally.misses.get("fine_law", 0) >= 1
 
 
 def test_search_rule_catches_a_wrong_trial(locked_loop):
@@ -121,10 +140,10 @@ def test_fail_code_check(locked_loop, band, fine, ok):
     record = loop.records[-1]
     record.cal_fail, record.state, record.band, record.fine = 1, model.FAIL, band, fine
     tally.check_records()
-    assert (tally.misses.get("cal_fail_rail", 0) == 0) == ok
+    assert (tally.misses.get("cal_fail_cause", 0) == 0) == ok
 
 
-def test_lol_rule_needs_four_large_windows(fit):
+def test_lol_rule_waits_for_the_hold(fit):
     tally = logic.Tally(echo=False)
     loop = tally.loop(fit, 9.0, "lol")
     last = logic.droop_after_lock(tally, loop, 256, logic.LOL_SLOWDOWN / fit.supply_sensitivity(4e9), 800)
@@ -134,20 +153,20 @@ def test_lol_rule_needs_four_large_windows(fit):
     assert tally.failed == 0
 
     # One window early
-    loop.records[rose - 16].lol = 1
+    for record in loop.records[rose - 16:rose]:
+        record.lol = 1
     early = logic.Tally(echo=False)
     early.loops = [loop]
     early.check_records()
-    assert early.misses == {"lol_rule": 1}
+    assert early.misses["lol_rule"] >= 1
 
     # Never raised
-    loop.records[rose - 16].lol = 0
-    for record in loop.records[rose:]:
+    for record in loop.records[rose - 16:]:
         record.lol = 0
     missed = logic.Tally(echo=False)
     missed.loops = [loop]
     missed.check_records()
-    assert missed.misses == {"lol_rule": 1}
+    assert missed.misses["lol_rule"] >= 1
 
 
 # TABLE LOOK-UPS
@@ -256,10 +275,11 @@ def test_cosim_refuses_preset(library, tmp_path, preset):
     assert "pcl_cosim:" in result.stdout + result.stderr
 
 
-@pytest.mark.parametrize("slow_cycles, band_step, missed", [(1, 0, False), (1, 1, True), (10, 1, False), (10, 0, True)])
-def test_rail_rule_in_lock_holds_small_errors_and_steps_large_ones(locked_loop, slow_cycles, band_step, missed):
-    # A long window in lock with the code at its top rail and the ring slow: within the loss-of-lock
-    # bound (8 cycles) the code holds at the rail, beyond it the band steps up.
+@pytest.mark.parametrize("slow_cycles, band_step, missed", [(1, 0, False), (1, 1, True), (10, 1, True)])
+def test_rail_rule_in_lock_holds_small_errors(locked_loop, slow_cycles, band_step, missed):
+    # A long window in lock with the code at its top rail and the ring slow: within the hold
+    # threshold (N16 / 64 cycles) the code holds at the rail, and beyond it the window is held,
+    # so the band steps in neither case.
     tally, loop = locked_loop
     record = windows_of(loop, True)[-1]
     before = loop.records[record.cycle - 1]
@@ -269,4 +289,4 @@ def test_rail_rule_in_lock_holds_small_errors_and_steps_large_ones(locked_loop, 
     record.band = before.band + band_step
     record.fine_word = 32 << 8 if band_step else 16383
     tally.check_records()
-    assert ("rail_rule" in tally.misses) == missed
+    assert bool({"rail_rule", "hold_rule"} & set(tally.misses)) == missed

@@ -27,11 +27,12 @@ def constant_fit(rate):
 def test_constant_frequency_counts_exactly(n16):
     rate = n16 / 16
     loop = model.Loop(constant_fit(rate), 517.3)
-    loop.write(model.GAIN, 1)
-    loop.start(n16)
+    loop.write(model.TARGET, n16)
+    loop.preset(0, 32, gain=1)
     loop.run(500)
     windows = [record for record in loop.records if record.window_done and record.cycle > 40]
     assert len(windows) >= 20
+    assert {record.window_long for record in windows} == {0, 1}
     for record in windows:
         assert record.window_count == loop.true_count(record) % 1024
         length = 16 if record.window_long else 4
@@ -44,11 +45,21 @@ def test_constant_frequency_counts_exactly(n16):
 def test_late_div_clock_breaks_the_counts():
     fit = replace(constant_fit(247 / 16), div_delay_s=3 / (247 / 16 * model.F_REF))
     loop = model.Loop(fit, 80.6)
-    loop.write(model.GAIN, 1)
-    loop.start(247)
+    loop.write(model.TARGET, 247)
+    loop.preset(0, 32, gain=1)
     loop.run(300)
     windows = [record for record in loop.records if record.window_done and record.cycle > 40]
     assert any(record.window_count != loop.true_count(record) % 1024 for record in windows)
+
+
+@pytest.mark.parametrize("shortening_ps", [(0, 1e-8), (0, -6, -12, -18, -24, -30, -36)])
+def test_fine_curve_that_does_not_rise_ends_in_cal_fail(shortening_ps):
+    codes = [0, 63] if len(shortening_ps) == 2 else [0, 10, 21, 32, 42, 53, 63]
+    fit = replace(model.typical_fit(), fine_codes=codes, fine_shortening_s=[s * 1e-12 for s in shortening_ps])
+    start, loop = model.cold_start(fit, 200, 33.3)
+    assert math.isinf(start.lock_ns)
+    assert loop.last.cal_fail and loop.last.state == model.FAIL
+    assert loop.last.cycle < 200
 
 
 def test_cold_start_locks_on_the_development_fit():
@@ -423,7 +434,8 @@ def test_model_bench_reports_a_falling_fine_curve(tmp_path, monkeypatch, capsys)
     assert bench.main() == 0
     out = capsys.readouterr().out
     assert figures(out)["cold_start_ns"] == pytest.approx(RUN_NS)
-    assert "4 of 4 cold starts did not lock" in out
+    assert "1 of 1 cold starts did not lock" in out
+    assert "1 of them with cal_fail" in out
     assert "relock_ns" not in figures(out)
 
 

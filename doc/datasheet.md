@@ -25,7 +25,7 @@ Every register is 16 bits wide in the `ref_clk` domain. N is written in 5.4 fixe
 
 | Address | Name | Access | Fields |
 |---|---|---|---|
-| 0 | `CTRL` | read, write | [0] enable, [1] start, [2] store, [3] go, [5:4] point, [6] hold_short, [7] preset; start, store, go and preset are commands and read as 0 |
+| 0 | `CTRL` | read, write | [0] enable, [1] start, [2] store, [3] go, [5:4] point, [6] hold_short, [7] preset, [8] track; start, store, go, preset and track are commands and read as 0 |
 | 1 | `TARGET` | read, write | [8:0] N16; a value outside 128 to 256 is refused, keeps the old target and sets bad target |
 | 2 | `GAIN` | read, write | [9:0] override of the measured gain word, 0 for the measured one |
 | 3 | `STATUS` | read | [0] lock, [1] loss of lock (sticky), [2] cal_fail, [3] bad target, [4] busy, [8:5] state, [15:9] count of illegal prescaler states |
@@ -42,14 +42,33 @@ After reset the controller is idle with band 0 and fine code 32. Writing `TARGET
 |---|---|---|
 | reset | | band 0, fine 32, wait for the DAC |
 | band search | 4, then 16 for the last two bits | five trials, MSB first, fine at 32; a trial keeps its bit when the count is at or below target |
-| gain | 16 | count at fine 0 and 63, which sets the integrator gain for this band |
+| gain | 16 | count at fine 0 and 63, which sets the integrator gain for this band; a span under 4 counts (a fine control that does not raise the frequency) ends in fail |
 | fine, short | 4 | fine moves by the gain times the error; at a fine rail with the error pushing outward the band steps by one |
 | fine, long | 16 | a quarter of the short gain |
-| locked | 16 | `lock` rises when the phase error over the last 64 reference cycles is within ±1 cycle; a code at its rail holds there while each window's error stays within 8 cycles, and a larger error steps the band; `lol` after 4 long windows with an error over 8 cycles, flagged only |
-| fail | | `cal_fail` at band 0 or 31 with fine pinned at its rail and the error pushing outward |
+| locked | 16 | `lock` rises when the phase error over the last 64 reference cycles is within ±1 cycle; supply excursions are held as below; a code at its rail holds there while the window's error is within the hold threshold |
+| fail | | `cal_fail` at band 0 or 31 with fine pinned at its rail and the error pushing outward, on a gain span under its minimum, or when a calibration has not locked 768 reference cycles (3.1 us) after its start |
 | relock | 16 | loads N, band, fine and gain of a stored point, then the long loop; an empty point runs the full calibration |
 
 Writing `CTRL` with store saves the present N, band, fine word and gain in the selected point. Writing it with enable, go and a point relocks to that point. With hold_short set, the loop stays on the short window, which the transistor benches use to measure a step. The integrator carries 8 fractional bits below the 6-bit code, so the code dithers between neighbours when locked.
+
+### Lock and supply excursions
+
+`lock` means that the ring's mean frequency is on target: it rises when the phase error over the last 64 reference cycles is within ±1 cycle, and it is held through a supply excursion shorter than the hold. While locked, and from a relock to a stored point onwards, a long window whose count is off by more than 1/64 of its target (2 cycles at N = 8, 4 at N = 16) is an excursion. Its window is not integrated, the step of the window before it is undone, and the codes from before the excursion are kept for up to 20 long windows (1.28 us). The first window back within the threshold ends the hold and is not integrated either. An error that outlasts the hold drops `lock`, raises `lol` and is integrated, so a lasting change of supply is tracked. When the supply then comes back, the first window off by more than the threshold in the other direction returns the codes to those from before the excursion at once. `lol` is sticky until the next start or go.
+
+A deliberate supply move by the tile's power manager looks like a lasting excursion. Writing `CTRL` with enable and track ends any hold, drops `lock` and lets the loop follow the supply on the short window; `lock` rises again once the loop has settled. Track can be written before the move or during it.
+
+| Supply excursion of ±35 mV, 100 ps edge, N = 8 and 16, locked or 20 ns after go | Bound | Source |
+|---|---|---|
+| highest cycle mean above target after an excursion of 50 ns, 200 ns or 1 us ends | <= 0.5% | model, `model` (`excursion_overshoot`) |
+| from the end of such an excursion until the ring stays within ±0.5% of target | <= 300 ns | model, `model` (`excursion_recovery`) |
+| `lol` after such an excursion | low | model, `model` and `logic` |
+| time above +0.5% of target after an excursion of 5 us ends | <= 200 ns | model, `model` (`excursion_fast_time`) |
+
+### Changing N
+
+A `TARGET` write while the loop runs is handled by its reach. When the present band's fine range reaches the new target (estimated from the gain word's slope), the codes are kept and the loop moves to the long window with the excursion hold off until lock is earned again, so a small step of N is a plain step of the loop. Beyond that reach the loop relocks through a stored point of the new N when one is valid, and otherwise calibrates again. A write during the band search or the gain step restarts the calibration. Each case locks within the cold-start bound (logic bench, `target_change`). A new calibration's band search runs the ring up to about 47% above its target, so the tile must not use `clk_out` while `busy` is high.
+
+### Counting
 
 The window count is the phase difference P(k) - P(k-M), where P is the prescaler state sampled on the reference edge plus 8 times the div-domain counter that last changed at least two ring cycles before the sample. The counters cross into the `ref_clk` domain as binary words, which is safe by that rule alone; its margin is given under Timing.
 
@@ -194,5 +213,5 @@ Every binding row of the specification is met at every corner in the runs named 
 - The crossings of the specification's ranges (`make crossings`) have not been rerun on the re-sized ring; their last run, on the earlier ring, met every bound row.
 - After a cold ring start the offset divider is back within 0.5 mV in 19.2 ns (tt), 37.9 ns (ss) and 1.4 ns (ff) on the earlier ring, against the plan's 20 ns (schematic, `python3 benches/offset.py`, outside CI, not rerun on the re-sized ring).
 - The fault that removes the flow's fast-corner hold repair is not caught: hold at the fast corner stayed at +8.5 ps without that repair on the earlier logic.
-- The gain step clamps a fine span that is not positive to its largest gain instead of setting `cal_fail`, so a reversed fine control hunts without a flag; the loop integrates a supply excursion's error while locked, so the ring runs above target after the excursion ends (design review, findings 29 and 30). Both stay open, with the supply-immune fallback mode, the clock gate and the new register map, and their rows stand on the pending list.
+- The supply-immune fallback mode, the clock gate on `clk_out` and the new register map are not built; their rows stand on the pending list. Until the gate exists, `clk_out` runs through every calibration.
 - Nothing is drawn: every analog figure is from the schematic with estimated wire loads, checked again with every wire load doubled.
