@@ -723,15 +723,22 @@ def excursion(fit, n16, volts, length_s, *, relock=False, offset_s=0.0, start_ph
     loop.excursion(start, length_s, volts)
     end = start + length_s
     loop.run(int(math.ceil((end - loop.last.time_s) / REF_PERIOD)) + 1 + EXCURSION_WATCH)
-    target_hz = n16 / 16 * F_REF
     after = [record.mean_hz for record in loop.records if record.time_s - REF_PERIOD >= end]
-    ratios = np.array(after) / target_hz - 1
+    overshoot, recovery, above = after_excursion(after, n16 / 16 * F_REF)
     watched = loop.records[first:]
-    found = Excursion(n16, volts, length_s, relock, offset_s, float(100 * ratios.max()),
-                      settle_time(after, target_hz, EXCURSION_TOLERANCE),
-                      float(np.count_nonzero(ratios > EXCURSION_TOLERANCE) * REF_PERIOD),
+    found = Excursion(n16, volts, length_s, relock, offset_s, overshoot, recovery, above,
                       max(record.lol for record in watched), sum(1 for record in watched if not record.lock))
     return found, loop, first
+
+
+def after_excursion(frequencies, target_hz, tolerance=EXCURSION_TOLERANCE):
+    """(overshoot %, recovery s, time above +tolerance s) of the reference cycles' mean frequencies
+    after an excursion ends, the first cycle starting at its end."""
+    ratios = np.asarray(frequencies, float) / target_hz - 1
+    if ratios.ndim != 1 or ratios.size == 0 or not np.all(np.isfinite(ratios)):
+        raise ValueError("no finite cycle frequencies after the excursion")
+    return (float(100 * ratios.max()), settle_time(list(frequencies), target_hz, tolerance),
+            float(np.count_nonzero(ratios > tolerance) * REF_PERIOD))
 
 
 def excursions(fit, start_phase=0.0, lengths=EXCURSION_LENGTHS_S + (LASTING_S,), offsets=EXCURSION_OFFSETS_S):

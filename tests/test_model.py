@@ -462,3 +462,45 @@ def test_ring_fit_leaves_the_local_minimum_of_its_typical_start():
     points = [(int(band), int(code), float(ghz) * 1e9) for band, code, ghz in rows]
     assert len(points) == 19
     assert model.fit_ring(points)[3] < 0.005
+
+
+# SUPPLY EXCURSIONS
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_after_excursion_figures(order):
+    target = 3e9
+    ratios = [1.012, 1.007, 1.003, 0.996, 1.001, 1.0][::order]
+    overshoot, recovery, above = model.after_excursion([target * r for r in ratios], target)
+    assert overshoot == pytest.approx(1.2)
+    assert above == pytest.approx(2 * model.REF_PERIOD)
+    assert recovery == (pytest.approx(2 * model.REF_PERIOD) if order == 1 else math.inf)
+
+
+def test_after_excursion_fast_then_slow_recovers_late():
+    target = 2e9
+    overshoot, recovery, above = model.after_excursion([target * r for r in (0.99, 1.0, 1.0, 1.006, 1.0)], target)
+    assert overshoot == pytest.approx(0.6)
+    assert recovery == pytest.approx(4 * model.REF_PERIOD)
+    assert above == pytest.approx(model.REF_PERIOD)
+
+
+@pytest.mark.parametrize("bad", [[], [float("nan"), 1e9], [[1e9, 1e9]]])
+def test_after_excursion_refuses_garbled_input(bad):
+    with pytest.raises(ValueError):
+        model.after_excursion(bad, 1e9)
+
+
+@pytest.mark.parametrize("volts", [-0.035, 0.035])
+def test_short_excursion_leaves_no_correction(volts):
+    case, loop, first = model.excursion(model.typical_fit(), 128, volts, 200e-9, offset_s=16e-9)
+    assert case.overshoot_pct < 0.5 and case.recovery_s < 300e-9 and not case.lol
+    assert all(record.lock for record in loop.records[first:])
+
+
+def test_lasting_droop_is_tracked_then_returned():
+    case, loop, first = model.excursion(model.typical_fit(), 256, -0.035, 5e-6)
+    assert case.lol and case.above_s <= 200e-9
+    held = [record for record in loop.records[first:] if record.window_done and record.window_long]
+    dropped = next(i for i, record in enumerate(held) if not record.lock)
+    assert dropped == 20  # the 21st long window of the excursion ends the hold
+    assert loop.last.lock
