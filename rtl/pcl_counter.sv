@@ -25,9 +25,8 @@ module pcl_counter (
     if (!div_rst_n) count_a <= '0;
     else            count_a <= count_a + 7'd1;
 
-  always_ff @(negedge div_clk or negedge div_rst_n)
-    if (!div_rst_n) count_b <= '0;
-    else            count_b <= count_a;
+  always_ff @(negedge div_clk)
+    count_b <= count_a;
 
   // REF DOMAIN CAPTURE
   // The first stage samples the div domain asynchronously and may go metastable. The second
@@ -36,20 +35,13 @@ module pcl_counter (
   logic [6:0] a_sample, b_sample, a_held, b_held;
   logic [3:0] state_held;
 
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n) begin
-      a_sample   <= '0;
-      b_sample   <= '0;
-      a_held     <= '0;
-      b_held     <= '0;
-      state_held <= '0;
-    end else begin
-      a_sample   <= count_a;
-      b_sample   <= count_b;
-      a_held     <= a_sample;
-      b_held     <= b_sample;
-      state_held <= state;
-    end
+  always_ff @(posedge ref_clk) begin
+    a_sample   <= count_a;
+    b_sample   <= count_b;
+    a_held     <= a_sample;
+    b_held     <= b_sample;
+    state_held <= state;
+  end
 
   // STATE DECODE
   // An illegal code decodes to the legal code with the same J3 and the same number of ones,
@@ -78,13 +70,13 @@ module pcl_counter (
       default:                phase_next = {a_held, step} - 10'd8;
     endcase
 
+  // The capture and phase registers take no reset. They run on through it, so they hold live
+  // values long before the sequencer opens its first window.
+  always_ff @(posedge ref_clk)
+    phase <= phase_next;
+
   always_ff @(posedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n) begin
-      phase         <= '0;
-      illegal_count <= '0;
-    end else begin
-      phase <= phase_next;
-      if (!legal && illegal_count != 7'h7f) illegal_count <= illegal_count + 7'd1;
-    end
+    if (!ref_rst_n) illegal_count <= '0;
+    else if (!legal && illegal_count != 7'h7f) illegal_count <= illegal_count + 7'd1;
 
 endmodule

@@ -20,35 +20,41 @@ module pcl_divider #(
 
   assign trial = {1'b0, remainder, quotient[WIDTH-1]} - {2'b0, divisor_held};
 
+  // CONTROL
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      remainder    <= '0;
-      divisor_held <= '0;
-      quotient     <= '0;
-      bits_left    <= '0;
-      running      <= 1'b0;
-      done         <= 1'b0;
+      bits_left <= '0;
+      running   <= 1'b0;
+      done      <= 1'b0;
     end else begin
       done <= 1'b0;
       if (start) begin
-        remainder    <= '0;
-        divisor_held <= divisor;
-        quotient     <= dividend;
-        bits_left    <= ($clog2(WIDTH+1))'(WIDTH);
-        running      <= 1'b1;
+        bits_left <= ($clog2(WIDTH+1))'(WIDTH);
+        running   <= 1'b1;
       end else if (running) begin
-        if (trial[DIVISOR_WIDTH+1]) begin
-          remainder <= {remainder[DIVISOR_WIDTH-2:0], quotient[WIDTH-1]};
-          quotient  <= {quotient[WIDTH-2:0], 1'b0};
-        end else begin
-          remainder <= trial[DIVISOR_WIDTH-1:0];
-          quotient  <= {quotient[WIDTH-2:0], 1'b1};
-        end
         bits_left <= bits_left - 1'b1;
         if (bits_left == 1) begin
           running <= 1'b0;
           done    <= 1'b1;
         end
+      end
+    end
+
+  // DATAPATH
+  // A start loads every datapath register, and the quotient is read only after done, so
+  // none of them needs a reset.
+  always_ff @(posedge clk)
+    if (start) begin
+      remainder    <= '0;
+      divisor_held <= divisor;
+      quotient     <= dividend;
+    end else if (running) begin
+      if (trial[DIVISOR_WIDTH+1]) begin
+        remainder <= {remainder[DIVISOR_WIDTH-2:0], quotient[WIDTH-1]};
+        quotient  <= {quotient[WIDTH-2:0], 1'b0};
+      end else begin
+        remainder <= trial[DIVISOR_WIDTH-1:0];
+        quotient  <= {quotient[WIDTH-2:0], 1'b1};
       end
     end
 

@@ -38,6 +38,7 @@ module pcl_regs (
   logic [1:0]  point;
   logic        bad_target;
   logic        store;
+  logic [8:0]  point_n16;
 
   logic        table_valid [4];
   logic [8:0]  table_n16   [4];
@@ -64,13 +65,7 @@ module pcl_regs (
       gain_override <= '0;
       preset_band   <= '0;
       preset_fine   <= 14'd32 << 8;
-      for (int i = 0; i < 4; i++) begin
-        table_valid[i] <= 1'b0;
-        table_n16[i]   <= '0;
-        table_band[i]  <= '0;
-        table_fine[i]  <= '0;
-        table_gain[i]  <= '0;
-      end
+      for (int i = 0; i < 4; i++) table_valid[i] <= 1'b0;
     end else begin
       start  <= 1'b0;
       store  <= 1'b0;
@@ -101,21 +96,26 @@ module pcl_regs (
           default: ;
         endcase
 
-      if (store) begin
-        table_valid[point] <= 1'b1;
-        table_n16[point]   <= target;
-        table_band[point]  <= band;
-        table_fine[point]  <= fine;
-        table_gain[point]  <= gain;
-      end
+      if (store) table_valid[point] <= 1'b1;
 
       if (go && table_valid[point]) target <= table_n16[point];
     end
 
+  // POINT TABLE
+  // The stored fields have no reset, so every read of them is masked by the point's valid bit.
+  always_ff @(posedge clk)
+    if (store) begin
+      table_n16[point]  <= target;
+      table_band[point] <= band;
+      table_fine[point] <= fine;
+      table_gain[point] <= gain;
+    end
+
   assign point_valid = table_valid[point];
-  assign point_band  = table_band[point];
-  assign point_fine  = table_fine[point];
-  assign point_gain  = table_gain[point];
+  assign point_n16   = point_valid ? table_n16[point] : '0;
+  assign point_band  = point_valid ? table_band[point] : '0;
+  assign point_fine  = point_valid ? table_fine[point] : '0;
+  assign point_gain  = point_valid ? table_gain[point] : '0;
 
   // READS
   always_comb
@@ -125,7 +125,7 @@ module pcl_regs (
       GAIN:       reg_rdata = {6'd0, gain_override};
       STATUS:     reg_rdata = {illegal_count, seq_state, busy, bad_target, cal_fail, lol, lock};
       CODES:      reg_rdata = {2'd0, fine[13:8], 3'd0, band};
-      POINT_N:    reg_rdata = {point_valid, 6'd0, table_n16[point]};
+      POINT_N:    reg_rdata = {point_valid, 6'd0, point_n16};
       POINT_FINE: reg_rdata = {2'd0, point_fine};
       POINT_BAND: reg_rdata = {1'b0, point_band, point_gain};
       default:    reg_rdata = '0;

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import reset  # noqa: E402
 
 UNRESET_FLOP = ROOT / "tests" / "cases" / "reset_unreset_flop.patch"
+UNMASKED_POINT = ROOT / "tests" / "cases" / "reset_unmasked_point.patch"
 
 
 def rtl_copy(folder):
@@ -30,6 +31,20 @@ def test_unreset_flop_is_counted(tmp_path):
     assert all("at address 3" in line for line in notes if line.startswith("unknown read"))
     assert sorted(int(line.split("[")[1].split("]")[0]) for line in notes if line.startswith("unknown read")) \
         == list(range(9, 16))
+
+
+def test_unmasked_point_read_is_counted(tmp_path):
+    if shutil.which("git") is None:
+        pytest.fail("git is not installed")
+    rtl_copy(tmp_path)
+    applied = subprocess.run(["git", "apply", str(UNMASKED_POINT)], cwd=tmp_path, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    figures, notes = reset.run_reset(tmp_path / "rtl", tmp_path / "run")
+    assert figures["unknown_outputs"] == 9 + 14 + 15, notes
+    unknown = {(int(line.split("address ")[1]), int(line.split("[")[1].split("]")[0]))
+               for line in notes if line.startswith("unknown read")}
+    assert unknown == {(5, bit) for bit in range(9)} | {(6, bit) for bit in range(14)} \
+        | {(7, bit) for bit in range(15)}
 
 
 def test_missing_source_fails(tmp_path):
