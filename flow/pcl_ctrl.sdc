@@ -20,8 +20,11 @@ set_input_delay -clock ref_clk -min 51.5 [get_ports {state[*]}]
 set_input_delay -clock ref_clk -max 125.6 [get_ports {state[*]}]
 
 # REGISTER BUS AND STATUS
+# The bus is driven by flops of the tile's register block on ref_clk, so it changes no earlier than the
+# kit's DFFHQNx1 clock-to-output at the fast corner, 32.2 ps at the smallest slew and load of its
+# table in the SEQ RVT FF library.
 set ref_ports [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
-set_input_delay -clock ref_clk -min 0 $ref_ports
+set_input_delay -clock ref_clk -min 32 $ref_ports
 set_input_delay -clock ref_clk -max 1000 $ref_ports
 set_output_delay -clock ref_clk -min 0 [all_outputs]
 set_output_delay -clock ref_clk -max 1000 [all_outputs]
