@@ -305,13 +305,13 @@ The loop that first ended with SIGNOFF PASS was read whole: cells, SPICE levels,
      - margin overstated
      - Take the ring's top from the tuning run and the sampler delay from the fit, and subtract the library setup.
      - ``flow``
-     - open in part: the ring's tops (4.375 and 8.615 GHz) and the loaded sampler delays (125.6 and 51.5 ps) are taken from this tree's runs but still typed; the setup time and the prescaler-to-port path are not subtracted; margin 146.6 ps slow and 93.0 ps fast (``make flow`` on this tree)
+     - open in part: the ring's tops (4.375 and 8.615 GHz) and the loaded sampler delays (125.6 and 51.5 ps) are taken from this tree's runs but still typed; the setup time and the prescaler-to-port path are not subtracted; margin 147.3 ps slow and 92.6 ps fast (``make flow`` on this tree)
    * - 39
      - Every flop is the kit's asynchronous-reset flop (564 tie cells) and a zero minimum input delay on the register bus buys 217 hold buffers.
      - CI time, area
      - Reset only the control state; a real minimum delay on the bus.
      - ``flow``
-     - open
+     - open in part: the point table, the counters' capture and phase registers and the dividers' datapath have no reset, and the bus has a 32 ps minimum input delay, so 283 of 555 flops reset, with 293 tie cells and 145 hold buffers, 5,336 cells and 647 um^2, in 685 CPU-seconds on 4 cores against 969 before (``make flow`` on this tree); the sequencer's datapath still resets
    * - 40
      - About half the logic bench's checks copy the RTL's arithmetic bit for bit, so they cannot disagree with it.
      - checks that cannot fail

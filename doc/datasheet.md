@@ -83,8 +83,8 @@ Specification rows at each corner. The corners are tt (0.70 V, 25 °C), ss (0.66
 | logic bench failures | 0 | DS0 | | | RTL around the typical model table, `logic` |
 | unknown outputs after reset | 0 | DS0 | | | RTL in Icarus, `reset` |
 | detailed router violations | 0 | 0 | | | OpenROAD flow, `flow`, seed 42 |
-| setup slack, slow and fast library corners (ns) | >= 0 | +0.022, +0.109 | | | OpenROAD flow, `flow`, seed 42 |
-| hold slack, slow and fast library corners (ns) | >= 0 | +0.048, +0.022 | | | OpenROAD flow, `flow`, seed 42 |
+| setup slack, slow and fast library corners (ns) | >= 0 | +0.027, +0.111 | | | OpenROAD flow, `flow`, seed 42 |
+| hold slack, slow and fast library corners (ns) | >= 0 | +0.041, +0.027 | | | OpenROAD flow, `flow`, seed 42 |
 
 The project's own rows:
 
@@ -96,7 +96,7 @@ The project's own rows:
 | prescaler recovery from the worst start state (ring cycles) | <= 5 | DS5 | 5 | 5 | schematic, `prescaler` |
 | window count misses at N = 10 11/16 | 0 | DS0 (4 windows), 0 | 0 (4 windows) | 0 (4 windows) | schematic with RTL, `counting` |
 | tuning points where frequency does not rise, wire loads as drawn and doubled | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, `tuning`, `tuning_wire2` |
-| phase-rule margin of the counter crossing (ps) | >= 0 | 93.0 (fast), 146.6 (slow) | | | OpenROAD flow, `flow`, seed 42 |
+| phase-rule margin of the counter crossing (ps) | >= 0 | 92.6 (fast), 147.3 (slow) | | | OpenROAD flow, `flow`, seed 42 |
 
 The fine-array gates swing from -0.178 to 0.465 V (`gate_a`) and 0.375 to 1.006 V (`gate_b`) at tt, band 31, code 63, and reach -0.184 and 1.049 V at ff (schematic, `tuning`). The peaks are measured at band 31, code 63 only, where `v_fine` sits near 0.69 V; at low codes, with `v_fine` near 0 V, a set b gate that peaks near 1.0 V would see about 1.0 V to its channel, 1.4 times the nominal supply, for part of each cycle. These are printed and not bound.
 
@@ -119,8 +119,8 @@ The fine-array gates swing from -0.178 to 0.465 V (`gate_a`) and 0.375 to 1.006 
 | long-window bandwidth | ss | 0.654 MHz | 35% under the limit |
 | DAC ripple | ff | 0.84 LSB | 0.16 LSB |
 | DAC time constant, bound at tt | tt | 8.1 ns | 1.9 ns |
-| hold slack, fast library corner | fast | +0.022 ns | 22 ps |
-| phase-rule margin | fast | 93.0 ps | 40% of two ring cycles |
+| hold slack, fast library corner | fast | +0.027 ns | 27 ps |
+| phase-rule margin | fast | 92.6 ps | 40% of two ring cycles |
 
 The tightest margins are the band overlap at ss, at the lowest bands where the bank is all on, and the highest frequency at ss. The estimated route on the ring nodes with a 10% lower-plate share on every capacitor (`make tuning-route`, ss) takes the top to 2.15 GHz and the overlap to 39.9%, so a drawn ring must keep its capacitors' lower plates well under that share.
 
@@ -159,15 +159,15 @@ The logic runs on two clocks, `ref_clk` (250 MHz) and `div_clk` (the ring divide
 
 | Figure (OpenROAD flow, seed 42, `make flow` on this tree) | Slow | Fast |
 |---|---|---|
-| setup slack | +0.0222 ns | +0.1090 ns |
-| hold slack | +0.0481 ns | +0.0224 ns |
-| `div_clk` insertion delay | 56.6 ps | 29.2 ps |
-| counters' clock-to-output, to the sampling flop | 128.5 ps | 58.5 ps |
+| setup slack | +0.0271 ns | +0.1114 ns |
+| hold slack | +0.0405 ns | +0.0267 ns |
+| `div_clk` insertion delay | 50.4 ps | 26.5 ps |
+| counters' clock-to-output, to the sampling flop | 133.8 ps | 61.6 ps |
 | sampler delay into the logic's first cell (model fit, ss and ff) | 125.6 ps | 51.5 ps |
 | two ring cycles at band 31, code 63 (ss, ff) | 457.2 ps | 232.2 ps |
-| phase-rule margin | 146.6 ps | 93.0 ps |
+| phase-rule margin | 147.3 ps | 92.6 ps |
 
-The phase rule pairs the slow library corner with the ss ring and the fast corner with the ff ring. The sampling flop's setup time and the prescaler-to-port path are not subtracted. The register bus has 1 ns for its input and output delays within the 4 ns reference cycle. The prescaler's worst start state reaches the count within 5 ring cycles at every corner (schematic, `prescaler`, CI run at 2bf4b7d).
+The phase rule pairs the slow library corner with the ss ring and the fast corner with the ff ring. The sampling flop's setup time and the prescaler-to-port path are not subtracted. The register bus has 1 ns for its input and output delays within the 4 ns reference cycle, and its inputs must not change earlier than 32 ps after the reference edge at `ref_clk` (a kit flop's clock-to-output at the fast corner). The prescaler's worst start state reaches the count within 5 ring cycles at every corner (schematic, `prescaler`, CI run at 2bf4b7d).
 
 ## Area
 
@@ -180,7 +180,7 @@ Area is an estimate and is not bound. From `python3 benches/area.py` (schematic 
 | offset divider | 1.5 pF, 56 kOhm | 752 | estimate |
 | prescaler, sampler, reference buffer, code cells | 206 transistors | 2 | estimate |
 | analog total | 483 transistors, 10,723 fins, 4.23 pF, 23.6 MOhm | 3,107 | estimate |
-| logic (`pcl_ctrl`) | 5,852 cells | 675 | OpenROAD flow, cell area (`make flow` on this tree) |
+| logic (`pcl_ctrl`) | 5,336 cells | 647 | OpenROAD flow, cell area (`make flow` on this tree) |
 
 Fins are counted at 4,374 nm^2 each (27 nm fin pitch and 54 nm gate pitch from the kit's design rules, times 3 for diffusion breaks and contacts), kit cells at their LEF size, capacitors at an assumed 2 fF/um^2 and resistors at an assumed 0.04 um^2/kOhm, since the kit has no resistor or capacitor device. Capacitors take 68% of the analog estimate and resistors 30%, so the estimate moves almost in proportion to those two assumptions. Wiring between blocks and guard rings are not included.
 

@@ -131,7 +131,9 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **The stock two-level tree gave `div_clk` 111 ps of insertion delay** at the slow corner. `div_clk` drives 16 registers, so the flow places one BUFx12f at their centre instead, and only `ref_clk` gets a tree. Without any buffer the slow clock edge added 23 ps to the clock-to-output and missed the crossing bound by 6 ps.
 - **`get_name [get_libs *]` stops this OpenROAD's timer** (STA-2204). The timing script loops over the libraries.
 - **Two tries to cut the detailed router's CPU failed**: one shared tie cell (`SKIP_REPAIR_TIE_FANOUT=1`) raised it from 634 to 794 CPU-seconds, and 30% utilisation gave 690. One site of cell padding cut it by about a sixth and is kept.
-- **Without its fast-corner hold repair the flow still meets hold at the fast corner** (+8.5 ps against +23.7 ps with both corners repaired), so that fault is not caught and stands on the pending list.
+- **Without its fast-corner hold repair the flow still meets hold at the fast corner** (+8.5 ps against +23.7 ps with both corners repaired), so that fault is not caught and stands on the pending list. On the logic with the reset change below it reads +25.8 ps against +26.7 ps (a copy of the tree with the patch, `benches/flow.py` on 4 cores).
+- **The flow took 969 CPU-seconds and 411 s on 4 cores** (`make flow` before the reset change, seed 42) for 5,852 cells and 675 um^2. All 554 flops were the kit's one asynchronous-reset flop (DFFASRHQNx1), each with a tie cell on the asynchronous input it does not use (563 tie cells), and the register bus had no minimum input delay, so hold repair added 221 buffers. The point table, the counters' capture and phase registers, `count_b` and the dividers' datapath now have no reset, and a point's stored fields are masked by its valid bit on read. The bus changes no earlier than a kit flop's clock-to-output at the fast corner (32 ps). The same run now gives 5,336 cells and 647 um^2, 283 reset flops of 555, 293 tie cells and 145 hold buffers, in 685 CPU-seconds and 278 s. Global placement fell from 254 to 30 CPU-seconds and detailed routing from 588 to 534. Most of the hold buffers left sit on the bus and the state bits, because the `ref_clk` tree's insertion at the fast corner (75 to 95 ps) is longer than either input's minimum delay. The sequencer's datapath (about 140 flops) still resets.
+- **Dropping the crossing's hold exception fails both hold rows** (`tests/faults/flow_crossing_hold.patch`): -62.0 ps at the slow corner and -34.1 ps at the fast one, both at the `a_sample` flops. STA then checks the asynchronous crossing for hold, and the 180 ps setup bound leaves hold repair no room. The few buffers it could add took the fast phase-rule margin from 92.6 to 86.9 ps (a copy of the tree with the patch, `benches/flow.py` on 4 cores, 931 CPU-seconds). Leaving `div_clk` without its buffer is not caught on this logic: setup slack at the slow corner falls from +27.1 to +7.0 ps, and the fast margin from 92.6 to 92.5 ps.
 
 ## Faults
 
