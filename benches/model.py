@@ -117,6 +117,10 @@ def main():
         return 0
     worst_error = max(locked, key=lambda start: abs(start.error_pct))
     print(f"frequency error: worst at N16 = {worst_error.n16}, {worst_error.error_pct:+.4f}%")
+    widest = max(locked, key=lambda start: start.spread_rms_s)
+    print(f"locked period spread from the code dither: worst at N16 = {widest.n16}, {widest.spread_rms_s * 1e12:.3f} ps "
+          f"rms, {widest.spread_pp_s * 1e12:.3f} ps peak to peak; supply sensitivity at 4 GHz "
+          f"{fit.supply_sensitivity(4e9) / 4e9 * 1e9:.3f} ps a mV, the period moving the other way to the supply")
 
     # RELOCK
     points = model.store_points(fit, phases[0])
@@ -161,6 +165,9 @@ def main():
     print(f"bw_short_mhz = {max(h for key, h in widths.items() if key[2] == 'short') / 1e6:.3f}")
     print(f"bw_long_mhz = {max(h for key, h in widths.items() if key[2] == 'long') / 1e6:.3f}")
     print(f"jitter_ps = {fit.period_jitter_s * 1e12:.4f}")
+    print(f"period_spread_rms_ps = {widest.spread_rms_s * 1e12:.4f}")
+    print(f"period_spread_pp_ps = {widest.spread_pp_s * 1e12:.4f}")
+    print(f"supply_ps_per_mv = {fit.supply_sensitivity(4e9) / 4e9 * 1e9:.4f}")
     print(f"excursion_overshoot_pct = {max(case.overshoot_pct for case in short):.4f}")
     # A recovery that never comes is printed at the watch's length, which fails the row, and its miss is listed.
     print(f"excursion_recovery_ns = {min(max(case.recovery_s for case in short), watch_s) * 1e9:.1f}")

@@ -610,6 +610,8 @@ class ColdStart:
     band: int
     fine_word: int
     gain: int
+    spread_rms_s: float = math.nan   # locked period spread over the same 1 us, cycle by cycle
+    spread_pp_s: float = math.nan
 
 
 def start_phases(count, seed):
@@ -630,8 +632,20 @@ def cold_start(fit, n16, start_phase, *, seed=0, limit=COLD_LIMIT):
     loop.run(ERROR_CYCLES)
     error = 100 * (loop.mean_hz(locked, locked + ERROR_CYCLES) / (n16 / 16 * F_REF) - 1)
     record = loop.records[locked]
+    rms, peak = period_spread([record.mean_hz for record in loop.records[locked + 1:locked + ERROR_CYCLES + 1]])
     return ColdStart(n16, start_phase, (locked - command) * REF_PERIOD * 1e9, error, record.band,
-                     record.fine_word, record.gain), loop
+                     record.fine_word, record.gain, rms, peak), loop
+
+
+def period_spread(frequencies):
+    """(rms, peak to peak) in seconds of the ring's mean period, one value a reference cycle.
+
+    The DAC's pole (about 8 ns) is twice the reference period, so the cycle means keep nearly all
+    of the code dither's effect on the period."""
+    periods = 1 / np.asarray(frequencies, float)
+    if periods.ndim != 1 or periods.size < 2 or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise ValueError("the period spread needs at least two finite positive frequencies")
+    return float(periods.std()), float(periods.max() - periods.min())
 
 
 def settle_time(frequencies, target_hz, tolerance=RELOCK_TOLERANCE):

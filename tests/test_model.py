@@ -52,14 +52,18 @@ def test_late_div_clock_breaks_the_counts():
     assert any(record.window_count != loop.true_count(record) % 1024 for record in windows)
 
 
-@pytest.mark.parametrize("shortening_ps", [(0, 1e-8), (0, -6, -12, -18, -24, -30, -36)])
-def test_fine_curve_that_does_not_rise_ends_in_cal_fail(shortening_ps):
+@pytest.mark.parametrize("shortening_ps, within", [((0, 1e-8), 200), ((0, -6, -12, -18, -24, -30, -36), 200),
+                                                    ((0, 40, 34, 27, 20, 13, 6), 800)],
+                         ids=["flat", "falling", "reversed_dac"])
+def test_fine_curve_that_does_not_rise_ends_in_cal_fail(shortening_ps, within):
+    # A flat or falling curve fails at the gain step; the reversed DAC's curve rises from code 0 to
+    # code 1 and falls after, so its ends span enough and the calibration's time-out ends it.
     codes = [0, 63] if len(shortening_ps) == 2 else [0, 10, 21, 32, 42, 53, 63]
     fit = replace(model.typical_fit(), fine_codes=codes, fine_shortening_s=[s * 1e-12 for s in shortening_ps])
     start, loop = model.cold_start(fit, 200, 33.3)
     assert math.isinf(start.lock_ns)
     assert loop.last.cal_fail and loop.last.state == model.FAIL
-    assert loop.last.cycle < 200
+    assert loop.last.cycle < within
 
 
 def test_cold_start_locks_on_the_development_fit():
@@ -504,3 +508,18 @@ def test_lasting_droop_is_tracked_then_returned():
     dropped = next(i for i, record in enumerate(held) if not record.lock)
     assert dropped == 20  # the 21st long window of the excursion ends the hold
     assert loop.last.lock
+
+
+# LOCKED PERIOD SPREAD
+
+def test_period_spread_of_a_known_toggle():
+    low, high = 1 / 250e-12, 1 / 251e-12
+    rms, peak = model.period_spread([low, high] * 10)
+    assert rms == pytest.approx(0.5e-12, rel=1e-6)
+    assert peak == pytest.approx(1e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("bad", [[4e9], [4e9, float("nan")], [4e9, -1e9], [[4e9, 4e9]]])
+def test_period_spread_refuses_garbled_input(bad):
+    with pytest.raises(ValueError):
+        model.period_spread(bad)
