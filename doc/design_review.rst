@@ -216,7 +216,7 @@ The plan for the model, the corners and the remaining benches was read against t
 Fourth review: the signed-off loop
 ----------------------------------
 
-The loop that first ended with SIGNOFF PASS was read whole: cells, SPICE levels, ring deck, model, jitter method, benches, RTL and datasheet. Cases were run through our own model on the committed typical table and on CI's fits at ss and ff, and settled ring reads on our ring deck. Findings 29 to 41 are left to the issues that build the supply-excursion hold, the checked model and the modes; their rows and parts stand on the pending list.
+The loop that first ended with SIGNOFF PASS was read whole: cells, SPICE levels, ring deck, model, jitter method, benches, RTL and datasheet. Cases were run through our own model on the committed typical table and on CI's fits at ss and ff, and settled ring reads on our ring deck. Findings 29 to 41 called for the supply-excursion hold, a model checked on reads it was not fitted to, and the modes; the last column gives where each stands, and what is not built has its row or part on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -249,27 +249,27 @@ The loop that first ended with SIGNOFF PASS was read whole: cells, SPICE levels,
    * - 29
      - The loop integrates a droop's count error while locked, so after the droop the ring runs 1.1 to 11% above target for 400 to 1000 ns.
      - breaks the tile's timing after droops
-     - A hold on windows far off target, with the fine word kept at the hold's start.
-     - own model rows ``excursion_overshoot``, ``excursion_recovery``, ``excursion_fast_time``
-     - open: not built (pending list)
+     - While locked and after a relock, a long window off by more than 1/64 of its target is held, the window before it undone, for up to 20 long windows; the first window back ends the hold unintegrated; an error that outlasts the hold is integrated and raises ``lol``; when the supply returns after a lasting excursion the codes from before it come back at once. A track command ends the hold for a deliberate supply move.
+     - own model rows ``excursion_overshoot``, ``excursion_recovery``, ``excursion_fast_time``; ``logic``: ``excursions``, ``track``
+     - closed on the model: ``excursion_overshoot`` 0.18, 0.19 and 0.29%, ``excursion_recovery`` 0 ns and ``excursion_fast_time`` 88, 112 and 92 ns at tt, ss and ff, ``lol`` low after every excursion up to 1 us (``model`` bench on the fits of CI's run at 68e978c); the CI run's own figures are in the README
    * - 30
      - A fine span that is not positive is clamped to the largest gain word, and the loop hunts with ``lock``, ``lol`` and ``cal_fail`` low.
      - silent failure
      - A span under a minimum sets ``cal_fail``; calibration gets a time-out.
-     - ``logic`` cases; the DAC fault against ``cold_start``
-     - open
+     - ``logic``: ``span_fail``, ``timeout``; ``tests/test_model.py``; the DAC fault against ``cold_start_tt``
+     - closed: a span under 4 counts ends the gain step in ``cal_fail``, and a calibration not locked 768 reference cycles after its start ends in ``fail``; the DAC tap-order fault's curve rises from code 0 to 1 and falls after, so its ends span enough and the time-out ends it; the fault now fails ``cold_start_tt`` (4000 ns, a run of the ``model`` bench at tt on a patched copy)
    * - 31
      - A TARGET write while busy or locked falls back to ``fine_long``, so a large step of N takes up to 8.6 us.
      - DVFS steps unbounded
-     - A write beyond the present band's reach restarts or relocks through a stored point, bounded by the cold-start limit.
+     - A write within the band's reach keeps the codes; beyond it the loop relocks through a stored point of that N or restarts, bounded by the cold-start limit.
      - ``logic`` case
-     - open
+     - closed: a write within the present band's reach keeps the codes with the hold off until lock, beyond it the loop relocks through a stored point of that N or calibrates again, and a write during the band search or gain step restarts; every case locks within 375 reference cycles of the write (``logic``: ``target_change``)
    * - 32
      - ``lock`` stays high far from target through a droop, while the datasheet defines lock by the one-cycle rule.
      - status misleads software
      - Lock-holding is defined with the hold of finding 29 and benched on its fall.
      - ``logic`` cases
-     - open
+     - closed: ``lock`` is held through an excursion shorter than the hold and falls at the 21st long window of one that outlasts it, with ``lol``; the record checks fail any fall or rise of ``lol`` that the rules do not give (``logic``: ``excursions``, record checks; datasheet, Lock and supply excursions)
    * - 33
      - The agreement row moves only 8 to 12% for a DAC pole twice as slow or for two or three extra reference cycles, and the transistor figure is one draw from a 13% spread over start phase.
      - ``model_agreement`` too weak
@@ -317,7 +317,7 @@ The loop that first ended with SIGNOFF PASS was read whole: cells, SPICE levels,
      - checks that cannot fail
      - Behavioural expectations for the fine step, the rail rule and loss of lock.
      - ``logic``
-     - open
+     - closed: the record checks hold every window to the documented law (the fine code moves against the error by gain x error / 1024 codes a short window and / 4096 a long one, within one LSB), the rail rule, the hold and loss of lock by their stated conditions; the tests alter single records and show each check fails (``tests/test_logic.py``)
    * - 41
      - The register map is awkward for a driver (an address that reads one thing and writes another, no way to load a point, a store taken while unlocked).
      - usability
@@ -330,3 +330,56 @@ The loop that first ended with SIGNOFF PASS was read whole: cells, SPICE levels,
      - The row takes the slower of the two 16-code steps into the code of largest resistance near mid-scale, and the model's pole is the resistance at the code it moves to times the fitted load. The DAC was re-sized for it: a 250 Ohm string, transmission gates on the paths of taps 16 to 47 and an 800 fF output capacitor.
      - ``dac``: ``dac_tau_ns``; ``tests/test_model.py``
      - closed: ``dac_tau_ns`` 8.1 ns at tt, the two steps into code 37 within 0.2 ns of each other (CI run at 2bf4b7d); the model's pole follows the code
+
+Fifth reading: the revised plan
+-------------------------------
+
+The plan revised after the fourth review was read with that review, and cases were worked on our model (typical table, RTL in Verilator), on a small model of the proposed hold, with DC runs of kit devices and with settled ring reads at lowered supplies. Findings 44, 47 and 48 belong to the fallback mode and the jitter method.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 24 18 11
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - 43
+     - A TARGET write that restarts calibration runs the tile's clock up to 47% above target (N16 = 128 to 129 visits band 24 at 2.96 GHz), and would turn the bandwidth and agreement steps into band searches.
+     - breaks the tile's timing; breaks two rows
+     - A write within the band's reach keeps the codes and moves to the long window with the hold off; beyond it, a relock through a stored point or a restart, with ``clk_out`` gated once the gate exists.
+     - ``logic``: ``target_change``; ``model`` bandwidths
+     - open in part: the reach rule is built and the bandwidth steps stay plain steps; until the clock gate is built the datasheet says not to use ``clk_out`` while ``busy`` is high
+   * - 44
+     - A current-source header on ``vtile`` gives neither the range nor the immunity at ss.
+     - fallback fails its bounds
+     - Fallback runs the ring core from ``vclk`` through a switch.
+     - fallback droop rows
+     - open: not built (pending list)
+   * - 45
+     - The first hold was one-sided and armed only in lock: a +35 mV step is held as a droop when the supply returns, and a droop 20 ns after a relock ends 4 to 6% above target.
+     - overshoot after relocks; false ``lol``
+     - The hold takes both signs, is armed from a relock on, keeps the codes from the hold's start and returns to them when a lasting excursion ends.
+     - own model rows on +-35 mV excursions locked and within a relock
+     - closed on the model (the figures under 29)
+   * - 46
+     - At most 100 ns above +0.5% after a lasting droop is below what one long window, the count pipeline and the DAC allow, and a 16-window hold is shorter than a 1 us droop at some alignments.
+     - bound unreachable
+     - 200 ns, and a hold of 20 long windows.
+     - ``excursion_fast_time``
+     - closed on the model: 88 to 112 ns over the corners (the figures under 29)
+   * - 47
+     - Fallback's CPU was underestimated at about 73 CPU-minutes.
+     - CI past its limit on 2 cores
+     - The ring keeps its tuning, model and jitter figures in fallback; fallback adds its droop runs, the gate, one mode change and its fault.
+     - CI's CPU, README
+     - open: fallback is not built
+   * - 48
+     - The jitter estimate sits below the physical limit of a three-stage ring (7.33 kT/P (f0/df)^2).
+     - jitter figure optimistic
+     - Find the missing factor with a device-noise known answer; print the figure of merit beside the limit.
+     - ``tests/test_jitter.py``; ``jitter``
+     - open
+
