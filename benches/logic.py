@@ -30,7 +30,7 @@ UNREACHABLE_HZ = 3.9e9     # top of band 31 in the scaled ring
 UNREACHABLE_FAST_HZ = 2.1e9  # bottom of band 0 in the scaled ring
 SWITCH_ORDER = (0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0)  # every ordered pair of the four points
 
-GAIN_RESET = 82            # gain word before any gain step
+GAIN_RESET = 73            # gain word before any gain step
 HOLD_WINDOWS = 20          # long windows an excursion is held before it is integrated
 SPAN_MIN = 4               # counts over the fine range on a long window below which calibration fails
 CAL_TIMEOUT = 768          # reference cycles a calibration may run without lock

@@ -131,14 +131,19 @@ def main():
                if not math.isfinite(s)]
 
     # BANDWIDTH
+    # At the cold start of largest loop gain: the gain word times the fine curve's local slope at
+    # the locked code, the DAC's measured steps included. The relock comes from the far end of N.
+    highest = max(starts, key=lambda start: start.gain * fit.local_slope(start.band, start.fine_word >> 8))
+    slope = fit.local_slope(highest.band, highest.fine_word >> 8)
+    other = BANDWIDTH_ENDS[1][0] if highest.n16 < (TARGETS[0] + TARGETS[-1]) / 2 else BANDWIDTH_ENDS[0][0]
+    print(f"largest loop gain: N16 = {highest.n16} from phase {highest.start_phase:.3f}, band {highest.band}, "
+          f"fine {highest.fine_word / 256:.2f}, gain word {highest.gain}, {slope / 1e6:.2f} MHz a code")
+    found = model.bandwidths(fit, highest, other)
     widths = {}
-    for n16, other in BANDWIDTH_ENDS:
-        highest = max((start for start in starts if start.n16 == n16), key=lambda start: start.gain)
-        found = model.bandwidths(fit, highest, other)
-        for (case, window), hertz in found.items():
-            print(f"bandwidth at N16 = {n16}, band {highest.band}, fine {highest.fine_word / 256:.2f}, "
-                  f"gain word {highest.gain}, {case}, {window} window: {hertz / 1e6:.3f} MHz")
-        widths.update({(n16, case, window): hertz for (case, window), hertz in found.items()})
+    for (case, window), hertz in found.items():
+        print(f"bandwidth at N16 = {highest.n16}, {case} (relock from N16 = {other}), {window} window: "
+              f"{hertz / 1e6:.3f} MHz")
+        widths[highest.n16, case, window] = hertz
 
     # SUPPLY EXCURSIONS
     cases = model.excursions(fit, phases[0])

@@ -76,6 +76,19 @@ def output_resistance(codes, unloaded, loaded, amps=PROBE_AMPS):
     return resistance
 
 
+def code_levels(codes, volts):
+    """The DAC's settled output at every code in code units: 0 at code 0 and 63 at code 63."""
+    codes, volts = np.asarray(codes, dtype=float), np.asarray(volts, dtype=float)
+    if not (codes.shape == volts.shape == (CODES,)) or not np.all(np.isfinite(volts)):
+        raise measure.MeasureError(f"the DC table holds {codes.size} codes with finite outputs, {CODES} expected")
+    if not np.array_equal(np.rint(codes), np.arange(CODES)):
+        raise measure.MeasureError("the DC sweep did not visit codes 0 to 63 in order")
+    span = volts[-1] - volts[0]
+    if span == 0:
+        raise measure.MeasureError("the DAC's output does not move from code 0 to code 63")
+    return (CODES - 1) * (volts - volts[0]) / span
+
+
 def slowest_code(resistance, codes=MIDDLE_CODES):
     """The code of largest output resistance among codes, where a step into it settles slowest."""
     codes = list(codes)

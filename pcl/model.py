@@ -5,7 +5,7 @@ import json
 import math
 import subprocess
 from collections import deque
-from dataclasses import MISSING, asdict, dataclass, fields, replace
+from dataclasses import MISSING, asdict, dataclass, field, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -47,6 +47,7 @@ class Fit:
     sampler_delay_s: float     # ref_clk to the sampled state
     div_delay_s: float         # div_clk to the counters
     period_jitter_s: float = 0.0  # rms per cycle at JITTER_HZ, estimate
+    dac_levels: list = field(default_factory=list)  # DAC output at each code in code units; empty for an ideal DAC
     source: str = ""
     generated_by: str = ""
 
@@ -118,6 +119,16 @@ class Fit:
                        supply_points=[[hertz * factor, slope] for hertz, slope in self.supply_points])
 
     # DAC
+    def dac_level(self, code):
+        """The DAC's settled output at a whole code, in code units, with its measured DNL."""
+        return float(self.dac_levels[code]) if self.dac_levels else float(code)
+
+    def local_slope(self, band, code):
+        """Hz a code at a whole code, between its neighbours' settled outputs."""
+        low, high = max(code - 1, 0), min(code + 1, CODES - 1)
+        return ((self.frequency(band, self.dac_level(high)) - self.frequency(band, self.dac_level(low)))
+                / (high - low))
+
     def dac_tau(self, code):
         """Time constants of the DAC's pole and slow pole while it moves to a whole code."""
         resistance = self.dac_resistance_ohm[code]
@@ -195,6 +206,8 @@ class Fit:
         number("sampler_delay_s", 0.0, 2e-9)
         number("div_delay_s", 0.0, 2e-9)
         number("period_jitter_s", 0.0, 1e-11)
+        if self.dac_levels:
+            numbers("dac_levels", self.dac_levels, CODES)
         if any(self.period(band, code) <= 0 for band in range(BANDS) for code in self.fine_codes):
             raise FitError("the fine shortening exceeds a band's period")
 
@@ -255,7 +268,7 @@ class Dac:
 
     def __init__(self, fit, code):
         self.fit = fit
-        self.fast = self.slow = float(code)
+        self.fast = self.slow = fit.dac_level(code)
         self.share = fit.dac_slow_share
         self.decays = {}
 
@@ -271,16 +284,18 @@ class Dac:
 
     def peek(self, code, dt):
         fast, slow = self._decays(code, dt)
-        return ((1 - self.share) * (code + (self.fast - code) * fast)
-                + self.share * (code + (self.slow - code) * slow))
+        level = self.fit.dac_level(code)
+        return ((1 - self.share) * (level + (self.fast - level) * fast)
+                + self.share * (level + (self.slow - level) * slow))
 
     def advance(self, code, dt):
         fast, slow = self._decays(code, dt)
-        self.fast = code + (self.fast - code) * fast
-        self.slow = code + (self.slow - code) * slow
+        level = self.fit.dac_level(code)
+        self.fast = level + (self.fast - level) * fast
+        self.slow = level + (self.slow - level) * slow
 
     def settle(self, code):
-        self.fast = self.slow = float(code)
+        self.fast = self.slow = self.fit.dac_level(code)
 
 
 # CONTROLLER SHIM
@@ -1182,6 +1197,7 @@ def measure_dac(run, log=print):
 
     columns, loaded = fine.dc_sweep(run)
     resistance = fine.output_resistance(columns["v(code)"], columns["v(v_fine)"], loaded)
+    levels = fine.code_levels(columns["v(code)"], columns["v(v_fine)"])
     code_from, code_to = fine.steps_into(fine.slowest_code(resistance))[0]
     try:
         result = fine.step_response(run, FIT_BAND, code_from, code_to)
@@ -1199,7 +1215,9 @@ def measure_dac(run, log=print):
     log(f"DAC step {code_from} to {code_to} at band {FIT_BAND}, fine arrays as load: tau {tau * 1e9:.2f} ns, "
         f"slow pole {slow_tau * 1e9:.1f} ns with {100 * share:.1f}% of the step, over {ohms / 1e3:.2f} kOhm; "
         f"output resistance {resistance.min() / 1e3:.2f} to {resistance.max() / 1e3:.2f} kOhm")
-    return [float(value) for value in resistance], tau / ohms, slow_tau / ohms, share
+    steps = np.diff(levels)
+    log(f"DAC levels: DNL {steps.min() - 1:+.3f} to {steps.max() - 1:+.3f} LSB")
+    return [float(value) for value in resistance], tau / ohms, slow_tau / ohms, share, [float(v) for v in levels]
 
 
 # CORNER FIT
@@ -1222,11 +1240,11 @@ def fit_corner(run, log=print, ring_runs=None, jitter=True):
     points, reads = ring_runs or measure_ring(run, log)
     band_period, shortening, slope, residual = fit_ring(points)
     prescaler, sampler = measure_counting(run, log)
-    resistance, capacitance, slow_capacitance, share = measure_dac(run, log)
+    resistance, capacitance, slow_capacitance, share, levels = measure_dac(run, log)
     fit = Fit(corner=run.corner, vdd=run.vdd, band_period_s=band_period, fine_codes=list(FINE_KNOTS),
               fine_shortening_s=shortening, fine_band=FIT_BAND, fine_band_slope=slope, supply_points=[[1e9, 0.0]],
               dac_resistance_ohm=resistance, dac_capacitance_f=capacitance,
-              dac_slow_capacitance_f=slow_capacitance, dac_slow_share=share, prescaler_delay_s=prescaler,
+              dac_slow_capacitance_f=slow_capacitance, dac_slow_share=share, dac_levels=levels, prescaler_delay_s=prescaler,
               sampler_delay_s=sampler, div_delay_s=div_delay(run.corner),
               source=f"block runs at {run.corner}: ring with the transistor DAC, DAC output resistance and loaded step, "
                      f"prescaler and sampler; div_clk delay from the flow's {FLOW_CORNER[run.corner]} corner")

@@ -62,7 +62,8 @@ module pcl_sequencer (
 
   localparam logic [13:0] FINE_MID  = 14'd32 << 8;
   localparam logic [13:0] FINE_TOP  = 14'd63 << 8;
-  localparam logic [9:0]  GAIN_INIT = 10'd82;   // gain word for 36 counts over the fine span
+  localparam logic [9:0]  GAIN_INIT = 10'd73;   // gain word for 36 counts over the fine span
+  localparam int          GAIN_DIVIDEND = 2688; // gain word times (span + 1): a loop gain of 1/6 a short window
 
   // Thresholds in sixteenths of a cycle
   localparam int GEAR_ERROR  = 16;   // 1 cycle on a short window
@@ -86,8 +87,7 @@ module pcl_sequencer (
 
   // TARGET REACH
   // A new target is within the present band's reach when the code it needs, from the gain
-  // word's mean slope (63 * gain / 3024 = gain / 48 codes a count), stays inside the fine
-  // range. A local slope off the mean can leave the code a few codes short of it, and the rail
+  // word's mean slope (63 * gain / 2688 codes a count), stays inside the fine range. A local slope off the mean can leave the code a few codes short of it, and the rail
   // rule then steps the band.
   localparam int REACH_LOW  = 0;
   localparam int REACH_HIGH = 63;
@@ -207,13 +207,13 @@ module pcl_sequencer (
   assign target_changed = target_write;
 
   logic signed [9:0]  target_step;
-  logic signed [20:0] reach_need, reach_up, reach_down;
+  logic signed [24:0] reach_need, reach_up, reach_down;
   logic        in_reach;
 
   assign target_step = $signed({1'b0, target}) - $signed({1'b0, target_seen});
-  assign reach_need  = 21'(target_step) * $signed({11'd0, gain});
-  assign reach_up    = 21'sd48 * (21'(REACH_HIGH) - $signed({15'd0, fine[13:8]}));
-  assign reach_down  = 21'sd48 * (21'(REACH_LOW) - $signed({15'd0, fine[13:8]}));
+  assign reach_need  = 25'(target_step) * $signed({15'd0, gain}) * 25'sd63;
+  assign reach_up    = 25'(GAIN_DIVIDEND) * (25'(REACH_HIGH) - $signed({19'd0, fine[13:8]}));
+  assign reach_down  = 25'(GAIN_DIVIDEND) * (25'(REACH_LOW) - $signed({19'd0, fine[13:8]}));
   assign in_reach    = reach_need <= reach_up && reach_need >= reach_down;
 
   // BAND TRIAL
@@ -249,7 +249,7 @@ module pcl_sequencer (
     .clk      (clk),
     .rst_n    (rst_n),
     .start    (divider_start),
-    .dividend (12'd3024),
+    .dividend (12'(GAIN_DIVIDEND)),
     .divisor  (gain_divisor),
     .quotient (gain_quotient),
     .done     (gain_done)
@@ -461,11 +461,12 @@ module pcl_sequencer (
               open_window(1'b1);
             end
 
-          // Gain word 3024 / (span + 1) sets a loop gain of 3/16 a short window on the span's
-          // mean slope. The sampler pipeline and the DAC pole peak the loop, and a locked code
-          // sees up to 1.2 times the mean slope, so a gain of 1/4 measured 5 to 6 MHz where
-          // this one gives about 3 MHz. The start code interpolates the target between the
-          // counts at fine 0 and fine 63.
+          // Gain word 2688 / (span + 1) sets a loop gain of 1/6 a short window on the span's
+          // mean slope. The sampler pipeline and the DAC pole peak the loop, a locked code sees
+          // up to 1.2 times the mean slope, and a band step after the gain step keeps the word
+          // of the band below, 1.25 times too large: at 3/16 that start measured 4.7 MHz against
+          // the 5 MHz bound. The start code interpolates the target between the counts at fine
+          // 0 and fine 63.
           GAIN_CALC:
             if (fine_done) begin
               gain_measured <= gain_quotient[9:0];

@@ -173,11 +173,12 @@ def test_dac_fit_takes_the_load_at_the_slowest_code(monkeypatch):
 
     monkeypatch.setattr(fine, "dc_sweep", lambda run: dc_table(PEAKED))
     monkeypatch.setattr(fine, "step_response", step_response)
-    resistance, capacitance, slow_capacitance, share = model.measure_dac(None, log=lambda line: None)
+    resistance, capacitance, slow_capacitance, share, levels = model.measure_dac(None, log=lambda line: None)
     assert calls == [(model.FIT_BAND, 56, 40)]
     assert resistance == pytest.approx(PEAKED, rel=1e-9)
     assert capacitance == pytest.approx(10.9e-9 / PEAKED[40], rel=1e-9)
     assert (slow_capacitance, share) == (0.0, 0.0)
+    assert levels == pytest.approx(np.arange(64), abs=1e-9)
 
 
 def test_unsettled_dac_step_runs_again_longer(monkeypatch):
@@ -191,7 +192,7 @@ def test_unsettled_dac_step_runs_again_longer(monkeypatch):
 
     monkeypatch.setattr(fine, "dc_sweep", lambda run: dc_table([10e3] * 64))
     monkeypatch.setattr(fine, "step_response", step_response)
-    _, capacitance, slow_capacitance, share = model.measure_dac(None, log=lambda line: None)
+    _, capacitance, slow_capacitance, share, _ = model.measure_dac(None, log=lambda line: None)
     assert (capacitance, slow_capacitance, share) == pytest.approx((0.9e-12, 5.9e-12, 0.41), rel=1e-9)
     assert calls == [fine.AFTER_NS, model.DAC_LONGER * fine.AFTER_NS]
 
@@ -505,8 +506,10 @@ def test_lasting_droop_is_tracked_then_returned():
     case, loop, first = model.excursion(model.typical_fit(), 256, -0.035, 5e-6)
     assert case.lol and case.above_s <= 200e-9
     held = [record for record in loop.records[first:] if record.window_done and record.window_long]
+    large = [abs(record.window_count - 256) > 256 / 64 for record in held]
     dropped = next(i for i, record in enumerate(held) if not record.lock)
-    assert dropped == 20  # the 21st long window of the excursion ends the hold
+    assert all(large[:dropped + 1]) or (not large[0] and all(large[1:dropped + 1]))
+    assert sum(large[:dropped + 1]) == 21  # the 21st window beyond the threshold ends the hold
     assert loop.last.lock
 
 
@@ -523,3 +526,44 @@ def test_period_spread_of_a_known_toggle():
 def test_period_spread_refuses_garbled_input(bad):
     with pytest.raises(ValueError):
         model.period_spread(bad)
+
+
+# DAC LEVELS
+
+def test_code_levels_carry_the_dnl():
+    volts = 0.7 * np.arange(64) / 64
+    volts[33:] += 0.7 / 64 * 0.25   # a quarter LSB wide step from code 32 to 33
+    levels = fine.code_levels(np.arange(64), volts)
+    assert levels[0] == 0 and levels[63] == pytest.approx(63)
+    steps = np.diff(levels)
+    assert steps[32] == pytest.approx(1.25 * 63 / 63.25) and steps[31] == pytest.approx(63 / 63.25)
+
+
+def test_code_levels_of_a_reversed_dac_fall():
+    volts = 0.7 - 0.7 * np.arange(64) / 64
+    levels = fine.code_levels(np.arange(64), volts)
+    assert levels[10] == pytest.approx(10)    # scaled on its own end points
+
+
+@pytest.mark.parametrize("volts", [np.full(64, 0.3), np.arange(63) * 0.01, np.r_[np.arange(63) * 0.01, np.nan]])
+def test_code_levels_refuse_a_garbled_table(volts):
+    with pytest.raises(measure.MeasureError):
+        fine.code_levels(np.arange(volts.size), volts)
+
+
+def test_dac_model_moves_to_the_level_of_the_code():
+    fit = replace(model.typical_fit(), dac_levels=[code + (0.3 if code == 40 else 0.0) for code in range(64)])
+    dac = model.Dac(fit, 40)
+    assert dac.value == pytest.approx(40.3)
+    for _ in range(200):
+        dac.advance(41, 1e-9)
+    assert dac.value == pytest.approx(41.0, abs=1e-6)
+    assert fit.local_slope(20, 40) == pytest.approx((fit.frequency(20, 41) - fit.frequency(20, 39)) / 2)
+    assert fit.local_slope(20, 41) > fit.local_slope(20, 39) * 0.5
+
+
+def test_fit_without_levels_is_an_ideal_dac():
+    fit = model.typical_fit()
+    assert replace(fit, dac_levels=[]).dac_level(17) == 17.0
+    with pytest.raises(model.FitError):
+        replace(fit, dac_levels=[0.0] * 10)
