@@ -166,3 +166,14 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **The ring fit stopped in a local minimum at ff** (2.1% off, with the loop bench's two extra points), while the same law fits those points within 0.28%. The fit now also starts from the linear law's own least-squares solution and keeps the better of the two.
 - **CI's CPU rose from about 167 to about 270 CPU-minutes** (CI run at 2bf4b7d against ee71de1), past the 200 that a 2-core machine can finish in 120 minutes, and its wall time on 8 cores from 32 to about an hour. The `loop` runs rose most (897 to 1729 CPU-seconds at tt). In a 10 ns slice of the loop deck, the logic's first cells as loads took 18% of the time (their kit netlists carry about 1,300 extracted resistors and capacitors), the bank's hold inverters 6%, and junction terms none (without them the deck took more time points). The DAC's transmission gates add 62 devices to every deck with the DAC. The state bits first loaded the logic's flop, whose extracted netlist has about 1,100 elements, which more than doubled the `counting` run; the hold buffer that the flow places on each state port is the real first cell and costs a seventh as much. The faults now rerun one corner each. Nothing else has been cut yet.
 - **The ring deck's reads after a band change took 2.6 times as long** once the bank had hold taps: the donor read's operating point carried the old band's hold-tap levels, and each operating point fell into gmin stepping. `ring.band_guesses` now sets each changed bit's hold tap, and a read costs 0.55 s against 2.34 s (tt, band 16, code 32).
+
+## Supply excursions, calibration bounds and CI's CPU
+
+- **The loop kept a droop's correction after the droop ended** (design review, finding 29). We hold instead of integrating: while locked, and from a relock on, a long window off by more than 1/64 of its target is not integrated and the step of the window before it is undone, for up to 20 long windows. The first window back within the threshold ends the hold and is not integrated either, since it may straddle the supply's return. The threshold sits above a window's quantisation and the code dither (2 cycles at N = 8), and 20 windows (1.28 us) outlast a 1 us excursion at any alignment. On CI's fits of the run at 68e978c the model then gives 0.18 to 0.29% overshoot and no recovery time after every ±35 mV excursion of 50 ns to 1 us, with `lol` low.
+- **A lasting excursion that the loop had tracked left the ring about 10% fast when the supply returned**, for as long as the long loop took to come back. The codes from before the excursion are kept, and the first window beyond the threshold in the other direction returns to them at once: 88 to 120 ns above +0.5% after a 5 us excursion over the three fits (the bound is 200 ns).
+- **A relock with a 5 us droop ended in `fail`** at ss, N = 16: the first time-out counted every state up to lock, so a relock that a lasting droop kept from locking was taken for a calibration that cannot succeed. The time-out now runs only from a start (or a restart by a TARGET write) until lock.
+- **A `go` to a point of another N looked like a TARGET write** to the sequencer one edge later, since the register block loads the point's N into the target, and the hold was turned off after a relock. The register block now flags a written TARGET itself (`target_write`).
+- **The reversed DAC passed the gain step's span check.** Its string puts code 0 at the bottom and code 1 near the top, so the ends of the fine range still span 11 counts while the curve falls between them, and the loop hunted. The calibration's time-out (768 reference cycles, twice the cold-start limit) ends it in `cal_fail` within the model's cold-start run, so the DAC fault now fails `cold_start_tt` for the cost of the block fits (321 CPU-seconds at tt, bench run on a patched copy).
+- **The short-window bandwidth read 4.66 MHz at tt** once the bench took the cold start of largest loop gain (gain word times the local slope at the locked code) instead of the largest gain word. That start (N16 = 191) had its gain step in band 23 and then stepped to band 24 by the rail rule, keeping a word 1.25 times too large for its band. The gain dividend is now 2688 (1/6 a short window) instead of 3024 (3/16): 3.92, 4.15 and 2.75 MHz at tt, ss and ff on CI's fits of the run at 68e978c, with the cold start at 1256, 1192 and 1192 ns.
+- **The closed-loop and counting decks spent about two thirds of their time on truncation control.** They ran at `trtol=1` and `chgtol=1e-16`, which an earlier prescaler needed to avoid "timestep too small". At the default tolerances the loop's transistor run takes 30,500 to 35,200 time points instead of 79,000 to 136,000 (331, 304 and 382 CPU-seconds at tt, ss and ff, each run alone), the ring moves by under 0.06% and the prescaler and sampler delays by under 1 ps on the same stimulus (20 ns of the counting deck at every corner). `chgtol=1e-15` stopped at 3.8 ns at ff, so a run that stops with "timestep too small" is run again at the tight set. The window counts of the two tolerances differ by one cycle at a few windows, as two runs whose phases drift apart by a few picoseconds should.
+- **The `loop` bench's fit ran the jitter term's block runs** (kicks, gains and `.noise`, about a third of its CPU) though the step and the settling run do not depend on a 0.1 ps walk. The loop bench's fit has no jitter term now; the `model` bench keeps it.
