@@ -193,11 +193,13 @@ The ring law reads band 31, code 63 at ff 2.4% above the `tuning` bench (8.826 a
 
 The `div_clk` delay is the flow's insertion delay plus the counters' clock-to-output (`flow/timing.json`); the model's figures were the same with it as with the earlier 150 ps estimate at every corner (bench runs of `model` on the ring before its re-sizing).
 
-The fit takes the fine curve as measured, so a curve that falls with the code is modelled too, and the DAC step is rerun over 160 ns when 40 ns cover less than 1 - 1/e^2 of it. When a cold start never locks, the `model` bench prints `cold_start_ns` at the run's length (4000 ns), a lower bound that fails the row, and leaves out the figures that need lock.
+The fit takes the fine curve as measured, so a curve that falls with the code is modelled too, and the DAC step is rerun over 160 ns when 40 ns cover less than 1 - 1/e^2 of it. The DAC's settled output at every code (the same DC run) gives its DNL, and the model's DAC moves to that level, not to the whole code. The cold-start sweep ends at the first start that never locks: the `model` bench then prints `cold_start_ns` at the run's length (4000 ns), a lower bound that fails the row, and leaves out the figures that need lock. The `loop` bench's fit has no jitter term.
 
-The loop's gains differ from the plan's first sizing. The short-window gain word is 3024 / (span + 1), a loop gain of 3/16 a window on the mean slope between fine 0 and 63, because the three reference cycles of count latency and the DAC pole raised the first sizing (1/4) to 5.1 to 6.2 MHz. The long window uses a quarter of the short gain, and the reset wait is 32 ns. The `model` bench runs cold start over 16 start phases a target (64 phases gave 1128, 1320 and 1256 ns at tt, ss and ff on the ring before its re-sizing).
+The loop's gains differ from the plan's first sizing. The short-window gain word is 2688 / (span + 1), a loop gain of 1/6 a window on the mean slope between fine 0 and 63. The three reference cycles of count latency and the DAC pole raised the first sizing (1/4) to 5.1 to 6.2 MHz, and 3/16 read 4.66 MHz at the cold start of largest loop gain, whose band stepped after its gain step (design notes). The bandwidths are taken at that start: the largest gain word times the fine curve's local slope at the locked code over every cold start, with the relock from the far end of N. The long window uses a quarter of the short gain, and the reset wait is 32 ns. The `model` bench runs cold start over 16 start phases a target (64 phases gave 1128, 1320 and 1256 ns at tt, ss and ff on the ring before its re-sizing).
 
-`make model-table` writes `pcl/typical_fit.json` from the block runs at tt. The `logic` bench drives the RTL around that table and checks register access, the four stored points in every order, an empty point, an unreachable target (`cal_fail`), refused targets, reset during the band search, window counts against the true count at N = 9, 9 1/8, 10 11/16 and 15 7/16, the rail cases, the relock gains and a lasting 35 mV droop after lock at 2.0 and 4.0 GHz (97,462 checks, no failure, CI run at 2bf4b7d). The `reset` bench runs `pcl_ctrl` in Icarus from an all-unknown start and counts unknown outputs after reset.
+The `model` bench also runs the supply excursions: ±35 mV with a 100 ps edge, 50 ns, 200 ns and 1 us long, at N = 8 and 16, locked (four offsets against the long windows) and 20 ns after a `go`. It prints the highest cycle mean above target after each ends (`excursion_overshoot`, at most 0.5%), the time until every later cycle is within ±0.5% (`excursion_recovery`, at most 300 ns) and, for 5 us excursions, the time above +0.5% (`excursion_fast_time`, at most 200 ns). An excursion that raises `lol` or never recovers is a miss. It prints the locked period spread from the code dither (rms and peak to peak over 1 us after each cold start's lock, worst start) and the supply sensitivity at 4 GHz in ps a mV, the budget a tile's timing needs beside the random jitter.
+
+`make model-table` writes `pcl/typical_fit.json` from the block runs at tt. The `logic` bench drives the RTL around that table. Its record checks hold every window to the documented rules, not to the RTL's arithmetic: the band trial keeps its bit when the count is at or below target; the fine code moves against a window's error by gain x error / 1024 codes on a short window and / 4096 on a long one, within one LSB; a code at a rail steps the band, or holds in lock while the error is within the hold threshold; a hold keeps the codes from before the excursion for up to 20 windows, the window that ends it is not integrated, and one that outlasts it raises `lol`; `lock` and `lol` change only for those causes or a command; `cal_fail` rises only at a rail of band 0 or 31, on a gain span under 4 counts, or at the calibration's time-out. Its cases cover register access, the four stored points in every order, an empty point, unreachable targets, refused targets, reset during the band search, window counts against the true count at N = 9, 9 1/8, 10 11/16 and 15 7/16, the rail cases, the relock gains, lasting droops, every supply excursion of the model bench with both offsets and within a relock, the track command, a fine curve that is flat or falls, a calibration that times out, TARGET writes within reach, beyond reach to a stored point, beyond reach without one, during the band search and during the gain step, and fixed-seed sequences of random commands. The `reset` bench runs `pcl_ctrl` in Icarus from an all-unknown start and counts unknown outputs after reset.
 
 ### The closed loop
 
