@@ -59,7 +59,7 @@ def test_own_phases_count_from_the_kicked_node():
 def test_white_variance_of_a_flat_isf_and_density():
     phases = np.linspace(0, 1, 8, endpoint=False)
     variance = jitter.white_variance(PERIOD, phases, np.full(8, 1e3), phases, np.full(8, 4e-23))
-    assert variance == pytest.approx(PERIOD * 4e-23 / 2 * 1e6, rel=1e-9)
+    assert variance == pytest.approx(PERIOD * 4e-23 / 2 * 1e6, rel=1e-9, abs=0)
 
 
 def test_flicker_weight_cancels_over_a_sine():
@@ -72,7 +72,7 @@ def test_flicker_weight_cancels_over_a_sine():
 def test_white_phase_noise_integrates_back_to_its_period_variance():
     f0, variance = 4e9, (0.3e-12) ** 2
     found = jitter.jitter_from_phase_noise(lambda f: jitter.white_phase_noise(f, f0, variance), f0)
-    assert found == pytest.approx(variance, rel=0.02)
+    assert found == pytest.approx(variance, rel=0.02, abs=0)
 
 
 def test_phase_noise_must_be_finite():
@@ -84,15 +84,15 @@ def test_measured_period_jitter_of_a_known_walk():
     rng = np.random.default_rng(3)
     periods = PERIOD + rng.normal(0, 1e-12, 4000)
     sigma, error = jitter.measured_period_jitter(np.concatenate(([0.0], np.cumsum(periods))))
-    assert sigma == pytest.approx(1e-12, rel=0.05)
-    assert error == pytest.approx(1e-12 / math.sqrt(2 * 3999), rel=0.05)
+    assert sigma == pytest.approx(1e-12, rel=0.05, abs=0)
+    assert error == pytest.approx(1e-12 / math.sqrt(2 * 3999), rel=0.05, abs=0)
     with pytest.raises(MeasureError):
         jitter.measured_period_jitter([0.0, 1e-10, 2e-10])
 
 
 def test_white_current_has_its_density():
     times, amps = jitter.white_current(1e-22, 1e-12, 4e-8, seed=5)
-    assert np.var(amps) * 2 * 1e-12 == pytest.approx(1e-22, rel=0.05)
+    assert np.var(amps) * 2 * 1e-12 == pytest.approx(1e-22, rel=0.05, abs=0)
     with pytest.raises(ValueError):
         jitter.white_current(-1.0, 1e-12, 1e-9, seed=5)
 
@@ -107,7 +107,8 @@ def test_noise_file_gives_white_and_flicker_by_device(tmp_path):
     found = jitter.device_densities(jitter.read_noise(path), "n.xring")
     assert list(found) == ["n.xring.x1.n3"]
     white, coefficient = found["n.xring.x1.n3"]
-    assert white == pytest.approx(16e-24) and coefficient == pytest.approx(9e-24 * 1e8)
+    assert white == pytest.approx(16e-24, rel=1e-9, abs=0)
+    assert coefficient == pytest.approx(9e-24 * 1e8, rel=1e-9, abs=0)
 
 
 def test_garbled_noise_file_fails():
@@ -170,4 +171,4 @@ def test_method_predicts_the_jitter_of_an_injected_white_current(tmp_path):
     rises = crossings(time, columns["v(n1)"], 0.35, "rise")
     simulated, error = jitter.measured_period_jitter(rises[rises > LEAD * period])
     assert error < 0.05 * simulated
-    assert predicted == pytest.approx(simulated, rel=0.2)
+    assert predicted == pytest.approx(simulated, rel=0.2, abs=0)
