@@ -42,6 +42,7 @@ CONTROL_HZ = (1e3, 1e11)
 GAIN_STEP = 0.01  # volts on a control node for its tuning gain
 GAIN_CYCLES = 4
 GAIN_STEPS = 50
+SENSE_OHMS = 1.0  # gain of the source that turns a held node's current into v(senseN)
 
 
 # KICKS
@@ -378,13 +379,30 @@ def held_deck(run, band, code, read, guess, held, control, name):
                                                              if node not in NODES}, kick=False, extra=solution)
     body = text.split("\n.save ", 1)[0].replace("\n.ic ", "\n.nodeset ")
     body = re.sub(r"(?m)^(\.options?\b.*?)\s+klu\b", r"\1", body)
-    sources = ["vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"]
-    for index, node in enumerate(NODES, 1):
-        sources += [f"vhold{index} hold{index} 0 dc {held[node]:.6f}", f"vsense{index} {node} hold{index} 0",
-                    f"hsense{index} sense{index} 0 vsense{index} 1"]
+    sources = hold_sources(NODES, held)
     sources += [f"vtap{index} {node} 0 dc {held[node]:.6f}" for index, node in enumerate(TAP_NODES, 1)]
     return (body + "\n* HELD RING NODES\n" + "\n".join(sources) + "\n.control\nset wr_singlescale\nset wr_vecnames\n"
             "set numdgt=12\n" + control + "rusage everything\n.endc\n.end\n")
+
+
+def hold_sources(nodes, held):
+    """Lines that hold each node at its volts, with v(senseN) reading the current into node N, and the
+    dummy input that .noise wants."""
+    lines = ["vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"]
+    for index, node in enumerate(nodes, 1):
+        lines += [f"vhold{index} hold{index} 0 dc {held[node]:.6f}", f"vsense{index} {node} hold{index} 0",
+                  f"hsense{index} sense{index} 0 vsense{index} {SENSE_OHMS:g}"]
+    return lines
+
+
+def node_noise(table, keep, row=0):
+    """{device: (white A^2/Hz, flicker coefficient A^2)} of the kept devices' current into a held node, from
+    one row of the noise table of its v(senseN)."""
+    found = {device: (white / SENSE_OHMS ** 2, coefficient / SENSE_OHMS ** 2)
+             for device, (white, coefficient) in device_densities(table, "", row).items() if keep(device)}
+    if not found:
+        raise measure.MeasureError("no kept noise source drives the held node")
+    return found
 
 
 def noise_analysis(output, name, sweep):
@@ -432,10 +450,9 @@ def device_noise(run, band, code, read, cycle, count, name="jitter_noise"):
         cpu += ring.analysis_seconds(log)
         for index in range(len(NODES)):
             table = read_noise(run.folder / f"{name}_p{point}_n{index + 1}.txt")
-            for device, (density, coefficient) in device_densities(table, "").items():
-                if ring_device(device):
-                    white[index][point] += density
-                    flicker.setdefault((device, index), np.zeros(count))[point] = coefficient
+            for device, (density, coefficient) in node_noise(table, ring_device).items():
+                white[index][point] += density
+                flicker.setdefault((device, index), np.zeros(count))[point] = coefficient
     return DeviceNoise(phases, white, flicker, cpu)
 
 
@@ -545,10 +562,18 @@ class Estimate:
                 "fine": control_phase_noise(frequencies, control)}
 
 
+def ring_white_variance(isf, noise):
+    """Period variance per cycle of the white noise into every ring node.
+
+    The ring's stages match, so each node's densities are taken at their own phase against the one ISF
+    that the kicks into all nodes sample, and the nodes' mean variance is counted once a node."""
+    phases, white = np.concatenate(noise.phases), np.concatenate(noise.white)
+    return len(noise.white) * white_variance(isf.period, isf.phases, isf.isf, phases, white)
+
+
 def combine(band, code, hertz, isf, noise, gains, control_hz, control_density):
     """Per-cycle white variance, flicker weight and period jitter by source."""
-    phases = np.concatenate(noise.phases)
-    white = len(NODES) * white_variance(isf.period, isf.phases, isf.isf, phases, np.concatenate(noise.white))
+    white = ring_white_variance(isf, noise)
     weight = sum(flicker_weight(isf.phases, isf.isf, noise.phases[node], coefficient) ** 2
                  for (_, node), coefficient in noise.flicker.items())
     estimate = Estimate(band, code, hertz, isf, noise, gains, np.asarray(control_hz), np.asarray(control_density),

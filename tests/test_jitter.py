@@ -121,18 +121,25 @@ def test_garbled_noise_file_fails():
 # KNOWN ANSWER
 
 RING_PROBES = ["v(n1)", "v(n2)", "v(n3)"]
+RING_NODES = ("n1", "n2", "n3")
 LEAD = 5  # cycles of start-up from uic
 KICKS = 24
 KICK_CHARGE = 0.05e-15
 DIRECT_CYCLES = 300  # the simulated jitter's standard error is 1/sqrt(2 * 300), 4.1%
+NOISE_STEPS = 100  # noise samples a cycle, flat to 10 f0; the PWL's cost grows faster than its length
 INJECTED = 6e-23  # A^2/Hz into n1, for about 1 ps rms
+BOLTZMANN = 1.380649e-23
+RESISTOR_OHMS = 820.0  # as in jitter_ring_resistors.sp, 2e-23 A^2/Hz into each node at 25 C
+RESISTOR_BOUND = 0.10  # on period jitter, where half and twice the variance read -29% and +41%
+BIAS_PHASES = (0.0, 1 / 3, 2 / 3)
 
 
-def small_ring(run_folder, name, extra, stop, step):
+def small_ring(run_folder, name, extra, stop, step, cases=("jitter_ring.sp",)):
     from pcl import kit, ngspice
     from pcl.measure import read_wrdata
 
-    deck = (f"* known-answer ring\n.include {run_folder / 'header.spice'}\n.include {CASES / 'jitter_ring.sp'}\n"
+    includes = "".join(f".include {CASES / case}\n" for case in cases)
+    deck = (f"* known-answer ring\n.include {run_folder / 'header.spice'}\n{includes}"
             f"{extra}.tran {step * 1e12:.4f}p {stop * 1e9:.4f}n 0 {step * 1e12:.4f}p uic\n.control\nrun\n"
             "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
             f"wrdata {name}.txt {' '.join(RING_PROBES)}\nrusage everything\n.endc\n.end\n")
@@ -141,34 +148,106 @@ def small_ring(run_folder, name, extra, stop, step):
     return read_wrdata(run_folder / f"{name}.txt", RING_PROBES)
 
 
-def test_method_predicts_the_jitter_of_an_injected_white_current(tmp_path):
+def white_sources(densities, step, stop, seed):
+    """One seeded PWL current source a node, each with its own density in A^2/Hz and its own seed."""
+    text = ""
+    for index, (node, density) in enumerate(densities.items()):
+        times, amps = jitter.white_current(density, step, stop, seed=seed + index)
+        points = [f"{time:.6e} {amp:.6e}" for time, amp in zip(times, amps)]
+        text += (f"inoise{index + 1} 0 {node} pwl(" + "\n+ ".join(" ".join(points[i:i + 8])
+                                                          for i in range(0, len(points), 8)) + ")\n")
+    return text
+
+
+def simulated_jitter(folder, name, densities, period, seed, cases=("jitter_ring.sp",)):
     from pcl.measure import crossings
 
-    # Impulse sensitivity of n1 from kicks
-    time, columns = small_ring(tmp_path, "start", "", 8 * 200e-12, 1e-12)
+    step = period / jitter.STEPS_PER_CYCLE
+    stop = (LEAD + DIRECT_CYCLES + 1) * period
+    sources = white_sources(densities, period / NOISE_STEPS, stop, seed)
+    time, columns = small_ring(folder, name, sources, stop, step, cases)
+    rises = crossings(time, columns["v(n1)"], 0.35, "rise")
+    return jitter.measured_period_jitter(rises[rises > LEAD * period])
+
+
+@pytest.fixture(scope="module")
+def small_ring_isf(tmp_path_factory):
+    """(Sensitivity, unkicked run) of n1 from kicks; by the ring's symmetry it serves every node."""
+    from pcl.measure import crossings
+
+    folder = tmp_path_factory.mktemp("small_ring")
+    time, columns = small_ring(folder, "start", "", 8 * 200e-12, 1e-12)
     rises = crossings(time, columns["v(n1)"], 0.35, "rise")
     period = float(np.diff(rises[-4:]).mean())
     first = rises[rises > LEAD * 0.9 * period][0]
     kicks = [first + (index + (index + 0.5) / KICKS) * period for index in range(KICKS)]
     stop = kicks[-1] + 3 * period
-    edges = {}
+    edges, runs = {}, {}
     for scale, name in ((0.0, "unkicked"), (1.0, "kicked")):
         source = jitter.kick_source("ikick", "n1", kicks, KICK_CHARGE * scale)
-        time, columns = small_ring(tmp_path, name, source, stop, period / jitter.STEPS_PER_CYCLE)
-        edges[name] = jitter.edge_table(time, columns, 0.35, RING_PROBES)
+        runs[name] = small_ring(folder, name, source, stop, period / jitter.STEPS_PER_CYCLE)
+        edges[name] = jitter.edge_table(*runs[name], 0.35, RING_PROBES)
     shifts = jitter.kick_shifts(edges["unkicked"], edges["kicked"], kicks, period)
     phases = jitter.own_phases([edges["unkicked"][("v(n1)", "rise")]], kicks, [0] * KICKS, period)
-    predicted = math.sqrt(jitter.white_variance(period, phases, shifts / KICK_CHARGE, np.array([0.0, 0.5]),
-                                                np.full(2, INJECTED)))
+    isf = jitter.Sensitivity(period, phases, np.zeros(KICKS, dtype=int), shifts / KICK_CHARGE)
+    return isf, runs["unkicked"], edges["unkicked"]
 
-    # Direct run with a seeded white current
-    step = period / jitter.STEPS_PER_CYCLE
-    stop = (LEAD + DIRECT_CYCLES + 1) * period
-    times, amps = jitter.white_current(INJECTED, step, stop, seed=11)
-    points = [f"{time:.6e} {amp:.6e}" for time, amp in zip(times, amps)]
-    source = "inoise 0 n1 pwl(" + "\n+ ".join(" ".join(points[i:i + 8]) for i in range(0, len(points), 8)) + ")\n"
-    time, columns = small_ring(tmp_path, "direct", source, stop, step)
-    rises = crossings(time, columns["v(n1)"], 0.35, "rise")
-    simulated, error = jitter.measured_period_jitter(rises[rises > LEAD * period])
+
+def test_method_predicts_the_jitter_of_an_injected_white_current(small_ring_isf, tmp_path):
+    isf = small_ring_isf[0]
+    predicted = math.sqrt(jitter.white_variance(isf.period, isf.phases, isf.isf, np.array([0.0, 0.5]),
+                                                np.full(2, INJECTED)))
+    simulated, error = simulated_jitter(tmp_path, "direct", {"n1": INJECTED}, isf.period, seed=11)
     assert error < 0.05 * simulated
     assert predicted == pytest.approx(simulated, rel=0.2, abs=0)
+
+
+def held_ring_noise(folder, held, name):
+    """The known-answer ring with its resistors, every node held at held's volts, through the method's
+    hold sources and .noise; returns one noise table a node."""
+    from pcl import ngspice
+
+    control = "".join(jitter.noise_analysis(f"v(sense{index})", f"{name}_n{index}",
+                                            f"lin 1 {jitter.WHITE_HZ:g} {jitter.WHITE_HZ:g}")
+                      for index in range(1, len(RING_NODES) + 1))
+    deck = (f"* held known-answer ring\n.include {folder / 'header.spice'}\n.include {CASES / 'jitter_ring.sp'}\n"
+            f".include {CASES / 'jitter_ring_resistors.sp'}\n" + "\n".join(jitter.hold_sources(RING_NODES, held))
+            + "\n.control\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\n" + control + ".endc\n.end\n")
+    ngspice.run(deck, folder, name)
+    return [jitter.read_noise(folder / f"{name}_n{index}.txt") for index in range(1, len(RING_NODES) + 1)]
+
+
+def resistor(device):
+    return device.startswith("rnoise")
+
+
+def test_method_predicts_the_jitter_of_resistor_noise_through_noise_analysis(small_ring_isf, tmp_path):
+    from pcl import kit
+
+    isf, (time, columns), edges = small_ring_isf
+    period = isf.period
+    (tmp_path / "header.spice").write_text(kit.header("tt"))
+
+    # Resistor noise into each held node at bias points of the cycle
+    start = edges[("v(n1)", "rise")][1]
+    rises = [edges[(f"v({node})", "rise")] for node in RING_NODES]
+    white = [np.zeros(len(BIAS_PHASES)) for _ in RING_NODES]
+    phases = [np.zeros(len(BIAS_PHASES)) for _ in RING_NODES]
+    for point, share in enumerate(BIAS_PHASES):
+        instant = start + share * period
+        held = {node: float(np.interp(instant, time, columns[f"v({node})"])) for node in RING_NODES}
+        for index, table in enumerate(held_ring_noise(tmp_path, held, f"held_p{point}")):
+            kept = jitter.node_noise(table, resistor)
+            white[index][point] = sum(density for density, _ in kept.values())
+            phases[index][point] = ((instant - rises[index][rises[index] <= instant][-1]) / period) % 1.0
+    predicted = math.sqrt(jitter.ring_white_variance(isf, jitter.DeviceNoise(phases, white, {})))
+
+    # Direct run with a seeded white current of 4kT/R into each node
+    density = 4 * BOLTZMANN * (kit.corners()["tt"]["temp"] + 273.15) / RESISTOR_OHMS
+    assert np.concatenate(white) == pytest.approx(density, rel=1e-3, abs=0)
+    simulated, error = simulated_jitter(tmp_path, "resistors", dict.fromkeys(RING_NODES, density), period, seed=31,
+                                        cases=("jitter_ring.sp", "jitter_ring_resistors.sp"))
+    assert error < 0.05 * simulated
+    assert abs(predicted / simulated - 1) < RESISTOR_BOUND
+    for factor in (0.5, 2.0):
+        assert abs(math.sqrt(factor) * predicted / simulated - 1) > RESISTOR_BOUND
