@@ -36,6 +36,7 @@ FULL = Size()
 REDUCED = Size(kicks=12, bias_points=10, half_kicks=0)
 
 WHITE_HZ = 1e8  # above the devices' flicker corner; the flicker part is read there and scaled as 1/f
+FLICKER_ROW, WHITE_ROW = 0, 1  # rows of a device noise table, at WHITE_HZ and at the ring's frequency
 LOWEST_HZ = 1e4
 PLOT_HZ = (1e4, 1e9)
 CONTROL_HZ = (1e3, 1e11)
@@ -405,6 +406,15 @@ def node_noise(table, keep, row=0):
     return found
 
 
+def noise_sweep(hertz):
+    """The two frequencies of a device noise analysis, WHITE_HZ and the ring's own.
+
+    The white part is read at the ring's frequency because the ISF's square lies 98% in its fundamental
+    and the band banks' switches, seen through their capacitors, grow noisier with frequency (5% of a
+    node's noise at 4 GHz at tt, against 0.5% at 100 MHz)."""
+    return f"lin 2 {WHITE_HZ:g} {hertz:g}"
+
+
 def noise_analysis(output, name, sweep):
     return f"noise {output} vnin {sweep} 1\nsetplot noise1\nwrdata {name}.txt all\ndestroy all\n"
 
@@ -418,7 +428,7 @@ def ring_device(device):
 @dataclass
 class DeviceNoise:
     phases: list  # per node, own phase of each bias point
-    white: list  # per node, ring devices' white density into the node at each bias point, A^2/Hz
+    white: list  # per node, ring devices' white density into the node at each bias point, A^2/Hz at f0
     flicker: dict  # (device, node index): flicker coefficient at each bias point, A^2
     cpu_s: float = 0.0
 
@@ -443,15 +453,16 @@ def device_noise(run, band, code, read, cycle, count, name="jitter_noise"):
     white = [np.zeros(count) for _ in NODES]
     flicker, cpu = {}, 0.0
     for point, state in enumerate(states):
-        control = "".join(noise_analysis(f"v(sense{index})", f"{name}_p{point}_n{index}",
-                                         f"lin 1 {WHITE_HZ:g} {WHITE_HZ:g}") for index in range(1, len(NODES) + 1))
+        control = "".join(noise_analysis(f"v(sense{index})", f"{name}_p{point}_n{index}", noise_sweep(read.hertz))
+                          for index in range(1, len(NODES) + 1))
         log = ngspice.run(held_deck(run, band, code, read, state, state, control, f"{name}_p{point}"), run.folder,
                           f"{name}_p{point}")
         cpu += ring.analysis_seconds(log)
         for index in range(len(NODES)):
             table = read_noise(run.folder / f"{name}_p{point}_n{index + 1}.txt")
-            for device, (density, coefficient) in node_noise(table, ring_device).items():
+            for device, (density, _) in node_noise(table, ring_device, WHITE_ROW).items():
                 white[index][point] += density
+            for device, (_, coefficient) in node_noise(table, ring_device, FLICKER_ROW).items():
                 flicker.setdefault((device, index), np.zeros(count))[point] = coefficient
     return DeviceNoise(phases, white, flicker, cpu)
 

@@ -111,6 +111,19 @@ def test_noise_file_gives_white_and_flicker_by_device(tmp_path):
     assert coefficient == pytest.approx(9e-24 * 1e8, rel=1e-9, abs=0)
 
 
+def test_held_node_noise_keeps_the_chosen_devices_at_their_row(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text(" frequency onoise_spectrum onoise_n.xring.x1.n3 onoise_n.xring.x1.n3_1overf onoise_r.xoff.r1\n"
+                    " 1e8 6e-12 5e-12 3e-12 2e-12\n 4e9 5e-12 4e-12 0.5e-12 2e-12\n")
+    table = jitter.read_noise(path)
+    white, coefficient = jitter.node_noise(table, jitter.ring_device, jitter.WHITE_ROW)["n.xring.x1.n3"]
+    assert white == pytest.approx((16e-24 - 0.25e-24) / jitter.SENSE_OHMS ** 2, rel=1e-9, abs=0)
+    assert coefficient == pytest.approx(0.25e-24 * 4e9 / jitter.SENSE_OHMS ** 2, rel=1e-9, abs=0)
+    assert list(jitter.node_noise(table, jitter.ring_device)) == ["n.xring.x1.n3"]
+    with pytest.raises(MeasureError):
+        jitter.node_noise(table, lambda device: device.startswith("n.xdac"))
+
+
 def test_garbled_noise_file_fails():
     with pytest.raises(MeasureError):
         jitter.read_noise(CASES / "jitter_noise_garbled.txt")
@@ -202,13 +215,12 @@ def test_method_predicts_the_jitter_of_an_injected_white_current(small_ring_isf,
     assert predicted == pytest.approx(simulated, rel=0.2, abs=0)
 
 
-def held_ring_noise(folder, held, name):
+def held_ring_noise(folder, held, hertz, name):
     """The known-answer ring with its resistors, every node held at held's volts, through the method's
     hold sources and .noise; returns one noise table a node."""
     from pcl import ngspice
 
-    control = "".join(jitter.noise_analysis(f"v(sense{index})", f"{name}_n{index}",
-                                            f"lin 1 {jitter.WHITE_HZ:g} {jitter.WHITE_HZ:g}")
+    control = "".join(jitter.noise_analysis(f"v(sense{index})", f"{name}_n{index}", jitter.noise_sweep(hertz))
                       for index in range(1, len(RING_NODES) + 1))
     deck = (f"* held known-answer ring\n.include {folder / 'header.spice'}\n.include {CASES / 'jitter_ring.sp'}\n"
             f".include {CASES / 'jitter_ring_resistors.sp'}\n" + "\n".join(jitter.hold_sources(RING_NODES, held))
@@ -236,8 +248,8 @@ def test_method_predicts_the_jitter_of_resistor_noise_through_noise_analysis(sma
     for point, share in enumerate(BIAS_PHASES):
         instant = start + share * period
         held = {node: float(np.interp(instant, time, columns[f"v({node})"])) for node in RING_NODES}
-        for index, table in enumerate(held_ring_noise(tmp_path, held, f"held_p{point}")):
-            kept = jitter.node_noise(table, resistor)
+        for index, table in enumerate(held_ring_noise(tmp_path, held, 1 / period, f"held_p{point}")):
+            kept = jitter.node_noise(table, resistor, jitter.WHITE_ROW)
             white[index][point] = sum(density for density, _ in kept.values())
             phases[index][point] = ((instant - rises[index][rises[index] <= instant][-1]) / period) % 1.0
     predicted = math.sqrt(jitter.ring_white_variance(isf, jitter.DeviceNoise(phases, white, {})))
