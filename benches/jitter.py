@@ -82,6 +82,15 @@ def main():
               "of the variance")
     at_1mhz = {source: decibels(values)[0] for source, values in estimate.phase_noise([1e6]).items()}
     print("phase noise at 1 MHz: " + ", ".join(f"{source} {value:.1f} dBc/Hz" for source, value in at_1mhz.items()))
+    watts, estimate.cpu["core power"] = jitter.core_power(run, estimate.band, estimate.code, estimate.read)
+    kelvin = jitter.header_kelvin(run.header)
+    fom = jitter.figure_of_merit(estimate.hertz, estimate.white_variance, watts)
+    limit = jitter.limit_figure_of_merit(kelvin)
+    ratios, estimate.cpu["stage noise"] = jitter.stage_noise_ratio(run)
+    print(f"ring core (stages and band banks) draws {watts * 1e3:.4f} mW; the ring's white part has a figure of "
+          f"merit of {fom:.1f} dBc/Hz against {limit:.1f} dBc/Hz for an ideal-device ring at {kelvin:.2f} K")
+    print(f"one stage at mid-supply: white noise per unit current S VDD/(4kT I) {ratios['p']:.3f} charging and "
+          f"{ratios['n']:.3f} discharging, where the ideal-device floor takes 8/3")
     print(f"period jitter integrated from {jitter.LOWEST_HZ:.0e} Hz; CPU by part: "
           + ", ".join(f"{part} {seconds:.1f} s" for part, seconds in estimate.cpu.items()))
     write_tables(run.folder, estimate)
@@ -97,6 +106,11 @@ def main():
     print(f"white_variance_fs2 = {estimate.white_variance * 1e30:.2f}")
     for source in jitter.SOURCES:
         print(f"period_jitter_{source}_ps = {estimate.jitter[source] * 1e12:.4f}")
+    print(f"ring_core_mw = {watts * 1e3:.4f}")
+    print(f"fom_dbc_hz = {fom:.2f}")
+    print(f"fom_limit_dbc_hz = {limit:.2f}")
+    print(f"stage_noise_ratio_p = {ratios['p']:.3f}")
+    print(f"stage_noise_ratio_n = {ratios['n']:.3f}")
     print(f"cpu_s = {children_cpu():.1f}")
     print(f"period_jitter_ps = {estimate.jitter['total'] * 1e12:.4f}")
     return 0

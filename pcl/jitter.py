@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, ngspice, ring
+from . import kit, measure, ngspice, ring
 
 TARGET_HZ = 4.0e9
 LANDING = 0.01  # a read this close to the target serves as the 4 GHz point
@@ -542,6 +542,113 @@ def control_noise(run, band, code, read, cycle, gains, name="jitter_control"):
     return frequencies, density, ring.analysis_seconds(log)
 
 
+# RING POWER AND FIGURE OF MERIT
+
+CORE = ("x1", "x2", "x3", "xb1", "xb2", "xb3")  # stages and band banks of pcl_ring
+POWER_CYCLES = 4
+BOLTZMANN = 1.380649e-23
+RING_LIMIT = 7.33  # an ideal-device three-stage ring's floor on L(f) (f/f0)^2, in kT/P
+
+
+def metered_ring(folder):
+    """pcl_ring with each core instance's vtile fed through its own zero-volt source, written to folder."""
+    lines = []
+    for line in (kit.ROOT / "spice" / "pcl_ring.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0] in CORE:
+            if words.count("vtile") != 1:
+                raise RuntimeError(f"pcl_ring instance {words[0]} has no single vtile pin")
+            lines.append(f"vmeter_{words[0]} vtile vtile_{words[0]} 0")
+            line = " ".join(f"vtile_{words[0]}" if word == "vtile" else word for word in words)
+        lines.append(line)
+    if sum(line.startswith("vmeter_") for line in lines) != len(CORE):
+        raise RuntimeError("pcl_ring lacks a core instance to meter")
+    path = Path(folder) / "pcl_ring_metered.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def core_power(run, band, code, read, cycles=POWER_CYCLES, name="jitter_power"):
+    """(watts, CPU seconds) that the ring's stages and band banks draw from vtile over whole cycles."""
+    period = 1 / read.hertz
+    meters = [f"i(v.xring.vmeter_{instance})" for instance in CORE]
+    probes = ["v(vtile)", "v(xring.n1)"] + meters
+    text = ring.deck(run, band, code, (cycles + 1) * period * 1e9, name=name, probes=probes, start=read.state,
+                     kick=False, step=step_text(period))
+    original = f".include {kit.ROOT / 'spice' / 'pcl_ring.sp'}\n"
+    if text.count(original) != 1:
+        raise RuntimeError("the ring deck does not include pcl_ring once")
+    text = text.replace(original, f".include {metered_ring(run.folder)}\n")
+    log = ngspice.run(text, run.folder, name)
+    time, columns = measure.read_wrdata(run.folder / f"{name}.txt", probes)
+    rises = measure.crossings(time, columns["v(xring.n1)"], run.vdd / 2, "rise")
+    watts = columns["v(vtile)"] * sum(columns[meter] for meter in meters)
+    return cycle_power(time, watts, rises), ring.analysis_seconds(log)
+
+
+def cycle_power(time, watts, rises):
+    """Mean of watts over the whole cycles between the first and last rising crossing."""
+    time, watts, rises = (np.asarray(values, dtype=float) for values in (time, watts, rises))
+    if rises.size < 3:
+        raise measure.MeasureError(f"{rises.size} rising crossings, at least 3 needed for the power")
+    if rises[0] < time[0] or rises[-1] > time[-1]:
+        raise measure.MeasureError("the rising crossings lie outside the run")
+    grid = np.concatenate(([rises[0]], time[(time > rises[0]) & (time < rises[-1])], [rises[-1]]))
+    power = float(np.trapezoid(np.interp(grid, time, watts), grid) / (rises[-1] - rises[0]))
+    if not power > 0:
+        raise measure.MeasureError(f"the ring core draws {power:.4g} W")
+    return power
+
+
+def stage_noise_ratio(run, name="jitter_stage"):
+    """{"p", "n"}: white noise per unit current, S VDD / (4 kT I), of one ring stage's charging and
+    discharging stack with its input at a rail and its output held at mid-supply, and the CPU seconds.
+
+    The ideal-device ring floor takes this ratio as 2 gamma VDD / (VDD - Vt) = 8/3 (gamma = 2/3 and
+    Vt = VDD/2), so it tells whether the kit's devices are quieter or noisier per unit of current."""
+    held = {"out_p": run.vdd / 2, "out_n": run.vdd / 2}
+    control = "op\nprint i(vsense1) i(vsense2)\n" + "".join(
+        noise_analysis(f"v(sense{index})", f"{name}_{side}", f"lin 1 {WHITE_HZ:g} {WHITE_HZ:g}")
+        for index, side in enumerate("pn", 1))
+    text = (f"* one ring stage's stacks at mid-supply\n.include {Path(run.header).resolve()}\n"
+            f".include {Path(run.netlist).resolve()}\n.param wire=1\nvtile vtile 0 {run.vdd}\nvss vss 0 0\n"
+            f"vlow low 0 0\nvhigh high 0 {run.vdd}\nxstage_p low out_p vtile vss pcl_ring_inv\n"
+            "xstage_n high out_n vtile vss pcl_ring_inv\n" + "\n".join(hold_sources(["out_p", "out_n"], held))
+            + "\n.control\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\n" + control
+            + "rusage everything\n.endc\n.end\n")
+    log = ngspice.run(text, run.folder, name)
+    currents = re.findall(r"(?im)^\s*i\(vsense([12])\)\s*=\s*(\S+)", log)
+    if sorted(index for index, _ in currents) != ["1", "2"]:
+        raise measure.MeasureError(f"{name}: no stack currents in the log")
+    amps = {index: abs(float(value)) for index, value in currents}
+    kelvin = header_kelvin(run.header)
+    ratios = {}
+    for index, side in (("1", "p"), ("2", "n")):
+        table = read_noise(run.folder / f"{name}_{side}.txt")
+        white = sum(density for density, _ in node_noise(table, lambda device: f".xstage_{side}." in device).values())
+        ratios[side] = white * run.vdd / (4 * BOLTZMANN * kelvin * amps[index])
+    return ratios, ring.analysis_seconds(log)
+
+
+def header_kelvin(header):
+    """The .temp of a deck header, in kelvin."""
+    found = re.findall(r"(?im)^\.temp\s+([-+\d.eE]+)\s*$", Path(header).read_text())
+    if len(found) != 1:
+        raise measure.MeasureError(f"{header}: no single .temp line")
+    return float(found[0]) + 273.15
+
+
+def figure_of_merit(hertz, variance, watts, offset=1e6):
+    """FoM in dBc/Hz of white phase noise: L(offset) - 20 log10(f0/offset) + 10 log10(P/1 mW)."""
+    level = float(white_phase_noise([offset], hertz, variance)[0])
+    return 10 * math.log10(level) - 20 * math.log10(hertz / offset) + 10 * math.log10(watts / 1e-3)
+
+
+def limit_figure_of_merit(kelvin):
+    """FoM in dBc/Hz of the ideal-device ring floor, 10 log10(7.33 kT/1 mW)."""
+    return 10 * math.log10(RING_LIMIT * BOLTZMANN * kelvin / 1e-3)
+
+
 # ESTIMATE
 
 SOURCES = ("ring_white", "ring_flicker", "fine")
@@ -561,6 +668,7 @@ class Estimate:
     flicker_weight: float  # sum of squared ISF-weighted means, s^2/C^2 A^2
     jitter: dict = field(default_factory=dict)  # rms period jitter in s by source and "total"
     cpu: dict = field(default_factory=dict)
+    read: ring.Read = None  # the settled read at the codes
 
     def phase_noise(self, frequencies):
         """{source: L(f)} with L as a power ratio per hertz."""
@@ -613,4 +721,5 @@ def estimate(run, size=FULL, codes=None, log=print):
     control_hz, control_density, cpu["control noise"] = control_noise(run, band, code, read, cycle, gains)
     result = combine(band, code, read.hertz, isf, noise, gains, control_hz, control_density)
     result.cpu = cpu
+    result.read = read
     return result

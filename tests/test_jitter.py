@@ -131,6 +131,64 @@ def test_garbled_noise_file_fails():
         jitter.read_noise(CASES / "no_such_noise_file.txt")
 
 
+# POWER AND FIGURE OF MERIT
+
+def test_cycle_power_averages_whole_cycles_only():
+    time = np.linspace(0, 10 * PERIOD, 20001)
+    watts = 1e-3 * (1 + np.sin(2 * np.pi * time / PERIOD)) + 1e-3 * (time > 9.5 * PERIOD)
+    rises = (np.arange(1, 9) + 0.25) * PERIOD
+    assert jitter.cycle_power(time, watts, rises) == pytest.approx(1e-3, rel=1e-6, abs=0)
+    with pytest.raises(MeasureError):
+        jitter.cycle_power(time, watts, rises[:2])
+    with pytest.raises(MeasureError):
+        jitter.cycle_power(time, -watts, rises)
+    with pytest.raises(MeasureError):
+        jitter.cycle_power(time, watts, rises + 5 * PERIOD)
+
+
+def test_metered_ring_meters_the_stages_and_banks_alone(tmp_path):
+    text = jitter.metered_ring(tmp_path).read_text()
+    meters = [line.split() for line in text.splitlines() if line.startswith("vmeter_")]
+    assert [words[0] for words in meters] == [f"vmeter_{name}" for name in jitter.CORE]
+    for name in jitter.CORE:
+        line = next(line for line in text.splitlines() if line.startswith(f"{name} "))
+        assert f" vtile_{name} " in line and " vtile " not in line
+    assert any(line.startswith("xdiv ") and " vtile " in line for line in text.splitlines())
+
+
+def test_figure_of_merit_of_a_known_white_variance():
+    f0, watts = 4e9, 0.5e-3
+    expected = 10 * math.log10(f0 * 1e-26 * 0.5)
+    assert jitter.figure_of_merit(f0, 1e-26, watts) == pytest.approx(expected, abs=1e-9)
+    assert jitter.figure_of_merit(f0, 1e-26, watts, offset=1e5) == pytest.approx(expected, abs=1e-9)
+    assert jitter.figure_of_merit(f0, 2e-26, watts) - expected == pytest.approx(3.0103, abs=1e-4)
+    assert jitter.limit_figure_of_merit(300.0) == pytest.approx(-165.18, abs=0.01)
+    assert jitter.limit_figure_of_merit(398.15) - jitter.limit_figure_of_merit(298.15) == pytest.approx(
+        10 * math.log10(398.15 / 298.15), abs=1e-9)
+
+
+def test_header_temperature_in_kelvin(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".include models.pm\n.temp -40\n.param vdd=0.735\n")
+    assert jitter.header_kelvin(header) == pytest.approx(233.15, abs=1e-9)
+    header.write_text(".include models.pm\n.param vdd=0.735\n")
+    with pytest.raises(MeasureError):
+        jitter.header_kelvin(header)
+
+
+def test_stage_noise_ratio_of_a_resistor_stage_is_two(tmp_path):
+    from types import SimpleNamespace
+
+    from pcl import kit
+
+    (tmp_path / "header.spice").write_text(kit.header("tt"))
+    (tmp_path / "cells.spice").write_text(".subckt pcl_ring_inv in out vtile vss\nr1 out vtile 10k\n.ends\n")
+    run = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", folder=tmp_path,
+                          vdd=0.7)
+    ratios, _ = jitter.stage_noise_ratio(run)
+    assert ratios == {"p": pytest.approx(2.0, rel=1e-3), "n": pytest.approx(2.0, rel=1e-3)}
+
+
 # KNOWN ANSWER
 
 RING_PROBES = ["v(n1)", "v(n2)", "v(n3)"]
