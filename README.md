@@ -124,17 +124,33 @@ The top falls under the specification's 4.0 GHz, almost wholly through the assum
 
 ### Random jitter (estimate)
 
-`benches/jitter.py` estimates the random period jitter at 4.0 GHz at each corner, from `pcl/jitter.py`. The ring runs at the corner's stored 4.0 GHz codes (checked by a settled read). The impulse sensitivity function of each ring node comes from 24 charge kicks of 0.5 fC one cycle apart in one transient, at 200 points a cycle; halving the charge once moves it by 2.7% (tt), 2.2% (ss) and 1.1% (ff). `.noise` (KLU off) at 20 bias points of the cycle gives each device's noise, split into white and flicker at 100 MHz, with the taps' nodes held. The noise that reaches the fine control (the DAC's resistors and switches, the offset divider and the gate-bias resistors) enters through the measured tuning gain, +1.42 GHz/V at `v_fine` and -1.42 GHz/V at the gate bias (tt). Phase noise is integrated from 10 kHz.
+`benches/jitter.py` estimates the random period jitter at 4.0 GHz at each corner, from `pcl/jitter.py`. The ring runs at the corner's stored 4.0 GHz codes (checked by a settled read). The impulse sensitivity function of each ring node comes from 24 charge kicks of 0.5 fC one cycle apart in one transient, at 200 points a cycle; halving the charge once moves it by 2.7% (tt), 2.2% (ss) and 1.1% (ff). `.noise` (KLU off) at 20 bias points of the cycle gives each device's noise current into its held ring node, with the taps' nodes held too. The flicker part is read at 100 MHz and the white part at the ring's own frequency, since the ISF's square lies 98% in its fundamental and the band banks' switches, seen through their capacitors, grow noisier with frequency (5% of a node's noise at 4 GHz at tt, against 0.5% at 100 MHz). The noise that reaches the fine control (the DAC's resistors and switches, the offset divider and the gate-bias resistors) enters through the measured tuning gain, +1.42 GHz/V at `v_fine` and -1.42 GHz/V at the gate bias (tt). Phase noise is integrated from 10 kHz.
 
 | Source, period jitter (ps rms) | tt | ss | ff |
 |---|---|---|---|
-| ring devices, white | 0.0968 | 0.1265 | 0.0666 |
+| ring devices, white | 0.0991 | 0.1266 | 0.0679 |
 | ring devices, flicker | 0.0046 | 0.0046 | 0.0040 |
 | fine control (DAC, offset divider, gate bias) | 0.0122 | 0.0154 | 0.0110 |
-| total, `period_jitter_ps` | 0.0977 | 0.1275 | 0.0676 |
+| total, `period_jitter_ps` | 0.1000 | 0.1277 | 0.0689 |
 | 4.0 GHz codes (band, fine) | 27, 50 | 31, 41 | 21, 42 |
+| ring core power, stages and band banks (mW) | 0.644 | 0.390 | 1.044 |
+| `fom_dbc_hz`, the white part | -166.0 | -166.0 | -167.2 |
+| `fom_limit_dbc_hz`, 7.33 kT/P at the corner's temperature | -165.2 | -163.9 | -166.3 |
+| one stage's S VDD/(4kT I), charging and discharging | 2.44, 2.80 | 2.24, 2.68 | 2.57, 2.83 |
+| CPU | 119 s | 117 s | 116 s |
 
-All figures are estimates from the CI run at 2bf4b7d. The worst, 0.128 ps at ss, is under the 1.5 ps limit and the 0.8 ps stretch. The larger ring draws more power than before its re-sizing, which lowered every figure. The method is checked on a case with a known answer (`tests/test_jitter.py`): a small ring of kit devices whose only noise is one injected white current of 6e-23 A^2/Hz (a seeded piecewise-linear source) is predicted at 0.995 ps, against 0.897 +- 0.045 ps measured over 200 simulated periods (+10.9%); the test bounds the error at 20% over 300 cycles.
+All figures are estimates from bench runs of `jitter` on this tree, one run a corner, two at a time. The worst, 0.128 ps at ss, is under the 1.5 ps limit and the 0.8 ps stretch. The row table above still holds the CI run at 2bf4b7d, which read the white part at 100 MHz and gave 0.0977, 0.1275 and 0.0676 ps. Reading it at the ring's frequency raised the white variance by 4.8% at tt, 0.2% at ss (band 31, where every bank switch is off) and 4.1% at ff.
+
+The figure of merit is FoM = L(f) - 20 log10(f0/f) + 10 log10(P/1 mW) of the ring devices' white part, with P the ring core's power from a short metered run of the bench's own. The ideal-device figure beside it, 7.33 kT/P, is the step-input ring model L(f) = (2kT/P)(1 + S VDD/(4kT I))(f0/f)^2 with the charging device's noise per unit current S VDD/(4kT I) taken as 8/3 (gamma = 2/3 at a threshold of half the supply). It is a reference, not a bound. The estimate sits 0.8 dB (tt), 2.1 dB (ss) and 0.9 dB (ff) under it. The kit's stacks average 2.62, 2.46 and 2.70 against that 8/3 (a stage's input at a rail and its output held at mid-supply), so with the kit's own ratio the model gives 7.24, 6.92 and 7.40 kT/P and the estimate still sits 0.7, 1.8 and 0.9 dB under it. No factor is missing from the `.noise` path, which the second known answer below checks from the noise deck to the period variance. We have not traced the remaining gap to one assumption of the step-input model (a constant charging current from rest, all of a transition's noise remembered up to the mid-supply crossing).
+
+The method is checked on two cases with a known answer (`tests/test_jitter.py`, a small ring of kit devices at tt). In both, the transient carries seeded piecewise-linear white currents (100 samples a cycle) and the ring's period jitter is measured over 300 cycles (standard error 4.1%).
+
+| Case | Predicted | Simulated | Bound |
+|---|---|---|---|
+| 6e-23 A^2/Hz injected into one node, the density typed in | 0.996 ps | 0.990 +- 0.041 ps (+0.6%) | 20% |
+| an 820 Ohm resistor's 4kT/R on every node, the density from `.noise` | 0.998 ps | 0.980 +- 0.040 ps (+1.8%) | 10% |
+
+The resistors of the second case follow their nodes through unity-gain sources, so they load nothing in the transient while `.noise` still sees their noise at the held nodes. Its density passes through the method's own hold sources, noise reader, device split and node sum, and reads 4kT/R within 1e-6. Half and twice the variance would read -28% and +44% against its 10% bound. Over seeds 31 to 36 with 200 samples a cycle (the test's functions run outside pytest) the prediction ran 2.4 to 6.5% over the simulation. The jitter tests take about 60 CPU-seconds (`python3 -m pytest tests/test_jitter.py` on this tree).
 
 ![Phase noise by source at tt](doc/phase_noise_tt.png)
 

@@ -123,6 +123,11 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **The sampler's delay nearly doubled once the logic loaded it.** The state bits, `ref_clk` and `div_clk` used to see only the co-simulation bridges and 0.15 fF. With the logic's first cells and wire estimates on them (`pcl/loads.py`: the kit's asynchronous-reset flop behind 21.75 um on each state bit, the `ref_clk` tree's root buffer and the `div_clk` buffer each behind 43.5 um of clock wire), the model's counting run reads a sampler delay of 80.8 ps at tt, 126.1 ps at ss and 51.8 ps at ff (43.8, 63.5 and 30.7 ps before), and a prescaler delay of 27.6, 40.4 and 19.5 ps (23.4, 33.7 and 16.8 ps). At tt the state load alone adds 28 ps and the `ref_clk` load 10 ps. The count check's cap on the sampler's delay (`loop.LATE_LIMIT_S`) is now 200 ps, which still refuses a sampler on the wrong edge (about 2 ns). The state bits now load the BUFx2 that the flow's hold repair places on each state port, the real first cell, which reads 80.4, 125.6 and 51.5 ps (CI run at 2bf4b7d), and the flow's state input delays, crossing bound and phase rule take those figures.
 - **The divider tap drove its 1.75 fF clock from a last stage sized for 15 fF**, and the dummy tap on n3 carried 15 fF. The divider tap's last stage is now 6 fins, the output tap's 24 fins for the 20 fF spine, and the dummy carries the prescaler's clock load (1.6 fF). Every tap keeps its 4-fin first stage, so the ring nodes' load is unchanged: at ff, both trees read with a 10 ps step limit, band 0, code 0 moved by +0.008% and band 31, code 63 by -0.008%. Both of those reads ran at 10 ps before the change as well as after it, so the 16-fin stage no longer sets the limit there, while the band-31 kick stopped at 15 ps. The band-0 read moved by -0.06% at 10 ps, so the ring deck keeps 5 ps.
 
+## Jitter method check
+
+- **The known answers never checked the `.noise` path, and their bounds were looser than written.** The one case typed its density in, and `pytest.approx(x, rel=0.2)` keeps pytest's default absolute tolerance of 1e-12, so on a figure in seconds (0.9e-12) it passed anything within 1 ps. Eight comparisons in the jitter tests were that loose. They now set `abs=0`, and a second known answer puts 820 Ohm resistors' 4kT/R through the method's hold sources, noise reader, device split and node sum, against a transient with that density on every node: +1.8% against a 10% bound, where half and twice the variance read -28% and +44%. The same default reaches other test files on figures below 1e-9 (area, route, measure, flow, loop and model cases), which we have not changed.
+- **The estimate sat under the ideal-device ring figure of 7.33 kT/P** (a figure of merit of -166.2 against -165.2 dBc/Hz at tt, 0.644 mW of ring core). We looked for a lost factor and found none. ngspice writes each device's noise at the output in V/sqrt(Hz) like `onoise_spectrum` (their squares sum to its square), the sense source turns a held node's current into 1 V/A, the seeded white current and `.noise` are both one-sided, and the resistor case confirms the 1/2 of the variance integral and the sum over the three nodes. The white part was read at 100 MHz, where the band banks' switch noise, seen through their capacitors, is 0.5% of a node's against 5% at 4 GHz. It is now read at the ring's frequency, which raised the white variance by 4.8% at tt, 0.2% at ss and 4.1% at ff. The estimate still sits 0.8 to 2.1 dB under the figure. The figure comes from a step-input model, not a bound, and the kit's stacks match its noise per unit current within 8%, so the gap lies in the model's transition, which we have not traced further.
+
 ## Logic flow
 
 - **The register bus had 2000 ps in and 2000 ps out** of the 4 ns reference cycle, which left nothing for the combinational register read (setup -160 ps at ff). Each now has 1000 ps.
