@@ -27,8 +27,8 @@ def test_repeated_instances_multiply_through_two_levels():
     count, mid = rows["mid_block"]
     assert count == 2
     assert (mid.transistors, mid.fins) == (14, 52)
-    assert mid.capacitance_f == pytest.approx(2042e-15)
-    assert mid.wire_capacitance_f == pytest.approx(0.9e-15)
+    assert mid.capacitance_f == pytest.approx(2042e-15, rel=1e-6, abs=0)
+    assert mid.wire_capacitance_f == pytest.approx(0.9e-15, rel=1e-6, abs=0)
     assert mid.resistance_ohm == pytest.approx(12e3)
     assert mid.device_area_um2 == pytest.approx(52 * area.FIN_PITCH_UM * area.GATE_PITCH_UM * area.FIN_GATE_OVERHEAD)
 
@@ -55,15 +55,15 @@ def test_total_area_is_the_sum_of_its_parts():
 
 def test_scales_reach_ideal_passives_and_wire_loads_apart():
     _, mid = madeup_rows({"cscale": 2.0, "rscale": 0.5, "wire": 2.0})["mid_block"]
-    assert mid.capacitance_f == pytest.approx(2 * (3 * 14e-15 + 1e-12))
-    assert mid.wire_capacitance_f == pytest.approx(6 * 0.15e-15 * 4)
+    assert mid.capacitance_f == pytest.approx(2 * (3 * 14e-15 + 1e-12), rel=1e-6, abs=0)
+    assert mid.wire_capacitance_f == pytest.approx(6 * 0.15e-15 * 4, rel=1e-6, abs=0)
     assert mid.resistance_ohm == pytest.approx(6e3)
 
 
 def test_values_with_suffixes():
     assert area.evaluate("3.3meg", {})[0] == pytest.approx(3.3e6)
     assert area.evaluate("2e-08", {})[0] == pytest.approx(2e-8)
-    assert area.evaluate("{0.15f*cscale*wire}", NOMINAL) == (pytest.approx(0.15e-15), {"cscale", "wire"})
+    assert area.evaluate("{0.15f*cscale*wire}", NOMINAL) == (pytest.approx(0.15e-15, rel=1e-6, abs=0), {"cscale", "wire"})
     assert area.evaluate("{ 2000k * rscale / 2 }", NOMINAL)[0] == pytest.approx(1e6)
 
 

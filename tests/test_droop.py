@@ -38,7 +38,7 @@ def test_edge_on_a_rising_crossing_starts_cycle_one_there():
     rises, falls = edges([PERIOD] * BEFORE)
     time, clock = square(rises, falls)
     stretch, mean = cycle_stretch(time, clock, VDD / 2, rises[BEFORE])
-    assert mean == pytest.approx(PERIOD, rel=1e-4)
+    assert mean == pytest.approx(PERIOD, rel=1e-4, abs=0)
     assert stretch == pytest.approx([1.0, 2.0, 3.0], abs=0.02)
 
 
@@ -80,7 +80,7 @@ def test_mean_before_uses_whole_cycles_and_the_guard():
     rises, falls = edges(pre)
     time, clock = square(rises, falls)
     guarded, mean = cycle_stretch(time, clock, VDD / 2, rises[BEFORE], guard_s=50e-12)
-    assert mean == pytest.approx(PERIOD, rel=1e-4)
+    assert mean == pytest.approx(PERIOD, rel=1e-4, abs=0)
     assert guarded[2] == pytest.approx(3.0, abs=0.02)
     unguarded, _ = cycle_stretch(time, clock, VDD / 2, rises[BEFORE])
     assert unguarded[2] < guarded[2] - 0.3

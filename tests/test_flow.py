@@ -126,9 +126,9 @@ def test_model_reads_slow_for_tt_and_ss_and_fast_for_ff(tmp_path, monkeypatch):
     path = tmp_path / "timing.json"
     flow.write_timing(path, tmp_path, {"slow": timing("slow", 60.0, 140.0), "fast": timing("fast", 30.0, 65.0)})
     monkeypatch.setattr(model, "FLOW_TIMING", path)
-    assert model.div_delay("tt") == pytest.approx(200e-12)
-    assert model.div_delay("ss") == pytest.approx(200e-12)
-    assert model.div_delay("ff") == pytest.approx(95e-12)
+    assert model.div_delay("tt") == pytest.approx(200e-12, rel=1e-6, abs=0)
+    assert model.div_delay("ss") == pytest.approx(200e-12, rel=1e-6, abs=0)
+    assert model.div_delay("ff") == pytest.approx(95e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text", [None, "{garbled", json.dumps({"div_delay_s": {"fast": 95e-12}}),

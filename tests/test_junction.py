@@ -31,15 +31,15 @@ def netlist(schematic, folder):
 def test_eight_fins_give_eight_diffusions(tmp_path):
     terms = device_terms(netlist(CASES / "junction_probe.sch", tmp_path))
     area, perimeter = 8 * FIN_WIDTH * DIFFUSION_LENGTH, 8 * 2 * (FIN_WIDTH + DIFFUSION_LENGTH)
-    assert terms["N1"]["asej"] == pytest.approx(area) and terms["N1"]["adej"] == pytest.approx(area)
+    assert terms["N1"]["asej"] == pytest.approx(area, rel=1e-6, abs=0) and terms["N1"]["adej"] == pytest.approx(area, rel=1e-6, abs=0)
     assert terms["N1"]["psej"] == pytest.approx(perimeter) and terms["N1"]["pdej"] == pytest.approx(perimeter)
 
 
 def test_shared_diffusion_counts_once(tmp_path):
     terms = device_terms(netlist(CASES / "junction_probe.sch", tmp_path))
     whole = 8 * FIN_WIDTH * DIFFUSION_LENGTH
-    assert terms["N2"]["adej"] + terms["N3"]["asej"] == pytest.approx(whole)
-    assert terms["N2"]["asej"] == pytest.approx(whole) and terms["N3"]["adej"] == pytest.approx(whole)
+    assert terms["N2"]["adej"] + terms["N3"]["asej"] == pytest.approx(whole, rel=1e-6, abs=0)
+    assert terms["N2"]["asej"] == pytest.approx(whole, rel=1e-6, abs=0) and terms["N3"]["adej"] == pytest.approx(whole, rel=1e-6, abs=0)
 
 
 # EVERY DEVICE OF OURS
@@ -55,7 +55,7 @@ def test_every_transistor_carries_its_junctions(schematic, tmp_path):
     assert len(terms) == devices
     for name, found in terms.items():
         unit_area = found["asej"] / found["nfin"]
-        assert unit_area in (pytest.approx(FIN_WIDTH * DIFFUSION_LENGTH), pytest.approx(FIN_WIDTH * DIFFUSION_LENGTH / 2)), name
+        assert unit_area in (pytest.approx(FIN_WIDTH * DIFFUSION_LENGTH, rel=1e-6, abs=0), pytest.approx(FIN_WIDTH * DIFFUSION_LENGTH / 2, rel=1e-6, abs=0)), name
         assert found["psej"] / found["asej"] == pytest.approx(2 * (FIN_WIDTH + DIFFUSION_LENGTH) / (FIN_WIDTH * DIFFUSION_LENGTH)), name
         assert found["pdej"] / found["adej"] == pytest.approx(2 * (FIN_WIDTH + DIFFUSION_LENGTH) / (FIN_WIDTH * DIFFUSION_LENGTH)), name
 

@@ -334,8 +334,8 @@ def test_model_step_and_settling_on_the_development_fit():
 
 
 def test_late_margin_refuses_a_sampler_on_the_wrong_edge():
-    assert loop.late_margin(30e-12) == pytest.approx(30e-12)
-    assert loop.late_margin(2e-9) == pytest.approx(loop.LATE_LIMIT_S)
+    assert loop.late_margin(30e-12) == pytest.approx(30e-12, rel=1e-6, abs=0)
+    assert loop.late_margin(2e-9) == pytest.approx(loop.LATE_LIMIT_S, rel=1e-6, abs=0)
     refs = np.arange(40) * 4e-9
     rings = np.arange(0, 160e-9, 1 / (N16 / 16 * loop.F_REF)) + 1e-12
     close = refs[20] + 1e-10

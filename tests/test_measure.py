@@ -52,7 +52,7 @@ def test_wrdata_columns_by_name(tmp_path):
     write_wrdata(path, ["time", "v(ring)", "v(ref)"],
                  [[0.0, 0.1, 0.7], [1e-12, 0.2, 0.6], [3e-12, 0.4, 0.5]])
     t, columns = read_wrdata(path, ["V(REF)", "v(ring)"])
-    assert t == pytest.approx([0.0, 1e-12, 3e-12])
+    assert t == pytest.approx([0.0, 1e-12, 3e-12], rel=1e-6, abs=0)
     assert columns["V(REF)"] == pytest.approx([0.7, 0.6, 0.5])
     assert columns["v(ring)"] == pytest.approx([0.1, 0.2, 0.4])
 
@@ -114,12 +114,12 @@ def test_wrdata_from_ngspice(tmp_path):
 
     t, columns = read_wrdata(tmp_path / "wave.txt", ["v(a)", "v(b)"])
     assert frequency(t, columns["v(a)"], 0.5) == pytest.approx(1e9, rel=1e-4)
-    assert crossings(t, columns["v(a)"], 0.5, "rise")[:2] == pytest.approx([5e-12, 1005e-12])
+    assert crossings(t, columns["v(a)"], 0.5, "rise")[:2] == pytest.approx([5e-12, 1005e-12], rel=1e-6, abs=0)
 
     # Half-way on the RC output is one RC time constant times ln 2 after the
     # input edge, once the 10 ps ramp is allowed for.
     delay = crossings(t, columns["v(b)"], 0.5, "rise")[0] - 5e-12
-    assert delay == pytest.approx(100e-12 * np.log(2), rel=0.05)
+    assert delay == pytest.approx(100e-12 * np.log(2), rel=0.05, abs=0)
 
 
 # CROSSINGS AND FREQUENCY

@@ -176,7 +176,7 @@ def test_dac_fit_takes_the_load_at_the_slowest_code(monkeypatch):
     resistance, capacitance, slow_capacitance, share, levels = model.measure_dac(None, log=lambda line: None)
     assert calls == [(model.FIT_BAND, 56, 40)]
     assert resistance == pytest.approx(PEAKED, rel=1e-9)
-    assert capacitance == pytest.approx(10.9e-9 / PEAKED[40], rel=1e-9)
+    assert capacitance == pytest.approx(10.9e-9 / PEAKED[40], rel=1e-9, abs=0)
     assert (slow_capacitance, share) == (0.0, 0.0)
     assert levels == pytest.approx(np.arange(64), abs=1e-9)
 
@@ -193,7 +193,7 @@ def test_unsettled_dac_step_runs_again_longer(monkeypatch):
     monkeypatch.setattr(fine, "dc_sweep", lambda run: dc_table([10e3] * 64))
     monkeypatch.setattr(fine, "step_response", step_response)
     _, capacitance, slow_capacitance, share, _ = model.measure_dac(None, log=lambda line: None)
-    assert (capacitance, slow_capacitance, share) == pytest.approx((0.9e-12, 5.9e-12, 0.41), rel=1e-9)
+    assert (capacitance, slow_capacitance, share) == pytest.approx((0.9e-12, 5.9e-12, 0.41), rel=1e-9, abs=0)
     assert calls == [fine.AFTER_NS, model.DAC_LONGER * fine.AFTER_NS]
 
 
@@ -518,8 +518,8 @@ def test_lasting_droop_is_tracked_then_returned():
 def test_period_spread_of_a_known_toggle():
     low, high = 1 / 250e-12, 1 / 251e-12
     rms, peak = model.period_spread([low, high] * 10)
-    assert rms == pytest.approx(0.5e-12, rel=1e-6)
-    assert peak == pytest.approx(1e-12, rel=1e-6)
+    assert rms == pytest.approx(0.5e-12, rel=1e-6, abs=0)
+    assert peak == pytest.approx(1e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("bad", [[4e9], [4e9, float("nan")], [4e9, -1e9], [[4e9, 4e9]]])

@@ -19,34 +19,34 @@ def test_madeup_ring_known_answer():
 
     # n1: 60 + 120 + 20 + 100 + 100 fF is 200 um2, a square of side 14.14 um
     one = nodes["n1"]
-    assert one.capacitance_f == pytest.approx(400e-15)
+    assert one.capacitance_f == pytest.approx(400e-15, rel=1e-6, abs=0)
     assert one.area_um2 == pytest.approx(400 / area.CAPACITOR_FF_PER_UM2)
     assert one.length_um == pytest.approx(2 * math.sqrt(200.0))
-    assert one.route_f == pytest.approx(0.2e-15 * 2 * math.sqrt(200.0))
+    assert one.route_f == pytest.approx(0.2e-15 * 2 * math.sqrt(200.0), rel=1e-6, abs=0)
     assert one.bottom_plates == pytest.approx({"xb1.bot0": 6e-15, "xb1.bot1": 12e-15,
-                                               "xf1.gate_a": 10e-15, "xf1.gate_b": 10e-15})
+                                               "xf1.gate_a": 10e-15, "xf1.gate_b": 10e-15}, rel=1e-6, abs=0)
 
     # n2: 200 fF, and the ring's own capacitor is no bank's
     two = nodes["n2"]
-    assert two.capacitance_f == pytest.approx(200e-15)
+    assert two.capacitance_f == pytest.approx(200e-15, rel=1e-6, abs=0)
     assert two.length_um == pytest.approx(20.0)
-    assert two.route_f == pytest.approx(4e-15)
-    assert two.bottom_plates == pytest.approx({"xb2.bot0": 6e-15, "xb2.bot1": 12e-15})
+    assert two.route_f == pytest.approx(4e-15, rel=1e-6, abs=0)
+    assert two.bottom_plates == pytest.approx({"xb2.bot0": 6e-15, "xb2.bot1": 12e-15}, rel=1e-6, abs=0)
 
 
 def test_route_grows_as_the_root_of_the_capacitance():
     doubled = MADEUP.replace("{60f*cscale}", "{120f*cscale}").replace("{120f*cscale}\nC6", "{240f*cscale}\nC6")
     doubled = doubled.replace("C6 node vss 20f", "C6 node vss 40f")
     plain, twice = route.estimate(MADEUP)["n2"], route.estimate(doubled)["n2"]
-    assert twice.capacitance_f == pytest.approx(2 * plain.capacitance_f)
+    assert twice.capacitance_f == pytest.approx(2 * plain.capacitance_f, rel=1e-6, abs=0)
     assert twice.length_um == pytest.approx(math.sqrt(2) * plain.length_um)
     assert sum(twice.bottom_plates.values()) == pytest.approx(2 * sum(plain.bottom_plates.values()))
 
 
 def test_defaults_are_the_stated_assumptions():
     nodes = route.estimate(MADEUP)
-    assert nodes["n2"].route_f == pytest.approx(20.0 * route.ROUTE_FF_PER_UM * 1e-15)
-    assert nodes["n2"].bottom_plates["xb2.bot1"] == pytest.approx(120e-15 * route.BOTTOM_PLATE_SHARE)
+    assert nodes["n2"].route_f == pytest.approx(20.0 * route.ROUTE_FF_PER_UM * 1e-15, rel=1e-6, abs=0)
+    assert nodes["n2"].bottom_plates["xb2.bot1"] == pytest.approx(120e-15 * route.BOTTOM_PLATE_SHARE, rel=1e-6, abs=0)
 
 
 def test_deck_lines_name_the_ring_instance_and_scale_with_cscale():
@@ -83,7 +83,7 @@ def test_design_ring_nodes_carry_the_bank_and_fine_capacitors():
              + area.blocks(text, top="pcl_fine_array", parameters=route.NOMINAL)}
     expected = sum(tally.capacitance_f for tally in parts.values())
     for stage, node in enumerate(nodes.values(), 1):
-        assert node.capacitance_f == pytest.approx(expected)
+        assert node.capacitance_f == pytest.approx(expected, rel=1e-6, abs=0)
         assert all(re.fullmatch(rf"x[bf]{stage}\.(bot\d|gate_[ab])", lower) for lower in node.bottom_plates)
         assert {f"xf{stage}.gate_a", f"xf{stage}.gate_b", f"xb{stage}.bot0"} <= set(node.bottom_plates)
 

@@ -182,3 +182,4 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **The short-window bandwidth read 4.66 MHz at tt** once the bench took the cold start of largest loop gain (gain word times the local slope at the locked code) instead of the largest gain word. That start (N16 = 191) had its gain step in band 23 and then stepped to band 24 by the rail rule, keeping a word 1.25 times too large for its band. The gain dividend is now 2688 (1/6 a short window) instead of 3024 (3/16): 3.92, 4.15 and 2.75 MHz at tt, ss and ff on CI's fits of the run at 68e978c, with the cold start at 1256, 1192 and 1192 ns.
 - **The closed-loop and counting decks spent about two thirds of their time on truncation control.** They ran at `trtol=1` and `chgtol=1e-16`, which an earlier prescaler needed to avoid "timestep too small". At the default tolerances the loop's transistor run takes 30,500 to 35,200 time points instead of 79,000 to 136,000 (331, 304 and 382 CPU-seconds at tt, ss and ff, each run alone), the ring moves by under 0.06% and the prescaler and sampler delays by under 1 ps on the same stimulus (20 ns of the counting deck at every corner). `chgtol=1e-15` stopped at 3.8 ns at ff, so a run that stops with "timestep too small" is run again at the tight set. The window counts of the two tolerances differ by one cycle at a few windows, as two runs whose phases drift apart by a few picoseconds should.
 - **The `loop` bench's fit ran the jitter term's block runs** (kicks, gains and `.noise`, about a third of its CPU) though the step and the settling run do not depend on a 0.1 ps walk. The loop bench's fit has no jitter term now; the `model` bench keeps it.
+- **Tests compared figures in seconds, farads and square metres at pytest's default absolute tolerance of 1e-12**, so a femtofarad or picosecond figure passed at any value within a picounit. Every such comparison now sets `abs=0` with its relative bound (tests of area, route, junction terms, droop, flow delays, loop margins, measurements, the model's DAC loads and period spread).
