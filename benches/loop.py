@@ -109,6 +109,18 @@ def transistor_part(run, args, misses, law):
                                     late_s=loop.late_margin(sampler))
     print(f"  prescaler delay {prescaler * 1e12:.1f} ps, sampler delay {sampler * 1e12:.1f} ps: a state change "
           f"from {loop.EARLY_S * 1e12:.0f} ps before a reference edge to the sampler's output may fall either side")
+
+    # Ring phase at every sample edge, for the model that starts from it
+    edges = [first] + [loop.window_edges(window, refs)[1] for window in windows]
+    try:
+        phases = loop.ring_phases(time, columns, run.vdd, refs[edges])
+        margins = loop.ring_phases(time, columns, run.vdd, refs[edges] - prescaler) % 1
+        margins = np.minimum(margins, 1 - margins)
+        print(f"  ring phase at the first sample ({refs[first] * 1e9:.3f} ns): {phases[0]:.4f} cycles, "
+              f"Johnson state {int(phases[0]) % 8}")
+    except measure.MeasureError as error:
+        print(f"  ring phase: {error}")
+        phases = margins = None
     signs = loop.wrong_corrections(windows, preset.fine_word / 256, band, preset.step_n16)
     for window in windows:
         print(f"  window closed at {window.close_s * 1e9:.2f} ns: count {window.count}, band {window.band}, "
@@ -131,7 +143,7 @@ def transistor_part(run, args, misses, law):
                f"{loop.FINE_HIGH} (band {window.band}, fine {window.fine:.2f})" for window in windows
                if window.band != band or not loop.FINE_LOW <= window.fine <= loop.FINE_HIGH]
 
-    return windows, preset, band, gain, n16, fine
+    return windows, preset, band, gain, n16, fine, hertz, phases, margins
 
 
 def main():
@@ -158,7 +170,7 @@ def main():
     with ThreadPoolExecutor(1) as pool:
         fitting = pool.submit(corner_fit, fitting_run, ring_runs)
         try:
-            windows, preset, band, gain, n16, fine = transistor_part(run, args, misses, law)
+            windows, preset, band, gain, n16, fine, hertz, phases, margins = transistor_part(run, args, misses, law)
         finally:
             fit, fitted = fitting.result()
     if not fitted:
@@ -191,6 +203,37 @@ def main():
     write_rows(run.folder / "step.csv", ["window", "transistors"] + [f"model_{index}" for index in range(len(fits))],
                [[index + 1, window.fine] + [response[index] for response in responses]
                 for index, window in enumerate(windows)])
+
+    # WINDOW AGREEMENT
+    # The model starts from the transistor ring's own phase and Johnson state at the first
+    # window's first sample, with its frequencies scaled to the ring's before that sample, so
+    # the two count the same edges.
+    if phases is None:
+        print("run 2b: no ring phase to start the model from, so every window counts as missed")
+        print(f"agreement_windows = {args.windows}")
+    else:
+        scale = hertz / fit.frequency(band, preset.code)
+        records, reached = loop.matched_step(fit.scaled(scale), preset, len(windows), phases[0])
+        found = loop.compare_windows(windows, records, reached[1:] - phases[1:])
+        matched = loop.fit_step([item.model_fine for item in found], start, loop.WINDOW_S)
+        print(f"run 2b: the model from the transistors' ring phase, every frequency scaled by {scale:.5f} to the "
+              f"ring's {hertz / 1e9:.5f} GHz before the first window; tau {matched.tau_s * 1e9:.1f} ns")
+        for index, (item, margin) in enumerate(zip(found, margins[1:]), 1):
+            print(f"  window {index}: transistors count {item.transistor.count} code {item.transistor.fine:.4f}, "
+                  f"model count {item.model_count} code {item.model_fine:.4f}, model phase {item.phase_error:+.3f} "
+                  f"cycles, ring edge {margin:.3f} cycles from the sample"
+                  + (f": {', '.join(item.reasons)}" if item.reasons else ""))
+        missed = sum(bool(item.reasons) for item in found) + max(args.windows - len(windows), 0)
+        print(f"model_scale = {scale:.5f}")
+        print(f"agreement_phase_cycles = {max(abs(item.phase_error) for item in found):.3f}")
+        if fitted:
+            print(f"agreement_windows = {missed}")
+        else:
+            print(f"  against the development fit {missed} windows would miss, which is no figure")
+        write_rows(run.folder / "agreement.csv", ["window", "transistor_count", "transistor_fine", "model_count",
+                                                  "model_fine", "phase_error_cycles"],
+                   [[index, item.transistor.count, item.transistor.fine, item.model_count, item.model_fine,
+                     f"{item.phase_error:.4f}"] for index, item in enumerate(found, 1)])
 
     # SETTLING RUN
     # The model from the trimmed band with fine offset by the integrator's answer to a

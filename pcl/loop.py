@@ -486,9 +486,10 @@ def quantised(fine_word):
 WINDOW_S = 4 / F_REF
 
 
-def model_step(fit, preset, windows, start_phase=0.0):
-    """Fine codes after each of the first `windows` windows of the same preset and step, on the model."""
-    loop = model.Loop(fit, start_phase)
+def stepped_loop(fit, preset, windows, start_phase=0.0, make_loop=None):
+    """(loop, records) of the same preset and step on the model, records being those of the first
+    `windows` windows after the step. make_loop(fit, start_phase) builds the loop."""
+    loop = (make_loop or model.Loop)(fit, start_phase)
     loop.write(model.TARGET, preset.n16)
     loop.preset(preset.band, preset.fine_word / 256, gain=preset.gain, hold_short=True, settled=True)
     loop.write(model.TARGET, preset.step_n16)
@@ -497,7 +498,122 @@ def model_step(fit, preset, windows, start_phase=0.0):
     found = [record for record in loop.records if record.cycle >= first and record.window_done]
     if len(found) < windows:
         raise RuntimeError(f"the model closed {len(found)} windows after the step, not {windows}")
-    return found[:windows]
+    return loop, found[:windows]
+
+
+def model_step(fit, preset, windows, start_phase=0.0, make_loop=None):
+    """Fine codes after each of the first `windows` windows of the same preset and step, on the model."""
+    return stepped_loop(fit, preset, windows, start_phase, make_loop)[1]
+
+
+def sample_edges(records):
+    """Model edge indices of the samples that bound the windows, from the first window's first."""
+    edges = [records[0].cycle - model.PIPE - 4]
+    for record in records:
+        if record.window_long or record.cycle - model.PIPE - 4 != edges[-1]:
+            raise RuntimeError(f"the model's window closed at edge {record.cycle} is not the short window "
+                               f"after the one before it")
+        edges.append(record.cycle - model.PIPE)
+    return edges
+
+
+def matched_step(fit, preset, windows, phase, make_loop=None):
+    """(records, ring phases at the sample edges) of model_step with the ring at `phase`, in ring
+    cycles, at the first window's first sample.
+
+    Up to that sample the logic shows the ring codes that do not depend on a count, so the model's
+    phase there is its start phase plus a fixed advance, which a first run finds."""
+    loop, records = stepped_loop(fit, preset, windows, 0.0, make_loop)
+    opening = sample_edges(records)[0]
+    start = (phase - loop.records[opening].phase) % 8
+    loop, records = stepped_loop(fit, preset, windows, start, make_loop)
+    edges = sample_edges(records)
+    phases = np.array([loop.records[edge].phase for edge in edges])
+    if abs((phases[0] - phase + 4) % 8 - 4) > 1e-6:
+        raise RuntimeError(f"the model's ring reached phase {phases[0]:.6f} at the first sample, not {phase:.6f} "
+                           f"modulo 8, so its start moved it")
+    return records, phases - phases[0] + phase
+
+
+# TRANSISTOR RING PHASE
+
+JOHNSON_CHECK_CYCLES = 8
+
+
+def ring_phases(time, columns, vdd, times):
+    """The transistor ring's phase at each of `times` (ascending) in ring cycles, as model.Loop
+    counts it: whole cycles at ring_clk's rises, and the integer part at the first time modulo 8
+    the Johnson state after the last rise before it.
+
+    The state is read halfway between rises. The prescaler's delay (20 to 40 ps over the corners)
+    is well under that half cycle, so the read is the state that the earlier rise made."""
+    half = vdd / 2
+    for name in [RING_PROBE] + JOHNSON_PROBES:
+        if name not in columns:
+            raise measure.MeasureError(f"the waveform has no column {name}")
+    rises = measure.crossings(time, columns[RING_PROBE], half, "rise")
+    times = np.asarray(times, dtype=float)
+    if not (times.size and np.all(np.isfinite(times)) and np.all(np.diff(times) >= 0)):
+        raise measure.MeasureError("the times to read the ring's phase at must be finite and ascending")
+    last = int(np.searchsorted(rises, times[0], side="right")) - 1
+    if last < JOHNSON_CHECK_CYCLES - 1 or rises.size == 0 or times[-1] >= rises[-1]:
+        raise measure.MeasureError(f"the ring's {rises.size} rises do not span {times[0] * 1e9:.2f} to "
+                                   f"{times[-1] * 1e9:.2f} ns with {JOHNSON_CHECK_CYCLES} cycles before")
+
+    # JOHNSON STATE
+    # Eight cycles that step once a rise through every legal state tell a good read from a
+    # swapped, stuck or missing probe.
+    states = []
+    for index in range(last - JOHNSON_CHECK_CYCLES + 1, last + 1):
+        middle = (rises[index] + rises[index + 1]) / 2
+        code = sum(int(np.interp(middle, time, columns[name]) > half) << bit for bit, name in enumerate(JOHNSON_PROBES))
+        if code not in model.JOHNSON:
+            raise measure.MeasureError(f"the Johnson probes read {code:04b} at {middle * 1e9:.3f} ns, "
+                                       f"not a legal state")
+        states.append(model.JOHNSON.index(code))
+    if any((later - earlier) % 8 != 1 for earlier, later in zip(states, states[1:])):
+        raise measure.MeasureError(f"the Johnson states {states} before {times[0] * 1e9:.3f} ns do not step "
+                                   f"once a ring cycle")
+
+    return np.interp(times, rises, np.arange(rises.size, dtype=float)) + states[-1] - last
+
+
+# WINDOW AGREEMENT
+# The model runs the same RTL from the same preset words, so while the windows count the same
+# its integrator holds the same word to the bit. The ring fit's residuals reach the code only
+# through a count, and one count moves it by 16 gain / 1024 codes (0.92 to 1.05 codes here), so
+# a code may differ by nothing but the read: half the 1/16 code that four fraction bits resolve.
+CODE_TOLERANCE = 1 / 32
+
+
+@dataclass
+class WindowAgreement:
+    transistor: Window
+    model_count: int
+    model_fine: float
+    phase_error: float  # ring cycles, model less transistors, at the window's last sample
+    reasons: list
+
+
+def compare_windows(windows, records, phase_errors=None, tolerance=CODE_TOLERANCE):
+    """One WindowAgreement a transistor window against the model's window of the same index;
+    reasons is empty where the counts are equal and the codes within tolerance."""
+    if len(records) < len(windows):
+        raise measure.MeasureError(f"{len(records)} model windows for {len(windows)} transistor windows")
+    if phase_errors is None:
+        phase_errors = [math.nan] * len(windows)
+    found = []
+    for window, record, error in zip(windows, records, phase_errors):
+        fine = quantised(record.fine_word)
+        reasons = []
+        if record.window_count != window.count:
+            reasons.append(f"count {record.window_count} against {window.count}")
+        if not abs(fine - window.fine) <= tolerance:
+            reasons.append(f"code {fine:.4f} against {window.fine:.4f}")
+        if record.band != window.band:
+            reasons.append(f"band {record.band} against {window.band}")
+        found.append(WindowAgreement(window, record.window_count, fine, float(error), reasons))
+    return found
 
 
 SETTLING_CYCLES = 256
