@@ -1,5 +1,7 @@
 import math
 import re
+from collections import deque
+from dataclasses import replace
 from types import SimpleNamespace
 
 import numpy as np
@@ -343,3 +345,130 @@ def test_late_margin_refuses_a_sampler_on_the_wrong_edge():
     early = [window(close, truth - 4)]  # the state taken 2 ns before each sample
     assert loop.count_mismatches(early, rings, refs, late_s=2e-9) == []
     assert loop.count_mismatches(early, rings, refs, late_s=loop.late_margin(2e-9)) != []
+
+
+# WINDOW AGREEMENT
+
+RING_HZ = 3.85e9
+
+
+def johnson_columns(time, hertz=RING_HZ, first_state=5, delay=25e-12):
+    """ring_clk rising at whole cycles from 10 ps, and the Johnson probes stepping one state a
+    rise, delay after it, from first_state before the first rise."""
+    period = 1 / hertz
+    rises = 10e-12 + period * np.arange(int(time[-1] * hertz) + 2)
+    ring = VDD * (((time - 10e-12) % period) < period / 2) * (time >= 10e-12)
+    steps = np.searchsorted(rises + delay, time, side="right")
+    codes = np.array(model.JOHNSON)[(first_state + steps) % 8]
+    columns = {loop.RING_PROBE: ring}
+    for bit, name in enumerate(loop.JOHNSON_PROBES):
+        columns[name] = VDD * ((codes >> bit) & 1)
+    return columns, rises
+
+
+def test_ring_phases_known_answer():
+    time = timeline(20e-9, 1e-12)
+    columns, rises = johnson_columns(time)
+    times = [rises[40] + 0.3 / RING_HZ, rises[41] + 0.9 / RING_HZ, rises[70] + 0.5 / RING_HZ]
+    found = loop.ring_phases(time, columns, VDD, times)
+    assert found[0] % 8 == pytest.approx((5 + 41) % 8 + 0.3, abs=0.01)
+    assert found - found[0] == pytest.approx([0, 1.6, 30.2], abs=0.01)
+
+
+@pytest.mark.parametrize("garble", ["missing", "no_ring", "swapped", "stuck", "late"])
+def test_ring_phases_refuse_a_garbled_probe(garble):
+    time = timeline(20e-9, 1e-12)
+    columns, rises = johnson_columns(time)
+    times = [rises[40] + 0.3 / RING_HZ]
+    if garble == "missing":
+        del columns["v(xana.j1)"]
+    elif garble == "no_ring":
+        del columns[loop.RING_PROBE]
+    elif garble == "swapped":
+        columns["v(xana.j0)"], columns["v(xana.j2)"] = columns["v(xana.j2)"], columns["v(xana.j0)"]
+    elif garble == "stuck":
+        columns["v(div_clk)"] = np.zeros_like(time)
+    else:
+        times = [time[-1]]
+    with pytest.raises(measure.MeasureError):
+        loop.ring_phases(time, columns, VDD, times)
+
+
+def stepped_preset(fit):
+    target = N16 / 16 * loop.F_REF
+    band = fit.band_for(target)
+    fine = fit.code_for(band, target)
+    gain = loop.short_gain(fit.frequency(band, int(fine) + 1) - fit.frequency(band, int(fine)), 0.25)
+    return loop.Preset(N16, band, fine, gain, step_n16=loop.step_n16(N16, fine))
+
+
+def as_windows(records):
+    return [loop.Window(record.time_s, record.window_count, bool(record.window_long), loop.quantised(record.fine_word),
+                        record.band) for record in records]
+
+
+def test_compare_windows_known_answer():
+    records = [SimpleNamespace(window_count=62, fine_word=40 * 256 + 0x80, band=27),
+               SimpleNamespace(window_count=61, fine_word=38 * 256 + 0x40, band=27)]
+    same = [window(1e-9, 62, 40.5), window(2e-9, 61, 38.25)]
+    assert [item.reasons for item in loop.compare_windows(same, records)] == [[], []]
+    counted = [window(1e-9, 61, 40.5), window(2e-9, 61, 38.25)]
+    assert [bool(item.reasons) for item in loop.compare_windows(counted, records)] == [True, False]
+    coded = [window(1e-9, 62, 40.5), window(2e-9, 61, 38.25 + 1 / 16)]
+    assert [bool(item.reasons) for item in loop.compare_windows(coded, records)] == [False, True]
+    banded = [window(1e-9, 62, 40.5, band=28), window(2e-9, 61, 38.25)]
+    assert [bool(item.reasons) for item in loop.compare_windows(banded, records)] == [True, False]
+    with pytest.raises(measure.MeasureError):
+        loop.compare_windows(same + [window(3e-9, 60, 37.0)], records)
+
+
+@pytest.mark.parametrize("phase", [0.1, 2.35, 4.6, 6.85])
+def test_matched_step_starts_the_ring_at_the_phase_asked(phase):
+    fit = model.development_fit("tt")
+    preset = stepped_preset(fit)
+    records, phases = loop.matched_step(fit, preset, 8, phase)
+    assert len(records) == 8 and phases.size == 9
+    assert phases[0] == pytest.approx(phase, abs=1e-9)
+    assert np.diff(phases) == pytest.approx([record.window_count for record in records], abs=1)
+    again, _ = loop.matched_step(fit, preset, 8, phase)
+    assert [record.fine_word for record in again] == [record.fine_word for record in records]
+
+
+class LateLoop(model.Loop):
+    """The ring takes every code one reference cycle after the logic shows it."""
+
+    def __init__(self, fit, start_phase=0.0, *, seed=0):
+        self.held = deque()
+        super().__init__(fit, start_phase, seed=seed)
+
+    def _ring(self, band, code, now):
+        self.held.append((band, code))
+        if len(self.held) > 1:
+            band, code = self.held.popleft()
+        super()._ring(band, code, now)
+
+
+def slow_dac(fit):
+    return replace(fit, dac_capacitance_f=2 * fit.dac_capacitance_f, dac_slow_capacitance_f=2 * fit.dac_slow_capacitance_f)
+
+
+# The loop bench's 16 start phases
+PHASES = [(index * 9 / 16) % 8 for index in range(16)]
+BLIND = pytest.mark.xfail(strict=True, reason="from this start the model's ring ends no window across a ring edge "
+                                              "with one cycle of latency more, so every count and code agrees")
+CASES = [pytest.param(corner, phase, change, id=f"{corner}-{phase:g}-{change}",
+                      marks=BLIND if (corner, phase, change) == ("ss", 3.375, "latency") else ())
+         for corner in ("tt", "ss", "ff") for phase in PHASES for change in ("none", "latency", "dac")]
+
+
+@pytest.mark.parametrize("corner, phase, change", CASES)
+def test_window_agreement_sees_a_cycle_of_latency_and_a_slow_dac(corner, phase, change):
+    fit = model.development_fit(corner)
+    preset = stepped_preset(fit)
+    reference, reference_phases = loop.matched_step(fit, preset, 8, phase)
+    altered, make_loop = {"none": (fit, None), "latency": (fit, LateLoop), "dac": (slow_dac(fit), None)}[change]
+    records, phases = loop.matched_step(altered, preset, 8, phase, make_loop)
+    assert phases[0] == pytest.approx(reference_phases[0], abs=1e-9)
+    misses = [item for item in loop.compare_windows(as_windows(reference), records, phases[1:] - reference_phases[1:])
+              if item.reasons]
+    assert (len(misses) > 0) == (change != "none")
