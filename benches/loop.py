@@ -113,6 +113,8 @@ def transistor_part(run, args, misses, law):
     # Ring phase at every sample edge, for the model that starts from it
     edges = [first] + [loop.window_edges(window, refs)[1] for window in windows]
     try:
+        if min(edges) < 0:
+            raise measure.MeasureError("the first window's samples come before the run's first reference edge")
         phases = loop.ring_phases(time, columns, run.vdd, refs[edges])
         margins = loop.ring_phases(time, columns, run.vdd, refs[edges] - prescaler) % 1
         margins = np.minimum(margins, 1 - margins)
@@ -215,9 +217,13 @@ def main():
         scale = hertz / fit.frequency(band, preset.code)
         records, reached = loop.matched_step(fit.scaled(scale), preset, len(windows), phases[0])
         found = loop.compare_windows(windows, records, reached[1:] - phases[1:])
-        matched = loop.fit_step([item.model_fine for item in found], start, loop.WINDOW_S)
         print(f"run 2b: the model from the transistors' ring phase, every frequency scaled by {scale:.5f} to the "
-              f"ring's {hertz / 1e9:.5f} GHz before the first window; tau {matched.tau_s * 1e9:.1f} ns")
+              f"ring's {hertz / 1e9:.5f} GHz before the first window")
+        try:
+            matched = loop.fit_step([item.model_fine for item in found], start, loop.WINDOW_S)
+            print(f"  model from that phase: tau {matched.tau_s * 1e9:.1f} ns, settling to code {matched.final:.2f}")
+        except measure.MeasureError as error:
+            print(f"  model from that phase: no time constant ({error})")
         for index, (item, margin) in enumerate(zip(found, margins[1:]), 1):
             print(f"  window {index}: transistors count {item.transistor.count} code {item.transistor.fine:.4f}, "
                   f"model count {item.model_count} code {item.model_fine:.4f}, model phase {item.phase_error:+.3f} "

@@ -545,8 +545,9 @@ def ring_phases(time, columns, vdd, times):
     counts it: whole cycles at ring_clk's rises, and the integer part at the first time modulo 8
     the Johnson state after the last rise before it.
 
-    The state is read halfway between rises. The prescaler's delay (20 to 40 ps over the corners)
-    is well under that half cycle, so the read is the state that the earlier rise made."""
+    The state is read halfway between rises. The prescaler's lines switch 15 to 78 ps after a rise
+    over the corners, inside that half cycle (130 ps at the loop bench's 3.85 GHz), so the read is
+    the state that the earlier rise made."""
     half = vdd / 2
     for name in [RING_PROBE] + JOHNSON_PROBES:
         if name not in columns:
@@ -556,7 +557,7 @@ def ring_phases(time, columns, vdd, times):
     if not (times.size and np.all(np.isfinite(times)) and np.all(np.diff(times) >= 0)):
         raise measure.MeasureError("the times to read the ring's phase at must be finite and ascending")
     last = int(np.searchsorted(rises, times[0], side="right")) - 1
-    if last < JOHNSON_CHECK_CYCLES - 1 or rises.size == 0 or times[-1] >= rises[-1]:
+    if last < JOHNSON_CHECK_CYCLES - 1 or times[-1] >= rises[-1]:
         raise measure.MeasureError(f"the ring's {rises.size} rises do not span {times[0] * 1e9:.2f} to "
                                    f"{times[-1] * 1e9:.2f} ns with {JOHNSON_CHECK_CYCLES} cycles before")
 
