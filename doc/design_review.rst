@@ -274,8 +274,8 @@ The loop that first ended with SIGNOFF PASS was read whole: cells, SPICE levels,
      - The agreement row moves only 8 to 12% for a DAC pole twice as slow or for two or three extra reference cycles, and the transistor figure is one draw from a 13% spread over start phase.
      - ``model_agreement`` too weak
      - Start the model from the transistor run's own ring phase and Johnson state and compare window by window.
-     - ``loop``: ``agreement_windows``
-     - open: not built (pending list)
+     - ``loop``: ``agreement_windows``; ``tests/test_loop.py`` for a cycle of latency and a doubled DAC load on the model alone
+     - open: built, not met (2 windows at tt, 3 at ss, ``loop`` bench runs of this tree; pending list)
    * - 34
      - The ring law is judged on its own fit points; band 15, never read, missed the tuning bench by 0.65%.
      - model error hidden

@@ -166,3 +166,14 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **The ring fit stopped in a local minimum at ff** (2.1% off, with the loop bench's two extra points), while the same law fits those points within 0.28%. The fit now also starts from the linear law's own least-squares solution and keeps the better of the two.
 - **CI's CPU rose from about 167 to about 270 CPU-minutes** (CI run at 2bf4b7d against ee71de1), past the 200 that a 2-core machine can finish in 120 minutes, and its wall time on 8 cores from 32 to about an hour. The `loop` runs rose most (897 to 1729 CPU-seconds at tt). In a 10 ns slice of the loop deck, the logic's first cells as loads took 18% of the time (their kit netlists carry about 1,300 extracted resistors and capacitors), the bank's hold inverters 6%, and junction terms none (without them the deck took more time points). The DAC's transmission gates add 62 devices to every deck with the DAC. The state bits first loaded the logic's flop, whose extracted netlist has about 1,100 elements, which more than doubled the `counting` run; the hold buffer that the flow places on each state port is the real first cell and costs a seventh as much. The faults now rerun one corner each. Nothing else has been cut yet.
 - **The ring deck's reads after a band change took 2.6 times as long** once the bank had hold taps: the donor read's operating point carried the old band's hold-tap levels, and each operating point fell into gmin stepping. `ring.band_guesses` now sets each changed bit's hold tap, and a read costs 0.55 s against 2.34 s (tt, band 16, code 32).
+
+## Window agreement
+
+- **The step agreement could not see a model error** (design review, fourth review, finding 33). Over eight windows a least-squares time constant moved 8.3% for a DAC pole twice as slow and 2.3% for one extra reference cycle of latency, and the transistor figure was one draw from a spread of about 13% over start phase. The `loop` bench now starts the model from the transistor ring's own phase and Johnson state at the first window's first sample, scales it to the ring's measured frequency before that sample, and compares every window: the counts must be equal and the fine codes within 1/32 code (`agreement_windows`). The model needs no change for this. Until that sample the logic shows codes that no count has moved, so the model's phase there is its start phase plus a fixed advance, which a first run from phase 0 finds.
+- **On the model alone the comparison sees both errors, though not from every start.** With the fits of the `model` bench in CI's run at 68e978c and the bench's 16 start phases, one extra reference cycle of latency misses windows from 13 of 16 starts at tt and from all 16 at ss and ff, with the first miss as late as window 8, and twice the DAC load misses 2 to 6 windows from every start. These errors move the model's ring phase at the samples by only 0.28 to 1.74 cycles (latency) and 0.51 to 1.40 cycles (DAC), so they show only where an edge crosses a sample. On the development fits, which the tests use, latency misses from 47 of 48 starts and the DAC from all 48.
+- **An extra reference cycle in `div_delay_s` is no latency.** With 4 ns added on a copy of the fit (its check allows 2 ns), every count over 16 start phases at the three corners stayed the same, while 1, 3 and 6 ns put counts up to nine off (tt, one start phase). The test of latency therefore delays by one reference cycle the codes the ring receives.
+- **The strict comparison is not met, and a better ring fit alone would not meet it.** The bench on this tree missed 2 windows at tt and 3 at ss, and the comparison run afterwards on CI's waveforms at 68e978c misses 2, 5 and 3 at tt, ss and ff (schematic against model). At ss on this tree the first miss came with the model's phase 0.003 cycles off the ring's, at a sample that a ring edge passed within 0.010 cycles (2.6 ps). The model has one prescaler delay (40.4 ps at ss) and a sampler that decides exactly at the reference edge, while the transistor prescaler's lines switch 30 to 31 ps (rising), 40 to 41 ps (falling) and 76 to 78 ps (`div_clk`) after a ring edge, 21 to 49 ps at tt and 15 to 32 ps at ff. Applied to the transistors' own ring phase on CI's waveforms, the model's sampling rule misreads one sample of nine at ss, where it puts a state change 24 ps after the reference edge that the sampler took, and one at ff (3 ps), none at tt. The transistors' counts move at this level too: the tight and the default truncation tolerances counted windows 6 and 7 at tt as 59, 58 and as 58, 59. The row stays on the pending list. To meet it, the model would need the prescaler's line delays and the sampler's decision point, or the comparison would have to let a count fall either way at a sample that an edge passes within the model's decision spread, as the count check does.
+- **At tt the model's phase drifts on the ring fit.** The fit is 2.2% slow at band 27, code 40 on this tree's run (2.3% on CI's), while the ring law's worst residual over its 17 points is 0.27%, none of them in band 27. After the scale the model's phase runs ahead by about 0.12 cycles a window (0.2% in frequency) once fine has moved 13 codes, and crosses a sample at window 6 (this tree) or 7 (CI).
+- **`step_agreement_pct` stays the mean over 16 start phases of the unscaled model.** The phase-matched model's time constant is a single draw that a one-count slip late in the step moves far: on CI's waveforms its two slips at tt read 73.5 against 63.2 ns (16.3%, against 10.9% for the mean). On this tree the row read 9.81% at tt and 16.72% at ss.
+- **Six windows would not serve.** On CI's waveforms at 68e978c with the `model` bench's fits, the transistors' time constant over six windows reads 84.7, 53.8 and 61.4 ns at tt, ss and ff against 63.2, 47.3 and 56.0 ns over eight, the model's spread over start phases grows from 16.1, 10.2 and 8.9% to 24.3, 20.8 and 20.2% (half range), and the agreement at ff would read 30.8%. The latency's first miss also comes at window 7 or 8 from 4 of 16 starts at tt and 3 at ff. The saving would have been 32 of the transistor run's 149.75 ns (about a fifth), so the run keeps eight windows.
+- **CPU.** The bench on this tree took 714.8 CPU-seconds at tt and 743.6 at ss (`signoff sim`, held to two cores), of which the transistor run took 355.2 and 324.1 s over 30,529 and 30,536 time points at the default tolerances. The phase-matched model runs add milliseconds.
