@@ -9,13 +9,17 @@ import shutil
 import subprocess
 import sys
 import time
-from dataclasses import dataclass
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from pcl import loop, model, ring  # noqa: E402
 FLOW = ROOT / "flow"
 CONFIG = FLOW / "config.mk"
-SDC = FLOW / "pcl_ctrl.sdc"
+SDC_TEMPLATE = FLOW / "pcl_ctrl.sdc"
 CORNER_SCRIPT = FLOW / "corner.tcl"
 DESIGN = "pcl_ctrl"
 SEED = 42
@@ -24,9 +28,10 @@ LIBRARY_TAG = {"slow": "_SS_", "fast": "_FF_"}
 WORK_FOLDERS = ("logs", "objects", "reports", "results")
 
 # PHASE RULE
-# Band 31, code 63 from the tuning bench: ss for the slow library corner, ff for the fast one.
-RING_TOP_HZ = {"slow": 4.3745e9, "fast": 8.6147e9}
-SAMPLER_PS = {"slow": 125.6, "fast": 51.5}  # the loop model's fits at ss and ff, state bits loaded
+# The ring's top (band 31, code 63) and the sampler's delay into the logic's first cells come
+# from short runs of the bench's own at ss for the slow library corner and ff for the fast one.
+RING_CORNER = {"slow": "ss", "fast": "ff"}
+TOP_BAND, TOP_CODE = 31, 63
 CROSSING_BITS = 7
 
 NUMBER = r"-?\d+(?:\.\d+)?"
@@ -54,6 +59,9 @@ class CornerTiming:
     output_ps: float       # latest counter bit at its sampling flop, from the counter's clock pin
     cells: int
     area_um2: float
+    setup_library_ps: float  # the sampling flops' setup as STA applies it, the worst of the crossing bits
+    ring_top_hz: float = math.nan
+    sampler_ps: float = math.nan
 
     @property
     def div_delay_ps(self):
@@ -61,7 +69,11 @@ class CornerTiming:
 
     @property
     def margin_ps(self):
-        return 2e12 / RING_TOP_HZ[self.corner] - self.div_delay_ps - SAMPLER_PS[self.corner]
+        """Two ring cycles at the top, less the counters' path, the sampler and the flop's setup.
+
+        The prescaler's own delay to the div_clk port is left out: it moves div_clk and the
+        counters' clock together."""
+        return 2e12 / self.ring_top_hz - self.div_delay_ps - self.sampler_ps - self.setup_library_ps
 
 
 # REPORT PARSING
@@ -85,9 +97,10 @@ def one(pattern, text, what):
     return found[0]
 
 
-def read_corner(text, corner):
-    """One corner's figures, in ps, from the report that flow/corner.tcl prints; a report of the other
-    corner, or one with a section missing or garbled, fails."""
+def read_corner(text, corner, bound_ps):
+    """One corner's figures, in ps, from the report that flow/corner.tcl prints, with the counter
+    crossing bounded by bound_ps; a report of the other corner, or one with a section missing or
+    garbled, fails."""
     named = one(r"(?m)^corner = (\w+)\s*$", text, "the corner")
     if named != corner:
         raise FlowError(f"the {corner} report was made at the {named} corner")
@@ -122,13 +135,17 @@ def read_corner(text, corner):
         raise FlowError(f"the {corner} report times {len(rows)} counter crossings, not the "
                         f"{len(expected)} bits of a_sample and b_sample")
     output = max(float(actual) for _, _, actual, _ in rows)
+    setup = bound_ps - min(float(required) for _, required, _, _ in rows) * scale
+    if not 0 < setup < bound_ps / 2:  # half the bound or more: a bound the report was not timed with
+        raise FlowError(f"the {corner} report's crossing leaves {setup:.1f} ps of setup under a {bound_ps:.1f} ps bound")
 
     # CELLS
     cells = section(text, "CELLS")
     count = int(one(r"(?m)^cells = (\d+)\s*$", cells, "the cell count"))
     area = float(one(rf"(?m)^logic_area_um2 = ({NUMBER})\s*$", cells, "the logic area"))
     return CornerTiming(corner=corner, setup_ps=float(slack["max"]) * scale, hold_ps=float(slack["min"]) * scale,
-                        insertion_ps=insertion * scale, output_ps=output * scale, cells=count, area_um2=area)
+                        insertion_ps=insertion * scale, output_ps=output * scale, cells=count, area_um2=area,
+                        setup_library_ps=setup)
 
 
 def route_violations(text):
@@ -152,8 +169,11 @@ def figures(violations, slow, fast):
         found[f"setup_slack_{corner}_ns"] = timing.setup_ps / 1000
         found[f"hold_slack_{corner}_ns"] = timing.hold_ps / 1000
     for corner, timing in timings.items():
+        found[f"ring_top_{corner}_ghz"] = timing.ring_top_hz / 1e9
+        found[f"sampler_{corner}_ps"] = timing.sampler_ps
         found[f"div_insertion_{corner}_ps"] = timing.insertion_ps
         found[f"counter_output_{corner}_ps"] = timing.output_ps
+        found[f"library_setup_{corner}_ps"] = timing.setup_library_ps
         found[f"phase_rule_margin_{corner}_ps"] = timing.margin_ps
     found["phase_rule_margin_ps"] = min(timing.margin_ps for timing in timings.values())
     found["cells"] = slow.cells
@@ -187,7 +207,7 @@ def flow_home():
 
 def make(folder, cores, targets, log, environment=None):
     command = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}",
-               f"NUM_CORES={cores}", f"OR_SEED={SEED}", *targets]
+               f"NUM_CORES={cores}", f"OR_SEED={SEED}", f"SDC_FILE={folder / 'pcl_ctrl.sdc'}", *targets]
     with open(log, "w") as output:
         done = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT,
                               env=dict(os.environ, **(environment or {})))
@@ -197,12 +217,55 @@ def make(folder, cores, targets, log, environment=None):
     return Path(log).read_text(errors="replace")
 
 
+# RING AND SAMPLER
+
+def measure_corner(folder, library_corner):
+    """(ring top Hz, sampler delay s) at the process corner timed with a library corner: a settled
+    read at band 31, code 63 on the ring deck, and the loop model's counting run."""
+    run = loop.setup(RING_CORNER[library_corner], folder / "blocks" / library_corner, own=True)
+    lines = []
+    top = ring.settled(run, TOP_BAND, TOP_CODE).hertz
+    _, sampler = model.measure_counting(run, log=lines.append)
+    return top, sampler
+
+
+def measured(folder):
+    """{library corner: (ring top Hz, sampler delay s)}, the two corners side by side."""
+    with ThreadPoolExecutor(len(CORNERS)) as pool:
+        runs = {corner: pool.submit(measure_corner, folder, corner) for corner in CORNERS}
+        return {corner: future.result() for corner, future in runs.items()}
+
+
+def constraints(tops):
+    """(SDC text, crossing bound in ps) from the template with the measured tops and sampler delays.
+
+    div_clk is timed at the fastest top divided by 8, which the band search never exceeds. The
+    crossing's bound is two ring cycles at the top less the sampler's delay, the tighter corner's."""
+    period_ps = 8e12 / max(top for top, _ in tops.values())
+    bound_ps = min(2e12 / top - sampler * 1e12 for top, sampler in tops.values())
+    sampler_ps = sorted(sampler * 1e12 for _, sampler in tops.values())
+    text = SDC_TEMPLATE.read_text()
+    for token, value in (("@DIV_PERIOD_PS@", period_ps), ("@STATE_MIN_PS@", sampler_ps[0]),
+                         ("@STATE_MAX_PS@", sampler_ps[-1]), ("@CROSSING_PS@", bound_ps)):
+        if token not in text:
+            raise FlowError(f"the constraints template has no {token}")
+        text = text.replace(token, f"{value:.1f}")
+    if re.search(r"@[A-Z_]+@", text):
+        raise FlowError("the constraints template holds a token the bench does not fill")
+    return text, round(bound_ps, 1)
+
+
 def run(folder, cores):
     """Run the flow from a clean work folder and judge its final layout at each corner."""
     folder.mkdir(parents=True, exist_ok=True)
     for name in WORK_FOLDERS:
         shutil.rmtree(folder / name, ignore_errors=True)
     logs = folder / "logs" / "asap7" / DESIGN / "base"
+
+    # CONSTRAINTS FROM MEASURED FIGURES
+    tops = measured(folder)
+    text, bound_ps = constraints(tops)
+    (folder / "pcl_ctrl.sdc").write_text(text)
 
     # RTL TO ROUTED LAYOUT
     # The flow's lvs target fails as installed, so the run stops at finish and nothing here reads an LVS.
@@ -221,8 +284,9 @@ def run(folder, cores):
     timings = {}
     for corner in CORNERS:
         text = make(folder, cores, ["run", f"RUN_SCRIPT={CORNER_SCRIPT}", f"RUN_LOG_NAME_STEM=sta_{corner}"],
-                    folder / f"sta_{corner}.log", {"FLOW_CORNER": corner, "FLOW_SDC": str(SDC)})
-        timings[corner] = read_corner(text, corner)
+                    folder / f"sta_{corner}.log", {"FLOW_CORNER": corner, "FLOW_SDC": str(folder / "pcl_ctrl.sdc")})
+        top, sampler = tops[corner]
+        timings[corner] = replace(read_corner(text, corner, bound_ps), ring_top_hz=top, sampler_ps=sampler * 1e12)
     return violations, timings, wall, cpu, step_times(logs)
 
 

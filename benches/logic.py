@@ -33,6 +33,7 @@ SWITCH_ORDER = (0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0)  # every ordered pair of 
 GAIN_RESET = 73            # gain word before any gain step
 HOLD_WINDOWS = 20          # long windows an excursion is held before it is integrated
 SPAN_MIN = 4               # counts over the fine range on a long window below which calibration fails
+TARGET_LATENCY = 3          # reference edges from a TARGET write to the codes it moves
 CAL_TIMEOUT = 768          # reference cycles a calibration may run without lock
 LOL_SLOWDOWN = 0.08        # a lasting slow-down far beyond the hold threshold
 CALIBRATING = (RESET, BAND_SEARCH, model.GAIN_LOW, model.GAIN_HIGH, model.GAIN_CALC)
@@ -228,6 +229,7 @@ class Expectation:
         self.armed = False
         self.held = 0              # large windows held in a row
         self.away = False          # a lasting excursion was integrated
+        self.away_slow = False     # and it slowed the ring
         self.kept = None           # (band, fine word) from before the excursion
         self.previous = None       # fine word before the last integrated window
 
@@ -271,8 +273,8 @@ def expectation_misses(loop):
         large = record.window_long and hold_large(record, target)
         if expect.armed and record.window_long and before.state in (FINE_LONG, LOCKED):
             now = (before.band, before.fine_word)
-            toward = expect.kept is not None and (window_error(record, target) < 0) == (expect.kept > now)
-            if large and expect.away and toward and expect.kept != now:
+            toward = (window_error(record, target) > 0) == expect.away_slow
+            if large and expect.away and toward:
                 if (record.band, record.fine_word) != expect.kept:
                     misses.append(("hold_return", f"{where}: {codes}, the codes from before the excursion are "
                                                   f"{expect.kept}"))
@@ -300,6 +302,7 @@ def expectation_misses(loop):
                 lol_causes.add(record.cycle)
                 lock_causes.add(record.cycle)
                 expect.held, expect.away = 0, True
+                expect.away_slow = window_error(record, target) < 0
                 if not (record.lol and not record.lock):
                     misses.append(("lol_rule", f"{where}: {codes}, an error that outlasts the hold drops lock "
                                                f"and raises lol"))
@@ -1056,7 +1059,8 @@ def case_target_change(fit, tally):
         held = loop.last
         loop.write(TARGET, second)
         command = loop.last.cycle
-        locked = loop.run_until_lock(COLD_CYCLES)
+        loop.run(TARGET_LATENCY)  # the write reaches the sequencer two edges later, and lock falls then
+        locked = loop.run_until_lock(COLD_CYCLES - TARGET_LATENCY)
         records = loop.records[command:]
         detail = (f"{loop.name}: lock {locked and locked - command} cycles after the write, states "
                   f"{sorted({r.state for r in records})}, bands {sorted({r.band for r in records})}")
@@ -1067,8 +1071,8 @@ def case_target_change(fit, tally):
         elif name == "stored point":
             tally.check(not searched and any(r.state == RELOCK for r in records), "target_point_relock", detail)
         else:
-            tally.check(searched and all(not r.lock for r in records[2:-1]), "target_recalibrates", detail)
-            tally.check(all(r.busy for r in records[1:-1]), "target_busy", detail)
+            tally.check(searched and all(not r.lock for r in records[TARGET_LATENCY:-1]), "target_recalibrates", detail)
+            tally.check(all(r.busy for r in records[TARGET_LATENCY:-1]), "target_busy", detail)
         if locked is not None:
             loop.run(ERROR_CYCLES + 10)
             check_error(tally, loop, second, locked, ERROR_CYCLES, "target_freq_error")

@@ -6,6 +6,7 @@ export PLATFORM           = asap7
 export DESIGN_NAME        = pcl_ctrl
 export VERILOG_FILES      = $(RTL_SOURCES)
 export SYNTH_HDL_FRONTEND = slang
+# benches/flow.py fills the template's measured figures and passes the filled file as SDC_FILE.
 export SDC_FILE           = $(FLOW_CONFIG_DIR)/pcl_ctrl.sdc
 export ABC_AREA           = 1
 

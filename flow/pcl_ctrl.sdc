@@ -1,9 +1,10 @@
-# Times in ps, loads in fF.
+# Times in ps, loads in fF. A template: benches/flow.py writes the figures between @ signs from its
+# own runs of the ring and the sampler at ss and ff before the flow reads the constraints.
 
 # CLOCKS
-# div_clk is timed at band 31, code 63 at ff, 8.615 GHz divided by 8, a superset of what the band search reaches.
+# div_clk is timed at band 31, code 63 at ff divided by 8, a superset of what the band search reaches.
 create_clock -name ref_clk -period 4000 [get_ports ref_clk]
-create_clock -name div_clk -period 928.6 [get_ports div_clk]
+create_clock -name div_clk -period @DIV_PERIOD_PS@ [get_ports div_clk]
 
 # DERATE
 set_timing_derate -early 0.95
@@ -15,9 +16,10 @@ set_load 2 [all_outputs]
 
 # SAMPLED STATE
 # The sampler is clocked by the same ref_clk edge that enters our ref_clk port, so its state counts
-# from the port, after the sampler's delay into the logic's first cell: 51.5 ps at ff and 125.6 ps at ss.
-set_input_delay -clock ref_clk -min 51.5 [get_ports {state[*]}]
-set_input_delay -clock ref_clk -max 125.6 [get_ports {state[*]}]
+# from the port, after the sampler's delay into the logic's first cell, at ff for the minimum and ss for
+# the maximum.
+set_input_delay -clock ref_clk -min @STATE_MIN_PS@ [get_ports {state[*]}]
+set_input_delay -clock ref_clk -max @STATE_MAX_PS@ [get_ports {state[*]}]
 
 # REGISTER BUS AND STATUS
 # The bus is driven by flops of the tile's register block on ref_clk, so it changes no earlier than the
@@ -36,8 +38,8 @@ set_false_path -from [get_ports rst_n]
 # COUNTER CROSSING
 # The counters reach the ref domain as binary words, which is safe because the phase rule reads only a
 # counter that last changed two ring cycles before the sample. STA bounds their data path alone by those
-# two cycles at the fastest band less the sampler's delay, at ff (232.2 - 51.5 ps); ss leaves more
-# (457.2 - 125.6 ps), and one bound serves both library corners. The flow bench reports what div_clk's
-# insertion delay leaves of the rule's margin at each corner.
-set_max_delay -ignore_clock_latency -from [get_clocks div_clk] -to [get_clocks ref_clk] 180
+# two cycles at the fastest band less the sampler's delay, the tighter of ss and ff, and one bound serves
+# both library corners. The flow bench reports what div_clk's insertion delay and the sampling flop's
+# setup leave of the rule's margin at each corner.
+set_max_delay -ignore_clock_latency -from [get_clocks div_clk] -to [get_clocks ref_clk] @CROSSING_PS@
 set_false_path -hold -from [get_clocks div_clk] -to [get_clocks ref_clk]

@@ -30,9 +30,10 @@ class Setup:
     loads: str = ""  # deck lines every ring deck adds, such as an estimated route
 
 
-def setup(corner=None, folder=None):
-    """Use the sign-off command's header and cells where it gave them, else build both from this tree."""
-    if os.environ.get("SIGNOFF_HEADER"):
+def setup(corner=None, folder=None, own=False):
+    """Use the sign-off command's header and cells where it gave them, else (or with own) build both
+    from this tree."""
+    if os.environ.get("SIGNOFF_HEADER") and not own:
         return Setup(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_DIR"]),
                      Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
     folder = Path(folder or kit.ROOT / "build" / "loop" / corner)

@@ -87,10 +87,9 @@ module pcl_sequencer (
 
   // TARGET REACH
   // A new target is within the present band's reach when the code it needs, from the gain
-  // word's mean slope (63 * gain / 2688 codes a count), stays inside the fine range. A local slope off the mean can leave the code a few codes short of it, and the rail
-  // rule then steps the band.
-  localparam int REACH_LOW  = 0;
-  localparam int REACH_HIGH = 63;
+  // word's mean slope (63 * gain / 2688 codes a count), stays inside the fine range. A local
+  // slope off the mean can leave the code a few codes short, and the rail rule then steps the
+  // band. The integrator's multiplier makes the estimate in a cycle with no window closing.
 
   seq_t        state;
   logic [5:0]  wait_left;
@@ -100,6 +99,7 @@ module pcl_sequencer (
   logic        armed;               // excursion hold enabled: locked, or after a relock
   logic [4:0]  hold_left;
   logic        away;                // a lasting excursion was integrated
+  logic        away_slow;           // and it slowed the ring
   logic [4:0]  kept_band;
   logic [13:0] kept_fine, fine_prev;
   logic        calibrating;
@@ -126,7 +126,7 @@ module pcl_sequencer (
   // uses a quarter of the short gain on four times the count, hence the shifts of 2 and 4.
   // At an eighth, a one-cycle long-window error moved the fine word by about 0.2 code at the
   // top bands, and lock waited several windows for the code to dither to its mean.
-  logic signed [11:0] error_clamped;
+  logic signed [11:0] error_clamped, multiplicand;
   logic signed [22:0] product, correction;
   logic signed [23:0] fine_sum;
   logic        rail_high, rail_low;
@@ -134,7 +134,7 @@ module pcl_sequencer (
 
   assign gain          = gain_override != 10'd0 ? gain_override : gain_measured;
   assign error_clamped = error > 16'sd2047 ? 12'sd2047 : error < -16'sd2047 ? -12'sd2047 : error[11:0];
-  assign product       = $signed({1'b0, gain}) * error_clamped;
+  assign product       = $signed({1'b0, gain}) * multiplicand;
   assign correction    = window_is_long ? (product + 23'sd8) >>> 4 : (product + 23'sd2) >>> 2;
   assign fine_sum      = $signed({10'd0, fine}) - 24'(correction);
   assign rail_high     = fine_sum > 24'sd16383;
@@ -158,13 +158,10 @@ module pcl_sequencer (
   // EXCURSION TESTS
   logic signed [15:0] hold_threshold;
   logic        hold_large, toward_kept;
-  logic [18:0] kept_code, now_code;
 
   assign hold_threshold = $signed({9'd0, target[8:2]});
   assign hold_large     = error > hold_threshold || error < -hold_threshold;
-  assign kept_code      = {kept_band, kept_fine};
-  assign now_code       = {band, fine};
-  assign toward_kept    = (error < 0 && kept_code > now_code) || (error > 0 && kept_code < now_code);
+  assign toward_kept    = away_slow ? error > 0 : error < 0;  // the other way to the excursion's
 
   // GEAR SHIFT
   // Short windows are taken in groups of four. The loop moves to the long window after two
@@ -202,19 +199,24 @@ module pcl_sequencer (
   // A new target leaves the held group and span errors stale, so they are dropped and lock
   // must be earned again against the new target. A relock's own change of target is no write.
   logic [8:0] target_seen;
-  logic       target_changed;
 
-  assign target_changed = target_write;
-
+  logic        target_pending, reach_now, in_reach;
+  logic [8:0]  target_from;
   logic signed [9:0]  target_step;
-  logic signed [24:0] reach_need, reach_up, reach_down;
-  logic        in_reach;
+  logic signed [13:0] target_counts;
+  logic signed [11:0] reach_error;
+  logic signed [25:0] reach_sum;
 
-  assign target_step = $signed({1'b0, target}) - $signed({1'b0, target_seen});
-  assign reach_need  = 25'(target_step) * $signed({15'd0, gain}) * 25'sd63;
-  assign reach_up    = 25'(GAIN_DIVIDEND) * (25'(REACH_HIGH) - $signed({19'd0, fine[13:8]}));
-  assign reach_down  = 25'(GAIN_DIVIDEND) * (25'(REACH_LOW) - $signed({19'd0, fine[13:8]}));
-  assign in_reach    = reach_need <= reach_up && reach_need >= reach_down;
+  // One sixteenth of a long window's count a sixteenth of N, clamped as a window error is; the
+  // product times 63 * 256 / (2688 * 16) = 3 / 8 is the fine word's change.
+  assign reach_now     = target_pending && !window_end;
+  assign target_step   = $signed({1'b0, target}) - $signed({1'b0, target_from});
+  assign target_counts = {target_step, 4'b0000};
+  assign reach_error   = target_counts > 14'sd2047 ? 12'sd2047 : target_counts < -14'sd2047 ? -12'sd2047
+                       : target_counts[11:0];
+  assign multiplicand  = reach_now ? reach_error : error_clamped;
+  assign reach_sum     = $signed({12'd0, fine}) + ((26'(product) * 26'sd3) >>> 3);
+  assign in_reach      = reach_sum >= 0 && reach_sum <= 26'sd16383;
 
   // BAND TRIAL
   // A trial keeps its bit when the count is at or below target.
@@ -336,6 +338,7 @@ module pcl_sequencer (
       armed          <= 1'b0;
       hold_left      <= '0;
       away           <= 1'b0;
+      away_slow      <= 1'b0;
       kept_band      <= '0;
       kept_fine      <= '0;
       fine_prev      <= '0;
@@ -359,6 +362,8 @@ module pcl_sequencer (
       previous_error <= '0;
       previous_good  <= 1'b0;
       target_seen    <= '0;
+      target_pending <= 1'b0;
+      target_from    <= '0;
     end else begin
       window_done   <= 1'b0;
       target_seen   <= target;
@@ -368,19 +373,23 @@ module pcl_sequencer (
 
       // Commands
       if (!enable) begin
+        target_pending <= 1'b0;
         state       <= IDLE;
         window_run  <= 1'b0;
         lock        <= 1'b0;
         calibrating <= 1'b0;
         disarm();
       end else if (start || (go && !point_valid)) begin
+        target_pending <= 1'b0;
         restart();
         lol <= 1'b0;
         disarm();
       end else if (go) begin
+        target_pending <= 1'b0;
         relock_to(point_band, point_fine, point_gain);
         lol <= 1'b0;
       end else if (preset) begin
+        target_pending <= 1'b0;
         state       <= FINE_SHORT;
         band        <= preset_band;
         fine        <= preset_fine;
@@ -557,6 +566,7 @@ module pcl_sequencer (
                 // The error outlasted the hold: integrate it, and flag loss of lock.
                 hold_left     <= '0;
                 away          <= 1'b1;
+                away_slow     <= error < 0;
                 lol           <= 1'b1;
                 lock          <= 1'b0;
                 state         <= FINE_LONG;
@@ -611,8 +621,9 @@ module pcl_sequencer (
         // is earned again, so a small step of N is a plain step. Beyond that reach the loop relocks
         // through a stored point of the new target, or calibrates again. During the band search
         // and the gain step the codes say nothing of the new target, so calibration starts over.
-        if (target_changed) begin
-          history_count <= '0;
+        if (reach_now) begin
+          target_pending <= 1'b0;
+          history_count  <= '0;
           clear_groups();
           disarm();
           case (state)
@@ -628,6 +639,11 @@ module pcl_sequencer (
               end
             default: ;
           endcase
+        end
+
+        if (target_write) begin
+          target_pending <= 1'b1;
+          if (!target_pending) target_from <= target_seen;
         end
 
         // A deliberate supply move is followed on the short window, which the gear shift leaves

@@ -1,5 +1,6 @@
 import json
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -14,53 +15,69 @@ CASES = ROOT / "tests" / "cases"
 SLOW = (CASES / "flow_sta_slow.txt").read_text()
 FAST = (CASES / "flow_sta_fast.txt").read_text()
 ROUTE = (CASES / "flow_route_log_excerpt.txt").read_text()
-TWO_CYCLES_PS = {"slow": 2e12 / 4.3745e9, "fast": 2e12 / 8.6147e9}
+TOPS = {"slow": 4.3745e9, "fast": 8.6147e9}
+SAMPLERS = {"slow": 125.6, "fast": 51.5}
+TWO_CYCLES_PS = {corner: 2e12 / top for corner, top in TOPS.items()}
+CASE_BOUND_PS = 178.0  # the crossing bound the case reports were timed with
+LIBRARY_SETUP = {"slow": 178.0 - 131.230, "fast": 178.0 - 147.533}  # the bound less the least required time
 
 
-def timing(corner, insertion, output, setup=10.0, hold=5.0):
+def timing(corner, insertion, output, setup=10.0, hold=5.0, library_setup=30.0):
     return flow.CornerTiming(corner=corner, setup_ps=setup, hold_ps=hold, insertion_ps=insertion, output_ps=output,
-                             cells=100, area_um2=20.0)
+                             cells=100, area_um2=20.0, setup_library_ps=library_setup, ring_top_hz=TOPS[corner],
+                             sampler_ps=SAMPLERS[corner])
+
+
+def measured(text, corner, bound=CASE_BOUND_PS):
+    return replace(flow.read_corner(text, corner, bound), ring_top_hz=TOPS[corner], sampler_ps=SAMPLERS[corner])
 
 
 # CORNER REPORTS
 
 def test_slow_report_known_answer():
-    found = flow.read_corner(SLOW, "slow")
+    found = measured(SLOW, "slow")
     assert found.setup_ps == pytest.approx(-12.464)
     assert found.hold_ps == pytest.approx(49.612)
     assert found.insertion_ps == pytest.approx(67.018)  # the latest of the four edge pairs
     assert found.output_ps == pytest.approx(145.803)    # a_sample[0], the latest of the 14 bits
     assert (found.cells, found.area_um2) == (5864, pytest.approx(675.13))
-    assert found.margin_ps == pytest.approx(TWO_CYCLES_PS["slow"] - 67.018 - 145.803 - 125.6)
+    assert found.setup_library_ps == pytest.approx(LIBRARY_SETUP["slow"])
+    assert found.margin_ps == pytest.approx(TWO_CYCLES_PS["slow"] - 67.018 - 145.803 - 125.6 - LIBRARY_SETUP["slow"])
 
 
 def test_fast_report_known_answer():
-    found = flow.read_corner(FAST, "fast")
+    found = measured(FAST, "fast")
     assert (found.setup_ps, found.hold_ps) == (pytest.approx(83.349), pytest.approx(21.419))
     assert (found.insertion_ps, found.output_ps) == (pytest.approx(31.489), pytest.approx(64.705))
-    assert found.margin_ps == pytest.approx(TWO_CYCLES_PS["fast"] - 31.489 - 64.705 - 51.5)
+    assert found.margin_ps == pytest.approx(TWO_CYCLES_PS["fast"] - 31.489 - 64.705 - 51.5 - LIBRARY_SETUP["fast"])
 
 
 def test_report_in_ns_is_scaled():
-    found = flow.read_corner(SLOW.replace(" time 1ps", " time 1ns"), "slow")
+    found = flow.read_corner(SLOW.replace(" time 1ps", " time 1ns"), "slow", 178e3)
     assert found.setup_ps == pytest.approx(-12464.0)
     assert found.insertion_ps == pytest.approx(67018.0)
 
 
 def test_swapped_corners_fail():
     with pytest.raises(flow.FlowError, match="made at the fast corner"):
-        flow.read_corner(FAST, "slow")
+        flow.read_corner(FAST, "slow", CASE_BOUND_PS)
     with pytest.raises(flow.FlowError, match="made at the slow corner"):
-        flow.read_corner(SLOW, "fast")
+        flow.read_corner(SLOW, "fast", CASE_BOUND_PS)
     with pytest.raises(flow.FlowError, match="read the libraries"):
-        flow.read_corner(FAST.replace("corner = fast", "corner = slow"), "slow")
+        flow.read_corner(FAST.replace("corner = fast", "corner = slow"), "slow", CASE_BOUND_PS)
+
+
+@pytest.mark.parametrize("bound", [120.0, 1e6])
+def test_crossing_bound_that_leaves_no_setup_fails(bound):
+    with pytest.raises(flow.FlowError, match="setup"):
+        flow.read_corner(SLOW, "slow", bound)
 
 
 @pytest.mark.parametrize("header", flow.SECTIONS)
 def test_missing_section_fails(header):
     text = "\n".join(line for line in SLOW.splitlines() if line != header)
     with pytest.raises(flow.FlowError):
-        flow.read_corner(text, "slow")
+        flow.read_corner(text, "slow", CASE_BOUND_PS)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -75,16 +92,16 @@ def test_missing_section_fails(header):
 def test_garbled_report_fails(old, new):
     assert old in SLOW
     with pytest.raises(flow.FlowError):
-        flow.read_corner(SLOW.replace(old, new), "slow")
+        flow.read_corner(SLOW.replace(old, new), "slow", CASE_BOUND_PS)
 
 
 def test_lost_or_repeated_crossing_bit_fails():
     lines = SLOW.splitlines()
     row = next(line for line in lines if line.startswith("counter.b_sample[3]"))
     with pytest.raises(flow.FlowError, match="counter crossings"):
-        flow.read_corner("\n".join(line for line in lines if line != row), "slow")
+        flow.read_corner("\n".join(line for line in lines if line != row), "slow", CASE_BOUND_PS)
     with pytest.raises(flow.FlowError, match="counter crossings"):
-        flow.read_corner(SLOW.replace(row, row + "\n" + row), "slow")
+        flow.read_corner(SLOW.replace(row, row + "\n" + row), "slow", CASE_BOUND_PS)
 
 
 # FIGURES
@@ -93,8 +110,8 @@ def test_lost_or_repeated_crossing_bit_fails():
 def test_worst_margin_in_both_orders(slow_output, fast_output):
     slow, fast = timing("slow", 50.0, slow_output, setup=-3.0), timing("fast", 20.0, fast_output, hold=7.0)
     found = flow.figures(0, slow, fast)
-    assert found["phase_rule_margin_slow_ps"] == pytest.approx(TWO_CYCLES_PS["slow"] - 50.0 - slow_output - 125.6)
-    assert found["phase_rule_margin_fast_ps"] == pytest.approx(TWO_CYCLES_PS["fast"] - 20.0 - fast_output - 51.5)
+    assert found["phase_rule_margin_slow_ps"] == pytest.approx(TWO_CYCLES_PS["slow"] - 50.0 - slow_output - 125.6 - 30.0)
+    assert found["phase_rule_margin_fast_ps"] == pytest.approx(TWO_CYCLES_PS["fast"] - 20.0 - fast_output - 51.5 - 30.0)
     assert found["phase_rule_margin_ps"] == min(found["phase_rule_margin_slow_ps"], found["phase_rule_margin_fast_ps"])
     assert (found["setup_slack_slow_ns"], found["hold_slack_fast_ns"]) == (pytest.approx(-0.003), pytest.approx(0.007))
     assert (found["div_insertion_slow_ps"], found["div_insertion_fast_ps"]) == (50.0, 20.0)
@@ -145,3 +162,23 @@ def test_model_without_a_slow_delay_fails(tmp_path, monkeypatch, text):
 def test_committed_timing_serves_every_corner():
     delays = {corner: model.div_delay(corner) for corner in ("tt", "ss", "ff")}
     assert delays["tt"] == delays["ss"] > delays["ff"] > 0
+
+
+# CONSTRAINTS FROM MEASURED FIGURES
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_constraints_take_the_fastest_top_and_the_tighter_bound(order):
+    tops = dict(list({"slow": (4.3745e9, 125.6e-12), "fast": (8.6147e9, 51.5e-12)}.items())[::order])
+    text, bound = flow.constraints(tops)
+    assert "create_clock -name div_clk -period 928.6 " in text
+    assert "-min 51.5 [get_ports {state[*]}]" in text and "-max 125.6 [get_ports {state[*]}]" in text
+    assert bound == pytest.approx(2e12 / 8.6147e9 - 51.5, abs=0.06)
+    assert f"[get_clocks ref_clk] {bound:.1f}" in text and "@DIV" not in text
+
+
+def test_constraints_template_without_its_tokens_fails(tmp_path, monkeypatch):
+    template = tmp_path / "pcl_ctrl.sdc"
+    template.write_text(flow.SDC_TEMPLATE.read_text().replace("@CROSSING_PS@", "180"))
+    monkeypatch.setattr(flow, "SDC_TEMPLATE", template)
+    with pytest.raises(flow.FlowError, match="@CROSSING_PS@"):
+        flow.constraints({"slow": (4.4e9, 125e-12), "fast": (8.6e9, 51e-12)})
