@@ -276,12 +276,13 @@ Each fault is a patch in `tests/faults/` that the sign-off command applies to a 
 
 | Fault | Patch | Row that must fail | Seen with the patch |
 |---|---|---|---|
-| `fault_dac_tap_order` | the DAC's resistor string hung upside down | `tuning_rising_tt` (`tuning` at tt) | 160 points that do not rise at tt |
-| `fault_sampler_edge` | the sampler clocked on the falling reference edge | `counting_misses_tt` (`counting` at tt) | 3 misses at tt |
-| `fault_band_compare` | a band trial keeps its bit when the count is at or above target | `logic_bench` | 5797 failures |
-| `fault_flow_hold` | the flow repairs the slow corner only | `hold_slack_fast` | +8.5 ps on the logic before this tree's changes, not caught (by hand on a copy); on `signoff/pending` with no entry |
+| `fault_dac_tap_order` | the DAC's resistor string hung upside down | `cold_start_tt` (`model` at tt) | 4000 ns: the first cold start never locks and ends in `cal_fail` at the calibration's time-out (a `model` run at tt on a patched copy, 321 CPU-seconds of block fits) |
+| `fault_sampler_edge` | the sampler clocked on the falling reference edge | `counting_misses_tt` (`counting` at tt) | 3 misses at tt (a `counting` run at tt on a patched copy) |
+| `fault_band_compare` | a band trial keeps its bit when the count is at or above target | `logic_bench` | 5797 failures (CI run at 2bf4b7d) |
+| `fault_flow_crossing_hold` | the constraints drop the counter crossing's hold exception, so STA gives the asynchronous crossing a hold check that its setup bound leaves no room to repair | `hold_slack_slow` | -0.0620 ns slow and -0.0341 ns fast (a flow run on a patched copy, 931 CPU-seconds) |
+| `fault_flow_hold` | the flow repairs the slow corner only | `hold_slack_fast` | not caught: +25.8 ps against +26.7 ps with both corners repaired (by hand on a copy); on `signoff/pending` with no entry |
 
-The figures are from CI's run at 2bf4b7d (`faults`, 3 of 3 items passed, 555 s). Each fault aims at a row of one corner, since a slip in the DAC's string or the sampler's clock edge shows at any corner, and the fault check reruns only that corner; the rows at every corner (`tuning_rising`, `counting_misses`) still hold the design. The patch of the DAC fault was rebased on the re-sized DAC.
+Each fault aims at a row of one corner where the slip shows at any corner, and the fault check reruns only that row's corners; the rows at every corner (`cold_start`, `counting_misses`) still hold the design. The DAC fault moves a row of the model: its reversed string rises from code 0 to code 1 and falls after, so the gain step's span check passes and the calibration's time-out ends it.
 
 ### Area
 
