@@ -139,7 +139,7 @@ def probe(meter):
 
 # DECK
 
-def deck(run, band, code, volts, stop_ns, meters, options):
+def deck(run, band, code, volts, stop_ns, meters, options=OPTIONS):
     vdd = run.vdd
     codes = [(f"band{i}", (band >> i) & 1) for i in range(5)] + [(f"fine{i}", (code >> i) & 1) for i in range(6)]
     sources = "".join(f"v{net} {net}_source 0 {bit * vdd}\nr{net} {net}_source {net} {SOURCE_RESISTANCE}\n"
