@@ -174,19 +174,20 @@ The lock transient is the model's settling run from a 3-cycle phase error (model
 
 ## Timing
 
-The logic runs on two clocks, `ref_clk` (250 MHz) and `div_clk` (the ring divided by 8, at most 1.077 GHz at band 31, code 63, ff). The flow times `div_clk` at that top speed at both library corners, with a 5% derate on every delay.
+The logic runs on two clocks, `ref_clk` (250 MHz) and `div_clk` (the ring divided by 8, at most 1.076 GHz at band 31, code 63, ff). The flow bench measures the ring's top and the sampler's delay at ss and ff with short runs of its own, and times `div_clk` at that top speed at both library corners, with a 5% derate on every delay.
 
 | Figure (OpenROAD flow, seed 42, `make flow` on this tree) | Slow | Fast |
 |---|---|---|
-| setup slack | +0.0271 ns | +0.1114 ns |
-| hold slack | +0.0405 ns | +0.0267 ns |
-| `div_clk` insertion delay | 50.4 ps | 26.5 ps |
-| counters' clock-to-output, to the sampling flop | 133.8 ps | 61.6 ps |
-| sampler delay into the logic's first cell (model fit, ss and ff) | 125.6 ps | 51.5 ps |
-| two ring cycles at band 31, code 63 (ss, ff) | 457.2 ps | 232.2 ps |
-| phase-rule margin | 147.3 ps | 92.6 ps |
+| setup slack | +0.0300 ns | +0.1135 ns |
+| hold slack | +0.0476 ns | +0.0281 ns |
+| two ring cycles at band 31, code 63 (schematic, measured at ss and ff) | 457.5 ps | 232.3 ps |
+| `div_clk` insertion delay | 57.0 ps | 28.9 ps |
+| counters' clock-to-output, to the sampling flop | 131.7 ps | 60.2 ps |
+| sampler delay into the logic's first cell (schematic, measured at ss and ff) | 125.6 ps | 51.5 ps |
+| sampling flop's setup, as STA applies it | 19.1 ps | 7.1 ps |
+| phase-rule margin | 124.0 ps | 84.6 ps |
 
-The phase rule pairs the slow library corner with the ss ring and the fast corner with the ff ring. The sampling flop's setup time and the prescaler-to-port path are not subtracted. The register bus has 1 ns for its input and output delays within the 4 ns reference cycle, and its inputs must not change earlier than 32 ps after the reference edge at `ref_clk` (a kit flop's clock-to-output at the fast corner). The prescaler's worst start state reaches the count within 5 ring cycles at every corner (schematic, `prescaler`, CI run at 2bf4b7d).
+The phase rule pairs the slow library corner with the ss ring and the fast corner with the ff ring. The margin leaves out the prescaler's own delay to the `div_clk` port, which moves `div_clk` and the counters' clock together. The register bus has 1 ns for its input and output delays within the 4 ns reference cycle, and its inputs must not change earlier than 32 ps after the reference edge at `ref_clk` (a kit flop's clock-to-output at the fast corner). The prescaler's worst start state reaches the count within 5 ring cycles at every corner (schematic, `prescaler`, CI run at 2bf4b7d).
 
 ## Area
 
