@@ -945,8 +945,12 @@ def case_excursions(fit, tally):
                     name = (f"excursion {volts * 1e3:+.0f} mV for {length * 1e9:.0f} ns N16={n16} "
                             f"{'relock' if relock else f'locked +{offset * 1e9:.0f} ns'}")
                     make = lambda ring, phase, seed=0, name=name: tally.loop(ring, phase, name)
-                    case, loop, first = model.excursion(fit, n16, volts, length, relock=relock, offset_s=offset,
-                                                        start_phase=phases(1, 81 + n16)[0], make_loop=make)
+                    try:
+                        case, loop, first = model.excursion(fit, n16, volts, length, relock=relock, offset_s=offset,
+                                                            start_phase=phases(1, 81 + n16)[0], make_loop=make)
+                    except RuntimeError as error:
+                        tally.check(False, "excursion_lock", f"{name}: {error}")
+                        continue
                     detail = (f"{name}: overshoot {case.overshoot_pct:+.3f}%, recovery {case.recovery_s * 1e9:.0f} ns, "
                               f"above +0.5% {case.above_s * 1e9:.0f} ns, lol {case.lol}")
                     watched = loop.records[first:]
