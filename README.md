@@ -291,27 +291,24 @@ Area is an estimate and is not bound. `python3 benches/area.py` counts the schem
 
 ### CPU time
 
-Each bench's own count (the process's children, ngspice included) in the CI run at 2bf4b7d, where signoff ran nine benches at a time on the 8 cores beside the tests, so each figure is good to about 30%. The last of the `loop` runs shared its cores with a `make flow` run for its final ten minutes, which raised its count. CI runs every bench at every corner it has rows for, so `power` runs at tt alone.
+Each bench's own count in the CI run at 2c25ab6 (`.ci/run` on a fresh clone, 34 minutes on 8 cores beside two other jobs of 2 cores each): spec 43 of 44 items in 1299 s, faults 3 of 4 in 448 s, pytest 806 passed and 2 listed misses. That run ended SIGNOFF FAIL on `fault_band_compare` alone: with the planted bug an excursion case of the logic bench stopped the bench with an error instead of counting a failure; the bench now counts it (with the patch on a copy: 6,790 failures), and CI has not been rerun on that change.
 
-| Bench | tt | ss | ff | What dominates |
-|---|---|---|---|---|
-| `loop` (fit, search, transistor run, model runs) | 1729 s | 1500 s | 2213 s | the transistor run, 149.75 ns of the whole deck |
-| `model` (block fits, then the RTL around the model) | 488 s | 536 s | 624 s | block fits with the jitter term |
-| `tuning` | 278 s | 373 s | 219 s | 224 ring reads with the transistor DAC, two workers |
-| `tuning_wire2` | 276 s | 374 s | 219 s | as `tuning` |
-| `tuning_mc` | 569 s | | | five seeds, 13 bands each |
-| `counting` | 519 s | 381 s | 689 s | the transistor run, 4 windows |
-| `droop` | 175 s | 147 s | 202 s | the searches for 2.0 and 4.0 GHz |
-| `dac` | 265 s | 254 s | 295 s | the 4.0 GHz search, two DC sweeps and two steps |
-| `power` | 206 s | | | the whole deck |
-| `prescaler` | 112 s | 139 s | 85 s | 16 start states, with the logic's `div_clk` buffer as load |
-| `jitter` | 123 s | 119 s | 138 s | 24 kicks, 20 `.noise` points |
-| `logic`, `reset` | 27 s, 0.4 s | | | no corner |
-| `flow` (`make flow` on this tree on 4 cores, against 1530 s on 8 threads in CI at 2bf4b7d before the reset change) | 685 s | | | detailed routing, 534 s |
-| faults | `fault_dac_tap_order` reruns `tuning` at tt: 348 s; `fault_sampler_edge` reruns `counting` at tt: 553 s; `fault_band_compare` reruns `logic`: 24 s | | | |
-| pytest (`make test`, beside the sign-off) | 353 s of wall time | | | ring, jitter, logic, junction and load cases |
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| `loop` | 644 s | 684 s | 861 s |
+| `model` | 389 s | 425 s | 499 s |
+| `tuning`, `tuning_wire2` | 258, 257 s | 340, 342 s | 211, 211 s |
+| `tuning_mc` | 481 s | | |
+| `counting` | 167 s | 155 s | 232 s |
+| `dac` | 208 s | 212 s | 226 s |
+| `droop` | 163 s | 142 s | 161 s |
+| `jitter` | 114 s | 114 s | 121 s |
+| `prescaler` | 86 s | 105 s | 63 s |
+| `power` | 99 s | | |
+| `logic`, `reset` | 25 s, 0.3 s | | |
+| `flow` (8 threads) | 1444 s | | |
 
-The rows took 247 CPU-minutes and the faults 15.4, about 268 CPU-minutes with the tests, which is over the 200 that a 2-core machine can finish within its 120-minute limit: on such a machine this CI would not finish in time. On 8 cores it took 54 minutes, against the 30 aimed at: the rows took 44.5 minutes (2671 s), ended by the three `loop` runs, and the faults 9.3 (555 s). Against the CI run at ee71de1 (about 167 CPU-minutes) the junction terms, the real loads on every output into the logic (about a fifth of each transistor deck's cost per time point), the larger DAC (202 devices against 140) and the bank's hold taps raised every transistor deck's cost, and the `loop` runs rose most (897 to 1729 s at tt). The faults now rerun one corner each (`tuning_rising_tt`, `counting_misses_tt`), which saves about 25 CPU-minutes against three corners each.
+The rows took 157 CPU-minutes (247 at 2bf4b7d). The closed-loop, counting and power decks now run at ngspice's default truncation tolerances (a third of the time points; design notes), and the `loop` bench's fit has no jitter term. The faults rerun `model` at tt, `counting` at tt, the flow and the logic bench, about 33 CPU-minutes, most of it the flow; with the tests CI comes to about 196 CPU-minutes, just under the 200 that a 2-core machine finishes in its 120 minutes. The flow grew with this tree's logic (7,147 cells against 5,336) and is now the largest single cost.
 
 ## Setting up and running
 
