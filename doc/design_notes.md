@@ -194,3 +194,5 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **`step_agreement_pct` stays the mean over 16 start phases of the unscaled model.** The phase-matched model's time constant is a single draw that a one-count slip late in the step moves far: on CI's waveforms its two slips at tt read 73.5 against 63.2 ns (16.3%, against 10.9% for the mean). On this tree the row read 9.81% at tt and 16.72% at ss.
 - **Six windows would not serve.** On CI's waveforms at 68e978c with the `model` bench's fits, the transistors' time constant over six windows reads 84.7, 53.8 and 61.4 ns at tt, ss and ff against 63.2, 47.3 and 56.0 ns over eight, the model's spread over start phases grows from 16.1, 10.2 and 8.9% to 24.3, 20.8 and 20.2% (half range), and the agreement at ff would read 30.8%. The latency's first miss also comes at window 7 or 8 from 4 of 16 starts at tt and 3 at ff. The saving would have been 32 of the transistor run's 149.75 ns (about a fifth), so the run keeps eight windows.
 - **CPU.** The bench on this tree took 714.8 CPU-seconds at tt and 743.6 at ss (`signoff sim`, held to two cores), of which the transistor run took 355.2 and 324.1 s over 30,529 and 30,536 time points at the default tolerances. The phase-matched model runs add milliseconds.
+- **The band-search fault stopped the logic bench instead of failing it** (CI run at 2c25ab6, SIGNOFF FAIL on `fault_band_compare`): with the planted bug a supply-excursion case never locked, and the model's locked loop raised an error that ended the bench, so no row went from pass to fail. The case now counts a loop that never locks as a failed check (6,790 failures with the patch on a copy, none without).
+- **The logic grew from 5,336 to 7,147 cells and the flow from 685 to 1197 CPU-seconds** (`make flow` on this tree) with the excursion hold, the stored-point match and the calibration time-out. A separate multiplier for the TARGET reach took about 1,000 generic cells, so the reach now uses the integrator's multiplier in a cycle with no window closing, and the tracked excursion's direction is one flag instead of two 19-bit comparisons (8,142 to 6,897 generic cells in Yosys).
