@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pcl import loop, model, ring  # noqa: E402
+from pcl import fitting, loop, model, ring  # noqa: E402
 FLOW = ROOT / "flow"
 CONFIG = FLOW / "config.mk"
 SDC_TEMPLATE = FLOW / "pcl_ctrl.sdc"
@@ -225,7 +225,7 @@ def measure_corner(folder, library_corner):
     run = loop.setup(RING_CORNER[library_corner], folder / "blocks" / library_corner, own=True)
     lines = []
     top = ring.settled(run, TOP_BAND, TOP_CODE).hertz
-    _, sampler = model.measure_counting(run, log=lines.append)
+    _, sampler = fitting.measure_counting(run, log=lines.append)
     return top, sampler
 
 

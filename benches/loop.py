@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pcl import loop, measure, model, ring  # noqa: E402
+from pcl import fitting, loop, measure, model, ring  # noqa: E402
 
 LOOP_GAIN = 0.25  # per short window
 START_ATTEMPTS = 3
@@ -31,7 +31,7 @@ def corner_fit(run, ring_runs=None):
     The fit has no jitter term: a walk of 0.1 ps a cycle moves neither the step's time constant
     nor the settling run's lock, and its block runs would add about a third of the fit's CPU."""
     try:
-        return model.fit_corner(run, ring_runs=ring_runs, jitter=False), True
+        return fitting.fit_corner(run, ring_runs=ring_runs, jitter=False), True
     except (model.FitError, AttributeError) as error:
         print(f"model fit: the block benches did not fit ({error})")
         return model.development_fit(run.corner), False
@@ -164,8 +164,8 @@ def main():
     # threads interleave.
     fitting_run = replace(run, folder=run.folder / "fit")
     try:
-        ring_runs = model.measure_ring(fitting_run)
-        law = model.ring_law_fit(fitting_run, ring_runs[0])
+        ring_runs = fitting.measure_ring(fitting_run)
+        law = fitting.ring_law_fit(fitting_run, ring_runs[0])
     except model.FitError as error:
         print(f"model fit: the ring runs did not fit ({error})")
         ring_runs, law = None, model.development_fit(run.corner)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pcl import kit, loop, measure, model  # noqa: E402
+from pcl import fitting, kit, loop, measure, model  # noqa: E402
 
 TARGETS = range(128, 257)   # N16 over 8 to 16
 PHASES = 16
@@ -89,7 +89,7 @@ def main():
         fit = model.Fit.load(args.fit)
     else:
         run = loop.setup(args.corner, kit.ROOT / "build" / "model" / args.corner)
-        fit = model.fit_corner(run)
+        fit = fitting.fit_corner(run)
         (run.folder / "fit.json").write_text(fit.to_json())
     show_fit(fit)
     blocks_s = measure.cpu_seconds()

@@ -12,6 +12,9 @@ REF_CLK_ROOT = "BUFx8_ASAP7_75t_R"
 STATE_BUFFER = "BUFx2_ASAP7_75t_R"
 CELLS = (DIV_CLK_BUFFER, REF_CLK_ROOT, STATE_BUFFER)
 LOCAL_WIRE = "0.15f"
+# Four TSPC clock inputs and the prescaler's own clock wire, as charge an edge: 1.59 fF at tt,
+# 1.46 fF at ss and 1.82 fF at ff. The ring deck and the dummy tap in pcl_ring carry it.
+PRESCALER_CLOCK_LOAD = "1.6f"
 
 
 @dataclass(frozen=True)

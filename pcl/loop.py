@@ -12,9 +12,6 @@ from . import kit, loads, measure, model, ngspice
 F_REF = 250e6
 BENCH_N16 = 247  # N = 15 7/16
 STEP = "5p"  # about 50 steps a cycle at 4 GHz
-# Four TSPC clock inputs and the prescaler's own clock wire, as charge an edge: 1.59 fF at tt,
-# 1.46 fF at ss and 1.82 fF at ff. The ring deck and the dummy tap in pcl_ring carry it.
-PRESCALER_CLOCK_LOAD = "1.6f"
 LEVELS = ("pcl_ring", "pcl_prescaler", "pcl_sampler", "pcl_analog")
 KIT_CELLS = ("INVx1_ASAP7_75t_R", "BUFx2_ASAP7_75t_R")
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, loop, measure, ngspice
+from . import kit, loads, measure, ngspice
 
 STEP = "5p"
 # Longer steps stop some runs with "timestep too small" at a ring_clk edge (7 ps at ff, band 0).
@@ -92,7 +92,7 @@ xoff vtile v_offa v_offb vss pcl_offset_div
 xring sw0 sw1 sw2 sw3 sw4 v_fine v_offa v_offb ring_clk clk_out vtile vss pcl_ring
 
 * LOADS
-cprescaler ring_clk vss {{{loop.PRESCALER_CLOCK_LOAD}*cscale}}
+cprescaler ring_clk vss {{{loads.PRESCALER_CLOCK_LOAD}*cscale}}
 cspine clk_out vss {{{SPINE_LOAD}*cscale}}
 {''.join(f"cw_{node} {node} vss {{0.15f*cscale*wire}}{chr(10)}" for node in wires)}
 {run.loads}* START

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import flow  # noqa: E402
-from pcl import model  # noqa: E402
+from pcl import fitting, model  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 SLOW = (CASES / "flow_sta_slow.txt").read_text()
@@ -142,10 +142,10 @@ def test_route_log_without_end_or_count_fails():
 def test_model_reads_slow_for_tt_and_ss_and_fast_for_ff(tmp_path, monkeypatch):
     path = tmp_path / "timing.json"
     flow.write_timing(path, tmp_path, {"slow": timing("slow", 60.0, 140.0), "fast": timing("fast", 30.0, 65.0)})
-    monkeypatch.setattr(model, "FLOW_TIMING", path)
-    assert model.div_delay("tt") == pytest.approx(200e-12, rel=1e-6, abs=0)
-    assert model.div_delay("ss") == pytest.approx(200e-12, rel=1e-6, abs=0)
-    assert model.div_delay("ff") == pytest.approx(95e-12, rel=1e-6, abs=0)
+    monkeypatch.setattr(fitting, "FLOW_TIMING", path)
+    assert fitting.div_delay("tt") == pytest.approx(200e-12, rel=1e-6, abs=0)
+    assert fitting.div_delay("ss") == pytest.approx(200e-12, rel=1e-6, abs=0)
+    assert fitting.div_delay("ff") == pytest.approx(95e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text", [None, "{garbled", json.dumps({"div_delay_s": {"fast": 95e-12}}),
@@ -154,13 +154,13 @@ def test_model_without_a_slow_delay_fails(tmp_path, monkeypatch, text):
     path = tmp_path / "timing.json"
     if text is not None:
         path.write_text(text)
-    monkeypatch.setattr(model, "FLOW_TIMING", path)
+    monkeypatch.setattr(fitting, "FLOW_TIMING", path)
     with pytest.raises(model.FitError):
-        model.div_delay("ss")
+        fitting.div_delay("ss")
 
 
 def test_committed_timing_serves_every_corner():
-    delays = {corner: model.div_delay(corner) for corner in ("tt", "ss", "ff")}
+    delays = {corner: fitting.div_delay(corner) for corner in ("tt", "ss", "ff")}
     assert delays["tt"] == delays["ss"] > delays["ff"] > 0
 
 

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from pcl import kit, loads, loop, measure, model, ngspice
+from pcl import fitting, kit, loads, loop, measure, model, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 0.7
@@ -126,7 +126,7 @@ wrdata loads.txt v(div_clk) i(vdiv_clk) i(vref_clk) i(vs0)
 # DECKS
 
 def test_model_counting_deck_loads_the_outputs_with_the_logic(tmp_path):
-    text = model.counting_deck(fake_run(tmp_path), "counting")
+    text = fitting.counting_deck(fake_run(tmp_path), "counting")
     assert set(instances(text)) == {"xload_div_clk", "xload_ref_clk"} | {f"xload_state{k}" for k in range(4)}
     assert "INVx1_ASAP7_75t_R" not in text
     assert "vlogic vlogic 0 0.7" in text.splitlines()
@@ -177,7 +177,7 @@ def test_every_tap_has_the_same_first_stage_and_the_dummy_copies_the_divider_tap
     assert output["N3"] > divider["N3"]
     ring = (ROOT / "spice" / "pcl_ring.sp").read_text()
     assert "xdummy n3 spare vtile vss pcl_div_buf" in ring.splitlines()
-    assert f"cspare spare vss {{{loop.PRESCALER_CLOCK_LOAD}*cscale}}" in ring.splitlines()
+    assert f"cspare spare vss {{{loads.PRESCALER_CLOCK_LOAD}*cscale}}" in ring.splitlines()
 
 
 def test_kit_cells_asked_twice_come_once():

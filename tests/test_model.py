@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pcl import fine, kit, loop, measure, model
+from pcl import fine, fitting, kit, loop, measure, model
 
 CASES = kit.ROOT / "tests" / "cases"
 
@@ -173,7 +173,7 @@ def test_dac_fit_takes_the_load_at_the_slowest_code(monkeypatch):
 
     monkeypatch.setattr(fine, "dc_sweep", lambda run: dc_table(PEAKED))
     monkeypatch.setattr(fine, "step_response", step_response)
-    resistance, capacitance, slow_capacitance, share, levels = model.measure_dac(None, log=lambda line: None)
+    resistance, capacitance, slow_capacitance, share, levels = fitting.measure_dac(None, log=lambda line: None)
     assert calls == [(model.FIT_BAND, 56, 40)]
     assert resistance == pytest.approx(PEAKED, rel=1e-9)
     assert capacitance == pytest.approx(10.9e-9 / PEAKED[40], rel=1e-9, abs=0)
@@ -192,9 +192,9 @@ def test_unsettled_dac_step_runs_again_longer(monkeypatch):
 
     monkeypatch.setattr(fine, "dc_sweep", lambda run: dc_table([10e3] * 64))
     monkeypatch.setattr(fine, "step_response", step_response)
-    _, capacitance, slow_capacitance, share, _ = model.measure_dac(None, log=lambda line: None)
+    _, capacitance, slow_capacitance, share, _ = fitting.measure_dac(None, log=lambda line: None)
     assert (capacitance, slow_capacitance, share) == pytest.approx((0.9e-12, 5.9e-12, 0.41), rel=1e-9, abs=0)
-    assert calls == [fine.AFTER_NS, model.DAC_LONGER * fine.AFTER_NS]
+    assert calls == [fine.AFTER_NS, fitting.DAC_LONGER * fine.AFTER_NS]
 
 
 def test_dac_step_unsettled_twice_fails(monkeypatch):
@@ -204,7 +204,7 @@ def test_dac_step_unsettled_twice_fails(monkeypatch):
     monkeypatch.setattr(fine, "dc_sweep", lambda run: dc_table([10e3] * 64))
     monkeypatch.setattr(fine, "step_response", step_response)
     with pytest.raises(measure.Unsettled):
-        model.measure_dac(None, log=lambda line: None)
+        fitting.measure_dac(None, log=lambda line: None)
 
 
 @pytest.mark.parametrize("table", [
@@ -215,7 +215,7 @@ def test_dac_fit_fails_on_a_garbled_dc_table(monkeypatch, table):
     monkeypatch.setattr(fine, "dc_sweep", lambda run: table)
     monkeypatch.setattr(fine, "step_response", lambda *args, **options: pytest.fail("stepped without a table"))
     with pytest.raises(measure.MeasureError):
-        model.measure_dac(None, log=lambda line: None)
+        fitting.measure_dac(None, log=lambda line: None)
 
 
 # RING FIT
@@ -226,13 +226,13 @@ def known_law():
 
 
 def law_points(law):
-    trials = [(b, model.FIT_CODE) for b in model.BAND_TRIALS]
-    trials += [(model.FIT_BAND, c) for c in model.FINE_TRIALS] + list(model.SLOPE_TRIALS)
+    trials = [(b, model.FIT_CODE) for b in fitting.BAND_TRIALS]
+    trials += [(model.FIT_BAND, c) for c in fitting.FINE_TRIALS] + list(fitting.SLOPE_TRIALS)
     return [(b, c, 1 / model.ring_law(law, b, c)) for b, c in trials]
 
 
 def fitted(points):
-    band_period, shortening, slope, residual = model.fit_ring(points)
+    band_period, shortening, slope, residual = fitting.fit_ring(points)
     return replace(model.development_fit("tt"), band_period_s=band_period, fine_codes=list(model.FINE_KNOTS),
                    fine_shortening_s=shortening, fine_band=model.FIT_BAND, fine_band_slope=slope), residual
 
@@ -261,19 +261,19 @@ def test_ring_fit_sees_a_doubled_fine_span():
 def test_ring_law_fit_takes_the_corner_and_its_ring_law():
     law = known_law()
     run = loop.Setup("ss", 0.665, Path("."), Path("header.spice"), Path("cells.spice"))
-    fit = model.ring_law_fit(run, law_points(law))
+    fit = fitting.ring_law_fit(run, law_points(law))
     assert fit.corner == "ss" and fit.vdd == pytest.approx(0.665)
     for band, code in [(0, 0), (16, 32), (31, 63)]:
         assert fit.frequency(band, code) == pytest.approx(1 / model.ring_law(law, band, code), rel=1e-4)
     with pytest.raises(model.FitError):
-        model.ring_law_fit(run, law_points(law)[:3])
+        fitting.ring_law_fit(run, law_points(law)[:3])
 
 
 def test_ring_fit_refuses_bad_points():
     with pytest.raises(model.FitError):
-        model.fit_ring([(16, 32, 2e9)] * 20 + [(0, 0, float("nan"))])
+        fitting.fit_ring([(16, 32, 2e9)] * 20 + [(0, 0, float("nan"))])
     with pytest.raises(model.FitError):
-        model.fit_ring(law_points(known_law())[:5])
+        fitting.fit_ring(law_points(known_law())[:5])
 
 
 # FIT STORAGE
@@ -458,7 +458,7 @@ def test_linear_guess_recovers_a_linear_law():
     code = np.array([32] * 8 + [0, 10, 21, 42, 53, 63], float)
     truth = np.concatenate([[900e-12], 25e-12 * 2.0 ** np.arange(5), [0.0, 0.0], [4e-12, 9e-12, 15e-12, 20e-12, 26e-12, 30e-12]])
     period = model.ring_law(truth, band, code)
-    assert model.linear_guess(band, code, period) == pytest.approx(truth, rel=1e-9, abs=1e-18)
+    assert fitting.linear_guess(band, code, period) == pytest.approx(truth, rel=1e-9, abs=1e-18)
 
 
 def test_ring_fit_leaves_the_local_minimum_of_its_typical_start():
@@ -466,7 +466,7 @@ def test_ring_fit_leaves_the_local_minimum_of_its_typical_start():
             if line and not line.startswith("#")]
     points = [(int(band), int(code), float(ghz) * 1e9) for band, code, ghz in rows]
     assert len(points) == 19
-    assert model.fit_ring(points)[3] < 0.005
+    assert fitting.fit_ring(points)[3] < 0.005
 
 
 # SUPPLY EXCURSIONS

@@ -195,7 +195,7 @@ Every row bound at every corner is met at the crossings. `dac_tau_ns` exceeds 10
 
 ### The loop model
 
-`pcl/model.py` is the one behavioural model. `Fit` holds one corner's parameters: the 32 band periods with the fine curve (a ring law in the bank capacitance with a squared term, fitted to 17 to 19 ring points with the transistor DAC, worst residual 0.27 to 0.41% of its own points; the fit starts both from a typical guess and from the linear law's own solution and keeps the better), the supply sensitivity, the DAC pole, and the prescaler, sampler and div delays. The DAC pole follows the code: the DAC's output resistance at every code (one DC run with a probe current) times the load that one loaded step 16 codes into the slowest code gives, with a fast and a slow share. `Loop` drives the Verilator build of `pcl_ctrl` (the C shim in `pcl/shim/`, loaded with ctypes) edge by edge from the ring's exact phase, and records every reference cycle. `model.fit_corner` makes the fit from the corner's own block runs, and both the `model` and the `loop` bench call it. The jitter term is a random walk of phase whose per-cycle variance comes from `pcl/jitter.py`, the code of the `jitter` bench, run at each corner with 12 kicks and 10 bias points, and scaled with the period.
+`pcl/model.py` is the one behavioural model. `Fit` holds one corner's parameters: the 32 band periods with the fine curve (a ring law in the bank capacitance with a squared term, fitted to 17 to 19 ring points with the transistor DAC, worst residual 0.27 to 0.41% of its own points; the fit starts both from a typical guess and from the linear law's own solution and keeps the better), the supply sensitivity, the DAC pole, and the prescaler, sampler and div delays. The DAC pole follows the code: the DAC's output resistance at every code (one DC run with a probe current) times the load that one loaded step 16 codes into the slowest code gives, with a fast and a slow share. `Loop` drives the Verilator build of `pcl_ctrl` (the C shim in `pcl/shim/`, loaded with ctypes) edge by edge from the ring's exact phase, and records every reference cycle. `pcl/model.py` holds the equations and the loop; the block runs that make a fit live beside it in `pcl/fitting.py`, whose `fit_corner` makes the fit from the corner's own block runs, and both the `model` and the `loop` bench call it. The sampled state reaches the logic the fitted sampler delay after each reference edge. The jitter term is a random walk of phase whose per-cycle variance comes from `pcl/jitter.py`, the code of the `jitter` bench, run at each corner with 12 kicks and 10 bias points, and scaled with the period.
 
 | Fit (CI run at 2bf4b7d) | tt | ss | ff |
 |---|---|---|---|
