@@ -287,25 +287,25 @@ The loop that first ended with SIGNOFF PASS was read whole: cells, SPICE levels,
      - ``loop_bw_*`` understated
      - The start with the largest gain word times local slope, with the DAC's measured DNL in the fine curve.
      - ``model``
-     - open
+     - closed: the ``model`` bench takes the cold start of largest gain word times local slope at its locked code over every cold start, with the DAC's measured levels (DNL) in the fine curve, and prints which start it was; ``loop_bw_short`` 3.75, 4.12 and 2.78 MHz and ``loop_bw_long`` 0.653, 0.682 and 0.549 MHz at tt, ss and ff (CI run at 2c25ab6)
    * - 36
      - The jitter method's known answer checks only half of it: the noise density is typed in, so the ``.noise`` path is never checked.
      - jitter figure unproven
      - A resistor's 4kT/R through the same ``.noise`` path against a seeded transient.
      - ``tests/test_jitter.py``
-     - open
+     - closed: an 820 Ohm resistor's 4kT/R on every node of a small ring, its density read through the method's own ``.noise`` path, predicts 0.998 ps against 0.980 +- 0.040 ps simulated with seeded currents (bound 10%); half and twice the variance read -28% and +44% (``tests/test_jitter.py``)
    * - 37
      - In lock the code toggles between neighbours, which moves the period 0.27 to 0.43 ps rms, more than the random jitter; supply noise is absent.
      - tile timing budget incomplete
      - The datasheet gives the locked period spread and the supply sensitivity beside the random jitter.
      - ``model``
-     - open
+     - closed: the ``model`` bench prints the locked period spread (rms and peak to peak, worst cold start) and the supply sensitivity in ps a mV at every corner, and the datasheet gives them beside the random jitter; first-order shaping of the fine fraction, replayed on the model, lowers the worst spread at tt from 0.38 to 0.28 ps rms but not under the 0.096 ps of random jitter, so it is not built (design notes)
    * - 38
      - The phase-rule margin rests on typed numbers and leaves out the sampling flop's setup time and the prescaler-to-port path.
      - margin overstated
      - Take the ring's top from the tuning run and the sampler delay from the fit, and subtract the library setup.
      - ``flow``
-     - open in part: the ring's tops (4.375 and 8.615 GHz) and the loaded sampler delays (125.6 and 51.5 ps) are taken from this tree's runs but still typed; the setup time and the prescaler-to-port path are not subtracted; margin 147.3 ps slow and 92.6 ps fast (``make flow`` on this tree)
+     - closed: the ``flow`` bench measures the ring's top at ss and ff and the sampler's delay with short runs of its own, writes the constraints from them and subtracts the sampling flop's setup as STA applies it; margin 124.0 ps slow and 84.6 ps fast (``make flow`` on this tree before the excursion logic's last change); the prescaler's own delay to the ``div_clk`` port is left out, since it delays the counters and ``div_clk`` alike
    * - 39
      - Every flop is the kit's asynchronous-reset flop (564 tie cells) and a zero minimum input delay on the register bus buys 217 hold buffers.
      - CI time, area
@@ -381,5 +381,5 @@ The plan revised after the fourth review was read with that review, and cases we
      - jitter figure optimistic
      - Find the missing factor with a device-noise known answer; print the figure of merit beside the limit.
      - ``tests/test_jitter.py``; ``jitter``
-     - open
+     - closed: the white part is now read at the ring's frequency (4.8% more variance at tt), a device-noise known answer checks the ``.noise`` path from the noise deck to the period variance (finding 36), so no factor is missing there, and the ``jitter`` bench prints the figure of merit beside the limit: -166.0, -166.0 and -167.2 dBc/Hz against -165.2, -163.9 and -166.3 (``jitter`` bench runs on this tree); with the kit's own noise per unit current (2.46 to 2.70 against the limit's 8/3) the estimate sits 0.7 to 1.8 dB under the step-input ring model, a gap not traced to one of that model's assumptions
 
