@@ -99,8 +99,8 @@ Specification rows at each corner. The corners are tt (0.70 V, 25 °C), ss (0.66
 | analog power at 4.0 GHz (mW) | <= 1.2 at tt | 0.762 | | | schematic, `power` (bound and run at tt) |
 | lock on transistors (two-run form) | locked | 1 | 1 | 1 | schematic and model, `loop` |
 | model against transistors, step response (%) | <= 20 | 10.9 | 14.2 | 12.4 | schematic against model, `loop` |
-| logic bench failures | 0 | DS0 | | | RTL around the typical model table, `logic` |
-| unknown outputs after reset | 0 | DS0 | | | RTL in Icarus, `reset` |
+| logic bench failures | 0 | 0 | | | RTL around the typical model table, `logic` |
+| unknown outputs after reset | 0 | 0 | | | RTL in Icarus, `reset` |
 | detailed router violations | 0 | 0 | | | OpenROAD flow, `flow`, seed 42 |
 | setup slack, slow and fast library corners (ns) | >= 0 | +0.027, +0.111 | | | OpenROAD flow, `flow`, seed 42 |
 | hold slack, slow and fast library corners (ns) | >= 0 | +0.041, +0.027 | | | OpenROAD flow, `flow`, seed 42 |
@@ -112,8 +112,8 @@ The project's own rows:
 | worst bank-switch voltage at band 31, code 63, wire loads as drawn and doubled (V) | <= 0.8 | 0.684, 0.682 | 0.637, 0.635 | 0.723, 0.721 | schematic, `tuning`, `tuning_wire2` |
 | `v_fine` ripple at 4.0 GHz, fine arrays as load (LSB) | <= 1 | 0.59 | 0.67 | 0.84 | schematic, `dac` |
 | DAC time constant, slowest step near mid-scale (ns) | <= 10 at tt | 8.1 | 10.9 | 6.0 | schematic, `dac` |
-| prescaler recovery from the worst start state (ring cycles) | <= 5 | DS5 | 5 | 5 | schematic, `prescaler` |
-| window count misses at N = 10 11/16 | 0 | DS0 (4 windows), 0 | 0 (4 windows) | 0 (4 windows) | schematic with RTL, `counting` |
+| prescaler recovery from the worst start state (ring cycles) | <= 5 | 5 | 5 | 5 | schematic, `prescaler` |
+| window count misses at N = 10 11/16 | 0 | 0 (4 windows), 0 | 0 (4 windows) | 0 (4 windows) | schematic with RTL, `counting` |
 | tuning points where frequency does not rise, wire loads as drawn and doubled | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, `tuning`, `tuning_wire2` |
 | phase-rule margin of the counter crossing (ps) | >= 0 | 92.6 (fast), 147.3 (slow) | | | OpenROAD flow, `flow`, seed 42 |
 
@@ -159,6 +159,18 @@ Estimate, `jitter` bench, CI run at 2bf4b7d, period jitter at 4.0 GHz in ps rms:
 | total | 0.0977 | 0.1275 | 0.0676 |
 
 ![Phase noise by source at tt](phase_noise_tt.png)
+
+### Timing budget in lock
+
+A tile timed from `clk_out` in lock sees three terms beside the mean frequency error. The random jitter is the ring's own noise. The code dither comes from the DAC taking the whole code of the fine word: where the word sits near a code boundary the code toggles between neighbours and the period moves by a fraction of a code's step, cycle by cycle. The supply term is the adaptive ring's intended response to `vtile`.
+
+| Term at tt | Figure | Source |
+|---|---|---|
+| random period jitter at 4.0 GHz | 0.099 ps rms | estimate, the `model` bench's jitter term (73727e9) |
+| locked period spread from the code dither, worst cold start over N16 128 to 256 | 0.497 ps rms, 1.213 ps peak to peak (N16 = 148) | model, `model` bench at tt (73727e9) |
+| period change with `vtile` at 4.0 GHz | 0.658 ps a mV, the period lengthening as the supply falls | model, `model` bench at tt (73727e9), from the fitted supply sensitivity |
+
+The spread is five times the random jitter. Shaping the fine fraction at the reference rate would not bring it under the jitter, because the DAC's pole passes most of a toggle at that rate (design notes).
 
 ### Tuning
 

@@ -183,7 +183,7 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **The closed-loop and counting decks spent about two thirds of their time on truncation control.** They ran at `trtol=1` and `chgtol=1e-16`, which an earlier prescaler needed to avoid "timestep too small". At the default tolerances the loop's transistor run takes 30,500 to 35,200 time points instead of 79,000 to 136,000 (331, 304 and 382 CPU-seconds at tt, ss and ff, each run alone), the ring moves by under 0.06% and the prescaler and sampler delays by under 1 ps on the same stimulus (20 ns of the counting deck at every corner). `chgtol=1e-15` stopped at 3.8 ns at ff, so a run that stops with "timestep too small" is run again at the tight set. The window counts of the two tolerances differ by one cycle at a few windows, as two runs whose phases drift apart by a few picoseconds should.
 - **The `loop` bench's fit ran the jitter term's block runs** (kicks, gains and `.noise`, about a third of its CPU) though the step and the settling run do not depend on a 0.1 ps walk. The loop bench's fit has no jitter term now; the `model` bench keeps it.
 - **Tests compared figures in seconds, farads and square metres at pytest's default absolute tolerance of 1e-12**, so a femtofarad or picosecond figure passed at any value within a picounit. Every such comparison now sets `abs=0` with its relative bound (tests of area, route, junction terms, droop, flow delays, loop margins, measurements, the model's DAC loads and period spread).
-- **Shaping the fine fraction would not bring the locked period spread under the random jitter.** In lock the DAC takes the whole code of the fine word, so where the word sits near a code boundary the code toggles between neighbours and the period spreads by 0.33 to 0.38 ps rms (0.69 to 0.94 ps peak to peak) at tt, against 0.096 ps of random jitter at 4 GHz. We replayed the locked fine words of cold starts at six N (`python3 benches/shaping.py`, typical table, model) through the fitted DAC and ring, once with the whole code and once with the fraction carried into the code by a first-order accumulator at the reference rate. Shaping lowers the worst start's spread to 0.11 to 0.28 ps rms, still above the random jitter, and raises it from 0 to 0.05 to 0.18 ps where the word sits on a whole code (N16 = 171 and 192), because the DAC's pole (about 8 ns, two reference periods) passes most of a toggle at half the reference rate. A spread under the jitter would need a pole several times slower, which the 10 ns bound on the DAC's step and the loop's bandwidth forbid, or a finer DAC. We keep the whole code, and the datasheet gives the spread as part of a tile's timing budget.
+- **Shaping the fine fraction would not bring the locked period spread under the random jitter.** In lock the DAC takes the whole code of the fine word, so where the word sits near a code boundary the code toggles between neighbours and the period spreads (0.497 ps rms and 1.213 ps peak to peak at N16 = 148, the `model` bench's worst at tt on 73727e9), against 0.099 ps of random jitter at 4 GHz. We replayed the locked fine words of cold starts at six N (`python3 benches/shaping.py`, typical table, model) through the fitted DAC and ring, once with the whole code and once with the fraction carried into the code by a first-order accumulator at the reference rate. The whole code gives 0.33 to 0.38 ps rms where it toggles, and shaping lowers the worst start's spread to 0.11 to 0.28 ps rms, still above the random jitter, and raises it from 0 to 0.05 to 0.18 ps where the word sits on a whole code (N16 = 171 and 192), because the DAC's pole (about 8 ns, two reference periods) passes most of a toggle at half the reference rate. A spread under the jitter would need a pole several times slower, which the 10 ns bound on the DAC's step and the loop's bandwidth forbid, or a finer DAC. We keep the whole code, and the datasheet gives the spread as part of a tile's timing budget.
 
 ## Window agreement
 
