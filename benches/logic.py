@@ -12,9 +12,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pcl import model  # noqa: E402
-from pcl.model import (BAND_SEARCH, CODES_REGISTER, CTRL, ENABLE, F_REF, FAIL, FINE_LONG, FINE_SHORT,  # noqa: E402
-                       FRACTION, GAIN, GO, HOLD_SHORT, IDLE, LOCKED, POINT_BAND, POINT_FINE, POINT_N, PRESET,
-                       RELOCK, RESET, START, STATUS, TARGET, TRACK)
+from pcl.model import (BAD_TARGET, BAND, BAND_SEARCH, CODES_REGISTER, COMMAND, CTRL, ENABLE, F_REF, FAIL,  # noqa: E402
+                       FALLBACK, FINE, FINE_LONG, FINE_SHORT, FLAGS, GAIN, GO, HOLD_SHORT, HOLDS, IDLE, ILLEGAL,
+                       LAST_COUNT, LOCKED, LOL, LOWEST_COUNT, OPEN, OPEN_LOOP, POINT_BAND, POINT_FALLBACK,
+                       POINT_FINE, POINT_N, POINT_VALID, PRESET, RELOCK, RESET, START, STATUS, STORE,
+                       STORE_REFUSED, SWITCH, TARGET, TRACK)
 
 SEED = 20240611
 COLD_CYCLES = 375          # 1.5 us from the start command
@@ -38,7 +40,14 @@ CAL_TIMEOUT = 768          # reference cycles a calibration may run without lock
 LOL_SLOWDOWN = 0.08        # a lasting slow-down far beyond the hold threshold
 CALIBRATING = (RESET, BAND_SEARCH, model.GAIN_LOW, model.GAIN_HIGH, model.GAIN_CALC)
 
-STATUS_FAIL, STATUS_BAD_TARGET, STATUS_BUSY = 4, 8, 16
+SUPPLY_SETTLE = 8          # reference cycles the gate stays closed after the ring's supply changes
+GATE_CLOSED = CALIBRATING + (SWITCH,)
+
+STATUS_FAIL, STATUS_BUSY, STATUS_FALLBACK, STATUS_GATE = 2, 4, 8, 16
+
+
+def status_state(status):
+    return status >> 6 & 15
 
 
 def hertz(n16):
@@ -88,6 +97,7 @@ class Tally:
             self.check_windows(loop)
             self.check_lock_spans(loop)
             self.check_fail_codes(loop)
+            self.check_gate(loop)
             misses, lol, events = expectation_misses(loop)
             self.passed += sum(record.window_done for record in loop.records) - len(misses)
             self.passed += events - len(lol)
@@ -121,6 +131,28 @@ class Tally:
             self.check(cycles == LOCK_SPAN and abs(error) <= 1, "lock_span",
                        f"{loop.name}: lock rose at edge {record.cycle} after {cycles} cycles of back-to-back "
                        f"windows, {error:+d} cycles against 64 N at N16={target}")
+
+    def check_gate(self, loop):
+        """clk_out is gated through a calibration and a change of supply, and the supply changes
+        only behind a closed gate, which stays closed for the settling time."""
+        records = loop.records
+        changed = None
+        for record in records[1:]:
+            before = records[record.cycle - 1]
+            if record.state in GATE_CLOSED:
+                self.check(not record.clk_en, "gate_closed",
+                           f"{loop.name}: clk_en high at edge {record.cycle} in state {record.state}")
+            if record.cycle in loop.commands and record.state in (IDLE, RESET):
+                changed = None
+                continue
+            if record.fallback != before.fallback:
+                changed = record.cycle
+                self.check(not before.clk_en and not record.clk_en, "gate_supply",
+                           f"{loop.name}: the supply changed at edge {record.cycle} with clk_en high")
+            elif record.clk_en and not before.clk_en and changed is not None:
+                self.check(record.cycle - changed >= SUPPLY_SETTLE, "gate_settle",
+                           f"{loop.name}: the gate opened {record.cycle - changed} edges after the supply changed")
+                changed = None
 
     def check_fail_codes(self, loop):
         """cal_fail rises only at a fine rail at band 0 or 31, on a gain step whose span is under
@@ -156,7 +188,8 @@ class Watched(model.Loop):
         self.targets.extend([self.read(TARGET)] * (len(self.records) - len(self.targets)))
 
     def write(self, address, data):
-        if address == CTRL and (data & (START | GO | PRESET | TRACK) or not data & ENABLE):
+        if (address == COMMAND and data & (START | GO | PRESET | TRACK | OPEN_LOOP) and self._ctrl & ENABLE
+                or address == CTRL and not data & ENABLE):
             self.commands.add(self.cycle_index + 1)
         if address == TARGET and 128 <= data <= 256 and data != self.read(TARGET):
             self.target_writes.update(range(self.cycle_index + 1, self.cycle_index + 4))
@@ -401,67 +434,130 @@ def recalibrated(loop, begin):
 
 # REGISTERS AND ILLEGAL CODES
 
+RESET_VALUES = {CTRL: 0, COMMAND: 0, TARGET: 192, GAIN: 0, BAND: 0, FINE: 32 << 8, POINT_N: 0, POINT_BAND: 0,
+                POINT_FINE: 0, STATUS: STATUS_GATE, FLAGS: 0, CODES_REGISTER: 32 << 8, ILLEGAL: 0, LAST_COUNT: 0,
+                LOWEST_COUNT: 1023, HOLDS: 0}
+READ_ONLY = (STATUS, CODES_REGISTER, ILLEGAL, LAST_COUNT, LOWEST_COUNT, HOLDS)
+
+
+def registers(loop):
+    return {address: loop.read(address) for address in RESET_VALUES}
+
+
+def read_restart(loop, address):
+    """A read that holds the bus on the address over one edge, as a driver's read does."""
+    value = loop.read(address)
+    loop.cycle()
+    return value
+
+
+def readback(tally, loop, address, written, expected=None):
+    loop.write(address, written)
+    value = loop.read(address)
+    expected = written if expected is None else expected
+    return tally.check(value == expected, "register_readback",
+                       f"address {address} written {written:04x} reads {value:04x}, expected {expected:04x}")
+
+
 def case_registers(fit, tally):
     loop = tally.loop(fit, phases(1, 1)[0], "registers")
+    values = registers(loop)
+    tally.check(values == {**RESET_VALUES, CTRL: ENABLE}, "reset_registers", f"{values}")
 
-    # Target
-    loop.write(TARGET, 200)
-    tally.check(loop.read(TARGET) == 200 and not loop.read(STATUS) & STATUS_BAD_TARGET, "target_accepted", "200")
-    for refused in (127, 257, 300, 0):
-        loop.write(TARGET, refused)
-        tally.check(loop.read(TARGET) == 200 and loop.read(STATUS) & STATUS_BAD_TARGET, "target_refused",
-                    f"{refused}: TARGET reads {loop.read(TARGET)}, STATUS {loop.read(STATUS):04x}")
-    for accepted in (256, 128):
-        loop.write(TARGET, accepted)
-        tally.check(loop.read(TARGET) == accepted and not loop.read(STATUS) & STATUS_BAD_TARGET, "target_accepted",
-                    f"{accepted}: TARGET reads {loop.read(TARGET)}, STATUS {loop.read(STATUS):04x}")
-
-    # Control and gain
-    loop.write(GAIN, 77)
-    tally.check(loop.read(GAIN) == 77, "register_readback", f"GAIN reads {loop.read(GAIN)}")
-    loop.write(CTRL, ENABLE | HOLD_SHORT | 2 << 4)
-    tally.check(loop.read(CTRL) == ENABLE | HOLD_SHORT | 2 << 4, "register_readback",
-                f"CTRL reads {loop.read(CTRL):04x}")
+    # Read and write, with unused bits dropped
+    for address, words in ((CTRL, (FALLBACK | HOLD_SHORT, ENABLE)), (COMMAND, (3 << 8, 1 << 8)),
+                           (GAIN, (77, 1023)), (BAND, (31, 21)), (FINE, (0x3fff, 45 << 8 | 0x80))):
+        for word in words:
+            readback(tally, loop, address, word)
+    for address, word, expected in ((CTRL, 0xfff9, 1), (COMMAND, 0xfcc0, 0), (GAIN, 0xfc4d, 77), (BAND, 0xffe0, 0),
+                                    (FINE, 0xc000 | 45 << 8 | 0x80, 45 << 8 | 0x80), (BAND, 21, 21)):
+        readback(tally, loop, address, word, expected)
     tally.check(loop.last.state == IDLE and not loop.read(STATUS) & STATUS_BUSY, "enable_idles",
                 f"state {loop.last.state}")
 
+    # Read-only addresses ignore writes
+    before = registers(loop)
+    for address in READ_ONLY:
+        loop.write(address, 0xffff)
+    after = registers(loop)
+    tally.check(after == before, "read_only", f"{before} became {after}")
+
+    # Target, refused values and the sticky flag
+    loop.write(TARGET, 200)
+    tally.check(loop.read(TARGET) == 200 and not loop.read(FLAGS), "target_accepted", "200")
+    for refused in (127, 257, 300, 0, 0x80c0):
+        loop.write(TARGET, refused)
+        tally.check(loop.read(TARGET) == 200 and loop.read(FLAGS) == BAD_TARGET, "target_refused",
+                    f"{refused}: TARGET reads {loop.read(TARGET)}, FLAGS {loop.read(FLAGS):04x}")
+    loop.write(TARGET, 256)
+    tally.check(loop.read(TARGET) == 256 and loop.read(FLAGS) == BAD_TARGET, "flag_sticky",
+                f"FLAGS {loop.read(FLAGS):04x} after a good target")
+    loop.write(FLAGS, 0)
+    tally.check(loop.read(FLAGS) == BAD_TARGET, "flag_write_zero_keeps", f"FLAGS {loop.read(FLAGS):04x}")
+    loop.write(FLAGS, BAD_TARGET)
+    tally.check(loop.read(FLAGS) == 0, "flag_write_one_clears", f"FLAGS {loop.read(FLAGS):04x}")
+    loop.write(TARGET, 128)
+
+    # Points written and read by software, each point on its own
+    words = {POINT_N: POINT_VALID | POINT_FALLBACK | 200, POINT_BAND: 17 << 10 | 99, POINT_FINE: 0x1234}
+    loop.control(0, 3)
+    for address, word in words.items():
+        readback(tally, loop, address, word)
+    loop.control(0, 1)
+    tally.check([loop.read(address) for address in words] == [0, 0, 0], "empty_point_readback",
+                f"point 1 reads {[hex(loop.read(address)) for address in words]}")
+    readback(tally, loop, POINT_FINE, 0x2a5a)
+    tally.check(loop.read(POINT_N) == 0 and loop.read(POINT_BAND) == 0, "point_words_apart",
+                f"POINT_N {loop.read(POINT_N):04x}, POINT_BAND {loop.read(POINT_BAND):04x}")
+    loop.control(0, 3)
+    tally.check({address: loop.read(address) for address in words} == words, "point_readback",
+                f"point 3 reads {[hex(loop.read(address)) for address in words]}")
+    for refused in (POINT_VALID | 127, POINT_VALID | 257, POINT_VALID | 0x1ff):
+        loop.write(POINT_N, refused)
+        tally.check(loop.read(POINT_N) == words[POINT_N] and loop.read(FLAGS) == BAD_TARGET, "point_refused",
+                    f"{refused:04x}: POINT_N reads {loop.read(POINT_N):04x}, FLAGS {loop.read(FLAGS):04x}")
+        loop.write(FLAGS, BAD_TARGET)
+    readback(tally, loop, POINT_N, 0)
+    readback(tally, loop, POINT_N, POINT_FALLBACK | 300)
+
+    # A store out of lock is refused and flagged
+    loop.store(2)
+    loop.run(2)
+    tally.check(loop.read(POINT_N) == 0 and loop.read(FLAGS) == STORE_REFUSED, "store_refused",
+                f"POINT_N {loop.read(POINT_N):04x}, FLAGS {loop.read(FLAGS):04x}")
+    loop.write(FLAGS, STORE_REFUSED)
+    tally.check(loop.read(FLAGS) == 0, "flag_write_one_clears", f"FLAGS {loop.read(FLAGS):04x}")
+
     # Preset codes with a fraction
-    loop.write(CODES_REGISTER, 45 << 8 | 21)
-    loop.write(FRACTION, 0x80)
-    loop.write(CTRL, ENABLE | PRESET | HOLD_SHORT)
+    loop.write(GAIN, 77)
+    loop.write(BAND, 21)
+    loop.write(FINE, 45 << 8 | 0x80)
+    loop.hold_short = True
+    loop.control(PRESET)
     loop.run(1)
     codes, record = loop.read(CODES_REGISTER), loop.last
-    tally.check(codes & 31 == 21 and codes >> 8 & 63 == 45 and record.fine_word == 45 << 8 | 0x80
-                and record.state == FINE_SHORT, "preset_start",
-                f"CODES {codes:04x}, fine word {record.fine_word:04x}, state {record.state}")
+    tally.check(codes == 45 << 8 | 0x80 and record.band == 21 and record.fine_word == 45 << 8 | 0x80
+                and record.state == FINE_SHORT and loop.read(BAND) == 21, "preset_start",
+                f"CODES {codes:04x}, band {record.band}, fine word {record.fine_word:04x}, state {record.state}")
     status = loop.read(STATUS)
-    tally.check(status >> 5 & 15 == FINE_SHORT and status & STATUS_BUSY and record.gain == 77, "status_fields",
-                f"STATUS {status:04x}, gain {record.gain}")
+    tally.check(status_state(status) == FINE_SHORT and status & STATUS_BUSY and status >> 10 == 21
+                and status & STATUS_GATE and record.gain == 77, "status_fields", f"STATUS {status:04x}, gain {record.gain}")
     begin = loop.last.cycle
     loop.run(200)
     tally.check(all(r.state == FINE_SHORT for r in loop.records[begin:]), "hold_short_holds",
                 f"states {sorted({r.state for r in loop.records[begin:]})}")
-
-    # Stored point read-back
-    loop.store(1)
-    loop.run(1)
-    stored = loop.records[-2]
-    point_n, point_fine, point_band = loop.read(POINT_N), loop.read(POINT_FINE), loop.read(POINT_BAND)
-    tally.check(point_n == 0x8000 | 128 and point_fine == stored.fine_word
-                and point_band == stored.band << 10 | 77, "point_readback",
-                f"POINT {point_n:04x} {point_fine:04x} {point_band:04x}, codes {stored.band} {stored.fine_word:04x}")
-    loop.write(CTRL, ENABLE | HOLD_SHORT | 2 << 4)
-    tally.check(loop.read(POINT_N) == 0, "empty_point_readback", f"POINT_N {loop.read(POINT_N):04x}")
+    tally.check(loop.read(CODES_REGISTER) == loop.last.fine_word, "codes_live",
+                f"CODES {loop.read(CODES_REGISTER):04x}, fine word {loop.last.fine_word:04x}")
 
     # Illegal sampled codes
-    before = loop.read(STATUS) >> 9
+    before = loop.read(ILLEGAL)
     first = loop.last.cycle + 1
     for code in (0x2, 0x5, 0x9):
         loop.force_state(code)
         loop.cycle()
     loop.run(3)
     loop.unchecked.append((first, loop.last.cycle + 40))
-    after = loop.read(STATUS) >> 9
+    after = loop.read(ILLEGAL)
     tally.check(after - before == 3, "illegal_counted", f"illegal count {before} to {after}")
     begin = loop.last.cycle
     loop.run(60)
@@ -575,13 +671,14 @@ def fail_run(tally, loop, n16, band, code):
     last, status = loop.last, loop.read(STATUS)
     detail = (f"{loop.name}: cal_fail {last.cal_fail} lock {int(locked)} band {last.band} fine {last.fine} "
               f"status {status:04x} after {last.cycle} edges")
-    tally.check(last.cal_fail and not locked and status & STATUS_FAIL and status >> 5 & 15 == FAIL
+    tally.check(last.cal_fail and not locked and status & STATUS_FAIL and status_state(status) == FAIL
                 and not status & STATUS_BUSY, "cal_fail_set", detail)
     tally.check(last.band == band and last.fine == code, "cal_fail_codes", detail)
     begin = last.cycle
     loop.run(100)
     held = loop.records[begin:]
-    tally.check(all(r.state == FAIL and r.cal_fail and r.band == band and not r.window_done for r in held[1:]),
+    tally.check(all(r.state == FAIL and r.cal_fail and r.band == band and not r.window_done and not r.clk_en
+                    for r in held[1:]),
                 "cal_fail_holds", f"{loop.name}: states {sorted({r.state for r in held})}")
 
 
@@ -612,16 +709,18 @@ def case_bad_target(fit, tally):
         loop.write(TARGET, refused)
         begin = loop.last.cycle
         loop.run(LOCK_SPAN)
-        status, records = loop.read(STATUS), loop.records[begin:]
-        detail = (f"N16={refused}: TARGET reads {loop.read(TARGET)}, STATUS {status:04x}, "
+        status, records = loop.read(FLAGS), loop.records[begin:]
+        detail = (f"N16={refused}: TARGET reads {loop.read(TARGET)}, FLAGS {status:04x}, "
                   f"band {held.band} to {sorted({r.band for r in records})}, fine {held.fine} to "
                   f"{min(r.fine for r in records)}..{max(r.fine for r in records)}")
-        tally.check(loop.read(TARGET) == 192 and status & STATUS_BAD_TARGET, "bad_target_refused", detail)
+        tally.check(loop.read(TARGET) == 192 and status & BAD_TARGET, "bad_target_refused", detail)
         tally.check(all(r.band == held.band and abs(r.fine - held.fine) <= 1 and r.lock and not r.lol
                         for r in records), "bad_target_codes_kept", detail)
         check_error(tally, loop, 192, begin, LOCK_SPAN, "bad_target_frequency")
     loop.write(TARGET, 192)
-    tally.check(not loop.read(STATUS) & STATUS_BAD_TARGET, "bad_target_cleared", f"STATUS {loop.read(STATUS):04x}")
+    loop.clear_flags(BAD_TARGET)
+    tally.check(not loop.read(FLAGS) & BAD_TARGET and loop.last.lock, "bad_target_cleared",
+                f"FLAGS {loop.read(FLAGS):04x}, lock {loop.last.lock}")
 
 
 # RESET AND RESTART IN THE BAND SEARCH
@@ -630,7 +729,7 @@ def case_reset_in_search(fit, tally):
     n16 = 171
     loop = tally.loop(fit, phases(1, 11)[0], "reset in search")
     loop.write(TARGET, 200)
-    loop.store(2)
+    loop.write(POINT_N, POINT_VALID | 200)
     loop.write(TARGET, n16)
     loop.control(START)
     searching = None
@@ -644,14 +743,11 @@ def case_reset_in_search(fit, tally):
     loop.run(5)
     loop.reset()
     last = loop.last
-    values = {address: loop.read(address) for address in (CTRL, TARGET, GAIN, STATUS, CODES_REGISTER)}
-    loop.write(CTRL, 2 << 4)
-    values["POINT_N"] = loop.read(POINT_N)
+    values = registers(loop)
     tally.check(last.state == IDLE and last.band == 0 and last.fine_word == 32 << 8 and not last.lock
-                and not last.lol and not last.cal_fail, "reset_state",
+                and not last.lol and not last.cal_fail and last.clk_en and not last.fallback, "reset_state",
                 f"state {last.state} band {last.band} fine word {last.fine_word:04x}")
-    tally.check(values == {CTRL: 0, TARGET: 192, GAIN: 0, STATUS: 0, CODES_REGISTER: 32 << 8, "POINT_N": 0},
-                "reset_registers", f"{values}")
+    tally.check(values == RESET_VALUES, "reset_registers", f"{values}")
     locked = cold_start(tally, loop, n16)
     if locked is not None:
         loop.run(ERROR_CYCLES + 10)
@@ -690,28 +786,54 @@ def store_point(tally, loop, point, n16):
     loop.store(point)
     loop.run(1)
     at_store = loop.records[-2]
-    loop.write(CTRL, ENABLE | point << 4)
-    word, fine_word, band_word = loop.read(POINT_N), loop.read(POINT_FINE), loop.read(POINT_BAND)
-    stored = {"n16": word & 0x1ff, "band": band_word >> 10 & 31, "fine_word": fine_word, "gain": band_word & 1023}
-    tally.check(word & 0x8000 and stored["n16"] == n16 and stored["band"] == at_store.band
-                and stored["fine_word"] == at_store.fine_word and stored["gain"] == at_store.gain,
+    stored = read_point(loop, point)
+    tally.check(stored["valid"] and stored["n16"] == n16 and stored["band"] == at_store.band
+                and stored["fine_word"] == at_store.fine_word and stored["gain"] == at_store.gain
+                and stored["fallback"] == at_store.fallback == int(loop.fallback) and not loop.read(FLAGS) & STORE_REFUSED,
                 "point_stored", f"{loop.name} point {point}: read {stored}, codes at store band {at_store.band} "
-                f"fine word {at_store.fine_word} gain {at_store.gain}")
+                f"fine word {at_store.fine_word} gain {at_store.gain} supply {at_store.fallback}")
     return stored
 
 
+def read_point(loop, point):
+    loop.control(0, point)
+    word, fine_word, band_word = loop.read(POINT_N), loop.read(POINT_FINE), loop.read(POINT_BAND)
+    return {"n16": word & 0x1ff, "band": band_word >> 10 & 31, "fine_word": fine_word, "gain": band_word & 1023,
+            "fallback": word >> 14 & 1, "valid": word >> 15}
+
+
+def write_point(loop, point, stored):
+    loop.control(0, point)
+    loop.write(POINT_BAND, stored["band"] << 10 | stored["gain"])
+    loop.write(POINT_FINE, stored["fine_word"])
+    loop.write(POINT_N, POINT_VALID * stored["valid"] | POINT_FALLBACK * stored["fallback"] | stored["n16"])
+
+
 def relock(tally, loop, point, stored):
+    """go to a stored point; across modes the gate closes, the supply changes behind it and the
+    gate opens again, all within the relock bound."""
     loop.go(point)
     command = loop.last.cycle
+    across = loop.last.fallback != stored["fallback"]
     loop.run(3)
-    entered = first_record(loop, command, lambda r: r.state == RELOCK, 4)
     detail = f"{loop.name} go {point}"
+    if across:
+        after = loop.records[command + 1]
+        tally.check(after.state == SWITCH and not after.clk_en and after.fallback != stored["fallback"],
+                    "switch_gate_first", f"{detail}: state {after.state} clk_en {after.clk_en} at the first edge")
+        loop.run(SUPPLY_SETTLE + 4)
+    entered = first_record(loop, command, lambda r: r.state == RELOCK, len(loop.records))
     tally.check(entered is not None and entered.band == stored["band"] and entered.fine_word == stored["fine_word"]
                 and entered.gain == stored["gain"], "relock_codes",
                 f"{detail}: entered {entered and (entered.band, entered.fine_word, entered.gain)}, stored {stored}")
     tally.check(loop.read(TARGET) == stored["n16"], "relock_target", f"{detail}: TARGET {loop.read(TARGET)}")
-    loop.run(RELOCK_CYCLES - 3)
+    loop.run(command + RELOCK_CYCLES - loop.last.cycle)
     check_error(tally, loop, stored["n16"], loop.last.cycle - 16, 16, "relock_400ns", RELOCK_TOLERANCE)
+    watched = loop.records[command + 1:command + RELOCK_CYCLES + 1]
+    reopened = next((r.cycle for r in watched if r.clk_en), None)
+    tally.check(reopened is not None and all(r.clk_en for r in watched if r.cycle >= reopened)
+                and all(r.fallback == stored["fallback"] for r in watched[SUPPLY_SETTLE:]), "relock_gate",
+                f"{detail}: gate open from edge {reopened and reopened - command} after the command")
     if not loop.last.lock:
         loop.run_until_lock(300)
     locked = first_record(loop, command + 1, lambda r: r.lock, len(loop.records))
@@ -724,6 +846,11 @@ def relock(tally, loop, point, stored):
     last = loop.last
     tally.check(last.lock and not last.lol and not last.cal_fail and not recalibrated(loop, command), "relock_held",
                 f"{detail}: lock {last.lock} lol {last.lol} cal_fail {last.cal_fail}")
+    frequencies = [r.mean_hz for r in loop.records[command + 1:command + RELOCK_CYCLES + 21]]
+    settled = model.settle_time(frequencies, hertz(stored["n16"]), RELOCK_TOLERANCE)
+    tally.check(settled <= RELOCK_CYCLES * model.REF_PERIOD, "relock_bound",
+                f"{detail}: within 0.5% only {settled * 1e9:.0f} ns after the command")
+    loop.relock_ns = max(getattr(loop, "relock_ns", 0.0), settled * 1e9)
     return locked.cycle - command
 
 
@@ -773,6 +900,190 @@ def case_relock_gain(fit, tally):
     for previous, point in ((1, 0), (0, 1), (1, 0)):
         loop.name = f"relock gain {previous} to {point}"
         relock(tally, loop, point, stored[point])
+
+
+# MODES
+# A point stored in each mode and go between them both ways. In fallback the ring runs from vclk,
+# so a droop of vtile leaves its frequency and the loop alone.
+
+def case_modes(fit, tally):
+    loop = tally.loop(fit, phases(1, 131)[0], "modes")
+    stored = [store_point(tally, loop, 0, 160)]
+    loop.fallback = True
+    stored.append(store_point(tally, loop, 1, 224))
+    if None in stored:
+        return
+    tally.check(stored[0]["fallback"] == 0 and stored[1]["fallback"] == 1, "point_modes", f"{stored}")
+    for previous, point in ((1, 0), (0, 1), (1, 0), (0, 1)):
+        loop.name = f"modes {previous} to {point}"
+        relock(tally, loop, point, stored[point])
+    tally.say(f"modes: relock across modes within {getattr(loop, 'relock_ns', float('nan')):.0f} ns of go")
+
+    # A droop of vtile in fallback
+    loop.name = "modes droop in fallback"
+    read_restart(loop, HOLDS)
+    loop.run(64)
+    before = loop.last.cycle
+    loop.droop(DROOP_V)
+    loop.run(200)
+    loop.droop(0.0)
+    records = loop.records[before:]
+    shift = 100 * (loop.mean_hz(before + 8, loop.last.cycle) / loop.mean_hz(before - 64, before) - 1)
+    tally.check(all(r.lock and r.fallback and not r.lol for r in records) and abs(shift) < 0.3
+                and loop.read(HOLDS) == 0, "fallback_ignores_vtile",
+                f"{loop.name}: frequency moved {shift:+.3f}%, holds {loop.read(HOLDS)}, "
+                f"lock {min(r.lock for r in records)}")
+
+
+# OPEN LOOP
+# Codes from the registers on either supply, with every window counted against the ring.
+
+OPEN_CODES = ((4, 10.5), (16, 32.0), (27, 50.25))
+
+
+def case_open_loop(fit, tally):
+    for fallback in (False, True):
+        loop = tally.loop(fit, phases(1, 141 + fallback)[0], f"open loop {'fallback' if fallback else 'adaptive'}")
+        loop.fallback = fallback
+        if cold_start(tally, loop, 200) is None:
+            continue
+        loop.run(20)
+        for band, fine in OPEN_CODES:
+            loop.open_loop(band, fine)
+            command = loop.last.cycle
+            loop.run(80)
+            records = loop.records[command + 2:]
+            word = int(round(fine * 256))
+            detail = f"{loop.name} at band {band}, fine {fine}"
+            tally.check(all(r.state == OPEN and r.band == band and r.fine_word == word and r.clk_en and not r.lock
+                            and r.fallback == fallback for r in records), "open_codes",
+                        f"{detail}: states {sorted({r.state for r in records})}, bands {sorted({r.band for r in records})}")
+            status = loop.read(STATUS)
+            tally.check(status_state(status) == OPEN and not status & STATUS_BUSY, "open_status", f"STATUS {status:04x}")
+            windows = [r for r in records if r.window_done and r.window_long]
+            tally.check(len(windows) >= 4 and loop.read(LAST_COUNT) == loop.true_count(windows[-1]) % 1024,
+                        "open_last_count", f"{detail}: LAST_COUNT {loop.read(LAST_COUNT)}, "
+                        f"the ring made {windows and loop.true_count(windows[-1])}")
+
+        # Codes follow the registers
+        loop.write(FINE, 40 << 8)
+        loop.write(BAND, 9)
+        loop.run(2)
+        tally.check(loop.last.band == 9 and loop.last.fine_word == 40 << 8, "open_follows",
+                    f"band {loop.last.band} fine word {loop.last.fine_word:04x}")
+
+        # Short windows under hold_short
+        loop.hold_short = True
+        loop.enable()
+        begin = loop.last.cycle + 20
+        loop.run(60)
+        short = [r for r in loop.records[begin:] if r.window_done]
+        tally.check(len(short) >= 10 and not any(r.window_long or r.lock for r in short), "open_short_windows",
+                    f"{loop.name}: {len(short)} windows")
+        loop.hold_short = False
+
+        locked = cold_start(tally, loop, 171)
+        if locked is not None:
+            loop.run(ERROR_CYCLES + 10)
+            check_error(tally, loop, 171, locked, ERROR_CYCLES, "freq_error_after_open")
+
+
+# GATE THROUGH A CALIBRATION
+
+def case_gate(fit, tally):
+    for n16, fallback in ((129, False), (150, True), (240, False)):
+        loop = tally.loop(fit, phases(1, 151 + n16)[0], f"gate N16={n16} {'fallback' if fallback else 'adaptive'}")
+        loop.fallback = fallback
+        loop.write(TARGET, n16)
+        loop.control(START)
+        command = loop.last.cycle
+        locked = loop.run_until_lock(COLD_CYCLES)
+        records = loop.records[command + 1:]
+        calibration = [r for r in records if r.state in CALIBRATING]
+        opened = next((r for r in records if r.clk_en), None)
+        above = max((r.mean_hz for r in calibration), default=0.0) / hertz(n16) - 1
+        detail = (f"{loop.name}: calibration over edges {calibration and calibration[0].cycle - command} to "
+                  f"{calibration and calibration[-1].cycle - command}, gate open from "
+                  f"{opened and opened.cycle - command}, ring up to {100 * above:+.1f}% while closed")
+        tally.say(detail)
+        tally.check(locked is not None and bool(calibration) and records[0].state == RESET and not records[0].clk_en,
+                    "gate_closes_at_start", detail)
+        tally.check(opened is not None and opened.cycle == calibration[-1].cycle + 1 and opened.state == FINE_SHORT,
+                    "gate_opens_after_gain_step", detail)
+        tally.check(all(r.clk_en for r in loop.records[opened.cycle if opened else -1:]), "gate_stays_open", detail)
+
+
+# TELEMETRY
+# The last long-window count, the smallest since the last read and the number of holds, against
+# the model's own ring counts and the excursions applied.
+
+def loop_windows(loop, first, last):
+    """True counts of the long windows outside calibration whose records lie in [first, last). A
+    window reaches the telemetry at the edge that closes it, the edge of its record."""
+    return [loop.true_count(r) for r in loop.records[first:last] if r.window_done and r.window_long
+            and loop.records[r.cycle - 1].state not in (BAND_SEARCH, model.GAIN_LOW, model.GAIN_HIGH)]
+
+
+def case_telemetry(fit, tally):
+    n16 = 200
+    loop = tally.loop(fit, phases(1, 161)[0], "telemetry")
+    if cold_start(tally, loop, n16) is None:
+        return
+    loop.run(40)
+    read_restart(loop, HOLDS)
+    read_restart(loop, LOWEST_COUNT)
+    first = loop.last.cycle
+    excursions = ((0.5e-6, 100e-9, -DROOP_V), (2.5e-6, 200e-9, DROOP_V), (4.5e-6, 400e-9, -DROOP_V))
+    for start, length, volts in excursions:
+        loop.excursion(loop.last.time_s + start, length, volts)
+    loop.run(int(6.5e-6 / model.REF_PERIOD))
+    end = loop.last.cycle
+    lowest, holds, last = loop.read(LOWEST_COUNT), loop.read(HOLDS), loop.read(LAST_COUNT)
+    truths = loop_windows(loop, first, end + 1)
+    detail = (f"{loop.name}: LOWEST_COUNT {lowest}, LAST_COUNT {last}, HOLDS {holds}; the ring made "
+              f"{min(truths)} to {max(truths)} over {len(truths)} windows, last {truths[-1]}, in {len(excursions)} excursions")
+    tally.say(detail)
+    tally.check(lowest == min(truths) and lowest < 16 * n16 / 16 * 0.95, "telemetry_lowest", detail)
+    tally.check(last == truths[-1], "telemetry_last", detail)
+    tally.check(holds == len(excursions), "telemetry_holds", detail)
+
+    # Each read restarts the span
+    read_restart(loop, LOWEST_COUNT)
+    tally.check(read_restart(loop, HOLDS) == len(excursions) and loop.read(HOLDS) == 0, "telemetry_holds_restart",
+                f"HOLDS {loop.read(HOLDS)} after its read")
+    first = loop.last.cycle - 1
+    loop.run(100)
+    lowest, truths = loop.read(LOWEST_COUNT), loop_windows(loop, first, loop.last.cycle + 1)
+    tally.check(lowest == min(truths) and lowest >= n16 - 2, "telemetry_lowest_restart",
+                f"LOWEST_COUNT {lowest} after its read, the ring made {truths}")
+
+
+# POINTS LOADED BY SOFTWARE
+
+def case_loaded_point(fit, tally):
+    loop = tally.loop(fit, phases(1, 171)[0], "loaded point")
+    stored = store_point(tally, loop, 0, 213)
+    if stored is None:
+        return
+    copy, other = dict(stored), dict(stored, fallback=1)
+    write_point(loop, 2, copy)
+    write_point(loop, 3, other)
+    tally.check(read_point(loop, 2) == copy and read_point(loop, 3) == other, "point_loaded",
+                f"{read_point(loop, 2)}, {read_point(loop, 3)}")
+    if cold_start(tally, loop, 150) is None:
+        return
+    loop.run(40)
+    for point, fields in ((2, copy), (3, other), (2, copy)):
+        loop.name = f"loaded point {point}"
+        relock(tally, loop, point, fields)
+
+    # A point cleared by software is empty
+    write_point(loop, 2, dict(copy, valid=0))
+    loop.go(2)
+    command = loop.last.cycle
+    loop.run(4)
+    tally.check(any(r.state == RESET for r in loop.records[command:]) and read_point(loop, 2)["valid"] == 0,
+                "cleared_point_calibrates", f"states {[r.state for r in loop.records[command:]]}")
 
 
 # RAIL RULE
@@ -925,7 +1236,13 @@ def case_loss_of_lock(fit, tally):
     loop = tally.loop(fit, phases(1, 71)[0], f"lol N16={n16}")
     last = droop_after_lock(tally, loop, n16, volts, 800)
     if last is not None:
-        tally.check(last.lol, "lol_sticky", f"{loop.name}: lol {last.lol} at the end")
+        tally.check(last.lol and loop.read(FLAGS) == LOL, "lol_sticky", f"{loop.name}: lol {last.lol} at the end")
+        loop.clear_flags(0)
+        tally.check(loop.last.lol, "lol_write_zero_keeps", f"{loop.name}: lol {loop.last.lol}")
+        loop.clear_flags(LOL)
+        loop.run(1)
+        tally.check(not loop.last.lol and loop.read(FLAGS) == 0, "lol_write_one_clears",
+                    f"{loop.name}: lol {loop.last.lol}, FLAGS {loop.read(FLAGS):04x}")
 
 
 # SUPPLY EXCURSIONS
@@ -1014,7 +1331,8 @@ def case_span_fail(fit, tally):
                         == model.GAIN_HIGH and not any(r.lock for r in loop.records[begin:]), "span_cal_fail",
                         f"{loop.name}: cal_fail {failed and failed.cycle - begin} cycles after the start")
             status = loop.read(STATUS)
-            tally.check(status & STATUS_FAIL and not status & STATUS_BUSY, "span_status", f"STATUS {status:04x}")
+            tally.check(status & STATUS_FAIL and not status & STATUS_BUSY and not status & STATUS_GATE, "span_status",
+                        f"STATUS {status:04x}")
 
 
 def case_timeout(fit, tally):
@@ -1077,6 +1395,9 @@ def case_target_change(fit, tally):
         else:
             tally.check(searched and all(not r.lock for r in records[TARGET_LATENCY:-1]), "target_recalibrates", detail)
             tally.check(all(r.busy for r in records[TARGET_LATENCY:-1]), "target_busy", detail)
+            closed = next((r.cycle - command for r in records if not r.clk_en), None)
+            tally.check(closed is not None and closed <= TARGET_LATENCY + 1, "target_restart_gate",
+                        f"{detail}, gate closed {closed} edges after the write")
         if locked is not None:
             loop.run(ERROR_CYCLES + 10)
             check_error(tally, loop, second, locked, ERROR_CYCLES, "target_freq_error")
@@ -1091,7 +1412,7 @@ STRESS_COMMANDS = 60
 
 
 def stress_command(loop, random):
-    choice = random.integers(11)
+    choice = random.integers(14)
     if choice == 0:
         loop.write(TARGET, int(random.choice([127, 257, 0, 300, *range(128, 257)])))
     elif choice == 1:
@@ -1111,8 +1432,19 @@ def stress_command(loop, random):
         loop.control(0, int(random.integers(4)))
     elif choice == 9:
         loop.write(CTRL, 0)
-    else:
+    elif choice == 10:
         loop.write(GAIN, int(random.choice([0, 0, *range(16, 600)])))
+    elif choice == 11:
+        loop.fallback = not loop.fallback
+        loop.enable()
+    elif choice == 12:
+        loop.open_loop(int(random.integers(32)), float(random.uniform(0, 63.99)))
+    else:
+        fields = {"n16": int(random.integers(128, 257)), "band": int(random.integers(32)),
+                  "fine_word": int(random.integers(1 << 14)), "gain": int(random.integers(16, 600)),
+                  "fallback": int(random.integers(2)), "valid": int(random.integers(2))}
+        write_point(loop, int(random.integers(4)), fields)
+        loop.clear_flags(int(random.integers(8)))
     loop.run(int(random.integers(1, 300)))
 
 
@@ -1147,6 +1479,11 @@ CASES = {
     "points": case_points,
     "empty_point": case_empty_point,
     "relock_gain": case_relock_gain,
+    "modes": case_modes,
+    "open_loop": case_open_loop,
+    "gate": case_gate,
+    "telemetry": case_telemetry,
+    "loaded_point": case_loaded_point,
     "rails": case_rails,
     "rail_ends": case_rail_ends,
     "droop_after_lock": case_droop_after_lock,

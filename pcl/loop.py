@@ -188,6 +188,7 @@ COSIM = kit.ROOT / "build" / "cosim" / "pcl_cosim.so"
 INPUTS = ["ref_clk", "div_clk", "rst_n", "s3", "s2", "s1", "s0"]
 OUTPUTS = ([f"band{i}" for i in reversed(range(5))] + [f"fine{i}" for i in reversed(range(6))] + ["lock", "lol", "cal_fail"]
            + ["window_long", "window_toggle"] + [f"count{i}" for i in reversed(range(10))] + [f"fraction{i}" for i in range(7, 3, -1)])
+UNCONNECTED = ["fallback", "clk_en"]  # digital only until the ring's supply switch and the gate are built
 STAGES = (1, 2, 3)
 SLOW_NODES = (["v_offa", "v_offb", "v_fine"] + [f"xring.xf{stage}.gate_{side}" for stage in STAGES for side in "ab"]
               + [f"xring.xb{stage}.bot{bit}" for stage in STAGES for bit in range(5)])
@@ -281,7 +282,7 @@ cspine clk_out vss {{20f*cscale}}
 * The outputs follow each reference edge by 10 ps rather than d_cosim's default of 1 ns.
 .model control d_cosim(delay=10p simulation="{COSIM}")
 abridge_in [{' '.join(INPUTS)}] [{' '.join(f'd_{line}' for line in INPUTS)}] to_logic
-actrl [{' '.join(f'd_{line}' for line in INPUTS)}] [{' '.join(f'd_{line}' for line in OUTPUTS)}] control
+actrl [{' '.join(f'd_{line}' for line in INPUTS)}] [{' '.join(f'd_{line}' for line in OUTPUTS + UNCONNECTED)}] control
 abridge_out [{' '.join(f'd_{line}' for line in OUTPUTS)}] [{' '.join(OUTPUTS)}] from_logic
 {''.join(f"cload_{line} {line} vss {{0.15f*cscale*wire}}{chr(10)}" for line in OUTPUTS[11:])}
 * LOGIC INPUTS

@@ -320,6 +320,8 @@ def library():
         shim.pcl_shim_delete.argtypes = [ctypes.c_void_p]
         shim.pcl_shim_eval.restype = ctypes.c_uint64
         shim.pcl_shim_eval.argtypes = [ctypes.c_void_p] + [ctypes.c_uint32] * 7
+        shim.pcl_shim_rdata.restype = ctypes.c_uint32
+        shim.pcl_shim_rdata.argtypes = [ctypes.c_void_p]
         _library = shim
     return _library
 
@@ -335,6 +337,9 @@ class Controller:
     def eval(self, ref_clk, div_clk, rst_n, state, reg_addr, reg_wdata, reg_we):
         return self._eval(self._handle, ref_clk, div_clk, rst_n, state, reg_addr, reg_wdata, reg_we)
 
+    def rdata(self):
+        return self._shim.pcl_shim_rdata(self._handle)
+
     def close(self):
         if self._handle:
             self._shim.pcl_shim_delete(self._handle)
@@ -349,14 +354,19 @@ def unpack(word):
     return dict(band=word & 0x1f, fine_word=(word >> 5) & 0x3fff, lock=(word >> 19) & 1, lol=(word >> 20) & 1,
                 cal_fail=(word >> 21) & 1, window_done=(word >> 22) & 1, window_count=(word >> 23) & 0x3ff,
                 window_long=(word >> 33) & 1, state=(word >> 34) & 0xf, gain=(word >> 38) & 0x3ff,
-                rdata=(word >> 48) & 0xffff)
+                clk_en=(word >> 48) & 1, fallback=(word >> 49) & 1)
 
 
 # REGISTERS
 
-CTRL, TARGET, GAIN, STATUS, CODES_REGISTER, FRACTION, POINT_N, POINT_FINE, POINT_BAND = 0, 1, 2, 3, 4, 5, 5, 6, 7
-ENABLE, START, STORE, GO, HOLD_SHORT, PRESET, TRACK = 1, 2, 4, 8, 64, 128, 256
-IDLE, RESET, BAND_SEARCH, GAIN_LOW, GAIN_HIGH, GAIN_CALC, FINE_SHORT, FINE_LONG, LOCKED, FAIL, RELOCK = range(11)
+(CTRL, COMMAND, TARGET, GAIN, BAND, FINE, POINT_N, POINT_BAND, POINT_FINE, STATUS, FLAGS, CODES_REGISTER, ILLEGAL,
+ LAST_COUNT, LOWEST_COUNT, HOLDS) = range(16)
+ENABLE, FALLBACK, HOLD_SHORT = 1, 2, 4                                  # CTRL
+START, GO, STORE, PRESET, OPEN_LOOP, TRACK = 1, 2, 4, 8, 16, 32         # COMMAND, point in [9:8]
+LOL, BAD_TARGET, STORE_REFUSED = 1, 2, 4                                # FLAGS, each cleared by writing one
+POINT_VALID, POINT_FALLBACK = 0x8000, 0x4000                            # POINT_N
+(IDLE, RESET, BAND_SEARCH, GAIN_LOW, GAIN_HIGH, GAIN_CALC, FINE_SHORT, FINE_LONG, LOCKED, FAIL, RELOCK, SWITCH,
+ OPEN) = range(13)
 PIPE = 3  # reference edges from a window's last sample to its record
 
 
@@ -382,6 +392,8 @@ class Cycle:
     mean_hz: float          # mean ring frequency over the reference cycle before this edge
     dac_code: float         # DAC output in code units
     vtile: float
+    clk_en: int = 1
+    fallback: int = 0       # ring core on vclk
 
     @property
     def busy(self):
@@ -391,7 +403,11 @@ class Cycle:
 class Loop:
     """pcl_ctrl driven edge by edge around the fitted ring, DAC, prescaler and sampler.
 
-    start_phase sets the ring's phase and Johnson state at power-up, in ring cycles."""
+    start_phase sets the ring's phase and Johnson state at power-up, in ring cycles.
+
+    In fallback the ring core runs from vclk, which holds the nominal supply, so excursions of
+    vtile leave its frequency alone. The ring's fit serves both modes: the fallback circuit keeps
+    the ring within 0.5% of the adaptive frequency at the same codes."""
 
     def __init__(self, fit, start_phase=0.0, *, seed=0):
         self.fit = fit
@@ -402,7 +418,10 @@ class Loop:
         self.records = []
         self.cycle_index = 0
         self.hold_short = False
+        self.fallback = False       # supply that start, preset and open loop select
         self.target = 192
+        self._ctrl = 0
+        self._ring_fallback = 0
 
         self._phase = float(start_phase)
         self._dac = Dac(fit, 32)
@@ -425,8 +444,9 @@ class Loop:
             self.cycle()
         self._rst_n = 1
         self._apply(0)
-        for _ in range(3):
+        for _ in range(2):
             self.cycle()
+        self.write(CTRL, ENABLE)
 
     # EDGES
     def _apply(self, ref_clk):
@@ -467,7 +487,9 @@ class Loop:
         self.records.append(Cycle(self.cycle_index, now, out["band"], out["fine_word"] >> 8, out["fine_word"],
                                   out["lock"], out["lol"], out["cal_fail"], out["state"], out["gain"],
                                   out["window_done"], out["window_count"], out["window_long"], self._phase, seen,
-                                  (self._phase - previous) * F_REF, self._dac.value, self.supply(now)))
+                                  (self._phase - previous) * F_REF, self._dac.value, self.supply(now),
+                                  out["clk_en"], out["fallback"]))
+        self._ring_fallback = out["fallback"]
         self._register = (self._register[0], self._register[1], 0)
 
         # Sampler output for the next edge
@@ -490,7 +512,7 @@ class Loop:
         delay = self._delay
         sigma = fit.period_jitter_s
         for _ in range(SUBSTEPS):
-            hertz = fit.frequency(band, dac.peek(code, dt / 2), self.supply(time + dt / 2))
+            hertz = fit.frequency(band, dac.peek(code, dt / 2), self.ring_supply(time + dt / 2))
             dac.advance(code, dt)
             advance = hertz * dt
             if sigma:
@@ -516,16 +538,25 @@ class Loop:
     def write(self, address, data):
         if address == TARGET and 128 <= data <= 256:
             self.target = data
+        if address == CTRL:
+            self._ctrl = data & 7
         self._register = (address, data, 1)
         self.cycle()
 
     def read(self, address):
         self._register = (address, 0, 0)
-        word = self._apply(0)
-        return unpack(word)["rdata"]
+        self._apply(0)
+        return self.controller.rdata()
+
+    def enable(self):
+        """Write CTRL with enable, the mode and hold_short, when it does not hold them already."""
+        ctrl = ENABLE | (FALLBACK if self.fallback else 0) | (HOLD_SHORT if self.hold_short else 0)
+        if ctrl != self._ctrl:
+            self.write(CTRL, ctrl)
 
     def control(self, bits, point=0):
-        self.write(CTRL, ENABLE | bits | (HOLD_SHORT if self.hold_short else 0) | (point & 3) << 4)
+        self.enable()
+        self.write(COMMAND, bits | (point & 3) << 8)
 
     def start(self, n16=None):
         if n16 is not None:
@@ -550,15 +581,26 @@ class Loop:
         whole = word >> 8
         if gain is not None:
             self.write(GAIN, gain)
-        self.write(CODES_REGISTER, whole << 8 | band)
-        self.write(FRACTION, word & 0xff)
+        self.write(BAND, band)
+        self.write(FINE, word)
+        self.enable()
         if settled:
             self._dac.settle(whole)
             self._shown = (band, whole, self.cycle_index + 2)
         self.control(PRESET)
 
+    def open_loop(self, band, fine):
+        """Hold the codes (fine with 8 fraction bits, as a float) with the loop open."""
+        self.write(BAND, band)
+        self.write(FINE, min(int(round(fine * 256)), (CODES << 8) - 1))
+        self.control(OPEN_LOOP)
+
+    def clear_flags(self, bits=LOL | BAD_TARGET | STORE_REFUSED):
+        self.write(FLAGS, bits)
+
     def reset(self, cycles=4):
         self._rst_n = 0
+        self._ctrl = 0
         self._apply(0)
         self.run(cycles)
         self._rst_n = 1
@@ -579,6 +621,9 @@ class Loop:
 
     def supply(self, time):
         return self.vtile + sum(volts for start, end, volts in self.excursions if start <= time < end)
+
+    def ring_supply(self, time):
+        return self.fit.vdd if self._ring_fallback else self.supply(time)
 
     def run_until_lock(self, limit):
         """Reference edge index of the first lock within limit cycles, or None."""

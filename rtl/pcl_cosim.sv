@@ -1,7 +1,7 @@
 // Co-simulation wrapper with a register master that starts the loop from a preset file.
 module pcl_cosim (
   input  logic [6:0]  din,
-  output logic [29:0] dout
+  output logic [31:0] dout
 );
 
   logic       ref_clk, div_clk, rst_n;
@@ -51,12 +51,12 @@ module pcl_cosim (
   assign step_n16   = words[6][15:0];
 
   // CONTROLLER
-  logic [2:0]  reg_addr;
+  logic [3:0]  reg_addr;
   logic [15:0] reg_wdata, reg_rdata;
   logic        reg_we;
   logic [4:0]  band;
   logic [5:0]  fine;
-  logic        lock, lol, cal_fail;
+  logic        lock, lol, cal_fail, fallback, clk_en;
 
   pcl_ctrl ctrl (
     .ref_clk   (ref_clk),
@@ -71,14 +71,18 @@ module pcl_cosim (
     .fine      (fine),
     .lock      (lock),
     .lol       (lol),
-    .cal_fail  (cal_fail)
+    .cal_fail  (cal_fail),
+    .fallback  (fallback),
+    .clk_en    (clk_en)
   );
 
   // REGISTER MASTER
-  // The master leaves reset one edge after the controller, so its first write is seen.
-  localparam logic [2:0] CTRL = 3'd0, TARGET = 3'd1, GAIN = 3'd2, STATUS = 3'd3, CODES = 3'd4, FRACTION = 3'd5;
+  // The master leaves reset with the controller and presents its first write on the next edge,
+  // so the preset reaches the sequencer at the same edge as with the earlier five-write map.
+  localparam logic [3:0] CTRL = 4'd0, COMMAND = 4'd1, TARGET = 4'd2, GAIN = 4'd3, BAND = 4'd4, FINE = 4'd5,
+                         STATUS = 4'd9;
 
-  logic [2:0]  master_sync;
+  logic [1:0]  master_sync;
   logic        master_rst_n;
   logic [2:0]  step;
   logic [15:0] cycle;
@@ -86,9 +90,9 @@ module pcl_cosim (
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) master_sync <= '0;
-    else        master_sync <= {master_sync[1:0], 1'b1};
+    else        master_sync <= {master_sync[0], 1'b1};
 
-  assign master_rst_n = master_sync[2];
+  assign master_rst_n = master_sync[1];
 
   always_ff @(posedge ref_clk or negedge master_rst_n)
     if (!master_rst_n) begin
@@ -102,18 +106,15 @@ module pcl_cosim (
       reg_we <= 1'b0;
       if (cycle != 16'hffff) cycle <= cycle + 16'd1;
       case (step)
-        3'd0: begin reg_addr <= TARGET;   reg_wdata <= n16;                                        reg_we <= 1'b1; end
-        3'd1: begin reg_addr <= GAIN;     reg_wdata <= gain_word;                                  reg_we <= 1'b1; end
-        3'd2: begin reg_addr <= CODES;    reg_wdata <= {2'b00, fine_word[13:8], 3'b000, band_word}; reg_we <= 1'b1; end
-        3'd3: begin reg_addr <= FRACTION; reg_wdata <= {8'd0, fine_word[7:0]};                     reg_we <= 1'b1; end
-        3'd4: begin
-          reg_addr  <= CTRL;
-          reg_wdata <= mode == 2'd0 ? 16'h0003 : mode == 2'd1 ? 16'h0081 : 16'h00c1;
-          reg_we    <= 1'b1;
-        end
-        3'd5: begin
+        3'd0: begin reg_addr <= TARGET;  reg_wdata <= n16;                         reg_we <= 1'b1; end
+        3'd1: begin reg_addr <= GAIN;    reg_wdata <= gain_word;                   reg_we <= 1'b1; end
+        3'd2: begin reg_addr <= BAND;    reg_wdata <= {11'd0, band_word};          reg_we <= 1'b1; end
+        3'd3: begin reg_addr <= FINE;    reg_wdata <= {2'd0, fine_word[13:0]};     reg_we <= 1'b1; end
+        3'd4: begin reg_addr <= CTRL;    reg_wdata <= mode == 2'd2 ? 16'h0005 : 16'h0001; reg_we <= 1'b1; end
+        3'd5: begin reg_addr <= COMMAND; reg_wdata <= mode == 2'd0 ? 16'h0001 : 16'h0008; reg_we <= 1'b1; end
+        3'd6: begin
           reg_addr <= STATUS;
-          if (reg_addr == STATUS && reg_rdata[8:5] != 4'd0) handover <= 1'b1;
+          if (reg_addr == STATUS && reg_rdata[9:6] != 4'd0) handover <= 1'b1;
           if (step_valid && cycle == step_cycle) begin
             reg_addr  <= TARGET;
             reg_wdata <= step_n16;
@@ -122,7 +123,7 @@ module pcl_cosim (
         end
         default: ;
       endcase
-      if (step != 3'd5) step <= step + 3'd1;
+      if (step != 3'd6) step <= step + 3'd1;
     end
 
   // OUTPUTS
@@ -130,7 +131,8 @@ module pcl_cosim (
   // starts the DAC and the ring at those codes. The window fields let the bench check each
   // count against the ring's own edges. The toggle flips on the edge that closes a window,
   // together with the count and the corrected fine word, so a run need not last one more
-  // reference cycle to show its last window.
+  // reference cycle to show its last window. The supply and gate bits come last, and the decks
+  // leave them unconnected until the ring's supply switch and the gate are built.
   logic       window_toggle;
   logic [5:0] shown_fine;
   logic [4:0] shown_band;
@@ -143,6 +145,6 @@ module pcl_cosim (
   assign shown_fine = handover || mode == 2'd0 ? fine : fine_word[13:8];
 
   assign dout = {shown_band, shown_fine, lock, lol, cal_fail, ctrl.sequencer.window_long, window_toggle,
-                 ctrl.sequencer.window_count, ctrl.sequencer.fine[7:4]};
+                 ctrl.sequencer.window_count, ctrl.sequencer.fine[7:4], fallback, clk_en};
 
 endmodule

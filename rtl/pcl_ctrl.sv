@@ -4,7 +4,7 @@ module pcl_ctrl (
   input  logic        div_clk,
   input  logic        rst_n,
   input  logic [3:0]  state,
-  input  logic [2:0]  reg_addr,
+  input  logic [3:0]  reg_addr,
   input  logic [15:0] reg_wdata,
   input  logic        reg_we,
   output logic [15:0] reg_rdata,
@@ -12,7 +12,9 @@ module pcl_ctrl (
   output logic [5:0]  fine,
   output logic        lock,
   output logic        lol,
-  output logic        cal_fail
+  output logic        cal_fail,
+  output logic        fallback,
+  output logic        clk_en
 );
 
   // REF DOMAIN RESET
@@ -40,7 +42,7 @@ module pcl_ctrl (
   );
 
   // REGISTERS
-  logic        enable, hold_short, start, go, preset, track;
+  logic        enable, mode, hold_short, start, go, preset, open_loop, track, lol_clear;
   logic        match_valid;
   logic [4:0]  match_band;
   logic [13:0] match_fine;
@@ -50,10 +52,12 @@ module pcl_ctrl (
   logic [9:0]  gain_override, gain;
   logic [4:0]  preset_band, point_band;
   logic [13:0] preset_fine, point_fine, fine_word;
-  logic        point_valid;
+  logic        point_valid, point_mode;
   logic [9:0]  point_gain;
-  logic        busy;
+  logic        busy, holding, hold_started;
   logic [3:0]  seq_state;
+  logic        loop_window;
+  logic [9:0]  window_count;
 
   pcl_regs regs (
     .clk           (ref_clk),
@@ -63,17 +67,21 @@ module pcl_ctrl (
     .reg_we        (reg_we),
     .reg_rdata     (reg_rdata),
     .enable        (enable),
+    .mode          (mode),
     .hold_short    (hold_short),
     .start         (start),
     .go            (go),
     .preset        (preset),
+    .open_loop     (open_loop),
     .track         (track),
+    .lol_clear     (lol_clear),
     .target        (target),
     .target_write  (target_write),
     .gain_override (gain_override),
     .preset_band   (preset_band),
     .preset_fine   (preset_fine),
     .point_valid   (point_valid),
+    .point_mode    (point_mode),
     .point_band    (point_band),
     .point_fine    (point_fine),
     .point_gain    (point_gain),
@@ -88,8 +96,14 @@ module pcl_ctrl (
     .lol           (lol),
     .cal_fail      (cal_fail),
     .busy          (busy),
+    .holding       (holding),
+    .fallback      (fallback),
+    .clk_en        (clk_en),
     .seq_state     (seq_state),
-    .illegal_count (illegal_count)
+    .illegal_count (illegal_count),
+    .loop_window   (loop_window),
+    .window_count  (window_count),
+    .hold_started  (hold_started)
   );
 
   // SEQUENCER
@@ -98,17 +112,21 @@ module pcl_ctrl (
     .rst_n         (ref_rst_n),
     .phase         (phase),
     .enable        (enable),
+    .mode          (mode),
     .hold_short    (hold_short),
     .start         (start),
     .go            (go),
     .preset        (preset),
+    .open_loop     (open_loop),
     .track         (track),
+    .lol_clear     (lol_clear),
     .target        (target),
     .target_write  (target_write),
     .gain_override (gain_override),
     .preset_band   (preset_band),
     .preset_fine   (preset_fine),
     .point_valid   (point_valid),
+    .point_mode    (point_mode),
     .point_band    (point_band),
     .point_fine    (point_fine),
     .point_gain    (point_gain),
@@ -122,12 +140,17 @@ module pcl_ctrl (
     .lock          (lock),
     .lol           (lol),
     .cal_fail      (cal_fail),
+    .fallback      (fallback),
+    .clk_en        (clk_en),
     .busy          (busy),
-    .holding       (),
+    .holding       (holding),
+    .hold_started  (hold_started),
     .seq_state     (seq_state),
     .window_done   (),  // window record, read by the testbench
     .window_count  (),
-    .window_long   ()
+    .window_long   (),
+    .loop_window   (loop_window),
+    .count         (window_count)
   );
 
   assign fine = fine_word[13:8];

@@ -4,17 +4,21 @@ module pcl_sequencer (
   input  logic        rst_n,
   input  logic [9:0]  phase,
   input  logic        enable,
+  input  logic        mode,           // supply of a calibration, a preset and open loop
   input  logic        hold_short,
   input  logic        start,
   input  logic        go,
   input  logic        preset,
+  input  logic        open_loop,
   input  logic        track,          // end a supply-excursion hold and follow the supply
+  input  logic        lol_clear,
   input  logic [8:0]  target,         // N16
   input  logic        target_write,   // the write that changed target, with target_seen the old one
   input  logic [9:0]  gain_override,
   input  logic [4:0]  preset_band,
   input  logic [13:0] preset_fine,
   input  logic        point_valid,
+  input  logic        point_mode,
   input  logic [4:0]  point_band,
   input  logic [13:0] point_fine,
   input  logic [9:0]  point_gain,
@@ -28,12 +32,17 @@ module pcl_sequencer (
   output logic        lock,
   output logic        lol,
   output logic        cal_fail,
+  output logic        fallback,       // ring core on vclk
+  output logic        clk_en,         // clk_out gate
   output logic        busy,
   output logic        holding,
+  output logic        hold_started,
   output logic [3:0]  seq_state,
   output logic        window_done,
   output logic [9:0]  window_count,
-  output logic        window_long
+  output logic        window_long,
+  output logic        loop_window,    // a long window outside calibration closes, with its count
+  output logic [9:0]  count
 );
 
   typedef enum logic [3:0] {
@@ -47,7 +56,9 @@ module pcl_sequencer (
     FINE_LONG   = 4'd7,
     LOCKED      = 4'd8,
     FAIL        = 4'd9,
-    RELOCK      = 4'd10
+    RELOCK      = 4'd10,
+    SWITCH      = 4'd11,
+    OPEN        = 4'd12
   } seq_t;
 
   // TIMING
@@ -59,6 +70,13 @@ module pcl_sequencer (
   localparam int FINE_SETTLE  = 8;   // full-scale DAC step, 3 loaded time constants at ss
   localparam int LOOP_SETTLE  = 8;   // DAC step of half scale before the long loop runs
   localparam int START_SETTLE = 2;   // the short loop absorbs the rest of the DAC step
+
+  // SUPPLY CHANGE
+  // The ring core's rail changes one edge after the gate closes, and the gate stays closed for
+  // SUPPLY_SETTLE edges after the change while vring settles. A calibration's reset wait covers
+  // the same time when its supply changes.
+  localparam int SUPPLY_SETTLE = 8;  // vring and the DAC, 32 ns
+  localparam int SWITCH_WAIT   = RESET_CYCLES > SUPPLY_SETTLE ? RESET_CYCLES : SUPPLY_SETTLE + 1;
 
   localparam logic [13:0] FINE_MID  = 14'd32 << 8;
   localparam logic [13:0] FINE_TOP  = 14'd63 << 8;
@@ -104,6 +122,8 @@ module pcl_sequencer (
   logic [13:0] kept_fine, fine_prev;
   logic        calibrating;
   logic [10:0] cal_cycles;
+  logic        mode_next;           // supply after a change
+  seq_t        switch_to;           // state after a change
   logic signed [15:0] history [3];  // last three long-window errors
   logic [1:0]  history_count;
 
@@ -112,7 +132,6 @@ module pcl_sequencer (
   logic        window_is_long;
   logic [3:0]  window_left;
   logic [9:0]  window_start;
-  logic [9:0]  count;
   logic        window_end;
   logic signed [15:0] error;
 
@@ -208,8 +227,9 @@ module pcl_sequencer (
   logic signed [25:0] reach_sum;
 
   // One sixteenth of a long window's count a sixteenth of N, clamped as a window error is; the
-  // product times 63 * 256 / (2688 * 16) = 3 / 8 is the fine word's change.
-  assign reach_now     = target_pending && !window_end;
+  // product times 63 * 256 / (2688 * 16) = 3 / 8 is the fine word's change. A write during a
+  // change of supply waits for its end, when the codes are the point's.
+  assign reach_now     = target_pending && !window_end && state != SWITCH;
   assign target_step   = $signed({1'b0, target}) - $signed({1'b0, target_from});
   assign target_counts = {target_step, 4'b0000};
   assign reach_error   = target_counts > 14'sd2047 ? 12'sd2047 : target_counts < -14'sd2047 ? -12'sd2047
@@ -294,16 +314,30 @@ module pcl_sequencer (
     away      <= 1'b0;
   endtask
 
-  task automatic restart();
+  // The band search runs the ring above its target, so the gate closes here and opens after the
+  // gain step.
+  task automatic restart(input logic to_mode);
     state       <= RESET;
     band        <= '0;
     fine        <= FINE_MID;
     lock        <= 1'b0;
     cal_fail    <= 1'b0;
     window_run  <= 1'b0;
-    wait_left   <= 6'(RESET_CYCLES - 1);
+    wait_left   <= to_mode != fallback ? 6'(SWITCH_WAIT - 1) : 6'(RESET_CYCLES - 1);
     calibrating <= 1'b1;
     cal_cycles  <= '0;
+    clk_en      <= 1'b0;
+    mode_next   <= to_mode;
+  endtask
+
+  // Gate first, then the rail and the codes in SWITCH
+  task automatic change_supply(input logic to_mode, input seq_t then);
+    state     <= SWITCH;
+    switch_to <= then;
+    mode_next <= to_mode;
+    clk_en    <= 1'b0;
+    band      <= band;
+    fine      <= fine;
   endtask
 
   task automatic relock_to(input logic [4:0] to_band, input logic [13:0] to_fine, input logic [9:0] to_gain);
@@ -353,6 +387,11 @@ module pcl_sequencer (
       window_done    <= 1'b0;
       window_count   <= '0;
       window_long    <= 1'b0;
+      hold_started   <= 1'b0;
+      fallback       <= 1'b0;
+      clk_en         <= 1'b1;
+      mode_next      <= 1'b0;
+      switch_to      <= RELOCK;
       span_held      <= '0;
       offset_held    <= '0;
       group_windows  <= '0;
@@ -366,7 +405,9 @@ module pcl_sequencer (
       target_from    <= '0;
     end else begin
       window_done   <= 1'b0;
+      hold_started  <= 1'b0;
       target_seen   <= target;
+      if (lol_clear) lol <= 1'b0;
       if (window_run) window_left <= window_left - 4'd1;
       if (wait_left != 0) wait_left <= wait_left - 6'd1;
       if (calibrating && cal_cycles != 11'(CAL_TIMEOUT)) cal_cycles <= cal_cycles + 11'd1;
@@ -381,13 +422,14 @@ module pcl_sequencer (
         disarm();
       end else if (start || (go && !point_valid)) begin
         target_pending <= 1'b0;
-        restart();
+        restart(mode);
         lol <= 1'b0;
         disarm();
       end else if (go) begin
         target_pending <= 1'b0;
         relock_to(point_band, point_fine, point_gain);
         lol <= 1'b0;
+        if (point_mode != fallback) change_supply(point_mode, RELOCK);
       end else if (preset) begin
         target_pending <= 1'b0;
         state       <= FINE_SHORT;
@@ -400,6 +442,17 @@ module pcl_sequencer (
         disarm();
         clear_groups();
         pause(0);
+        clk_en      <= 1'b1;
+        if (mode != fallback) change_supply(mode, FINE_SHORT);
+      end else if (open_loop) begin
+        target_pending <= 1'b0;
+        state       <= OPEN;
+        lock        <= 1'b0;
+        calibrating <= 1'b0;
+        disarm();
+        pause(FINE_SETTLE);
+        clk_en      <= 1'b1;
+        if (mode != fallback) change_supply(mode, OPEN);
       end else if (calibrating && cal_cycles == 11'(CAL_TIMEOUT)) begin
         state       <= FAIL;
         cal_fail    <= 1'b1;
@@ -417,15 +470,43 @@ module pcl_sequencer (
         end
 
         case (state)
-          IDLE, FAIL: window_run <= 1'b0;
+          IDLE: window_run <= 1'b0;
 
-          RESET:
+          // A failed calibration may have left the ring above its target
+          FAIL: begin
+            window_run <= 1'b0;
+            clk_en     <= 1'b0;
+          end
+
+          RESET: begin
+            if (fallback != mode_next) fallback <= mode_next;
             if (wait_left == 0) begin
               state     <= BAND_SEARCH;
               band      <= 5'b10000;
               trial_bit <= 3'd4;
               pause(BAND_SETTLE);
             end
+          end
+
+          // Rail and codes one edge after the gate closed, then the settling wait
+          SWITCH:
+            if (fallback != mode_next) begin
+              fallback  <= mode_next;
+              band      <= switch_to == RELOCK ? kept_band : preset_band;
+              fine      <= switch_to == RELOCK ? kept_fine : preset_fine;
+              wait_left <= 6'(SUPPLY_SETTLE - 1);
+            end else if (wait_left == 0) begin
+              state <= switch_to;
+              if (switch_to != RELOCK) clk_en <= 1'b1;
+              pause(0);
+            end
+
+          // Codes from the registers, back-to-back windows, never integrated
+          OPEN: begin
+            band <= preset_band;
+            fine <= preset_fine;
+            if (window_end || wait_left == 0 && !window_run) open_window(!hold_short);
+          end
 
           // Trial bits on 4-cycle windows, the last two on 16-cycle windows
           BAND_SEARCH:
@@ -480,6 +561,7 @@ module pcl_sequencer (
             if (fine_done) begin
               gain_measured <= gain_quotient[9:0];
               state         <= FINE_SHORT;
+              clk_en        <= 1'b1;
               clear_groups();
               fine          <= offset_held <= 11'sd0 ? 14'd0
                              : offset_held >= $signed(span_held) ? FINE_TOP : {fine_quotient[5:0], 8'd0};
@@ -533,6 +615,7 @@ module pcl_sequencer (
             if (state == RELOCK) begin
               if (wait_left == 0) begin
                 state         <= FINE_LONG;
+                clk_en        <= 1'b1;
                 history_count <= '0;
                 open_window(1'b1);
               end
@@ -549,10 +632,11 @@ module pcl_sequencer (
               else open_window(1'b1);
             end else if (window_end && armed && hold_large && !away && hold_left == 0) begin
               // An excursion starts. The window before may have carried part of it, so its step is undone.
-              kept_band <= band;
-              kept_fine <= fine_prev;
-              fine      <= fine_prev;
-              hold_left <= 5'(HOLD_WINDOWS);
+              kept_band    <= band;
+              kept_fine    <= fine_prev;
+              fine         <= fine_prev;
+              hold_left    <= 5'(HOLD_WINDOWS);
+              hold_started <= 1'b1;
               open_window(1'b1);
             end else if (window_end && armed && hold_large && hold_left > 5'd1) begin
               hold_left <= hold_left - 5'd1;
@@ -627,7 +711,7 @@ module pcl_sequencer (
           clear_groups();
           disarm();
           case (state)
-            RESET, BAND_SEARCH, GAIN_LOW, GAIN_HIGH, GAIN_CALC: restart();
+            RESET, BAND_SEARCH, GAIN_LOW, GAIN_HIGH, GAIN_CALC: restart(mode_next);
             FINE_SHORT, FINE_LONG, LOCKED, RELOCK:
               if (in_reach) begin
                 if (state == LOCKED) state <= FINE_LONG;
@@ -635,7 +719,7 @@ module pcl_sequencer (
               end else if (match_valid) begin
                 relock_to(match_band, match_fine, match_gain);
               end else begin
-                restart();
+                restart(mode_next);
               end
             default: ;
           endcase
@@ -661,7 +745,10 @@ module pcl_sequencer (
     end
 
   assign seq_state = state;
-  assign busy      = !(state == IDLE || state == LOCKED || state == FAIL);
+  assign busy      = !(state == IDLE || state == LOCKED || state == FAIL || state == OPEN);
   assign holding   = hold_left != 0;
+
+  // Telemetry takes the loop's and open loop's long windows, not the calibration's
+  assign loop_window = window_end && window_is_long && !(state == BAND_SEARCH || state == GAIN_LOW || state == GAIN_HIGH);
 
 endmodule

@@ -221,7 +221,7 @@ vref ref 0 pulse(0 0.7 1n 20p 20p 1.98n 4n)
 vdiv div 0 pulse(0 0.7 0.5n 20p 20p 0.87n 1.78n)
 vrst rst 0 pwl(0 0 6n 0 6.02n 0.7)
 abin [ref div rst 0 0 0 0] [dref ddiv drst ds3 ds2 ds1 ds0] to_logic
-actrl [dref ddiv drst ds3 ds2 ds1 ds0] [db4 db3 db2 db1 db0 df5 df4 df3 df2 df1 df0 dlock dlol dfail dlong dtoggle dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dq3 dq2 dq1 dq0] control
+actrl [dref ddiv drst ds3 ds2 ds1 ds0] [db4 db3 db2 db1 db0 df5 df4 df3 df2 df1 df0 dlock dlol dfail dlong dtoggle dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dq3 dq2 dq1 dq0 dfallback dgate] control
 about [db4 db3 db2 db1 db0 df5 df4 df3 df2 df1 df0 dlock dlol dfail] [b4 b3 b2 b1 b0 f5 f4 f3 f2 f1 f0 lock lol fail] from_logic
 .tran 20p 200n
 .control

@@ -28,9 +28,9 @@ def test_unreset_flop_is_counted(tmp_path):
     assert applied.returncode == 0, applied.stdout + applied.stderr
     figures, notes = reset.run_reset(tmp_path / "rtl", tmp_path / "run")
     assert figures["unknown_outputs"] == 7, notes
-    assert all("at address 3" in line for line in notes if line.startswith("unknown read"))
+    assert all("at address 12" in line for line in notes if line.startswith("unknown read"))
     assert sorted(int(line.split("[")[1].split("]")[0]) for line in notes if line.startswith("unknown read")) \
-        == list(range(9, 16))
+        == list(range(7))
 
 
 def test_unmasked_point_read_is_counted(tmp_path):
@@ -40,11 +40,11 @@ def test_unmasked_point_read_is_counted(tmp_path):
     applied = subprocess.run(["git", "apply", str(UNMASKED_POINT)], cwd=tmp_path, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     figures, notes = reset.run_reset(tmp_path / "rtl", tmp_path / "run")
-    assert figures["unknown_outputs"] == 9 + 14 + 15, notes
+    assert figures["unknown_outputs"] == 10 + 15 + 14, notes
     unknown = {(int(line.split("address ")[1]), int(line.split("[")[1].split("]")[0]))
                for line in notes if line.startswith("unknown read")}
-    assert unknown == {(5, bit) for bit in range(9)} | {(6, bit) for bit in range(14)} \
-        | {(7, bit) for bit in range(15)}
+    assert unknown == {(6, bit) for bit in (*range(9), 14)} | {(7, bit) for bit in range(15)} \
+        | {(8, bit) for bit in range(14)}
 
 
 def test_missing_source_fails(tmp_path):

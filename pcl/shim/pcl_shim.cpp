@@ -5,7 +5,8 @@
 
 // One packed word of outputs per call keeps the ctypes traffic to a single return value.
 // Bits from the bottom: band 5, fine word 14, lock, lol, cal_fail, window_done,
-// window_count 10, window_long, seq_state 4, seq_gain 10, reg_rdata 16.
+// window_count 10, window_long, seq_state 4, seq_gain 10, clk_en, fallback. reg_rdata has a call
+// of its own, since a read is rare.
 
 struct Shim {
     VerilatedContext context;
@@ -29,7 +30,8 @@ static uint64_t pack(const Vpcl_model_top& top) {
     put(top.window_long, 1);
     put(top.seq_state, 4);
     put(top.seq_gain, 10);
-    put(top.reg_rdata, 16);
+    put(top.clk_en, 1);
+    put(top.fallback, 1);
     return word;
 }
 
@@ -50,11 +52,13 @@ uint64_t pcl_shim_eval(void* handle, uint32_t ref_clk, uint32_t div_clk, uint32_
     top.div_clk = div_clk & 1;
     top.rst_n = rst_n & 1;
     top.state = state & 15;
-    top.reg_addr = reg_addr & 7;
+    top.reg_addr = reg_addr & 15;
     top.reg_wdata = reg_wdata & 0xffff;
     top.reg_we = reg_we & 1;
     top.eval();
     return pack(top);
 }
+
+uint32_t pcl_shim_rdata(void* handle) { return static_cast<Shim*>(handle)->top.reg_rdata; }
 
 }

@@ -10,19 +10,22 @@ module tb_reset;
   localparam int RESET_CYCLES = 10;
   localparam int IDLE_CYCLES  = 16;
   localparam int RUN_CYCLES   = 400;
-  localparam int OUTPUTS      = 14;    // band, fine, lock, lol, cal_fail
-  localparam int READ_BITS    = 8 * 16;
+  localparam int OUTPUTS      = 16;    // band, fine, lock, lol, cal_fail, fallback, clk_en
+  localparam int READ_BITS    = 16 * 16;
 
-  localparam logic [2:0] CTRL = 3'd0, TARGET = 3'd1, GAIN = 3'd2, CODES = 3'd4;
-  localparam logic [15:0] ENABLE = 16'h1, START = 16'h2, STORE = 16'h4, GO = 16'h8, PRESET = 16'h80;
+  localparam logic [3:0] CTRL = 4'd0, COMMAND = 4'd1, TARGET = 4'd2, GAIN = 4'd3, BAND = 4'd4, FINE = 4'd5,
+                         POINT_N = 4'd6, POINT_BAND = 4'd7, POINT_FINE = 4'd8, FLAGS = 4'd10;
+  localparam logic [15:0] ENABLE = 16'h1, FALLBACK = 16'h2;
+  localparam logic [15:0] START = 16'h1, GO = 16'h2, STORE = 16'h4, PRESET = 16'h8, OPEN = 16'h10, TRACK = 16'h20;
+  localparam logic [15:0] VALID = 16'h8000, POINT_FALLBACK = 16'h4000;
 
   logic        ref_clk, ring_clk, rst_n, reg_we, driving, checking;
   logic [3:0]  johnson, sampled, state;
-  logic [2:0]  reg_addr;
+  logic [3:0]  reg_addr;
   logic [15:0] reg_wdata, reg_rdata;
   logic [4:0]  band;
   logic [5:0]  fine;
-  logic        lock, lol, cal_fail;
+  logic        lock, lol, cal_fail, fallback, clk_en;
   wire         div_clk;
 
   pcl_ctrl dut (.*);
@@ -66,7 +69,7 @@ module tb_reset;
 
   // Each bit is tested on its own, since Icarus's $isunknown misreads long concatenations.
   logic [OUTPUTS-1:0] port_bits;
-  assign port_bits = {band, fine, lock, lol, cal_fail};
+  assign port_bits = {band, fine, lock, lol, cal_fail, fallback, clk_en};
 
   task automatic check_outputs();
     samples++;
@@ -86,9 +89,9 @@ module tb_reset;
 
   // REGISTER BUS
   // Between writes the bus reads every address in turn, so each register's bits are checked.
-  logic [2:0] next_read;
+  logic [3:0] next_read;
 
-  task automatic write(input logic [2:0] address, input logic [15:0] data);
+  task automatic write(input logic [3:0] address, input logic [15:0] data);
     @(negedge ref_clk);
     reg_addr  = address;
     reg_wdata = data;
@@ -101,7 +104,7 @@ module tb_reset;
     repeat (cycles) begin
       @(negedge ref_clk);
       reg_addr  = next_read;
-      next_read = next_read + 3'd1;
+      next_read = next_read + 4'd1;
     end
   endtask
 
@@ -141,17 +144,42 @@ module tb_reset;
 
     // Cold start, store, relock and preset
     write(TARGET, 16'd144);
-    write(CTRL, ENABLE | START);
+    write(CTRL, ENABLE);
+    write(COMMAND, START);
     read_cycles(RUN_CYCLES);
     $display("after cold start: sequencer state %0d, band %0d, fine %0d, lock %b", dut.sequencer.seq_state, band, fine, lock);
-    write(CTRL, ENABLE | STORE | 16'h10);
-    write(CTRL, ENABLE | GO | 16'h10);
+    write(COMMAND, STORE | 16'h100);
+    write(COMMAND, GO | 16'h100);
     read_cycles(40);
-    write(CTRL, ENABLE | GO | 16'h20);
+    write(COMMAND, GO | 16'h200);
     read_cycles(40);
-    write(CODES, {2'd0, 6'd40, 3'd0, 5'd17});
-    write(CTRL, ENABLE | PRESET);
+    write(BAND, 16'd17);
+    write(FINE, {2'd0, 6'd40, 8'h80});
+    write(COMMAND, PRESET);
     read_cycles(40);
+
+    // A point written by software in the other mode, go to it, then open loop back in adaptive
+    write(COMMAND, 16'h300);
+    write(POINT_BAND, {1'b0, 5'd17, 10'd100});
+    write(POINT_FINE, {2'd0, 6'd40, 8'd0});
+    write(POINT_N, VALID | POINT_FALLBACK | 16'd144);
+    write(COMMAND, GO | 16'h300);
+    read_cycles(60);
+    $display("after go across modes: sequencer state %0d, fallback %b, clk_en %b", dut.sequencer.seq_state, fallback, clk_en);
+    write(COMMAND, OPEN);
+    read_cycles(60);
+    $display("after open loop: sequencer state %0d, fallback %b, clk_en %b", dut.sequencer.seq_state, fallback, clk_en);
+
+    // Flags, refused values and track
+    write(TARGET, 16'd300);
+    write(COMMAND, STORE);
+    write(FLAGS, 16'h7);
+    write(GAIN, 16'd50);
+    write(CTRL, ENABLE | FALLBACK);
+    write(COMMAND, START);
+    read_cycles(20);
+    write(COMMAND, TRACK);
+    read_cycles(20);
     write(CTRL, 16'd0);
     read_cycles(8);
     checking = 1'b0;
@@ -161,7 +189,7 @@ module tb_reset;
     for (int i = 0; i < OUTPUTS; i++)
       if (port_seen[i]) begin
         unknown_outputs++;
-        $display("unknown output bit %0d of {band, fine, lock, lol, cal_fail}", i);
+        $display("unknown output bit %0d of {band, fine, lock, lol, cal_fail, fallback, clk_en}", i);
       end
     for (int i = 0; i < READ_BITS; i++)
       if (read_seen[i]) begin

@@ -16,27 +16,53 @@ The design is pre-layout. Nothing analog is drawn on this kit, so every analog f
 | `band[4:0]`, `fine[5:0]` | in | `pcl_analog` | codes from `pcl_ctrl`, through kit cells (INVx1, BUFx2) |
 | `ref_clk`, `div_clk`, `state[3:0]` | out | `pcl_analog` | buffered reference, ring divided by 8, sampled prescaler state |
 | `rst_n` | in | `pcl_ctrl` | asynchronous reset, released through a two-flop synchroniser in each domain |
-| `reg_addr[2:0]`, `reg_wdata[15:0]`, `reg_we`, `reg_rdata[15:0]` | in, out | `pcl_ctrl` | register bus, `ref_clk` domain, synchronous write |
+| `reg_addr[3:0]`, `reg_wdata[15:0]`, `reg_we`, `reg_rdata[15:0]` | in, out | `pcl_ctrl` | register bus, `ref_clk` domain, synchronous write |
 | `lock`, `lol`, `cal_fail` | out | `pcl_ctrl` | status |
+| `fallback` | out | `pcl_ctrl` | ring core on `vclk` when high, on `vtile` when low |
+| `clk_en` | out | `pcl_ctrl` | enable of the glitch-free gate on `clk_out` |
+
+The ring's supply switch and the gate on `clk_out` are not built yet, so `pcl_analog` has no `vclk`, `fallback` or `clk_en` port, and the transistor decks leave the two logic outputs unconnected.
 
 ## Registers
 
-Every register is 16 bits wide in the `ref_clk` domain. N is written in 5.4 fixed point (N16 = 16 N, 128 to 256).
+Every register is 16 bits wide in the `ref_clk` domain. A write takes effect on the reference edge at which `reg_we` is high, and a read is a reference edge with the address on `reg_addr` and `reg_we` low. N is written in 5.4 fixed point (N16 = 16 N, 128 to 256). Every address that can be written reads back what was written, less the unused bits, which read as 0. Writes to the read-only addresses are ignored.
 
 | Address | Name | Access | Fields |
 |---|---|---|---|
-| 0 | `CTRL` | read, write | [0] enable, [1] start, [2] store, [3] go, [5:4] point, [6] hold_short, [7] preset, [8] track; start, store, go, preset and track are commands and read as 0 |
-| 1 | `TARGET` | read, write | [8:0] N16; a value outside 128 to 256 is refused, keeps the old target and sets bad target |
-| 2 | `GAIN` | read, write | [9:0] override of the measured gain word, 0 for the measured one |
-| 3 | `STATUS` | read | [0] lock, [1] loss of lock (sticky), [2] cal_fail, [3] bad target, [4] busy, [8:5] state, [15:9] count of illegal prescaler states |
-| 4 | `CODES` | read, write | read: [4:0] band, [13:8] fine code; write: preset band and fine code |
-| 5 | `POINT_N` | read, write | read: [15] valid, [8:0] N16 of the selected point; write: [7:0] fraction of the preset fine code |
-| 6 | `POINT_FINE` | read | [13:0] fine word of the selected point (code and 8 fractional bits) |
-| 7 | `POINT_BAND` | read | [14:10] band, [9:0] gain word of the selected point |
+| 0 | `CTRL` | read, write | [0] enable, [1] fallback (the supply of a calibration, a preset and open loop), [2] hold_short |
+| 1 | `COMMAND` | read, write | [0] start, [1] go, [2] store, [3] preset, [4] open loop, [5] track, [9:8] point |
+| 2 | `TARGET` | read, write | [8:0] N16 |
+| 3 | `GAIN` | read, write | [9:0] override of the measured gain word, 0 for the measured one |
+| 4 | `BAND` | read, write | [4:0] band of a preset and of open loop |
+| 5 | `FINE` | read, write | [13:0] fine word of a preset and of open loop, code in [13:8] and fraction in [7:0] |
+| 6 | `POINT_N` | read, write | [15] valid, [14] mode (1 for fallback), [8:0] N16 of the selected point |
+| 7 | `POINT_BAND` | read, write | [14:10] band, [9:0] gain word of the selected point |
+| 8 | `POINT_FINE` | read, write | [13:0] fine word of the selected point |
+| 9 | `STATUS` | read | [0] lock, [1] cal_fail, [2] busy, [3] fallback, [4] clk_en, [5] holding, [9:6] state, [14:10] band |
+| 10 | `FLAGS` | read, write one to clear | [0] loss of lock, [1] bad target, [2] store refused |
+| 11 | `CODES` | read | [13:0] fine word in use |
+| 12 | `ILLEGAL` | read | [6:0] illegal prescaler states seen, saturating |
+| 13 | `LAST_COUNT` | read | [9:0] count of the last long window |
+| 14 | `LOWEST_COUNT` | read, restarts on each read | [9:0] smallest long-window count since the last read, 1023 when none |
+| 15 | `HOLDS` | read, restarts on each read | [7:0] excursion holds started since the last read, saturating at 255 |
+
+A `COMMAND` bit acts once, one edge after the write, and the word reads back as written. Start, go, preset, open loop and track act only while `CTRL` enable is set. The point field names the point of a store or go, and it also selects the point that addresses 6 to 8 show, so a point is selected by writing `COMMAND` with no command bit set.
+
+Refused values and flags:
+
+- A `TARGET` write outside 128 to 256 keeps the old target and sets bad target.
+- A `POINT_N` write with valid set and N16 outside 128 to 256 is refused whole and sets bad target. With valid clear any N16 is kept.
+- A store while `lock` is low stores nothing and sets store refused.
+- Loss of lock is set when an error outlasts the excursion hold or the fine code pins at band 0 or 31 in lock. It is cleared by writing one, and also by a start, go or preset.
+- Every flag stays set until a one is written to its bit. Writing zero leaves it.
+
+Each word of a point (`POINT_N`, `POINT_BAND`, `POINT_FINE`) reads as 0 until it is written or the point is stored after reset. A point loaded by software should have its band, gain and fine word written before its valid bit is set, since an unwritten word counts as 0.
+
+State codes in `STATUS`: 0 idle, 1 reset, 2 band search, 3 to 5 gain step, 6 fine short, 7 fine long, 8 locked, 9 fail, 10 relock, 11 supply change, 12 open loop.
 
 ## Operation
 
-After reset the controller is idle with band 0 and fine code 32. Writing `TARGET` and then `CTRL` with enable and start runs a calibration:
+After reset the controller is idle with band 0 and fine code 32, the ring on `vtile` and the gate open. Writing `TARGET`, then `CTRL` with enable, then `COMMAND` with start runs a calibration on the supply that `CTRL` selects:
 
 | State | Window (reference cycles) | Action |
 |---|---|---|
@@ -48,14 +74,47 @@ After reset the controller is idle with band 0 and fine code 32. Writing `TARGET
 | locked | 16 | `lock` rises when the phase error over the last 64 reference cycles is within ±1 cycle; supply excursions are held as below; a code at its rail holds there while the window's error is within the hold threshold |
 | fail | | `cal_fail` at band 0 or 31 with fine pinned at its rail and the error pushing outward, on a gain span under its minimum, or when a calibration has not locked 768 reference cycles (3.1 us) after its start |
 | relock | 16 | loads N, band, fine and gain of a stored point, then the long loop; an empty point runs the full calibration |
+| supply change | | gate closed, then the ring's rail and the codes, then the settling wait (see Modes) |
+| open loop | 16, or 4 with hold_short | band and fine from `BAND` and `FINE`, windows counted and never integrated |
 
-Writing `CTRL` with store saves the present N, band, fine word and gain in the selected point. Writing it with enable, go and a point relocks to that point. With hold_short set, the loop stays on the short window, which the transistor benches use to measure a step. The integrator carries 8 fractional bits below the 6-bit code, so the code dithers between neighbours when locked.
+A store in lock saves the present N, supply, band, fine word and gain in the point named by `COMMAND`. A go relocks to that point on the point's own supply. With hold_short set, the loop stays on the short window, which the transistor benches use to measure a step. The integrator carries 8 fractional bits below the 6-bit code, so the code dithers between neighbours when locked.
+
+### Modes
+
+| Mode | Ring core | Entered by | Loop |
+|---|---|---|---|
+| adaptive (after reset) | `vtile` | start, preset or open loop with `CTRL` fallback clear, or go to an adaptive point | the FLL, riding supply excursions as below |
+| fallback | `vclk` | start, preset or open loop with `CTRL` fallback set, or go to a fallback point | the same FLL |
+| open loop | either | open loop | codes from `BAND` and `FINE`, `lock` never rises |
+
+In fallback the ring core runs from the clock generator's quiet rail `vclk`, so a droop of `vtile` does not stretch the period, and the tile must be timed with a droop guard band. Writing `CTRL` alone changes nothing that runs. The supply changes only through a start, go, preset or open loop whose mode differs from the present one (`STATUS` fallback). A `TARGET` write never changes the supply. Its relock uses only points of the present supply, and its recalibration runs on the present supply.
+
+A change of supply runs in this order, one reference edge apart: the gate on `clk_out` closes, the ring's rail changes and the new codes are loaded, and the gate stays closed for the settling time of `vring` (8 reference cycles, 32 ns) before it opens again. A go across modes then runs the relock, and the relock bound of 400 ns from the command includes the gate's closed time (logic bench, `modes` and `loaded_point`). A calibration that changes the supply takes the rail change into its reset wait.
+
+Open loop holds band and fine at the register values, and a write of `BAND` or `FINE` moves the codes on the next edge. The windows run back to back, `LAST_COUNT` and `LOWEST_COUNT` follow them, and the ring's frequency is `LAST_COUNT` / 16 x 250 MHz. Any other command leaves open loop.
+
+### Clock gate
+
+The gate closes whenever the ring may run above its target. `clk_out` stops low with whole pulses, because the gate is retimed by the ring.
+
+| Cause | `clk_out` stops from | Stopped for at most |
+|---|---|---|
+| calibration (start, go to an empty point, or a `TARGET` write beyond the present band's reach) | the edge after the command or write | 148 reference cycles (592 ns), through the band search and the gain step; 149 (596 ns) when the supply changes |
+| go to a point of the other mode | the edge after the command | 12 reference cycles (48 ns): the settling time plus 4 |
+| preset or open loop on the other supply | the edge after the command | 9 reference cycles (36 ns): the settling time plus 1 |
+| failed calibration | the edge after `cal_fail` rises | until the next start, go, preset or open loop |
+
+The gate opens at the end of the gain step, when the short loop starts from the interpolated code, and at the end of a relock's wait. A go or preset in the same mode leaves it as it is, and opens it if it was closed. Clearing enable stops the sequencer and leaves the gate as it is. The figures are from the logic bench on the typical table (model), and the gate's own circuit is not built yet.
+
+### Telemetry
+
+For the tile's power manager the controller keeps the count of the last long window (`LAST_COUNT`), the smallest long-window count since the last read (`LOWEST_COUNT`, the depth of the worst droop) and the number of excursion holds since the last read (`HOLDS`). Only the loop's and open loop's long windows count, never the band search's or the gain step's. A read of `LOWEST_COUNT` or `HOLDS` restarts it, and a window or hold at the edge of that read is the first of the new span. The bus should not rest on either address, since every edge there is a read.
 
 ### Lock and supply excursions
 
-`lock` means that the ring's mean frequency is on target: it rises when the phase error over the last 64 reference cycles is within ±1 cycle, and it is held through a supply excursion shorter than the hold. While locked, and from a relock to a stored point onwards, a long window whose count is off by more than 1/64 of its target (2 cycles at N = 8, 4 at N = 16) is an excursion. Its window is not integrated, the step of the window before it is undone, and the codes from before the excursion are kept for up to 20 long windows (1.28 us). The first window back within the threshold ends the hold and is not integrated either. An error that outlasts the hold drops `lock`, raises `lol` and is integrated, so a lasting change of supply is tracked. When the supply then comes back, the first window off by more than the threshold in the other direction returns the codes to those from before the excursion at once. `lol` is sticky until the next start or go.
+`lock` means that the ring's mean frequency is on target: it rises when the phase error over the last 64 reference cycles is within ±1 cycle, and it is held through a supply excursion shorter than the hold. While locked, and from a relock to a stored point onwards, a long window whose count is off by more than 1/64 of its target (2 cycles at N = 8, 4 at N = 16) is an excursion. Its window is not integrated, the step of the window before it is undone, and the codes from before the excursion are kept for up to 20 long windows (1.28 us). The first window back within the threshold ends the hold and is not integrated either. An error that outlasts the hold drops `lock`, raises `lol` and is integrated, so a lasting change of supply is tracked. When the supply then comes back, the first window off by more than the threshold in the other direction returns the codes to those from before the excursion at once. `lol` stays set until a one is written to `FLAGS` bit 0, or the next start, go or preset.
 
-A deliberate supply move by the tile's power manager looks like a lasting excursion. Writing `CTRL` with enable and track ends any hold, drops `lock` and lets the loop follow the supply on the short window; `lock` rises again once the loop has settled. Track can be written before the move or during it.
+A deliberate supply move by the tile's power manager looks like a lasting excursion. Writing `COMMAND` with track ends any hold, drops `lock` and lets the loop follow the supply on the short window; `lock` rises again once the loop has settled. Track can be written before the move or during it.
 
 | Supply excursion of ±35 mV, 100 ps edge, N = 8 and 16, locked or 20 ns after go | Bound | Source |
 |---|---|---|
@@ -66,7 +125,7 @@ A deliberate supply move by the tile's power manager looks like a lasting excurs
 
 ### Changing N
 
-A `TARGET` write while the loop runs is handled by its reach. When the present band's fine range reaches the new target (estimated from the gain word's slope), the codes are kept and the loop moves to the long window with the excursion hold off until lock is earned again, so a small step of N is a plain step of the loop. Beyond that reach the loop relocks through a stored point of the new N when one is valid, and otherwise calibrates again. A write during the band search or the gain step restarts the calibration. Each case locks within the cold-start bound (logic bench, `target_change`). A new calibration's band search runs the ring up to about 47% above its target, so the tile must not use `clk_out` while `busy` is high.
+A `TARGET` write while the loop runs is handled by its reach. When the present band's fine range reaches the new target (estimated from the gain word's slope), the codes are kept and the loop moves to the long window with the excursion hold off until lock is earned again, so a small step of N is a plain step of the loop. Beyond that reach the loop relocks through a stored point of the new N when one is valid, and otherwise calibrates again. A write during the band search or the gain step restarts the calibration. Each case locks within the cold-start bound (logic bench, `target_change`). A new calibration's band search runs the ring up to about 47% above its target, so the gate stops `clk_out` until the gain step ends.
 
 ### Counting
 
@@ -99,8 +158,8 @@ Specification rows at each corner. The corners are tt (0.70 V, 25 °C), ss (0.66
 | analog power at 4.0 GHz (mW) | <= 1.2 at tt | 0.762 | | | schematic, `power` (bound and run at tt) |
 | lock on transistors (two-run form) | locked | 1 | 1 | 1 | schematic and model, `loop` |
 | model against transistors, step response (%) | <= 20 | 10.9 | 14.2 | 12.4 | schematic against model, `loop` |
-| logic bench failures | 0 | DS0 | | | RTL around the typical model table, `logic` |
-| unknown outputs after reset | 0 | DS0 | | | RTL in Icarus, `reset` |
+| logic bench failures | 0 | 0 | | | RTL around the typical model table, `logic` |
+| unknown outputs after reset | 0 | 0 | | | RTL in Icarus, `reset` |
 | detailed router violations | 0 | 0 | | | OpenROAD flow, `flow`, seed 42 |
 | setup slack, slow and fast library corners (ns) | >= 0 | +0.027, +0.111 | | | OpenROAD flow, `flow`, seed 42 |
 | hold slack, slow and fast library corners (ns) | >= 0 | +0.041, +0.027 | | | OpenROAD flow, `flow`, seed 42 |
@@ -112,8 +171,8 @@ The project's own rows:
 | worst bank-switch voltage at band 31, code 63, wire loads as drawn and doubled (V) | <= 0.8 | 0.684, 0.682 | 0.637, 0.635 | 0.723, 0.721 | schematic, `tuning`, `tuning_wire2` |
 | `v_fine` ripple at 4.0 GHz, fine arrays as load (LSB) | <= 1 | 0.59 | 0.67 | 0.84 | schematic, `dac` |
 | DAC time constant, slowest step near mid-scale (ns) | <= 10 at tt | 8.1 | 10.9 | 6.0 | schematic, `dac` |
-| prescaler recovery from the worst start state (ring cycles) | <= 5 | DS5 | 5 | 5 | schematic, `prescaler` |
-| window count misses at N = 10 11/16 | 0 | DS0 (4 windows), 0 | 0 (4 windows) | 0 (4 windows) | schematic with RTL, `counting` |
+| prescaler recovery from the worst start state (ring cycles) | <= 5 | 5 | 5 | 5 | schematic, `prescaler` |
+| window count misses at N = 10 11/16 | 0 | 0 (4 windows), 0 | 0 (4 windows) | 0 (4 windows) | schematic with RTL, `counting` |
 | tuning points where frequency does not rise, wire loads as drawn and doubled | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, `tuning`, `tuning_wire2` |
 | phase-rule margin of the counter crossing (ps) | >= 0 | 92.6 (fast), 147.3 (slow) | | | OpenROAD flow, `flow`, seed 42 |
 
@@ -214,5 +273,5 @@ Every binding row of the specification is met at every corner in the runs named 
 - The crossings of the specification's ranges (`make crossings`) have not been rerun on the re-sized ring; their last run, on the earlier ring, met every bound row.
 - After a cold ring start the offset divider is back within 0.5 mV in 19.2 ns (tt), 37.9 ns (ss) and 1.4 ns (ff) on the earlier ring, against the plan's 20 ns (schematic, `python3 benches/offset.py`, outside CI, not rerun on the re-sized ring).
 - The fault that removes the flow's fast-corner hold repair is not caught: hold at the fast corner stayed at +8.5 ps without that repair on the earlier logic.
-- The supply-immune fallback mode, the clock gate on `clk_out` and the new register map are not built; their rows stand on the pending list. Until the gate exists, `clk_out` runs through every calibration.
+- The fallback mode's supply switch and the clock gate on `clk_out` are not built; their rows stand on the pending list. The logic drives `fallback` and `clk_en` and the model follows them, but until the two circuits exist `clk_out` runs through every calibration and the ring stays on `vtile`. The settling time after a change of supply is a placeholder of 8 reference cycles until it is measured on transistors.
 - Nothing is drawn: every analog figure is from the schematic with estimated wire loads, checked again with every wire load doubled.
