@@ -116,7 +116,8 @@ module pcl_regs (
       preset    <= write_command && enable && reg_wdata[3];
       open_loop <= write_command && enable && reg_wdata[4];
       track     <= write_command && enable && reg_wdata[5];
-      lol_clear    <= reg_we && reg_addr == FLAGS && reg_wdata[0];
+      lol_clear <= reg_we && reg_addr == FLAGS && reg_wdata[0];
+
       target_write <= write_target && target_ok && reg_wdata[8:0] != target;
 
       if (write_ctrl) {hold_short, mode, enable} <= reg_wdata[2:0];
@@ -130,7 +131,6 @@ module pcl_regs (
       if (reg_we && reg_addr == FLAGS) {store_refused, bad_target} <= {store_refused, bad_target} & ~reg_wdata[2:1];
       if (write_target && !target_ok || reg_we && reg_addr == POINT_N && !point_n_ok) bad_target <= 1'b1;
       if (store && !lock) store_refused <= 1'b1;
-
 
       // Point words, from software or from a store in lock
       if (write_point_n) begin

@@ -75,7 +75,7 @@ module pcl_sequencer (
   // The ring core's rail changes one edge after the gate closes, and the gate stays closed for
   // SUPPLY_SETTLE edges after the change while vring settles. A calibration's reset wait covers
   // the same time when its supply changes.
-  localparam int SUPPLY_SETTLE = 8;  // vring and the DAC, 32 ns
+  localparam int SUPPLY_SETTLE = 8;  // vring and the DAC, 32 ns; at most 62 for the wait counter
   localparam int SWITCH_WAIT   = RESET_CYCLES > SUPPLY_SETTLE ? RESET_CYCLES : SUPPLY_SETTLE + 1;
 
   localparam logic [13:0] FINE_MID  = 14'd32 << 8;
