@@ -323,7 +323,7 @@ The loop that first ended with SIGNOFF PASS was read whole: cells, SPICE levels,
      - usability
      - A map where every address reads what it writes and points can be loaded and read.
      - ``logic``, ``reset``
-     - open
+     - closed: a 4-bit address with commands in their own register, every point word written and read by software, a store out of lock refused and flagged, flags cleared by writing one and telemetry (datasheet, Registers); the logic bench checks every register and the reset test reads all sixteen addresses (0 failures and 0 unknown outputs on this tree)
    * - 42
      - The DAC's output resistance depends on the code, so the slowest step near mid-scale settles more slowly than the row and the model assumed.
      - model and row optimistic

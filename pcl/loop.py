@@ -109,7 +109,7 @@ def last_sample_edge(windows):
 FINE_MIDDLE = 31.5
 FINE_LOW, FINE_HIGH = 6, 57  # 10 to 90% of the DAC's range
 CODE_MARGIN = 1.0
-STEP_CYCLE = 5  # the master's first cycle after its CTRL write, so the new target lands with the preset
+STEP_CYCLE = 6  # the master's first cycle after its COMMAND write, so the new target lands with the preset
 
 
 @dataclass

@@ -290,3 +290,49 @@ def test_rail_rule_in_lock_holds_small_errors(locked_loop, slow_cycles, band_ste
     record.fine_word = 32 << 8 if band_step else 16383
     tally.check_records()
     assert bool({"rail_rule", "hold_rule"} & set(tally.misses)) == missed
+
+
+# GATE CHECKS
+# The locked loop's calibration with single records altered: the gate open during the band search,
+# the supply changed behind an open gate, and the gate opened too soon after a change.
+
+def test_gate_checks_pass_untouched(locked_loop):
+    tally, loop = locked_loop
+    tally.check_records()
+    assert not {"gate_closed", "gate_supply", "gate_settle"} & set(tally.misses)
+
+
+def test_gate_open_in_band_search_is_caught(locked_loop):
+    tally, loop = locked_loop
+    next(record for record in loop.records if record.state == model.BAND_SEARCH).clk_en = 1
+    tally.check_records()
+    assert tally.misses["gate_closed"] == 1
+
+
+def test_supply_change_behind_an_open_gate_is_caught(locked_loop):
+    tally, loop = locked_loop
+    locked = next(record for record in loop.records if record.lock)
+    for record in loop.records[locked.cycle:]:
+        record.fallback = 1
+    tally.check_records()
+    assert tally.misses["gate_supply"] == 1
+
+
+@pytest.mark.parametrize("before, missed", [(3, True), (7, True), (8, False), (20, False)])
+def test_gate_opened_within_the_settling_time_is_caught(locked_loop, before, missed):
+    tally, loop = locked_loop
+    opened = next(record for record in loop.records[1:] if record.clk_en and not loop.records[record.cycle - 1].clk_en)
+    for record in loop.records[opened.cycle - before:]:
+        record.fallback = 1
+    tally.check_records()
+    assert (tally.misses.get("gate_settle", 0) == 1) == missed
+    assert "gate_supply" not in tally.misses
+
+
+def test_fallback_ring_ignores_vtile(fit):
+    loop = model.Loop(fit, 12.0)
+    loop.excursion(0.0, 1.0, -0.035)
+    assert loop.ring_supply(1e-7) == pytest.approx(fit.vdd - 0.035, rel=1e-12)
+    loop._ring_fallback = 1
+    assert loop.ring_supply(1e-7) == fit.vdd
+    assert loop.supply(1e-7) == pytest.approx(fit.vdd - 0.035, rel=1e-12)

@@ -1,7 +1,10 @@
 import math
 import re
+import shutil
+import subprocess
 from collections import deque
 from dataclasses import replace
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -472,3 +475,48 @@ def test_window_agreement_sees_a_cycle_of_latency_and_a_slow_dac(corner, phase, 
     misses = [item for item in loop.compare_windows(as_windows(reference), records, phases[1:] - reference_phases[1:])
               if item.reasons]
     assert (len(misses) > 0) == (change != "none")
+
+
+# CO-SIMULATION MASTER
+# pcl_cosim's register master in Icarus, which has no DPI, so the wrapper's exit becomes a plain
+# function on a copy. The step's new target must land on the edge at which the sequencer takes
+# the preset.
+
+def run_master(tmp_path, preset):
+    root = Path(__file__).resolve().parent.parent
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog is not installed")
+    rtl = tmp_path / "rtl"
+    shutil.copytree(root / "rtl", rtl)
+    wrapper = rtl / "pcl_cosim.sv"
+    text = wrapper.read_text()
+    dpi = '  import "DPI-C" function void exit(input int status);'
+    assert dpi in text
+    wrapper.write_text(text.replace(dpi, "  function void exit(input int status); endfunction"))
+    (tmp_path / "pcl_preset.hex").write_text("".join(f"{word:x}\n" for word in preset.words()))
+    sources = [root / "tests" / "logic" / "tb_cosim_master.sv", wrapper] + [rtl / name for name in
+               ("pcl_ctrl.sv", "pcl_counter.sv", "pcl_regs.sv", "pcl_sequencer.sv", "pcl_divider.sv")]
+    built = subprocess.run(["iverilog", "-g2012", "-o", "master.vvp", "-s", "tb_cosim_master", *map(str, sources)],
+                           cwd=tmp_path, capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    ran = subprocess.run(["vvp", "-n", "master.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    found = re.findall(r"(?m)^edge (\d+) state (\d+) target (\d+)$", ran.stdout)
+    assert found, ran.stdout[-2000:]
+    return [(int(edge), int(state), int(target)) for edge, state, target in found]
+
+
+def test_cosim_step_lands_with_the_preset(tmp_path):
+    preset = loop.Preset(171, 20, 26.5, 96, step_n16=176)
+    trace = run_master(tmp_path, preset)
+    taken = next(edge for edge, state, _ in trace if state == model.FINE_SHORT)
+    stepped = next(edge for edge, _, target in trace if target == 176)
+    assert stepped == taken
+    assert [target for edge, _, target in trace if edge == taken - 1] == [171]
+
+
+def test_cosim_step_one_cycle_late_is_seen(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "STEP_CYCLE", loop.STEP_CYCLE + 1)
+    trace = run_master(tmp_path, loop.Preset(171, 20, 26.5, 96, step_n16=176))
+    taken = next(edge for edge, state, _ in trace if state == model.FINE_SHORT)
+    assert next(edge for edge, _, target in trace if target == 176) == taken + 1
+

@@ -216,7 +216,16 @@ The loop's gains differ from the plan's first sizing. The short-window gain word
 
 The `model` bench also runs the supply excursions: ±35 mV with a 100 ps edge, 50 ns, 200 ns and 1 us long, at N = 8 and 16, locked (four offsets against the long windows) and 20 ns after a `go`. It prints the highest cycle mean above target after each ends (`excursion_overshoot`, at most 0.5%), the time until every later cycle is within ±0.5% (`excursion_recovery`, at most 300 ns) and, for 5 us excursions, the time above +0.5% (`excursion_fast_time`, at most 200 ns). An excursion that raises `lol` or never recovers is a miss. It prints the locked period spread from the code dither (rms and peak to peak over 1 us after each cold start's lock, worst start) and the supply sensitivity at 4 GHz in ps a mV, the budget a tile's timing needs beside the random jitter.
 
-`make model-table` writes `pcl/typical_fit.json` from the block runs at tt. The `logic` bench drives the RTL around that table. Its record checks hold every window to the documented rules, not to the RTL's arithmetic: the band trial keeps its bit when the count is at or below target; the fine code moves against a window's error by gain x error / 1024 codes on a short window and / 4096 on a long one, within one LSB; a code at a rail steps the band, or holds in lock while the error is within the hold threshold; a hold keeps the codes from before the excursion for up to 20 windows, the window that ends it is not integrated, and one that outlasts it raises `lol`; `lock` and `lol` change only for those causes or a command; `cal_fail` rises only at a rail of band 0 or 31, on a gain span under 4 counts, or at the calibration's time-out. Its cases cover register access, the four stored points in every order, an empty point, unreachable targets, refused targets, reset during the band search, window counts against the true count at N = 9, 9 1/8, 10 11/16 and 15 7/16, the rail cases, the relock gains, lasting droops, every supply excursion of the model bench with both offsets and within a relock, the track command, a fine curve that is flat or falls, a calibration that times out, TARGET writes within reach, beyond reach to a stored point, beyond reach without one, during the band search and during the gain step, and fixed-seed sequences of random commands. The `reset` bench runs `pcl_ctrl` in Icarus from an all-unknown start and counts unknown outputs after reset.
+`make model-table` writes `pcl/typical_fit.json` from the block runs at tt. The `logic` bench drives the RTL around that table. Its record checks hold every window to the documented rules, not to the RTL's arithmetic: the band trial keeps its bit when the count is at or below target; the fine code moves against a window's error by gain x error / 1024 codes on a short window and / 4096 on a long one, within one LSB; a code at a rail steps the band, or holds in lock while the error is within the hold threshold; a hold keeps the codes from before the excursion for up to 20 windows, the window that ends it is not integrated, and one that outlasts it raises `lol`; `lock` and `lol` change only for those causes or a command; `cal_fail` rises only at a rail of band 0 or 31, on a gain span under 4 counts, or at the calibration's time-out; `clk_en` is low in every record of the reset wait, the band search, the gain step and a change of supply, the supply changes only while `clk_en` was already low, and the gate stays closed for 8 reference cycles after it. Its cases cover every register (reset values, read-back, unused bits, read-only addresses, refused targets and point words, each flag set and cleared by writing one, a store out of lock refused), open loop on both supplies at three codes with each window against the ring's true count and `LAST_COUNT` against the last, a point stored in each mode and go between them four times with the gate's order and the 400 ns relock bound from the command, points written by software in either mode and relocked to, the gate through three calibrations, telemetry against the model's own window counts and three excursions, a droop of `vtile` in fallback that leaves the ring alone, the four stored points in every order, an empty point, unreachable targets, refused targets, reset during the band search, window counts against the true count at N = 9, 9 1/8, 10 11/16 and 15 7/16, the rail cases, the relock gains, lasting droops, every supply excursion of the model bench with both offsets and within a relock, the track command, a fine curve that is flat or falls, a calibration that times out, TARGET writes within reach, beyond reach to a stored point, beyond reach without one, during the band search and during the gain step, and fixed-seed sequences of random commands that also change the mode, enter open loop, write points and clear flags. The `reset` bench runs `pcl_ctrl` in Icarus from an all-unknown start and counts unknown outputs after reset, reading every address in turn through a cold start, a store, go to a stored and to an empty point, a preset, go to a point written by software in fallback, open loop back in adaptive, refused writes, a flag clear and a track command.
+
+In the model the ring runs from `vclk` in fallback, held at the nominal supply, so excursions of `vtile` leave it alone. The ring's fit is taken as the same in both modes, since the fallback circuit is designed to keep the ring within ±0.5% of the adaptive frequency at the same codes; the fallback ring's own fit comes with its circuit.
+
+| Run on this tree (model, typical table) | Checks | Failures | CPU |
+|---|---|---|---|
+| `logic`, `signoff sim signoff/peptileclock.toml logic --corner tt` | 272,924 | 0 | 25.5 s |
+| `reset`, `signoff sim signoff/peptileclock.toml reset --corner tt` | 5,994 output samples, 16 unknown before reset | 0 unknown outputs | 0.4 s |
+
+A go across modes met the 400 ns relock bound within 12 ns of the command, the gate closed for 12 reference cycles, and a calibration kept the gate closed for 148 reference cycles (149 when it changed the supply), with the ring up to 48.8% above its target while closed (logic bench, `modes` and `gate`).
 
 ### The closed loop
 
@@ -279,7 +288,7 @@ Each fault is a patch in `tests/faults/` that the sign-off command applies to a 
 |---|---|---|---|
 | `fault_dac_tap_order` | the DAC's resistor string hung upside down | `cold_start_tt` (`model` at tt) | 4000 ns: the first cold start never locks and ends in `cal_fail` at the calibration's time-out (a `model` run at tt on a patched copy, 321 CPU-seconds of block fits) |
 | `fault_sampler_edge` | the sampler clocked on the falling reference edge | `counting_misses_tt` (`counting` at tt) | 3 misses at tt (a `counting` run at tt on a patched copy) |
-| `fault_band_compare` | a band trial keeps its bit when the count is at or above target | `logic_bench` | 5797 failures (CI run at 2bf4b7d) |
+| `fault_band_compare` | a band trial keeps its bit when the count is at or above target | `logic_bench` | 6,119 failures (the logic bench on a patched copy of this tree) |
 | `fault_flow_crossing_hold` | the constraints drop the counter crossing's hold exception, so STA gives the asynchronous crossing a hold check that its setup bound leaves no room to repair | `hold_slack_slow` | -0.0620 ns slow and -0.0341 ns fast (a flow run on a patched copy, 931 CPU-seconds) |
 | `fault_flow_hold` | the flow repairs the slow corner only | `hold_slack_fast` | not caught: +25.8 ps against +26.7 ps with both corners repaired (by hand on a copy); on `signoff/pending` with no entry |
 

@@ -87,7 +87,7 @@ A store in lock saves the present N, supply, band, fine word and gain in the poi
 | fallback | `vclk` | start, preset or open loop with `CTRL` fallback set, or go to a fallback point | the same FLL |
 | open loop | either | open loop | codes from `BAND` and `FINE`, `lock` never rises |
 
-In fallback the ring core runs from the clock generator's quiet rail `vclk`, so a droop of `vtile` does not stretch the period, and the tile must be timed with a droop guard band. Writing `CTRL` alone changes nothing that runs. The supply changes only through a start, go, preset or open loop whose mode differs from the present one (`STATUS` fallback). A `TARGET` write never changes the supply. Its relock uses only points of the present supply, and its recalibration runs on the present supply.
+In fallback the ring core runs from the clock generator's quiet rail `vclk`, so a droop of `vtile` does not stretch the period, and the tile must be timed with a droop guard band. A write of `CTRL` fallback alone does not move the supply, which changes only through a start, go, preset or open loop whose mode differs from the present one (`STATUS` fallback). A `TARGET` write never changes the supply. Its relock uses only points of the present supply, and its recalibration runs on the present supply.
 
 A change of supply runs in this order, one reference edge apart: the gate on `clk_out` closes, the ring's rail changes and the new codes are loaded, and the gate stays closed for the settling time of `vring` (8 reference cycles, 32 ns) before it opens again. A go across modes then runs the relock, and the relock bound of 400 ns from the command includes the gate's closed time (logic bench, `modes` and `loaded_point`). A calibration that changes the supply takes the rail change into its reset wait.
 
@@ -99,12 +99,12 @@ The gate closes whenever the ring may run above its target. `clk_out` stops low 
 
 | Cause | `clk_out` stops from | Stopped for at most |
 |---|---|---|
-| calibration (start, go to an empty point, or a `TARGET` write beyond the present band's reach) | the edge after the command or write | 148 reference cycles (592 ns), through the band search and the gain step; 149 (596 ns) when the supply changes |
+| calibration (start, go to an empty point, or a `TARGET` write beyond the present band's reach) | the edge after the command, or the second edge after the write (the third when a window closes on the second) | 148 reference cycles (592 ns), through the band search and the gain step; 149 (596 ns) when the supply changes |
 | go to a point of the other mode | the edge after the command | 12 reference cycles (48 ns): the settling time plus 4 |
 | preset or open loop on the other supply | the edge after the command | 9 reference cycles (36 ns): the settling time plus 1 |
 | failed calibration | the edge after `cal_fail` rises | until the next start, go, preset or open loop |
 
-The gate opens at the end of the gain step, when the short loop starts from the interpolated code, and at the end of a relock's wait. A go or preset in the same mode leaves it as it is, and opens it if it was closed. Clearing enable stops the sequencer and leaves the gate as it is. The figures are from the logic bench on the typical table (model), and the gate's own circuit is not built yet.
+The gate opens at the end of the gain step, when the short loop starts from the interpolated code, and at the end of a relock's wait. A go in the same mode therefore opens a closed gate once its wait ends and leaves an open gate open, and a preset in the same mode opens it at once. Clearing enable stops the sequencer and leaves the gate as it is. The figures are from the logic bench on the typical table (model), and the gate's own circuit is not built yet.
 
 ### Telemetry
 

@@ -196,3 +196,12 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **CPU.** The bench on this tree took 714.8 CPU-seconds at tt and 743.6 at ss (`signoff sim`, held to two cores), of which the transistor run took 355.2 and 324.1 s over 30,529 and 30,536 time points at the default tolerances. The phase-matched model runs add milliseconds.
 - **The band-search fault stopped the logic bench instead of failing it** (CI run at 2c25ab6, SIGNOFF FAIL on `fault_band_compare`): with the planted bug a supply-excursion case never locked, and the model's locked loop raised an error that ended the bench, so no row went from pass to fail. The case now counts a loop that never locks as a failed check (6,790 failures with the patch on a copy, none without).
 - **The logic grew from 5,336 to 7,147 cells and the flow from 685 to 1197 CPU-seconds** (`make flow` on this tree) with the excursion hold, the stored-point match and the calibration time-out. A separate multiplier for the TARGET reach took about 1,000 generic cells, so the reach now uses the integrator's multiplier in a cycle with no window closing, and the tracked excursion's direction is one flag instead of two 19-bit comparisons (8,142 to 6,897 generic cells in Yosys).
+
+## Modes, registers and telemetry
+
+- **The first register block for the new map synthesised to 2,054 generic cells**, 929 more than the block it replaced, because every table entry had its own choice between a store's live values and a software write. One data path for each point word, shared by the four entries, took it to 1,429. A relock match that masked every entry's codes with the words' known bits cost about 100 more; the known bits now sit in the match condition, so an entry whose codes were never written does not match.
+- **A TARGET write during a change of supply restarted the calibration through a second copy of the restart logic**, about 200 generic cells. The write now waits in its pending flag until the change ends, and is then judged by the point's codes like any other write.
+- **Telemetry first took the sequencer's window record**, ten flops that synthesis had removed while only the testbench read them. It now takes the count on the edge that closes the window.
+- **The reversed-DAC unit test locked at 1,704 ns with a 2.6% error** once the model's helpers wrote `CTRL` before each start command, which moved the calibration one reference cycle against the ring's start phase. The reversed string's curve turns back inside the fine range, and from that phase the lock rule saw 64 cycles within one cycle while the loop passed through. The model now writes `CTRL` with enable in its last power-up cycle, as a driver would, so the helpers keep the earlier timing and the test ends in `cal_fail` again. The lock rule itself is unchanged. A passing lock on a curve that turns back is still possible from some phase, and the DAC fault's row (`cold_start_tt`, at most 1500 ns) also fails at 1,704 ns.
+- **Growth.** Yosys (`synth` after `read_slang`) counts 6,888 generic cells before this change and 7,642 after (+11%), 625 flops before and 686 after. The table's fields, the telemetry words and the held command word have no reset except where a read would show an unknown: each point word has a known bit, and the telemetry words are reset.
+
