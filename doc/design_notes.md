@@ -203,5 +203,4 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **A TARGET write during a change of supply restarted the calibration through a second copy of the restart logic**, about 200 generic cells. The write now waits in its pending flag until the change ends, and is then judged by the point's codes like any other write.
 - **Telemetry first took the sequencer's window record**, ten flops that synthesis had removed while only the testbench read them. It now takes the count on the edge that closes the window.
 - **The reversed-DAC unit test locked at 1,704 ns with a 2.6% error** once the model's helpers wrote `CTRL` before each start command, which moved the calibration one reference cycle against the ring's start phase. The reversed string's curve turns back inside the fine range, and from that phase the lock rule saw 64 cycles within one cycle while the loop passed through. The model now writes `CTRL` with enable in its last power-up cycle, as a driver would, so the helpers keep the earlier timing and the test ends in `cal_fail` again. The lock rule itself is unchanged. A passing lock on a curve that turns back is still possible from some phase, and the DAC fault's row (`cold_start_tt`, at most 1500 ns) also fails at 1,704 ns.
-- **Growth.** Yosys (`synth` after `read_slang`) counts 6,888 generic cells before this change and 7,642 after (+11%), 625 flops before and 686 after. The table's fields, the telemetry words and the held command word have no reset except where a read would show an unknown: each point word has a known bit, and the telemetry words are reset.
-
+- **Growth.** Yosys (`synth` after `read_slang`) counts 6,888 generic cells before this change and 7,642 after (+11%), 625 flops before and 686 after. The table's fields, the telemetry words and the held command word have no reset except where a read would show an unknown: each point word has a known bit, and the telemetry words are reset. The flow (`make flow` with `NUM_CORES=3` on this tree) placed 7,783 cells in 918.6 um^2 against 7,147 and 845, in 1307 CPU-seconds against 1197, with every row met: no route violation, setup +0.0285 and +0.1129 ns, hold +0.0469 and +0.0258 ns, phase-rule margin 134.4 and 89.3 ps at the slow and fast corners.
