@@ -222,10 +222,11 @@ In the model the ring runs from `vclk` in fallback, held at the nominal supply, 
 
 | Run on this tree (model, typical table) | Checks | Failures | CPU |
 |---|---|---|---|
-| `logic`, `signoff sim signoff/peptileclock.toml logic --corner tt` | 272,924 | 0 | 25.5 s |
+| `logic`, `signoff sim signoff/peptileclock.toml logic --corner tt` | 272,924 | 0 | 29.6 s (25.5 s run alone) |
 | `reset`, `signoff sim signoff/peptileclock.toml reset --corner tt` | 5,994 output samples, 16 unknown before reset | 0 unknown outputs | 0.4 s |
+| `counting`, `signoff sim signoff/peptileclock.toml counting --corner tt` (schematic with RTL) | 4 windows | 0 misses | 221.9 s |
 
-A go across modes met the 400 ns relock bound within 12 ns of the command, the gate closed for 12 reference cycles, and a calibration kept the gate closed for 148 reference cycles (149 when it changed the supply), with the ring up to 48.8% above its target while closed (logic bench, `modes` and `gate`).
+A go across modes met the 400 ns relock bound within 12 ns of the command, the gate closed for 12 reference cycles, and a calibration kept the gate closed for 148 reference cycles (149 when it changed the supply), with the ring up to 48.8% above its target while closed (logic bench, `modes` and `gate`). The co-simulation wrapper carries `fallback` and `clk_en` at the end of its output vector, and the transistor decks leave them unconnected until the supply switch and the gate are built; the `counting` run above shows the wider vector working.
 
 ### The closed loop
 
@@ -288,7 +289,7 @@ Each fault is a patch in `tests/faults/` that the sign-off command applies to a 
 |---|---|---|---|
 | `fault_dac_tap_order` | the DAC's resistor string hung upside down | `cold_start_tt` (`model` at tt) | 4000 ns: the first cold start never locks and ends in `cal_fail` at the calibration's time-out (a `model` run at tt on a patched copy, 321 CPU-seconds of block fits) |
 | `fault_sampler_edge` | the sampler clocked on the falling reference edge | `counting_misses_tt` (`counting` at tt) | 3 misses at tt (a `counting` run at tt on a patched copy) |
-| `fault_band_compare` | a band trial keeps its bit when the count is at or above target | `logic_bench` | 6,119 failures (the logic bench on a patched copy of this tree) |
+| `fault_band_compare` | a band trial keeps its bit when the count is at or above target | `logic_bench` | 6,118 failures (the logic bench on a patched copy of this tree) |
 | `fault_flow_crossing_hold` | the constraints drop the counter crossing's hold exception, so STA gives the asynchronous crossing a hold check that its setup bound leaves no room to repair | `hold_slack_slow` | -0.0620 ns slow and -0.0341 ns fast (a flow run on a patched copy, 931 CPU-seconds) |
 | `fault_flow_hold` | the flow repairs the slow corner only | `hold_slack_fast` | not caught: +25.8 ps against +26.7 ps with both corners repaired (by hand on a copy); on `signoff/pending` with no entry |
 
