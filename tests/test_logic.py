@@ -221,7 +221,7 @@ vref ref 0 pulse(0 0.7 1n 20p 20p 1.98n 4n)
 vdiv div 0 pulse(0 0.7 0.5n 20p 20p 0.87n 1.78n)
 vrst rst 0 pwl(0 0 6n 0 6.02n 0.7)
 abin [ref div rst 0 0 0 0] [dref ddiv drst ds3 ds2 ds1 ds0] to_logic
-actrl [dref ddiv drst ds3 ds2 ds1 ds0] [db4 db3 db2 db1 db0 df5 df4 df3 df2 df1 df0 dlock dlol dfail dlong dtoggle dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dq3 dq2 dq1 dq0] control
+actrl [dref ddiv drst ds3 ds2 ds1 ds0] [db4 db3 db2 db1 db0 df5 df4 df3 df2 df1 df0 dlock dlol dfail dlong dtoggle dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dq3 dq2 dq1 dq0 dfallback dgate] control
 about [db4 db3 db2 db1 db0 df5 df4 df3 df2 df1 df0 dlock dlol dfail] [b4 b3 b2 b1 b0 f5 f4 f3 f2 f1 f0 lock lol fail] from_logic
 .tran 20p 200n
 .control
@@ -290,3 +290,49 @@ def test_rail_rule_in_lock_holds_small_errors(locked_loop, slow_cycles, band_ste
     record.fine_word = 32 << 8 if band_step else 16383
     tally.check_records()
     assert bool({"rail_rule", "hold_rule"} & set(tally.misses)) == missed
+
+
+# GATE CHECKS
+# The locked loop's calibration with single records altered: the gate open during the band search,
+# the supply changed behind an open gate, and the gate opened too soon after a change.
+
+def test_gate_checks_pass_untouched(locked_loop):
+    tally, loop = locked_loop
+    tally.check_records()
+    assert not {"gate_closed", "gate_supply", "gate_settle"} & set(tally.misses)
+
+
+def test_gate_open_in_band_search_is_caught(locked_loop):
+    tally, loop = locked_loop
+    next(record for record in loop.records if record.state == model.BAND_SEARCH).clk_en = 1
+    tally.check_records()
+    assert tally.misses["gate_closed"] == 1
+
+
+def test_supply_change_behind_an_open_gate_is_caught(locked_loop):
+    tally, loop = locked_loop
+    locked = next(record for record in loop.records if record.lock)
+    for record in loop.records[locked.cycle:]:
+        record.fallback = 1
+    tally.check_records()
+    assert tally.misses["gate_supply"] == 1
+
+
+@pytest.mark.parametrize("before, missed", [(3, True), (7, True), (8, False), (20, False)])
+def test_gate_opened_within_the_settling_time_is_caught(locked_loop, before, missed):
+    tally, loop = locked_loop
+    opened = next(record for record in loop.records[1:] if record.clk_en and not loop.records[record.cycle - 1].clk_en)
+    for record in loop.records[opened.cycle - before:]:
+        record.fallback = 1
+    tally.check_records()
+    assert (tally.misses.get("gate_settle", 0) == 1) == missed
+    assert "gate_supply" not in tally.misses
+
+
+def test_fallback_ring_ignores_vtile(fit):
+    loop = model.Loop(fit, 12.0)
+    loop.excursion(0.0, 1.0, -0.035)
+    assert loop.ring_supply(1e-7) == pytest.approx(fit.vdd - 0.035, rel=1e-12)
+    loop._ring_fallback = 1
+    assert loop.ring_supply(1e-7) == fit.vdd
+    assert loop.supply(1e-7) == pytest.approx(fit.vdd - 0.035, rel=1e-12)

@@ -44,8 +44,8 @@ Every figure names the bench that made it and whether it comes from the model, t
 | `reset_unknowns` | 0 | 0 | | | RTL in Icarus, `reset` | met |
 | `period_jitter` | <= 1.5 ps | 0.098 | 0.128 | 0.068 | estimate, `jitter` | met |
 | `route_violations` | 0 | 0 | | | OpenROAD flow, `make flow` on this tree | met |
-| `setup_slack_slow`, `hold_slack_slow` | >= 0 ns | +0.027, +0.041 | | | OpenROAD flow, `make flow` on this tree | met |
-| `setup_slack_fast`, `hold_slack_fast` | >= 0 ns | +0.111, +0.027 | | | OpenROAD flow, `make flow` on this tree | met |
+| `setup_slack_slow`, `hold_slack_slow` | >= 0 ns | +0.029, +0.047 | | | OpenROAD flow, `make flow` on this tree | met |
+| `setup_slack_fast`, `hold_slack_fast` | >= 0 ns | +0.113, +0.026 | | | OpenROAD flow, `make flow` on this tree | met |
 | `relock_stretch` | <= 200 ns (stretch) | 20 | 32 | 16 | model, `model` | printed |
 | `period_jitter_stretch` | <= 0.8 ps (stretch) | 0.098 | 0.128 | 0.068 | estimate, `jitter` | printed |
 
@@ -60,7 +60,7 @@ The project's own rows:
 | `counting_misses`, `counting_misses_tt`: window counts against the ring's own edges at N = 10 11/16 | 0 | 0 (4 windows), 0 | 0 (4 windows) | 0 (4 windows) | schematic with RTL, `counting` |
 | `tuning_rising`, `tuning_rising_wire2`, `tuning_rising_tt`: points of the tuning table where frequency does not rise with code, or with band at code 0 or 63 | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, `tuning`, `tuning_wire2` |
 | `agreement_windows`: windows of the step whose count differs from the transistors' or whose fine code is over 1/32 code off, the model started from the transistor ring's own phase and scaled to its pre-window frequency | 0 | 2 (not met) | 3 (not met) | | schematic against model, `loop` on this tree |
-| `phase_rule_margin`: two ring cycles at band 31, code 63 less `div_clk`'s insertion delay, the counters' clock-to-output and the sampler's delay | >= 0 ps | 92.6 (fast; 147.3 slow) | | | OpenROAD flow, `make flow` on this tree |
+| `phase_rule_margin`: two ring cycles at band 31, code 63 less `div_clk`'s insertion delay, the counters' clock-to-output and the sampler's delay | >= 0 ps | 89.3 (fast; 134.4 slow) | | | OpenROAD flow, `make flow` on this tree |
 
 `counting_misses_tt` and `tuning_rising_tt` are the typical-corner rows of the same figures; the sampler and DAC faults aim at them, so each fault reruns one corner.
 
@@ -216,7 +216,17 @@ The loop's gains differ from the plan's first sizing. The short-window gain word
 
 The `model` bench also runs the supply excursions: ±35 mV with a 100 ps edge, 50 ns, 200 ns and 1 us long, at N = 8 and 16, locked (four offsets against the long windows) and 20 ns after a `go`. It prints the highest cycle mean above target after each ends (`excursion_overshoot`, at most 0.5%), the time until every later cycle is within ±0.5% (`excursion_recovery`, at most 300 ns) and, for 5 us excursions, the time above +0.5% (`excursion_fast_time`, at most 200 ns). An excursion that raises `lol` or never recovers is a miss. It prints the locked period spread from the code dither (rms and peak to peak over 1 us after each cold start's lock, worst start) and the supply sensitivity at 4 GHz in ps a mV, the budget a tile's timing needs beside the random jitter.
 
-`make model-table` writes `pcl/typical_fit.json` from the block runs at tt. The `logic` bench drives the RTL around that table. Its record checks hold every window to the documented rules, not to the RTL's arithmetic: the band trial keeps its bit when the count is at or below target; the fine code moves against a window's error by gain x error / 1024 codes on a short window and / 4096 on a long one, within one LSB; a code at a rail steps the band, or holds in lock while the error is within the hold threshold; a hold keeps the codes from before the excursion for up to 20 windows, the window that ends it is not integrated, and one that outlasts it raises `lol`; `lock` and `lol` change only for those causes or a command; `cal_fail` rises only at a rail of band 0 or 31, on a gain span under 4 counts, or at the calibration's time-out. Its cases cover register access, the four stored points in every order, an empty point, unreachable targets, refused targets, reset during the band search, window counts against the true count at N = 9, 9 1/8, 10 11/16 and 15 7/16, the rail cases, the relock gains, lasting droops, every supply excursion of the model bench with both offsets and within a relock, the track command, a fine curve that is flat or falls, a calibration that times out, TARGET writes within reach, beyond reach to a stored point, beyond reach without one, during the band search and during the gain step, and fixed-seed sequences of random commands. The `reset` bench runs `pcl_ctrl` in Icarus from an all-unknown start and counts unknown outputs after reset.
+`make model-table` writes `pcl/typical_fit.json` from the block runs at tt. The `logic` bench drives the RTL around that table. Its record checks hold every window to the documented rules, not to the RTL's arithmetic: the band trial keeps its bit when the count is at or below target; the fine code moves against a window's error by gain x error / 1024 codes on a short window and / 4096 on a long one, within one LSB; a code at a rail steps the band, or holds in lock while the error is within the hold threshold; a hold keeps the codes from before the excursion for up to 20 windows, the window that ends it is not integrated, and one that outlasts it raises `lol`; `lock` and `lol` change only for those causes or a command; `cal_fail` rises only at a rail of band 0 or 31, on a gain span under 4 counts, or at the calibration's time-out; `clk_en` is low in every record of the reset wait, the band search, the gain step and a change of supply, the supply changes only while `clk_en` was already low, and the gate stays closed for 8 reference cycles after it. Its cases cover every register (reset values, read-back, unused bits, read-only addresses, refused targets and point words, each flag set and cleared by writing one, a store out of lock refused), open loop on both supplies at three codes with each window against the ring's true count and `LAST_COUNT` against the last, a point stored in each mode and go between them four times with the gate's order and the 400 ns relock bound from the command, points written by software in either mode and relocked to, the gate through three calibrations, telemetry against the model's own window counts and three excursions, a droop of `vtile` in fallback that leaves the ring alone, the four stored points in every order, an empty point, unreachable targets, refused targets, reset during the band search, window counts against the true count at N = 9, 9 1/8, 10 11/16 and 15 7/16, the rail cases, the relock gains, lasting droops, every supply excursion of the model bench with both offsets and within a relock, the track command, a fine curve that is flat or falls, a calibration that times out, TARGET writes within reach, beyond reach to a stored point, beyond reach without one, during the band search and during the gain step, and fixed-seed sequences of random commands that also change the mode, enter open loop, write points and clear flags. The `reset` bench runs `pcl_ctrl` in Icarus from an all-unknown start and counts unknown outputs after reset, reading every address in turn through a cold start, a store, go to a stored and to an empty point, a preset, go to a point written by software in fallback, open loop back in adaptive, refused writes, a flag clear and a track command.
+
+In the model the ring runs from `vclk` in fallback, held at the nominal supply, so excursions of `vtile` leave it alone. The ring's fit is taken as the same in both modes, since the fallback circuit is designed to keep the ring within ±0.5% of the adaptive frequency at the same codes; the fallback ring's own fit comes with its circuit.
+
+| Run on this tree (model, typical table) | Checks | Failures | CPU |
+|---|---|---|---|
+| `logic`, `signoff sim signoff/peptileclock.toml logic --corner tt` | 272,924 | 0 | 29.6 s (25.5 s run alone) |
+| `reset`, `signoff sim signoff/peptileclock.toml reset --corner tt` | 5,994 output samples, 16 unknown before reset | 0 unknown outputs | 0.4 s |
+| `counting`, `signoff sim signoff/peptileclock.toml counting --corner tt` (schematic with RTL) | 4 windows | 0 misses | 221.9 s |
+
+A go across modes met the 400 ns relock bound within 12 ns of the command, the gate closed for 12 reference cycles, and a calibration kept the gate closed for 148 reference cycles (149 when it changed the supply), with the ring up to 48.8% above its target while closed (logic bench, `modes` and `gate`). The co-simulation wrapper carries `fallback` and `clk_en` at the end of its output vector, and the transistor decks leave them unconnected until the supply switch and the gate are built; the `counting` run above shows the wider vector working.
 
 ### The closed loop
 
@@ -258,16 +268,16 @@ The model follows the transistor ring closely: up to and including each first mi
 
 | Figure (`make flow` on this tree, seed 42) | Slow | Fast |
 |---|---|---|
-| setup slack | +0.0300 ns | +0.1135 ns |
-| hold slack | +0.0476 ns | +0.0281 ns |
+| setup slack | +0.0285 ns | +0.1129 ns |
+| hold slack | +0.0469 ns | +0.0258 ns |
 | two ring cycles at band 31, code 63 (measured at ss for slow, ff for fast) | 457.5 ps (4.372 GHz) | 232.3 ps (8.608 GHz) |
-| `div_clk` insertion delay | 57.0 ps | 28.9 ps |
-| counters' clock-to-output, to the sampling flop's input | 131.7 ps | 60.2 ps |
+| `div_clk` insertion delay | 45.1 ps | 23.7 ps |
+| counters' clock-to-output, to the sampling flop's input | 132.9 ps | 60.8 ps |
 | sampler delay into the logic's first cell (measured) | 125.6 ps | 51.5 ps |
-| sampling flop's setup, as STA applies it (the crossing's bound less its least required time) | 19.1 ps | 7.1 ps |
-| phase-rule margin | 124.0 ps | 84.6 ps |
+| sampling flop's setup, as STA applies it (the crossing's bound less its least required time) | 19.4 ps | 7.1 ps |
+| phase-rule margin | 134.4 ps | 89.3 ps |
 
-The detailed router leaves no violation. The design has 7,147 cells and 845 um^2 of logic, and the run took 1197 CPU-seconds and 438 s on 4 cores, 894 CPU-seconds of them in detailed routing. Only the control state is reset: the point table, the counters' capture and phase registers and the dividers' datapath have no reset, and a point's stored fields read as zero until the point is stored. The register bus changes no earlier than a kit flop's clock-to-output at the fast corner (32 ps). Before the excursion hold, the calibration bounds and the TARGET rule the logic had 5,336 cells and 647 um^2, and the flow took 685 CPU-seconds (969 s and 5,852 cells before the reset change; design notes). The counters reach the ref domain as binary words, so the phase-rule margin is a row of our own; it leaves out the prescaler's own delay to the `div_clk` port, which moves `div_clk` and the counters' clock together. The flow writes `flow/timing.json` (committed, generated by `make flow`), and the model takes its `div_clk` delay from it: insertion plus clock-to-output, 188.8 ps (slow) at tt and ss and 89.1 ps (fast) at ff. `div_clk` drives 16 registers, so it gets one strong buffer at their centre and no tree (see the design notes).
+The detailed router leaves no violation. The design has 7,783 cells and 918.6 um^2 of logic, and the flow took 1307 CPU-seconds and 886 s on 3 cores, 1052 CPU-seconds of them in detailed routing (`make flow` with `NUM_CORES=3` on this tree; 1467 CPU-seconds for the whole command with the bench's own ring and sampler runs). The modes, the clock gate, the register map and the telemetry took the logic from 7,147 cells, 845 um^2 and 1197 CPU-seconds of flow, and Yosys's generic count from 6,888 to 7,642 cells. Only the control state is reset: the point table, the counters' capture and phase registers and the dividers' datapath have no reset, and each word of a point reads as zero until it is written or the point is stored. The register bus changes no earlier than a kit flop's clock-to-output at the fast corner (32 ps). Before the excursion hold, the calibration bounds and the TARGET rule the logic had 5,336 cells and 647 um^2, and the flow took 685 CPU-seconds (969 s and 5,852 cells before the reset change; design notes). The counters reach the ref domain as binary words, so the phase-rule margin is a row of our own; it leaves out the prescaler's own delay to the `div_clk` port, which moves `div_clk` and the counters' clock together. The flow writes `flow/timing.json` (committed, generated by `make flow`), and the model takes its `div_clk` delay from it: insertion plus clock-to-output, 178.0 ps (slow) at tt and ss and 84.5 ps (fast) at ff. `div_clk` drives 16 registers, so it gets one strong buffer at their centre and no tree (see the design notes).
 
 ![Routed pcl_ctrl](doc/flow_routed.png)
 
@@ -279,7 +289,7 @@ Each fault is a patch in `tests/faults/` that the sign-off command applies to a 
 |---|---|---|---|
 | `fault_dac_tap_order` | the DAC's resistor string hung upside down | `cold_start_tt` (`model` at tt) | 4000 ns: the first cold start never locks and ends in `cal_fail` at the calibration's time-out (a `model` run at tt on a patched copy, 321 CPU-seconds of block fits) |
 | `fault_sampler_edge` | the sampler clocked on the falling reference edge | `counting_misses_tt` (`counting` at tt) | 3 misses at tt (a `counting` run at tt on a patched copy) |
-| `fault_band_compare` | a band trial keeps its bit when the count is at or above target | `logic_bench` | 5797 failures (CI run at 2bf4b7d) |
+| `fault_band_compare` | a band trial keeps its bit when the count is at or above target | `logic_bench` | 6,118 failures (the logic bench on a patched copy of this tree) |
 | `fault_flow_crossing_hold` | the constraints drop the counter crossing's hold exception, so STA gives the asynchronous crossing a hold check that its setup bound leaves no room to repair | `hold_slack_slow` | -0.0620 ns slow and -0.0341 ns fast (a flow run on a patched copy, 931 CPU-seconds) |
 | `fault_flow_hold` | the flow repairs the slow corner only | `hold_slack_fast` | not caught: +25.8 ps against +26.7 ps with both corners repaired (by hand on a copy); on `signoff/pending` with no entry |
 
@@ -287,7 +297,7 @@ Each fault aims at a row of one corner where the slip shows at any corner, and t
 
 ### Area
 
-Area is an estimate and is not bound. `python3 benches/area.py` counts the schematic's devices: 483 transistors with 10,723 fins, 4.23 pF and 23.6 MOhm of passives. At 4,374 nm^2 a fin (27 nm fin pitch and 54 nm gate pitch from the kit's design rules, times 3), kit cells at their LEF size, and an assumed 2 fF/um^2 for capacitors and 0.04 um^2/kOhm for resistors (the kit has neither device), the analog part comes to about 3,110 um^2, 68% of it capacitors and 30% resistors. The bank's mid-supply hold doubled its resistance, and the ring's capacitors grew with its re-sizing. The logic adds 647 um^2 of cells from the flow (`make flow` on this tree). Wiring between blocks and guard rings are not included.
+Area is an estimate and is not bound. `python3 benches/area.py` counts the schematic's devices: 483 transistors with 10,723 fins, 4.23 pF and 23.6 MOhm of passives. At 4,374 nm^2 a fin (27 nm fin pitch and 54 nm gate pitch from the kit's design rules, times 3), kit cells at their LEF size, and an assumed 2 fF/um^2 for capacitors and 0.04 um^2/kOhm for resistors (the kit has neither device), the analog part comes to about 3,110 um^2, 68% of it capacitors and 30% resistors. The bank's mid-supply hold doubled its resistance, and the ring's capacitors grew with its re-sizing. The logic adds 918.6 um^2 of cells from the flow (`make flow` on this tree). Wiring between blocks and guard rings are not included.
 
 ### CPU time
 
@@ -308,7 +318,7 @@ Each bench's own count in the CI run at 2c25ab6 (`.ci/run` on a fresh clone, 34 
 | `logic`, `reset` | 25 s, 0.3 s | | |
 | `flow` (8 threads) | 1444 s | | |
 
-The rows took 157 CPU-minutes (247 at 2bf4b7d). The closed-loop, counting and power decks now run at ngspice's default truncation tolerances (a third of the time points; design notes), and the `loop` bench's fit has no jitter term. The faults rerun `model` at tt, `counting` at tt, the flow and the logic bench, about 33 CPU-minutes, most of it the flow; with the tests CI comes to about 196 CPU-minutes, just under the 200 that a 2-core machine finishes in its 120 minutes. The flow grew with this tree's logic (7,147 cells against 5,336) and is now the largest single cost.
+The rows took 157 CPU-minutes (247 at 2bf4b7d). The closed-loop, counting and power decks now run at ngspice's default truncation tolerances (a third of the time points; design notes), and the `loop` bench's fit has no jitter term. The faults rerun `model` at tt, `counting` at tt, the flow and the logic bench, about 33 CPU-minutes, most of it the flow; with the tests CI comes to about 196 CPU-minutes, just under the 200 that a 2-core machine finishes in its 120 minutes. The flow on this tree's logic took 1307 CPU-seconds against 1197, so the flow row and the flow fault each add about 2 CPU-minutes and CI comes to about 200 (not yet measured in a CI run). The flow grew with this tree's logic (7,147 cells against 5,336) and is now the largest single cost.
 
 ## Setting up and running
 
