@@ -1,5 +1,5 @@
 CELLS := pcl_ring_inv pcl_band_bank pcl_fine_array pcl_offset_div pcl_dac6 \
-         pcl_div_buf pcl_out_buf pcl_tspc_dff pcl_sample_dff pcl_ref_buf
+         pcl_div_buf pcl_out_buf pcl_clk_gate pcl_tspc_dff pcl_sample_dff pcl_ref_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 export SPICE_USERINIT_DIR := $(CURDIR)/build/spiceinit

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "benches" / "crossings.toml"
 ROW_FILES = [ROOT / "signoff" / "peptileclock.limits.toml", ROOT / "signoff" / "peptileclock.toml"]
 OUT = ROOT / "build" / "crossings"
-BENCHES = ["dac", "prescaler", "droop", "power", "tuning", "counting"]
+BENCHES = ["dac", "prescaler", "droop", "gate", "power", "tuning", "counting"]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")

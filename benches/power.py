@@ -25,10 +25,10 @@ CYCLES = 32  # four prescaler cycles and two reference cycles at 4 GHz
 
 GROUPS = {
     "ring": ("xring.x1", "xring.x2", "xring.x3", "xring.xb1", "xring.xb2", "xring.xb3"),
-    "taps": ("xring.xdiv", "xring.xout", "xring.xdummy"),
+    "taps": ("xring.xdiv", "xring.xgate", "xring.xout", "xring.xdummy"),
     "dac": ("xdac",),
     "offset": ("xoff",),
-    "codes": tuple(f"xbinv{i}" for i in range(5)) + tuple(f"xfbuf{i}" for i in range(6)),
+    "codes": tuple(f"xbinv{i}" for i in range(5)) + tuple(f"xfbuf{i}" for i in range(6)) + ("xenbuf",),
     "prescaler": ("xpre",),
     "sampler": ("xsamp",),
     "reference": ("xref",),
@@ -142,6 +142,7 @@ def probe(meter):
 def deck(run, band, code, volts, stop_ns, meters, options=OPTIONS):
     vdd = run.vdd
     codes = [(f"band{i}", (band >> i) & 1) for i in range(5)] + [(f"fine{i}", (code >> i) & 1) for i in range(6)]
+    codes.append(("clk_en", 1))
     sources = "".join(f"v{net} {net}_source 0 {bit * vdd}\nr{net} {net}_source {net} {SOURCE_RESISTANCE}\n"
                       for net, bit in codes)
 
@@ -173,7 +174,7 @@ vref ref_source 0 pulse(0 {vdd} 20p 20p 20p {half - 0.02:g}n {REF_PERIOD_NS:g}n)
 rref ref_source ref_in {SOURCE_RESISTANCE}
 {sources}
 xana ref_in band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5
-+ ref_clk div_clk s0 s1 s2 s3 clk_out vtile vss pcl_analog
++ clk_en ref_clk div_clk s0 s1 s2 s3 clk_out vtile vss pcl_analog
 
 * LOADS
 cspine clk_out vss {{20f*cscale}}

@@ -14,7 +14,8 @@ CODES_4G = {"tt": (27, 50), "ss": (31, 41), "ff": (21, 42)}
 
 NODES = ("xring.n1", "xring.n2", "xring.n3")
 NODE_PROBES = [f"v({node})" for node in NODES]
-TAP_NODES = ("ring_clk", "clk_out", "xring.spare", "xring.xdiv.mid", "xring.xout.mid", "xring.xdummy.mid")
+TAP_NODES = ("ring_clk", "clk_out", "xring.spare", "xring.gated", "xring.xdiv.mid", "xring.xgate.ck", "xring.xgate.ckb",
+             "xring.xgate.ckd", "xring.xout.mid", "xring.xdummy.mid")
 STEPS_PER_CYCLE = 200
 
 KICK_CHARGE = 0.5e-15

@@ -270,9 +270,13 @@ vreset reset_source 0 pwl(0 0 {RESET_RELEASE_NS - 0.01:.2f}n 0 {RESET_RELEASE_NS
 rreset reset_source rst_n 100
 creset rst_n vss {{1f*cscale}}
 
+* CLOCK ENABLE, HELD OPEN
+venable enable_source 0 {run.vdd}
+renable enable_source clk_en 100
+
 * ANALOG
 xana ref_in band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5
-+ ref_clk div_clk s0 s1 s2 s3 clk_out vtile vss pcl_analog
++ clk_en ref_clk div_clk s0 s1 s2 s3 clk_out vtile vss pcl_analog
 cspine clk_out vss {{20f*cscale}}
 
 * CONTROLLER

@@ -34,9 +34,11 @@ STAGES = (1, 2, 3)
 SLOW_NODES = (["v_offa", "v_offb", "v_fine"]
               + [f"xring.xf{stage}.gate_{side}" for stage in STAGES for side in "ab"]
               + [f"xring.xb{stage}.bot{bit}" for stage in STAGES for bit in range(5)])
-RING_NODES = (["xring.n1", "xring.n2", "xring.n3", "ring_clk", "clk_out", "xring.spare"]
+GATE_NODES = ["ck", "ckb", "ckd", "enb"] + [f"{node}{flop}" for flop in (1, 2) for node in ("m", "mb", "mf", "s", "q", "sf")]
+RING_NODES = (["xring.n1", "xring.n2", "xring.n3", "ring_clk", "clk_out", "xring.spare", "xring.gated"]
               + [f"xring.x{stage}.mid_{side}" for stage in STAGES for side in "pn"]
-              + [f"xring.x{tap}.mid" for tap in ("div", "out", "dummy")])
+              + [f"xring.x{tap}.mid" for tap in ("div", "out", "dummy")]
+              + [f"xring.xgate.{node}" for node in GATE_NODES])
 STATE_NODES = RING_NODES + SLOW_NODES
 STATE_PROBES = [f"v({node})" for node in STATE_NODES]
 BANK_SWITCHES = {f"xring.xb{stage}.n{bit + 1}": (f"xring.xb{stage}.bot{bit}", f"sw{bit}", "vss")
@@ -58,11 +60,12 @@ def check_codes(band, code):
 # DECK
 
 def deck(run, band, code, stop_ns, *, wire=1, name=None, supply=None, probes=("v(ring_clk)",), extra="",
-         start=None, kick=True, step=STEP):
+         start=None, kick=True, step=STEP, enable=None):
     """The ring with the transistor DAC and offset divider at fixed codes, as one ngspice deck.
 
     supply replaces the ideal source and 0.5 Ohm in front of vtile. start maps node names to
-    volts held during the operating point, so the run begins near its running state."""
+    volts held during the operating point, so the run begins near its running state. enable is
+    the value of the source behind the clock enable's kit buffer, held high unless given."""
     check_codes(band, code)
     name = name or f"ring_b{band}_c{code}_w{wire:g}"
     vdd = run.vdd
@@ -72,7 +75,10 @@ def deck(run, band, code, stop_ns, *, wire=1, name=None, supply=None, probes=("v
              f"xbinv{i} vss vtile band{i} sw{i} INVx1_ASAP7_75t_R\n" for i, bit in enumerate(bits(band, 5))]
     codes += [f"vfine{i} fine_source{i} 0 {bit * vdd}\nrfine{i} fine_source{i} fine{i} {CODE_RESISTANCE}\n"
               f"xfbuf{i} vss vtile fine{i} d{i} BUFx2_ASAP7_75t_R\n" for i, bit in enumerate(bits(code, 6))]
-    wires = [f"sw{i}" for i in range(5)] + [f"d{i}" for i in range(6)] + ["v_fine", "v_offa", "v_offb", "ring_clk"]
+    codes.append(f"venable enable_source 0 {enable or vdd}\nrenable enable_source clk_en {CODE_RESISTANCE}\n"
+                 f"xenbuf vss vtile clk_en en BUFx2_ASAP7_75t_R\n")
+    wires = ([f"sw{i}" for i in range(5)] + [f"d{i}" for i in range(6)]
+             + ["v_fine", "v_offa", "v_offb", "ring_clk", "en"])
     held = ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in (start or levels(run, code)).items()) + "\n"
     return f"""* peptileclock ring at band {band} fine {code}
 .include {Path(run.header).resolve()}
@@ -84,12 +90,12 @@ def deck(run, band, code, stop_ns, *, wire=1, name=None, supply=None, probes=("v
 * SUPPLY
 {supply}vground vss 0 0
 
-* CODES
+* CODES AND ENABLE
 {''.join(codes)}
 * FINE CONTROL AND OSCILLATOR
 xdac d0 d1 d2 d3 d4 d5 v_fine vtile vss pcl_dac6
 xoff vtile v_offa v_offb vss pcl_offset_div
-xring sw0 sw1 sw2 sw3 sw4 v_fine v_offa v_offb ring_clk clk_out vtile vss pcl_ring
+xring sw0 sw1 sw2 sw3 sw4 v_fine v_offa v_offb en ring_clk clk_out vtile vss pcl_ring
 
 * LOADS
 cprescaler ring_clk vss {{{loop.PRESCALER_CLOCK_LOAD}*cscale}}

@@ -1,6 +1,6 @@
 * peptileclock analog top level
 .subckt pcl_analog ref_in band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5
-+ ref_clk div_clk s0 s1 s2 s3 clk_out vtile vss
++ clk_en ref_clk div_clk s0 s1 s2 s3 clk_out vtile vss
 
 * REFERENCE
 xref ref_in ref_clk vtile vss pcl_ref_buf
@@ -23,8 +23,11 @@ xfbuf5 vss vtile fine5 d5 BUFx2_ASAP7_75t_R
 xdac d0 d1 d2 d3 d4 d5 v_fine vtile vss pcl_dac6
 xoff vtile v_offa v_offb vss pcl_offset_div
 
+* CLOCK ENABLE
+xenbuf vss vtile clk_en en BUFx2_ASAP7_75t_R
+
 * OSCILLATOR
-xring sw0 sw1 sw2 sw3 sw4 v_fine v_offa v_offb ring_clk clk_out vtile vss pcl_ring
+xring sw0 sw1 sw2 sw3 sw4 v_fine v_offa v_offb en ring_clk clk_out vtile vss pcl_ring
 
 * COUNTING
 xpre ring_clk j0 j1 j2 div_clk vtile vss pcl_prescaler
@@ -45,6 +48,7 @@ cw_d5 d5 vss {0.15f*cscale*wire}
 cw_vfine v_fine vss {0.15f*cscale*wire}
 cw_offa v_offa vss {0.15f*cscale*wire}
 cw_offb v_offb vss {0.15f*cscale*wire}
+cw_en en vss {0.15f*cscale*wire}
 cw_ring ring_clk vss {0.15f*cscale*wire}
 cw_j0 j0 vss {0.15f*cscale*wire}
 cw_j1 j1 vss {0.15f*cscale*wire}

@@ -1,5 +1,5 @@
 * peptileclock three-stage ring with band banks, fine arrays and buffers
-.subckt pcl_ring sw0 sw1 sw2 sw3 sw4 v_fine v_offa v_offb ring_clk clk_out vtile vss
+.subckt pcl_ring sw0 sw1 sw2 sw3 sw4 v_fine v_offa v_offb clk_en ring_clk clk_out vtile vss
 
 * STAGES
 x1 n3 n1 vtile vss pcl_ring_inv
@@ -18,9 +18,11 @@ xf3 n3 v_fine v_offa v_offb vss pcl_fine_array
 
 * TAPS
 * The n3 tap copies the divider tap and its prescaler clock load. Every tap has the same first
-* stage, so every ring node sees the same input load.
+* stage, so every ring node sees the same input load. The clock gate's first stage is the output
+* tap's, and the enable is retimed inside it by the ring's own clock.
 xdiv n1 ring_clk vtile vss pcl_div_buf
-xout n2 clk_out vtile vss pcl_out_buf
+xgate n2 clk_en gated vtile vss pcl_clk_gate
+xout gated clk_out vtile vss pcl_out_buf
 xdummy n3 spare vtile vss pcl_div_buf
 cspare spare vss {1.6f*cscale}
 
@@ -29,4 +31,5 @@ cw1 n1 vss {0.15f*cscale*wire}
 cw2 n2 vss {0.15f*cscale*wire}
 cw3 n3 vss {0.15f*cscale*wire}
 cw4 spare vss {0.15f*cscale*wire}
+cw5 gated vss {0.15f*cscale*wire}
 .ends

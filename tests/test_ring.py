@@ -43,7 +43,7 @@ def test_deck_wire_supply_and_start_options(tmp_path):
     assert "vdroop vtile 0 0.665" in text and "vsupply" not in text
     assert "ikick" not in text
     wires = re.findall(r"(?m)^cw_\S+ \S+ vss (\S+)$", text)
-    assert len(wires) == 15 and set(wires) == {"{0.15f*cscale*wire}"}
+    assert len(wires) == 16 and set(wires) == {"{0.15f*cscale*wire}"}
 
 
 @pytest.mark.parametrize("band, code", [(32, 0), (-1, 0), (0, 64), (0, 1.5), (2.5, 3)])
