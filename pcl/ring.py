@@ -39,6 +39,10 @@ RING_NODES = (["xring.n1", "xring.n2", "xring.n3", "ring_clk", "clk_out", "xring
               + [f"xring.x{stage}.mid_{side}" for stage in STAGES for side in "pn"]
               + [f"xring.x{tap}.mid" for tap in ("div", "out", "dummy")]
               + [f"xring.xgate.{node}" for node in GATE_NODES])
+# The gate's latches as they hold with the enable high. A run from rest guesses them, since an operating
+# point that has to find four latches' states on its own takes gmin stepping and several times as long.
+GATE_OPEN = {"m1": 1, "mb1": 0, "mf1": 1, "s1": 0, "q1": 1, "sf1": 0,
+             "m2": 1, "mb2": 0, "mf2": 1, "s2": 0, "q2": 1, "sf2": 0, "enb": 0}
 STATE_NODES = RING_NODES + SLOW_NODES
 STATE_PROBES = [f"v({node})" for node in STATE_NODES]
 BANK_SWITCHES = {f"xring.xb{stage}.n{bit + 1}": (f"xring.xb{stage}.bot{bit}", f"sw{bit}", "vss")
@@ -79,6 +83,9 @@ def deck(run, band, code, stop_ns, *, wire=1, name=None, supply=None, probes=("v
                  f"xenbuf vss vtile clk_en en BUFx2_ASAP7_75t_R\n")
     wires = ([f"sw{i}" for i in range(5)] + [f"d{i}" for i in range(6)]
              + ["v_fine", "v_offa", "v_offb", "ring_clk", "en"])
+    opened = ""
+    if not any(node.startswith("xring.xgate.") for node in (start or {})):
+        opened = ".nodeset " + " ".join(f"v(xring.xgate.{node})={level * vdd:g}" for node, level in GATE_OPEN.items()) + "\n"
     held = ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in (start or levels(run, code)).items()) + "\n"
     return f"""* peptileclock ring at band {band} fine {code}
 .include {Path(run.header).resolve()}
@@ -105,7 +112,7 @@ cspine clk_out vss {{{SPINE_LOAD}*cscale}}
 * From rest the ring sits balanced and a short kick starts it. An .ic on one ring node alone
 * would precharge the coupling capacitors 0.35 V off, so a running start holds every ring node.
 {"ikick 0 xring.n1 pulse(0 200u 10p 5p 5p 20p 1)" if kick else ""}
-{held}{extra}
+{opened}{held}{extra}
 .save {' '.join(probes)}
 .tran {step} {stop_ns:g}n 0 {step}
 .control
