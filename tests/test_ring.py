@@ -46,6 +46,18 @@ def test_deck_wire_supply_and_start_options(tmp_path):
     assert len(wires) == 16 and set(wires) == {"{0.15f*cscale*wire}"}
 
 
+def test_deck_drives_the_gate_through_a_kit_buffer_and_guesses_its_latches(tmp_path):
+    text = ring.deck(paper_run(tmp_path), 31, 63, 1.0, start={"v_fine": 0.46}, enable="pwl(0 0.7 1n 0)")
+    assert re.search(r"(?m)^venable enable_source 0 pwl\(0 0\.7 1n 0\)$", text)
+    assert re.search(r"(?m)^xenbuf vss vtile clk_en en BUFx2_ASAP7_75t_R$", text)
+    assert re.search(r"(?m)^xring sw0 sw1 sw2 sw3 sw4 v_fine v_offa v_offb en ring_clk clk_out vtile vss pcl_ring$", text)
+    guess = re.search(r"(?m)^\.nodeset (.*)$", text)[1]
+    assert "v(xring.xgate.q2)=0.7" in guess and "v(xring.xgate.enb)=0" in guess
+    held = ring.deck(paper_run(tmp_path), 31, 63, 1.0, start={"v_fine": 0.46, "xring.xgate.q2": 0.7}, kick=False)
+    assert ".nodeset" not in held
+    assert re.search(r"(?m)^venable enable_source 0 0\.7$", held)
+
+
 @pytest.mark.parametrize("band, code", [(32, 0), (-1, 0), (0, 64), (0, 1.5), (2.5, 3)])
 def test_deck_refuses_bad_codes(tmp_path, band, code):
     with pytest.raises(ValueError):

@@ -11,7 +11,7 @@ peptileclock is an adaptive clock for one tile of a many-core processor, designe
  pcl_ring: 3 x (pcl_ring_inv + pcl_band_bank + pcl_fine_array) --> pcl_div_buf --> pcl_prescaler /8 --> div_clk
    ^              ^ v_fine                  ^ v_offa, v_offb        (self-correcting Johnson, TSPC)
    |          pcl_dac6 (64 R string)     pcl_offset_div
-   +--> pcl_out_buf --> clk_out (20 fF spine input)
+   +--> pcl_clk_gate (clk_en, kit BUFx2) --> pcl_out_buf --> clk_out (20 fF spine input)
 ```
 
 ## Results
@@ -60,6 +60,8 @@ The project's own rows:
 | `counting_misses`, `counting_misses_tt`: window counts against the ring's own edges at N = 10 11/16 | 0 | 0 (4 windows), 0 | 0 (4 windows) | 0 (4 windows) | schematic with RTL, `counting` |
 | `tuning_rising`, `tuning_rising_wire2`, `tuning_rising_tt`: points of the tuning table where frequency does not rise with code, or with band at code 0 or 63 | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, `tuning`, `tuning_wire2` |
 | `agreement_windows`: windows of the step whose count differs from the transistors' or whose fine code is over 1/32 code off, the model started from the transistor ring's own phase and scaled to its pre-window frequency | 0 | 2 (not met) | 3 (not met) | | schematic against model, `loop` on this tree |
+| `gate_min_pulse`: shortest pulse at `clk_out` as a share of the ring's period at band 31, code 63, with `clk_en` toggled at 24 seeded phases each way | >= 45% | 50.19 | 49.90 | 50.32 | schematic, `gate` at dd84c87 (`signoff sim`) |
+| `gate_runts`: pulses at `clk_out` that start more than 3 ring cycles after `clk_en` falls and before it rises | 0 | 0 | 0 | 0 | schematic, `gate` at dd84c87 (`signoff sim`) |
 | `phase_rule_margin`: two ring cycles at band 31, code 63 less `div_clk`'s insertion delay, the counters' clock-to-output and the sampler's delay | >= 0 ps | 92.6 (fast; 147.3 slow) | | | OpenROAD flow, `make flow` on this tree |
 
 `counting_misses_tt` and `tuning_rising_tt` are the typical-corner rows of the same figures; the sampler and DAC faults aim at them, so each fault reruns one corner.
@@ -173,9 +175,41 @@ Over the seeds the least overlap ranges from 59.3 to 60.1%; the worst is 59.34% 
 
 The fault `fault_sampler_edge` (a sampler clocked on the falling reference edge, `tests/faults/sampler_edge.patch`) gave 3 misses at each corner when applied by hand to a copy of the ring before its re-sizing (3 of 4 windows at tt, 3 of 5 at ss, 3 of 4 at ff). signoff's fault check now reruns `counting_misses_tt`, the same figure at tt, with it.
 
+### Clock gate
+
+`pcl_clk_gate` sits on the output tap, between ring node n2 and `pcl_out_buf`. Its first stage is the 4-fin inverter that every tap starts with, so each ring node still sees the same input load. That stage's output `ck` feeds a NOR gate, whose output is NOT (`ck` OR `enb`), and clocks two master-slave flops of transmission gates through a local two-inverter buffer. The flops retime `clk_en`, and `enb` is the inverse of the second flop's output. The flops take the enable on the rising edge of `ck` and change their output while `ck` is high, when `ck` alone holds the NOR's output low. The gate therefore opens and closes only between pulses, so `clk_out` stops low after a whole pulse and restarts with a whole pulse. `clk_en` comes from the logic and is asynchronous to the ring, so a first flop that goes metastable gets a whole ring cycle to settle before the second takes its output. `pcl_out_buf` (4 then 24 fins) follows the gate and drives the spine, so the clock path from n2 to `clk_out` is four stages where it was two. The gate has 44 transistors and 108 fins. On this tree every stage of the gate and the buffer runs from `vtile`.
+
+`benches/gate.py` runs the ring deck at band 31, code 63, the fastest point at each corner, with the transistor DAC and offset divider and `clk_out` into its 20 fF spine load. `clk_en` drives the kit BUFx2 that feeds the gate, from an ideal source with 10 ps edges behind 100 Ohm. One transient of 221 ring cycles at 60 steps a cycle, started from a settled read, carries 24 toggles. Each toggle closes the enable at a seeded phase of a ring cycle, holds it low for 5 cycles, reopens it at another seeded phase and holds it high for 4 cycles. The phases fall one in each 1/24 of the cycle in a seeded order (seed 2024), and the bench prints the widest gap between the phases that the run realised against `ring_clk`'s edges. Pulses are read where `clk_out` crosses half of `vtile`, without hysteresis, so a runt that only just crosses counts. A toggle after which no pulse starts within 3 cycles counts as a pulse of zero width. The measurement is `pcl/gate.py`, tested in `tests/test_gate.py`.
+
+| Figure (schematic, `signoff sim ... gate` at dd84c87) | tt | ss | ff |
+|---|---|---|---|
+| ring at band 31, code 63 in the run (GHz) | 6.1835 | 4.3719 | 8.6059 |
+| `gate_min_pulse`, shortest pulse (% of the period) | 50.19 | 49.90 | 50.32 |
+| widest pulse (%) | 50.24 | 49.96 | 50.45 |
+| `gate_runts` | 0 | 0 | 0 |
+| pulses in the run | 101 | 101 | 102 |
+| latest start of a pulse after a close (ring cycles) | 1.82 | 1.81 | 1.83 |
+| widest gap between realised toggle phases, closing and opening (cycles) | 0.067, 0.079 | 0.073, 0.087 | 0.067, 0.073 |
+| CPU, settled read and toggled run | 113 s (16, 97) | 111 s (14, 97) | 132 s (19, 113) |
+
+We checked that the bench sees a gate without its retiming: with `enb` taken straight from the enable's kit buffer (a patched copy of the netlist at dd84c87, run at ff), the shortest pulse read 1.68% of the period. `gate_runts` stayed at 0 in that run, because an unretimed gate shuts at once. It catches a gate that shuts late or passes a pulse after it has shut, as the tests show.
+
+`tuning` with the gate in place, schematic, `signoff sim` at dd84c87 (ff and `tuning_wire2` were not rerun):
+
+| Row | tt | ss |
+|---|---|---|
+| `freq_min` (GHz) | 1.1052 | 0.6805 |
+| `freq_max` (GHz) | 6.1873 | 4.3738 |
+| `band_overlap` (%) | 58.66 | 43.72 |
+| `fine_gain_ratio` | 1.3247 | 1.2155 |
+| `bank_vmax` (V) | 0.6837 | 0.6365 |
+| CPU | 299 s | 405 s |
+
+The top moved by -0.02% at tt and ss against the CI run at 2bf4b7d, since n2 still sees the same first stage. The 44 transistors slow every ring deck. The same settled reads at tt (bands 16 and 31, three runs each) took 4 to 42% longer than on the tree before the gate, on a machine shared with other jobs, so the spread is wide. We expect the ring-deck benches to grow by about 15% and CI by about 20 CPU-minutes with the `gate` bench, which takes it past the 200 CPU-minutes that a 2-core machine finishes in its 120 minutes; CI has not been run on this tree.
+
 ### The crossings
 
-`make crossings` runs each block's shortest bench at the four crossings of the specification's ranges, outside CI, from `benches/crossings.toml` (`signoff sim benches/crossings.toml BENCH --corner CASE -D case=CASE`), and writes `build/crossings/results.md`. Schematic; the `dac`, `prescaler`, `droop` and `power` columns come from one run of `make crossings` at e388dd9's tree, and the `tuning` and `counting` columns from `python3 benches/crossings.py --bench tuning counting` at ee71de1's tree. Both trees predate the junction terms, the real loads and the re-sized ring and DAC, and the crossings have not been rerun since, so the tables below describe the earlier ring.
+`make crossings` runs each block's shortest bench at the four crossings of the specification's ranges, outside CI, from `benches/crossings.toml` (`signoff sim benches/crossings.toml BENCH --corner CASE -D case=CASE`), and writes `build/crossings/results.md`. Schematic; the `dac`, `prescaler`, `droop` and `power` columns come from one run of `make crossings` at e388dd9's tree, and the `tuning` and `counting` columns from `python3 benches/crossings.py --bench tuning counting` at ee71de1's tree. Both trees predate the junction terms, the real loads and the re-sized ring and DAC, and the crossings have not been rerun since, so the tables below describe the earlier ring. The `gate` bench is listed in `benches/crossings.toml` but has not been run at the crossings.
 
 | Case | Process, supply, temperature, passives | `dac_ripple_lsb` | `dac_tau_ns` | `prescaler_recovery` | band 31 top (GHz) | `droop_stretch_2g`, `_4g` (%) | `analog_power` (mW) |
 |---|---|---|---|---|---|---|---|
@@ -287,7 +321,7 @@ Each fault aims at a row of one corner where the slip shows at any corner, and t
 
 ### Area
 
-Area is an estimate and is not bound. `python3 benches/area.py` counts the schematic's devices: 483 transistors with 10,723 fins, 4.23 pF and 23.6 MOhm of passives. At 4,374 nm^2 a fin (27 nm fin pitch and 54 nm gate pitch from the kit's design rules, times 3), kit cells at their LEF size, and an assumed 2 fF/um^2 for capacitors and 0.04 um^2/kOhm for resistors (the kit has neither device), the analog part comes to about 3,110 um^2, 68% of it capacitors and 30% resistors. The bank's mid-supply hold doubled its resistance, and the ring's capacitors grew with its re-sizing. The logic adds 647 um^2 of cells from the flow (`make flow` on this tree). Wiring between blocks and guard rings are not included.
+Area is an estimate and is not bound. `python3 benches/area.py` counts the schematic's devices: 533 transistors with 10,847 fins, 4.23 pF and 23.6 MOhm of passives. At 4,374 nm^2 a fin (27 nm fin pitch and 54 nm gate pitch from the kit's design rules, times 3), kit cells at their LEF size, and an assumed 2 fF/um^2 for capacitors and 0.04 um^2/kOhm for resistors (the kit has neither device), the analog part comes to about 3,110 um^2, 68% of it capacitors and 30% resistors. The bank's mid-supply hold doubled its resistance, and the ring's capacitors grew with its re-sizing. The logic adds 647 um^2 of cells from the flow (`make flow` on this tree). Wiring between blocks and guard rings are not included.
 
 ### CPU time
 
@@ -329,7 +363,7 @@ The project needs ngspice 45 (with d_cosim and vlnggen), xschem, Verilator, Icar
 | `spice/` | SPICE levels `pcl_ring`, `pcl_prescaler`, `pcl_sampler`, `pcl_analog` |
 | `rtl/` | `pcl_ctrl` and its parts, the co-simulation wrapper `pcl_cosim` |
 | `pcl/` | the loop model and its shim, the ring deck, measurement code, kit helpers, the logic's first cells as loads (`loads.py`), the ring-node route estimate (`route.py`), the junction-term check (`junction.py`) and the loop bench's decks |
-| `benches/` | bench commands (`tuning`, `tuning_mc`, `jitter`, `droop`, `power`, `dac`, `prescaler`, `model`, `loop`, `counting`, `logic`, `reset`, `flow`, `crossings`, `area`) and plots |
+| `benches/` | bench commands (`tuning`, `tuning_mc`, `jitter`, `droop`, `gate`, `power`, `dac`, `prescaler`, `model`, `loop`, `counting`, `logic`, `reset`, `flow`, `crossings`, `area`) and plots |
 | `flow/` | the ORFS configuration, constraints and Tcl of the logic flow, and the `div_clk` delay it writes for the model |
 | `tests/` | pytest tests, the Icarus reset testbench in `tests/logic/`, our own inputs in `tests/cases/`, the fault patches in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |

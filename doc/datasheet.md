@@ -14,6 +14,7 @@ The design is pre-layout. Nothing analog is drawn on this kit, so every analog f
 | `ref_in` | in | `pcl_analog` | 250 MHz reference from the tile's clock distribution |
 | `clk_out` | out | `pcl_analog` | the tile clock, drives a 20 fF spine input |
 | `band[4:0]`, `fine[5:0]` | in | `pcl_analog` | codes from `pcl_ctrl`, through kit cells (INVx1, BUFx2) |
+| `clk_en` | in | `pcl_analog` | opens the gate on `clk_out` when high, through a kit BUFx2; asynchronous to the ring |
 | `ref_clk`, `div_clk`, `state[3:0]` | out | `pcl_analog` | buffered reference, ring divided by 8, sampled prescaler state |
 | `rst_n` | in | `pcl_ctrl` | asynchronous reset, released through a two-flop synchroniser in each domain |
 | `reg_addr[2:0]`, `reg_wdata[15:0]`, `reg_we`, `reg_rdata[15:0]` | in, out | `pcl_ctrl` | register bus, `ref_clk` domain, synchronous write |
@@ -68,6 +69,18 @@ A deliberate supply move by the tile's power manager looks like a lasting excurs
 
 A `TARGET` write while the loop runs is handled by its reach. When the present band's fine range reaches the new target (estimated from the gain word's slope), the codes are kept and the loop moves to the long window with the excursion hold off until lock is earned again, so a small step of N is a plain step of the loop. Beyond that reach the loop relocks through a stored point of the new N when one is valid, and otherwise calibrates again. A write during the band search or the gain step restarts the calibration. Each case locks within the cold-start bound (logic bench, `target_change`). A new calibration's band search runs the ring up to about 47% above its target, so the tile must not use `clk_out` while `busy` is high.
 
+### Clock gate
+
+`clk_en` gates `clk_out`. The gate retimes the enable with two flops clocked by the output tap of the ring itself, and the retimed enable changes only while the tap holds the gate's output low. `clk_out` therefore stops low after a whole pulse and restarts with a whole pulse, at any phase of `clk_en` against the ring and at every band.
+
+| Figure at band 31, code 63, `clk_en` toggled at 24 phases of the ring's cycle each way | Bound | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| shortest pulse at `clk_out`, at half of `vtile` (% of the period) | >= 45 | 50.19 | 49.90 | 50.32 | schematic, `gate` |
+| pulses after the gate has shut | 0 | 0 | 0 | 0 | schematic, `gate` |
+| latest start of a pulse after `clk_en` falls at the kit buffer's input (ring cycles) | <= 3 | 1.82 | 1.81 | 1.83 | schematic, `gate` |
+
+The first pulse after `clk_en` rises comes within 3 ring cycles, which the same bench checks at every toggle. The figures are from `signoff sim` of the `gate` bench at commit dd84c87. `pcl_ctrl` does not drive `clk_en` yet, so every other bench holds the gate open.
+
 ### Counting
 
 The window count is the phase difference P(k) - P(k-M), where P is the prescaler state sampled on the reference edge plus 8 times the div-domain counter that last changed at least two ring cycles before the sample. The counters cross into the `ref_clk` domain as binary words, which is safe by that rule alone; its margin is given under Timing.
@@ -112,6 +125,8 @@ The project's own rows:
 | worst bank-switch voltage at band 31, code 63, wire loads as drawn and doubled (V) | <= 0.8 | 0.684, 0.682 | 0.637, 0.635 | 0.723, 0.721 | schematic, `tuning`, `tuning_wire2` |
 | `v_fine` ripple at 4.0 GHz, fine arrays as load (LSB) | <= 1 | 0.59 | 0.67 | 0.84 | schematic, `dac` |
 | DAC time constant, slowest step near mid-scale (ns) | <= 10 at tt | 8.1 | 10.9 | 6.0 | schematic, `dac` |
+| shortest pulse at `clk_out` while the gate opens and closes, band 31, code 63 (% of the period) | >= 45 | 50.19 | 49.90 | 50.32 | schematic, `gate` at dd84c87 |
+| pulses at `clk_out` after the gate has shut | 0 | 0 | 0 | 0 | schematic, `gate` at dd84c87 |
 | prescaler recovery from the worst start state (ring cycles) | <= 5 | DS5 | 5 | 5 | schematic, `prescaler` |
 | window count misses at N = 10 11/16 | 0 | DS0 (4 windows), 0 | 0 (4 windows) | 0 (4 windows) | schematic with RTL, `counting` |
 | tuning points where frequency does not rise, wire loads as drawn and doubled | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, `tuning`, `tuning_wire2` |
@@ -195,11 +210,11 @@ Area is an estimate and is not bound. From `python3 benches/area.py` (schematic 
 
 | Part | Devices | Area (um^2) | Basis |
 |---|---|---|---|
-| ring: 3 inverters, band banks and fine arrays, divider and output taps | 75 transistors, 5,661 fins, 1.93 pF, 23.6 MOhm | 1,931 | estimate |
+| ring: 3 inverters, band banks and fine arrays, divider and output taps, clock gate | 119 transistors, 5,769 fins, 1.93 pF, 23.6 MOhm | 1,932 | estimate |
 | DAC | 202 transistors, 4,608 fins, 800 fF, 16 kOhm | 421 | estimate |
 | offset divider | 1.5 pF, 56 kOhm | 752 | estimate |
 | prescaler, sampler, reference buffer, code cells | 206 transistors | 2 | estimate |
-| analog total | 483 transistors, 10,723 fins, 4.23 pF, 23.6 MOhm | 3,107 | estimate |
+| analog total | 533 transistors, 10,847 fins, 4.23 pF, 23.6 MOhm | 3,107 | estimate |
 | logic (`pcl_ctrl`) | 5,336 cells | 647 | OpenROAD flow, cell area (`make flow` on this tree) |
 
 Fins are counted at 4,374 nm^2 each (27 nm fin pitch and 54 nm gate pitch from the kit's design rules, times 3 for diffusion breaks and contacts), kit cells at their LEF size, capacitors at an assumed 2 fF/um^2 and resistors at an assumed 0.04 um^2/kOhm, since the kit has no resistor or capacitor device. Capacitors take 68% of the analog estimate and resistors 30%, so the estimate moves almost in proportion to those two assumptions. Wiring between blocks and guard rings are not included.
@@ -214,5 +229,6 @@ Every binding row of the specification is met at every corner in the runs named 
 - The crossings of the specification's ranges (`make crossings`) have not been rerun on the re-sized ring; their last run, on the earlier ring, met every bound row.
 - After a cold ring start the offset divider is back within 0.5 mV in 19.2 ns (tt), 37.9 ns (ss) and 1.4 ns (ff) on the earlier ring, against the plan's 20 ns (schematic, `python3 benches/offset.py`, outside CI, not rerun on the re-sized ring).
 - The fault that removes the flow's fast-corner hold repair is not caught: hold at the fast corner stayed at +8.5 ps without that repair on the earlier logic.
-- The supply-immune fallback mode, the clock gate on `clk_out` and the new register map are not built; their rows stand on the pending list. Until the gate exists, `clk_out` runs through every calibration.
+- The supply-immune fallback mode and the new register map are not built; their rows stand on the pending list. The clock gate is built, but `pcl_ctrl` has no `clk_en` output yet, so `clk_out` still runs through every calibration.
+- The clock gate adds 44 transistors to every ring deck, and the `gate` bench about 6 CPU-minutes over the three corners. CI has not been run with them.
 - Nothing is drawn: every analog figure is from the schematic with estimated wire loads, checked again with every wire load doubled.

@@ -196,3 +196,10 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **CPU.** The bench on this tree took 714.8 CPU-seconds at tt and 743.6 at ss (`signoff sim`, held to two cores), of which the transistor run took 355.2 and 324.1 s over 30,529 and 30,536 time points at the default tolerances. The phase-matched model runs add milliseconds.
 - **The band-search fault stopped the logic bench instead of failing it** (CI run at 2c25ab6, SIGNOFF FAIL on `fault_band_compare`): with the planted bug a supply-excursion case never locked, and the model's locked loop raised an error that ended the bench, so no row went from pass to fail. The case now counts a loop that never locks as a failed check (6,790 failures with the patch on a copy, none without).
 - **The logic grew from 5,336 to 7,147 cells and the flow from 685 to 1197 CPU-seconds** (`make flow` on this tree) with the excursion hold, the stored-point match and the calibration time-out. A separate multiplier for the TARGET reach took about 1,000 generic cells, so the reach now uses the integrator's multiplier in a cycle with no window closing, and the tracked excursion's direction is one flag instead of two 19-bit comparisons (8,142 to 6,897 generic cells in Yosys).
+
+## Clock gate
+
+- **A plain gate on the enable cut pulses to 1.7% of the period.** With `enb` taken straight from the enable's kit buffer (a patched copy at dd84c87, `gate` bench at ff), toggles near a clock edge left pulses of 1.68% at `clk_out`. The enable is retimed by two master-slave flops clocked by the tap's own output, whose outputs move only while that output holds the gate low. We chose static transmission-gate flops over the prescaler's TSPC flop, because a TSPC flop whose input moves at the clock edge can leave its output node at mid-rail for a whole phase and pass that on, while a latch with feedback regenerates. The two flops give a metastable first flop a whole ring cycle.
+- **The toggle phases bunched at 40 steps a cycle.** At 40 time steps a ring cycle the run's ring was 0.14% slower than the settled read's at 60 (8.594 against 8.606 GHz at ff), so over 221 cycles the planned phases slid by 0.3 cycles and the widest gap between the realised phases grew from 0.07 to 0.17 of a cycle. The bench runs at the settled read's 60 steps a cycle, where the realised gaps stay under 0.09.
+- **The first toggle plan left no room after its last opening.** It ended 4 cycles after the last open, which the measurement needs for the 3-cycle opening check and one pulse, and the measurement refused the record as too short. The run now ends one cycle later.
+- **An operating point from rest took gmin stepping with the gate in the ring.** The ring at rest sits near mid-rail, and the operating point had to find the states of four latches as well: a kick run at tt, band 16, code 32 took 14.7 s against 4.8 s on the tree before the gate. The ring deck now guesses each latch at the level it holds with the enable high (`.nodeset`) unless its start holds the gate's nodes, and the same run took 6.0 s. At band 31 the kick still needs gmin stepping (8.3 against 5.6 s), because the tap's output and the flops' clock buffer sit at mid-rail with the ring.
