@@ -192,6 +192,10 @@ The fault `fault_sampler_edge` (a sampler clocked on the falling reference edge,
 | widest gap between realised toggle phases, closing and opening (cycles) | 0.067, 0.079 | 0.073, 0.087 | 0.067, 0.073 |
 | CPU, settled read and toggled run | 113 s (16, 97) | 111 s (14, 97) | 132 s (19, 113) |
 
+A rerun at 889c7d4, whose ring deck guesses the latches for an operating point from rest, gave the same figures in 120, 130 and 120 CPU-seconds (tt, ss, ff).
+
+With the gate in place, `signoff sim` at 17330a9 read at tt: `analog_power` 0.7722 mW (the taps with the gate 75.7 uW of it), `droop_stretch_2g` and `_4g` 11.016 and 10.603% at `clk_out`, and `period_jitter` 0.0991 ps (estimate), against 0.762 mW, 11.02 and 10.61% and 0.098 ps in the table above. These took 161, 257 and 160 CPU-seconds on a machine shared with other jobs. ss and ff were not rerun for these benches.
+
 We checked that the bench sees a gate without its retiming: with `enb` taken straight from the enable's kit buffer (a patched copy of the netlist at dd84c87, run at ff), the shortest pulse read 1.68% of the period. `gate_runts` stayed at 0 in that run, because an unretimed gate shuts at once. It catches a gate that shuts late or passes a pulse after it has shut, as the tests show.
 
 `tuning` with the gate in place, schematic, `signoff sim` at dd84c87 (ff and `tuning_wire2` were not rerun):
