@@ -34,7 +34,8 @@ STAGES = (1, 2, 3)
 SLOW_NODES = (["v_offa", "v_offb", "v_fine"]
               + [f"xring.xf{stage}.gate_{side}" for stage in STAGES for side in "ab"]
               + [f"xring.xb{stage}.bot{bit}" for stage in STAGES for bit in range(5)])
-GATE_NODES = ["ck", "ckb", "ckd", "enb"] + [f"{node}{flop}" for flop in (1, 2) for node in ("m", "mb", "mf", "s", "q", "sf")]
+GATE_NODES = (["ck", "ckb", "ckd", "enb"]
+              + [f"{node}{flop}" for flop in (1, 2) for node in ("m", "mb", "mf", "s", "q", "sf")])
 RING_NODES = (["xring.n1", "xring.n2", "xring.n3", "ring_clk", "clk_out", "xring.spare", "xring.gated"]
               + [f"xring.x{stage}.mid_{side}" for stage in STAGES for side in "pn"]
               + [f"xring.x{tap}.mid" for tap in ("div", "out", "dummy")]
@@ -79,13 +80,14 @@ def deck(run, band, code, stop_ns, *, wire=1, name=None, supply=None, probes=("v
              f"xbinv{i} vss vtile band{i} sw{i} INVx1_ASAP7_75t_R\n" for i, bit in enumerate(bits(band, 5))]
     codes += [f"vfine{i} fine_source{i} 0 {bit * vdd}\nrfine{i} fine_source{i} fine{i} {CODE_RESISTANCE}\n"
               f"xfbuf{i} vss vtile fine{i} d{i} BUFx2_ASAP7_75t_R\n" for i, bit in enumerate(bits(code, 6))]
-    codes.append(f"venable enable_source 0 {enable or vdd}\nrenable enable_source clk_en {CODE_RESISTANCE}\n"
-                 f"xenbuf vss vtile clk_en en BUFx2_ASAP7_75t_R\n")
+    codes.append(f"venable enable_source 0 {vdd if enable is None else enable}\n"
+                 f"renable enable_source clk_en {CODE_RESISTANCE}\nxenbuf vss vtile clk_en en BUFx2_ASAP7_75t_R\n")
     wires = ([f"sw{i}" for i in range(5)] + [f"d{i}" for i in range(6)]
              + ["v_fine", "v_offa", "v_offb", "ring_clk", "en"])
     opened = ""
     if not any(node.startswith("xring.xgate.") for node in (start or {})):
-        opened = ".nodeset " + " ".join(f"v(xring.xgate.{node})={level * vdd:g}" for node, level in GATE_OPEN.items()) + "\n"
+        opened = ".nodeset " + " ".join(f"v(xring.xgate.{node})={level * vdd:g}"
+                                        for node, level in GATE_OPEN.items()) + "\n"
     held = ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in (start or levels(run, code)).items()) + "\n"
     return f"""* peptileclock ring at band {band} fine {code}
 .include {Path(run.header).resolve()}
