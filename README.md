@@ -194,7 +194,7 @@ The fault `fault_sampler_edge` (a sampler clocked on the falling reference edge,
 
 A rerun at 889c7d4, whose ring deck guesses the latches for an operating point from rest, gave the same figures in 120, 130 and 120 CPU-seconds (tt, ss, ff).
 
-With the gate in place, `signoff sim` at 17330a9 read at tt: `analog_power` 0.7722 mW (the taps with the gate 75.7 uW of it), `droop_stretch_2g` and `_4g` 11.016 and 10.603% at `clk_out`, and `period_jitter` 0.0991 ps (estimate), against 0.762 mW, 11.02 and 10.61% and 0.098 ps in the table above. These took 161, 257 and 160 CPU-seconds on a machine shared with other jobs. ss and ff were not rerun for these benches.
+With the gate in place, `signoff sim` at 17330a9 read at tt: `analog_power` 0.7722 mW (the taps with the gate 75.7 uW of it), `droop_stretch_2g` and `_4g` 11.016 and 10.603% at `clk_out`, and `period_jitter` 0.0991 ps (estimate), against 0.762 mW, 11.02 and 10.61% and 0.098 ps in the table above. These took 161, 257 and 160 CPU-seconds on a machine shared with other jobs. `counting` at tt, whose closed-loop deck holds `clk_en` high at `pcl_analog`'s port, read 0 misses over 4 windows in 220 CPU-seconds (at 17330a9). ss and ff were not rerun for these benches, and `loop`, `model`, `dac`, `prescaler`, `tuning_wire2` and `tuning_mc` were not rerun at all.
 
 We checked that the bench sees a gate without its retiming: with `enb` taken straight from the enable's kit buffer (a patched copy of the netlist at dd84c87, run at ff), the shortest pulse read 1.68% of the period. `gate_runts` stayed at 0 in that run, because an unretimed gate shuts at once. It catches a gate that shuts late or passes a pulse after it has shut, as the tests show.
 
