@@ -185,7 +185,9 @@ COSIM = kit.ROOT / "build" / "cosim" / "pcl_cosim.so"
 INPUTS = ["ref_clk", "div_clk", "rst_n", "s3", "s2", "s1", "s0"]
 OUTPUTS = ([f"band{i}" for i in reversed(range(5))] + [f"fine{i}" for i in reversed(range(6))] + ["lock", "lol", "cal_fail"]
            + ["window_long", "window_toggle"] + [f"count{i}" for i in reversed(range(10))] + [f"fraction{i}" for i in range(7, 3, -1)])
-UNCONNECTED = ["fallback", "clk_en"]  # digital only until the ring's supply switch and the gate are built
+VECTOR_TAIL = ["fallback", "clk_en"]  # last in the co-simulation's output vector
+UNCONNECTED = ["fallback"]  # digital only until the ring's supply switch is built
+BRIDGED = OUTPUTS + [line for line in VECTOR_TAIL if line not in UNCONNECTED]
 STAGES = (1, 2, 3)
 SLOW_NODES = (["v_offa", "v_offb", "v_fine"] + [f"xring.xf{stage}.gate_{side}" for stage in STAGES for side in "ab"]
               + [f"xring.xb{stage}.bot{bit}" for stage in STAGES for bit in range(5)])
@@ -270,7 +272,7 @@ creset rst_n vss {{1f*cscale}}
 
 * ANALOG
 xana ref_in band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5
-+ ref_clk div_clk s0 s1 s2 s3 clk_out vtile vss pcl_analog
++ clk_en ref_clk div_clk s0 s1 s2 s3 clk_out vtile vss pcl_analog
 cspine clk_out vss {{20f*cscale}}
 
 * CONTROLLER
@@ -279,8 +281,8 @@ cspine clk_out vss {{20f*cscale}}
 * The outputs follow each reference edge by 10 ps rather than d_cosim's default of 1 ns.
 .model control d_cosim(delay=10p simulation="{COSIM}")
 abridge_in [{' '.join(INPUTS)}] [{' '.join(f'd_{line}' for line in INPUTS)}] to_logic
-actrl [{' '.join(f'd_{line}' for line in INPUTS)}] [{' '.join(f'd_{line}' for line in OUTPUTS + UNCONNECTED)}] control
-abridge_out [{' '.join(f'd_{line}' for line in OUTPUTS)}] [{' '.join(OUTPUTS)}] from_logic
+actrl [{' '.join(f'd_{line}' for line in INPUTS)}] [{' '.join(f'd_{line}' for line in OUTPUTS + VECTOR_TAIL)}] control
+abridge_out [{' '.join(f'd_{line}' for line in BRIDGED)}] [{' '.join(BRIDGED)}] from_logic
 {''.join(f"cload_{line} {line} vss {{0.15f*cscale*wire}}{chr(10)}" for line in OUTPUTS[11:])}
 * LOGIC INPUTS
 * The bridges take no charge, so the logic's first cells and their wires load the analog outputs.

@@ -205,3 +205,10 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **Telemetry first took the sequencer's window record**, ten flops that synthesis had removed while only the testbench read them. It now takes the count on the edge that closes the window.
 - **The reversed-DAC unit test locked at 1,704 ns with a 2.6% error** once the model's helpers wrote `CTRL` before each start command, which moved the calibration one reference cycle against the ring's start phase. The reversed string's curve turns back inside the fine range, and from that phase the lock rule saw 64 cycles within one cycle while the loop passed through. The model now writes `CTRL` with enable in its last power-up cycle, as a driver would, so the helpers keep the earlier timing and the test ends in `cal_fail` again. The lock rule itself is unchanged. A passing lock on a curve that turns back is still possible from some phase, and the DAC fault's row (`cold_start_tt`, at most 1500 ns) also fails at 1,704 ns.
 - **Growth.** Yosys (`synth` after `read_slang`) counts 6,888 generic cells before this change and 7,642 after (+11%), 625 flops before and 686 after. The table's fields, the telemetry words and the held command word have no reset except where a read would show an unknown: each point word has a known bit, and the telemetry words are reset. The flow (`make flow` with `NUM_CORES=3` on this tree) placed 7,783 cells in 918.6 um^2 against 7,147 and 845, in 1307 CPU-seconds against 1197, with every row met: no route violation, setup +0.0285 and +0.1129 ns, hold +0.0469 and +0.0258 ns, phase-rule margin 134.4 and 89.3 ps at the slow and fast corners.
+
+## Clock gate
+
+- **A plain gate on the enable cut pulses to 1.7% of the period.** With `enb` taken straight from the enable's kit buffer (a patched copy at dd84c87, `gate` bench at ff), toggles near a clock edge left pulses of 1.68% at `clk_out`. The enable is retimed by two master-slave flops clocked by the tap's own output, whose outputs move only while that output holds the gate low. We chose static transmission-gate flops over the prescaler's TSPC flop, because a TSPC flop whose input moves at the clock edge can leave its output node at mid-rail for a whole phase and pass that on, while a latch with feedback regenerates. The two flops give a metastable first flop a whole ring cycle.
+- **The toggle phases bunched at 40 steps a cycle.** At 40 time steps a ring cycle the run's ring was 0.14% slower than the settled read's at 60 (8.594 against 8.606 GHz at ff), so over 221 cycles the planned phases slid by 0.3 cycles and the widest gap between the realised phases grew from 0.07 to 0.17 of a cycle. The bench runs at the settled read's 60 steps a cycle, where the realised gaps stay under 0.09.
+- **The first toggle plan left no room after its last opening.** It ended 4 cycles after the last open, which the measurement needs for the 3-cycle opening check and one pulse, and the measurement refused the record as too short. The run now ends one cycle later.
+- **An operating point from rest took gmin stepping with the gate in the ring.** The ring at rest sits near mid-rail, and the operating point had to find the states of four latches as well: a kick run at tt, band 16, code 32 took 14.7 s against 4.8 s on the tree before the gate. The ring deck now guesses each latch at the level it holds with the enable high (`.nodeset`) unless its start holds the gate's nodes, and the same run took 6.0 s. At band 31 the kick still needs gmin stepping (8.3 against 5.6 s), because the tap's output and the flops' clock buffer sit at mid-rail with the ring.
