@@ -15,6 +15,7 @@ FINE_SOURCE = re.compile(r"(?m)^vfine(\d) fine_source\d 0 \S+$")
 PROBE_AMPS = 0.5e-6
 MIDDLE_CODES = range(STEP_CODES, CODES - STEP_CODES)  # a step of STEP_CODES into any of them stays in range
 DC_COLUMNS = ("v(code)", "v(v_fine)", "i(vsupply)")
+CODE_TOLERANCE = 1e-6
 
 
 # DC TRANSFER
@@ -58,7 +59,9 @@ def dc_sweep(run):
     ngspice.run(dc_deck(run), run.folder, "dac_dc")
     _, columns = measure.read_wrdata(Path(run.folder) / "dac_dc.txt", list(DC_COLUMNS))
     _, probed = measure.read_wrdata(Path(run.folder) / "dac_probe.txt", ["v(code)", "v(v_fine)"])
-    if not np.array_equal(columns["v(code)"], probed["v(code)"]):
+    # The solver can return the code source's node a few 1e-11 V off its value after gmin stepping.
+    if columns["v(code)"].shape != probed["v(code)"].shape or not np.allclose(
+            columns["v(code)"], probed["v(code)"], rtol=0, atol=CODE_TOLERANCE):
         raise measure.MeasureError("the DC sweeps without and with the test current visit different codes")
     return columns, probed["v(v_fine)"]
 

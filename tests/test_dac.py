@@ -121,7 +121,12 @@ def write_sweep(path, codes, *columns):
     path.write_text("\n".join(rows) + "\n")
 
 
-@pytest.mark.parametrize("probe_codes, good", [(CODES, True), (CODES[:63], False), (CODES[::-1], False)])
+NEARLY = CODES + np.where(CODES == 42, -4e-9, 0)
+SHIFTED = CODES + np.where(CODES == 42, -0.5, 0)
+
+
+@pytest.mark.parametrize("probe_codes, good", [(CODES, True), (NEARLY, True), (CODES[:63], False), (CODES[::-1], False),
+                                               (SHIFTED, False)])
 def test_dc_sweep_reads_both_runs(tmp_path, monkeypatch, probe_codes, good):
     unloaded, loaded = probed(PEAK_AT_32)
     write_sweep(tmp_path / "dac_dc.txt", CODES, ("v(v_fine)", unloaded), ("i(vsupply)", np.full(64, -19e-6)))

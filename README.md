@@ -10,7 +10,7 @@ peptileclock is an adaptive clock for one tile of a many-core processor, designe
    v                                                                                                   ^
  pcl_ring: 3 x (pcl_ring_inv + pcl_band_bank + pcl_fine_array) --> pcl_div_buf --> pcl_prescaler /8 --> div_clk
    ^              ^ v_fine                  ^ v_offa, v_offb        (self-correcting Johnson, TSPC)
-   |          pcl_dac6 (64 R string)     pcl_offset_div
+   |          pcl_dac6 (6-bit R string)  pcl_offset_div
    +--> pcl_out_buf --> clk_out (20 fF spine input)
 ```
 
@@ -54,8 +54,8 @@ The project's own rows:
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | `bank_vmax`, `bank_vmax_wire2`: worst drain-to-source or drain-to-gate voltage of a bank switch over a cycle at band 31, code 63 | <= 0.8 V | 0.684, 0.682 | 0.637, 0.635 | 0.723, 0.721 | schematic, `tuning`, `tuning_wire2` |
-| `dac_ripple_lsb`: `v_fine` ripple with the fine arrays as load, ring at 4.0 GHz | <= 1 LSB | 0.59 | 0.67 | 0.84 | schematic, `dac` |
-| `dac_tau_ns`: the slower of the two 16-code steps into the code of largest output resistance near mid-scale (bound at tt) | <= 10 ns | 8.1 | 10.9 | 6.0 | schematic, `dac` |
+| `dac_ripple_lsb`: `v_fine` ripple with the fine arrays as load, ring at 4.0 GHz | <= 1 LSB | 0.60 | 0.66 | 0.83 | schematic, `dac` (bench runs on this tree) |
+| `dac_tau_ns`: the slower of the two 16-code steps into the code of largest output resistance near mid-scale (bound at tt) | <= 10 ns | 7.2 | 8.9 | 5.8 | schematic, `dac` (bench runs on this tree) |
 | `prescaler_recovery`: worst of the 16 start states at band 31, code 63 | <= 5 cycles | 5 | 5 | 5 | schematic, `prescaler` |
 | `counting_misses`, `counting_misses_tt`: window counts against the ring's own edges at N = 10 11/16 | 0 | 0 (4 windows), 0 | 0 (4 windows) | 0 (4 windows) | schematic with RTL, `counting` |
 | `tuning_rising`, `tuning_rising_wire2`, `tuning_rising_tt`: points of the tuning table where frequency does not rise with code, or with band at code 0 or 63 | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, `tuning`, `tuning_wire2` |
@@ -64,13 +64,13 @@ The project's own rows:
 
 `counting_misses_tt` and `tuning_rising_tt` are the typical-corner rows of the same figures; the sampler and DAC faults aim at them, so each fault reruns one corner.
 
-At band 31, code 63 the fine-array gates swing from -0.178 to 0.465 V (`gate_a`) and 0.375 to 1.006 V (`gate_b`) at tt, and reach -0.184 and 1.049 V at ff (schematic, `tuning`); they are printed, not bound. Also measured: the DAC draws 30.6 uW at tt (24.1 uW ss, 39.7 uW ff), and the offset divider 8.75 uW at tt. The model's jitter term is 0.096 ps a cycle at tt (estimate, from the reduced jitter run in `make model-table`).
+At band 31, code 63 the fine-array gates swing from -0.178 to 0.465 V (`gate_a`) and 0.375 to 1.006 V (`gate_b`) at tt, and reach -0.184 and 1.049 V at ff (schematic, `tuning`); they are printed, not bound. Also measured: the DAC draws 30.3 uW at tt (23.8 uW ss, 39.4 uW ff; `dac` bench runs on this tree), and the offset divider 8.75 uW at tt. The model's jitter term is 0.096 ps a cycle at tt (estimate, from the reduced jitter run in `make model-table`).
 
 ### Junctions, real loads and the re-sized ring
 
 Every transistor of ours carries its source and drain junction area and perimeter from its fins (`cells/devices/README.md`), because the kit's model cards leave the junction section empty. The coefficients are BSIM-CMG's defaults (`cjs` 5e-4 F/m^2, `cjsws` 5e-10 F/m, grading and built-in potential at their defaults), since the cards set none, so the sidewall term dominates at about 0.04 fF a fin and terminal. This is the largest single assumption behind the ring's range: with the junctions and nothing else changed, band 31, code 63 fell from 4.441 to 3.362 GHz at ss. Kit cells are simulated as the kit draws them, with their own extracted parasitics and no junction terms. `tests/test_junction.py` netlists every leaf cell and fails on any transistor without the four terms.
 
-The ring was re-sized for range in four recorded attempts (design notes): 100-fin stages (two in series), the bank 1.82 times the first design's with 7 switch fins a unit, no fixed capacitor, and the fine array at 165 fF and 614 fins a set. Each off bank switch node is held at mid-supply by two equal resistors from a one-fin inverter of the switch's own gate signal, so the node swings inside the rails and no current flows while the switch is on. The fine DAC has a 250 Ohm string, transmission gates on the paths of taps 16 to 47 and an 800 fF output capacitor, so its slowest step near mid-scale settles like the others.
+The ring was re-sized for range in four recorded attempts (design notes): 100-fin stages (two in series), the bank 1.82 times the first design's with 7 switch fins a unit, no fixed capacitor, and the fine array at 165 fF and 614 fins a set. Each off bank switch node is held at mid-supply by two equal resistors from a one-fin inverter of the switch's own gate signal, so the node swings inside the rails and no current flows while the switch is on. The fine DAC has 40 transistors, against 202 before (design notes): an eight-tap coarse string of 2 kOhm segments whose ends carry binary trim sections for the three low bits, a three-level switch tree for the three high bits, and an 800 fF output capacitor.
 
 Every output that feeds the logic drives the logic's first cell behind a wire estimate (`pcl/loads.py`): `div_clk` the BUFx12f that the flow places at the centre of its registers, `ref_clk` the tree's BUFx8 root, and each state bit the BUFx2 that the flow's hold repair puts on its port, with the flow's own resistance and capacitance a micron. The divider tap's last stage is 6 fins for the prescaler's 1.6 fF clock, the output tap's 24 fins for the 20 fF spine input, and the dummy tap carries the prescaler's clock load.
 
@@ -277,17 +277,17 @@ Each fault is a patch in `tests/faults/` that the sign-off command applies to a 
 
 | Fault | Patch | Row that must fail | Seen with the patch |
 |---|---|---|---|
-| `fault_dac_tap_order` | the DAC's resistor string hung upside down | `cold_start_tt` (`model` at tt) | 4000 ns: the first cold start never locks and ends in `cal_fail` at the calibration's time-out (a `model` run at tt on a patched copy, 321 CPU-seconds of block fits) |
+| `fault_dac_tap_order` | the DAC's coarse string hung upside down | `cold_start_tt` (`model` at tt) | 4000 ns: the first cold start never locks and ends in `cal_fail` (a `model` run at tt on a patched copy of this tree, 172 CPU-seconds of block fits) |
 | `fault_sampler_edge` | the sampler clocked on the falling reference edge | `counting_misses_tt` (`counting` at tt) | 3 misses at tt (a `counting` run at tt on a patched copy) |
 | `fault_band_compare` | a band trial keeps its bit when the count is at or above target | `logic_bench` | 5797 failures (CI run at 2bf4b7d) |
 | `fault_flow_crossing_hold` | the constraints drop the counter crossing's hold exception, so STA gives the asynchronous crossing a hold check that its setup bound leaves no room to repair | `hold_slack_slow` | -0.0620 ns slow and -0.0341 ns fast (a flow run on a patched copy, 931 CPU-seconds) |
 | `fault_flow_hold` | the flow repairs the slow corner only | `hold_slack_fast` | not caught: +25.8 ps against +26.7 ps with both corners repaired (by hand on a copy); on `signoff/pending` with no entry |
 
-Each fault aims at a row of one corner where the slip shows at any corner, and the fault check reruns only that row's corners; the rows at every corner (`cold_start`, `counting_misses`) still hold the design. The DAC fault moves a row of the model: its reversed string rises from code 0 to code 1 and falls after, so the gain step's span check passes and the calibration's time-out ends it.
+Each fault aims at a row of one corner where the slip shows at any corner, and the fault check reruns only that row's corners; the rows at every corner (`cold_start`, `counting_misses`) still hold the design. The DAC fault moves a row of the model: its reversed coarse string rises within each group of eight codes and falls by 64 LSB from group to group, so code 63 sits below code 0 (0.079 against 0.608 V at tt, DC run on a patched copy) and the first cold start ends in `cal_fail`.
 
 ### Area
 
-Area is an estimate and is not bound. `python3 benches/area.py` counts the schematic's devices: 483 transistors with 10,723 fins, 4.23 pF and 23.6 MOhm of passives. At 4,374 nm^2 a fin (27 nm fin pitch and 54 nm gate pitch from the kit's design rules, times 3), kit cells at their LEF size, and an assumed 2 fF/um^2 for capacitors and 0.04 um^2/kOhm for resistors (the kit has neither device), the analog part comes to about 3,110 um^2, 68% of it capacitors and 30% resistors. The bank's mid-supply hold doubled its resistance, and the ring's capacitors grew with its re-sizing. The logic adds 647 um^2 of cells from the flow (`make flow` on this tree). Wiring between blocks and guard rings are not included.
+Area is an estimate and is not bound. `python3 benches/area.py` counts the schematic's devices: 321 transistors with 9,827 fins, 4.23 pF and 23.6 MOhm of passives (483 transistors and 10,723 fins before the DAC lost its tree's lower levels). At 4,374 nm^2 a fin (27 nm fin pitch and 54 nm gate pitch from the kit's design rules, times 3), kit cells at their LEF size, and an assumed 2 fF/um^2 for capacitors and 0.04 um^2/kOhm for resistors (the kit has neither device), the analog part comes to about 3,100 um^2, 68% of it capacitors and 30% resistors. The bank's mid-supply hold doubled its resistance, and the ring's capacitors grew with its re-sizing. The logic adds 647 um^2 of cells from the flow (`make flow` on this tree). Wiring between blocks and guard rings are not included.
 
 ### CPU time
 
@@ -307,6 +307,15 @@ Each bench's own count in the CI run at 2c25ab6 (`.ci/run` on a fresh clone, 34 
 | `power` | 99 s | | |
 | `logic`, `reset` | 25 s, 0.3 s | | |
 | `flow` (8 threads) | 1444 s | | |
+
+The `dac` and `tuning` rows above predate the 40-transistor DAC. Bench runs with `signoff sim`, one at a time, on the tree before it (e0fa86f) and on this tree:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| `dac`, before and after | 210, 81 s | 202, 87 s | 247, 108 s |
+| `tuning`, before and after | 275, 145 s | 371, 197 s | 183, 130 s |
+
+Every other deck that holds the ring loses the same 162 devices, but those benches have not been rerun.
 
 The rows took 157 CPU-minutes (247 at 2bf4b7d). The closed-loop, counting and power decks now run at ngspice's default truncation tolerances (a third of the time points; design notes), and the `loop` bench's fit has no jitter term. The faults rerun `model` at tt, `counting` at tt, the flow and the logic bench, about 33 CPU-minutes, most of it the flow; with the tests CI comes to about 196 CPU-minutes, just under the 200 that a 2-core machine finishes in its 120 minutes. The flow grew with this tree's logic (7,147 cells against 5,336) and is now the largest single cost.
 

@@ -2,7 +2,7 @@
 
 peptileclock is a per-tile adaptive clock on the ASAP7 predictive FinFET kit. A three-stage inverter ring runs from the tile's own supply `vtile` (0.7 V ±5%), so its period stretches within a cycle when that supply droops. A slow frequency-locked loop holds the ring's mean frequency at N x 250 MHz, with N from 8 to 16 in steps of 1/16 (2.0 to 4.0 GHz). The loop calibrates a 5-bit band code and a 6-bit fine code, detects lock and loss of lock, flags a target it cannot reach, and relocks to four stored points.
 
-Each ring node carries a 5-bit binary-weighted switched-capacitor band bank and a fine array of two identical MOS-capacitor sets biased 0.55 V apart, whose C-V curves sum to a near-linear fine gain. A 64-resistor string DAC drives the fine control and a resistor divider sets the two offsets. A TSPC divide-by-8 Johnson prescaler feeds four sense-amplifier flops that sample its state on each reference edge, so a count resolves one ring cycle and carries phase from window to window.
+Each ring node carries a 5-bit binary-weighted switched-capacitor band bank and a fine array of two identical MOS-capacitor sets biased 0.55 V apart, whose C-V curves sum to a near-linear fine gain. A 6-bit resistor-string DAC drives the fine control and a resistor divider sets the two offsets. Its three low bits move the whole string by binary trim sections at its ends, and a three-level switch tree picks one of its eight coarse taps. A TSPC divide-by-8 Johnson prescaler feeds four sense-amplifier flops that sample its state on each reference edge, so a count resolves one ring cycle and carries phase from window to window.
 
 The design is pre-layout. Nothing analog is drawn on this kit, so every analog figure is from the schematic with estimated wire loads (0.15 fF on every local net), junction area and perimeter on every transistor of ours at BSIM-CMG's default junction coefficients (the kit's cards set none), and the logic's first cells as the load on every output into the logic. A rerun with every wire load doubled stands in for layout. Each figure below is labelled model, schematic or estimate and names the run that made it.
 
@@ -110,8 +110,8 @@ The project's own rows:
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | worst bank-switch voltage at band 31, code 63, wire loads as drawn and doubled (V) | <= 0.8 | 0.684, 0.682 | 0.637, 0.635 | 0.723, 0.721 | schematic, `tuning`, `tuning_wire2` |
-| `v_fine` ripple at 4.0 GHz, fine arrays as load (LSB) | <= 1 | 0.59 | 0.67 | 0.84 | schematic, `dac` |
-| DAC time constant, slowest step near mid-scale (ns) | <= 10 at tt | 8.1 | 10.9 | 6.0 | schematic, `dac` |
+| `v_fine` ripple at 4.0 GHz, fine arrays as load (LSB) | <= 1 | 0.60 | 0.66 | 0.83 | schematic, `dac` (bench runs on this tree) |
+| DAC time constant, slowest step near mid-scale (ns) | <= 10 at tt | 7.2 | 8.9 | 5.8 | schematic, `dac` (bench runs on this tree) |
 | prescaler recovery from the worst start state (ring cycles) | <= 5 | DS5 | 5 | 5 | schematic, `prescaler` |
 | window count misses at N = 10 11/16 | 0 | DS0 (4 windows), 0 | 0 (4 windows) | 0 (4 windows) | schematic with RTL, `counting` |
 | tuning points where frequency does not rise, wire loads as drawn and doubled | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, `tuning`, `tuning_wire2` |
@@ -136,8 +136,8 @@ The fine-array gates swing from -0.178 to 0.465 V (`gate_a`) and 0.375 to 1.006 
 | mean frequency error | tt | 0.185% | 38% under the limit |
 | short-window bandwidth | ss | 3.58 MHz | 28% under the limit |
 | long-window bandwidth | ss | 0.654 MHz | 35% under the limit |
-| DAC ripple | ff | 0.84 LSB | 0.16 LSB |
-| DAC time constant, bound at tt | tt | 8.1 ns | 1.9 ns |
+| DAC ripple | ff | 0.83 LSB | 0.17 LSB |
+| DAC time constant, bound at tt | tt | 7.2 ns | 2.8 ns |
 | hold slack, fast library corner | fast | +0.027 ns | 27 ps |
 | phase-rule margin | fast | 92.6 ps | 40% of two ring cycles |
 
@@ -196,10 +196,10 @@ Area is an estimate and is not bound. From `python3 benches/area.py` (schematic 
 | Part | Devices | Area (um^2) | Basis |
 |---|---|---|---|
 | ring: 3 inverters, band banks and fine arrays, divider and output taps | 75 transistors, 5,661 fins, 1.93 pF, 23.6 MOhm | 1,931 | estimate |
-| DAC | 202 transistors, 4,608 fins, 800 fF, 16 kOhm | 421 | estimate |
+| DAC | 40 transistors, 3,712 fins, 800 fF, 17.8 kOhm | 417 | estimate |
 | offset divider | 1.5 pF, 56 kOhm | 752 | estimate |
 | prescaler, sampler, reference buffer, code cells | 206 transistors | 2 | estimate |
-| analog total | 483 transistors, 10,723 fins, 4.23 pF, 23.6 MOhm | 3,107 | estimate |
+| analog total | 321 transistors, 9,827 fins, 4.23 pF, 23.6 MOhm | 3,103 | estimate |
 | logic (`pcl_ctrl`) | 5,336 cells | 647 | OpenROAD flow, cell area (`make flow` on this tree) |
 
 Fins are counted at 4,374 nm^2 each (27 nm fin pitch and 54 nm gate pitch from the kit's design rules, times 3 for diffusion breaks and contacts), kit cells at their LEF size, capacitors at an assumed 2 fF/um^2 and resistors at an assumed 0.04 um^2/kOhm, since the kit has no resistor or capacitor device. Capacitors take 68% of the analog estimate and resistors 30%, so the estimate moves almost in proportion to those two assumptions. Wiring between blocks and guard rings are not included.

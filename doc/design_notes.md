@@ -196,3 +196,34 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **CPU.** The bench on this tree took 714.8 CPU-seconds at tt and 743.6 at ss (`signoff sim`, held to two cores), of which the transistor run took 355.2 and 324.1 s over 30,529 and 30,536 time points at the default tolerances. The phase-matched model runs add milliseconds.
 - **The band-search fault stopped the logic bench instead of failing it** (CI run at 2c25ab6, SIGNOFF FAIL on `fault_band_compare`): with the planted bug a supply-excursion case never locked, and the model's locked loop raised an error that ended the bench, so no row went from pass to fail. The case now counts a loop that never locks as a failed check (6,790 failures with the patch on a copy, none without).
 - **The logic grew from 5,336 to 7,147 cells and the flow from 685 to 1197 CPU-seconds** (`make flow` on this tree) with the excursion hold, the stored-point match and the calibration time-out. A separate multiplier for the TARGET reach took about 1,000 generic cells, so the reach now uses the integrator's multiplier in a cycle with no window closing, and the tracked excursion's direction is one flag instead of two 19-bit comparisons (8,142 to 6,897 generic cells in Yosys).
+
+## Fewer DAC devices
+
+- **The DAC held 202 of the analog part's 483 transistors**, and it sits in every deck with the ring (`loop`, `tuning`, `tuning_wire2`, `tuning_mc`, `droop`, `jitter`, `power`, `dac`, the `model` bench's fits, `counting`), so it paid for much of CI's ngspice time. Its six-level tree passed a mid-scale tap through five single switches with about 0.35 V of drive, which is why the 62 partner devices were there. Two ways to fewer devices:
+  - The plain tree without the partners and with 96-fin single switches on the paths of taps 16 to 47 (140 devices). This was an earlier attempt, and its rows were never confirmed. We did not run it here, because a mid-scale path still has five weak switches in series and 140 devices save only a third.
+  - A coarse string with trimmed ends (40 devices, the present DAC). The three low bits no longer pass through the tree. Bit j puts a section of 2^j units (250 Ohm each) at the bottom of the string when it is 1 and its twin at the top when it is 0, so the string always holds 64 units and coarse tap k sits at (8k + d2..d0)/64 of `vtile`. Each section is a resistor with a switch in series, beside a bypass switch of the same type and size, so one switch's drop is in the section in either state and cancels from every step. The tree on d3 to d5 has three levels (tap switches, pair switches, root transmission gates), NMOS for coarse taps 0 to 3 and PMOS for 4 to 7, so a mid-scale path passes two single switches and the root. The output capacitor stays at 800 fF.
+- **The trim switches carry the string's current** (43 uA at tt), so their on-resistance sits at both ends of the string. At rvt 256 fins it is 23 Ohm (NMOS) and 31 Ohm (PMOS) at tt, so code 0 reads 3.0 mV and the span is 1.0% short of 63/64 of `vtile` (0.682 against 0.689 V, DC run at tt). The least overlap at ss fell from 43.72 to 43.12% with it.
+- **Outer tap switches of 16 fins left a step in the output resistance** at code 48 (4.65 kOhm against 3.88 at code 47, DC run at tt). At 24 fins code 48 reads 4.25 kOhm.
+- **The DC sweep refused the new DAC's table.** In the sweep with the probe current the solver returned the code source's node as 41.99999999996 after gmin stepping, and the exact comparison of the two sweeps' codes failed. The codes are now compared within 1 uV.
+
+The new DAC against the old, from bench runs with `signoff sim` at each corner (schematic; old at e0fa86f, new on this tree, one bench at a time). The old DAC's slowest step was into code 37 (39 at ss), the new one's is into code 32.
+
+| Figure | tt, old | tt, new | ss, old | ss, new | ff, old | ff, new |
+|---|---|---|---|---|---|---|
+| `dac_tau_ns`, slower step (ns) | 8.12 | 7.21 | 10.86 | 8.90 | 5.96 | 5.78 |
+| the other step (ns) | 7.96 | 6.11 | 10.57 | 8.01 | 5.81 | 4.52 |
+| output resistance at the step's code (kOhm) | 6.33 | 5.19 | 7.94 | 6.21 | 4.93 | 4.22 |
+| `dac_ripple_lsb` | 0.594 | 0.598 | 0.665 | 0.663 | 0.838 | 0.830 |
+| power (uW) | 30.64 | 30.32 | 24.08 | 23.76 | 39.73 | 39.40 |
+| DNL (LSB) | -0.0014 to +0.0004 | -0.0093 to +0.0046 | -0.058 to +0.017 | -0.077 to +0.020 | -0.0002 to +0.0003 | -0.0057 to +0.0028 |
+| `dac` CPU (s) | 209.9 | 81.3 | 201.5 | 86.5 | 246.8 | 107.8 |
+| `freq_min` (GHz) | 1.1052 | 1.1055 | 0.6805 | 0.6807 | 1.8103 | 1.8110 |
+| `freq_max` (GHz) | 6.1888 | 6.1807 | 4.3746 | 4.3679 | 8.6150 | 8.6048 |
+| `band_overlap` (%) | 58.68 | 58.38 | 43.72 | 43.12 | 70.03 | 69.87 |
+| `fine_gain_ratio` | 1.3215 | 1.3336 | 1.1923 | 1.2028 | 1.5670 | 1.5701 |
+| `tuning_rising`, `bank_vmax` (V) | 0, 0.6836 | 0, 0.6836 | 0, 0.6366 | 0, 0.6365 | 0, 0.7226 | 0, 0.7226 |
+| `tuning` CPU (s) | 275.2 | 145.3 | 371.4 | 197.1 | 183.2 | 130.1 |
+
+Every bound row holds at every corner, and the loaded step at ss now settles within 10 ns too. The two benches together fell from 1,488 to 748 CPU-seconds over the three corners. The DNL at ss is worst at code 32, where the root's off half sits 32 LSB away, as before. Monotonicity is unchanged.
+
+The `model` bench at tt on both trees (schematic fits and model, one run each) meets every row with either DAC: cold start 1384 ns on both, relock 20 and 16 ns, mean error after lock 0.185 and 0.106%, bandwidths 3.75 and 3.34 MHz (short window) and 0.653 and 0.597 MHz (long), time above +0.5% after a lasting excursion 88 and 100 ns, old DAC first. Its block fits took 402 and 176 CPU-seconds, though the first of them ran beside other jobs on a loaded machine. With the planted fault on a copy of this tree the first cold start ends in `cal_fail` and `cold_start_tt` reads 4000 ns (172 CPU-seconds of block fits), so the fault is still caught. The fault hangs the coarse string upside down: code 63 then sits at 0.079 V and code 0 at 0.608 V (DC run at tt).
