@@ -314,8 +314,10 @@ The `dac` and `tuning` rows above predate the 40-transistor DAC. Bench runs with
 |---|---|---|---|
 | `dac`, before and after | 210, 81 s | 202, 87 s | 247, 108 s |
 | `tuning`, before and after | 275, 145 s | 371, 197 s | 183, 130 s |
+| `tuning_wire2`, before and after | 269, 137 s | | |
+| `loop`, before and after | 721, 467 s | | |
 
-Every other deck that holds the ring loses the same 162 devices, but those benches have not been rerun.
+The other benches whose decks hold the ring (`tuning_mc`, `droop`, `jitter`, `power`, `model`, `counting`) lose the same 162 devices but have not been timed on both trees, and the `loop` and `tuning_wire2` pairs ran at tt only.
 
 The rows took 157 CPU-minutes (247 at 2bf4b7d). The closed-loop, counting and power decks now run at ngspice's default truncation tolerances (a third of the time points; design notes), and the `loop` bench's fit has no jitter term. The faults rerun `model` at tt, `counting` at tt, the flow and the logic bench, about 33 CPU-minutes, most of it the flow; with the tests CI comes to about 196 CPU-minutes, just under the 200 that a 2-core machine finishes in its 120 minutes. The flow grew with this tree's logic (7,147 cells against 5,336) and is now the largest single cost.
 

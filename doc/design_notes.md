@@ -224,6 +224,15 @@ The new DAC against the old, from bench runs with `signoff sim` at each corner (
 | `tuning_rising`, `bank_vmax` (V) | 0, 0.6836 | 0, 0.6836 | 0, 0.6366 | 0, 0.6365 | 0, 0.7226 | 0, 0.7226 |
 | `tuning` CPU (s) | 275.2 | 145.3 | 371.4 | 197.1 | 183.2 | 130.1 |
 
-Every bound row holds at every corner, and the loaded step at ss now settles within 10 ns too. The two benches together fell from 1,488 to 748 CPU-seconds over the three corners. The DNL at ss is worst at code 32, where the root's off half sits 32 LSB away, as before. Monotonicity is unchanged.
+Every bound row holds at every corner, and the loaded step at ss now settles within 10 ns too. The two benches together fell from 1,488 to 748 CPU-seconds over the three corners. A second pair of `dac` runs at tt, back to back on a machine shared with other jobs, took 270.8 and 99.4 CPU-seconds, the same ratio, with the same figures. The DNL at ss is worst at code 32, where the root's off half sits 32 LSB away, as before. Monotonicity is unchanged.
 
 The `model` bench at tt on both trees (schematic fits and model, one run each) meets every row with either DAC: cold start 1384 ns on both, relock 20 and 16 ns, mean error after lock 0.185 and 0.106%, bandwidths 3.75 and 3.34 MHz (short window) and 0.653 and 0.597 MHz (long), time above +0.5% after a lasting excursion 88 and 100 ns, old DAC first. Its block fits took 402 and 176 CPU-seconds, though the first of them ran beside other jobs on a loaded machine. With the planted fault on a copy of this tree the first cold start ends in `cal_fail` and `cold_start_tt` reads 4000 ns (172 CPU-seconds of block fits), so the fault is still caught. The fault hangs the coarse string upside down: code 63 then sits at 0.079 V and code 0 at 0.608 V (DC run at tt).
+
+More bench runs at tt on both trees (schematic; old DAC first), each run once while other jobs shared the machine:
+
+| Bench | Figures | CPU (s) |
+|---|---|---|
+| `loop` | locked 1 and 1, `step_agreement_pct` 11.93 and 13.65, `agreement_windows` 2 and 0, transistor run 336.7 and 274.3 CPU-s | 720.7, 467.1 |
+| `tuning_wire2` | `freq_min` 1.1041 and 1.1045 GHz, `freq_max` 6.0936 and 6.0858 GHz, overlap 58.11 and 57.89%, gain ratio 1.3161 and 1.3213, no non-rising point, `bank_vmax` 0.682 V on both | 268.7, 137.4 |
+
+`agreement_windows` read 0 at tt with the new DAC, a single draw on a row that turns on where one ring edge falls against a sample, so it stays on the pending list until every corner meets it.
