@@ -236,3 +236,5 @@ More bench runs at tt on both trees (schematic; old DAC first), each run once wh
 | `tuning_wire2` | `freq_min` 1.1041 and 1.1045 GHz, `freq_max` 6.0936 and 6.0858 GHz, overlap 58.11 and 57.89%, gain ratio 1.3161 and 1.3213, no non-rising point, `bank_vmax` 0.682 V on both | 268.7, 137.4 |
 
 `agreement_windows` read 0 at tt with the new DAC, a single draw on a row that turns on where one ring edge falls against a sample, so it stays on the pending list until every corner meets it.
+
+With the new DAC the `droop` bench at tt reads a stretch of 11.04% at 2.0 GHz and 10.64% at 4.0 GHz (83 CPU-seconds), and the `power` bench at tt 0.762 mW for the analog part, of which the DAC draws 30.25 uW (68 CPU-seconds). Both were run on this tree only, so their CPU has no pair of its own. CI's run at 2c25ab6 took 163 and 99 CPU-seconds for them with the old DAC.
