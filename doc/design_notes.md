@@ -212,3 +212,45 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **The toggle phases bunched at 40 steps a cycle.** At 40 time steps a ring cycle the run's ring was 0.14% slower than the settled read's at 60 (8.594 against 8.606 GHz at ff), so over 221 cycles the planned phases slid by 0.3 cycles and the widest gap between the realised phases grew from 0.07 to 0.17 of a cycle. The bench runs at the settled read's 60 steps a cycle, where the realised gaps stay under 0.09.
 - **The first toggle plan left no room after its last opening.** It ended 4 cycles after the last open, which the measurement needs for the 3-cycle opening check and one pulse, and the measurement refused the record as too short. The run now ends one cycle later.
 - **An operating point from rest took gmin stepping with the gate in the ring.** The ring at rest sits near mid-rail, and the operating point had to find the states of four latches as well: a kick run at tt, band 16, code 32 took 14.7 s against 4.8 s on the tree before the gate. The ring deck now guesses each latch at the level it holds with the enable high (`.nodeset`) unless its start holds the gate's nodes, and the same run took 6.0 s. At band 31 the kick still needs gmin stepping (8.3 against 5.6 s), because the tap's output and the flops' clock buffer sit at mid-rail with the ring.
+
+## Fewer DAC devices
+
+- **The DAC held 202 of the analog part's 483 transistors**, and it sits in every deck with the ring (`loop`, `tuning`, `tuning_wire2`, `tuning_mc`, `droop`, `jitter`, `power`, `dac`, the `model` bench's fits, `counting`), so it paid for much of CI's ngspice time. Its six-level tree passed a mid-scale tap through five single switches with about 0.35 V of drive, which is why the 62 partner devices were there. Two ways to fewer devices:
+  - The plain tree without the partners and with 96-fin single switches on the paths of taps 16 to 47 (140 devices). This was an earlier attempt, and its rows were never confirmed. We did not run it here, because a mid-scale path still has five weak switches in series and 140 devices save only a third.
+  - A coarse string with trimmed ends (40 devices, the present DAC). The three low bits no longer pass through the tree. Bit j puts a section of 2^j units (250 Ohm each) at the bottom of the string when it is 1 and its twin at the top when it is 0, so the string always holds 64 units and coarse tap k sits at (8k + d2..d0)/64 of `vtile`. Each section is a resistor with a switch in series, beside a bypass switch of the same type and size, so one switch's drop is in the section in either state and cancels from every step. The tree on d3 to d5 has three levels (tap switches, pair switches, root transmission gates), NMOS for coarse taps 0 to 3 and PMOS for 4 to 7, so a mid-scale path passes two single switches and the root. The output capacitor stays at 800 fF.
+- **The trim switches carry the string's current** (43 uA at tt), so their on-resistance sits at both ends of the string. At rvt 256 fins it is 23 Ohm (NMOS) and 31 Ohm (PMOS) at tt, so code 0 reads 3.0 mV and the span is 1.0% short of 63/64 of `vtile` (0.682 against 0.689 V, DC run at tt). The least overlap at ss fell from 43.72 to 43.12% with it.
+- **Outer tap switches of 16 fins left a step in the output resistance** at code 48 (4.65 kOhm against 3.88 at code 47, DC run at tt). At 24 fins code 48 reads 4.25 kOhm.
+- **The DC sweep refused the new DAC's table.** In the sweep with the probe current the solver returned the code source's node as 41.99999999996 after gmin stepping, and the exact comparison of the two sweeps' codes failed. The codes are now compared within 1 uV.
+
+The new DAC against the old, from bench runs with `signoff sim` at each corner (schematic; old at e0fa86f, new on this tree, one bench at a time). The old DAC's slowest step was into code 37 (39 at ss), the new one's is into code 32.
+
+| Figure | tt, old | tt, new | ss, old | ss, new | ff, old | ff, new |
+|---|---|---|---|---|---|---|
+| `dac_tau_ns`, slower step (ns) | 8.12 | 7.21 | 10.86 | 8.90 | 5.96 | 5.78 |
+| the other step (ns) | 7.96 | 6.11 | 10.57 | 8.01 | 5.81 | 4.52 |
+| output resistance at the step's code (kOhm) | 6.33 | 5.19 | 7.94 | 6.21 | 4.93 | 4.22 |
+| `dac_ripple_lsb` | 0.594 | 0.598 | 0.665 | 0.663 | 0.838 | 0.830 |
+| power (uW) | 30.64 | 30.32 | 24.08 | 23.76 | 39.73 | 39.40 |
+| DNL (LSB) | -0.0014 to +0.0004 | -0.0093 to +0.0046 | -0.058 to +0.017 | -0.077 to +0.020 | -0.0002 to +0.0003 | -0.0057 to +0.0028 |
+| `dac` CPU (s) | 209.9 | 81.3 | 201.5 | 86.5 | 246.8 | 107.8 |
+| `freq_min` (GHz) | 1.1052 | 1.1055 | 0.6805 | 0.6807 | 1.8103 | 1.8110 |
+| `freq_max` (GHz) | 6.1888 | 6.1807 | 4.3746 | 4.3679 | 8.6150 | 8.6048 |
+| `band_overlap` (%) | 58.68 | 58.38 | 43.72 | 43.12 | 70.03 | 69.87 |
+| `fine_gain_ratio` | 1.3215 | 1.3336 | 1.1923 | 1.2028 | 1.5670 | 1.5701 |
+| `tuning_rising`, `bank_vmax` (V) | 0, 0.6836 | 0, 0.6836 | 0, 0.6366 | 0, 0.6365 | 0, 0.7226 | 0, 0.7226 |
+| `tuning` CPU (s) | 275.2 | 145.3 | 371.4 | 197.1 | 183.2 | 130.1 |
+
+Every bound row holds at every corner, and the loaded step at ss now settles within 10 ns too. The two benches together fell from 1,488 to 748 CPU-seconds over the three corners. A second pair of `dac` runs at tt, back to back on a machine shared with other jobs, took 270.8 and 99.4 CPU-seconds, the same ratio, with the same figures. The DNL at ss is worst at code 32, where the root's off half sits 32 LSB away, as before. Monotonicity is unchanged.
+
+The `model` bench at tt on both trees (schematic fits and model, one run each) meets every row with either DAC: cold start 1384 ns on both, relock 20 and 16 ns, mean error after lock 0.185 and 0.106%, bandwidths 3.75 and 3.34 MHz (short window) and 0.653 and 0.597 MHz (long), time above +0.5% after a lasting excursion 88 and 100 ns, old DAC first. Its block fits took 402 and 176 CPU-seconds, though the first of them ran beside other jobs on a loaded machine. With the planted fault on a copy of this tree the first cold start ends in `cal_fail` and `cold_start_tt` reads 4000 ns (172 CPU-seconds of block fits), so the fault is still caught. The fault hangs the coarse string upside down: code 63 then sits at 0.079 V and code 0 at 0.608 V (DC run at tt).
+
+More bench runs at tt on both trees (schematic; old DAC first), each run once while other jobs shared the machine:
+
+| Bench | Figures | CPU (s) |
+|---|---|---|
+| `loop` | locked 1 and 1, `step_agreement_pct` 11.93 and 13.65, `agreement_windows` 2 and 0, transistor run 336.7 and 274.3 CPU-s | 720.7, 467.1 |
+| `tuning_wire2` | `freq_min` 1.1041 and 1.1045 GHz, `freq_max` 6.0936 and 6.0858 GHz, overlap 58.11 and 57.89%, gain ratio 1.3161 and 1.3213, no non-rising point, `bank_vmax` 0.682 V on both | 268.7, 137.4 |
+
+`agreement_windows` read 0 at tt with the new DAC, a single draw on a row that turns on where one ring edge falls against a sample, so it stays on the pending list until every corner meets it.
+
+With the new DAC the `droop` bench at tt reads a stretch of 11.04% at 2.0 GHz and 10.64% at 4.0 GHz (83 CPU-seconds), and the `power` bench at tt 0.762 mW for the analog part, of which the DAC draws 30.25 uW (68 CPU-seconds). Both were run on this tree only, so their CPU has no pair of its own. CI's run at 2c25ab6 took 163 and 99 CPU-seconds for them with the old DAC.
