@@ -225,7 +225,7 @@ def measure_corner(folder, library_corner):
     run = loop.setup(RING_CORNER[library_corner], folder / "blocks" / library_corner, own=True)
     lines = []
     top = ring.settled(run, TOP_BAND, TOP_CODE).hertz
-    _, sampler = fitting.measure_counting(run, log=lines.append)
+    sampler = fitting.measure_counting(run, log=lines.append, sweep=False).sampler_delay_s
     return top, sampler
 
 

@@ -4,7 +4,7 @@ import csv
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -62,6 +62,14 @@ def model_phases():
     return [(index * 9 / MODEL_PHASES) % 8 for index in range(MODEL_PHASES)]
 
 
+@dataclass
+class Samples:
+    time: np.ndarray
+    columns: dict
+    bounds: np.ndarray   # reference rises of the samples that bound the windows
+    every: np.ndarray    # every reference rise from the first window's first sample to the last's
+
+
 def write_rows(path, header, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -116,13 +124,11 @@ def transistor_part(run, args, misses, law):
         if min(edges) < 0:
             raise measure.MeasureError("the first window's samples come before the run's first reference edge")
         phases = loop.ring_phases(time, columns, run.vdd, refs[edges])
-        margins = loop.ring_phases(time, columns, run.vdd, refs[edges] - prescaler) % 1
-        margins = np.minimum(margins, 1 - margins)
         print(f"  ring phase at the first sample ({refs[first] * 1e9:.3f} ns): {phases[0]:.4f} cycles, "
               f"Johnson state {int(phases[0]) % 8}")
     except measure.MeasureError as error:
         print(f"  ring phase: {error}")
-        phases = margins = None
+        phases = None
     signs = loop.wrong_corrections(windows, preset.fine_word / 256, band, preset.step_n16)
     for window in windows:
         print(f"  window closed at {window.close_s * 1e9:.2f} ns: count {window.count}, band {window.band}, "
@@ -145,7 +151,8 @@ def transistor_part(run, args, misses, law):
                f"{loop.FINE_HIGH} (band {window.band}, fine {window.fine:.2f})" for window in windows
                if window.band != band or not loop.FINE_LOW <= window.fine <= loop.FINE_HIGH]
 
-    return windows, preset, band, gain, n16, fine, hertz, phases, margins
+    samples = Samples(time, columns, refs[edges], refs[edges[0]:edges[-1] + 1])
+    return windows, preset, band, gain, n16, fine, hertz, phases, samples
 
 
 def main():
@@ -170,11 +177,12 @@ def main():
         print(f"model fit: the ring runs did not fit ({error})")
         ring_runs, law = None, model.development_fit(run.corner)
     with ThreadPoolExecutor(1) as pool:
-        fitting = pool.submit(corner_fit, fitting_run, ring_runs)
+        fitting_job = pool.submit(corner_fit, fitting_run, ring_runs)
         try:
-            windows, preset, band, gain, n16, fine, hertz, phases, margins = transistor_part(run, args, misses, law)
+            windows, preset, band, gain, n16, fine, hertz, phases, samples = transistor_part(run, args, misses, law)
         finally:
-            fit, fitted = fitting.result()
+            fit, fitted = fitting_job.result()
+    (run.folder / "fit.json").write_text(fit.to_json())
     if not fitted:
         misses.append("the model is the development fit, not fitted to this corner's block benches")
     print(f"model fit: {fit.source or 'block benches at ' + run.corner}; no jitter term")
@@ -219,6 +227,14 @@ def main():
         found = loop.compare_windows(windows, records, reached[1:] - phases[1:])
         print(f"run 2b: the model from the transistors' ring phase, every frequency scaled by {scale:.5f} to the "
               f"ring's {hertz / 1e9:.5f} GHz before the first window")
+
+        # The model's sampling rule read on the transistor ring's own phase, sample by sample
+        delays = fit.sample_delays()
+        _, margins = loop.taken_states(samples.time, samples.columns, run.vdd, samples.bounds, delays)
+        misreads = loop.sampling_misreads(samples.time, samples.columns, run.vdd, samples.every, delays)
+        print(f"  sampling rule on the transistor ring's phase: {len(misreads)} of {samples.every.size} samples "
+              f"read otherwise" + "".join(f"; at {at * 1e9:.2f} ns state {rule} against {held}"
+                                          for at, rule, held in misreads))
         try:
             matched = loop.fit_step([item.model_fine for item in found], start, loop.WINDOW_S)
             print(f"  model from that phase: tau {matched.tau_s * 1e9:.1f} ns, settling to code {matched.final:.2f}")
@@ -227,10 +243,11 @@ def main():
         for index, (item, margin) in enumerate(zip(found, margins[1:]), 1):
             print(f"  window {index}: transistors count {item.transistor.count} code {item.transistor.fine:.4f}, "
                   f"model count {item.model_count} code {item.model_fine:.4f}, model phase {item.phase_error:+.3f} "
-                  f"cycles, ring edge {margin:.3f} cycles from the sample"
+                  f"cycles, a state change {margin:.3f} cycles from the sampler's decision"
                   + (f": {', '.join(item.reasons)}" if item.reasons else ""))
         missed = sum(bool(item.reasons) for item in found) + max(args.windows - len(windows), 0)
         print(f"model_scale = {scale:.5f}")
+        print(f"sampling_misreads = {len(misreads)}")
         print(f"agreement_phase_cycles = {max(abs(item.phase_error) for item in found):.3f}")
         if fitted:
             print(f"agreement_windows = {missed}")

@@ -1,6 +1,6 @@
 import json
 import math
-from dataclasses import replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -149,6 +149,30 @@ COUNT_CLOCK_HZ = 3.6e9     # 14.4 ring cycles a reference cycle, so most state b
 COUNT_STOP_NS = 6.0
 COUNT_SKIP_NS = 1.5        # the Johnson counter rejoins its count within five cycles of the start
 CLOCK_RESISTANCE = 500
+REFERENCE_NS = (COUNT_SKIP_NS, 4.0)   # first rise, period
+REFERENCE_EDGE_S = 20e-12
+LINES = ("v(j0)", "v(j1)", "v(j2)", "v(div_clk)")
+SAMPLES = ("v(s0)", "v(s1)", "v(s2)", "v(s3)")
+PROBES = ("v(ring_clk)",) + LINES + ("v(ref_clk)",) + SAMPLES
+
+# SAMPLER SWEEP
+# Each sweep run puts one reference edge ahead of a change into every Johnson state, three ring
+# cycles apart, at an offset chosen from the runs before, and so halves each state's bracket of
+# the sampler's decision. The decision is taken a state each, because the lines differ: at tt the
+# sampler still takes j0 to j2 14 ps after ref_clk when they rise and 21 ps when they fall, and
+# div_clk, whose edges are slower, 8.5 ps when it rises and 28 ps when it falls.
+SWEEP_BRACKET_S = (-8e-12, 56e-12)   # from a line change to ref_clk; 6.2 to 41.4 ps measured over the corners
+SWEEP_RUNS = 7
+SWEEP_CYCLES = 3
+# The sampler's first decision after the start comes about 3 ps late at tt, so one reference edge
+# between line changes goes ahead of the sweep's.
+SWEEP_WARM_UP = 1
+SWEEP_READ_S = 300e-12     # from a reference rise to the read of the sampled state
+SWEEP_REACH_S = 100e-12    # a line change this close to a reference rise is sampled across
+DECISION_GAP_S = 1.2e-12   # widest bracket accepted between a change taken and one missed
+COUNTING_OPTIONS = "method=trap klu rshunt=1e10"   # the closed-loop deck's own
+TIGHT_OPTIONS = "method=trap rshunt=1e10"
+TIGHT_STEP = "1p"
 
 # div_clk's insertion and the counters' clock-to-output come from the flow's final layout, which
 # `make flow` writes: its slow corner stands for tt and ss, its fast corner for ff.
@@ -166,18 +190,49 @@ def div_delay(corner):
     return float(value)
 
 
-def counting_deck(run, name):
+@dataclass
+class Counting:
+    prescaler_delay_s: float      # median over every line change
+    sampler_delay_s: float
+    line_delays_s: list           # into each Johnson state, state 0 first
+    sampler_decisions_s: list = None
+
+
+def reference_pwl(vdd, rises, high_s):
+    """PWL reference source with a rise centred at each of rises, high for high_s."""
+    half = REFERENCE_EDGE_S / 2
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - half, 0.0), (rise + half, vdd), (rise + high_s - half, vdd), (rise + high_s + half, 0.0)]
+    lines = [" ".join(f"{time * 1e9:.6f}n {volts:g}" for time, volts in points[i:i + 8]) for i in range(0, len(points), 8)]
+    return "vref ref_source 0 pwl(" + "\n+ ".join(lines) + ")\n"
+
+
+def counting_deck(run, name, rises=None, stop_ns=COUNT_STOP_NS, tight=False):
+    """The prescaler and sampler on a ring clock of COUNT_CLOCK_HZ; rises, when given, are the
+    reference source's rises in seconds instead of a 250 MHz clock.
+
+    The deck runs at the closed-loop deck's options, so the delays are those its transistors
+    show; tight takes a 1 ps step at the default solver instead."""
     period = 1 / COUNT_CLOCK_HZ
     edge = period / 4
+    if rises is None:
+        first, every = REFERENCE_NS
+        reference = (f"vref ref_source 0 pulse(0 {run.vdd} {first}n {REFERENCE_EDGE_S * 1e12:g}p "
+                     f"{REFERENCE_EDGE_S * 1e12:g}p {every / 2 - REFERENCE_EDGE_S * 1e9:g}n {every}n)\n")
+    else:
+        reference = reference_pwl(run.vdd, rises, SWEEP_CYCLES * period / 2)
     wires = "".join(f"cw_{node} {node} vss {{0.15f*cscale*wire}}\n"
                     for node in ("ring_clk", "j0", "j1", "j2", "div_clk", "ref_clk"))
+    step = (f"* The TSPC flops' sub-fF dynamic nodes once stopped the run with a longer step.\n"
+            f".tran {TIGHT_STEP} {stop_ns:.6g}n 0 {TIGHT_STEP}" if tight else f".tran 5p {stop_ns:.6g}n")
     return f"""* peptileclock prescaler and sampler delays
 .include {run.header}
 .include {run.netlist}
 .include {kit.ROOT / 'spice' / 'pcl_prescaler.sp'}
 .include {kit.ROOT / 'spice' / 'pcl_sampler.sp'}
 .param wire=1
-.option method=trap rshunt=1e10
+.option {TIGHT_OPTIONS if tight else COUNTING_OPTIONS}
 
 * SUPPLY
 vsupply supply 0 {run.vdd}
@@ -191,8 +246,7 @@ rclock clock_source ring_node {CLOCK_RESISTANCE}
 xtap ring_node ring_clk vtile vss pcl_div_buf
 
 * REFERENCE
-vref ref_source 0 pulse(0 {run.vdd} {COUNT_SKIP_NS}n 20p 20p 1.98n 4n)
-rref ref_source ref_in 100
+{reference}rref ref_source ref_in 100
 xref ref_in ref_clk vtile vss pcl_ref_buf
 
 * COUNTING
@@ -203,15 +257,14 @@ xsamp ref_clk j0 j1 j2 div_clk s0 s1 s2 s3 vtile vss pcl_sampler
 {wires}
 * LOGIC INPUTS
 {loads.logic_loads("vlogic")}
-* The TSPC flops' sub-fF dynamic nodes stop the run with a longer step.
-.tran 1p {COUNT_STOP_NS}n 0 1p
+{step}
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 run
 rusage everything
-wrdata {name}.txt v(ring_clk) v(j0) v(j1) v(j2) v(div_clk) v(ref_clk) v(s0) v(s1) v(s2) v(s3)
+wrdata {name}.txt {' '.join(PROBES)}
 .endc
 .end
 """
@@ -231,22 +284,189 @@ def edge_delays(time, columns, vdd, source, targets, after=0.0):
     return np.array(delays)
 
 
-def measure_counting(run, log=print):
-    """(prescaler delay, sampler delay) in seconds from one short transistor run."""
-    name = "counting"
-    ngspice.run(counting_deck(run, name), run.folder, name)
-    probes = ["v(ring_clk)", "v(j0)", "v(j1)", "v(j2)", "v(div_clk)", "v(ref_clk)", "v(s0)", "v(s1)", "v(s2)", "v(s3)"]
-    time, columns = measure.read_wrdata(run.folder / f"{name}.txt", probes)
+def entered_state(line, edge):
+    """Johnson state that a change of line `line` (0 to 3, J3 being div_clk) enters."""
+    return line + 1 if edge == "rise" else (line + 5) % 8
+
+
+def line_changes(time, columns, vdd, lines=LINES, after=0.0):
+    """(time, entered state) of every change of the Johnson lines after `after`, in time order."""
+    found = [(change, entered_state(line, edge)) for line, name in enumerate(lines) for edge in ("rise", "fall")
+             for change in measure.crossings(time, columns[name], vdd / 2, edge) if change > after]
+    return sorted(found)
+
+
+def line_delays(time, columns, vdd, clock, lines=LINES, after=0.0, spread_s=10e-12):
+    """Median delay from a rise of clock to the line change that enters each Johnson state, state 0 first.
+
+    Each change is taken from the last rise before it. Changes that do not step through the
+    states in order (a swapped or stuck line), a state that never comes, or one whose changes
+    spread over more than spread_s, fail."""
+    rises = measure.crossings(time, columns[clock], vdd / 2, "rise")
+    changes = line_changes(time, columns, vdd, lines, after)
+    states = [state for _, state in changes]
+    if any((later - earlier) % 8 != 1 for earlier, later in zip(states, states[1:])):
+        raise measure.MeasureError(f"the Johnson lines enter states {states}, not one state after another")
+    delays = [[] for _ in range(8)]
+    for change, state in changes:
+        before = rises[rises < change]
+        if before.size:
+            delays[state].append(change - before[-1])
+    for state, values in enumerate(delays):
+        if not values:
+            raise measure.MeasureError(f"no line change enters Johnson state {state} after a rise of {clock}")
+        if np.ptp(values) > spread_s:
+            raise measure.MeasureError(f"the changes into Johnson state {state} spread over "
+                                       f"{np.ptp(values) * 1e12:.1f} ps")
+    return [float(np.median(values)) for values in delays]
+
+
+def sampler_takes(time, columns, vdd, reference, lines=LINES, samples=SAMPLES, after=0.0,
+                  reach=SWEEP_REACH_S, read=SWEEP_READ_S):
+    """(offset, state, taken) for each line change within reach of a reference rise after `after`:
+    its time less the rise's, the Johnson state it enters, and whether the sampler took its new level.
+
+    Each sample is read `read` after its rise. A line with no change within reach must be read at
+    its own level, so a swapped, stuck or missing probe fails."""
+    half = vdd / 2
+    for name in (reference,) + tuple(lines) + tuple(samples):
+        if name not in columns:
+            raise measure.MeasureError(f"the waveform has no column {name}")
+    rises = measure.crossings(time, columns[reference], half, "rise")
+    rises = rises[rises > after]
+    changes = [{edge: measure.crossings(time, columns[name], half, edge) for edge in ("rise", "fall")}
+               for name in lines]
+    found = []
+    for index, rise in enumerate(rises):
+        until = rises[index + 1] if index + 1 < rises.size else time[-1]
+        if rise + read >= until:
+            raise measure.MeasureError(f"the sample after the reference rise at {rise * 1e9:.3f} ns is not "
+                                       f"held for {read * 1e12:.0f} ps")
+        for line, (name, sample) in enumerate(zip(lines, samples)):
+            taken = bool(np.interp(rise + read, time, columns[sample]) > half)
+            near = [(change, edge) for edge, times in changes[line].items() for change in times
+                    if abs(change - rise) <= reach]
+            if len(near) > 1:
+                raise measure.MeasureError(f"{name} changes {len(near)} times within {reach * 1e12:.0f} ps of "
+                                           f"the reference rise at {rise * 1e9:.3f} ns")
+            if near:
+                change, edge = near[0]
+                found.append((float(change - rise), entered_state(line, edge), taken == (edge == "rise")))
+            elif taken != bool(np.interp(rise, time, columns[name]) > half):
+                raise measure.MeasureError(f"{sample} took a level that {name} did not have at the reference "
+                                           f"rise at {rise * 1e9:.3f} ns")
+    return found
+
+
+def decision_point(takes, gap_s=DECISION_GAP_S):
+    """Latest offset of a line change after the reference rise that the sampler still takes, halfway
+    between the last change taken and the first one missed, from sampler_takes' (offset, state, taken)."""
+    offsets = np.array([take[0] for take in takes], dtype=float)
+    taken = np.array([take[2] for take in takes], dtype=bool)
+    if not taken.any() or taken.all():
+        raise measure.MeasureError("the sweep does not bracket the sampler's decision")
+    last, first = offsets[taken].max(), offsets[~taken].min()
+    if last >= first:
+        raise measure.MeasureError(f"the sampler took a change {last * 1e12:.1f} ps after the reference rise and "
+                                   f"missed one at {first * 1e12:.1f} ps")
+    if first - last > gap_s:
+        raise measure.MeasureError(f"the sweep leaves {(first - last) * 1e12:.1f} ps between the last change taken "
+                                   f"and the first missed")
+    return float((last + first) / 2)
+
+
+def sweep_rises(time, columns, vdd, delays, after, offsets):
+    """Reference source rises for a sweep run, from the first run's waveform and its line delays:
+    one ahead of a change into each Johnson state by offsets[state] and the source-to-ref_clk
+    delay, each SWEEP_CYCLES ring cycles after the one before."""
+    period = 1 / COUNT_CLOCK_HZ
+    clock = measure.crossings(time, columns["v(ring_clk)"], vdd / 2, "rise")
+    reference = measure.crossings(time, columns["v(ref_clk)"], vdd / 2, "rise")
+    source = REFERENCE_NS[0] * 1e-9 + REFERENCE_EDGE_S / 2
+    reference = reference[reference > source]
+    clock = clock[clock > after]
+    if not reference.size or not clock.size:
+        raise measure.MeasureError("the first counting run has no ring_clk or ref_clk rise to place the sweep by")
+    changes = line_changes(time, columns, vdd, after=clock[0])
+    if not changes:
+        raise measure.MeasureError("the first counting run has no line change after its first ring_clk rise")
+    first = changes[0][1]    # entered at clock[0]
+    rises = []
+    for index in range(SWEEP_WARM_UP + 8):
+        cycles = SWEEP_CYCLES * (index + 1)
+        state = (first + cycles) % 8
+        ahead = -period / 2 if index < SWEEP_WARM_UP else offsets[state]
+        rises.append(clock[0] + cycles * period + delays[state] - ahead - (reference[0] - source))
+    return rises
+
+
+def run_counting(run, name, rises=None, stop_ns=COUNT_STOP_NS, log=print):
+    """(time, columns) of a counting deck, run again at the tight settings if the default ones
+    stop with "timestep too small"."""
+    try:
+        ngspice.run(counting_deck(run, name, rises, stop_ns), run.folder, name)
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        log(f"{name}: timestep too small, run again with a {TIGHT_STEP} step")
+        ngspice.run(counting_deck(run, name, rises, stop_ns, tight=True), run.folder, name)
+    return measure.read_wrdata(run.folder / f"{name}.txt", PROBES)
+
+
+def sweep_decisions(run, time, columns, delays, log=print):
+    """The sampler's decision for each Johnson state, by bisection over sweep runs, with every
+    (offset, state, taken) they gave."""
     skip = COUNT_SKIP_NS * 1e-9
-    prescaler = edge_delays(time, columns, run.vdd, "v(ring_clk)", probes[1:5], skip)
-    sampler = edge_delays(time, columns, run.vdd, "v(ref_clk)", probes[6:], skip)
+    low, high = [SWEEP_BRACKET_S[0]] * 8, [SWEEP_BRACKET_S[1]] * 8
+    bias = [0.0] * 8
+    takes = []
+    for index in range(SWEEP_RUNS):
+        targets = [(below + above) / 2 for below, above in zip(low, high)]
+        asked = [target - shift for target, shift in zip(targets, bias)]
+        rises = sweep_rises(time, columns, run.vdd, delays, skip, asked)
+        name = f"counting_sweep{index}"
+        found = sampler_takes(*run_counting(run, name, rises, (max(rises) + SWEEP_CYCLES / COUNT_CLOCK_HZ) * 1e9, log),
+                              run.vdd, "v(ref_clk)", after=skip)
+        if sorted(state for _, state, _ in found) != list(range(8)):
+            raise measure.MeasureError(f"{name} sampled changes into states {[state for _, state, _ in found]}, "
+                                       f"not one into each")
+        for offset, state, taken in found:
+            bias[state] = offset - asked[state]
+            if taken:
+                low[state] = max(low[state], offset)
+            else:
+                high[state] = min(high[state], offset)
+        takes += found
+        if all(above - below <= DECISION_GAP_S for below, above in zip(low, high)):
+            break
+    return [decision_point([take for take in takes if take[1] == state]) for state in range(8)], takes
+
+
+def measure_counting(run, log=print, sweep=True):
+    """Delays of the prescaler and the sampler from short transistor runs.
+
+    The first run gives the prescaler's delay to each line and the sampler's delay to its outputs;
+    with sweep, sweep runs place reference edges across line changes and find the instant the
+    sampler decides for each state."""
+    time, columns = run_counting(run, "counting", log=log)
+    skip = COUNT_SKIP_NS * 1e-9
+    prescaler = edge_delays(time, columns, run.vdd, "v(ring_clk)", LINES, skip)
+    sampler = edge_delays(time, columns, run.vdd, "v(ref_clk)", SAMPLES, skip)
     if prescaler.size < 8 or sampler.size < 2:
         raise measure.MeasureError(f"the counting run gave {prescaler.size} prescaler and {sampler.size} sampler edges")
     if np.ptp(prescaler) > 0.5 / COUNT_CLOCK_HZ:
         raise measure.MeasureError("the prescaler's delays spread over more than half a clock period")
+    delays = line_delays(time, columns, run.vdd, "v(ring_clk)", after=skip)
     log(f"prescaler delay {np.median(prescaler) * 1e12:.1f} ps over {prescaler.size} edges, "
         f"sampler delay {np.median(sampler) * 1e12:.1f} ps over {sampler.size} edges")
-    return float(np.median(prescaler)), float(np.median(sampler))
+    log("line delays into states 0 to 7: " + ", ".join(f"{delay * 1e12:.1f}" for delay in delays) + " ps")
+    found = Counting(float(np.median(prescaler)), float(np.median(sampler)), delays)
+    if not sweep:
+        return found
+    decisions, takes = sweep_decisions(run, time, columns, delays, log)
+    log(f"sampler decisions after ref_clk for states 0 to 7 over {len(takes)} sampled changes: "
+        + ", ".join(f"{decision * 1e12:.1f}" for decision in decisions) + " ps")
+    return replace(found, sampler_decisions_s=decisions)
 
 
 # DAC FIT
@@ -308,15 +528,17 @@ def fit_corner(run, log=print, ring_runs=None, jitter=True):
     given, are measure_ring's (points, reads) of this run. Without jitter the jitter term is zero."""
     points, reads = ring_runs or measure_ring(run, log)
     band_period, shortening, slope, residual = fit_ring(points)
-    prescaler, sampler = measure_counting(run, log)
+    counting = measure_counting(run, log)
     resistance, capacitance, slow_capacitance, share, levels = measure_dac(run, log)
     fit = Fit(corner=run.corner, vdd=run.vdd, band_period_s=band_period, fine_codes=list(FINE_KNOTS),
               fine_shortening_s=shortening, fine_band=FIT_BAND, fine_band_slope=slope, supply_points=[[1e9, 0.0]],
               dac_resistance_ohm=resistance, dac_capacitance_f=capacitance,
-              dac_slow_capacitance_f=slow_capacitance, dac_slow_share=share, dac_levels=levels, prescaler_delay_s=prescaler,
-              sampler_delay_s=sampler, div_delay_s=div_delay(run.corner),
+              dac_slow_capacitance_f=slow_capacitance, dac_slow_share=share, dac_levels=levels,
+              prescaler_delay_s=counting.prescaler_delay_s, sampler_delay_s=counting.sampler_delay_s,
+              line_delays_s=counting.line_delays_s, sampler_decisions_s=counting.sampler_decisions_s,
+              div_delay_s=div_delay(run.corner),
               source=f"block runs at {run.corner}: ring with the transistor DAC, DAC output resistance and loaded step, "
-                     f"prescaler and sampler; div_clk delay from the flow's {FLOW_CORNER[run.corner]} corner")
+                     f"prescaler lines and sampler decisions; div_clk delay from the flow's {FLOW_CORNER[run.corner]} corner")
     supply = measure_supply(run, fit, reads, log)
 
     # Refit with the reads that the supply runs added on the way

@@ -577,6 +577,51 @@ def ring_phases(time, columns, vdd, times):
     return np.interp(times, rises, np.arange(rises.size, dtype=float)) + states[-1] - last
 
 
+# SAMPLING RULE ON TRANSISTORS
+
+SAMPLE_READ_S = 300e-12  # from a reference rise to the read of the sampler's outputs
+
+
+def taken_states(time, columns, vdd, times, sample_delays):
+    """The model's sampling rule on the transistor ring: for each reference rise in times, the
+    last ring edge whose state the sampler takes, and the distance in ring cycles from that
+    decision to the nearest state change on either side."""
+    times = np.asarray(times, dtype=float)
+    phases = {delay: ring_phases(time, columns, vdd, times - delay) for delay in set(sample_delays)}
+    taken, margins = [], []
+    for index in range(times.size):
+        at = [phases[delay][index] for delay in sample_delays]
+        low, high = math.floor(min(at)) - 1, math.floor(max(at)) + 1
+        states = [state for state in range(low, high + 1) if at[state % 8] >= state]
+        taken.append(max(states))
+        margins.append(min(abs(at[state % 8] - state) for state in range(low, high + 1)))
+    return np.array(taken), np.array(margins)
+
+
+def sampled_states(time, columns, vdd, times, read_s=SAMPLE_READ_S):
+    """The Johnson state the sampler's outputs hold read_s after each reference rise in times,
+    None where they hold no legal state."""
+    for name in SAMPLE_PROBES:
+        if name not in columns:
+            raise measure.MeasureError(f"the waveform has no column {name}")
+    if np.max(times) + read_s > time[-1]:
+        raise measure.MeasureError("the run ends before the last sample can be read")
+    found = []
+    for at in times:
+        code = sum(int(np.interp(at + read_s, time, columns[name]) > vdd / 2) << bit
+                   for bit, name in enumerate(SAMPLE_PROBES))
+        found.append(model.JOHNSON.index(code) if code in model.JOHNSON else None)
+    return found
+
+
+def sampling_misreads(time, columns, vdd, times, sample_delays):
+    """(time, state by the rule, state the sampler took) at every reference rise in times where the
+    model's sampling rule on the transistor ring's own phase reads another state than the sampler."""
+    taken, _ = taken_states(time, columns, vdd, times, sample_delays)
+    return [(float(at), int(rule % 8), held) for at, rule, held in zip(times, taken, sampled_states(time, columns, vdd, times))
+            if held != rule % 8]
+
+
 # WINDOW AGREEMENT
 # The model runs the same RTL from the same preset words, so while the windows count the same
 # its integrator holds the same word to the bit. The ring fit's residuals reach the code only

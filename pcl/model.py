@@ -48,6 +48,8 @@ class Fit:
     div_delay_s: float         # div_clk to the counters
     period_jitter_s: float = 0.0  # rms per cycle at JITTER_HZ, estimate
     dac_levels: list = field(default_factory=list)  # DAC output at each code in code units; empty for an ideal DAC
+    line_delays_s: list = field(default_factory=list)  # ring edge to the line change into each Johnson state; empty: prescaler_delay_s
+    sampler_decisions_s: list = field(default_factory=list)  # ref_clk to the last change the sampler takes, a state each; empty: 0
     source: str = ""
     generated_by: str = ""
 
@@ -117,6 +119,14 @@ class Fit:
         return replace(self, band_period_s=[period / factor for period in self.band_period_s],
                        fine_shortening_s=[period / factor for period in self.fine_shortening_s],
                        supply_points=[[hertz * factor, slope] for hertz, slope in self.supply_points])
+
+    # COUNTING
+    def sample_delays(self):
+        """For each Johnson state, the time from the ring edge that makes it to the last reference
+        edge at which the sampler still misses it."""
+        delays = self.line_delays_s or [self.prescaler_delay_s] * 8
+        decisions = self.sampler_decisions_s or [0.0] * 8
+        return [delay - decision for delay, decision in zip(delays, decisions)]
 
     # DAC
     def dac_level(self, code):
@@ -208,6 +218,17 @@ class Fit:
         number("period_jitter_s", 0.0, 1e-11)
         if self.dac_levels:
             numbers("dac_levels", self.dac_levels, CODES)
+        if self.line_delays_s:
+            numbers("line_delays_s", self.line_delays_s, 8)
+            if not all(0 < delay < 1e-9 for delay in self.line_delays_s):
+                raise FitError("line_delays_s holds a delay outside 0 to 1 ns")
+        if self.sampler_decisions_s:
+            numbers("sampler_decisions_s", self.sampler_decisions_s, 8)
+            if not all(-100e-12 <= decision <= 100e-12 for decision in self.sampler_decisions_s):
+                raise FitError("sampler_decisions_s holds a decision outside 100 ps of the edge")
+        takes = self.sample_delays()
+        if max(takes) - min(takes) > 100e-12:
+            raise FitError("the states' sample delays spread over more than 100 ps, so they could be taken out of order")
         if any(self.period(band, code) <= 0 for band in range(BANDS) for code in self.fine_codes):
             raise FitError("the fine shortening exceeds a band's period")
 
@@ -416,7 +437,9 @@ class Loop:
         self._events = deque()
         hertz = fit.frequency(0, 32, self.vtile)
         self._breaks = [(-REF_PERIOD, self._phase - hertz * REF_PERIOD), (0.0, self._phase)]
-        self._delay = fit.prescaler_delay_s + fit.div_delay_s
+        lines = fit.line_delays_s or [fit.prescaler_delay_s] * 8
+        self._div_delays = {0: lines[0] + fit.div_delay_s, 1: lines[4] + fit.div_delay_s}
+        self._sample_delays = fit.sample_delays()
         self._samples = deque()     # (time, state) of the sampler's outputs
         if fit.prescaler_delay_s >= REF_PERIOD:
             raise FitError("the prescaler delay exceeds a reference period")
@@ -447,12 +470,22 @@ class Loop:
                 self._div_clk = events.popleft()[1]
             self._apply(1 if self._ref_high else 0)
 
-    def _phase_at(self, time):
-        breaks = self._breaks
+    @staticmethod
+    def _phase_at(breaks, time):
         for (t0, p0), (t1, p1) in zip(breaks, breaks[1:]):
             if time <= t1:
                 return p0 + (p1 - p0) * (time - t0) / (t1 - t0)
         return breaks[-1][1]
+
+    def _seen(self, now, breaks):
+        """Ring edges the sampler takes at the reference edge at now: the last Johnson state whose
+        line changed before the sampler's decision for that state."""
+        delays = self._sample_delays
+        seen = math.floor(self._phase_at(breaks, now - max(delays)))
+        for state in range(seen + 1, math.floor(self._phase_at(breaks, now - min(delays))) + 1):
+            if self._phase_at(breaks, now - delays[state % 8]) >= state:
+                seen = state
+        return seen
 
     def cycle(self):
         """One reference period from its rising edge."""
@@ -471,19 +504,21 @@ class Loop:
             else:
                 self._shown = None
         previous = self.records[-1].phase if self.records else self._breaks[0][1]
-        seen = int(math.floor(self._phase_at(now - self.fit.prescaler_delay_s)))
+        phase, dac_code, earlier = self._phase, self._dac.value, self._breaks
+
+        # Ring over this period, ahead of the sample, since the sampler may decide after the edge
+        self._ring(band, code, now)
+
+        seen = self._seen(now, earlier + self._breaks[1:])
         self.records.append(Cycle(self.cycle_index, now, out["band"], out["fine_word"] >> 8, out["fine_word"],
                                   out["lock"], out["lol"], out["cal_fail"], out["state"], out["gain"],
-                                  out["window_done"], out["window_count"], out["window_long"], self._phase, seen,
-                                  (self._phase - previous) * F_REF, self._dac.value, self.supply(now)))
+                                  out["window_done"], out["window_count"], out["window_long"], phase, seen,
+                                  (phase - previous) * F_REF, dac_code, self.supply(now)))
         self._register = (self._register[0], self._register[1], 0)
 
         # Sampler output, sampler_delay_s after this edge
         self._samples.append((now + self.fit.sampler_delay_s, JOHNSON[seen % 8] if self._forced is None else self._forced))
         self._forced = None
-
-        # Ring over this period
-        self._ring(band, code, now)
 
         # Falling edge
         self._deliver(now + REF_PERIOD / 2)
@@ -495,7 +530,7 @@ class Loop:
         fit, dac, dt = self.fit, self._dac, REF_PERIOD / SUBSTEPS
         phase, time = self._phase, now
         breaks = [(time, phase)]
-        delay = self._delay
+        delays = self._div_delays
         sigma = fit.period_jitter_s
         for _ in range(SUBSTEPS):
             hertz = fit.frequency(band, dac.peek(code, dt / 2), self.supply(time + dt / 2))
@@ -509,7 +544,8 @@ class Loop:
             edge = 4 * math.floor(phase / 4) + 4
             while edge <= after:
                 at = time + (edge - phase) / hertz
-                self._events.append((at + delay, 1 if edge % 8 == 4 else 0))
+                level = 1 if edge % 8 == 4 else 0
+                self._events.append((at + delays[level], level))
                 edge += 4
             phase, time = after, time + dt
             breaks.append((time, phase))

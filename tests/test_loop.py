@@ -454,16 +454,24 @@ def slow_dac(fit):
 
 # The loop bench's 16 start phases
 PHASES = [(index * 9 / 16) % 8 for index in range(16)]
-BLIND = pytest.mark.xfail(strict=True, reason="from this start the model's ring ends no window across a ring edge "
-                                              "with one cycle of latency more, so every count and code agrees")
-CASES = [pytest.param(corner, phase, change, id=f"{corner}-{phase:g}-{change}",
-                      marks=BLIND if (corner, phase, change) == ("ss", 3.375, "latency") else ())
-         for corner in ("tt", "ss", "ff") for phase in PHASES for change in ("none", "latency", "dac")]
+# Line delays and sampler decisions into states 0 to 7 from the counting runs of the loop bench at tt
+LINES_TT = [48.6e-12, 21.3e-12, 22.1e-12, 21.3e-12, 47.3e-12, 28.0e-12, 28.8e-12, 28.1e-12]
+DECISIONS_TT = [28.1e-12, 13.9e-12, 13.7e-12, 14.1e-12, 8.5e-12, 20.4e-12, 21.0e-12, 20.6e-12]
+BLIND = {("ss", 3.375, "latency", False), ("ss", 6.1875, "latency", True)}
+CASES = [pytest.param(corner, phase, change, lines, id=f"{corner}-{phase:g}-{change}" + ("-lines" if lines else ""),
+                      marks=pytest.mark.xfail(strict=True, reason="from this start the model's ring ends no window "
+                                                                  "across a ring edge with one cycle of latency more, "
+                                                                  "so every count and code agrees")
+                      if (corner, phase, change, lines) in BLIND else ())
+         for lines in (False, True) for corner in ("tt", "ss", "ff") for phase in PHASES
+         for change in ("none", "latency", "dac")]
 
 
-@pytest.mark.parametrize("corner, phase, change", CASES)
-def test_window_agreement_sees_a_cycle_of_latency_and_a_slow_dac(corner, phase, change):
+@pytest.mark.parametrize("corner, phase, change, lines", CASES)
+def test_window_agreement_sees_a_cycle_of_latency_and_a_slow_dac(corner, phase, change, lines):
     fit = model.development_fit(corner)
+    if lines:
+        fit = replace(fit, line_delays_s=LINES_TT, sampler_decisions_s=DECISIONS_TT)
     preset = stepped_preset(fit)
     reference, reference_phases = loop.matched_step(fit, preset, 8, phase)
     altered, make_loop = {"none": (fit, None), "latency": (fit, LateLoop), "dac": (slow_dac(fit), None)}[change]
@@ -472,3 +480,57 @@ def test_window_agreement_sees_a_cycle_of_latency_and_a_slow_dac(corner, phase, 
     misses = [item for item in loop.compare_windows(as_windows(reference), records, phases[1:] - reference_phases[1:])
               if item.reasons]
     assert (len(misses) > 0) == (change != "none")
+
+
+# SAMPLING RULE ON TRANSISTORS
+
+def sampled_run(sample_delay, references, first_state=5):
+    """johnson_columns with sampler outputs that hold, from each reference rise on, the state of
+    every ring rise at least sample_delay before it."""
+    time = timeline(20e-9, 1e-12)
+    columns, rises = johnson_columns(time, first_state=first_state)
+    states = [(first_state + np.searchsorted(rises, rise - sample_delay, side="right")) % 8 for rise in references]
+    for bit, name in enumerate(loop.SAMPLE_PROBES):
+        column = np.zeros_like(time)
+        for index, (rise, state) in enumerate(zip(references, states)):
+            later = references[index + 1] if index + 1 < len(references) else math.inf
+            column[(time >= rise + 50e-12) & (time < later + 50e-12)] = VDD * ((model.JOHNSON[state] >> bit) & 1)
+        columns[name] = column
+    return time, columns, states
+
+
+REFERENCES = 3e-9 + 0.5e-9 * np.arange(30) + 7e-12 * np.arange(30) % 260e-12
+
+
+@pytest.mark.parametrize("sample_delay", [12e-12, 60e-12])
+def test_sampling_rule_reads_the_transistor_samples(sample_delay):
+    time, columns, states = sampled_run(sample_delay, REFERENCES)
+    assert loop.sampled_states(time, columns, VDD, REFERENCES) == states
+    taken, margins = loop.taken_states(time, columns, VDD, REFERENCES, [sample_delay] * 8)
+    assert [state % 8 for state in taken] == states
+    assert loop.sampling_misreads(time, columns, VDD, REFERENCES, [sample_delay] * 8) == []
+    assert np.all((margins >= 0) & (margins <= 0.5 + 1e-9))
+
+
+@pytest.mark.parametrize("truth, rule", [(12e-12, 60e-12), (60e-12, 12e-12)], ids=["late_rule", "early_rule"])
+def test_sampling_rule_sees_a_wrong_sample_delay(truth, rule):
+    time, columns, _ = sampled_run(truth, REFERENCES)
+    misreads = loop.sampling_misreads(time, columns, VDD, REFERENCES, [rule] * 8)
+    assert 0 < len(misreads) < len(REFERENCES)
+    assert all((held - taken) % 8 == (1 if rule > truth else 7) for _, taken, held in misreads)
+
+
+@pytest.mark.parametrize("garble", ["missing", "late", "illegal"])
+def test_sampled_states_refuse_a_garbled_run(garble):
+    time, columns, _ = sampled_run(12e-12, REFERENCES)
+    if garble == "missing":
+        del columns["v(s2)"]
+        with pytest.raises(measure.MeasureError):
+            loop.sampled_states(time, columns, VDD, REFERENCES)
+    elif garble == "late":
+        with pytest.raises(measure.MeasureError):
+            loop.sampled_states(time, columns, VDD, [time[-1] - 10e-12])
+    else:
+        columns["v(s1)"] = VDD - columns["v(s1)"]
+        assert None in loop.sampled_states(time, columns, VDD, REFERENCES)
+        assert len(loop.sampling_misreads(time, columns, VDD, REFERENCES, [12e-12] * 8)) > 0
