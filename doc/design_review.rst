@@ -275,7 +275,7 @@ The loop that first ended with SIGNOFF PASS was read whole: cells, SPICE levels,
      - ``model_agreement`` too weak
      - Start the model from the transistor run's own ring phase and Johnson state and compare window by window.
      - ``loop``: ``agreement_windows``; ``tests/test_loop.py`` for a cycle of latency and a doubled DAC load on the model alone
-     - open: built, not met (2 windows at tt, 3 at ss, ``loop`` bench runs of this tree; pending list)
+     - open: built, not met (2, 4 and 3 windows at tt, ss and ff, ``loop`` bench runs of this tree with the model's sampler taking each Johnson state by its own line delay and decision; that rule reads the transistors' samples at 0, 1 and 1 of 33 edges otherwise, so the misses come from the model's phase drifting during the step; pending list)
    * - 34
      - The ring law is judged on its own fit points; band 15, never read, missed the tuning bench by 0.65%.
      - model error hidden

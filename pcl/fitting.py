@@ -1,6 +1,6 @@
 import json
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -195,7 +195,7 @@ class Counting:
     prescaler_delay_s: float      # median over every line change
     sampler_delay_s: float
     line_delays_s: list           # into each Johnson state, state 0 first
-    sampler_decisions_s: list = None
+    sampler_decisions_s: list = field(default_factory=list)   # empty without the sweep
 
 
 def reference_pwl(vdd, rises, high_s):

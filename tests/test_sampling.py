@@ -261,3 +261,20 @@ def test_loop_without_line_delays_takes_the_prescaler_delay():
 def test_fit_refuses_wrong_sampling_fields(change):
     with pytest.raises(model.FitError):
         replace(model.development_fit("tt"), **change)
+
+
+def test_measure_counting_gives_lines_then_decisions(monkeypatch):
+    delays, buffer = state_delays(), 23e-12
+    first = fitting.REFERENCE_NS[0] * 1e-9 + fitting.REFERENCE_EDGE_S / 2
+
+    def fake(run, name, rises=None, stop_ns=fitting.COUNT_STOP_NS, log=None):
+        references = [first + buffer, first + 4e-9 + buffer] if rises is None else [rise + buffer for rise in rises]
+        return johnson_run(stop_ns * 1e-9, delays, references=references, decisions=DECISIONS)[:2]
+
+    monkeypatch.setattr(fitting, "run_counting", fake)
+    run = type("Run", (), {"vdd": VDD})()
+    plain = fitting.measure_counting(run, log=lambda line: None, sweep=False)
+    assert plain.line_delays_s == pytest.approx(delays, rel=0, abs=0.6e-12) and plain.sampler_decisions_s == []
+    assert plain.sampler_delay_s == pytest.approx(60e-12, rel=0, abs=1e-12)
+    swept_fit = fitting.measure_counting(run, log=lambda line: None)
+    assert swept_fit.sampler_decisions_s == pytest.approx(DECISIONS, rel=0, abs=fitting.DECISION_GAP_S / 2 + 0.6e-12)

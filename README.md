@@ -59,7 +59,7 @@ The project's own rows:
 | `prescaler_recovery`: worst of the 16 start states at band 31, code 63 | <= 5 cycles | 5 | 5 | 5 | schematic, `prescaler` |
 | `counting_misses`, `counting_misses_tt`: window counts against the ring's own edges at N = 10 11/16 | 0 | 0 (4 windows), 0 | 0 (4 windows) | 0 (4 windows) | schematic with RTL, `counting` |
 | `tuning_rising`, `tuning_rising_wire2`, `tuning_rising_tt`: points of the tuning table where frequency does not rise with code, or with band at code 0 or 63 | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, `tuning`, `tuning_wire2` |
-| `agreement_windows`: windows of the step whose count differs from the transistors' or whose fine code is over 1/32 code off, the model started from the transistor ring's own phase and scaled to its pre-window frequency | 0 | 2 (not met) | 3 (not met) | | schematic against model, `loop` on this tree |
+| `agreement_windows`: windows of the step whose count differs from the transistors' or whose fine code is over 1/32 code off, the model started from the transistor ring's own phase and scaled to its pre-window frequency | 0 | 2 (not met) | 4 (not met) | 3 (not met) | schematic against model, `loop` on this tree at bd190d7 |
 | `phase_rule_margin`: two ring cycles at band 31, code 63 less `div_clk`'s insertion delay, the counters' clock-to-output and the sampler's delay | >= 0 ps | 92.6 (fast; 147.3 slow) | | | OpenROAD flow, `make flow` on this tree |
 
 `counting_misses_tt` and `tuning_rising_tt` are the typical-corner rows of the same figures; the sampler and DAC faults aim at them, so each fault reruns one corner.
@@ -195,7 +195,7 @@ Every row bound at every corner is met at the crossings. `dac_tau_ns` exceeds 10
 
 ### The loop model
 
-`pcl/model.py` is the one behavioural model. `Fit` holds one corner's parameters: the 32 band periods with the fine curve (a ring law in the bank capacitance with a squared term, fitted to 17 to 19 ring points with the transistor DAC, worst residual 0.27 to 0.41% of its own points; the fit starts both from a typical guess and from the linear law's own solution and keeps the better), the supply sensitivity, the DAC pole, and the prescaler, sampler and div delays. The DAC pole follows the code: the DAC's output resistance at every code (one DC run with a probe current) times the load that one loaded step 16 codes into the slowest code gives, with a fast and a slow share. `Loop` drives the Verilator build of `pcl_ctrl` (the C shim in `pcl/shim/`, loaded with ctypes) edge by edge from the ring's exact phase, and records every reference cycle. `pcl/model.py` holds the equations and the loop; the block runs that make a fit live beside it in `pcl/fitting.py`, whose `fit_corner` makes the fit from the corner's own block runs, and both the `model` and the `loop` bench call it. The sampled state reaches the logic the fitted sampler delay after each reference edge. The jitter term is a random walk of phase whose per-cycle variance comes from `pcl/jitter.py`, the code of the `jitter` bench, run at each corner with 12 kicks and 10 bias points, and scaled with the period.
+`pcl/model.py` is the one behavioural model. `Fit` holds one corner's parameters: the 32 band periods with the fine curve (a ring law in the bank capacitance with a squared term, fitted to 17 to 19 ring points with the transistor DAC, worst residual 0.27 to 0.41% of its own points; the fit starts both from a typical guess and from the linear law's own solution and keeps the better), the supply sensitivity, the DAC pole, and the prescaler, sampler and div delays, with the delay of each Johnson line and the sampler's decision for each state. The DAC pole follows the code: the DAC's output resistance at every code (one DC run with a probe current) times the load that one loaded step 16 codes into the slowest code gives, with a fast and a slow share. `Loop` drives the Verilator build of `pcl_ctrl` (the C shim in `pcl/shim/`, loaded with ctypes) edge by edge from the ring's exact phase, and records every reference cycle. `pcl/model.py` holds the equations and the loop; the block runs that make a fit live beside it in `pcl/fitting.py`, whose `fit_corner` makes the fit from the corner's own block runs, and both the `model` and the `loop` bench call it. The sampler takes a Johnson state when the line change into it comes before the sampler's decision for that state, both measured in the counting fit (design notes, "Window agreement"), and the sampled state reaches the logic the fitted sampler delay after each reference edge. The jitter term is a random walk of phase whose per-cycle variance comes from `pcl/jitter.py`, the code of the `jitter` bench, run at each corner with 12 kicks and 10 bias points, and scaled with the period.
 
 | Fit (CI run at 2bf4b7d) | tt | ss | ff |
 |---|---|---|---|
@@ -225,7 +225,7 @@ A whole transistor run that settles from a phase error and holds lock would cost
 1. **Start codes.** The ring law fitted to the corner's ring runs, the first of the model fit's block runs, picks the N16 nearest 15 7/16 whose start and stepped codes stay inside codes 6 to 57. The fit's other block runs (the DAC step, the counting run, the supply and jitter runs) go on beside the search and the transistor run, on a core of their own, which takes them off the bench's critical path. `ring.search` then finds the band by the logic's own rule and the fine code by interpolation, on the ring with the transistor DAC. Its first trial (band 16, fine 32) starts from rest, and every later trial from the nearest earlier read of the run (closest band, then code) with a 2-cycle hop before the usual 6-cycle read; against trials that all start from rest this cut the search's CPU by half or more (tt: 117 to 52 s at 2.0 GHz, 94 to 41 s at 4.0 GHz), with the same bands and fine codes within 0.04 code (bench runs of `droop` and `dac` at tt and ss).
 2. **Transistor run.** Every analog block as transistors (`pcl_analog`, kit cells for the codes) and `pcl_ctrl` in d_cosim. The deck solves its operating point with every slow node held at a settled ring snapshot, since a `uic` start leaves the MOS capacitors uncharged. Before the first window the ring must be within 0.3% of the trim's frequency at the whole code the DAC receives. With `hold_short` set, N steps down by one whole N at the first window, and every window of the response must count the ring's own edges and move fine against its error.
 3. **Step on the model.** The same preset and step run on the model from 16 start phases. `step_agreement_pct` compares the time constants fitted by least squares over every window's fine code, as a share of the transistors'. Over the start phases the model's fitted time constant spreads by 9 to 11% (half range) at eight windows, which is the resolution of one transistor run, so the row compares against the mean over phases.
-4. **Window agreement.** The model runs the step once more from the transistor ring's own phase at the first window's first sample: whole cycles and the fraction from the rises of `ring_clk`, and the Johnson state from the prescaler's probes, which must step through eight legal states in eight ring cycles or the read fails. Every frequency of the fit is scaled by the ring's measured frequency before that sample over the fit's own at the preset's whole code (`model_scale`), since the ring fit alone is 2.2% slow there at tt (0.05% fast at ss). Every window must then count exactly what the transistors counted, and its fine code (four fraction bits) must lie within 1/32 code of theirs. The model runs the same RTL from the same preset words, so with equal counts the codes agree to the bit, and a ring-fit residual reaches a code only through a count, which moves it by 16 gain / 1024 codes (0.92 to 1.05). `agreement_windows` counts the windows that miss, and the bench prints each window's counts and codes with the model's phase against the ring's at the window's last sample and the distance of the ring's nearest edge from that sample.
+4. **Window agreement.** The model runs the step once more from the transistor ring's own phase at the first window's first sample: whole cycles and the fraction from the rises of `ring_clk`, and the Johnson state from the prescaler's probes, which must step through eight legal states in eight ring cycles or the read fails. Every frequency of the fit is scaled by the ring's measured frequency before that sample over the fit's own at the preset's whole code (`model_scale`), since the ring fit alone is 2.2% slow there at tt (0.05% fast at ss). Every window must then count exactly what the transistors counted, and its fine code (four fraction bits) must lie within 1/32 code of theirs. The model runs the same RTL from the same preset words, so with equal counts the codes agree to the bit, and a ring-fit residual reaches a code only through a count, which moves it by 16 gain / 1024 codes (0.92 to 1.05). `agreement_windows` counts the windows that miss, and the bench prints each window's counts and codes with the model's phase against the ring's at the window's last sample and the distance of the nearest state change from the sampler's decision. `sampling_misreads` counts the reference edges of the eight windows at which the model's sampling rule, applied to the transistor ring's own phase, reads another state than the transistors' sampler took.
 5. **Settling run on the model.** The same logic from a 3-cycle phase error must raise lock once, hold it for at least 128 ns with `lol` and `cal_fail` low, and count every 64-cycle span after lock within one cycle of 64 N.
 
 | Corner | Start N16, band, fine | Pre-window error | Windows, count misses, sign misses | Time constant, transistors and model | Agreement | Settling: lock, worst span | locked |
@@ -236,17 +236,15 @@ A whole transistor run that settles from a phase error and holds lock would cost
 
 The transistor run presets the gain word for a loop gain of 1/4 a short window, so its time constant resolves within eight windows; the model runs the same word. Schematic against model, CI run at 2bf4b7d. The model's time constant runs 11 to 14% longer than the transistors' at every corner (12.4% at ff), inside the 20% limit; finding 33 of the design review says why this row alone cannot show a DAC pole or a latency that is off. `step_agreement_pct` is still the mean over 16 start phases of the unscaled model. The phase-matched model's time constant is a single draw, and a one-count slip late in the step moves it by far more than the spread: on CI's waveforms at 68e978c its two slips at tt read 73.5 against 63.2 ns (16.3%).
 
-Window agreement, schematic against model. The bench rows ran on this tree at b21d9f1 (tt) and 6bef1fb (ss) with `signoff sim`, and the CI rows come from the comparison run afterwards on the waveforms and the `model` bench's fits of CI's run at 68e978c, whose transistor run used the tight truncation tolerances:
+Window agreement, schematic against model, `loop` bench runs on this tree at bd190d7 (`signoff sim`), with the model's sampler taking each Johnson state by its own line delay and decision from the counting fit. The last column applies the earlier rule (one prescaler delay, a sampler deciding at the edge) to the same waveforms and fits. The runs took 804, 865 and 1031 CPU-seconds at tt, ss and ff, of which the counting fit with its sampler sweep took 84, 89 and 117 s:
 
-| Corner | Run | `model_scale` | `agreement_windows` | Windows that miss | Worst model phase | `step_agreement_pct` |
-|---|---|---|---|---|---|---|
-| tt | bench on this tree | 1.02296 | 2 | 6 (count, code), 7 (count) | +0.384 cycles | 9.81 |
-| ss | bench on this tree | 0.99953 | 3 | 2 (count, code), 3 (code), 4 (count) | +0.136 cycles | 16.72 |
-| tt | CI waveforms | 1.02396 | 2 | 7 (count, code), 8 (code) | +0.559 cycles | |
-| ss | CI waveforms | 1.00026 | 5 | 3, 4, 5, 7, 8 | -0.165 cycles | |
-| ff | CI waveforms | 1.00061 | 3 | 3, 4, 5 | -0.359 cycles | |
+| Corner | `model_scale` | `agreement_windows` | Windows that miss | Worst model phase | `sampling_misreads` (of 33) | `step_agreement_pct` | Earlier rule: windows, misreads |
+|---|---|---|---|---|---|---|---|
+| tt | 1.02296 | 2 | 6 (count, code), 7 (count) | +0.377 cycles | 0 | 13.48 | 2, 2 |
+| ss | 0.99953 | 4 | 3 (count, code), 4 (count), 5 (count, code), 6 (count) | -0.173 cycles | 1 | 17.65 | 3, 6 |
+| ff | 0.99963 | 3 | 2 (count, code), 3 (count), 8 (count, code) | -0.540 cycles | 1 | 0.20 | 5, 2 |
 
-The model follows the transistor ring closely: up to and including each first miss its phase stays within 0.16 cycles of the ring's at ss and ff and 0.41 at tt. The strict count still misses, because a count turns on which side of a sample one ring edge falls. At ss on this tree the model's phase was 0.003 cycles off the ring's at window 2's last sample, and the ring edge 0.010 cycles (2.6 ps) from it, so the model's single prescaler delay and its sampler, which decides exactly at the reference edge, took the edge on the other side. At tt the phase drifts once fine has moved about 13 codes, from the ring fit's slope at band 27. The transistors' own counts move at this level too: the tight and the default tolerances counted windows 6 and 7 at tt as 59, 58 and 58, 59. `agreement_windows` therefore stands on the pending list. On the model alone (`tests/test_loop.py`, development fits, 16 start phases at each corner) the comparison misses windows for one extra reference cycle of latency from 47 of 48 starts and for twice the DAC load from all 48, and none for an unaltered pair.
+The sampling rule now reads the transistors' own samples: applied to the transistor ring's phase at each of the 33 reference edges of the eight windows it disagrees with the sampler at most once a run, about 2 ps from the decision, where the earlier rule disagreed 2 to 6 times. The strict count still misses, because the model's phase drifts from the ring's during the step by more than the nearest state change lies from a decision: the scaled model runs 0.1 to 0.35% off the ring while fine moves (at tt 0.2% fast at codes 25 to 28, where the fit's fine gain at band 27 is about 6% short). A scale taken later before the first window, or even over the first window, leaves the misses. `agreement_windows` therefore stands on the pending list. The transistors' own counts move at this level too: the tight and the default tolerances counted windows 6 and 7 at tt as 59, 58 and 58, 59. On the model alone (`tests/test_loop.py`, development fits, 16 start phases at each corner, with one prescaler delay and with the line delays and decisions of tt) the comparison misses windows for one extra reference cycle of latency from 47 of 48 starts and for twice the DAC load from all 48, and none for an unaltered pair.
 
 ![Settling run at tt](doc/lock_tt.png) ![Step at tt](doc/step_tt.png) ![Tuning at the three corners](doc/tuning.png)
 
@@ -340,4 +338,5 @@ The project needs ngspice 45 (with d_cosim and vlnggen), xschem, Verilator, Icar
 | Test | What fails and why |
 |---|---|
 | `tests/test_loop.py::test_window_agreement_sees_a_cycle_of_latency_and_a_slow_dac[ss-3.375-latency]` | From this start on the development fit at ss, one extra reference cycle of latency moves the model's ring phase, but no window's last sample falls between the two phases, so every count and code agrees and the comparison reports no miss. Marked as an expected failure. |
+| `tests/test_loop.py::test_window_agreement_sees_a_cycle_of_latency_and_a_slow_dac[ss-6.1875-latency-lines]` | The same blind start for the model with the line delays and sampler decisions of tt, from another start phase. Marked as an expected failure. |
 | `tests/test_measure.py::test_frequency_skip_and_cycles` | 2.05e-4 against a 1e-4 bound, since its made-up signal changes frequency exactly at a rising crossing (see the design notes). Marked as an expected failure. |

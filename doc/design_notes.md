@@ -194,5 +194,19 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **`step_agreement_pct` stays the mean over 16 start phases of the unscaled model.** The phase-matched model's time constant is a single draw that a one-count slip late in the step moves far: on CI's waveforms its two slips at tt read 73.5 against 63.2 ns (16.3%, against 10.9% for the mean). On this tree the row read 9.81% at tt and 16.72% at ss.
 - **Six windows would not serve.** On CI's waveforms at 68e978c with the `model` bench's fits, the transistors' time constant over six windows reads 84.7, 53.8 and 61.4 ns at tt, ss and ff against 63.2, 47.3 and 56.0 ns over eight, the model's spread over start phases grows from 16.1, 10.2 and 8.9% to 24.3, 20.8 and 20.2% (half range), and the agreement at ff would read 30.8%. The latency's first miss also comes at window 7 or 8 from 4 of 16 starts at tt and 3 at ff. The saving would have been 32 of the transistor run's 149.75 ns (about a fifth), so the run keeps eight windows.
 - **CPU.** The bench on this tree took 714.8 CPU-seconds at tt and 743.6 at ss (`signoff sim`, held to two cores), of which the transistor run took 355.2 and 324.1 s over 30,529 and 30,536 time points at the default tolerances. The phase-matched model runs add milliseconds.
+- **The `loop` bench stopped at its start** at 162b71c with `UnboundLocalError`: the fit's thread was held in a local variable named `fitting`, like the module, so the module's name was local to `main` before the first call into it. The thread has its own name now.
+- **The model now takes each Johnson state by its own line and the sampler's own decision.** The counting fit measures the delay from a rise of `ring_clk` to the line change that enters each state, and then finds the sampler's decision for each state by bisection. Each sweep run places one reference edge ahead of a change into every state, three ring cycles apart, at the middle of that state's bracket, and each run halves every bracket, from -8 to 56 ps down to 1.2 ps in six or seven runs of about 9 ns. The lines differ more than the single prescaler delay allowed (figures below, `loop` bench runs on this tree, schematic): `div_clk` switches about twice as late as the other lines, and the sampler still takes a falling line 4 to 11 ps later than a rising one, and a falling `div_clk` 17 to 41 ps after `ref_clk`. The model counts state k as taken when `phase(t - d_k + t_k) >= k` at the reference edge t (d_k the line delay, t_k the decision), and it integrates the ring over the coming period before it samples, because a decision may fall after the edge.
+
+  | Corner | Line delays into states 0 to 7 (ps) | Decisions after `ref_clk` (ps) | Median over every line, the earlier single delay (ps) |
+  |---|---|---|---|
+  | tt | 48.6, 21.3, 22.1, 21.3, 47.3, 28.0, 28.8, 28.1 | 28.0, 13.7, 13.6, 14.4, 9.3, 20.2, 21.1, 20.4 | 28.0 |
+  | ss | 76.0, 30.1, 31.1, 29.9, 77.2, 40.4, 41.0, 40.3 | 41.3, 20.8, 20.6, 20.5, 11.3, 30.8, 31.3, 30.3 | 40.4 |
+  | ff | 31.5, 15.5, 16.1, 15.5, 29.6, 20.2, 20.3, 19.8 | 17.9, 7.9, 7.7, 8.4, 6.6, 13.1, 12.8, 13.0 | 20.0 |
+
+  The counting runs now use the closed-loop deck's options (KLU, default step and tolerances), so the delays are those the closed loop's transistors show, and they fall back to a 1 ps step if they stop with "timestep too small". The first run moved the prescaler's median delay from 27.6 to 28.0 ps and the sampler's from 80.4 to 80.7 ps at tt, and took 6 CPU-seconds instead of 58. In the closed-loop deck the line delays read within 0.6 ps of the counting run's at every corner, and each state's changes spread over 0.3 to 1.5 ps.
+- **The sampler's first decision after the start came about 3 ps late** (state 5 at tt: 23.6 ps on the first reference edge of a run, 20.4 ps later in the run and in a 57-edge sweep). Each sweep run now starts with one reference edge between line changes.
+- **The sampling rule now reads the transistors' own samples.** Applied to the transistor ring's phase at every reference edge from the first window's first sample to the last window's last (33 a run), the old rule read 2, 6 and 2 samples otherwise at tt, ss and ff, and the new one 0, 1 and 1 (`sampling_misreads`); the two left are 1.9 ps (ss) and 2.1 ps (ff) from the decision, about the sweep's resolution and the spread of the line delays. An earlier bench run at ss and ff, whose sweep began from a wider bracket, gave decisions within 0.5 ps of these and misread the same samples.
+- **The strict comparison is still not met, because the model's phase drifts during the step.** `agreement_windows` read 2, 4 and 3 at tt, ss and ff (`loop` bench on this tree at bd190d7, schematic against model; the old rule on the same waveforms gives 2, 3 and 5). The misses now come where the model's phase has moved further from the ring's than the nearest state change lies from a decision: at tt +0.237 cycles at window 6 with a change 0.055 cycles away, at ss -0.053 cycles at window 3 (whose last sample the rule also misreads, by 1.9 ps), at ff -0.071 cycles at window 2 (whose last sample the rule also misreads, by 2.1 ps) and -0.54 by window 8. Reference cycle by reference cycle, the scaled model runs 0.02 to 0.05% slower than the ring before the step, at every corner, and 0.1 to 0.35% off it while fine moves: at tt 0.2% fast at codes 25 to 28 (the fit's fine gain at band 27 is about 6% short of the ring's), at ss alternately 0.25% fast and slow while the DAC moves, at ff up to 0.35% slow at codes 33 to 34. Scaling on a later part of the pre-window run (from 5 or 6.5 ns) left the misses unchanged, and even a scale taken over the first window (8.8 to 36 ns, which the row does not allow) left 2, 2 and 3. Meeting the row needs the model's frequency along the step within about 0.01% (0.05 cycles over eight windows), which is a matter of the ring law at the operating band and the DAC's step response, not of the counting.
+- **CPU.** The counting fit now takes 84, 89 and 117 CPU-seconds at tt, ss and ff (the first run and six or seven sweep runs), against 58 s for the single tight run at tt. The bench took 804, 865 and 1031 CPU-seconds at tt, ss and ff (`signoff sim` at bd190d7 beside other jobs on the machine), of which the transistor run took 346, 361 and 518 s.
 - **The band-search fault stopped the logic bench instead of failing it** (CI run at 2c25ab6, SIGNOFF FAIL on `fault_band_compare`): with the planted bug a supply-excursion case never locked, and the model's locked loop raised an error that ended the bench, so no row went from pass to fail. The case now counts a loop that never locks as a failed check (6,790 failures with the patch on a copy, none without).
 - **The logic grew from 5,336 to 7,147 cells and the flow from 685 to 1197 CPU-seconds** (`make flow` on this tree) with the excursion hold, the stored-point match and the calibration time-out. A separate multiplier for the TARGET reach took about 1,000 generic cells, so the reach now uses the integrator's multiplier in a cycle with no window closing, and the tracked excursion's direction is one flag instead of two 19-bit comparisons (8,142 to 6,897 generic cells in Yosys).
