@@ -1,4 +1,4 @@
-CELLS := pcl_ring_inv pcl_band_bank pcl_fine_array pcl_offset_div pcl_dac6 \
+CELLS := pcl_ring_inv pcl_band_bank pcl_fine_array pcl_offset_div pcl_dac6 pcl_ring_supply \
          pcl_div_buf pcl_out_buf pcl_tspc_dff pcl_sample_dff pcl_ref_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
@@ -73,3 +73,10 @@ build/spiceinit/.spiceinit:
 
 clean:
 	rm -rf build
+
+# One change of the ring's supply to fallback and back at tt, outside CI; its log is build/mode_change/tt.log.
+.PHONY: mode-change
+mode-change: netlist spiceinit
+	@mkdir -p build/mode_change
+	$(PYTHON) benches/mode_change.py --corner tt > build/mode_change/tt.log 2>&1 || { cat build/mode_change/tt.log; exit 1; }
+	@cat build/mode_change/tt.log

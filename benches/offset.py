@@ -22,7 +22,7 @@ LEAST = 16  # cycles in the window
 
 NODES = ("v_offa", "v_offb")
 CURRENT = "@r.xoff.r1[i]"
-PROBES = ("v(ring_clk)", "v(vtile)", "v(v_offa)", "v(v_offb)", CURRENT)
+PROBES = ("v(ring_clk)", "v(vring)", "v(v_offa)", "v(v_offb)", CURRENT)
 
 
 # MEASUREMENT
@@ -111,7 +111,7 @@ def cold_start(run, band, code, stop_ns):
     # Divider power over the settled window
     rises = measure.crossings(time, clock, threshold, "rise")
     window = rises[rises >= rises[-1] - WINDOW]
-    power = measure.average_power(time, columns["v(vtile)"], columns[CURRENT], window[0], window[-1])
+    power = measure.average_power(time, columns["v(vring)"], columns[CURRENT], window[0], window[-1])
     if not power > 0:
         raise measure.MeasureError(f"the divider draws {power:.4g} W")
     hertz = (window.size - 1) / (window[-1] - window[0])

@@ -22,6 +22,8 @@ REF_PERIOD_NS = 4.0
 REF_DELAY_NS = 0.03
 CLEAR_OF_REF_NS = 1.0
 CYCLES = 32  # four prescaler cycles and two reference cycles at 4 GHz
+RAILS = ("vtile", "vring")
+RAIL_PROBES = {"vtile": "v(vtile)", "vring": "v(xana.vring)"}
 
 GROUPS = {
     "ring": ("xring.x1", "xring.x2", "xring.x3", "xring.xb1", "xring.xb2", "xring.xb3"),
@@ -47,10 +49,12 @@ def logical_lines(text):
     return lines
 
 
-def metered(text, subckt):
-    """The subcircuit with each instance's vtile fed through its own zero-volt source.
+def metered(text, subckt, rails=RAILS, skip=("xsupply",)):
+    """The subcircuit with each instance's supply pins fed through zero-volt sources of their own.
 
-    Returns (text, instance names)."""
+    A pin on vtile is metered as the instance's name, a pin on another rail as the name and the
+    rail. The ring supply's switches pass vring's current, so they are left out. Returns (text,
+    meter names)."""
     out, names, inside = [], [], False
     for line in logical_lines(text):
         words = line.split()
@@ -58,16 +62,31 @@ def metered(text, subckt):
             inside = words[1] == subckt
         elif words[:1] and words[0].lower().startswith(".ends"):
             inside = False
-        elif inside and words and words[0][0] in "xX" and "vtile" in words[1:-1]:
+        elif inside and words and words[0][0] in "xX" and words[0] not in skip:
             name = words[0]
-            words = [word if word != "vtile" else f"vtile_{name}" for word in words]
-            out.append(f"vmeter_{name} vtile vtile_{name} 0")
+            for rail in rails:
+                if rail not in words[1:-1]:
+                    continue
+                meter = name if rail == "vtile" else f"{name}_{rail}"
+                words = [word if word != rail else f"{rail}_{name}" for word in words]
+                out.append(f"vmeter_{meter} {rail} {rail}_{name} 0")
+                names.append(meter)
             line = " ".join(words)
-            names.append(name)
         out.append(line)
     if not names:
-        raise RuntimeError(f"no instance on vtile found in subcircuit {subckt}")
+        raise RuntimeError(f"no instance on {' or '.join(rails)} found in subcircuit {subckt}")
     return "\n".join(out) + "\n", names
+
+
+def meter_rail(meter):
+    """The rail of a meter name from metered."""
+    name = meter.rpartition(".")[2]
+    return next((rail for rail in RAILS if rail != "vtile" and name.endswith(f"_{rail}")), "vtile")
+
+
+def meter_instance(meter):
+    rail = meter_rail(meter)
+    return meter if rail == "vtile" else meter[:-len(rail) - 1]
 
 
 def meter_names(folder):
@@ -75,9 +94,10 @@ def meter_names(folder):
     oscillator, inner = metered((kit.ROOT / "spice" / "pcl_ring.sp").read_text(), "pcl_ring")
     (folder / "pcl_analog_metered.sp").write_text(analog)
     (folder / "pcl_ring_metered.sp").write_text(oscillator)
-    meters = [name for name in top if name != "xring"] + [f"xring.{name}" for name in inner]
-    missing = sorted(set(sum(GROUPS.values(), ())) - set(meters))
-    unlisted = sorted(set(meters) - set(sum(GROUPS.values(), ())))
+    meters = [name for name in top if meter_instance(name) != "xring"] + [f"xring.{name}" for name in inner]
+    grouped = set(sum(GROUPS.values(), ()))
+    instances = {meter_instance(meter) for meter in meters}
+    missing, unlisted = sorted(grouped - instances), sorted(instances - grouped)
     if missing or unlisted:
         raise RuntimeError(f"supply meters and groups differ: missing {missing}, not grouped {unlisted}")
     return meters
@@ -149,7 +169,9 @@ def deck(run, band, code, volts, stop_ns, meters, options=OPTIONS):
     levels.update({f"s{k}": 0 for k in range(4)})
     levels.update({f"xana.xsamp.xsample{k}.qn": 1 for k in range(4)})
     volts = dict(volts, **{node: level * vdd for node, level in levels.items()})
-    probes = ["v(vtile)", "i(vsupply)", "v(xana.ring_clk)", "v(ref_clk)"] + [probe(meter) for meter in meters]
+    probes = (["v(vtile)", "i(vsupply)", "v(vclk)", "i(vclock)", "v(xana.vring)", "v(xana.ring_clk)", "v(ref_clk)"]
+              + [probe(meter) for meter in meters])
+    fallback = vdd if run.mode == "fallback" else 0
     half = REF_PERIOD_NS / 2
     return f"""* peptileclock whole analog at band {band} fine {code}
 .include {run.header}
@@ -165,15 +187,19 @@ def deck(run, band, code, volts, stop_ns, meters, options=OPTIONS):
 * SUPPLIES
 vsupply supply 0 {vdd}
 rsupply supply vtile {SUPPLY_RESISTANCE}
+vclock clock_supply 0 {vdd}
+rclock clock_supply vclk {SUPPLY_RESISTANCE}
 vground vss 0 0
 vdigital vdigital 0 {vdd}
+vfallback fallback_source 0 {fallback}
+rfallback fallback_source fallback {SOURCE_RESISTANCE}
 
 * REFERENCE AND CODES
 vref ref_source 0 pulse(0 {vdd} 20p 20p 20p {half - 0.02:g}n {REF_PERIOD_NS:g}n)
 rref ref_source ref_in {SOURCE_RESISTANCE}
 {sources}
-xana ref_in band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5
-+ ref_clk div_clk s0 s1 s2 s3 clk_out vtile vss pcl_analog
+xana ref_in band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fallback
++ ref_clk div_clk s0 s1 s2 s3 clk_out vtile vclk vss pcl_analog
 
 * LOADS
 cspine clk_out vss {{20f*cscale}}
@@ -203,14 +229,17 @@ def main():
     parser = argparse.ArgumentParser(description="supply power of the whole analog at the 4.0 GHz codes")
     parser.add_argument("--corner", default="tt", help="corner when run outside the sign-off command")
     parser.add_argument("--folder", type=Path, help="run folder when run outside the sign-off command")
+    parser.add_argument("--fallback", action="store_true", help="ring core on vclk, codes from a search in fallback")
     args = parser.parse_args()
-    run = loop.setup(args.corner, (args.folder or kit.ROOT / "build" / "power" / args.corner).resolve())
+    bench = "power_fallback" if args.fallback else "power"
+    run = loop.setup(args.corner, (args.folder or kit.ROOT / "build" / bench / args.corner).resolve())
+    run.mode = "fallback" if args.fallback else "adaptive"
 
     # CODES AND START
     band, fine, per_code = ring.search(run, TARGET_HZ)
     code = int(fine)  # the logic truncates its fine word to the DAC's code
     settled = ring.settled(run, band, code)
-    print(f"corner {run.corner}: band {band}, fine {fine:.3f} ({per_code / 1e6:.2f} MHz a code), "
+    print(f"corner {run.corner}, {run.mode} mode: band {band}, fine {fine:.3f} ({per_code / 1e6:.2f} MHz a code), "
           f"DAC at code {code}, ring deck settled at {settled.hertz / 1e9:.4f} GHz")
 
     # WHOLE ANALOG
@@ -242,13 +271,20 @@ def main():
     refs = measure.crossings(time, columns["v(ref_clk)"], half, "rise")
     inside = int(((refs > start_s) & (refs < stop_s)).sum())
     ring_hz = CYCLES / (stop_s - start_s)
-    pin = columns["v(vtile)"]
-    total = measure.average_power(time, pin, -columns["i(vsupply)"], start_s, stop_s)
+    def pins(start, stop):
+        return [measure.average_power(time, columns[f"v({rail})"], -columns[f"i({source})"], start, stop)
+                for rail, source in (("vtile", "vsupply"), ("vclk", "vclock"))]
+
+    tile, clock = pins(start_s, stop_s)
+    total = tile + clock
     middle = measure.whole_cycles(time, columns["v(xana.ring_clk)"], half, start_s, CYCLES // 2)[1]
-    halves = [(measure.average_power(time, pin, -columns["i(vsupply)"], a, b), CYCLES / 2 / (b - a))
-              for a, b in ((start_s, middle), (middle, stop_s))]
-    blocks = {meter: measure.average_power(time, pin, columns[probe(meter)], start_s, stop_s) for meter in meters}
-    shares = {group: sum(blocks[meter] for meter in members) for group, members in GROUPS.items()}
+    halves = [(sum(pins(a, b)), CYCLES / 2 / (b - a)) for a, b in ((start_s, middle), (middle, stop_s))]
+    blocks = {meter: measure.average_power(time, columns[RAIL_PROBES[meter_rail(meter)]], columns[probe(meter)],
+                                           start_s, stop_s) for meter in meters}
+    shares = {group: sum(watts for meter, watts in blocks.items() if meter_instance(meter) in members)
+              for group, members in GROUPS.items()}
+    drop = measure.window_mean(time, columns["v(vclk)" if run.mode == "fallback" else "v(vtile)"], start_s, stop_s)
+    drop -= measure.window_mean(time, columns["v(xana.vring)"], start_s, stop_s)
 
     print(f"averaged over {CYCLES} ring cycles from {start_s * 1e9:.3f} to {stop_s * 1e9:.3f} ns "
           f"({ring_hz / 1e9:.4f} GHz, {100 * (ring_hz / settled.hertz - 1):+.3f}% from the ring deck, "
@@ -257,7 +293,8 @@ def main():
                                                   for watts, hertz in halves))
     for group, watts in shares.items():
         print(f"  {group}: {watts * 1e6:.2f} uW, {100 * watts / total:.1f}%")
-    print(f"  not metered: {(total - sum(shares.values())) * 1e6:.2f} uW")
+    print(f"  not metered (the ring supply's switches and drivers): {(total - sum(shares.values())) * 1e6:.2f} uW")
+    print(f"vtile {tile * 1e3:.4f} mW, vclk {clock * 1e3:.4f} mW, mean drop to vring {drop * 1e3:.3f} mV")
     seconds = re.findall(r"Total analysis time \(seconds\) = (\S+)", log)
     points = re.findall(r"Transient timepoints = (\d+)", log)
     if seconds and points:
@@ -270,6 +307,7 @@ def main():
     print(f"ring_share_pct = {100 * shares['ring'] / total:.1f}")
     print(f"dac_uw = {shares['dac'] * 1e6:.2f}")
     print(f"dac_share_pct = {100 * shares['dac'] / total:.2f}")
+    print(f"vring_drop_mv = {drop * 1e3:.3f}")
     print(f"analog_mw = {total * 1e3:.4f}")
     return 0
 

@@ -50,7 +50,7 @@ vlogic vlogic 0 {run.vdd}
 * A ring node's slow edges through a source resistance into the ring's own tap buffer
 vclock clock_source 0 pulse(0 {run.vdd} {period / 2:.6g} {edge:.6g} {edge:.6g} {high:.6g} {period:.6g})
 rclock clock_source ring_node {CLOCK_RESISTANCE}
-xtap ring_node ring_clk vtile vss pcl_div_buf
+xtap ring_node ring_clk vtile vtile vss pcl_div_buf
 cw_ring ring_clk vss {{0.15f*cscale*wire}}
 
 xdut ring_clk j0 j1 j2 j3 vtile vss pcl_prescaler

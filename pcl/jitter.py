@@ -551,15 +551,15 @@ RING_LIMIT = 7.33  # an ideal-device three-stage ring's floor on L(f) (f/f0)^2, 
 
 
 def metered_ring(folder):
-    """pcl_ring with each core instance's vtile fed through its own zero-volt source, written to folder."""
+    """pcl_ring with each core instance's vring fed through its own zero-volt source, written to folder."""
     lines = []
     for line in (kit.ROOT / "spice" / "pcl_ring.sp").read_text().splitlines():
         words = line.split()
         if words and words[0] in CORE:
-            if words.count("vtile") != 1:
-                raise RuntimeError(f"pcl_ring instance {words[0]} has no single vtile pin")
-            lines.append(f"vmeter_{words[0]} vtile vtile_{words[0]} 0")
-            line = " ".join(f"vtile_{words[0]}" if word == "vtile" else word for word in words)
+            if words.count("vring") != 1:
+                raise RuntimeError(f"pcl_ring instance {words[0]} has no single vring pin")
+            lines.append(f"vmeter_{words[0]} vring vring_{words[0]} 0")
+            line = " ".join(f"vring_{words[0]}" if word == "vring" else word for word in words)
         lines.append(line)
     if sum(line.startswith("vmeter_") for line in lines) != len(CORE):
         raise RuntimeError("pcl_ring lacks a core instance to meter")
@@ -569,10 +569,10 @@ def metered_ring(folder):
 
 
 def core_power(run, band, code, read, cycles=POWER_CYCLES, name="jitter_power"):
-    """(watts, CPU seconds) that the ring's stages and band banks draw from vtile over whole cycles."""
+    """(watts, CPU seconds) that the ring's stages and band banks draw from vring over whole cycles."""
     period = 1 / read.hertz
     meters = [f"i(v.xring.vmeter_{instance})" for instance in CORE]
-    probes = ["v(vtile)", "v(xring.n1)"] + meters
+    probes = ["v(vring)", "v(xring.n1)"] + meters
     text = ring.deck(run, band, code, (cycles + 1) * period * 1e9, name=name, probes=probes, start=read.state,
                      kick=False, step=step_text(period))
     original = f".include {kit.ROOT / 'spice' / 'pcl_ring.sp'}\n"
@@ -582,7 +582,7 @@ def core_power(run, band, code, read, cycles=POWER_CYCLES, name="jitter_power"):
     log = ngspice.run(text, run.folder, name)
     time, columns = measure.read_wrdata(run.folder / f"{name}.txt", probes)
     rises = measure.crossings(time, columns["v(xring.n1)"], run.vdd / 2, "rise")
-    watts = columns["v(vtile)"] * sum(columns[meter] for meter in meters)
+    watts = columns["v(vring)"] * sum(columns[meter] for meter in meters)
     return cycle_power(time, watts, rises), ring.analysis_seconds(log)
 
 

@@ -16,7 +16,7 @@ STEP = "5p"  # about 50 steps a cycle at 4 GHz
 # 1.46 fF at ss and 1.82 fF at ff. The ring deck and the dummy tap in pcl_ring carry it.
 PRESCALER_CLOCK_LOAD = "1.6f"
 LEVELS = ("pcl_ring", "pcl_prescaler", "pcl_sampler", "pcl_analog")
-KIT_CELLS = ("INVx1_ASAP7_75t_R", "BUFx2_ASAP7_75t_R")
+KIT_CELLS = ("INVx1_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", "NAND2x2_ASAP7_75t_R")
 
 
 @dataclass
@@ -28,6 +28,7 @@ class Setup:
     netlist: Path
     runs: list = field(default_factory=list)
     loads: str = ""  # deck lines every ring deck adds, such as an estimated route
+    mode: str = "adaptive"  # the ring core's rail: adaptive (vtile), fallback (vclk) or bare (no switch)
 
 
 def setup(corner=None, folder=None, own=False):
@@ -264,15 +265,19 @@ def _closed_loop(run, preset, stop_ns, averages, state, name, options, last_samp
 * SUPPLY AND REFERENCE
 vsupply supply 0 {run.vdd}
 rsupply supply vtile 0.5
+vclock clock_supply 0 {run.vdd}
+rclock clock_supply vclk 0.5
 vground vss 0 0
+vfallback fallback_source 0 {run.vdd if run.mode == "fallback" else 0}
+rfallback fallback_source fallback 100
 {reference_source(high, stop_ns, last_sample)}rref ref_source ref_in 100
 vreset reset_source 0 pwl(0 0 {RESET_RELEASE_NS - 0.01:.2f}n 0 {RESET_RELEASE_NS + 0.01:.2f}n {high})
 rreset reset_source rst_n 100
 creset rst_n vss {{1f*cscale}}
 
 * ANALOG
-xana ref_in band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5
-+ ref_clk div_clk s0 s1 s2 s3 clk_out vtile vss pcl_analog
+xana ref_in band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fallback
++ ref_clk div_clk s0 s1 s2 s3 clk_out vtile vclk vss pcl_analog
 cspine clk_out vss {{20f*cscale}}
 
 * CONTROLLER

@@ -395,6 +395,32 @@ def worst_stretch(stretches):
     return float(values[index]), index
 
 
+def stretches_within(t, v, level, edge_s, span_s, before=8, guard_s=0.0, margin=None):
+    """Stretch in percent of every whole cycle after edge_s that starts within span_s of it, against
+    the mean period before it, as cycle_stretch counts them. The waveform must cover the last one."""
+    if not (math.isfinite(span_s) and span_s > 0):
+        raise MeasureError(f"bad span {span_s}")
+    rises = crossings(t, v, level, "rise", margin)
+    _, mean = cycle_stretch(t, v, level, edge_s, 1, before, guard_s, margin)
+    starts = rises[rises >= edge_s - mean / 4]
+    inside = int(np.count_nonzero(starts <= edge_s + span_s))
+    if starts.size < inside + 1 or starts[-1] < edge_s + span_s:
+        raise MeasureError(f"the waveform ends {(t[-1] - edge_s) * 1e9:.3f} ns after the edge, before the "
+                           f"last cycle starting within {span_s * 1e9:.3f} ns of it ends")
+    return cycle_stretch(t, v, level, edge_s, inside, before, guard_s, margin)
+
+
+def largest_change(changes):
+    """(signed change of largest magnitude, its index), for a row bound on both sides."""
+    values = np.asarray(changes, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise MeasureError("no changes to compare")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"non-finite change among {values.tolist()}")
+    index = int(np.argmax(np.abs(values)))
+    return float(values[index]), index
+
+
 # SUPPLY POWER
 
 def whole_cycles(t, clock, level, after_s, cycles):

@@ -1113,7 +1113,7 @@ vlogic vlogic 0 {run.vdd}
 * RING NODE INTO THE TAP BUFFER
 vclock clock_source 0 pulse(0 {run.vdd} {period / 2:.6g} {edge:.6g} {edge:.6g} {period / 2 - edge:.6g} {period:.6g})
 rclock clock_source ring_node {CLOCK_RESISTANCE}
-xtap ring_node ring_clk vtile vss pcl_div_buf
+xtap ring_node ring_clk vtile vtile vss pcl_div_buf
 
 * REFERENCE
 vref ref_source 0 pulse(0 {run.vdd} {COUNT_SKIP_NS}n 20p 20p 1.98n 4n)

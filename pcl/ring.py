@@ -12,6 +12,7 @@ STEP = "5p"
 # Longer steps stop some runs with "timestep too small" at a ring_clk edge (7 ps at ff, band 0).
 STEP_LIMIT = 5e-12
 SUPPLY_RESISTANCE = 0.5
+MODES = ("adaptive", "fallback", "bare")
 CODE_RESISTANCE = 100
 SPINE_LOAD = "20f"
 KICK_NS = 4.0
@@ -57,12 +58,33 @@ def check_codes(band, code):
 
 # DECK
 
+def rails(run, clock_supply=None, fallback=None):
+    """Deck lines from vtile and vclk to vring: the ring supply's switches in the run's mode, or in
+    the bare mode vring tied to vtile, the ring before it had a switch.
+
+    clock_supply replaces the ideal source and 0.5 Ohm in front of vclk, and fallback the
+    ideal source that holds the mode input."""
+    mode = getattr(run, "mode", "adaptive")
+    if mode not in MODES:
+        raise ValueError(f"mode must be one of {', '.join(MODES)}, not {mode!r}")
+    if clock_supply is None:
+        clock_supply = f"vclock clock_supply 0 {run.vdd}\nrclock clock_supply vclk {SUPPLY_RESISTANCE}\n"
+    if mode == "bare":
+        return clock_supply + "vbare vtile vring 0\n"
+    if fallback is None:
+        fallback = f"vfallback fallback_source 0 {run.vdd if mode == 'fallback' else 0}\n"
+    return (f"{clock_supply}{fallback}rfallback fallback_source fallback {CODE_RESISTANCE}\n"
+            "xsupply fallback vtile vclk vring vss pcl_ring_supply\n"
+            "cw_vring vring vss {0.15f*cscale*wire}\n")
+
+
 def deck(run, band, code, stop_ns, *, wire=1, name=None, supply=None, probes=("v(ring_clk)",), extra="",
-         start=None, kick=True, step=STEP):
+         start=None, kick=True, step=STEP, clock_supply=None, fallback=None):
     """The ring with the transistor DAC and offset divider at fixed codes, as one ngspice deck.
 
-    supply replaces the ideal source and 0.5 Ohm in front of vtile. start maps node names to
-    volts held during the operating point, so the run begins near its running state."""
+    supply replaces the ideal source and 0.5 Ohm in front of vtile, and clock_supply and fallback
+    are passed to rails. start maps node names to volts held during the operating point, so the
+    run begins near its running state."""
     check_codes(band, code)
     name = name or f"ring_b{band}_c{code}_w{wire:g}"
     vdd = run.vdd
@@ -83,13 +105,13 @@ def deck(run, band, code, stop_ns, *, wire=1, name=None, supply=None, probes=("v
 
 * SUPPLY
 {supply}vground vss 0 0
-
+{rails(run, clock_supply, fallback)}
 * CODES
 {''.join(codes)}
 * FINE CONTROL AND OSCILLATOR
-xdac d0 d1 d2 d3 d4 d5 v_fine vtile vss pcl_dac6
-xoff vtile v_offa v_offb vss pcl_offset_div
-xring sw0 sw1 sw2 sw3 sw4 v_fine v_offa v_offb ring_clk clk_out vtile vss pcl_ring
+xdac d0 d1 d2 d3 d4 d5 v_fine vring vss pcl_dac6
+xoff vring v_offa v_offb vss pcl_offset_div
+xring sw0 sw1 sw2 sw3 sw4 v_fine v_offa v_offb ring_clk clk_out vring vtile vss pcl_ring
 
 * LOADS
 cprescaler ring_clk vss {{{loop.PRESCALER_CLOCK_LOAD}*cscale}}
@@ -314,7 +336,7 @@ def band_guesses(run, operating, old_band, band):
 
 
 def hop(run, donor, band, code, *, cycles=HOP_CYCLES, name=None, slower=HOP_MARGIN, steps=STEPS_PER_CYCLE,
-        lead=1, tail=1, period=None, clock="ring_clk", bank_guess=False, probes=()):
+        lead=1, tail=1, period=None, clock="ring_clk", bank_guess=False, probes=(), supply=None):
     """A short run that starts from the waveform of an earlier read with every slow node centred on its level.
 
     The ring nodes take the donor's end state, so the coupling capacitors start charged as they run.
@@ -326,7 +348,8 @@ def hop(run, donor, band, code, *, cycles=HOP_CYCLES, name=None, slower=HOP_MARG
     lead is the number of rising edges dropped before the read and tail the cycles run after its
     last one. period, when given, replaces the donor's own as the guess that sets the step and the
     stop time. clock names the node whose rising edges are counted. bank_guess corrects the starting
-    guess of every band-code node that a band change moves. probes are saved beside STATE_PROBES."""
+    guess of every band-code node that a band change moves. probes are saved beside STATE_PROBES.
+    supply, when given, replaces the deck's source in front of vtile."""
     check_codes(band, code)
     wire = donor.wire
     start = centred_start(run, donor, band, code)
@@ -347,7 +370,7 @@ def hop(run, donor, band, code, *, cycles=HOP_CYCLES, name=None, slower=HOP_MARG
     guess = {node: volts for node, volts in guess.items() if node not in start}
     extra = ".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in guess.items()) + "\n" if guess else ""
     text = deck(run, band, code, stop * 1e9, wire=wire, name=name, probes=STATE_PROBES + list(probes), start=start,
-                kick=False, step=f"{step * 1e12:.4f}p", extra=extra)
+                kick=False, step=f"{step * 1e12:.4f}p", extra=extra, supply=supply)
     log = ngspice.run(text, run.folder, name)
     time, columns = measure.read_wrdata(run.folder / f"{name}.txt", STATE_PROBES)
     rises = measure.crossings(time, columns[f"v({clock})"], run.vdd / 2, "rise")[lead:lead + cycles + 1]
@@ -366,7 +389,8 @@ def settled(run, band, code, *, wire=1, steps=STEPS_PER_CYCLE, donor=None):
 
     # The cache holds reads started from a donor as well as from rest, both settled reads of their codes.
     # Threads that ask for the same read wait for the first, since the runs' files share its name.
-    key = (str(Path(run.folder).resolve()), str(run.header), run.corner, band, code, wire, steps)
+    key = (str(Path(run.folder).resolve()), str(run.header), run.corner, band, code, wire, steps,
+           getattr(run, "mode", "adaptive"))
     with _lock:
         making = _making.setdefault(key, threading.Lock())
     with making:
@@ -389,7 +413,8 @@ _making = {}
 def earlier_reads(run, *, wire=1):
     """Every settled read so far of this run's folder, corner and wire."""
     here = (str(Path(run.folder).resolve()), str(run.header), run.corner)
-    return [read for key, read in list(_settled.items()) if key[:3] == here and key[5] == wire]
+    mode = getattr(run, "mode", "adaptive")
+    return [read for key, read in list(_settled.items()) if key[:3] == here and key[5] == wire and key[7] == mode]
 
 
 def nearest(reads, band, code):

@@ -1,6 +1,9 @@
 * peptileclock analog top level
-.subckt pcl_analog ref_in band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5
-+ ref_clk div_clk s0 s1 s2 s3 clk_out vtile vss
+.subckt pcl_analog ref_in band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fallback
++ ref_clk div_clk s0 s1 s2 s3 clk_out vtile vclk vss
+
+* RING SUPPLY
+xsupply fallback vtile vclk vring vss pcl_ring_supply
 
 * REFERENCE
 xref ref_in ref_clk vtile vss pcl_ref_buf
@@ -20,17 +23,19 @@ xfbuf2 vss vtile fine2 d2 BUFx2_ASAP7_75t_R
 xfbuf3 vss vtile fine3 d3 BUFx2_ASAP7_75t_R
 xfbuf4 vss vtile fine4 d4 BUFx2_ASAP7_75t_R
 xfbuf5 vss vtile fine5 d5 BUFx2_ASAP7_75t_R
-xdac d0 d1 d2 d3 d4 d5 v_fine vtile vss pcl_dac6
-xoff vtile v_offa v_offb vss pcl_offset_div
+* The DAC string and the offset divider set the ring's frequency, so they follow vring.
+xdac d0 d1 d2 d3 d4 d5 v_fine vring vss pcl_dac6
+xoff vring v_offa v_offb vss pcl_offset_div
 
 * OSCILLATOR
-xring sw0 sw1 sw2 sw3 sw4 v_fine v_offa v_offb ring_clk clk_out vtile vss pcl_ring
+xring sw0 sw1 sw2 sw3 sw4 v_fine v_offa v_offb ring_clk clk_out vring vtile vss pcl_ring
 
 * COUNTING
 xpre ring_clk j0 j1 j2 div_clk vtile vss pcl_prescaler
 xsamp ref_clk j0 j1 j2 div_clk s0 s1 s2 s3 vtile vss pcl_sampler
 
 * WIRE LOADS
+cw_vring vring vss {0.15f*cscale*wire}
 cw_sw0 sw0 vss {0.15f*cscale*wire}
 cw_sw1 sw1 vss {0.15f*cscale*wire}
 cw_sw2 sw2 vss {0.15f*cscale*wire}

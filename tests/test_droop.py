@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pcl.measure import MeasureError, cycle_stretch, worst_stretch
+from pcl.measure import MeasureError, cycle_stretch, largest_change, stretches_within, worst_stretch
 
 VDD = 0.7
 PERIOD = 250e-12
@@ -137,3 +137,79 @@ def test_garbled_input_fails(damage):
         kwargs = {"cycles": 0}
     with pytest.raises(MeasureError):
         cycle_stretch(time, clock, VDD / 2, edge, **kwargs)
+
+
+# FALLBACK: EVERY CYCLE WITHIN A SPAN
+
+def test_cycles_within_a_span_follow_the_profile():
+    rises, falls = edges([PERIOD] * BEFORE)
+    time, clock = square(rises, falls)
+    edge = rises[BEFORE]
+    # Cycles one to four start 0, 1.01, 2.03 and 3.06 periods after the edge.
+    stretch, mean = stretches_within(time, clock, VDD / 2, edge, 3.5 * PERIOD)
+    assert mean == pytest.approx(PERIOD, rel=1e-4, abs=0)
+    assert stretch == pytest.approx([1.0, 2.0, 3.0, 4.0], abs=0.02)
+    assert len(stretches_within(time, clock, VDD / 2, edge, 2.5 * PERIOD)[0]) == 3
+
+
+def test_a_span_past_the_waveform_fails():
+    rises, falls = edges([PERIOD] * BEFORE)
+    time, clock = square(rises, falls)
+    with pytest.raises(MeasureError):
+        stretches_within(time, clock, VDD / 2, rises[BEFORE], 20 * PERIOD)
+
+
+@pytest.mark.parametrize("span", [0.0, -PERIOD, np.nan])
+def test_a_bad_span_fails(span):
+    rises, falls = edges([PERIOD] * BEFORE)
+    time, clock = square(rises, falls)
+    with pytest.raises(MeasureError):
+        stretches_within(time, clock, VDD / 2, rises[BEFORE], span)
+
+
+def test_largest_change_keeps_its_sign_in_either_order():
+    assert largest_change([0.2, -0.7, 0.5]) == (-0.7, 1)
+    assert largest_change([0.5, -0.7, 0.2]) == (-0.7, 1)
+    assert largest_change([0.3, -0.1]) == (0.3, 0)
+    assert largest_change([-0.1, 0.3]) == (0.3, 1)
+
+
+def test_largest_change_of_a_stretched_waveform():
+    rises, falls = edges([PERIOD] * BEFORE, post_stretch=(0.2, -0.6, 0.4, 0.1, 0.0, 0.0, 0.0))
+    time, clock = square(rises, falls)
+    changes, _ = stretches_within(time, clock, VDD / 2, rises[BEFORE], 4.5 * PERIOD)
+    largest, index = largest_change(changes)
+    assert largest == pytest.approx(-0.6, abs=0.02)
+    assert index == 1
+
+
+@pytest.mark.parametrize("values", [[], [0.2, np.nan], [[0.2, 0.3]]])
+def test_largest_of_bad_changes_fails(values):
+    with pytest.raises(MeasureError):
+        largest_change(values)
+
+
+# STRETCH RATIO REFERENCE
+
+def droop_bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parents[1] / "benches" / "droop.py"
+    spec = importlib.util.spec_from_file_location("droop_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_committed_bare_stretches_cover_every_corner():
+    bench = droop_bench()
+    for corner in ("tt", "ss", "ff"):
+        assert set(bench.bare_stretches(corner)) == {"2g", "4g"}
+
+
+@pytest.mark.parametrize("text", ['{"tt": {"2g": 11.0}}', '{"ss": {"2g": 11.0, "4g": 10.0}}', "not json"])
+def test_a_bare_table_without_the_corner_fails(tmp_path, text):
+    path = tmp_path / "bare.json"
+    path.write_text(text)
+    with pytest.raises((RuntimeError, ValueError)):
+        droop_bench().bare_stretches("tt", path)

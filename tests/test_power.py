@@ -103,6 +103,20 @@ def test_every_instance_on_vtile_gets_its_own_meter():
     assert "xc in vtile vss buffer" in lines
 
 
+def test_a_pin_on_vring_gets_a_meter_of_its_own():
+    bench = power_bench()
+    text = ".subckt top in out vring vtile vss\nxa in mid vring vtile vss buffer\nxs fb vtile vclk vring vss switch\n.ends top\n"
+    metered, names = bench.metered(text, "top", skip=("xs",))
+    assert names == ["xa", "xa_vring"]
+    lines = metered.splitlines()
+    assert "vmeter_xa vtile vtile_xa 0" in lines
+    assert "vmeter_xa_vring vring vring_xa 0" in lines
+    assert "xa in mid vring_xa vtile_xa vss buffer" in lines
+    assert "xs fb vtile vclk vring vss switch" in lines
+    assert [bench.meter_rail(name) for name in ("xring.xa_vring", "xa")] == ["vring", "vtile"]
+    assert bench.meter_instance("xring.xa_vring") == "xring.xa"
+
+
 def test_subcircuit_without_supplied_instances_fails():
     with pytest.raises(RuntimeError):
         power_bench().metered(CASE.read_text(), "missing")

@@ -29,8 +29,8 @@ def test_deck_wires_codes_through_kit_cells(tmp_path):
     assert levels == {0: VDD, 1: 0.0, 2: VDD, 3: 0.0, 4: 0.0}
     levels = {int(i): float(volts) for i, volts in re.findall(r"(?m)^vfine(\d) fine_source\d 0 (\S+)$", text)}
     assert levels == {0: 0.0, 1: VDD, 2: 0.0, 3: VDD, 4: 0.0, 5: VDD}
-    assert "xdac d0 d1 d2 d3 d4 d5 v_fine vtile vss pcl_dac6" in text
-    assert "xoff vtile v_offa v_offb vss pcl_offset_div" in text
+    assert "xdac d0 d1 d2 d3 d4 d5 v_fine vring vss pcl_dac6" in text
+    assert "xoff vring v_offa v_offb vss pcl_offset_div" in text
     assert re.search(r"(?m)^cspine clk_out vss \{20f\*cscale\}$", text)
     assert re.search(r"(?m)^rsupply supply vtile 0\.5$", text)
     assert ".ic v(v_fine)=0.460000" in text and "ikick" in text
@@ -43,7 +43,26 @@ def test_deck_wire_supply_and_start_options(tmp_path):
     assert "vdroop vtile 0 0.665" in text and "vsupply" not in text
     assert "ikick" not in text
     wires = re.findall(r"(?m)^cw_\S+ \S+ vss (\S+)$", text)
-    assert len(wires) == 15 and set(wires) == {"{0.15f*cscale*wire}"}
+    assert len(wires) == 16 and set(wires) == {"{0.15f*cscale*wire}"}
+
+
+def test_deck_rails_follow_the_mode(tmp_path):
+    run = paper_run(tmp_path)
+    start = {"v_fine": 0.35}
+    adaptive = ring.deck(run, 20, 32, 2.0, start=start)
+    assert re.search(r"(?m)^vfallback fallback_source 0 0$", adaptive)
+    assert re.search(r"(?m)^xsupply fallback vtile vclk vring vss pcl_ring_supply$", adaptive)
+    assert re.search(r"(?m)^rclock clock_supply vclk 0\.5$", adaptive)
+    assert re.search(r"(?m)^xring( \S+){10} vring vtile vss pcl_ring$", adaptive)
+    run.mode = "fallback"
+    fallback = ring.deck(run, 20, 32, 2.0, start=start)
+    assert re.search(rf"(?m)^vfallback fallback_source 0 {VDD}$", fallback)
+    run.mode = "bare"
+    bare = ring.deck(run, 20, 32, 2.0, start=start)
+    assert "pcl_ring_supply" not in bare and re.search(r"(?m)^vbare vtile vring 0$", bare)
+    run.mode = "sideways"
+    with pytest.raises(ValueError):
+        ring.deck(run, 20, 32, 2.0, start=start)
 
 
 @pytest.mark.parametrize("band, code", [(32, 0), (-1, 0), (0, 64), (0, 1.5), (2.5, 3)])
@@ -177,14 +196,17 @@ def test_earlier_reads_keep_to_the_run_corner_and_wire(tmp_path, monkeypatch):
     run = paper_run(tmp_path)
     here = (str(tmp_path.resolve()), "header.spice")
     other = tmp_path / "other"
-    cache = {(*here, "tt", 16, 32, 1, 60): donor(16, 32),
-             (*here, "tt", 20, 32, 1, 120): donor(20, 32),
-             (*here, "tt", 24, 32, 2, 60): donor(24, 32),
-             (*here, "ss", 8, 32, 1, 60): donor(8, 32),
-             (str(other.resolve()), "header.spice", "tt", 4, 32, 1, 60): donor(4, 32)}
+    cache = {(*here, "tt", 16, 32, 1, 60, "adaptive"): donor(16, 32),
+             (*here, "tt", 20, 32, 1, 120, "adaptive"): donor(20, 32),
+             (*here, "tt", 24, 32, 2, 60, "adaptive"): donor(24, 32),
+             (*here, "tt", 12, 32, 1, 60, "fallback"): donor(12, 32),
+             (*here, "ss", 8, 32, 1, 60, "adaptive"): donor(8, 32),
+             (str(other.resolve()), "header.spice", "tt", 4, 32, 1, 60, "adaptive"): donor(4, 32)}
     monkeypatch.setattr(ring, "_settled", cache)
     assert sorted(read.band for read in ring.earlier_reads(run)) == [16, 20]
     assert [read.band for read in ring.earlier_reads(run, wire=2)] == [24]
+    run.mode = "fallback"
+    assert [read.band for read in ring.earlier_reads(run)] == [12]
 
 
 # DONOR STARTS
