@@ -91,7 +91,7 @@ def deck(run, band, code, stop_ns, *, wire=1, name=None, supply=None, probes=("v
     if supply is None:
         supply = f"vsupply supply 0 {vdd}\nrsupply supply vtile {SUPPLY_RESISTANCE}\n"
     codes = [f"vband{i} band_source{i} 0 {bit * vdd}\nrband{i} band_source{i} band{i} {CODE_RESISTANCE}\n"
-             f"xbinv{i} vss vtile band{i} sw{i} INVx1_ASAP7_75t_R\n" for i, bit in enumerate(bits(band, 5))]
+             f"xbinv{i} vss vring band{i} sw{i} INVx1_ASAP7_75t_R\n" for i, bit in enumerate(bits(band, 5))]
     codes += [f"vfine{i} fine_source{i} 0 {bit * vdd}\nrfine{i} fine_source{i} fine{i} {CODE_RESISTANCE}\n"
               f"xfbuf{i} vss vtile fine{i} d{i} BUFx2_ASAP7_75t_R\n" for i, bit in enumerate(bits(code, 6))]
     wires = [f"sw{i}" for i in range(5)] + [f"d{i}" for i in range(6)] + ["v_fine", "v_offa", "v_offb", "ring_clk"]

@@ -9,12 +9,13 @@ xsupply fallback vtile vclk vring vss pcl_ring_supply
 xref ref_in ref_clk vtile vss pcl_ref_buf
 
 * BAND CODE
-* A bank switch is on when its band bit is 0, so band 0 is the slowest band.
-xbinv0 vss vtile band0 sw0 INVx1_ASAP7_75t_R
-xbinv1 vss vtile band1 sw1 INVx1_ASAP7_75t_R
-xbinv2 vss vtile band2 sw2 INVx1_ASAP7_75t_R
-xbinv3 vss vtile band3 sw3 INVx1_ASAP7_75t_R
-xbinv4 vss vtile band4 sw4 INVx1_ASAP7_75t_R
+* A bank switch is on when its band bit is 0, so band 0 is the slowest band. The inverters run from
+* vring because an on switch's gate drive sets its resistance and with it the ring's frequency.
+xbinv0 vss vring band0 sw0 INVx1_ASAP7_75t_R
+xbinv1 vss vring band1 sw1 INVx1_ASAP7_75t_R
+xbinv2 vss vring band2 sw2 INVx1_ASAP7_75t_R
+xbinv3 vss vring band3 sw3 INVx1_ASAP7_75t_R
+xbinv4 vss vring band4 sw4 INVx1_ASAP7_75t_R
 
 * FINE CODE
 xfbuf0 vss vtile fine0 d0 BUFx2_ASAP7_75t_R

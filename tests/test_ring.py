@@ -23,7 +23,7 @@ def donor(band, code):
 
 def test_deck_wires_codes_through_kit_cells(tmp_path):
     text = ring.deck(paper_run(tmp_path), 5, 42, 3.0, start={"v_fine": 0.46})
-    assert len(re.findall(r"(?m)^xbinv\d vss vtile band\d sw\d INVx1_ASAP7_75t_R$", text)) == 5
+    assert len(re.findall(r"(?m)^xbinv\d vss vring band\d sw\d INVx1_ASAP7_75t_R$", text)) == 5
     assert len(re.findall(r"(?m)^xfbuf\d vss vtile fine\d d\d BUFx2_ASAP7_75t_R$", text)) == 6
     levels = {int(i): float(volts) for i, volts in re.findall(r"(?m)^vband(\d) band_source\d 0 (\S+)$", text)}
     assert levels == {0: VDD, 1: 0.0, 2: VDD, 3: 0.0, 4: 0.0}
