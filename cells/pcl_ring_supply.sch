@@ -29,43 +29,27 @@ C {lab_pin.sym} -60 410 0 0 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -60 430 0 0 {name=l10 sig_type=std_logic lab=vclk}
 C {lab_pin.sym} -60 450 0 0 {name=l11 sig_type=std_logic lab=fallback}
 C {lab_pin.sym} 60 470 0 0 {name=l12 sig_type=std_logic lab=adaptive}
-C {kit/NAND2x2_ASAP7_75t_R.sym} 300 400 0 0 {name=x2}
+C {kit/NAND2xp5_ASAP7_75t_R.sym} 300 400 0 0 {name=x2}
 C {lab_pin.sym} 240 410 0 0 {name=l13 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 430 0 0 {name=l14 sig_type=std_logic lab=vclk}
-C {lab_pin.sym} 240 450 0 0 {name=l15 sig_type=std_logic lab=sense_clk}
-C {lab_pin.sym} 240 470 0 0 {name=l16 sig_type=std_logic lab=adaptive}
+C {lab_pin.sym} 240 450 0 0 {name=l15 sig_type=std_logic lab=adaptive}
+C {lab_pin.sym} 240 470 0 0 {name=l16 sig_type=std_logic lab=gate_clk}
 C {lab_pin.sym} 360 490 0 0 {name=l17 sig_type=std_logic lab=gate_tile}
-T {x2 drives gate_tile low only once gate_clk is sensed high} 380 410 0 0 0.25 0.25 {}
-C {kit/NAND2x2_ASAP7_75t_R.sym} 300 600 0 0 {name=x3}
+T {x2 pulls gate_tile low only once gate_clk is above its threshold} 380 410 0 0 0.25 0.25 {}
+C {kit/NAND2xp5_ASAP7_75t_R.sym} 300 600 0 0 {name=x3}
 C {lab_pin.sym} 240 610 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 630 0 0 {name=l19 sig_type=std_logic lab=vclk}
-C {lab_pin.sym} 240 650 0 0 {name=l20 sig_type=std_logic lab=sense_tile}
-C {lab_pin.sym} 240 670 0 0 {name=l21 sig_type=std_logic lab=fallback}
+C {lab_pin.sym} 240 650 0 0 {name=l20 sig_type=std_logic lab=fallback}
+C {lab_pin.sym} 240 670 0 0 {name=l21 sig_type=std_logic lab=gate_tile}
 C {lab_pin.sym} 360 690 0 0 {name=l22 sig_type=std_logic lab=gate_clk}
-T {x3 drives gate_clk low only once gate_tile is sensed high} 380 610 0 0 0.25 0.25 {}
-C {kit/BUFx2_ASAP7_75t_R.sym} 0 600 0 0 {name=x4}
-C {lab_pin.sym} -60 610 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -60 630 0 0 {name=l24 sig_type=std_logic lab=vclk}
-C {lab_pin.sym} -60 650 0 0 {name=l25 sig_type=std_logic lab=gate_clk}
-C {lab_pin.sym} 60 670 0 0 {name=l26 sig_type=std_logic lab=sense_clk}
-C {kit/BUFx2_ASAP7_75t_R.sym} 0 800 0 0 {name=x5}
-C {lab_pin.sym} -60 810 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -60 830 0 0 {name=l28 sig_type=std_logic lab=vclk}
-C {lab_pin.sym} -60 850 0 0 {name=l29 sig_type=std_logic lab=gate_tile}
-C {lab_pin.sym} 60 870 0 0 {name=l30 sig_type=std_logic lab=sense_tile}
-T {the sense buffers add their delay to the dead time} 80 810 0 0 0.25 0.25 {}
+T {x3 pulls gate_clk low only once gate_tile is above its threshold} 380 610 0 0 0.25 0.25 {}
+T {smallest NAND: a mode change may take nanoseconds, and every static kit-cell node costs every bench} 380 640 0 0 0.25 0.25 {}
 C {devices/cap.sym} 700 400 0 0 {name=C1 value=\{0.15f*cscale*wire\}}
-C {lab_pin.sym} 700 370 0 0 {name=l31 sig_type=std_logic lab=adaptive}
-C {lab_pin.sym} 700 430 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 370 0 0 {name=l23 sig_type=std_logic lab=adaptive}
+C {lab_pin.sym} 700 430 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/cap.sym} 900 400 0 0 {name=C2 value=\{0.15f*cscale*wire\}}
-C {lab_pin.sym} 900 370 0 0 {name=l33 sig_type=std_logic lab=sense_clk}
-C {lab_pin.sym} 900 430 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 370 0 0 {name=l25 sig_type=std_logic lab=gate_tile}
+C {lab_pin.sym} 900 430 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {devices/cap.sym} 1100 400 0 0 {name=C3 value=\{0.15f*cscale*wire\}}
-C {lab_pin.sym} 1100 370 0 0 {name=l35 sig_type=std_logic lab=sense_tile}
-C {lab_pin.sym} 1100 430 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {devices/cap.sym} 1300 400 0 0 {name=C4 value=\{0.15f*cscale*wire\}}
-C {lab_pin.sym} 1300 370 0 0 {name=l37 sig_type=std_logic lab=gate_tile}
-C {lab_pin.sym} 1300 430 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {devices/cap.sym} 1500 400 0 0 {name=C5 value=\{0.15f*cscale*wire\}}
-C {lab_pin.sym} 1500 370 0 0 {name=l39 sig_type=std_logic lab=gate_clk}
-C {lab_pin.sym} 1500 430 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 370 0 0 {name=l27 sig_type=std_logic lab=gate_clk}
+C {lab_pin.sym} 1100 430 0 0 {name=l28 sig_type=std_logic lab=vss}

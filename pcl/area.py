@@ -256,8 +256,11 @@ def main():
     print("Assumptions of the estimate:")
     print(f"- fin pitch {FIN_PITCH_UM * 1e3:g} nm and gate pitch {GATE_PITCH_UM * 1e3:g} nm, from the kit")
     print(f"- {FIN_GATE_OVERHEAD:g} x fin pitch x gate pitch = {FIN_GATE_AREA_UM2 * 1e6:.0f} nm2 a fin, one gate a device")
+    # Kit cells inside a leaf (the ring supply's drivers) are counted with it.
     for cell in loop.KIT_CELLS:
-        used = next(tally for name, _, tally in analog if name == cell)
+        used = next((tally for name, _, tally in analog if name == cell), None)
+        if used is None:
+            continue
         pitches = used.cell_area_um2 / used.cell_fins / (FIN_PITCH_UM * GATE_PITCH_UM)
         print(f"- {cell}: LEF area {used.cell_area_um2 / used.cells:.4f} um2, {pitches:.2f} fin-gate pitches a fin")
     print(f"- capacitors at {CAPACITOR_FF_PER_UM2:g} fF/um2 and resistors at {RESISTOR_UM2_PER_KOHM:g} um2/kohm, "

@@ -16,7 +16,7 @@ STEP = "5p"  # about 50 steps a cycle at 4 GHz
 # 1.46 fF at ss and 1.82 fF at ff. The ring deck and the dummy tap in pcl_ring carry it.
 PRESCALER_CLOCK_LOAD = "1.6f"
 LEVELS = ("pcl_ring", "pcl_prescaler", "pcl_sampler", "pcl_analog")
-KIT_CELLS = ("INVx1_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", "NAND2x2_ASAP7_75t_R")
+KIT_CELLS = ("INVx1_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R")
 
 
 @dataclass

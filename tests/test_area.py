@@ -87,7 +87,7 @@ def test_design_counts_agree_with_count_devices():
     cells = {name: (count, tally) for name, count, tally in rows if tally.cells}
     assert {name: count for name, (count, _) in cells.items()} == {"INVx1_ASAP7_75t_R": 5, "BUFx2_ASAP7_75t_R": 6,
                                                                    "pcl_ring_supply": 1}
-    assert cells["pcl_ring_supply"][1].cells == 5
+    assert cells["pcl_ring_supply"][1].cells == 3
     assert cells["INVx1_ASAP7_75t_R"][1].cell_area_um2 == pytest.approx(5 * INVERTER_UM2)
 
 
