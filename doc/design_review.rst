@@ -356,8 +356,8 @@ The plan revised after the fourth review was read with that review, and cases we
      - A current-source header on ``vtile`` gives neither the range nor the immunity at ss.
      - fallback fails its bounds
      - Fallback runs the ring core from ``vclk`` through a switch.
-     - fallback droop rows
-     - open: not built (pending list)
+     - ``droop_fallback``: ``fallback_stretch_2g``, ``fallback_stretch_4g``, ``fallback_stretch_worst``
+     - closed on the schematic: within ±0.03% in the third cycle and ±0.16% within 20 ns at every corner (bench runs at 25414ca); the clock gate is still open
    * - 45
      - The first hold was one-sided and armed only in lock: a +35 mV step is held as a droop when the supply returns, and a droop 20 ns after a relock ends 4 to 6% above target.
      - overshoot after relocks; false ``lol``
@@ -375,7 +375,7 @@ The plan revised after the fourth review was read with that review, and cases we
      - CI past its limit on 2 cores
      - The ring keeps its tuning, model and jitter figures in fallback; fallback adds its droop runs, the gate, one mode change and its fault.
      - CI's CPU, README
-     - open: fallback is not built
+     - open: ``droop_fallback`` takes 220 to 241 CPU-seconds a corner and ``power_fallback`` 128 at tt (bench runs at 25414ca), about 14 CPU-minutes; the switch's cost to every ring deck and CI's own count are not yet known
    * - 48
      - The jitter estimate sits below the physical limit of a three-stage ring (7.33 kT/P (f0/df)^2).
      - jitter figure optimistic

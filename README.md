@@ -1,6 +1,6 @@
 # peptileclock
 
-peptileclock is an adaptive clock for one tile of a many-core processor, designed on the ASAP7 predictive FinFET kit. A three-stage inverter ring runs from the tile's own 0.7 V supply `vtile`, so its period stretches within a cycle when that supply droops. A slow frequency-locked loop sets the ring's mean frequency to N x 250 MHz (N = 8 to 16 in steps of 1/16, 2.0 to 4.0 GHz). The loop calibrates a 5-bit band code and a 6-bit fine code, detects lock, flags an unreachable target and relocks to four stored points. Each ring node carries a switched-capacitor band bank and a fine array of two identical MOS-capacitor sets biased at offsets 0.55 V apart, whose C-V curves sum to a near-linear fine gain.
+peptileclock is an adaptive clock for one tile of a many-core processor, designed on the ASAP7 predictive FinFET kit. A three-stage inverter ring runs from the tile's own 0.7 V supply `vtile`, so its period stretches within a cycle when that supply droops. A slow frequency-locked loop sets the ring's mean frequency to N x 250 MHz (N = 8 to 16 in steps of 1/16, 2.0 to 4.0 GHz). The loop calibrates a 5-bit band code and a 6-bit fine code, detects lock, flags an unreachable target and relocks to four stored points. Each ring node carries a switched-capacitor band bank and a fine array of two identical MOS-capacitor sets biased at offsets 0.55 V apart, whose C-V curves sum to a near-linear fine gain. In the fallback mode the ring core runs from the clock generator's own quiet rail `vclk` instead, so the tile's clock keeps its period through a droop.
 
 ```
  ref_in --> pcl_ref_buf --+--------------------------> pcl_sampler (4 sense-amp flops) --> state[3:0] --+
@@ -13,6 +13,8 @@ peptileclock is an adaptive clock for one tile of a many-core processor, designe
    |          pcl_dac6 (64 R string)     pcl_offset_div
    +--> pcl_out_buf --> clk_out (20 fF spine input)
 ```
+
+The ring core, its bank hold taps and band code inverters, the DAC, the offset divider and the taps' first stages run from `vring`, which `pcl_ring_supply` connects to `vtile` (adaptive) or to `vclk` (fallback).
 
 ## Results
 
@@ -61,6 +63,9 @@ The project's own rows:
 | `tuning_rising`, `tuning_rising_wire2`, `tuning_rising_tt`: points of the tuning table where frequency does not rise with code, or with band at code 0 or 63 | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, `tuning`, `tuning_wire2` |
 | `agreement_windows`: windows of the step whose count differs from the transistors' or whose fine code is over 1/32 code off, the model started from the transistor ring's own phase and scaled to its pre-window frequency | 0 | 2 (not met) | 3 (not met) | | schematic against model, `loop` on this tree |
 | `phase_rule_margin`: two ring cycles at band 31, code 63 less `div_clk`'s insertion delay, the counters' clock-to-output and the sampler's delay | >= 0 ps | 92.6 (fast; 147.3 slow) | | | OpenROAD flow, `make flow` on this tree |
+| `fallback_stretch_2g`, `fallback_stretch_4g`: period change at `clk_out` in the third cycle after a 35 mV, 100 ps droop of `vtile`, ring core on `vclk` | within ±0.5% | +0.001, -0.007 | 0.000, -0.010 | -0.005, -0.021 | schematic, `droop_fallback` on this tree at 25414ca |
+| `fallback_stretch_worst`: the largest change of any cycle within 20 ns of that edge, 2.0 and 4.0 GHz | within ±1% | -0.091 | +0.156 | -0.123 | schematic, `droop_fallback` on this tree at 25414ca |
+| `fallback_power`: analog power at 4.0 GHz from `vtile` and `vclk`, ring core on `vclk` | <= 1.2 mW | 0.754 | | | schematic, `power_fallback` on this tree at 25414ca |
 
 `counting_misses_tt` and `tuning_rising_tt` are the typical-corner rows of the same figures; the sampler and DAC faults aim at them, so each fault reruns one corner.
 
@@ -87,7 +92,66 @@ From the `tuning` bench at tt (schematic): the ring with the transistor DAC and 
 
 The fine gain is taken over the segments 6-19, 19-32, 32-44 and 44-57, because a one-code slope also carries the DAC's DNL. The worst band at tt reads 18.7, 21.3, 24.2 and 24.8 MHz a code (band 30). The bench reads codes 0, 6, 19, 32, 44, 57 and 63 in two chains, each sweeping every band at a fixed code, so the fine arrays' gates start settled at each point; each point is a 2-cycle run from its neighbour and a 1-cycle read on `xring.n1` at 60 time steps a cycle. Its reads agreed with 6-cycle reads at band 24 and at the carries 0/1, 15/16 and 30/31 within 0.03% at tt on the ring before its re-sizing (`--check`); the check has not been run on the present ring.
 
-The droop bench drives `vtile` from a 35 mV step with a 100 ps edge behind 0.5 Ohm and 1 pH in series, with 20 pF of decoupling at the pin, and 34.9 to 35.0 mV reaches the pin. The stretch is that of the third whole output cycle after the edge's midpoint, worst over an edge placed at a rising and at a falling output edge.
+The droop bench drives `vtile` from a 35 mV step with a 100 ps edge behind 0.5 Ohm and 1 pH in series, with 20 pF of decoupling at the pin, and 34.9 to 35.0 mV reaches the pin. `vclk` sits behind a network of its own with the same values and does not move. The stretch is that of the third whole output cycle after the edge's midpoint, worst over an edge placed at a rising and at a falling output edge.
+
+### Fallback mode
+
+In fallback the ring core runs from `vclk`, the clock generator's own quiet rail, instead of `vtile`, so a tile that must not see its clock stretch keeps a steady period through a droop. `pcl_ring_supply` joins the rails to the ring core's rail `vring` through two rvt PMOS switches of 2,600 fins each, one from `vtile` and one from `vclk`. Their gates are driven break-before-make from the `fallback` input: two kit NAND gates, each of which turns its switch on only once a kit buffer senses the other switch's gate high. The drivers run from `vclk`, so an off switch's gate is never below the rail that `vring` follows while `vtile` droops. `fallback` low (reset) is the adaptive mode.
+
+| Rail | Blocks |
+|---|---|
+| `vring` | ring inverters, band banks' hold taps, band code inverters, DAC string, offset divider, first stage of each tap buffer |
+| `vtile` | fine code buffers, the last stage of the divider and dummy taps, the output tap `pcl_out_buf`, prescaler, sampler, reference buffer |
+| `vclk` | the switches' drivers |
+
+The band code inverters sit on `vring` because an on bank switch's gate drive sets its resistance, and with it the ring's frequency: on `vtile` they moved the fallback ring by -0.45% in a tile droop at ss (design notes). The output tap stays on `vtile` in this tree, so `clk_out`'s own delay still follows the tile. Its first stage is to join the other taps' first stages on `vring` together with the clock gate.
+
+Each switch is sized for two things. Its drop costs the ring 0.84% of its frequency at ss, band 31, code 63 (4.3718 GHz with `vring` tied to `vtile`, 4.3351 GHz through the switch), under the 1% aimed at, and 0.89% at tt, band 27, code 42 (settled reads on the ring deck). The two drains add about 0.2 pF to `vring`, a pole near 1 ps behind 4.9 Ohm, so the adaptive mode keeps its whole droop stretch:
+
+| Stretch with the switch against without (`droop`, third cycle) | tt | ss | ff |
+|---|---|---|---|
+| 2.0 GHz, with / without (%) | 11.057 / 11.019 | 11.210 / 11.204 | 9.906 / 9.891 |
+| 4.0 GHz, with / without (%) | 10.646 / 10.612 | 9.862 / 9.889 | 9.672 / 9.660 |
+| `stretch_ratio_2g`, `stretch_ratio_4g` | 1.0035, 1.0032 | 1.0005, 0.9972 | 1.0015, 1.0012 |
+
+The stretches without the switch come from `python3 benches/droop.py --bare` at each corner, which ties `vring` to `vtile` with no switch, and are kept in `benches/droop_bare.json`. The `droop` bench prints each ratio against them. Schematic, bench runs on this tree at 25414ca.
+
+The benches tie `vclk` to the corner's supply through its own 0.5 Ohm (the ring deck) or through the same 0.5 Ohm, 1 pH and 20 pF network as the tile's grid, which never moves (the droop benches). `fallback` is held by an ideal source behind 100 Ohm, as the codes are.
+
+Fallback beside the adaptive mode (the table of the plan's Modes section). Schematic, bench runs on this tree at 25414ca, with `python3 benches/droop.py --fallback`, `python3 benches/power.py --fallback` and the adaptive benches named:
+
+| Figure | Bound | Fallback tt | ss | ff | Adaptive tt | ss | ff |
+|---|---|---|---|---|---|---|---|
+| period change at `clk_out` in the third cycle after a 35 mV, 100 ps droop of `vtile`, 2.0 GHz (%) | fallback within ±0.5, adaptive >= 2.5 | +0.001 | 0.000 | -0.005 | 11.057 | 11.210 | 9.906 |
+| the same at 4.0 GHz (%) | as above | -0.007 | -0.010 | -0.021 | 10.646 | 9.862 | 9.672 |
+| worst period change of any cycle within 20 ns of the edge, 2.0 and 4.0 GHz (%) | fallback within ±1 | -0.091 | +0.156 | -0.123 | | | |
+| range, overlap, fine gain ratio | the specification's rows | the adaptive figures (same ring, same drop) | | | `tuning` (below) | | |
+| analog power at 4.0 GHz, both rails (mW) | <= 1.2 | 0.754 (`vtile` 0.074, `vclk` 0.680) | | | 0.754 (`vtile` alone) | | |
+| shortest pulse at `clk_out` while the gate opens or closes | >= 45% of the period | not built (the clock gate) | | | | | |
+
+In fallback the largest change within 20 ns is in the first cycle after the edge (-0.09% at tt, +0.16% at ss, -0.12% at ff), where the output tap, still on `vtile`, changes its delay. Over the last ten cycles of the 20 ns the ring itself is within 0.05% of its period before the edge. Fallback's codes come from the search in fallback at each corner and land within 0.04 code of the adaptive search's. The ring, its banks and its fine control are the same in both modes and the switches are equal, so a settled read at the same codes differs by 0.01% between the modes (tt and ss), and fallback keeps the adaptive range, overlap, fine gain and jitter. Its frequency follows `vclk` as the adaptive ring follows `vtile`: at tt, band 27, code 52 (4.0 GHz), d ln f / d `vtile` is 2.861 /V in adaptive mode and d ln f / d `vclk` 2.859 /V in fallback, 0.716 ps of period a millivolt (schematic, lasting response over a 35 mV step, `make mode-change` at db774a6).
+
+Adaptive rows with the switch in series (schematic, bench runs on this tree at 25414ca; the other rows are left to CI):
+
+| Bench | Corner | Figures | CPU |
+|---|---|---|---|
+| `tuning` | ss | `freq_min` 0.6744 GHz, `freq_max` 4.3379 GHz, `band_overlap` 43.71% (0/1), `fine_gain_ratio` 1.213 (band 30), no non-rising point, `bank_vmax` 0.633 V | 434 s |
+| `tuning` | tt | 1.0958 GHz, 6.1400 GHz, 58.64% (20/21), 1.332 (band 30), no non-rising point, 0.681 V | 348 s |
+| `droop` | tt | `droop_stretch_2g` 11.057%, `droop_stretch_4g` 10.646% | 187 s |
+| `droop` | ss | 11.210%, 9.862% | 178 s |
+| `droop` | ff | 9.906%, 9.672% | 183 s |
+| `power` | tt | `analog_power` 0.754 mW (ring core 633 uW, taps 66 uW, DAC 30 uW), 3.0 mV mean drop from `vtile` to `vring` | 124 s |
+
+**Change of supply.** `make mode-change` (`benches/mode_change.py`) runs the ring deck at tt at the 4.0 GHz codes of the adaptive search, switches `fallback` high with a 10 ps edge after 4 ns and low again 14 ns later, and reads `vring`'s cycle means and the ring's periods. `clk_out` has no gate in this tree, so the run observes the ring tap. Schematic, at db774a6 (152 CPU-seconds):
+
+| Change | Both switches off | `vring` at its lowest | `vring` within 1 mV of its level | Ring over the last 4 ns against the adaptive read at the same codes | Longest period during the change |
+|---|---|---|---|---|---|
+| adaptive to fallback | 825 ps | 134 mV below | 2.63 ns after the edge | 3.9930 GHz, -0.026% | +63% |
+| fallback to adaptive | 825 ps | 126 mV below | 2.63 ns after the edge | 3.9931 GHz, -0.023% | +56% |
+
+Neither change turns both switches on at once. Through the break the ring runs on `vring`'s own charge, so its period stretches by up to 63% while the gate is closed. The logic must wait at least 2.63 ns after a change of `fallback` before it opens the gate, and one reference cycle (4 ns) covers it. The frequency after the change is within ±0.5% of the adaptive one at the same codes, so a stored point keeps its codes across modes. The gate itself is not in this tree, so the shortest pulse at `clk_out` is not measured.
+
+**The DAC left on `vtile`.** `tests/faults/dac_on_vtile.patch` hangs the DAC string from `vtile` in the analog top level and the ring deck. No fallback row catches it: `v_fine` follows the tile only through the DAC's output pole of 5 to 8 ns, so the third cycle moves by under 0.1% and the worst change within 20 ns stays under 1%: `fallback_stretch_4g` reads +0.082, +0.043 and +0.051% at tt, ss and ff against ±0.5%, and `fallback_stretch_worst` +0.850, +0.700 and +0.630% against ±1% (`droop_fallback` on patched copies, 246, 220 and 313 CPU-seconds). Without the slip the same rows read -0.007, -0.010 and -0.021% and -0.091, +0.156 and -0.123%. The fault has no `[[fault]]` entry and stands on the pending list.
 
 ### Every wire load doubled
 
@@ -282,12 +346,13 @@ Each fault is a patch in `tests/faults/` that the sign-off command applies to a 
 | `fault_band_compare` | a band trial keeps its bit when the count is at or above target | `logic_bench` | 5797 failures (CI run at 2bf4b7d) |
 | `fault_flow_crossing_hold` | the constraints drop the counter crossing's hold exception, so STA gives the asynchronous crossing a hold check that its setup bound leaves no room to repair | `hold_slack_slow` | -0.0620 ns slow and -0.0341 ns fast (a flow run on a patched copy, 931 CPU-seconds) |
 | `fault_flow_hold` | the flow repairs the slow corner only | `hold_slack_fast` | not caught: +25.8 ps against +26.7 ps with both corners repaired (by hand on a copy); on `signoff/pending` with no entry |
+| `fault_dac_on_vtile` | the DAC string hangs from `vtile` instead of `vring` | `fallback_stretch_4g` | not caught: `fallback_stretch_4g` reads +0.082, +0.043 and +0.051% at tt, ss and ff against ±0.5%, and `fallback_stretch_worst` +0.850, +0.700 and +0.630% against ±1% (`droop_fallback` on patched copies, 246, 220 and 313 CPU-seconds); on `signoff/pending` with no entry |
 
 Each fault aims at a row of one corner where the slip shows at any corner, and the fault check reruns only that row's corners; the rows at every corner (`cold_start`, `counting_misses`) still hold the design. The DAC fault moves a row of the model: its reversed string rises from code 0 to code 1 and falls after, so the gain step's span check passes and the calibration's time-out ends it.
 
 ### Area
 
-Area is an estimate and is not bound. `python3 benches/area.py` counts the schematic's devices: 483 transistors with 10,723 fins, 4.23 pF and 23.6 MOhm of passives. At 4,374 nm^2 a fin (27 nm fin pitch and 54 nm gate pitch from the kit's design rules, times 3), kit cells at their LEF size, and an assumed 2 fF/um^2 for capacitors and 0.04 um^2/kOhm for resistors (the kit has neither device), the analog part comes to about 3,110 um^2, 68% of it capacitors and 30% resistors. The bank's mid-supply hold doubled its resistance, and the ring's capacitors grew with its re-sizing. The logic adds 647 um^2 of cells from the flow (`make flow` on this tree). Wiring between blocks and guard rings are not included.
+Area is an estimate and is not bound. `python3 benches/area.py` counts the schematic's devices: 495 transistors with 15,949 fins, 4.23 pF and 23.6 MOhm of passives. At 4,374 nm^2 a fin (27 nm fin pitch and 54 nm gate pitch from the kit's design rules, times 3), kit cells at their LEF size, and an assumed 2 fF/um^2 for capacitors and 0.04 um^2/kOhm for resistors (the kit has neither device), the analog part comes to about 3,130 um^2, 68% of it capacitors and 30% resistors. The ring supply's two switches take 5,200 of the fins and 23 um^2. The bank's mid-supply hold doubled its resistance, and the ring's capacitors grew with its re-sizing. The logic adds 647 um^2 of cells from the flow (`make flow` on this tree). Wiring between blocks and guard rings are not included.
 
 ### CPU time
 
@@ -310,6 +375,19 @@ Each bench's own count in the CI run at 2c25ab6 (`.ci/run` on a fresh clone, 34 
 
 The rows took 157 CPU-minutes (247 at 2bf4b7d). The closed-loop, counting and power decks now run at ngspice's default truncation tolerances (a third of the time points; design notes), and the `loop` bench's fit has no jitter term. The faults rerun `model` at tt, `counting` at tt, the flow and the logic bench, about 33 CPU-minutes, most of it the flow; with the tests CI comes to about 196 CPU-minutes, just under the 200 that a 2-core machine finishes in its 120 minutes. The flow grew with this tree's logic (7,147 cells against 5,336) and is now the largest single cost.
 
+The fallback mode adds two benches and changes every ring deck. Bench runs on this tree (25414ca, one ngspice at a time a bench, on a machine whose load average ran from 8 to 11 on its 8 cores beside other jobs):
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| `droop_fallback` (new) | 220 s | 231 s | 241 s |
+| `power_fallback` (new, row at tt) | 128 s | | |
+| `droop`, with the switch | 187 s | 178 s | 183 s |
+| `droop`, `vring` tied to `vtile` (`--bare`, 26ecb4c) | 163 s | 136 s | 161 s |
+| `tuning`, with the switch | 348 s (282 s on an earlier run) | 434 s | |
+| `power`, with the switch | 124 s | | |
+
+The new benches add about 14 CPU-minutes to CI. With the switch each ring deck takes the same time points and Newton iterations as before (560 and 1,994 against 2,019 for a settled read at tt, band 27, code 42), and the runs here read 10 to 30% more CPU. Decks with and without the switch run side by side spread by ±20% from run to run on this machine, so the increase is not established, and CI's own count is needed to place the total against the 200 CPU-minutes.
+
 ## Setting up and running
 
 On a fresh machine with the tools below, from a clone:
@@ -317,7 +395,7 @@ On a fresh machine with the tools below, from a clone:
     python3 -m pip install -r requirements.txt
     make
 
-`make` builds everything (xschem netlists, the Verilator library for d_cosim, the model's shim) and runs the closed loop at tt, printing its figures. `make model-table` writes the logic bench's typical table from the block runs at tt. `make flow` runs the logic flow, writes `flow/timing.json` and draws the routed logic. `make crossings` runs the crossings outside CI, and `make tuning-route` the `tuning` bench at ss with the ring nodes' estimated route and the capacitors' lower plates. `make plots` writes the other plots from local bench runs, and `python3 benches/plots.py --bench-folder build/signoff/peptileclock/spec --run NAME` writes them from a sign-off run. `make test` builds everything, then runs the tests (`python3 -m pytest -q tests`) beside `signoff run -j J signoff/peptileclock.toml` whole, and prints the tests' output after the sign-off. J is the number of cores, but at least 9 on a machine of 8: signoff gives each of the three faults an equal share of its cores, and each fault reruns its row at three corners. `.ci/run` installs what CI needs and calls `make test`.
+`make` builds everything (xschem netlists, the Verilator library for d_cosim, the model's shim) and runs the closed loop at tt, printing its figures. `make model-table` writes the logic bench's typical table from the block runs at tt. `make flow` runs the logic flow, writes `flow/timing.json` and draws the routed logic. `make crossings` runs the crossings outside CI, `make mode-change` the change of supply at tt, and `make tuning-route` the `tuning` bench at ss with the ring nodes' estimated route and the capacitors' lower plates. `make plots` writes the other plots from local bench runs, and `python3 benches/plots.py --bench-folder build/signoff/peptileclock/spec --run NAME` writes them from a sign-off run. `make test` builds everything, then runs the tests (`python3 -m pytest -q tests`) beside `signoff run -j J signoff/peptileclock.toml` whole, and prints the tests' output after the sign-off. J is the number of cores, but at least 9 on a machine of 8: signoff gives each of the three faults an equal share of its cores, and each fault reruns its row at three corners. `.ci/run` installs what CI needs and calls `make test`.
 
 The project needs ngspice 45 (with d_cosim and vlnggen), xschem, Verilator, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, KLayout (for the routed-logic plot only), Python 3.11 with numpy, scipy, matplotlib and pytest, the ASAP7 kit under `$PDK_ROOT/asap7`, and the sign-off command `signoff`. Transistors of ours are simulated with junction area and perimeter from their fins at BSIM-CMG's default junction coefficients, since the kit's model cards set none (`cells/devices/README.md`). `signoff` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands on `signoff/pending` with its reason.
 
@@ -325,11 +403,11 @@ The project needs ngspice 45 (with d_cosim and vlnggen), xschem, Verilator, Icar
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaf cells and symbols, device symbols in `cells/devices/` with the junction geometry a fin |
+| `cells/` | xschem leaf cells and symbols, device symbols in `cells/devices/` with the junction geometry a fin, symbols of the kit cells that a leaf uses in `cells/kit/` |
 | `spice/` | SPICE levels `pcl_ring`, `pcl_prescaler`, `pcl_sampler`, `pcl_analog` |
 | `rtl/` | `pcl_ctrl` and its parts, the co-simulation wrapper `pcl_cosim` |
 | `pcl/` | the loop model and its shim, the ring deck, measurement code, kit helpers, the logic's first cells as loads (`loads.py`), the ring-node route estimate (`route.py`), the junction-term check (`junction.py`) and the loop bench's decks |
-| `benches/` | bench commands (`tuning`, `tuning_mc`, `jitter`, `droop`, `power`, `dac`, `prescaler`, `model`, `loop`, `counting`, `logic`, `reset`, `flow`, `crossings`, `area`) and plots |
+| `benches/` | bench commands (`tuning`, `tuning_mc`, `jitter`, `droop`, `power`, `dac`, `prescaler`, `model`, `loop`, `counting`, `logic`, `reset`, `flow`, `crossings`, `area`, `mode_change`), the droop bench's stretches without the switch (`droop_bare.json`) and plots |
 | `flow/` | the ORFS configuration, constraints and Tcl of the logic flow, and the `div_clk` delay it writes for the model |
 | `tests/` | pytest tests, the Icarus reset testbench in `tests/logic/`, our own inputs in `tests/cases/`, the fault patches in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |

@@ -4,6 +4,8 @@ peptileclock is a per-tile adaptive clock on the ASAP7 predictive FinFET kit. A 
 
 Each ring node carries a 5-bit binary-weighted switched-capacitor band bank and a fine array of two identical MOS-capacitor sets biased 0.55 V apart, whose C-V curves sum to a near-linear fine gain. A 64-resistor string DAC drives the fine control and a resistor divider sets the two offsets. A TSPC divide-by-8 Johnson prescaler feeds four sense-amplifier flops that sample its state on each reference edge, so a count resolves one ring cycle and carries phase from window to window.
 
+In the fallback mode the ring core runs from the clock generator's own quiet rail `vclk` instead of `vtile`, so a tile that must not see its clock stretch keeps its period through a droop, timed with a guard band for its own supply. A switch of 2,600 PMOS fins from each rail to the ring core's rail `vring` selects the mode, and the ring, its banks and its fine control are the same in both.
+
 The design is pre-layout. Nothing analog is drawn on this kit, so every analog figure is from the schematic with estimated wire loads (0.15 fF on every local net), junction area and perimeter on every transistor of ours at BSIM-CMG's default junction coefficients (the kit's cards set none), and the logic's first cells as the load on every output into the logic. A rerun with every wire load doubled stands in for layout. Each figure below is labelled model, schematic or estimate and names the run that made it.
 
 ## Ports
@@ -11,6 +13,8 @@ The design is pre-layout. Nothing analog is drawn on this kit, so every analog f
 | Port | Direction | Block | Description |
 |---|---|---|---|
 | `vtile`, `vss` | supply | `pcl_analog` | tile supply, 0.7 V ±5% |
+| `vclk` | supply | `pcl_analog` | the clock generator's quiet rail, 0.7 V ±5%, the ring core's rail in fallback |
+| `fallback` | in | `pcl_analog` | low: ring core on `vtile` (adaptive, reset); high: ring core on `vclk` |
 | `ref_in` | in | `pcl_analog` | 250 MHz reference from the tile's clock distribution |
 | `clk_out` | out | `pcl_analog` | the tile clock, drives a 20 fF spine input |
 | `band[4:0]`, `fine[5:0]` | in | `pcl_analog` | codes from `pcl_ctrl`, through kit cells (INVx1, BUFx2) |
@@ -68,6 +72,16 @@ A deliberate supply move by the tile's power manager looks like a lasting excurs
 
 A `TARGET` write while the loop runs is handled by its reach. When the present band's fine range reaches the new target (estimated from the gain word's slope), the codes are kept and the loop moves to the long window with the excursion hold off until lock is earned again, so a small step of N is a plain step of the loop. Beyond that reach the loop relocks through a stored point of the new N when one is valid, and otherwise calibrates again. A write during the band search or the gain step restarts the calibration. Each case locks within the cold-start bound (logic bench, `target_change`). A new calibration's band search runs the ring up to about 47% above its target, so the tile must not use `clk_out` while `busy` is high.
 
+### Fallback mode
+
+`fallback` selects the ring core's rail. The switches change over break-before-make: both are off for 825 ps, during which the ring runs on `vring`'s own charge and its period stretches by up to 63%, and `vring` is within 1 mV of its new level 2.63 ns after the change of `fallback` (schematic, `make mode-change` at tt on this tree at db774a6). The clock must therefore stay gated for at least 2.63 ns after a change of mode. After the change the ring runs within 0.03% of the adaptive ring at the same codes, so a stored point keeps its codes across modes. Its frequency follows `vclk` with the sensitivity with which the adaptive ring follows `vtile`, 2.86 /V at 4.0 GHz (0.72 ps of period a millivolt, tt).
+
+| Rail | Blocks |
+|---|---|
+| `vring` | ring inverters, band banks and their hold taps, band code inverters, DAC, offset divider, first stage of each tap |
+| `vtile` | fine code buffers, the last stage of each tap, the output tap, prescaler, sampler, reference buffer |
+| `vclk` | the switches' drivers |
+
 ### Counting
 
 The window count is the phase difference P(k) - P(k-M), where P is the prescaler state sampled on the reference edge plus 8 times the div-domain counter that last changed at least two ring cycles before the sample. The counters cross into the `ref_clk` domain as binary words, which is safe by that rule alone; its margin is given under Timing.
@@ -116,6 +130,9 @@ The project's own rows:
 | window count misses at N = 10 11/16 | 0 | DS0 (4 windows), 0 | 0 (4 windows) | 0 (4 windows) | schematic with RTL, `counting` |
 | tuning points where frequency does not rise, wire loads as drawn and doubled | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, `tuning`, `tuning_wire2` |
 | phase-rule margin of the counter crossing (ps) | >= 0 | 92.6 (fast), 147.3 (slow) | | | OpenROAD flow, `flow`, seed 42 |
+| period change at `clk_out` in the third cycle after a 35 mV, 100 ps droop of `vtile`, fallback, 2.0 and 4.0 GHz (%) | within ±0.5 | +0.001, -0.007 | 0.000, -0.010 | -0.005, -0.021 | schematic, `droop_fallback` (this tree at 25414ca) |
+| largest period change within 20 ns of that droop, fallback (%) | within ±1 | -0.091 | +0.156 | -0.123 | schematic, `droop_fallback` (this tree at 25414ca) |
+| analog power at 4.0 GHz, fallback, `vtile` and `vclk` (mW) | <= 1.2 at tt | 0.754 | | | schematic, `power_fallback` (this tree at 25414ca) |
 
 The fine-array gates swing from -0.178 to 0.465 V (`gate_a`) and 0.375 to 1.006 V (`gate_b`) at tt, band 31, code 63, and reach -0.184 and 1.049 V at ff (schematic, `tuning`). The peaks are measured at band 31, code 63 only, where `v_fine` sits near 0.69 V; at low codes, with `v_fine` near 0 V, a set b gate that peaks near 1.0 V would see about 1.0 V to its channel, 1.4 times the nominal supply, for part of each cycle. These are printed and not bound.
 
@@ -145,7 +162,7 @@ The tightest margins are the band overlap at ss, at the lowest bands where the b
 
 ### Power
 
-At tt, 4.0 GHz (band 27, fine 50), the analog part draws 0.762 mW (schematic, `power`, CI run at 2bf4b7d): the ring core 644 uW (its bank holds included), the output and divider taps 66 uW, the DAC 30.6 uW, the offset divider 8.7 uW, the prescaler 10.4 uW, the sampler 1.5 uW and the reference buffer 1.3 uW. The logic's power, and that of the logic's cells that load our outputs, is not estimated.
+At tt, 4.0 GHz (band 27, fine 50), the analog part draws 0.762 mW (schematic, `power`, CI run at 2bf4b7d): the ring core 644 uW (its bank holds included), the output and divider taps 66 uW, the DAC 30.6 uW, the offset divider 8.7 uW, the prescaler 10.4 uW, the sampler 1.5 uW and the reference buffer 1.3 uW. The logic's power, and that of the logic's cells that load our outputs, is not estimated. With the ring supply's switch in series (this tree at 25414ca, `power` at tt) the analog part draws 0.754 mW, and 0.754 mW in fallback, of which 0.680 mW comes from `vclk` and 0.074 mW from `vtile`. The switch drops 3.0 mV on average and dissipates about 3 uW.
 
 ### Jitter by source
 
@@ -196,10 +213,11 @@ Area is an estimate and is not bound. From `python3 benches/area.py` (schematic 
 | Part | Devices | Area (um^2) | Basis |
 |---|---|---|---|
 | ring: 3 inverters, band banks and fine arrays, divider and output taps | 75 transistors, 5,661 fins, 1.93 pF, 23.6 MOhm | 1,931 | estimate |
+| ring supply: two switches and their three kit-cell drivers | 12 transistors, 5,226 fins | 23 | estimate |
 | DAC | 202 transistors, 4,608 fins, 800 fF, 16 kOhm | 421 | estimate |
 | offset divider | 1.5 pF, 56 kOhm | 752 | estimate |
 | prescaler, sampler, reference buffer, code cells | 206 transistors | 2 | estimate |
-| analog total | 483 transistors, 10,723 fins, 4.23 pF, 23.6 MOhm | 3,107 | estimate |
+| analog total | 495 transistors, 15,949 fins, 4.23 pF, 23.6 MOhm | 3,129 | estimate |
 | logic (`pcl_ctrl`) | 5,336 cells | 647 | OpenROAD flow, cell area (`make flow` on this tree) |
 
 Fins are counted at 4,374 nm^2 each (27 nm fin pitch and 54 nm gate pitch from the kit's design rules, times 3 for diffusion breaks and contacts), kit cells at their LEF size, capacitors at an assumed 2 fF/um^2 and resistors at an assumed 0.04 um^2/kOhm, since the kit has no resistor or capacitor device. Capacitors take 68% of the analog estimate and resistors 30%, so the estimate moves almost in proportion to those two assumptions. Wiring between blocks and guard rings are not included.
@@ -214,5 +232,7 @@ Every binding row of the specification is met at every corner in the runs named 
 - The crossings of the specification's ranges (`make crossings`) have not been rerun on the re-sized ring; their last run, on the earlier ring, met every bound row.
 - After a cold ring start the offset divider is back within 0.5 mV in 19.2 ns (tt), 37.9 ns (ss) and 1.4 ns (ff) on the earlier ring, against the plan's 20 ns (schematic, `python3 benches/offset.py`, outside CI, not rerun on the re-sized ring).
 - The fault that removes the flow's fast-corner hold repair is not caught: hold at the fast corner stayed at +8.5 ps without that repair on the earlier logic.
-- The supply-immune fallback mode, the clock gate on `clk_out` and the new register map are not built; their rows stand on the pending list. Until the gate exists, `clk_out` runs through every calibration.
+- The clock gate on `clk_out` and the new register map are not built; their rows stand on the pending list. Until the gate exists, `clk_out` runs through every calibration and every change of mode, and the logic does not yet drive `fallback`.
+- In fallback the output tap still runs from `vtile`, so `clk_out`'s delay moves by 0.1 to 0.16% of a period in the first cycle after a tile droop (schematic, `droop_fallback`).
+- A DAC wired to `vtile` instead of `vring` is not caught by the fallback rows: the DAC's output pole keeps its effect under 0.1% within three cycles and under 1% within 20 ns.
 - Nothing is drawn: every analog figure is from the schematic with estimated wire loads, checked again with every wire load doubled.
