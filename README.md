@@ -96,7 +96,7 @@ The droop bench drives `vtile` from a 35 mV step with a 100 ps edge behind 0.5 O
 
 ### Fallback mode
 
-In fallback the ring core runs from `vclk`, the clock generator's own quiet rail, instead of `vtile`, so a tile that must not see its clock stretch keeps a steady period through a droop. `pcl_ring_supply` joins the rails to the ring core's rail `vring` through two rvt PMOS switches of 2,600 fins each, one from `vtile` and one from `vclk`. Their gates are driven break-before-make from the `fallback` input: two kit NAND gates, each of which turns its switch on only once a kit buffer senses the other switch's gate high. The drivers run from `vclk`, so an off switch's gate is never below the rail that `vring` follows while `vtile` droops. `fallback` low (reset) is the adaptive mode.
+In fallback the ring core runs from `vclk`, the clock generator's own quiet rail, instead of `vtile`, so a tile that must not see its clock stretch keeps a steady period through a droop. `pcl_ring_supply` joins the rails to the ring core's rail `vring` through two rvt PMOS switches of 2,600 fins each, one from `vtile` and one from `vclk`. Their gates are driven break-before-make from the `fallback` input by a kit inverter and two of the kit's smallest NAND gates, each of which pulls its switch's gate low only once the other switch's gate is above its threshold. The drivers run from `vclk`, so an off switch's gate is never below the rail that `vring` follows while `vtile` droops. `fallback` low (reset) is the adaptive mode.
 
 | Rail | Blocks |
 |---|---|
@@ -104,9 +104,9 @@ In fallback the ring core runs from `vclk`, the clock generator's own quiet rail
 | `vtile` | fine code buffers, the last stage of the divider and dummy taps, the output tap `pcl_out_buf`, prescaler, sampler, reference buffer |
 | `vclk` | the switches' drivers |
 
-The band code inverters sit on `vring` because an on bank switch's gate drive sets its resistance, and with it the ring's frequency: on `vtile` they moved the fallback ring by -0.45% in a tile droop at ss (design notes). The output tap stays on `vtile` in this tree, so `clk_out`'s own delay still follows the tile. Its first stage is to join the other taps' first stages on `vring` together with the clock gate.
+The band code inverters sit on `vring` because an on bank switch's gate drive sets its resistance, and with it the ring's frequency: on `vtile` they moved the fallback ring by -0.45% in a tile droop at ss (design notes). The output tap stays on `vtile` in this tree, so `clk_out`'s own delay still follows the tile. Its first stage moves to `vring` with the clock gate, which is built into that tap.
 
-Each switch is sized for two things. Its drop costs the ring 0.84% of its frequency at ss, band 31, code 63 (4.3718 GHz with `vring` tied to `vtile`, 4.3351 GHz through the switch), under the 1% aimed at, and 0.89% at tt, band 27, code 42 (settled reads on the ring deck). The two drains add about 0.2 pF to `vring`, a pole near 1 ps behind 4.9 Ohm, so the adaptive mode keeps its whole droop stretch:
+Each switch is sized for two things. Its drop costs the ring 0.84% of its frequency at ss, band 31, code 63 (4.3718 GHz with `vring` tied to `vtile`, 4.3351 GHz through the switch), under the 1% aimed at, and 0.89% at tt, band 27, code 42 (settled reads on the ring deck). The two drains add about 0.2 pF to `vring` (estimate from their junction terms), a pole near 1 ps behind 4.9 Ohm, so the adaptive mode keeps its whole droop stretch:
 
 | Stretch with the switch against without (`droop`, third cycle) | tt | ss | ff |
 |---|---|---|---|
