@@ -171,7 +171,7 @@ def deck(run, band, code, volts, stop_ns, meters, options=OPTIONS):
     volts = dict(volts, **{node: level * vdd for node, level in levels.items()})
     probes = (["v(vtile)", "i(vsupply)", "v(vclk)", "i(vclock)", "v(xana.vring)", "v(xana.ring_clk)", "v(ref_clk)"]
               + [probe(meter) for meter in meters])
-    fallback = vdd if run.mode == "fallback" else 0
+    fallback = vdd if getattr(run, "mode", "adaptive") == "fallback" else 0
     half = REF_PERIOD_NS / 2
     return f"""* peptileclock whole analog at band {band} fine {code}
 .include {run.header}

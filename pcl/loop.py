@@ -268,7 +268,7 @@ rsupply supply vtile 0.5
 vclock clock_supply 0 {run.vdd}
 rclock clock_supply vclk 0.5
 vground vss 0 0
-vfallback fallback_source 0 {run.vdd if run.mode == "fallback" else 0}
+vfallback fallback_source 0 {run.vdd if getattr(run, "mode", "adaptive") == "fallback" else 0}
 rfallback fallback_source fallback 100
 {reference_source(high, stop_ns, last_sample)}rref ref_source ref_in 100
 vreset reset_source 0 pwl(0 0 {RESET_RELEASE_NS - 0.01:.2f}n 0 {RESET_RELEASE_NS + 0.01:.2f}n {high})

@@ -152,8 +152,8 @@ def test_metered_ring_meters_the_stages_and_banks_alone(tmp_path):
     assert [words[0] for words in meters] == [f"vmeter_{name}" for name in jitter.CORE]
     for name in jitter.CORE:
         line = next(line for line in text.splitlines() if line.startswith(f"{name} "))
-        assert f" vtile_{name} " in line and " vtile " not in line
-    assert any(line.startswith("xdiv ") and " vtile " in line for line in text.splitlines())
+        assert f" vring_{name} " in line and " vring " not in line
+    assert any(line.startswith("xdiv ") and " vring " in line for line in text.splitlines())
 
 
 def test_figure_of_merit_of_a_known_white_variance():

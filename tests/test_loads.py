@@ -176,7 +176,7 @@ def test_every_tap_has_the_same_first_stage_and_the_dummy_copies_the_divider_tap
     assert divider["N1"] == divider["N2"] == output["N1"] == output["N2"]
     assert output["N3"] > divider["N3"]
     ring = (ROOT / "spice" / "pcl_ring.sp").read_text()
-    assert "xdummy n3 spare vtile vss pcl_div_buf" in ring.splitlines()
+    assert "xdummy n3 spare vring vtile vss pcl_div_buf" in ring.splitlines()
     assert f"cspare spare vss {{{loop.PRESCALER_CLOCK_LOAD}*cscale}}" in ring.splitlines()
 
 
