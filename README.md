@@ -131,7 +131,7 @@ Fallback beside the adaptive mode (the table of the plan's Modes section). Schem
 
 In fallback the largest change within 20 ns is in the first cycle after the edge (-0.09% at tt, +0.16% at ss, -0.12% at ff), where the output tap, still on `vtile`, changes its delay. Over the last ten cycles of the 20 ns the ring itself is within 0.05% of its period before the edge. Fallback's codes come from the search in fallback at each corner and land within 0.04 code of the adaptive search's. The ring, its banks and its fine control are the same in both modes and the switches are equal, so a settled read at the same codes differs by 0.01% between the modes (tt and ss), and fallback keeps the adaptive range, overlap, fine gain and jitter. Its frequency follows `vclk` as the adaptive ring follows `vtile`: at tt, band 27, code 52 (4.0 GHz), d ln f / d `vtile` is 2.861 /V in adaptive mode and d ln f / d `vclk` 2.859 /V in fallback, 0.716 ps of period a millivolt (schematic, lasting response over a 35 mV step, `make mode-change` at db774a6).
 
-Adaptive rows with the switch in series (schematic, bench runs on this tree at 25414ca; the other rows are left to CI):
+Adaptive rows with the switch in series (schematic, bench runs on this tree at 25414ca unless named; the other rows are left to CI). `model_agreement` is not met at tt: the ring runs 0.9% slower at the same codes, the loop bench's start moves from fine 40.77 to 43.05, and the single transistor step fits 51.58 ns where the model's 16 start phases spread from 48.6 to 74.7 ns (design notes). It stands on the pending list.
 
 | Bench | Corner | Figures | CPU |
 |---|---|---|---|
@@ -141,6 +141,7 @@ Adaptive rows with the switch in series (schematic, bench runs on this tree at 2
 | `droop` | ss | 11.210%, 9.862% | 178 s |
 | `droop` | ff | 9.906%, 9.672% | 183 s |
 | `power` | tt | `analog_power` 0.754 mW (ring core 633 uW, taps 66 uW, DAC 30 uW), 3.0 mV mean drop from `vtile` to `vring` | 124 s |
+| `loop` | tt (a2c867e) | `locked` 1, `step_agreement_pct` 28.62 (not met; 11.93 on the tree before the switch, run the same way), `agreement_windows` 4, every window counted right with the right sign | 789 s; 1,072 s with the sign-off command's netlist |
 
 **Change of supply.** `make mode-change` (`benches/mode_change.py`) runs the ring deck at tt at the 4.0 GHz codes of the adaptive search, switches `fallback` high with a 10 ps edge after 4 ns and low again 14 ns later, and reads `vring`'s cycle means and the ring's periods. `clk_out` has no gate in this tree, so the run observes the ring tap. Schematic, at db774a6 (152 CPU-seconds):
 

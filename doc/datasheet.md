@@ -224,7 +224,7 @@ Fins are counted at 4,374 nm^2 each (27 nm fin pitch and 54 nm gate pitch from t
 
 ## Not met, and not done
 
-Every binding row of the specification is met at every corner in the runs named above. These items stay open, or are worth knowing:
+Every binding row of the specification was met at every corner in the CI run named above, before the ring supply's switch; with the switch, `model_agreement` misses at tt (below). These items stay open, or are worth knowing:
 
 - Junction capacitance uses BSIM-CMG's default coefficients, since the kit's cards set none. It is the largest assumption behind the range: it alone took band 31, code 63 at ss from 4.44 to 3.36 GHz before the ring was re-sized.
 - The estimated route on the ring nodes with a 10% lower-plate share takes the top at ss to 2.15 GHz (estimate, `make tuning-route`), under the 4.0 GHz limit. It is a margin figure, not a row.
@@ -234,5 +234,6 @@ Every binding row of the specification is met at every corner in the runs named 
 - The fault that removes the flow's fast-corner hold repair is not caught: hold at the fast corner stayed at +8.5 ps without that repair on the earlier logic.
 - The clock gate on `clk_out` and the new register map are not built; their rows stand on the pending list. Until the gate exists, `clk_out` runs through every calibration and every change of mode, and the logic does not yet drive `fallback`.
 - In fallback the output tap still runs from `vtile`, so `clk_out`'s delay moves by 0.1 to 0.16% of a period in the first cycle after a tile droop (schematic, `droop_fallback`).
+- With the ring supply's switch in series the model's step agreement at tt reads 28.6% against its 20% limit (schematic against model, `loop` on this tree at a2c867e; 11.9% before the switch); the row stands on the pending list.
 - A DAC wired to `vtile` instead of `vring` is not caught by the fallback rows: the DAC's output pole keeps its effect under 0.1% within three cycles and under 1% within 20 ns.
 - Nothing is drawn: every analog figure is from the schematic with estimated wire loads, checked again with every wire load doubled.
