@@ -141,6 +141,7 @@ Adaptive rows with the switch in series (schematic, bench runs on this tree at 2
 | `droop` | ss | 11.210%, 9.862% | 178 s |
 | `droop` | ff | 9.906%, 9.672% | 183 s |
 | `power` | tt | `analog_power` 0.754 mW (ring core 633 uW, taps 66 uW, DAC 30 uW), 3.0 mV mean drop from `vtile` to `vring` | 124 s |
+| `jitter` | tt (972efeb) | `period_jitter` 0.1000 ps (estimate), ring core 0.633 mW on `vring` | 175 s |
 | `loop` | tt (a2c867e) | `locked` 1, `step_agreement_pct` 28.62 (not met; 11.93 on the tree before the switch, run the same way), `agreement_windows` 4, every window counted right with the right sign | 789 s; 1,072 s with the sign-off command's netlist |
 
 **Change of supply.** `make mode-change` (`benches/mode_change.py`) runs the ring deck at tt at the 4.0 GHz codes of the adaptive search, switches `fallback` high with a 10 ps edge after 4 ns and low again 14 ns later, and reads `vring`'s cycle means and the ring's periods. `clk_out` has no gate in this tree, so the run observes the ring tap. Schematic, at db774a6 (152 CPU-seconds):
