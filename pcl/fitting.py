@@ -243,7 +243,7 @@ vlogic vlogic 0 {run.vdd}
 * RING NODE INTO THE TAP BUFFER
 vclock clock_source 0 pulse(0 {run.vdd} {period / 2:.6g} {edge:.6g} {edge:.6g} {period / 2 - edge:.6g} {period:.6g})
 rclock clock_source ring_node {CLOCK_RESISTANCE}
-xtap ring_node ring_clk vtile vss pcl_div_buf
+xtap ring_node ring_clk vtile vtile vss pcl_div_buf
 
 * REFERENCE
 {reference}rref ref_source ref_in 100

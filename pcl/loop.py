@@ -13,7 +13,7 @@ F_REF = 250e6
 BENCH_N16 = 247  # N = 15 7/16
 STEP = "5p"  # about 50 steps a cycle at 4 GHz
 LEVELS = ("pcl_ring", "pcl_prescaler", "pcl_sampler", "pcl_analog")
-KIT_CELLS = ("INVx1_ASAP7_75t_R", "BUFx2_ASAP7_75t_R")
+KIT_CELLS = ("INVx1_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R")
 
 
 @dataclass
@@ -25,6 +25,7 @@ class Setup:
     netlist: Path
     runs: list = field(default_factory=list)
     loads: str = ""  # deck lines every ring deck adds, such as an estimated route
+    mode: str = "adaptive"  # the ring core's rail: adaptive (vtile), fallback (vclk) or bare (no switch)
 
 
 def setup(corner=None, folder=None, own=False):
@@ -186,8 +187,7 @@ INPUTS = ["ref_clk", "div_clk", "rst_n", "s3", "s2", "s1", "s0"]
 OUTPUTS = ([f"band{i}" for i in reversed(range(5))] + [f"fine{i}" for i in reversed(range(6))] + ["lock", "lol", "cal_fail"]
            + ["window_long", "window_toggle"] + [f"count{i}" for i in reversed(range(10))] + [f"fraction{i}" for i in range(7, 3, -1)])
 VECTOR_TAIL = ["fallback", "clk_en"]  # last in the co-simulation's output vector
-UNCONNECTED = ["fallback"]  # digital only until the ring's supply switch is built
-BRIDGED = OUTPUTS + [line for line in VECTOR_TAIL if line not in UNCONNECTED]
+BRIDGED = OUTPUTS + VECTOR_TAIL
 STAGES = (1, 2, 3)
 SLOW_NODES = (["v_offa", "v_offb", "v_fine"] + [f"xring.xf{stage}.gate_{side}" for stage in STAGES for side in "ab"]
               + [f"xring.xb{stage}.bot{bit}" for stage in STAGES for bit in range(5)])
@@ -264,6 +264,8 @@ def _closed_loop(run, preset, stop_ns, averages, state, name, options, last_samp
 * SUPPLY AND REFERENCE
 vsupply supply 0 {run.vdd}
 rsupply supply vtile 0.5
+vclock clock_supply 0 {run.vdd}
+rclock clock_supply vclk 0.5
 vground vss 0 0
 {reference_source(high, stop_ns, last_sample)}rref ref_source ref_in 100
 vreset reset_source 0 pwl(0 0 {RESET_RELEASE_NS - 0.01:.2f}n 0 {RESET_RELEASE_NS + 0.01:.2f}n {high})
@@ -271,8 +273,8 @@ rreset reset_source rst_n 100
 creset rst_n vss {{1f*cscale}}
 
 * ANALOG
-xana ref_in band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5
-+ clk_en ref_clk div_clk s0 s1 s2 s3 clk_out vtile vss pcl_analog
+xana ref_in band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fallback
++ clk_en ref_clk div_clk s0 s1 s2 s3 clk_out vtile vclk vss pcl_analog
 cspine clk_out vss {{20f*cscale}}
 
 * CONTROLLER
