@@ -43,7 +43,7 @@ def test_deck_wire_supply_and_start_options(tmp_path):
     assert "vdroop vtile 0 0.665" in text and "vsupply" not in text
     assert "ikick" not in text
     wires = re.findall(r"(?m)^cw_\S+ \S+ vss (\S+)$", text)
-    assert len(wires) == 16 and set(wires) == {"{0.15f*cscale*wire}"}
+    assert len(wires) == 17 and set(wires) == {"{0.15f*cscale*wire}"}
 
 
 def test_deck_drives_the_gate_through_a_kit_buffer_and_guesses_its_latches(tmp_path):
