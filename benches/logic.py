@@ -1018,10 +1018,13 @@ def case_span_fail(fit, tally):
 
 
 def case_timeout(fit, tally):
-    """A loop that never locks (an override gain twelve times too high) ends in fail at the time-out."""
+    """A loop that never locks (an override gain twenty times too high) ends in fail at the time-out.
+
+    The case runs at N16 = 240, since at N16 = 200 the same gain, 13 times too high, locked from 6 of
+    8 start phases on the typical table."""
     loop = tally.loop(fit, phases(1, 111)[0], "time-out")
     loop.write(GAIN, 1023)
-    loop.write(TARGET, 200)
+    loop.write(TARGET, 240)
     loop.control(START)
     begin = loop.last.cycle
     loop.run(CAL_TIMEOUT + 20)

@@ -22,7 +22,8 @@ def show_fit(fit):
         print(f"  band {band:2d}: {fit.frequency(band, 0) / 1e9:.4f} to {fit.frequency(band, 63) / 1e9:.4f} GHz")
     print(f"  fine shortening at band {fit.fine_band}: "
           + " ".join(f"{code}:{seconds * 1e12:.2f}" for code, seconds in zip(fit.fine_codes, fit.fine_shortening_s))
-          + f" ps, {100 * fit.fine_band_slope:+.3f}% a band")
+          + f" ps; span against band {fit.fine_band}'s at bands 0, 8, 24, 31: "
+          + ", ".join(f"{fit.fine_band_scale[band]:.4f}" for band in (0, 8, 24, 31)))
     print("  supply: " + ", ".join(f"{hertz / 1e9:.3f} GHz {slope:.3f} /V" for hertz, slope in fit.supply_points))
     print(f"  DAC load {fit.dac_capacitance_f * 1e12:.3f} pF, slow load {fit.dac_slow_capacitance_f * 1e12:.3f} pF "
           f"with {100 * fit.dac_slow_share:.1f}% of a step; tau, slow tau at codes "
@@ -46,6 +47,15 @@ def show_excursions(cases):
               f"{max(case.overshoot_pct for case in group):+.3f}%, within 0.5% after "
               f"{max(case.recovery_s for case in group) * 1e9:.0f} ns, above +0.5% for "
               f"{max(case.above_s for case in group) * 1e9:.0f} ns, lol {max(case.lol for case in group)}")
+
+
+def show_residuals(fit, held):
+    """Each held-out read against the fit, and the worst as the row's figure."""
+    residuals = fitting.law_residuals(fit, held)
+    for band, code, read, modelled, residual in residuals:
+        print(f"held-out ring read at band {band} code {code}: {read / 1e9:.4f} GHz, fit {modelled / 1e9:.4f} GHz, "
+              f"{100 * residual:+.3f}%")
+    print(f"ring_law_residual_pct = {100 * max(abs(row[4]) for row in residuals):.4f}")
 
 
 def report_no_lock(fit, starts, failed, blocks_s):
@@ -89,9 +99,17 @@ def main():
         fit = model.Fit.load(args.fit)
     else:
         run = loop.setup(args.corner, kit.ROOT / "build" / "model" / args.corner)
-        fit = fitting.fit_corner(run)
+        ring_runs = fitting.measure_ring(run)
+        fit = fitting.fit_corner(run, ring_runs=ring_runs)
         (run.folder / "fit.json").write_text(fit.to_json())
     show_fit(fit)
+
+    # HELD-OUT RING READS
+    # Short runs at the carries, which the fit never reads; they stay out of every fit.
+    if args.development or args.fit:
+        print("ring law: no held-out reads, since the fit was not made from this run's ring runs")
+    else:
+        show_residuals(fit, fitting.read_held_out(run, ring_runs[1]))
     blocks_s = measure.cpu_seconds()
     if args.table:
         stamped = replace(fit, generated_by=f"make model-table: benches/model.py --corner {fit.corner}")

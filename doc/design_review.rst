@@ -281,7 +281,7 @@ The loop that first ended with SIGNOFF PASS was read whole: cells, SPICE levels,
      - model error hidden
      - More bands in the fit, and reads that the fit does not use.
      - ``model``: ``ring_law_residual``
-     - open: not built (pending list); the fit's own worst residual is 0.27 to 0.41% (CI run at 2bf4b7d), and band 31, code 63 at ff, which the fit never reads, is 2.4% above the ``tuning`` bench
+     - closed: the law carries an inverse term in the node period and reads codes 0 and 63 at one band a bank bit and at the top; the ``model`` bench reads bands 7, 15 and 23 at codes 0 and 63 apart from the fit, worst 0.170, 0.261 and 0.155% at tt, ss and ff (``model`` bench runs of this tree, schematic)
    * - 35
      - The bandwidth is taken at the start with the largest gain word, not the largest loop gain.
      - ``loop_bw_*`` understated

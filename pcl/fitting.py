@@ -6,64 +6,95 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from . import fine, jitter, kit, loads, measure, ngspice, ring
-from .model import (BANDS, CORNER_FACTORS, FINE_KNOTS, FIT_BAND, FIT_CODE, JITTER_HZ, Fit, FitError,
+from .model import (BANDS, CODES, CORNER_FACTORS, FINE_KNOTS, FIT_BAND, FIT_CODE, JITTER_HZ, Fit, FitError,
                     development_fit, ring_law)
 
 # RING FIT
 
-BAND_TRIALS = (0, 1, 2, 4, 8, 16, 24, 28, 31)   # at FIT_CODE, one band a bank bit, the top half and both ends
 FINE_TRIALS = (0, 10, 21, 42, 53, 63)   # at FIT_BAND, with FIT_CODE above
-SLOPE_TRIALS = ((1, 42), (31, 21))      # the fine span away from FIT_BAND
+END_TRIALS = (0, 1, 2, 4, 8, 24, 28, 30, 31)   # at codes 0 and 63: one band a bank bit, the top and both ends
+END_CODES = (0, 63)
+HELD_OUT = tuple((band, code) for band in (7, 15, 23) for code in END_CODES)  # the carries, never fitted
 DROOP_V = 0.035
 SUPPLY_TARGETS = (2.0e9, 4.0e9)
 SUPPLY_NEAR = 0.03       # a read this close to a supply target serves for it
 
 
 def linear_guess(band, code, period, knots=FINE_KNOTS):
-    """Ring law parameters with no square and no band slope, solved as a linear least-squares problem."""
+    """Ring law parameters with no square or inverse term, solved as a linear least-squares problem."""
     columns = [np.ones_like(period)] + [-((band >> k) & 1).astype(float) for k in range(5)]
     for index in range(1, len(knots)):
         unit = np.zeros(len(knots))
         unit[index] = 1.0
         columns.append(-np.interp(code, knots, unit))
     solution, *_ = np.linalg.lstsq(np.array(columns).T, period, rcond=None)
-    return np.concatenate([solution[:6], [0.0, 0.0], solution[6:]])
+    return np.concatenate([solution[:6], [0.0] * 4, solution[6:]])
 
 
 def fit_ring(points, knots=FINE_KNOTS, fine_band=FIT_BAND):
     """Ring law fitted to (band, code, Hz) points by least squares on the period.
 
-    Returns (band_period_s, fine_shortening_s at knots, slope, worst residual as a fraction)."""
+    Returns (band_period_s, fine_shortening_s at knots, fine_band_scale, worst residual as a fraction),
+    the law at code 0 for every band, its fine curve at fine_band, and each band's span at code 63
+    against fine_band's."""
     table = np.array(points, float)
     if table.ndim != 2 or table.shape[1] != 3 or not np.all(np.isfinite(table)) or np.any(table[:, 2] <= 0):
         raise FitError("ring points must be finite (band, code, Hz) rows with positive frequencies")
     band, code, period = table[:, 0].astype(int), table[:, 1], 1 / table[:, 2]
-    unknowns = 8 + len(knots) - 1
+    unknowns = 10 + len(knots) - 1
     if len(points) < unknowns + 1:
         raise FitError(f"{len(points)} ring points cannot fit {unknowns} parameters and show a residual")
     slowest, fastest = period.max(), period.min()
-    guess = np.concatenate([[slowest], (slowest - fastest) / 31 * 2 ** np.arange(5), [0.0, 0.0],
+    guess = np.concatenate([[slowest], (slowest - fastest) / 31 * 2 ** np.arange(5), [0.0] * 4,
                             np.linspace(0, 0.1 * fastest, len(knots))[1:]])
     scale = np.abs(guess) + 1e-13
-    scale[6:8] = 0.01
+    scale[6:10] = 0.01
 
     # Two starts, the better fit kept: from the typical guess alone the fit stopped in a local minimum
     # 2.1% off at ff with two extra points, and the linear law's own solution found 0.28%.
     # A ring whose fine curve falls with the code took 11,386 evaluations to converge.
     def solve(start):
-        return least_squares(lambda p: ring_law(p, band, code, knots, fine_band) / period - 1, start,
+        return least_squares(lambda p: ring_law(p, band, code, knots) / period - 1, start,
                              x_scale=scale, method="lm", max_nfev=50000)
 
     solutions = [solve(guess), solve(linear_guess(band, code, period, knots))]
-    solution = min((found for found in solutions if found.success), key=lambda found: found.cost, default=None)
+    solution = min((found for found in solutions if found.success and np.all(np.isfinite(found.fun))),
+                   key=lambda found: found.cost, default=None)
     if solution is None:
         raise FitError(f"the ring fit did not converge: {solutions[0].message}")
     parameters = solution.x
     residual = float(np.max(np.abs(solution.fun)))
     bands = np.arange(BANDS)
-    band_period = ring_law(parameters, bands, np.zeros(BANDS), knots, fine_band)
-    shortening = np.concatenate([[0.0], parameters[8:]])
-    return [float(p) for p in band_period], [float(s) for s in shortening], float(parameters[6]), residual
+    band_period = ring_law(parameters, bands, np.zeros(BANDS), knots)
+    spans = band_period - ring_law(parameters, bands, np.full(BANDS, knots[-1]), knots)
+    if not np.all(np.isfinite(band_period)) or not np.all(spans > 0):
+        raise FitError("the ring law gives a band whose period is not finite or whose fine span is not positive")
+    shortening = band_period[fine_band] - ring_law(parameters, fine_band, np.array(knots, float), knots)
+    scale = spans / spans[fine_band]
+    scale[fine_band] = 1.0
+    return ([float(p) for p in band_period], [0.0] + [float(s) for s in shortening[1:]],
+            [float(s) for s in scale], residual)
+
+
+def law_residuals(fit, reads, wanted=HELD_OUT):
+    """[(band, code, read Hz, fit Hz, fit / read - 1)] for every {(band, code): Hz} read, which must
+    hold each point of wanted."""
+    if not isinstance(reads, dict) or not reads:
+        raise FitError("no ring reads to judge the fit against")
+    missing = [point for point in wanted if point not in reads]
+    if missing:
+        raise FitError(f"no ring read at band {missing[0][0]} code {missing[0][1]}")
+    found = []
+    for key, hertz in reads.items():
+        if (not isinstance(key, tuple) or len(key) != 2
+                or not all(isinstance(value, int) and not isinstance(value, bool) for value in key)
+                or not 0 <= key[0] < BANDS or not 0 <= key[1] < CODES):
+            raise FitError(f"a ring read at {key!r} names no band and code")
+        if isinstance(hertz, bool) or not isinstance(hertz, (int, float)) or not math.isfinite(hertz) or hertz <= 0:
+            raise FitError(f"the ring read at band {key[0]} code {key[1]} is {hertz!r}, not a frequency")
+        modelled = fit.frequency(*key)
+        found.append((*key, float(hertz), modelled, modelled / hertz - 1))
+    return sorted(found)
 
 
 HOP_CODES = 11   # short runs that move the code further, or move it at low bands, can stop with "timestep too small"
@@ -78,32 +109,36 @@ def measure_ring(run, log=print):
     reads = {(FIT_BAND, FIT_CODE): anchor}
     for code in FINE_TRIALS:
         walk(run, reads, FIT_BAND, code, log)
-    for band in BAND_TRIALS:
-        walk(run, reads, band, FIT_CODE, log)
-    for band, code in SLOPE_TRIALS:
-        walk(run, reads, band, code, log)
+    for code in END_CODES:
+        for band in END_TRIALS:
+            walk(run, reads, band, code, log)
     log(f"ring anchor at band {FIT_BAND} code {FIT_CODE}: {anchor.hertz / 1e9:.4f} GHz")
     return [(band, code, read.hertz) for (band, code), read in reads.items()], reads
 
 
+def short_read(run, donor, band, code, name, log=print):
+    """A short run at band and code from the end state of a donor read, or a settled read where the
+    short run stops.
+
+    The run is sized from the development fit's ratio of the two frequencies, since a hop to a
+    slower band would otherwise end before its cycles and a hop to a faster one would take too few
+    steps a cycle."""
+    guide = development_fit(run.corner if run.corner in CORNER_FACTORS else "tt")
+    ratio = guide.frequency(band, code) / guide.frequency(donor.band, donor.code)
+    try:
+        return ring.hop(run, donor, band, code, name=name, slower=ring.HOP_MARGIN * max(1.0, 1 / ratio),
+                        steps=round(ring.STEPS_PER_CYCLE * max(1.0, ratio)))
+    except ngspice.SimulationError as error:
+        log(f"short run to band {band} code {code} failed ({error}), settled read instead")
+        return ring.settled(run, band, code)
+
+
 def walk(run, reads, band, code, log=print):
     """Read at band and code, reached from the anchor along FIT_BAND in steps of at most HOP_CODES
-    codes and then by one change of band at that code. Every read on the way is kept in reads.
-
-    Each short run is sized from the development fit's ratio of the two frequencies, since a hop
-    to a slower band would otherwise end before its cycles and a hop to a faster one would take
-    too few steps a cycle."""
+    codes and then by one change of band at that code. Every read on the way is kept in reads."""
     def hop(previous, to_band, to_code):
         if (to_band, to_code) not in reads:
-            guide = development_fit(run.corner if run.corner in CORNER_FACTORS else "tt")
-            ratio = guide.frequency(to_band, to_code) / guide.frequency(previous.band, previous.code)
-            try:
-                read = ring.hop(run, previous, to_band, to_code, name=f"fit_b{to_band}_c{to_code}",
-                                slower=ring.HOP_MARGIN * max(1.0, 1 / ratio),
-                                steps=round(ring.STEPS_PER_CYCLE * max(1.0, ratio)))
-            except ngspice.SimulationError as error:
-                log(f"short run to band {to_band} code {to_code} failed ({error}), settled read instead")
-                read = ring.settled(run, to_band, to_code)
+            read = short_read(run, previous, to_band, to_code, f"fit_b{to_band}_c{to_code}", log)
             reads[to_band, to_code] = read
             log(f"ring band {to_band} code {to_code}: {read.hertz / 1e9:.4f} GHz")
         return reads[to_band, to_code]
@@ -116,6 +151,24 @@ def walk(run, reads, band, code, log=print):
             now + max(-HOP_CODES, min(HOP_CODES, code - now))
         previous = hop(previous, FIT_BAND, now)
     return hop(previous, band, code)
+
+
+def read_held_out(run, reads, points=HELD_OUT, log=print):
+    """{(band, code): Hz} of short runs at points that the fit never reads, each one change of band
+    from the fit's read at the same code and the nearest band.
+
+    The reads are returned apart from reads, so no fit or refit takes them."""
+    taken = [point for point in points if point in reads]
+    if taken:
+        raise FitError(f"band {taken[0][0]} code {taken[0][1]} is a fit point, so it cannot judge the fit")
+    found = {}
+    for band, code in points:
+        same = [read for (_, other), read in reads.items() if other == code]
+        if not same:
+            raise FitError(f"no fit read at code {code} to start band {band} from")
+        found[band, code] = short_read(run, ring.nearest(same, band, code), band, code,
+                                       f"held_b{band}_c{code}", log).hertz
+    return found
 
 
 def measure_supply(run, fit, reads, log=print):
@@ -296,10 +349,10 @@ RING_RESIDUAL = 0.005
 def ring_law_fit(run, points):
     """The development fit with its ring law replaced by one fitted to (band, code, Hz) points of
     this corner, enough to choose bands and codes before the other block runs."""
-    band_period, shortening, slope, _ = fit_ring(points)
+    band_period, shortening, scale, _ = fit_ring(points)
     return replace(development_fit(run.corner if run.corner in CORNER_FACTORS else "tt"), corner=run.corner,
                    vdd=run.vdd, band_period_s=band_period, fine_codes=list(FINE_KNOTS),
-                   fine_shortening_s=shortening, fine_band=FIT_BAND, fine_band_slope=slope,
+                   fine_shortening_s=shortening, fine_band=FIT_BAND, fine_band_scale=scale,
                    source=f"ring law from {len(points)} ring runs at {run.corner}")
 
 
@@ -307,11 +360,11 @@ def fit_corner(run, log=print, ring_runs=None, jitter=True):
     """The model's parameters at run's corner, from this corner's own block runs; ring_runs, when
     given, are measure_ring's (points, reads) of this run. Without jitter the jitter term is zero."""
     points, reads = ring_runs or measure_ring(run, log)
-    band_period, shortening, slope, residual = fit_ring(points)
+    band_period, shortening, scale, residual = fit_ring(points)
     prescaler, sampler = measure_counting(run, log)
     resistance, capacitance, slow_capacitance, share, levels = measure_dac(run, log)
     fit = Fit(corner=run.corner, vdd=run.vdd, band_period_s=band_period, fine_codes=list(FINE_KNOTS),
-              fine_shortening_s=shortening, fine_band=FIT_BAND, fine_band_slope=slope, supply_points=[[1e9, 0.0]],
+              fine_shortening_s=shortening, fine_band=FIT_BAND, fine_band_scale=scale, supply_points=[[1e9, 0.0]],
               dac_resistance_ohm=resistance, dac_capacitance_f=capacitance,
               dac_slow_capacitance_f=slow_capacitance, dac_slow_share=share, dac_levels=levels, prescaler_delay_s=prescaler,
               sampler_delay_s=sampler, div_delay_s=div_delay(run.corner),
@@ -321,12 +374,12 @@ def fit_corner(run, log=print, ring_runs=None, jitter=True):
 
     # Refit with the reads that the supply runs added on the way
     points = [(band, code, read.hertz) for (band, code), read in reads.items()]
-    band_period, shortening, slope, residual = fit_ring(points)
+    band_period, shortening, scale, residual = fit_ring(points)
     log(f"ring law over {len(points)} points: worst residual {100 * residual:.3f}%, "
-        f"fine span {100 * slope:+.3f}% a band from band {FIT_BAND}")
+        f"fine span {min(scale):.4f} to {max(scale):.4f} times band {FIT_BAND}'s")
     if residual > RING_RESIDUAL:
         raise FitError(f"the ring law misses a measured point by {100 * residual:.2f}%")
-    fit = replace(fit, band_period_s=band_period, fine_shortening_s=shortening, fine_band_slope=slope,
+    fit = replace(fit, band_period_s=band_period, fine_shortening_s=shortening, fine_band_scale=scale,
                   supply_points=supply)
     return replace(fit, period_jitter_s=measure_jitter(run, fit, log) if jitter else 0.0)
 

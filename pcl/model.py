@@ -37,7 +37,7 @@ class Fit:
     fine_codes: list           # whole codes where the fine curve was taken
     fine_shortening_s: list    # period reduction against code 0 at fine_band
     fine_band: int
-    fine_band_slope: float     # relative change of the shortening a band above fine_band
+    fine_band_scale: list      # each band's fine span against fine_band's
     supply_points: list        # [Hz, d ln f / d vtile in 1/V] at the locked codes
     dac_resistance_ohm: list   # DAC output resistance, one entry a code
     dac_capacitance_f: float   # load behind the DAC's pole
@@ -57,7 +57,7 @@ class Fit:
     # RING
     def shortening(self, band, code):
         shortening = _interpolate(code, self.fine_codes, self.fine_shortening_s)
-        return shortening * (1 + self.fine_band_slope * (band - self.fine_band))
+        return shortening * self.fine_band_scale[band]
 
     def period(self, band, code):
         return self.band_period_s[band] - self.shortening(band, code)
@@ -191,7 +191,11 @@ class Fit:
         if self.fine_shortening_s[0] != 0:
             raise FitError("fine_shortening_s is taken against code 0, so it must start at 0")
         number("fine_band", 0, BANDS - 1)
-        number("fine_band_slope", -0.1, 0.1)
+        numbers("fine_band_scale", self.fine_band_scale, BANDS)
+        if not all(0.2 <= value <= 5 for value in self.fine_band_scale):
+            raise FitError("fine_band_scale holds a band's fine span outside 0.2 to 5 times fine_band's")
+        if self.fine_band_scale[self.fine_band] != 1:
+            raise FitError("fine_band_scale must be 1 at fine_band, whose curve fine_shortening_s is")
         if not isinstance(self.supply_points, list) or not self.supply_points:
             raise FitError("supply_points is not a list of [Hz, 1/V] pairs")
         for point in self.supply_points:
@@ -253,7 +257,8 @@ def development_fit(corner="tt"):
     shape = [code / 63 * (0.8 + 0.2 * code / 63) for code in codes]
     vdd = kit.corners()[corner]["vdd"]
     return Fit(corner=corner, vdd=vdd, band_period_s=[float(p) for p in band_period], fine_codes=codes,
-               fine_shortening_s=[float(span[0] * s) for s in shape], fine_band=0, fine_band_slope=float(slope),
+               fine_shortening_s=[float(span[0] * s) for s in shape], fine_band=0,
+               fine_band_scale=[float(1 + slope * band) for band in range(BANDS)],
                supply_points=[[2.0e9, 1.3 / vdd], [4.0e9, 1.3 / vdd]], dac_resistance_ohm=[10e3] * CODES,
                dac_capacitance_f=1.1e-12, dac_slow_capacitance_f=0.0, dac_slow_share=0.0,
                prescaler_delay_s=60e-12, sampler_delay_s=40e-12, div_delay_s=200e-12,
@@ -925,14 +930,19 @@ FIT_CODE = 32
 FINE_KNOTS = (0, 10, 21, 32, 42, 53, 63)
 
 
-def ring_law(parameters, band, code, knots=FINE_KNOTS, fine_band=FIT_BAND):
+def ring_law(parameters, band, code, knots=FINE_KNOTS):
     """Period from the bank's binary weights and the fine shortening at the knots (zero at code 0).
 
-    The bank term carries a square, since the stage delay is not quite linear in its load over the
-    5.8:1 range of node capacitance."""
-    base, weights, slope, curve = parameters[0], parameters[1:6], parameters[6], parameters[7]
-    shortening = parameters[8:]
+    node is the period of a stage whose delay is linear in its load. A square term in the bank and
+    an inverse term in node bend it, and both move with the fine shortening. The inverse term is
+    what bends the top bands, where node is a quarter of band 0's: without it the law missed the
+    bands between its points by 0.7% at code 0 and 2.3% at code 63 (tuning reads at tt)."""
+    base, weights = parameters[0], parameters[1:6]
+    square, inverse, square_fine, inverse_fine = parameters[6:10]
     band = np.asarray(band)
     bank = sum(weights[k] * ((band >> k) & 1) for k in range(5))
-    fine = np.interp(code, knots, np.concatenate([[0.0], shortening]))
-    return base - bank + curve * bank ** 2 / base - fine * (1 + slope * (band - fine_band))
+    fine = np.interp(code, knots, np.concatenate([[0.0], parameters[10:]]))
+    share = fine / base
+    node = base - fine - bank
+    return (node + (square + square_fine * share) * bank ** 2 / base
+            + (inverse + inverse_fine * share) * base ** 2 / node)

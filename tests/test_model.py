@@ -5,6 +5,7 @@ import re
 import sys
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -18,7 +19,7 @@ def constant_fit(rate):
     """A ring that runs at rate times the reference whatever its codes."""
     period = model.REF_PERIOD / rate
     return replace(model.development_fit("tt"), band_period_s=[period + (31 - b) * 1e-20 for b in range(32)],
-                   fine_codes=[0, 63], fine_shortening_s=[0.0, 1e-20], fine_band=0, fine_band_slope=0.0)
+                   fine_codes=[0, 63], fine_shortening_s=[0.0, 1e-20], fine_band=0, fine_band_scale=[1.0] * 32)
 
 
 # COUNTING
@@ -221,20 +222,20 @@ def test_dac_fit_fails_on_a_garbled_dc_table(monkeypatch, table):
 # RING FIT
 
 def known_law():
-    return np.array([9.0e-10, 2.1e-11, 4.3e-11, 8.4e-11, 1.68e-10, 3.3e-10, -0.003, 0.03,
+    return np.array([9.0e-10, 2.1e-11, 4.3e-11, 8.4e-11, 1.68e-10, 3.3e-10, -0.008, 0.008, -0.1, -0.03,
                      6e-12, 13e-12, 20e-12, 27e-12, 34e-12, 41e-12])
 
 
 def law_points(law):
-    trials = [(b, model.FIT_CODE) for b in fitting.BAND_TRIALS]
-    trials += [(model.FIT_BAND, c) for c in fitting.FINE_TRIALS] + list(fitting.SLOPE_TRIALS)
+    trials = [(model.FIT_BAND, c) for c in (model.FIT_CODE,) + fitting.FINE_TRIALS]
+    trials += [(b, c) for b in fitting.END_TRIALS for c in fitting.END_CODES]
     return [(b, c, 1 / model.ring_law(law, b, c)) for b, c in trials]
 
 
 def fitted(points):
-    band_period, shortening, slope, residual = fitting.fit_ring(points)
+    band_period, shortening, scale, residual = fitting.fit_ring(points)
     return replace(model.development_fit("tt"), band_period_s=band_period, fine_codes=list(model.FINE_KNOTS),
-                   fine_shortening_s=shortening, fine_band=model.FIT_BAND, fine_band_slope=slope), residual
+                   fine_shortening_s=shortening, fine_band=model.FIT_BAND, fine_band_scale=scale), residual
 
 
 def test_ring_fit_recovers_the_fine_gain():
@@ -250,12 +251,30 @@ def test_ring_fit_recovers_the_fine_gain():
 def test_ring_fit_sees_a_doubled_fine_span():
     law = known_law()
     doubled = law.copy()
-    doubled[8:] *= 2
+    doubled[10:] *= 2
     fit, _ = fitted(law_points(doubled))
     for band, code in [(16, 32), (27, 42)]:
         truth = 1 / model.ring_law(law, band, code + 1) - 1 / model.ring_law(law, band, code)
         gain = fit.frequency(band, code + 1) - fit.frequency(band, code)
         assert gain / truth > 1.9
+
+
+def test_ring_fit_matches_its_law_at_both_ends_of_every_band():
+    law = known_law()
+    fit, _ = fitted(law_points(law))
+    for band in range(model.BANDS):
+        for code in fitting.END_CODES:
+            assert fit.frequency(band, code) == pytest.approx(1 / model.ring_law(law, band, code), rel=1e-6)
+    assert fit.fine_band_scale[model.FIT_BAND] == 1
+
+
+def test_inverse_term_bends_the_top_bands():
+    law = known_law()
+    flat = law.copy()
+    flat[7] = 0.0
+    top = model.ring_law(law, 31, 63) / model.ring_law(flat, 31, 63) - 1
+    bottom = model.ring_law(law, 0, 0) / model.ring_law(flat, 0, 0) - 1
+    assert top > 3 * bottom > 0
 
 
 def test_ring_law_fit_takes_the_corner_and_its_ring_law():
@@ -274,6 +293,83 @@ def test_ring_fit_refuses_bad_points():
         fitting.fit_ring([(16, 32, 2e9)] * 20 + [(0, 0, float("nan"))])
     with pytest.raises(model.FitError):
         fitting.fit_ring(law_points(known_law())[:5])
+
+
+# HELD-OUT RESIDUAL
+
+def held_out(law, factors=None):
+    """Reads of the law at the held-out points, each multiplied by its factor (1 where none is given)."""
+    factors = factors or {}
+    return {(b, c): factors.get((b, c), 1.0) / model.ring_law(law, b, c) for b, c in fitting.HELD_OUT}
+
+
+@pytest.mark.parametrize("factor", [1.004, 0.997])
+def test_residual_of_a_read_off_by_a_known_fraction(factor):
+    law = known_law()
+    fit, _ = fitted(law_points(law))
+    found = fitting.law_residuals(fit, held_out(law, {(15, 63): factor}))
+    worst = max(found, key=lambda row: abs(row[4]))
+    assert worst[:2] == (15, 63)
+    assert worst[4] == pytest.approx(1 / factor - 1, rel=1e-4)
+    assert all(abs(row[4]) < 1e-6 for row in found if row[:2] != (15, 63))
+
+
+@pytest.mark.parametrize("factors", [{(7, 0): 1.002, (23, 63): 0.995}, {(7, 0): 0.995, (23, 63): 1.002}])
+def test_residual_takes_the_worst_of_either_sign(factors):
+    law = known_law()
+    fit, _ = fitted(law_points(law))
+    found = fitting.law_residuals(fit, held_out(law, factors))
+    worst = max(found, key=lambda row: abs(row[4]))
+    point = min(factors, key=factors.get)
+    assert worst[:2] == point and worst[4] == pytest.approx(1 / factors[point] - 1, rel=1e-4)
+
+
+def test_residual_sees_the_old_law_miss_the_carries():
+    law = known_law()
+    fit, _ = fitted(law_points(law))
+    square = replace(fit, band_period_s=[float(p) for p in model.ring_law(np.concatenate([law[:7], [0.0] * 3, law[10:]]),
+                                                                         np.arange(32), np.zeros(32))])
+    found = fitting.law_residuals(square, held_out(law))
+    assert max(abs(row[4]) for row in found) > 0.003
+
+
+@pytest.mark.parametrize("change", [
+    lambda reads: reads.pop((15, 0)), lambda reads: reads.clear(),
+    lambda reads: reads.update({(23, 63): float("nan")}), lambda reads: reads.update({(23, 63): -2e9}),
+    lambda reads: reads.update({(23, 63): "2.9 GHz"}), lambda reads: reads.update({(23, 63): None}),
+    lambda reads: reads.update({(32, 0): 2e9}), lambda reads: reads.update({(7, 64): 2e9}),
+    lambda reads: reads.update({"band 7": 2e9}),
+])
+def test_residual_fails_on_a_missing_or_garbled_read(change):
+    law = known_law()
+    fit, _ = fitted(law_points(law))
+    reads = held_out(law)
+    change(reads)
+    with pytest.raises(model.FitError):
+        fitting.law_residuals(fit, reads)
+
+
+def test_held_out_reads_are_never_fit_points(monkeypatch):
+    monkeypatch.setattr(fitting, "short_read", lambda *args: pytest.fail("ran a read"))
+    reads = {(15, 0): None, (16, 0): None}
+    with pytest.raises(model.FitError):
+        fitting.read_held_out(None, reads)
+
+
+def test_held_out_reads_start_from_the_same_code(monkeypatch):
+    donors = {(band, code): SimpleNamespace(band=band, code=code, hertz=1e9 + band * 1e7 + code)
+              for band in (0, 8, 16, 24, 31) for code in fitting.END_CODES + (32,)}
+    calls = []
+
+    def short_read(run, donor, band, code, name, log):
+        calls.append(((donor.band, donor.code), (band, code)))
+        return SimpleNamespace(hertz=2e9 + band * 1e7 + code)
+
+    monkeypatch.setattr(fitting, "short_read", short_read)
+    found = fitting.read_held_out(None, dict(donors))
+    assert sorted(calls) == sorted([((8, 0), (7, 0)), ((8, 63), (7, 63)), ((16, 0), (15, 0)), ((16, 63), (15, 63)),
+                                    ((24, 0), (23, 0)), ((24, 63), (23, 63))])
+    assert found[15, 63] == 2e9 + 15 * 1e7 + 63
 
 
 # FIT STORAGE
@@ -456,7 +552,7 @@ def test_model_bench_fails_on_a_garbled_fit(monkeypatch):
 def test_linear_guess_recovers_a_linear_law():
     band = np.array([0, 1, 2, 4, 8, 16, 24, 31, 16, 16, 16, 16, 16, 16])
     code = np.array([32] * 8 + [0, 10, 21, 42, 53, 63], float)
-    truth = np.concatenate([[900e-12], 25e-12 * 2.0 ** np.arange(5), [0.0, 0.0], [4e-12, 9e-12, 15e-12, 20e-12, 26e-12, 30e-12]])
+    truth = np.concatenate([[900e-12], 25e-12 * 2.0 ** np.arange(5), [0.0] * 4, [4e-12, 9e-12, 15e-12, 20e-12, 26e-12, 30e-12]])
     period = model.ring_law(truth, band, code)
     assert fitting.linear_guess(band, code, period) == pytest.approx(truth, rel=1e-9, abs=1e-18)
 

@@ -196,3 +196,10 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **CPU.** The bench on this tree took 714.8 CPU-seconds at tt and 743.6 at ss (`signoff sim`, held to two cores), of which the transistor run took 355.2 and 324.1 s over 30,529 and 30,536 time points at the default tolerances. The phase-matched model runs add milliseconds.
 - **The band-search fault stopped the logic bench instead of failing it** (CI run at 2c25ab6, SIGNOFF FAIL on `fault_band_compare`): with the planted bug a supply-excursion case never locked, and the model's locked loop raised an error that ended the bench, so no row went from pass to fail. The case now counts a loop that never locks as a failed check (6,790 failures with the patch on a copy, none without).
 - **The logic grew from 5,336 to 7,147 cells and the flow from 685 to 1197 CPU-seconds** (`make flow` on this tree) with the excursion hold, the stored-point match and the calibration time-out. A separate multiplier for the TARGET reach took about 1,000 generic cells, so the reach now uses the integrator's multiplier in a cycle with no window closing, and the tracked excursion's direction is one flag instead of two 19-bit comparisons (8,142 to 6,897 generic cells in Yosys).
+
+## Ring law against held-out reads
+
+- **The ring law missed the bands it never read** (design review, finding 34). Its worst residual over its own 17 to 19 points was 0.27 to 0.41%, while the committed typical table missed the `tuning` bench's reads at tt by 1.8 to 1.9% at band 15 and 3.2% at band 27, code 63 (every band at codes 0, 6, 19, 32, 44, 57 and 63, `tuning` bench at tt, ss and ff on this tree, schematic). More points alone would not have fixed it. Fitted to every band at code 0 alone, the law with the square term still missed by 0.69%, and at code 63 by 2.3%. The stage delay bends most at the top bands, where the period is a quarter of band 0's, and a square in the bank grows with the bank rather than with the inverse of the period. The fine span was also taken as linear in the band number from band 16, while the reads give 58.4 ps at band 0, 60.0 ps at band 24 and 56.2 ps at band 31 (tt). With an inverse term in the node period (the period less the fine shortening and the bank) the law fits every band at each code alone within 0.03 to 0.09%, and the bank's weights from those fits agree within 0.3% between codes 0 and 63. The square and inverse terms now move with the fine shortening, so the span bends with the band.
+- **Which reads the fit takes was chosen on the `tuning` reads.** With 16 unknowns the fit reads codes 0 and 63 at bands 0, 1, 2, 4, 8, 16, 24, 28, 30 and 31 and band 16 at its knots (25 reads against 17, so with the six held-out reads the bench runs 14 more short runs). Fitted to those points of the `tuning` reads, the law is within 0.155, 0.162 and 0.135% of every band at codes 0 and 63 at tt, ss and ff. Sets that read the low bits only at code 32 missed band 23, code 63 by 0.30 to 0.38%. Adding bands 3, 11, 12, 19, 20 or 27 at both codes, or a cube, an offset in the inverse term or a bank-times-fine term, helped one corner at the cost of another, so the law stays at 16 unknowns.
+- **The held-out residual is one-sided and largest at ss.** The `model` bench's six held-out reads (bands 7, 15 and 23 at codes 0 and 63) all run slower than the law, worst at band 23, code 63: 0.170, 0.261 and 0.155% at tt, ss and ff, against 0.3% allowed. The short runs themselves agree with the `tuning` bench's chained reads within 0.06%, so the miss is the law's. The same fits on the `tuning` reads put the law's largest misses at bands 20 to 23 and 12 to 15, the bands where bit 2 combines with a higher bit, which no fit read covers.
+- **The time-out case of the logic bench locked on the new typical table.** An override gain of 1023 at N16 = 200 is meant never to lock, but it locked from 6 of 8 start phases on both the old and the new table, and the case's own phase locked on the new one. At N16 = 240 (20 times the calibrated gain word) it runs to the time-out from 32 of 32 phases on the new table, so the case runs there.
