@@ -281,7 +281,7 @@ The loop that first ended with SIGNOFF PASS was read whole: cells, SPICE levels,
      - model error hidden
      - More bands in the fit, and reads that the fit does not use.
      - ``model``: ``ring_law_residual``
-     - closed: the law carries an inverse term in the node period and reads codes 0 and 63 at one band a bank bit and at the top; the ``model`` bench reads bands 7, 15 and 23 at codes 0 and 63 apart from the fit, worst 0.170, 0.261 and 0.155% at tt, ss and ff (``model`` bench runs of this tree, schematic)
+     - closed: the law carries an inverse term in the node period and reads codes 0 and 63 at one band a bank bit and at the top; the ``model`` bench reads bands 7, 15 and 23 at codes 0 and 63 apart from the fit, worst 0.173, 0.199 and 0.151% at tt, ss and ff (``model`` bench runs of this tree, schematic)
    * - 35
      - The bandwidth is taken at the start with the largest gain word, not the largest loop gain.
      - ``loop_bw_*`` understated

@@ -12,8 +12,9 @@ from .model import (BANDS, CODES, CORNER_FACTORS, FINE_KNOTS, FIT_BAND, FIT_CODE
 # RING FIT
 
 FINE_TRIALS = (0, 10, 21, 42, 53, 63)   # at FIT_BAND, with FIT_CODE above
-END_TRIALS = (0, 1, 2, 4, 8, 24, 28, 30, 31)   # at codes 0 and 63: one band a bank bit, the top and both ends
+END_TRIALS = (0, 4, 8, 24, 28, 31)   # at codes 0 and 63, with band 16: bank bits 2 to 4, the top and both ends
 END_CODES = (0, 63)
+LOW_TRIALS = (1, 2)   # at code 63 alone: their slow runs cost the most, and reads at code 0 did not help the fit
 HELD_OUT = tuple((band, code) for band in (7, 15, 23) for code in END_CODES)  # the carries, never fitted
 DROOP_V = 0.035
 SUPPLY_TARGETS = (2.0e9, 4.0e9)
@@ -112,6 +113,8 @@ def measure_ring(run, log=print):
     for code in END_CODES:
         for band in END_TRIALS:
             walk(run, reads, band, code, log)
+    for band in LOW_TRIALS:
+        walk(run, reads, band, END_CODES[-1], log)
     log(f"ring anchor at band {FIT_BAND} code {FIT_CODE}: {anchor.hertz / 1e9:.4f} GHz")
     return [(band, code, read.hertz) for (band, code), read in reads.items()], reads
 

@@ -229,6 +229,7 @@ def known_law():
 def law_points(law):
     trials = [(model.FIT_BAND, c) for c in (model.FIT_CODE,) + fitting.FINE_TRIALS]
     trials += [(b, c) for b in fitting.END_TRIALS for c in fitting.END_CODES]
+    trials += [(b, fitting.END_CODES[-1]) for b in fitting.LOW_TRIALS]
     return [(b, c, 1 / model.ring_law(law, b, c)) for b, c in trials]
 
 

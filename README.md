@@ -195,7 +195,7 @@ Every row bound at every corner is met at the crossings. `dac_tau_ns` exceeds 10
 
 ### The loop model
 
-`pcl/model.py` is the one behavioural model. `Fit` holds one corner's parameters: the 32 band periods with the fine curve (a ring law in the bank capacitance with a square term and an inverse term in the node period, both moving with the fine shortening, fitted to 25 ring reads with the transistor DAC and the supply runs' reads; the fit starts both from a typical guess and from the linear law's own solution and keeps the better), the supply sensitivity, the DAC pole, and the prescaler, sampler and div delays. The DAC pole follows the code: the DAC's output resistance at every code (one DC run with a probe current) times the load that one loaded step 16 codes into the slowest code gives, with a fast and a slow share. `Loop` drives the Verilator build of `pcl_ctrl` (the C shim in `pcl/shim/`, loaded with ctypes) edge by edge from the ring's exact phase, and records every reference cycle. `pcl/model.py` holds the equations and the loop; the block runs that make a fit live beside it in `pcl/fitting.py`, whose `fit_corner` makes the fit from the corner's own block runs, and both the `model` and the `loop` bench call it. The sampled state reaches the logic the fitted sampler delay after each reference edge. The jitter term is a random walk of phase whose per-cycle variance comes from `pcl/jitter.py`, the code of the `jitter` bench, run at each corner with 12 kicks and 10 bias points, and scaled with the period.
+`pcl/model.py` is the one behavioural model. `Fit` holds one corner's parameters: the 32 band periods with the fine curve (a ring law in the bank capacitance with a square term and an inverse term in the node period, both moving with the fine shortening, fitted to 21 ring reads with the transistor DAC and the supply runs' reads; the fit starts both from a typical guess and from the linear law's own solution and keeps the better), the supply sensitivity, the DAC pole, and the prescaler, sampler and div delays. The DAC pole follows the code: the DAC's output resistance at every code (one DC run with a probe current) times the load that one loaded step 16 codes into the slowest code gives, with a fast and a slow share. `Loop` drives the Verilator build of `pcl_ctrl` (the C shim in `pcl/shim/`, loaded with ctypes) edge by edge from the ring's exact phase, and records every reference cycle. `pcl/model.py` holds the equations and the loop; the block runs that make a fit live beside it in `pcl/fitting.py`, whose `fit_corner` makes the fit from the corner's own block runs, and both the `model` and the `loop` bench call it. The sampled state reaches the logic the fitted sampler delay after each reference edge. The jitter term is a random walk of phase whose per-cycle variance comes from `pcl/jitter.py`, the code of the `jitter` bench, run at each corner with 12 kicks and 10 bias points, and scaled with the period.
 
 | Fit (CI run at 2bf4b7d) | tt | ss | ff |
 |---|---|---|---|
@@ -206,15 +206,15 @@ Every row bound at every corner is met at the crossings. `dac_tau_ns` exceeds 10
 | lasting supply sensitivity near 2 and 4 GHz | 2.93, 2.63 /V | 2.90, 2.52 /V | 2.60, 2.54 /V |
 | `div_clk` to the counters (flow; 184.3 and 88.1 ps since `make flow` on this tree) | 191.5 ps, slow | 191.5 ps, slow | 91.1 ps, fast |
 
-The table's ring figures come from the earlier law, which read band 31, code 63 at ff 2.4% above the `tuning` bench and was judged only on its own points. The present law is fitted to codes 0 and 63 at bands 0, 1, 2, 4, 8, 16, 24, 28, 30 and 31 (one band a bank bit, the top and both ends) and to band 16 at its fine knots. `Fit` keeps the law's period of every band at code 0, band 16's fine curve, and each band's fine span as a multiple of band 16's (`fine_band_scale`), so the model follows the law exactly at codes 0 and 63. The `model` bench judges the law against six short ring runs that the fit never takes, bands 7, 15 and 23 at codes 0 and 63, where the bank's bits combine. Each starts from the fit's read at the same code and the next band (`ring_law_residual`, at most 0.3%).
+The table's ring figures come from the earlier law, which read band 31, code 63 at ff 2.4% above the `tuning` bench and was judged only on its own points. The present law is fitted to codes 0 and 63 at bands 0, 4, 8, 16, 24, 28 and 31, to code 63 at bands 1 and 2 (one band a bank bit, the top and both ends) and to band 16 at its fine knots. `Fit` keeps the law's period of every band at code 0, band 16's fine curve, and each band's fine span as a multiple of band 16's (`fine_band_scale`), so the model follows the law exactly at codes 0 and 63. The `model` bench judges the law against six short ring runs that the fit never takes, bands 7, 15 and 23 at codes 0 and 63, where the bank's bits combine. Each starts from the fit's read at the same code and the next band (`ring_law_residual`, at most 0.3%).
 
 | Ring law (`model` bench, this tree, schematic) | tt | ss | ff |
 |---|---|---|---|
-| worst residual over its own points | 0.049% | 0.035% | 0.020% |
-| worst held-out residual (band 23, code 63) | +0.170% | +0.261% | +0.155% |
-| fine span of band 31 against band 16 | 0.9491 | 0.9385 | 0.9519 |
+| worst residual over its own points | 0.046% | 0.040% | 0.019% |
+| worst held-out residual | +0.173% (band 23, code 63) | +0.199% (band 23, code 63) | +0.151% (band 15, code 63) |
+| fine span of band 31 against band 16 | 0.9485 | 0.9383 | 0.9517 |
 
-Every held-out read comes out slower than the law, most at band 23, code 63. The committed typical table (`make model-table` on this tree) is within 0.21% of the `tuning` bench's reads at tt at codes 0 and 63 of every band and within 0.28% at every code, the worst at code 57 of band 31. The table it replaced missed those reads by up to 3.2% (band 27, code 63). The fine curve's shape is band 16's in every band, while the `tuning` reads at tt put code 32 at 0.527 to 0.540 of the span, depending on the band, which accounts for most of the worst miss at the middle codes.
+Every held-out read comes out slower than the law, most at code 63. The committed typical table (`make model-table` on this tree) is within 0.21% of the `tuning` bench's reads (run at tt on this tree, schematic) at codes 0 and 63 of every band and within 0.29% at every code, the worst at code 57 of band 31. The table it replaced missed those reads by up to 3.2% (code 63 of bands 23 and 27). The fine curve's shape is band 16's in every band, while the `tuning` reads at tt put code 32 at 0.527 to 0.540 of the span, depending on the band, which accounts for most of the worst miss at the middle codes.
 
 The `div_clk` delay is the flow's insertion delay plus the counters' clock-to-output (`flow/timing.json`); the model's figures were the same with it as with the earlier 150 ps estimate at every corner (bench runs of `model` on the ring before its re-sizing).
 

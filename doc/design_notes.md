@@ -199,7 +199,19 @@ Each entry is a failure met while building the first closed loop: what failed, i
 
 ## Ring law against held-out reads
 
-- **The ring law missed the bands it never read** (design review, finding 34). Its worst residual over its own 17 to 19 points was 0.27 to 0.41%, while the committed typical table missed the `tuning` bench's reads at tt by 1.8 to 1.9% at band 15 and 3.2% at band 27, code 63 (every band at codes 0, 6, 19, 32, 44, 57 and 63, `tuning` bench at tt, ss and ff on this tree, schematic). More points alone would not have fixed it. Fitted to every band at code 0 alone, the law with the square term still missed by 0.69%, and at code 63 by 2.3%. The stage delay bends most at the top bands, where the period is a quarter of band 0's, and a square in the bank grows with the bank rather than with the inverse of the period. The fine span was also taken as linear in the band number from band 16, while the reads give 58.4 ps at band 0, 60.0 ps at band 24 and 56.2 ps at band 31 (tt). With an inverse term in the node period (the period less the fine shortening and the bank) the law fits every band at each code alone within 0.03 to 0.09%, and the bank's weights from those fits agree within 0.3% between codes 0 and 63. The square and inverse terms now move with the fine shortening, so the span bends with the band.
-- **Which reads the fit takes was chosen on the `tuning` reads.** With 16 unknowns the fit reads codes 0 and 63 at bands 0, 1, 2, 4, 8, 16, 24, 28, 30 and 31 and band 16 at its knots (25 reads against 17, so with the six held-out reads the bench runs 14 more short runs). Fitted to those points of the `tuning` reads, the law is within 0.155, 0.162 and 0.135% of every band at codes 0 and 63 at tt, ss and ff. Sets that read the low bits only at code 32 missed band 23, code 63 by 0.30 to 0.38%. Adding bands 3, 11, 12, 19, 20 or 27 at both codes, or a cube, an offset in the inverse term or a bank-times-fine term, helped one corner at the cost of another, so the law stays at 16 unknowns.
-- **The held-out residual is one-sided and largest at ss.** The `model` bench's six held-out reads (bands 7, 15 and 23 at codes 0 and 63) all run slower than the law, worst at band 23, code 63: 0.170, 0.261 and 0.155% at tt, ss and ff, against 0.3% allowed. The short runs themselves agree with the `tuning` bench's chained reads within 0.06%, so the miss is the law's. The same fits on the `tuning` reads put the law's largest misses at bands 20 to 23 and 12 to 15, the bands where bit 2 combines with a higher bit, which no fit read covers.
+- **The ring law missed the bands it never read** (design review, finding 34). Its worst residual over its own 17 to 19 points was 0.27 to 0.41%, while the committed typical table missed the `tuning` bench's reads at tt by 1.8 to 1.9% at band 15 and 3.2% at code 63 of bands 23 and 27 (every band at codes 0, 6, 19, 32, 44, 57 and 63, `tuning` bench at tt, ss and ff on this tree, schematic). More points alone would not have fixed it. Fitted to every band at code 0 alone, the law with the square term still missed by 0.69%, and at code 63 by 2.3%. The stage delay bends most at the top bands, where the period is a quarter of band 0's, and a square in the bank grows with the bank rather than with the inverse of the period. The fine span was also taken as linear in the band number from band 16, while the reads give 58.4 ps at band 0, 60.0 ps at band 24 and 56.2 ps at band 31 (tt). With an inverse term in the node period (the period less the fine shortening and the bank) the law fits every band at each code alone within 0.03 to 0.09%, and the bank's weights from those fits agree within 0.3% between codes 0 and 63. The square and inverse terms now move with the fine shortening, so the span bends with the band.
+- **Which reads the fit takes was chosen on the `tuning` reads.** With 16 unknowns the fit reads codes 0 and 63 at bands 0, 4, 8, 16, 24, 28 and 31, code 63 at bands 1 and 2, and band 16 at its knots (21 reads against 17). Fitted to those points of the `tuning` reads, the law is within 0.156, 0.162 and 0.126% of every band at codes 0 and 63 at tt, ss and ff. Sets that read the low bits only at code 32 missed band 23, code 63 by 0.30 to 0.38%. Adding bands 3, 11, 12, 19, 20 or 27 at both codes, or a cube, an offset in the inverse term or a bank-times-fine term, helped one corner at the cost of another, so the law stays at 16 unknowns.
+- **The held-out reads and the wider fit raise the `model` bench's ring runs by 43 to 65% in time points.** A short run at the low bands is the dearest (20 to 27 s at ss), since the 5 ps step limit gives it about 300 steps a cycle. A first set that also read band 30 and code 0 at bands 1 and 2 (25 reads) held the worst at 0.170, 0.261 and 0.155%. Dropping those four reads changed nothing on the `tuning` reads, moved the held-out worst to 0.173, 0.199 and 0.151% at tt, ss and ff, and saved about 60 s at ss. The bench's CPU-seconds below come from `signoff sim` on a machine shared with other jobs (load 8 to 10 on 8 cores), so they scatter by about a quarter between runs (the 21-read run at tt took more than the 25-read one). The time points of the ring runs do not depend on the load.
+
+  | `model` bench | tt | ss | ff |
+  |---|---|---|---|
+  | CPU-seconds before (the tree this work started from) | 470.6 | 501.7 | 601.9 |
+  | CPU-seconds with 25 fit reads | 577.0 | 727.4 | 720.7 |
+  | CPU-seconds with 21 fit reads (this tree) | 729.5 | 689.3 | 717.6 |
+  | time points of the ring fit and held-out runs, before and now | 19,779 and 32,717 | 33,420 and 53,685 | 14,876 and 21,320 |
+  | time points of every block run, before and now | 53,302 and 66,218 | 68,791 and 89,046 | 49,009 and 55,358 |
+
+  At the ring deck's cost a time point before (6.2 and 5.5 ms at tt and ss), the bench grows by about 80, 110 and 40 CPU-seconds at tt, ss and ff, and the DAC fault's rerun at tt by about 80 more, about 5 CPU-minutes of CI in all.
+- **The held-out residual is one-sided.** The `model` bench's six held-out reads (bands 7, 15 and 23 at codes 0 and 63) all run slower than the law, worst at code 63 of band 23 (tt, ss) or band 15 (ff). The short runs themselves agree with the `tuning` bench's chained reads within 0.06%, so the miss is the law's. The fits on the `tuning` reads put the law's largest misses at bands 20 to 23 and 12 to 15, the bands where bit 2 combines with a higher bit, which no fit read covers.
+- **The model's other figures moved with the law.** Against the tree this work started from (`model` bench at tt, ss and ff on this machine), `bw_short` went from 3.75, 4.12 and 2.78 MHz to 2.53, 3.08 and 2.67 MHz, because the start of largest loop gain moved (tt: N16 = 191 in band 24 before, N16 = 228 in band 26 now), and the slowest cold start at tt from 1384 to 1192 ns. Every row of the bench is met at the three corners.
 - **The time-out case of the logic bench locked on the new typical table.** An override gain of 1023 at N16 = 200 is meant never to lock, but it locked from 6 of 8 start phases on both the old and the new table, and the case's own phase locked on the new one. At N16 = 240 (20 times the calibrated gain word) it runs to the time-out from 32 of 32 phases on the new table, so the case runs there.
