@@ -213,7 +213,7 @@ def test_counting_deck_takes_the_sweep_reference(tmp_path):
 def constant_fit(rate, **changes):
     period = model.REF_PERIOD / rate
     return replace(model.development_fit("tt"), band_period_s=[period + (31 - b) * 1e-20 for b in range(32)],
-                   fine_codes=[0, 63], fine_shortening_s=[0.0, 1e-20], fine_band=0, fine_band_slope=0.0, **changes)
+                   fine_codes=[0, 63], fine_shortening_s=[0.0, 1e-20], fine_band=0, fine_band_scale=[1.0] * 32, **changes)
 
 
 @pytest.mark.parametrize("shift", [0.0, -30e-12], ids=["after", "before"])

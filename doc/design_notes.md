@@ -276,3 +276,22 @@ With the new DAC the `droop` bench at tt reads a stretch of 11.04% at 2.0 GHz an
 - **The DAC left on `vtile` is not caught by any fallback row.** The slip moves `v_fine` by 35 mV times code/64, but through the DAC's output pole (its output resistance times the 800 fF filter and the fine arrays, 5 to 8 ns), so within three cycles at 4.0 GHz the period moves by 0.09%, 0.05% and 0.07% at tt, ss and ff, and by 20 ns after the edge by 0.84%, 0.70% and 0.64% (`droop_fallback` on patched copies against the same bench without the slip; the ss run predates the band inverters' move, which does not change band 31, where 4.0 GHz sits at ss). `fallback_stretch_worst` reads +0.850, +0.700 and +0.630% with the slip, against its ±1% row. The design is not changed to make the slip visible, so the fault stands on the pending list with no `[[fault]]` entry.
 - **Ring decks with the switch read 10 to 30% more CPU** (`droop` 187, 178 and 183 s against 163, 136 and 161 s with `vring` tied to `vtile`; `tuning` at ss 434 s against CI's 340 s), with the same time points and Newton iterations (a settled read at tt, band 27, code 42: 560 points, 2,019 iterations against 1,994). The first drivers were two NAND2x2 cells and two BUFx2 sense buffers, whose extracted netlists with the inverter put about 1,050 devices, resistors and capacitors into every deck while they sit static. The buffers added about 20 ps to a gate edge of about 1 ns, so they bought no dead time, and the drivers are now one INVx1 and two NAND2xp5 cells (about 260 elements). Side-by-side runs of the same decks on this machine spread by ±20%, so neither the increase nor the saving is established; CI's own count will tell.
 - **The step agreement at tt read 28.62%, over its 20% limit,** on the `loop` bench with the switch in series (a2c867e, with this tree's netlist and with the sign-off command's), against 11.93% on the tree before the switch run the same way. The ring runs 0.9% slower at the same codes, so the start at N16 = 247 moves from fine 40.77 to 43.05. The transistors' eight window codes (38.81 down to 26.31) then fit a time constant of 51.58 ns against 62.13 ns before, while the model started from their own phase follows them within one code (63.3 ns) and the unscaled model spreads from 48.6 to 74.7 ns over its 16 start phases. The transistor figure is one draw from a spread of that size (design review, finding 33), and the draw moved out of the limit. `agreement_windows` read 4 at tt (2 before). Nothing is changed for it here; ss and ff were not run, and the row stands on the pending list.
+
+## Ring law against held-out reads
+
+- **The ring law missed the bands it never read** (design review, finding 34). Its worst residual over its own 17 to 19 points was 0.27 to 0.41%, while the committed typical table missed the `tuning` bench's reads at tt by 1.8 to 1.9% at band 15 and 3.2% at code 63 of bands 23 and 27 (every band at codes 0, 6, 19, 32, 44, 57 and 63, `tuning` bench at tt, ss and ff on this tree, schematic). More points alone would not have fixed it. Fitted to every band at code 0 alone, the law with the square term still missed by 0.69%, and at code 63 by 2.3%. The stage delay bends most at the top bands, where the period is a quarter of band 0's, and a square in the bank grows with the bank rather than with the inverse of the period. The fine span was also taken as linear in the band number from band 16, while the reads give 58.4 ps at band 0, 60.0 ps at band 24 and 56.2 ps at band 31 (tt). With an inverse term in the node period (the period less the fine shortening and the bank) the law fits every band at each code alone within 0.03 to 0.09%, and the bank's weights from those fits agree within 0.3% between codes 0 and 63. The square and inverse terms now move with the fine shortening, so the span bends with the band.
+- **Which reads the fit takes was chosen on the `tuning` reads.** With 16 unknowns the fit reads codes 0 and 63 at bands 0, 4, 8, 16, 24, 28 and 31, code 63 at bands 1 and 2, and band 16 at its knots (21 reads against 17). Fitted to those points of the `tuning` reads, the law is within 0.156, 0.162 and 0.126% of every band at codes 0 and 63 at tt, ss and ff. Sets that read the low bits only at code 32 missed band 23, code 63 by 0.30 to 0.38%. Adding bands 3, 11, 12, 19, 20 or 27 at both codes, or a cube, an offset in the inverse term or a bank-times-fine term, helped one corner at the cost of another, so the law stays at 16 unknowns.
+- **The held-out reads and the wider fit raise the `model` bench's ring runs by 43 to 65% in time points.** A short run at the low bands is the dearest (20 to 27 s at ss), since the 5 ps step limit gives it about 300 steps a cycle. A first set that also read band 30 and code 0 at bands 1 and 2 (25 reads) held the worst at 0.170, 0.261 and 0.155%. Dropping those four reads changed nothing on the `tuning` reads, moved the held-out worst to 0.173, 0.199 and 0.151% at tt, ss and ff, and saved about 60 s at ss. The bench's CPU-seconds below come from `signoff sim` on a machine shared with other jobs (load 8 to 10 on 8 cores), so they scatter by about a quarter between runs (the 21-read run at tt took more than the 25-read one). The time points of the ring runs do not depend on the load.
+
+  | `model` bench | tt | ss | ff |
+  |---|---|---|---|
+  | CPU-seconds before (the tree this work started from) | 470.6 | 501.7 | 601.9 |
+  | CPU-seconds with 25 fit reads | 577.0 | 727.4 | 720.7 |
+  | CPU-seconds with 21 fit reads (this tree) | 729.5 | 689.3 | 717.6 |
+  | time points of the ring fit and held-out runs, before and now | 19,779 and 32,717 | 33,420 and 53,685 | 14,876 and 21,320 |
+  | time points of every block run, before and now | 53,302 and 66,218 | 68,791 and 89,046 | 49,009 and 55,358 |
+
+  At the ring deck's cost a time point before (6.2 and 5.5 ms at tt and ss), the bench grows by about 80, 110 and 40 CPU-seconds at tt, ss and ff, and the DAC fault's rerun at tt by about 80 more, about 5 CPU-minutes of CI in all.
+- **The held-out residual is one-sided.** The `model` bench's six held-out reads (bands 7, 15 and 23 at codes 0 and 63) all run slower than the law, worst at code 63 of band 23 (tt, ss) or band 15 (ff). The short runs themselves agree with the `tuning` bench's chained reads within 0.06%, so the miss is the law's. The fits on the `tuning` reads put the law's largest misses at bands 20 to 23 and 12 to 15, the bands where bit 2 combines with a higher bit, which no fit read covers.
+- **The model's other figures moved with the law.** Against the tree this work started from (`model` bench at tt, ss and ff on this machine), `bw_short` went from 3.75, 4.12 and 2.78 MHz to 2.53, 3.08 and 2.67 MHz, because the start of largest loop gain moved (tt: N16 = 191 in band 24 before, N16 = 228 in band 26 now), and the slowest cold start at tt from 1384 to 1192 ns. Every row of the bench is met at the three corners.
+- **The time-out case of the logic bench locked on the new typical table.** An override gain of 1023 at N16 = 200 is meant never to lock, but it locked from 6 of 8 start phases on both the old and the new table, and the case's own phase locked on the new one. At N16 = 240 (20 times the calibrated gain word) it runs to the time-out from 32 of 32 phases on the new table, so the case runs there.
