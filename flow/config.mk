@@ -23,6 +23,9 @@ export HOLD_SLACK_MARGIN = 10  # ps
 export PRE_CTS_TCL = $(FLOW_CONFIG_DIR)/pre_cts.tcl
 export CTS_ARGS    = -sink_clustering_enable -repair_clock_nets -clk_nets ref_clk
 
+# GLOBAL ROUTE
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_CONFIG_DIR)/pre_grt.tcl
+
 # FLOORPLAN
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
