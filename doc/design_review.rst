@@ -311,7 +311,7 @@ The loop that first ended with SIGNOFF PASS was read whole: cells, SPICE levels,
      - CI time, area
      - Reset only the control state; a real minimum delay on the bus.
      - ``flow``
-     - open in part: the point table, the counters' capture and phase registers and the dividers' datapath have no reset, and the bus has a 32 ps minimum input delay, so 283 of 555 flops reset, with 293 tie cells and 145 hold buffers, 5,336 cells and 647 um^2, in 685 CPU-seconds on 4 cores against 969 before (``make flow`` on this tree); the sequencer's datapath still resets
+     - closed: only the control state resets. The point table, the counters' capture and phase registers, the dividers' datapath and the sequencer's datapath words have no reset, and the bus has a 32 ps minimum input delay, so 199 of 686 flops reset, with 201 tie cells and 146 hold buffers, 7,431 cells and 892.6 um^2 against 410 reset flops, 412 tie cells, 7,783 cells and 918.6 um^2 with the sequencer's datapath reset. With the global routes also kept off most of M2, the detailed route took 962 CPU-seconds against 1254 for the tree before, run back to back on 3 cores; the whole flow took 1335 CPU-seconds and 595 s on a loaded machine (``make flow`` on this tree, every flow row met)
    * - 40
      - About half the logic bench's checks copy the RTL's arithmetic bit for bit, so they cannot disagree with it.
      - checks that cannot fail

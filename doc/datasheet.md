@@ -189,7 +189,7 @@ The project's own rows:
 | prescaler recovery from the worst start state (ring cycles) | <= 5 | 5 | 5 | 5 | schematic, `prescaler` |
 | window count misses at N = 10 11/16 | 0 | 0 (4 windows), 0 | 0 (4 windows) | 0 (4 windows) | schematic with RTL, `counting` |
 | tuning points where frequency does not rise, wire loads as drawn and doubled | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, `tuning`, `tuning_wire2` |
-| phase-rule margin of the counter crossing (ps) | >= 0 | 89.3 (fast), 134.4 (slow) | | | OpenROAD flow, `flow`, seed 42 |
+| phase-rule margin of the counter crossing (ps) | >= 0 | 90.8 (fast), 137.8 (slow) | | | OpenROAD flow, `flow`, seed 42 |
 
 The fine-array gates swing from -0.178 to 0.465 V (`gate_a`) and 0.375 to 1.006 V (`gate_b`) at tt, band 31, code 63, and reach -0.184 and 1.049 V at ff (schematic, `tuning`). The peaks are measured at band 31, code 63 only, where `v_fine` sits near 0.69 V; at low codes, with `v_fine` near 0 V, a set b gate that peaks near 1.0 V would see about 1.0 V to its channel, 1.4 times the nominal supply, for part of each cycle. These are printed and not bound.
 
@@ -212,8 +212,8 @@ The fine-array gates swing from -0.178 to 0.465 V (`gate_a`) and 0.375 to 1.006 
 | long-window bandwidth | ss | 0.654 MHz | 35% under the limit |
 | DAC ripple | ff | 0.84 LSB | 0.16 LSB |
 | DAC time constant, bound at tt | tt | 8.1 ns | 1.9 ns |
-| hold slack, fast library corner | fast | +0.026 ns | 26 ps |
-| phase-rule margin | fast | 89.3 ps | 38% of two ring cycles |
+| hold slack, fast library corner | fast | +0.023 ns | 23 ps |
+| phase-rule margin | fast | 90.8 ps | 39% of two ring cycles |
 
 The tightest margins are the band overlap at ss, at the lowest bands where the bank is all on, and the highest frequency at ss. The estimated route on the ring nodes with a 10% lower-plate share on every capacitor (`make tuning-route`, ss) takes the top to 2.15 GHz and the overlap to 39.9%, so a drawn ring must keep its capacitors' lower plates well under that share.
 
@@ -264,14 +264,14 @@ The logic runs on two clocks, `ref_clk` (250 MHz) and `div_clk` (the ring divide
 
 | Figure (OpenROAD flow, seed 42, `make flow` on this tree) | Slow | Fast |
 |---|---|---|
-| setup slack | +0.0285 ns | +0.1129 ns |
-| hold slack | +0.0469 ns | +0.0258 ns |
-| two ring cycles at band 31, code 63 (schematic, measured at ss and ff) | 457.5 ps | 232.3 ps |
-| `div_clk` insertion delay | 45.1 ps | 23.7 ps |
-| counters' clock-to-output, to the sampling flop | 132.9 ps | 60.8 ps |
+| setup slack | +0.0300 ns | +0.1136 ns |
+| hold slack | +0.0403 ns | +0.0231 ns |
+| two ring cycles at band 31, code 63 (schematic, measured at ss and ff) | 457.6 ps | 232.4 ps |
+| `div_clk` insertion delay | 43.2 ps | 22.8 ps |
+| counters' clock-to-output, to the sampling flop | 131.6 ps | 60.3 ps |
 | sampler delay into the logic's first cell (schematic, measured at ss and ff) | 125.6 ps | 51.5 ps |
-| sampling flop's setup, as STA applies it | 19.4 ps | 7.1 ps |
-| phase-rule margin | 134.4 ps | 89.3 ps |
+| sampling flop's setup, as STA applies it | 19.3 ps | 7.0 ps |
+| phase-rule margin | 137.8 ps | 90.8 ps |
 
 The phase rule pairs the slow library corner with the ss ring and the fast corner with the ff ring. The margin leaves out the prescaler's own delay to the `div_clk` port, which moves `div_clk` and the counters' clock together. The register bus has 1 ns for its input and output delays within the 4 ns reference cycle, and its inputs must not change earlier than 32 ps after the reference edge at `ref_clk` (a kit flop's clock-to-output at the fast corner). The prescaler's worst start state reaches the count within 5 ring cycles at every corner (schematic, `prescaler`, CI run at 2bf4b7d).
 
@@ -286,7 +286,7 @@ Area is an estimate and is not bound. From `python3 benches/area.py` (schematic 
 | offset divider | 1.5 pF, 56 kOhm | 752 | estimate |
 | prescaler, sampler, reference buffer, code cells | 206 transistors | 2 | estimate |
 | analog total | 533 transistors, 10,847 fins, 4.23 pF, 23.6 MOhm | 3,107 | estimate |
-| logic (`pcl_ctrl`) | 7,783 cells | 919 | OpenROAD flow, cell area (`make flow` on this tree) |
+| logic (`pcl_ctrl`) | 7,431 cells | 893 | OpenROAD flow, cell area (`make flow` on this tree) |
 
 Fins are counted at 4,374 nm^2 each (27 nm fin pitch and 54 nm gate pitch from the kit's design rules, times 3 for diffusion breaks and contacts), kit cells at their LEF size, capacitors at an assumed 2 fF/um^2 and resistors at an assumed 0.04 um^2/kOhm, since the kit has no resistor or capacitor device. Capacitors take 68% of the analog estimate and resistors 30%, so the estimate moves almost in proportion to those two assumptions. Wiring between blocks and guard rings are not included.
 
