@@ -328,7 +328,7 @@ Each fault is a patch in `tests/faults/` that the sign-off command applies to a 
 | `fault_dac_tap_order` | the DAC's resistor string hung upside down | `cold_start_tt` (`model` at tt) | 4000 ns: the first cold start never locks and ends in `cal_fail` at the calibration's time-out (a `model` run at tt on a patched copy, 321 CPU-seconds of block fits) |
 | `fault_sampler_edge` | the sampler clocked on the falling reference edge | `counting_misses_tt` (`counting` at tt) | 3 misses at tt (a `counting` run at tt on a patched copy) |
 | `fault_band_compare` | a band trial keeps its bit when the count is at or above target | `logic_bench` | 6,118 failures (the logic bench on a patched copy of this tree) |
-| `fault_flow_crossing_hold` | the constraints drop the counter crossing's hold exception, so STA gives the asynchronous crossing a hold check that its setup bound leaves no room to repair | `hold_slack_slow` | -0.0620 ns slow and -0.0341 ns fast (a flow run on a patched copy, 931 CPU-seconds) |
+| `fault_flow_crossing_hold` | the constraints drop the counter crossing's hold exception, so STA gives the asynchronous crossing a hold check that its setup bound leaves no room to repair | `hold_slack_slow` | -0.0585 ns slow and -0.0354 ns fast (`benches/flow.py` on a patched copy of this tree, 3 cores, 1149 CPU-seconds of flow) |
 | `fault_flow_hold` | the flow repairs the slow corner only | `hold_slack_fast` | not caught: +25.8 ps against +26.7 ps with both corners repaired (by hand on a copy); on `signoff/pending` with no entry |
 
 Each fault aims at a row of one corner where the slip shows at any corner, and the fault check reruns only that row's corners; the rows at every corner (`cold_start`, `counting_misses`) still hold the design. The DAC fault moves a row of the model: its reversed string rises from code 0 to code 1 and falls after, so the gain step's span check passes and the calibration's time-out ends it.

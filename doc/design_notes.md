@@ -142,7 +142,7 @@ Each entry is a failure met while building the first closed loop: what failed, i
 - **The sequencer's datapath still reset** (design review, finding 39), because all 43 of its registers shared one process with an asynchronous reset, so each took the kit's DFFASRHQNx1 and a tie cell. The next state is now computed in one block, the control state (state, codes, gain word, flags, wait and hold counters, the group counters) keeps its reset, and the words that are always written before they are read sit in a process with no reset: the trial bit, the gain step's counts, the window's start, length and record, the group sums and the previous group's error, the error history (read only once `history_count` reaches 3), the kept codes (read only while `armed`), the time-out count (read only while `calibrating`) and the old target (read only while a write is pending). The block is `always @*`, because Verilator takes the tasks' writes under `always_comb` for a second driver. Neither Icarus nor Verilator looks inside a task for a block's inputs, so the window's start phase is loaded under a flag instead of inside `open_window`. The logic bench (0 failures, 40.5 CPU-seconds), the reset test (0 unknown outputs) and pytest pass, and the band-search fault still gives 6,118 failures. Reset flops fell from 410 to 199 of 686 and tie cells from 412 to 201, and the flow places 7,431 cells in 892.6 um^2 against 7,783 and 918.6.
 - **The detailed router spent its first two passes at the pins.** Global routing used 32% of M2, the layer on which every cell's pins are reached, and the router's first pass left 1,377 violations, 510 of them end-of-line keep-outs on M2. The flow now gives the global router 40% of M2's tracks (an adjustment of 0.6, against the kit's 0.25 on every layer), so its routes move to M3 and M4 (M2 43%, M4 14% of the reduced capacity). On the same placed design of the earlier logic, rerun from the global route, the router's passes left 1,306, 142, 93 and 0 violations against 1,377, 178, 143, 4 and 0, and took 887 CPU-seconds against 1,163 run 10 minutes apart (3 cores). Wire length is unchanged (41,016 against 40,945 um of global route).
 - **CPU-seconds on a shared machine move by 10 to 20% with the other jobs' load.** The same detailed route of the same design took 1,052, 1,163 and 1,204 CPU-seconds at different hours. Attempts are therefore compared on runs made back to back. The detailed route of the earlier tree (sequencer datapath reset, default global route) and of this tree, rerun one after the other from their own global routes on 3 cores, took 1,254 and 962 CPU-seconds (7.6 and 5.9 minutes), 23% less.
-- **The flow on this tree** (`make flow` with `NUM_CORES=3`, with a load of 6 to 9 on the 8 cores from other jobs) took 1,335 CPU-seconds and 595 s, 1,073 of them in detailed routing, against 1,307 CPU-seconds and 886 s for the earlier tree on a quieter machine, with every row met: no route violation, setup +0.0300 and +0.1136 ns, hold +0.0403 and +0.0231 ns, phase-rule margin 137.8 and 90.8 ps at the slow and fast corners. Both changes are kept. Steps other than detailed routing take about 260 CPU-seconds (placement 78, global route 50, synthesis 26, clock tree 23), and the bench reads the final database, its parasitics and the GDS, so no step was skipped.
+- **The flow on this tree** (`make flow` with `NUM_CORES=3`, with a load of 6 to 9 on the 8 cores from other jobs) took 1,335 CPU-seconds and 595 s, 1,073 of them in detailed routing, against 1,307 CPU-seconds and 886 s for the earlier tree on a quieter machine, with every row met: no route violation, setup +0.0300 and +0.1136 ns, hold +0.0403 and +0.0231 ns, phase-rule margin 137.8 and 90.8 ps at the slow and fast corners. Both changes are kept. The crossing-hold fault still fails both hold rows on this tree (-58.5 ps slow, -35.4 ps fast, 1,149 CPU-seconds of flow on a patched copy). Steps other than detailed routing take about 260 CPU-seconds (placement 78, global route 50, synthesis 26, clock tree 23), and the bench reads the final database, its parasitics and the GDS, so no step was skipped.
 
 ## Faults
 
