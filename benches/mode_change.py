@@ -10,16 +10,19 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pcl import kit, loop, measure, ngspice, ring  # noqa: E402
+from pcl import gate, kit, loop, measure, ngspice, ring  # noqa: E402
 
 TARGET_HZ = 4.0e9
 EDGE = 10e-12
 BEFORE_NS = 4.0  # adaptive, before the change to fallback
-HOLD_NS = 14.0  # in each mode after its change
+HOLD_NS = 24.0  # in each mode after its change
 WINDOW = 4e-9  # the settled level and frequency are read over the last WINDOW of each mode
 TOLERANCE = 1e-3  # vring within this of its settled level
 SENSE_V = 35e-3  # rail step of the lasting supply sensitivities
-PROBES = ("v(ring_clk)", "v(vring)", "v(vtile)", "v(vclk)", "v(xsupply.gate_tile)", "v(xsupply.gate_clk)")
+GATE_LEAD_NS = 2.0  # the gate closes this long before a change
+GATE_WAIT_NS = 6.0  # and reopens this long after it
+PROBES = ("v(ring_clk)", "v(vring)", "v(vtile)", "v(vclk)", "v(xsupply.gate_tile)", "v(xsupply.gate_clk)",
+          "v(clk_out)")
 
 
 def offset_bench():
@@ -33,6 +36,16 @@ def fallback_source(vdd, to_fallback_s, to_adaptive_s):
     points = [(0, 0), (to_fallback_s - EDGE / 2, 0), (to_fallback_s + EDGE / 2, vdd),
               (to_adaptive_s - EDGE / 2, vdd), (to_adaptive_s + EDGE / 2, 0)]
     return "vfallback fallback_source 0 pwl(" + " ".join(f"{time:.6e} {volts:.6g}" for time, volts in points) + ")\n"
+
+
+def enable_source(vdd, changes_s):
+    """The clock enable's source: low from GATE_LEAD_NS before each change to GATE_WAIT_NS after it."""
+    points = [(0, vdd)]
+    for change in changes_s:
+        for time, volts in ((change - GATE_LEAD_NS * 1e-9, vdd), (change - GATE_LEAD_NS * 1e-9 + EDGE, 0),
+                            (change + GATE_WAIT_NS * 1e-9, 0), (change + GATE_WAIT_NS * 1e-9 + EDGE, vdd)):
+            points.append((time, volts))
+    return "pwl(" + " ".join(f"{time:.6e} {volts:.6g}" for time, volts in points) + ")"
 
 
 def both_above(time, first, second, level):
@@ -93,7 +106,8 @@ def main():
     stop = to_adaptive + HOLD_NS * 1e-9
     name = "mode_change"
     text = ring.deck(run, band, code, stop * 1e9, name=name, probes=PROBES, start=adaptive.state, kick=False,
-                     fallback=fallback_source(run.vdd, to_fallback, to_adaptive))
+                     fallback=fallback_source(run.vdd, to_fallback, to_adaptive),
+                     enable=enable_source(run.vdd, (to_fallback, to_adaptive)))
     log = ngspice.run(text, run.folder, name)
     time, columns = measure.read_wrdata(run.folder / f"{name}.txt", list(PROBES))
     print(f"change run: {ring.analysis_seconds(log):.1f} s of analysis")
@@ -102,6 +116,18 @@ def main():
     gates = columns["v(xsupply.gate_tile)"], columns["v(xsupply.gate_clk)"]
     print(f"both switches below half their gate swing (on) for {both_below(time, *gates, half) * 1e12:.1f} ps, "
           f"both above (off) for {both_above(time, *gates, half) * 1e12:.1f} ps over the two changes")
+    # GATED CLOCK AROUND THE CHANGES
+    # The spine's threshold follows the tile supply, so the clock is read against half of it.
+    starts, ends = gate.pulses(time, columns["v(clk_out)"] - columns["v(vtile)"] / 2)
+    period = 1 / adaptive.hertz
+    widths = (ends - starts) / period
+    gated = [(change - GATE_LEAD_NS * 1e-9 + 3 * period, change + GATE_WAIT_NS * 1e-9) for change in (to_fallback, to_adaptive)]
+    inside = sum(int(np.sum((starts > low) & (starts < high))) for low, high in gated)
+    reopened = [starts[starts > high][0] for _, high in gated]
+    print(f"clk_out: shortest pulse {100 * widths.min():.1f}% of the adaptive period over {widths.size} pulses, "
+          f"{inside} pulses while the gate is shut around a change, first pulses "
+          + ", ".join(f"{(start - high) * 1e9:.2f} ns" for start, (_, high) in zip(reopened, gated))
+          + " after the enable rises")
     settles = []
     for mode, start_s, end_s in (("fallback", to_fallback, to_adaptive), ("adaptive", to_adaptive, stop)):
         settle, excursion, level, hertz, periods = mode_figures(time, columns, run.vdd, start_s, end_s, settling)
@@ -125,6 +151,8 @@ def main():
 
     print(f"cpu_s = {measure.cpu_seconds():.1f}")
     print(f"settle_ns = {max(settles) * 1e9:.2f}")
+    print(f"gated_min_pulse_pct = {100 * widths.min():.1f}")
+    print(f"gated_runts = {inside}")
     return 0
 
 

@@ -351,13 +351,13 @@ The plan revised after the fourth review was read with that review, and cases we
      - breaks the tile's timing; breaks two rows
      - A write within the band's reach keeps the codes and moves to the long window with the hold off; beyond it, a relock through a stored point or a restart, with ``clk_out`` gated once the gate exists.
      - ``logic``: ``target_change``; ``model`` bandwidths
-     - open in part: the reach rule is built and the bandwidth steps stay plain steps; until the clock gate is built the datasheet says not to use ``clk_out`` while ``busy`` is high
+     - closed: the reach rule is built and the bandwidth steps stay plain steps; a restart after a write beyond reach closes the clock gate from its reset wait to the end of the gain step (``logic``: ``gate`` and the record checks on ``clk_en``)
    * - 44
      - A current-source header on ``vtile`` gives neither the range nor the immunity at ss.
      - fallback fails its bounds
      - Fallback runs the ring core from ``vclk`` through a switch.
      - ``droop_fallback``: ``fallback_stretch_2g``, ``fallback_stretch_4g``, ``fallback_stretch_worst``
-     - closed on the schematic: within ±0.03% in the third cycle and ±0.16% within 20 ns at every corner (bench runs at 25414ca); the clock gate is still open
+     - closed on the schematic: within ±0.03% in the third cycle and ±0.16% within 20 ns at every corner (bench runs at 25414ca); the clock gate is built (``gate``: shortest pulse 49.9 to 50.3% of the period, no runt)
    * - 45
      - The first hold was one-sided and armed only in lock: a +35 mV step is held as a droop when the supply returns, and a droop 20 ns after a relock ends 4 to 6% above target.
      - overshoot after relocks; false ``lol``

@@ -43,3 +43,17 @@ def test_fallback_source_steps_at_both_changes():
     assert np.interp(4.1e-9, times, volts) == pytest.approx(0.7)
     assert np.interp(18.1e-9, times, volts) == 0
     assert times == sorted(times)
+
+
+def test_enable_is_low_around_each_change_only():
+    module = bench()
+    text = module.enable_source(0.7, (4e-9, 30e-9))
+    values = [float(word) for word in text.split("pwl(")[1].rstrip(")").split()]
+    times, volts = values[0::2], values[1::2]
+    assert times == sorted(times)
+    for change in (4e-9, 30e-9):
+        assert np.interp(change - 2.1e-9, times, volts) == pytest.approx(0.7)
+        assert np.interp(change - 1.9e-9, times, volts) == 0
+        assert np.interp(change + 5.9e-9, times, volts) == 0
+        assert np.interp(change + 6.1e-9, times, volts) == pytest.approx(0.7)
+    assert np.interp(20e-9, times, volts) == pytest.approx(0.7)
