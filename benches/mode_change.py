@@ -18,6 +18,7 @@ BEFORE_NS = 4.0  # adaptive, before the change to fallback
 HOLD_NS = 24.0  # in each mode after its change
 WINDOW = 4e-9  # the settled level and frequency are read over the last WINDOW of each mode
 TOLERANCE = 1e-3  # vring within this of its settled level
+STILL = TOLERANCE / 10  # the settled window's halves may differ by this much
 SENSE_V = 35e-3  # rail step of the lasting supply sensitivities
 GATE_LEAD_NS = 2.0  # the gate closes this long before a change
 GATE_WAIT_NS = 6.0  # and reopens this long after it
@@ -66,7 +67,8 @@ def mode_figures(time, columns, vdd, change_s, end_s, settling):
     span_t = time[keep]
     clock = columns["v(ring_clk)"][keep]
     centres, means, _ = measure.cycle_series(span_t, clock, vdd / 2, columns["v(vring)"][keep])
-    excursion, settle, level = settling(centres, means, change_s, tolerance=TOLERANCE, window_s=WINDOW, least=12)
+    excursion, settle, level = settling(centres, means, change_s, tolerance=TOLERANCE, window_s=WINDOW, least=12,
+                                         still=STILL)
     rises = measure.crossings(span_t, clock, vdd / 2, "rise")
     last = rises[rises >= end_s - WINDOW]
     hertz = (last.size - 1) / (last[-1] - last[0])
