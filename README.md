@@ -146,14 +146,14 @@ Adaptive rows with the switch in series (schematic, bench runs on this tree at 2
 | `jitter` | tt (972efeb) | `period_jitter` 0.1000 ps (estimate), ring core 0.633 mW on `vring` | 175 s |
 | `loop` | tt (a2c867e) | `locked` 1, `step_agreement_pct` 28.62 (not met; 11.93 on the tree before the switch, run the same way), `agreement_windows` 4, every window counted right with the right sign | 789 s; 1,072 s with the sign-off command's netlist |
 
-**Change of supply.** `make mode-change` (`benches/mode_change.py`) runs the ring deck at tt at the 4.0 GHz codes of the adaptive search, switches `fallback` high with a 10 ps edge after 4 ns and low again 14 ns later, and reads `vring`'s cycle means and the ring's periods. `clk_out` has no gate in this tree, so the run observes the ring tap. Schematic, at db774a6 (152 CPU-seconds):
+**Change of supply.** `make mode-change` (`benches/mode_change.py`) runs the ring deck at tt at the 4.0 GHz codes of the adaptive search (band 27, code 52), switches `fallback` high with a 10 ps edge after 4 ns and low again 24 ns later, and reads `vring`'s cycle means, the ring's periods and `clk_out`. The enable of the clock gate falls 2 ns before each change and rises 6 ns after it. Schematic, on this tree (135 CPU-seconds):
 
 | Change | Both switches off | `vring` at its lowest | `vring` within 1 mV of its level | Ring over the last 4 ns against the adaptive read at the same codes | Longest period during the change |
 |---|---|---|---|---|---|
-| adaptive to fallback | 825 ps | 134 mV below | 2.63 ns after the edge | 3.9930 GHz, -0.026% | +63% |
-| fallback to adaptive | 825 ps | 126 mV below | 2.63 ns after the edge | 3.9931 GHz, -0.023% | +56% |
+| adaptive to fallback | 823 ps | 131 mV below | 2.62 ns after the edge | 3.9888 GHz, +0.011% | +61% |
+| fallback to adaptive | 823 ps | 122 mV below | 2.61 ns after the edge | 3.9886 GHz, +0.005% | +55% |
 
-Neither change turns both switches on at once. Through the break the ring runs on `vring`'s own charge, so its period stretches by up to 63% while the gate is closed. The logic must wait at least 2.63 ns after a change of `fallback` before it opens the gate, and one reference cycle (4 ns) covers it. The frequency after the change is within ±0.5% of the adaptive one at the same codes, so a stored point keeps its codes across modes. The gate itself is not in this tree, so the shortest pulse at `clk_out` is not measured.
+Neither change turns both switches on at once. Through the break the ring runs on `vring`'s own charge, so its period stretches by up to 61% while the gate is closed. No pulse reaches `clk_out` while the gate is shut around a change, the shortest of its 143 pulses is 50.2% of the adaptive period, and the first pulse comes 0.48 and 0.54 ns after the enable rises. The logic waits 8 reference cycles (32 ns) after a change of `fallback` before it opens the gate, which covers the 2.62 ns with room for the corners, where the change was not run. The frequency after the change is within ±0.5% of the adaptive one at the same codes, so a stored point keeps its codes across modes. The ring's frequency follows `vclk` in fallback as it follows `vtile` in the adaptive mode: 2.846 and 2.845 /V, 0.7135 ps of period a mV at 4.0 GHz. A run at db774a6, before the gate and the new DAC, read 2.63 ns, 825 ps and -0.026%.
 
 **The DAC left on `vtile`.** `tests/faults/dac_on_vtile.patch` hangs the DAC string from `vtile` in the analog top level and the ring deck. No fallback row catches it: `v_fine` follows the tile only through the DAC's output pole of 5 to 8 ns, so the third cycle moves by under 0.1% and the worst change within 20 ns stays under 1%: `fallback_stretch_4g` reads +0.082, +0.043 and +0.051% at tt, ss and ff against ±0.5%, and `fallback_stretch_worst` +0.850, +0.700 and +0.630% against ±1% (`droop_fallback` on patched copies, 246, 220 and 313 CPU-seconds). Without the slip the same rows read -0.007, -0.010 and -0.021% and -0.091, +0.156 and -0.123%. The fault has no `[[fault]]` entry and stands on the pending list.
 

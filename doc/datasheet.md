@@ -146,7 +146,7 @@ The first pulse after `clk_en` rises comes within 3 ring cycles, which the same 
 
 ### Fallback mode
 
-`fallback` selects the ring core's rail. The switches change over break-before-make: both are off for 825 ps, during which the ring runs on `vring`'s own charge and its period stretches by up to 63%, and `vring` is within 1 mV of its new level 2.63 ns after the change of `fallback` (schematic, `make mode-change` at tt on this tree at db774a6). The clock must therefore stay gated for at least 2.63 ns after a change of mode. After the change the ring runs within 0.03% of the adaptive ring at the same codes, so a stored point keeps its codes across modes. Its frequency follows `vclk` with the sensitivity with which the adaptive ring follows `vtile`, 2.86 /V at 4.0 GHz (0.72 ps of period a millivolt, tt).
+`fallback` selects the ring core's rail. The switches change over break-before-make: both are off for 823 ps, during which the ring runs on `vring`'s own charge and its period stretches by up to 61%, and `vring` is within 1 mV of its new level 2.62 ns after the change of `fallback` (schematic, `make mode-change` at tt). The logic keeps the clock gate closed from before the change until 8 reference cycles (32 ns) after it; in that run, with the gate closed 2 ns before each change and reopened 6 ns after, no pulse reached `clk_out` while it was shut and the shortest pulse was 50.2% of the period. After the change the ring runs within 0.011% of the adaptive ring at the same codes, so a stored point keeps its codes across modes. Its frequency follows `vclk` with the sensitivity with which the adaptive ring follows `vtile`, 2.85 /V at 4.0 GHz (0.71 ps of period a millivolt, tt).
 
 | Rail | Blocks |
 |---|---|
