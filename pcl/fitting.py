@@ -68,8 +68,10 @@ def fit_ring(points, knots=FINE_KNOTS, fine_band=FIT_BAND):
     bands = np.arange(BANDS)
     band_period = ring_law(parameters, bands, np.zeros(BANDS), knots)
     spans = band_period - ring_law(parameters, bands, np.full(BANDS, knots[-1]), knots)
-    if not np.all(np.isfinite(band_period)) or not np.all(spans > 0):
-        raise FitError("the ring law gives a band whose period is not finite or whose fine span is not positive")
+    # A fine curve that falls with the code (a reversed DAC) is fitted too, so the loop can show it.
+    if not np.all(np.isfinite(band_period)) or not (np.all(spans > 0) or np.all(spans < 0)):
+        raise FitError("the ring law gives a band whose period is not finite or a fine span that is zero "
+                       "or changes sign between bands")
     shortening = band_period[fine_band] - ring_law(parameters, fine_band, np.array(knots, float), knots)
     scale = spans / spans[fine_band]
     scale[fine_band] = 1.0
