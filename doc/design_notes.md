@@ -299,3 +299,11 @@ With the new DAC the `droop` bench at tt reads a stretch of 11.04% at 2.0 GHz an
 - **The held-out residual is one-sided.** The `model` bench's six held-out reads (bands 7, 15 and 23 at codes 0 and 63) all run slower than the law, worst at code 63 of band 23 (tt, ss) or band 15 (ff). The short runs themselves agree with the `tuning` bench's chained reads within 0.06%, so the miss is the law's. The fits on the `tuning` reads put the law's largest misses at bands 20 to 23 and 12 to 15, the bands where bit 2 combines with a higher bit, which no fit read covers.
 - **The model's other figures moved with the law.** Against the tree this work started from (`model` bench at tt, ss and ff on this machine), `bw_short` went from 3.75, 4.12 and 2.78 MHz to 2.53, 3.08 and 2.67 MHz, because the start of largest loop gain moved (tt: N16 = 191 in band 24 before, N16 = 228 in band 26 now), and the slowest cold start at tt from 1384 to 1192 ns. Every row of the bench is met at the three corners.
 - **The time-out case of the logic bench locked on the new typical table.** An override gain of 1023 at N16 = 200 is meant never to lock, but it locked from 6 of 8 start phases on both the old and the new table, and the case's own phase locked on the new one. At N16 = 240 (20 times the calibrated gain word) it runs to the time-out from 32 of 32 phases on the new table, so the case runs there.
+
+## Merging the fallback circuit, the gate and the new DAC
+
+- **`tuning_mc` stopped on a kit cell defined twice** (CI run at 272d26a). The ring supply's netlist brings the kit's INVx1 and NAND2xp5, and the bench's cell list named them again, so the netlist it counts held each twice and the strict device count refused it. The bench now lists only the kit cell that no leaf brings (BUFx2).
+- **The planted DAC fault stopped the `model` bench instead of failing `cold_start_tt`** (same run). The ring law fitted with its inverse term refused a fine span that is not positive, and the reversed string's curve falls in every band. The fit now takes a span of one sign in every band, so the loop runs on the falling curve and the calibration ends in `cal_fail`; a span that is zero or changes sign between bands is still refused.
+- **`model_agreement` read 22.1% at ss** (same run; 15.7% at tt, 6.22% at ff), where it read 14.2% before the ring supply, the 40-transistor DAC and the new ring law. The transistors' time constant (49.75 ns) lies inside the model's spread over its 16 start phases (60.75 ns mean, 22.6% half range), the weakness of a single transistor draw that the design review's finding 33 names. The row stands on the pending list.
+- **`agreement_windows` read 6, 6 and 4 at tt, ss and ff** in the same run, against 2, 4 and 3 with the per-state sampling rule and the earlier ring law and DAC (bench runs at bd190d7). This is the third recorded attempt; the misses still come where the model's phase has drifted from the ring's during the step.
+
