@@ -100,7 +100,9 @@ def main():
     else:
         run = loop.setup(args.corner, kit.ROOT / "build" / "model" / args.corner)
         ring_runs = fitting.measure_ring(run)
-        fit = fitting.fit_corner(run, ring_runs=ring_runs)
+        # The held-out reads below judge the law, so a law that misses its own points (a reversed
+        # DAC's curve) still runs the loop and shows what the logic makes of it.
+        fit = fitting.fit_corner(run, ring_runs=ring_runs, residual_limit=None)
         (run.folder / "fit.json").write_text(fit.to_json())
     show_fit(fit)
 

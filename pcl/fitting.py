@@ -581,9 +581,11 @@ def ring_law_fit(run, points):
                    source=f"ring law from {len(points)} ring runs at {run.corner}")
 
 
-def fit_corner(run, log=print, ring_runs=None, jitter=True):
+def fit_corner(run, log=print, ring_runs=None, jitter=True, residual_limit=RING_RESIDUAL):
     """The model's parameters at run's corner, from this corner's own block runs; ring_runs, when
-    given, are measure_ring's (points, reads) of this run. Without jitter the jitter term is zero."""
+    given, are measure_ring's (points, reads) of this run. Without jitter the jitter term is zero.
+    A ring law that misses its own points by more than residual_limit is refused; None leaves the
+    law to a check of its own against reads it was not fitted to."""
     points, reads = ring_runs or measure_ring(run, log)
     band_period, shortening, scale, residual = fit_ring(points)
     counting = measure_counting(run, log)
@@ -604,7 +606,7 @@ def fit_corner(run, log=print, ring_runs=None, jitter=True):
     band_period, shortening, scale, residual = fit_ring(points)
     log(f"ring law over {len(points)} points: worst residual {100 * residual:.3f}%, "
         f"fine span {min(scale):.4f} to {max(scale):.4f} times band {FIT_BAND}'s")
-    if residual > RING_RESIDUAL:
+    if residual_limit is not None and residual > residual_limit:
         raise FitError(f"the ring law misses a measured point by {100 * residual:.2f}%")
     fit = replace(fit, band_period_s=band_period, fine_shortening_s=shortening, fine_band_scale=scale,
                   supply_points=supply)
