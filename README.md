@@ -412,50 +412,25 @@ Area is an estimate and is not bound. `python3 benches/area.py` counts the schem
 
 ### CPU time
 
-Each bench's own count in the CI run at 2c25ab6 (`.ci/run` on a fresh clone, 34 minutes on 8 cores beside two other jobs of 2 cores each): spec 43 of 44 items in 1299 s, faults 3 of 4 in 448 s, pytest 806 passed and 2 listed misses. That run ended SIGNOFF FAIL on `fault_band_compare` alone: with the planted bug an excursion case of the logic bench stopped the bench with an error instead of counting a failure; the bench now counts it (with the patch on a copy: 6,790 failures), and CI has not been rerun on that change.
+Each bench's own count in the CI run at 272d26a (`.ci/run` on a fresh clone, 28.7 minutes on 8 cores): spec 47 of 51 items in 1285 s, faults 3 of 4 in 405 s, pytest 1073 passed and 3 listed misses. That run ended SIGNOFF FAIL: `tuning_mc` stopped on a kit cell listed twice, `model_agreement` read 22.1% at ss, and the DAC fault stopped the `model` bench instead of failing its row (design notes, "Merging the fallback circuit, the gate and the new DAC"); the three are repaired or listed on this tree.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 644 s | 684 s | 861 s |
-| `model` | 389 s | 425 s | 499 s |
-| `tuning`, `tuning_wire2` | 258, 257 s | 340, 342 s | 211, 211 s |
-| `tuning_mc` | 481 s | | |
-| `counting` | 167 s | 155 s | 232 s |
-| `dac` | 208 s | 212 s | 226 s |
-| `droop` | 163 s | 142 s | 161 s |
-| `jitter` | 114 s | 114 s | 121 s |
-| `prescaler` | 86 s | 105 s | 63 s |
-| `power` | 99 s | | |
-| `logic`, `reset` | 25 s, 0.3 s | | |
-| `flow` (8 threads) | 1444 s | | |
+| `loop` | 707 s | 780 s | 823 s |
+| `model` (block fits with the held-out reads, then the model) | 439 s | 528 s | 454 s |
+| `tuning`, `tuning_wire2` | 250, 246 s | 312, 312 s | 209, 208 s |
+| `tuning_mc` | 568 s (a `signoff sim` run on this tree) | | |
+| `counting` | 218 s | 170 s | 256 s |
+| `dac` | 150 s | 145 s | 149 s |
+| `droop`, `droop_fallback` | 152, 171 s | 130, 132 s | 152, 185 s |
+| `gate` | 83 s | 68 s | 75 s |
+| `jitter` | 138 s | 91 s | 94 s |
+| `prescaler` | 99 s | 117 s | 71 s |
+| `power`, `power_fallback` | 96, 117 s | | |
+| `logic`, `reset` | 36 s, 0.5 s | | |
+| `flow` (8 threads) | 1524 s | | |
 
-The `dac` and `tuning` rows above predate the 40-transistor DAC. Bench runs with `signoff sim`, one at a time, on the tree before it (e0fa86f) and on this tree:
-
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| `dac`, before and after | 210, 81 s | 202, 87 s | 247, 108 s |
-| `tuning`, before and after | 275, 145 s | 371, 197 s | 183, 130 s |
-| `tuning_wire2`, before and after | 269, 137 s | | |
-| `loop`, before and after | 721, 467 s | | |
-
-The other benches whose decks hold the ring (`tuning_mc`, `droop`, `jitter`, `power`, `model`, `counting`) lose the same 162 devices but have not been timed on both trees, and the `loop` and `tuning_wire2` pairs ran at tt only.
-
-The rows took 157 CPU-minutes (247 at 2bf4b7d). The closed-loop, counting and power decks now run at ngspice's default truncation tolerances (a third of the time points; design notes), and the `loop` bench's fit has no jitter term. The faults rerun `model` at tt, `counting` at tt, the flow and the logic bench, about 33 CPU-minutes, most of it the flow; with the tests CI comes to about 196 CPU-minutes, just under the 200 that a 2-core machine finishes in its 120 minutes. The flow grew with this tree's logic (7,147 cells against 5,336) and is now the largest single cost. The flow on this tree's logic took 1307 CPU-seconds against 1197, so the flow row and the flow fault each add about 2 CPU-minutes and CI comes to about 200 (not yet measured in a CI run).
-
-The fallback mode adds two benches and changes every ring deck. Bench runs on this tree (25414ca, one ngspice at a time a bench, on a machine whose load average ran from 8 to 11 on its 8 cores beside other jobs):
-
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| `droop_fallback` (new) | 220 s | 231 s | 241 s |
-| `power_fallback` (new, row at tt) | 128 s | | |
-| `droop`, with the switch | 187 s | 178 s | 183 s |
-| `droop`, `vring` tied to `vtile` (`--bare`, 26ecb4c) | 163 s | 136 s | 161 s |
-| `tuning`, with the switch | 348 s (282 s on an earlier run) | 434 s | |
-| `power`, with the switch | 124 s | | |
-
-The new benches add about 14 CPU-minutes to CI. With the switch each ring deck takes the same time points and Newton iterations as before (560 and 1,994 against 2,019 for a settled read at tt, band 27, code 42), and the runs here read 10 to 30% more CPU. Decks with and without the switch run side by side spread by ±20% from run to run on this machine, so the increase is not established, and CI's own count is needed to place the total against the 200 CPU-minutes.
-
-Resetting only the sequencer's control state and keeping global routes off most of M2 cut the flow's detailed route by 23% in back-to-back runs (1254 against 962 CPU-seconds), about 5 CPU-minutes each for the flow row and its fault.
+The rows took about 174 CPU-minutes. The faults rerun `model` at tt, `counting` at tt, the flow and the logic bench, about 37 CPU-minutes, most of it the flow, and the tests about 6, so CI comes to about 217 CPU-minutes, over the 200 that leave a 2-core machine room in its 120 minutes. The 40-transistor DAC halved the `dac` and `tuning` decks (1,488 against 748 CPU-seconds over the corners, bench runs at e0fa86f and after), and the sequencer's control-only reset with the flow's M2 adjustment cut the flow's detailed route by 23%, but the fallback benches (`droop_fallback`, `power_fallback`), the `gate` bench, the switch and gate in every ring deck, the sampler sweep of the counting fit and the model bench's held-out reads took more than that back. The largest costs left are the flow and its fault (about 50 CPU-minutes together) and the `loop` bench (38).
 
 ## Setting up and running
 
