@@ -18,38 +18,38 @@ The ring core, its bank hold taps and band code inverters, the DAC, the offset d
 
 ## Results
 
-Every figure names the bench that made it and whether it comes from the model, the schematic or an estimate. Nothing is drawn yet, so no figure is from an extracted layout. Figures are from the `signoff run` of CI (`.ci/run` on a fresh clone at commit 2bf4b7d, SIGNOFF PASS in 54 minutes on 8 cores; spec 40 of 40 items in 2671 s, faults 3 of 3 in 555 s, pytest 603 passed and 1 listed miss), except where a line names another run.
+Every figure names the bench that made it and whether it comes from the model, the schematic or an estimate. Nothing is drawn yet, so no figure is from an extracted layout. Figures are from the `signoff run` of CI (`.ci/run` on a fresh clone at commit 272d26a, 28.7 minutes on 8 cores; spec 47 of 51 items, faults 3 of 4, pytest 1073 passed and 3 listed misses; see CPU time for its failures), except where a line names another run.
 
 | Row (specification) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| `freq_min` | <= 2.0 GHz | 1.105 | 0.681 | 1.810 | schematic, `tuning` | met |
-| `freq_max` | >= 4.0 GHz | 6.189 | 4.375 | 8.615 | schematic, `tuning` | met |
-| `band_overlap` | >= 40% | 58.7 (20/21) | 43.7 (0/1) | 70.0 (26/27) | schematic, `tuning` | met |
-| `fine_gain_ratio` | <= 2.0 | 1.32 (band 30) | 1.19 (band 30) | 1.57 (band 30) | schematic, `tuning` | met |
-| `freq_min_wire2` | <= 2.0 GHz | 1.104 | 0.680 | 1.809 | schematic, `tuning_wire2` | met |
-| `freq_max_wire2` | >= 4.0 GHz | 6.094 | 4.293 | 8.511 | schematic, `tuning_wire2` | met |
-| `band_overlap_wire2` | >= 40% | 58.1 (23/24) | 43.6 (15/16) | 69.8 (23/24) | schematic, `tuning_wire2` | met |
-| `fine_gain_ratio_wire2` | <= 2.0 | 1.32 | 1.20 | 1.57 | schematic, `tuning_wire2` | met |
-| `band_overlap_mc` | >= 40% | 59.3 (seed 202, 15/16) | | | schematic, `tuning_mc` | met |
-| `fine_gain_ratio_mc` | <= 2.0 | 1.32 (seed 202, band 31) | | | schematic, `tuning_mc` | met |
-| `droop_stretch_2g` | >= 2.5% | 11.02 | 11.20 | 9.89 | schematic, `droop` | met |
-| `droop_stretch_4g` | >= 2.5% | 10.61 | 9.89 | 9.66 | schematic, `droop` | met |
-| `analog_power` (tt) | <= 1.2 mW | 0.762 | | | schematic, `power` | met |
-| `cold_start` | <= 1500 ns | 1256 | 1128 | 1192 | model, `model` | met |
-| `relock` | <= 400 ns | 20 | 32 | 16 | model, `model` | met |
-| `freq_error` | <= 0.3% | 0.185 | 0.093 | 0.073 | model, `model` | met |
-| `loop_bw_short` | <= 5 MHz | 3.21 | 3.58 | 3.48 | model, `model` | met |
-| `loop_bw_long` | <= 1 MHz | 0.596 | 0.654 | 0.644 | model, `model` | met |
+| `freq_min` | <= 2.0 GHz | 1.096 | 0.675 | 1.796 | schematic, `tuning` | met |
+| `freq_max` | >= 4.0 GHz | 6.128 | 4.329 | 8.537 | schematic, `tuning` | met |
+| `band_overlap` | >= 40% | 58.32 | 43.09 | 69.90 | schematic, `tuning` | met |
+| `fine_gain_ratio` | <= 2.0 | 1.328 | 1.225 | 1.567 | schematic, `tuning` | met |
+| `freq_min_wire2` | <= 2.0 GHz | 1.095 | 0.674 | 1.795 | schematic, `tuning_wire2` | met |
+| `freq_max_wire2` | >= 4.0 GHz | 6.034 | 4.248 | 8.434 | schematic, `tuning_wire2` | met |
+| `band_overlap_wire2` | >= 40% | 57.83 | 43.03 | 69.50 | schematic, `tuning_wire2` | met |
+| `fine_gain_ratio_wire2` | <= 2.0 | 1.316 | 1.203 | 1.571 | schematic, `tuning_wire2` | met |
+| `band_overlap_mc` | >= 40% | 59.07 (`signoff sim` on this tree) | | | schematic, `tuning_mc` | met |
+| `fine_gain_ratio_mc` | <= 2.0 | 1.332 (`signoff sim` on this tree) | | | schematic, `tuning_mc` | met |
+| `droop_stretch_2g` | >= 2.5% | 11.05 | 11.21 | 9.918 | schematic, `droop` | met |
+| `droop_stretch_4g` | >= 2.5% | 10.60 | 9.844 | 9.633 | schematic, `droop` | met |
+| `analog_power` (tt) | <= 1.2 mW | 0.763 | | | schematic, `power` | met |
+| `cold_start` | <= 1500 ns | 1256 | 1320 | 1320 | model, `model` | met |
+| `relock` | <= 400 ns | 20 | 24 | 12 | model, `model` | met |
+| `freq_error` | <= 0.3% | 0.125 | 0.187 | 0.084 | model, `model` | met |
+| `loop_bw_short` | <= 5 MHz | 2.673 | 3.159 | 2.575 | model, `model` | met |
+| `loop_bw_long` | <= 1 MHz | 0.522 | 0.59 | 0.532 | model, `model` | met |
 | `lock_tt`, `lock_all` | locked = 1 | 1 | 1 | 1 | schematic and model, `loop` | met |
-| `model_agreement` | <= 20% | 10.9 | 14.2 | 12.4 | schematic against model, `loop` | met |
+| `model_agreement` | <= 20% | 15.70 | 22.10 | 6.220 | schematic against model, `loop` | not met at ss (pending list) |
 | `logic_bench` | 0 failures | 0 | | | model (typical table), `logic` | met |
 | `reset_unknowns` | 0 | 0 | | | RTL in Icarus, `reset` | met |
-| `period_jitter` | <= 1.5 ps | 0.098 | 0.128 | 0.068 | estimate, `jitter` | met |
+| `period_jitter` | <= 1.5 ps | 0.099 | 0.128 | 0.069 | estimate, `jitter` | met |
 | `route_violations` | 0 | 0 | | | OpenROAD flow, `make flow` on this tree | met |
 | `setup_slack_slow`, `hold_slack_slow` | >= 0 ns | +0.029, +0.047 | | | OpenROAD flow, `make flow` on this tree | met |
 | `setup_slack_fast`, `hold_slack_fast` | >= 0 ns | +0.113, +0.026 | | | OpenROAD flow, `make flow` on this tree | met |
-| `relock_stretch` | <= 200 ns (stretch) | 20 | 32 | 16 | model, `model` | printed |
-| `period_jitter_stretch` | <= 0.8 ps (stretch) | 0.098 | 0.128 | 0.068 | estimate, `jitter` | printed |
+| `relock_stretch` | <= 200 ns (stretch) | 20 | 24 | 12 | model, `model` | printed |
+| `period_jitter_stretch` | <= 0.8 ps (stretch) | 0.099 | 0.128 | 0.069 | estimate, `jitter` | printed |
 
 The project's own rows:
 
