@@ -375,7 +375,7 @@ The plan revised after the fourth review was read with that review, and cases we
      - CI past its limit on 2 cores
      - The ring keeps its tuning, model and jitter figures in fallback; fallback adds its droop runs, the gate, one mode change and its fault.
      - CI's CPU, README
-     - open: ``droop_fallback`` takes 220 to 241 CPU-seconds a corner and ``power_fallback`` 128 at tt (bench runs at 25414ca), about 14 CPU-minutes; the switch's cost to every ring deck and CI's own count are not yet known
+     - open: in CI's run at 272d26a ``droop_fallback`` took 132 to 185 CPU-seconds a corner, ``power_fallback`` 117 and ``gate`` 68 to 83, and CI came to about 217 CPU-minutes (README, CPU time) with the 40-transistor DAC and the smaller flow paying back part of it; still over the 200 that the plan allows
    * - 48
      - The jitter estimate sits below the physical limit of a three-stage ring (7.33 kT/P (f0/df)^2).
      - jitter figure optimistic
