@@ -397,7 +397,7 @@ Each fault is a patch in `tests/faults/` that the sign-off command applies to a 
 
 | Fault | Patch | Row that must fail | Seen with the patch |
 |---|---|---|---|
-| `fault_dac_tap_order` | the DAC's coarse string hung upside down | `cold_start_tt` (`model` at tt) | 4000 ns: the first cold start never locks and ends in `cal_fail` (a `model` run at tt on a patched copy of this tree, 172 CPU-seconds of block fits) |
+| `fault_dac_tap_order` | the DAC's coarse string hung upside down | `cold_start_tt` (`model` at tt) | 4000 ns: the first cold start never locks and ends in `cal_fail`, and `ring_law_residual` reads 0.3005% (a `model` run at tt on a patched copy of this tree, 527 CPU-seconds of block fits) |
 | `fault_sampler_edge` | the sampler clocked on the falling reference edge | `counting_misses_tt` (`counting` at tt) | 3 misses at tt (a `counting` run at tt on a patched copy) |
 | `fault_band_compare` | a band trial keeps its bit when the count is at or above target | `logic_bench` | 6,118 failures (the logic bench on a patched copy of this tree) |
 | `fault_flow_crossing_hold` | the constraints drop the counter crossing's hold exception, so STA gives the asynchronous crossing a hold check that its setup bound leaves no room to repair | `hold_slack_slow` | -0.0585 ns slow and -0.0354 ns fast (`benches/flow.py` on a patched copy of this tree, 3 cores, 1149 CPU-seconds of flow) |
