@@ -412,7 +412,7 @@ Area is an estimate and is not bound. `python3 benches/area.py` counts the schem
 
 ### CPU time
 
-Each bench's own count in the CI run at 272d26a (`.ci/run` on a fresh clone, 28.7 minutes on 8 cores): spec 47 of 51 items in 1285 s, faults 3 of 4 in 405 s, pytest 1073 passed and 3 listed misses. That run ended SIGNOFF FAIL: `tuning_mc` stopped on a kit cell listed twice, `model_agreement` read 22.1% at ss, and the DAC fault stopped the `model` bench instead of failing its row (design notes, "Merging the fallback circuit, the gate and the new DAC"); the three are repaired or listed on this tree.
+Each bench's own count in the CI run at 272d26a (`.ci/run` on a fresh clone, 28.7 minutes on 8 cores): spec 47 of 51 items in 1285 s, faults 3 of 4 in 405 s, pytest 1073 passed and 3 listed misses. That run ended SIGNOFF FAIL: `tuning_mc` stopped on a kit cell listed twice, `model_agreement` read 22.1% at ss, and the DAC fault stopped the `model` bench instead of failing its row (design notes, "Merging the fallback circuit, the gate and the new DAC"); the three are repaired or listed on this tree. CI on those repairs (c8c815a, `.ci/run` on a fresh clone, about 40 minutes on 8 cores beside one other bench run) ended SIGNOFF OPEN: spec 49 of 51 items in 1776 s with `model_agreement` at ss and `agreement_windows` on the pending list, faults 4 of 4 in 535 s, pytest 1073 passed and 3 listed misses.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
