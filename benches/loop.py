@@ -15,7 +15,7 @@ from pcl import fitting, loop, measure, model, ring  # noqa: E402
 
 LOOP_GAIN = 0.25  # per short window
 START_ATTEMPTS = 3
-WINDOWS = 8
+WINDOWS = loop.STEP_WINDOWS
 PRE_WINDOW_SKIP_NS = 2.0
 PRE_WINDOW_LIMIT_PCT = 0.3
 PHASE_ERROR_CYCLES = 3
@@ -94,9 +94,11 @@ def transistor_part(run, args, misses, law):
 
     # TRANSISTOR RUN
     # Every analog block as transistors and pcl_ctrl in d_cosim, in lock with hold_short set;
-    # N steps at the first window.
-    stop_ns = loop.run_length_ns(args.windows)
-    log, probes = loop.closed_loop(run, preset, stop_ns, averages, state)
+    # N steps at the first window. The edges that only carry the last count out of the logic's
+    # pipeline come at 2 GHz.
+    last_sample = loop.last_sample_edge(args.windows)
+    stop_ns = loop.run_length_ns(args.windows, last_sample)
+    log, probes = loop.closed_loop(run, preset, stop_ns, averages, state, last_sample=last_sample)
     seconds, points = measure.analysis(log)
     time, columns = measure.read_wrdata(run.folder / "loop.txt", probes)
     half = run.vdd / 2
@@ -188,45 +190,71 @@ def main():
     print(f"model fit: {fit.source or 'block benches at ' + run.corner}; no jitter term")
 
     # STEP AGREEMENT
+    # Each response is the ring's own phase at the sample edges in code units, so a count's
+    # quantisation never reaches the time constant. The model runs from every start phase with
+    # its frequencies scaled to the transistor ring's before the first window.
     start = preset.fine_word / 256
-    transistors = loop.fit_step([window.fine for window in windows], start, loop.WINDOW_S)
-    fits, responses = [], []
-    for phase in model_phases():
-        records = loop.model_step(fit, preset, len(windows), phase)
-        responses.append([loop.quantised(record.fine_word) for record in records])
-        fits.append(loop.fit_step(responses[-1], start, loop.WINDOW_S))
-    taus = np.array([found.tau_s for found in fits])
-    print(f"run 2: the same preset and step on the model, {MODEL_PHASES} start phases, "
-          f"fine codes with four fraction bits")
-    print(f"  transistors: tau {transistors.tau_s * 1e9:.1f} ns, settling to code {transistors.final:.2f}, "
-          f"rms {transistors.rms:.3f} codes")
-    print(f"  model: tau {taus.mean() * 1e9:.1f} ns, {taus.min() * 1e9:.1f} to {taus.max() * 1e9:.1f} ns "
-          f"over start phases, settling to code {np.mean([found.final for found in fits]):.2f}")
-    print(f"transistor_tau_ns = {transistors.tau_s * 1e9:.2f}")
+    scale = hertz / fit.frequency(band, preset.code)
+    scaled = fit.scaled(scale)
+    steps = loop.model_phase_steps(scaled, preset, len(windows), model_phases())
+    taus = np.array([found.tau_s for found, _ in steps])
+    spread = loop.spread_pct(taus)
+    print(f"run 2: the same preset and step on the model, {MODEL_PHASES} start phases, every frequency scaled by "
+          f"{scale:.5f} to the ring's {hertz / 1e9:.5f} GHz before the first window; the ring's phase at each "
+          f"sample edge in code units")
+    print(f"  model: tau {taus.mean() * 1e9:.1f} ns, {taus.min() * 1e9:.1f} to {taus.max() * 1e9:.1f} ns over start "
+          f"phases, standard deviation {spread:.2f}%")
+    print(f"model_scale = {scale:.5f}")
     print(f"model_tau_ns = {taus.mean() * 1e9:.2f}")
-    print(f"model_tau_spread_pct = {100 * (taus.max() - taus.min()) / 2 / taus.mean():.2f}")
-    agreement = loop.agreement_pct(transistors.tau_s, taus.mean())
-    if fitted:
-        print(f"step_agreement_pct = {agreement:.2f}")
+    print(f"agreement_spread_pct = {spread:.2f}")
+    if phases is None:
+        print("  no ring phase at the sample edges, so there is no step agreement")
     else:
-        print(f"  against the development fit the agreement would read {agreement:.2f}%, which is no figure")
-    write_rows(run.folder / "step.csv", ["window", "transistors"] + [f"model_{index}" for index in range(len(fits))],
-               [[index + 1, window.fine] + [response[index] for response in responses]
-                for index, window in enumerate(windows)])
+        try:
+            transistors = loop.phase_step(phases, preset)
+        except measure.MeasureError as error:
+            print(f"  transistors: no time constant ({error}), so there is no step agreement")
+        else:
+            agreement = loop.departure_pct(transistors.tau_s, taus.mean())
+            print(f"  transistors: tau {transistors.tau_s * 1e9:.1f} ns, settling to code {transistors.final:.2f}, "
+                  f"rms {transistors.rms:.3f} codes")
+            print(f"transistor_tau_ns = {transistors.tau_s * 1e9:.2f}")
+            print(f"  model less transistors: {agreement:+.2f}%, {agreement / spread:+.1f} standard deviations")
+            if fitted:
+                print(f"step_agreement_pct = {abs(agreement):.2f}")
+            else:
+                print(f"  against the development fit the agreement would read {abs(agreement):.2f}%, "
+                      f"which is no figure")
 
-    # WINDOW AGREEMENT
+    # The figure before the phase was read: fine codes with four fraction bits on the unscaled model
+    codes = [[loop.quantised(record.fine_word) for record in loop.model_step(fit, preset, len(windows), phase)]
+             for phase in model_phases()]
+    try:
+        code_taus = np.array([loop.fit_step(response, start, loop.WINDOW_S).tau_s for response in codes])
+        code_transistors = loop.fit_step([window.fine for window in windows], start, loop.WINDOW_S)
+        print(f"  fine codes, unscaled model: transistors {code_transistors.tau_s * 1e9:.1f} ns, model "
+              f"{code_taus.mean() * 1e9:.1f} ns ({code_taus.min() * 1e9:.1f} to {code_taus.max() * 1e9:.1f} ns)")
+        print(f"code_agreement_pct = {loop.agreement_pct(code_transistors.tau_s, code_taus.mean()):.2f}")
+    except measure.MeasureError as error:
+        print(f"  fine codes: no time constant ({error})")
+    if phases is not None:
+        responses = [loop.step_codes(edges, preset) for _, edges in steps]
+        write_rows(run.folder / "step.csv", ["window", "transistor_fine", "transistors"]
+                   + [f"model_{index}" for index in range(len(responses))],
+                   [[index, window.fine if index else start, f"{code:.4f}"]
+                    + [f"{response[index]:.4f}" for response in responses]
+                    for index, (window, code) in enumerate(zip([None] + windows, loop.step_codes(phases, preset)))])
+
+    # PHASE AGREEMENT
     # The model starts from the transistor ring's own phase and Johnson state at the first
-    # window's first sample, with its frequencies scaled to the ring's before that sample, so
-    # the two count the same edges.
+    # window's first sample, so the two count the same edges.
     if phases is None:
         print("run 2b: no ring phase to start the model from, so every window counts as missed")
         print(f"agreement_windows = {args.windows}")
     else:
-        scale = hertz / fit.frequency(band, preset.code)
-        records, reached = loop.matched_step(fit.scaled(scale), preset, len(windows), phases[0])
+        records, reached = loop.matched_step(scaled, preset, len(windows), phases[0])
         found = loop.compare_windows(windows, records, reached[1:] - phases[1:])
-        print(f"run 2b: the model from the transistors' ring phase, every frequency scaled by {scale:.5f} to the "
-              f"ring's {hertz / 1e9:.5f} GHz before the first window")
+        print("run 2b: the model from the transistors' ring phase, scaled as run 2")
 
         # The model's sampling rule read on the transistor ring's own phase, sample by sample
         delays = fit.sample_delays()
@@ -236,8 +264,10 @@ def main():
               f"read otherwise" + "".join(f"; at {at * 1e9:.2f} ns state {rule} against {held}"
                                           for at, rule, held in misreads))
         try:
-            matched = loop.fit_step([item.model_fine for item in found], start, loop.WINDOW_S)
+            matched = loop.phase_step(reached, preset)
             print(f"  model from that phase: tau {matched.tau_s * 1e9:.1f} ns, settling to code {matched.final:.2f}")
+            print(f"matched_agreement_pct = "
+                  f"{loop.agreement_pct(loop.phase_step(phases, preset).tau_s, matched.tau_s):.2f}")
         except measure.MeasureError as error:
             print(f"  model from that phase: no time constant ({error})")
         for index, (item, margin) in enumerate(zip(found, margins[1:]), 1):
@@ -246,10 +276,9 @@ def main():
                   f"cycles, a state change {margin:.3f} cycles from the sampler's decision"
                   + (f": {', '.join(item.reasons)}" if item.reasons else ""))
         missed = sum(bool(item.reasons) for item in found) + max(args.windows - len(windows), 0)
-        print(f"model_scale = {scale:.5f}")
         print(f"sampling_misreads = {len(misreads)}")
-        print(f"agreement_phase_cycles = {max(abs(item.phase_error) for item in found):.3f}")
         if fitted:
+            print(f"agreement_phase_cycles = {max(abs(item.phase_error) for item in found):.3f}")
             print(f"agreement_windows = {missed}")
         else:
             print(f"  against the development fit {missed} windows would miss, which is no figure")

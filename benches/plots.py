@@ -69,14 +69,17 @@ def lock(corner, folder, path, run):
 
 
 def step(corner, folder, path, run):
-    found = table(folder / "step.csv", ["window", "transistors", "model_0"])
+    found = table(folder / "step.csv", ["window", "transistor_fine", "transistors", "model_0"])
     models = [name for name in found if name.startswith("model_")]
     figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
     for index, name in enumerate(models):
-        axes.plot(found["window"], found[name], color="0.7", linewidth=0.8, label="model" if index == 0 else None)
+        axes.plot(found["window"], found[name], color="0.7", linewidth=0.8,
+                  label="model, every start phase" if index == 0 else None)
     axes.plot(found["window"], found["transistors"], marker="o", label="transistors")
-    axes.set_xlabel("window after the step of N")
-    axes.set_ylabel("fine code")
+    axes.plot(found["window"], found["transistor_fine"], drawstyle="steps-post", linewidth=0.8,
+              label="transistors' integrator code")
+    axes.set_xlabel("sample edge after the step of N (windows)")
+    axes.set_ylabel("ring phase in fine codes")
     axes.set_title(f"Step of one whole N, transistors and model, {corner}, {run}", fontsize=9)
     axes.legend(fontsize=7)
     figure.tight_layout()

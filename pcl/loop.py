@@ -472,11 +472,41 @@ def fit_step(fines, start, window_s):
     return StepFit(math.exp(found.x), final, rms, int(fines.size))
 
 
-def agreement_pct(transistors_s, model_s):
-    """Model against transistors, as a share of the transistors' time constant."""
+def departure_pct(transistors_s, model_s):
+    """Model less transistors, as a signed share of the transistors' time constant."""
     if not (transistors_s > 0 and model_s > 0):
         raise measure.MeasureError(f"time constants must be positive, not {transistors_s} and {model_s}")
-    return 100 * abs(model_s - transistors_s) / transistors_s
+    return 100 * (model_s - transistors_s) / transistors_s
+
+
+def agreement_pct(transistors_s, model_s):
+    """Model against transistors, as a share of the transistors' time constant."""
+    return abs(departure_pct(transistors_s, model_s))
+
+
+def phase_codes(phases, start, gain, n16):
+    """The ring's phase at the sample edges that bound short windows, in fine codes: the start code
+    less the integrator's gain times the phase's departure from the target's.
+
+    phases[0] is the phase at the first window's first sample. The integrator holds the same sum
+    with each count taken in whole cycles, so this is its code without the count's quantisation."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size < 2 or not np.all(np.isfinite(phases)):
+        raise measure.MeasureError("the phases at the sample edges must be at least two finite numbers")
+    if not (gain > 0 and n16 > 0 and math.isfinite(start)):
+        raise measure.MeasureError(f"a gain word {gain}, N16 {n16} and start code {start} give no code")
+    target = SHORT_CYCLES * n16 / 16 * np.arange(phases.size)
+    return start - 16 * gain / 1024 * (phases - phases[0] - target)
+
+
+def step_codes(phases, preset):
+    """The ring's phase at the sample edges of the preset's step, in code units."""
+    return phase_codes(phases, preset.fine_word / 256, preset.gain, preset.step_n16)
+
+
+def phase_step(phases, preset):
+    """Time constant of the step from the ring's phase at the sample edges, in code units."""
+    return fit_step(step_codes(phases, preset)[1:], preset.fine_word / 256, WINDOW_S)
 
 
 def quantised(fine_word):
@@ -486,7 +516,11 @@ def quantised(fine_word):
 
 # MODEL RUNS
 
-WINDOW_S = 4 / F_REF
+SHORT_CYCLES = 4  # reference cycles of a short window
+WINDOW_S = SHORT_CYCLES / F_REF
+# Over six windows the model's time constant spreads 2.4 to 2.7% over start phase against 1.3 to
+# 1.8% over eight, while one cycle more of latency and a DAC pole twice as slow move it twice as far.
+STEP_WINDOWS = 6
 
 
 def stepped_loop(fit, preset, windows, start_phase=0.0, make_loop=None):
@@ -520,6 +554,29 @@ def sample_edges(records):
     return edges
 
 
+def step_phases(fit, preset, windows, start_phase=0.0, make_loop=None):
+    """(records, ring phases at the sample edges) of model_step from start_phase."""
+    loop, records = stepped_loop(fit, preset, windows, start_phase, make_loop)
+    return records, np.array([loop.records[edge].phase for edge in sample_edges(records)])
+
+
+def model_phase_steps(fit, preset, windows, start_phases, make_loop=None):
+    """(phase fit, phases at the sample edges) of the step on the model from each start phase."""
+    found = []
+    for start in start_phases:
+        phases = step_phases(fit, preset, windows, start, make_loop)[1]
+        found.append((phase_step(phases, preset), phases))
+    return found
+
+
+def spread_pct(taus_s):
+    """Standard deviation of time constants over start phases, as a share of their mean."""
+    taus_s = np.asarray(taus_s, dtype=float)
+    if taus_s.size < 2 or not np.all(np.isfinite(taus_s) & (taus_s > 0)):
+        raise measure.MeasureError("a spread needs at least two positive time constants")
+    return float(100 * np.std(taus_s, ddof=1) / np.mean(taus_s))
+
+
 def matched_step(fit, preset, windows, phase, make_loop=None):
     """(records, ring phases at the sample edges) of model_step with the ring at `phase`, in ring
     cycles, at the first window's first sample.
@@ -529,9 +586,7 @@ def matched_step(fit, preset, windows, phase, make_loop=None):
     loop, records = stepped_loop(fit, preset, windows, 0.0, make_loop)
     opening = sample_edges(records)[0]
     start = (phase - loop.records[opening].phase) % 8
-    loop, records = stepped_loop(fit, preset, windows, start, make_loop)
-    edges = sample_edges(records)
-    phases = np.array([loop.records[edge].phase for edge in edges])
+    records, phases = step_phases(fit, preset, windows, start, make_loop)
     if abs((phases[0] - phase + 4) % 8 - 4) > 1e-6:
         raise RuntimeError(f"the model's ring reached phase {phases[0]:.6f} at the first sample, not {phase:.6f} "
                            f"modulo 8, so its start moved it")

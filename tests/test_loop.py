@@ -485,6 +485,97 @@ def test_window_agreement_sees_a_cycle_of_latency_and_a_slow_dac(corner, phase, 
     assert (len(misses) > 0) == (change != "none")
 
 
+# PHASE AGREEMENT
+
+def test_departure_keeps_its_sign_in_both_orders():
+    assert loop.departure_pct(50e-9, 55e-9) == pytest.approx(10)
+    assert loop.departure_pct(55e-9, 50e-9) == pytest.approx(-100 * 5 / 55)
+    with pytest.raises(measure.MeasureError):
+        loop.departure_pct(50e-9, -1e-9)
+
+
+def test_phase_codes_known_answer():
+    gain, n16 = 64, 231
+    per_cycle = 16 * gain / 1024
+    on_target = 3.25 + n16 / 4 * np.arange(9)
+    assert loop.phase_codes(on_target, 40.5, gain, n16) == pytest.approx([40.5] * 9, abs=1e-12)
+
+    # one cycle a window fast: fine falls a count's worth a window
+    fast = on_target + np.arange(9)
+    assert loop.phase_codes(fast, 40.5, gain, n16) == pytest.approx(40.5 - per_cycle * np.arange(9), abs=1e-12)
+    slow = on_target - 0.5 * np.arange(9)
+    assert loop.phase_codes(slow, 40.5, gain, n16) == pytest.approx(40.5 + per_cycle / 2 * np.arange(9), abs=1e-12)
+
+
+@pytest.mark.parametrize("phases, gain", [([3.0], 64), ([3.0, float("nan"), 120.0], 64), ([3.0, 60.0, 118.0], 0)],
+                         ids=["one", "nan", "no-gain"])
+def test_phase_codes_refuse_garbled_input(phases, gain):
+    with pytest.raises(measure.MeasureError):
+        loop.phase_codes(phases, 40.5, gain, 231)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_phase_codes_follow_the_integrator_within_a_count(corner):
+    fit = model.development_fit(corner)
+    preset = stepped_preset(fit)
+    records, phases = loop.step_phases(fit, preset, 8, 2.35)
+    codes = loop.phase_codes(phases, preset.fine_word / 256, preset.gain, preset.step_n16)[1:]
+    fines = np.array([record.fine_word / 256 for record in records])
+    per_cycle = 16 * preset.gain / 1024
+    assert np.max(np.abs(codes - fines)) <= per_cycle
+    assert np.max(np.abs(codes - fines)) > per_cycle / 16  # the count's quantisation is gone
+
+
+def test_spread_known_answer():
+    assert loop.spread_pct([45e-9, 55e-9]) == pytest.approx(100 * math.sqrt(50) / 50)
+    for garbled in ([50e-9], [50e-9, float("nan")], [50e-9, 0.0]):
+        with pytest.raises(measure.MeasureError):
+            loop.spread_pct(garbled)
+
+
+# The comparison judged on the model alone, at each corner's development fit and the typical
+# table: the model's own spread over start phase, an unaltered model from other start phases,
+# and a DAC pole twice as slow and one reference cycle more of latency, each read as the bench
+# reads a transistor run against the mean over start phases.
+OTHER_PHASES = [(index * 9 / 16 + 0.28) % 8 for index in range(16)]
+FITS = {"tt": lambda: model.development_fit("tt"), "ss": lambda: model.development_fit("ss"),
+        "ff": lambda: model.development_fit("ff"), "typical": model.typical_fit}
+
+
+def phase_taus(fit, preset, phases, make_loop=None):
+    return np.array([found.tau_s for found, _ in loop.model_phase_steps(fit, preset, loop.STEP_WINDOWS, phases,
+                                                                        make_loop)])
+
+
+@pytest.fixture(scope="module")
+def unaltered():
+    found = {}
+    for name, make in FITS.items():
+        fit = make()
+        preset = stepped_preset(fit)
+        found[name] = fit, preset, phase_taus(fit, preset, PHASES)
+    return found
+
+
+@pytest.mark.parametrize("name", list(FITS))
+def test_step_agreement_reads_an_unaltered_model_within_its_spread(unaltered, name):
+    fit, preset, taus = unaltered[name]
+    spread = loop.spread_pct(taus)
+    assert spread < 20 / 3
+    others = phase_taus(fit, preset, OTHER_PHASES)
+    assert abs(loop.departure_pct(others.mean(), taus.mean())) < spread
+    assert 0.5 < loop.spread_pct(others) / spread < 2
+
+
+@pytest.mark.parametrize("name", list(FITS))
+@pytest.mark.parametrize("change", ["latency", "dac"])
+def test_step_agreement_sees_a_cycle_of_latency_and_a_slow_dac(unaltered, name, change):
+    fit, preset, taus = unaltered[name]
+    altered, make_loop = {"latency": (fit, LateLoop), "dac": (slow_dac(fit), None)}[change]
+    slower = phase_taus(altered, preset, PHASES, make_loop)
+    assert loop.departure_pct(slower.mean(), taus.mean()) < -2 * loop.spread_pct(taus)
+
+
 # CO-SIMULATION MASTER
 # pcl_cosim's register master in Icarus, which has no DPI, so the wrapper's exit becomes a plain
 # function on a copy. The step's new target must land on the edge at which the sequencer takes
