@@ -307,3 +307,12 @@ With the new DAC the `droop` bench at tt reads a stretch of 11.04% at 2.0 GHz an
 - **`model_agreement` read 22.1% at ss** (same run; 15.7% at tt, 6.22% at ff), where it read 14.2% before the ring supply, the 40-transistor DAC and the new ring law. The transistors' time constant (49.75 ns) lies inside the model's spread over its 16 start phases (60.75 ns mean, 22.6% half range), the weakness of a single transistor draw that the design review's finding 33 names. The row stands on the pending list.
 - **`agreement_windows` read 6, 6 and 4 at tt, ss and ff** in the same run, against 2, 4 and 3 with the per-state sampling rule and the earlier ring law and DAC (bench runs at bd190d7). This is the third recorded attempt; the misses still come where the model's phase has drifted from the ring's during the step.
 
+
+## Step agreement on the ring's phase
+
+- **`model_agreement` could not judge the model** (design review, findings 33 and 49). Its time constants were fitted to eight integrator codes, each a whole count (about a code) apart, with a free final value. On the model alone that figure spread by ±12 to 23% over start phase, and the model's 16 phases ran on the unscaled fit while the transistor ring sat up to 0.3% off its law. The transistor figure was one draw from that spread, and at ss it fell out of the 20% limit (22.1% in CI at 272d26a).
+- **We now take each response as the ring's own phase at the sample edges,** in code units: the start code less the integrator's gain times the phase's departure from the target's (`loop.phase_codes`). This is the sum the integrator holds, without the count's quantisation. The model's phase is exact, and the transistors' comes from the rises of `ring_clk` and the Johnson probes, which the bench already read. The model runs from its 16 start phases with every frequency scaled to the transistor ring's before the first window, and `step_agreement_pct` compares the transistors' time constant with the mean of the 16.
+- **On the `loop` waveforms of this tree** (bench runs at tt, ss and ff on 6343d02, schematic against model) the phase comparison over eight windows reads +0.47, +4.63 and -2.44%, with a standard deviation over start phase of 1.29, 1.34 and 1.79%. The design review's reading of CI's waveforms gave 0.5, 4.6 and 2.9%; the ff run here is not CI's, and its scale differs slightly. The unscaled model reads +1.48, +6.56 and -0.35%, so the scale matters most at ss, where the ring sits 0.29% off its law.
+- **Six windows judge better than eight.** Over the first six windows of the same runs the comparison reads +0.65, +0.98 and -3.37%, with a spread of 2.57, 2.72 and 2.38%. On the scaled corner fits one reference cycle more of latency moves the model's mean by -20.4, -13.0 and -9.6% and a DAC pole twice as slow by -11.8, -14.6 and -8.7%, 3.7 to 7.9 standard deviations, against 2.4 to 8.8 over eight windows (the latency at ff read only -4.3%). The later windows add little, since the response's tail is mostly the settled code, so the bench runs six windows on transistors and sends the three edges that only carry the last count out of the logic's pipeline at 2 GHz: the transistor run is 107 ns instead of 150 ns (327.8 against 430.9 CPU-seconds at tt). Over four windows the spread grew to 7.0 to 7.6%, over a third of the limit.
+- **The spread is sensitive to the start's offset.** With the fits unscaled, so that the model's ring starts 0.1 to 0.3% off the transistors', the spread over eight windows was 2.9, 4.8 and 3.1%. The scale removes that, which is why the model's figure is taken on the scaled fit.
+- **The phase itself is a row.** With the model started from the transistor ring's own phase and Johnson state, its phase drifts from the ring's by 0.404, 0.138 and 0.381 cycle over six windows (0.412, 0.223 and 0.430 over eight), against `agreement_phase`'s 0.5 cycle. At tt the model lags by about 0.07 cycle a window while fine falls from 43 to 35. The corner fit read at band 27 runs 0.02 to 0.16% slow against the bench's own settled reads there (codes 0, 32, 42 to 44 and 63), which explains about a third of that lag. `agreement_windows` stays unmet (4 at tt over six windows): a slipped count moves a code by a count, and from there the two loops run apart (finding 50).
