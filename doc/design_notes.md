@@ -278,7 +278,7 @@ With the new DAC the `droop` bench at tt reads a stretch of 11.04% at 2.0 GHz an
 - **Switches of 2,000 fins cost the ring 1.09% at ss** (band 31, code 63: 4.3718 GHz with `vring` tied to `vtile`, 4.3243 GHz through the switch, settled reads on the ring deck). A kit rvt PMOS at ss, 125 °C passes 38.9 uA a 100 fins for 5 mV from source to drain with its gate at 0 V (12.9 kOhm a fin), and lvt only 16% more. Each switch now has 2,600 rvt fins (4.9 Ohm at ss): 4.3351 GHz, 0.84% lost, and 0.89% at tt, band 27, code 42 (3.8780 to 3.8434 GHz). Fallback reads the same codes within 0.01% of adaptive (3.8437 GHz at tt, 4.3356 GHz at ss).
 - **With the band code inverters on `vtile`, the fallback ring ran 0.45% fast in a tile droop** (`droop_fallback` at ss, 2.0 GHz, band 24: -0.460, -0.457 and -0.445% in cycles 1 to 3, and -0.476% within 20 ns, against the ±0.5% row; tt gave -0.21% at 2.0 GHz and -0.33% at 4.0 GHz). An on bank switch's gate is driven to its inverter's rail, so its resistance, and with it the capacitance the ring node sees through the bank, followed `vtile`. A settled read at ss, band 24, code 39 in fallback with `vtile` held 35 mV low moved the period by -0.454%, and by -0.003% with the five inverters on a rail that does not droop. At ss, 4.0 GHz (band 31, every switch off) the stretch was -0.010% either way. The band inverters now run from `vring`, and the fine code buffers, which drive only the DAC's switch gates, stay on `vtile`.
 - **The DAC left on `vtile` is not caught by any fallback row.** The slip moves `v_fine` by 35 mV times code/64, but through the DAC's output pole (its output resistance times the 800 fF filter and the fine arrays, 5 to 8 ns), so within three cycles at 4.0 GHz the period moves by 0.09%, 0.05% and 0.07% at tt, ss and ff, and by 20 ns after the edge by 0.84%, 0.70% and 0.64% (`droop_fallback` on patched copies against the same bench without the slip; the ss run predates the band inverters' move, which does not change band 31, where 4.0 GHz sits at ss). `fallback_stretch_worst` reads +0.850, +0.700 and +0.630% with the slip, against its ±1% row. The design is not changed to make the slip visible, so the fault stands on the pending list with no `[[fault]]` entry.
-- **The offset divider left on `vtile` escapes the third-cycle rows.** `tests/faults/offset_on_vtile.patch` hangs `pcl_offset_div` from `vtile` in the analog top level and the ring deck. `v_offb` follows the tile within its own 0.4 ns pole (0.8 kOhm and 0.5 pF), but the fine-array gates follow `v_offb` only through their 50 kOhm feeds and 165 fF coupling capacitors, so the third cycle at 4.0 GHz moves by 0.036% or less and `fallback_stretch_4g` stays inside its ±0.5% row at every corner. The ring then speeds up for as long as the run lasts, as the negative tuning gain at the gate bias predicts, and `fallback_stretch_worst` leaves its ±1% row at ss and ff in the last cycle of the 20 ns span. The fault now fails our row `fallback_stretch_worst_ss`, which reruns `droop_fallback` at ss. The catch is only 0.058% past the row, with the change still growing at the end of the span.
+- **The offset divider left on `vtile` escapes the third-cycle rows.** `tests/faults/offset_on_vtile.patch` hangs `pcl_offset_div` from `vtile` in the analog top level and the ring deck. `v_offb` follows the tile within its own 0.4 ns pole (0.8 kOhm and 0.5 pF), but the fine-array gates follow `v_offb` only through their 50 kOhm feeds and 165 fF coupling capacitors, so the third cycle at 4.0 GHz moves by 0.036% or less and `fallback_stretch_4g` stays inside its ±0.5% row at every corner. The ring then speeds up for as long as the run lasts, as the negative tuning gain at the gate bias predicts, and `fallback_stretch_worst` leaves its ±1% row at ss and ff in the last cycle of the 20 ns span. The fault fails our row `fallback_stretch_worst_ff`, which reruns `droop_fallback` at ff, where the slip reads -1.213% (0.213% past the row) under `signoff sim` as under the bench script. At ss it is only 0.058% past, so ss was not chosen.
 
   | `droop_fallback`, without and with the slip | tt | ss | ff |
   |---|---|---|---|
@@ -287,7 +287,7 @@ With the new DAC the `droop` bench at tt reads a stretch of 11.04% at 2.0 GHz an
   | 4.0 GHz, mean change of the last ten cycles within 20 ns | -0.029, -0.895% | -0.042, -1.016% | -0.059, -0.913% |
   | CPU-seconds | 188.3, 218.3 | 195.4, 191.8 | 197.4, 197.3 |
 
-  These are schematic figures from `signoff sim` at tt and ss and from the bench script at ff, on this tree and on a patched copy. Without the slip the worst change is the first cycle's at tt and ss. At ff the 4.0 GHz run drifts by -0.11% over the eight cycles before the edge with or without the slip, and its third-cycle figure carries that drift.
+  These are schematic figures from `signoff sim` at tt and ss and from the bench script at ff, on this tree and on a patched copy; `signoff sim` on the patched copy at ff read the same -1.213% (204 CPU-seconds). Without the slip the worst change is the first cycle's at tt and ss. At ff the 4.0 GHz run drifts by -0.11% over the eight cycles before the edge with or without the slip, and its third-cycle figure carries that drift.
 - **Ring decks with the switch read 10 to 30% more CPU** (`droop` 187, 178 and 183 s against 163, 136 and 161 s with `vring` tied to `vtile`; `tuning` at ss 434 s against CI's 340 s), with the same time points and Newton iterations (a settled read at tt, band 27, code 42: 560 points, 2,019 iterations against 1,994). The first drivers were two NAND2x2 cells and two BUFx2 sense buffers, whose extracted netlists with the inverter put about 1,050 devices, resistors and capacitors into every deck while they sit static. The buffers added about 20 ps to a gate edge of about 1 ns, so they bought no dead time, and the drivers are now one INVx1 and two NAND2xp5 cells (about 260 elements). Side-by-side runs of the same decks on this machine spread by ±20%, so neither the increase nor the saving is established; CI's own count will tell.
 - **The step agreement at tt read 28.62%, over its 20% limit,** on the `loop` bench with the switch in series (a2c867e, with this tree's netlist and with the sign-off command's), against 11.93% on the tree before the switch run the same way. The ring runs 0.9% slower at the same codes, so the start at N16 = 247 moves from fine 40.77 to 43.05. The transistors' eight window codes (38.81 down to 26.31) then fit a time constant of 51.58 ns against 62.13 ns before, while the model started from their own phase follows them within one code (63.3 ns) and the unscaled model spreads from 48.6 to 74.7 ns over its 16 start phases. The transistor figure is one draw from a spread of that size (design review, finding 33), and the draw moved out of the limit. `agreement_windows` read 4 at tt (2 before). Nothing is changed for it here; ss and ff were not run, and the row stands on the pending list.
 
