@@ -101,6 +101,11 @@ def law_residuals(fit, reads, wanted=HELD_OUT):
 
 
 HOP_CODES = 11   # short runs that move the code further, or move it at low bands, can stop with "timestep too small"
+# A short read takes four cycles: on the same runs they read within 0.02% of six at every corner.
+# At ff the ring's period alternates by 0.15% from cycle to cycle, which an even count cancels.
+READ_CYCLES = 4
+# The guide's ratios were within 12% of the runs' at every corner, so the first run takes no margin.
+READ_SLOWER = (1.0, 1.5)
 
 
 def measure_ring(run, log=print):
@@ -125,14 +130,22 @@ def short_read(run, donor, band, code, name, log=print):
     """A short run at band and code from the end state of a donor read, or a settled read where the
     short run stops.
 
-    The run is sized from the development fit's ratio of the two frequencies, since a hop to a
-    slower band would otherwise end before its cycles and a hop to a faster one would take too few
-    steps a cycle."""
+    The run's step and length are sized from the donor's frequency times the development fit's
+    ratio of the two frequencies. A hop to a slower band then does not end before its cycles, and
+    a hop to a faster one takes enough steps a cycle without running on past its cycles. The run
+    stops one cycle after its last, which leaves room for a ratio 20% off; a run that still ends
+    before its cycles runs again longer."""
     guide = development_fit(run.corner if run.corner in CORNER_FACTORS else "tt")
-    ratio = guide.frequency(band, code) / guide.frequency(donor.band, donor.code)
+    period = 1 / (donor.hertz * guide.frequency(band, code) / guide.frequency(donor.band, donor.code))
     try:
-        return ring.hop(run, donor, band, code, name=name, slower=ring.HOP_MARGIN * max(1.0, 1 / ratio),
-                        steps=round(ring.STEPS_PER_CYCLE * max(1.0, ratio)))
+        for attempt, slower in enumerate(READ_SLOWER):
+            try:
+                return ring.hop(run, donor, band, code, name=f"{name}_r{attempt}" if attempt else name,
+                                cycles=READ_CYCLES, period=period, slower=slower)
+            except measure.MeasureError as error:
+                if "cycles after the first" not in str(error) or attempt == len(READ_SLOWER) - 1:
+                    raise
+                log(f"short run to band {band} code {code} ended before its cycles, run again longer")
     except ngspice.SimulationError as error:
         log(f"short run to band {band} code {code} failed ({error}), settled read instead")
         return ring.settled(run, band, code)
@@ -227,6 +240,7 @@ SWEEP_CYCLES = 3
 SWEEP_WARM_UP = 1
 SWEEP_READ_S = 300e-12     # from a reference rise to the read of the sampled state
 SWEEP_REACH_S = 100e-12    # a line change this close to a reference rise is sampled across
+SWEEP_STOP_S = SWEEP_READ_S + 2 * SWEEP_REACH_S   # after the last source rise, which ref_clk follows by 37 ps at tt
 DECISION_GAP_S = 1.2e-12   # widest bracket accepted between a change taken and one missed
 COUNTING_OPTIONS = "method=trap klu rshunt=1e10"   # the closed-loop deck's own
 TIGHT_OPTIONS = "method=trap rshunt=1e10"
@@ -483,7 +497,7 @@ def sweep_decisions(run, time, columns, delays, log=print):
         asked = [target - shift for target, shift in zip(targets, bias)]
         rises = sweep_rises(time, columns, run.vdd, delays, skip, asked)
         name = f"counting_sweep{index}"
-        found = sampler_takes(*run_counting(run, name, rises, (max(rises) + SWEEP_CYCLES / COUNT_CLOCK_HZ) * 1e9, log),
+        found = sampler_takes(*run_counting(run, name, rises, (max(rises) + SWEEP_STOP_S) * 1e9, log),
                               run.vdd, "v(ref_clk)", after=skip)
         if sorted(state for _, state, _ in found) != list(range(8)):
             raise measure.MeasureError(f"{name} sampled changes into states {[state for _, state, _ in found]}, "
@@ -529,28 +543,34 @@ def measure_counting(run, log=print, sweep=True):
 
 # DAC FIT
 
+# The step's fit reads its time constant within 0.6% of the DAC bench's 40 ns run at every corner
+# (the same runs cut short), and takes one pole from 20 ns on.
+DAC_AFTER_NS = 25.0
 DAC_LONGER = 4      # a step that the DAC bench's run leaves unsettled runs again this many times longer
 
 
-def measure_dac(run, log=print):
+def measure_dac(run, log=print, reads=None):
     """(output resistance at every code, load, slow load, slow share) of the DAC with the three fine
-    arrays as load and the ring running.
+    arrays as load and the ring running; reads, when given, are ring reads of this run, the nearest
+    of which starts the step's settled read.
 
     The resistance comes from the DAC bench's DC deck, and the loads are tau / R at the code of one
     loaded step at FIT_BAND: the DAC bench's step from above into the code of largest resistance
     near mid-scale. Its tail settles through that code's small-signal resistance, as a locked loop's
     small steps do. A step up from below settles slower, because it starts with the switch tree
     weakly on (the DAC bench prints both). A step that the first run leaves too far from its final
-    level runs again DAC_LONGER times longer."""
+    level runs again over DAC_LONGER times the DAC bench's run."""
     columns, loaded = fine.dc_sweep(run)
     resistance = fine.output_resistance(columns["v(code)"], columns["v(v_fine)"], loaded)
     levels = fine.code_levels(columns["v(code)"], columns["v(v_fine)"])
     code_from, code_to = fine.steps_into(fine.slowest_code(resistance))[0]
+    if reads:
+        ring.settled(run, FIT_BAND, code_from, donor=ring.nearest(reads.values(), FIT_BAND, code_from))
     try:
-        result = fine.step_response(run, FIT_BAND, code_from, code_to)
+        result = fine.step_response(run, FIT_BAND, code_from, code_to, after_ns=DAC_AFTER_NS)
     except measure.Unsettled as error:
         after_ns = DAC_LONGER * fine.AFTER_NS
-        log(f"DAC step {code_from} to {code_to} over {fine.AFTER_NS:.0f} ns: {error}; run again over {after_ns:.0f} ns")
+        log(f"DAC step {code_from} to {code_to} over {DAC_AFTER_NS:.0f} ns: {error}; run again over {after_ns:.0f} ns")
         result = fine.step_response(run, FIT_BAND, code_from, code_to, after_ns=after_ns,
                                     name=f"fine_b{FIT_BAND}_c{code_from}_c{code_to}_long")
     share = float(result["slow_share"])
@@ -589,7 +609,7 @@ def fit_corner(run, log=print, ring_runs=None, jitter=True, residual_limit=RING_
     points, reads = ring_runs or measure_ring(run, log)
     band_period, shortening, scale, residual = fit_ring(points)
     counting = measure_counting(run, log)
-    resistance, capacitance, slow_capacitance, share, levels = measure_dac(run, log)
+    resistance, capacitance, slow_capacitance, share, levels = measure_dac(run, log, reads)
     fit = Fit(corner=run.corner, vdd=run.vdd, band_period_s=band_period, fine_codes=list(FINE_KNOTS),
               fine_shortening_s=shortening, fine_band=FIT_BAND, fine_band_scale=scale, supply_points=[[1e9, 0.0]],
               dac_resistance_ohm=resistance, dac_capacitance_f=capacitance,
@@ -610,14 +630,19 @@ def fit_corner(run, log=print, ring_runs=None, jitter=True, residual_limit=RING_
         raise FitError(f"the ring law misses a measured point by {100 * residual:.2f}%")
     fit = replace(fit, band_period_s=band_period, fine_shortening_s=shortening, fine_band_scale=scale,
                   supply_points=supply)
-    return replace(fit, period_jitter_s=measure_jitter(run, fit, log) if jitter else 0.0)
+    return replace(fit, period_jitter_s=measure_jitter(run, fit, log, reads) if jitter else 0.0)
 
 
-def measure_jitter(run, fit, log=print):
+def measure_jitter(run, fit, log=print, reads=None):
     """Random period jitter per cycle at JITTER_HZ, an estimate from the jitter bench's method at its
-    reduced size, at the whole code nearest that frequency in the fit."""
+    reduced size, at the whole code nearest that frequency in the fit.
+
+    reads, when given, are ring reads of this run. The estimate's settled read then starts from a
+    read at its codes, walked to from them on a copy, so no fit or held-out read sees the walk."""
     band = fit.band_for(JITTER_HZ)
     code = int(round(fit.code_for(band, JITTER_HZ)))
+    if reads:
+        ring.settled(run, band, code, donor=walk(run, dict(reads), band, code, log))
     found = jitter.estimate(run, jitter.REDUCED, codes=(band, code), log=log)
     sigma = found.jitter["total"]
     log(f"period jitter at band {band}, code {code} ({found.hertz / 1e9:.4f} GHz): {sigma * 1e12:.4f} ps rms, "

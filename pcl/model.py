@@ -15,6 +15,7 @@ from . import kit, loads
 F_REF = 250e6
 REF_PERIOD = 1 / F_REF
 SUBSTEPS = 4  # phase integration steps a reference cycle
+NORMAL_BLOCK = 4096
 BANDS = 32
 CODES = 64
 
@@ -323,6 +324,19 @@ class Dac:
     def settle(self, code):
         self.fast = self.slow = self.fit.dac_level(code)
 
+    def midpoints(self, code, dt, count):
+        """peek(code, dt / 2) and advance(code, dt) in turn, count times, in one call."""
+        half_fast, half_slow = self._decays(code, dt / 2)
+        fast, slow = self._decays(code, dt)
+        level, share = self.fit.dac_level(code), self.share
+        found = []
+        for _ in range(count):
+            found.append((1 - share) * (level + (self.fast - level) * half_fast)
+                         + share * (level + (self.slow - level) * half_slow))
+            self.fast = level + (self.fast - level) * fast
+            self.slow = level + (self.slow - level) * slow
+        return found
+
 
 # CONTROLLER SHIM
 
@@ -439,6 +453,7 @@ class Loop:
         self.fit = fit
         self.controller = Controller()
         self.random = np.random.default_rng(seed)
+        self._normals = []
         self.vtile = fit.vdd
         self.excursions = []        # (start s, end s, volts) on top of vtile
         self.records = []
@@ -553,20 +568,25 @@ class Loop:
         self._apply(0)
         self.cycle_index += 1
 
+    def _normal(self):
+        """The generator's next standard normal, drawn in blocks."""
+        if not self._normals:
+            self._normals = self.random.standard_normal(NORMAL_BLOCK).tolist()[::-1]
+        return self._normals.pop()
+
     def _ring(self, band, code, now):
-        fit, dac, dt = self.fit, self._dac, REF_PERIOD / SUBSTEPS
+        fit, dt = self.fit, REF_PERIOD / SUBSTEPS
         phase, time = self._phase, now
         breaks = [(time, phase)]
         delays = self._div_delays
         sigma = fit.period_jitter_s
-        for _ in range(SUBSTEPS):
-            hertz = fit.frequency(band, dac.peek(code, dt / 2), self.ring_supply(time + dt / 2))
-            dac.advance(code, dt)
+        for value in self._dac.midpoints(code, dt, SUBSTEPS):
+            hertz = fit.frequency(band, value, self.ring_supply(time + dt / 2))
             advance = hertz * dt
             if sigma:
                 # The period variance is given at JITTER_HZ and grows with the period, as a white
                 # source's integral over one cycle does, so the walk's variance per second is fixed.
-                advance += self.random.normal(0.0, sigma * math.sqrt(JITTER_HZ * hertz * advance))
+                advance += sigma * math.sqrt(JITTER_HZ * hertz * advance) * self._normal()
             after = phase + advance
             edge = 4 * math.floor(phase / 4) + 4
             while edge <= after:
@@ -669,6 +689,8 @@ class Loop:
         self.excursions.append((start_s, start_s + length_s, volts))
 
     def supply(self, time):
+        if not self.excursions:
+            return self.vtile
         return self.vtile + sum(volts for start, end, volts in self.excursions if start <= time < end)
 
     def ring_supply(self, time):

@@ -170,6 +170,7 @@ def test_dac_fit_takes_the_load_at_the_slowest_code(monkeypatch):
 
     def step_response(run, band, code_from, code_to, *, after_ns=fine.AFTER_NS, name=None):
         calls.append((band, code_from, code_to))
+        assert after_ns == fitting.DAC_AFTER_NS
         return dict(tau_s=10.9e-9, fast_tau_s=10.9e-9, slow_tau_s=10.9e-9, slow_share=0.0)
 
     monkeypatch.setattr(fine, "dc_sweep", lambda run: dc_table(PEAKED))
@@ -195,7 +196,21 @@ def test_unsettled_dac_step_runs_again_longer(monkeypatch):
     monkeypatch.setattr(fine, "step_response", step_response)
     _, capacitance, slow_capacitance, share, _ = fitting.measure_dac(None, log=lambda line: None)
     assert (capacitance, slow_capacitance, share) == pytest.approx((0.9e-12, 5.9e-12, 0.41), rel=1e-9, abs=0)
-    assert calls == [fine.AFTER_NS, fitting.DAC_LONGER * fine.AFTER_NS]
+    assert calls == [fitting.DAC_AFTER_NS, fitting.DAC_LONGER * fine.AFTER_NS]
+    assert calls[0] == pytest.approx(25.0) and calls[1] == pytest.approx(160.0)
+
+
+def test_dac_step_starts_from_the_nearest_ring_read(monkeypatch):
+    settled = []
+    reads = {(16, 32): SimpleNamespace(band=16, code=32), (16, 53): SimpleNamespace(band=16, code=53),
+             (16, 63): SimpleNamespace(band=16, code=63), (0, 56): SimpleNamespace(band=0, code=56)}
+    monkeypatch.setattr(fitting.ring, "settled", lambda run, band, code, donor: settled.append(
+        ((band, code), (donor.band, donor.code))))
+    monkeypatch.setattr(fine, "dc_sweep", lambda run: dc_table(PEAKED))
+    monkeypatch.setattr(fine, "step_response", lambda run, band, code_from, code_to, **options: dict(
+        tau_s=10.9e-9, fast_tau_s=10.9e-9, slow_tau_s=10.9e-9, slow_share=0.0))
+    fitting.measure_dac(None, log=lambda line: None, reads=reads)
+    assert settled == [((model.FIT_BAND, 56), (16, 53))]
 
 
 def test_dac_step_unsettled_twice_fails(monkeypatch):
@@ -371,6 +386,86 @@ def test_held_out_reads_start_from_the_same_code(monkeypatch):
     assert sorted(calls) == sorted([((8, 0), (7, 0)), ((8, 63), (7, 63)), ((16, 0), (15, 0)), ((16, 63), (15, 63)),
                                     ((24, 0), (23, 0)), ((24, 63), (23, 63))])
     assert found[15, 63] == 2e9 + 15 * 1e7 + 63
+
+
+# SHORT READS
+
+@pytest.mark.parametrize("band, code, ghz", [(31, 63, 6.3665), (0, 0, 1.0995)])
+def test_short_read_sizes_its_run_for_the_new_codes(monkeypatch, band, code, ghz):
+    # The first loop's ring figures at tt: 1.8240 GHz at band 16, code 0.
+    asked = []
+    monkeypatch.setattr(fitting.ring, "hop", lambda run, donor, band, code, **options: asked.append(options))
+    donor = SimpleNamespace(band=16, code=0, hertz=2e9)
+    fitting.short_read(SimpleNamespace(corner="tt"), donor, band, code, "read", log=lambda line: None)
+    assert asked[0]["cycles"] == fitting.READ_CYCLES == 4
+    assert asked[0]["period"] == pytest.approx(1 / (2e9 * ghz / 1.8240), rel=0.02)
+    assert asked[0]["slower"] == 1.0 and "steps" not in asked[0]
+
+
+def test_short_read_that_ends_early_runs_again_longer(monkeypatch):
+    asked = []
+
+    def hop(run, donor, band, code, **options):
+        asked.append(options)
+        if len(asked) == 1:
+            raise measure.MeasureError(f"{options['name']}: 3 cycles after the first, 4 needed")
+        return SimpleNamespace(band=band, code=code)
+
+    monkeypatch.setattr(fitting.ring, "hop", hop)
+    donor = SimpleNamespace(band=16, code=0, hertz=2e9)
+    fitting.short_read(SimpleNamespace(corner="tt"), donor, 31, 63, "read", log=lambda line: None)
+    assert [options["slower"] for options in asked] == [1.0, 1.5]
+    assert [options["name"] for options in asked] == ["read", "read_r1"]
+    assert asked[0]["period"] == asked[1]["period"]
+
+
+@pytest.mark.parametrize("message", ["read: 2 cycles after the first, 4 needed", "read: no vector v(ring_clk)"])
+def test_short_read_passes_a_last_or_other_failure(monkeypatch, message):
+    def hop(run, donor, band, code, **options):
+        if "cycles" in message or options["slower"] == 1.0:
+            raise measure.MeasureError(message)
+        return SimpleNamespace(band=band, code=code)
+
+    monkeypatch.setattr(fitting.ring, "hop", hop)
+    donor = SimpleNamespace(band=16, code=0, hertz=2e9)
+    with pytest.raises(measure.MeasureError):
+        fitting.short_read(SimpleNamespace(corner="tt"), donor, 31, 63, "read", log=lambda line: None)
+
+
+def test_short_read_takes_a_settled_read_where_the_run_stops(monkeypatch):
+    def hop(run, donor, band, code, **options):
+        raise fitting.ngspice.SimulationError("timestep too small")
+
+    monkeypatch.setattr(fitting.ring, "hop", hop)
+    monkeypatch.setattr(fitting.ring, "settled", lambda run, band, code: SimpleNamespace(band=band, code=code))
+    donor = SimpleNamespace(band=16, code=0, hertz=2e9)
+    found = fitting.short_read(SimpleNamespace(corner="tt"), donor, 0, 0, "read", log=lambda line: None)
+    assert (found.band, found.code) == (0, 0)
+
+
+def test_jitter_read_walks_to_its_codes_on_a_copy(monkeypatch):
+    fit = model.development_fit("tt")
+    band = fit.band_for(model.JITTER_HZ)
+    code = int(round(fit.code_for(band, model.JITTER_HZ)))
+    reads = {(model.FIT_BAND, c): SimpleNamespace(band=model.FIT_BAND, code=c, hertz=2e9)
+             for c in (model.FIT_CODE,) + fitting.FINE_TRIALS}
+    kept = dict(reads)
+    walked, settled = [], []
+
+    def short_read(run, donor, to_band, to_code, name, log):
+        walked.append(((donor.band, donor.code), (to_band, to_code)))
+        return SimpleNamespace(band=to_band, code=to_code, hertz=4e9)
+
+    monkeypatch.setattr(fitting, "short_read", short_read)
+    monkeypatch.setattr(fitting.ring, "settled", lambda run, band, code, donor: settled.append(
+        ((band, code), (donor.band, donor.code))))
+    monkeypatch.setattr(fitting.jitter, "estimate", lambda run, size, codes, log: SimpleNamespace(
+        jitter={"total": 0.1e-12}, hertz=model.JITTER_HZ))
+    sigma = fitting.measure_jitter(None, fit, log=lambda line: None, reads=reads)
+    assert sigma == pytest.approx(0.1e-12, rel=1e-12)
+    assert reads == kept
+    assert walked[-1][1] == (band, code) and band != model.FIT_BAND
+    assert settled == [((band, code), (band, code))]
 
 
 # FIT STORAGE
@@ -657,6 +752,41 @@ def test_dac_model_moves_to_the_level_of_the_code():
     assert dac.value == pytest.approx(41.0, abs=1e-6)
     assert fit.local_slope(20, 40) == pytest.approx((fit.frequency(20, 41) - fit.frequency(20, 39)) / 2)
     assert fit.local_slope(20, 41) > fit.local_slope(20, 39) * 0.5
+
+
+@pytest.mark.parametrize("share", [0.0, 0.3])
+def test_dac_midpoints_are_peek_and_advance_in_turn(share):
+    fit = dac_fit(RISING, 1e-12, 4e-12, share)
+    stepped, peeked = model.Dac(fit, 50), model.Dac(fit, 50)
+    found = stepped.midpoints(10, 1e-9, 4)
+    expected = []
+    for _ in range(4):
+        expected.append(peeked.peek(10, 0.5e-9))
+        peeked.advance(10, 1e-9)
+    assert found == expected
+    assert (stepped.fast, stepped.slow) == (peeked.fast, peeked.slow)
+    tau = RISING[10] * 1e-12
+    assert found[0] == pytest.approx(10 + 40 * ((1 - share) * math.exp(-0.5e-9 / tau)
+                                                + share * math.exp(-0.5e-9 / (4 * tau))), rel=1e-12)
+
+
+def test_loop_normals_follow_the_generator_across_blocks():
+    loop = model.Loop(constant_fit(12.0), 0.0, seed=7)
+    loop._normals, loop.random = [], np.random.default_rng(7)
+    found = [loop._normal() for _ in range(model.NORMAL_BLOCK + 5)]
+    expected = np.random.default_rng(7)
+    assert found == [expected.normal(0.0, 1.0) for _ in range(model.NORMAL_BLOCK + 5)]
+
+
+def test_jitter_walk_has_its_period_spread():
+    # A white walk of 1 ps rms a cycle at JITTER_HZ, read over cycles of 16 ns at 4 GHz: 8 ps rms.
+    fit = replace(constant_fit(16.0), period_jitter_s=1e-12)
+    loop = model.Loop(fit, 0.0, seed=3)
+    loop.open_loop(0, 32.0)
+    loop.run(2000)
+    phases = np.array([record.phase for record in loop.records[100:]])
+    steps = np.diff(phases[::4]) - 64.0
+    assert np.std(steps) / model.JITTER_HZ == pytest.approx(8e-12, rel=0.1)
 
 
 def test_fit_without_levels_is_an_ideal_dac():
