@@ -17,6 +17,7 @@ END_CODES = (0, 63)
 LOW_TRIALS = (1, 2)   # at code 63 alone: their slow runs cost the most, and reads at code 0 did not help the fit
 HELD_OUT = tuple((band, code) for band in (7, 15, 23) for code in END_CODES)  # the carries, never fitted
 DROOP_V = 0.035
+DROOP_SLOWER = 1.15   # the drooped ring runs 8 to 10% slower at every corner
 SUPPLY_TARGETS = (2.0e9, 4.0e9)
 SUPPLY_NEAR = 0.03       # a read this close to a supply target serves for it
 
@@ -206,7 +207,7 @@ def measure_supply(run, fit, reads, log=print):
             nominal = walk(run, reads, band, int(round(fit.code_for(band, target))), log)
         band, code = nominal.band, nominal.code
         scaled = replace(nominal, state={node: volts * ratio for node, volts in nominal.state.items()})
-        drooped = ring.hop(low, scaled, band, code, name=f"droop_b{band}_c{code}", slower=1.5 * ring.HOP_MARGIN)
+        drooped = ring.hop(low, scaled, band, code, name=f"droop_b{band}_c{code}", slower=DROOP_SLOWER * ring.HOP_MARGIN)
         slope = math.log(drooped.hertz / nominal.hertz) / -DROOP_V
         table.append([nominal.hertz, slope])
         log(f"supply at band {band} code {code}: {nominal.hertz / 1e9:.4f} GHz, "
