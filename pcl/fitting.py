@@ -102,7 +102,7 @@ def law_residuals(fit, reads, wanted=HELD_OUT):
 
 
 HOP_CODES = 11   # short runs that move the code further, or move it at low bands, can stop with "timestep too small"
-# A short read takes four cycles: on the same runs they read within 0.02% of six at every corner.
+# A short read takes four cycles: on the same runs they read within 0.03% of six at every corner.
 # At ff the ring's period alternates by 0.15% from cycle to cycle, which an even count cancels.
 READ_CYCLES = 4
 # The guide's ratios were within 12% of the runs' at every corner, so the first run takes no margin.

@@ -307,3 +307,54 @@ With the new DAC the `droop` bench at tt reads a stretch of 11.04% at 2.0 GHz an
 - **`model_agreement` read 22.1% at ss** (same run; 15.7% at tt, 6.22% at ff), where it read 14.2% before the ring supply, the 40-transistor DAC and the new ring law. The transistors' time constant (49.75 ns) lies inside the model's spread over its 16 start phases (60.75 ns mean, 22.6% half range), the weakness of a single transistor draw that the design review's finding 33 names. The row stands on the pending list.
 - **`agreement_windows` read 6, 6 and 4 at tt, ss and ff** in the same run, against 2, 4 and 3 with the per-state sampling rule and the earlier ring law and DAC (bench runs at bd190d7). This is the third recorded attempt; the misses still come where the model's phase has drifted from the ring's during the step.
 
+
+## The model bench's CPU
+
+- **The `model` bench took 439, 528 and 454 CPU-seconds at tt, ss and ff in CI** (at 272d26a), and the DAC fault's rerun at tt 527, while the `loop` bench makes the same fit without the jitter term at every corner. We timed each part of a bench run at tt on the tree before this change (486 CPU-seconds on a machine shared with other jobs, schematic fits, model loop):
+
+  | Part at tt | CPU-seconds | Newton iterations |
+  |---|---|---|
+  | ring reads: the settled anchor and 20 short runs | 157.2 | 107,520 |
+  | held-out reads, six short runs | 40.7 | 24,418 |
+  | supply: a read at 4 GHz and two droop runs | 18.5 | 12,193 |
+  | counting run and six sampler sweep runs | 85.8 | 64,756 |
+  | DAC DC run, settled read and 40 ns loaded step | 52.5 | 38,639 |
+  | jitter term: settled read, kicks, gains and `.noise` | 70.5 | 40,451 |
+  | 2064 cold starts over 129 targets and 16 phases | 42.1 | |
+  | bandwidths | 9.2 | |
+  | supply excursions | 5.8 | |
+  | relocks and the rest | 3.6 | |
+
+- **Short ring reads ran longer than their reads.** A hop to a faster band ran for the donor's period, because the development fit's frequency ratio set only its step, so the read at band 31, code 63 ran 3.4 times as long as its cycles took (tt). Each read also counted six cycles after a dropped one, with a 15% margin and a tail cycle. A read now counts four cycles, its run is sized from the donor's frequency times that ratio at the same step as before, and it stops one cycle after its last with no further margin. The ratio was within -6% and +12% of the runs' at every corner. A run that still ends early runs again 1.5 times longer, which the DAC fault's read at band 31, code 63 did once.
+- **Four cycles read as well as six.** On the same runs cut short, four cycles read within 0.011%, 0.008% and 0.026% of six at tt, ss and ff (0.004%, 0.002% and 0.009% rms). At ff the period alternates by 0.15% from one cycle to the next, which an even count cancels, and three cycles moved a read by up to 0.035%.
+- **The DAC step ran 40 ns**, about seven of its time constants at tt. Cut to 25 ns on the same runs, it reads the time constant 0.30%, 0.55% and 0.15% longer at tt, ss and ff, still with one pole. At 18 ns the fit took a second pole at tt and ss. Its settled read now starts from the nearest fit read at band 16, as the DAC bench's does, instead of a kick from rest.
+- **The sweep and droop runs ran past their reads.** A sweep run stopped three ring cycles (833 ps) after its last reference edge, while the sample is read 300 ps after `ref_clk` rises, 37 ps after its source at tt. It now stops 500 ps after the source. The droop runs took 1.5 times the hop margin for a ring 8 to 10% slower and now take 1.15 times.
+- **The loop model drew each jitter normal in a call of its own** and moved its DAC with two calls a substep. It now draws blocks of 4096 standard normals and moves the DAC over a reference cycle in one call. Every record is the same bit for bit (a digest over 30 cold starts, the relocks, the bandwidths and 16 excursions on the tt fit), and the cold starts take 37% less CPU.
+- **The jitter term's settled read failed at ff.** `benches/model.py --corner ff` with this tree's own netlist stopped with "Transient op failed, timestep too small" in the kick from rest at band 21, code 44, on KLU and on the default solver, while the same deck passed on the sign-off command's netlist. The read now starts from a short read walked to its codes along band 16 on a copy of the fit's reads, so no kick from rest runs there and neither the fit nor the held-out reads see the walk.
+
+  | `model` bench (schematic fits, model loop) | tt | ss | ff |
+  |---|---|---|---|
+  | CPU-seconds before | 510.8 | 703.8 | 442.3 |
+  | CPU-seconds after | 377.8 | 410.8 | 373.4 |
+  | Newton iterations of the block runs, before and after | 283,541 and 213,593 | 359,173 and 253,975 | 295,569 and 242,960 |
+  | the same for the `loop` bench's fit (no held-out reads, no jitter term) | 214,332 and 160,433 | 279,225 and 195,832 | 236,365 and 190,576 |
+
+  Every run is `signoff sim` on this machine with other jobs on it, except ss before, a bench run with a timer on each part on a more loaded machine. At tt the two trees ran side by side once (510.8 and 395.4 CPU-seconds), and the after column is a second run of this tree. CPU-seconds scatter by a quarter with the load, the iterations do not. The counting runs are now the largest part, 43% of the iterations at ff, where seven sweep runs were needed. On a patched copy of this tree the DAC fault reads `cold_start_tt` 4000 ns with `cal_fail` and `ring_law_residual` 0.3048%, in 364 CPU-seconds (`benches/model.py --corner tt`).
+
+  | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+  |---|---|---|---|---|---|---|
+  | `ring_law_residual_pct` | 0.0987 | 0.0982 | 0.1808 | 0.1765 | 0.1807 | 0.1043 |
+  | `cold_start_ns` | 1256 | 1192 | 1320 | 1320 | 1320 | 1256 |
+  | `relock_ns` | 20 | 20 | 24 | 20 | 12 | 12 |
+  | `freq_error_pct` | 0.1253 | 0.1350 | 0.1874 | 0.1857 | 0.0837 | 0.1013 |
+  | `bw_short_mhz` | 2.673 | 2.694 | 3.159 | 3.143 | 2.575 | 2.578 |
+  | `bw_long_mhz` | 0.522 | 0.526 | 0.590 | 0.587 | 0.532 | 0.531 |
+  | `excursion_overshoot_pct` | 0.1675 | 0.1661 | 0.3368 | 0.3348 | 0.3005 | 0.2488 |
+  | `excursion_recovery_ns` | 0 | 0 | 0 | 0 | 0 | 0 |
+  | `excursion_fast_time_ns` | 100 | 100 | 100 | 100 | 88 | 92 |
+  | `period_spread_rms_ps` | 0.5306 | 0.4987 | 0.6071 | 0.5965 | 0.5502 | 0.5331 |
+  | `supply_ps_per_mv` | 0.7108 | 0.7115 | 0.6353 | 0.6348 | 0.6217 | 0.6207 |
+  | `jitter_ps` (estimate) | 0.0977 | 0.0976 | 0.1258 | 0.1259 | 0.0677 | 0.0674 |
+
+- **The worst-case figures move as much with a change of 0.01% in the fit.** The fit's parameters moved by up to 0.14% in the band periods, 0.13% in the fine shortening and the supply points and 0.34% in the DAC load at tt. The fits before the change scaled by 1 + 1e-4 and 1 - 1e-4 (`Fit.scaled`, `benches/model.py --fit`) read `cold_start_ns` 1256 and 1192, `freq_error_pct` 0.1300 and 0.1135, `bw_short_mhz` 2.606 and 2.583 and `excursion_overshoot_pct` 0.1775 and 0.1575 at tt, and 1256 and 1192, 0.0938 and 0.0824, 2.577 and 2.599 and 0.3147 and 0.3028 at ff. The overshoot of the short excursions at N16 = 256 is the locked code dither's highest cycle above target, so it follows where the two dithered codes fall against the target. At ff the locked case read -0.014% before and +0.249% after, and the case within a relock 0.300% and 0.241%. Every row is met at the three corners.
+- **The held-out residual rests on reads of 0.01%.** Refitted with 0.01% rms of seeded noise on each fit read (20 draws on the runs before this change), the law's worst held-out residual spreads from 0.064 to 0.183% at tt and from 0.087 to 0.343% at ff. At ff the reads themselves scatter about that much, since pairs of cycles spread by 0.03% rms, and a four-cycle read adds about 0.009% rms to a six-cycle one. The residual at ff moved from 0.181 to 0.104% with this change. The law's conditioning is not changed here.
