@@ -134,8 +134,8 @@ def short_read(run, donor, band, code, name, log=print):
     The run's step and length are sized from the donor's frequency times the development fit's
     ratio of the two frequencies. A hop to a slower band then does not end before its cycles, and
     a hop to a faster one takes enough steps a cycle without running on past its cycles. The run
-    stops one cycle after its last, which leaves room for a ratio 20% off; a run that still ends
-    before its cycles runs again longer."""
+    stops one cycle after its last, which leaves room for a ratio 20% off, and a run that still
+    ends before its cycles runs again longer."""
     guide = development_fit(run.corner if run.corner in CORNER_FACTORS else "tt")
     period = 1 / (donor.hertz * guide.frequency(band, code) / guide.frequency(donor.band, donor.code))
     try:
