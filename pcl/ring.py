@@ -450,13 +450,13 @@ def expected_hertz(donor, band, code):
     return donor.hertz * BAND_STEP ** (band - donor.band) * CODE_STEP ** (code - donor.code)
 
 
-def donor_shape(run, donor, band, code):
+def donor_shape(run, donor, band, code, prefix="shape"):
     """A short centred hop from a donor read at other codes, whose end state starts the settled hop.
 
     The period comes from a typical band and code step, which a jump of several bands misses by a few
     percent (7% from band 24 to 28 at tt), so a run too short for its cycles is run again longer."""
     hertz = expected_hertz(donor, band, code)
-    name = f"shape_b{band}_c{code}_w{donor.wire:g}_from_b{donor.band}_c{donor.code}"
+    name = f"{prefix}_b{band}_c{code}_w{donor.wire:g}_from_b{donor.band}_c{donor.code}"
     for attempt in range(DONOR_RETRIES + 1):
         try:
             return hop(run, donor, band, code, cycles=DONOR_SHAPE_CYCLES, lead=0, tail=DONOR_TAIL, period=1 / hertz,
@@ -479,18 +479,31 @@ def running_averages(run, band, code):
 
 # SEARCH
 
+def band_trial(run, band, code, donor=None):
+    """A band trial's read: the short run that shapes a settled read, without the settled hop.
+
+    Its first cycles after a jump of several bands read up to 0.5% slow (tt, band 16 to 24, against a
+    settled read), so a trial's decision moves only where the target lies that close to the trial's
+    frequency at fine 32, and the band chosen then holds the target either way."""
+    if donor is None:
+        first = kick(run, band, code)
+        return hop(run, first, band, code, cycles=SHAPE_CYCLES, name=f"trial_b{band}_c{code}_w1")
+    return donor_shape(run, donor, band, code, prefix="trial")
+
+
 def search(run, target_hz):
     """Band by the logic's own rule, then the fine code by interpolation between whole codes.
 
     A trial at fine 32 keeps its bit when the ring is at or below target, MSB first. The first trial
-    starts from rest and every later one from the nearest earlier read of the run."""
-    band = 0
+    starts from rest and every later one from the nearest earlier read of the run or trial."""
+    band, tried = 0, []
     for bit in reversed(range(5)):
-        trial = band | (1 << bit)
-        donor = nearest(earlier_reads(run), trial, SEARCH_CODE) if bit < 4 else None
-        if frequency(run, trial, SEARCH_CODE, donor=donor) <= target_hz:
-            band = trial
-    measured = dict(zip((0, 63), parallel(run, band, (0, 63))))
+        candidate = band | (1 << bit)
+        donor = nearest(earlier_reads(run) + tried, candidate, SEARCH_CODE) if bit < 4 else None
+        tried.append(band_trial(run, candidate, SEARCH_CODE, donor))
+        if tried[-1].hertz <= target_hz:
+            band = candidate
+    measured = dict(zip((0, 63), parallel(run, band, (0, 63), tried)))
     if measured[63] <= measured[0]:
         raise RuntimeError(f"fine control does not raise the frequency at band {band}: "
                            f"{measured[0]:.4g} to {measured[63]:.4g} Hz")
@@ -512,9 +525,10 @@ def search(run, target_hz):
     raise RuntimeError(f"no two neighbouring fine codes straddle {target_hz:.4g} Hz after {SEARCH_STEPS} steps")
 
 
-def parallel(run, band, codes):
-    """Frequencies at several codes of one band, each started from the nearest read before any of them."""
-    reads = earlier_reads(run)
+def parallel(run, band, codes, donors=()):
+    """Frequencies at several codes of one band, each started from the nearest read before any of them
+    or of the extra donors."""
+    reads = earlier_reads(run) + list(donors)
     donors = [nearest(reads, band, code) for code in codes]
     with ThreadPoolExecutor(WORKERS) as pool:
         return list(pool.map(lambda code, donor: frequency(run, band, code, donor=donor), codes, donors))

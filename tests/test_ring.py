@@ -123,15 +123,21 @@ def fake_ring(band, code):
 
 
 def fake_reads(monkeypatch):
-    """ring.frequency replaced by fake_ring; returns the (band, code, donor) of every trial."""
+    """ring.frequency and ring.band_trial replaced by fake_ring; returns the (band, code, donor, kind)
+    of every read, kind being "trial" for a band trial's short read and "settled" for a settled read."""
     asked, reads = [], []
 
     def frequency(run, band, code, wire=1, donor=None):
-        asked.append((band, code, donor and (donor.band, donor.code)))
+        asked.append((band, code, donor and (donor.band, donor.code), "settled"))
         reads.append(ring.Read(band, code, fake_ring(band, code), {}, {}, 1.0))
         return reads[-1].hertz
 
+    def band_trial(run, band, code, donor=None):
+        asked.append((band, code, donor and (donor.band, donor.code), "trial"))
+        return ring.Read(band, code, fake_ring(band, code), {}, {}, 1.0)
+
     monkeypatch.setattr(ring, "frequency", frequency)
+    monkeypatch.setattr(ring, "band_trial", band_trial)
     monkeypatch.setattr(ring, "earlier_reads", lambda run, wire=1: list(reads))
     return asked
 
@@ -141,7 +147,9 @@ def test_search_follows_the_band_rule(tmp_path, monkeypatch):
     target = fake_ring(19, 40.3)
     band, fine, per_code = ring.search(paper_run(tmp_path), target)
     assert band == 19
-    assert [(band, code) for band, code, _ in asked[:5]] == [(16, 32), (24, 32), (20, 32), (18, 32), (19, 32)]
+    assert [(band, code) for band, code, _, _ in asked[:5]] == [(16, 32), (24, 32), (20, 32), (18, 32), (19, 32)]
+    assert {kind for _, _, _, kind in asked[:5]} == {"trial"}
+    assert {(band, kind) for band, _, _, kind in asked[5:]} == {(19, "settled")}
     assert fine == pytest.approx(40.3, abs=0.01)
     assert per_code == pytest.approx(fake_ring(19, 41) - fake_ring(19, 40))
 
@@ -149,9 +157,10 @@ def test_search_follows_the_band_rule(tmp_path, monkeypatch):
 def test_search_starts_each_later_trial_from_the_nearest_read(tmp_path, monkeypatch):
     asked = fake_reads(monkeypatch)
     ring.search(paper_run(tmp_path), fake_ring(19, 40.3))
-    assert asked[:7] == [(16, 32, None), (24, 32, (16, 32)), (20, 32, (16, 32)), (18, 32, (16, 32)),
-                         (19, 32, (18, 32)), (19, 0, (19, 32)), (19, 63, (19, 32))]
-    assert all(donor is not None for _, _, donor in asked[1:])
+    assert [read[:3] for read in asked[:7]] == [(16, 32, None), (24, 32, (16, 32)), (20, 32, (16, 32)),
+                                                (18, 32, (16, 32)), (19, 32, (18, 32)), (19, 0, (19, 32)),
+                                                (19, 63, (19, 32))]
+    assert all(donor is not None for _, _, donor, _ in asked[1:])
 
 
 def test_search_refuses_an_unreachable_target(tmp_path, monkeypatch):
@@ -270,8 +279,8 @@ def fake_starts(monkeypatch):
         asked.append("kick")
         return donor(band, code)
 
-    def donor_shape(run, start, band, code):
-        asked.append(("donor", start.band, start.code))
+    def donor_shape(run, start, band, code, prefix="shape"):
+        asked.append(("donor", start.band, start.code) + ((prefix,) if prefix != "shape" else ()))
         return donor(band, code)
 
     def hop(run, start, band, code, **options):
@@ -283,6 +292,15 @@ def fake_starts(monkeypatch):
     monkeypatch.setattr(ring, "donor_shape", donor_shape)
     monkeypatch.setattr(ring, "hop", hop)
     return asked
+
+
+def test_band_trial_is_the_shaping_run_alone(tmp_path, monkeypatch):
+    asked = fake_starts(monkeypatch)
+    run = paper_run(tmp_path)
+    assert ring.band_trial(run, 16, 32).hertz == pytest.approx(1e9 + 16)
+    assert ring.band_trial(run, 24, 32, donor(16, 32)).band == 24
+    assert asked == ["kick", "hop", ("donor", 16, 32, "trial")]
+    assert ring._settled == {} and run.runs == []
 
 
 def test_settled_starts_from_rest_without_a_donor(tmp_path, monkeypatch):
@@ -362,3 +380,4 @@ def test_kick_fails_when_no_run_holds_three_edges(tmp_path, monkeypatch):
     with pytest.raises(ring.measure.MeasureError, match="at least 3 needed"):
         ring.kick(paper_run(tmp_path), 0, 0)
     assert asked == [ring.KICK_NS * 2 ** k for k in range(ring.KICK_TRIES)]
+
