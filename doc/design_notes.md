@@ -326,3 +326,8 @@ With the new DAC the `droop` bench at tt reads a stretch of 11.04% at 2.0 GHz an
 - **Six windows judge better than eight.** Over the first six windows of the same runs the comparison reads +0.65, +0.98 and -3.37%, with a spread of 2.57, 2.72 and 2.38%. On the scaled corner fits one reference cycle more of latency moves the model's mean by -20.4, -13.0 and -9.6% and a DAC pole twice as slow by -11.8, -14.6 and -8.7%, 3.7 to 7.9 standard deviations, against 2.4 to 8.8 over eight windows (the latency at ff read only -4.3%). The later windows add little, since the response's tail is mostly the settled code, so the bench runs six windows on transistors and sends the three edges that only carry the last count out of the logic's pipeline at 2 GHz: the transistor run is 107 ns instead of 150 ns (327.8 against 430.9 CPU-seconds at tt). Over four windows the spread grew to 7.0 to 7.6%, over a third of the limit.
 - **The spread is sensitive to the start's offset.** With the fits unscaled, so that the model's ring starts 0.1 to 0.3% off the transistors', the spread over eight windows was 2.9, 4.8 and 3.1%. The scale removes that, which is why the model's figure is taken on the scaled fit.
 - **The phase itself is a row.** With the model started from the transistor ring's own phase and Johnson state, its phase drifts from the ring's by 0.404, 0.138 and 0.381 cycle over six windows (0.412, 0.223 and 0.430 over eight), against `agreement_phase`'s 0.5 cycle. At tt the model lags by about 0.07 cycle a window while fine falls from 43 to 35. The corner fit read at band 27 runs 0.02 to 0.16% slow against the bench's own settled reads there (codes 0, 32, 42 to 44 and 63), which explains about a third of that lag. `agreement_windows` stays unmet (4 at tt over six windows): a slipped count moves a code by a count, and from there the two loops run apart (finding 50).
+
+## Band trials of the ring search
+
+- **The ring search spent most of its time on band trials.** `ring.search` finds codes for the `droop`, `droop_fallback`, `dac`, `power` and `loop` benches by the logic's rule: five trials at fine 32, then codes 0 and 63 of the chosen band and secant steps. Each trial was a settled read (a shaping run of two or three cycles, then a centred hop of eight), and at tt the searches for 2.0 and 4.0 GHz took 123 of the `droop` bench's 151 seconds of ngspice time (`signoff sim ... droop --corner tt` on this tree).
+- **A trial now reads the shaping run alone.** Only the final band's codes take settled reads, each started from the nearest read or trial. Against the settled reads of the same run the shaping run reads 0.02 to 0.13% slow after a step of one or two bands and up to 0.51% after eight (band 16 to 24, tt), so a trial keeps its bit where the target lies that close above the trial's frequency at fine 32. The chosen band then holds the target near fine 32 either way, since bands overlap by over 40%. At tt the 4.0 GHz search of `droop` moved from band 27, fine 52.79 to band 28, fine 31.32 (the trial at band 28 read 3.9956 GHz against a settled 4.0111 GHz), and the stretch there from 10.598 to 10.561%; 2.0 GHz kept band 16 and fine 48.24. The `droop` bench at tt took 124 CPU-seconds against 200.
