@@ -29,6 +29,9 @@ CODE_STEP = 1.0025  # mean frequency step from one fine code to the next
 STEPS_PER_CYCLE = 60
 SEARCH_CODE = 32
 SEARCH_STEPS = 4
+# A band trial's short read runs 0.02 to 0.13% slow against a settled read after a step of one or two
+# bands and up to 0.51% after eight (band 16 to 24, tt).
+TRIAL_MARGIN = 0.015
 WORKERS = 2
 
 STAGES = (1, 2, 3)
@@ -480,11 +483,7 @@ def running_averages(run, band, code):
 # SEARCH
 
 def band_trial(run, band, code, donor=None):
-    """A band trial's read: the short run that shapes a settled read, without the settled hop.
-
-    Its first cycles after a jump of several bands read up to 0.5% slow (tt, band 16 to 24, against a
-    settled read), so a trial's decision moves only where the target lies that close to the trial's
-    frequency at fine 32, and the band chosen then holds the target either way."""
+    """A band trial's short read: the run that shapes a settled read, without the settled hop."""
     if donor is None:
         first = kick(run, band, code)
         return hop(run, first, band, code, cycles=SHAPE_CYCLES, name=f"trial_b{band}_c{code}_w1")
@@ -495,13 +494,18 @@ def search(run, target_hz):
     """Band by the logic's own rule, then the fine code by interpolation between whole codes.
 
     A trial at fine 32 keeps its bit when the ring is at or below target, MSB first. The first trial
-    starts from rest and every later one from the nearest earlier read of the run or trial."""
+    starts from rest and every later one from the nearest earlier read of the run or trial. A trial's
+    short read decides alone where it lies more than TRIAL_MARGIN from the target, and a settled read
+    started from it decides the rest."""
     band, tried = 0, []
     for bit in reversed(range(5)):
         candidate = band | (1 << bit)
         donor = nearest(earlier_reads(run) + tried, candidate, SEARCH_CODE) if bit < 4 else None
         tried.append(band_trial(run, candidate, SEARCH_CODE, donor))
-        if tried[-1].hertz <= target_hz:
+        hertz = tried[-1].hertz
+        if abs(hertz / target_hz - 1) <= TRIAL_MARGIN:
+            hertz = frequency(run, candidate, SEARCH_CODE, donor=tried[-1])
+        if hertz <= target_hz:
             band = candidate
     measured = dict(zip((0, 63), parallel(run, band, (0, 63), tried)))
     if measured[63] <= measured[0]:

@@ -122,9 +122,10 @@ def fake_ring(band, code):
     return 1.1e9 + 0.1e9 * band + 2.0e6 * code + 8e3 * code * code
 
 
-def fake_reads(monkeypatch):
-    """ring.frequency and ring.band_trial replaced by fake_ring; returns the (band, code, donor, kind)
-    of every read, kind being "trial" for a band trial's short read and "settled" for a settled read."""
+def fake_reads(monkeypatch, short=1.0):
+    """ring.frequency and ring.band_trial replaced by fake_ring, the band trial's short read scaled by
+    short; returns the (band, code, donor, kind) of every read, kind being "trial" for a band trial's
+    short read and "settled" for a settled read."""
     asked, reads = [], []
 
     def frequency(run, band, code, wire=1, donor=None):
@@ -134,7 +135,7 @@ def fake_reads(monkeypatch):
 
     def band_trial(run, band, code, donor=None):
         asked.append((band, code, donor and (donor.band, donor.code), "trial"))
-        return ring.Read(band, code, fake_ring(band, code), {}, {}, 1.0)
+        return ring.Read(band, code, short * fake_ring(band, code), {}, {}, 1.0)
 
     monkeypatch.setattr(ring, "frequency", frequency)
     monkeypatch.setattr(ring, "band_trial", band_trial)
@@ -157,10 +158,18 @@ def test_search_follows_the_band_rule(tmp_path, monkeypatch):
 def test_search_starts_each_later_trial_from_the_nearest_read(tmp_path, monkeypatch):
     asked = fake_reads(monkeypatch)
     ring.search(paper_run(tmp_path), fake_ring(19, 40.3))
-    assert [read[:3] for read in asked[:7]] == [(16, 32, None), (24, 32, (16, 32)), (20, 32, (16, 32)),
-                                                (18, 32, (16, 32)), (19, 32, (18, 32)), (19, 0, (19, 32)),
-                                                (19, 63, (19, 32))]
+    assert [read[:3] for read in asked[:8]] == [(16, 32, None), (24, 32, (16, 32)), (20, 32, (16, 32)),
+                                                (18, 32, (16, 32)), (19, 32, (18, 32)), (19, 32, (19, 32)),
+                                                (19, 0, (19, 32)), (19, 63, (19, 32))]
     assert all(donor is not None for _, _, donor, _ in asked[1:])
+
+
+@pytest.mark.parametrize("short", [0.995, 1.0, 1.005])
+def test_search_settles_only_a_trial_near_the_target(tmp_path, monkeypatch, short):
+    asked = fake_reads(monkeypatch, short)
+    target = fake_ring(19, 60)  # 0.74% under band 20's fine 32, 2.4% over band 19's
+    assert ring.search(paper_run(tmp_path), target)[0] == 19
+    assert [read[:2] for read in asked if read[3] == "settled" and read[1] == 32] == [(20, 32)]
 
 
 def test_search_refuses_an_unreachable_target(tmp_path, monkeypatch):
