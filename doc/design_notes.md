@@ -330,4 +330,4 @@ With the new DAC the `droop` bench at tt reads a stretch of 11.04% at 2.0 GHz an
 ## Band trials of the ring search
 
 - **The ring search spent most of its time on band trials.** `ring.search` finds codes for the `droop`, `droop_fallback`, `dac`, `power` and `loop` benches by the logic's rule: five trials at fine 32, then codes 0 and 63 of the chosen band and secant steps. Each trial was a settled read (a shaping run of two or three cycles, then a centred hop of eight), and at tt the searches for 2.0 and 4.0 GHz took 123 of the `droop` bench's 151 seconds of ngspice time (`signoff sim ... droop --corner tt` on this tree).
-- **A trial now reads the shaping run alone.** Only the final band's codes take settled reads, each started from the nearest read or trial. Against the settled reads of the same run the shaping run reads 0.02 to 0.13% slow after a step of one or two bands and up to 0.51% after eight (band 16 to 24, tt), so a trial keeps its bit where the target lies that close above the trial's frequency at fine 32. The chosen band then holds the target near fine 32 either way, since bands overlap by over 40%. At tt the 4.0 GHz search of `droop` moved from band 27, fine 52.79 to band 28, fine 31.32 (the trial at band 28 read 3.9956 GHz against a settled 4.0111 GHz), and the stretch there from 10.598 to 10.561%; 2.0 GHz kept band 16 and fine 48.24. The `droop` bench at tt took 124 CPU-seconds against 200.
+- **A trial now reads the shaping run alone** where that read lies more than 1.5% from the target, and a settled read started from it decides the rest. Only the final band's codes and such near trials take settled reads, each started from the nearest read or trial. Against the settled reads of the same run the shaping run reads 0.02 to 0.13% slow after a step of one or two bands and up to 0.51% after eight (band 16 to 24, tt). A first cut that let every short read decide moved the 4.0 GHz search of `droop` at tt from band 27, fine 52.79 to band 28, fine 31.32 (the trial at band 28 read 3.9956 GHz against a settled 4.0111 GHz), and `dac_ripple_lsb` at those codes read 0.855 against 0.566 LSB. With the margin the searches at tt land where they did before (band 16, fine 48.24 and band 27, fine 52.79 in `droop`, stretches 11.053 and 10.597%), and the `droop` bench at tt took 138 CPU-seconds against 200 (`signoff sim` on a machine shared with other jobs, so the figures scatter by about a fifth).
