@@ -377,3 +377,8 @@ With the new DAC the `droop` bench at tt reads a stretch of 11.04% at 2.0 GHz an
 
 - **The worst-case figures move as much with a change of 0.01% in the fit.** The fit's parameters moved by up to 0.14% in the band periods, 0.13% in the fine shortening and the supply points and 0.34% in the DAC load at tt. The fits before the change scaled by 1 + 1e-4 and 1 - 1e-4 (`Fit.scaled`, `benches/model.py --fit`) read `cold_start_ns` 1256 and 1192, `freq_error_pct` 0.1300 and 0.1135, `bw_short_mhz` 2.606 and 2.583 and `excursion_overshoot_pct` 0.1775 and 0.1575 at tt, and 1256 and 1192, 0.0938 and 0.0824, 2.577 and 2.599 and 0.3147 and 0.3028 at ff. The overshoot of the short excursions at N16 = 256 is the locked code dither's highest cycle above target, so it follows where the two dithered codes fall against the target. At ff the locked case read -0.014% before and +0.249% after, and the case within a relock 0.300% and 0.241%. Every row is met at the three corners.
 - **The held-out residual rests on reads of 0.01%.** Refitted with 0.01% rms of seeded noise on each fit read (20 draws on the runs before this change), the law's worst held-out residual spreads from 0.064 to 0.183% at tt and from 0.087 to 0.343% at ff. At ff the reads themselves scatter about that much, since pairs of cycles spread by 0.03% rms, and a four-cycle read adds about 0.009% rms to a six-cycle one. The residual at ff moved from 0.181 to 0.104% with this change. The law's conditioning is not changed here.
+
+## Band trials of the ring search
+
+- **The ring search spent most of its time on band trials.** `ring.search` finds codes for the `droop`, `droop_fallback`, `dac`, `power` and `loop` benches by the logic's rule: five trials at fine 32, then codes 0 and 63 of the chosen band and secant steps. Each trial was a settled read (a shaping run of two or three cycles, then a centred hop of eight), and at tt the searches for 2.0 and 4.0 GHz took 123 of the `droop` bench's 151 seconds of ngspice time (`signoff sim ... droop --corner tt` on this tree).
+- **A trial now reads the shaping run alone** where that read lies more than 1.5% from the target, and a settled read started from it decides the rest. Only the final band's codes and such near trials take settled reads, each started from the nearest read or trial. Against the settled reads of the same run the shaping run reads 0.02 to 0.13% slow after a step of one or two bands and up to 0.51% after eight (band 16 to 24, tt). A first cut that let every short read decide moved the 4.0 GHz search of `droop` at tt from band 27, fine 52.79 to band 28, fine 31.32 (the trial at band 28 read 3.9956 GHz against a settled 4.0111 GHz), and `dac_ripple_lsb` at those codes read 0.855 against 0.566 LSB. With the margin the searches at tt land where they did before (band 16, fine 48.24 and band 27, fine 52.79 in `droop`, stretches 11.053 and 10.597%), and the `droop` bench at tt took 138 CPU-seconds against 200 (`signoff sim` on a machine shared with other jobs, so the figures scatter by about a fifth).
