@@ -122,6 +122,15 @@ def transistor_part(run, args, misses, law):
 
     # Ring phase at every sample edge, for the model that starts from it
     edges = [first] + [loop.window_edges(window, refs)[1] for window in windows]
+
+    # The codes hold until the first window closes, three edges after its last sample, so over its
+    # samples the ring runs at the preset code with its slow nodes settled further than before it.
+    if min(edges) >= 0:
+        held, _ = loop.ring_error(time, columns[loop.RING_PROBE], run.vdd, refs[first], refs[edges[1]], expected)
+        print(f"  ring over the first window's samples, {refs[first] * 1e9:.2f} to {refs[edges[1]] * 1e9:.2f} ns: "
+              f"{held / 1e9:.5f} GHz")
+    else:
+        held = hertz
     try:
         if min(edges) < 0:
             raise measure.MeasureError("the first window's samples come before the run's first reference edge")
@@ -154,7 +163,7 @@ def transistor_part(run, args, misses, law):
                if window.band != band or not loop.FINE_LOW <= window.fine <= loop.FINE_HIGH]
 
     samples = Samples(time, columns, refs[edges], refs[edges[0]:edges[-1] + 1])
-    return windows, preset, band, gain, n16, fine, hertz, phases, samples
+    return windows, preset, band, gain, n16, fine, held, phases, samples
 
 
 def main():
@@ -181,7 +190,7 @@ def main():
     with ThreadPoolExecutor(1) as pool:
         fitting_job = pool.submit(corner_fit, fitting_run, ring_runs)
         try:
-            windows, preset, band, gain, n16, fine, hertz, phases, samples = transistor_part(run, args, misses, law)
+            windows, preset, band, gain, n16, fine, held, phases, samples = transistor_part(run, args, misses, law)
         finally:
             fit, fitted = fitting_job.result()
     (run.folder / "fit.json").write_text(fit.to_json())
@@ -192,15 +201,15 @@ def main():
     # STEP AGREEMENT
     # Each response is the ring's own phase at the sample edges in code units, so a count's
     # quantisation never reaches the time constant. The model runs from every start phase with
-    # its frequencies scaled to the transistor ring's before the first window.
+    # its frequencies scaled to the transistor ring's over the first window, before any code moves.
     start = preset.fine_word / 256
-    scale = hertz / fit.frequency(band, preset.code)
+    scale = held / fit.frequency(band, preset.code)
     scaled = fit.scaled(scale)
     steps = loop.model_phase_steps(scaled, preset, len(windows), model_phases())
     taus = np.array([found.tau_s for found, _ in steps])
     spread = loop.spread_pct(taus)
     print(f"run 2: the same preset and step on the model, {MODEL_PHASES} start phases, every frequency scaled by "
-          f"{scale:.5f} to the ring's {hertz / 1e9:.5f} GHz before the first window; the ring's phase at each "
+          f"{scale:.5f} to the ring's {held / 1e9:.5f} GHz over the first window; the ring's phase at each "
           f"sample edge in code units")
     print(f"  model: tau {taus.mean() * 1e9:.1f} ns, {taus.min() * 1e9:.1f} to {taus.max() * 1e9:.1f} ns over start "
           f"phases, standard deviation {spread:.2f}%")

@@ -518,9 +518,10 @@ def quantised(fine_word):
 
 SHORT_CYCLES = 4  # reference cycles of a short window
 WINDOW_S = SHORT_CYCLES / F_REF
-# Over six windows the model's time constant spreads 2.4 to 2.7% over start phase against 1.3 to
-# 1.8% over eight, while one cycle more of latency and a DAC pole twice as slow move it twice as far.
-STEP_WINDOWS = 6
+# Over five windows the model's time constant spreads 2.7 to 4.7% over start phase against 1.3 to
+# 1.8% over eight, while one cycle more of latency and a DAC pole twice as slow move it three times
+# as far, and the model's phase has less time to drift from the ring's.
+STEP_WINDOWS = 5
 
 
 def stepped_loop(fit, preset, windows, start_phase=0.0, make_loop=None):
