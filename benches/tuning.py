@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -62,11 +63,14 @@ def expected(reads, previous, band, code):
 
 def quick(run, donor, band, code, hertz, slower, name, tail=READ_TAIL):
     """A read of READ_CYCLES on the ring node straight from the donor; a run too short for its cycles is
-    run again with a longer stop time."""
+    run again with a longer stop time.
+
+    The read takes the deck's steps a cycle at every band, without the ring deck's 5 ps cap, which
+    gave a band 0 read at ss about 270 steps a cycle. The range ends are read again at twice the steps."""
     for attempt in range(RETRIES + 1):
         try:
             return ring.hop(run, donor, band, code, cycles=READ_CYCLES, lead=0, tail=tail, period=1 / hertz,
-                            slower=slower * 1.5 ** attempt, clock=READ_NODE, bank_guess=True,
+                            slower=slower * 1.5 ** attempt, clock=READ_NODE, bank_guess=True, step_limit=math.inf,
                             name=name if attempt == 0 else f"{name}_r{attempt}")
         except measure.MeasureError as error:
             if "cycles after the first" not in str(error) or attempt == RETRIES:

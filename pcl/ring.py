@@ -354,7 +354,7 @@ def band_guesses(run, operating, old_band, band):
 
 
 def hop(run, donor, band, code, *, cycles=HOP_CYCLES, name=None, slower=HOP_MARGIN, steps=STEPS_PER_CYCLE,
-        lead=1, tail=1, period=None, clock="ring_clk", bank_guess=False, probes=(), supply=None):
+        lead=1, tail=1, period=None, clock="ring_clk", bank_guess=False, probes=(), supply=None, step_limit=STEP_LIMIT):
     """A short run that starts from the waveform of an earlier read with every slow node centred on its level.
 
     The ring nodes take the donor's end state, so the coupling capacitors start charged as they run.
@@ -372,7 +372,7 @@ def hop(run, donor, band, code, *, cycles=HOP_CYCLES, name=None, slower=HOP_MARG
     wire = donor.wire
     start = centred_start(run, donor, band, code)
     period = period or 1 / donor.hertz
-    step = min(period / steps, STEP_LIMIT)
+    step = min(period / steps, step_limit)
     stop = (lead + cycles + tail) * period * slower
     name = name or f"hop_b{band}_c{code}_w{wire:g}"
 

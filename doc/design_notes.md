@@ -382,3 +382,7 @@ With the new DAC the `droop` bench at tt reads a stretch of 11.04% at 2.0 GHz an
 
 - **The ring search spent most of its time on band trials.** `ring.search` finds codes for the `droop`, `droop_fallback`, `dac`, `power` and `loop` benches by the logic's rule: five trials at fine 32, then codes 0 and 63 of the chosen band and secant steps. Each trial was a settled read (a shaping run of two or three cycles, then a centred hop of eight), and at tt the searches for 2.0 and 4.0 GHz took 123 of the `droop` bench's 151 seconds of ngspice time (`signoff sim ... droop --corner tt` on this tree).
 - **A trial now reads the shaping run alone** where that read lies more than 1.5% from the target, and a settled read started from it decides the rest. Only the final band's codes and such near trials take settled reads, each started from the nearest read or trial. Against the settled reads of the same run the shaping run reads 0.02 to 0.13% slow after a step of one or two bands and up to 0.51% after eight (band 16 to 24, tt). A first cut that let every short read decide moved the 4.0 GHz search of `droop` at tt from band 27, fine 52.79 to band 28, fine 31.32 (the trial at band 28 read 3.9956 GHz against a settled 4.0111 GHz), and `dac_ripple_lsb` at those codes read 0.855 against 0.566 LSB. With the margin the searches at tt land where they did before (band 16, fine 48.24 and band 27, fine 52.79 in `droop`, stretches 11.053 and 10.597%), and the `droop` bench at tt took 138 CPU-seconds against 200 (`signoff sim` on a machine shared with other jobs, so the figures scatter by about a fifth).
+
+## Tuning reads at every band's own step
+
+- **The `tuning` benches spent most of their time on the low bands.** Each read is one ring cycle at 60 steps a cycle, but the ring deck caps the step at 5 ps, so a read at band 0 took about 180 steps a cycle at tt and 270 at ss. The chained reads now take 60 steps a cycle at every band, as the high bands already did; the range ends are still read again at 120 steps a cycle. At ss (`signoff sim ... tuning --corner ss` on this tree against the CI run at 8eea767) `band_overlap` read 43.12% at bands 6/7 against 43.09% at bands 0/1, `fine_gain_ratio` 1.209 against 1.225 (the low bands' segment slopes moved by up to 1.3%, and the worst band moved to band 30), `freq_min` and `freq_max` the same to the last digit, and the bench took 176 against 358 CPU-seconds. `tuning_wire2` and `tuning_mc` read through the same chains.
