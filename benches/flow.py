@@ -24,6 +24,7 @@ CORNER_SCRIPT = FLOW / "corner.tcl"
 DESIGN = "pcl_ctrl"
 SEED = 42
 CORNERS = ("slow", "fast")
+STAGES = {"final": "finish", "cts": "cts"}  # the flow's target for each stage the bench times
 LIBRARY_TAG = {"slow": "_SS_", "fast": "_FF_"}
 WORK_FOLDERS = ("logs", "objects", "reports", "results")
 
@@ -97,13 +98,16 @@ def one(pattern, text, what):
     return found[0]
 
 
-def read_corner(text, corner, bound_ps):
-    """One corner's figures, in ps, from the report that flow/corner.tcl prints, with the counter
-    crossing bounded by bound_ps; a report of the other corner, or one with a section missing or
-    garbled, fails."""
+def read_corner(text, corner, bound_ps, stage="final"):
+    """One corner's figures, in ps, from the report that flow/corner.tcl prints at a stage, with the
+    counter crossing bounded by bound_ps; a report of the other corner or stage, or one with a section
+    missing or garbled, fails."""
     named = one(r"(?m)^corner = (\w+)\s*$", text, "the corner")
     if named != corner:
         raise FlowError(f"the {corner} report was made at the {named} corner")
+    timed = one(r"(?m)^stage = (\w+)\s*$", text, "the stage")
+    if timed != stage:
+        raise FlowError(f"the {stage} report was made at the {timed} stage")
     libraries = one(r"(?m)^libraries = (.+)$", text, "the libraries").split()
     other = LIBRARY_TAG[next(name for name in CORNERS if name != corner)]
     if not libraries or any(LIBRARY_TAG[corner] not in name or other in name for name in libraries):
@@ -158,16 +162,28 @@ def route_violations(text):
     return int(counts[-1])
 
 
-def figures(violations, slow, fast):
-    """The bench's figures from the two corners' timing, in the order printed."""
+def slacks(slow, fast):
+    """Worst setup and hold slack at each corner, in ns."""
     timings = {"slow": slow, "fast": fast}
     for corner, timing in timings.items():
         if timing.corner != corner:
             raise FlowError(f"the {corner} figures came from the {timing.corner} corner")
-    found = {"route_violations": violations}
+    found = {}
     for corner, timing in timings.items():
         found[f"setup_slack_{corner}_ns"] = timing.setup_ps / 1000
         found[f"hold_slack_{corner}_ns"] = timing.hold_ps / 1000
+    return found
+
+
+def placed_figures(slow, fast):
+    """The figures of the placed design with its clock tree, in the order printed."""
+    return {**slacks(slow, fast), "cells": slow.cells, "logic_area_um2": slow.area_um2}
+
+
+def figures(violations, slow, fast):
+    """The bench's figures from the two corners' timing of the routed layout, in the order printed."""
+    found = {"route_violations": violations, **slacks(slow, fast)}
+    timings = {"slow": slow, "fast": fast}
     for corner, timing in timings.items():
         found[f"ring_top_{corner}_ghz"] = timing.ring_top_hz / 1e9
         found[f"sampler_{corner}_ps"] = timing.sampler_ps
@@ -255,8 +271,8 @@ def constraints(tops):
     return text, round(bound_ps, 1)
 
 
-def run(folder, cores):
-    """Run the flow from a clean work folder and judge its final layout at each corner."""
+def run(folder, cores, stage="final"):
+    """Run the flow from a clean work folder through a stage and judge its design at each corner."""
     folder.mkdir(parents=True, exist_ok=True)
     for name in WORK_FOLDERS:
         shutil.rmtree(folder / name, ignore_errors=True)
@@ -267,26 +283,30 @@ def run(folder, cores):
     text, bound_ps = constraints(tops)
     (folder / "pcl_ctrl.sdc").write_text(text)
 
-    # RTL TO ROUTED LAYOUT
+    # RTL TO LAYOUT
     # The flow's lvs target fails as installed, so the run stops at finish and nothing here reads an LVS.
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
-    make(folder, cores, ["finish"], folder / "flow.log")
+    make(folder, cores, [STAGES[stage]], folder / "flow.log")
     wall = time.monotonic() - start
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    route_log = logs / "5_2_route.log"
-    if not route_log.is_file():
-        raise FlowError(f"no {route_log}")
-    violations = route_violations(route_log.read_text(errors="replace"))
+    violations = None
+    if stage == "final":
+        route_log = logs / "5_2_route.log"
+        if not route_log.is_file():
+            raise FlowError(f"no {route_log}")
+        violations = route_violations(route_log.read_text(errors="replace"))
 
     # ONE CORNER AT A TIME
     timings = {}
     for corner in CORNERS:
         text = make(folder, cores, ["run", f"RUN_SCRIPT={CORNER_SCRIPT}", f"RUN_LOG_NAME_STEM=sta_{corner}"],
-                    folder / f"sta_{corner}.log", {"FLOW_CORNER": corner, "FLOW_SDC": str(folder / "pcl_ctrl.sdc")})
+                    folder / f"sta_{corner}.log",
+                    {"FLOW_CORNER": corner, "FLOW_STAGE": stage, "FLOW_SDC": str(folder / "pcl_ctrl.sdc")})
         top, sampler = tops[corner]
-        timings[corner] = replace(read_corner(text, corner, bound_ps), ring_top_hz=top, sampler_ps=sampler * 1e12)
+        timings[corner] = replace(read_corner(text, corner, bound_ps, stage), ring_top_hz=top,
+                                  sampler_ps=sampler * 1e12)
     return violations, timings, wall, cpu, step_times(logs)
 
 
@@ -308,13 +328,21 @@ def main():
     parser.add_argument("--corner", default="tt", help="accepted for a uniform command line; the flow sets its own")
     parser.add_argument("--folder", help="run folder")
     parser.add_argument("--timing", help="write the div_clk delays for the loop model to this JSON file")
+    parser.add_argument("--stage", choices=STAGES, default="final",
+                        help="time the routed layout (final) or the placed design with its clock tree (cts)")
     args = parser.parse_args()
-    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
+    if args.timing and args.stage != "final":
+        parser.error("the model's div_clk delays come from the routed layout only")
+    default = ROOT / "build" / ("flow" if args.stage == "final" else f"flow_{args.stage}")
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or default).resolve()
     cores = os.environ.get("NUM_CORES") or str(len(os.sched_getaffinity(0)))  # as nproc counts them
 
     try:
-        violations, timings, wall, cpu, steps = run(folder, cores)
-        found = figures(violations, timings["slow"], timings["fast"])
+        violations, timings, wall, cpu, steps = run(folder, cores, args.stage)
+        if args.stage == "final":
+            found = figures(violations, timings["slow"], timings["fast"])
+        else:
+            found = placed_figures(timings["slow"], timings["fast"])
     except FlowError as error:
         print(f"miss: {error}")
         return 1
@@ -322,7 +350,7 @@ def main():
         print("miss: a figure is not finite")
         return 1
 
-    print(f"run {folder}, seed {SEED}, {cores} cores")
+    print(f"run {folder}, seed {SEED}, {cores} cores, through {args.stage}")
     for step, step_wall, step_cpu in steps:
         print(f"step {step}: {step_wall:.0f} s wall, {step_cpu:.0f} s CPU")
     if args.timing:

@@ -5,14 +5,27 @@ foreach library $::env([string toupper $corner]_LIB_FILES) {
   read_liberty $library
 }
 
-# FINAL LAYOUT
-read_db $::env(RESULTS_DIR)/6_final.odb
-read_sdc $::env(FLOW_SDC)
-read_spef $::env(RESULTS_DIR)/6_final.spef
+# DESIGN
+# The routed layout is timed on its extracted parasitics. After the clock tree, the placed design is
+# timed on the placement's estimate, as the flow's own hold repair saw it.
+set stage $::env(FLOW_STAGE)
+if {$stage eq "final"} {
+  read_db $::env(RESULTS_DIR)/6_final.odb
+  read_sdc $::env(FLOW_SDC)
+  read_spef $::env(RESULTS_DIR)/6_final.spef
+} elseif {$stage eq "cts"} {
+  read_db $::env(RESULTS_DIR)/4_cts.odb
+  read_sdc $::env(FLOW_SDC)
+  source $::env(PLATFORM_DIR)/setRC.tcl
+  estimate_parasitics -placement
+} else {
+  error "no stage named $stage"
+}
 set_propagated_clock [all_clocks]
 
 # REPORT
 puts "corner = $corner"
+puts "stage = $stage"
 set libraries {}
 foreach library [get_libs *] {
   lappend libraries [get_name $library]

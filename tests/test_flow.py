@@ -15,10 +15,12 @@ CASES = ROOT / "tests" / "cases"
 SLOW = (CASES / "flow_sta_slow.txt").read_text()
 FAST = (CASES / "flow_sta_fast.txt").read_text()
 ROUTE = (CASES / "flow_route_log_excerpt.txt").read_text()
+PLACED = (CASES / "flow_sta_cts_slow.txt").read_text()
 TOPS = {"slow": 4.3745e9, "fast": 8.6147e9}
 SAMPLERS = {"slow": 125.6, "fast": 51.5}
 TWO_CYCLES_PS = {corner: 2e12 / top for corner, top in TOPS.items()}
-CASE_BOUND_PS = 178.0  # the crossing bound the case reports were timed with
+CASE_BOUND_PS = 178.0  # the crossing bound the routed case reports were timed with
+PLACED_BOUND_PS = 182.5
 LIBRARY_SETUP = {"slow": 178.0 - 131.230, "fast": 178.0 - 147.533}  # the bound less the least required time
 
 
@@ -65,6 +67,28 @@ def test_swapped_corners_fail():
         flow.read_corner(SLOW, "fast", CASE_BOUND_PS)
     with pytest.raises(flow.FlowError, match="read the libraries"):
         flow.read_corner(FAST.replace("corner = fast", "corner = slow"), "slow", CASE_BOUND_PS)
+
+
+def test_placed_report_known_answer():
+    found = flow.read_corner(PLACED, "slow", PLACED_BOUND_PS, "cts")
+    assert (found.setup_ps, found.hold_ps) == (pytest.approx(9.218), pytest.approx(61.091))
+    assert found.insertion_ps == pytest.approx(38.178)  # fall to fall, the later of the two edge pairs
+    assert found.output_ps == pytest.approx(151.534)    # a_sample[0]
+    assert found.setup_library_ps == pytest.approx(PLACED_BOUND_PS - 160.752)
+    assert (found.cells, found.area_um2) == (7443, pytest.approx(896.52))
+
+
+@pytest.mark.parametrize("stage", ["cts", "place"])
+def test_report_of_another_stage_fails(stage):
+    with pytest.raises(flow.FlowError, match="made at the final stage"):
+        flow.read_corner(SLOW, "slow", CASE_BOUND_PS, stage)
+    with pytest.raises(flow.FlowError, match="made at the cts stage"):
+        flow.read_corner(PLACED, "slow", PLACED_BOUND_PS, "final")
+
+
+def test_report_without_its_stage_fails():
+    with pytest.raises(flow.FlowError, match="values of the stage"):
+        flow.read_corner(SLOW.replace("stage = final\n", ""), "slow", CASE_BOUND_PS)
 
 
 @pytest.mark.parametrize("bound", [120.0, 1e6])
@@ -120,6 +144,22 @@ def test_worst_margin_in_both_orders(slow_output, fast_output):
 def test_figures_with_swapped_corners_fail():
     with pytest.raises(flow.FlowError):
         flow.figures(0, timing("fast", 20.0, 60.0), timing("slow", 50.0, 100.0))
+
+
+@pytest.mark.parametrize("slow_hold, fast_hold", [(-58.5, 12.0), (12.0, -35.4)])
+def test_placed_figures_in_both_orders(slow_hold, fast_hold):
+    slow, fast = timing("slow", 50.0, 100.0, setup=-3.0, hold=slow_hold), timing("fast", 20.0, 60.0, hold=fast_hold)
+    found = flow.placed_figures(slow, fast)
+    assert list(found) == ["setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns",
+                           "cells", "logic_area_um2"]
+    assert found["hold_slack_slow_ns"] == pytest.approx(slow_hold / 1000)
+    assert found["hold_slack_fast_ns"] == pytest.approx(fast_hold / 1000)
+    assert found["setup_slack_slow_ns"] == pytest.approx(-0.003)
+
+
+def test_placed_figures_with_swapped_corners_fail():
+    with pytest.raises(flow.FlowError):
+        flow.placed_figures(timing("fast", 20.0, 60.0), timing("slow", 50.0, 100.0))
 
 
 # DETAILED ROUTER
