@@ -101,8 +101,10 @@ def main():
         run = loop.setup(args.corner, kit.ROOT / "build" / "model" / args.corner)
         ring_runs = fitting.measure_ring(run)
         # The held-out reads below judge the law, so a law that misses its own points (a reversed
-        # DAC's curve) still runs the loop and shows what the logic makes of it.
-        fit = fitting.fit_corner(run, ring_runs=ring_runs, residual_limit=None)
+        # DAC's curve) still runs the loop and shows what the logic makes of it. The sampler's
+        # decision sweep is left to the loop bench, which matches a transistor run edge by edge;
+        # over start phases it moves these figures by a few percent of their margins (design notes).
+        fit = fitting.fit_corner(run, ring_runs=ring_runs, residual_limit=None, decisions=False)
         (run.folder / "fit.json").write_text(fit.to_json())
     show_fit(fit)
 

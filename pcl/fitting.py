@@ -602,14 +602,15 @@ def ring_law_fit(run, points):
                    source=f"ring law from {len(points)} ring runs at {run.corner}")
 
 
-def fit_corner(run, log=print, ring_runs=None, jitter=True, residual_limit=RING_RESIDUAL):
+def fit_corner(run, log=print, ring_runs=None, jitter=True, residual_limit=RING_RESIDUAL, decisions=True):
     """The model's parameters at run's corner, from this corner's own block runs; ring_runs, when
-    given, are measure_ring's (points, reads) of this run. Without jitter the jitter term is zero.
+    given, are measure_ring's (points, reads) of this run. Without jitter the jitter term is zero,
+    and without decisions the sampler takes a state when its line changes before the reference edge.
     A ring law that misses its own points by more than residual_limit is refused; None leaves the
     law to a check of its own against reads it was not fitted to."""
     points, reads = ring_runs or measure_ring(run, log)
     band_period, shortening, scale, residual = fit_ring(points)
-    counting = measure_counting(run, log)
+    counting = measure_counting(run, log, sweep=decisions)
     resistance, capacitance, slow_capacitance, share, levels = measure_dac(run, log, reads)
     fit = Fit(corner=run.corner, vdd=run.vdd, band_period_s=band_period, fine_codes=list(FINE_KNOTS),
               fine_shortening_s=shortening, fine_band=FIT_BAND, fine_band_scale=scale, supply_points=[[1e9, 0.0]],
@@ -619,7 +620,8 @@ def fit_corner(run, log=print, ring_runs=None, jitter=True, residual_limit=RING_
               line_delays_s=counting.line_delays_s, sampler_decisions_s=counting.sampler_decisions_s,
               div_delay_s=div_delay(run.corner),
               source=f"block runs at {run.corner}: ring with the transistor DAC, DAC output resistance and loaded step, "
-                     f"prescaler lines and sampler decisions; div_clk delay from the flow's {FLOW_CORNER[run.corner]} corner")
+                     f"prescaler lines{' and sampler decisions' if decisions else ''}; div_clk delay from the flow's "
+                     f"{FLOW_CORNER[run.corner]} corner")
     supply = measure_supply(run, fit, reads, log)
 
     # Refit with the reads that the supply runs added on the way
