@@ -23,6 +23,7 @@ SDC_TEMPLATE = FLOW / "pcl_ctrl.sdc"
 CORNER_SCRIPT = FLOW / "corner.tcl"
 DESIGN = "pcl_ctrl"
 SEED = 42
+FLOW_THREADS = 2
 CORNERS = ("slow", "fast")
 STAGES = {"final": "finish", "cts": "cts"}  # the flow's target for each stage the bench times
 LIBRARY_TAG = {"slow": "_SS_", "fast": "_FF_"}
@@ -335,7 +336,10 @@ def main():
         parser.error("the model's div_clk delays come from the routed layout only")
     default = ROOT / "build" / ("flow" if args.stage == "final" else f"flow_{args.stage}")
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or default).resolve()
-    cores = os.environ.get("NUM_CORES") or str(len(os.sched_getaffinity(0)))  # as nproc counts them
+    # The router's CPU grows by about half from two threads to eight (1,097 against 1,702 CPU-seconds
+    # for the bench on this tree), and the sign-off runs the flow beside the other benches, so the
+    # flow takes at most FLOW_THREADS of the cores that nproc counts.
+    cores = os.environ.get("NUM_CORES") or str(min(len(os.sched_getaffinity(0)), FLOW_THREADS))
 
     try:
         violations, timings, wall, cpu, steps = run(folder, cores, args.stage)
