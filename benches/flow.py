@@ -285,7 +285,7 @@ def run(folder, cores, stage="final"):
     (folder / "pcl_ctrl.sdc").write_text(text)
 
     # RTL TO LAYOUT
-    # The flow's lvs target fails as installed, so the run stops at finish and nothing here reads an LVS.
+    # The flow's lvs target fails as installed, so a full run stops at finish and nothing here reads an LVS.
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
     make(folder, cores, [STAGES[stage]], folder / "flow.log")

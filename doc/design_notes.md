@@ -389,25 +389,28 @@ With the new DAC the `droop` bench at tt reads a stretch of 11.04% at 2.0 GHz an
 
 ## Flow and its fault within 25 CPU-minutes
 
-- **The flow and its fault took about 2,600 CPU-seconds together** (design review, finding 59). CI measured 1,471 CPU-seconds for the `flow` bench and about 1,150 for the fault, which reran the whole flow, and on this machine the bench took 1,294 CPU-seconds on two cores, 997 of them in detailed routing. The router's first two passes each walk the whole die (300 to 400 CPU-seconds each), so we tried layouts that leave it less to do. Every attempt below starts from the same synthesis and floorplan (seed 42, two cores under `taskset`, CPU as user plus system time, layout figures):
+- **The flow and its fault took about 2,600 CPU-seconds together** (design review, finding 59). CI measured 1,471 CPU-seconds for the `flow` bench and about 1,150 for the fault, which reran the whole flow, and on this machine the bench took 1,294 CPU-seconds on two cores, 997 of them in detailed routing. The router's first two passes each walk the whole die (300 to 400 CPU-seconds each), so we tried layouts that leave it less to do. Every attempt below starts from the same synthesis, and all but the top-layer and utilisation attempts from the same floorplan (seed 42, two cores under `taskset`, CPU as user plus system time, layout figures):
 
-  | Attempt | Violations after the first pass | Detailed route (CPU-s) | Placement to detailed route (CPU-s) |
+  | Attempt | Violations after the first pass | Detailed route (CPU-s) | Placement through fill cells (CPU-s) |
   |---|---|---|---|
   | One site of padding, the tree before | 1,304 | 997, and 1,025 rerun from its global route | 1,138 |
   | One site, placement density 0.50 | 1,477 | 913 | 1,082 |
   | Two sites | 1,209 | 848, and 805 and 859 on two more routes of the same placement | 992 |
   | Two sites, top routing layer M5 | 1,287 | 903 | 1,051 |
-  | Three sites | 1,166 | 766 | 891 |
+  | Three sites | 1,166 | 766, and 836 on a second run that routed alike | 891 |
+  | Three sites, no routability mode in global placement | 1,166 | the same placement and route | |
   | Three sites, M2 adjustment 0.8 | 1,102 | 780 | |
-  | Three sites, 36% utilisation | 1,207 | stopped after six passes with 4 violations left | |
+  | Three sites, vias in pins on M1 only | 1,102 | 1,150, with a last pass of 295 on 3 violations | |
+  | Three sites, 36% utilisation | 1,207 | 4 violations still left after six passes, where we stopped it | |
   | Four sites | | the clock-tree step's detailed placement fails (DPL-0036) | |
 
-- **Three sites of padding are kept.** The padded cells fill the core at 0.76, so the placer spreads them evenly whatever `PLACE_DENSITY` asks for. The top layer and the M2 adjustment gave nothing beyond the spread between runs, and a larger core gave the router more to walk in every pass. `MAX_ROUTING_LAYER` takes effect only from the floorplan on, since the floorplan step stores the routing layers in the database.
-- **Two routes of one global route can differ.** The same placement with two sites gave 1,209 and 1,247 violations after the first pass, so differences in CPU under about 5% between attempts are not resolved.
+- **Three sites of padding are kept.** The padded cells fill the core at 0.76, so the placer spreads them evenly whatever `PLACE_DENSITY` asks for. The top layer and the M2 adjustment gave nothing beyond the spread between runs, vias in pins on M1 alone left a few violations that took a costly last pass, and a larger core gave the router more to walk in every pass. `MAX_ROUTING_LAYER` takes effect only from the floorplan on, since the floorplan step stores the routing layers in the database.
+- **Two routes of one global route can differ.** The same placement with two sites gave 1,209 and 1,247 violations after the first pass, and two identical routes with three sites took 766 and 836 CPU-seconds an hour apart, so differences under about 10% between attempts are not resolved.
 - **The fault now reruns the flow only through the clock tree.** `benches/flow.py --stage cts` runs the same configuration and constraints, from its own ring and sampler runs, through the clock tree and its hold repair, and times the placed design at each corner alone on the placement's parasitic estimate. Our row `cts_hold_slack_slow` binds its slow hold slack at 0, and `fault_flow_crossing_hold` fails that row; the full flow keeps every row of its own. Without the patch the placed design reads +61.1 ps of hold at the slow corner and +31.5 ps at the fast one. With the patch it reads -9.2 and -9.5 ps, at the `a_sample` flops: `ref_clk` reaches them 124.3 ps late at the slow corner against a data arrival of 130.2 ps and 15.2 ps of hold, and the hold repair adds no buffer there (7,443 cells either way). On the routed layout of the earlier tree the same fault read -58.5 ps, so the placed design shows the miss with less to spare.
-- **Result** (`signoff sim` of `flow` and `flow_cts` at tt on this tree, held to two cores; layout figures). Every row of the flow is met: no route violation, setup +0.0156 and +0.1085 ns, hold +0.0371 and +0.0245 ns, phase-rule margin 128.0 and 86.9 ps at the slow and fast corners, 7,454 cells in 897.5 um^2. Detailed routing took 787 CPU-seconds and the bench 1,097.5, against 1,294 before. The spread placement costs timing: 30.6 mm of detailed route against 27.7, setup slack at the slow corner +15.6 against +32.4 ps, the crossing's clock-to-output at the slow corner 146.3 against 131.2 ps, and the fast margin 86.9 against 93.2 ps. The `flow_cts` bench took 194.8 CPU-seconds and 203.1 on a patched copy, so the flow and its fault now take about 1,300 CPU-seconds together, against 1,500 allowed.
+- **Result** (`signoff sim` of `flow` and `flow_cts` at tt on this tree, held to two cores; layout figures). Every row of the flow is met: no route violation, setup +0.0156 and +0.1085 ns, hold +0.0371 and +0.0245 ns, phase-rule margin 128.0 and 86.9 ps at the slow and fast corners, 7,454 cells in 897.5 um^2. Detailed routing took 787 CPU-seconds and the bench 1,097.5, against 1,294 before. The spread placement costs timing: 30.6 mm of detailed route against 27.7, setup slack at the slow corner +15.6 against +32.4 ps, the counters' latest output at the sampling flops 146.3 against 131.2 ps at the slow corner, and the fast margin 86.9 against 93.2 ps. The `flow_cts` bench took 194.8 CPU-seconds and 203.1 on a patched copy, so the flow and its fault now take about 1,300 CPU-seconds together, against 1,500 allowed. CI also runs `flow_cts` once without the patch for its row, which brings the three runs to about 1,495 CPU-seconds.
 - **The ring and sampler runs cost 48 CPU-seconds in each bench** (a settled read at band 31, code 63 and the counting run at ss and ff; the ring's 4 ns start from rest takes 7 to 8 s a corner and the counting run 10 to 13 s). They are shared read code and stay as they are.
-- **`flow/timing.json` and `doc/flow_routed.png` still come from the earlier layout.** The new layout's `div_clk` delay is 188.1 ps at the slow corner and 88.3 ps at the fast one, against 174.8 and 83.0 ps in the file the model reads. `make flow` would write the new figures, but the model's benches have not been run on them, so both files are left as they were.
+- **`flow/timing.json` and `doc/flow_routed.png` came from the earlier layout at first.** The new layout's `div_clk` delay is 188.1 ps at the slow corner and 88.3 ps at the fast one, against 174.8 and 83.0 ps in the file the model reads. `make flow` would write the new figures, but the model's benches have not been run on them, so both files are left as they were.
+- **`make flow` then rewrote both files on this tree** (seed 42, eight threads): the same rows and `div_clk` delays (188.1 and 88.3 ps), in 1,702 CPU-seconds against 1,097.5 for the same bench held to two cores. The detailed router's threads cost that much more CPU, so the bench now takes at most two threads of the cores that nproc counts. The committed typical table of the logic bench was not regenerated and keeps the earlier 174.8 ps.
 
 ## The sampler's decision sweep in the model bench
 
