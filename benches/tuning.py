@@ -66,14 +66,23 @@ def quick(run, donor, band, code, hertz, slower, name, tail=READ_TAIL):
     run again with a longer stop time.
 
     The read takes the deck's steps a cycle at every band, without the ring deck's 5 ps cap, which
-    gave a band 0 read at ss about 270 steps a cycle. The range ends are read again at twice the steps."""
-    for attempt in range(RETRIES + 1):
+    gave a band 0 read at ss about 270 steps a cycle. The range ends are read again at twice the steps.
+    A read that stops on a time step too small runs again under the cap, since a mismatch draw at
+    band 0 once did (seed 202, code 63, tt)."""
+    for step_limit in (math.inf, ring.STEP_LIMIT):
+        capped = "" if step_limit == math.inf else "_capped"
         try:
-            return ring.hop(run, donor, band, code, cycles=READ_CYCLES, lead=0, tail=tail, period=1 / hertz,
-                            slower=slower * 1.5 ** attempt, clock=READ_NODE, bank_guess=True, step_limit=math.inf,
-                            name=name if attempt == 0 else f"{name}_r{attempt}")
-        except measure.MeasureError as error:
-            if "cycles after the first" not in str(error) or attempt == RETRIES:
+            for attempt in range(RETRIES + 1):
+                try:
+                    return ring.hop(run, donor, band, code, cycles=READ_CYCLES, lead=0, tail=tail, period=1 / hertz,
+                                    slower=slower * 1.5 ** attempt, clock=READ_NODE, bank_guess=True,
+                                    step_limit=step_limit,
+                                    name=(name if attempt == 0 else f"{name}_r{attempt}") + capped)
+                except measure.MeasureError as error:
+                    if "cycles after the first" not in str(error) or attempt == RETRIES:
+                        raise
+        except ngspice.SimulationError as error:
+            if step_limit == ring.STEP_LIMIT or not loop.TOO_SMALL.search(str(error)):
                 raise
 
 

@@ -1,11 +1,12 @@
 import csv
+import math
 import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from pcl import loop, measure, ring
+from pcl import loop, measure, ngspice, ring
 from pcl.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -291,6 +292,35 @@ def test_quick_runs_again_only_when_too_short(monkeypatch, tmp_path):
 
     monkeypatch.setattr(ring, "hop", broken)
     with pytest.raises(MeasureError, match="garbled"):
+        bench.quick(run, read(0, 0, 1e9), 1, 0, 1.1e9, 1.1, "quick")
+
+
+def test_quick_reads_again_under_the_step_cap_only_when_the_step_was_too_small(monkeypatch, tmp_path):
+    asked = []
+
+    def hop(run, donor, band, code, **options):
+        asked.append((options["step_limit"], options["name"]))
+        if options["step_limit"] > ring.STEP_LIMIT:
+            raise ngspice.SimulationError("ngspice run quick.sp failed: Timestep too small")
+        return read(band, code, 2e9)
+
+    monkeypatch.setattr(ring, "hop", hop)
+    run = loop.Setup("tt", 0.7, tmp_path, Path("header.spice"), Path("cells.spice"))
+    assert bench.quick(run, read(0, 0, 1e9), 1, 0, 1.1e9, 1.1, "quick").hertz == 2e9
+    assert asked == [(math.inf, "quick"), (ring.STEP_LIMIT, "quick_capped")]
+
+    def failing(run, donor, band, code, **options):
+        raise ngspice.SimulationError("ngspice run quick.sp failed: singular matrix")
+
+    monkeypatch.setattr(ring, "hop", failing)
+    with pytest.raises(ngspice.SimulationError, match="singular"):
+        bench.quick(run, read(0, 0, 1e9), 1, 0, 1.1e9, 1.1, "quick")
+
+    def always_small(run, donor, band, code, **options):
+        raise ngspice.SimulationError("ngspice run quick.sp failed: Timestep too small")
+
+    monkeypatch.setattr(ring, "hop", always_small)
+    with pytest.raises(ngspice.SimulationError, match="too small"):
         bench.quick(run, read(0, 0, 1e9), 1, 0, 1.1e9, 1.1, "quick")
 
 
