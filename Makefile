@@ -44,11 +44,8 @@ tuning-route: netlist spiceinit
 		build/tuning/ss_route/tuning.log
 
 # SIGN-OFF
-# signoff gives each fault an equal share of its cores, and a fault reruns its row at three corners:
-# eight cores make two a fault, so the third corner would wait a whole round. From eight cores up
-# signoff gets at least nine. The tests run beside the sign-off and print when they end.
-CORES := $(shell nproc)
-SIGNOFF_JOBS := $(shell if [ $(CORES) -ge 8 ] && [ $(CORES) -lt 9 ]; then echo 9; else echo $(CORES); fi)
+# The tests run beside the sign-off and print when they end.
+SIGNOFF_JOBS := $(shell nproc)
 
 test: netlist cosim shim spiceinit
 	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
