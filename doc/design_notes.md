@@ -326,7 +326,7 @@ With the new DAC the `droop` bench at tt reads a stretch of 11.04% at 2.0 GHz an
 - **Six windows judge better than eight.** Over the first six windows of the same runs the comparison reads +0.65, +0.98 and -3.37%, with a spread of 2.57, 2.72 and 2.38%. On the scaled corner fits one reference cycle more of latency moves the model's mean by -20.4, -13.0 and -9.6% and a DAC pole twice as slow by -11.8, -14.6 and -8.7%, 3.7 to 7.9 standard deviations, against 2.4 to 8.8 over eight windows (the latency at ff read only -4.3%). The later windows add little, since the response's tail is mostly the settled code, so the bench runs six windows on transistors and sends the three edges that only carry the last count out of the logic's pipeline at 2 GHz: the transistor run is 107 ns instead of 150 ns (327.8 against 430.9 CPU-seconds at tt). Over four windows the spread grew to 7.0 to 7.6%, over a third of the limit.
 - **The spread is sensitive to the start's offset.** With the fits unscaled, so that the model's ring starts 0.1 to 0.3% off the transistors', the spread over eight windows was 2.9, 4.8 and 3.1%. The scale removes that, which is why the model's figure is taken on the scaled fit.
 - **The phase itself is a row.** With the model started from the transistor ring's own phase and Johnson state, its phase drifts from the ring's by 0.404, 0.138 and 0.381 cycle over six windows (0.412, 0.223 and 0.430 over eight), against `agreement_phase`'s 0.5 cycle. At tt the model lags by about 0.07 cycle a window while fine falls from 43 to 35. The corner fit read at band 27 runs 0.02 to 0.16% slow against the bench's own settled reads there (codes 0, 32, 42 to 44 and 63), which explains about a third of that lag. `agreement_windows` stays unmet (4 at tt over six windows): a slipped count moves a code by a count, and from there the two loops run apart (finding 50).
-- **Five windows, and the scale over the first window.** In CI's run at 8eea767 `agreement_phase` read 0.614 cycle at tt over six windows (0.142 at ss, 0.336 at ff). The transistor ring was still speeding up by about 0.05% when the scale was read, from 2 ns to the first sample, and the model's phase then lagged by 0.1 to 0.16 cycle a window while fine fell from 43 to 27. A DAC step at band 27 on transistors gave the same time constant as the fit's at band 16 (5.89 ns at tt), and the ring's frequency followed `v_fine` within 2% of the step, so neither the DAC's load nor a slow pole behind it explains the lag; the law's fine curve at band 27 runs 0.02 to 0.16% slow against the bench's own settled reads there. The codes hold until the first window closes, so the scale is now read over the first window's samples, and the bench runs five windows: on that run's waveforms the phase difference reads 0.368, 0.194 and 0.267 cycle and the spread over start phase 4.15, 4.68 and 2.71%. Over five windows one reference cycle more of latency moves the model's mean by -28, -18 and -14% and a DAC pole twice as slow by -16, -20 and -12% on the scaled corner fits, four to seven standard deviations.
+- **Five windows, and the scale over the first window.** In CI's run at 8eea767 `agreement_phase` read 0.614 cycle at tt over six windows (0.142 at ss, 0.336 at ff). The transistor ring was still speeding up by about 0.05% when the scale was read, from 2 ns to the first sample, and the model's phase then lagged by 0.1 to 0.16 cycle a window while fine fell from 43 to 27. A DAC step at band 27 on transistors gave the same time constant as the fit's at band 16 (5.89 ns at tt), and the ring's frequency followed `v_fine` within 2% of the step, so neither the DAC's load nor a slow pole behind it explains the lag; the law's fine curve at band 27 runs 0.02 to 0.16% slow against the bench's own settled reads there. The codes hold until the first window closes, so the scale is now read over the first window's samples, and the bench runs five windows: on that run's waveforms the phase difference reads 0.368, 0.194 and 0.267 cycle and the spread over start phase 4.15, 4.68 and 2.71%. Over five windows one reference cycle more of latency moves the model's mean by -28, -18 and -14% and a DAC pole twice as slow by -16, -20 and -12% on the scaled fits of the loop bench runs at 6343d02, four to seven standard deviations.
 
 ## The model bench's CPU
 
