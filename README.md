@@ -431,7 +431,7 @@ On a fresh machine with the tools below, from a clone:
     python3 -m pip install -r requirements.txt
     make
 
-`make` builds everything (xschem netlists, the Verilator library for d_cosim, the model's shim) and runs the closed loop at tt, printing its figures. `make model-table` writes the logic bench's typical table from the block runs at tt. `make flow` runs the logic flow, writes `flow/timing.json` and draws the routed logic. `make crossings` runs the crossings outside CI, `make mode-change` the change of supply at tt, and `make tuning-route` the `tuning` bench at ss with the ring nodes' estimated route and the capacitors' lower plates. `make plots` writes the other plots from local bench runs, and `python3 benches/plots.py --bench-folder build/signoff/peptileclock/spec --run NAME` writes them from a sign-off run. `make test` builds everything, then runs the tests (`python3 -m pytest -q tests`) beside `signoff run -j J signoff/peptileclock.toml` whole, and prints the tests' output after the sign-off. J is the number of cores, and 9 on a machine of exactly 8, since signoff gives each fault an equal share of its cores. `.ci/run` installs what CI needs and calls `make test`.
+`make` builds everything (xschem netlists, the Verilator library for d_cosim, the model's shim) and runs the closed loop at tt, printing its figures. `make model-table` writes the logic bench's typical table from the block runs at tt. `make flow` runs the logic flow, writes `flow/timing.json` and draws the routed logic. `make crossings` runs the crossings outside CI, `make mode-change` the change of supply at tt, and `make tuning-route` the `tuning` bench at ss with the ring nodes' estimated route and the capacitors' lower plates. `make plots` writes the other plots from local bench runs, and `python3 benches/plots.py --bench-folder build/signoff/peptileclock/spec --run NAME` writes them from a sign-off run. `make test` builds everything, then runs the tests (`python3 -m pytest -q tests`) beside `signoff run -j J signoff/peptileclock.toml` whole, and prints the tests' output after the sign-off. J is the number of cores. `.ci/run` installs what CI needs and calls `make test`.
 
 The project needs ngspice 45 (with d_cosim and vlnggen), xschem, Verilator, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, KLayout (for the routed-logic plot only), Python 3.11 with numpy, scipy, matplotlib and pytest, the ASAP7 kit under `$PDK_ROOT/asap7`, and the sign-off command `signoff`. Transistors of ours are simulated with junction area and perimeter from their fins at BSIM-CMG's default junction coefficients, since the kit's model cards set none (`cells/devices/README.md`). `signoff` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands on `signoff/pending` with its reason.
 
