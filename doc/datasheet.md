@@ -375,5 +375,5 @@ The CI run ended SIGNOFF FAIL. Every binding row of the specification that gave 
 - **The band trial's settling is not measured.** The band search opens its window 8 ns after a trial bit, while the hold network of a switch just turned off settles with a 10 ns time constant at tt and 13 ns at ss. The ring decks start every such node at its held level, so no bench sees it (design review, finding 58, schematic).
 - **A droop during the last band trial can stretch a cold start past the limit.** The review's case reads 1,768 ns at tt from three of four start phases (model). The faster calibration that would lock within 1.5 us through a 35 mV, 200 ns droop is not built (design review, finding 61).
 - **Junction capacitance uses BSIM-CMG's default coefficients**, since the kit's cards set none. It is the largest assumption behind the range. It alone took band 31, code 63 at ss from 4.44 to 3.36 GHz on the ring before its re-sizing (schematic, settled reads on the ring deck recorded at b383e32, not run by CI).
-- **The crossings of the specification's ranges** (`make crossings`) have not been rerun on the re-sized ring. Their last run, on the earlier ring, met every bound row.
+- **The crossings of the specification's ranges** (`make crossings`) have not been rerun on the re-sized ring. Their last runs, on the earlier ring (schematic, `make crossings` at e388dd9 and the `tuning` and `counting` crossings at ee71de1), met every bound row, and the `gate` bench has not been run at the crossings.
 - **Nothing analog is drawn.** Every analog figure is from the schematic with estimated wire loads, checked again with every wire load doubled.
