@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand arithmetic and small scripts, with no circuit simulation, and the plan was fixed for every finding below. A second reading of the plan added four cases, listed after the first ten. Findings 15 to 25 come from the review of the first loop on transistors and from a third reading of the plan, and findings 26 to 42 from the review of the first signed-off loop. The last two columns name the test or run that covers each case and its status. Where a part is still open, it stands on the pending list (``signoff/pending``).
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand arithmetic and small scripts, with no circuit simulation, and the plan was fixed for every finding below. A second reading of the plan added four cases, listed after the first ten. Findings 15 to 25 come from the review of the first loop on transistors and from a third reading of the plan, findings 26 to 42 from the review of the first signed-off loop, and findings 49 to 62 from the review of the design with junctions, fallback, gate and modes. The last two columns name the test or run that covers each case and its status. Where a part is still open, it stands on the pending list (``signoff/pending``).
 
 First review
 ------------
@@ -275,7 +275,7 @@ The loop that first ended with SIGNOFF PASS was read whole: cells, SPICE levels,
      - ``model_agreement`` too weak
      - Start the model from the transistor run's own ring phase and Johnson state and compare window by window.
      - ``loop``: ``agreement_windows``; ``tests/test_loop.py`` for a cycle of latency and a doubled DAC load on the model alone
-     - open: built, not met (2, 4 and 3 windows at tt, ss and ff, ``loop`` bench runs of this tree with the model's sampler taking each Johnson state by its own line delay and decision; that rule reads the transistors' samples at 0, 1 and 1 of 33 edges otherwise, so the misses come from the model's phase drifting during the step; pending list)
+     - closed by findings 49 and 50: the step is now judged on the ring's phase at the sample edges (``model_agreement`` 2.64, 1.47 and 1.00%, ``agreement_phase`` 0.368, 0.194 and 0.267 cycle in the CI run at 346e257), and ``agreement_windows`` (0, 1 and 1 windows) stays on the pending list as out of reach
    * - 34
      - The ring law is judged on its own fit points; band 15, never read, missed the tuning bench by 0.65%.
      - model error hidden
@@ -375,7 +375,7 @@ The plan revised after the fourth review was read with that review, and cases we
      - CI past its limit on 2 cores
      - The ring keeps its tuning, model and jitter figures in fallback; fallback adds its droop runs, the gate, one mode change and its fault.
      - CI's CPU, README
-     - open: in CI's run at 272d26a ``droop_fallback`` took 132 to 185 CPU-seconds a corner, ``power_fallback`` 117 and ``gate`` 68 to 83, and CI came to about 217 CPU-minutes (README, CPU time) with the 40-transistor DAC and the smaller flow paying back part of it; still over the 200 that the plan allows
+     - closed: ``droop_fallback`` took 96 to 157 CPU-seconds a corner, ``power_fallback`` 72 and ``gate`` 65 to 68 in the CI run at 346e257, which came to 134.2 CPU-minutes in all (finding 59)
    * - 48
      - The jitter estimate sits below the physical limit of a three-stage ring (7.33 kT/P (f0/df)^2).
      - jitter figure optimistic
@@ -383,3 +383,103 @@ The plan revised after the fourth review was read with that review, and cases we
      - ``tests/test_jitter.py``; ``jitter``
      - closed: the white part is now read at the ring's frequency (4.8% more variance at tt), a device-noise known answer checks the ``.noise`` path from the noise deck to the period variance (finding 36), so no factor is missing there, and the ``jitter`` bench prints the figure of merit beside the limit: -166.0, -166.0 and -167.2 dBc/Hz against -165.2, -163.9 and -166.3 (``jitter`` bench runs on this tree); with the kit's own noise per unit current (2.46 to 2.70 against the limit's 8/3) the estimate sits 0.7 to 1.8 dB under the step-input ring model, a gap not traced to one of that model's assumptions
 
+
+Sixth review: the design with junctions, fallback, gate and modes
+-----------------------------------------------------------------
+
+The design after the junction, excursion, fallback and modes work was read at its landing (CI at 6343d02, SIGNOFF OPEN with spec 49 of 51). Three readings covered the analog netlists, the loop model and its agreement, and the logic and its modes, with cases worked on the netlists, on CI's waveforms and fits, and on our model with the RTL in Verilator. Findings 51 to 56 and 61 belong to the loop's behaviour with its supply and the calibration's speed, and 57 and 58 to the circuits' ratings; they are open and stand as parts not yet built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 24 18 11
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - 49
+     - ``model_agreement`` cannot resolve its bound: a time constant fitted to eight integrator codes, each a whole count apart, with a free final value, spreads ±12 to 23% over start phase on the model alone, and the model's 16 phases ran on the unscaled fit while the transistor ring sat up to 0.3% off. The row read 22.1% at ss.
+     - a met row lost; the comparison cannot judge
+     - Each response is the ring's own phase at every sample edge in code units; the model's figure is the mean over 16 start phases of the fit scaled to the transistor ring's frequency over the first window; the bench prints the old code figure, the matched-start figure and the spread over start phase.
+     - ``loop``: ``model_agreement``, ``agreement_spread`` (at most 6.66%); ``tests/test_loop.py``: an unaltered model from other start phases reads within the spread, and one reference cycle more of latency and a DAC pole twice as slow each read more than two standard deviations away, on the development fits at tt, ss and ff and the typical table
+     - closed: ``model_agreement`` 2.64, 1.47 and 1.00% at tt, ss and ff, with a standard deviation over start phase of 4.15, 4.68 and 2.71% (``agreement_spread``), in the CI run at 346e257; the old code figure and the matched-start figure are printed beside it; the model-only tests pass
+   * - 50
+     - ``agreement_windows`` (every count equal) cannot be met by a fitted model: a ring-law residual of 0.1 to 0.3% moves the model's phase by a few tenths of a cycle over the step, a count is one cycle, and one slipped count moves a code by a count.
+     - a row no design meets
+     - Keep it listed with its best figure; judge the model by the largest phase difference from the matched start, at most 0.5 cycle.
+     - ``loop``: ``agreement_phase``; ``agreement_windows`` on the pending list
+     - closed for the phase: ``agreement_phase`` 0.368, 0.194 and 0.267 cycle at tt, ss and ff over five windows (CI run at 346e257); ``agreement_windows`` stays on the pending list as out of reach with its best figures
+   * - 51
+     - Supply steps of 5.5 to 7.75 mV make large and small windows alternate, so nothing is integrated and the clock sits 2.1% off with ``lock`` high.
+     - silent frequency error
+     - A ride ends only on two long windows in a row within the threshold.
+     - own model row ``lock_truth``
+     - open: the supply rules of the plan's Logic section are not built yet
+   * - 52
+     - A slow drift inside the tolerance pins fine at a rail and leaves the clock 0.3 to 2.1% off with ``lock`` high.
+     - silent frequency error
+     - In lock a rail with the error pushing outward carries the band, landing low.
+     - own model row ``drift_error``
+     - open
+   * - 53
+     - An excursion that outlasts the hold is integrated, so the ring runs 5 to 12% fast when the supply returns.
+     - tile timing after a long droop
+     - Reference codes to which a fast window returns at once; a ride mode that never integrates an uncommanded excursion.
+     - own model rows ``excursion_fast_time``, ``ride_fast_time``
+     - open
+   * - 54
+     - A relock to a point stored at another supply is held as an excursion for 1.85 us with the gate open.
+     - relock bound broken
+     - A relock's first windows are acquisition; the hold is armed only after a window within threshold.
+     - own model row ``relock_offset``
+     - open
+   * - 55
+     - A same-mode go and the rail rule switch the band up before the DAC slews (+5.4% and +8.5% with ``clk_en`` high).
+     - tile timing
+     - Every move up in band lowers fine first, or the gate closes over it.
+     - own model row ``gate_overshoot``
+     - open
+   * - 56
+     - ``lock`` lags a TARGET write by 2 to 3 edges, so a store can save the new N with the old codes; a relock has no time-out; a point's gain 0 means zero gain.
+     - stored points poisoned; a hang
+     - Drop ``lock`` on the write's edge or refuse the store; the time-out covers relocks; gain 0 refused or read as the measured gain.
+     - ``logic`` cases
+     - open
+   * - 57
+     - The fine array's MOS-capacitor gates see 0.86 to 0.98 V on every cycle.
+     - reliability
+     - A row of our own on the worst gate voltage, at most 0.8 V, and a bias or swing that meets it.
+     - ``tuning``: ``fine_gate_vmax``
+     - open: the ``tuning`` bench prints the gates' extremes, not bound yet
+   * - 58
+     - The band search's window opens 8 ns after a trial bit while a freshly-off bank switch's hold network settles with a 10 to 13 ns time constant.
+     - band trial may read a wrong frequency
+     - Measure the first window's error from the real node voltage, and lengthen the settle or lower the hold resistance if it exceeds a third of a band step.
+     - a ring hop in ``tuning`` or its own test
+     - open
+   * - 59
+     - CI takes 213 CPU-minutes, about 107 minutes of CPU on a 2-core machine against CI's 120-minute limit.
+     - a submission that cannot land
+     - At most 160 CPU-minutes, with the flow and its fault at most 25 and the loop's transistor part no longer than the agreement needs.
+     - CI's user and system time, README
+     - closed: the CI run at 346e257 took 134.2 CPU-minutes of user and system time in 21.5 minutes on 8 cores; the flow and its fault took about 1,200 CPU-seconds (the flow at most two threads with three sites of cell padding, the fault rerunning the flow only through its clock tree), and the ``loop`` bench's transistor run five windows (README, CPU time)
+   * - 60
+     - The fallback fault chosen (DAC on ``vtile``) cannot be caught, since the DAC's pole filters the droop.
+     - fault coverage
+     - Plant the offset divider on ``vtile`` instead and aim it at a fallback row at one corner.
+     - ``[[fault]]`` ``fault_offset_on_vtile`` against ``fallback_stretch_worst_ff``
+     - closed: on a patched copy ``fallback_stretch_worst`` reads -1.117% at ff against its ±1% row (the fault check of the CI run at 346e257); the DAC left on ``vtile`` stays listed as not caught
+   * - 61
+     - A droop during the last band trial stretches a cold start to 1,768 ns at tt.
+     - start-up under load
+     - A faster calibration that locks within 1.5 us through a 35 mV, 200 ns droop anywhere in it.
+     - own model row ``cold_start_droop``
+     - open
+   * - 62
+     - The documents disagree with the tree: the datasheet calls the supply switch and the gate unbuilt and shows ``model_agreement`` met from an older run, the README puts every stage of the gate on ``vtile``, a stored point is said to keep its codes across modes, and ``fallback_stretch_worst`` at ss is given as +0.156% where CI read 0.796%.
+     - users misled
+     - Take every figure from one CI run and correct the statements.
+     - reading
+     - closed: the README and the datasheet take every figure that CI makes from the CI run at 346e257 and name any other run; the statements are corrected

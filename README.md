@@ -18,7 +18,7 @@ The ring core, its bank hold taps and band code inverters, the DAC, the offset d
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the model, the schematic, an estimate or the layout of the logic flow. No analog block is drawn, so no analog figure is from an extracted layout. The figures are from the CI run at 56a3cf2 (`.ci/run` in a clone at that commit, 22.7 minutes on 8 cores), except where a line names another run. That run ended SIGNOFF FAIL. The spec check passed 52 of 55 items in 1118 s. The `tuning_mc` bench stopped at its second seed, so the two mismatch rows have no value, and `agreement_windows` read 1 at ss and ff, where it stands on the pending list. The fault check passed 5 of 5 in 217 s, and pytest passed 1117 tests with 3 listed misses.
+Every figure names the run that made it and whether it comes from the model, the schematic, an estimate or the layout of the logic flow. No analog block is drawn, so no analog figure is from an extracted layout. The figures are from the CI run at 346e257 (`.ci/run` in a fresh clone at that commit with an empty HOME, 21.5 minutes on 8 cores), except where a line names another run. That run ended SIGNOFF OPEN: the spec check passed 54 of 55 items in 1050 s, and the one left is `agreement_windows`, which read 1 at ss and ff and stands on the pending list as out of reach. The fault check passed 5 of 5 in 219 s, and pytest passed 1118 tests with 3 listed misses.
 
 | Row (specification) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -30,8 +30,8 @@ Every figure names the run that made it and whether it comes from the model, the
 | `freq_max_wire2` | >= 4.0 GHz | 6.0340 | 4.2480 | 8.4336 | schematic, `tuning_wire2` | met |
 | `band_overlap_wire2` | >= 40% | 57.88 | 43.04 | 69.50 | schematic, `tuning_wire2` | met |
 | `fine_gain_ratio_wire2` | <= 2.0 | 1.3267 | 1.2093 | 1.5703 | schematic, `tuning_wire2` | met |
-| `band_overlap_mc` | >= 40% | no value | | | schematic, `tuning_mc` | not met: the bench stopped at seed 202 (ngspice "Timestep too small", see Mismatch) |
-| `fine_gain_ratio_mc` | <= 2.0 | no value | | | schematic, `tuning_mc` | not met: as above |
+| `band_overlap_mc` | >= 40% | 59.05 | | | schematic, `tuning_mc` | met |
+| `fine_gain_ratio_mc` | <= 2.0 | 1.334 | | | schematic, `tuning_mc` | met |
 | `droop_stretch_2g` | >= 2.5% | 11.053 | 11.211 | 9.931 | schematic, `droop` | met |
 | `droop_stretch_4g` | >= 2.5% | 10.597 | 9.852 | 9.695 | schematic, `droop` | met |
 | `analog_power` (tt) | <= 1.2 mW | 0.7632 | | | schematic, `power` | met |
@@ -92,7 +92,7 @@ Every output that feeds the logic drives the logic's first cell behind a wire es
 
 ### Tuning at tt
 
-From the `tuning` bench at tt (schematic, CI run at 56a3cf2): the ring with the transistor DAC and offset divider, codes through the kit cells, read after the slow nodes settle.
+From the `tuning` bench at tt (schematic, CI run at 346e257): the ring with the transistor DAC and offset divider, codes through the kit cells, read after the slow nodes settle.
 
 | Band | Fine 0 (GHz) | Fine 63 (GHz) |
 |---|---|---|
@@ -101,7 +101,7 @@ From the `tuning` bench at tt (schematic, CI run at 56a3cf2): the ring with the 
 | 16 | 1.8258 | 2.0474 |
 | 31 | 4.5576 | 6.1252 |
 
-The fine gain is taken over the segments 6-19, 19-32, 32-44 and 44-57, because a one-code slope also carries the DAC's DNL. The worst band at tt, band 30, reads 18.4, 20.9, 23.7 and 24.4 MHz a code, and the least overlap is at bands 16/17. The bench reads codes 0, 6, 19, 32, 44, 57 and 63 in two chains, each sweeping every band at a fixed code, so the fine arrays' gates start settled at each point. Each point is a 2-cycle run from its neighbour and a 1-cycle read on `xring.n1` at 60 time steps a cycle at every band. The range ends (`freq_min`, `freq_max`) are read again from settled runs at 120 steps a cycle. The chains took 140 of the bench's 183 CPU-seconds at tt. Chained reads agreed with 6-cycle reads at band 24 and at the carries 0/1, 15/16 and 30/31 within 0.03% at tt on the ring before its re-sizing (`--check`). The check has not been run on the present ring, nor since the low bands' reads took 60 steps a cycle.
+The fine gain is taken over the segments 6-19, 19-32, 32-44 and 44-57, because a one-code slope also carries the DAC's DNL. The worst band at tt, band 30, reads 18.4, 20.9, 23.7 and 24.4 MHz a code, and the least overlap is at bands 16/17. The bench reads codes 0, 6, 19, 32, 44, 57 and 63 in two chains, each sweeping every band at a fixed code, so the fine arrays' gates start settled at each point. Each point is a 2-cycle run from its neighbour and a 1-cycle read on `xring.n1` at 60 time steps a cycle at every band. The range ends (`freq_min`, `freq_max`) are read again from settled runs at 120 steps a cycle. The chains took 118 of the bench's 154 CPU-seconds at tt. Chained reads agreed with 6-cycle reads at band 24 and at the carries 0/1, 15/16 and 30/31 within 0.03% at tt on the ring before its re-sizing (`--check`). The check has not been run on the present ring, nor since the low bands' reads took 60 steps a cycle.
 
 The droop bench drives `vtile` from a 35 mV step with a 100 ps edge behind 0.5 Ohm and 1 pH in series, with 20 pF of decoupling at the pin, and 34.89 to 34.95 mV reaches the pin over the corners. `vclk` sits behind a network of its own with the same values and does not move. The stretch is that of the third whole output cycle after the edge's midpoint, worst over an edge placed at a rising and at a falling output edge.
 
@@ -125,11 +125,11 @@ Each switch is sized for two things. Its drop costs the ring 0.84% of its freque
 | 4.0 GHz, with / without (%) | 10.597 / 10.612 | 9.852 / 9.889 | 9.695 / 9.660 |
 | `stretch_ratio_2g`, `stretch_ratio_4g` | 1.0031, 0.9986 | 1.0006, 0.9963 | 1.0041, 1.0036 |
 
-The stretches with the switch and the ratios are from the CI run at 56a3cf2 (schematic). The stretches without the switch come from `python3 benches/droop.py --bare` at each corner on the tree at 25414ca, which ties `vring` to `vtile` with no switch, and are kept in `benches/droop_bare.json`. The `droop` bench prints each ratio against them.
+The stretches with the switch and the ratios are from the CI run at 346e257 (schematic). The stretches without the switch come from `python3 benches/droop.py --bare` at each corner on the tree at 25414ca, which ties `vring` to `vtile` with no switch, and are kept in `benches/droop_bare.json`. The `droop` bench prints each ratio against them.
 
 The benches tie `vclk` to the corner's supply through its own 0.5 Ohm (the ring deck) or through the same 0.5 Ohm, 1 pH and 20 pF network as the tile's grid, which never moves (the droop benches). `fallback` is held by an ideal source behind 100 Ohm, as the codes are.
 
-Fallback beside the adaptive mode (the table of the plan's Modes section), schematic, CI run at 56a3cf2 (`droop_fallback`, `power_fallback` and the adaptive benches named):
+Fallback beside the adaptive mode (the table of the plan's Modes section), schematic, CI run at 346e257 (`droop_fallback`, `power_fallback` and the adaptive benches named):
 
 | Figure | Bound | Fallback tt | ss | ff | Adaptive tt | ss | ff |
 |---|---|---|---|---|---|---|---|
@@ -154,11 +154,11 @@ In fallback the largest change within 20 ns comes in the first cycle after the e
 
 Neither change turns both switches on at once. Through the break the ring runs on `vring`'s own charge, so its period stretches by up to 61% while the gate is closed. No pulse reaches `clk_out` while the gate is shut around a change, the shortest of its 143 pulses is 50.2% of the adaptive period, and the first pulse comes 0.48 and 0.54 ns after the enable rises. The logic waits 8 reference cycles (32 ns) after a change of `fallback` before it opens the gate, which covers the 2.62 ns with room for the corners, where the change was not run. With the two rails equal, as in this run, the frequency after the change is within ±0.5% of the adaptive one at the same codes. A stored point keeps its codes across modes only while `vclk` equals `vtile`. The ring follows `vclk` in fallback as it follows `vtile` in the adaptive mode, at 2.846 and 2.845 /V (0.7135 ps of period a mV at 4.0 GHz), so 70 mV between the two rails moves it by about 20%. A run at db774a6, before the gate and the new DAC, read 2.63 ns, 825 ps and -0.026%.
 
-**The DAC left on `vtile`.** `tests/faults/dac_on_vtile.patch` hangs the DAC string from `vtile` in the analog top level and the ring deck. No fallback row catches it. `v_fine` follows the tile only through the DAC's output pole of 5 to 8 ns, so the third cycle moves by under 0.1% and the worst change within 20 ns stays under 1%. On patched copies of the tree at a2c867e, `fallback_stretch_4g` read +0.082, +0.043 and +0.051% at tt, ss and ff against ±0.5%, and `fallback_stretch_worst` +0.850, +0.700 and +0.630% against ±1% (`droop_fallback`, schematic, 246, 220 and 313 CPU-seconds). Without the slip the CI run at 56a3cf2 reads -0.008, -0.003 and +0.143% and +0.401, +0.809 and +0.199%. The fault has no `[[fault]]` entry and stands on the pending list. The offset divider left on `vtile` is caught instead (see Faults).
+**The DAC left on `vtile`.** `tests/faults/dac_on_vtile.patch` hangs the DAC string from `vtile` in the analog top level and the ring deck. No fallback row catches it. `v_fine` follows the tile only through the DAC's output pole of 5 to 8 ns, so the third cycle moves by under 0.1% and the worst change within 20 ns stays under 1%. On patched copies of the tree at a2c867e, `fallback_stretch_4g` read +0.082, +0.043 and +0.051% at tt, ss and ff against ±0.5%, and `fallback_stretch_worst` +0.850, +0.700 and +0.630% against ±1% (`droop_fallback`, schematic, 246, 220 and 313 CPU-seconds). Without the slip the CI run at 346e257 reads -0.008, -0.003 and +0.143% and +0.401, +0.809 and +0.199%. The fault has no `[[fault]]` entry and stands on the pending list. The offset divider left on `vtile` is caught instead (see Faults).
 
 ### Every wire load doubled
 
-Nothing analog is drawn on this kit, so the layout's stand-in is the `tuning` bench with every wire load of the ring doubled (`tuning_wire2`, `python3 benches/tuning.py --wire 2`), with the same transistor DAC and reads. Schematic, CI run at 56a3cf2. Margins are to the specification's limits.
+Nothing analog is drawn on this kit, so the layout's stand-in is the `tuning` bench with every wire load of the ring doubled (`tuning_wire2`, `python3 benches/tuning.py --wire 2`), with the same transistor DAC and reads. Schematic, CI run at 346e257. Margins are to the specification's limits.
 
 | Row | Corner | Wire 1 | Wire 2 | Change | Margin, wire 1 | Margin, wire 2 |
 |---|---|---|---|---|---|---|
@@ -207,13 +207,13 @@ The top falls under the specification's 4.0 GHz, almost wholly through the assum
 | `fom_dbc_hz`, the white part | -166.08 | -166.09 | -167.24 |
 | `fom_limit_dbc_hz`, 7.33 kT/P at the corner's temperature | -165.20 | -163.95 | -166.27 |
 | one stage's S VDD/(4kT I), charging and discharging | 2.44, 2.80 | 2.24, 2.68 | 2.57, 2.83 |
-| CPU | 127 s | 91 s | 94 s |
+| CPU | 122 s | 85 s | 90 s |
 
-All figures are estimates from the `jitter` bench in the CI run at 56a3cf2. The worst, 0.128 ps at ss, is under the 1.5 ps limit and the 0.8 ps stretch.
+All figures are estimates from the `jitter` bench in the CI run at 346e257. The worst, 0.128 ps at ss, is under the 1.5 ps limit and the 0.8 ps stretch.
 
 The figure of merit is FoM = L(f) - 20 log10(f0/f) + 10 log10(P/1 mW) of the ring devices' white part, with P the ring core's power from a short metered run of the bench's own. The ideal-device figure beside it, 7.33 kT/P, is the step-input ring model L(f) = (2kT/P)(1 + S VDD/(4kT I))(f0/f)^2 with the charging device's noise per unit current S VDD/(4kT I) taken as 8/3 (gamma = 2/3 at a threshold of half the supply). It is a reference, not a bound. The estimate sits 0.9 dB (tt), 2.1 dB (ss) and 1.0 dB (ff) under it. The kit's stacks average 2.62, 2.46 and 2.70 against that 8/3 (a stage's input at a rail and its output held at mid-supply), so with the kit's own ratio the model gives 7.24, 6.92 and 7.40 kT/P and the estimate still sits 0.8, 1.9 and 1.0 dB under it. No factor is missing from the `.noise` path, which the second known answer below checks from the noise deck to the period variance. We have not traced the remaining gap to one assumption of the step-input model (a constant charging current from rest, all of a transition's noise remembered up to the mid-supply crossing).
 
-The method is checked on two cases with a known answer (`tests/test_jitter.py`, a small ring of kit devices at tt). The tests pass in the CI run at 56a3cf2, but pytest prints no figures, so the figures below are from the test's functions run at a70c6f9. In both, the transient carries seeded piecewise-linear white currents (100 samples a cycle) and the ring's period jitter is measured over 300 cycles (standard error 4.1%).
+The method is checked on two cases with a known answer (`tests/test_jitter.py`, a small ring of kit devices at tt). The tests pass in the CI run at 346e257, but pytest prints no figures, so the figures below are from the test's functions run at a70c6f9. In both, the transient carries seeded piecewise-linear white currents (100 samples a cycle) and the ring's period jitter is measured over 300 cycles (standard error 4.1%).
 
 | Case | Predicted | Simulated | Bound |
 |---|---|---|---|
@@ -224,25 +224,25 @@ The resistors of the second case follow their nodes through unity-gain sources, 
 
 ![Phase noise by source at tt](doc/phase_noise_tt.png)
 
-Phase noise by source at tt, estimate, `jitter` in the CI run at 56a3cf2 (`benches/plots.py`).
+Phase noise by source at tt, estimate, `jitter` in the CI run at 346e257 (`benches/plots.py`).
 
 ### Mismatch
 
 `benches/tuning_mc.py` (tt, schematic) adds `delvtrand = agauss(0, 0.02, 3)` to every transistor, the DAC's and the offset divider's included: sigma 6.67 mV, 20 mV at 3 sigma. The seeds are 101, 202, 303, 404 and 505, each set through `.option seed`, and all 223 devices of the deck draw their own value. Each seed reads the bands 0, 7, 8, 15, 16, 23, 24 and 31 through the `tuning` bench's chains, so it gives the overlaps at the carries 7/8, 15/16 and 23/24 and the gain ratio of each band read.
 
-In the CI run at 56a3cf2 the bench stopped at seed 202: its chained read at band 0, code 63 failed in ngspice with "Timestep too small", so `band_overlap_mc` and `fine_gain_ratio_mc` have no value and are not met. Seed 101 read before it: least overlap 59.30% (15/16), largest gain ratio 1.313 (band 31), `freq_min` 1.104 GHz and `freq_max` 6.166 GHz, in 72.5 CPU-seconds. The cause is not established. The chains now take 60 steps a cycle in the low bands as well (design notes, "Tuning reads at every band's own step"), and the last complete run of the bench, in the CI run at 8eea767 before that change, read a least overlap of 59.07% (seed 202, 15/16) and a largest gain ratio of 1.332 (seed 404, band 31) over the five seeds, in 475 CPU-seconds. Mismatch is drawn at tt only, where the nominal least overlap is 58.35% at bands 16/17.
+Over the five seeds the least overlap ranges from 59.05 to 59.48%; the worst is 59.05% (seed 202, 15/16) and the largest gain ratio 1.334 (seed 404, band 31). `freq_min` spans 1.069 to 1.111 GHz and `freq_max` 6.003 to 6.198 GHz over the seeds, and the bench took 306 CPU-seconds. One read of seed 202 (band 0, code 63) stopped in ngspice on a time step too small at 60 steps a cycle and was read again under the ring deck's 5 ps step cap, as the chains do for any read that stops so (design notes, "Tuning reads at every band's own step"); in the CI run at 56a3cf2, before that retry, the same read stopped the bench. Mismatch is drawn at tt only, where the nominal least overlap is 58.35% at bands 16/17.
 
 ### Counting at N = 10 11/16
 
-`benches/counting.py` runs the prescaler and the sampler as transistors with the ring, driven at N = 10 11/16, and `pcl_ctrl` in d_cosim, preset to N16 = 171 with the gain word 1 so the codes do not move. Each window's count is checked against the ring's own edges, and `counting_misses` is a row of the project's own configuration at every corner. The codes come from the corner's fit, a settled read and secant hops, within 1/32 of the target N. `div_clk`, `ref_clk` and the state bits drive the logic's first cells behind their wire estimates. Schematic with RTL, CI run at 56a3cf2:
+`benches/counting.py` runs the prescaler and the sampler as transistors with the ring, driven at N = 10 11/16, and `pcl_ctrl` in d_cosim, preset to N16 = 171 with the gain word 1 so the codes do not move. Each window's count is checked against the ring's own edges, and `counting_misses` is a row of the project's own configuration at every corner. The codes come from the corner's fit, a settled read and secant hops, within 1/32 of the target N. `div_clk`, `ref_clk` and the state bits drive the logic's first cells behind their wire estimates. Schematic with RTL, CI run at 346e257:
 
 | Corner | Band, DAC code | Ring N | Windows (counts) | Misses | Prescaler, sampler delay | CPU |
 |---|---|---|---|---|---|---|
-| tt | 23, 15 | 10.685 | 5 (43 42 43 43 43) | 0 | 28.4, 70.6 ps | 216 s |
+| tt | 23, 15 | 10.685 | 5 (43 42 43 43 43) | 0 | 28.4, 70.6 ps | 197 s |
 | ss | 28, 21 | 10.683 | 4 (43 42 43 43) | 0 | 40.8, 110.5 ps | 151 s |
-| ff | 12, 34 | 10.677 | 4 (43 42 43 43) | 0 | 20.3, 44.4 ps | 198 s |
+| ff | 12, 34 | 10.677 | 4 (43 42 43 43) | 0 | 20.3, 44.4 ps | 201 s |
 
-With `fault_sampler_edge` (a sampler clocked on the falling reference edge, `tests/faults/sampler_edge.patch`) the same bench at tt read `counting_misses_tt` as 2 misses over 5 windows, so the fault was caught (the fault check of the same CI run, 169 CPU-seconds).
+With `fault_sampler_edge` (a sampler clocked on the falling reference edge, `tests/faults/sampler_edge.patch`) the same bench at tt read `counting_misses_tt` as 2 misses over 5 windows, so the fault was caught (the fault check of the same CI run, 184 CPU-seconds).
 
 ### Clock gate
 
@@ -250,7 +250,7 @@ With `fault_sampler_edge` (a sampler clocked on the falling reference edge, `tes
 
 `benches/gate.py` runs the ring deck at band 31, code 63, the fastest point at each corner, with the transistor DAC and offset divider and `clk_out` into its 20 fF spine load. `clk_en` drives the kit BUFx2 that feeds the gate, from an ideal source with 10 ps edges behind 100 Ohm. One transient of 221 ring cycles at 60 steps a cycle, started from a settled read, carries 24 toggles. Each toggle closes the enable at a seeded phase of a ring cycle, holds it low for 5 cycles, reopens it at another seeded phase and holds it high for 4 cycles. The phases fall one in each 1/24 of the cycle in a seeded order (seed 2024), and the bench prints the widest gap between the phases that the run realised against `ring_clk`'s edges. Pulses are read where `clk_out` crosses half of `vtile`, without hysteresis, so a runt that only just crosses counts. A toggle after which no pulse starts within 3 cycles counts as a pulse of zero width. The measurement is `pcl/gate.py`, tested in `tests/test_gate.py`.
 
-| Figure (schematic, `gate` in the CI run at 56a3cf2) | tt | ss | ff |
+| Figure (schematic, `gate` in the CI run at 346e257) | tt | ss | ff |
 |---|---|---|---|
 | ring at band 31, code 63 in the run (GHz) | 6.1257 | 4.3276 | 8.5320 |
 | `gate_min_pulse`, shortest pulse (% of the period) | 50.32 | 50.08 | 50.51 |
@@ -259,7 +259,7 @@ With `fault_sampler_edge` (a sampler clocked on the falling reference edge, `tes
 | pulses in the run | 102 | 102 | 102 |
 | latest start of a pulse after a close (ring cycles) | 1.81 | 1.80 | 1.80 |
 | widest gap between realised toggle phases, closing and opening (cycles) | 0.079, 0.094 | 0.079, 0.101 | 0.080, 0.093 |
-| CPU, settled read and toggled run | 66 s (8.5, 57.1) | 63 s (7.7, 55.7) | 65 s (9.3, 55.3) |
+| CPU, settled read and toggled run | 68 s (9.1, 58.7) | 65 s (7.5, 57.2) | 68 s (9.0, 59.4) |
 
 We checked that the bench sees a gate without its retiming: with `enb` taken straight from the enable's kit buffer (a patched copy of the netlist at dd84c87, run at ff), the shortest pulse read 1.68% of the period. `gate_runts` stayed at 0 in that run, because an unretimed gate shuts at once. It catches a gate that shuts late or passes a pulse after it has shut, as the tests show.
 
@@ -287,7 +287,7 @@ Every row bound at every corner is met at the crossings. `dac_tau_ns` exceeds 10
 
 `pcl/model.py` is the one behavioural model. `Fit` holds one corner's parameters: the 32 band periods with the fine curve (a ring law in the bank capacitance with a square term and an inverse term in the node period, both moving with the fine shortening, fitted to the ring reads with the transistor DAC and the supply runs' reads, 21 to 25 points by corner; the fit starts both from a typical guess and from the linear law's own solution and keeps the better), the supply sensitivity, the DAC pole, and the prescaler, sampler and div delays, with the delay of each Johnson line and the sampler's decision for each state. The DAC pole follows the code: the DAC's output resistance at every code (one DC run with a probe current) times the load that one loaded step 16 codes into the slowest code gives, with a fast and a slow share. `Loop` drives the Verilator build of `pcl_ctrl` (the C shim in `pcl/shim/`, loaded with ctypes) edge by edge from the ring's exact phase, and records every reference cycle. `pcl/model.py` holds the equations and the loop; the block runs that make a fit live beside it in `pcl/fitting.py`, whose `fit_corner` makes the fit from the corner's own block runs, and both the `model` and the `loop` bench call it. The sampler takes a Johnson state when the line change into it comes before the sampler's decision for that state, both measured in the counting fit (design notes, "Window agreement"), and the sampled state reaches the logic the fitted sampler delay after each reference edge. The jitter term is a random walk of phase whose per-cycle variance comes from `pcl/jitter.py`, the code of the `jitter` bench, run at each corner with 12 kicks and 10 bias points, and scaled with the period.
 
-| Fit (`model` bench, CI run at 56a3cf2) | tt | ss | ff |
+| Fit (`model` bench, CI run at 346e257) | tt | ss | ff |
 |---|---|---|---|
 | band 0, code 0 to band 31, code 63 (GHz) | 1.096 to 6.124 | 0.675 to 4.326 | 1.796 to 8.529 |
 | DAC time constant at code 32, slow share (ns) | 5.89, none | 7.77, none | 4.37, none |
@@ -296,11 +296,11 @@ Every row bound at every corner is met at the crossings. `dac_tau_ns` exceeds 10
 | lasting supply sensitivity near 2 and 4 GHz | 2.98, 2.85 /V | 2.93, 2.54 /V | 2.68, 2.48 /V |
 | `div_clk` to the counters (`flow/timing.json`) | 188.1 ps, slow | 188.1 ps, slow | 88.3 ps, fast |
 | jitter term a cycle at 4 GHz (estimate) | 0.098 ps | 0.126 ps | 0.067 ps |
-| CPU, block runs and model | 217 s, 44 s | 253 s, 45 s | 210 s, 45 s |
+| CPU, block runs and model | 195 s, 42 s | 232 s, 42 s | 189 s, 42 s |
 
 The law is fitted to codes 0 and 63 at bands 0, 4, 8, 16, 24, 28 and 31, to code 63 at bands 1 and 2 (one band a bank bit, the top and both ends) and to band 16 at its fine knots. `Fit` keeps the law's period of every band at code 0, band 16's fine curve, and each band's fine span as a multiple of band 16's (`fine_band_scale`), so the model follows the law exactly at codes 0 and 63. The `model` bench judges the law against six short ring runs that the fit never takes, bands 7, 15 and 23 at codes 0 and 63, where the bank's bits combine. Each starts from the fit's read at the same code and the next band (`ring_law_residual`, at most 0.3%).
 
-| Ring law (`model` bench, CI run at 56a3cf2, model against schematic) | tt | ss | ff |
+| Ring law (`model` bench, CI run at 346e257, model against schematic) | tt | ss | ff |
 |---|---|---|---|
 | points of the fit | 22 | 25 | 21 |
 | worst residual over its own points | 0.039% | 0.050% | 0.026% |
@@ -315,17 +315,17 @@ The fit takes the fine curve as measured, so a curve that falls with the code is
 
 The loop's gains differ from the plan's first sizing. The short-window gain word is 2688 / (span + 1), a loop gain of 1/6 a window on the mean slope between fine 0 and 63. The three reference cycles of count latency and the DAC pole raised the first sizing (1/4) to 5.1 to 6.2 MHz, and 3/16 read 4.66 MHz at the cold start of largest loop gain, whose band stepped after its gain step (design notes). The bandwidths are taken at that start: the largest gain word times the fine curve's local slope at the locked code over every cold start, with the relock from the far end of N. The long window uses a quarter of the short gain, and the reset wait is 32 ns. The `model` bench runs cold start over 16 start phases a target (64 phases gave 1128, 1320 and 1256 ns at tt, ss and ff on the ring before its re-sizing).
 
-The `model` bench also runs the supply excursions: ±35 mV with a 100 ps edge, 50 ns, 200 ns and 1 us long, at N = 8 and 16, locked (four offsets against the long windows) and 20 ns after a `go`. It prints the highest cycle mean above target after each ends (`excursion_overshoot`, at most 0.5%), the time until every later cycle is within ±0.5% (`excursion_recovery`, at most 300 ns) and, for 5 us excursions, the time above +0.5% (`excursion_fast_time`, at most 200 ns). An excursion that raises `lol` or never recovers is a miss. It prints the locked period spread from the code dither (rms and peak to peak over 1 us after each cold start's lock, worst start) and the supply sensitivity at 4 GHz in ps a mV, the budget a tile's timing needs beside the random jitter. In the CI run at 56a3cf2 the spread is 0.499, 0.596 and 0.485 ps rms (1.29, 1.52 and 1.73 ps peak to peak) and the sensitivity 0.712, 0.635 and 0.621 ps a mV at tt, ss and ff (model).
+The `model` bench also runs the supply excursions: ±35 mV with a 100 ps edge, 50 ns, 200 ns and 1 us long, at N = 8 and 16, locked (four offsets against the long windows) and 20 ns after a `go`. It prints the highest cycle mean above target after each ends (`excursion_overshoot`, at most 0.5%), the time until every later cycle is within ±0.5% (`excursion_recovery`, at most 300 ns) and, for 5 us excursions, the time above +0.5% (`excursion_fast_time`, at most 200 ns). An excursion that raises `lol` or never recovers is a miss. It prints the locked period spread from the code dither (rms and peak to peak over 1 us after each cold start's lock, worst start) and the supply sensitivity at 4 GHz in ps a mV, the budget a tile's timing needs beside the random jitter. In the CI run at 346e257 the spread is 0.499, 0.596 and 0.485 ps rms (1.29, 1.52 and 1.73 ps peak to peak) and the sensitivity 0.712, 0.635 and 0.621 ps a mV at tt, ss and ff (model).
 
 `make model-table` writes `pcl/typical_fit.json` from the block runs at tt. The `logic` bench drives the RTL around that table. Its record checks hold every window to the documented rules, not to the RTL's arithmetic: the band trial keeps its bit when the count is at or below target; the fine code moves against a window's error by gain x error / 1024 codes on a short window and / 4096 on a long one, within one LSB; a code at a rail steps the band, or holds in lock while the error is within the hold threshold; a hold keeps the codes from before the excursion for up to 20 windows, the window that ends it is not integrated, and one that outlasts it raises `lol`; `lock` and `lol` change only for those causes or a command; `cal_fail` rises only at a rail of band 0 or 31, on a gain span under 4 counts, or at the calibration's time-out; `clk_en` is low in every record of the reset wait, the band search, the gain step and a change of supply, the supply changes only while `clk_en` was already low, and the gate stays closed for 8 reference cycles after it. Its cases cover every register (reset values, read-back, unused bits, read-only addresses, refused targets and point words, each flag set and cleared by writing one, a store out of lock refused), open loop on both supplies at three codes with each window against the ring's true count and `LAST_COUNT` against the last, a point stored in each mode and go between them four times with the gate's order and the 400 ns relock bound from the command, points written by software in either mode and relocked to, the gate through three calibrations, telemetry against the model's own window counts and three excursions, a droop of `vtile` in fallback that leaves the ring alone, the four stored points in every order, an empty point, unreachable targets, refused targets, reset during the band search, window counts against the true count at N = 9, 9 1/8, 10 11/16 and 15 7/16, the rail cases, the relock gains, lasting droops, every supply excursion of the model bench with both offsets and within a relock, the track command, a fine curve that is flat or falls, a calibration that times out, TARGET writes within reach, beyond reach to a stored point, beyond reach without one, during the band search and during the gain step, and fixed-seed sequences of random commands that also change the mode, enter open loop, write points and clear flags. The `reset` bench runs `pcl_ctrl` in Icarus from an all-unknown start and counts unknown outputs after reset, reading every address in turn through a cold start, a store, go to a stored and to an empty point, a preset, go to a point written by software in fallback, open loop back in adaptive, refused writes, a flag clear and a track command.
 
 In the model the ring runs from `vclk` in fallback, held at the nominal supply, so excursions of `vtile` leave it alone. The ring's fit is taken as the same in both modes, since a settled read at the same codes differs by 0.01% between the modes (design notes). The fallback ring has no fit of its own.
 
-| Bench in the CI run at 56a3cf2 | Checks | Failures | CPU |
+| Bench in the CI run at 346e257 | Checks | Failures | CPU |
 |---|---|---|---|
-| `logic` (model, typical table) | 274,107 | 0 | 26.7 s |
-| `reset` (RTL in Icarus) | 5,994 output samples, 16 unknown before reset | 0 unknown outputs | 0.47 s |
-| `counting` at tt (schematic with RTL) | 5 windows | 0 misses | 216 s |
+| `logic` (model, typical table) | 274,107 | 0 | 25.3 s |
+| `reset` (RTL in Icarus) | 5,994 output samples, 16 unknown before reset | 0 unknown outputs | 0.43 s |
+| `counting` at tt (schematic with RTL) | 5 windows | 0 misses | 197 s |
 
 In the same run the logic bench relocked across modes within 12 ns of the `go`, and its calibrations kept the gate closed over reference edges 1 to 148 (1 to 149 in fallback), with the ring up to 47.7% above its target while closed (cases `modes` and `gate`). The co-simulation wrapper carries `fallback` and `clk_en` at the end of its output vector. In the transistor decks of the `loop` and `counting` benches the logic's `clk_en` drives the gate's kit buffer in `pcl_analog`, and its `fallback` drives the ring supply's switch drivers.
 
@@ -347,21 +347,21 @@ A whole transistor run that settles from a phase error and holds lock would cost
 
 | Corner | `model_scale` | `agreement_spread` | `agreement_phase` | `agreement_windows` | Windows that miss | `sampling_misreads` (of 21) | `code_agreement_pct` | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.99956 | 4.15% | 0.368 cycle | 0 | none | 0 | 15.70 | 450 s |
-| ss | 1.00337 | 4.68% | 0.194 cycle | 1 | 5 (count 59 against 60, code) | 0 | 20.09 | 471 s |
-| ff | 0.99893 | 2.71% | 0.267 cycle | 1 | 5 (count 59 against 60, code) | 0 | 6.26 | 520 s |
+| tt | 0.99956 | 4.15% | 0.368 cycle | 0 | none | 0 | 15.70 | 418 s |
+| ss | 1.00337 | 4.68% | 0.194 cycle | 1 | 5 (count 59 against 60, code) | 0 | 20.09 | 445 s |
+| ff | 0.99893 | 2.71% | 0.267 cycle | 1 | 5 (count 59 against 60, code) | 0 | 6.26 | 483 s |
 
-Schematic against model, CI run at 56a3cf2. The transistor run presets the gain word for a loop gain of 1/4 a short window, so its time constant resolves within five windows, and the model runs the same word. The transistors' time constant lies within 0.6 standard deviations of the model's mean at every corner. The old figure on fine codes reads 15.70, 20.09 and 6.26% on the same waveforms, over the 20% limit at ss. Over start phase the unscaled model's time constant on fine codes spreads from 46.5 to 89.0 ns at tt and from 53.9 to 156.9 ns at ss, which is why that figure no longer judges the model (design review, finding 33). The model started from the ring's phase lags it by 0.07 cycle a window on average at tt and reaches -0.368, -0.194 and -0.267 cycle at the fifth window's last sample. At ss and ff that sample fell 0.041 and 0.017 cycle from the sampler's decision, so the model counted 59 where the transistors counted 60, and its code moved by one count (0.94 and 1.19 codes).
+Schematic against model, CI run at 346e257. The transistor run presets the gain word for a loop gain of 1/4 a short window, so its time constant resolves within five windows, and the model runs the same word. The transistors' time constant lies within 0.6 standard deviations of the model's mean at every corner. The old figure on fine codes reads 15.70, 20.09 and 6.26% on the same waveforms, over the 20% limit at ss. Over start phase the unscaled model's time constant on fine codes spreads from 46.5 to 89.0 ns at tt and from 53.9 to 156.9 ns at ss, which is why that figure no longer judges the model (design review, finding 33). The model started from the ring's phase lags it by 0.07 cycle a window on average at tt and reaches -0.368, -0.194 and -0.267 cycle at the fifth window's last sample. At ss and ff that sample fell 0.041 and 0.017 cycle from the sampler's decision, so the model counted 59 where the transistors counted 60, and its code moved by one count (0.94 and 1.19 codes).
 
 ![Settling run at tt](doc/lock_tt.png) ![Step at tt](doc/step_tt.png) ![Tuning at the three corners](doc/tuning.png)
 
-`benches/plots.py` writes the plots from the CI run at 56a3cf2: tuning from the `tuning` bench's tables at tt, ss and ff (schematic), the step from the `loop` bench at tt (schematic against model, the ring's phase in code units), the lock transient from the loop bench's settling run at tt (model) and the phase noise from the `jitter` bench at tt (estimate). Each names its run in its title.
+`benches/plots.py` writes the plots from the CI run at 346e257: tuning from the `tuning` bench's tables at tt, ss and ff (schematic), the step from the `loop` bench at tt (schematic against model, the ring's phase in code units), the lock transient from the loop bench's settling run at tt (model) and the phase noise from the `jitter` bench at tt (estimate). Each names its run in its title.
 
 ### The logic flow
 
 `benches/flow.py` takes `pcl_ctrl` through ORFS's stock asap7 flow (`make flow` for a run of its own, `flow/` for its configuration, constraints template and Tcl), with `OR_SEED` 42 and `NUM_CORES` at most 2. Synthesis maps at the slow corner, and placement, the clock tree and routing repair the slow and fast corners with 10 ps of hold margin. Before the flow the bench measures, with short runs of its own at ss and ff, the ring's top (a settled read at band 31, code 63 on the ring deck) and the sampler's delay into the logic's first cells (the loop model's counting run), and fills the constraints from them: `ref_clk` at 250 MHz, `div_clk` at the ff top divided by 8 (937.9 ps), which the band search never exceeds, the state ports' input delays from the two sampler delays, and the counters' crossing bounded by two ring cycles at the top less the sampler's delay at the tighter corner (182.5 ps, ff). Both clocks have a 5% derate. The bench times the routed design with one library corner loaded at a time. The flow's `make lvs` fails as installed, and nothing here uses it.
 
-| Figure (`flow` in the CI run at 56a3cf2, seed 42, layout) | Slow | Fast |
+| Figure (`flow` in the CI run at 346e257, seed 42, layout) | Slow | Fast |
 |---|---|---|
 | setup slack | +0.0156 ns | +0.1085 ns |
 | hold slack | +0.0371 ns | +0.0245 ns |
@@ -372,25 +372,25 @@ Schematic against model, CI run at 56a3cf2. The transistor run presets the gain 
 | sampling flop's setup, as STA applies it (the crossing's bound less its least required time) | 20.5 ps | 7.4 ps |
 | phase-rule margin | 128.0 ps | 86.9 ps |
 
-The detailed router leaves no violation. The design has 7,454 cells and 897.5 um^2 of logic, and the flow's steps took 956 CPU-seconds and 736 s on 2 cores, 738 CPU-seconds of them in detailed routing (the bench's own ring and sampler runs are not in that count). Every cell is padded by three sites on each side, which eases pin access on M1 and M2, and the global router is given 40% of M2's tracks, so its routes move to M3 and M4 and the detailed router starts with fewer conflicts (design notes, "Flow and its fault within 25 CPU-minutes"). Only the control state is reset: the point table, the counters' capture and phase registers, the dividers' datapath and the sequencer's datapath words have no reset, and each word of a point reads as zero until it is written or the point is stored. The register bus changes no earlier than a kit flop's clock-to-output at the fast corner (32 ps). The counters reach the ref domain as binary words, so the phase-rule margin is a row of our own. It leaves out the prescaler's own delay to the `div_clk` port, which moves `div_clk` and the counters' clock together. `div_clk` drives 16 registers, so it gets one strong buffer at their centre and no tree (see the design notes).
+The detailed router leaves no violation. The design has 7,454 cells and 897.5 um^2 of logic, and the flow's steps took 952 CPU-seconds and 687 s on 2 cores, 741 CPU-seconds of them in detailed routing (the bench's own ring and sampler runs are not in that count). Every cell is padded by three sites on each side, which eases pin access on M1 and M2, and the global router is given 40% of M2's tracks, so its routes move to M3 and M4 and the detailed router starts with fewer conflicts (design notes, "Flow and its fault within 25 CPU-minutes"). Only the control state is reset: the point table, the counters' capture and phase registers, the dividers' datapath and the sequencer's datapath words have no reset, and each word of a point reads as zero until it is written or the point is stored. The register bus changes no earlier than a kit flop's clock-to-output at the fast corner (32 ps). The counters reach the ref domain as binary words, so the phase-rule margin is a row of our own. It leaves out the prescaler's own delay to the `div_clk` port, which moves `div_clk` and the counters' clock together. `div_clk` drives 16 registers, so it gets one strong buffer at their centre and no tree (see the design notes).
 
-The `flow_cts` bench runs the same configuration and constraints through the clock tree and its hold repair and times the placed design at each corner on the placement's parasitic estimate. It is the flow fault's run, and `cts_hold_slack_slow` binds its slow hold slack. In the same CI run it read setup +0.0092 and +0.1060 ns and hold +0.0611 and +0.0315 ns at the slow and fast corners, with 7,443 cells in 896.5 um^2, in 141 CPU-seconds (layout, placement estimate).
+The `flow_cts` bench runs the same configuration and constraints through the clock tree and its hold repair and times the placed design at each corner on the placement's parasitic estimate. It is the flow fault's run, and `cts_hold_slack_slow` binds its slow hold slack. In the same CI run it read setup +0.0092 and +0.1060 ns and hold +0.0611 and +0.0315 ns at the slow and fast corners, with 7,443 cells in 896.5 um^2, in 136 CPU-seconds (layout, placement estimate).
 
-`make flow` writes `flow/timing.json` (committed, generated by `make flow`), and the model takes its `div_clk` delay from it: insertion plus clock-to-output, 188.1 ps (slow) at tt and ss and 88.3 ps (fast) at ff. The committed file and `doc/flow_routed.png` come from a run of `make flow` recorded at 56a3cf2, which read the same slacks, delays, cells and area as the CI run's `flow` bench.
+`make flow` writes `flow/timing.json` (committed, generated by `make flow`), and the model takes its `div_clk` delay from it: insertion plus clock-to-output, 188.1 ps (slow) at tt and ss and 88.3 ps (fast) at ff. The committed file and `doc/flow_routed.png` come from a run of `make flow` recorded at 346e257, which read the same slacks, delays, cells and area as the CI run's `flow` bench.
 
 ![Routed pcl_ctrl](doc/flow_routed.png)
 
 ### Faults
 
-Each fault is a patch in `tests/faults/` that the sign-off command applies to a copy, and each first says it is a deliberate test bug. The CI run at 56a3cf2 caught all five with a `[[fault]]` entry, in 217 s:
+Each fault is a patch in `tests/faults/` that the sign-off command applies to a copy, and each first says it is a deliberate test bug. The CI run at 346e257 caught all five with a `[[fault]]` entry, in 219 s:
 
 | Fault | Patch | Row that must fail | Seen with the patch |
 |---|---|---|---|
-| `fault_dac_tap_order` | the DAC's coarse string hung upside down | `cold_start_tt` (`model` at tt) | 4000 ns: the first cold start never locks and ends in `cal_fail`, and `ring_law_residual` reads 0.3048% (model, 215 CPU-seconds of block fits) |
-| `fault_sampler_edge` | the sampler clocked on the falling reference edge | `counting_misses_tt` (`counting` at tt) | 2 misses over 5 windows (schematic with RTL, 169 CPU-seconds) |
-| `fault_band_compare` | a band trial keeps its bit when the count is at or above target | `logic_bench` | 6,109 failures (model, 21.5 CPU-seconds) |
-| `fault_flow_crossing_hold` | the constraints drop the counter crossing's hold exception, so STA gives the asynchronous crossing a hold check that its setup bound leaves no room to repair | `cts_hold_slack_slow` (`flow_cts`) | -0.0092 ns slow and -0.0095 ns fast (layout, placement estimate, 120 CPU-seconds of flow) |
-| `fault_offset_on_vtile` | the offset divider hangs from `vtile` instead of `vring` | `fallback_stretch_worst_ff` (`droop_fallback` at ff) | -1.117% in cycle 72 of the 4.0 GHz run, while `fallback_stretch_4g` reads +0.177% (schematic, 119 CPU-seconds) |
+| `fault_dac_tap_order` | the DAC's coarse string hung upside down | `cold_start_tt` (`model` at tt) | 4000 ns: the first cold start never locks and ends in `cal_fail`, and `ring_law_residual` reads 0.3048% (model, 216 CPU-seconds of block fits) |
+| `fault_sampler_edge` | the sampler clocked on the falling reference edge | `counting_misses_tt` (`counting` at tt) | 2 misses over 5 windows (schematic with RTL, 184 CPU-seconds) |
+| `fault_band_compare` | a band trial keeps its bit when the count is at or above target | `logic_bench` | 6,109 failures (model, 22.5 CPU-seconds) |
+| `fault_flow_crossing_hold` | the constraints drop the counter crossing's hold exception, so STA gives the asynchronous crossing a hold check that its setup bound leaves no room to repair | `cts_hold_slack_slow` (`flow_cts`) | -0.0092 ns slow and -0.0095 ns fast (layout, placement estimate, 126 CPU-seconds of flow) |
+| `fault_offset_on_vtile` | the offset divider hangs from `vtile` instead of `vring` | `fallback_stretch_worst_ff` (`droop_fallback` at ff) | -1.117% in cycle 72 of the 4.0 GHz run, while `fallback_stretch_4g` reads +0.177% (schematic, 124 CPU-seconds) |
 | `fault_flow_hold` | the flow repairs the slow corner only | `hold_slack_fast` | not caught: +25.8 ps against +26.7 ps with both corners repaired (a flow run by hand on a patched copy, recorded at 82d1fa4), on `signoff/pending` with no `[[fault]]` entry |
 | `fault_dac_on_vtile` | the DAC string hangs from `vtile` instead of `vring` | `fallback_stretch_4g` | not caught: +0.082, +0.043 and +0.051% at tt, ss and ff against ±0.5%, and `fallback_stretch_worst` +0.850, +0.700 and +0.630% against ±1% (`droop_fallback` on patched copies of the tree at a2c867e), on `signoff/pending` with no `[[fault]]` entry |
 
@@ -398,31 +398,31 @@ Each fault aims at a row of one corner where the slip shows at any corner, and t
 
 ### Area
 
-Area is an estimate and is not bound. `python3 benches/area.py` counts the schematic's devices (a run recorded at fae0597, and the cells have not changed since): 383 transistors with 15,177 fins, 4.23 pF and 23.6 MOhm of passives. The ring supply's two switches take 5,200 of the fins and 23 um^2, the clock gate adds 44 transistors, and the DAC fell from 202 to 40 transistors when it lost its tree's lower levels. At 4,374 nm^2 a fin (27 nm fin pitch and 54 nm gate pitch from the kit's design rules, times 3), kit cells at their LEF size, and an assumed 2 fF/um^2 for capacitors and 0.04 um^2/kOhm for resistors (the kit has neither device), the analog part comes to about 3,130 um^2, 68% of it capacitors and 30% resistors. The bank's mid-supply hold doubled its resistance, and the ring's capacitors grew with its re-sizing. The logic adds 897.5 um^2 of cells (layout, `flow` in the CI run at 56a3cf2). Wiring between blocks and guard rings are not included.
+Area is an estimate and is not bound. `python3 benches/area.py` counts the schematic's devices (a run recorded at fae0597, and the cells have not changed since): 383 transistors with 15,177 fins, 4.23 pF and 23.6 MOhm of passives. The ring supply's two switches take 5,200 of the fins and 23 um^2, the clock gate adds 44 transistors, and the DAC fell from 202 to 40 transistors when it lost its tree's lower levels. At 4,374 nm^2 a fin (27 nm fin pitch and 54 nm gate pitch from the kit's design rules, times 3), kit cells at their LEF size, and an assumed 2 fF/um^2 for capacitors and 0.04 um^2/kOhm for resistors (the kit has neither device), the analog part comes to about 3,130 um^2, 68% of it capacitors and 30% resistors. The bank's mid-supply hold doubled its resistance, and the ring's capacitors grew with its re-sizing. The logic adds 897.5 um^2 of cells (layout, `flow` in the CI run at 346e257). Wiring between blocks and guard rings are not included.
 
 ### CPU time
 
-Each bench's own count in the CI run at 56a3cf2, as the bench prints it (its process and its finished children):
+Each bench's own count in the CI run at 346e257, as the bench prints it (its process and its finished children):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 450 s | 471 s | 520 s |
-| `model` (block fits with the held-out reads and the jitter term, then the model) | 261 s | 298 s | 255 s |
-| `tuning`, `tuning_wire2` | 183, 183 s | 187, 189 s | 174, 173 s |
-| `tuning_mc` | stopped at seed 202, after 73 s for seed 101 | | |
-| `counting` | 216 s | 151 s | 198 s |
-| `dac` | 124 s | 109 s | 123 s |
-| `droop`, `droop_fallback` | 138, 147 s | 110, 97 s | 114, 151 s |
-| `gate` | 66 s | 63 s | 65 s |
-| `jitter` | 127 s | 91 s | 94 s |
-| `prescaler` | 83 s | 105 s | 65 s |
-| `power`, `power_fallback` | 75, 69 s | | |
-| `logic`, `reset` | 26.7 s, 0.5 s | | |
-| `flow` (the flow's steps, 2 threads), `flow_cts` | 956 s, 141 s | | |
+| `loop` | 418 s | 445 s | 483 s |
+| `model` (block fits with the held-out reads and the jitter term, then the model) | 236 s | 274 s | 231 s |
+| `tuning`, `tuning_wire2` | 154, 155 s | 163, 162 s | 148, 147 s |
+| `tuning_mc` | 306 s | | |
+| `counting` | 197 s | 151 s | 201 s |
+| `dac` | 131 s | 119 s | 125 s |
+| `droop`, `droop_fallback` | 121, 148 s | 83, 96 s | 106, 157 s |
+| `gate` | 68 s | 65 s | 68 s |
+| `jitter` | 122 s | 85 s | 90 s |
+| `prescaler` | 92 s | 113 s | 70 s |
+| `power`, `power_fallback` | 67, 72 s | | |
+| `logic`, `reset` | 25.3 s, 0.4 s | | |
+| `flow` (the flow's steps, 2 threads), `flow_cts` | 952 s, 136 s | | |
 
-The benches' own counts come to 119 CPU-minutes. The faults reran `model` at tt (215 s), `counting` at tt (169 s), the flow through its clock tree (120 s), `droop_fallback` at ff (119 s) and the logic bench (22 s), about 11 CPU-minutes. pytest took 303 s (5:03, its own wall time beside the sign-off). `/usr/bin/time -v` over the whole of `.ci/run` gives 8049 s of user time and 182 s of system time, 137.2 CPU-minutes in 22.7 minutes of wall time, against the budget of 160 CPU-minutes (design review, finding 59). The budget is met by this run. The run is short by the `tuning_mc` seeds that did not run: the bench's last complete run, in the CI run at 8eea767, took 475 CPU-seconds, about 6.7 CPU-minutes more than seed 101 here, which would bring CI to about 144 CPU-minutes, still within the budget. The rest of the 137.2 is the build, the package installation, pytest, the faults' builds and the sign-off command's own work.
+The benches' own counts come to 116 CPU-minutes. The faults reran `model` at tt (216 s), `counting` at tt (184 s), the flow through its clock tree (126 s), `droop_fallback` at ff (124 s) and the logic bench (23 s), about 11 CPU-minutes. pytest took 246 s of its own wall time beside the sign-off. `/usr/bin/time -v` over the whole of `.ci/run` gives 7866 s of user time and 186 s of system time, 134.2 CPU-minutes in 21.5 minutes of wall time, against the budget of 160 CPU-minutes (design review, finding 59), so the budget is met. On a machine of 2 cores that is about 67 minutes of CPU a core against CI's limit of 120 minutes. The rest of the 134.2 beyond the benches and faults is the build, the package installation, pytest, the faults' builds and the sign-off command's own work. The CI run at 6343d02 had taken 213 CPU-minutes: the flow and its fault went from about 2,600 to about 1,200 CPU-seconds (three sites of cell padding, two threads, and the fault rerunning the flow only through its clock tree), the `loop` bench's transistor run from eight windows to five, the ring search's band trials and the tuning chains to fewer steps, and the fit's block runs to shorter reads (design notes).
 
-The largest costs are the `loop` bench (24 CPU-minutes over the corners), the flow and its fault (20), and the `model` bench (14).
+The largest costs are the `loop` bench (22 CPU-minutes over the corners), the flow and its fault (20), and the `model` bench (12).
 
 ## Setting up and running
 
@@ -451,7 +451,7 @@ The project needs ngspice 45 (with d_cosim and vlnggen), xschem, Verilator, Icar
 
 ## Listed misses
 
-These three tests are marked as strict expected failures. pytest in the CI run at 56a3cf2 reported 1117 passed and 3 xfailed, so each still fails as listed.
+These three tests are marked as strict expected failures. pytest in the CI run at 346e257 reported 1118 passed and 3 xfailed, so each still fails as listed.
 
 | Test | What fails and why |
 |---|---|

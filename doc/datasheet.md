@@ -6,7 +6,7 @@ Each ring node carries a 5-bit binary-weighted switched-capacitor band bank and 
 
 In the fallback mode the ring core runs from the clock generator's own quiet rail `vclk` instead of `vtile`, so a tile that must not see its clock stretch keeps its period through a droop, timed with a guard band for its own supply. A switch of 2,600 PMOS fins from each rail to the ring core's rail `vring` selects the mode, and the ring, its banks and its fine control are the same in both.
 
-The design is pre-layout. Nothing analog is drawn on this kit, so every analog figure is from the schematic with estimated wire loads (0.15 fF on every local net), junction area and perimeter on every transistor of ours at BSIM-CMG's default junction coefficients (the kit's cards set none), and the logic's first cells as the load on every output into the logic. A rerun with every wire load doubled stands in for layout. Only the logic is placed and routed, by the kit's OpenROAD flow. Each figure below is labelled model, schematic, estimate or layout. A figure that names no other run is from the CI run at 56a3cf2, described under Performance.
+The design is pre-layout. Nothing analog is drawn on this kit, so every analog figure is from the schematic with estimated wire loads (0.15 fF on every local net), junction area and perimeter on every transistor of ours at BSIM-CMG's default junction coefficients (the kit's cards set none), and the logic's first cells as the load on every output into the logic. A rerun with every wire load doubled stands in for layout. Only the logic is placed and routed, by the kit's OpenROAD flow. Each figure below is labelled model, schematic, estimate or layout. A figure that names no other run is from the CI run at 346e257, described under Performance.
 
 ## Ports
 
@@ -166,7 +166,7 @@ The window count is the phase difference P(k) - P(k-M), where P is the prescaler
 
 ## Performance
 
-The table gives the specification's rows at each corner. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C), with passives at their nominal, +15% and -15% values. The CI run at 56a3cf2 is `.ci/run` on a fresh clone of that commit (22.7 minutes on 8 cores, 137 CPU-minutes). It ended SIGNOFF FAIL, with spec 52 of 55 items in 1118 s, faults 5 of 5 in 217 s and pytest 1117 passed with 3 listed misses. The `tuning_mc` bench stopped at its second mismatch seed, so the two mismatch rows have no figure, and `agreement_windows` missed at ss and ff (see Not met, and not done).
+The table gives the specification's rows at each corner. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C), with passives at their nominal, +15% and -15% values. The CI run at 346e257 is `.ci/run` on a fresh clone of that commit with an empty HOME (21.5 minutes on 8 cores, 134.2 CPU-minutes of user and system time). It ended SIGNOFF OPEN, with spec 54 of 55 items in 1050 s, faults 5 of 5 in 219 s and pytest 1118 passed with 3 listed misses. The one open item is `agreement_windows`, which missed at ss and ff and stands on the pending list as out of reach (see Not met, and not done).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -178,8 +178,8 @@ The table gives the specification's rows at each corner. The corners are tt (0.7
 | highest frequency, wire loads doubled (GHz) | >= 4.0 | 6.0340 | 4.2480 | 8.4336 | schematic, `tuning_wire2` |
 | least band overlap, wire loads doubled (%) | >= 40 | 57.88 | 43.04 | 69.50 | schematic, `tuning_wire2` |
 | fine gain ratio, wire loads doubled | <= 2.0 | 1.3267 | 1.2093 | 1.5703 | schematic, `tuning_wire2` |
-| least band overlap over 5 mismatch seeds (%) | >= 40 | no figure (error) | | | schematic, `tuning_mc` |
-| fine gain ratio over 5 mismatch seeds | <= 2.0 | no figure (error) | | | schematic, `tuning_mc` |
+| least band overlap over 5 mismatch seeds (%) | >= 40 | 59.05 | | | schematic, `tuning_mc` |
+| fine gain ratio over 5 mismatch seeds | <= 2.0 | 1.334 | | | schematic, `tuning_mc` |
 | period stretch, 35 mV droop, 2.0 GHz (%) | >= 2.5 | 11.053 | 11.211 | 9.931 | schematic, `droop` |
 | period stretch, 35 mV droop, 4.0 GHz (%) | >= 2.5 | 10.597 | 9.852 | 9.695 | schematic, `droop` |
 | random period jitter at 4.0 GHz (ps rms) | <= 1.5 (0.8 stretch) | 0.0993 | 0.1283 | 0.0692 | estimate, `jitter` |
@@ -336,11 +336,11 @@ The phase-rule margin is two ring cycles at the ring's top, less the insertion d
 
 The flow pads every cell by three sites on each side and runs on at most two threads. The `flow_cts` bench runs the same flow through the clock tree and its hold repair and times the placed design on the placement's parasitic estimate (7,443 cells). It reads setup slack of +0.0092 and +0.1060 ns and hold slack of +0.0611 and +0.0315 ns at the slow and fast corners (layout).
 
-The loop model takes the delay from `div_clk` to the counters from `flow/timing.json`, which `make flow` wrote for 56a3cf2 on the same padded layout (layout, 188.1 ps slow and 88.3 ps fast). The `model` and `loop` benches of the CI run read it. The logic bench's committed typical table (`pcl/typical_fit.json`) was not regenerated and still carries the earlier flow's 174.8 ps.
+The loop model takes the delay from `div_clk` to the counters from `flow/timing.json`, which `make flow` wrote at 56a3cf2 on the same padded layout (layout, 188.1 ps slow and 88.3 ps fast). The `model` and `loop` benches of the CI run read it. The logic bench's committed typical table (`pcl/typical_fit.json`) was not regenerated and still carries the earlier flow's 174.8 ps.
 
 ## Area
 
-Area is an estimate and is not bound. The analog figures are from `python3 benches/area.py` (schematic device counts) at fae0597, whose cells and netlists are unchanged at 56a3cf2. CI does not run it.
+Area is an estimate and is not bound. The analog figures are from `python3 benches/area.py` (schematic device counts) at fae0597, whose cells and netlists are unchanged at 346e257. CI does not run it.
 
 | Part | Devices | Area (um^2) | Basis |
 |---|---|---|---|
@@ -356,9 +356,8 @@ Fins are counted at 4,374 nm^2 each (27 nm fin pitch and 54 nm gate pitch from t
 
 ## Not met, and not done
 
-The CI run ended SIGNOFF FAIL. Every binding row of the specification that gave a figure was met at every corner, and every fault was caught. These items are open:
+The CI run ended SIGNOFF OPEN. Every binding row of the specification was met at every corner, and every fault was caught. These items are open:
 
-- **The mismatch rows have no figure.** `tuning_mc` stopped at seed 202, the second of five, when ngspice gave "Timestep too small" in the quick read at band 0, code 63. `band_overlap_mc` and `fine_gain_ratio_mc` therefore count as errors, and the run fails on them. The first seed, 101, read a least overlap of 59.30% and a worst gain ratio of 1.3130 before the stop (schematic, `tuning_mc`). The failure is not on the pending list.
 - **`agreement_windows` is out of reach** and stays listed as unmet. It reads 0, 1 and 1 of the step's five windows at tt, ss and ff (schematic against model, `loop`), the best figures recorded. No fitted model keeps every window's count equal to the transistors' (design review, finding 50). A ring-law residual of 0.1 to 0.3% moves the model's phase by a few tenths of a cycle over the step, a count is one cycle, and one slipped count moves a code by a count, after which the two loops run apart. Three attempts are recorded in the design notes. `agreement_phase`, the largest phase difference from the same matched start, judges the model instead.
 - **The offset divider settles more slowly than planned at ss.** After a cold ring start at the 4.0 GHz codes it is back within 0.5 mV in 19.2 ns at tt, 37.9 ns at ss and 1.4 ns at ff, against the plan's 20 ns (schematic, `python3 benches/offset.py` outside CI, recorded at ee71de1 on the ring before its re-sizing). Of 2, 4 and 8 pF on `v_offa`, only 8 pF holds it within 0.5 mV (0.39 mV at ss), at 2.6 times the analog area and with an 8 times slower `v_offa`, so 1 pF is kept.
 - **The change of supply has not run on transistors with the logic.** The transistor run of a go across modes, with `pcl_ctrl` in d_cosim closing and reopening the gate around the change, is not done. `make mode-change` covers the switch and the gate at tt without the logic (see Ring supply).
