@@ -387,6 +387,7 @@ With the new DAC the `droop` bench at tt reads a stretch of 11.04% at 2.0 GHz an
 ## Tuning reads at every band's own step
 
 - **The `tuning` benches spent most of their time on the low bands.** Each read is one ring cycle at 60 steps a cycle, but the ring deck caps the step at 5 ps, so a read at band 0 took about 180 steps a cycle at tt and 270 at ss. The chained reads now take 60 steps a cycle at every band, as the high bands already did; the range ends are still read again at 120 steps a cycle. At ss (`signoff sim ... tuning --corner ss` on this tree against the CI run at 8eea767) `band_overlap` read 43.12% at bands 6/7 against 43.09% at bands 0/1, `fine_gain_ratio` 1.209 against 1.225 (the low bands' segment slopes moved by up to 1.3%, and the worst band moved to band 30), `freq_min` and `freq_max` the same to the last digit, and the bench took 176 against 358 CPU-seconds. `tuning_wire2` and `tuning_mc` read through the same chains.
+- **Without the cap one mismatch read stopped the `tuning_mc` bench** (CI run at 56a3cf2): seed 202's read at band 0, code 63 ended in ngspice with "Timestep too small", so the two mismatch rows had no value. A read that stops so now runs again under the 5 ps cap; in the CI run at 346e257 that one read took the retry and the bench read 59.05% and 1.334 over its five seeds in 306 CPU-seconds. A read that fails for any other reason still stops the bench.
 
 ## Flow and its fault within 25 CPU-minutes
 
