@@ -394,16 +394,17 @@ def unpack(word):
     return dict(band=word & 0x1f, fine_word=(word >> 5) & 0x3fff, lock=(word >> 19) & 1, lol=(word >> 20) & 1,
                 cal_fail=(word >> 21) & 1, window_done=(word >> 22) & 1, window_count=(word >> 23) & 0x3ff,
                 window_long=(word >> 33) & 1, state=(word >> 34) & 0xf, gain=(word >> 38) & 0x3ff,
-                clk_en=(word >> 48) & 1, fallback=(word >> 49) & 1)
+                clk_en=(word >> 48) & 1, fallback=(word >> 49) & 1, holding=(word >> 50) & 1)
 
 
 # REGISTERS
 
 (CTRL, COMMAND, TARGET, GAIN, BAND, FINE, POINT_N, POINT_BAND, POINT_FINE, STATUS, FLAGS, CODES_REGISTER, ILLEGAL,
- LAST_COUNT, LOWEST_COUNT, HOLDS) = range(16)
-ENABLE, FALLBACK, HOLD_SHORT = 1, 2, 4                                  # CTRL
+ LAST_COUNT, LOWEST_COUNT, HOLDS, HIGHEST_COUNT) = range(17)
+ENABLE, FALLBACK, HOLD_SHORT, RIDE = 1, 2, 4, 8                         # CTRL
 START, GO, STORE, PRESET, OPEN_LOOP, TRACK = 1, 2, 4, 8, 16, 32         # COMMAND, point in [9:8]
 LOL, BAD_TARGET, STORE_REFUSED = 1, 2, 4                                # FLAGS, each cleared by writing one
+LOL_HOLD, LOL_BAND = 8, 16                                              # FLAGS: lol's cause, cleared with it
 POINT_VALID, POINT_FALLBACK = 0x8000, 0x4000                            # POINT_N
 (IDLE, RESET, BAND_SEARCH, GAIN_LOW, GAIN_HIGH, GAIN_CALC, FINE_SHORT, FINE_LONG, LOCKED, FAIL, RELOCK, SWITCH,
  OPEN) = range(13)
@@ -434,6 +435,7 @@ class Cycle:
     vtile: float
     clk_en: int = 1
     fallback: int = 0       # ring core on vclk
+    holding: int = 0        # a ride is in progress
 
     @property
     def busy(self):
@@ -459,6 +461,7 @@ class Loop:
         self.records = []
         self.cycle_index = 0
         self.hold_short = False
+        self.ride = False           # ride mode: an uncommanded excursion is never integrated
         self.fallback = False       # supply that start, preset and open loop select
         self.target = 192
         self._ctrl = 0
@@ -555,7 +558,7 @@ class Loop:
                                   out["lock"], out["lol"], out["cal_fail"], out["state"], out["gain"],
                                   out["window_done"], out["window_count"], out["window_long"], phase, seen,
                                   (phase - previous) * F_REF, dac_code, self.supply(now),
-                                  out["clk_en"], out["fallback"]))
+                                  out["clk_en"], out["fallback"], out["holding"]))
         self._register = (self._register[0], self._register[1], 0)
 
         # Sampler output, sampler_delay_s after this edge
@@ -608,7 +611,7 @@ class Loop:
         if address == TARGET and 128 <= data <= 256:
             self.target = data
         if address == CTRL:
-            self._ctrl = data & 7
+            self._ctrl = data & 15
         self._register = (address, data, 1)
         self.cycle()
 
@@ -618,8 +621,9 @@ class Loop:
         return self.controller.rdata()
 
     def enable(self):
-        """Write CTRL with enable, the mode and hold_short, when it does not hold them already."""
-        ctrl = ENABLE | (FALLBACK if self.fallback else 0) | (HOLD_SHORT if self.hold_short else 0)
+        """Write CTRL with enable, the mode, hold_short and ride, when it does not hold them already."""
+        ctrl = (ENABLE | (FALLBACK if self.fallback else 0) | (HOLD_SHORT if self.hold_short else 0)
+                | (RIDE if self.ride else 0))
         if ctrl != self._ctrl:
             self.write(CTRL, ctrl)
 

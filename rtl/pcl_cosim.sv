@@ -51,7 +51,7 @@ module pcl_cosim (
   assign step_n16   = words[6][15:0];
 
   // CONTROLLER
-  logic [3:0]  reg_addr;
+  logic [4:0]  reg_addr;
   logic [15:0] reg_wdata, reg_rdata;
   logic        reg_we;
   logic [4:0]  band;
@@ -79,8 +79,8 @@ module pcl_cosim (
   // REGISTER MASTER
   // The master leaves reset with the controller and presents its first write on the next edge,
   // so the preset reaches the sequencer at the same edge as with the earlier five-write map.
-  localparam logic [3:0] CTRL = 4'd0, COMMAND = 4'd1, TARGET = 4'd2, GAIN = 4'd3, BAND = 4'd4, FINE = 4'd5,
-                         STATUS = 4'd9;
+  localparam logic [4:0] CTRL = 5'd0, COMMAND = 5'd1, TARGET = 5'd2, GAIN = 5'd3, BAND = 5'd4, FINE = 5'd5,
+                         STATUS = 5'd9;
 
   logic [1:0]  master_sync;
   logic        master_rst_n;

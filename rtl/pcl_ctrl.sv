@@ -4,7 +4,7 @@ module pcl_ctrl (
   input  logic        div_clk,
   input  logic        rst_n,
   input  logic [3:0]  state,
-  input  logic [3:0]  reg_addr,
+  input  logic [4:0]  reg_addr,
   input  logic [15:0] reg_wdata,
   input  logic        reg_we,
   output logic [15:0] reg_rdata,
@@ -42,13 +42,14 @@ module pcl_ctrl (
   );
 
   // REGISTERS
-  logic        enable, mode, hold_short, start, go, preset, open_loop, track, lol_clear;
+  logic        enable, mode, hold_short, ride, start, go, preset, open_loop, track, lol_clear;
   logic        match_valid;
   logic [4:0]  match_band;
   logic [13:0] match_fine;
   logic [9:0]  match_gain;
   logic [8:0]  target;
-  logic        target_write;
+  logic        target_write, target_accept, target_pending;
+  logic [1:0]  lol_cause;
   logic [9:0]  gain_override, gain;
   logic [4:0]  preset_band, point_band;
   logic [13:0] preset_fine, point_fine, fine_word;
@@ -69,6 +70,7 @@ module pcl_ctrl (
     .enable        (enable),
     .mode          (mode),
     .hold_short    (hold_short),
+    .ride          (ride),
     .start         (start),
     .go            (go),
     .preset        (preset),
@@ -77,6 +79,7 @@ module pcl_ctrl (
     .lol_clear     (lol_clear),
     .target        (target),
     .target_write  (target_write),
+    .target_accept (target_accept),
     .gain_override (gain_override),
     .preset_band   (preset_band),
     .preset_fine   (preset_fine),
@@ -94,6 +97,8 @@ module pcl_ctrl (
     .gain          (gain),
     .lock          (lock),
     .lol           (lol),
+    .lol_cause     (lol_cause),
+    .target_pending (target_pending),
     .cal_fail      (cal_fail),
     .busy          (busy),
     .holding       (holding),
@@ -114,6 +119,7 @@ module pcl_ctrl (
     .enable        (enable),
     .mode          (mode),
     .hold_short    (hold_short),
+    .ride          (ride),
     .start         (start),
     .go            (go),
     .preset        (preset),
@@ -122,6 +128,7 @@ module pcl_ctrl (
     .lol_clear     (lol_clear),
     .target        (target),
     .target_write  (target_write),
+    .target_accept (target_accept),
     .gain_override (gain_override),
     .preset_band   (preset_band),
     .preset_fine   (preset_fine),
@@ -139,6 +146,8 @@ module pcl_ctrl (
     .gain          (gain),
     .lock          (lock),
     .lol           (lol),
+    .lol_cause     (lol_cause),
+    .target_pending (target_pending),
     .cal_fail      (cal_fail),
     .fallback      (fallback),
     .clk_en        (clk_en),

@@ -2,7 +2,7 @@
 module pcl_regs (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic [3:0]  reg_addr,
+  input  logic [4:0]  reg_addr,
   input  logic [15:0] reg_wdata,
   input  logic        reg_we,
   output logic [15:0] reg_rdata,
@@ -10,6 +10,7 @@ module pcl_regs (
   output logic        enable,
   output logic        mode,           // supply of a calibration, a preset and open loop: 1 for fallback
   output logic        hold_short,
+  output logic        ride,           // an uncommanded excursion is never integrated
   output logic        start,
   output logic        go,
   output logic        preset,
@@ -18,6 +19,7 @@ module pcl_regs (
   output logic        lol_clear,
   output logic [8:0]  target,
   output logic        target_write,   // an accepted TARGET write that changed it
+  output logic        target_accept,  // the same write on its own edge, which drops lock
   output logic [9:0]  gain_override,
   output logic [4:0]  preset_band,
   output logic [13:0] preset_fine,
@@ -36,6 +38,8 @@ module pcl_regs (
   input  logic [9:0]  gain,
   input  logic        lock,
   input  logic        lol,
+  input  logic [1:0]  lol_cause,      // hold outlasted, band end: set with lol
+  input  logic        target_pending, // a change of target not yet taken by the sequencer
   input  logic        cal_fail,
   input  logic        busy,
   input  logic        holding,
@@ -48,15 +52,16 @@ module pcl_regs (
   input  logic        hold_started
 );
 
-  localparam logic [3:0] CTRL = 4'd0, COMMAND = 4'd1, TARGET = 4'd2, GAIN = 4'd3, BAND = 4'd4, FINE = 4'd5,
-                         POINT_N = 4'd6, POINT_BAND = 4'd7, POINT_FINE = 4'd8, STATUS = 4'd9, FLAGS = 4'd10,
-                         CODES = 4'd11, ILLEGAL = 4'd12, LAST_COUNT = 4'd13, LOWEST_COUNT = 4'd14, HOLDS = 4'd15;
+  localparam logic [4:0] CTRL = 5'd0, COMMAND = 5'd1, TARGET = 5'd2, GAIN = 5'd3, BAND = 5'd4, FINE = 5'd5,
+                         POINT_N = 5'd6, POINT_BAND = 5'd7, POINT_FINE = 5'd8, STATUS = 5'd9, FLAGS = 5'd10,
+                         CODES = 5'd11, ILLEGAL = 5'd12, LAST_COUNT = 5'd13, LOWEST_COUNT = 5'd14, HOLDS = 5'd15,
+                         HIGHEST_COUNT = 5'd16;
 
   logic [5:0]  command;
   logic [1:0]  point;
   logic        store;
   logic        bad_target, store_refused;
-  logic [9:0]  last_count, lowest_count;
+  logic [9:0]  last_count, lowest_count, highest_count;
   logic [7:0]  holds;
 
   logic [3:0]  table_valid;
@@ -68,7 +73,7 @@ module pcl_regs (
   logic [9:0]  table_gain  [4];
 
   logic write_ctrl, write_command, write_target, write_point_n, write_point_band, write_point_fine;
-  logic n16_ok, target_ok, point_n_ok, read_lowest, read_holds, take;
+  logic n16_ok, target_ok, point_n_ok, read_lowest, read_highest, read_holds, take;
 
   assign write_ctrl       = reg_we && reg_addr == CTRL;
   assign write_command    = reg_we && reg_addr == COMMAND;
@@ -80,6 +85,8 @@ module pcl_regs (
   assign target_ok        = reg_wdata[15:9] == 7'd0 && n16_ok;
   assign point_n_ok       = !reg_wdata[15] || n16_ok;
   assign read_lowest      = !reg_we && reg_addr == LOWEST_COUNT;
+  assign read_highest     = !reg_we && reg_addr == HIGHEST_COUNT;
+  assign target_accept    = write_target && target_ok && reg_wdata[8:0] != target;
   assign read_holds       = !reg_we && reg_addr == HOLDS;
 
   // WRITES
@@ -89,6 +96,7 @@ module pcl_regs (
       enable        <= 1'b0;
       mode          <= 1'b0;
       hold_short    <= 1'b0;
+      ride          <= 1'b0;
       command       <= '0;
       point         <= '0;
       start         <= 1'b0;
@@ -118,9 +126,9 @@ module pcl_regs (
       track     <= write_command && enable && reg_wdata[5];
       lol_clear <= reg_we && reg_addr == FLAGS && reg_wdata[0];
 
-      target_write <= write_target && target_ok && reg_wdata[8:0] != target;
+      target_write <= target_accept;
 
-      if (write_ctrl) {hold_short, mode, enable} <= reg_wdata[2:0];
+      if (write_ctrl) {ride, hold_short, mode, enable} <= reg_wdata[3:0];
       if (write_command) {command, point} <= {reg_wdata[5:0], reg_wdata[9:8]};
       if (write_target && target_ok) target <= reg_wdata[8:0];
       if (reg_we && reg_addr == GAIN) gain_override <= reg_wdata[9:0];
@@ -130,7 +138,7 @@ module pcl_regs (
       // Sticky flags, each cleared by writing one
       if (reg_we && reg_addr == FLAGS) {store_refused, bad_target} <= {store_refused, bad_target} & ~reg_wdata[2:1];
       if (write_target && !target_ok || reg_we && reg_addr == POINT_N && !point_n_ok) bad_target <= 1'b1;
-      if (store && !lock) store_refused <= 1'b1;
+      if (store && !take) store_refused <= 1'b1;
 
       // Point words, from software or from a store in lock
       if (write_point_n) begin
@@ -156,7 +164,9 @@ module pcl_regs (
   logic [14:0] word_band;
   logic [13:0] word_fine;
 
-  assign take      = store && lock;
+  // Lock falls on the edge of a TARGET write, so a store after it is refused until lock is earned
+  // again at the new target; a store on that same edge saves the old target with its codes.
+  assign take      = store && lock && !target_pending && !target_write;
   assign word_n    = take ? {fallback, target} : {reg_wdata[14], reg_wdata[8:0]};
   assign word_band = take ? {band, gain} : reg_wdata[14:0];
   assign word_fine = take ? fine : reg_wdata[13:0];
@@ -199,11 +209,14 @@ module pcl_regs (
     if (!rst_n) begin
       last_count   <= '0;
       lowest_count <= 10'h3ff;
+      highest_count <= '0;
       holds        <= '0;
     end else begin
       if (loop_window) last_count <= window_count;
       if (loop_window && (read_lowest || window_count < lowest_count)) lowest_count <= window_count;
       else if (read_lowest) lowest_count <= 10'h3ff;
+      if (loop_window && (read_highest || window_count > highest_count)) highest_count <= window_count;
+      else if (read_highest) highest_count <= '0;
       if (read_holds) holds <= 8'(hold_started);
       else if (hold_started && holds != 8'hff) holds <= holds + 8'd1;
     end
@@ -211,7 +224,7 @@ module pcl_regs (
   // READS
   always_comb
     case (reg_addr)
-      CTRL:         reg_rdata = {13'd0, hold_short, mode, enable};
+      CTRL:         reg_rdata = {12'd0, ride, hold_short, mode, enable};
       COMMAND:      reg_rdata = {6'd0, point, 2'd0, command};
       TARGET:       reg_rdata = {7'd0, target};
       GAIN:         reg_rdata = {6'd0, gain_override};
@@ -221,12 +234,14 @@ module pcl_regs (
       POINT_BAND:   reg_rdata = {1'b0, point_band, point_gain};
       POINT_FINE:   reg_rdata = {2'd0, point_fine};
       STATUS:       reg_rdata = {1'b0, band, seq_state, holding, clk_en, fallback, busy, cal_fail, lock};
-      FLAGS:        reg_rdata = {13'd0, store_refused, bad_target, lol};
+      FLAGS:        reg_rdata = {11'd0, lol_cause, store_refused, bad_target, lol};
       CODES:        reg_rdata = {2'd0, fine};
       ILLEGAL:      reg_rdata = {9'd0, illegal_count};
       LAST_COUNT:   reg_rdata = {6'd0, last_count};
       LOWEST_COUNT: reg_rdata = {6'd0, lowest_count};
       HOLDS:        reg_rdata = {8'd0, holds};
+      HIGHEST_COUNT: reg_rdata = {6'd0, highest_count};
+      default:      reg_rdata = '0;
     endcase
 
 endmodule

@@ -6,6 +6,7 @@ module pcl_sequencer (
   input  logic        enable,
   input  logic        mode,           // supply of a calibration, a preset and open loop
   input  logic        hold_short,
+  input  logic        ride,           // ride mode: an uncommanded excursion is never integrated
   input  logic        start,
   input  logic        go,
   input  logic        preset,
@@ -14,6 +15,7 @@ module pcl_sequencer (
   input  logic        lol_clear,
   input  logic [8:0]  target,         // N16
   input  logic        target_write,   // the write that changed target, with target_seen the old one
+  input  logic        target_accept,  // that write on its own edge
   input  logic [9:0]  gain_override,
   input  logic [4:0]  preset_band,
   input  logic [13:0] preset_fine,
@@ -31,6 +33,8 @@ module pcl_sequencer (
   output logic [9:0]  gain,           // short-window gain in use
   output logic        lock,
   output logic        lol,
+  output logic [1:0]  lol_cause,      // hold outlasted, band end
+  output logic        target_pending, // a new target not yet taken
   output logic        cal_fail,
   output logic        fallback,       // ring core on vclk
   output logic        clk_en,         // clk_out gate
@@ -219,7 +223,7 @@ module pcl_sequencer (
   // must be earned again against the new target. A relock's own change of target is no write.
   logic [8:0] target_seen;
 
-  logic        target_pending, reach_now, in_reach;
+  logic        reach_now, in_reach;
   logic [8:0]  target_from;
   logic signed [9:0]  target_step;
   logic signed [13:0] target_counts;
@@ -852,6 +856,7 @@ module pcl_sequencer (
   end
 
   assign seq_state = state;
+  assign lol_cause = 2'b00;
   assign busy      = !(state == IDLE || state == LOCKED || state == FAIL || state == OPEN);
   assign holding   = hold_left != 0;
 

@@ -4,7 +4,7 @@ module pcl_model_top (
   input  logic        div_clk,
   input  logic        rst_n,
   input  logic [3:0]  state,
-  input  logic [3:0]  reg_addr,
+  input  logic [4:0]  reg_addr,
   input  logic [15:0] reg_wdata,
   input  logic        reg_we,
   output logic [15:0] reg_rdata,
@@ -20,7 +20,8 @@ module pcl_model_top (
   output logic [9:0]  window_count,
   output logic        window_long,
   output logic [3:0]  seq_state,
-  output logic [9:0]  seq_gain
+  output logic [9:0]  seq_gain,
+  output logic        holding
 );
 
   pcl_ctrl ctrl (.*);
@@ -31,5 +32,6 @@ module pcl_model_top (
   assign window_long  = ctrl.sequencer.window_long;
   assign seq_state    = ctrl.sequencer.seq_state;
   assign seq_gain     = ctrl.sequencer.gain;
+  assign holding      = ctrl.sequencer.holding;
 
 endmodule

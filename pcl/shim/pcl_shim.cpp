@@ -5,7 +5,7 @@
 
 // One packed word of outputs per call keeps the ctypes traffic to a single return value.
 // Bits from the bottom: band 5, fine word 14, lock, lol, cal_fail, window_done,
-// window_count 10, window_long, seq_state 4, seq_gain 10, clk_en, fallback. reg_rdata has a call
+// window_count 10, window_long, seq_state 4, seq_gain 10, clk_en, fallback, holding. reg_rdata has a call
 // of its own, since a read is rare.
 
 struct Shim {
@@ -32,6 +32,7 @@ static uint64_t pack(const Vpcl_model_top& top) {
     put(top.seq_gain, 10);
     put(top.clk_en, 1);
     put(top.fallback, 1);
+    put(top.holding, 1);
     return word;
 }
 
@@ -52,7 +53,7 @@ uint64_t pcl_shim_eval(void* handle, uint32_t ref_clk, uint32_t div_clk, uint32_
     top.div_clk = div_clk & 1;
     top.rst_n = rst_n & 1;
     top.state = state & 15;
-    top.reg_addr = reg_addr & 15;
+    top.reg_addr = reg_addr & 31;
     top.reg_wdata = reg_wdata & 0xffff;
     top.reg_we = reg_we & 1;
     top.eval();
