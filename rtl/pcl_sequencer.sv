@@ -62,7 +62,9 @@ module pcl_sequencer (
     FAIL        = 4'd9,
     RELOCK      = 4'd10,
     SWITCH      = 4'd11,
-    OPEN        = 4'd12
+    OPEN        = 4'd12,
+    CARRY       = 4'd13,
+    MOVE        = 4'd14
   } seq_t;
 
   // TIMING
@@ -93,11 +95,60 @@ module pcl_sequencer (
   localparam int LOCK_ERROR  = 16;   // 1 cycle over 64 reference cycles
 
   // SUPPLY EXCURSIONS
-  // A 35 mV excursion moves the ring by about 9%. A long window off by more than 1/64 of its
-  // target (2 cycles at N = 8, 4 at N = 16, above a window's quantisation and the code dither)
-  // is held rather than integrated, so the correction does not outlast the excursion. Twenty
-  // long windows (1.28 us) outlast a 1 us excursion at any alignment with the windows.
+  // A 35 mV excursion moves the ring by about 9%. In lock a long window off by more than 1/64
+  // of its target (2 cycles at N = 8, 4 at N = 16, above a window's quantisation and the code
+  // dither) starts a ride: it is not integrated and the codes go back to the reference codes.
+  // A ride ends on two windows in a row within the threshold, so windows either side of it
+  // cannot stall the loop. Twenty long windows (1.28 us) outlast a 1 us excursion at any
+  // alignment with the windows.
   localparam int HOLD_WINDOWS = 20;
+
+  // An acquisition (a relock or a carry) runs on long windows. Three windows in a row off by
+  // more than 1/64 and within a count of each other take a step of 7/8 of their mean error; an
+  // excursion over part of them moves one or two by more than a count, and a local slope up to
+  // 1.2 times the mean carries the step at most 5% past the target. A window off by 1/16 or more is taken
+  // for an excursion: a 35 mV droop moves the ring 9 to 10%, a point stored 10 mV away 3%. The
+  // short loop is left to a calibration from cold, since at N = 8 one count of a short window
+  // moves its code by half a percent of the ring's frequency. The window after a carry's band
+  // switch takes its step at once, since the landing is known to be low.
+
+  // LOCK TRUTH
+  // In lock, lock falls when the last four long windows together are off by more than the
+  // hold threshold, 0.39% of their span, so a slow drift's lag of 0.1 to 0.2% keeps it.
+
+  // CARRY
+  // A carry moves the fine code so the ring lands low in the next band. The band step is a
+  // table from the ring's fits at tt, ss and ff (the largest step up, the smallest step down,
+  // with 10% margin), in 1/1024 of the frequency, and the fine span comes from the gain word:
+  // a step s at N16 is 6 * s * N16 * gain fine-word LSBs, since gain = 2688 / (span + 1).
+  // The acquisition that follows corrects the landing.
+  function automatic logic [7:0] step_up(input logic [4:0] from_band);
+    case (from_band)
+      5'd0: return 8'd33;    5'd1: return 8'd34;    5'd2: return 8'd35;    5'd3: return 8'd36;
+      5'd4: return 8'd37;    5'd5: return 8'd38;    5'd6: return 8'd40;    5'd7: return 8'd39;
+      5'd8: return 8'd43;    5'd9: return 8'd44;    5'd10: return 8'd46;   5'd11: return 8'd48;
+      5'd12: return 8'd50;   5'd13: return 8'd52;   5'd14: return 8'd54;   5'd15: return 8'd54;
+      5'd16: return 8'd60;   5'd17: return 8'd63;   5'd18: return 8'd67;   5'd19: return 8'd71;
+      5'd20: return 8'd75;   5'd21: return 8'd79;   5'd22: return 8'd85;   5'd23: return 8'd88;
+      5'd24: return 8'd98;   5'd25: return 8'd105;  5'd26: return 8'd115;  5'd27: return 8'd125;
+      5'd28: return 8'd134;  5'd29: return 8'd140;  5'd30: return 8'd142;
+      default: return 8'd142;
+    endcase
+  endfunction
+
+  function automatic logic [7:0] step_down(input logic [4:0] from_band);
+    case (from_band)
+      5'd1: return 8'd22;    5'd2: return 8'd22;    5'd3: return 8'd23;    5'd4: return 8'd23;
+      5'd5: return 8'd24;    5'd6: return 8'd24;    5'd7: return 8'd25;    5'd8: return 8'd25;
+      5'd9: return 8'd27;    5'd10: return 8'd27;   5'd11: return 8'd29;   5'd12: return 8'd29;
+      5'd13: return 8'd30;   5'd14: return 8'd31;   5'd15: return 8'd33;   5'd16: return 8'd31;
+      5'd17: return 8'd35;   5'd18: return 8'd36;   5'd19: return 8'd38;   5'd20: return 8'd39;
+      5'd21: return 8'd41;   5'd22: return 8'd42;   5'd23: return 8'd44;   5'd24: return 8'd45;
+      5'd25: return 8'd49;   5'd26: return 8'd50;   5'd27: return 8'd53;   5'd28: return 8'd55;
+      5'd29: return 8'd59;   5'd30: return 8'd61;   5'd31: return 8'd64;
+      default: return 8'd22;
+    endcase
+  endfunction
 
   // CALIBRATION BOUNDS
   // A 2.0 GHz target spans about 8 counts over the fine range at ff, so a span under 4 is a
@@ -118,12 +169,23 @@ module pcl_sequencer (
   logic [2:0]  trial_bit;
   logic [9:0]  count_low;
   logic [9:0]  gain_measured;
-  logic        armed;               // excursion hold enabled: locked, or after a relock
-  logic [4:0]  hold_left;
-  logic        away;                // a lasting excursion was integrated
+  logic        armed;               // rides enabled: after lock, or a long window within threshold
+  logic        acquiring;           // a relock or a carry, until lock
+  logic        riding;
+  logic        ride_wide;           // a ride from an acquisition, on its 1/16 threshold
+  logic [4:0]  hold_count;          // long windows since the ride started
+  logic        within_once;         // the ride's last window was within threshold
+  logic        outlasted;           // ride mode: the hold ran out and the codes stay
+  logic        away;                // default mode: an excursion that outlasted the hold is followed
   logic        away_slow;           // and it slowed the ring
-  logic [4:0]  kept_band;
-  logic [13:0] kept_fine, fine_prev;
+  logic        boost;               // an acquisition: long windows off by more than 1/64 take big steps
+  logic [4:0]  ref_band, move_band;
+  logic [13:0] ref_fine;
+  logic        carry_up;
+  logic        gate_wait;           // a relock that may run the ring fast holds the gate closed
+  logic        slow_once;           // and its last long window read at or below target
+  logic [1:0]  cause;               // of lol: hold outlasted, band end
+  seq_t        move_to;             // state after a move up in band
   logic        calibrating;
   logic [10:0] cal_cycles;
   logic        supply_to;           // supply after a change
@@ -158,7 +220,9 @@ module pcl_sequencer (
   assign gain          = gain_override != 10'd0 ? gain_override : gain_measured;
   assign error_clamped = error > 16'sd2047 ? 12'sd2047 : error < -16'sd2047 ? -12'sd2047 : error[11:0];
   assign product       = $signed({1'b0, gain}) * multiplicand;
-  assign correction    = window_is_long ? (product + 23'sd8) >>> 4 : (product + 23'sd2) >>> 2;
+  assign correction    = !window_is_long ? (product + 23'sd2) >>> 2
+                       : boost_now && state == FINE_LONG ? (product * 23'sd7 + 23'sd32) >>> 6
+                       : boost_now ? (product * 23'sd5 + 23'sd8) >>> 4 : (product + 23'sd8) >>> 4;
   assign fine_sum      = $signed({10'd0, fine}) - 24'(correction);
   assign rail_high     = fine_sum > 24'sd16383;
   assign rail_low      = fine_sum < 24'sd0;
@@ -172,19 +236,38 @@ module pcl_sequencer (
 
   // LOCK AND GEAR TESTS
   logic signed [17:0] span_error;
-  logic        error_small, span_small;
+  logic        error_small, span_small, span_lost;
 
   assign span_error  = 18'(error) + 18'(history[0]) + 18'(history[1]) + 18'(history[2]);
   assign span_small  = history_count == 2'd3 && span_error >= -18'(LOCK_ERROR) && span_error <= 18'(LOCK_ERROR);
+  assign span_lost   = history_count == 2'd3 && (span_error < -18'(hold_threshold) || span_error > 18'(hold_threshold));
   assign error_small = error >= -16'(GEAR_ERROR) && error <= 16'(GEAR_ERROR);
 
-  // EXCURSION TESTS
-  logic signed [15:0] hold_threshold;
-  logic        hold_large, toward_kept;
+  // ACQUISITION STEP
+  logic signed [15:0] highest, lowest;
+  logic signed [17:0] agreed;
+  logic signed [11:0] agreed_clamped;
+  logic        confirmed, boost_now;
 
-  assign hold_threshold = $signed({9'd0, target[8:2]});
-  assign hold_large     = error > hold_threshold || error < -hold_threshold;
-  assign toward_kept    = away_slow ? error > 0 : error < 0;  // the other way to the excursion's
+  assign highest   = error >= history[0] && error >= history[1] ? error : history[0] >= history[1] ? history[0] : history[1];
+  assign lowest    = error <= history[0] && error <= history[1] ? error : history[0] <= history[1] ? history[0] : history[1];
+  assign agreed    = 18'(error) + 18'(history[0]) + 18'(history[1]);
+  assign agreed_clamped = agreed > 18'sd2047 ? 12'sd2047 : agreed < -18'sd2047 ? -12'sd2047 : agreed[11:0];
+  assign confirmed = history_count >= 2'd2 && 17'(highest) - 17'(lowest) <= 17'sd16;
+  assign boost_now = window_end && window_is_long && boost
+                  && (state == FINE_SHORT || state == FINE_LONG && hold_large && !wide_large && confirmed);
+
+  // EXCURSION TESTS
+  logic signed [15:0] hold_threshold, wide_threshold;
+  logic        hold_large, wide_large, toward_reference, at_reference, ride_within;
+
+  assign hold_threshold   = $signed({9'd0, target[8:2]});
+  assign wide_threshold   = $signed({7'd0, target});
+  assign hold_large       = error > hold_threshold || error < -hold_threshold;
+  assign wide_large       = error >= wide_threshold || error <= -wide_threshold;
+  assign toward_reference = away_slow ? error > 0 : error < 0;  // the other way to the excursion's
+  assign at_reference     = band == ref_band && fine == ref_fine;
+  assign ride_within      = ride_wide ? !wide_large : !hold_large;
 
   // GEAR SHIFT
   // Short windows are taken in groups of four. The loop moves to the long window after two
@@ -233,14 +316,29 @@ module pcl_sequencer (
   // One sixteenth of a long window's count a sixteenth of N, clamped as a window error is; the
   // product times 63 * 256 / (2688 * 16) = 3 / 8 is the fine word's change. A write during a
   // change of supply waits for its end, when the codes are the point's.
-  assign reach_now     = target_pending && !window_end && state != SWITCH;
+  assign reach_now     = target_pending && !window_end && state != SWITCH && state != CARRY;
   assign target_step   = $signed({1'b0, target}) - $signed({1'b0, target_from});
   assign target_counts = {target_step, 4'b0000};
   assign reach_error   = target_counts > 14'sd2047 ? 12'sd2047 : target_counts < -14'sd2047 ? -12'sd2047
                        : target_counts[11:0];
-  assign multiplicand  = reach_now ? reach_error : error_clamped;
+  assign multiplicand  = reach_now ? reach_error : state == CARRY ? carry_term
+                       : boost_now && state == FINE_LONG ? agreed_clamped : error_clamped;
   assign reach_sum     = $signed({12'd0, fine}) + ((26'(product) * 26'sd3) >>> 3);
   assign in_reach      = reach_sum >= 0 && reach_sum <= 26'sd16383;
+
+  // CARRY LANDING
+  // The step times N16 times 6, scaled by 1/128 to fit the multiplier, then the product by
+  // 128/1024 gives fine-word LSBs.
+  logic [7:0]  carry_step;
+  logic [20:0] carry_scaled;
+  logic signed [11:0] carry_term;
+  logic [13:0] carry_fine;
+
+  assign carry_step   = carry_up ? step_up(band) : step_down(band);
+  assign carry_scaled = ({13'd0, carry_step} * {12'd0, target} * 21'd6) >> 7;
+  assign carry_term   = carry_scaled > 21'd2047 ? 12'sd2047 : $signed({1'b0, carry_scaled[10:0]});
+  assign carry_fine   = carry_up ? ((product >>> 3) > 23'sd16383 ? 14'd0 : 14'(23'sd16383 - (product >>> 3)))
+                      : ((product >>> 3) > 23'sd16383 ? 14'h3fff : 14'(product >>> 3));
 
   // BAND TRIAL
   // A trial keeps its bit when the count is at or below target.
@@ -292,21 +390,23 @@ module pcl_sequencer (
   );
 
   // NEXT STATE
-  seq_t        state_next, switch_to_next;
-  logic [4:0]  band_next, kept_band_next, hold_left_next;
-  logic [13:0] fine_next, kept_fine_next, fine_prev_next;
+  seq_t        state_next, switch_to_next, move_to_next;
+  logic [4:0]  band_next, ref_band_next, move_band_next, hold_count_next;
+  logic [13:0] fine_next, ref_fine_next;
   logic [9:0]  gain_measured_next, count_low_next, window_count_next;
   logic [5:0]  wait_left_next;
   logic [2:0]  trial_bit_next;
   logic [10:0] cal_cycles_next, span_held_next;
   logic signed [10:0] offset_held_next;
   logic signed [15:0] history_next [3];
-  logic [1:0]  history_count_next, group_windows_next;
+  logic [1:0]  history_count_next, group_windows_next, cause_next;
   logic [3:0]  window_left_next;
   logic [16:0] group_fine_next;
   logic signed [17:0] group_error_next, previous_error_next;
   logic [8:0]  target_seen_next, target_from_next;
   logic        lock_next, lol_next, cal_fail_next, armed_next, away_next, away_slow_next, calibrating_next;
+  logic        acquiring_next, riding_next, ride_wide_next, within_once_next, outlasted_next, boost_next;
+  logic        carry_up_next, gate_wait_next, slow_once_next;
   logic        window_run_next, window_is_long_next, window_done_next, window_long_next, hold_started_next;
   logic        fallback_next, clk_en_next, supply_to_next, group_small_next, previous_good_next;
   logic        target_pending_next, window_opened;
@@ -333,13 +433,23 @@ module pcl_sequencer (
   endtask
 
   task automatic disarm();
-    armed_next     = 1'b0;
-    hold_left_next = '0;
-    away_next      = 1'b0;
+    armed_next       = 1'b0;
+    acquiring_next   = 1'b0;
+    riding_next      = 1'b0;
+    within_once_next = 1'b0;
+    outlasted_next   = 1'b0;
+    away_next        = 1'b0;
+    boost_next       = 1'b0;
   endtask
 
-  // The band search runs the ring above its target, so the gate closes here and opens after the
-  // gain step.
+  task automatic lose_lock(input logic [1:0] why);
+    lol_next   = 1'b1;
+    cause_next = cause_next | why;
+    lock_next  = 1'b0;
+  endtask
+
+  // The band search runs the ring above its target, and the short loop's dither at N = 8 half
+  // a percent above it, so the gate closes here and opens at the gear shift.
   task automatic restart(input logic to_mode);
     state_next       = RESET;
     band_next        = '0;
@@ -351,6 +461,7 @@ module pcl_sequencer (
     calibrating_next = 1'b1;
     cal_cycles_next  = '0;
     clk_en_next      = 1'b0;
+    gate_wait_next   = 1'b0;
     supply_to_next   = to_mode;
   endtask
 
@@ -364,21 +475,93 @@ module pcl_sequencer (
     fine_next      = fine;
   endtask
 
+  // A move up in band with the gate open lowers fine first: the DAC moves at the old band and
+  // the band follows FINE_SETTLE edges later, so the ring approaches the new codes from below.
+  task automatic move_up(input logic [4:0] to_band, input logic [13:0] to_fine, input seq_t then);
+    state_next     = MOVE;
+    fine_next      = to_fine;
+    move_band_next = to_band;
+    move_to_next   = then;
+    pause(FINE_SETTLE);
+  endtask
+
+  // A point's gain 0 means the gain in use, as GAIN 0 does.
   task automatic relock_to(input logic [4:0] to_band, input logic [13:0] to_fine, input logic [9:0] to_gain);
-    state_next         = RELOCK;
-    band_next          = to_band;
-    fine_next          = to_fine;
-    gain_measured_next = to_gain;
-    lock_next          = 1'b0;
-    cal_fail_next      = 1'b0;
-    armed_next         = 1'b1;
-    hold_left_next     = '0;
-    away_next          = 1'b0;
-    kept_band_next     = to_band;
-    kept_fine_next     = to_fine;
-    fine_prev_next     = to_fine;
-    calibrating_next   = 1'b0;
-    pause(LOOP_SETTLE);
+    if (to_gain != 10'd0) gain_measured_next = to_gain;
+    lock_next        = 1'b0;
+    cal_fail_next    = 1'b0;
+    disarm();
+    acquiring_next   = 1'b1;
+    ref_band_next    = to_band;
+    ref_fine_next    = to_fine;
+    calibrating_next = 1'b1;
+    cal_cycles_next  = '0;
+    slow_once_next   = 1'b0;
+    gate_wait_next   = to_band > band || to_band == band && to_fine > fine;
+    if (to_band > band || to_band == band && to_fine > fine) clk_en_next = 1'b0;
+    if (to_band > band) begin
+      move_up(to_band, to_fine, RELOCK);
+    end else begin
+      state_next = RELOCK;
+      band_next  = to_band;
+      fine_next  = to_fine;
+      pause(LOOP_SETTLE);
+    end
+  endtask
+
+  // Codes back to the reference ones, and the ride goes on over the return
+  task automatic return_to_reference();
+    if (ref_band > band) begin
+      move_up(ref_band, ref_fine, FINE_LONG);
+    end else begin
+      band_next = ref_band;
+      fine_next = ref_fine;
+      if (ref_band != band) pause(BAND_SETTLE);
+      else open_window(1'b1);
+    end
+  endtask
+
+  task automatic start_ride(input logic wide);
+    riding_next       = 1'b1;
+    ride_wide_next    = wide;
+    hold_count_next   = 5'd1;
+    within_once_next  = 1'b0;
+    hold_started_next = 1'b1;
+    history_count_next = '0;
+    state_next        = lock ? LOCKED : FINE_LONG;
+    return_to_reference();
+  endtask
+
+  // A rail with the error pushing outward moves the band. Past the band ends a calibration from
+  // cold fails, and every other loop raises lol and holds the rail.
+  task automatic rail(input logic cold);
+    if ((push_up && band == 5'd31) || (push_down && band == 5'd0)) begin
+      if (cold) begin
+        state_next       = FAIL;
+        cal_fail_next    = 1'b1;
+        window_run_next  = 1'b0;
+        calibrating_next = 1'b0;
+        fine_next        = fine_update;
+      end else begin
+        lose_lock(2'b10);
+        if (state == LOCKED) state_next = FINE_LONG;
+        fine_next          = fine_update;
+        history_count_next = '0;
+        open_window(state != FINE_SHORT);
+      end
+    end else begin
+      state_next         = CARRY;
+      carry_up_next      = push_up;
+      lock_next          = 1'b0;
+      if (!cold) begin
+        armed_next     = 1'b0;
+        acquiring_next = 1'b1;
+      end
+      history_count_next = '0;
+      window_run_next    = 1'b0;
+      wait_left_next     = '0;
+      clear_groups();
+    end
   endtask
 
   // NEXT STATE LOGIC
@@ -393,12 +576,26 @@ module pcl_sequencer (
     gain_measured_next   = gain_measured;
     lock_next            = lock;
     lol_next             = lol;
+    cause_next           = cause;
     cal_fail_next        = cal_fail;
     wait_left_next       = wait_left;
     armed_next           = armed;
-    hold_left_next       = hold_left;
+    acquiring_next       = acquiring;
+    riding_next          = riding;
+    ride_wide_next       = ride_wide;
+    hold_count_next      = hold_count;
+    within_once_next     = within_once;
+    outlasted_next       = outlasted;
     away_next            = away;
     away_slow_next       = away_slow;
+    boost_next           = boost;
+    ref_band_next        = ref_band;
+    ref_fine_next        = ref_fine;
+    move_band_next       = move_band;
+    move_to_next         = move_to;
+    carry_up_next        = carry_up;
+    gate_wait_next       = gate_wait;
+    slow_once_next       = slow_once;
     calibrating_next     = calibrating;
     history_count_next   = history_count;
     window_run_next      = window_run;
@@ -414,9 +611,6 @@ module pcl_sequencer (
     target_pending_next  = target_pending;
     trial_bit_next       = trial_bit;
     count_low_next       = count_low;
-    kept_band_next       = kept_band;
-    kept_fine_next       = kept_fine;
-    fine_prev_next       = fine_prev;
     cal_cycles_next      = cal_cycles;
     for (int i = 0; i < 3; i++) history_next[i] = history[i];
     window_is_long_next  = window_is_long;
@@ -435,10 +629,13 @@ module pcl_sequencer (
     window_done_next   = 1'b0;
     hold_started_next  = 1'b0;
     target_seen_next   = target;
-    if (lol_clear) lol_next = 1'b0;
+    if (lol_clear) begin
+      lol_next   = 1'b0;
+      cause_next = '0;
+    end
     if (window_run) window_left_next = window_left - 4'd1;
     if (wait_left != 0) wait_left_next = wait_left - 6'd1;
-    if (calibrating && cal_cycles != 11'(CAL_TIMEOUT)) cal_cycles_next = cal_cycles + 11'd1;
+    if (calibrating && !riding && cal_cycles != 11'(CAL_TIMEOUT)) cal_cycles_next = cal_cycles + 11'd1;
 
     // Commands
     if (!enable) begin
@@ -451,13 +648,18 @@ module pcl_sequencer (
     end else if (start || (go && !point_valid)) begin
       target_pending_next = 1'b0;
       restart(mode);
-      lol_next = 1'b0;
+      lol_next   = 1'b0;
+      cause_next = '0;
       disarm();
     end else if (go) begin
       target_pending_next = 1'b0;
+      lol_next   = 1'b0;
+      cause_next = '0;
       relock_to(point_band, point_fine, point_gain);
-      lol_next = 1'b0;
-      if (point_mode != fallback) change_supply(point_mode, RELOCK);
+      if (point_mode != fallback) begin
+        change_supply(point_mode, RELOCK);
+        gate_wait_next = 1'b1;
+      end
     end else if (preset) begin
       target_pending_next = 1'b0;
       state_next       = FINE_SHORT;
@@ -465,12 +667,14 @@ module pcl_sequencer (
       fine_next        = preset_fine;
       lock_next        = 1'b0;
       lol_next         = 1'b0;
+      cause_next       = '0;
       cal_fail_next    = 1'b0;
       calibrating_next = 1'b0;
       disarm();
       clear_groups();
       pause(0);
       clk_en_next      = 1'b1;
+      gate_wait_next   = 1'b0;
       if (mode != fallback) change_supply(mode, FINE_SHORT);
     end else if (open_loop) begin
       target_pending_next = 1'b0;
@@ -480,6 +684,7 @@ module pcl_sequencer (
       disarm();
       pause(FINE_SETTLE);
       clk_en_next      = 1'b1;
+      gate_wait_next   = 1'b0;
       if (mode != fallback) change_supply(mode, OPEN);
     end else if (calibrating && cal_cycles == 11'(CAL_TIMEOUT)) begin
       state_next       = FAIL;
@@ -520,8 +725,8 @@ module pcl_sequencer (
         SWITCH:
           if (fallback != supply_to) begin
             fallback_next  = supply_to;
-            band_next      = switch_to == RELOCK ? kept_band : preset_band;
-            fine_next      = switch_to == RELOCK ? kept_fine : preset_fine;
+            band_next      = switch_to == RELOCK ? ref_band : preset_band;
+            fine_next      = switch_to == RELOCK ? ref_fine : preset_fine;
             wait_left_next = 6'(SUPPLY_SETTLE - 1);
           end else if (wait_left == 0) begin
             state_next = switch_to;
@@ -589,28 +794,64 @@ module pcl_sequencer (
           if (fine_done) begin
             gain_measured_next = gain_quotient[9:0];
             state_next         = FINE_SHORT;
-            clk_en_next        = 1'b1;
+            clk_en_next        = hold_short;
             clear_groups();
             fine_next          = offset_held <= 11'sd0 ? 14'd0
                            : offset_held >= $signed(span_held) ? FINE_TOP : {fine_quotient[5:0], 8'd0};
             pause(START_SETTLE);
           end
 
+        // One edge to form the landing code; a move down switches the band at once, since the
+        // ring then starts below its landing and the DAC rises to it.
+        CARRY: begin
+          if (!away) begin
+            ref_band_next = carry_up ? band + 5'd1 : band - 5'd1;
+            ref_fine_next = carry_fine;
+          end
+          boost_next = 1'b1;
+          if (carry_up) begin
+            move_up(band + 5'd1, carry_fine, FINE_SHORT);
+          end else begin
+            state_next = FINE_SHORT;
+            band_next  = band - 5'd1;
+            fine_next  = carry_fine;
+            pause(LOOP_SETTLE);
+          end
+        end
+
+        MOVE:
+          if (wait_left == 0) begin
+            state_next = move_to;
+            band_next  = move_band;
+            pause(move_to == RELOCK ? LOOP_SETTLE - FINE_SETTLE : BAND_SETTLE);
+          end
+
+        RELOCK:
+          if (wait_left == 0) begin
+            state_next         = FINE_LONG;
+            clk_en_next        = !gate_wait;
+            boost_next         = 1'b1;
+            history_count_next = '0;
+            open_window(1'b1);
+          end
+
+        // The window after a carry's band switch is long, and its step goes back to the short
+        // loop in a calibration from cold, to the acquisition otherwise
         FINE_SHORT:
-          if (window_end) begin
+          if (window_end && boost) begin
+            boost_next = acquiring;
             if (push_up || push_down) begin
-              if ((push_up && band == 5'd31) || (push_down && band == 5'd0)) begin
-                state_next       = FAIL;
-                cal_fail_next    = 1'b1;
-                window_run_next  = 1'b0;
-                calibrating_next = 1'b0;
-                fine_next        = fine_update;
-              end else begin
-                band_next = push_up ? band + 5'd1 : band - 5'd1;
-                fine_next = FINE_MID;
-                clear_groups();
-                pause(LOOP_SETTLE);
-              end
+              rail(calibrating && !acquiring);
+            end else begin
+              fine_next          = fine_update;
+              state_next         = acquiring ? FINE_LONG : FINE_SHORT;
+              history_count_next = '0;
+              clear_groups();
+              pause(START_SETTLE);
+            end
+          end else if (window_end) begin
+            if (push_up || push_down) begin
+              rail(calibrating && !acquiring);
             end else begin
               fine_next = fine_update;
               open_window(1'b0);
@@ -626,6 +867,7 @@ module pcl_sequencer (
                   previous_error_next = group_error_sum;
                   if (previous_good && pair_small && !hold_short) begin
                     state_next         = FINE_LONG;
+                    clk_en_next        = 1'b1;
                     fine_next          = fine_seed;
                     history_next[0]    = 16'(group_error_sum);
                     history_next[1]    = 16'(previous_error);
@@ -636,90 +878,115 @@ module pcl_sequencer (
               end
             end
           end else if (wait_left == 0 && !window_run) begin
-            open_window(1'b0);
+            open_window(boost);
           end
 
-        FINE_LONG, LOCKED, RELOCK:
-          if (state == RELOCK) begin
-            if (wait_left == 0) begin
-              state_next         = FINE_LONG;
-              clk_en_next        = 1'b1;
-              history_count_next = '0;
-              open_window(1'b1);
-            end
-          end else if (window_end && armed && hold_large && away && toward_kept) begin
-            // The supply is back after a lasting excursion: return to the codes from before it
-            // at once, and hold the window that the return may straddle.
-            band_next          = kept_band;
-            fine_next          = kept_fine;
-            fine_prev_next     = kept_fine;
-            away_next          = 1'b0;
-            hold_left_next     = 5'(HOLD_WINDOWS);
-            history_count_next = '0;
-            if (band != kept_band) pause(BAND_SETTLE);
-            else open_window(1'b1);
-          end else if (window_end && armed && hold_large && !away && hold_left == 0) begin
-            // An excursion starts. The window before may have carried part of it, so its step is undone.
-            kept_band_next    = band;
-            kept_fine_next    = fine_prev;
-            fine_next         = fine_prev;
-            hold_left_next    = 5'(HOLD_WINDOWS);
-            hold_started_next = 1'b1;
-            open_window(1'b1);
-          end else if (window_end && armed && hold_large && hold_left > 5'd1) begin
-            hold_left_next = hold_left - 5'd1;
-            open_window(1'b1);
-          end else if (window_end && armed && !hold_large && hold_left != 0) begin
-            // The window that ends an excursion is not integrated either.
-            hold_left_next = '0;
-            open_window(1'b1);
-          end else if (window_end) begin
-            if (armed && hold_large && hold_left == 5'd1) begin
-              // The error outlasted the hold: integrate it, and flag loss of lock.
-              hold_left_next     = '0;
-              away_next          = 1'b1;
-              away_slow_next     = error < 0;
-              lol_next           = 1'b1;
-              lock_next          = 1'b0;
-              state_next         = FINE_LONG;
-              history_count_next = '0;
-            end
-            // In lock a code at its rail holds there while the window is within the hold
-            // threshold, so a target at a band's edge cannot step the band just after lock.
-            if ((push_up || push_down) && !(state == LOCKED && !hold_large)) begin
-              if ((push_up && band == 5'd31) || (push_down && band == 5'd0)) begin
-                // No band left: flag loss of lock and hold the rail
-                lol_next           = 1'b1;
-                lock_next          = 1'b0;
-                state_next         = FINE_LONG;
-                fine_next          = fine_update;
-                fine_prev_next     = fine;
+        FINE_LONG, LOCKED:
+          if (window_end && riding) begin
+            hold_count_next = hold_count == 5'(HOLD_WINDOWS) ? hold_count : hold_count + 5'd1;
+            if (ride_within && within_once) begin
+              // Two windows in a row within threshold end the ride. A wide ride goes back to
+              // the acquisition, and any other integrates this window.
+              riding_next      = 1'b0;
+              within_once_next = 1'b0;
+              if (outlasted) state_next = FINE_LONG;
+              outlasted_next   = 1'b0;
+              if (ride_wide) begin
                 history_count_next = '0;
                 open_window(1'b1);
+              end else if (push_up || push_down) begin
+                rail(1'b0);
               end else begin
-                band_next          = push_up ? band + 5'd1 : band - 5'd1;
-                fine_next          = FINE_MID;
-                fine_prev_next     = FINE_MID;
-                history_count_next = '0;
-                pause(LOOP_SETTLE);
+                fine_next          = fine_update;
+                ref_band_next      = band;
+                ref_fine_next      = fine_update;
+                history_next[0]    = error;
+                history_count_next = 2'd1;
+                open_window(1'b1);
+              end
+            end else if (ride_within) begin
+              within_once_next = 1'b1;
+              open_window(1'b1);
+            end else if (hold_count == 5'(HOLD_WINDOWS - 1) && !outlasted) begin
+              // The excursion outlasted the hold
+              within_once_next = 1'b0;
+              lose_lock(2'b01);
+              state_next = FINE_LONG;
+              if (ride) begin
+                outlasted_next = 1'b1;
+                open_window(1'b1);
+              end else begin
+                riding_next    = 1'b0;
+                acquiring_next = 1'b0;
+                boost_next     = 1'b0;
+                away_next      = 1'b1;
+                away_slow_next = error < 0;
+                if (push_up || push_down) begin
+                  rail(1'b0);
+                end else begin
+                  fine_next          = fine_update;
+                  history_count_next = '0;
+                  open_window(1'b1);
+                end
               end
             end else begin
+              // A window showing the ring fast returns it to the reference codes
+              within_once_next = 1'b0;
+              if (error > 0 && !at_reference) return_to_reference();
+              else open_window(1'b1);
+            end
+          end else if (window_end && away && hold_large && toward_reference) begin
+            // The supply is back after an excursion that was followed
+            away_next = 1'b0;
+            start_ride(1'b0);
+          end else if (window_end && !away && (armed && hold_large || acquiring && wide_large)) begin
+            start_ride(!armed);
+          end else if (window_end && boost_now) begin
+            // Acquisition step, and a wait for the DAC before the next window
+            if (push_up || push_down) begin
+              rail(1'b0);
+            end else begin
+              fine_next          = fine_update;
+              history_count_next = '0;
+              pause(START_SETTLE);
+            end
+          end else if (window_end && boost && hold_large) begin
+            history_next[0] = error;
+            history_next[1] = history[0];
+            if (history_count != 2'd3) history_count_next = history_count + 2'd1;
+            open_window(1'b1);
+          end else if (window_end) begin
+            boost_next = 1'b0;
+            if (push_up || push_down) begin
+              rail(1'b0);
+            end else begin
               fine_next       = fine_update;
-              fine_prev_next  = fine;
               open_window(1'b1);
               history_next[0] = error;
               history_next[1] = history[0];
               history_next[2] = history[1];
               if (history_count != 2'd3) history_count_next = history_count + 2'd1;
+              if (acquiring && !hold_large) begin
+                armed_next     = 1'b1;
+                acquiring_next = 1'b0;
+              end
+              if (state == LOCKED && !away) begin
+                ref_band_next = band;
+                ref_fine_next = fine;
+              end
               if (state == FINE_LONG && span_small) begin
                 state_next       = LOCKED;
                 lock_next        = 1'b1;
                 calibrating_next = 1'b0;
-                if (!armed) begin
-                  armed_next     = 1'b1;
-                  kept_band_next = band;
-                  kept_fine_next = fine;
+                acquiring_next   = 1'b0;
+                armed_next       = 1'b1;
+                if (!away) begin
+                  ref_band_next = band;
+                  ref_fine_next = fine;
                 end
+              end else if (state == LOCKED && span_lost) begin
+                state_next = FINE_LONG;
+                lock_next  = 1'b0;
               end
             end
           end else if (wait_left == 0 && !window_run) begin
@@ -729,11 +996,21 @@ module pcl_sequencer (
         default: state_next = IDLE;
       endcase
 
+      // After a relock up, two long windows in a row at or below target, or lock, open the gate
+      if (gate_wait && window_end && window_is_long && (state == FINE_LONG || state == LOCKED)) begin
+        slow_once_next = error <= 0;
+        if (error <= 0 && slow_once || lock_next) begin
+          gate_wait_next = 1'b0;
+          clk_en_next    = 1'b1;
+        end
+      end
+
       // A new target that the present band reaches keeps the codes, with the hold off until lock
       // is earned again, so a small step of N is a plain step. Beyond that reach the loop relocks
       // through a stored point of the new target, or calibrates again. During the band search
       // and the gain step the codes say nothing of the new target, so calibration starts over.
-      if (reach_now) begin
+      // A carry or a move finishes first.
+      if (reach_now && state != MOVE) begin
         target_pending_next = 1'b0;
         history_count_next  = '0;
         clear_groups();
@@ -770,6 +1047,9 @@ module pcl_sequencer (
         end
       end
     end
+
+    // Lock falls on the edge of an accepted TARGET write
+    if (target_accept) lock_next = 1'b0;
   end
 
   // CONTROL STATE
@@ -781,12 +1061,17 @@ module pcl_sequencer (
       gain_measured  <= GAIN_INIT;
       lock           <= 1'b0;
       lol            <= 1'b0;
+      cause          <= '0;
       cal_fail       <= 1'b0;
       wait_left      <= '0;
       armed          <= 1'b0;
-      hold_left      <= '0;
+      acquiring      <= 1'b0;
+      riding         <= 1'b0;
+      within_once    <= 1'b0;
+      outlasted      <= 1'b0;
       away           <= 1'b0;
       away_slow      <= 1'b0;
+      boost          <= 1'b0;
       calibrating    <= 1'b0;
       history_count  <= '0;
       window_run     <= 1'b0;
@@ -796,6 +1081,8 @@ module pcl_sequencer (
       clk_en         <= 1'b1;
       supply_to      <= 1'b0;
       switch_to      <= RELOCK;
+      move_to        <= RELOCK;
+      gate_wait      <= 1'b0;
       group_windows  <= '0;
       group_small    <= 1'b1;
       previous_good  <= 1'b0;
@@ -807,12 +1094,17 @@ module pcl_sequencer (
       gain_measured  <= gain_measured_next;
       lock           <= lock_next;
       lol            <= lol_next;
+      cause          <= cause_next;
       cal_fail       <= cal_fail_next;
       wait_left      <= wait_left_next;
       armed          <= armed_next;
-      hold_left      <= hold_left_next;
+      acquiring      <= acquiring_next;
+      riding         <= riding_next;
+      within_once    <= within_once_next;
+      outlasted      <= outlasted_next;
       away           <= away_next;
       away_slow      <= away_slow_next;
+      boost          <= boost_next;
       calibrating    <= calibrating_next;
       history_count  <= history_count_next;
       window_run     <= window_run_next;
@@ -822,6 +1114,8 @@ module pcl_sequencer (
       clk_en         <= clk_en_next;
       supply_to      <= supply_to_next;
       switch_to      <= switch_to_next;
+      move_to        <= move_to_next;
+      gate_wait      <= gate_wait_next;
       group_windows  <= group_windows_next;
       group_small    <= group_small_next;
       previous_good  <= previous_good_next;
@@ -831,14 +1125,19 @@ module pcl_sequencer (
   // DATAPATH
   // Every one of these is written before it is read: trial and gain-step words in the state
   // that uses them, the window's words when it opens, the groups on entry to the short loop,
-  // the history and the kept codes under history_count and armed, the time-out under
-  // calibrating, the old target under target_pending. None needs a reset.
+  // the history under history_count, the reference codes on lock or a relock, the ride's words
+  // when it starts, the move's words with MOVE, the time-out under calibrating, the old target
+  // under target_pending. None needs a reset.
   always_ff @(posedge clk) begin
     trial_bit      <= trial_bit_next;
     count_low      <= count_low_next;
-    kept_band      <= kept_band_next;
-    kept_fine      <= kept_fine_next;
-    fine_prev      <= fine_prev_next;
+    ref_band       <= ref_band_next;
+    ref_fine       <= ref_fine_next;
+    move_band      <= move_band_next;
+    carry_up       <= carry_up_next;
+    slow_once      <= slow_once_next;
+    ride_wide      <= ride_wide_next;
+    hold_count     <= hold_count_next;
     cal_cycles     <= cal_cycles_next;
     for (int i = 0; i < 3; i++) history[i] <= history_next[i];
     window_is_long <= window_is_long_next;
@@ -856,9 +1155,9 @@ module pcl_sequencer (
   end
 
   assign seq_state = state;
-  assign lol_cause = 2'b00;
-  assign busy      = !(state == IDLE || state == LOCKED || state == FAIL || state == OPEN);
-  assign holding   = hold_left != 0;
+  assign busy      = !(state == IDLE || state == LOCKED || state == FAIL || state == OPEN) || target_pending;
+  assign holding   = riding;
+  assign lol_cause = cause;
 
   // Telemetry takes the loop's and open loop's long windows, not the calibration's
   assign loop_window = window_end && window_is_long && !(state == BAND_SEARCH || state == GAIN_LOW || state == GAIN_HIGH);
