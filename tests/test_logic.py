@@ -11,6 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import logic  # noqa: E402
+from logic_cases import common, expectations, rails, supply  # noqa: E402
+from logic_cases.tally import Tally  # noqa: E402
 from pcl import model  # noqa: E402
 
 COSIM = ROOT / "build" / "cosim" / "pcl_cosim.so"
@@ -34,7 +36,7 @@ def fit():
 
 @pytest.mark.parametrize("name", sorted(logic.CASES))
 def test_logic_case(name, fit):
-    tally = logic.Tally(echo=False)
+    tally = Tally(echo=False)
     logic.run_case(name, fit, tally)
     assert tally.passed > 0, f"{name} made no checks"
     assert tally.failed == 0, "\n".join(tally.lines[-40:] + [f"{miss}: {count}" for miss, count in tally.misses.items()])
@@ -54,9 +56,9 @@ def test_bench_prints_its_figures():
 
 @pytest.fixture
 def locked_loop(fit):
-    tally = logic.Tally(echo=False)
+    tally = Tally(echo=False)
     loop = tally.loop(fit, 123.4, "altered")
-    assert logic.cold_start(tally, loop, 171) is not None
+    assert common.cold_start(tally, loop, 171) is not None
     loop.run(80)
     return tally, loop
 
@@ -127,7 +129,7 @@ def test_lock_span_check_catches_an_early_lock(locked_loop):
 def test_lock_span_check_catches_a_span_off_target(locked_loop):
     tally, loop = locked_loop
     rise = next(record for record in loop.records if record.lock)
-    _, error = logic.span_error(loop, rise.cycle)
+    _, error = expectations.span_error(loop, rise.cycle)
     loop.records[rise.cycle].window_count += 2 if error >= 0 else -2
     tally.check_records()
     assert tally.misses["lock_span"] == 1
@@ -144,9 +146,9 @@ def test_fail_code_check(locked_loop, band, fine, ok):
 
 
 def test_lol_rule_waits_for_the_hold(fit):
-    tally = logic.Tally(echo=False)
+    tally = Tally(echo=False)
     loop = tally.loop(fit, 9.0, "lol")
-    last = logic.droop_after_lock(tally, loop, 256, logic.LOL_SLOWDOWN / fit.supply_sensitivity(4e9), 800)
+    last = supply.droop_after_lock(tally, loop, 256, supply.LOL_SLOWDOWN / fit.supply_sensitivity(4e9), 800)
     assert last is not None and last.lol and tally.failed == 0
     rose = next(record.cycle for record in loop.records if record.lol)
     tally.check_records()
@@ -155,7 +157,7 @@ def test_lol_rule_waits_for_the_hold(fit):
     # One window early
     for record in loop.records[rose - 16:rose]:
         record.lol = 1
-    early = logic.Tally(echo=False)
+    early = Tally(echo=False)
     early.loops = [loop]
     early.check_records()
     assert early.misses["lol_rule"] >= 1
@@ -163,7 +165,7 @@ def test_lol_rule_waits_for_the_hold(fit):
     # Never raised
     for record in loop.records[rose - 16:]:
         record.lol = 0
-    missed = logic.Tally(echo=False)
+    missed = Tally(echo=False)
     missed.loops = [loop]
     missed.check_records()
     assert missed.misses["lol_rule"] >= 1
@@ -173,21 +175,21 @@ def test_lol_rule_waits_for_the_hold(fit):
 
 @pytest.mark.parametrize("band, hertz", [(16, 2.0e9), (28, 4.0e9)])
 def test_code_at_hits_the_frequency(fit, band, hertz):
-    code = logic.code_at(fit, band, hertz, fit.vdd)
+    code = rails.code_at(fit, band, hertz, fit.vdd)
     assert 0 < code < 63
     assert math.isclose(fit.frequency(band, code), hertz, rel_tol=1e-9)
-    assert logic.code_at(fit, band, hertz, fit.vdd - 0.035) > code + 1
+    assert rails.code_at(fit, band, hertz, fit.vdd - 0.035) > code + 1
 
 
 def test_code_at_reports_both_ends(fit):
-    assert logic.code_at(fit, 0, fit.frequency(0, 0) * 0.99, fit.vdd) == -1.0
-    assert logic.code_at(fit, 31, fit.frequency(31, 63) * 1.01, fit.vdd) == 64.0
+    assert rails.code_at(fit, 0, fit.frequency(0, 0) * 0.99, fit.vdd) == -1.0
+    assert rails.code_at(fit, 31, fit.frequency(31, 63) * 1.01, fit.vdd) == 64.0
 
 
 def test_rail_setup_sits_near_the_rail(fit):
-    for volts in (logic.DROOP_V, -logic.DROOP_V):
-        n16, band = logic.rail_setup(fit, volts)
-        start = logic.code_at(fit, band, n16 / 16 * model.F_REF, fit.vdd)
+    for volts in (common.DROOP_V, -common.DROOP_V):
+        n16, band = rails.rail_setup(fit, volts)
+        start = rails.code_at(fit, band, n16 / 16 * model.F_REF, fit.vdd)
         assert (start >= 40) if volts > 0 else (start <= 23)
 
 

@@ -443,7 +443,7 @@ The project needs ngspice 45 (with d_cosim and vlnggen), xschem, Verilator, Icar
 | `spice/` | SPICE levels `pcl_ring`, `pcl_prescaler`, `pcl_sampler`, `pcl_analog` |
 | `rtl/` | `pcl_ctrl` and its parts, the co-simulation wrapper `pcl_cosim` |
 | `pcl/` | the loop model and its shim, the ring deck, measurement code, kit helpers, the logic's first cells as loads (`loads.py`), the ring-node route estimate (`route.py`), the junction-term check (`junction.py`) and the loop bench's decks |
-| `benches/` | bench commands (`tuning`, `tuning_mc`, `jitter`, `droop`, `gate`, `power`, `dac`, `prescaler`, `model`, `loop`, `counting`, `logic`, `reset`, `flow`, `crossings`, `area`, `mode_change`), the droop bench's stretches without the switch (`droop_bare.json`) and plots |
+| `benches/` | bench commands (`tuning`, `tuning_mc`, `jitter`, `droop`, `gate`, `power`, `dac`, `prescaler`, `model`, `loop`, `counting`, `logic`, `reset`, `flow`, `crossings`, `area`, `mode_change`), the logic bench's record checks and cases by group (`logic_cases/`), the droop bench's stretches without the switch (`droop_bare.json`) and plots |
 | `flow/` | the ORFS configuration, constraints and Tcl of the logic flow, and the `div_clk` delay it writes for the model |
 | `tests/` | pytest tests, the Icarus reset testbench in `tests/logic/`, our own inputs in `tests/cases/`, the fault patches in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
