@@ -11,17 +11,18 @@ module tb_reset;
   localparam int IDLE_CYCLES  = 16;
   localparam int RUN_CYCLES   = 400;
   localparam int OUTPUTS      = 16;    // band, fine, lock, lol, cal_fail, fallback, clk_en
-  localparam int READ_BITS    = 16 * 16;
+  localparam int ADDRESSES    = 17;
+  localparam int READ_BITS    = 16 * ADDRESSES;
 
-  localparam logic [3:0] CTRL = 4'd0, COMMAND = 4'd1, TARGET = 4'd2, GAIN = 4'd3, BAND = 4'd4, FINE = 4'd5,
-                         POINT_N = 4'd6, POINT_BAND = 4'd7, POINT_FINE = 4'd8, FLAGS = 4'd10;
+  localparam logic [4:0] CTRL = 5'd0, COMMAND = 5'd1, TARGET = 5'd2, GAIN = 5'd3, BAND = 5'd4, FINE = 5'd5,
+                         POINT_N = 5'd6, POINT_BAND = 5'd7, POINT_FINE = 5'd8, FLAGS = 5'd10;
   localparam logic [15:0] ENABLE = 16'h1, FALLBACK = 16'h2;
   localparam logic [15:0] START = 16'h1, GO = 16'h2, STORE = 16'h4, PRESET = 16'h8, OPEN = 16'h10, TRACK = 16'h20;
   localparam logic [15:0] VALID = 16'h8000, POINT_FALLBACK = 16'h4000;
 
   logic        ref_clk, ring_clk, rst_n, reg_we, driving, checking;
   logic [3:0]  johnson, sampled, state;
-  logic [3:0]  reg_addr;
+  logic [4:0]  reg_addr;
   logic [15:0] reg_wdata, reg_rdata;
   logic [4:0]  band;
   logic [5:0]  fine;
@@ -89,9 +90,9 @@ module tb_reset;
 
   // REGISTER BUS
   // Between writes the bus reads every address in turn, so each register's bits are checked.
-  logic [3:0] next_read;
+  logic [4:0] next_read;
 
-  task automatic write(input logic [3:0] address, input logic [15:0] data);
+  task automatic write(input logic [4:0] address, input logic [15:0] data);
     @(negedge ref_clk);
     reg_addr  = address;
     reg_wdata = data;
@@ -104,7 +105,7 @@ module tb_reset;
     repeat (cycles) begin
       @(negedge ref_clk);
       reg_addr  = next_read;
-      next_read = next_read + 4'd1;
+      next_read = next_read == 5'(ADDRESSES - 1) ? '0 : next_read + 5'd1;
     end
   endtask
 
