@@ -7,12 +7,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pcl import fitting, kit, loop, measure, model  # noqa: E402
+from pcl import fitting, kit, loop, measure, model, supply  # noqa: E402
 
 TARGETS = range(128, 257)   # N16 over 8 to 16
 PHASES = 16
 PHASE_SEED = 1
 BANDWIDTH_ENDS = ((128, 256), (256, 128))
+LASTING_OFFSETS = model.EXCURSION_OFFSETS_S
 
 
 
@@ -36,14 +37,16 @@ def show_fit(fit):
     print(f"  phase rule margin at band 31 code 63 ({fastest / 1e9:.3f} GHz): {margin * 1e12:.1f} ps")
 
 
-def show_excursions(cases):
-    """The worst case over the window offsets of each excursion, sign, target and start."""
+def show_excursions(found):
+    """The worst case over the window offsets of each excursion, sign, target, start and mode."""
     groups = {}
-    for case in cases:
-        groups.setdefault((case.length_s, case.volts, case.n16, case.relock), []).append(case)
-    for (length, volts, n16, relock), group in groups.items():
+    for item in found:
+        case = item.case
+        groups.setdefault((case.length_s, case.volts, case.n16, case.relock, item.ride), []).append(case)
+    for (length, volts, n16, relock, ride), group in groups.items():
         print(f"excursion {volts * 1e3:+.0f} mV for {length * 1e9:.0f} ns at N16 = {n16}, "
-              f"{'within a relock' if relock else f'locked, {len(group)} offsets'}: overshoot "
+              f"{'within a relock' if relock else f'locked, {len(group)} offset' + 's' * (len(group) > 1)}"
+              f"{', ride mode' if ride else ''}: overshoot "
               f"{max(case.overshoot_pct for case in group):+.3f}%, within 0.5% after "
               f"{max(case.recovery_s for case in group) * 1e9:.0f} ns, above +0.5% for "
               f"{max(case.above_s for case in group) * 1e9:.0f} ns, lol {max(case.lol for case in group)}")
@@ -74,12 +77,156 @@ def report_no_lock(fit, starts, failed, blocks_s):
           f"N16 = {targets[0]} to {targets[-1]}, ending at fine codes {min(codes)} to {max(codes)}; "
           f"the sweep ends at the first start that never locks, and the cold start is printed at the run's "
           f"length, a lower bound")
-    print("skipped: stored points, relock, bandwidths and the error after lock, which need every cold start to lock")
+    print("skipped: stored points, relock, bandwidths, the error after lock and the supply cases, which need every "
+          "cold start to lock")
     print(f"jitter term: {fit.period_jitter_s * 1e15:.1f} fs rms a cycle at 4 GHz, an estimate from impulse sensitivity and .noise")
     print(f"block_cpu_s = {blocks_s:.1f}")
     print(f"model_cpu_s = {measure.cpu_seconds() - blocks_s:.1f}")
     print(f"cold_start_ns = {limit_ns:.1f}")
     print(f"jitter_ps = {fit.period_jitter_s * 1e12:.4f}")
+
+
+def supply_group(name, run, misses, cpu):
+    """A group of supply cases, or None with a miss when a loop in it never locked."""
+    begin = measure.cpu_seconds()
+    try:
+        return run()
+    except RuntimeError as error:
+        misses.append(f"{name} not run to the end: {error}")
+        return None
+    finally:
+        cpu[name] = measure.cpu_seconds() - begin
+
+
+def supply_cases(fit, start_phase, gates, misses):
+    """The supply cases on the model, a line for each group with its worst case; returns the figures
+    as (name, text). A figure that cannot be computed gets a value that fails its row, and a miss."""
+    cpu, begin = {}, measure.cpu_seconds()
+    short = supply_group("excursions", lambda: supply.short_excursions(fit, start_phase), misses, cpu)
+    lasting = supply_group("lasting excursions", lambda: supply.lasting_excursions(fit, start_phase, LASTING_OFFSETS),
+                           misses, cpu)
+    steps = supply_group("lasting steps", lambda: supply.lasting_steps(fit, start_phase), misses, cpu)
+    drifts = supply_group("drifts", lambda: supply.drifts(fit, start_phase), misses, cpu)
+    offsets = supply_group("offset relocks", lambda: [case for volts in (supply.OFFSET_V, -supply.OFFSET_V)
+                                                      for case in supply.offset_relocks(fit, volts, start_phase)],
+                           misses, cpu)
+    small = supply_group("small steps", lambda: supply.small_steps(fit, start_phase), misses, cpu)
+    figures = []
+    watch_s = model.EXCURSION_WATCH * model.REF_PERIOD
+
+    # EXCURSIONS IN BOTH MODES
+    if short:
+        show_excursions(short)
+        for item in short:
+            case, mode = item.case, " in the ride mode" if item.ride else ""
+            where = " within a relock" if case.relock else f", {case.offset_s * 1e9:.0f} ns after a window"
+            if case.lol:
+                misses.append(f"lol rose after {case.volts * 1e3:+.0f} mV for {case.length_s * 1e9:.0f} ns at "
+                              f"N16 = {case.n16}{where}{mode}")
+            if not math.isfinite(case.recovery_s):
+                misses.append(f"no recovery within {watch_s * 1e9:.0f} ns after {case.volts * 1e3:+.0f} mV for "
+                              f"{case.length_s * 1e9:.0f} ns at N16 = {case.n16}{where}{mode}")
+        cases = [item.case for item in short]
+        figures.append(("excursion_overshoot_pct", f"{max(case.overshoot_pct for case in cases):.4f}"))
+        # A recovery that never comes is printed at the watch's length, which fails the row, and its miss is listed.
+        figures.append(("excursion_recovery_ns", f"{min(max(case.recovery_s for case in cases), watch_s) * 1e9:.1f}"))
+    else:
+        figures += [("excursion_overshoot_pct", "100.0000"), ("excursion_recovery_ns", f"{watch_s * 1e9:.1f}")]
+
+    # LASTING EXCURSIONS
+    if lasting:
+        show_excursions(lasting)
+    for ride, name in ((False, "excursion_fast_time_ns"), (True, "ride_fast_time_ns")):
+        group = [item for item in lasting or [] if item.ride == ride]
+        if not group:
+            figures.append((name, f"{watch_s * 1e9:.1f}"))
+            continue
+        worst = max(group, key=lambda item: item.case.above_s).case
+        print(f"lasting excursions, {'ride' if ride else 'default'} mode: longest above +0.5% after the end "
+              f"{worst.above_s * 1e9:.0f} ns, {worst.volts * 1e3:+.0f} mV for {worst.length_s * 1e9:.0f} ns at "
+              f"N16 = {worst.n16}{' within a relock' if worst.relock else ''}")
+        figures.append((name, f"{worst.above_s * 1e9:.1f}"))
+
+    # LASTING STEPS AND DRIFTS
+    if steps:
+        spanless = sum(1 for case in steps if math.isnan(case.truth_pct))
+        found = supply.worst_truth(steps)
+        worst = (f"worst locked span {found[1].truth_pct:+.3f}% at N16 = {found[1].n16} after "
+                 f"{found[1].volts * 1e3:+.1f} mV" if found else "no locked span")
+        print(f"lasting steps of {supply.STEP_MV[0]} to {supply.STEP_MV[-1]} mV either way at N16 = "
+              f"{', '.join(map(str, supply.STEP_N16))}, {len(steps)} runs watched 4 us: {worst}; "
+              f"{spanless} runs without a locked span")
+    if drifts:
+        worst = supply.worst_drift(drifts)[1]
+        found = supply.worst_truth(drifts)
+        span = (f"{found[1].truth_pct:+.3f}% at N16 = {found[1].n16}, {found[1].volts * 1e3:+.0f} mV" if found
+                else "none")
+        print(f"drifts of +-{supply.DRIFT_V * 1e3:.0f} mV over {supply.DRIFT_S * 1e6:.0f} us at N16 = "
+              f"{', '.join(map(str, supply.DRIFT_N16))}: worst mean error over the 1 us after the ramp "
+              f"{worst.error_pct:+.3f}% at N16 = {worst.n16}, {worst.volts * 1e3:+.0f} mV, lock low there in "
+              f"{sum(1 for case in drifts if case.unlocked)} runs; worst locked span {span}")
+        misses += [f"lock low for {case.unlocked} cycles in the 1 us after a {case.volts * 1e3:+.0f} mV drift at "
+                   f"N16 = {case.n16}" for case in drifts if case.unlocked]
+    found = supply.worst_truth(steps + drifts) if steps and drifts else None
+    if steps and drifts and not found:
+        misses.append("no step or drift held lock over a whole 1 us span, so lock_truth has no figure")
+    figures.append(("lock_truth_pct", f"{found[0]:.4f}" if found else "100.0000"))
+    figures.append(("drift_error_pct", f"{supply.worst_drift(drifts)[0]:.4f}" if drifts else "100.0000"))
+
+    # RELOCK TO OFFSET POINTS
+    span_s = supply.OFFSET_WATCH * model.REF_PERIOD
+    if offsets:
+        worst = max(offsets, key=lambda case: case.settle_s)
+        print(f"relock to points stored with vtile {supply.OFFSET_V * 1e3:.0f} mV above and below nominal, from a cold "
+              f"start at the far end of N: worst {min(worst.settle_s, span_s) * 1e9:.0f} ns, N16 = {worst.from_n16} "
+              f"to {worst.n16}, stored {worst.volts * 1e3:+.0f} mV")
+        misses += [f"no relock within {span_s * 1e9:.0f} ns from N16 = {case.from_n16} to {case.n16} stored "
+                   f"{case.volts * 1e3:+.0f} mV" for case in offsets if not math.isfinite(case.settle_s)]
+        # A relock that never settles is printed at its watch, which fails the row, and its miss is listed.
+        figures.append(("relock_offset_ns", f"{min(worst.settle_s, span_s) * 1e9:.1f}"))
+    else:
+        figures.append(("relock_offset_ns", f"{span_s * 1e9:.1f}"))
+
+    # GATE
+    counts = dict(gates)
+    for name, group in (("excursions", short), ("lasting excursions", lasting), ("lasting steps", steps),
+                        ("drifts", drifts), ("offset relocks", offsets), ("small steps", small)):
+        counts[name] = None if group is None else sum(case.gate_cycles for case in group)
+    counts["carries"] = None if drifts is None else sum(case.carry_gate_cycles for case in drifts)
+    print("gate overshoot, cycles with clk_en high and the ring over 0.5% above the bound: "
+          + ", ".join(f"{name} {'not run' if count is None else count}" for name, count in counts.items()))
+    total = sum(count for count in counts.values() if count is not None)
+    # Groups that did not run are listed as misses; the figure is then made to fail.
+    figures.append(("gate_overshoot_cycles", str(total if None not in counts.values() else max(total, 1))))
+
+    # CARRIES AND SMALL STEP, NOT BOUND
+    carries = supply.worst_carries(drifts) if drifts else None
+    if carries:
+        (low, low_drift, low_carry), (back, back_drift, back_carry) = carries
+        back_s = supply.CARRY_BACK * model.REF_PERIOD
+        taken = f"{back * 1e9:.0f} ns" if math.isfinite(back) else f"over {back_s * 1e9:.0f} ns (printed at the watch)"
+        print(f"carries in the drifts: {sum(len(case.carries) for case in drifts)}, lowest landing {low:+.3f}% at "
+              f"N16 = {low_drift.n16}, {low_drift.volts * 1e3:+.0f} mV (band {low_carry.band_from} to "
+              f"{low_carry.band_to}); longest until within 0.3% {taken} at N16 = {back_drift.n16}, "
+              f"{back_drift.volts * 1e3:+.0f} mV (band {back_carry.band_from} to {back_carry.band_to})")
+        figures += [("carry_low_pct", f"{low:.4f}"), ("carry_back_ns", f"{min(back, back_s) * 1e9:.1f}")]
+    else:
+        print("carries in the drifts: none" if drifts else "carries: the drifts did not run")
+        figures += [("carry_low_pct", "nan"), ("carry_back_ns", "nan")]
+    if small:
+        peak = max(small, key=lambda case: case.peak_pct)
+        above = max(small, key=lambda case: case.above_s)
+        print(f"{-supply.SMALL_STEP_V * 1e3:.0f} mV droop held {supply.SMALL_STEP_S * 1e6:.0f} us then removed: peak "
+              f"{peak.peak_pct:+.3f}% at N16 = {peak.n16}, above +0.5% for {above.above_s * 1e9:.0f} ns at "
+              f"N16 = {above.n16}")
+        figures += [("small_step_peak_pct", f"{peak.peak_pct:.4f}"),
+                    ("small_step_above_ns", f"{above.above_s * 1e9:.1f}")]
+    else:
+        figures += [("small_step_peak_pct", "nan"), ("small_step_above_ns", "nan")]
+
+    print("supply cases CPU: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in cpu.items()))
+    figures.append(("supply_cpu_s", f"{measure.cpu_seconds() - begin:.1f}"))
+    return figures
 
 
 def main():
@@ -123,10 +270,11 @@ def main():
     # COLD START AND FREQUENCY ERROR
     # The sweep ends at the first start that never locks, since that start alone fails the row.
     phases = model.start_phases(PHASES, PHASE_SEED)
-    starts, failed = [], 0
+    starts, failed, start_gate = [], 0, 0
     for n16, phase in ((n16, phase) for n16 in TARGETS for phase in phases):
         start, model_loop = model.cold_start(fit, n16, phase)
         starts.append(start)
+        start_gate += supply.cold_start_gate(model_loop.records, n16)
         if not math.isfinite(start.lock_ns):
             failed += model_loop.last.cal_fail
             break
@@ -146,7 +294,7 @@ def main():
 
     # RELOCK
     points = model.store_points(fit, phases[0])
-    times = model.relock_times(points)
+    times, relock_gate = supply.relock_gate(points)
     for (first, second), seconds in sorted(times.items()):
         print(f"relock N16 {model.STORED_N16[first]} to {model.STORED_N16[second]}: {seconds * 1e9:.0f} ns")
     misses += [f"relock {model.STORED_N16[a]} to {model.STORED_N16[b]} never settled" for (a, b), s in times.items()
@@ -167,17 +315,9 @@ def main():
               f"{hertz / 1e6:.3f} MHz")
         widths[highest.n16, case, window] = hertz
 
-    # SUPPLY EXCURSIONS
-    cases = model.excursions(fit, phases[0])
-    short = [case for case in cases if case.length_s < model.LASTING_S]
-    lasting = [case for case in cases if case.length_s == model.LASTING_S]
-    show_excursions(cases)
-    misses += [f"lol rose after {case.volts * 1e3:+.0f} mV for {case.length_s * 1e9:.0f} ns at N16 = {case.n16}"
-               + (" within a relock" if case.relock else f", {case.offset_s * 1e9:.0f} ns after a window")
-               for case in short if case.lol]
-    watch_s = model.EXCURSION_WATCH * model.REF_PERIOD
-    misses += [f"no recovery within {watch_s * 1e9:.0f} ns after {case.volts * 1e3:+.0f} mV for "
-               f"{case.length_s * 1e9:.0f} ns at N16 = {case.n16}" for case in short if not math.isfinite(case.recovery_s)]
+    # SUPPLY CASES
+    supply_figures = supply_cases(fit, phases[0], {"cold-start sweep": start_gate, "stored-point relocks": relock_gate},
+                                  misses)
 
     # FIGURES
     print(f"jitter term: {fit.period_jitter_s * 1e15:.1f} fs rms a cycle at 4 GHz, an estimate from impulse sensitivity and .noise")
@@ -195,10 +335,8 @@ def main():
     print(f"period_spread_rms_ps = {widest.spread_rms_s * 1e12:.4f}")
     print(f"period_spread_pp_ps = {widest.spread_pp_s * 1e12:.4f}")
     print(f"supply_ps_per_mv = {fit.supply_sensitivity(4e9) / 4e9 * 1e9:.4f}")
-    print(f"excursion_overshoot_pct = {max(case.overshoot_pct for case in short):.4f}")
-    # A recovery that never comes is printed at the watch's length, which fails the row, and its miss is listed.
-    print(f"excursion_recovery_ns = {min(max(case.recovery_s for case in short), watch_s) * 1e9:.1f}")
-    print(f"excursion_fast_time_ns = {max(case.above_s for case in lasting) * 1e9:.1f}")
+    for name, value in supply_figures:
+        print(f"{name} = {value}")
     return 1 if misses else 0
 
 
