@@ -271,10 +271,13 @@ def cold_start_window(records, n16):
 def command_windows(records, commands):
     """Each command's window: a start's from the gate's opening to lock; a go's, preset's or
     TARGET write's from its edge until lock rises again, with the bound at the higher of the
-    targets before and after it. A window ends at the next command at the latest."""
+    targets before and after it. A window ends at the next command at the latest. A TARGET write
+    of the N16 in force moves nothing and has no window."""
     windows = []
     edges = [_index(records, command.cycle) for command in commands] + [len(records) - 1]
     for command, start, following in zip(commands, edges, edges[1:]):
+        if command.kind == "target" and command.before == command.after:
+            continue
         end = _lock_rises(records, start, following)
         if command.kind == "start":
             opens = _gate_opens(records, start, end)
@@ -293,17 +296,22 @@ def carry_windows(records, carries, n16, cycles=CARRY_GATE):
 
 def gate_overshoot(records, windows, skip=()):
     """Cycles in the windows with clk_en high and the ring above the window's bound, leaving out
-    cycles that overlap an excursion (start s, end s, volts) of `skip`.
+    cycles that overlap an excursion (start s, end s, volts) of `skip`. A window ends where an
+    excursion of `skip` starts inside it, since what follows is the excursion's, which its own rows
+    bound.
 
     The gate's level in an edge's record holds over the cycle that the next record's mean covers."""
     count = 0
     for window in windows:
         start, end = _index(records, window.first), _index(records, window.last)
         bound = _hertz(window.bound_hz)
+        cut = min((begin for begin, _, _ in skip if begin >= records[start].time_s), default=math.inf)
         for i in range(start, end):
             before, after = records[i], records[i + 1]
             if after.cycle != before.cycle + 1 or not math.isfinite(after.mean_hz):
                 raise ValueError(f"the records at edge {before.cycle} are not consecutive or not finite")
+            if before.time_s >= cut:
+                break
             if before.clk_en != 1 or after.mean_hz <= bound:
                 continue
             if any(begin < after.time_s and finish > before.time_s for begin, finish, _ in skip):

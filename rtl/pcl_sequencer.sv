@@ -104,9 +104,10 @@ module pcl_sequencer (
   localparam int HOLD_WINDOWS = 20;
 
   // An acquisition (a relock or a carry) runs on long windows. Three windows in a row off by
-  // more than 1/64 and within a count of each other take a step of 7/8 of their mean error; an
-  // excursion over part of them moves one or two by more than a count, and a local slope up to
-  // 1.2 times the mean carries the step at most 5% past the target. A window off by 1/16 or more is taken
+  // more than 1/64 and within a count of each other take a step of 15/16 of their mean error on
+  // the gain word's mean slope; an excursion over part of them moves one or two by more than a
+  // count. A local slope 0.85 to 1.2 times the mean leaves the ring within about 0.5% either
+  // way, which the gate covers on a move up and the long loop removes. A window off by 1/16 or more is taken
   // for an excursion: a 35 mV droop moves the ring 9 to 10%, a point stored 10 mV away 3%. The
   // short loop is left to a calibration from cold, since at N = 8 one count of a short window
   // moves its code by half a percent of the ring's frequency. The window after a carry's band
@@ -114,7 +115,10 @@ module pcl_sequencer (
 
   // LOCK TRUTH
   // In lock, lock falls when the last four long windows together are off by more than the
-  // hold threshold, 0.39% of their span, so a slow drift's lag of 0.1 to 0.2% keeps it.
+  // hold threshold, 0.39% of their span, or a block of eight (128 cycles) by more than 0.24%,
+  // so a slow drift's lag of 0.1 to 0.2% keeps it and a ramp of 35 mV in 10 us (0.4%) does not.
+  // A block's counts add up to the ring's phase over it within one count, 0.1% at N = 8. Lock
+  // is not earned at a fine rail with the error pushing outward, since a carry would follow it.
 
   // CARRY
   // A carry moves the fine code so the ring lands low in the next band. The band step is a
@@ -192,6 +196,8 @@ module pcl_sequencer (
   logic        supply_to;           // supply after a change
   seq_t        switch_to;           // state after a change
   logic signed [15:0] history [3];  // last three long-window errors
+  logic signed [17:0] block_sum;    // errors of the present block of eight in lock
+  logic [2:0]  block_windows;
   logic [1:0]  history_count;
 
   // WINDOW
@@ -234,7 +240,7 @@ module pcl_sequencer (
   assign error_clamped = error > 16'sd2047 ? 12'sd2047 : error < -16'sd2047 ? -12'sd2047 : error[11:0];
   assign product       = $signed({1'b0, gain}) * multiplicand;
   assign correction    = !window_is_long ? (product + 23'sd2) >>> 2
-                       : boost_now && state == FINE_LONG ? (product * 23'sd7 + 23'sd32) >>> 6
+                       : boost_now && state == FINE_LONG ? (product * 23'sd15 + 23'sd64) >>> 7
                        : boost_now ? (product * 23'sd5 + 23'sd8) >>> 4 : (product + 23'sd8) >>> 4;
   assign fine_sum      = $signed({10'd0, fine}) - 24'(correction);
   assign rail_high     = fine_sum > 24'sd16383;
@@ -249,10 +255,25 @@ module pcl_sequencer (
 
   // LOCK AND GEAR TESTS
   logic signed [17:0] span_error;
-  logic        error_small, span_small, span_lost;
+  logic        error_small, span_small, span_lost, stalled_up, stalled_down, rail_up, rail_down;
+  logic signed [17:0] block_error, block_limit;
+  logic        block_lost;
 
   assign span_error  = 18'(error) + 18'(history[0]) + 18'(history[1]) + 18'(history[2]);
-  assign span_small  = history_count == 2'd3 && span_error >= -18'(LOCK_ERROR) && span_error <= 18'(LOCK_ERROR);
+  assign span_small  = history_count == 2'd3 && span_error >= -18'(LOCK_ERROR) && span_error <= 18'(LOCK_ERROR)
+                     && !(at_top && span_error < 0) && !(at_bottom && span_error > 0);
+  // A long loop that would lock at a fine rail with the error pushing outward carries instead.
+  // In lock only the integrator's push carries, since a code dithering at its rail reads
+  // windows either side of target.
+  assign stalled_up   = state == FINE_LONG && history_count == 2'd3 && at_top
+                     && span_error < 0 && span_error >= -18'(LOCK_ERROR);
+  assign stalled_down = state == FINE_LONG && history_count == 2'd3 && at_bottom
+                     && span_error > 0 && span_error <= 18'(LOCK_ERROR);
+  assign rail_up      = push_up || stalled_up;
+  assign rail_down    = push_down || stalled_down;
+  assign block_error = 18'(block_sum) + 18'(error);
+  assign block_limit = 18'(({9'd0, target} * 18'd5) >> 4);
+  assign block_lost  = block_windows == 3'd7 && (block_error > block_limit || block_error < -block_limit);
   assign span_lost   = history_count == 2'd3 && (span_error < -18'(hold_threshold) || span_error > 18'(hold_threshold));
   assign error_small = error >= -16'(GEAR_ERROR) && error <= 16'(GEAR_ERROR);
 
@@ -318,7 +339,9 @@ module pcl_sequencer (
   logic signed [9:0]  target_step;
   logic signed [13:0] target_counts;
   logic signed [11:0] reach_error;
-  logic signed [25:0] reach_sum;
+  logic signed [25:0] reach_sum, jump_sum;
+  logic [13:0] jump_fine;
+  logic        big_step;
 
   // One sixteenth of a long window's count a sixteenth of N, clamped as a window error is; the
   // product times 63 * 256 / (2688 * 16) = 3 / 8 is the fine word's change. A write during a
@@ -332,6 +355,9 @@ module pcl_sequencer (
                        : boost_now && state == FINE_LONG ? agreed_clamped : error_clamped;
   assign reach_sum     = $signed({12'd0, fine}) + ((26'(product) * 26'sd3) >>> 3);
   assign in_reach      = reach_sum >= 0 && reach_sum <= 26'sd16383;
+  assign jump_sum      = $signed({12'd0, fine}) + ((26'(product) * 26'sd9) >>> 5);
+  assign jump_fine     = jump_sum < 0 ? 14'd0 : jump_sum > 26'sd16383 ? 14'h3fff : jump_sum[13:0];
+  assign big_step      = (target_step < 0 ? -target_step : target_step) >= $signed({5'd0, target[8:4]});
 
   // CARRY LANDING
   // The step times N16 times 6, scaled by 1/128 to fit the multiplier, then the product by
@@ -403,6 +429,8 @@ module pcl_sequencer (
   logic signed [10:0] offset_held_next;
   logic signed [15:0] history_next [3];
   logic [1:0]  history_count_next, group_windows_next, cause_next;
+  logic signed [17:0] block_sum_next;
+  logic [2:0]  block_windows_next;
   logic [3:0]  window_left_next;
   logic [16:0] group_fine_next;
   logic signed [17:0] group_error_next, previous_error_next;
@@ -531,6 +559,8 @@ module pcl_sequencer (
     within_once_next  = 1'b0;
     hold_started_next = 1'b1;
     history_count_next = '0;
+    block_windows_next = '0;
+    block_sum_next     = '0;
     if (lock) state_next = LOCKED;
     else state_next = FINE_LONG;
     return_to_reference();
@@ -539,7 +569,7 @@ module pcl_sequencer (
   // A rail with the error pushing outward moves the band. Past the band ends a calibration from
   // cold fails, and every other loop raises lol and holds the rail.
   task automatic rail(input logic cold);
-    if ((push_up && band == 5'd31) || (push_down && band == 5'd0)) begin
+    if ((rail_up && band == 5'd31) || (rail_down && band == 5'd0)) begin
       if (cold) begin
         state_next       = FAIL;
         cal_fail_next    = 1'b1;
@@ -555,7 +585,7 @@ module pcl_sequencer (
       end
     end else begin
       state_next         = CARRY;
-      carry_up_next      = push_up;
+      carry_up_next      = rail_up;
       lock_next          = 1'b0;
       if (!cold) begin
         armed_next     = 1'b0;
@@ -602,6 +632,8 @@ module pcl_sequencer (
     slow_once_next       = slow_once;
     calibrating_next     = calibrating;
     history_count_next   = history_count;
+    block_sum_next       = block_sum;
+    block_windows_next   = block_windows;
     window_run_next      = window_run;
     window_done_next     = window_done;
     hold_started_next    = hold_started;
@@ -961,7 +993,7 @@ module pcl_sequencer (
             open_window(1'b1);
           end else if (window_end) begin
             boost_next = 1'b0;
-            if (push_up || push_down) begin
+            if (rail_up || rail_down) begin
               rail(1'b0);
             end else begin
               fine_next       = fine_update;
@@ -978,9 +1010,13 @@ module pcl_sequencer (
                 ref_band_next = band;
                 ref_fine_next = fine;
               end
+              block_windows_next = block_windows + 3'd1;
+              block_sum_next     = block_windows == 3'd7 ? '0 : block_error;
               if (state == FINE_LONG && span_small) begin
-                state_next       = LOCKED;
-                lock_next        = 1'b1;
+                state_next         = LOCKED;
+                lock_next          = 1'b1;
+                block_windows_next = '0;
+                block_sum_next     = '0;
                 calibrating_next = 1'b0;
                 acquiring_next   = 1'b0;
                 armed_next       = 1'b1;
@@ -988,7 +1024,7 @@ module pcl_sequencer (
                   ref_band_next = band;
                   ref_fine_next = fine;
                 end
-              end else if (state == LOCKED && span_lost) begin
+              end else if (state == LOCKED && (span_lost || block_lost)) begin
                 state_next = FINE_LONG;
                 lock_next  = 1'b0;
               end
@@ -1000,10 +1036,11 @@ module pcl_sequencer (
         default: state_next = IDLE;
       endcase
 
-      // After a relock up, two long windows in a row at or below target, or lock, open the gate
+      // After a relock up, two long windows in a row at or below target once the acquisition's
+      // steps are over, or lock, open the gate
       if (gate_wait && window_end && window_is_long && (state == FINE_LONG || state == LOCKED)) begin
-        slow_once_next = error <= 0;
-        if (error <= 0 && slow_once || lock_next) begin
+        slow_once_next = error <= 0 && !boost_next;
+        if (error <= 0 && slow_once && !boost_next || lock_next) begin
           gate_wait_next = 1'b0;
           clk_en_next    = 1'b1;
         end
@@ -1022,7 +1059,18 @@ module pcl_sequencer (
         case (state)
           RESET, BAND_SEARCH, GAIN_LOW, GAIN_HIGH, GAIN_CALC: restart(supply_to);
           FINE_SHORT, FINE_LONG, LOCKED, RELOCK:
-            if (in_reach) begin
+            if (in_reach && big_step && (state == FINE_LONG || state == LOCKED)) begin
+              // A step of 1/16 of N or more jumps three quarters of the estimated code change,
+              // so the ring stops short of the new target either way, and acquires the rest
+              state_next         = FINE_LONG;
+              lock_next          = 1'b0;
+              fine_next          = jump_fine;
+              acquiring_next     = 1'b1;
+              boost_next         = 1'b1;
+              calibrating_next   = 1'b1;
+              cal_cycles_next    = '0;
+              pause(FINE_SETTLE);
+            end else if (in_reach) begin
               if (state == LOCKED) state_next = FINE_LONG;
               lock_next = 1'b0;
             end else if (match_valid) begin
@@ -1078,6 +1126,8 @@ module pcl_sequencer (
       boost          <= 1'b0;
       calibrating    <= 1'b0;
       history_count  <= '0;
+      block_windows  <= '0;
+      block_sum      <= '0;
       window_run     <= 1'b0;
       window_done    <= 1'b0;
       hold_started   <= 1'b0;
@@ -1111,6 +1161,8 @@ module pcl_sequencer (
       boost          <= boost_next;
       calibrating    <= calibrating_next;
       history_count  <= history_count_next;
+      block_windows  <= block_windows_next;
+      block_sum      <= block_sum_next;
       window_run     <= window_run_next;
       window_done    <= window_done_next;
       hold_started   <= hold_started_next;

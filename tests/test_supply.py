@@ -175,8 +175,16 @@ def test_gate_overshoot_pairs_the_gate_with_the_cycle_after_its_edge():
 
 def test_gate_overshoot_leaves_out_cycles_of_an_excursion():
     found = records(ratios((10, 0.0), (10, 0.01), (10, 0.0)))
-    assert supply.gate_overshoot(found, [window(0, 29)], [(12.5 * T, 14 * T, -0.035)]) == 8
     assert supply.gate_overshoot(found, [window(0, 29)], [(30 * T, 40 * T, -0.035)]) == 10
+    before = [(-5 * T, 12.5 * T, -0.035)]
+    assert supply.gate_overshoot(found, [window(0, 29)], before) == 6
+
+
+def test_gate_overshoot_window_ends_where_an_excursion_starts():
+    # Records 10 to 12 are fast before the excursion, and the rest are the excursion's
+    found = records(ratios((10, 0.0), (10, 0.01), (10, 0.0)))
+    assert supply.gate_overshoot(found, [window(0, 29)], [(12.5 * T, 14 * T, -0.035)]) == 3
+    assert supply.gate_overshoot(found, [window(0, 29)], [(16 * T, 18 * T, -0.035)]) == 7
 
 
 def test_gate_overshoot_refuses_garbled_records():
@@ -235,6 +243,13 @@ def test_command_window_ends_at_the_next_command():
     found = records(ratios((50, 0.0)), lock=lock)
     windows = supply.command_windows(found, [command(10, "target", 200, 130), command(20, "go", 130, 200)])
     assert [(item.first, item.last) for item in windows] == [(10, 20), (20, 49)]
+
+
+def test_target_write_of_the_same_n_has_no_window():
+    lock = [1] * 12 + [0] * 38
+    found = records(ratios((50, 0.02)), lock=lock)
+    windows = supply.command_windows(found, [command(10, "target", 200, 200), command(20, "go", 200, 130)])
+    assert [(item.first, item.last) for item in windows] == [(20, 49)]
 
 
 def test_start_window_is_a_cold_start():
