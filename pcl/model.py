@@ -6,6 +6,7 @@ import math
 import subprocess
 from collections import deque
 from dataclasses import MISSING, asdict, dataclass, field, fields, replace
+from operator import itemgetter
 from pathlib import Path
 
 import numpy as np
@@ -248,6 +249,24 @@ def _interpolate(x, xs, ys):
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
 
+class Curve:
+    """_interpolate over fixed knots, each stretch's rise and run taken once."""
+
+    def __init__(self, xs, ys):
+        self.xs, self.ys = list(xs), list(ys)
+        self.first, self.last = self.xs[0], self.xs[-1]
+        self.rises = [y1 - y0 for y0, y1 in zip(self.ys, self.ys[1:])]
+        self.runs = [x1 - x0 for x0, x1 in zip(self.xs, self.xs[1:])]
+
+    def at(self, x):
+        if x <= self.first:
+            return self.ys[0]
+        if x >= self.last:
+            return self.ys[-1]
+        i = bisect.bisect_right(self.xs, x) - 1
+        return self.ys[i] + self.rises[i] * (x - self.xs[i]) / self.runs[i]
+
+
 TYPICAL_FIT = kit.ROOT / "pcl" / "typical_fit.json"
 
 
@@ -298,6 +317,7 @@ class Dac:
         self.fast = self.slow = fit.dac_level(code)
         self.share = fit.dac_slow_share
         self.decays = {}
+        self.strides = {}
 
     @property
     def value(self):
@@ -326,15 +346,18 @@ class Dac:
 
     def midpoints(self, code, dt, count):
         """peek(code, dt / 2) and advance(code, dt) in turn, count times, in one call."""
-        half_fast, half_slow = self._decays(code, dt / 2)
-        fast, slow = self._decays(code, dt)
-        level, share = self.fit.dac_level(code), self.share
+        stride = self.strides.get((code, dt))
+        if stride is None:
+            stride = self._decays(code, dt / 2) + self._decays(code, dt) + (self.fit.dac_level(code),)
+            self.strides[code, dt] = stride
+        half_fast, half_slow, fast_decay, slow_decay, level = stride
+        share, keep, fast, slow = self.share, 1 - self.share, self.fast, self.slow
         found = []
         for _ in range(count):
-            found.append((1 - share) * (level + (self.fast - level) * half_fast)
-                         + share * (level + (self.slow - level) * half_slow))
-            self.fast = level + (self.fast - level) * fast
-            self.slow = level + (self.slow - level) * slow
+            found.append(keep * (level + (fast - level) * half_fast) + share * (level + (slow - level) * half_slow))
+            fast = level + (fast - level) * fast_decay
+            slow = level + (slow - level) * slow_decay
+        self.fast, self.slow = fast, slow
         return found
 
 
@@ -360,22 +383,37 @@ def library():
         shim.pcl_shim_delete.argtypes = [ctypes.c_void_p]
         shim.pcl_shim_eval.restype = ctypes.c_uint64
         shim.pcl_shim_eval.argtypes = [ctypes.c_void_p] + [ctypes.c_uint32] * 7
+        # No argtypes for steps: ctypes then passes an int as a C int without a converter call,
+        # which saves a third of each call. Every argument but the handle fits 32 bits.
+        shim.pcl_shim_steps.restype = ctypes.c_uint64
         shim.pcl_shim_rdata.restype = ctypes.c_uint32
         shim.pcl_shim_rdata.argtypes = [ctypes.c_void_p]
         _library = shim
     return _library
 
 
+STEPS_A_CALL = 10  # pcl_shim_steps takes no more
+
+
 class Controller:
-    """pcl_ctrl with its window record, one eval() per input change."""
+    """pcl_ctrl with its window record, one eval() per input change, or up to STEPS_A_CALL of them
+    in one steps() call."""
 
     def __init__(self):
         self._shim = library()
         self._handle = self._shim.pcl_shim_create()
         self._eval = self._shim.pcl_shim_eval
+        self._steps = self._shim.pcl_shim_steps
+        self._pointer = ctypes.c_void_p(self._handle)
 
     def eval(self, ref_clk, div_clk, rst_n, state, reg_addr, reg_wdata, reg_we):
         return self._eval(self._handle, ref_clk, div_clk, rst_n, state, reg_addr, reg_wdata, reg_we)
+
+    def steps(self, inputs, count, steps):
+        """count evals with the register inputs as register_inputs() packs them. Each step is six bits
+        of steps, the first lowest, holding ref_clk, div_clk and state 4 from the bottom. Returns the
+        output word after the last."""
+        return self._steps(self._pointer, inputs, count, steps & 0x3fffffff, steps >> 30)
 
     def rdata(self):
         return self._shim.pcl_shim_rdata(self._handle)
@@ -387,6 +425,10 @@ class Controller:
 
     def __del__(self):
         self.close()
+
+
+def register_inputs(rst_n, reg_addr, reg_wdata, reg_we):
+    return (rst_n & 1) | (reg_we & 1) << 1 | (reg_addr & 31) << 2 | (reg_wdata & 0xffff) << 7
 
 
 def unpack(word):
@@ -412,6 +454,8 @@ PIPE = 3  # reference edges from a window's last sample to its record
 
 
 # CLOSED LOOP
+
+BREAK_TIME = itemgetter(0)  # of a (time, phase) break in the ring's phase
 
 @dataclass(slots=True)
 class Cycle:
@@ -457,7 +501,7 @@ class Loop:
         self.random = np.random.default_rng(seed)
         self._normals = []
         self.vtile = fit.vdd
-        self.excursions = []        # (start s, end s, volts) on top of vtile
+        self.excursions = []        # (start s, end s, volts) on top of vtile, only ever added to
         self.records = []
         self.cycle_index = 0
         self.hold_short = False
@@ -474,15 +518,17 @@ class Loop:
         self._div_clk = JOHNSON[int(math.floor(self._phase)) % 8] >> 3
         self._state = JOHNSON[int(math.floor(self._phase)) % 8]
         self._rst_n = 0
-        self._ref_high = False
         self._register = (STATUS, 0, 0)
         self._events = deque()
         hertz = fit.frequency(0, 32, self.vtile)
         self._breaks = [(-REF_PERIOD, self._phase - hertz * REF_PERIOD), (0.0, self._phase)]
         lines = fit.line_delays_s or [fit.prescaler_delay_s] * 8
-        self._div_delays = {0: lines[0] + fit.div_delay_s, 1: lines[4] + fit.div_delay_s}
+        self._div_delays = (lines[0] + fit.div_delay_s, lines[4] + fit.div_delay_s)
         self._sample_delays = fit.sample_delays()
+        self._sample_span = max(self._sample_delays), min(self._sample_delays)
         self._samples = deque()     # (time, state) of the sampler's outputs
+        self._curves = None         # (fit, fine shortening, supply sensitivity)
+        self._table = None          # (excursions, their count, bounds, sums) for supply()
         if fit.prescaler_delay_s >= REF_PERIOD:
             raise FitError("the prescaler delay exceeds a reference period")
 
@@ -498,34 +544,52 @@ class Loop:
     # EDGES
     def _apply(self, ref_clk):
         address, data, write = self._register
-        return self.controller.eval(ref_clk, self._div_clk, self._rst_n, self._state, address, data, write)
+        return self.controller.steps(register_inputs(self._rst_n, address, data, write), 1,
+                                     ref_clk | self._div_clk << 1 | self._state << 2)
 
-    def _deliver(self, until):
+    def _deliver(self, until, ref_clk, edge):
+        """Apply the sampler's outputs and div_clk's changes due before until with ref_clk held, then
+        take ref_clk to edge; returns the output word after the edge."""
         events, samples = self._events, self._samples
+        address, data, write = self._register
+        inputs = register_inputs(self._rst_n, address, data, write)
+        div_clk, state = self._div_clk, self._state
+        steps = shift = 0
+        full = 6 * STEPS_A_CALL
         while True:
-            next_edge = events[0][0] if events else math.inf
-            next_sample = samples[0][0] if samples else math.inf
-            if min(next_edge, next_sample) >= until:
-                return
-            if next_sample <= next_edge:
-                self._state = samples.popleft()[1]
+            # A sample goes first on a tie
+            if samples and (not events or samples[0][0] <= events[0][0]):
+                if samples[0][0] >= until:
+                    break
+                state = samples.popleft()[1]
+            elif events and events[0][0] < until:
+                div_clk = events.popleft()[1]
             else:
-                self._div_clk = events.popleft()[1]
-            self._apply(1 if self._ref_high else 0)
+                break
+            steps |= (ref_clk | div_clk << 1 | state << 2) << shift
+            shift += 6
+            if shift == full:
+                self.controller.steps(inputs, STEPS_A_CALL, steps)
+                steps = shift = 0
+        self._div_clk, self._state = div_clk, state
+        steps |= (edge | div_clk << 1 | state << 2) << shift
+        return self.controller.steps(inputs, shift // 6 + 1, steps)
 
     @staticmethod
     def _phase_at(breaks, time):
-        for (t0, p0), (t1, p1) in zip(breaks, breaks[1:]):
-            if time <= t1:
-                return p0 + (p1 - p0) * (time - t0) / (t1 - t0)
-        return breaks[-1][1]
+        index = bisect.bisect_left(breaks, time, 1, key=BREAK_TIME)
+        if index == len(breaks):
+            return breaks[-1][1]
+        (t0, p0), (t1, p1) = breaks[index - 1], breaks[index]
+        return p0 + (p1 - p0) * (time - t0) / (t1 - t0)
 
     def _seen(self, now, breaks):
         """Ring edges the sampler takes at the reference edge at now: the last Johnson state whose
         line changed before the sampler's decision for that state."""
         delays = self._sample_delays
-        seen = math.floor(self._phase_at(breaks, now - max(delays)))
-        for state in range(seen + 1, math.floor(self._phase_at(breaks, now - min(delays))) + 1):
+        longest, shortest = self._sample_span
+        seen = math.floor(self._phase_at(breaks, now - longest))
+        for state in range(seen + 1, math.floor(self._phase_at(breaks, now - shortest)) + 1):
             if self._phase_at(breaks, now - delays[state % 8]) >= state:
                 seen = state
         return seen
@@ -533,32 +597,32 @@ class Loop:
     def cycle(self):
         """One reference period from its rising edge."""
         now = self.cycle_index * REF_PERIOD
-        self._ref_high = False
-        self._deliver(now)
+        word = self._deliver(now, 0, 1)
 
         # Rising edge and record
-        self._ref_high = True
-        word = self._apply(1)
-        out = unpack(word)
-        band, code = out["band"], out["fine_word"] >> 8
+        fine_word = (word >> 5) & 0x3fff
+        band, code = word & 0x1f, fine_word >> 8
+        ring_band, ring_code = band, code
         if self._shown is not None:
             if self.cycle_index < self._shown[2]:
-                band, code = self._shown[0], self._shown[1]
+                ring_band, ring_code = self._shown[0], self._shown[1]
             else:
                 self._shown = None
         previous = self.records[-1].phase if self.records else self._breaks[0][1]
         phase, dac_code, earlier = self._phase, self._dac.value, self._breaks
 
         # Ring over this period, ahead of the sample, since the sampler may decide after the edge
-        self._ring_fallback = out["fallback"]
-        self._ring(band, code, now)
+        self._ring_fallback = (word >> 49) & 1
+        self._ring(ring_band, ring_code, now)
 
         seen = self._seen(now, earlier + self._breaks[1:])
-        self.records.append(Cycle(self.cycle_index, now, out["band"], out["fine_word"] >> 8, out["fine_word"],
-                                  out["lock"], out["lol"], out["cal_fail"], out["state"], out["gain"],
-                                  out["window_done"], out["window_count"], out["window_long"], phase, seen,
-                                  (phase - previous) * F_REF, dac_code, self.supply(now),
-                                  out["clk_en"], out["fallback"], out["holding"]))
+
+        # Fields as unpack() reads them
+        self.records.append(Cycle(self.cycle_index, now, band, code, fine_word, (word >> 19) & 1, (word >> 20) & 1,
+                                  (word >> 21) & 1, (word >> 34) & 0xf, (word >> 38) & 0x3ff, (word >> 22) & 1,
+                                  (word >> 23) & 0x3ff, (word >> 33) & 1, phase, seen, (phase - previous) * F_REF,
+                                  dac_code, self.supply(now), (word >> 48) & 1, self._ring_fallback,
+                                  (word >> 50) & 1))
         self._register = (self._register[0], self._register[1], 0)
 
         # Sampler output, sampler_delay_s after this edge
@@ -566,9 +630,7 @@ class Loop:
         self._forced = None
 
         # Falling edge
-        self._deliver(now + REF_PERIOD / 2)
-        self._ref_high = False
-        self._apply(0)
+        self._deliver(now + REF_PERIOD / 2, 1, 0)
         self.cycle_index += 1
 
     def _normal(self):
@@ -579,12 +641,25 @@ class Loop:
 
     def _ring(self, band, code, now):
         fit, dt = self.fit, REF_PERIOD / SUBSTEPS
+        half = dt / 2
+        if self._curves is None or self._curves[0] is not fit:
+            self._curves = (fit, Curve(fit.fine_codes, fit.fine_shortening_s),
+                            Curve([point[0] for point in fit.supply_points], [point[1] for point in fit.supply_points]))
+        shortening, sensitivity = self._curves[1].at, self._curves[2].at
+        period, scale, vdd = fit.band_period_s[band], fit.fine_band_scale[band], fit.vdd
+        # Without excursions the supply holds over the period, so it is read once.
+        steady = self.ring_supply(now) if self._ring_fallback or not self.excursions else None
+
+        # Fit.frequency in its own order, its curves taken once
         phase, time = self._phase, now
         breaks = [(time, phase)]
-        delays = self._div_delays
+        events, delays = self._events, self._div_delays
         sigma = fit.period_jitter_s
         for value in self._dac.midpoints(code, dt, SUBSTEPS):
-            hertz = fit.frequency(band, value, self.ring_supply(time + dt / 2))
+            hertz = 1 / (period - shortening(value) * scale)
+            vtile = self.ring_supply(time + half) if steady is None else steady
+            if vtile != vdd:
+                hertz = hertz * (1 + sensitivity(hertz) * (vtile - vdd))
             advance = hertz * dt
             if sigma:
                 # The period variance is given at JITTER_HZ and grows with the period, as a white
@@ -593,9 +668,8 @@ class Loop:
             after = phase + advance
             edge = 4 * math.floor(phase / 4) + 4
             while edge <= after:
-                at = time + (edge - phase) / hertz
                 level = 1 if edge % 8 == 4 else 0
-                self._events.append((at + delays[level], level))
+                events.append((time + (edge - phase) / hertz + delays[level], level))
                 edge += 4
             phase, time = after, time + dt
             breaks.append((time, phase))
@@ -693,9 +767,15 @@ class Loop:
         self.excursions.append((start_s, start_s + length_s, volts))
 
     def supply(self, time):
-        if not self.excursions:
+        excursions = self.excursions
+        if not excursions:
             return self.vtile
-        return self.vtile + sum(volts for start, end, volts in self.excursions if start <= time < end)
+        # The table follows the list while it only grows or is replaced; an entry edited in place
+        # goes unseen, so add excursions rather than change them.
+        if self._table is None or self._table[0] is not excursions or self._table[1] != len(excursions):
+            self._table = (excursions, len(excursions)) + excursion_sums(excursions)
+        _, _, bounds, sums = self._table
+        return self.vtile + sums[bisect.bisect_right(bounds, time)]
 
     def ring_supply(self, time):
         return self.fit.vdd if self._ring_fallback else self.supply(time)
@@ -725,6 +805,26 @@ class Loop:
     def mean_hz(self, first, last):
         """Mean ring frequency between two reference edges, from the exact phase."""
         return (self.records[last].phase - self.records[first].phase) / ((last - first) * REF_PERIOD)
+
+
+def excursion_sums(excursions):
+    """(bounds, sums): the ascending starts and ends of the excursions that ever apply, and from
+    each bound on the sum of the volts of those in force, with sums[0] before the first bound.
+
+    Each sum adds its excursions in list order from 0, as the sum over the whole list at any time
+    in that stretch would, so supply() stays exact to the bit."""
+    starts, ends = {}, {}
+    for index, (start, end, _) in enumerate(excursions):
+        if start < end:
+            starts.setdefault(start, []).append(index)
+            ends.setdefault(end, []).append(index)
+    bounds = sorted(starts.keys() | ends.keys())
+    active, sums = set(), [0]
+    for bound in bounds:
+        active.difference_update(ends.get(bound, ()))
+        active.update(starts.get(bound, ()))
+        sums.append(sum(excursions[index][2] for index in sorted(active)))
+    return bounds, sums
 
 
 # FIGURES

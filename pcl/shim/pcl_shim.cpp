@@ -7,6 +7,12 @@
 // Bits from the bottom: band 5, fine word 14, lock, lol, cal_fail, window_done,
 // window_count 10, window_long, seq_state 4, seq_gain 10, clk_en, fallback, holding. reg_rdata has a call
 // of its own, since a read is rare.
+//
+// pcl_shim_steps runs up to ten evals in one call, since a ctypes call costs more than an eval.
+// The register inputs hold for all of them, packed from the bottom as rst_n, reg_we, reg_addr 5,
+// reg_wdata 16. Each step is six bits, the first step lowest, as ref_clk, div_clk, state 4 from
+// the bottom; low holds the first five steps and high the next five, so every argument fits
+// the C int that ctypes passes without argtypes.
 
 struct Shim {
     VerilatedContext context;
@@ -57,6 +63,22 @@ uint64_t pcl_shim_eval(void* handle, uint32_t ref_clk, uint32_t div_clk, uint32_
     top.reg_wdata = reg_wdata & 0xffff;
     top.reg_we = reg_we & 1;
     top.eval();
+    return pack(top);
+}
+
+uint64_t pcl_shim_steps(void* handle, uint32_t inputs, uint32_t count, uint32_t low, uint32_t high) {
+    auto& top = static_cast<Shim*>(handle)->top;
+    uint64_t steps = low | uint64_t{high} << 30;
+    top.rst_n = inputs & 1;
+    top.reg_we = (inputs >> 1) & 1;
+    top.reg_addr = (inputs >> 2) & 31;
+    top.reg_wdata = (inputs >> 7) & 0xffff;
+    for (uint32_t index = 0; index < count && index < 10; ++index, steps >>= 6) {
+        top.ref_clk = steps & 1;
+        top.div_clk = (steps >> 1) & 1;
+        top.state = (steps >> 2) & 15;
+        top.eval();
+    }
     return pack(top);
 }
 
