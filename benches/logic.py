@@ -14,6 +14,9 @@ from logic_cases.modes import case_gate, case_modes, case_open_loop  # noqa: E40
 from logic_cases.points import case_empty_point, case_loaded_point, case_points, case_relock_gain  # noqa: E402
 from logic_cases.rails import case_rail_ends, case_rails  # noqa: E402
 from logic_cases.registers import case_registers  # noqa: E402
+from logic_cases.ride_commands import (case_bad_points, case_highest_count, case_lol_cause, case_ride_mode,  # noqa: E402
+                                       case_store_race, case_target_steps)
+from logic_cases.rides import case_carry_drift, case_fast_return, case_ride_codes  # noqa: E402
 from logic_cases.stress import case_command_stress  # noqa: E402
 from logic_cases.supply import case_droop_after_lock, case_excursions, case_loss_of_lock, case_track  # noqa: E402
 from logic_cases.tally import Tally  # noqa: E402
@@ -48,6 +51,15 @@ CASES = {
     "timeout": case_timeout,
     "target_change": case_target_change,
     "command_stress": case_command_stress,
+    "ride_codes": case_ride_codes,
+    "fast_return": case_fast_return,
+    "carry_drift": case_carry_drift,
+    "ride_mode": case_ride_mode,
+    "store_race": case_store_race,
+    "bad_points": case_bad_points,
+    "target_steps": case_target_steps,
+    "lol_cause": case_lol_cause,
+    "highest_count": case_highest_count,
 }
 
 
