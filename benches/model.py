@@ -163,10 +163,15 @@ def supply_cases(fit, start_phase, gates, misses):
                 else "none")
         print(f"drifts of +-{supply.DRIFT_V * 1e3:.0f} mV over {supply.DRIFT_S * 1e6:.0f} us at N16 = "
               f"{', '.join(map(str, supply.DRIFT_N16))}: worst mean error over the 1 us after the ramp "
-              f"{worst.error_pct:+.3f}% at N16 = {worst.n16}, {worst.volts * 1e3:+.0f} mV, lock low there in "
-              f"{sum(1 for case in drifts if case.unlocked)} runs; worst locked span {span}")
-        misses += [f"lock low for {case.unlocked} cycles in the 1 us after a {case.volts * 1e3:+.0f} mV drift at "
-                   f"N16 = {case.n16}" for case in drifts if case.unlocked]
+              f"{worst.error_pct:+.3f}% at N16 = {worst.n16}, {worst.volts * 1e3:+.0f} mV, lock low in part of "
+              f"it in {sum(1 for case in drifts if case.unlocked)} runs; worst locked span {span}")
+        for case in drifts:
+            if not case.bound:
+                print(f"drift of {case.volts * 1e3:+.0f} mV at N16 = {case.n16} ends at vtile "
+                      f"{fit.vdd + case.volts:.3f} V, beyond the supply's tolerance, not bound: mean error "
+                      f"{case.error_pct:+.3f}% over the 1 us after it, lock low for {case.unlocked} cycles of it")
+        misses += [f"lock low at the end of the 1 us after a {case.volts * 1e3:+.0f} mV drift at N16 = {case.n16}"
+                   for case in drifts if case.bound and not case.locked_at_end]
     found = supply.worst_truth(steps + drifts) if steps and drifts else None
     if steps and drifts and not found:
         misses.append("no step or drift held lock over a whole 1 us span, so lock_truth has no figure")

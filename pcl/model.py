@@ -1040,6 +1040,12 @@ def bandwidth_hz(step, period=REF_PERIOD):
 
 STEP_CODES = 20         # largest step of N, in fine codes at the locked code
 STEP_LIMIT_N16 = 16
+
+
+def jump_limit(n16):
+    """Largest step of N16 that the long loop takes as a plain step: the sequencer jumps on a
+    step of N16 / 32 or more (pcl_sequencer, TARGET CHANGE)."""
+    return max(1, (n16 >> 5) - 1)
 BANDWIDTH_SEED = 2
 AVERAGING = {"short": (32, 8), "long": (8, 4)}  # start phases, and alternating steps from each
 SHORT_CYCLES = 256
@@ -1047,7 +1053,7 @@ LONG_CYCLES = 768
 SETTLE_CYCLES = 64
 
 
-def step_size(fit, record, n16):
+def step_size(fit, record, n16, limit=STEP_LIMIT_N16):
     """A step of N16 toward the middle of the fine range, or inward at the ends of the range of N.
 
     It spans at most STEP_CODES fine codes and half the codes left to the rail, since the short
@@ -1059,7 +1065,7 @@ def step_size(fit, record, n16):
     if not 128 <= n16 + sign <= 256:
         sign = -sign
     room = (CODES - 1 - code if sign > 0 else code) / 2
-    size = max(1, min(STEP_LIMIT_N16, round(max(1, min(STEP_CODES, room)) * per_code / (F_REF / 16))))
+    size = max(1, min(limit, round(max(1, min(STEP_CODES, room)) * per_code / (F_REF / 16))))
     return n16 + sign * size
 
 
@@ -1078,7 +1084,8 @@ def step_responses(loop, short, start, steps):
     elif loop.run_until_lock(COLD_LIMIT) is None:
         raise RuntimeError(f"no lock on the long window from band {start.band} at N16 = {n16}")
     band, first = loop.last.band, loop.last.cycle
-    stepped = step_size(loop.fit, loop.last, n16)
+    # The long loop's steps stay below the sequencer's jump, so they measure the plain loop
+    stepped = step_size(loop.fit, loop.last, n16, STEP_LIMIT_N16 if short else jump_limit(n16))
     responses = []
     for index in range(steps):
         before, after = (n16, stepped) if index % 2 == 0 else (stepped, n16)

@@ -24,6 +24,7 @@ DRIFT_V = 0.035
 DRIFT_S = 30e-6
 DRIFT_STAIRS = 140
 DRIFT_N16 = (128, 160, 192, 224, 256)
+SUPPLY_RANGE = (0.665, 0.735)   # vtile, 0.7 V +-5%; a drift that ends outside it is printed, not bound
 
 CARRY_LANDING = 32
 CARRY_BACK = 150
@@ -419,6 +420,8 @@ class Drift:
     carries: list = field(default_factory=list)
     gate_cycles: int = 0    # from the cold start
     carry_gate_cycles: int = 0
+    locked_at_end: int = 1  # lock at the last cycle of the 1 us after the ramp
+    bound: bool = True      # the ramp ends within the supply's tolerance
 
 
 def drift(fit, n16, volts, start_phase=0.0, length_s=DRIFT_S, stairs=DRIFT_STAIRS):
@@ -441,9 +444,12 @@ def drift(fit, n16, volts, start_phase=0.0, length_s=DRIFT_S, stairs=DRIFT_STAIR
     carries = [Carry(cycle, records[_index(records, cycle) - 1].band, records[_index(records, cycle)].band,
                      carry_landing(records, cycle, target), carry_back(records, cycle, target)) for cycle in changes]
     truth = locked_span_error(records, target)
+    last = records[_index(records, end) + SPAN - 1]
+    low, high = SUPPLY_RANGE
     return Drift(n16, volts, mean_error(records, end, SPAN, target), unlocked_cycles(records, end, SPAN),
                  math.nan if truth is None else truth, carries, loop_gate(loop),
-                 gate_overshoot(records, carry_windows(records, changes, n16)))
+                 gate_overshoot(records, carry_windows(records, changes, n16)), last.lock,
+                 low - 1e-9 <= fit.vdd + volts <= high + 1e-9)
 
 
 def drifts(fit, start_phase=0.0, targets=DRIFT_N16):
@@ -555,15 +561,20 @@ def worst_truth(cases):
 
 
 def drift_figure(case):
-    """|Mean error| % over the 1 us after the ramp, or 100 when lock was low in any of it."""
+    """|Mean error| % over the 1 us after the ramp, or 100 when lock is low at its end.
+
+    A carry near the ramp's end may still be settling early in that 1 us; its cycles count in the
+    mean, and the drift must end with lock high."""
     error = abs(_finite(case.error_pct, "drift error"))
-    return 100.0 if _finite(case.unlocked, "unlocked cycles") else error
+    return error if case.locked_at_end == 1 else 100.0
 
 
 def worst_drift(drifts):
-    if not drifts:
-        raise ValueError("no drifts")
-    case = max(drifts, key=drift_figure)
+    """The worst figure over the drifts that end within the supply's tolerance."""
+    bound = [case for case in drifts if case.bound]
+    if not bound:
+        raise ValueError("no drift ends within the supply's tolerance")
+    case = max(bound, key=drift_figure)
     return drift_figure(case), case
 
 

@@ -357,7 +357,7 @@ module pcl_sequencer (
   assign in_reach      = reach_sum >= 0 && reach_sum <= 26'sd16383;
   assign jump_sum      = $signed({12'd0, fine}) + ((26'(product) * 26'sd9) >>> 5);
   assign jump_fine     = jump_sum < 0 ? 14'd0 : jump_sum > 26'sd16383 ? 14'h3fff : jump_sum[13:0];
-  assign big_step      = (target_step < 0 ? -target_step : target_step) >= $signed({5'd0, target[8:4]});
+  assign big_step      = (target_step < 0 ? -target_step : target_step) >= $signed({5'd0, target[8:5]});
 
   // CARRY LANDING
   // The step times N16 times 6, scaled by 1/128 to fit the multiplier, then the product by
@@ -1005,6 +1005,10 @@ module pcl_sequencer (
               if (acquiring && !hold_large) begin
                 armed_next     = 1'b1;
                 acquiring_next = 1'b0;
+                if (!away) begin
+                  ref_band_next = band;
+                  ref_fine_next = fine_update;
+                end
               end
               if (state == LOCKED && !away) begin
                 ref_band_next = band;
@@ -1060,7 +1064,7 @@ module pcl_sequencer (
           RESET, BAND_SEARCH, GAIN_LOW, GAIN_HIGH, GAIN_CALC: restart(supply_to);
           FINE_SHORT, FINE_LONG, LOCKED, RELOCK:
             if (in_reach && big_step && (state == FINE_LONG || state == LOCKED)) begin
-              // A step of 1/16 of N or more jumps three quarters of the estimated code change,
+              // A step of N/32 or more jumps three quarters of the estimated code change,
               // so the ring stops short of the new target either way, and acquires the rest
               state_next         = FINE_LONG;
               lock_next          = 1'b0;
@@ -1100,8 +1104,12 @@ module pcl_sequencer (
       end
     end
 
-    // Lock falls on the edge of an accepted TARGET write
-    if (target_accept) lock_next = 1'b0;
+    // Lock falls on the edge of an accepted TARGET write, and no ride starts on a window measured
+    // against the new target before the change is taken
+    if (target_accept) begin
+      lock_next  = 1'b0;
+      armed_next = 1'b0;
+    end
   end
 
   // CONTROL STATE

@@ -356,15 +356,24 @@ def carry(low, back):
     return supply.Carry(100, 4, 5, low, back)
 
 
-def drift(error, unlocked=0, carries=(), n16=128):
-    return supply.Drift(n16, 0.035, error, unlocked, 0.0, list(carries))
+def drift(error, unlocked=0, carries=(), n16=128, locked_at_end=1, bound=True):
+    return supply.Drift(n16, 0.035, error, unlocked, 0.0, list(carries), locked_at_end=locked_at_end,
+                        bound=bound)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_drift_counts_a_lock_low_as_a_failure(order):
-    value, case = supply.worst_drift([drift(-0.2, n16=160), drift(0.1, 3, n16=224), drift(0.25)][::order])
+def test_worst_drift_counts_a_lock_low_at_the_end_as_a_failure(order):
+    found = [drift(-0.2, n16=160), drift(0.1, 3, n16=224, locked_at_end=0), drift(0.25)][::order]
+    value, case = supply.worst_drift(found)
     assert value == 100.0 and case.n16 == 224
-    value, case = supply.worst_drift([drift(-0.2, n16=160), drift(0.1, n16=224)][::order])
+    value, case = supply.worst_drift([drift(-0.2, n16=160), drift(0.1, 30, n16=224)][::order])
+    assert value == pytest.approx(0.2) and case.n16 == 160
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_drift_leaves_out_drifts_beyond_the_tolerance(order):
+    found = [drift(-0.2, n16=160), drift(1.5, 250, n16=256, locked_at_end=0, bound=False)][::order]
+    value, case = supply.worst_drift(found)
     assert value == pytest.approx(0.2) and case.n16 == 160
 
 
@@ -373,6 +382,8 @@ def test_worst_drift_refuses_garbled_cases():
         supply.worst_drift([])
     with pytest.raises(ValueError):
         supply.worst_drift([drift(math.nan)])
+    with pytest.raises(ValueError):
+        supply.worst_drift([drift(0.1, bound=False)])
 
 
 @pytest.mark.parametrize("order", [1, -1])
