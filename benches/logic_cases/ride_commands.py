@@ -177,8 +177,9 @@ def case_bad_points(fit, tally):
         detail = (f"{loop.name}: point {point}, {'lock' if end.lock else 'cal_fail' if end.cal_fail else 'busy'} "
                   f"{end.cycle - command} edges after the go, {riding} of them riding, state {end.state}")
         tally.say(detail)
-        # cal_fail shows on the edge after the time-out's last cycle
-        tally.check(end.lock and end.cycle - command <= COLD_CYCLES
+        # A relock ends within the time-out, not counting its rides: in lock, or in fail, which shows on the
+        # edge after the time-out's last cycle
+        tally.check(end.lock and counted <= CAL_TIMEOUT
                     or end.cal_fail and end.state == FAIL and counted <= CAL_TIMEOUT + 1, "bad_point_end", detail)
         tally.check(end.state in (LOCKED, FAIL), "bad_point_not_busy", detail)
         expected = locked.gain if point["gain"] == 0 else point["gain"]
