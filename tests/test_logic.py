@@ -1,8 +1,10 @@
+import dataclasses
 import math
 import re
 import shutil
 import subprocess
 import sys
+import types
 from pathlib import Path
 
 import pytest
@@ -79,7 +81,7 @@ def test_window_check_catches_a_wrong_count(locked_loop, change):
     windows_of(loop, True)[-1].window_count += change
     tally.check_records()
     assert tally.misses["window_count"] == 1
-    assert set(tally.misses) <= {"window_count", "fine_law", "rail_rule", "hold_rule"}
+    assert set(tally.misses) <= {"window_count", "fine_law", "rail_rule", "ride_start", "lock_rule"}
 
 
 @pytest.mark.parametrize("change", [2, -2, 40])
@@ -135,11 +137,13 @@ def test_lock_span_check_catches_a_span_off_target(locked_loop):
     assert tally.misses["lock_span"] == 1
 
 
-@pytest.mark.parametrize("band, fine, ok", [(31, 63, True), (0, 0, True), (31, 0, False), (0, 63, False),
-                                            (17, 63, False)])
-def test_fail_code_check(locked_loop, band, fine, ok):
+@pytest.mark.parametrize("band, fine, state, ok", [(31, 63, model.FINE_SHORT, True), (0, 0, model.FINE_SHORT, True),
+                                                   (31, 63, model.LOCKED, False), (31, 0, model.FINE_SHORT, False),
+                                                   (0, 63, model.FINE_SHORT, False), (17, 63, model.FINE_SHORT, False)])
+def test_fail_code_check(locked_loop, band, fine, state, ok):
     tally, loop = locked_loop
     record = loop.records[-1]
+    loop.records[-2].state = state
     record.cal_fail, record.state, record.band, record.fine = 1, model.FAIL, band, fine
     tally.check_records()
     assert (tally.misses.get("cal_fail_cause", 0) == 0) == ok
@@ -168,7 +172,303 @@ def test_lol_rule_waits_for_the_hold(fit):
     missed = Tally(echo=False)
     missed.loops = [loop]
     missed.check_records()
-    assert missed.misses["lol_rule"] >= 1
+    assert missed.misses["hold_outlast"] >= 1
+
+    # Raised without its cause bit
+    for record in loop.records[rose - 16:]:
+        record.lol = 1 if record.cycle >= rose else 0
+    loop.flags[rose:] = [flags & ~model.LOL_HOLD for flags in loop.flags[rose:]]
+    bare = Tally(echo=False)
+    bare.loops = [loop]
+    bare.check_records()
+    assert bare.misses == {"lol_cause": 1}
+
+
+# RULE FUNCTIONS
+
+def test_thresholds_and_window_error():
+    record = model.Cycle(0, 0.0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 167, 1, 0.0, 0, 0.0, 0.0, 0.7)
+    assert expectations.window_error(record, 171) == -64
+    assert expectations.hold_threshold(171) == 42.75 and expectations.wide_threshold(171) == 171
+    assert expectations.hold_large(record, 171) and not expectations.hold_large(record, 168)
+    record.window_long = 0
+    assert expectations.window_error(record, 171) == 16 * 167 - 4 * 171
+
+
+def test_law_step_clamps_the_error():
+    assert expectations.law_step(8192, 64, -160, 4096) == pytest.approx(32 + 64 * 160 / 4096)
+    assert expectations.law_step(8192, 64, 5000, 1024) == expectations.law_step(8192, 64, 2047, 1024)
+    assert expectations.law_step(8192, 64, 48, 4096, 5) == pytest.approx(32 - 5 * 64 * 48 / 4096)
+
+
+@pytest.mark.parametrize("run, total", [
+    ([(16, 10), (16, -4), (16, 6), (16, 2)], 14),
+    ([(16, 500), (16, 10), (16, -4), (16, 6), (16, 2)], 14),
+    ([(4, 1)] * 8 + [(16, 3), (16, -5)], 6),
+    ([(4, 1)] * 9 + [(16, 3), (16, -5)], 6),
+    ([(16, 1)] * 3, None),
+    ([], None),
+])
+def test_span_sum_takes_the_last_64_cycles(run, total):
+    assert expectations.span_sum(run) == total
+
+
+@pytest.mark.parametrize("errors, earned, lost", [([4, 4, 4, 4], True, False), ([16, 0, 0, 0], True, False),
+                                                 ([32, 0, 0, 0], False, False), ([-32, 0, 0, -16], False, True),
+                                                 ([0, 0, 0, 48], False, True), ([48, 0, 0, 0], False, True),
+                                                 ([0, 0, 48], False, False)])
+def test_lock_earned_and_lost_by_the_four_window_sum(errors, earned, lost):
+    run = [(16, error) for error in errors]
+    assert expectations.lock_earned(run) == earned
+    assert expectations.lock_lost(run, 171) == lost
+
+
+@pytest.mark.parametrize("errors, agree", [([0, 16, 8], True), ([16, 0, 8], True), ([0, 17, 8], False),
+                                           ([17, 0, 8], False), ([8, 17, 0], False), ([100, -80, -64, -80], True),
+                                           ([-80, -64], False), ([-64, -80, -100], False), ([-100, -80, -64], False)])
+def test_agreeing_takes_the_spread_of_the_last_three(errors, agree):
+    assert expectations.agreeing(errors) == agree
+
+
+def test_acquisition_step_is_seven_eighths_of_the_mean():
+    assert expectations.acquisition_codes(8192, 64, [-80, -80, -64]) == pytest.approx(32 + 6.125)
+    assert expectations.acquisition_codes(8192, 64, [999, 48, 48, 48]) == pytest.approx(32 - 7 * 64 * 144 / 16384)
+
+
+def test_carry_tables_and_landing_words():
+    up, down = expectations.carry_tables()
+    assert len(up) == 31 and len(down) == 31 and up[23] == 88 and down[24] == 45
+    assert expectations.landing_word(True, 23, 184, 84, (up, down)) == pytest.approx(16383 - 6 * 88 * 184 * 84 / 1024)
+    assert expectations.landing_word(False, 24, 185, 89, (up, down)) == pytest.approx(6 * 45 * 185 * 89 / 1024)
+    assert expectations.landing_word(True, 30, 256, 1023, (up, down)) == 0
+    assert expectations.landing_word(False, 31, 256, 1023, (up, down)) == 16383
+    assert expectations.landing_holds(8414, 8413.6, 84) and expectations.landing_holds(8403, 8413.6, 84)
+    assert not expectations.landing_holds(8426, 8413.6, 84) and not expectations.landing_holds(8401, 8413.6, 84)
+
+
+@pytest.mark.parametrize("text", ["", "function automatic logic [7:0] step_up(input logic [4:0] from_band);\n"
+                                      "5'd0: return 8'd33;\nendfunction"])
+def test_garbled_carry_table_fails(text):
+    with pytest.raises(ValueError):
+        expectations.carry_tables(text)
+
+
+@pytest.mark.parametrize("bits, valid, kind", [(model.START | model.GO, 1, "start"), (model.GO, 0, "start"),
+                                               (model.GO, 1, "go"), (model.PRESET | model.OPEN_LOOP, 1, "preset"),
+                                               (model.OPEN_LOOP | model.TRACK, 1, "open"), (model.TRACK, 1, "track"),
+                                               (0, 1, "disable")])
+def test_command_kind_follows_the_priority(bits, valid, kind):
+    assert expectations.command_kind(bits, {"valid": valid}) == kind
+
+
+# RULE MODEL
+# Hand-written records at N16 = 200 (T = 50, W = 200 sixteenths) with gain 64, whose rules fire
+# at known edges: each script passes as written and fails once garbled.
+
+class Script:
+    def __init__(self, **first):
+        fields = dict(cycle=0, time_s=0.0, band=10, fine=32, fine_word=8192, lock=0, lol=0, cal_fail=0,
+                      state=model.FINE_LONG, gain=64, window_done=0, window_count=0, window_long=0, phase=0.0,
+                      edges=0, mean_hz=0.0, dac_code=32.0, vtile=0.7)
+        fields.update(first)
+        fields["fine"] = fields["fine_word"] >> 8
+        self.records = [model.Cycle(**fields)]
+        self.flags = [0]
+        self.issued, self.points, self.controls = {}, {}, []
+
+    def at(self, edge, flags=None, **changes):
+        """Edges up to edge repeat the last one; edge takes the changes."""
+        while len(self.records) <= edge:
+            last = self.records[-1]
+            self.records.append(dataclasses.replace(last, cycle=len(self.records), window_done=0))
+            self.flags.append(self.flags[-1])
+        record = self.records[edge]
+        for name, value in changes.items():
+            setattr(record, name, value)
+        if "fine_word" in changes:
+            record.fine = record.fine_word >> 8
+        if flags is not None:
+            self.flags[edge] = flags
+        return self
+
+    def window(self, edge, error, **changes):
+        return self.at(edge, window_done=1, window_long=1, window_count=200 + error // 16, **changes)
+
+    def loop(self, ride=False):
+        edges = len(self.records)
+        controls = [(0, model.ENABLE | (model.RIDE if ride else 0))]
+        return types.SimpleNamespace(
+            name="script", records=self.records, targets=[200] * edges, flags=self.flags, commands=set(self.issued),
+            issued=self.issued, points=self.points, target_edges=[], stores=[], lol_clears=set(), resets=[],
+            fit=types.SimpleNamespace(vdd=0.7, dac_level=float,
+                                      frequency=lambda band, code, supply: 0.99 * 200 / 16 * model.F_REF),
+            ctrl_at=lambda edge: controls[0][1], gain_at=lambda edge: 0)
+
+
+def outcome(script, ride=False):
+    expect = expectations.Expectation(script.loop(ride)).walk()
+    return sorted({name for name, _ in expect.misses}), expect.events
+
+
+def locked_script():
+    """Lock earned at edge 64 on four windows on target, then a step of the law."""
+    script = Script()
+    for edge in (16, 32, 48):
+        script.window(edge, 0)
+    script.window(64, 0, lock=1, state=model.LOCKED)
+    script.window(80, 0)
+    return script.window(96, -16, fine_word=8192 + 64)
+
+
+def acquisition_script():
+    """A go down to band 10, three agreeing large windows, the 7/8 step, then lock."""
+    script = Script(band=12, fine_word=5000, lock=1, state=model.LOCKED)
+    script.issued[1] = model.GO
+    script.points[1] = {"valid": 1, "fallback": 0, "n16": 200, "band": 10, "gain": 64, "fine_word": 8192}
+    script.at(1, band=10, fine_word=8192, lock=0, state=model.RELOCK).at(6, state=model.FINE_LONG)
+    script.window(22, -80).window(38, -80).window(54, -64, fine_word=8192 + 1568)
+    script.window(75, 0).window(91, 0).window(107, 0)
+    return script.window(123, 0, lock=1, state=model.LOCKED).at(130)
+
+
+def test_acquisition_script_passes():
+    misses, events = outcome(acquisition_script())
+    assert misses == []
+    assert events == [(54, "step"), (75, "acquired"), (123, "lock_earned")]
+
+
+@pytest.mark.parametrize("garble, missed", [
+    (lambda script: script.at(54, fine_word=8192 + 1571), "acquisition_step"),
+    (lambda script: script.at(38, fine_word=8300).at(54, fine_word=8300 + 1568), "acquisition_rule"),
+    (lambda script: script.at(75, window_done=0).window(74, 0), "acquisition_wait"),
+    (lambda script: script.at(123, lock=0, state=model.FINE_LONG), "lock_rule"),
+    (lambda script: script.at(107, lock=1, state=model.LOCKED), "lock_rule"),
+    (lambda script: script.at(1, gain=70), "relock_gain"),
+    (lambda script: script.at(1, fine_word=8000).at(6, fine_word=8192), "relock_rule"),
+])
+def test_acquisition_script_garbled(garble, missed):
+    script = acquisition_script()
+    garble(script)
+    assert missed in outcome(script)[0]
+
+
+def ride_script(ride=False):
+    """Lock, a ride that ends on two windows within, then a ride that outlasts the hold."""
+    script = locked_script()
+    script.window(112, -80, fine_word=8192, holding=1)
+    script.window(128, 0).window(144, -16, fine_word=8256, holding=0)
+    script.window(160, 80, holding=1)
+    for edge in range(176, 480, 16):
+        script.window(edge, 80)
+    if ride:
+        script.window(480, 80, flags=model.LOL | model.LOL_HOLD, lol=1, lock=0, state=model.FINE_LONG)
+        script.window(496, 0).window(512, 0, fine_word=8256, holding=0)
+        script.window(528, 0).window(544, 0)
+        return script.window(560, 0, lock=1, state=model.LOCKED).at(570)
+    script.window(480, 80, flags=model.LOL | model.LOL_HOLD, lol=1, lock=0, state=model.FINE_LONG, holding=0,
+                  fine_word=8256 - 320)
+    script.window(496, -80, fine_word=8256, holding=1)
+    script.window(512, 0).window(528, 0, holding=0)
+    script.window(544, 0).window(560, 0)
+    return script.window(576, 0, lock=1, state=model.LOCKED).at(590)
+
+
+@pytest.mark.parametrize("ride", [False, True])
+def test_ride_script_passes(ride):
+    misses, events = outcome(ride_script(ride), ride)
+    assert misses == []
+    rides = [(64, "lock_earned"), (112, "ride"), (144, "ride_end"), (160, "ride"), (480, "outlast")]
+    if ride:
+        assert events == rides + [(512, "ride_end"), (560, "lock_earned")]
+    else:
+        assert events == rides + [(480, "away"), (496, "away_end"), (496, "ride"), (528, "ride_end"),
+                                  (576, "lock_earned")]
+
+
+@pytest.mark.parametrize("garble, missed", [
+    (lambda script: script.at(112, holding=0), "ride_start"),
+    (lambda script: script.at(112, fine_word=8192 + 64 + 320), "ride_start"),
+    (lambda script: script.at(128, fine_word=8200), "ride_rule"),
+    (lambda script: script.at(144, holding=1), "ride_rule"),
+    (lambda script: script.at(144, fine_word=8260), "fine_law"),
+    (lambda script: script.at(464, lol=1, flags=model.LOL | model.LOL_HOLD), "lol_cause"),
+    (lambda script: script.at(480, lol=0), "hold_outlast"),
+    (lambda script: script.at(480, flags=model.LOL), "lol_cause"),
+    (lambda script: script.at(480, holding=1, fine_word=8256), "hold_outlast"),
+    (lambda script: script.at(496, fine_word=7936 + 320, holding=0).at(512, holding=0), "ride_start"),
+    (lambda script: script.at(300, lock=0), "lock_rule"),
+])
+def test_ride_script_garbled(garble, missed):
+    script = ride_script()
+    garble(script)
+    assert missed in outcome(script)[0]
+
+
+def test_lol_and_lock_need_a_cause():
+    script = ride_script()
+    script.at(300, lock=0).at(301, lock=1).at(350, lol=1)
+    loop = script.loop()
+    _, lol, _ = expectations.expectation_misses(loop)
+    assert [name for name, _ in lol] == ["lol_rule", "lock_fall"]
+
+
+def test_ride_mode_script_garbled():
+    script = ride_script(True)
+    script.at(480, holding=0)
+    assert "hold_outlast" in outcome(script, True)[0]
+
+
+def carry_script(landing=12933):
+    """Lock at the top rail of band 10, a window within the hold threshold that pushes past it, the
+    carry up with its landing word, the move and the landing window at five times the law."""
+    script = Script(fine_word=16200)
+    for edge in (16, 32, 48):
+        script.window(edge, 0)
+    script.window(64, 0, lock=1, state=model.LOCKED)
+    script.window(80, -48, lock=0, state=common.CARRY)
+    script.at(81, state=common.MOVE, fine_word=landing).at(92, band=11, state=model.FINE_SHORT)
+    return script.window(113, -32, fine_word=landing + 640, state=model.FINE_LONG).at(120)
+
+
+def test_carry_script_passes():
+    misses, events = outcome(carry_script())
+    assert misses == [] and events == [(64, "lock_earned"), (80, "carry")]
+
+
+@pytest.mark.parametrize("garble, missed", [
+    (lambda script: script.at(81, fine_word=12833).at(113, fine_word=12833 + 640), "carry_landing"),
+    (lambda script: [script.at(edge, band=11) for edge in range(85, 92)], "move_rule"),
+    (lambda script: [script.at(edge, state=model.FINE_SHORT) for edge in range(85, 92)], "move_rule"),
+    (lambda script: script.at(80, state=model.LOCKED, lock=1, fine_word=16383), "rail_rule"),
+    (lambda script: script.at(113, state=model.FINE_SHORT), "carry_rule"),
+    (lambda script: script.at(113, fine_word=12933 + 128), "fine_law"),
+    (lambda script: script.at(113, window_long=0), "carry_rule"),
+])
+def test_carry_script_garbled(garble, missed):
+    script = carry_script()
+    garble(script)
+    assert missed in outcome(script)[0]
+
+
+def test_band_end_in_lock_raises_lol_with_its_cause():
+    script = Script(band=31, fine_word=16200)
+    for edge in (16, 32, 48):
+        script.window(edge, 0)
+    script.window(64, 0, lock=1, state=model.LOCKED)
+    script.window(80, -48, lock=0, lol=1, state=model.FINE_LONG, fine_word=16383, flags=model.LOL | model.LOL_BAND)
+    assert outcome(script.at(90)) == ([], [(64, "lock_earned"), (80, "band_end")])
+    script.at(80, state=model.FAIL, cal_fail=1, lol=0, flags=0)
+    assert "rail_rule" in outcome(script)[0]
+
+
+@pytest.mark.parametrize("fail_at, missed", [(770, []), (700, ["timeout_rule"]), (None, ["timeout_rule"])])
+def test_timeout_after_768_cycles(fail_at, missed):
+    script = Script(state=model.IDLE)
+    script.issued[1] = model.START
+    script.at(1, state=model.RESET).at(12, state=model.FINE_SHORT)
+    if fail_at:
+        script.at(fail_at, state=model.FAIL, cal_fail=1)
+    assert outcome(script.at(800))[0] == missed
 
 
 # TABLE LOOK-UPS
@@ -277,21 +577,26 @@ def test_cosim_refuses_preset(library, tmp_path, preset):
     assert "pcl_cosim:" in result.stdout + result.stderr
 
 
-@pytest.mark.parametrize("slow_cycles, band_step, missed", [(1, 0, False), (1, 1, True), (10, 1, True)])
-def test_rail_rule_in_lock_holds_small_errors(locked_loop, slow_cycles, band_step, missed):
+@pytest.mark.parametrize("slow_cycles, outcome, missed", [(1, "carry", False), (1, "held", True), (1, "stepped", True),
+                                                         (10, "stepped", True)])
+def test_rail_rule_in_lock_carries(locked_loop, slow_cycles, outcome, missed):
     # A long window in lock with the code at its top rail and the ring slow: within the hold
-    # threshold (N16 / 64 cycles) the code holds at the rail, and beyond it the window is held,
-    # so the band steps in neither case.
+    # threshold (N16 / 64 cycles) the law pushes the word past the rail and the window carries,
+    # with the codes left where they were; beyond it the window starts a ride. Neither holds the
+    # rail in lock or steps the band at once.
     tally, loop = locked_loop
     record = windows_of(loop, True)[-1]
     before = loop.records[record.cycle - 1]
     assert before.state == model.LOCKED and before.band < 31
     before.fine, before.fine_word = 63, 16383
     record.window_count = loop.targets[record.cycle - 1] - slow_cycles
-    record.band = before.band + band_step
-    record.fine_word = 32 << 8 if band_step else 16383
+    record.fine, record.fine_word = 63, 16383
+    if outcome == "carry":
+        record.state, record.lock = common.CARRY, 0
+    elif outcome == "stepped":
+        record.band, record.fine, record.fine_word = before.band + 1, 32, 32 << 8
     tally.check_records()
-    assert bool({"rail_rule", "hold_rule"} & set(tally.misses)) == missed
+    assert bool({"rail_rule", "ride_start"} & set(tally.misses)) == missed
 
 
 # GATE CHECKS
@@ -329,6 +634,43 @@ def test_gate_opened_within_the_settling_time_is_caught(locked_loop, before, mis
     tally.check_records()
     assert (tally.misses.get("gate_settle", 0) == 1) == missed
     assert "gate_supply" not in tally.misses
+
+
+@pytest.mark.parametrize("shift, missed", [(-1, "gate_early"), (1, "gate_opens")])
+def test_gate_opens_at_the_gear_shift(locked_loop, shift, missed):
+    tally, loop = locked_loop
+    gear = next(record for record in loop.records[1:]
+                if record.state == model.FINE_LONG and loop.records[record.cycle - 1].state == model.FINE_SHORT)
+    assert gear.clk_en and not loop.records[gear.cycle - 1].clk_en
+    for record in loop.records[gear.cycle + min(shift, 0):gear.cycle + max(shift, 0)]:
+        record.clk_en = int(shift < 0)
+    tally.check_gate(loop)
+    assert tally.misses == {missed: 1}
+
+
+def go_up_script():
+    """A go from band 10 up to band 12: the gate closes at the go and opens at the second long window
+    at or below target."""
+    script = Script(lock=1, state=model.LOCKED)
+    script.issued[1] = model.GO
+    script.points[1] = {"valid": 1, "fallback": 0, "n16": 200, "band": 12, "gain": 64, "fine_word": 8192}
+    script.at(1, state=common.MOVE, lock=0, clk_en=0).at(12, band=12, state=model.RELOCK).at(15, state=model.FINE_LONG)
+    return script.window(31, 16).window(47, -16).window(63, 0, clk_en=1).at(70)
+
+
+@pytest.mark.parametrize("garble, missed", [
+    (None, None),
+    (lambda script: script.at(1, clk_en=1), "gate_go_up"),
+    (lambda script: [script.at(edge, clk_en=1) for edge in range(47, 63)], "gate_early"),
+    (lambda script: [script.at(edge, clk_en=0) for edge in range(63, 71)], "gate_opens"),
+])
+def test_gate_after_a_go_up(garble, missed):
+    script = go_up_script()
+    if garble:
+        garble(script)
+    tally = Tally(echo=False)
+    tally.check_gate(script.loop())
+    assert set(tally.misses) == ({missed} if missed else set())
 
 
 def test_fallback_ring_ignores_vtile(fit):

@@ -1,6 +1,6 @@
 from pcl import model
-from pcl.model import (BAND_SEARCH, COMMAND, CTRL, ENABLE, F_REF, GO, OPEN_LOOP, PRESET, RESET, START, SWITCH, TARGET,
-                       TRACK)
+from pcl.model import (BAND_SEARCH, COMMAND, CTRL, ENABLE, F_REF, FLAGS, GAIN, GO, LOL, OPEN_LOOP, POINT_BAND,
+                       POINT_FINE, POINT_N, PRESET, RESET, START, STORE, SWITCH, TARGET, TRACK)
 
 
 SEED = 20240611
@@ -10,7 +10,10 @@ ERROR_LIMIT = 0.003
 LOCK_SPAN = 64
 DROOP_V = 0.035
 
-HOLD_WINDOWS = 20          # long windows an excursion is held before it is integrated
+HOLD_WINDOWS = 20          # long windows after a ride's first one before the hold runs out
+ACQUISITION_WAIT = 5       # edges from an acquisition step to the opening of the next window
+MOVE_SETTLE = 8            # edges the fine code leads the band on a move up
+CARRY, MOVE = 13, 14       # sequencer states beyond the model's list
 SPAN_MIN = 4               # counts over the fine range on a long window below which calibration fails
 CAL_TIMEOUT = 768          # reference cycles a calibration may run without lock
 CALIBRATING = (RESET, BAND_SEARCH, model.GAIN_LOW, model.GAIN_HIGH, model.GAIN_CALC)
@@ -34,29 +37,79 @@ def phases(count, seed):
 
 
 class Watched(model.Loop):
-    """The model loop with the TARGET register read back at every reference edge, and the edges
-    at which a command or reset acts, where the record checks stand aside."""
+    """The model loop with the TARGET and FLAGS registers read back at every reference edge, and a log
+    of the writes, commands and resets by the edge at which they act, for the record checks."""
+
+    def __init__(self, *args, **kwargs):
+        self.targets = []
+        self.flags = []
+        self.unchecked = []
+        self.commands = set()          # edges at which a command or reset acts
+        self.target_writes = set()     # edges from an accepted TARGET write until its change is taken
+        self.target_edges = []         # edges of accepted TARGET writes
+        self.issued = {}               # edge: command bits acting there
+        self.points = {}               # edge of a go: the point's words as read at its write
+        self.controls = []             # (edge, CTRL word)
+        self.gains = []                # (edge, GAIN word)
+        self.stores = []               # edges at which a store acts
+        self.lol_clears = set()        # edges at which a write of FLAGS bit 0 clears lol
+        self.resets = []               # (first, last) edges under reset
+        super().__init__(*args, **kwargs)
 
     def cycle(self):
         super().cycle()
-        if not hasattr(self, "targets"):
-            self.targets = []
-            self.unchecked = []
-            self.commands = set()
-            self.target_writes = set()
-        self.targets.extend([self.read(TARGET)] * (len(self.records) - len(self.targets)))
+        missing = len(self.records) - len(self.targets)
+        self.flags.extend([self.read(FLAGS)] * missing)
+        self.targets.extend([self.read(TARGET)] * missing)
 
     def write(self, address, data):
-        if (address == COMMAND and data & (START | GO | PRESET | TRACK | OPEN_LOOP) and self._ctrl & ENABLE
-                or address == CTRL and not data & ENABLE):
-            self.commands.add(self.cycle_index + 1)
+        edge = self.cycle_index
+        enabled = self._ctrl & ENABLE
+        bits = data & (START | GO | PRESET | TRACK | OPEN_LOOP)
+        if address == COMMAND and bits and enabled or address == CTRL and not data & ENABLE:
+            self.commands.add(edge + 1)
+            self.issued[edge + 1] = bits if address == COMMAND else 0
+        if address == COMMAND and data & STORE:
+            self.stores.append(edge + 1)
         if address == TARGET and 128 <= data <= 256 and data != self.read(TARGET):
-            self.target_writes.update(range(self.cycle_index + 1, self.cycle_index + 4))
+            self.target_writes.update(range(edge, edge + 4))
+            self.target_edges.append(edge)
+        if address == CTRL:
+            self.controls.append((edge, data & 15))
+        if address == GAIN:
+            self.gains.append((edge, data & 1023))
+        if address == FLAGS and data & LOL:
+            self.lol_clears.add(edge + 1)
         super().write(address, data)
+        if address == COMMAND and bits & GO and enabled:
+            word, band_word, fine = self.read(POINT_N), self.read(POINT_BAND), self.read(POINT_FINE)
+            self.points[edge + 1] = {"valid": word >> 15, "fallback": word >> 14 & 1, "n16": word & 0x1ff,
+                                     "band": band_word >> 10 & 31, "gain": band_word & 1023, "fine_word": fine}
+            self.read(TARGET)
 
     def reset(self, cycles=4):
         self.commands.update(range(self.cycle_index, self.cycle_index + cycles + 5))
+        self.resets.append((self.cycle_index, self.cycle_index + cycles + 4))
+        self.controls.append((self.cycle_index, 0))
         super().reset(cycles)
+
+    def ctrl_at(self, edge):
+        """CTRL as the sequencer sees it at an edge: the last write before it."""
+        word = 0
+        for written, data in self.controls:
+            if written >= edge:
+                break
+            word = data
+        return word
+
+    def gain_at(self, edge):
+        """GAIN override as the sequencer sees it at an edge."""
+        word = 0
+        for written, data in self.gains:
+            if written >= edge:
+                break
+            word = data
+        return word
 
 
 # STEPS
@@ -101,6 +154,14 @@ def band_moves(loop, begin):
         if after.band != before.band:
             moves.append((after.cycle, before.band, after.band, before.fine))
     return moves
+
+
+def carries(loop, begin):
+    """(edge, band, fine code) of every carry after begin: the edge whose window pushed the fine word
+    past a rail, and the codes it left."""
+    records = loop.records
+    return [(record.cycle, record.band, record.fine) for record in records[begin + 1:]
+            if record.state == CARRY and records[record.cycle - 1].state != CARRY]
 
 
 def recalibrated(loop, begin):

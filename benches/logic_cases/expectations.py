@@ -1,45 +1,146 @@
-from pcl import model
-from pcl.model import BAND_SEARCH, FAIL, FINE_LONG, FINE_SHORT, LOCKED, RELOCK
+import re
 
-from .common import HOLD_WINDOWS, LOCK_SPAN
+from pcl import kit, model
+from pcl.model import (BAND_SEARCH, FAIL, FINE_LONG, FINE_SHORT, GO, IDLE, LOCKED, LOL_BAND, LOL_HOLD, OPEN_LOOP,
+                       PRESET, RELOCK, RESET, RIDE, START, SWITCH, TRACK)
+
+from .common import ACQUISITION_WAIT, CAL_TIMEOUT, CARRY, HOLD_WINDOWS, LOCK_SPAN, MOVE, MOVE_SETTLE, hertz
 
 
 # EXPECTED BEHAVIOUR
-# The documented rules, taken from the window records alone: the band trial, the integrator's
-# law (the fine code moves against a window's error by gain x error / 1024 codes on a short
-# window and / 4096 on a long one, within one LSB of the fine word), the rail rule, the
-# excursion hold and loss of lock.
+# The documented supply rules, taken from the window records, the commands and the register
+# writes alone: the band trial, the integrator's law (the fine code moves against a window's
+# error by gain x error / 1024 codes on a short window and / 4096 on a long one, within one LSB of
+# the fine word), rides and their ends, the hold running out, away, the reference codes, the
+# acquisition, carries and the band ends, lock earned and lost, lol and its cause, the time-out.
+
+FINE_TOP = 16383
+LSB = 1 / 256
+LOCK_ERROR = 16            # sixteenths over four long windows that earn lock
+AGREEMENT = 16             # sixteenths within which three acquisition windows agree
+CARRY_OVERSHOOT = 0.005
+LANDING_SCALE = 5          # the landing window's step against the long law
+
+SEQUENCER = kit.ROOT / "rtl" / "pcl_sequencer.sv"
+
 
 def window_error(record, target):
     """Error of a closed window in sixteenths of a cycle."""
     return 16 * record.window_count - (16 if record.window_long else 4) * target
 
 
+def hold_threshold(target):
+    """T: a long window beyond it is large."""
+    return target / 4
+
+
+def wide_threshold(target):
+    """W: a long window at or beyond it is wide."""
+    return target
+
+
+def clamped(error):
+    return max(-2047, min(2047, error))
+
+
+def law_step(fine_word, gain, error, divisor, scale=1):
+    """Fine word in codes after a step of scale x gain x error / divisor codes, before clamping."""
+    return fine_word / 256 - scale * gain * clamped(error) / divisor
+
+
 def law_codes(before, record, target):
     """(fine code the law gives, in codes, before clamping) for the window that record closes."""
-    error = max(-2047, min(2047, window_error(record, target)))
-    return before.fine_word / 256 - before.gain * error / (4096 if record.window_long else 1024)
+    return law_step(before.fine_word, before.gain, window_error(record, target), 4096 if record.window_long else 1024)
 
 
 def law_holds(before, record, target):
     """The fine word followed the law within one LSB, clamped to the DAC's range."""
-    expected = min(max(law_codes(before, record, target), 0.0), 16383 / 256)
-    return record.band == before.band and abs(record.fine_word / 256 - expected) <= 1 / 256 + 1e-9
+    return step_holds(before, record, law_codes(before, record, target))
 
 
-def pushed(before, record, target):
-    """(up, down, certain) for a window at a fine rail that the law pushes outward; certain is
-    False within one LSB of the rail, where either outcome is accepted."""
-    total = law_codes(before, record, target)
-    up, down = before.fine == 63 and total > 16383 / 256, before.fine == 0 and total < 0
-    certain = not (before.fine == 63 and abs(total - 16383 / 256) <= 1 / 256
-                   or before.fine == 0 and abs(total) <= 1 / 256)
+def step_holds(before, record, codes):
+    expected = min(max(codes, 0.0), FINE_TOP / 256)
+    return record.band == before.band and abs(record.fine_word / 256 - expected) <= LSB + 1e-9
+
+
+def pushed(before, codes):
+    """(up, down, certain) for a step that ends at codes from a fine rail; certain is False within
+    one LSB of the rail, where either outcome is accepted."""
+    up, down = before.fine == 63 and codes > FINE_TOP / 256, before.fine == 0 and codes < 0
+    certain = not (before.fine == 63 and abs(codes - FINE_TOP / 256) <= LSB
+                   or before.fine == 0 and abs(codes) <= LSB)
     return up, down, certain
 
 
 def hold_large(record, target):
     """A long window off by more than 1/64 of its target count."""
-    return abs(window_error(record, target)) > 16 * target / 64
+    return abs(window_error(record, target)) > hold_threshold(target)
+
+
+def agreeing(errors):
+    """The last three errors lie within one count of each other."""
+    return len(errors) >= 3 and max(errors[-3:]) - min(errors[-3:]) <= AGREEMENT
+
+
+def acquisition_codes(fine_word, gain, errors):
+    """Fine word in codes after the acquisition's step on its last three errors."""
+    return fine_word / 256 - 7 * gain * clamped(sum(errors[-3:])) / 16384
+
+
+def span_sum(run):
+    """Sum of the errors over the last LOCK_SPAN cycles of a run of (cycles, error) windows, or None
+    when the run is shorter."""
+    cycles, total = 0, 0
+    for length, error in reversed(run):
+        if cycles >= LOCK_SPAN:
+            break
+        cycles, total = cycles + length, total + error
+    return total if cycles == LOCK_SPAN else None
+
+
+def lock_earned(run):
+    total = span_sum(run)
+    return total is not None and abs(total) <= LOCK_ERROR
+
+
+def lock_lost(run, target):
+    total = span_sum(run)
+    return total is not None and abs(total) > hold_threshold(target)
+
+
+def carry_tables(text=None):
+    """(up, down): the sequencer's own band steps by band, in 1/1024 of the frequency, read from its
+    source, where a generator from the ring fits at three corners writes them."""
+    text = SEQUENCER.read_text() if text is None else text
+    tables = []
+    for name, bands in (("step_up", range(0, 31)), ("step_down", range(1, 32))):
+        body = re.search(rf"function automatic logic \[7:0\] {name}\b(.*?)endfunction", text, re.S)
+        entries = {int(band): int(step) for band, step in re.findall(r"5'd(\d+):\s*return 8'd(\d+);",
+                                                                      body.group(1) if body else "")}
+        if set(entries) != set(bands):
+            raise ValueError(f"the sequencer's {name} table holds bands {sorted(entries)}")
+        tables.append(entries)
+    return tuple(tables)
+
+
+_tables = None
+
+
+def landing_word(up, band, target, gain, tables=None):
+    """Fine word a carry from band lands on: L = 6 q(band) N16 gain / 1024 LSBs, below the top on a
+    carry up and above the bottom on a carry down."""
+    global _tables
+    if tables is None:
+        _tables = _tables or carry_tables()
+        tables = _tables
+    landing = 6 * tables[0 if up else 1][band] * target * gain / 1024
+    return max(FINE_TOP - landing, 0.0) if up else min(landing, FINE_TOP)
+
+
+def landing_holds(word, expected, gain):
+    """The landing word is formed from 6 q N16 in steps of 128, so it may miss the exact product by
+    up to gain / 8 LSBs."""
+    return abs(word - expected) <= gain / 8 + 1
 
 
 def span_error(loop, cycle):
@@ -59,125 +160,552 @@ def span_error(loop, cycle):
     return cycles, sum(windows) - 4 * loop.targets[cycle - 1]
 
 
-class Expectation:
-    """The hold's state as the documented rule gives it, from the records and the commands."""
+def command_kind(bits, point):
+    """The command that acts, by the controller's order, from the bits of a COMMAND write."""
+    if bits == 0:
+        return "disable"
+    if bits & START or bits & GO and not (point and point["valid"]):
+        return "start"
+    for bit, kind in ((GO, "go"), (PRESET, "preset"), (OPEN_LOOP, "open"), (TRACK, "track")):
+        if bits & bit:
+            return kind
+    return None
 
-    def __init__(self):
-        self.armed = False
-        self.held = 0              # large windows held in a row
-        self.away = False          # a lasting excursion was integrated
-        self.away_slow = False     # and it slowed the ring
-        self.kept = None           # (band, fine word) from before the excursion
-        self.previous = None       # fine word before the last integrated window
+
+def describe(before, record):
+    return (f"band {before.band} fine word {before.fine_word} gain {before.gain} state {before.state} went to band "
+            f"{record.band} fine word {record.fine_word} state {record.state} lock {record.lock} lol {record.lol} "
+            f"holding {record.holding}")
+
+
+# RULE MODEL
+
+class Expectation:
+    """The sequencer's state as the supply rules give it, kept edge by edge from the records, the
+    commands and the writes, with a miss for every edge that breaks a rule."""
+
+    def __init__(self, loop):
+        self.loop = loop
+        self.misses = []
+        self.events = []           # (edge, rule) for every rule that fired
+        self.lol_causes, self.lock_causes = set(), set()
+        self.clear()
+
+    def clear(self):
+        self.cold = False          # a calibration from cold, until lock
+        self.calibrating = False   # a calibration or a relock, until lock
+        self.counted = 0           # its cycles outside rides
+        self.reference = None      # (band, fine word)
+        self.entry = None          # codes a relock enters with
+        self.causes = 0            # lol's cause bits in FLAGS
+        self.pending = None        # edge of a TARGET write not yet taken
+        self.carry = None          # (up, band) of a carry whose band moves at the next edge
+        self.landing = None        # a carry's landing window is next
+        self.move = None           # (first edge, band, fine word) of a move up
+        self.next_window = None    # edge at which the window after an acquisition step closes
+        self.disarm()
 
     def disarm(self):
-        self.armed, self.held, self.away = False, 0, False
+        self.armed = self.acquiring = self.riding = self.away = self.away_slow = False
+        self.wide = self.within_once = self.outlasted = False
+        self.held = 0              # ride windows after the first
+        self.recorded = []         # the acquisition's large windows in a row
+        self.run = []              # (cycles, error) of the integrated windows in a row
+        self.shorts = []           # errors of the short windows in a row
 
+    def miss(self, name, edge, text):
+        self.misses.append((name, f"{self.loop.name}: edge {edge}: {text}"))
 
-def expectation_misses(loop):
-    """(name, detail) for every window that breaks the search, law, rail or hold rule, and
-    (lol misses, lol events checked) for every rise of lol and fall of lock the rules do not give."""
-    records, misses, expect = loop.records, [], Expectation()
-    lol_causes, lock_causes = set(), set()
-    for record in records[1:]:
-        before = records[record.cycle - 1]
-        target = loop.targets[record.cycle - 1]
-        if record.cycle in loop.commands or record.cycle in loop.target_writes:
-            expect.disarm()
-            lock_causes.add(record.cycle)
+    def expect(self, ok, name, edge, text):
+        if not ok:
+            self.miss(name, edge, text)
+        return ok
+
+    def fire(self, edge, rule):
+        self.events.append((edge, rule))
+
+    # EDGES
+    def walk(self):
+        loop, records = self.loop, self.loop.records
+        resets = {edge for first, last in loop.resets for edge in range(first, last + 1)}
+        writes = set(loop.target_edges)
+        stores = set(loop.stores)
+        for edge in range(1, len(records)):
+            before, record = records[edge - 1], records[edge]
+            if edge in resets:
+                self.clear()
+                self.lock_causes.add(edge)
+                continue
+            if edge in stores:
+                self.store(edge, before)
+            if edge in loop.lol_clears:
+                self.causes = 0
+            if edge in loop.issued:
+                self.command(edge, before, record)
+            else:
+                self.timeout(edge, before, record)
+            if edge in writes:
+                self.expect(not record.lock, "target_lock", edge,
+                            "lock stays high on the edge of a TARGET write")
+                self.lock_causes.add(edge)
+                self.pending = edge
+            if edge in loop.issued:
+                self.check_causes(edge)
+                continue
+            if self.pending is not None:
+                if (edge >= self.pending + 2 and not record.window_done
+                        and before.state not in (SWITCH, CARRY, MOVE)):
+                    self.take_target(edge, before, record)
+                    self.pending = None
+                else:
+                    self.riding = bool(record.holding)
+                self.check_causes(edge)
+                continue
+            self.follow(edge, before, record)
+            if record.window_done:
+                self.window(edge, before, record, loop.targets[edge - 1])
+            elif record.holding != before.holding:
+                self.miss("ride_rule", edge, f"holding changed between windows: {describe(before, record)}")
+            if record.holding != self.riding:
+                self.riding = bool(record.holding)
+            self.check_causes(edge)
+        return self
+
+    def check_causes(self, edge):
+        found = self.loop.flags[edge] & (LOL_HOLD | LOL_BAND)
+        if found != self.causes:
+            self.miss("lol_cause", edge, f"FLAGS cause bits {found:#x}, the rules give {self.causes:#x}")
+            self.causes = found
+
+    def store(self, edge, before):
+        flags = self.loop.flags
+        if flags[edge - 1] & model.STORE_REFUSED:
+            return
+        refused = not before.lock or self.pending is not None
+        self.expect(bool(flags[edge] & model.STORE_REFUSED) == refused, "store_rule", edge,
+                    f"a store with lock {before.lock} {'and' if self.pending is not None else 'and no'} TARGET change "
+                    f"pending left FLAGS {flags[edge]:#x}")
+
+    # COMMANDS
+    def command(self, edge, before, record):
+        point = self.loop.points.get(edge)
+        kind = command_kind(self.loop.issued[edge], point)
+        self.lock_causes.add(edge)
+        if kind in ("start", "go", "preset"):
+            self.causes = 0
+            self.expect(not record.lol, "lol_rule", edge, f"lol stays high after a {kind}")
+        if kind == "disable":
+            causes = self.causes
+            self.clear()
+            self.causes = causes
+            self.expect(record.state == IDLE and not record.lock, "command_rule", edge,
+                        f"disable: {describe(before, record)}")
+        elif kind == "start":
+            self.clear()
+            self.cold = self.calibrating = True
+            self.expect(record.state == RESET and not record.lock, "command_rule", edge,
+                        f"start: {describe(before, record)}")
+        elif kind == "go":
+            self.relock(edge, before, record, point)
+        elif kind in ("preset", "open"):
+            causes = self.causes
+            self.clear()
+            self.causes = causes
+        elif kind == "track":
+            self.disarm()
+            self.landing = self.carry = self.next_window = None
+            self.expect(not record.holding, "track_rule", edge,
+                        f"a ride goes on after track: {describe(before, record)}")
+            if before.state in (FINE_LONG, LOCKED):
+                self.expect(record.state == FINE_SHORT and not record.lock, "track_rule", edge,
+                            f"track leaves the long loop running: {describe(before, record)}")
+        self.riding = bool(record.holding)
+
+    def relock(self, edge, before, record, point):
+        self.clear()
+        self.calibrating = self.acquiring = True
+        codes = (point["band"], point["fine_word"])
+        self.reference = self.entry = codes
+        across = point["fallback"] != before.fallback
+        if across:
+            self.expect(record.state == SWITCH and not record.clk_en, "relock_rule", edge,
+                        f"a go across modes runs no supply change first: {describe(before, record)}")
+        elif codes[0] > before.band:
+            self.expect(record.state == MOVE and record.band == before.band and record.fine_word == codes[1],
+                        "relock_rule", edge, f"a go up to {codes} moves fine first: {describe(before, record)}")
+            self.move = (edge, codes[0], codes[1])
+        else:
+            self.expect(record.state == RELOCK and (record.band, record.fine_word) == codes, "relock_rule", edge,
+                        f"a go to {codes}: {describe(before, record)}")
+            self.entry = None
+        if self.loop.gain_at(edge) == 0:
+            gain = point["gain"] or before.gain
+            self.expect(record.gain == gain, "relock_gain", edge,
+                        f"gain {record.gain} after a go to a point of gain {point['gain']} from gain {before.gain}")
+
+    def take_target(self, edge, before, record):
+        """A TARGET change is taken: the codes kept in reach, or a relock or a new calibration."""
+        self.disarm()
+        self.landing = self.carry = self.next_window = None
+        self.lock_causes.add(edge)
+        if record.state == RESET:
+            self.cold = self.calibrating = True
+            self.counted = 0
+            self.reference = None
+        elif record.state in (RELOCK, MOVE):
+            self.calibrating, self.acquiring, self.cold, self.counted = True, True, False, 0
+            self.reference = self.entry = None
+            if record.state == MOVE:
+                self.move = (edge, None, record.fine_word)
+        else:
+            self.expect(record.band == before.band and record.fine_word == before.fine_word and not record.lock
+                        and record.state != LOCKED, "target_reach", edge,
+                        f"a new target in reach keeps the codes and drops lock: {describe(before, record)}")
+        self.riding = bool(record.holding)
+
+    def timeout(self, edge, before, record):
+        if not self.calibrating:
+            return
+        failed = record.state == FAIL and record.cal_fail and not before.cal_fail
+        window_fail = record.window_done and before.state in (FINE_SHORT, model.GAIN_HIGH)
+        if failed and not window_fail:
+            self.expect(CAL_TIMEOUT - 2 <= self.counted <= CAL_TIMEOUT + 2, "timeout_rule", edge,
+                        f"fail after {self.counted} cycles outside rides")
+            self.calibrating = self.cold = False
+            self.fire(edge, "timeout")
+            return
+        if self.counted > CAL_TIMEOUT + 2:
+            self.miss("timeout_rule", edge, f"no fail after {self.counted} cycles outside rides without lock")
+            self.calibrating = self.cold = False
+            return
+        if not before.holding:
+            self.counted += 1
+
+    # STEPS BETWEEN WINDOWS
+    def follow(self, edge, before, record):
+        if record.lock and not before.lock:
+            self.calibrating = self.cold = False
+            if not record.window_done:
+                self.miss("lock_rule", edge, f"lock rose between windows: {describe(before, record)}")
+        if before.state == CARRY and self.carry is None:
+            # A carry the rules did not give, missed at its window: follow it
+            self.carry = (record.state == MOVE, before.band)
+            self.land(edge, before, record, checked=False)
+        elif before.state == CARRY:
+            self.land(edge, before, record)
+        if before.state == record.state == MOVE and record.band != before.band:
+            self.miss("move_rule", edge, f"the band moved before the move's end: {describe(before, record)}")
+        if before.state == MOVE and record.state != MOVE and self.move is not None:
+            first, band, word = self.move
+            self.expect((band is None and record.band > before.band or record.band == band)
+                        and record.fine_word == word == before.fine_word and edge - first >= MOVE_SETTLE,
+                        "move_rule", edge,
+                        f"a move up that began at edge {first} to band {band} fine word {word} ended with "
+                        f"{describe(before, record)}")
+            self.move = None
         if record.state == RELOCK and before.state != RELOCK:
-            expect.armed, expect.held, expect.away = True, 0, False
-            expect.kept, expect.previous = (record.band, record.fine_word), record.fine_word
-        if record.lock and not before.lock and not expect.armed:
-            expect.armed, expect.kept = True, (record.band, record.fine_word)
-        if not record.window_done or record.cycle in loop.commands or record.cycle in loop.target_writes:
-            continue
-        where = f"{loop.name}: window closed at edge {record.cycle}, count {record.window_count}, N16={target}"
-        codes = f"band {before.band} fine word {before.fine_word} gain {before.gain} went to band {record.band} " \
-                f"fine word {record.fine_word} state {record.state} lock {record.lock} lol {record.lol}"
+            if self.entry is not None:
+                self.expect((record.band, record.fine_word) == self.entry, "relock_rule", edge,
+                            f"a relock entered with band {record.band} fine word {record.fine_word}, the point "
+                            f"holds {self.entry}")
+            elif self.reference is None and self.calibrating:
+                self.reference = (record.band, record.fine_word)
+            self.entry = None
+        if record.band > before.band and before.clk_en and before.state in (FINE_SHORT, FINE_LONG, LOCKED, RELOCK):
+            self.miss("move_rule", edge, f"the band rose with the gate open and no move: {describe(before, record)}")
+        if record.band < before.band and not record.window_done and before.state in (FINE_SHORT, FINE_LONG, LOCKED):
+            self.miss("band_rule", edge, f"the band fell between windows with no carry: {describe(before, record)}")
+
+    def land(self, edge, before, record, checked=True):
+        """The edge after a carry: the band and the landing word."""
+        up, band = self.carry
+        target = self.loop.targets[edge - 1]
+        word = landing_word(up, band, target, before.gain)
+        if up:
+            ok = record.state == MOVE and record.band == band
+            self.move = (edge, band + 1, record.fine_word)
+        else:
+            ok = record.state == FINE_SHORT and record.band == band - 1
+        self.expect(not checked or ok and landing_holds(record.fine_word, word, before.gain), "carry_landing", edge,
+                    f"a carry {'up' if up else 'down'} from band {band} at N16={target} lands on fine word {word:.0f}: "
+                    f"{describe(before, record)}")
+        if not self.away:
+            self.reference = (band + (1 if up else -1), record.fine_word)
+        self.carry = None
+        self.landing = True
+
+    # WINDOWS
+    def window(self, edge, before, record, target):
         if before.state == BAND_SEARCH:
             trial = (before.band & -before.band).bit_length() - 1
             kept = before.band if window_error(record, target) <= 0 else before.band & ~(1 << trial)
             band = kept | (1 << trial - 1 if trial > 0 else 0)
-            if record.band != band:
-                misses.append(("search_rule", f"{where}: trial band {before.band} went to {record.band}, "
-                                              f"the rule gives {band}"))
-            continue
-        if before.state not in (FINE_SHORT, FINE_LONG, LOCKED):
-            continue
+            self.expect(record.band == band, "search_rule", edge,
+                        f"trial band {before.band} went to {record.band}, the rule gives {band}")
+        elif before.state == FINE_SHORT:
+            if self.landing:
+                self.landing_window(edge, before, record, target)
+            else:
+                self.short_window(edge, before, record, target)
+        elif before.state in (FINE_LONG, LOCKED):
+            self.expect(record.window_long, "window_rule", edge, "a short window in the long loop")
+            if self.next_window is not None:
+                self.expect(edge == self.next_window, "acquisition_wait", edge,
+                            f"the window after an acquisition step closed at edge {edge}, the rule gives "
+                            f"{self.next_window}")
+                self.next_window = None
+            if self.riding:
+                self.ride_window(edge, before, record, target)
+            else:
+                self.long_window(edge, before, record, target)
 
-        # Excursion hold
-        large = record.window_long and hold_large(record, target)
-        if expect.armed and record.window_long and before.state in (FINE_LONG, LOCKED):
-            now = (before.band, before.fine_word)
-            toward = (window_error(record, target) > 0) == expect.away_slow
-            if large and expect.away and toward:
-                if (record.band, record.fine_word) != expect.kept:
-                    misses.append(("hold_return", f"{where}: {codes}, the codes from before the excursion are "
-                                                  f"{expect.kept}"))
-                expect.away, expect.held, expect.previous = False, 1, expect.kept[1]
-                continue
-            if large and not expect.away and expect.held < HOLD_WINDOWS:
-                if expect.held == 0:
-                    word = expect.previous if expect.previous is not None else before.fine_word
-                    expect.kept = (before.band, word)
-                else:
-                    word = before.fine_word
-                if record.band != before.band or record.fine_word != word or record.lol != before.lol \
-                        or record.lock != before.lock:
-                    misses.append(("hold_rule", f"{where}: {codes}, held window {expect.held + 1} of "
-                                                f"{HOLD_WINDOWS} keeps fine word {word}, lock and lol"))
-                expect.held += 1
-                continue
-            if not large and expect.held:
-                if record.band != before.band or record.fine_word != before.fine_word:
-                    misses.append(("hold_rule", f"{where}: {codes}, the window that ends a hold is not integrated"))
-                expect.held = 0
-                continue
-            if large and expect.held == HOLD_WINDOWS:
-                # The error outlasted the hold
-                lol_causes.add(record.cycle)
-                lock_causes.add(record.cycle)
-                expect.held, expect.away = 0, True
-                expect.away_slow = window_error(record, target) < 0
-                if not (record.lol and not record.lock):
-                    misses.append(("lol_rule", f"{where}: {codes}, an error that outlasts the hold drops lock "
-                                               f"and raises lol"))
-
-        # Law and rail rule
-        up, down, certain = pushed(before, record, target)
-        end = (up and before.band == 31) or (down and before.band == 0)
-        small = not (record.window_long and hold_large(record, target))
+    def integrate(self, edge, before, record, codes, cold_short, name="fine_law"):
+        """A step to codes: the law, or a carry or a band end when it pushes the word past a rail.
+        Returns "law", "carry" or "end"."""
+        up, down, certain = pushed(before, codes)
         if not certain:
-            ok = record.band == before.band or abs(record.band - before.band) == 1
-        elif end and before.state == FINE_SHORT:
-            ok = record.cal_fail and record.state == FAIL
-        elif end:
-            ok = record.lol and not record.lock and record.band == before.band
-            lol_causes.add(record.cycle)
-            lock_causes.add(record.cycle)
-        elif (up or down) and before.state == LOCKED and small:
-            # In lock a code at its rail holds there while the window is within the hold threshold.
-            ok = record.band == before.band and record.fine_word == (16383 if up else 0)
-        elif up or down:
-            ok = record.band == before.band + (1 if up else -1) and record.fine_word == 32 << 8
-        elif record.state == FINE_SHORT or before.state != FINE_SHORT:
-            ok = law_holds(before, record, target)
-        else:
-            ok = record.band == before.band
-        if not ok:
-            misses.append(("rail_rule" if up or down else "fine_law", f"{where}: {codes}, the law gives "
-                                                                      f"{law_codes(before, record, target):.4f}"))
-        if ok and record.window_long:
-            expect.previous = record.fine_word if record.band != before.band else before.fine_word
+            if record.state == CARRY or record.band != before.band:
+                up, down = before.fine == 63, before.fine == 0
+            elif record.lol and not before.lol or record.cal_fail and not before.cal_fail:
+                up, down = before.fine == 63, before.fine == 0
+            else:
+                up = down = False
+        where = f"{describe(before, record)}, the step gives {codes:.4f} codes"
+        if (up and before.band == 31) or (down and before.band == 0):
+            rail = FINE_TOP if up else 0
+            if cold_short:
+                self.expect(record.state == FAIL and record.cal_fail and record.fine_word == rail, "rail_rule", edge,
+                            f"a band end in a calibration from cold fails: {where}")
+                self.calibrating = self.cold = False
+            else:
+                self.expect(record.lol and not record.lock and record.band == before.band and record.fine_word == rail,
+                            "rail_rule", edge, f"a band end raises lol and holds the rail: {where}")
+                self.lol_causes.add(edge)
+                self.lock_causes.add(edge)
+                self.causes |= LOL_BAND
+            self.fire(edge, "band_end")
+            self.run, self.recorded = [], []
+            return "end"
+        if up or down:
+            self.expect(record.state == CARRY and not record.lock and record.band == before.band
+                        and record.fine == before.fine, "rail_rule", edge, f"a push past the rail carries: {where}")
+            self.lock_causes.add(edge)
+            self.carry = (up, before.band)
+            self.run, self.recorded, self.shorts = [], [], []
+            if not self.cold:
+                self.armed, self.acquiring = False, True
+            self.fire(edge, "carry")
+            return "carry"
+        self.expect(step_holds(before, record, codes), name, edge, where)
+        return "law"
 
+    def short_window(self, edge, before, record, target):
+        error = window_error(record, target)
+        codes = law_codes(before, record, target)
+        if record.state == FINE_LONG:
+            # Gear shift: the long loop starts from the groups' mean code, and their two sums open the lock span
+            self.expect(record.band == before.band, "fine_law", edge,
+                        f"the gear shift moved the band: {describe(before, record)}")
+            self.shorts.append(error)
+            self.run = [(4, short) for short in self.shorts[-8:]]
+            self.shorts = []
+            return
+        if self.integrate(edge, before, record, codes, self.cold) == "law":
+            self.shorts.append(error)
+        self.expect(not record.lock or before.lock, "lock_rule", edge, "lock rose in the short loop")
+
+    def landing_window(self, edge, before, record, target):
+        """The first window after a carry's band move: long, five times the long law, then the short
+        loop in a calibration from cold and the acquisition otherwise."""
+        self.landing = None
+        error = window_error(record, target)
+        self.expect(record.window_long, "carry_rule", edge, "the window after a carry is short")
+        fit = self.loop.fit
+        middle = self.loop.records[max(edge - model.PIPE - 8, 0)]
+        supply = fit.vdd if middle.fallback else middle.vtile
+        landed = fit.frequency(before.band, fit.dac_level(before.fine), supply)
+        self.expect(landed <= hertz(target) * (1 + CARRY_OVERSHOOT), "carry_high", edge,
+                    f"a carry landed the ring {100 * (landed / hertz(target) - 1):+.2f}% off target at band "
+                    f"{before.band} fine {before.fine}")
+        codes = law_step(before.fine_word, before.gain, error, 4096, LANDING_SCALE)
+        outcome = self.integrate(edge, before, record, codes, self.cold)
+        self.shorts, self.run = [], []
+        if outcome == "law" and record.state != CARRY:
+            state = FINE_SHORT if self.cold else FINE_LONG
+            self.expect(record.state == state, "carry_rule", edge,
+                        f"after a carry's landing window the loop goes to state {state}: {describe(before, record)}")
+            self.acquiring = record.state == FINE_LONG
+
+    def start_ride(self, edge, before, record, wide):
+        self.riding, self.wide, self.held = True, wide, 0
+        self.within_once = self.outlasted = False
+        self.run, self.recorded = [], []
+        self.expect(record.holding and record.lock == before.lock, "ride_start", edge,
+                    f"a {'wide' if wide else 'narrow'} ride starts: {describe(before, record)}")
+        self.back_to_reference(edge, before, record, "ride_start")
+        self.fire(edge, "ride")
+
+    def back_to_reference(self, edge, before, record, name):
+        if self.reference is None:
+            self.miss(name, edge, "a ride with no reference codes")
+            return
+        band, word = self.reference
+        if band > before.band:
+            self.expect(record.state == MOVE and record.band == before.band and record.fine_word == word, name, edge,
+                        f"the codes go back to {self.reference} fine first: {describe(before, record)}")
+            self.move = (edge, band, word)
+        else:
+            self.expect((record.band, record.fine_word) == self.reference, name, edge,
+                        f"the codes go back to {self.reference}: {describe(before, record)}")
+
+    def ride_window(self, edge, before, record, target):
+        error = window_error(record, target)
+        self.held += 1
+        if self.wide:
+            within = abs(error) < wide_threshold(target)
+        else:
+            within = abs(error) <= hold_threshold(target)
+        kept = record.band == before.band and record.fine_word == before.fine_word
+        if within and self.within_once:
+            self.riding = self.within_once = False
+            outlasted, self.outlasted = self.outlasted, False
+            self.fire(edge, "ride_end")
+            self.expect(not record.holding, "ride_rule", edge,
+                        f"two windows within end the ride: {describe(before, record)}")
+            if self.wide:
+                self.expect(kept and record.lock == before.lock, "ride_rule", edge,
+                            f"a wide ride ends without a step: {describe(before, record)}")
+                self.run = []
+            else:
+                codes = law_step(before.fine_word, before.gain, error, 4096)
+                if self.integrate(edge, before, record, codes, False) == "law":
+                    self.reference = (record.band, record.fine_word)
+                    self.run = [(16, error)]
+                    self.expect(record.lock == before.lock, "lock_rule", edge,
+                                f"lock changed at a ride's end: {describe(before, record)}")
+            if outlasted:
+                self.expect(record.state != LOCKED, "ride_rule", edge,
+                            f"a ride that outlasted the hold ends in the long loop: {describe(before, record)}")
+        elif within:
+            self.within_once = True
+            self.expect(kept and record.holding and record.lock == before.lock, "ride_rule", edge,
+                        f"a window within keeps the ride and the codes: {describe(before, record)}")
+        elif self.held == HOLD_WINDOWS and not self.outlasted:
+            self.outlast(edge, before, record, target, error)
+        else:
+            self.within_once = False
+            self.expect(record.holding and record.lock == before.lock, "ride_rule", edge,
+                        f"a window beyond keeps the ride: {describe(before, record)}")
+            if error > 0 and (before.band, before.fine_word) != self.reference:
+                self.back_to_reference(edge, before, record, "ride_return")
+                self.fire(edge, "return")
+            else:
+                self.expect(kept, "ride_rule", edge, f"a ride window keeps the codes: {describe(before, record)}")
+
+    def outlast(self, edge, before, record, target, error):
+        """The 20th window after a ride's first one, beyond: lol, lock falls, then ride mode rides on
+        and the default mode follows the excursion away."""
+        self.within_once = False
+        self.lol_causes.add(edge)
+        self.lock_causes.add(edge)
+        self.causes |= LOL_HOLD
+        self.fire(edge, "outlast")
+        self.expect(record.lol and not record.lock and record.state == FINE_LONG, "hold_outlast", edge,
+                    f"the hold ran out: {describe(before, record)}")
+        if self.loop.ctrl_at(edge) & RIDE:
+            self.outlasted = True
+            self.expect(record.holding and record.band == before.band and record.fine_word == before.fine_word,
+                        "hold_outlast", edge, f"in ride mode the ride goes on: {describe(before, record)}")
+            return
+        self.riding, self.away, self.away_slow, self.acquiring = False, True, error < 0, False
+        self.recorded = []
+        self.fire(edge, "away")
+        self.expect(not record.holding, "hold_outlast", edge,
+                    f"the default mode ends the ride: {describe(before, record)}")
+        if self.integrate(edge, before, record, law_step(before.fine_word, before.gain, error, 4096), False) == "law":
+            self.run = [(16, error)]
+
+    def long_window(self, edge, before, record, target):
+        error = window_error(record, target)
+        large = abs(error) > hold_threshold(target)
+        wide = abs(error) >= wide_threshold(target)
+        if self.away and large and (error > 0 if self.away_slow else error < 0):
+            self.away = False
+            self.fire(edge, "away_end")
+            self.start_ride(edge, before, record, False)
+            return
+        if not self.away and (self.armed and large or self.acquiring and wide):
+            self.start_ride(edge, before, record, not self.armed)
+            return
+        if record.holding:
+            self.miss("ride_start", edge, f"a ride started with no cause: {describe(before, record)}")
+        if self.acquiring and large:
+            self.recorded.append(error)
+            self.run.append((16, error))
+            if agreeing(self.recorded) and not wide:
+                codes = acquisition_codes(before.fine_word, before.gain, self.recorded)
+                outcome = self.integrate(edge, before, record, codes, False, "acquisition_step")
+                self.recorded, self.run = [], []
+                if outcome == "law":
+                    self.next_window = edge + ACQUISITION_WAIT + 16
+                self.fire(edge, "step")
+                return
+            self.expect(record.band == before.band and record.fine_word == before.fine_word, "acquisition_rule", edge,
+                        f"a large window in the acquisition is recorded, not integrated: {describe(before, record)}")
+            self.lock_test(edge, before, record, target)
+            return
+        codes = law_step(before.fine_word, before.gain, error, 4096)
+        if self.integrate(edge, before, record, codes, False) != "law":
+            return
+        if before.lock and not self.away:
+            self.reference = (before.band, before.fine_word)
+        self.run.append((16, error))
+        if self.acquiring and not large:
+            self.acquiring, self.armed = False, True
+            self.fire(edge, "acquired")
+        self.lock_test(edge, before, record, target)
+
+    def lock_test(self, edge, before, record, target):
+        if before.lock:
+            if lock_lost(self.run, target):
+                self.lock_causes.add(edge)
+                self.fire(edge, "lock_lost")
+                self.expect(not record.lock and record.state == FINE_LONG and record.lol == before.lol, "lock_rule",
+                            edge, f"lock is lost at a four-window sum of {span_sum(self.run)}: "
+                                  f"{describe(before, record)}")
+            else:
+                self.expect(record.lock, "lock_rule", edge,
+                            f"lock fell with a four-window sum of {span_sum(self.run)}: {describe(before, record)}")
+        elif before.state == FINE_LONG and lock_earned(self.run):
+            self.fire(edge, "lock_earned")
+            self.expect(record.lock and record.state == LOCKED, "lock_rule", edge,
+                        f"lock is earned at a four-window sum of {span_sum(self.run)}: {describe(before, record)}")
+            self.armed, self.acquiring = True, False
+            self.calibrating = self.cold = False
+            if not self.away:
+                self.reference = (before.band, before.fine_word)
+        else:
+            self.expect(not record.lock, "lock_rule", edge,
+                        f"lock rose with a four-window sum of {span_sum(self.run)}: {describe(before, record)}")
+
+
+def expectation_misses(loop):
+    """(name, detail) for every edge that breaks a rule, and (lol misses, lol events checked) for
+    every rise of lol and fall of lock the rules do not give."""
+    expect = Expectation(loop).walk()
+    records = loop.records
     lol_rises = {r.cycle for r in records[1:] if r.lol and not records[r.cycle - 1].lol}
     lock_falls = {r.cycle for r in records[1:] if records[r.cycle - 1].lock and not r.lock}
     lol = [("lol_rule", f"{loop.name}: lol rose at edge {cycle} with no cause under the rules")
-           for cycle in sorted(lol_rises - lol_causes)]
+           for cycle in sorted(lol_rises - expect.lol_causes - loop.commands)]
     lol += [("lock_fall", f"{loop.name}: lock fell at edge {cycle} with no cause under the rules")
-            for cycle in sorted(lock_falls - lock_causes - loop.commands)]
-    return misses, lol, len(lol_rises | lock_falls)
+            for cycle in sorted(lock_falls - expect.lock_causes - loop.commands)]
+    return expect.misses, lol, len(lol_rises | lock_falls)
+
+
+def rule_events(loop):
+    """(edge, rule) for every rule that fired in a loop's records."""
+    return Expectation(loop).walk().events
 
 
 def span_low(loop, record):

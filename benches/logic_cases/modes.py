@@ -1,4 +1,4 @@
-from pcl.model import BAND, FINE, FINE_SHORT, HOLDS, LAST_COUNT, OPEN, RESET, START, STATUS, TARGET
+from pcl.model import BAND, FINE, FINE_LONG, FINE_SHORT, HOLDS, LAST_COUNT, OPEN, RESET, START, STATUS, TARGET
 
 from .common import (CALIBRATING, COLD_CYCLES, DROOP_V, ERROR_CYCLES, STATUS_BUSY, check_error, cold_start, hertz,
                      phases, status_state)
@@ -104,14 +104,17 @@ def case_gate(fit, tally):
         locked = loop.run_until_lock(COLD_CYCLES)
         records = loop.records[command + 1:]
         calibration = [r for r in records if r.state in CALIBRATING]
+        shift = next((r for r in records if r.state == FINE_LONG and loop.records[r.cycle - 1].state == FINE_SHORT),
+                     None)
         opened = next((r for r in records if r.clk_en), None)
-        above = max((r.mean_hz for r in calibration), default=0.0) / hertz(n16) - 1
+        above = max((r.mean_hz for r in records if not r.clk_en), default=0.0) / hertz(n16) - 1
         detail = (f"{loop.name}: calibration over edges {calibration and calibration[0].cycle - command} to "
-                  f"{calibration and calibration[-1].cycle - command}, gate open from "
-                  f"{opened and opened.cycle - command}, ring up to {100 * above:+.1f}% while closed")
+                  f"{calibration and calibration[-1].cycle - command}, gear shift at "
+                  f"{shift and shift.cycle - command}, gate open from {opened and opened.cycle - command}, ring up "
+                  f"to {100 * above:+.1f}% while closed")
         tally.say(detail)
         tally.check(locked is not None and bool(calibration) and records[0].state == RESET and not records[0].clk_en,
                     "gate_closes_at_start", detail)
-        tally.check(opened is not None and opened.cycle == calibration[-1].cycle + 1 and opened.state == FINE_SHORT,
-                    "gate_opens_after_gain_step", detail)
+        tally.check(opened is not None and shift is not None and opened.cycle == shift.cycle
+                    and opened.cycle > calibration[-1].cycle, "gate_opens_at_gear_shift", detail)
         tally.check(all(r.clk_en for r in loop.records[opened.cycle if opened else -1:]), "gate_stays_open", detail)

@@ -2,8 +2,8 @@ from pcl import model
 from pcl.model import (BAND_SEARCH, FLAGS, POINT_BAND, POINT_FALLBACK, POINT_FINE, POINT_N, POINT_VALID, RELOCK, RESET,
                        STORE_REFUSED, SWITCH, TARGET)
 
-from .common import (COLD_CYCLES, ERROR_CYCLES, SUPPLY_SETTLE, check_error, cold_start, first_record, hertz, phases,
-                     recalibrated)
+from .common import (COLD_CYCLES, ERROR_CYCLES, MOVE, MOVE_SETTLE, SUPPLY_SETTLE, check_error, cold_start, first_record,
+                     hertz, phases, recalibrated)
 
 
 # STORED POINTS
@@ -57,12 +57,18 @@ def relock(tally, loop, point, stored):
         tally.check(after.state == SWITCH and not after.clk_en and after.fallback != stored["fallback"],
                     "switch_gate_first", f"{detail}: state {after.state} clk_en {after.clk_en} at the first edge")
         loop.run(SUPPLY_SETTLE + 4)
-    entered = first_record(loop, command, lambda r: r.state == RELOCK, len(loop.records))
+    tally.check(loop.read(TARGET) == stored["n16"], "relock_target", f"{detail}: TARGET {loop.read(TARGET)}")
+    loop.run(command + RELOCK_CYCLES - loop.last.cycle)
+    entered = first_record(loop, command, lambda r: r.state == RELOCK, RELOCK_CYCLES)
     tally.check(entered is not None and entered.band == stored["band"] and entered.fine_word == stored["fine_word"]
                 and entered.gain == stored["gain"], "relock_codes",
                 f"{detail}: entered {entered and (entered.band, entered.fine_word, entered.gain)}, stored {stored}")
-    tally.check(loop.read(TARGET) == stored["n16"], "relock_target", f"{detail}: TARGET {loop.read(TARGET)}")
-    loop.run(command + RELOCK_CYCLES - loop.last.cycle)
+    moved = [r for r in loop.records[command + 1:entered.cycle if entered else command + 1] if r.state == MOVE]
+    if entered is not None and stored["band"] > loop.records[command].band and not across:
+        tally.check(bool(moved) and moved[0].fine_word == stored["fine_word"]
+                    and all(r.band == loop.records[command].band for r in moved)
+                    and len(moved) >= MOVE_SETTLE, "relock_fine_first",
+                    f"{detail}: {len(moved)} edges with the fine word moved ahead of the band")
     check_error(tally, loop, stored["n16"], loop.last.cycle - 16, 16, "relock_400ns", RELOCK_TOLERANCE)
     watched = loop.records[command + 1:command + RELOCK_CYCLES + 1]
     reopened = next((r.cycle for r in watched if r.clk_en), None)
@@ -75,6 +81,9 @@ def relock(tally, loop, point, stored):
     tally.check(locked is not None, "relock_lock", detail)
     if locked is None:
         return None
+    windows = [r for r in loop.records[command + 1:locked.cycle + 1] if r.window_done]
+    tally.check(bool(windows) and all(r.window_long for r in windows), "relock_long_windows",
+                f"{detail}: window lengths {[16 if r.window_long else 4 for r in windows]} before lock")
     tally.check(loop.last.gain == stored["gain"] and loop.last.band == stored["band"], "relock_gain",
                 f"{detail}: gain {loop.last.gain} band {loop.last.band} at lock, stored {stored}")
     loop.run(20)

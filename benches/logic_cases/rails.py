@@ -1,4 +1,7 @@
-from .common import DROOP_V, LOCK_SPAN, band_moves, check_error, cold_start, hertz, phases, recalibrated
+from pcl.model import FLAGS, LOL, LOL_BAND
+
+from .common import DROOP_V, LOCK_SPAN, band_moves, carries, check_error, cold_start, hertz, phases, recalibrated
+from .expectations import landing_holds, landing_word
 
 
 # RAIL RULE
@@ -73,9 +76,16 @@ def case_rails(fit, tally):
                   f"{[(c - drooped, a, b, f) for c, a, b, f in moves]}, settled at code {settled:.2f} against "
                   f"{predicted:.2f} from the table, {abs(rail - settled):.1f} codes back from the rail "
                   f"where a band step is {band_step:.1f} codes")
-        detail = f"{loop.name}: band moves {moves}, expected one to {band + step}"
+        carried = carries(loop, drooped)
+        detail = f"{loop.name}: band moves {moves}, carries {carried}, expected one to {band + step}"
         tally.check(len(moves) == 1 and moves[0][2] == band + step, "rail_band_step", detail)
-        tally.check(all(fine == (63 if step > 0 else 0) for _, _, _, fine in moves), "rail_step_from_rail", detail)
+        tally.check(len(carried) == 1 and all(fine == rail for _, _, fine in carried), "rail_step_from_rail", detail)
+        for edge, carried_band, _ in carried:
+            gain, landed = loop.records[edge].gain, loop.records[edge + 1].fine_word
+            word = landing_word(step > 0, carried_band, n16, gain)
+            tally.check(landing_holds(landed, word, gain), "rail_landing",
+                        f"{loop.name}: the carry at edge {edge} landed on fine word {landed}, the table gives "
+                        f"{word:.0f}")
         tally.check(abs(settled - predicted) <= 2.0, "rail_fine_moved_back",
                     f"{loop.name}: settled at {settled:.2f}, the table puts the target at {predicted:.2f}")
         last = loop.last
@@ -103,5 +113,7 @@ def case_rail_ends(fit, tally):
                   f"cal_fail {any(r.cal_fail for r in loop.records[drooped:])}")
         tally.say(detail)
         tally.check(last.lol and not last.lock, "rail_end_lol", detail)
+        flags = loop.read(FLAGS)
+        tally.check(flags & (LOL | LOL_BAND) == LOL | LOL_BAND, "rail_end_cause", f"{detail}, FLAGS {flags:#06x}")
         tally.check(last.band == band and last.fine == rail and not any(r.cal_fail for r in loop.records[drooped:])
                     and not recalibrated(loop, drooped), "rail_end_held", detail)

@@ -1,6 +1,6 @@
 from pcl.model import (BAD_TARGET, BAND, CODES_REGISTER, COMMAND, CTRL, ENABLE, FALLBACK, FINE, FINE_SHORT, FLAGS,
-                       GAIN, HOLD_SHORT, HOLDS, IDLE, ILLEGAL, LAST_COUNT, LOWEST_COUNT, POINT_BAND, POINT_FALLBACK,
-                       POINT_FINE, POINT_N, POINT_VALID, PRESET, STATUS, STORE_REFUSED, TARGET)
+                       GAIN, HIGHEST_COUNT, HOLD_SHORT, HOLDS, IDLE, ILLEGAL, LAST_COUNT, LOWEST_COUNT, POINT_BAND,
+                       POINT_FALLBACK, POINT_FINE, POINT_N, POINT_VALID, PRESET, STATUS, STORE_REFUSED, TARGET)
 
 from .common import STATUS_BUSY, STATUS_GATE, phases, status_state
 
@@ -11,8 +11,8 @@ GAIN_RESET = 73            # gain word before any gain step
 
 RESET_VALUES = {CTRL: 0, COMMAND: 0, TARGET: 192, GAIN: 0, BAND: 0, FINE: 32 << 8, POINT_N: 0, POINT_BAND: 0,
                 POINT_FINE: 0, STATUS: STATUS_GATE, FLAGS: 0, CODES_REGISTER: 32 << 8, ILLEGAL: 0, LAST_COUNT: 0,
-                LOWEST_COUNT: 1023, HOLDS: 0}
-READ_ONLY = (STATUS, CODES_REGISTER, ILLEGAL, LAST_COUNT, LOWEST_COUNT, HOLDS)
+                LOWEST_COUNT: 1023, HOLDS: 0, HIGHEST_COUNT: 0}
+READ_ONLY = (STATUS, CODES_REGISTER, ILLEGAL, LAST_COUNT, LOWEST_COUNT, HOLDS, HIGHEST_COUNT)
 
 
 def registers(loop):
@@ -44,7 +44,7 @@ def case_registers(fit, tally):
                            (GAIN, (77, 1023)), (BAND, (31, 21)), (FINE, (0x3fff, 45 << 8 | 0x80))):
         for word in words:
             readback(tally, loop, address, word)
-    for address, word, expected in ((CTRL, 0xfff9, 1), (COMMAND, 0xfcc0, 0), (GAIN, 0xfc4d, 77), (BAND, 0xffe0, 0),
+    for address, word, expected in ((CTRL, 0xfff9, 9), (COMMAND, 0xfcc0, 0), (GAIN, 0xfc4d, 77), (BAND, 0xffe0, 0),
                                     (FINE, 0xc000 | 45 << 8 | 0x80, 45 << 8 | 0x80), (BAND, 21, 21)):
         readback(tally, loop, address, word, expected)
     tally.check(loop.last.state == IDLE and not loop.read(STATUS) & STATUS_BUSY, "enable_idles",

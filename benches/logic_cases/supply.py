@@ -1,8 +1,9 @@
 from pcl import model
-from pcl.model import FLAGS, LOL
+from pcl.model import FLAGS, LOL, LOL_HOLD
 
-from .common import (COLD_CYCLES, DROOP_V, ERROR_CYCLES, LOCK_SPAN, band_moves, check_error, cold_start, hertz, phases,
-                     recalibrated)
+from .common import (COLD_CYCLES, DROOP_V, ERROR_CYCLES, LOCK_SPAN, MOVE_SETTLE, band_moves, carries, check_error,
+                     cold_start, hertz, phases, recalibrated)
+from .expectations import rule_events
 
 
 # DROOP AFTER LOCK
@@ -32,11 +33,21 @@ def droop_after_lock(tally, loop, n16, volts, cycles):
               f"fine {records[0].fine} to {last.fine}")
     tally.check(not any(r.cal_fail for r in records), "droop_no_cal_fail", loop.name)
     tally.check(not recalibrated(loop, drooped), "droop_no_recalibration", loop.name)
-    tally.check(all(fine in (0, 63) and abs(after - before) == 1 for _, before, after, fine in moves),
-                "droop_band_from_rail", f"{loop.name}: {moves}")
+    tally.check(all(moved_by_rule(loop, drooped, move) for move in moves), "droop_band_from_rail",
+                f"{loop.name}: band moves {moves}, carries {carries(loop, drooped)}")
     tally.check(last.lock, "droop_lock_at_end", f"{loop.name}: relocked at {relocked}")
     check_error(tally, loop, n16, last.cycle - LOCK_SPAN, LOCK_SPAN, "droop_freq_recovered")
     return last
+
+
+def moved_by_rule(loop, begin, move):
+    """A band move ends a carry from a fine rail one band away, or a ride's return to the reference codes."""
+    edge, before, after, _ = move
+    span = range(edge - 2 * MOVE_SETTLE, edge + 1)
+    carried = any(at in span and band == before and fine in (0, 63) and abs(after - before) == 1
+                  for at, band, fine in carries(loop, begin))
+    returned = any(at in span and rule in ("ride", "return") for at, rule in rule_events(loop))
+    return carried or returned
 
 
 def case_droop_after_lock(fit, tally):
@@ -52,7 +63,8 @@ def case_loss_of_lock(fit, tally):
     loop = tally.loop(fit, phases(1, 71)[0], f"lol N16={n16}")
     last = droop_after_lock(tally, loop, n16, volts, 800)
     if last is not None:
-        tally.check(last.lol and loop.read(FLAGS) == LOL, "lol_sticky", f"{loop.name}: lol {last.lol} at the end")
+        tally.check(last.lol and loop.read(FLAGS) == LOL | LOL_HOLD, "lol_sticky",
+                    f"{loop.name}: lol {last.lol} at the end, FLAGS {loop.read(FLAGS):#06x}")
         loop.clear_flags(0)
         tally.check(loop.last.lol, "lol_write_zero_keeps", f"{loop.name}: lol {loop.last.lol}")
         loop.clear_flags(LOL)
@@ -87,12 +99,23 @@ def case_excursions(fit, tally):
                     detail = (f"{name}: overshoot {case.overshoot_pct:+.3f}%, recovery {case.recovery_s * 1e9:.0f} ns, "
                               f"above +0.5% {case.above_s * 1e9:.0f} ns, lol {case.lol}")
                     watched = loop.records[first:]
+                    fired = [rule for edge, rule in rule_events(loop) if edge >= first]
+                    if not relock:
+                        # A ride ends on two windows within; one that outlasts the hold goes away and back
+                        lasting = length >= model.LASTING_S
+                        tally.check("ride" in fired and ("outlast" in fired) == lasting
+                                    and ("away_end" in fired if lasting else "ride_end" in fired), "excursion_hold",
+                                    f"{detail}, rules fired {fired}")
                     if length < model.LASTING_S:
                         tally.check(case.overshoot_pct <= EXCURSION_OVERSHOOT, "excursion_overshoot", detail)
                         tally.check(case.recovery_s <= EXCURSION_RECOVERY_S, "excursion_recovery", detail)
                         tally.check(not case.lol, "excursion_lol", detail)
                         if not relock:
-                            tally.check(all(record.lock for record in watched), "excursion_lock_held", detail)
+                            # Lock may fall only to a four-window sum beyond the hold threshold, and is back by the end
+                            lost = {edge for edge, rule in rule_events(loop) if rule == "lock_lost"}
+                            falls = {r.cycle for r in watched[1:] if loop.records[r.cycle - 1].lock and not r.lock}
+                            tally.check(falls <= lost and loop.last.lock, "excursion_lock_held",
+                                        f"{detail}, lock fell at edges {sorted(falls)}, the sums give {sorted(lost)}")
                     else:
                         tally.check(case.above_s <= LASTING_ABOVE_S, "lasting_above", detail)
                         falls = [r.cycle for r in watched[1:] if loop.records[r.cycle - 1].lock and not r.lock]

@@ -1,10 +1,10 @@
 from collections import defaultdict
 
 from pcl import model
-from pcl.model import FAIL, FINE_SHORT, IDLE, RELOCK, RESET
+from pcl.model import FAIL, FINE_LONG, FINE_SHORT, HOLD_SHORT, IDLE, LOCKED, RELOCK, RESET, SWITCH
 
-from .common import CAL_TIMEOUT, GATE_CLOSED, LOCK_SPAN, SPAN_MIN, SUPPLY_SETTLE, Watched
-from .expectations import expectation_misses, span_error, span_low
+from .common import CAL_TIMEOUT, GATE_CLOSED, LOCK_SPAN, MOVE, SPAN_MIN, SUPPLY_SETTLE, Watched
+from .expectations import command_kind, expectation_misses, span_error, span_low, window_error
 
 
 # CHECK RECORD
@@ -48,8 +48,8 @@ class Tally:
             self.check_fail_codes(loop)
             self.check_gate(loop)
             misses, lol, events = expectation_misses(loop)
-            self.passed += sum(record.window_done for record in loop.records) - len(misses)
-            self.passed += events - len(lol)
+            self.passed += max(0, sum(record.window_done for record in loop.records) - len(misses))
+            self.passed += max(0, events - len(lol))
             for name, detail in misses + lol:
                 self.check(False, name, detail)
         self.loops = []
@@ -83,9 +83,13 @@ class Tally:
 
     def check_gate(self, loop):
         """clk_out is gated through a calibration and a change of supply, and the supply changes
-        only behind a closed gate, which stays closed for the settling time."""
+        only behind a closed gate, which stays closed for the settling time. A calibration from cold
+        opens it at the gear shift (at the gain step under hold_short), and a go up or across modes
+        keeps it closed until two long windows in a row read at or below target, or lock."""
         records = loop.records
         changed = None
+        closed = None              # (cause, edge, long windows in a row at or below target)
+        resets = {edge for first, last in loop.resets for edge in range(first, last + 1)}
         for record in records[1:]:
             before = records[record.cycle - 1]
             if record.state in GATE_CLOSED:
@@ -93,8 +97,7 @@ class Tally:
                            f"{loop.name}: clk_en high at edge {record.cycle} in state {record.state}")
             if record.cycle in loop.commands and record.state in (IDLE, RESET):
                 changed = None
-                continue
-            if record.fallback != before.fallback:
+            elif record.fallback != before.fallback:
                 changed = record.cycle
                 self.check(not before.clk_en and not record.clk_en, "gate_supply",
                            f"{loop.name}: the supply changed at edge {record.cycle} with clk_en high")
@@ -102,22 +105,80 @@ class Tally:
                 self.check(record.cycle - changed >= SUPPLY_SETTLE, "gate_settle",
                            f"{loop.name}: the gate opened {record.cycle - changed} edges after the supply changed")
                 changed = None
+            closed = self.gate_episode(loop, record, before, closed, resets)
+
+    def gate_episode(self, loop, record, before, closed, resets):
+        edge = record.cycle
+        if edge in resets:
+            return None
+        if edge in loop.issued:
+            kind = command_kind(loop.issued[edge], loop.points.get(edge))
+            if kind == "start":
+                return ("cold", edge, 0)
+            if kind == "go":
+                point = loop.points[edge]
+                up = (point["band"], point["fine_word"]) > (before.band, before.fine_word)
+                if up or point["fallback"] != before.fallback:
+                    self.check(not record.clk_en, "gate_go_up",
+                               f"{loop.name}: the gate stays open at a go up at edge {edge}")
+                    return ("go", edge, 0)
+                return None
+            return None if kind in ("preset", "open", "disable") else closed
+        if edge not in loop.commands and not record.window_done:
+            if record.state == RESET and before.state != RESET:
+                return ("cold", edge, 0)
+            if (record.state in (RELOCK, MOVE) and before.state in (FINE_SHORT, FINE_LONG, LOCKED, RELOCK)
+                    and (record.band, record.fine_word) > (before.band, before.fine_word)):
+                return ("go", edge, 0)
+        if closed is None:
+            return None
+        cause, began, slow = closed
+        if record.state == FAIL or record.cycle in loop.commands:
+            return None
+        if cause == "cold":
+            hold_short = loop.ctrl_at(edge) & HOLD_SHORT
+            if hold_short:
+                opens = before.state == model.GAIN_CALC and record.state == FINE_SHORT
+                where = "the gain step"
+            else:
+                opens = before.state == FINE_SHORT and record.state == FINE_LONG and record.window_done
+                where = "the gear shift"
+        else:
+            if record.window_done and record.window_long and before.state in (FINE_SHORT, FINE_LONG, LOCKED):
+                slow = slow + 1 if window_error(record, loop.targets[edge - 1]) <= 0 else 0
+            opens = slow >= 2 or record.lock
+            where = "two long windows at or below target or lock"
+        if opens:
+            self.check(record.clk_en, "gate_opens",
+                       f"{loop.name}: the gate stays closed at edge {edge} after {where}, from edge {began}")
+            return None
+        self.check(not record.clk_en, "gate_early",
+                   f"{loop.name}: the gate opened at edge {edge} in state {record.state}, {edge - began} edges "
+                   f"after the {'calibration' if cause == 'cold' else 'go'} began and before {where}")
+        return cause, began, slow
 
     def check_fail_codes(self, loop):
-        """cal_fail rises only at a fine rail at band 0 or 31, on a gain step whose span is under
-        its minimum, or when a calibration has run CAL_TIMEOUT cycles without lock."""
-        records, started = loop.records, None
+        """cal_fail rises only at a fine rail at band 0 or 31 in the short loop, on a gain step whose
+        span is under its minimum, or when a calibration or a relock has run CAL_TIMEOUT cycles
+        outside rides without lock."""
+        records, started, counted = loop.records, None, 0
         for record in records[1:]:
             before = records[record.cycle - 1]
-            if record.lock or record.state in (RELOCK, IDLE, FINE_SHORT) and record.cycle in loop.commands:
+            edge = record.cycle
+            if started is not None and not before.holding:
+                counted += 1
+            if record.lock or edge in loop.commands and record.state not in (RESET, RELOCK, MOVE, SWITCH):
                 started = None
-            if record.state == RESET and before.state != RESET:
-                started = record.cycle
+            if (record.state == RESET and before.state != RESET
+                    or edge in loop.issued and record.state in (RELOCK, MOVE, SWITCH)
+                    or record.state in (RELOCK, MOVE) and before.state in (FINE_SHORT, FINE_LONG, LOCKED)
+                    and not record.window_done):
+                started, counted = edge, 0
             if not record.cal_fail or before.cal_fail:
                 continue
-            rail = (record.band, record.fine) in ((31, 63), (0, 0))
+            rail = (record.band, record.fine) in ((31, 63), (0, 0)) and before.state == FINE_SHORT
             span = before.state == model.GAIN_HIGH and record.window_done and record.window_count - span_low(loop, record) < SPAN_MIN
-            timeout = started is not None and record.cycle - started >= CAL_TIMEOUT
+            timeout = started is not None and counted >= CAL_TIMEOUT - 2
             self.check(record.state == FAIL and (rail or span or timeout), "cal_fail_cause",
-                       f"{loop.name}: cal_fail rose at edge {record.cycle} in state {record.state}, band {record.band} "
-                       f"fine {record.fine}, {record.cycle - started if started else 'no'} cycles into a calibration")
+                       f"{loop.name}: cal_fail rose at edge {edge} in state {record.state}, band {record.band} "
+                       f"fine {record.fine}, {counted if started else 'no'} cycles outside rides into a calibration")

@@ -7,6 +7,7 @@ from .common import CALIBRATING, COLD_CYCLES, ERROR_CYCLES, check_error, cold_st
 # TARGET CHANGES
 
 TARGET_LATENCY = 3          # reference edges from a TARGET write to the codes it moves
+TARGET_TAKEN = 2            # edges from a TARGET write to the edge that takes its change
 
 
 def case_target_change(fit, tally):
@@ -37,22 +38,24 @@ def case_target_change(fit, tally):
         held = loop.last
         loop.write(TARGET, second)
         command = loop.last.cycle
-        loop.run(TARGET_LATENCY)  # the write reaches the sequencer two edges later, and lock falls then
+        loop.run(TARGET_LATENCY)
         locked = loop.run_until_lock(COLD_CYCLES - TARGET_LATENCY)
         records = loop.records[command:]
         detail = (f"{loop.name}: lock {locked and locked - command} cycles after the write, states "
                   f"{sorted({r.state for r in records})}, bands {sorted({r.band for r in records})}")
         tally.check(locked is not None, "target_change_lock", detail)
+        if held.lock:
+            tally.check(not records[0].lock, "target_lock_falls", f"{detail}: lock high on the write's own edge")
         searched = any(r.state in CALIBRATING for r in records)
         if name == "in reach":
             tally.check(not searched and all(r.band == held.band for r in records), "target_codes_kept", detail)
         elif name == "stored point":
             tally.check(not searched and any(r.state == RELOCK for r in records), "target_point_relock", detail)
         else:
-            tally.check(searched and all(not r.lock for r in records[TARGET_LATENCY:-1]), "target_recalibrates", detail)
-            tally.check(all(r.busy for r in records[TARGET_LATENCY:-1]), "target_busy", detail)
+            tally.check(searched and all(not r.lock for r in records[:-1]), "target_recalibrates", detail)
+            tally.check(all(r.busy for r in records[TARGET_TAKEN:-1]), "target_busy", detail)
             closed = next((r.cycle - command for r in records if not r.clk_en), None)
-            tally.check(closed is not None and closed <= TARGET_LATENCY + 1, "target_restart_gate",
+            tally.check(closed is not None and closed <= TARGET_TAKEN, "target_restart_gate",
                         f"{detail}, gate closed {closed} edges after the write")
         if locked is not None:
             loop.run(ERROR_CYCLES + 10)

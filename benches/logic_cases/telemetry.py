@@ -1,5 +1,5 @@
 from pcl import model
-from pcl.model import BAND_SEARCH, HOLDS, LAST_COUNT, LOWEST_COUNT
+from pcl.model import BAND_SEARCH, HIGHEST_COUNT, HOLDS, LAST_COUNT, LOWEST_COUNT
 
 from .common import DROOP_V, cold_start, phases
 from .registers import read_restart
@@ -48,3 +48,13 @@ def case_telemetry(fit, tally):
     lowest, truths = loop.read(LOWEST_COUNT), loop_windows(loop, first, loop.last.cycle + 1)
     tally.check(lowest == min(truths) and lowest >= n16 - 2, "telemetry_lowest_restart",
                 f"LOWEST_COUNT {lowest} after its read, the ring made {truths}")
+
+    # Highest count since reset, then since its read
+    first = loop.last.cycle
+    highest, truths = read_restart(loop, HIGHEST_COUNT), loop_windows(loop, 0, first + 1)
+    tally.check(highest == max(truths) and highest >= n16, "telemetry_highest",
+                f"HIGHEST_COUNT {highest}, the ring made up to {max(truths)} since reset")
+    loop.run(100)
+    highest, truths = loop.read(HIGHEST_COUNT), loop_windows(loop, first + 1, loop.last.cycle + 1)
+    tally.check(highest == max(truths) and highest <= n16 + 2, "telemetry_highest_restart",
+                f"HIGHEST_COUNT {highest} after its read, the ring made {truths}")
