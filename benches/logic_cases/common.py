@@ -91,6 +91,7 @@ class Watched(model.Loop):
         self.commands.update(range(self.cycle_index, self.cycle_index + cycles + 5))
         self.resets.append((self.cycle_index, self.cycle_index + cycles + 4))
         self.controls.append((self.cycle_index, 0))
+        self.gains.append((self.cycle_index, 0))
         super().reset(cycles)
 
     def ctrl_at(self, edge):
