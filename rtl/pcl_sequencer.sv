@@ -214,11 +214,12 @@ module pcl_sequencer (
   logic        hold_large, wide_large, toward_reference, at_reference, ride_within;
   logic signed [15:0] highest, lowest;
   logic signed [17:0] agreed;
-  logic signed [11:0] agreed_clamped;
-  logic        confirmed, boost_now;
-  logic [7:0]  carry_step;
-  logic [20:0] carry_scaled;
-  logic signed [11:0] carry_term;
+  logic signed [21:0] agreed_scaled;
+  logic signed [17:0] landing_scaled;
+  logic signed [11:0] step_long_value, step_short_value, step_operand, carry_operand;
+  logic        confirmed, boost_now, stepping, step_long;
+  logic [20:0] carry_up_scaled, carry_down_scaled;
+  logic signed [11:0] carry_up_operand, carry_down_operand;
   logic [13:0] carry_fine;
 
   assign count      = phase - window_start;
@@ -233,7 +234,6 @@ module pcl_sequencer (
   // top bands, and lock waited several windows for the code to dither to its mean.
   logic signed [11:0] error_clamped, multiplicand;
   logic signed [22:0] product, correction;
-  logic signed [26:0] boosted;      // a boosted step needs four more bits before its shift
   logic signed [23:0] fine_sum;
   logic        rail_high, rail_low;
   logic [13:0] fine_update;
@@ -241,10 +241,8 @@ module pcl_sequencer (
   assign gain          = gain_override != 10'd0 ? gain_override : gain_measured;
   assign error_clamped = error > 16'sd2047 ? 12'sd2047 : error < -16'sd2047 ? -12'sd2047 : error[11:0];
   assign product       = $signed({1'b0, state == CARRY ? gain_measured : gain}) * multiplicand;
-  assign boosted      = state == FINE_LONG ? (27'(product) * 27'sd15 + 27'sd64) >>> 7
-                                            : (27'(product) * 27'sd5 + 27'sd8) >>> 4;
-  assign correction    = !window_is_long ? (product + 23'sd2) >>> 2
-                       : boost_now ? $signed(boosted[22:0]) : (product + 23'sd8) >>> 4;
+  assign correction    = stepping ? (step_long ? (product + 23'sd4) >>> 3 : (product + 23'sd2) >>> 2)
+                       : !window_is_long ? (product + 23'sd2) >>> 2 : (product + 23'sd8) >>> 4;
   assign fine_sum      = $signed({10'd0, fine}) - 24'(correction);
   assign rail_high     = fine_sum > 24'sd16383;
   assign rail_low      = fine_sum < 24'sd0;
@@ -285,7 +283,12 @@ module pcl_sequencer (
   assign highest   = error >= history[0] && error >= history[1] ? error : history[0] >= history[1] ? history[0] : history[1];
   assign lowest    = error <= history[0] && error <= history[1] ? error : history[0] <= history[1] ? history[0] : history[1];
   assign agreed    = 18'(error) + 18'(history[0]) + 18'(history[1]);
-  assign agreed_clamped = agreed > 18'sd2047 ? 12'sd2047 : agreed < -18'sd2047 ? -12'sd2047 : agreed[11:0];
+  assign agreed_scaled  = (22'(agreed) * 22'sd15) >>> 4;
+  assign landing_scaled = (18'(error) * 18'sd5) >>> 2;
+  assign step_long_value  = agreed_scaled > 22'sd2047 ? 12'sd2047 : agreed_scaled < -22'sd2047 ? -12'sd2047
+                          : agreed_scaled[11:0];
+  assign step_short_value = landing_scaled > 18'sd2047 ? 12'sd2047 : landing_scaled < -18'sd2047 ? -12'sd2047
+                          : landing_scaled[11:0];
   assign confirmed = history_count >= 2'd2 && 17'(highest) - 17'(lowest) <= 17'sd16;
   assign boost_now = window_end && window_is_long && boost
                   && (state == FINE_SHORT || state == FINE_LONG && hold_large && !wide_large && confirmed);
@@ -349,13 +352,13 @@ module pcl_sequencer (
   // One sixteenth of a long window's count a sixteenth of N, clamped as a window error is; the
   // product times 63 * 256 / (2688 * 16) = 3 / 8 is the fine word's change. A write during a
   // change of supply waits for its end, when the codes are the point's.
-  assign reach_now     = target_pending && !window_end && state != SWITCH && state != CARRY;
+  assign reach_now     = target_pending && !window_end && !stepping && state != SWITCH && state != CARRY;
   assign target_step   = $signed({1'b0, target}) - $signed({1'b0, target_from});
   assign target_counts = {target_step, 4'b0000};
   assign reach_error   = target_counts > 14'sd2047 ? 12'sd2047 : target_counts < -14'sd2047 ? -12'sd2047
                        : target_counts[11:0];
-  assign multiplicand  = reach_now ? reach_error : state == CARRY ? carry_term
-                       : boost_now && state == FINE_LONG ? agreed_clamped : error_clamped;
+  assign multiplicand  = reach_now ? reach_error : state == CARRY ? carry_operand
+                       : stepping ? step_operand : error_clamped;
   assign reach_sum     = $signed({12'd0, fine}) + ((26'(product) * 26'sd3) >>> 3);
   assign in_reach      = reach_sum >= 0 && reach_sum <= 26'sd16383;
   assign jump_sum      = $signed({12'd0, fine}) + ((26'(product) * 26'sd9) >>> 5);
@@ -364,11 +367,11 @@ module pcl_sequencer (
 
   // CARRY LANDING
   // The step times N16 times 6, scaled by 1/128 to fit the multiplier, then the product by
-  // 128/1024 gives fine-word LSBs.
-
-  assign carry_step   = carry_up ? step_up(band) : step_down(band);
-  assign carry_scaled = ({13'd0, carry_step} * {12'd0, target} * 21'd6) >> 7;
-  assign carry_term   = carry_scaled > 21'd2047 ? 12'sd2047 : $signed({1'b0, carry_scaled[10:0]});
+  // 128/1024 gives fine-word LSBs. Both directions' operands are registered on every edge from
+  // the band and the target, so the carry's edge starts its multiplication from a register.
+  assign carry_up_scaled   = ({13'd0, step_up(band)} * {12'd0, target} * 21'd6) >> 7;
+  assign carry_down_scaled = ({13'd0, step_down(band)} * {12'd0, target} * 21'd6) >> 7;
+  assign carry_operand     = carry_up ? carry_up_operand : carry_down_operand;
   assign carry_fine   = carry_up ? ((product >>> 3) > 23'sd16383 ? 14'd0 : 14'(23'sd16383 - (product >>> 3)))
                       : ((product >>> 3) > 23'sd16383 ? 14'h3fff : 14'(product >>> 3));
 
@@ -440,7 +443,8 @@ module pcl_sequencer (
   logic [8:0]  target_seen_next, target_from_next;
   logic        lock_next, lol_next, cal_fail_next, armed_next, away_next, away_slow_next, calibrating_next;
   logic        acquiring_next, riding_next, ride_wide_next, within_once_next, outlasted_next, boost_next;
-  logic        carry_up_next, gate_wait_next, slow_once_next;
+  logic        carry_up_next, gate_wait_next, slow_once_next, stepping_next, step_long_next;
+  logic signed [11:0] step_operand_next;
   logic        window_run_next, window_is_long_next, window_done_next, window_long_next, hold_started_next;
   logic        fallback_next, clk_en_next, supply_to_next, group_small_next, previous_good_next;
   logic        target_pending_next, window_opened;
@@ -633,6 +637,9 @@ module pcl_sequencer (
     carry_up_next        = carry_up;
     gate_wait_next       = gate_wait;
     slow_once_next       = slow_once;
+    stepping_next        = 1'b0;
+    step_long_next       = step_long;
+    step_operand_next    = step_operand;
     calibrating_next     = calibrating;
     history_count_next   = history_count;
     block_sum_next       = block_sum;
@@ -733,6 +740,9 @@ module pcl_sequencer (
       calibrating_next = 1'b0;
       disarm();
     end else begin
+
+      // A recorded acquisition or landing step; the rail clamps it, and a later window carries
+      if (stepping) fine_next = fine_update;
 
       // Window record for the testbench
       if (window_end) begin
@@ -874,20 +884,21 @@ module pcl_sequencer (
             open_window(1'b1);
           end
 
-        // The window after a carry's band switch is long, and its step goes back to the short
-        // loop in a calibration from cold, to the acquisition otherwise
+        // The window after a carry's band switch is long, and its step, taken on the next edge,
+        // goes back to the short loop in a calibration from cold, to the acquisition otherwise
         FINE_SHORT:
-          if (window_end && boost) begin
-            boost_next = acquiring;
-            if (push_up || push_down) begin
-              rail(calibrating && !acquiring);
-            end else begin
-              fine_next          = fine_update;
-              if (acquiring) state_next = FINE_LONG;
-              history_count_next = '0;
-              clear_groups();
-              pause(START_SETTLE);
-            end
+          if (window_end && boost && (push_up || push_down)) begin
+            boost_next = 1'b0;
+            rail(calibrating && !acquiring);
+          end else if (window_end && boost) begin
+            boost_next         = acquiring;
+            stepping_next      = 1'b1;
+            step_long_next     = 1'b0;
+            step_operand_next  = step_short_value;
+            history_count_next = '0;
+            if (acquiring) state_next = FINE_LONG;
+            clear_groups();
+            pause(START_SETTLE);
           end else if (window_end) begin
             if (push_up || push_down) begin
               rail(calibrating && !acquiring);
@@ -980,15 +991,16 @@ module pcl_sequencer (
             start_ride(1'b0);
           end else if (window_end && !away && (armed && hold_large || acquiring && wide_large)) begin
             start_ride(!armed);
+          end else if (window_end && boost && hold_large && (push_up || push_down)) begin
+            // An acquisition at a fine rail with the error pushing outward carries
+            rail(1'b0);
           end else if (window_end && boost_now) begin
-            // Acquisition step, and a wait for the DAC before the next window
-            if (push_up || push_down) begin
-              rail(1'b0);
-            end else begin
-              fine_next          = fine_update;
-              history_count_next = '0;
-              pause(START_SETTLE);
-            end
+            // Acquisition step on the next edge, then a wait for the DAC before the next window
+            stepping_next      = 1'b1;
+            step_long_next     = 1'b1;
+            step_operand_next  = step_long_value;
+            history_count_next = '0;
+            pause(START_SETTLE);
           end else if (window_end && boost && hold_large) begin
             history_next[0] = error;
             history_next[1] = history[0];
@@ -1046,8 +1058,8 @@ module pcl_sequencer (
       // After a relock up, two long windows in a row at or below target once the acquisition's
       // steps are over, or lock, open the gate
       if (gate_wait && window_end && window_is_long && (state == FINE_LONG || state == LOCKED)) begin
-        slow_once_next = error <= 0 && !boost_next;
-        if (error <= 0 && slow_once && !boost_next || lock_next) begin
+        slow_once_next = error <= 0 && !(boost && hold_large);
+        if (error <= 0 && slow_once && !(boost && hold_large) || lock_next) begin
           gate_wait_next = 1'b0;
           clk_en_next    = 1'b1;
         end
@@ -1148,6 +1160,7 @@ module pcl_sequencer (
       switch_to      <= RELOCK;
       move_to        <= RELOCK;
       gate_wait      <= 1'b0;
+      stepping       <= 1'b0;
       group_windows  <= '0;
       group_small    <= 1'b1;
       previous_good  <= 1'b0;
@@ -1183,6 +1196,7 @@ module pcl_sequencer (
       switch_to      <= switch_to_next;
       move_to        <= move_to_next;
       gate_wait      <= gate_wait_next;
+      stepping       <= stepping_next;
       group_windows  <= group_windows_next;
       group_small    <= group_small_next;
       previous_good  <= previous_good_next;
@@ -1193,8 +1207,9 @@ module pcl_sequencer (
   // Every one of these is written before it is read: trial and gain-step words in the state
   // that uses them, the window's words when it opens, the groups on entry to the short loop,
   // the history under history_count, the reference codes on lock or a relock, the ride's words
-  // when it starts, the move's words with MOVE, the time-out under calibrating, the old target
-  // under target_pending. None needs a reset.
+  // when it starts, the move's words with MOVE, a step's words with stepping, the carry's
+  // operands on every edge, the time-out under calibrating, the old target under
+  // target_pending. None needs a reset.
   always_ff @(posedge clk) begin
     trial_bit      <= trial_bit_next;
     count_low      <= count_low_next;
@@ -1203,6 +1218,10 @@ module pcl_sequencer (
     move_band      <= move_band_next;
     carry_up       <= carry_up_next;
     slow_once      <= slow_once_next;
+    step_long      <= step_long_next;
+    step_operand   <= step_operand_next;
+    carry_up_operand   <= carry_up_scaled > 21'd2047 ? 12'sd2047 : $signed({1'b0, carry_up_scaled[10:0]});
+    carry_down_operand <= carry_down_scaled > 21'd2047 ? 12'sd2047 : $signed({1'b0, carry_down_scaled[10:0]});
     ride_wide      <= ride_wide_next;
     hold_count     <= hold_count_next;
     cal_cycles     <= cal_cycles_next;

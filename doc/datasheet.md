@@ -21,7 +21,7 @@ The design is pre-layout. Nothing analog is drawn on this kit, so every analog f
 | `clk_en` | in | `pcl_analog` | opens the gate on `clk_out` when high, through a kit BUFx2; asynchronous to the ring |
 | `ref_clk`, `div_clk`, `state[3:0]` | out | `pcl_analog` | buffered reference, ring divided by 8, sampled prescaler state |
 | `rst_n` | in | `pcl_ctrl` | asynchronous reset, released through a two-flop synchroniser in each domain |
-| `reg_addr[3:0]`, `reg_wdata[15:0]`, `reg_we`, `reg_rdata[15:0]` | in, out | `pcl_ctrl` | register bus, `ref_clk` domain, synchronous write |
+| `reg_addr[4:0]`, `reg_wdata[15:0]`, `reg_we`, `reg_rdata[15:0]` | in, out | `pcl_ctrl` | register bus, `ref_clk` domain, synchronous write |
 | `lock`, `lol`, `cal_fail` | out | `pcl_ctrl` | status |
 | `fallback` | out | `pcl_ctrl` | ring core on `vclk` when high, on `vtile` when low |
 | `clk_en` | out | `pcl_ctrl` | enable of the glitch-free gate on `clk_out` |
@@ -34,7 +34,7 @@ Every register is 16 bits wide in the `ref_clk` domain. A write takes effect on 
 
 | Address | Name | Access | Fields |
 |---|---|---|---|
-| 0 | `CTRL` | read, write | [0] enable, [1] fallback (the supply of a calibration, a preset and open loop), [2] hold_short |
+| 0 | `CTRL` | read, write | [0] enable, [1] fallback (the supply of a calibration, a preset and open loop), [2] hold_short, [3] ride |
 | 1 | `COMMAND` | read, write | [0] start, [1] go, [2] store, [3] preset, [4] open loop, [5] track, [9:8] point |
 | 2 | `TARGET` | read, write | [8:0] N16 |
 | 3 | `GAIN` | read, write | [9:0] override of the measured gain word, 0 for the measured one |
@@ -44,12 +44,13 @@ Every register is 16 bits wide in the `ref_clk` domain. A write takes effect on 
 | 7 | `POINT_BAND` | read, write | [14:10] band, [9:0] gain word of the selected point |
 | 8 | `POINT_FINE` | read, write | [13:0] fine word of the selected point |
 | 9 | `STATUS` | read | [0] lock, [1] cal_fail, [2] busy, [3] fallback, [4] clk_en, [5] holding, [9:6] state, [14:10] band |
-| 10 | `FLAGS` | read, write one to clear | [0] loss of lock, [1] bad target, [2] store refused |
+| 10 | `FLAGS` | read, write one to clear | [0] loss of lock, [1] bad target, [2] store refused, [3] loss of lock: hold outlasted, [4] loss of lock: band end |
 | 11 | `CODES` | read | [13:0] fine word in use |
 | 12 | `ILLEGAL` | read | [6:0] illegal prescaler states seen, saturating |
 | 13 | `LAST_COUNT` | read | [9:0] count of the last long window |
 | 14 | `LOWEST_COUNT` | read, restarts on each read | [9:0] smallest long-window count since the last read, 1023 when none |
-| 15 | `HOLDS` | read, restarts on each read | [7:0] excursion holds started since the last read, saturating at 255 |
+| 15 | `HOLDS` | read, restarts on each read | [7:0] rides started since the last read, saturating at 255 |
+| 16 | `HIGHEST_COUNT` | read, restarts on each read | [9:0] largest long-window count since the last read, 0 when none |
 
 A `COMMAND` bit acts once, one edge after the write, and the word reads back as written. Start, go, preset, open loop and track act only while `CTRL` enable is set. The point field names the point of a store or go, and it also selects the point that addresses 6 to 8 show, so a point is selected by writing `COMMAND` with no command bit set.
 
@@ -57,13 +58,13 @@ Refused values and flags:
 
 - A `TARGET` write outside 128 to 256 keeps the old target and sets bad target.
 - A `POINT_N` write with valid set and N16 outside 128 to 256 is refused whole and sets bad target. With valid clear any N16 is kept.
-- A store while `lock` is low stores nothing and sets store refused.
-- Loss of lock is set when an error outlasts the excursion hold or the fine code pins at band 0 or 31 in lock. It is cleared by writing one, and also by a start, go or preset.
+- A store while `lock` is low, or while a `TARGET` change is pending, stores nothing and sets store refused. `lock` falls on the edge of an accepted `TARGET` write, so a store written after it is refused.
+- Loss of lock is set with its cause: bit 3 when an excursion outlasts the hold, bit 4 when the fine code pushes past band 0 or 31 outside a calibration from cold. Writing one to bit 0 clears it and both causes, as does the next start, go or preset.
 - Every flag stays set until a one is written to its bit. Writing zero leaves it.
 
 Each word of a point (`POINT_N`, `POINT_BAND`, `POINT_FINE`) reads as 0 until it is written or the point is stored after reset. A point loaded by software should have its band, gain and fine word written before its valid bit is set, since an unwritten word counts as 0.
 
-State codes in `STATUS`: 0 idle, 1 reset, 2 band search, 3 to 5 gain step, 6 fine short, 7 fine long, 8 locked, 9 fail, 10 relock, 11 supply change, 12 open loop.
+State codes in `STATUS`: 0 idle, 1 reset, 2 band search, 3 to 5 gain step, 6 fine short, 7 fine long, 8 locked, 9 fail, 10 relock, 11 supply change, 12 open loop, 13 carry, 14 band move. `busy` is high in every state but idle, locked, fail and open loop, and while a `TARGET` change is pending. Addresses 17 to 31 read 0.
 
 ## Operation
 
@@ -74,11 +75,12 @@ After reset the controller is idle with band 0 and fine code 32, the ring on `vt
 | reset | | band 0, fine 32, wait for the DAC |
 | band search | 4, then 16 for the last two bits | five trials, MSB first, fine at 32; a trial keeps its bit when the count is at or below target |
 | gain | 16 | count at fine 0 and 63, which sets the integrator gain for this band; a span under 4 counts (a fine control that does not raise the frequency) ends in fail |
-| fine, short | 4 | fine moves by the gain times the error; at a fine rail with the error pushing outward the band steps by one |
-| fine, long | 16 | a quarter of the short gain |
-| locked | 16 | `lock` rises when the phase error over the last 64 reference cycles is within ±1 cycle; supply excursions are held as below; a code at its rail holds there while the window's error is within the hold threshold |
-| fail | | `cal_fail` at band 0 or 31 with fine pinned at its rail and the error pushing outward, on a gain span under its minimum, or when a calibration has not locked 768 reference cycles (3.1 us) after its start |
-| relock | 16 | loads N, band, fine and gain of a stored point, then the long loop; an empty point runs the full calibration |
+| fine, short | 4 | fine moves by the gain times the error; at a fine rail with the error pushing outward the band carries (see Carries); the gate opens at the move to the long window |
+| fine, long | 16 | a quarter of the short gain; lock is not earned at a fine rail with the error pushing outward, which carries instead |
+| locked | 16 | `lock` rises when the phase error over the last 64 reference cycles is within ±1 cycle, and falls when those 64 cycles are off by more than 1/64 of a window's count (0.39%) or a block of 128 by more than 0.24%; supply excursions ride as below |
+| fail | | `cal_fail` in a calibration from cold with fine pinned at its rail at band 0 or 31 on the short window, on a gain span under its minimum, or when a calibration or a relock has not locked 768 reference cycles (3.1 us) after its start, not counting cycles in a ride |
+| relock | 16 | loads the band, fine word and gain of a stored point (a stored gain of 0 keeps the gain in use), fine first when the band goes up, then acquires on the long window (see Lock and supply excursions); an empty point runs the full calibration |
+| carry, band move | | one edge to form the landing code, then fine first and the band 8 edges later on a move up (see Carries) |
 | supply change | | gate closed, then the ring's rail and the codes, then the settling wait (see Modes) |
 | open loop | 16, or 4 with hold_short | band and fine from `BAND` and `FINE`, windows counted and never integrated |
 
@@ -102,37 +104,51 @@ Open loop holds band and fine at the register values, and a write of `BAND` or `
 
 The gate closes whenever the ring may run above its target. `clk_out` stops low with whole pulses, because the gate is retimed by the ring.
 
-| Cause | `clk_out` stops from | Stopped for at most |
+| Cause | `clk_out` stops from | Opens again |
 |---|---|---|
-| calibration (start, go to an empty point, or a `TARGET` write beyond the present band's reach) | the edge after the command, or the second edge after the write (the third when a window closes on the second) | 148 reference cycles (592 ns), through the band search and the gain step; 149 (596 ns) when the supply changes |
-| go to a point of the other mode | the edge after the command | 12 reference cycles (48 ns): the settling time plus 4 |
+| calibration (start, go to an empty point, or a `TARGET` write beyond the present band's reach with no stored point) | the edge after the command, or the second edge after the write (the third when a window closes on the second) | at the move from the short to the long window, after the band search, the gain step and the short loop, whose dither at N = 8 runs half a percent above target |
+| go in the same mode to a point whose codes are above the present ones (higher band, or the same band and a higher fine word) | the edge after the command | after two long windows in a row at or below target once the acquisition's steps are over, or at lock |
+| go to a point of the other mode | the edge after the command | as the go above, after the settling time of `vring` |
 | preset or open loop on the other supply | the edge after the command | 9 reference cycles (36 ns): the settling time plus 1 |
-| failed calibration | the edge after `cal_fail` rises | until the next start, go, preset or open loop |
+| failed calibration | the edge after `cal_fail` rises | at the next start, go, preset or open loop |
 
-The gate opens at the end of the gain step, when the short loop starts from the interpolated code, and at the end of a relock's wait. A go in the same mode therefore opens a closed gate once its wait ends and leaves an open gate open, and a preset in the same mode opens it at once. Clearing enable stops the sequencer and leaves the gate as it is. The figures are from the logic bench on the typical table (model), whose `gate` and `modes` cases check each bound. The gate circuit is described under Circuit.
+A go to lower codes leaves the gate as it is, since the ring then falls from the old frequency to the new one, and the power manager waits for `lock` before it lowers the supply. Every move up in band with the gate open lowers fine first and switches the band 8 reference cycles later, so the ring dips rather than overshoots. A preset in the same mode opens the gate at once. Clearing enable stops the sequencer and leaves the gate as it is. The `model` bench counts the reference cycles in which the gate is open and the ring runs more than 0.5% above the higher of the old and new targets, over every go, preset, `TARGET` write, cold start and carry of its cases, at the supply of lock (row `gate_overshoot`, bound 0). The gate circuit is described under Circuit.
 
 ### Telemetry
 
-For the tile's power manager the controller keeps the count of the last long window (`LAST_COUNT`), the smallest long-window count since the last read (`LOWEST_COUNT`, the depth of the worst droop) and the number of excursion holds since the last read (`HOLDS`). Only the loop's and open loop's long windows count, never the band search's or the gain step's. A read of `LOWEST_COUNT` or `HOLDS` restarts it, and a window or hold at the edge of that read is the first of the new span. The bus should not rest on either address, since every edge there is a read.
+For the tile's power manager the controller keeps the count of the last long window (`LAST_COUNT`), the smallest and the largest long-window counts since their last reads (`LOWEST_COUNT`, the depth of the worst droop, and `HIGHEST_COUNT`, how fast the ring went), and the number of rides since the last read (`HOLDS`). Only the loop's and open loop's long windows count, never the band search's or the gain step's. A read of `LOWEST_COUNT`, `HIGHEST_COUNT` or `HOLDS` restarts it, and a window or ride at the edge of that read is the first of the new span. The bus should not rest on any of the three addresses, since every edge there is a read.
 
 ### Lock and supply excursions
 
-`lock` means that the ring's mean frequency is on target: it rises when the phase error over the last 64 reference cycles is within ±1 cycle, and it is held through a supply excursion shorter than the hold. While locked, and from a relock to a stored point onwards, a long window whose count is off by more than 1/64 of its target (2 cycles at N = 8, 4 at N = 16) is an excursion. Its window is not integrated, the step of the window before it is undone, and the codes from before the excursion are kept for up to 20 long windows (1.28 us). The first window back within the threshold ends the hold and is not integrated either. An error that outlasts the hold drops `lock`, raises `lol` and is integrated, so a lasting change of supply is tracked. When the supply then comes back, the first window off by more than the threshold in the other direction returns the codes to those from before the excursion at once. `lol` stays set until a one is written to `FLAGS` bit 0, or the next start, go or preset.
+The loop corrects what drifts slowly and rides what the supply does quickly, so the ring keeps its natural response to a droop. Its rules:
 
-A deliberate supply move by the tile's power manager looks like a lasting excursion. Writing `COMMAND` with track ends any hold, drops `lock` and lets the loop follow the supply on the short window. `lock` rises again once the loop has settled. Track can be written before the move or during it.
+- **Rides.** While locked, a long window off by more than 1/64 of its target (the hold threshold: 2 cycles at N = 8, 4 at N = 16) starts a ride. The window is not integrated and the codes go back to the reference codes. A ride ends on two long windows in a row within the threshold, and the second is integrated. While it lasts, `STATUS` holding is high, and `HOLDS` counts each ride.
+- **Reference codes.** They are the codes of the last settled lock: set when lock is earned, moved with every window integrated in lock, set to a point's codes by a go and to the end of an acquisition or a carry. A window that shows the ring fast beyond the threshold returns the codes to them at once.
+- **Outlasted holds.** A ride that is still off threshold on the 20th window after its first (1.28 us) drops `lock` and raises `lol` with cause hold outlasted (`FLAGS` bit 3). In the default mode the loop then follows the excursion, as a slow loop must, and the first window off the other way when the supply comes back returns the codes to the reference codes. In the ride mode (`CTRL` bit 3), for a tile timed without a supply guard band, an uncommanded excursion is never integrated: the codes stay until two windows in a row are back within the threshold, and only track integrates a lasting change.
+- **Drift.** Steps and drifts smaller than the threshold are followed at the loop's bandwidth. A fine rail with the error pushing outward carries the band (see Carries), so a drift inside the supply's tolerance is followed at every N.
+- **Acquisition.** A go, a carry outside a calibration from cold, and a `TARGET` step of N/32 or more start an acquisition on the long window. Three windows in a row off by more than the threshold and within a count of each other take one step of 15/16 of their mean error; a window off by 1/16 of target or more is taken for an excursion and ridden (its threshold is 1/16 until it ends); the first window within the threshold ends the acquisition, arms the rides and becomes the reference. A band rail during an acquisition raises `lol` with cause band end (`FLAGS` bit 4), never `cal_fail`, and the calibration time-out of 768 reference cycles, less the cycles spent riding, ends a relock that never locks in fail.
+- **Truth of `lock`.** `lock` is not earned at a fine rail with the error pushing outward, and it falls when the last 64 reference cycles are off by more than 0.39% or the last block of 128 by more than 0.24%, so while `lock` is high and no ride is in progress the mean error over any 1 us is within ±0.3%. It falls on the edge of an accepted `TARGET` write and at every carry.
 
-| Supply excursion of ±35 mV, 100 ps edge, N = 8 and 16, locked or 20 ns after go | Bound | tt | ss | ff | Source |
-|---|---|---|---|---|---|
-| highest cycle mean above target after an excursion of 50 ns, 200 ns or 1 us ends (%) | <= 0.5 | 0.166 | 0.335 | 0.249 | model, `model` (`excursion_overshoot`) |
-| from the end of such an excursion until the ring stays within ±0.5% of target (ns) | <= 300 | 0 | 0 | 0 | model, `model` (`excursion_recovery`) |
-| `lol` after such an excursion | low | low | low | low | model, `model` and `logic` |
-| time above +0.5% of target after an excursion of 5 us ends (ns) | <= 200 | 100 | 108 | 92 | model, `model` (`excursion_fast_time`) |
+What the power manager sees:
 
-The 5 us excursion outlasts the hold and is integrated, so when the supply comes back the ring runs up to 11.7% fast (tt, N16 = 128) with `lol` set, for the time in the last row, until the first window off the other way returns the codes from before the excursion.
+| Signal | Meaning |
+|---|---|
+| `lock` high, holding low | the ring's mean frequency is within ±0.3% of target over any 1 us |
+| `lock` high, holding high | a ride: the supply is off its level of lock and the codes are those from before it; the ring follows the supply at its natural sensitivity |
+| `lock` low, `lol` high, cause hold outlasted | an excursion lasted over 1.28 us; default mode: the loop follows it and returns to the reference codes when it ends; ride mode: the codes stay and the ring follows the supply |
+| `lock` low, `lol` high, cause band end | the target is out of the ring's reach at the present supply; fine holds its rail |
+| `lock` low, `lol` low, busy high | a calibration, relock, carry or `TARGET` change in progress |
+| `LOWEST_COUNT`, `HIGHEST_COUNT` | the slowest and fastest long windows since the last read, in ring cycles a 64 ns window |
+
+A deliberate supply move is announced by writing `COMMAND` with track, which ends any ride, drops `lock` and lets the loop follow the supply on the short window until it locks again. Track can be written before the move or during it, and it is the only way to integrate a lasting change in the ride mode.
+
+### Carries
+
+A carry moves the band by one with the fine code at a landing code that puts the ring below its target: up, fine drops to the landing code first and the band follows 8 reference cycles later; down, the band and the landing code change together, so the ring starts below its landing and the DAC rises to it. The landing code comes from a table of the band steps (the largest step up and the smallest step down over the ring's fits at tt, ss and ff, with 10% margin) and the measured gain word, which gives the fine span in counts. The window after the band switch takes five times the usual step, and an acquisition or, in a calibration from cold, the short loop finishes the move. `lock` falls at a carry and is earned again.
 
 ### Changing N
 
-A `TARGET` write while the loop runs is handled by its reach. When the present band's fine range reaches the new target (estimated from the gain word's slope), the codes are kept and the loop moves to the long window with the excursion hold off until lock is earned again, so a small step of N is a plain step of the loop. Beyond that reach the loop relocks through a stored point of the new N when one is valid, and otherwise calibrates again. A write during the band search or the gain step restarts the calibration. Each case locks within the cold-start bound (logic bench, `target_change`). A new calibration's band search runs the ring up to 47.7% above its target (N16 = 129, logic bench), so the gate stops `clk_out` until the gain step ends.
+A `TARGET` write while the loop runs is handled by its reach. When the present band's fine range reaches the new target (estimated from the gain word's slope), the codes are kept: a step under N/32 is a plain step of the loop on the long window, and a step of N/32 or more jumps three quarters of the estimated code change, so the ring stops short of the new target either way, and acquires the rest. Beyond that reach the loop relocks through a stored point of the new N when one is valid, and otherwise calibrates again. A write during the band search or the gain step restarts the calibration. `lock` falls on the write's own edge, and each case locks within the cold-start bound (logic bench, `target_change` and `target_steps`). A new calibration's band search runs the ring up to 47.7% above its target (N16 = 129, logic bench), so the gate stops `clk_out` until the short loop ends.
 
 ## Circuit
 
