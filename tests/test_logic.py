@@ -230,9 +230,90 @@ def test_agreeing_takes_the_spread_of_the_last_three(errors, agree):
     assert expectations.agreeing(errors) == agree
 
 
-def test_acquisition_step_is_seven_eighths_of_the_mean():
-    assert expectations.acquisition_codes(8192, 64, [-80, -80, -64]) == pytest.approx(32 + 6.125)
-    assert expectations.acquisition_codes(8192, 64, [999, 48, 48, 48]) == pytest.approx(32 - 7 * 64 * 144 / 16384)
+def test_acquisition_step_is_fifteen_sixteenths_of_the_mean():
+    # -(15 x 64 x -224 + 64) >> 7 = 1680 and -(15 x 64 x 144 + 64) >> 7 = -1080 LSBs
+    assert expectations.acquisition_codes(8192, 64, [-80, -80, -64]) == (8192 + 1680) / 256
+    assert expectations.acquisition_codes(8192, 64, [999, 48, 48, 48]) == (8192 - 1080) / 256
+    assert expectations.acquisition_codes(8192, 1023, [1000, 1000, 1000]) == (8192 - (15 * 1023 * 2047 + 64 >> 7)) / 256
+
+
+def test_landing_step_rounds_by_the_arithmetic_shift():
+    # -(5 x 64 x 48 + 8) >> 4 = -960, and -(5 x 64 x -48 + 8) >> 4 = 960 from -959.5 rounded down
+    assert expectations.landing_codes(8192, 64, 48) == (8192 - 960) / 256
+    assert expectations.landing_codes(8192, 64, -48) == (8192 + 960) / 256
+    assert expectations.landing_codes(8192, 1, -3) == (8192 + 1) / 256
+    assert expectations.landing_codes(8192, 1023, 5000) == expectations.landing_codes(8192, 1023, 2047)
+
+
+@pytest.mark.parametrize("fine_word, gain, step, reach, jumped", [
+    (8192, 64, 10, True, 8192 + 2880),
+    (8192, 64, -10, True, 8192 - 2880),
+    (16000, 64, 10, False, 16383),
+    (300, 64, -10, False, 0),
+    (8192, 1, 128, True, 8192 + 575),       # 16 x 128 clamped to 2047
+    (8192, 1, -128, True, 8192 - 576),      # -18423 >> 5 rounds down
+])
+def test_jump_is_three_quarters_of_the_reach_estimate(fine_word, gain, step, reach, jumped):
+    assert expectations.in_reach(fine_word, gain, step) == reach
+    assert expectations.jump_word(fine_word, gain, step) == jumped
+
+
+@pytest.mark.parametrize("old, new, big", [(200, 206, True), (206, 200, True), (200, 205, False), (205, 200, False),
+                                           (249, 256, False), (256, 249, True), (128, 132, True), (132, 128, True)])
+def test_big_step_is_measured_against_the_new_target(old, new, big):
+    assert expectations.big_step(old, new) == big
+
+
+@pytest.mark.parametrize("code, total, stall", [(63, -16, "up"), (63, -1, "up"), (63, 0, None), (63, -17, None),
+                                                (0, 16, "down"), (0, 1, "down"), (0, -1, None), (0, 17, None),
+                                                (62, -5, None), (1, 5, None), (63, None, None)])
+def test_stall_at_a_rail_pushing_outward(code, total, stall):
+    assert expectations.stalled(code, total) == stall
+
+
+@pytest.mark.parametrize("errors, code, earned", [([-2] * 4, 63, False), ([-2] * 4, 62, True), ([2] * 4, 63, True),
+                                                  ([2] * 4, 0, False), ([-2] * 4, 0, True), ([0] * 4, 63, True),
+                                                  ([0] * 4, 0, True)])
+def test_lock_is_not_earned_at_a_rail_pushing_outward(errors, code, earned):
+    assert expectations.lock_earned([(16, error) for error in errors], code) == earned
+
+
+@pytest.mark.parametrize("errors, target, lost", [([8] * 8, 200, True), ([7] * 8, 200, False), ([-8] * 8, 200, True),
+                                                  ([8] * 7, 200, False), ([80, -80] * 4, 200, False),
+                                                  ([5] * 8, 128, False), ([6] * 8, 128, True),
+                                                  ([10] * 8, 256, False), ([11] * 8, 256, True)])
+def test_block_of_eight_bound_at_five_sixteenths_of_n16(errors, target, lost):
+    assert expectations.block_limit(200) == 62
+    assert expectations.block_lost(errors, target) == lost
+
+
+@pytest.mark.parametrize("target, pushed, ceiling", [(1e9, 1.002e9, 1.005e9), (1e9, 1.010e9, 1.010e9),
+                                                     (1.010e9, 1e9, 1.0150500e9), (1e9, 0.9e9, 1.005e9)])
+def test_carry_ceiling_takes_the_higher_bound(target, pushed, ceiling):
+    assert expectations.carry_ceiling(target, pushed) == pytest.approx(ceiling, rel=1e-12)
+
+
+@pytest.mark.parametrize("span, gain", [(53, 49), (4, 537), (2, 672), (-5, 672), (1000, 2), (1023, 2)])
+def test_gain_step_word(span, gain):
+    assert expectations.step_gain(span) == gain
+
+
+@pytest.mark.parametrize("call", [
+    lambda: expectations.jump_word(8192.5, 64, 10),
+    lambda: expectations.jump_word(16384, 64, 10),
+    lambda: expectations.in_reach(8192, 1024, 10),
+    lambda: expectations.in_reach(8192, 64, 129),
+    lambda: expectations.in_reach(8192, 64, 1.5),
+    lambda: expectations.big_step(300, 200),
+    lambda: expectations.acquisition_codes(8192, 64, [0, 0, 1 << 16]),
+    lambda: expectations.landing_codes(-1, 64, 0),
+    lambda: expectations.block_lost([8] * 9, 200),
+    lambda: expectations.block_limit(True),
+    lambda: expectations.step_gain(2000),
+])
+def test_garbled_words_fail(call):
+    with pytest.raises(ValueError):
+        call()
 
 
 def test_carry_tables_and_landing_words():
@@ -275,6 +356,12 @@ class Script:
         self.records = [model.Cycle(**fields)]
         self.flags = [0]
         self.issued, self.points, self.controls = {}, {}, []
+        self.writes = {}           # edge of a TARGET write: the new N16
+        self.overrides = []        # (edge, GAIN word) of writes of the override
+
+    def target(self, edge):
+        written = [write for write in self.writes if write <= edge]
+        return self.writes[max(written)] if written else 200
 
     def at(self, edge, flags=None, **changes):
         """Edges up to edge repeat the last one; edge takes the changes."""
@@ -292,21 +379,33 @@ class Script:
         return self
 
     def window(self, edge, error, **changes):
-        return self.at(edge, window_done=1, window_long=1, window_count=200 + error // 16, **changes)
+        return self.at(edge, window_done=1, window_long=1, window_count=self.target(edge - 1) + error // 16, **changes)
 
-    def loop(self, ride=False):
+    def short(self, edge, error, **changes):
+        return self.at(edge, window_done=1, window_long=0, window_count=(4 * self.target(edge - 1) + error) // 16,
+                       **changes)
+
+    def loop(self, ride=False, hold_short=False, landed=0.99, pushed=0.0):
+        """landed: the ring at any codes, and pushed: its mean over every window, against the target."""
         edges = len(self.records)
-        controls = [(0, model.ENABLE | (model.RIDE if ride else 0))]
+        ctrl = model.ENABLE | (model.RIDE if ride else 0) | (model.HOLD_SHORT if hold_short else 0)
+        for record in self.records:
+            record.phase = pushed * 200 / 16 * model.F_REF * record.cycle * model.REF_PERIOD
+
+        def gain_at(edge):
+            return next((word for written, word in reversed(self.overrides) if written < edge), 0)
+
         return types.SimpleNamespace(
-            name="script", records=self.records, targets=[200] * edges, flags=self.flags, commands=set(self.issued),
-            issued=self.issued, points=self.points, target_edges=[], stores=[], lol_clears=set(), resets=[],
+            name="script", records=self.records, targets=[self.target(edge) for edge in range(edges)],
+            flags=self.flags, commands=set(self.issued), issued=self.issued, points=self.points,
+            target_edges=sorted(self.writes), stores=[], lol_clears=set(), resets=[],
             fit=types.SimpleNamespace(vdd=0.7, dac_level=float,
-                                      frequency=lambda band, code, supply: 0.99 * 200 / 16 * model.F_REF),
-            ctrl_at=lambda edge: controls[0][1], gain_at=lambda edge: 0)
+                                      frequency=lambda band, code, supply: landed * 200 / 16 * model.F_REF),
+            ctrl_at=lambda edge: ctrl, gain_at=gain_at)
 
 
-def outcome(script, ride=False):
-    expect = expectations.Expectation(script.loop(ride)).walk()
+def outcome(script, ride=False, **options):
+    expect = expectations.Expectation(script.loop(ride, **options)).walk()
     return sorted({name for name, _ in expect.misses}), expect.events
 
 
@@ -321,12 +420,12 @@ def locked_script():
 
 
 def acquisition_script():
-    """A go down to band 10, three agreeing large windows, the 7/8 step, then lock."""
+    """A go down to band 10, three agreeing large windows, the 15/16 step, then lock."""
     script = Script(band=12, fine_word=5000, lock=1, state=model.LOCKED)
     script.issued[1] = model.GO
     script.points[1] = {"valid": 1, "fallback": 0, "n16": 200, "band": 10, "gain": 64, "fine_word": 8192}
     script.at(1, band=10, fine_word=8192, lock=0, state=model.RELOCK).at(6, state=model.FINE_LONG)
-    script.window(22, -80).window(38, -80).window(54, -64, fine_word=8192 + 1568)
+    script.window(22, -80).window(38, -80).window(54, -64, fine_word=8192 + 1680)
     script.window(75, 0).window(91, 0).window(107, 0)
     return script.window(123, 0, lock=1, state=model.LOCKED).at(130)
 
@@ -338,8 +437,9 @@ def test_acquisition_script_passes():
 
 
 @pytest.mark.parametrize("garble, missed", [
-    (lambda script: script.at(54, fine_word=8192 + 1571), "acquisition_step"),
-    (lambda script: script.at(38, fine_word=8300).at(54, fine_word=8300 + 1568), "acquisition_rule"),
+    (lambda script: script.at(54, fine_word=8192 + 1568), "acquisition_step"),
+    (lambda script: script.at(54, fine_word=8192 + 1682), "acquisition_step"),
+    (lambda script: script.at(38, fine_word=8300).at(54, fine_word=8300 + 1680), "acquisition_rule"),
     (lambda script: script.at(75, window_done=0).window(74, 0), "acquisition_wait"),
     (lambda script: script.at(123, lock=0, state=model.FINE_LONG), "lock_rule"),
     (lambda script: script.at(107, lock=1, state=model.LOCKED), "lock_rule"),
@@ -469,6 +569,213 @@ def test_timeout_after_768_cycles(fail_at, missed):
     if fail_at:
         script.at(fail_at, state=model.FAIL, cal_fail=1)
     assert outcome(script.at(800))[0] == missed
+
+
+def acquisition_end_script():
+    """The acquisition of a go ends on a window within T whose step sets the reference codes, and a
+    ride before lock returns to them."""
+    script = Script(band=12, fine_word=5000, lock=1, state=model.LOCKED)
+    script.issued[1] = model.GO
+    script.points[1] = {"valid": 1, "fallback": 0, "n16": 200, "band": 10, "gain": 64, "fine_word": 8192}
+    script.at(1, band=10, fine_word=8192, lock=0, state=model.RELOCK).at(6, state=model.FINE_LONG)
+    script.window(22, -32, fine_word=8192 + 128)
+    return script.window(38, -80, fine_word=8192 + 128, holding=1).window(54, 0).at(60)
+
+
+def test_acquisition_end_sets_the_reference_codes():
+    assert outcome(acquisition_end_script()) == ([], [(22, "acquired"), (38, "ride")])
+    garbled = acquisition_end_script().at(38, fine_word=8192).at(54, fine_word=8192)
+    assert "ride_start" in outcome(garbled)[0]
+
+
+def stall_script(up=True):
+    """Four long windows at a fine rail that sum to a cycle with their error pushing outward: the
+    fourth carries instead of locking, though its step leaves the word inside the rail."""
+    script = Script(fine_word=16200 if up else 100)
+    for edge in (16, 32, 48):
+        script.window(edge, 0)
+    script.window(64, -16 if up else 16, state=common.CARRY)
+    if up:
+        script.at(65, state=common.MOVE, fine_word=12933).at(76, band=11, state=model.FINE_SHORT)
+        return script.window(97, -32, fine_word=12933 + 640, state=model.FINE_LONG).at(100)
+    # 6 x 27 x 200 x 64 / 1024 LSBs above the bottom of band 9
+    script.at(65, band=9, state=model.FINE_SHORT, fine_word=2024)
+    return script.window(92, 32, fine_word=2024 - 640, state=model.FINE_LONG).at(100)
+
+
+@pytest.mark.parametrize("up", [True, False])
+def test_stall_at_a_rail_carries(up):
+    assert outcome(stall_script(up)) == ([], [(64, "stall")])
+
+
+@pytest.mark.parametrize("garble, missed", [
+    (lambda script: script.at(64, lock=1, state=model.LOCKED), "rail_rule"),
+    (lambda script: script.window(48, -16, fine_word=16200 + 64), "fine_law"),
+])
+def test_stall_script_garbled(garble, missed):
+    script = stall_script()
+    garble(script)
+    assert missed in outcome(script)[0]
+
+
+def block_script(errors, lost):
+    """Lock at edge 64, then a block of eight windows whose four-window sums stay within T, against
+    5 x 200 / 16 = 62 sixteenths."""
+    script = Script()
+    for edge in (16, 32, 48):
+        script.window(edge, 0)
+    script.window(64, 0, lock=1, state=model.LOCKED)
+    word = 8192
+    for edge, error in zip(range(80, 208, 16), errors):
+        word -= 4 * error
+        script.window(edge, error, fine_word=word)
+    if lost:
+        script.at(192, lock=0, state=model.FINE_LONG)
+    return script.at(200)
+
+
+BLOCKS = (([16, 0] * 4, True), ([-16, 0] * 4, True), ([16, 0] * 3 + [16, -16], False), ([0, -16] * 3 + [0, 16], False))
+
+
+@pytest.mark.parametrize("errors, lost", BLOCKS)
+def test_block_of_eight_loses_lock(errors, lost):
+    misses, events = outcome(block_script(errors, lost))
+    assert misses == [] and ((192, "lock_lost") in events) == lost
+
+
+@pytest.mark.parametrize("garble, missed", [
+    (lambda script: script.at(192, lock=1, state=model.LOCKED), "lock_rule"),
+    (lambda script: script.at(176, lock=0, state=model.FINE_LONG), "lock_rule"),
+])
+def test_block_script_garbled(garble, missed):
+    script = block_script(*BLOCKS[0])
+    garble(script)
+    assert missed in outcome(script)[0]
+
+
+def test_block_restarts_at_a_ride():
+    # Four windows of a block, a ride and four more windows: eight in lock, but two blocks
+    script = Script()
+    for edge in (16, 32, 48):
+        script.window(edge, 0)
+    script.window(64, 0, lock=1, state=model.LOCKED)
+    word = 8192
+    for edge, error in zip(range(80, 144, 16), [16, 0] * 2):
+        word -= 4 * error
+        script.window(edge, error, fine_word=word)
+    script.window(144, -80, holding=1).window(160, 0).window(176, 0, holding=0)
+    for edge, error in zip(range(192, 256, 16), [16, 0] * 2):
+        word -= 4 * error
+        script.window(edge, error, fine_word=word)
+    assert outcome(script.at(260)) == ([], [(64, "lock_earned"), (144, "ride"), (176, "ride_end")])
+    script.at(240, lock=0, state=model.FINE_LONG)
+    assert "lock_rule" in outcome(script)[0]
+
+
+def jump_script(new=210, word=8256 + 2880):
+    """Lock at N16 = 200, then a TARGET write at edge 100 taken two edges later: a step of 10 jumps
+    64 x 160 x 9 / 32 = 2880 LSBs and acquires, its first window 11 + 16 edges on."""
+    script = locked_script()
+    script.writes[100] = new
+    script.at(100, lock=0)
+    script.at(102, fine_word=word, state=model.FINE_LONG)
+    script.window(129, -64).window(145, -64).window(161, -64, fine_word=word + 1440)
+    script.window(182, 0).window(198, 0).window(214, 0)
+    return script.window(230, 0, lock=1, state=model.LOCKED).at(240)
+
+
+def test_jump_script_passes():
+    misses, events = outcome(jump_script())
+    assert misses == []
+    assert events[-4:] == [(102, "jump"), (161, "step"), (182, "acquired"), (230, "lock_earned")]
+
+
+@pytest.mark.parametrize("garble, missed", [
+    (lambda script: script.at(102, fine_word=8256 + 2882), "target_reach"),
+    (lambda script: script.at(102, state=model.LOCKED, lock=1), "target_reach"),
+    (lambda script: script.at(100, lock=1), "target_lock"),
+    (lambda script: script.at(129, window_done=0).window(128, -64), "acquisition_wait"),
+    (lambda script: script.at(129, holding=1), "ride_start"),
+])
+def test_jump_script_garbled(garble, missed):
+    script = jump_script()
+    garble(script)
+    assert missed in outcome(script)[0]
+
+
+def test_small_target_step_keeps_the_codes():
+    # 203 - 200 = 3 is below 203 / 32
+    script = jump_script(new=203, word=8256 + 864)
+    assert "target_reach" in outcome(script)[0]
+    script = locked_script()
+    script.writes[100] = 203
+    script.at(100, lock=0).at(102, state=model.FINE_LONG).at(110)
+    misses, events = outcome(script)
+    assert misses == [] and events[-1] == (102, "target")
+
+
+def test_carry_lands_from_the_measured_gain():
+    """A GAIN override of 128 from edge 70: the landing word keeps the measured 64, and the landing
+    window's step takes the gain in use."""
+    script = carry_script()
+    script.overrides.append((70, 128))
+    for record in script.records[71:]:
+        record.gain = 128
+    script.at(113, fine_word=12933 + 1280)
+    assert outcome(script)[0] == []
+    overridden = 16383 - 6 * 46 * 200 * 128 // 1024
+    script.at(81, fine_word=overridden).at(113, fine_word=overridden + 1280)
+    assert "carry_landing" in outcome(script)[0]
+
+
+def hold_short_carry_script():
+    """The carry script under hold_short: no landing window, the short loop goes on."""
+    script = carry_script()
+    script.at(113, window_done=0, fine_word=12933, state=model.FINE_SHORT)
+    return script.short(107, -16, fine_word=12933 + 256).at(120)
+
+
+def test_carry_under_hold_short_stays_on_the_short_loop():
+    assert outcome(hold_short_carry_script(), hold_short=True) == ([], [(64, "lock_earned"), (80, "carry")])
+    assert "carry_rule" in outcome(hold_short_carry_script())[0]
+
+    # A landing window at five times the law, to the long loop or kept on the short one
+    assert "hold_short_rule" in outcome(carry_script(), hold_short=True)[0]
+    assert "fine_law" in outcome(carry_script().at(113, state=model.FINE_SHORT), hold_short=True)[0]
+
+
+def calibration_carry_script(band=10):
+    """A calibration from cold past its gear shift: a push past the top rail of the long loop carries
+    to the acquisition, or at band 31 raises lol with its cause."""
+    script = Script(state=model.IDLE, band=band, fine_word=16200)
+    script.issued[1] = model.START
+    script.at(1, state=model.RESET).at(12, state=model.FINE_SHORT)
+    for edge in range(16, 32, 4):
+        script.short(edge, 0)
+    script.short(32, 0, state=model.FINE_LONG)
+    if band == 31:
+        return script.window(48, -48, lol=1, fine_word=16383, flags=model.LOL | model.LOL_BAND).at(60)
+    script.window(48, -48, state=common.CARRY)
+    script.at(49, state=common.MOVE, fine_word=12933).at(60, band=11, state=model.FINE_SHORT)
+    return script.window(81, -32, fine_word=12933 + 640, state=model.FINE_LONG).at(90)
+
+
+@pytest.mark.parametrize("band, event", [(10, "carry"), (31, "band_end")])
+def test_carry_from_the_long_loop_of_a_calibration(band, event):
+    assert outcome(calibration_carry_script(band)) == ([], [(48, event)])
+    garbled = calibration_carry_script(band)
+    if band == 31:
+        garbled.at(48, state=model.FAIL, cal_fail=1, lol=0, flags=0)
+        assert "rail_rule" in outcome(garbled)[0]
+    else:
+        garbled.at(81, state=model.FINE_SHORT)
+        assert "carry_rule" in outcome(garbled)[0]
+
+
+@pytest.mark.parametrize("landed, pushed, missed", [(1.004, 0.99, False), (1.006, 0.99, True), (1.02, 1.03, False),
+                                                    (1.03, 1.02, True), (1.006, 1.004, True)])
+def test_carry_high_against_the_pushing_window(landed, pushed, missed):
+    assert ("carry_high" in outcome(carry_script(), landed=landed, pushed=pushed)[0]) == missed
 
 
 # TABLE LOOK-UPS
@@ -672,6 +979,32 @@ def test_gate_after_a_go_up(garble, missed):
     tally.check_gate(script.loop())
     assert set(tally.misses) == ({missed} if missed else set())
 
+
+
+def go_up_steps_script():
+    """A go up whose acquisition reads three large windows below target and steps: the two windows
+    within T after the step open the gate, not the large ones before it."""
+    script = Script(lock=1, state=model.LOCKED)
+    script.issued[1] = model.GO
+    script.points[1] = {"valid": 1, "fallback": 0, "n16": 200, "band": 12, "gain": 64, "fine_word": 8192}
+    script.at(1, state=common.MOVE, lock=0, clk_en=0).at(12, band=12, state=model.RELOCK).at(15, state=model.FINE_LONG)
+    script.window(31, -64).window(47, -64).window(63, -64).window(84, -16).window(100, -16, clk_en=1)
+    return script.at(110)
+
+
+@pytest.mark.parametrize("garble, missed", [
+    (None, None),
+    (lambda script: [script.at(edge, clk_en=1) for edge in range(47, 100)], "gate_early"),
+    (lambda script: [script.at(edge, clk_en=1) for edge in range(84, 100)], "gate_early"),
+    (lambda script: [script.at(edge, clk_en=0) for edge in range(100, 111)], "gate_opens"),
+])
+def test_gate_waits_for_the_acquisition_steps(garble, missed):
+    script = go_up_steps_script()
+    if garble:
+        garble(script)
+    tally = Tally(echo=False)
+    tally.check_gate(script.loop())
+    assert set(tally.misses) == ({missed} if missed else set())
 
 def test_fallback_ring_ignores_vtile(fit):
     loop = model.Loop(fit, 12.0)

@@ -1,10 +1,12 @@
 import re
 
 from pcl import kit, model
-from pcl.model import (BAND_SEARCH, FAIL, FINE_LONG, FINE_SHORT, GO, IDLE, LOCKED, LOL_BAND, LOL_HOLD, OPEN_LOOP,
-                       PRESET, RELOCK, RESET, RIDE, START, SWITCH, TRACK)
+from pcl.model import (BAND_SEARCH, FAIL, FINE_LONG, FINE_SHORT, GAIN_CALC, GAIN_HIGH, GAIN_LOW, GO, HOLD_SHORT, IDLE,
+                       LOCKED, LOL_BAND, LOL_HOLD, OPEN_LOOP, PIPE, PRESET, REF_PERIOD, RELOCK, RESET, RIDE, START,
+                       SWITCH, TRACK)
 
-from .common import ACQUISITION_WAIT, CAL_TIMEOUT, CARRY, HOLD_WINDOWS, LOCK_SPAN, MOVE, MOVE_SETTLE, hertz
+from .common import (ACQUISITION_WAIT, CAL_TIMEOUT, CALIBRATING, CARRY, HOLD_WINDOWS, JUMP_WAIT, LOCK_SPAN, MOVE,
+                     MOVE_SETTLE, hertz)
 
 
 # EXPECTED BEHAVIOUR
@@ -12,14 +14,19 @@ from .common import ACQUISITION_WAIT, CAL_TIMEOUT, CARRY, HOLD_WINDOWS, LOCK_SPA
 # writes alone: the band trial, the integrator's law (the fine code moves against a window's
 # error by gain x error / 1024 codes on a short window and / 4096 on a long one, within one LSB of
 # the fine word), rides and their ends, the hold running out, away, the reference codes, the
-# acquisition, carries and the band ends, lock earned and lost, lol and its cause, the time-out.
+# acquisition, carries and the band ends, lock earned and lost, lol and its cause, the time-out,
+# TARGET changes and their jumps. The acquisition's step, the landing window's step and the jump
+# are exact words, since the rules give them as shifts of integer products.
 
 FINE_TOP = 16383
 LSB = 1 / 256
 LOCK_ERROR = 16            # sixteenths over four long windows that earn lock
 AGREEMENT = 16             # sixteenths within which three acquisition windows agree
 CARRY_OVERSHOOT = 0.005
-LANDING_SCALE = 5          # the landing window's step against the long law
+BLOCK_WINDOWS = 8          # integrated windows in lock whose sum is bound
+GAIN_INIT = 73             # gain word from reset
+GAIN_DIVIDEND = 2688       # gain word times the gain step's span plus one
+ERROR_SPAN = 1 << 15       # a window error is a signed 16-bit word
 
 SEQUENCER = kit.ROOT / "rtl" / "pcl_sequencer.sv"
 
@@ -82,9 +89,86 @@ def agreeing(errors):
     return len(errors) >= 3 and max(errors[-3:]) - min(errors[-3:]) <= AGREEMENT
 
 
+def integer_word(value, low, high, name):
+    """An integer word of the sequencer inside its range; a garbled one raises."""
+    if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
+        raise ValueError(f"{name} {value!r} is not an integer in [{low}, {high}]")
+    return value
+
+
+def fine_word_of(value):
+    return integer_word(value, 0, FINE_TOP, "fine word")
+
+
+def gain_of(value):
+    return integer_word(value, 0, 1023, "gain")
+
+
+def error_of(value):
+    return integer_word(value, -ERROR_SPAN, ERROR_SPAN, "error")
+
+
 def acquisition_codes(fine_word, gain, errors):
-    """Fine word in codes after the acquisition's step on its last three errors."""
-    return fine_word / 256 - 7 * gain * clamped(sum(errors[-3:])) / 16384
+    """Fine word in codes after the acquisition's step, 15/16 of the mean of its last three errors:
+    the word moves by -(15 gain sum + 64) >> 7 LSBs on the clamped sum."""
+    total = sum(error_of(error) for error in errors[-3:])
+    return (fine_word_of(fine_word) - ((15 * gain_of(gain) * clamped(total) + 64) >> 7)) / 256
+
+
+def landing_codes(fine_word, gain, error):
+    """Fine word in codes after a carry's landing window, five times the long law: the word moves by
+    -(5 gain e + 8) >> 4 LSBs."""
+    return (fine_word_of(fine_word) - ((5 * gain_of(gain) * clamped(error_of(error)) + 8) >> 4)) / 256
+
+
+def target_product(gain, step):
+    """Gain times a TARGET step of N16 units as a long window's error, clamped as one is."""
+    return gain_of(gain) * clamped(16 * integer_word(step, -128, 128, "step"))
+
+
+def in_reach(fine_word, gain, step):
+    """The reach estimate, 3/8 of the product in fine-word LSBs, leaves the word inside its range."""
+    return 0 <= fine_word_of(fine_word) + (target_product(gain, step) * 3 >> 3) <= FINE_TOP
+
+
+def jump_word(fine_word, gain, step):
+    """Fine word after a big TARGET step in reach: 3/4 of the reach estimate, clamped to the range."""
+    return min(max(fine_word_of(fine_word) + (target_product(gain, step) * 9 >> 5), 0), FINE_TOP)
+
+
+def big_step(old, new):
+    """A TARGET step of at least 1/32 of the new N16 jumps and acquires."""
+    return abs(new - integer_word(old, 128, 256, "N16")) >= integer_word(new, 128, 256, "N16") >> 5
+
+
+def stalled(code, total):
+    """The way a window carries instead of locking, "up" or "down", when a full lock span at a fine rail
+    sums within a cycle with its error pushing outward; None otherwise."""
+    if total is None:
+        return None
+    if code == 63 and -LOCK_ERROR <= total <= -1:
+        return "up"
+    if code == 0 and 1 <= total <= LOCK_ERROR:
+        return "down"
+    return None
+
+
+def block_limit(target):
+    """Largest sum of a block of eight windows in lock, in sixteenths: 5 N16 / 16."""
+    return (5 * integer_word(target, 128, 256, "N16")) >> 4
+
+
+def block_lost(errors, target):
+    """A full block of eight sums beyond the limit; a shorter block is not judged, a longer one is garbled."""
+    if len(errors) > BLOCK_WINDOWS:
+        raise ValueError(f"a block of {len(errors)} windows")
+    return len(errors) == BLOCK_WINDOWS and abs(sum(errors)) > block_limit(target)
+
+
+def carry_ceiling(target_hz, pushed_hz):
+    """Highest ring after a carry's band switch: target + 0.5%, or the ring's mean over the window
+    that pushed when that was higher."""
+    return max(target_hz * (1 + CARRY_OVERSHOOT), pushed_hz)
 
 
 def span_sum(run):
@@ -98,9 +182,10 @@ def span_sum(run):
     return total if cycles == LOCK_SPAN else None
 
 
-def lock_earned(run):
+def lock_earned(run, code=None):
+    """The span sums within a cycle, and not at a fine rail with its error pushing outward."""
     total = span_sum(run)
-    return total is not None and abs(total) <= LOCK_ERROR
+    return total is not None and abs(total) <= LOCK_ERROR and not (code == 63 and total < 0 or code == 0 and total > 0)
 
 
 def lock_lost(run, target):
@@ -135,6 +220,11 @@ def landing_word(up, band, target, gain, tables=None):
         tables = _tables
     landing = 6 * tables[0 if up else 1][band] * target * gain / 1024
     return max(FINE_TOP - landing, 0.0) if up else min(landing, FINE_TOP)
+
+
+def step_gain(span):
+    """Gain word of a gain step whose span is the count at fine 63 less the count at fine 0."""
+    return GAIN_DIVIDEND // (min(max(integer_word(span, -1023, 1023, "span"), 3), 1000) + 1)
 
 
 def landing_holds(word, expected, gain):
@@ -172,6 +262,16 @@ def command_kind(bits, point):
     return None
 
 
+def window_hz(loop, record):
+    """The ring's mean frequency over the window that record closes, from its exact phase."""
+    length = 16 if record.window_long else 4
+    end = record.cycle - PIPE
+    if end - length < 0:
+        return 0.0
+    records = loop.records
+    return (records[end].phase - records[end - length].phase) / (length * REF_PERIOD)
+
+
 def describe(before, record):
     return (f"band {before.band} fine word {before.fine_word} gain {before.gain} state {before.state} went to band "
             f"{record.band} fine word {record.fine_word} state {record.state} lock {record.lock} lol {record.lol} "
@@ -189,17 +289,20 @@ class Expectation:
         self.misses = []
         self.events = []           # (edge, rule) for every rule that fired
         self.lol_causes, self.lock_causes = set(), set()
+        self.measured = GAIN_INIT  # gain word of the last gain step or point, None when an override hides it
+        self.span_low = None       # count at fine 0 of the present gain step
+        self.step_word = None      # gain word that step gives
         self.clear()
 
     def clear(self):
-        self.cold = False          # a calibration from cold, until lock
         self.calibrating = False   # a calibration or a relock, until lock
         self.counted = 0           # its cycles outside rides
         self.reference = None      # (band, fine word)
         self.entry = None          # codes a relock enters with
         self.causes = 0            # lol's cause bits in FLAGS
         self.pending = None        # edge of a TARGET write not yet taken
-        self.carry = None          # (up, band) of a carry whose band moves at the next edge
+        self.target_from = None    # N16 before the first write of that change
+        self.carry = None          # (up, band, the pushing window's mean Hz) of a carry that moves the band next
         self.landing = None        # a carry's landing window is next
         self.move = None           # (first edge, band, fine word) of a move up
         self.next_window = None    # edge at which the window after an acquisition step closes
@@ -211,6 +314,7 @@ class Expectation:
         self.held = 0              # ride windows after the first
         self.recorded = []         # the acquisition's large windows in a row
         self.run = []              # (cycles, error) of the integrated windows in a row
+        self.block = []            # errors of the present block of eight integrated long windows
         self.shorts = []           # errors of the short windows in a row
 
     def miss(self, name, edge, text):
@@ -234,6 +338,7 @@ class Expectation:
             before, record = records[edge - 1], records[edge]
             if edge in resets:
                 self.clear()
+                self.measured = GAIN_INIT
                 self.lock_causes.add(edge)
                 continue
             if edge in stores:
@@ -248,8 +353,12 @@ class Expectation:
                 self.expect(not record.lock, "target_lock", edge,
                             "lock stays high on the edge of a TARGET write")
                 self.lock_causes.add(edge)
+                if self.pending is None:
+                    self.target_from = loop.targets[edge - 1]
                 self.pending = edge
+                self.armed = False
             if edge in loop.issued:
+                self.follow_gain(edge, record)
                 self.check_causes(edge)
                 continue
             if self.pending is not None:
@@ -259,6 +368,7 @@ class Expectation:
                     self.pending = None
                 else:
                     self.riding = bool(record.holding)
+                self.follow_gain(edge, record)
                 self.check_causes(edge)
                 continue
             self.follow(edge, before, record)
@@ -268,8 +378,14 @@ class Expectation:
                 self.miss("ride_rule", edge, f"holding changed between windows: {describe(before, record)}")
             if record.holding != self.riding:
                 self.riding = bool(record.holding)
+            self.follow_gain(edge, record)
             self.check_causes(edge)
         return self
+
+    def follow_gain(self, edge, record):
+        """The measured gain shows as the gain in use whenever no GAIN override is set after the edge."""
+        if self.loop.gain_at(edge + 1) == 0:
+            self.measured = record.gain
 
     def check_causes(self, edge):
         found = self.loop.flags[edge] & (LOL_HOLD | LOL_BAND)
@@ -302,7 +418,7 @@ class Expectation:
                         f"disable: {describe(before, record)}")
         elif kind == "start":
             self.clear()
-            self.cold = self.calibrating = True
+            self.calibrating = True
             self.expect(record.state == RESET and not record.lock, "command_rule", edge,
                         f"start: {describe(before, record)}")
         elif kind == "go":
@@ -342,25 +458,48 @@ class Expectation:
             gain = point["gain"] or before.gain
             self.expect(record.gain == gain, "relock_gain", edge,
                         f"gain {record.gain} after a go to a point of gain {point['gain']} from gain {before.gain}")
+        if point["gain"]:
+            self.measured = point["gain"]
 
     def take_target(self, edge, before, record):
-        """A TARGET change is taken: the codes kept in reach, or a relock or a new calibration."""
+        """A TARGET change is taken: a jump and an acquisition for a big step in reach of the long loop,
+        the codes kept for any other in reach, beyond it a relock or a new calibration."""
         self.disarm()
         self.landing = self.carry = self.next_window = None
         self.lock_causes.add(edge)
+        old, new = self.target_from, self.loop.targets[edge - 1]
+        step = new - old
+        reach = in_reach(before.fine_word, before.gain, step)
+        where = f"a step of N16 from {old} to {new} {'in' if reach else 'beyond'} reach: {describe(before, record)}"
+        if before.state in CALIBRATING:
+            self.expect(record.state == RESET, "target_reach", edge, f"a calibration starts over at {where}")
+        elif before.state in (FINE_LONG, LOCKED) and reach and big_step(old, new):
+            word = jump_word(before.fine_word, before.gain, step)
+            self.expect(record.state == FINE_LONG and record.band == before.band and record.fine_word == word
+                        and not record.lock, "target_reach", edge, f"the fine word jumps to {word} at {where}")
+            self.calibrating, self.acquiring, self.counted = True, True, 0
+            self.next_window = edge + JUMP_WAIT + 16
+            self.fire(edge, "jump")
+        elif before.state in (FINE_SHORT, FINE_LONG, LOCKED, RELOCK) and reach:
+            self.expect(record.band == before.band and record.fine_word == before.fine_word and not record.lock
+                        and record.state != LOCKED, "target_reach", edge, f"the codes are kept at {where}")
+        elif before.state in (FINE_SHORT, FINE_LONG, LOCKED, RELOCK):
+            self.expect(record.state in (RESET, RELOCK, MOVE), "target_reach", edge,
+                        f"a relock or a calibration follows {where}")
+        if self.next_window is None:
+            self.fire(edge, "target")
         if record.state == RESET:
-            self.cold = self.calibrating = True
+            self.calibrating = True
             self.counted = 0
             self.reference = None
-        elif record.state in (RELOCK, MOVE):
-            self.calibrating, self.acquiring, self.cold, self.counted = True, True, False, 0
+        elif record.state in (RELOCK, MOVE) and not reach:
+            self.calibrating, self.acquiring, self.counted = True, True, 0
             self.reference = self.entry = None
             if record.state == MOVE:
                 self.move = (edge, None, record.fine_word)
-        else:
-            self.expect(record.band == before.band and record.fine_word == before.fine_word and not record.lock
-                        and record.state != LOCKED, "target_reach", edge,
-                        f"a new target in reach keeps the codes and drops lock: {describe(before, record)}")
+            if self.loop.gain_at(edge + 1):
+                # The relock takes the gain of a stored point at the new target, which the override hides
+                self.measured = None
         self.riding = bool(record.holding)
 
     def timeout(self, edge, before, record):
@@ -371,12 +510,12 @@ class Expectation:
         if failed and not window_fail:
             self.expect(CAL_TIMEOUT - 2 <= self.counted <= CAL_TIMEOUT + 2, "timeout_rule", edge,
                         f"fail after {self.counted} cycles outside rides")
-            self.calibrating = self.cold = False
+            self.calibrating = False
             self.fire(edge, "timeout")
             return
         if self.counted > CAL_TIMEOUT + 2:
             self.miss("timeout_rule", edge, f"no fail after {self.counted} cycles outside rides without lock")
-            self.calibrating = self.cold = False
+            self.calibrating = False
             return
         if not before.holding:
             self.counted += 1
@@ -384,12 +523,17 @@ class Expectation:
     # STEPS BETWEEN WINDOWS
     def follow(self, edge, before, record):
         if record.lock and not before.lock:
-            self.calibrating = self.cold = False
+            self.calibrating = False
             if not record.window_done:
                 self.miss("lock_rule", edge, f"lock rose between windows: {describe(before, record)}")
+        if before.state == GAIN_CALC and record.state == FINE_SHORT:
+            self.measured = self.step_word
+            if self.loop.gain_at(edge + 1) == 0:
+                self.expect(record.gain == self.step_word, "gain_rule", edge,
+                            f"the gain step gave gain {record.gain}, 2688 / (span + 1) gives {self.step_word}")
         if before.state == CARRY and self.carry is None:
             # A carry the rules did not give, missed at its window: follow it
-            self.carry = (record.state == MOVE, before.band)
+            self.carry = (record.state == MOVE, before.band, 0.0)
             self.land(edge, before, record, checked=False)
         elif before.state == CARRY:
             self.land(edge, before, record)
@@ -417,25 +561,35 @@ class Expectation:
             self.miss("band_rule", edge, f"the band fell between windows with no carry: {describe(before, record)}")
 
     def land(self, edge, before, record, checked=True):
-        """The edge after a carry: the band and the landing word."""
-        up, band = self.carry
+        """The edge after a carry: the band and the landing word from the measured gain. Under
+        hold_short the short loop goes on, with no landing window."""
+        up, band, pushed_hz = self.carry
         target = self.loop.targets[edge - 1]
-        word = landing_word(up, band, target, before.gain)
+        gain = self.measured
         if up:
             ok = record.state == MOVE and record.band == band
             self.move = (edge, band + 1, record.fine_word)
         else:
             ok = record.state == FINE_SHORT and record.band == band - 1
-        self.expect(not checked or ok and landing_holds(record.fine_word, word, before.gain), "carry_landing", edge,
-                    f"a carry {'up' if up else 'down'} from band {band} at N16={target} lands on fine word {word:.0f}: "
-                    f"{describe(before, record)}")
+        if gain is None:
+            self.expect(not checked, "carry_landing", edge,
+                        f"a carry {'up' if up else 'down'} from band {band} with the measured gain unknown")
+        else:
+            word = landing_word(up, band, target, gain)
+            self.expect(not checked or ok and landing_holds(record.fine_word, word, gain), "carry_landing", edge,
+                        f"a carry {'up' if up else 'down'} from band {band} at N16={target} with measured gain {gain} "
+                        f"lands on fine word {word:.0f}: {describe(before, record)}")
         if not self.away:
             self.reference = (band + (1 if up else -1), record.fine_word)
         self.carry = None
-        self.landing = True
+        self.landing = None if self.loop.ctrl_at(edge) & HOLD_SHORT else pushed_hz
 
     # WINDOWS
     def window(self, edge, before, record, target):
+        if before.state == GAIN_LOW:
+            self.span_low = record.window_count
+        elif before.state == GAIN_HIGH:
+            self.step_word = step_gain(record.window_count - self.span_low) if self.span_low is not None else None
         if before.state == BAND_SEARCH:
             trial = (before.band & -before.band).bit_length() - 1
             kept = before.band if window_error(record, target) <= 0 else before.band & ~(1 << trial)
@@ -443,7 +597,7 @@ class Expectation:
             self.expect(record.band == band, "search_rule", edge,
                         f"trial band {before.band} went to {record.band}, the rule gives {band}")
         elif before.state == FINE_SHORT:
-            if self.landing:
+            if self.landing is not None:
                 self.landing_window(edge, before, record, target)
             else:
                 self.short_window(edge, before, record, target)
@@ -459,9 +613,9 @@ class Expectation:
             else:
                 self.long_window(edge, before, record, target)
 
-    def integrate(self, edge, before, record, codes, cold_short, name="fine_law"):
-        """A step to codes: the law, or a carry or a band end when it pushes the word past a rail.
-        Returns "law", "carry" or "end"."""
+    def integrate(self, edge, before, record, codes, cold_short, name="fine_law", stall=None):
+        """A step to codes: the law, or a carry or a band end when it pushes the word past a rail, or
+        when a lock span stalls at a rail (stall "up" or "down"). Returns "law", "carry" or "end"."""
         up, down, certain = pushed(before, codes)
         if not certain:
             if record.state == CARRY or record.band != before.band:
@@ -470,15 +624,20 @@ class Expectation:
                 up, down = before.fine == 63, before.fine == 0
             else:
                 up = down = False
+        railed = up or down
+        up, down = up or stall == "up", down or stall == "down"
         where = f"{describe(before, record)}, the step gives {codes:.4f} codes"
+        if stall:
+            where += f", a lock span stalled {stall}"
         if (up and before.band == 31) or (down and before.band == 0):
             rail = FINE_TOP if up else 0
+            held = record.fine_word == rail if railed else step_holds(before, record, codes)
             if cold_short:
-                self.expect(record.state == FAIL and record.cal_fail and record.fine_word == rail, "rail_rule", edge,
+                self.expect(record.state == FAIL and record.cal_fail and held, "rail_rule", edge,
                             f"a band end in a calibration from cold fails: {where}")
-                self.calibrating = self.cold = False
+                self.calibrating = False
             else:
-                self.expect(record.lol and not record.lock and record.band == before.band and record.fine_word == rail,
+                self.expect(record.lol and not record.lock and record.band == before.band and held,
                             "rail_rule", edge, f"a band end raises lol and holds the rail: {where}")
                 self.lol_causes.add(edge)
                 self.lock_causes.add(edge)
@@ -490,11 +649,11 @@ class Expectation:
             self.expect(record.state == CARRY and not record.lock and record.band == before.band
                         and record.fine == before.fine, "rail_rule", edge, f"a push past the rail carries: {where}")
             self.lock_causes.add(edge)
-            self.carry = (up, before.band)
+            self.carry = (up, before.band, window_hz(self.loop, record))
             self.run, self.recorded, self.shorts = [], [], []
-            if not self.cold:
+            if not cold_short and not self.loop.ctrl_at(edge) & HOLD_SHORT:
                 self.armed, self.acquiring = False, True
-            self.fire(edge, "carry")
+            self.fire(edge, "stall" if stall and not railed else "carry")
             return "carry"
         self.expect(step_holds(before, record, codes), name, edge, where)
         return "law"
@@ -506,40 +665,44 @@ class Expectation:
             # Gear shift: the long loop starts from the groups' mean code, and their two sums open the lock span
             self.expect(record.band == before.band, "fine_law", edge,
                         f"the gear shift moved the band: {describe(before, record)}")
+            self.expect(not self.loop.ctrl_at(edge) & HOLD_SHORT, "hold_short_rule", edge,
+                        f"the short loop left under hold_short: {describe(before, record)}")
             self.shorts.append(error)
             self.run = [(4, short) for short in self.shorts[-8:]]
             self.shorts = []
             return
-        if self.integrate(edge, before, record, codes, self.cold) == "law":
+        if self.integrate(edge, before, record, codes, self.calibrating and not self.acquiring) == "law":
             self.shorts.append(error)
         self.expect(not record.lock or before.lock, "lock_rule", edge, "lock rose in the short loop")
 
     def landing_window(self, edge, before, record, target):
         """The first window after a carry's band move: long, five times the long law, then the short
-        loop in a calibration from cold and the acquisition otherwise."""
-        self.landing = None
+        loop after a carry from the short loop of a calibration from cold, the acquisition otherwise.
+        The ring at the landing codes is no higher than target + 0.5% or the pushing window's mean."""
+        pushed_hz, self.landing = self.landing, None
         error = window_error(record, target)
         self.expect(record.window_long, "carry_rule", edge, "the window after a carry is short")
         fit = self.loop.fit
-        middle = self.loop.records[max(edge - model.PIPE - 8, 0)]
+        middle = self.loop.records[max(edge - PIPE - 8, 0)]
         supply = fit.vdd if middle.fallback else middle.vtile
         landed = fit.frequency(before.band, fit.dac_level(before.fine), supply)
-        self.expect(landed <= hertz(target) * (1 + CARRY_OVERSHOOT), "carry_high", edge,
+        ceiling = carry_ceiling(hertz(target), pushed_hz)
+        self.expect(landed <= ceiling, "carry_high", edge,
                     f"a carry landed the ring {100 * (landed / hertz(target) - 1):+.2f}% off target at band "
-                    f"{before.band} fine {before.fine}")
-        codes = law_step(before.fine_word, before.gain, error, 4096, LANDING_SCALE)
-        outcome = self.integrate(edge, before, record, codes, self.cold)
+                    f"{before.band} fine {before.fine}, above the pushing window's "
+                    f"{100 * (pushed_hz / hertz(target) - 1):+.2f}%")
+        codes = landing_codes(before.fine_word, before.gain, error)
+        outcome = self.integrate(edge, before, record, codes, self.calibrating and not self.acquiring)
         self.shorts, self.run = [], []
         if outcome == "law" and record.state != CARRY:
-            state = FINE_SHORT if self.cold else FINE_LONG
+            state = FINE_LONG if self.acquiring else FINE_SHORT
             self.expect(record.state == state, "carry_rule", edge,
                         f"after a carry's landing window the loop goes to state {state}: {describe(before, record)}")
-            self.acquiring = record.state == FINE_LONG
 
     def start_ride(self, edge, before, record, wide):
         self.riding, self.wide, self.held = True, wide, 0
         self.within_once = self.outlasted = False
-        self.run, self.recorded = [], []
+        self.run, self.recorded, self.block = [], [], []
         self.expect(record.holding and record.lock == before.lock, "ride_start", edge,
                     f"a {'wide' if wide else 'narrow'} ride starts: {describe(before, record)}")
         self.back_to_reference(edge, before, record, "ride_start")
@@ -655,44 +818,57 @@ class Expectation:
             self.lock_test(edge, before, record, target)
             return
         codes = law_step(before.fine_word, before.gain, error, 4096)
-        if self.integrate(edge, before, record, codes, False) != "law":
+        stall = stalled(before.fine, span_sum(self.run + [(16, error)])) if before.state == FINE_LONG else None
+        if self.integrate(edge, before, record, codes, False, stall=stall) != "law":
             return
+        if self.acquiring and not large:
+            self.acquiring, self.armed = False, True
+            if not self.away:
+                self.reference = (record.band, record.fine_word)
+            self.fire(edge, "acquired")
         if before.lock and not self.away:
             self.reference = (before.band, before.fine_word)
         self.run.append((16, error))
-        if self.acquiring and not large:
-            self.acquiring, self.armed = False, True
-            self.fire(edge, "acquired")
-        self.lock_test(edge, before, record, target)
+        self.block.append(error)
+        block = self.block
+        if len(block) == BLOCK_WINDOWS:
+            self.block = []
+        self.lock_test(edge, before, record, target, block)
 
-    def lock_test(self, edge, before, record, target):
+    def lock_test(self, edge, before, record, target, block=()):
+        """Lock earned on a four-window sum within a cycle away from a rail pushing outward, lost on a
+        four-window sum beyond T or a block of eight beyond 5 N16 / 16."""
+        total = span_sum(self.run)
         if before.lock:
-            if lock_lost(self.run, target):
+            if lock_lost(self.run, target) or block_lost(block, target):
                 self.lock_causes.add(edge)
                 self.fire(edge, "lock_lost")
                 self.expect(not record.lock and record.state == FINE_LONG and record.lol == before.lol, "lock_rule",
-                            edge, f"lock is lost at a four-window sum of {span_sum(self.run)}: "
-                                  f"{describe(before, record)}")
+                            edge, f"lock is lost at a four-window sum of {total} and a block sum of "
+                                  f"{sum(block) if len(block) == BLOCK_WINDOWS else None}: {describe(before, record)}")
             else:
                 self.expect(record.lock, "lock_rule", edge,
-                            f"lock fell with a four-window sum of {span_sum(self.run)}: {describe(before, record)}")
-        elif before.state == FINE_LONG and lock_earned(self.run):
+                            f"lock fell with a four-window sum of {total} and a block sum of "
+                            f"{sum(block) if len(block) == BLOCK_WINDOWS else None}: {describe(before, record)}")
+        elif before.state == FINE_LONG and lock_earned(self.run, before.fine):
             self.fire(edge, "lock_earned")
             self.expect(record.lock and record.state == LOCKED, "lock_rule", edge,
-                        f"lock is earned at a four-window sum of {span_sum(self.run)}: {describe(before, record)}")
+                        f"lock is earned at a four-window sum of {total}: {describe(before, record)}")
             self.armed, self.acquiring = True, False
-            self.calibrating = self.cold = False
+            self.calibrating = False
+            self.block = []
             if not self.away:
                 self.reference = (before.band, before.fine_word)
         else:
             self.expect(not record.lock, "lock_rule", edge,
-                        f"lock rose with a four-window sum of {span_sum(self.run)}: {describe(before, record)}")
+                        f"lock rose with a four-window sum of {total} at fine {before.fine}: "
+                        f"{describe(before, record)}")
 
 
-def expectation_misses(loop):
+def expectation_misses(loop, expect=None):
     """(name, detail) for every edge that breaks a rule, and (lol misses, lol events checked) for
     every rise of lol and fall of lock the rules do not give."""
-    expect = Expectation(loop).walk()
+    expect = expect or Expectation(loop).walk()
     records = loop.records
     lol_rises = {r.cycle for r in records[1:] if r.lol and not records[r.cycle - 1].lol}
     lock_falls = {r.cycle for r in records[1:] if records[r.cycle - 1].lock and not r.lock}

@@ -2,7 +2,7 @@ from pcl.model import (BAD_TARGET, BAND, CODES_REGISTER, COMMAND, CTRL, ENABLE, 
                        GAIN, HIGHEST_COUNT, HOLD_SHORT, HOLDS, IDLE, ILLEGAL, LAST_COUNT, LOWEST_COUNT, POINT_BAND,
                        POINT_FALLBACK, POINT_FINE, POINT_N, POINT_VALID, PRESET, STATUS, STORE_REFUSED, TARGET)
 
-from .common import STATUS_BUSY, STATUS_GATE, phases, status_state
+from .common import CARRY, MOVE, STATUS_BUSY, STATUS_GATE, phases, status_state
 
 
 # REGISTERS AND ILLEGAL CODES
@@ -117,10 +117,15 @@ def case_registers(fit, tally):
     status = loop.read(STATUS)
     tally.check(status_state(status) == FINE_SHORT and status & STATUS_BUSY and status >> 10 == 21
                 and status & STATUS_GATE and record.gain == 77, "status_fields", f"STATUS {status:04x}, gain {record.gain}")
+    # The preset runs the ring fast, so the short loop carries down, and under hold_short each carry
+    # lands back on the short loop
     begin = loop.last.cycle
     loop.run(200)
-    tally.check(all(r.state == FINE_SHORT for r in loop.records[begin:]), "hold_short_holds",
-                f"states {sorted({r.state for r in loop.records[begin:]})}")
+    held = loop.records[begin:]
+    tally.check(all(r.state in (FINE_SHORT, CARRY, MOVE) for r in held)
+                and not any(r.window_done and r.window_long for r in held), "hold_short_holds",
+                f"states {sorted({r.state for r in held})}, "
+                f"{sum(r.window_done and r.window_long for r in held)} long windows")
     tally.check(loop.read(CODES_REGISTER) == loop.last.fine_word, "codes_live",
                 f"CODES {loop.read(CODES_REGISTER):04x}, fine word {loop.last.fine_word:04x}")
 

@@ -1,10 +1,11 @@
 from collections import defaultdict
 
 from pcl import model
-from pcl.model import FAIL, FINE_LONG, FINE_SHORT, HOLD_SHORT, IDLE, LOCKED, RELOCK, RESET, SWITCH
+from pcl.model import FAIL, FINE_LONG, FINE_SHORT, HOLD_SHORT, IDLE, LOCKED, RELOCK, RESET, RIDE, SWITCH
 
-from .common import CAL_TIMEOUT, GATE_CLOSED, LOCK_SPAN, MOVE, SPAN_MIN, SUPPLY_SETTLE, Watched
-from .expectations import command_kind, expectation_misses, span_error, span_low, window_error
+from .common import CAL_TIMEOUT, CARRY, GATE_CLOSED, LOCK_SPAN, MOVE, SPAN_MIN, SUPPLY_SETTLE, Watched
+from .expectations import (Expectation, command_kind, expectation_misses, hold_threshold, span_error, span_low,
+                           window_error)
 
 
 # CHECK RECORD
@@ -46,8 +47,9 @@ class Tally:
             self.check_windows(loop)
             self.check_lock_spans(loop)
             self.check_fail_codes(loop)
-            self.check_gate(loop)
-            misses, lol, events = expectation_misses(loop)
+            expect = Expectation(loop).walk()
+            self.check_gate(loop, expect.events)
+            misses, lol, events = expectation_misses(loop, expect)
             self.passed += max(0, sum(record.window_done for record in loop.records) - len(misses))
             self.passed += max(0, events - len(lol))
             for name, detail in misses + lol:
@@ -81,14 +83,17 @@ class Tally:
                        f"{loop.name}: lock rose at edge {record.cycle} after {cycles} cycles of back-to-back "
                        f"windows, {error:+d} cycles against 64 N at N16={target}")
 
-    def check_gate(self, loop):
+    def check_gate(self, loop, events=()):
         """clk_out is gated through a calibration and a change of supply, and the supply changes
         only behind a closed gate, which stays closed for the settling time. A calibration from cold
         opens it at the gear shift (at the gain step under hold_short), and a go up or across modes
-        keeps it closed until two long windows in a row read at or below target, or lock."""
+        keeps it closed until two long windows in a row read at or below target with the
+        acquisition's steps over at their ends, or lock. events are the rule model's, for the TARGET
+        changes it takes."""
         records = loop.records
         changed = None
-        closed = None              # (cause, edge, long windows in a row at or below target)
+        closed = None              # (cause, edge, long windows in a row at or below target, steps on)
+        targets = {edge: rule for edge, rule in events if rule in ("jump", "target")}
         resets = {edge for first, last in loop.resets for edge in range(first, last + 1)}
         for record in records[1:]:
             before = records[record.cycle - 1]
@@ -105,34 +110,36 @@ class Tally:
                 self.check(record.cycle - changed >= SUPPLY_SETTLE, "gate_settle",
                            f"{loop.name}: the gate opened {record.cycle - changed} edges after the supply changed")
                 changed = None
-            closed = self.gate_episode(loop, record, before, closed, resets)
+            closed = self.gate_episode(loop, record, before, closed, resets, targets)
 
-    def gate_episode(self, loop, record, before, closed, resets):
+    def gate_episode(self, loop, record, before, closed, resets, targets):
         edge = record.cycle
         if edge in resets:
             return None
         if edge in loop.issued:
             kind = command_kind(loop.issued[edge], loop.points.get(edge))
             if kind == "start":
-                return ("cold", edge, 0)
+                return ("cold", edge, 0, False)
             if kind == "go":
                 point = loop.points[edge]
                 up = (point["band"], point["fine_word"]) > (before.band, before.fine_word)
                 if up or point["fallback"] != before.fallback:
                     self.check(not record.clk_en, "gate_go_up",
                                f"{loop.name}: the gate stays open at a go up at edge {edge}")
-                    return ("go", edge, 0)
+                    return ("go", edge, 0, True)
                 return None
+            if kind == "track" and closed is not None:
+                return closed[:3] + (False,)
             return None if kind in ("preset", "open", "disable") else closed
         if edge not in loop.commands and not record.window_done:
             if record.state == RESET and before.state != RESET:
-                return ("cold", edge, 0)
+                return ("cold", edge, 0, False)
             if (record.state in (RELOCK, MOVE) and before.state in (FINE_SHORT, FINE_LONG, LOCKED, RELOCK)
                     and (record.band, record.fine_word) > (before.band, before.fine_word)):
-                return ("go", edge, 0)
+                return ("go", edge, 0, True)
         if closed is None:
             return None
-        cause, began, slow = closed
+        cause, began, slow, steps = closed
         if record.state == FAIL or record.cycle in loop.commands:
             return None
         if cause == "cold":
@@ -144,10 +151,11 @@ class Tally:
                 opens = before.state == FINE_SHORT and record.state == FINE_LONG and record.window_done
                 where = "the gear shift"
         else:
+            steps = self.steps_after(loop, record, before, steps, targets.get(edge))
             if record.window_done and record.window_long and before.state in (FINE_SHORT, FINE_LONG, LOCKED):
-                slow = slow + 1 if window_error(record, loop.targets[edge - 1]) <= 0 else 0
+                slow = slow + 1 if window_error(record, loop.targets[edge - 1]) <= 0 and not steps else 0
             opens = slow >= 2 or record.lock
-            where = "two long windows at or below target or lock"
+            where = "two long windows at or below target after the acquisition's steps, or lock"
         if opens:
             self.check(record.clk_en, "gate_opens",
                        f"{loop.name}: the gate stays closed at edge {edge} after {where}, from edge {began}")
@@ -155,7 +163,27 @@ class Tally:
         self.check(not record.clk_en, "gate_early",
                    f"{loop.name}: the gate opened at edge {edge} in state {record.state}, {edge - began} edges "
                    f"after the {'calibration' if cause == 'cold' else 'go'} began and before {where}")
-        return cause, began, slow
+        return cause, began, slow, steps
+
+    @staticmethod
+    def steps_after(loop, record, before, steps, taken):
+        """Whether the acquisition's steps go on after this edge. They start with the acquisition of a
+        relock, a carry (not under hold_short) or a TARGET jump, and end at a long window of the long
+        loop within T outside a ride, at a hold that outlasts into away, at a track command and at a
+        TARGET change taken without a jump."""
+        if taken == "jump" or before.state == RELOCK and record.state == FINE_LONG:
+            return True
+        if taken == "target":
+            return False
+        if before.state == CARRY:
+            return not loop.ctrl_at(record.cycle) & HOLD_SHORT
+        if not record.window_done or before.state not in (FINE_LONG, LOCKED):
+            return steps
+        if before.holding or record.holding:
+            outlasted = before.holding and not record.holding and record.lol and not before.lol
+            return False if outlasted and not loop.ctrl_at(record.cycle) & RIDE else steps
+        target = loop.targets[record.cycle - 1]
+        return steps and abs(window_error(record, target)) > hold_threshold(target)
 
     def check_fail_codes(self, loop):
         """cal_fail rises only at a fine rail at band 0 or 31 in the short loop, on a gain step whose
