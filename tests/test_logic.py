@@ -231,14 +231,15 @@ def test_agreeing_takes_the_spread_of_the_last_three(errors, agree):
 
 
 def test_acquisition_step_is_fifteen_sixteenths_of_the_mean():
-    # -(15 x 64 x -224 + 64) >> 7 = 1680 and -(15 x 64 x 144 + 64) >> 7 = -1080 LSBs
+    # (64 x (15 x -224 >> 4) + 4) >> 3 = -1680 and (64 x (15 x 144 >> 4) + 4) >> 3 = 1080 LSBs
     assert expectations.acquisition_codes(8192, 64, [-80, -80, -64]) == (8192 + 1680) / 256
     assert expectations.acquisition_codes(8192, 64, [999, 48, 48, 48]) == (8192 - 1080) / 256
-    assert expectations.acquisition_codes(8192, 1023, [1000, 1000, 1000]) == (8192 - (15 * 1023 * 2047 + 64 >> 7)) / 256
+    # The scaled sum clamps as a window error does
+    assert expectations.acquisition_codes(8192, 1023, [1000, 1000, 1000]) == (8192 - (1023 * 2047 + 4 >> 3)) / 256
 
 
 def test_landing_step_rounds_by_the_arithmetic_shift():
-    # -(5 x 64 x 48 + 8) >> 4 = -960, and -(5 x 64 x -48 + 8) >> 4 = 960 from -959.5 rounded down
+    # (64 x (5 x 48 >> 2) + 2) >> 2 = 960, and (64 x (5 x -48 >> 2) + 2) >> 2 = -960 from -959.5 rounded down
     assert expectations.landing_codes(8192, 64, 48) == (8192 - 960) / 256
     assert expectations.landing_codes(8192, 64, -48) == (8192 + 960) / 256
     assert expectations.landing_codes(8192, 1, -3) == (8192 + 1) / 256
@@ -264,11 +265,13 @@ def test_big_step_is_measured_against_the_new_target(old, new, big):
     assert expectations.big_step(old, new) == big
 
 
-@pytest.mark.parametrize("code, total, stall", [(63, -16, "up"), (63, -1, "up"), (63, 0, None), (63, -17, None),
-                                                (0, 16, "down"), (0, 1, "down"), (0, -1, None), (0, 17, None),
-                                                (62, -5, None), (1, 5, None), (63, None, None)])
-def test_stall_at_a_rail_pushing_outward(code, total, stall):
-    assert expectations.stalled(code, total) == stall
+@pytest.mark.parametrize("code, total, error, stall", [(63, -16, -16, "up"), (63, -1, -16, "up"), (63, 0, -16, None),
+                                                       (63, -17, -16, None), (63, -16, 0, None), (63, -16, 16, None),
+                                                       (0, 16, 16, "down"), (0, 1, 16, "down"), (0, -1, 16, None),
+                                                       (0, 17, 16, None), (0, 16, 0, None), (0, 16, -16, None),
+                                                       (62, -5, -16, None), (1, 5, 16, None), (63, None, -16, None)])
+def test_stall_at_a_rail_pushing_outward(code, total, error, stall):
+    assert expectations.stalled(code, total, error) == stall
 
 
 @pytest.mark.parametrize("errors, code, earned", [([-2] * 4, 63, False), ([-2] * 4, 62, True), ([2] * 4, 63, True),

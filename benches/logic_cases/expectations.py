@@ -110,15 +110,16 @@ def error_of(value):
 
 def acquisition_codes(fine_word, gain, errors):
     """Fine word in codes after the acquisition's step, 15/16 of the mean of its last three errors:
-    the word moves by -(15 gain sum + 64) >> 7 LSBs on the clamped sum."""
+    the sum times 15/16, clamped as a window error is, times the gain, moves the word by an eighth
+    of it in LSBs."""
     total = sum(error_of(error) for error in errors[-3:])
-    return (fine_word_of(fine_word) - ((15 * gain_of(gain) * clamped(total) + 64) >> 7)) / 256
+    return (fine_word_of(fine_word) - ((gain_of(gain) * clamped((15 * total) >> 4) + 4) >> 3)) / 256
 
 
 def landing_codes(fine_word, gain, error):
-    """Fine word in codes after a carry's landing window, five times the long law: the word moves by
-    -(5 gain e + 8) >> 4 LSBs."""
-    return (fine_word_of(fine_word) - ((5 * gain_of(gain) * clamped(error_of(error)) + 8) >> 4)) / 256
+    """Fine word in codes after a carry's landing window, five times the long law: the error times
+    5/4, clamped as a window error is, times the gain, moves the word by a quarter of it in LSBs."""
+    return (fine_word_of(fine_word) - ((gain_of(gain) * clamped((5 * error_of(error)) >> 2) + 2) >> 2)) / 256
 
 
 def target_product(gain, step):
@@ -141,14 +142,14 @@ def big_step(old, new):
     return abs(new - integer_word(old, 128, 256, "N16")) >= integer_word(new, 128, 256, "N16") >> 5
 
 
-def stalled(code, total):
+def stalled(code, total, error):
     """The way a window carries instead of locking, "up" or "down", when a full lock span at a fine rail
-    sums within a cycle with its error pushing outward; None otherwise."""
+    sums within a cycle with its error, and the window's own error, pushing outward; None otherwise."""
     if total is None:
         return None
-    if code == 63 and -LOCK_ERROR <= total <= -1:
+    if code == 63 and -LOCK_ERROR <= total <= -1 and error < 0:
         return "up"
-    if code == 0 and 1 <= total <= LOCK_ERROR:
+    if code == 0 and 1 <= total <= LOCK_ERROR and error > 0:
         return "down"
     return None
 
@@ -165,9 +166,13 @@ def block_lost(errors, target):
     return len(errors) == BLOCK_WINDOWS and abs(sum(errors)) > block_limit(target)
 
 
+CARRY_UP_HIGHEST, CARRY_UP_SAFE = 47, 26       # codes of equal frequency across a band step, fits
+CARRY_DOWN_HIGHEST, CARRY_DOWN_SAFE = 34, 15
+
+
 def carry_ceiling(target_hz, pushed_hz):
-    """Highest ring after a carry's band switch: target + 0.5%, or the ring's mean over the window
-    that pushed when that was higher."""
+    """Highest ring after a carry's band switch: target + 0.5%, or the ring before the carry (its mean
+    over the window that pushed, or at the codes that pushed) when that was higher."""
     return max(target_hz * (1 + CARRY_OVERSHOOT), pushed_hz)
 
 
@@ -219,7 +224,13 @@ def landing_word(up, band, target, gain, tables=None):
         _tables = _tables or carry_tables()
         tables = _tables
     landing = 6 * tables[0 if up else 1][band] * target * gain / 1024
-    return max(FINE_TOP - landing, 0.0) if up else min(landing, FINE_TOP)
+    word = max(FINE_TOP - landing, 0.0) if up else min(landing, FINE_TOP)
+    # A code no band of the fits allows gives way to the code that lands low at every corner
+    if up and int(word) >> 8 > CARRY_UP_HIGHEST:
+        return CARRY_UP_SAFE * 256.0
+    if not up and int(word) >> 8 > CARRY_DOWN_HIGHEST:
+        return CARRY_DOWN_SAFE * 256.0
+    return word
 
 
 def step_gain(span):
@@ -306,6 +317,8 @@ class Expectation:
         self.landing = None        # a carry's landing window is next
         self.move = None           # (first edge, band, fine word) of a move up
         self.next_window = None    # edge at which the window after an acquisition step closes
+        self.step = None           # (edge, codes, name) of a step taken on the edge after its window
+        self.stepped = None        # edge of the last such step, on which no TARGET change is taken
         self.disarm()
 
     def disarm(self):
@@ -341,6 +354,13 @@ class Expectation:
                 self.measured = GAIN_INIT
                 self.lock_causes.add(edge)
                 continue
+            if self.step is not None and edge == self.step[0]:
+                due, codes, name = self.step
+                self.step, self.stepped = None, edge
+                if edge not in loop.issued:
+                    self.expect(step_holds(before, record, codes), name, edge,
+                                f"the step recorded at edge {edge - 1} gives {codes:.4f} codes: "
+                                f"{describe(before, record)}")
             if edge in stores:
                 self.store(edge, before)
             if edge in loop.lol_clears:
@@ -362,7 +382,7 @@ class Expectation:
                 self.check_causes(edge)
                 continue
             if self.pending is not None:
-                if (edge >= self.pending + 2 and not record.window_done
+                if (edge >= self.pending + 2 and not record.window_done and edge != self.stepped
                         and before.state not in (SWITCH, CARRY, MOVE)):
                     self.take_target(edge, before, record)
                     self.pending = None
@@ -541,7 +561,9 @@ class Expectation:
             self.miss("move_rule", edge, f"the band moved before the move's end: {describe(before, record)}")
         if before.state == MOVE and record.state != MOVE and self.move is not None:
             first, band, word = self.move
-            self.expect((band is None and record.band > before.band or record.band == band)
+            # A time-out may end the move in fail
+            self.expect(record.state == FAIL and record.cal_fail
+                        or (band is None and record.band > before.band or record.band == band)
                         and record.fine_word == word == before.fine_word and edge - first >= MOVE_SETTLE,
                         "move_rule", edge,
                         f"a move up that began at edge {first} to band {band} fine word {word} ended with "
@@ -649,7 +671,11 @@ class Expectation:
             self.expect(record.state == CARRY and not record.lock and record.band == before.band
                         and record.fine == before.fine, "rail_rule", edge, f"a push past the rail carries: {where}")
             self.lock_causes.add(edge)
-            self.carry = (up, before.band, window_hz(self.loop, record))
+            fit = self.loop.fit
+            middle = self.loop.records[max(edge - PIPE - 8, 0)]
+            supply = fit.vdd if middle.fallback else middle.vtile
+            at_rail = fit.frequency(before.band, fit.dac_level(before.fine), supply)
+            self.carry = (up, before.band, max(window_hz(self.loop, record), at_rail))
             self.run, self.recorded, self.shorts = [], [], []
             if not cold_short and not self.loop.ctrl_at(edge) & HOLD_SHORT:
                 self.armed, self.acquiring = False, True
@@ -691,13 +717,20 @@ class Expectation:
                     f"a carry landed the ring {100 * (landed / hertz(target) - 1):+.2f}% off target at band "
                     f"{before.band} fine {before.fine}, above the pushing window's "
                     f"{100 * (pushed_hz / hertz(target) - 1):+.2f}%")
-        codes = landing_codes(before.fine_word, before.gain, error)
-        outcome = self.integrate(edge, before, record, codes, self.calibrating and not self.acquiring)
+        # A window the long law pushes past a rail carries or ends at the band; any other takes its
+        # step on the next edge
+        normal = law_step(before.fine_word, before.gain, error, 4096)
+        up, down, certain = pushed(before, normal)
         self.shorts, self.run = [], []
-        if outcome == "law" and record.state != CARRY:
-            state = FINE_LONG if self.acquiring else FINE_SHORT
-            self.expect(record.state == state, "carry_rule", edge,
-                        f"after a carry's landing window the loop goes to state {state}: {describe(before, record)}")
+        if (up or down) and certain:
+            self.integrate(edge, before, record, normal, self.calibrating and not self.acquiring)
+            return
+        self.expect(record.band == before.band and record.fine_word == before.fine_word, "carry_rule", edge,
+                    f"the landing window's step waits for the next edge: {describe(before, record)}")
+        self.step = (edge + 1, landing_codes(before.fine_word, before.gain, error), "carry_rule")
+        state = FINE_LONG if self.acquiring else FINE_SHORT
+        self.expect(record.state == state, "carry_rule", edge,
+                    f"after a carry's landing window the loop goes to state {state}: {describe(before, record)}")
 
     def start_ride(self, edge, before, record, wide):
         self.riding, self.wide, self.held = True, wide, 0
@@ -803,14 +836,22 @@ class Expectation:
         if record.holding:
             self.miss("ride_start", edge, f"a ride started with no cause: {describe(before, record)}")
         if self.acquiring and large:
+            normal = law_step(before.fine_word, before.gain, error, 4096)
+            up, down, certain = pushed(before, normal)
+            if (up or down) and certain:
+                # An acquisition at a rail that the long law pushes past carries
+                self.integrate(edge, before, record, normal, False)
+                self.recorded, self.run = [], []
+                return
             self.recorded.append(error)
             self.run.append((16, error))
             if agreeing(self.recorded) and not wide:
                 codes = acquisition_codes(before.fine_word, before.gain, self.recorded)
-                outcome = self.integrate(edge, before, record, codes, False, "acquisition_step")
+                self.expect(record.band == before.band and record.fine_word == before.fine_word, "acquisition_step",
+                            edge, f"the acquisition's step waits for the next edge: {describe(before, record)}")
+                self.step = (edge + 1, codes, "acquisition_step")
                 self.recorded, self.run = [], []
-                if outcome == "law":
-                    self.next_window = edge + ACQUISITION_WAIT + 16
+                self.next_window = edge + ACQUISITION_WAIT + 16
                 self.fire(edge, "step")
                 return
             self.expect(record.band == before.band and record.fine_word == before.fine_word, "acquisition_rule", edge,
@@ -818,7 +859,7 @@ class Expectation:
             self.lock_test(edge, before, record, target)
             return
         codes = law_step(before.fine_word, before.gain, error, 4096)
-        stall = stalled(before.fine, span_sum(self.run + [(16, error)])) if before.state == FINE_LONG else None
+        stall = stalled(before.fine, span_sum(self.run + [(16, error)]), error) if before.state == FINE_LONG else None
         if self.integrate(edge, before, record, codes, False, stall=stall) != "law":
             return
         if self.acquiring and not large:

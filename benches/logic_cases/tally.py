@@ -151,11 +151,16 @@ class Tally:
                 opens = before.state == FINE_SHORT and record.state == FINE_LONG and record.window_done
                 where = "the gear shift"
         else:
+            # A window counts when it reads at or below target and the acquisition takes no step on it
+            stepping = steps
             steps = self.steps_after(loop, record, before, steps, targets.get(edge))
-            if record.window_done and record.window_long and before.state in (FINE_SHORT, FINE_LONG, LOCKED):
-                slow = slow + 1 if window_error(record, loop.targets[edge - 1]) <= 0 and not steps else 0
+            if record.window_done and record.window_long and before.state in (FINE_LONG, LOCKED):
+                target = loop.targets[edge - 1]
+                error = window_error(record, target)
+                counts = error <= 0 and not (stepping and abs(error) > hold_threshold(target))
+                slow = slow + 1 if counts else 0
             opens = slow >= 2 or record.lock
-            where = "two long windows at or below target after the acquisition's steps, or lock"
+            where = "two long windows at or below target with no acquisition step on them, or lock"
         if opens:
             self.check(record.clk_en, "gate_opens",
                        f"{loop.name}: the gate stays closed at edge {edge} after {where}, from edge {began}")

@@ -417,3 +417,17 @@ With the new DAC the `droop` bench at tt reads a stretch of 11.04% at 2.0 GHz an
 ## The sampler's decision sweep in the model bench
 
 - **The `model` bench no longer runs the sampler's decision sweep** (six or seven counting runs, about 85 CPU-seconds a corner, and again in the DAC fault's rerun). The sweep places reference edges across the prescaler's line changes to find when the sampler decides for each state, which the `loop` bench needs to follow one transistor run edge by edge. The `model` bench's figures are worst cases over start phases, and without the decisions (the sampler then takes a state whose line changes before the reference edge) the same fit at tt (CI run at 8eea767) gave `freq_error` 0.1283 against 0.1350%, `bw_short` 2.691 against 2.694 MHz, `bw_long` 0.527 against 0.526 MHz, and the same cold start (1192 ns), relock (20 ns) and excursion figures (`benches/model.py --fit` on the fit with and without its decisions). The line delays into each state are still measured.
+
+## The loop with its supply
+
+Each note below is from `benches/model.py --fit` on the model bench's fits at tt, ss and ff of the CI run at 20d61c8 (model), run on the tree of the moment, unless it names the logic bench.
+
+- **Acquisition on the short loop ran the ring above +0.5% at N = 8.** The first build of the relock acquired on the short loop, as the plan's first reading put it. One count of a 4-cycle window at N = 8 is 3.1% of the ring's frequency, and the short loop's step for it moved the fine code by 2.8 codes at band 16, which put the ring 0.52% above target for a few cycles after a relock to an exact point (ride mode, 50 ns excursion 20 ns after a go at N16 = 128, typical table). The short loop is now left to a calibration from cold, with the gate closed until it hands over, and every acquisition runs on the long window.
+- **A single boosted window integrated part of an excursion.** The next build took a step of two thirds of the error on any long window between 1/64 and 1/16 during an acquisition. A 35 mV, 50 ns droop that covered part of such a window read as 2.5% slow and was stepped, and the ring then ran 2.4% above target after the droop ended (typical table). The step now waits for three windows in a row within a count of each other, which no excursion of 64 ns or less can give, and takes their mean.
+- **Two thirds, then seven eighths, of the mean left relocks slow.** The step is taken on the gain word's mean slope, and the local slope at the codes of a stored point ran from 0.87 (ss, band 26, codes 51 to 60) to 1.2 (ff, band 21) times that mean. At 7/8 a relock to a point stored 10 mV away landed 0.65% short at ss and the long loop took it to 456 ns; at the full mean one at ff landed 0.56% over and took 400 ns with the gate opened over it. At 15/16 the worst of the sixteen relocks takes 336 ns, and the gate now waits until the acquisition's steps are over before it counts a window at or below target.
+- **An early carry rule carried the band in lock on dither.** A rule that carried instead of locking at a fine rail with the four-window error pushing outward also ran in lock, where a code dithering at 63 reads windows either side of target. At ss it carried at N16 = 160 with the ring 0.05% off, and relocks there took 1,216 ns. The rule now runs only before lock; in lock only the integrator's own push carries.
+- **A carry right after lock spoiled the error after lock.** Without that rule a calibration at ss, N16 = 135, locked at fine 63 with the ring 0.19% slow, then pushed and carried; the carry's dip took the mean error over the microsecond after lock to -0.63% against the 0.3% row. Lock is not earned at a rail with the error pushing outward, and the loop carries first (1,280 ns to lock there).
+- **Steps of N larger than a few percent missed the cold-start bound.** A plain step of the long loop settles with a time constant of about 384 ns, so 200 to 175, 240 to 212 and 256 to 230 locked in 411 to 523 reference cycles (logic bench, `target_steps`), and even 16 sixteenths (256 to 240) in 417. A step of N/32 or more now jumps three quarters of the estimated code change and acquires the rest (every step of the table within 353 cycles). The model bench's long-window bandwidth runs step by less than N/32, so they still measure the plain loop (0.63 to 0.66 MHz against 0.53 to 0.59 MHz with the larger steps).
+- **The new logic missed setup by 1.5 ns.** With the acquisition's step (a three-window sum times 15/16 into the multiplier) and the carry's landing (a table times N16 into the multiplier) behind the window's own count, the flow's repair stalled at -1.497 ns of slack at the slow corner, with 1,150 um^2 of cells after synthesis against 898 before. Both steps now take their operands from registers on the edge after their window, which costs one reference cycle a step, and the carry operands for both directions are registered on every edge.
+- **The boosted products overflowed.** `product * 5` and `product * 15` were formed in the multiplier's 23 bits, so a carry's landing window with the ring 12% slow and a gain word of 578 read as a push the other way and the band bounced between two neighbours (logic bench, `command_stress`). The products are now formed from registered operands that are scaled before the multiplier.
+- **A drift of 35 mV below the ss corner leaves the ring's range.** The ss corner already runs at 0.665 V, the bottom of the supply's tolerance, and 35 mV below it the top band reaches 3.94 GHz, so the drift at N = 16 ends at band 31, fine 63, with `lol` raised for band end. The `drift_error` row binds the drifts that end within 0.665 to 0.735 V (both signs at tt, up at ss, down at ff) and prints the others.
