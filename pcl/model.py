@@ -449,7 +449,7 @@ LOL, BAD_TARGET, STORE_REFUSED = 1, 2, 4                                # FLAGS,
 LOL_HOLD, LOL_BAND = 8, 16                                              # FLAGS: lol's cause, cleared with it
 POINT_VALID, POINT_FALLBACK = 0x8000, 0x4000                            # POINT_N
 (IDLE, RESET, BAND_SEARCH, GAIN_LOW, GAIN_HIGH, GAIN_CALC, FINE_SHORT, FINE_LONG, LOCKED, FAIL, RELOCK, SWITCH,
- OPEN) = range(13)
+ OPEN, CARRY, MOVE) = range(15)
 PIPE = 3  # reference edges from a window's last sample to its record
 
 

@@ -223,10 +223,10 @@ module pcl_sequencer (
   logic signed [17:0] agreed;
   logic signed [21:0] agreed_scaled;
   logic signed [17:0] landing_scaled;
-  logic signed [11:0] step_long_value, step_short_value, step_operand, carry_operand;
+  logic signed [11:0] step_long_value, step_short_value, step_operand, carry_operand, carry_span;
   logic        confirmed, boost_now, stepping, step_long;
-  logic [20:0] carry_up_scaled, carry_down_scaled;
-  logic signed [11:0] carry_up_operand, carry_down_operand;
+  logic        carry_second;        // the carry's second edge
+  logic [9:0]  carry_n16;
   logic [13:0] carry_fine, carry_landing;
 
   assign count      = phase - window_start;
@@ -247,7 +247,8 @@ module pcl_sequencer (
 
   assign gain          = gain_override != 10'd0 ? gain_override : gain_measured;
   assign error_clamped = error > 16'sd2047 ? 12'sd2047 : error < -16'sd2047 ? -12'sd2047 : error[11:0];
-  assign product       = $signed({1'b0, state == CARRY ? gain_measured : gain}) * multiplicand;
+  assign product       = $signed({1'b0, state != CARRY ? gain : carry_second ? carry_n16 : gain_measured})
+                       * multiplicand;
   assign correction    = stepping ? (step_long ? (product + 23'sd4) >>> 3 : (product + 23'sd2) >>> 2)
                        : !window_is_long ? (product + 23'sd2) >>> 2 : (product + 23'sd8) >>> 4;
   assign fine_sum      = $signed({10'd0, fine}) - 24'(correction);
@@ -373,14 +374,13 @@ module pcl_sequencer (
   assign big_step      = (target_step < 0 ? -target_step : target_step) >= $signed({6'd0, target[8:5]});
 
   // CARRY LANDING
-  // The step times N16 times 6, scaled by 1/128 to fit the multiplier, then the product by
-  // 128/1024 gives fine-word LSBs. Both directions' operands are registered on every edge from
-  // the band and the target, so the carry's edge starts its multiplication from a register.
-  assign carry_up_scaled   = ({13'd0, step_up(band)} * {12'd0, target} * 21'd6) >> 7;
-  assign carry_down_scaled = ({13'd0, step_down(band)} * {12'd0, target} * 21'd6) >> 7;
-  assign carry_operand     = carry_up ? carry_up_operand : carry_down_operand;
-  assign carry_fine   = carry_up ? ((product >>> 3) > 23'sd16383 ? 14'd0 : 14'(23'sd16383 - (product >>> 3)))
-                      : ((product >>> 3) > 23'sd16383 ? 14'h3fff : 14'(product >>> 3));
+  // The integrator's multiplier forms 6 * s * N16 * gain / 1024 in two edges: the gain times the
+  // step (s in 1/1024), kept over 64, then times 3 N16 / 8. Each scale loses under 2.5% of the
+  // landing word, which the table's margin covers.
+  assign carry_operand = carry_second ? carry_span : $signed({4'd0, carry_up ? step_up(band) : step_down(band)});
+  assign carry_n16     = 10'(({1'b0, target} * 10'd3) >> 3);
+  assign carry_fine    = carry_up ? (product > 23'sd16383 ? 14'd0 : 14'(23'sd16383 - product))
+                       : (product > 23'sd16383 ? 14'h3fff : 14'(product));
   assign carry_landing = carry_up ? (carry_fine[13:8] > CARRY_UP_HIGHEST ? {CARRY_UP_SAFE, 8'd0} : carry_fine)
                        : (carry_fine[13:8] > CARRY_DOWN_HIGHEST ? {CARRY_DOWN_SAFE, 8'd0} : carry_fine);
 
@@ -861,7 +861,8 @@ module pcl_sequencer (
 
         // One edge to form the landing code; a move down switches the band at once, since the
         // ring then starts below its landing and the DAC rises to it.
-        CARRY: begin
+        // The landing word's first product on the first edge, the carry on the second
+        CARRY: if (carry_second) begin
           if (!away) begin
             ref_band_next = carry_up ? band + 5'd1 : band - 5'd1;
             ref_fine_next = carry_landing;
@@ -1170,6 +1171,7 @@ module pcl_sequencer (
       move_to        <= RELOCK;
       gate_wait      <= 1'b0;
       stepping       <= 1'b0;
+      carry_second   <= 1'b0;
       group_windows  <= '0;
       group_small    <= 1'b1;
       previous_good  <= 1'b0;
@@ -1206,6 +1208,7 @@ module pcl_sequencer (
       move_to        <= move_to_next;
       gate_wait      <= gate_wait_next;
       stepping       <= stepping_next;
+      carry_second   <= state == CARRY && state_next == CARRY;
       group_windows  <= group_windows_next;
       group_small    <= group_small_next;
       previous_good  <= previous_good_next;
@@ -1217,7 +1220,7 @@ module pcl_sequencer (
   // that uses them, the window's words when it opens, the groups on entry to the short loop,
   // the history under history_count, the reference codes on lock or a relock, the ride's words
   // when it starts, the move's words with MOVE, a step's words with stepping, the carry's
-  // operands on every edge, the time-out under calibrating, the old target under
+  // span on its first edge, the time-out under calibrating, the old target under
   // target_pending. None needs a reset.
   always_ff @(posedge clk) begin
     trial_bit      <= trial_bit_next;
@@ -1229,8 +1232,7 @@ module pcl_sequencer (
     slow_once      <= slow_once_next;
     step_long      <= step_long_next;
     step_operand   <= step_operand_next;
-    carry_up_operand   <= carry_up_scaled > 21'd2047 ? 12'sd2047 : $signed({1'b0, carry_up_scaled[10:0]});
-    carry_down_operand <= carry_down_scaled > 21'd2047 ? 12'sd2047 : $signed({1'b0, carry_down_scaled[10:0]});
+    carry_span     <= (product >>> 6) > 23'sd2047 ? 12'sd2047 : 12'(product >>> 6);
     ride_wide      <= ride_wide_next;
     hold_count     <= hold_count_next;
     cal_cycles     <= cal_cycles_next;

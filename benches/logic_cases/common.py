@@ -1,6 +1,6 @@
 from pcl import model
-from pcl.model import (BAND_SEARCH, COMMAND, CTRL, ENABLE, F_REF, FLAGS, GAIN, GO, LOL, OPEN_LOOP, POINT_BAND,
-                       POINT_FINE, POINT_N, PRESET, RESET, START, STORE, SWITCH, TARGET, TRACK)
+from pcl.model import (BAND_SEARCH, CARRY, COMMAND, CTRL, ENABLE, F_REF, FLAGS, GAIN, GO, LOL, MOVE, OPEN_LOOP,
+                       POINT_BAND, POINT_FINE, POINT_N, PRESET, RESET, START, STORE, SWITCH, TARGET, TRACK)
 
 
 SEED = 20240611
@@ -14,7 +14,6 @@ HOLD_WINDOWS = 20          # long windows after a ride's first one before the ho
 ACQUISITION_WAIT = 5       # edges from an acquisition step to the opening of the next window
 JUMP_WAIT = 11             # edges from a TARGET jump to the opening of the next window
 MOVE_SETTLE = 8            # edges the fine code leads the band on a move up
-CARRY, MOVE = 13, 14       # sequencer states beyond the model's list
 SPAN_MIN = 4               # counts over the fine range on a long window below which calibration fails
 CAL_TIMEOUT = 768          # reference cycles a calibration may run without lock
 CALIBRATING = (RESET, BAND_SEARCH, model.GAIN_LOW, model.GAIN_HIGH, model.GAIN_CALC)

@@ -223,8 +223,9 @@ def landing_word(up, band, target, gain, tables=None):
     if tables is None:
         _tables = _tables or carry_tables()
         tables = _tables
-    landing = 6 * tables[0 if up else 1][band] * target * gain / 1024
-    word = max(FINE_TOP - landing, 0.0) if up else min(landing, FINE_TOP)
+    # 6 q N16 gain / 1024 in two products: the gain times q over 64, then times 3 N16 / 8
+    landing = min(gain * tables[0 if up else 1][band] >> 6, 2047) * (3 * target >> 3)
+    word = float(max(FINE_TOP - landing, 0) if up else min(landing, FINE_TOP))
     # A code no band of the fits allows gives way to the code that lands low at every corner
     if up and int(word) >> 8 > CARRY_UP_HIGHEST:
         return CARRY_UP_SAFE * 256.0
@@ -239,9 +240,8 @@ def step_gain(span):
 
 
 def landing_holds(word, expected, gain):
-    """The landing word is formed from 6 q N16 in steps of 128, so it may miss the exact product by
-    up to gain / 8 LSBs."""
-    return abs(word - expected) <= gain / 8 + 1
+    """The landing word is exactly the two products' word."""
+    return word == expected
 
 
 def span_error(loop, cycle):
@@ -387,6 +387,13 @@ class Expectation:
                     self.take_target(edge, before, record)
                     self.pending = None
                 else:
+                    if record.window_done and self.landing is not None and before.state == FINE_SHORT:
+                        # A landing window before the change is taken still steps on the next edge
+                        self.landing = None
+                        error = window_error(record, loop.targets[edge - 1])
+                        up, down, certain = pushed(before, law_step(before.fine_word, before.gain, error, 4096))
+                        if not ((up or down) and certain):
+                            self.step = (edge + 1, landing_codes(before.fine_word, before.gain, error), "carry_rule")
                     self.riding = bool(record.holding)
                 self.follow_gain(edge, record)
                 self.check_causes(edge)
@@ -551,7 +558,12 @@ class Expectation:
             if self.loop.gain_at(edge + 1) == 0:
                 self.expect(record.gain == self.step_word, "gain_rule", edge,
                             f"the gain step gave gain {record.gain}, 2688 / (span + 1) gives {self.step_word}")
-        if before.state == CARRY and self.carry is None:
+        if before.state == CARRY and record.state == CARRY:
+            first = self.loop.records[edge - 2].state != CARRY
+            self.expect(first and record.band == before.band and record.fine_word == before.fine_word, "carry_rule",
+                        edge, f"a carry's first edge forms the landing word and moves nothing, and its second ends "
+                              f"it: {describe(before, record)}")
+        elif before.state == CARRY and self.carry is None:
             # A carry the rules did not give, missed at its window: follow it
             self.carry = (record.state == MOVE, before.band, 0.0)
             self.land(edge, before, record, checked=False)

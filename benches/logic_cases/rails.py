@@ -1,4 +1,4 @@
-from pcl.model import FLAGS, LOL, LOL_BAND
+from pcl.model import CARRY, FLAGS, LOL, LOL_BAND
 
 from .common import DROOP_V, LOCK_SPAN, band_moves, carries, check_error, cold_start, hertz, phases, recalibrated
 from .expectations import landing_holds, landing_word
@@ -81,7 +81,8 @@ def case_rails(fit, tally):
         tally.check(len(moves) == 1 and moves[0][2] == band + step, "rail_band_step", detail)
         tally.check(len(carried) == 1 and all(fine == rail for _, _, fine in carried), "rail_step_from_rail", detail)
         for edge, carried_band, _ in carried:
-            gain, landed = loop.records[edge].gain, loop.records[edge + 1].fine_word
+            gain = loop.records[edge].gain
+            landed = next(r for r in loop.records[edge + 1:] if r.state != CARRY).fine_word
             word = landing_word(step > 0, carried_band, n16, gain)
             tally.check(landing_holds(landed, word, gain), "rail_landing",
                         f"{loop.name}: the carry at edge {edge} landed on fine word {landed}, the table gives "

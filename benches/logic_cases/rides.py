@@ -3,11 +3,10 @@ import math
 import numpy as np
 
 from pcl import model
-from pcl.model import FLAGS, LOL_BAND, LOL_HOLD, PIPE, REF_PERIOD
+from pcl.model import CARRY, FLAGS, LOL_BAND, LOL_HOLD, PIPE, REF_PERIOD
 
 from .common import DROOP_V, ERROR_CYCLES, ERROR_LIMIT, LOCK_SPAN, cold_start, hertz, phases
 
-CARRY = 13
 LONG_CYCLES = 16
 LOCK_ERROR = 16            # sixteenths over the lock span
 FINE_SETTLE = 8            # edges between the fine code and the band on a move up
