@@ -325,9 +325,19 @@ def test_carry_tables_and_landing_words():
     assert expectations.landing_word(True, 23, 184, 84, (up, down)) == pytest.approx(16383 - 6 * 88 * 184 * 84 / 1024)
     assert expectations.landing_word(False, 24, 185, 89, (up, down)) == pytest.approx(6 * 45 * 185 * 89 / 1024)
     assert expectations.landing_word(True, 30, 256, 1023, (up, down)) == 0
-    assert expectations.landing_word(False, 31, 256, 1023, (up, down)) == 16383
+    assert expectations.landing_word(False, 31, 256, 1023, (up, down)) == 15 * 256
     assert expectations.landing_holds(8414, 8413.6, 84) and expectations.landing_holds(8403, 8413.6, 84)
     assert not expectations.landing_holds(8426, 8413.6, 84) and not expectations.landing_holds(8401, 8413.6, 84)
+
+
+@pytest.mark.parametrize("up, band, gain, word", [
+    (True, 10, 76, 16383 - 6 * 46 * 200 * 76 / 1024),      # code 47
+    (True, 10, 75, 26 * 256),                               # code 48
+    (False, 10, 283, 6 * 27 * 200 * 283 / 1024),            # code 34
+    (False, 10, 284, 15 * 256),                             # code 35
+])
+def test_landing_word_no_band_allows_is_replaced(up, band, gain, word):
+    assert expectations.landing_word(up, band, 200, gain) == pytest.approx(word, abs=1e-9)
 
 
 @pytest.mark.parametrize("text", ["", "function automatic logic [7:0] step_up(input logic [4:0] from_band);\n"
@@ -388,9 +398,11 @@ class Script:
         return self.at(edge, window_done=1, window_long=0, window_count=(4 * self.target(edge - 1) + error) // 16,
                        **changes)
 
-    def loop(self, ride=False, hold_short=False, landed=0.99, pushed=0.0):
-        """landed: the ring at any codes, and pushed: its mean over every window, against the target."""
+    def loop(self, ride=False, hold_short=False, landed=0.99, pushed=0.0, railed=0.0):
+        """Against the target, landed: the ring at any codes off the first record's band, railed: at any
+        codes of that band, and pushed: its mean over every window."""
         edges = len(self.records)
+        first = self.records[0].band
         ctrl = model.ENABLE | (model.RIDE if ride else 0) | (model.HOLD_SHORT if hold_short else 0)
         for record in self.records:
             record.phase = pushed * 200 / 16 * model.F_REF * record.cycle * model.REF_PERIOD
@@ -398,12 +410,14 @@ class Script:
         def gain_at(edge):
             return next((word for written, word in reversed(self.overrides) if written < edge), 0)
 
+        def frequency(band, code, supply):
+            return (railed if band == first else landed) * 200 / 16 * model.F_REF
+
         return types.SimpleNamespace(
             name="script", records=self.records, targets=[self.target(edge) for edge in range(edges)],
             flags=self.flags, commands=set(self.issued), issued=self.issued, points=self.points,
             target_edges=sorted(self.writes), stores=[], lol_clears=set(), resets=[],
-            fit=types.SimpleNamespace(vdd=0.7, dac_level=float,
-                                      frequency=lambda band, code, supply: landed * 200 / 16 * model.F_REF),
+            fit=types.SimpleNamespace(vdd=0.7, dac_level=float, frequency=frequency),
             ctrl_at=lambda edge: ctrl, gain_at=gain_at)
 
 
@@ -422,13 +436,18 @@ def locked_script():
     return script.window(96, -16, fine_word=8192 + 64)
 
 
-def acquisition_script():
-    """A go down to band 10, three agreeing large windows, the 15/16 step, then lock."""
+def acquired_script():
+    """A go down to band 10 and three agreeing large windows, the third at edge 54."""
     script = Script(band=12, fine_word=5000, lock=1, state=model.LOCKED)
     script.issued[1] = model.GO
     script.points[1] = {"valid": 1, "fallback": 0, "n16": 200, "band": 10, "gain": 64, "fine_word": 8192}
     script.at(1, band=10, fine_word=8192, lock=0, state=model.RELOCK).at(6, state=model.FINE_LONG)
-    script.window(22, -80).window(38, -80).window(54, -64, fine_word=8192 + 1680)
+    return script.window(22, -80).window(38, -80).window(54, -64)
+
+
+def acquisition_script():
+    """The 15/16 step on the edge after the third window, then lock."""
+    script = acquired_script().at(55, fine_word=8192 + 1680)
     script.window(75, 0).window(91, 0).window(107, 0)
     return script.window(123, 0, lock=1, state=model.LOCKED).at(130)
 
@@ -440,10 +459,13 @@ def test_acquisition_script_passes():
 
 
 @pytest.mark.parametrize("garble, missed", [
-    (lambda script: script.at(54, fine_word=8192 + 1568), "acquisition_step"),
-    (lambda script: script.at(54, fine_word=8192 + 1682), "acquisition_step"),
-    (lambda script: script.at(38, fine_word=8300).at(54, fine_word=8300 + 1680), "acquisition_rule"),
+    (lambda script: script.at(55, fine_word=8192 + 1568), "acquisition_step"),
+    (lambda script: script.at(55, fine_word=8192 + 1682), "acquisition_step"),
+    (lambda script: script.at(54, fine_word=8192 + 1680), "acquisition_step"),
+    (lambda script: script.at(55, fine_word=8192), "acquisition_step"),
+    (lambda script: script.at(38, fine_word=8300).at(55, fine_word=8300 + 1680), "acquisition_rule"),
     (lambda script: script.at(75, window_done=0).window(74, 0), "acquisition_wait"),
+    (lambda script: script.at(75, window_done=0).window(76, 0), "acquisition_wait"),
     (lambda script: script.at(123, lock=0, state=model.FINE_LONG), "lock_rule"),
     (lambda script: script.at(107, lock=1, state=model.LOCKED), "lock_rule"),
     (lambda script: script.at(1, gain=70), "relock_gain"),
@@ -453,6 +475,35 @@ def test_acquisition_script_garbled(garble, missed):
     script = acquisition_script()
     garble(script)
     assert missed in outcome(script)[0]
+
+
+@pytest.mark.parametrize("edge, missed", [(55, []), (56, ["acquisition_step"])])
+def test_command_on_the_step_edge_drops_the_step(edge, missed):
+    # A track on the step's edge drops it; one edge later the step is due already
+    script = acquired_script()
+    script.issued[edge] = model.TRACK
+    script.at(edge, state=model.FINE_SHORT).at(60)
+    misses, events = outcome(script)
+    assert misses == missed and events == [(54, "step")]
+
+
+def target_on_step_script(taken=56):
+    """A TARGET write at edge 53 from 200 to 207 while the acquisition's third window closes: the
+    window reads against the new target, its step comes on edge 55, and the change is taken on 56
+    with a jump of 64 x 112 x 9 / 32 = 2016 LSBs from the stepped word."""
+    script = acquired_script()
+    script.writes[53] = 207
+    script.window(54, -64)
+    if taken == 55:
+        return script.at(55, fine_word=8192 + 2016).at(60)
+    return script.at(55, fine_word=8192 + 1680).at(56, fine_word=8192 + 1680 + 2016).at(60)
+
+
+def test_no_target_change_on_the_step_edge():
+    misses, events = outcome(target_on_step_script())
+    assert misses == [] and events == [(54, "step"), (56, "jump")]
+    misses, _ = outcome(target_on_step_script(taken=55))
+    assert {"acquisition_step", "target_reach"} <= set(misses)
 
 
 def ride_script(ride=False):
@@ -521,16 +572,25 @@ def test_ride_mode_script_garbled():
     assert "hold_outlast" in outcome(script, True)[0]
 
 
-def carry_script(landing=12933):
-    """Lock at the top rail of band 10, a window within the hold threshold that pushes past it, the
-    carry up with its landing word, the move and the landing window at five times the law."""
-    script = Script(fine_word=16200)
+LANDING = 16383 - 6 * 60 * 200 * 64 // 1024       # a carry up from band 16, code 46
+
+
+def carried(landing=LANDING):
+    """Lock at the top rail of band 16, a window within the hold threshold that pushes past it, and
+    the carry up with its landing word and the move."""
+    script = Script(band=16, fine_word=16200)
     for edge in (16, 32, 48):
         script.window(edge, 0)
     script.window(64, 0, lock=1, state=model.LOCKED)
     script.window(80, -48, lock=0, state=common.CARRY)
-    script.at(81, state=common.MOVE, fine_word=landing).at(92, band=11, state=model.FINE_SHORT)
-    return script.window(113, -32, fine_word=landing + 640, state=model.FINE_LONG).at(120)
+    return script.at(81, state=common.MOVE, fine_word=landing).at(92, band=17, state=model.FINE_SHORT)
+
+
+def carry_script(landing=LANDING, gain=64):
+    """The carry, then the landing window, whose step of five times the law comes on the next edge:
+    (gain x (5 x -32 >> 2) + 2) >> 2 LSBs."""
+    script = carried(landing).window(113, -32, state=model.FINE_LONG)
+    return script.at(114, fine_word=landing + 10 * gain).at(120)
 
 
 def test_carry_script_passes():
@@ -539,12 +599,14 @@ def test_carry_script_passes():
 
 
 @pytest.mark.parametrize("garble, missed", [
-    (lambda script: script.at(81, fine_word=12833).at(113, fine_word=12833 + 640), "carry_landing"),
-    (lambda script: [script.at(edge, band=11) for edge in range(85, 92)], "move_rule"),
+    (lambda script: script.at(81, fine_word=LANDING - 100), "carry_landing"),
+    (lambda script: [script.at(edge, band=17) for edge in range(85, 92)], "move_rule"),
     (lambda script: [script.at(edge, state=model.FINE_SHORT) for edge in range(85, 92)], "move_rule"),
     (lambda script: script.at(80, state=model.LOCKED, lock=1, fine_word=16383), "rail_rule"),
     (lambda script: script.at(113, state=model.FINE_SHORT), "carry_rule"),
-    (lambda script: script.at(113, fine_word=12933 + 128), "fine_law"),
+    (lambda script: script.at(114, fine_word=LANDING + 128), "carry_rule"),
+    (lambda script: script.at(113, fine_word=LANDING + 640), "carry_rule"),
+    (lambda script: script.at(114, fine_word=LANDING), "carry_rule"),
     (lambda script: script.at(113, window_long=0), "carry_rule"),
 ])
 def test_carry_script_garbled(garble, missed):
@@ -574,6 +636,26 @@ def test_timeout_after_768_cycles(fail_at, missed):
     assert outcome(script.at(800))[0] == missed
 
 
+def timeout_move_script(ended=model.FAIL):
+    """A go down to band 16 at fine word 10400, then long windows 32 sixteenths slow that never earn
+    lock: each steps the word by 128 LSBs until the 47th, at edge 758, pushes it past the top rail.
+    The carry's move up has run 11 edges when the calibration times out at edge 770."""
+    script = Script(band=18, fine_word=5000, lock=1, state=model.LOCKED)
+    script.issued[1] = model.GO
+    script.points[1] = {"valid": 1, "fallback": 0, "n16": 200, "band": 16, "gain": 64, "fine_word": 10400}
+    script.at(1, band=16, fine_word=10400, lock=0, state=model.RELOCK).at(6, state=model.FINE_LONG)
+    for index, edge in enumerate(range(22, 758, 16)):
+        script.window(edge, -32, fine_word=10400 + 128 * (index + 1))
+    script.window(758, -32, state=common.CARRY).at(759, state=common.MOVE, fine_word=LANDING)
+    return script.at(770, state=ended, cal_fail=int(ended == model.FAIL)).at(775)
+
+
+def test_move_up_ended_by_the_timeout():
+    assert outcome(timeout_move_script()) == ([], [(22, "acquired"), (758, "carry"), (770, "timeout")])
+    assert "move_rule" in outcome(timeout_move_script(ended=model.FINE_SHORT))[0]
+    assert "move_rule" in outcome(timeout_move_script().at(770, cal_fail=0))[0]
+
+
 def acquisition_end_script():
     """The acquisition of a go ends on a window within T whose step sets the reference codes, and a
     ride before lock returns to them."""
@@ -594,21 +676,32 @@ def test_acquisition_end_sets_the_reference_codes():
 def stall_script(up=True):
     """Four long windows at a fine rail that sum to a cycle with their error pushing outward: the
     fourth carries instead of locking, though its step leaves the word inside the rail."""
-    script = Script(fine_word=16200 if up else 100)
+    script = Script(band=16 if up else 10, fine_word=16200 if up else 100)
     for edge in (16, 32, 48):
         script.window(edge, 0)
     script.window(64, -16 if up else 16, state=common.CARRY)
     if up:
-        script.at(65, state=common.MOVE, fine_word=12933).at(76, band=11, state=model.FINE_SHORT)
-        return script.window(97, -32, fine_word=12933 + 640, state=model.FINE_LONG).at(100)
+        script.at(65, state=common.MOVE, fine_word=LANDING).at(76, band=17, state=model.FINE_SHORT)
+        return script.window(97, -32, state=model.FINE_LONG).at(98, fine_word=LANDING + 640).at(100)
     # 6 x 27 x 200 x 64 / 1024 LSBs above the bottom of band 9
     script.at(65, band=9, state=model.FINE_SHORT, fine_word=2024)
-    return script.window(92, 32, fine_word=2024 - 640, state=model.FINE_LONG).at(100)
+    return script.window(92, 32, state=model.FINE_LONG).at(93, fine_word=2024 - 640).at(100)
 
 
 @pytest.mark.parametrize("up", [True, False])
 def test_stall_at_a_rail_carries(up):
     assert outcome(stall_script(up)) == ([], [(64, "stall")])
+
+
+def test_stall_needs_the_window_pushing_outward():
+    # The span of stall_script in another order: it sums to -16 at code 63, but the fourth window
+    # reads on target, so the loop neither locks nor carries
+    script = Script(band=16, fine_word=16200).window(16, -16, fine_word=16264)
+    for edge in (32, 48, 64):
+        script.window(edge, 0)
+    assert outcome(script.at(70)) == ([], [])
+    script.at(64, state=common.CARRY)
+    assert "rail_rule" in outcome(script)[0]
 
 
 @pytest.mark.parametrize("garble, missed", [
@@ -677,12 +770,13 @@ def test_block_restarts_at_a_ride():
 
 def jump_script(new=210, word=8256 + 2880):
     """Lock at N16 = 200, then a TARGET write at edge 100 taken two edges later: a step of 10 jumps
-    64 x 160 x 9 / 32 = 2880 LSBs and acquires, its first window 11 + 16 edges on."""
+    64 x 160 x 9 / 32 = 2880 LSBs and acquires, its first window 11 + 16 edges on, and three agreeing
+    windows step on the edge after the third."""
     script = locked_script()
     script.writes[100] = new
     script.at(100, lock=0)
     script.at(102, fine_word=word, state=model.FINE_LONG)
-    script.window(129, -64).window(145, -64).window(161, -64, fine_word=word + 1440)
+    script.window(129, -64).window(145, -64).window(161, -64).at(162, fine_word=word + 1440)
     script.window(182, 0).window(198, 0).window(214, 0)
     return script.window(230, 0, lock=1, state=model.LOCKED).at(240)
 
@@ -717,25 +811,45 @@ def test_small_target_step_keeps_the_codes():
     assert misses == [] and events[-1] == (102, "target")
 
 
-def test_carry_lands_from_the_measured_gain():
-    """A GAIN override of 128 from edge 70: the landing word keeps the measured 64, and the landing
-    window's step takes the gain in use."""
-    script = carry_script()
+def overridden_carry_script(landing):
+    """The carry script under a GAIN override of 128 from edge 70."""
+    script = carry_script(landing, gain=128)
     script.overrides.append((70, 128))
     for record in script.records[71:]:
         record.gain = 128
-    script.at(113, fine_word=12933 + 1280)
-    assert outcome(script)[0] == []
-    overridden = 16383 - 6 * 46 * 200 * 128 // 1024
-    script.at(81, fine_word=overridden).at(113, fine_word=overridden + 1280)
-    assert "carry_landing" in outcome(script)[0]
+    return script
+
+
+def replaced_landing_script(up, landing):
+    """Lock at a fine rail of band 10 and a push past it: up at gain 64 the table lands at code 50, down
+    at gain 300 at code 37, neither of which a band of the fits allows, so the carry lands at code 26
+    up or 15 down."""
+    script = Script(fine_word=16200 if up else 100, gain=64 if up else 300)
+    for edge in (16, 32, 48):
+        script.window(edge, 0)
+    script.window(64, 0, lock=1, state=model.LOCKED)
+    script.window(80, -48 if up else 48, lock=0, state=common.CARRY)
+    if up:
+        return script.at(81, state=common.MOVE, fine_word=landing).at(92, band=11, state=model.FINE_SHORT).at(95)
+    return script.at(81, band=9, state=model.FINE_SHORT, fine_word=landing).at(95)
+
+
+@pytest.mark.parametrize("up, landing, table", [(True, 26 * 256, 16383 - 6 * 46 * 200 * 64 // 1024),
+                                                (False, 15 * 256, 6 * 27 * 200 * 300 // 1024)])
+def test_carry_landing_no_band_allows_is_replaced(up, landing, table):
+    assert outcome(replaced_landing_script(up, landing)) == ([], [(64, "lock_earned"), (80, "carry")])
+    assert "carry_landing" in outcome(replaced_landing_script(up, table))[0]
+
+
+def test_carry_lands_from_the_measured_gain():
+    """The landing word keeps the measured 64, and the landing window's step takes the gain in use."""
+    assert outcome(overridden_carry_script(LANDING))[0] == []
+    assert "carry_landing" in outcome(overridden_carry_script(16383 - 6 * 60 * 200 * 128 // 1024))[0]
 
 
 def hold_short_carry_script():
-    """The carry script under hold_short: no landing window, the short loop goes on."""
-    script = carry_script()
-    script.at(113, window_done=0, fine_word=12933, state=model.FINE_SHORT)
-    return script.short(107, -16, fine_word=12933 + 256).at(120)
+    """The carry under hold_short: no landing window, the short loop goes on."""
+    return carried().short(107, -16, fine_word=LANDING + 256).at(120)
 
 
 def test_carry_under_hold_short_stays_on_the_short_loop():
@@ -747,7 +861,7 @@ def test_carry_under_hold_short_stays_on_the_short_loop():
     assert "fine_law" in outcome(carry_script().at(113, state=model.FINE_SHORT), hold_short=True)[0]
 
 
-def calibration_carry_script(band=10):
+def calibration_carry_script(band=16):
     """A calibration from cold past its gear shift: a push past the top rail of the long loop carries
     to the acquisition, or at band 31 raises lol with its cause."""
     script = Script(state=model.IDLE, band=band, fine_word=16200)
@@ -759,11 +873,11 @@ def calibration_carry_script(band=10):
     if band == 31:
         return script.window(48, -48, lol=1, fine_word=16383, flags=model.LOL | model.LOL_BAND).at(60)
     script.window(48, -48, state=common.CARRY)
-    script.at(49, state=common.MOVE, fine_word=12933).at(60, band=11, state=model.FINE_SHORT)
-    return script.window(81, -32, fine_word=12933 + 640, state=model.FINE_LONG).at(90)
+    script.at(49, state=common.MOVE, fine_word=LANDING).at(60, band=17, state=model.FINE_SHORT)
+    return script.window(81, -32, state=model.FINE_LONG).at(82, fine_word=LANDING + 640).at(90)
 
 
-@pytest.mark.parametrize("band, event", [(10, "carry"), (31, "band_end")])
+@pytest.mark.parametrize("band, event", [(16, "carry"), (31, "band_end")])
 def test_carry_from_the_long_loop_of_a_calibration(band, event):
     assert outcome(calibration_carry_script(band)) == ([], [(48, event)])
     garbled = calibration_carry_script(band)
@@ -775,10 +889,74 @@ def test_carry_from_the_long_loop_of_a_calibration(band, event):
         assert "carry_rule" in outcome(garbled)[0]
 
 
-@pytest.mark.parametrize("landed, pushed, missed", [(1.004, 0.99, False), (1.006, 0.99, True), (1.02, 1.03, False),
-                                                    (1.03, 1.02, True), (1.006, 1.004, True)])
-def test_carry_high_against_the_pushing_window(landed, pushed, missed):
-    assert ("carry_high" in outcome(carry_script(), landed=landed, pushed=pushed)[0]) == missed
+@pytest.mark.parametrize("landed, pushed, railed, missed", [
+    (1.004, 0.99, 0.98, False), (1.006, 0.99, 0.98, True), (1.006, 1.004, 0.98, True),
+    (1.02, 1.03, 0.98, False), (1.03, 1.02, 0.98, True),
+    (1.02, 0.98, 1.03, False), (1.03, 0.98, 1.02, True),
+    (1.02, 1.01, 1.03, False), (1.02, 1.03, 1.01, False),
+    (1.04, 1.01, 1.03, True), (1.04, 1.03, 1.01, True),
+])
+def test_carry_high_against_the_pushing_window(landed, pushed, railed, missed):
+    """The ceiling is the highest of target + 0.5%, the pushing window's mean and the ring at the
+    band and fine code that pushed."""
+    misses = outcome(carry_script(), landed=landed, pushed=pushed, railed=railed)[0]
+    assert ("carry_high" in misses) == missed
+
+
+def pushed_landing_script(error, carries, stepped=0, band=10):
+    """A stall down at gain 8, landing 6 x 27 x 200 x 8 / 1024 = 253 LSBs above the bottom of the band
+    below, still at code 0, then a landing window of the given error: within the plain long law's
+    reach of the bottom rail it steps five times the law on the next edge, clamped at the rail, and
+    past it carries again. From band 1 the landing is 206 LSBs up and the push ends at band 0."""
+    script = Script(band=band, fine_word=100, gain=8)
+    for edge in (16, 32, 48):
+        script.window(edge, 0)
+    script.window(64, 16, state=common.CARRY)
+    script.at(65, band=band - 1, state=model.FINE_SHORT, fine_word=253 if band > 1 else 206)
+    if carries and band == 1:
+        return script.window(86, error, lol=1, fine_word=0, flags=model.LOL | model.LOL_BAND).at(95)
+    if carries:
+        script.window(86, error, state=common.CARRY)
+        return script.at(87, band=band - 2, state=model.FINE_SHORT, fine_word=253).at(95)
+    return script.window(86, error, state=model.FINE_LONG).at(87, fine_word=stepped).at(95)
+
+
+@pytest.mark.parametrize("error, carries, stepped", [
+    (528, True, None),                      # the law ends 11 LSBs below the rail
+    (496, False, 0),                        # the law 5 LSBs above it, five times the law 987 below
+    (96, False, 13),                        # 205 and 13 above
+])
+def test_landing_window_pushed_past_the_rail_carries(error, carries, stepped):
+    misses, events = outcome(pushed_landing_script(error, carries, stepped))
+    assert misses == [] and events == [(64, "stall")] + ([(86, "carry")] if carries else [])
+    garbled = pushed_landing_script(error, not carries, stepped or 0)
+    assert ("rail_rule" if carries else "carry_rule") in outcome(garbled)[0]
+
+
+def test_landing_window_pushed_past_band_zero_ends_at_the_band():
+    # The law ends 10 LSBs below the rail
+    assert outcome(pushed_landing_script(432, True, band=1)) == ([], [(64, "stall"), (86, "band_end")])
+    assert "rail_rule" in outcome(pushed_landing_script(432, False, band=1))[0]
+
+
+def acquisition_at_a_rail_script(fine_word, carries):
+    """A go down to band 16 at the given fine word and a large window 80 sixteenths slow: the law
+    moves the word by 320 LSBs, past the top rail from code 63, and then the acquisition carries
+    rather than records the window."""
+    script = Script(band=18, fine_word=5000, lock=1, state=model.LOCKED)
+    script.issued[1] = model.GO
+    script.points[1] = {"valid": 1, "fallback": 0, "n16": 200, "band": 16, "gain": 64, "fine_word": fine_word}
+    script.at(1, band=16, fine_word=fine_word, lock=0, state=model.RELOCK).at(6, state=model.FINE_LONG)
+    if carries:
+        script.window(22, -80, state=common.CARRY)
+        return script.at(23, state=common.MOVE, fine_word=LANDING).at(34, band=17, state=model.FINE_SHORT).at(40)
+    return script.window(22, -80).at(40)
+
+
+@pytest.mark.parametrize("fine_word, carries", [(16200, True), (15800, False)])
+def test_acquisition_at_a_pushed_rail_carries(fine_word, carries):
+    assert outcome(acquisition_at_a_rail_script(fine_word, carries)) == ([], [(22, "carry")] if carries else [])
+    assert "rail_rule" in outcome(acquisition_at_a_rail_script(fine_word, not carries))[0]
 
 
 # TABLE LOOK-UPS

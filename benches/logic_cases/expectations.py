@@ -381,13 +381,12 @@ class Expectation:
                 self.follow_gain(edge, record)
                 self.check_causes(edge)
                 continue
-            if self.pending is not None:
-                if (edge >= self.pending + 2 and not record.window_done and edge != self.stepped
-                        and before.state not in (SWITCH, CARRY, MOVE)):
-                    self.take_target(edge, before, record)
-                    self.pending = None
-                else:
-                    self.riding = bool(record.holding)
+            # A window that closes while a TARGET change waits is taken as any other, and a step it
+            # records holds the change back one more edge
+            if (self.pending is not None and edge >= self.pending + 2 and not record.window_done
+                    and edge != self.stepped and before.state not in (SWITCH, CARRY, MOVE)):
+                self.take_target(edge, before, record)
+                self.pending = None
                 self.follow_gain(edge, record)
                 self.check_causes(edge)
                 continue
@@ -634,6 +633,8 @@ class Expectation:
                 self.ride_window(edge, before, record, target)
             else:
                 self.long_window(edge, before, record, target)
+        if record.state == CARRY and self.carry is None:
+            self.miss("rail_rule", edge, f"a carry the rules do not give: {describe(before, record)}")
 
     def integrate(self, edge, before, record, codes, cold_short, name="fine_law", stall=None):
         """A step to codes: the law, or a carry or a band end when it pushes the word past a rail, or
@@ -880,6 +881,9 @@ class Expectation:
         """Lock earned on a four-window sum within a cycle away from a rail pushing outward, lost on a
         four-window sum beyond T or a block of eight beyond 5 N16 / 16."""
         total = span_sum(self.run)
+        if before.lock and edge == self.pending:
+            # Lock falls on a TARGET write's own edge, which the write's check covers
+            return
         if before.lock:
             if lock_lost(self.run, target) or block_lost(block, target):
                 self.lock_causes.add(edge)
