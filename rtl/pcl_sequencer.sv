@@ -897,7 +897,12 @@ module pcl_sequencer (
         // The window after a carry's band switch is long, and its step, taken on the next edge,
         // goes back to the short loop in a calibration from cold, to the acquisition otherwise
         FINE_SHORT:
-          if (window_end && boost && (push_up || push_down)) begin
+          if (window_end && boost && away && hold_large && toward_reference) begin
+            // The supply came back while a carry followed the excursion
+            boost_next = acquiring;
+            away_next  = 1'b0;
+            start_ride(1'b0);
+          end else if (window_end && boost && (push_up || push_down)) begin
             boost_next = 1'b0;
             rail(calibrating && !acquiring);
           end else if (window_end && boost) begin

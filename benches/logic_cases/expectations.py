@@ -714,6 +714,12 @@ class Expectation:
         pushed_hz, self.landing = self.landing, None
         error = window_error(record, target)
         self.expect(record.window_long, "carry_rule", edge, "the window after a carry is short")
+        if self.away and abs(error) > hold_threshold(target) and (error > 0 if self.away_slow else error < 0):
+            # The supply came back while a carry followed the excursion
+            self.away = False
+            self.fire(edge, "away_end")
+            self.start_ride(edge, before, record, False)
+            return
         fit = self.loop.fit
         middle = self.loop.records[max(edge - PIPE - 8, 0)]
         supply = fit.vdd if middle.fallback else middle.vtile
