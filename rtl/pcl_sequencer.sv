@@ -219,10 +219,10 @@ module pcl_sequencer (
   // EXCURSION, ACQUISITION AND CARRY WORDS
   logic signed [15:0] hold_threshold, wide_threshold;
   logic        hold_large, wide_large, toward_reference, at_reference, ride_within;
-  logic signed [15:0] highest, lowest;
-  logic signed [17:0] agreed;
-  logic signed [21:0] agreed_scaled;
-  logic signed [17:0] landing_scaled;
+  logic signed [10:0] apart_first, apart_second, apart_third;
+  logic signed [11:0] agreed;
+  logic signed [15:0] agreed_scaled;
+  logic signed [14:0] landing_scaled;
   logic signed [11:0] step_long_value, step_short_value, step_operand, carry_operand, carry_span;
   logic        confirmed, boost_now, stepping, step_long;
   logic        carry_second;        // the carry's second edge
@@ -288,16 +288,19 @@ module pcl_sequencer (
 
   // ACQUISITION STEP
 
-  assign highest   = error >= history[0] && error >= history[1] ? error : history[0] >= history[1] ? history[0] : history[1];
-  assign lowest    = error <= history[0] && error <= history[1] ? error : history[0] <= history[1] ? history[0] : history[1];
-  assign agreed    = 18'(error) + 18'(history[0]) + 18'(history[1]);
-  assign agreed_scaled  = (22'(agreed) * 22'sd15) >>> 4;
-  assign landing_scaled = (18'(error) * 18'sd5) >>> 2;
-  assign step_long_value  = agreed_scaled > 22'sd2047 ? 12'sd2047 : agreed_scaled < -22'sd2047 ? -12'sd2047
-                          : agreed_scaled[11:0];
-  assign step_short_value = landing_scaled > 18'sd2047 ? 12'sd2047 : landing_scaled < -18'sd2047 ? -12'sd2047
+  // The three windows of a step are each under W (at most 256 sixteenths), so ten bits of each serve
+  assign apart_first    = 11'(error[9:0]) - 11'(history[0][9:0]);
+  assign apart_second   = 11'(error[9:0]) - 11'(history[1][9:0]);
+  assign apart_third    = 11'(history[0][9:0]) - 11'(history[1][9:0]);
+  assign confirmed      = history_count >= 2'd2 && apart_first >= -11'sd16 && apart_first <= 11'sd16
+                       && apart_second >= -11'sd16 && apart_second <= 11'sd16
+                       && apart_third >= -11'sd16 && apart_third <= 11'sd16;
+  assign agreed         = 12'($signed(error[9:0])) + 12'($signed(history[0][9:0])) + 12'($signed(history[1][9:0]));
+  assign agreed_scaled  = (16'(agreed) * 16'sd15) >>> 4;
+  assign landing_scaled = (15'(error_clamped) * 15'sd5) >>> 2;
+  assign step_long_value  = agreed_scaled[11:0];
+  assign step_short_value = landing_scaled > 15'sd2047 ? 12'sd2047 : landing_scaled < -15'sd2047 ? -12'sd2047
                           : landing_scaled[11:0];
-  assign confirmed = history_count >= 2'd2 && 17'(highest) - 17'(lowest) <= 17'sd16;
   assign boost_now = window_end && window_is_long && boost
                   && (state == FINE_SHORT || state == FINE_LONG && hold_large && !wide_large && confirmed);
 
