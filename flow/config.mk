@@ -32,12 +32,12 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.60
 
-# Three sites of padding on each side ease pin access on M1 and M2, and cut the detailed router's
-# CPU time by about a quarter against one site. The padded cells then fill the core at 0.76, above
-# PLACE_DENSITY, so the placer spreads them evenly. Four sites leave the detailed placer no room for
-# the clock tree's hold buffers.
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 3
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 3
+# Two sites of padding on each side ease pin access on M1 and M2. With the supply rules' logic
+# (10,500 cells) they cut the detailed router's CPU time by about a sixth against three sites, which
+# had served the smaller logic best. The padded cells fill the core above PLACE_DENSITY, so the
+# placer spreads them evenly. A 48% core leaves the detailed placer no room for the larger logic.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 
 # REPORTS
 # The bench times the final layout itself, so the flow's own metrics and IR drop runs are left out.
