@@ -240,7 +240,8 @@ module pcl_sequencer (
   // At an eighth, a one-cycle long-window error moved the fine word by about 0.2 code at the
   // top bands, and lock waited several windows for the code to dither to its mean.
   logic signed [11:0] error_clamped, multiplicand;
-  logic signed [22:0] product, correction;
+  logic signed [22:0] product, rounded, correction;
+  logic [1:0]  correction_shift;
   logic signed [23:0] fine_sum;
   logic        rail_high, rail_low;
   logic [13:0] fine_update;
@@ -249,8 +250,12 @@ module pcl_sequencer (
   assign error_clamped = error > 16'sd2047 ? 12'sd2047 : error < -16'sd2047 ? -12'sd2047 : error[11:0];
   assign product       = $signed({1'b0, state != CARRY ? gain : carry_second ? carry_n16 : gain_measured})
                        * multiplicand;
-  assign correction    = stepping ? (step_long ? (product + 23'sd4) >>> 3 : (product + 23'sd2) >>> 2)
-                       : !window_is_long ? (product + 23'sd2) >>> 2 : (product + 23'sd8) >>> 4;
+  // One rounding adder serves every shift: 2 for a short window and a landing step, 3 for an
+  // acquisition step, 4 for a long window
+  assign correction_shift = stepping ? (step_long ? 2'd3 : 2'd2) : window_is_long ? 2'd0 : 2'd2;
+  assign rounded          = product + (correction_shift == 2'd0 ? 23'sd8 : correction_shift == 2'd3 ? 23'sd4 : 23'sd2);
+  assign correction       = correction_shift == 2'd0 ? rounded >>> 4 : correction_shift == 2'd3 ? rounded >>> 3
+                          : rounded >>> 2;
   assign fine_sum      = $signed({10'd0, fine}) - 24'(correction);
   assign rail_high     = fine_sum > 24'sd16383;
   assign rail_low      = fine_sum < 24'sd0;
