@@ -27,15 +27,14 @@ export CTS_ARGS    = -sink_clustering_enable -repair_clock_nets -clk_nets ref_cl
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_CONFIG_DIR)/pre_grt.tcl
 
 # FLOORPLAN
-export CORE_UTILIZATION  = 40
+export CORE_UTILIZATION  = 34
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.60
 
-# Two sites of padding on each side ease pin access on M1 and M2. With the supply rules' logic
-# (10,500 cells) they cut the detailed router's CPU time by about a sixth against three sites, which
-# had served the smaller logic best. The padded cells fill the core above PLACE_DENSITY, so the
-# placer spreads them evenly. A 48% core leaves the detailed placer no room for the larger logic.
+# Two sites of padding on each side ease pin access on M1 and M2. The padded cells fill the core
+# above PLACE_DENSITY, so the placer spreads them evenly. A 34% core cut the detailed router's CPU
+# by a fifth against 40% for the supply rules' logic (10,000 cells), and 30% gave no more.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 
