@@ -387,7 +387,7 @@ The plan revised after the fourth review was read with that review, and cases we
 Sixth review: the design with junctions, fallback, gate and modes
 -----------------------------------------------------------------
 
-The design after the junction, excursion, fallback and modes work was read at its landing (CI at 6343d02, SIGNOFF OPEN with spec 49 of 51). Three readings covered the analog netlists, the loop model and its agreement, and the logic and its modes, with cases worked on the netlists, on CI's waveforms and fits, and on our model with the RTL in Verilator. Findings 51 to 56 and 61 belong to the loop's behaviour with its supply and the calibration's speed, and 57 and 58 to the circuits' ratings; they are open and stand as parts not yet built.
+The design after the junction, excursion, fallback and modes work was read at its landing (CI at 6343d02, SIGNOFF OPEN with spec 49 of 51). Three readings covered the analog netlists, the loop model and its agreement, and the logic and its modes, with cases worked on the netlists, on CI's waveforms and fits, and on our model with the RTL in Verilator. Findings 51 to 56 and 61 belong to the loop's behaviour with its supply and the calibration's speed, and 57 and 58 to the circuits' ratings. 51 to 56 are closed by the supply rules that the seventh reading revised (below); 57, 58 and 61 are open and stand as parts not yet built.
 
 .. list-table::
    :header-rows: 1
@@ -416,37 +416,37 @@ The design after the junction, excursion, fallback and modes work was read at it
      - silent frequency error
      - A ride ends only on two long windows in a row within the threshold.
      - own model row ``lock_truth``
-     - open: the supply rules of the plan's Logic section are not built yet
+     - closed: a ride ends on two windows in a row within the threshold, and in lock ``lock`` falls when 64 cycles are off by more than 1/64 of a window's count or a block of 128 by more than 0.24%; ``lock_truth`` 0.209, 0.251 and 0.195% at tt, ss and ff over 54 lasting steps of 2 to 35 mV and the drifts (model, CI run at 4a131c4); the logic bench's lock-truth check over every loop passes
    * - 52
      - A slow drift inside the tolerance pins fine at a rail and leaves the clock 0.3 to 2.1% off with ``lock`` high.
      - silent frequency error
      - In lock a rail with the error pushing outward carries the band, landing low.
      - own model row ``drift_error``
-     - open
+     - closed: in lock a rail with the error pushing outward carries the band to a landing code that puts the ring below target, from a table of band steps and the measured gain, fine first on a move up; ``drift_error`` 0.083, 0.106 and 0.069% at tt, ss and ff over the drifts that end within the supply's tolerance (model, CI run at 4a131c4); 35 mV below the ss corner the ring cannot reach 4.0 GHz at N = 16 and ``lol`` rises for band end (printed)
    * - 53
      - An excursion that outlasts the hold is integrated, so the ring runs 5 to 12% fast when the supply returns.
      - tile timing after a long droop
      - Reference codes to which a fast window returns at once; a ride mode that never integrates an uncommanded excursion.
      - own model rows ``excursion_fast_time``, ``ride_fast_time``
-     - open
+     - closed: reference codes, to which a window showing the ring fast returns at once, and a ride mode (``CTRL`` bit 3) that never integrates an uncommanded excursion; ``excursion_fast_time`` 104, 112 and 140 ns and ``ride_fast_time`` 0 ns at tt, ss and ff over ±35 mV of 5 and 20 us and a 2 us droop after a go (model, CI run at 4a131c4)
    * - 54
      - A relock to a point stored at another supply is held as an excursion for 1.85 us with the gate open.
      - relock bound broken
      - A relock's first windows are acquisition; the hold is armed only after a window within threshold.
      - own model row ``relock_offset``
-     - open
+     - closed: a relock acquires on long windows, three windows within a count of each other taking one step of 15/16 of their mean, and the rides are armed after a window within threshold; ``relock_offset`` 268, 328 and 308 ns at tt, ss and ff (model, CI run at 4a131c4)
    * - 55
      - A same-mode go and the rail rule switch the band up before the DAC slews (+5.4% and +8.5% with ``clk_en`` high).
      - tile timing
      - Every move up in band lowers fine first, or the gate closes over it.
      - own model row ``gate_overshoot``
-     - open
+     - closed: every move up in band with the gate open lowers fine first and switches the band 8 edges later, a go to higher codes holds the gate closed until two windows read at or below target with no acquisition step on them, and a calibration opens it at the move to the long window; ``gate_overshoot`` 0 at every corner over every go, preset, TARGET write, cold start and carry of the model bench (model, CI run at 4a131c4)
    * - 56
      - ``lock`` lags a TARGET write by 2 to 3 edges, so a store can save the new N with the old codes; a relock has no time-out; a point's gain 0 means zero gain.
      - stored points poisoned; a hang
      - Drop ``lock`` on the write's edge or refuse the store; the time-out covers relocks; gain 0 refused or read as the measured gain.
      - ``logic`` cases
-     - open
+     - closed: ``lock`` falls on the TARGET write's own edge, a store while a change is pending is refused and flagged, the time-out covers relocks less their rides, and a point's gain 0 keeps the gain in use (logic bench, ``store_race`` and ``bad_points``, CI run at 4a131c4)
    * - 57
      - The fine array's MOS-capacitor gates see 0.86 to 0.98 V on every cycle.
      - reliability
@@ -483,3 +483,49 @@ The design after the junction, excursion, fallback and modes work was read at it
      - Take every figure from one CI run and correct the statements.
      - reading
      - closed: the README and the datasheet take every figure that CI makes from the CI run at 346e257 and name any other run; the statements are corrected
+
+Seventh reading: the revised supply rules
+-----------------------------------------
+
+One reading took the specification, findings 49 to 62 and the supply rules as first revised after them, and worked cases on our model (CI's fits, the RTL in Verilator) set up to match what each rule would do. The plan's Logic section carries the fixes, and the sequencer builds them. The CI run at 4a131c4 judged the result: every row below that is bound was met at every corner, and the run took 151.7 CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 24 18 11
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - 63
+     - Kept codes can belong to another supply: a 35 mV, 2 us droop 20 ns after a go is integrated by acquisition, and the ring runs 9.5 to 11.7% fast when it ends; at ss, N = 16, the acquisition rails at band 31 and ends in fail.
+     - overshoot with no time limit; a droop stops the clock
+     - Reference codes, to which a fast window returns at once; the hold armed only after a long window within threshold; a band rail during acquisition raises ``lol``, never fail.
+     - ``excursion_fast_time`` with the droop-after-go case
+     - closed: an acquisition takes a window off by 1/16 of target or more for an excursion and rides it, the default mode follows it after the hold and returns to the point's codes when the supply comes back, and a band rail outside a calibration from cold raises ``lol`` with cause band end; the droop after a go reads 104, 108 and 140 ns above +0.5% in the default mode and 0 ns in the ride mode at tt, ss and ff (model, CI run at 4a131c4); logic bench ``lol_cause``
+   * - 64
+     - Steps smaller than the threshold are followed, then carried past their end: droops of 3 to 5 mV for 3 us leave +0.74 to +1.62% for 196 to 508 ns with the gate open; one long-window count is 0.78% at N = 8, so no threshold sits at 0.5%.
+     - the gate rule as first written cannot be met
+     - Bound the logic's own moves, not the loop's bandwidth-limited lag; print the small-step figure.
+     - ``model`` prints it
+     - closed: printed, a 4 mV droop held 3 us then removed peaks at 1.21, 1.32 and 1.23% above target and stays above +0.5% for 444, 396 and 392 ns at tt, ss and ff (model, CI run at 4a131c4)
+   * - 65
+     - A 35 mV ramp over 10 us lags by 0.33 to 0.47% with ``lock`` high, and each carry's dip adds up to 0.42% to that microsecond.
+     - two rules contradict
+     - Drift cases over 30 us or more.
+     - ``drift_error``, ``lock_truth``
+     - closed: the drifts run over 30 us; a carry drops ``lock`` until it is earned again, and a block of 128 cycles off by more than 0.24% drops it too, so the logic bench's 10 us ramp (``carry_drift``) keeps every 1 us span with ``lock`` high within 0.3%
+   * - 66
+     - A carry within 0.5% cannot be reached from what the logic knows: fine 32 after a carry moves the ring by up to 5.5%, and measuring the neighbours costs 200 to 430 ns of a cold start.
+     - carry rule cannot be met
+     - A carry lands low, never above target + 0.5%, and is back within ±0.3% in 300 ns.
+     - ``model`` prints the worst carry
+     - partly: every carry lands low (lowest -3.84, -6.17 and -2.74% at tt, ss and ff) and none runs the ring over target + 0.5% (``gate_overshoot`` counts the carries), but the longest took 364 ns at tt to stay within ±0.3%, and at ss and ff some stayed outside it for the whole 600 ns watch, where the drift's own lag and the code dither at N = 8 keep the ring near that edge (model, CI run at 4a131c4, printed)
+   * - 67
+     - After ``lol`` the power manager has no safe action: riding every lasting step for good leaves the ring up to ±10% off, ``lol`` does not say why, and no telemetry shows how fast the ring went.
+     - policy unusable
+     - The default mode follows an excursion after the hold, with reference codes for the return; a ride mode for a tile timed without a supply guard band; ``lol``'s cause and the highest count in the telemetry.
+     - ``logic`` cases; ``model`` rows in both modes
+     - closed: ``CTRL`` bit 3 (ride), ``FLAGS`` bits 3 and 4 (hold outlasted, band end), ``HIGHEST_COUNT`` at address 16; logic bench ``ride_mode``, ``lol_cause`` and ``highest_count``; ``excursion_overshoot``, ``excursion_recovery`` and ``ride_fast_time`` in both modes (CI run at 4a131c4)

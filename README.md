@@ -18,7 +18,7 @@ The ring core, its bank hold taps and band code inverters, the DAC, the offset d
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the model, the schematic, an estimate or the layout of the logic flow. No analog block is drawn, so no analog figure is from an extracted layout. The figures are from the CI run at 346e257 (`.ci/run` in a fresh clone at that commit with an empty HOME, 21.5 minutes on 8 cores), except where a line names another run. That run ended SIGNOFF OPEN: the spec check passed 54 of 55 items in 1050 s, and the one left is `agreement_windows`, which read 1 at ss and ff and stands on the pending list as out of reach. The fault check passed 5 of 5 in 219 s, and pytest passed 1118 tests with 3 listed misses.
+Every figure names the run that made it and whether it comes from the model, the schematic, an estimate or the layout of the logic flow. No analog block is drawn, so no analog figure is from an extracted layout. The figures are from the CI run at 4a131c4 (`.ci/run` in a fresh clone at that commit with an empty HOME, 34.7 minutes on 8 cores), except where a line names another run. That run ended SIGNOFF OPEN: the spec check passed 59 of 60 items in 1810 s, and the one left is `agreement_windows`, which read 1 at ss and ff and stands on the pending list as out of reach. The fault check passed 5 of 5 in 252 s, and pytest passed 1412 tests with 3 listed misses.
 
 | Row (specification) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -35,20 +35,20 @@ Every figure names the run that made it and whether it comes from the model, the
 | `droop_stretch_2g` | >= 2.5% | 11.053 | 11.211 | 9.931 | schematic, `droop` | met |
 | `droop_stretch_4g` | >= 2.5% | 10.597 | 9.852 | 9.695 | schematic, `droop` | met |
 | `analog_power` (tt) | <= 1.2 mW | 0.7632 | | | schematic, `power` | met |
-| `cold_start` | <= 1500 ns | 1192 | 1320 | 1256 | model, `model` | met |
-| `relock` | <= 400 ns | 20 | 28 | 12 | model, `model` | met |
-| `freq_error` | <= 0.3% | 0.1283 | 0.1857 | 0.0893 | model, `model` | met |
-| `loop_bw_short` | <= 5 MHz | 2.691 | 3.130 | 2.577 | model, `model` | met |
-| `loop_bw_long` | <= 1 MHz | 0.527 | 0.590 | 0.531 | model, `model` | met |
+| `cold_start` | <= 1500 ns | 1192 | 1476 | 1256 | model, `model` | met |
+| `relock` | <= 400 ns | 48 | 48 | 48 | model, `model` | met |
+| `freq_error` | <= 0.3% | 0.1283 | 0.1060 | 0.0893 | model, `model` | met |
+| `loop_bw_short` | <= 5 MHz | 2.691 | 3.188 | 2.576 | model, `model` | met |
+| `loop_bw_long` | <= 1 MHz | 0.656 | 0.644 | 0.634 | model, `model` | met |
 | `lock_tt`, `lock_all` | locked = 1 | 1 | 1 | 1 | schematic and model, `loop` | met |
 | `model_agreement` | <= 20% | 2.64 | 1.47 | 1.00 | schematic against model, `loop` | met |
 | `logic_bench` | 0 failures | 0 | | | model (typical table), `logic` | met |
 | `reset_unknowns` | 0 | 0 | | | RTL in Icarus, `reset` | met |
 | `period_jitter` | <= 1.5 ps | 0.0993 | 0.1283 | 0.0692 | estimate, `jitter` | met |
 | `route_violations` | 0 | 0 | | | layout, `flow` | met |
-| `setup_slack_slow`, `hold_slack_slow` | >= 0 ns | +0.0156, +0.0371 | | | layout, `flow` | met |
-| `setup_slack_fast`, `hold_slack_fast` | >= 0 ns | +0.1085, +0.0245 | | | layout, `flow` | met |
-| `relock_stretch` | <= 200 ns (stretch) | 20 | 28 | 12 | model, `model` | printed, not bound |
+| `setup_slack_slow`, `hold_slack_slow` | >= 0 ns | +0.0285, +0.0626 | | | layout, `flow` | met |
+| `setup_slack_fast`, `hold_slack_fast` | >= 0 ns | +0.1139, +0.0286 | | | layout, `flow` | met |
+| `relock_stretch` | <= 200 ns (stretch) | 48 | 48 | 48 | model, `model` | printed, not bound |
 | `period_jitter_stretch` | <= 0.8 ps (stretch) | 0.0993 | 0.1283 | 0.0692 | estimate, `jitter` | printed, not bound |
 
 The flow's rows have no corner of ours, since the flow sets its own slow and fast library corners, and they stand in the tt column. The project's own rows:
@@ -66,13 +66,18 @@ The flow's rows have no corner of ours, since the flow sets its own slow and fas
 | `agreement_windows`: windows of the step whose count differs from the transistors' or whose fine code is over 1/32 code off, from the same matched start | 0 | 0 | 1 | 1 | schematic against model, `loop` | not met at ss and ff (pending list: out of reach, design review, finding 50) |
 | `gate_min_pulse`: shortest pulse at `clk_out` as a share of the ring's period at band 31, code 63, with `clk_en` toggled at 24 seeded phases each way | >= 45% | 50.32 | 50.08 | 50.51 | schematic, `gate` | met |
 | `gate_runts`: pulses at `clk_out` that start more than 3 ring cycles after `clk_en` falls and before it rises | 0 | 0 | 0 | 0 | schematic, `gate` | met |
-| `phase_rule_margin`: two ring cycles at band 31, code 63 less `div_clk`'s insertion delay, the counters' clock-to-output and the sampler's delay | >= 0 ps | 86.9 (fast), 128.0 (slow) | | | layout, `flow` | met |
-| `cts_hold_slack_slow`: slow hold slack of the placed design after the clock tree and its hold repair | >= 0 ns | +0.0611 | | | layout (placement estimate), `flow_cts` | met |
+| `phase_rule_margin`: two ring cycles at band 31, code 63 less `div_clk`'s insertion delay, the counters' clock-to-output and the sampler's delay | >= 0 ps | 90.9 (fast), 138.4 (slow) | | | layout, `flow` | met |
+| `cts_hold_slack_slow`: slow hold slack of the placed design after the clock tree and its hold repair | >= 0 ns | +0.0639 | | | layout (placement estimate), `flow_cts` | met |
 | `cold_start_tt`: the cold start at tt alone, the DAC fault's row | <= 1500 ns | 1192 | | | model, `model` | met |
 | `ring_law_residual`: worst difference between the fitted ring law and six short ring runs the fit does not use | <= 0.3% | 0.0982 | 0.1765 | 0.1043 | model against schematic, `model` | met |
-| `excursion_overshoot`: highest cycle mean above target after a ±35 mV excursion of 50 ns, 200 ns or 1 us | <= 0.5% | 0.1661 | 0.3349 | 0.2488 | model, `model` | met |
+| `excursion_overshoot`: highest cycle mean above target after a ±35 mV excursion of 50 ns, 200 ns or 1 us, locked or 20 ns after a go, both modes | <= 0.5% | 0.1661 | 0.3349 | 0.2488 | model, `model` | met |
 | `excursion_recovery`: time until every later cycle is within ±0.5% after those excursions | <= 300 ns | 0 | 0 | 0 | model, `model` | met |
-| `excursion_fast_time`: time above +0.5% after a 5 us excursion | <= 200 ns | 100 | 108 | 92 | model, `model` | met |
+| `excursion_fast_time`: time above +0.5% after ±35 mV of 5 and 20 us and a 2 us droop from 20 ns after a go end, default mode | <= 200 ns | 104 | 112 | 140 | model, `model` | met |
+| `ride_fast_time`: the same cases in the ride mode | 0 ns | 0 | 0 | 0 | model, `model` | met |
+| `lock_truth`: largest mean error over 1 us with `lock` high and no ride, lasting steps of 2 to 35 mV and the drifts | <= 0.3% | 0.2090 | 0.2505 | 0.1947 | model, `model` | met |
+| `drift_error`: mean error over 1 us after ±35 mV over 30 us at five N, drifts ending within the supply's tolerance | <= 0.3% | 0.0826 | 0.1055 | 0.0693 | model, `model` | met |
+| `relock_offset`: relock to points stored with `vtile` 10 mV above and below, to within ±0.5% | <= 400 ns | 268 | 328 | 308 | model, `model` | met |
+| `gate_overshoot`: cycles with `clk_en` high and the ring over 0.5% above the higher target, over every go, preset, TARGET write, cold start and carry | 0 | 0 | 0 | 0 | model, `model` | met |
 | `fallback_stretch_2g`, `fallback_stretch_4g`: period change at `clk_out` in the third cycle after a 35 mV, 100 ps droop of `vtile`, ring core on `vclk` | within ±0.5% | +0.001, -0.008 | 0.000, -0.003 | -0.004, +0.143 | schematic, `droop_fallback` | met |
 | `fallback_stretch_worst`: the largest change of any cycle within 20 ns of that edge, 2.0 and 4.0 GHz | within ±1% | +0.401 | +0.809 | +0.199 | schematic, `droop_fallback` | met |
 | `fallback_stretch_worst_ff`: the same at ff alone, the offset fault's row | within ±1% | | | +0.199 | schematic, `droop_fallback` | met |
@@ -315,17 +320,17 @@ The fit takes the fine curve as measured, so a curve that falls with the code is
 
 The loop's gains differ from the plan's first sizing. The short-window gain word is 2688 / (span + 1), a loop gain of 1/6 a window on the mean slope between fine 0 and 63. The three reference cycles of count latency and the DAC pole raised the first sizing (1/4) to 5.1 to 6.2 MHz, and 3/16 read 4.66 MHz at the cold start of largest loop gain, whose band stepped after its gain step (design notes). The bandwidths are taken at that start: the largest gain word times the fine curve's local slope at the locked code over every cold start, with the relock from the far end of N. The long window uses a quarter of the short gain, and the reset wait is 32 ns. The `model` bench runs cold start over 16 start phases a target (64 phases gave 1128, 1320 and 1256 ns at tt, ss and ff on the ring before its re-sizing).
 
-The `model` bench also runs the supply excursions: ±35 mV with a 100 ps edge, 50 ns, 200 ns and 1 us long, at N = 8 and 16, locked (four offsets against the long windows) and 20 ns after a `go`. It prints the highest cycle mean above target after each ends (`excursion_overshoot`, at most 0.5%), the time until every later cycle is within ±0.5% (`excursion_recovery`, at most 300 ns) and, for 5 us excursions, the time above +0.5% (`excursion_fast_time`, at most 200 ns). An excursion that raises `lol` or never recovers is a miss. It prints the locked period spread from the code dither (rms and peak to peak over 1 us after each cold start's lock, worst start) and the supply sensitivity at 4 GHz in ps a mV, the budget a tile's timing needs beside the random jitter. In the CI run at 346e257 the spread is 0.499, 0.596 and 0.485 ps rms (1.29, 1.52 and 1.73 ps peak to peak) and the sensitivity 0.712, 0.635 and 0.621 ps a mV at tt, ss and ff (model).
+The `model` bench also runs the supply cases (`pcl/supply.py`), each from a settled lock: the excursions of ±35 mV with a 100 ps edge, 50 ns, 200 ns and 1 us long, at N = 8 and 16, locked (four offsets against the long windows) and 20 ns after a `go`, in the default mode and in the ride mode (`excursion_overshoot`, `excursion_recovery`); ±35 mV for 5 and 20 us and a 2 us droop from 20 ns after a `go`, in each mode (`excursion_fast_time`, `ride_fast_time`); lasting steps of 2 to 35 mV either way at N = 8, 12 and 16, watched for 4 us, and drifts of ±35 mV over 30 us at five N (`lock_truth` over both, `drift_error` over the drifts that end within the supply's 0.665 to 0.735 V); relocks at nominal supply to points stored with `vtile` 10 mV above and below (`relock_offset`); and the gate's overshoot over every go, preset, `TARGET` write, cold start and carry of these runs (`gate_overshoot`). It prints the worst carry (lowest landing, time until within ±0.3%) and a 4 mV droop held 3 us and removed (peak above target, time above +0.5%), neither bound, and the locked period spread from the code dither (rms and peak to peak over 1 us after each cold start's lock, worst start) and the supply sensitivity at 4 GHz in ps a mV, the budget a tile's timing needs beside the random jitter. In the CI run at 4a131c4 the spread is 0.499, 0.596 and 0.485 ps rms (1.29, 1.52 and 1.73 ps peak to peak) and the sensitivity 0.712, 0.635 and 0.621 ps a mV at tt, ss and ff (model). The supply cases took 9 to 11 CPU-seconds a corner, and the model's part of the bench 37 to 39 (the model's reference cycle now costs about 16 us of CPU against 27 before, with identical records).
 
-`make model-table` writes `pcl/typical_fit.json` from the block runs at tt. The `logic` bench drives the RTL around that table. Its record checks hold every window to the documented rules, not to the RTL's arithmetic: the band trial keeps its bit when the count is at or below target; the fine code moves against a window's error by gain x error / 1024 codes on a short window and / 4096 on a long one, within one LSB; a code at a rail steps the band, or holds in lock while the error is within the hold threshold; a hold keeps the codes from before the excursion for up to 20 windows, the window that ends it is not integrated, and one that outlasts it raises `lol`; `lock` and `lol` change only for those causes or a command; `cal_fail` rises only at a rail of band 0 or 31, on a gain span under 4 counts, or at the calibration's time-out; `clk_en` is low in every record of the reset wait, the band search, the gain step and a change of supply, the supply changes only while `clk_en` was already low, and the gate stays closed for 8 reference cycles after it. Its cases cover every register (reset values, read-back, unused bits, read-only addresses, refused targets and point words, each flag set and cleared by writing one, a store out of lock refused), open loop on both supplies at three codes with each window against the ring's true count and `LAST_COUNT` against the last, a point stored in each mode and go between them four times with the gate's order and the 400 ns relock bound from the command, points written by software in either mode and relocked to, the gate through three calibrations, telemetry against the model's own window counts and three excursions, a droop of `vtile` in fallback that leaves the ring alone, the four stored points in every order, an empty point, unreachable targets, refused targets, reset during the band search, window counts against the true count at N = 9, 9 1/8, 10 11/16 and 15 7/16, the rail cases, the relock gains, lasting droops, every supply excursion of the model bench with both offsets and within a relock, the track command, a fine curve that is flat or falls, a calibration that times out, TARGET writes within reach, beyond reach to a stored point, beyond reach without one, during the band search and during the gain step, and fixed-seed sequences of random commands that also change the mode, enter open loop, write points and clear flags. The `reset` bench runs `pcl_ctrl` in Icarus from an all-unknown start and counts unknown outputs after reset, reading every address in turn through a cold start, a store, go to a stored and to an empty point, a preset, go to a point written by software in fallback, open loop back in adaptive, refused writes, a flag clear and a track command.
+`make model-table` writes `pcl/typical_fit.json` from the block runs at tt. The `logic` bench drives the RTL around that table (cases in `benches/logic_cases/`). Its rule model (`benches/logic_cases/expectations.py`) holds every record to the documented rules, not to the RTL's arithmetic: the band trial, the integrator's law within one LSB, the gain step, rides (their start, the reference codes, the two-window end, the hold outlasted in each mode, the return when the supply comes back), the acquisition (wide rides, three agreeing windows and their step on the next edge, the end within threshold), carries (the landing word from the band table and the measured gain, fine first on a move up, the landing window's step, never landing above the ring before it or target + 0.5%), band ends (fail only in a calibration from cold), lock earned and lost by the four-window and eight-window sums and never at a rail pushing outward, `lock` falling on a `TARGET` write's own edge, jumps for steps of N/32 or more, `lol` and its cause bits, the time-out less ride cycles, and the gate (closed through a calibration until the move to the long window, after a go up until two windows read at or below target with no acquisition step on them). Its cases cover every register, open loop on both supplies, points in each mode and go between them, points written by software, the gate, telemetry (with `HIGHEST_COUNT`), droops in fallback, the stored points in every order, unreachable and refused targets, reset during the band search, window counts against the true count, rails and rail ends, relock gains, lasting droops, the model bench's excursions, track, a flat or falling fine curve, the time-out, `TARGET` changes (in reach, through a stored point, by recalibration, and steps of 25 to 28 sixteenths each way within the cold-start bound), rides that keep the codes, the return of a fast window, carries in drifts, the ride mode, the `TARGET`-store race, relocks to bad points, the `lol` causes, and fixed-seed sequences of random commands; every loop's 1 us spans with `lock` high and no ride are held within 0.3%. The `reset` bench runs `pcl_ctrl` in Icarus from an all-unknown start and counts unknown outputs after reset, reading every address in turn through a cold start, a store, go to a stored and to an empty point, a preset, go to a point written by software in fallback, open loop back in adaptive, refused writes, a flag clear and a track command.
 
 In the model the ring runs from `vclk` in fallback, held at the nominal supply, so excursions of `vtile` leave it alone. The ring's fit is taken as the same in both modes, since a settled read at the same codes differs by 0.01% between the modes (design notes). The fallback ring has no fit of its own.
 
-| Bench in the CI run at 346e257 | Checks | Failures | CPU |
+| Bench in the CI run at 4a131c4 | Checks | Failures | CPU |
 |---|---|---|---|
-| `logic` (model, typical table) | 274,107 | 0 | 25.3 s |
-| `reset` (RTL in Icarus) | 5,994 output samples, 16 unknown before reset | 0 unknown outputs | 0.43 s |
-| `counting` at tt (schematic with RTL) | 5 windows | 0 misses | 197 s |
+| `logic` (model, typical table) | 500,371 | 0 | 23.0 s |
+| `reset` (RTL in Icarus) | 5,994 output samples, 16 unknown before reset | 0 unknown outputs | 0.58 s |
+| `counting` at tt (schematic with RTL) | 5 windows | 0 misses | 219 s |
 
 In the same run the logic bench relocked across modes within 12 ns of the `go`, and its calibrations kept the gate closed over reference edges 1 to 148 (1 to 149 in fallback), with the ring up to 47.7% above its target while closed (cases `modes` and `gate`). The co-simulation wrapper carries `fallback` and `clk_en` at the end of its output vector. In the transistor decks of the `loop` and `counting` benches the logic's `clk_en` drives the gate's kit buffer in `pcl_analog`, and its `fallback` drives the ring supply's switch drivers.
 
@@ -361,35 +366,35 @@ Schematic against model, CI run at 346e257. The transistor run presets the gain 
 
 `benches/flow.py` takes `pcl_ctrl` through ORFS's stock asap7 flow (`make flow` for a run of its own, `flow/` for its configuration, constraints template and Tcl), with `OR_SEED` 42 and `NUM_CORES` at most 2. Synthesis maps at the slow corner, and placement, the clock tree and routing repair the slow and fast corners with 10 ps of hold margin. Before the flow the bench measures, with short runs of its own at ss and ff, the ring's top (a settled read at band 31, code 63 on the ring deck) and the sampler's delay into the logic's first cells (the loop model's counting run), and fills the constraints from them: `ref_clk` at 250 MHz, `div_clk` at the ff top divided by 8 (937.9 ps), which the band search never exceeds, the state ports' input delays from the two sampler delays, and the counters' crossing bounded by two ring cycles at the top less the sampler's delay at the tighter corner (182.5 ps, ff). Both clocks have a 5% derate. The bench times the routed design with one library corner loaded at a time. The flow's `make lvs` fails as installed, and nothing here uses it.
 
-| Figure (`flow` in the CI run at 346e257, seed 42, layout) | Slow | Fast |
+| Figure (`flow` in the CI run at 4a131c4, seed 42, layout) | Slow | Fast |
 |---|---|---|
-| setup slack | +0.0156 ns | +0.1085 ns |
-| hold slack | +0.0371 ns | +0.0245 ns |
+| setup slack | +0.0285 ns | +0.1139 ns |
+| hold slack | +0.0626 ns | +0.0286 ns |
 | two ring cycles at band 31, code 63 (measured at ss for slow, ff for fast) | 462.3 ps (4.326 GHz) | 234.5 ps (8.530 GHz) |
-| `div_clk` insertion delay | 41.8 ps | 21.7 ps |
-| counters' clock-to-output, to the sampling flop's input | 146.3 ps | 66.6 ps |
+| `div_clk` insertion delay | 44.3 ps | 23.1 ps |
+| counters' clock-to-output, to the sampling flop's input | 134.7 ps | 61.5 ps |
 | sampler delay into the logic's first cell (measured) | 125.7 ps | 51.9 ps |
-| sampling flop's setup, as STA applies it (the crossing's bound less its least required time) | 20.5 ps | 7.4 ps |
-| phase-rule margin | 128.0 ps | 86.9 ps |
+| sampling flop's setup, as STA applies it (the crossing's bound less its least required time) | 19.3 ps | 7.0 ps |
+| phase-rule margin | 138.4 ps | 90.9 ps |
 
-The detailed router leaves no violation. The design has 7,454 cells and 897.5 um^2 of logic, and the flow's steps took 952 CPU-seconds and 687 s on 2 cores, 741 CPU-seconds of them in detailed routing (the bench's own ring and sampler runs are not in that count). Every cell is padded by three sites on each side, which eases pin access on M1 and M2, and the global router is given 40% of M2's tracks, so its routes move to M3 and M4 and the detailed router starts with fewer conflicts (design notes, "Flow and its fault within 25 CPU-minutes"). Only the control state is reset: the point table, the counters' capture and phase registers, the dividers' datapath and the sequencer's datapath words have no reset, and each word of a point reads as zero until it is written or the point is stored. The register bus changes no earlier than a kit flop's clock-to-output at the fast corner (32 ps). The counters reach the ref domain as binary words, so the phase-rule margin is a row of our own. It leaves out the prescaler's own delay to the `div_clk` port, which moves `div_clk` and the counters' clock together. `div_clk` drives 16 registers, so it gets one strong buffer at their centre and no tree (see the design notes).
+The detailed router leaves no violation. The design has 10,044 cells and 1160.3 um^2 of logic, and the flow's steps took 1470 CPU-seconds and 1193 s on 2 cores (the bench's own ring and sampler runs are not in that count). The supply rules' logic grew the design from 7,454 cells and 897.5 um^2 (design notes, "The loop with its supply"). The core is 34% full and every cell is padded by two sites on each side, which eases pin access on M1 and M2, and the global router is given 40% of M2's tracks, so its routes move to M3 and M4 and the detailed router starts with fewer conflicts (design notes, "Flow and its fault within 25 CPU-minutes"). Only the control state is reset: the point table, the counters' capture and phase registers, the dividers' datapath and the sequencer's datapath words have no reset, and each word of a point reads as zero until it is written or the point is stored. The register bus changes no earlier than a kit flop's clock-to-output at the fast corner (32 ps). The counters reach the ref domain as binary words, so the phase-rule margin is a row of our own. It leaves out the prescaler's own delay to the `div_clk` port, which moves `div_clk` and the counters' clock together. `div_clk` drives 16 registers, so it gets one strong buffer at their centre and no tree (see the design notes).
 
-The `flow_cts` bench runs the same configuration and constraints through the clock tree and its hold repair and times the placed design at each corner on the placement's parasitic estimate. It is the flow fault's run, and `cts_hold_slack_slow` binds its slow hold slack. In the same CI run it read setup +0.0092 and +0.1060 ns and hold +0.0611 and +0.0315 ns at the slow and fast corners, with 7,443 cells in 896.5 um^2, in 136 CPU-seconds (layout, placement estimate).
+The `flow_cts` bench runs the same configuration and constraints through the clock tree and its hold repair and times the placed design at each corner on the placement's parasitic estimate. It is the flow fault's run, and `cts_hold_slack_slow` binds its slow hold slack. In the same CI run it read setup slack of +0.0152 and +0.1148 ns and hold slack of +0.0639 and +0.0287 ns at the slow and fast corners, with 10,000 cells in 1155.7 um^2, in 163 CPU-seconds (layout, placement estimate).
 
-`make flow` writes `flow/timing.json` (committed, generated by `make flow`), and the model takes its `div_clk` delay from it: insertion plus clock-to-output, 188.1 ps (slow) at tt and ss and 88.3 ps (fast) at ff. The committed file and `doc/flow_routed.png` come from a run of `make flow` recorded at 346e257, which read the same slacks, delays, cells and area as the CI run's `flow` bench.
+`make flow` writes `flow/timing.json` (committed, generated by `make flow`), and the model takes its `div_clk` delay from it: insertion plus clock-to-output, 188.1 ps (slow) at tt and ss and 88.3 ps (fast) at ff. The committed file and `doc/flow_routed.png` come from a run of `make flow` recorded at 346e257 on the smaller logic. The present layout gives 179.0 ps slow and 84.6 ps fast, and neither the file nor the plot was regenerated.
 
 ![Routed pcl_ctrl](doc/flow_routed.png)
 
 ### Faults
 
-Each fault is a patch in `tests/faults/` that the sign-off command applies to a copy, and each first says it is a deliberate test bug. The CI run at 346e257 caught all five with a `[[fault]]` entry, in 219 s:
+Each fault is a patch in `tests/faults/` that the sign-off command applies to a copy, and each first says it is a deliberate test bug. The CI run at 4a131c4 caught all five with a `[[fault]]` entry, in 252 s:
 
 | Fault | Patch | Row that must fail | Seen with the patch |
 |---|---|---|---|
 | `fault_dac_tap_order` | the DAC's coarse string hung upside down | `cold_start_tt` (`model` at tt) | 4000 ns: the first cold start never locks and ends in `cal_fail`, and `ring_law_residual` reads 0.3048% (model, 216 CPU-seconds of block fits) |
 | `fault_sampler_edge` | the sampler clocked on the falling reference edge | `counting_misses_tt` (`counting` at tt) | 2 misses over 5 windows (schematic with RTL, 184 CPU-seconds) |
-| `fault_band_compare` | a band trial keeps its bit when the count is at or above target | `logic_bench` | 6,109 failures (model, 22.5 CPU-seconds) |
-| `fault_flow_crossing_hold` | the constraints drop the counter crossing's hold exception, so STA gives the asynchronous crossing a hold check that its setup bound leaves no room to repair | `cts_hold_slack_slow` (`flow_cts`) | -0.0092 ns slow and -0.0095 ns fast (layout, placement estimate, 126 CPU-seconds of flow) |
+| `fault_band_compare` | a band trial keeps its bit when the count is at or above target | `logic_bench` | 6,308 failures (model, 19.7 CPU-seconds) |
+| `fault_flow_crossing_hold` | the constraints drop the counter crossing's hold exception, so STA gives the asynchronous crossing a hold check that its setup bound leaves no room to repair | `cts_hold_slack_slow` (`flow_cts`) | -0.0224 ns slow and -0.0169 ns fast (layout, placement estimate, 189 CPU-seconds of flow) |
 | `fault_offset_on_vtile` | the offset divider hangs from `vtile` instead of `vring` | `fallback_stretch_worst_ff` (`droop_fallback` at ff) | -1.117% in cycle 72 of the 4.0 GHz run, while `fallback_stretch_4g` reads +0.177% (schematic, 124 CPU-seconds) |
 | `fault_flow_hold` | the flow repairs the slow corner only | `hold_slack_fast` | not caught: +25.8 ps against +26.7 ps with both corners repaired (a flow run by hand on a patched copy, recorded at 82d1fa4), on `signoff/pending` with no `[[fault]]` entry |
 | `fault_dac_on_vtile` | the DAC string hangs from `vtile` instead of `vring` | `fallback_stretch_4g` | not caught: +0.082, +0.043 and +0.051% at tt, ss and ff against ±0.5%, and `fallback_stretch_worst` +0.850, +0.700 and +0.630% against ±1% (`droop_fallback` on patched copies of the tree at a2c867e), on `signoff/pending` with no `[[fault]]` entry |
@@ -398,31 +403,31 @@ Each fault aims at a row of one corner where the slip shows at any corner, and t
 
 ### Area
 
-Area is an estimate and is not bound. `python3 benches/area.py` counts the schematic's devices (a run recorded at fae0597, and the cells have not changed since): 383 transistors with 15,177 fins, 4.23 pF and 23.6 MOhm of passives. The ring supply's two switches take 5,200 of the fins and 23 um^2, the clock gate adds 44 transistors, and the DAC fell from 202 to 40 transistors when it lost its tree's lower levels. At 4,374 nm^2 a fin (27 nm fin pitch and 54 nm gate pitch from the kit's design rules, times 3), kit cells at their LEF size, and an assumed 2 fF/um^2 for capacitors and 0.04 um^2/kOhm for resistors (the kit has neither device), the analog part comes to about 3,130 um^2, 68% of it capacitors and 30% resistors. The bank's mid-supply hold doubled its resistance, and the ring's capacitors grew with its re-sizing. The logic adds 897.5 um^2 of cells (layout, `flow` in the CI run at 346e257). Wiring between blocks and guard rings are not included.
+Area is an estimate and is not bound. `python3 benches/area.py` counts the schematic's devices (a run recorded at fae0597, and the cells have not changed since): 383 transistors with 15,177 fins, 4.23 pF and 23.6 MOhm of passives. The ring supply's two switches take 5,200 of the fins and 23 um^2, the clock gate adds 44 transistors, and the DAC fell from 202 to 40 transistors when it lost its tree's lower levels. At 4,374 nm^2 a fin (27 nm fin pitch and 54 nm gate pitch from the kit's design rules, times 3), kit cells at their LEF size, and an assumed 2 fF/um^2 for capacitors and 0.04 um^2/kOhm for resistors (the kit has neither device), the analog part comes to about 3,130 um^2, 68% of it capacitors and 30% resistors. The bank's mid-supply hold doubled its resistance, and the ring's capacitors grew with its re-sizing. The logic adds 1160.3 um^2 of cells (layout, `flow` in the CI run at 4a131c4). Wiring between blocks and guard rings are not included.
 
 ### CPU time
 
-Each bench's own count in the CI run at 346e257, as the bench prints it (its process and its finished children):
+Each bench's own count in the CI run at 4a131c4, as the bench prints it (its process and its finished children):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 418 s | 445 s | 483 s |
-| `model` (block fits with the held-out reads and the jitter term, then the model) | 236 s | 274 s | 231 s |
-| `tuning`, `tuning_wire2` | 154, 155 s | 163, 162 s | 148, 147 s |
-| `tuning_mc` | 306 s | | |
-| `counting` | 197 s | 151 s | 201 s |
-| `dac` | 131 s | 119 s | 125 s |
-| `droop`, `droop_fallback` | 121, 148 s | 83, 96 s | 106, 157 s |
-| `gate` | 68 s | 65 s | 68 s |
-| `jitter` | 122 s | 85 s | 90 s |
-| `prescaler` | 92 s | 113 s | 70 s |
-| `power`, `power_fallback` | 67, 72 s | | |
-| `logic`, `reset` | 25.3 s, 0.4 s | | |
-| `flow` (the flow's steps, 2 threads), `flow_cts` | 952 s, 136 s | | |
+| `loop` | 430 s | 466 s | 512 s |
+| `model` (block fits with the held-out reads and the jitter term, then the model and its supply cases) | 249 s | 286 s | 240 s |
+| `tuning`, `tuning_wire2` | 162, 160 s | 170, 167 s | 154, 154 s |
+| `tuning_mc` | 322 s | | |
+| `counting` | 219 s | 171 s | 218 s |
+| `dac` | 137 s | 122 s | 132 s |
+| `droop`, `droop_fallback` | 126, 165 s | 88, 113 s | 110, 179 s |
+| `gate` | 74 s | 66 s | 72 s |
+| `jitter` | 128 s | 90 s | 94 s |
+| `prescaler` | 93 s | 117 s | 71 s |
+| `power`, `power_fallback` | 77, 81 s | | |
+| `logic`, `reset` | 23.0 s, 0.6 s | | |
+| `flow` (the flow's steps, 2 threads), `flow_cts` | 1470 s, 163 s | | |
 
-The benches' own counts come to 116 CPU-minutes. The faults reran `model` at tt (216 s), `counting` at tt (184 s), the flow through its clock tree (126 s), `droop_fallback` at ff (124 s) and the logic bench (23 s), about 11 CPU-minutes. pytest took 246 s of its own wall time beside the sign-off. `/usr/bin/time -v` over the whole of `.ci/run` gives 7866 s of user time and 186 s of system time, 134.2 CPU-minutes in 21.5 minutes of wall time, against the budget of 160 CPU-minutes (design review, finding 59), so the budget is met. On a machine of 2 cores that is about 67 minutes of CPU a core against CI's limit of 120 minutes. The rest of the 134.2 beyond the benches and faults is the build, the package installation, pytest, the faults' builds and the sign-off command's own work. The CI run at 6343d02 had taken 213 CPU-minutes: the flow and its fault went from about 2,600 to about 1,200 CPU-seconds (three sites of cell padding, two threads, and the fault rerunning the flow only through its clock tree), the `loop` bench's transistor run from eight windows to five, the ring search's band trials and the tuning chains to fewer steps, and the fit's block runs to shorter reads (design notes).
+The benches' own counts come to 131 CPU-minutes. The faults reran `model` at tt (249 s), `counting` at tt (211 s), the flow through its clock tree (189 s), `droop_fallback` at ff (147 s) and the logic bench (20 s), about 14 CPU-minutes. `/usr/bin/time -v` over the whole of `.ci/run` gives 8866 s of user time and 236 s of system time, 151.7 CPU-minutes, against the budget of 160 CPU-minutes (design review, finding 59), so the budget is met. Other jobs shared the 8 cores during that run, so its 34.7 minutes of wall time are longer than CI's own. On a machine of 2 cores the total is about 76 minutes of CPU a core against CI's limit of 120 minutes. The rest beyond the benches and faults is the build, the package installation, pytest, the faults' builds and the sign-off command's own work.
 
-The largest costs are the `loop` bench (22 CPU-minutes over the corners), the flow and its fault (20), and the `model` bench (12).
+The same count moves by 10 to 20% with the machine's load. The CI run at 75932e6, one commit earlier with a 40% core, took 160.5 CPU-minutes, and its flow 1,725 CPU-seconds, and the run at 286462e took 176.9 on a slower hour (design notes, "The loop with its supply"). The largest costs are the flow and its fault (30 CPU-minutes), the `loop` bench (24 over the corners) and the `model` bench (13).
 
 ## Setting up and running
 
@@ -442,8 +447,8 @@ The project needs ngspice 45 (with d_cosim and vlnggen), xschem, Verilator, Icar
 | `cells/` | xschem leaf cells and symbols, device symbols in `cells/devices/` with the junction geometry a fin, symbols of the kit cells that a leaf uses in `cells/kit/` |
 | `spice/` | SPICE levels `pcl_ring`, `pcl_prescaler`, `pcl_sampler`, `pcl_analog` |
 | `rtl/` | `pcl_ctrl` and its parts, the co-simulation wrapper `pcl_cosim` |
-| `pcl/` | the loop model and its shim, the ring deck, measurement code, kit helpers, the logic's first cells as loads (`loads.py`), the ring-node route estimate (`route.py`), the junction-term check (`junction.py`) and the loop bench's decks |
-| `benches/` | bench commands (`tuning`, `tuning_mc`, `jitter`, `droop`, `gate`, `power`, `dac`, `prescaler`, `model`, `loop`, `counting`, `logic`, `reset`, `flow`, `crossings`, `area`, `mode_change`), the logic bench's record checks and cases by group (`logic_cases/`), the droop bench's stretches without the switch (`droop_bare.json`) and plots |
+| `pcl/` | the loop model and its shim, the supply cases run on it (`supply.py`), the ring deck, measurement code, kit helpers, the logic's first cells as loads (`loads.py`), the ring-node route estimate (`route.py`), the junction-term check (`junction.py`) and the loop bench's decks |
+| `benches/` | bench commands (`tuning`, `tuning_mc`, `jitter`, `droop`, `gate`, `power`, `dac`, `prescaler`, `model`, `loop`, `counting`, `logic`, `reset`, `flow`, `crossings`, `area`, `mode_change`), the generator of the sequencer's carry table (`carry_table.py`), the logic bench's record checks and cases by group (`logic_cases/`), the droop bench's stretches without the switch (`droop_bare.json`) and plots |
 | `flow/` | the ORFS configuration, constraints and Tcl of the logic flow, and the `div_clk` delay it writes for the model |
 | `tests/` | pytest tests, the Icarus reset testbench in `tests/logic/`, our own inputs in `tests/cases/`, the fault patches in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
@@ -451,7 +456,7 @@ The project needs ngspice 45 (with d_cosim and vlnggen), xschem, Verilator, Icar
 
 ## Listed misses
 
-These three tests are marked as strict expected failures. pytest in the CI run at 346e257 reported 1118 passed and 3 xfailed, so each still fails as listed.
+These three tests are marked as strict expected failures. pytest in the CI run at 4a131c4 reported 1412 passed and 3 xfailed, so each still fails as listed.
 
 | Test | What fails and why |
 |---|---|

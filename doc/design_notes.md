@@ -427,7 +427,10 @@ Each note below is from `benches/model.py --fit` on the model bench's fits at tt
 - **Two thirds, then seven eighths, of the mean left relocks slow.** The step is taken on the gain word's mean slope, and the local slope at the codes of a stored point ran from 0.87 (ss, band 26, codes 51 to 60) to 1.2 (ff, band 21) times that mean. At 7/8 a relock to a point stored 10 mV away landed 0.65% short at ss and the long loop took it to 456 ns; at the full mean one at ff landed 0.56% over and took 400 ns with the gate opened over it. At 15/16 the worst of the sixteen relocks takes 336 ns, and the gate now waits until the acquisition's steps are over before it counts a window at or below target.
 - **An early carry rule carried the band in lock on dither.** A rule that carried instead of locking at a fine rail with the four-window error pushing outward also ran in lock, where a code dithering at 63 reads windows either side of target. At ss it carried at N16 = 160 with the ring 0.05% off, and relocks there took 1,216 ns. The rule now runs only before lock; in lock only the integrator's own push carries.
 - **A carry right after lock spoiled the error after lock.** Without that rule a calibration at ss, N16 = 135, locked at fine 63 with the ring 0.19% slow, then pushed and carried; the carry's dip took the mean error over the microsecond after lock to -0.63% against the 0.3% row. Lock is not earned at a rail with the error pushing outward, and the loop carries first (1,280 ns to lock there).
-- **Steps of N larger than a few percent missed the cold-start bound.** A plain step of the long loop settles with a time constant of about 384 ns, so 200 to 175, 240 to 212 and 256 to 230 locked in 411 to 523 reference cycles (logic bench, `target_steps`), and even 16 sixteenths (256 to 240) in 417. A step of N/32 or more now jumps three quarters of the estimated code change and acquires the rest (every step of the table within 353 cycles). The model bench's long-window bandwidth runs step by less than N/32, so they still measure the plain loop (0.63 to 0.66 MHz against 0.53 to 0.59 MHz with the larger steps).
-- **The new logic missed setup by 1.5 ns.** With the acquisition's step (a three-window sum times 15/16 into the multiplier) and the carry's landing (a table times N16 into the multiplier) behind the window's own count, the flow's repair stalled at -1.497 ns of slack at the slow corner, with 1,150 um^2 of cells after synthesis against 898 before. Both steps now take their operands from registers on the edge after their window, which costs one reference cycle a step, and the carry operands for both directions are registered on every edge.
+- **Steps of N larger than a few percent missed the cold-start bound.** A plain step of the long loop settles with a time constant of about 384 ns, so 200 to 175, 240 to 212 and 256 to 230 locked in 411 to 523 reference cycles (logic bench, `target_steps`, typical table), and even 16 sixteenths (256 to 240) took 417 on the CI fits. A step of N/32 or more now jumps three quarters of the estimated code change and acquires the rest: 21 steps of 4 to 28 sixteenths from three start phases each locked within 353 cycles on the tt, ss and ff fits, and the logic bench's steps within 322. The model bench's long-window bandwidth runs step by less than N/32, so they still measure the plain loop (0.634 to 0.656 MHz against 0.527 to 0.590 MHz with the larger steps, CI run at 4a131c4).
+- **The new logic missed setup by 1.5 ns.** With the acquisition's step (a three-window sum times 15/16 into the multiplier) and the carry's landing (a table times N16 into the multiplier) behind the window's own count, the flow's repair stalled at -1.497 ns of slack at the slow corner, with 1,150 um^2 of cells after synthesis against 898 before (the tree at 428ed8f). Both steps now take their operands from registers on the edge after their window, which costs one reference cycle a step, and the carry forms its landing word on the integrator's own multiplier in two edges (the gain times the step, then times 3 N16 / 8). The flow then met setup with +12 ps at the slow corner (the tree at 724e193).
+- **The larger logic doubled the flow's CPU.** The sequencer grew from 5,800 to 9,500 generic gates (Yosys `synth` with ABC on simple gates), and the routed design from 7,454 to 10,493 cells; the flow took 2,062 CPU-seconds, 1,642 of them in detailed routing, against 952. The acquisition's agreement and sum on ten bits of each window, the landing step on the clamped error and one rounding adder for every integrator shift took 900 generic gates off (8,846). Two sites of cell padding routed the same logic in 1,375 CPU-seconds against 1,642 with three; a core of 48% failed detailed placement. Layout figures from `signoff sim` of `flow` on the trees at 07073d3 (the first repair, 2,101 CPU-seconds) and 724e193 (both paddings and the 48% core).
+- **The CI run at 75932e6 took 160.5 CPU-minutes**, just over the budget of 160, and its flow 1,725 CPU-seconds, 1,398 of them in detailed routing. Four floorplans were routed from the same tree one beside another (`benches/flow.py`, two threads each, with other jobs on the machine), against 1,741 CPU-seconds for the unchanged configuration in the same batch: a 34% core 1,427, a 30% core 1,433, the global router's M2 at 0.7 and M3 at 0.4 on the 40% core 1,533, and both together 1,393. The 34% core alone is kept. It meets every flow row with the same margins (setup +0.0285 ns slow, hold +0.0286 ns fast, phase-rule margin 90.9 ps fast), and its router starts from 1,534 violations against 1,682.
+- **The CI run at 75932e6 took 160.5 CPU-minutes**, just over the budget of 160, and its flow 1,725 CPU-seconds, 1,398 of them in detailed routing. Four floorplans were routed from the same tree one beside another (`benches/flow.py`, two threads each, with other jobs on the machine), against 1,741 CPU-seconds for the unchanged configuration in the same batch: a 34% core 1,427, a 30% core 1,433, the global router's M2 at 0.7 and M3 at 0.4 on the 40% core 1,533, and both together 1,393. The 34% core alone is kept. It meets every flow row with the same margins (setup +0.0285 ns slow, hold +0.0286 ns fast, phase-rule margin 90.9 ps fast), and its router starts from 1,534 violations against 1,682. The CI run at 4a131c4 then took 1,470 CPU-seconds of flow and 151.7 CPU-minutes in all.
 - **The boosted products overflowed.** `product * 5` and `product * 15` were formed in the multiplier's 23 bits, so a carry's landing window with the ring 12% slow and a gain word of 578 read as a push the other way and the band bounced between two neighbours (logic bench, `command_stress`). The products are now formed from registered operands that are scaled before the multiplier.
 - **A drift of 35 mV below the ss corner leaves the ring's range.** The ss corner already runs at 0.665 V, the bottom of the supply's tolerance, and 35 mV below it the top band reaches 3.94 GHz, so the drift at N = 16 ends at band 31, fine 63, with `lol` raised for band end. The `drift_error` row binds the drifts that end within 0.665 to 0.735 V (both signs at tt, up at ss, down at ff) and prints the others.
