@@ -86,6 +86,28 @@ def report_no_lock(fit, starts, failed, blocks_s):
     print(f"jitter_ps = {fit.period_jitter_s * 1e12:.4f}")
 
 
+def show_offset_sweep(fit, cases, left_out, span_s):
+    """A line for each stored offset: the worst relock and its go, points left out, and the worst."""
+    for volts in sorted({case.volts for case in cases} | set(left_out), key=lambda volts: (abs(volts), -volts)):
+        group = [case for case in cases if case.volts == volts]
+        where = (f", {100 * (1 - supply.TEMPERATURE_RATIO):.1f}% slow at 4 GHz"
+                 if abs(volts - supply.temperature_offset_v(fit)) < 1e-9 else "")
+        line = f"relock to points stored with vtile {volts * 1e3:+.1f} mV off nominal{where}: "
+        if group:
+            worst = max(group, key=lambda case: case.settle_s)
+            taken = f"{worst.settle_s * 1e9:.0f} ns" if math.isfinite(worst.settle_s) else f"never within {span_s * 1e9:.0f} ns"
+            line += (f"worst {taken}, N16 = {worst.from_n16} to {worst.n16}; "
+                     + ", ".join(f"{case.n16} {case.settle_s * 1e9:.0f}" for case in group))
+        if volts in left_out:
+            line += (f"; N16 = {', '.join(map(str, left_out[volts]))} not stored, beyond the ring's reach at "
+                     f"{fit.vdd + volts:.3f} V, outside the supply's tolerance")
+        print(line)
+    worst = supply.worst_relock(cases)
+    print(f"relock to offset points, worst over the sweep: "
+          f"{min(worst.settle_s, span_s) * 1e9:.0f} ns, N16 = {worst.from_n16} to {worst.n16}, stored "
+          f"{worst.volts * 1e3:+.1f} mV")
+
+
 def supply_group(name, run, misses, cpu):
     """A group of supply cases, or None with a miss when a loop in it never locked."""
     begin = measure.cpu_seconds()
@@ -107,9 +129,8 @@ def supply_cases(fit, start_phase, gates, misses):
                            misses, cpu)
     steps = supply_group("lasting steps", lambda: supply.lasting_steps(fit, start_phase), misses, cpu)
     drifts = supply_group("drifts", lambda: supply.drifts(fit, start_phase), misses, cpu)
-    offsets = supply_group("offset relocks", lambda: [case for volts in (supply.OFFSET_V, -supply.OFFSET_V)
-                                                      for case in supply.offset_relocks(fit, volts, start_phase)],
-                           misses, cpu)
+    sweep = supply_group("offset relocks", lambda: supply.offset_sweep(fit, start_phase), misses, cpu)
+    offsets, left_out = sweep if sweep else (None, {})
     small = supply_group("small steps", lambda: supply.small_steps(fit, start_phase), misses, cpu)
     figures = []
     watch_s = model.EXCURSION_WATCH * model.REF_PERIOD
@@ -181,16 +202,18 @@ def supply_cases(fit, start_phase, gates, misses):
     # RELOCK TO OFFSET POINTS
     span_s = supply.OFFSET_WATCH * model.REF_PERIOD
     if offsets:
-        worst = max(offsets, key=lambda case: case.settle_s)
-        print(f"relock to points stored with vtile {supply.OFFSET_V * 1e3:.0f} mV above and below nominal, from a cold "
-              f"start at the far end of N: worst {min(worst.settle_s, span_s) * 1e9:.0f} ns, N16 = {worst.from_n16} "
-              f"to {worst.n16}, stored {worst.volts * 1e3:+.0f} mV")
+        show_offset_sweep(fit, offsets, left_out, span_s)
+        exact = [case for case in offsets if abs(abs(case.volts) - supply.OFFSET_V) < 1e-9]
         misses += [f"no relock within {span_s * 1e9:.0f} ns from N16 = {case.from_n16} to {case.n16} stored "
-                   f"{case.volts * 1e3:+.0f} mV" for case in offsets if not math.isfinite(case.settle_s)]
-        # A relock that never settles is printed at its watch, which fails the row, and its miss is listed.
-        figures.append(("relock_offset_ns", f"{min(worst.settle_s, span_s) * 1e9:.1f}"))
+                   f"{case.volts * 1e3:+.0f} mV" for case in exact if not math.isfinite(case.settle_s)]
+        # A relock that never settles is printed at its watch, which fails the row.
+        for name, limit in (("relock_offset_ns", supply.OFFSET_V * 1e3), ("relock_offset_small_ns", supply.OFFSET_SMALL_MV),
+                            ("relock_offset_sweep_ns", None)):
+            worst = supply.worst_relock(exact if name == "relock_offset_ns" else offsets, limit)
+            figures.append((name, f"{min(worst.settle_s, span_s) * 1e9:.1f}" if worst else f"{span_s * 1e9:.1f}"))
     else:
-        figures.append(("relock_offset_ns", f"{span_s * 1e9:.1f}"))
+        figures += [(name, f"{span_s * 1e9:.1f}") for name in ("relock_offset_ns", "relock_offset_small_ns",
+                                                               "relock_offset_sweep_ns")]
 
     # GATE
     counts = dict(gates)

@@ -433,8 +433,8 @@ The design after the junction, excursion, fallback and modes work was read at it
      - A relock to a point stored at another supply is held as an excursion for 1.85 us with the gate open.
      - relock bound broken
      - A relock's first windows are acquisition; the hold is armed only after a window within threshold.
-     - own model row ``relock_offset``
-     - closed: a relock acquires on long windows, three windows within a count of each other taking one step of 15/16 of their mean, and the rides are armed after a window within threshold; ``relock_offset`` 268, 328 and 308 ns at tt, ss and ff (model, CI run at 4a131c4)
+     - own model rows ``relock_offset``, ``relock_offset_small``, ``relock_offset_sweep``
+     - partly: lasting errors beyond a count are stepped, and points 2 to 10 mV away relock within 400 ns; 15 mV near a band's top needs a carry, and 20 mV or more is ridden first (``relock_offset_sweep`` pending)
    * - 55
      - A same-mode go and the rail rule switch the band up before the DAC slews (+5.4% and +8.5% with ``clk_en`` high).
      - tile timing

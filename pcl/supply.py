@@ -33,6 +33,12 @@ CARRY_GATE = 100
 
 OFFSET_V = 0.010
 OFFSET_WATCH = 600              # 2.4 us, so a relock held as an excursion still reads a time
+OFFSET_SWEEP_MV = (2, 3.5, 5, 7, 10, 15, 20, 25, 30, 35)
+OFFSET_SMALL_MV = 10            # the sweep's part that relock_offset_small binds
+# The top of band 31 at ss against slow_cold (-40 C), schematic: 4.3287 GHz (tuning at ss) over
+# 5.152 GHz (crossings). A point stored cold and used hot sits that far slow, which the sweep
+# stands in for by the supply offset that moves the ring as much at 4 GHz.
+TEMPERATURE_RATIO = 4.3287 / 5.152
 
 SMALL_STEP_V = 0.004
 SMALL_STEP_S = 3e-6
@@ -467,17 +473,24 @@ class OffsetRelock:
     gate_cycles: int        # from the point's store start, the far start and the go
 
 
-def offset_relocks(fit, volts, start_phase=0.0, targets=model.STORED_N16):
+def offset_relocks(fit, volts, start_phase=0.0, targets=model.STORED_N16, left_out=None):
     """Points calibrated and stored with vtile volts off nominal, each reached by a go from a cold
-    start at the far end of the range of N at nominal supply."""
+    start at the far end of the range of N at nominal supply.
+
+    A point that the ring cannot reach at a store supply outside the supply's tolerance is left
+    out and its N16 appended to left_out; within the tolerance it raises."""
     loop = SupplyLoop(fit, start_phase)
     loop.droop(-volts)
     spans = {}
+    low, high = SUPPLY_RANGE
     for point, n16 in enumerate(targets):
         first = loop.last.cycle
         loop.start(n16)
         if loop.run_until_lock(model.COLD_LIMIT) is None:
-            raise RuntimeError(f"no lock at N16 = {n16} with vtile {volts * 1e3:+.0f} mV off nominal")
+            if left_out is None or low - 1e-9 <= fit.vdd + volts <= high + 1e-9:
+                raise RuntimeError(f"no lock at N16 = {n16} with vtile {volts * 1e3:+.0f} mV off nominal")
+            left_out.append(n16)
+            continue
         loop.run(16)
         loop.store(point)
         loop.run(2)
@@ -485,6 +498,8 @@ def offset_relocks(fit, volts, start_phase=0.0, targets=model.STORED_N16):
     loop.droop(0.0)
     found = []
     for point, n16 in enumerate(targets):
+        if point not in spans:
+            continue
         first = loop.last.cycle
         other = 256 if n16 - 128 < 256 - n16 else 128
         loop.start(other)
@@ -500,10 +515,42 @@ def offset_relocks(fit, volts, start_phase=0.0, targets=model.STORED_N16):
         spans[point].append((first, loop.last.cycle))
         found.append(OffsetRelock(n16, volts, other, model.settle_time(frequencies, target_hz(n16)), 0))
     windows = command_windows(loop.records, loop.commands)
-    for point, case in enumerate(found):
-        taken = [window for window in windows if any(low < window.first <= high for low, high in spans[point])]
+    for case in found:
+        point = targets.index(case.n16)
+        taken = [window for window in windows if any(first < window.first <= last for first, last in spans[point])]
         case.gate_cycles = gate_overshoot(loop.records, taken)
     return found
+
+
+def temperature_offset_v(fit):
+    """Supply offset at the store that leaves the ring TEMPERATURE_RATIO of its target at 4 GHz."""
+    sensitivity = _finite(fit.supply_sensitivity(4e9), "supply sensitivity")
+    if sensitivity <= 0:
+        raise ValueError(f"supply sensitivity {sensitivity} /V does not raise the ring with its supply")
+    return (1 / TEMPERATURE_RATIO - 1) / sensitivity
+
+
+def offset_sweep(fit, start_phase=0.0, sweep_mv=OFFSET_SWEEP_MV):
+    """offset_relocks at each offset of the sweep either way and at the temperature offset;
+    returns (cases, {volts: N16 left out})."""
+    offsets = [sign * millivolts / 1000 for millivolts in sweep_mv for sign in (1, -1)] + [temperature_offset_v(fit)]
+    cases, left_out = [], {}
+    for volts in offsets:
+        missing = []
+        cases += offset_relocks(fit, volts, start_phase, left_out=missing)
+        if missing:
+            left_out[volts] = missing
+    return cases, left_out
+
+
+def worst_relock(cases, limit_mv=None):
+    """The case of longest settle over the cases whose offset is within limit_mv, a relock that never
+    settles (inf) the longest; None for none."""
+    for case in cases:
+        if math.isnan(case.settle_s) or math.isnan(case.volts):
+            raise ValueError(f"relock to N16 = {case.n16} has no settle time or offset")
+    taken = [case for case in cases if limit_mv is None or abs(case.volts) * 1e3 <= limit_mv + 1e-6]
+    return max(taken, key=lambda case: case.settle_s) if taken else None
 
 
 # SMALL STEP

@@ -76,6 +76,7 @@ module pcl_sequencer (
   localparam int FINE_SETTLE  = 8;   // full-scale DAC step, 3 loaded time constants at ss
   localparam int LOOP_SETTLE  = 8;   // DAC step of half scale before the long loop runs
   localparam int START_SETTLE = 2;   // the short loop absorbs the rest of the DAC step
+  localparam int STEP_SETTLE  = 8;   // an acquisition step over two counts, as FINE_SETTLE
 
   // SUPPLY CHANGE
   // The ring core's rail changes one edge after the gate closes, and the gate stays closed for
@@ -103,15 +104,19 @@ module pcl_sequencer (
   // alignment with the windows.
   localparam int HOLD_WINDOWS = 20;
 
-  // An acquisition (a relock or a carry) runs on long windows. Three windows in a row off by
-  // more than 1/64 and within a count of each other take a step of 15/16 of their mean error on
-  // the gain word's mean slope; an excursion over part of them moves one or two by more than a
-  // count. A local slope 0.85 to 1.2 times the mean leaves the ring within about 0.5% either
-  // way, which the gate covers on a move up and the long loop removes. A window off by 1/16 or more is taken
-  // for an excursion: a 35 mV droop moves the ring 9 to 10%, a point stored 10 mV away 3%. The
-  // short loop is left to a calibration from cold, since at N = 8 one count of a short window
-  // moves its code by half a percent of the ring's frequency. The window after a carry's band
-  // switch takes its step at once, since the landing is known to be low.
+  // An acquisition (a relock, a carry or a TARGET jump) runs on long windows and steps by 15/16
+  // of the error on the gain word's mean slope. Its first step waits for three windows in a row
+  // within a count of each other, which no excursion of 64 ns or less can give, and takes their
+  // sum. Three that sum within a count end it, and so does a third window within 1/64 of target
+  // when they disagree. A local slope of 0.8 to 1.25 times the mean leaves up to a fifth of the
+  // error, so after a step one window beyond a count steps on its own, and the first window after
+  // a three-window step reading one count steps by half. A window off by 1/16 or more is taken
+  // for an excursion and ridden (a 35 mV droop moves the ring 9 to 10%), at once from 3/32, and an
+  // error at a go that outlasts the hold is acquired. A carry of a calibration from cold steps only
+  // beyond 1/64 and ends on a window within it, so the cold start keeps its time. The short loop
+  // is left to a calibration from cold, since at N = 8 one count of a short window moves its code
+  // by half a percent of the ring's frequency. The window after a carry's band switch takes its
+  // step at once, since the landing is known to be low.
 
   // LOCK TRUTH
   // In lock, lock falls when the last four long windows together are off by more than the
@@ -191,7 +196,11 @@ module pcl_sequencer (
   logic        outlasted;           // ride mode: the hold ran out and the codes stay
   logic        away;                // default mode: an excursion that outlasted the hold is followed
   logic        away_slow;           // and it slowed the ring
-  logic        boost;               // an acquisition: long windows off by more than 1/64 take big steps
+  logic        boost;               // an acquisition: long windows take big steps
+  logic        acq_stepped;         // the acquisition has taken a step
+  logic        step_three;          // its last step was on three windows
+  logic        acq_quick;           // a carry of a calibration from cold, which ends within threshold
+  logic [10:0] step_size;           // magnitude of its last step's total
   logic [4:0]  ref_band, move_band;
   logic [13:0] ref_fine;
   logic        carry_up;
@@ -203,7 +212,7 @@ module pcl_sequencer (
   logic [10:0] cal_cycles;
   logic        supply_to;           // supply after a change
   seq_t        switch_to;           // state after a change
-  logic signed [15:0] history [3];  // last three long-window errors
+  logic signed [9:0]  history [3];  // last three long-window errors, clamped to 32 counts
   logic signed [17:0] block_sum;    // errors of the present block of eight in lock
   logic [2:0]  block_windows;
   logic [1:0]  history_count;
@@ -224,7 +233,8 @@ module pcl_sequencer (
   logic signed [15:0] agreed_scaled;
   logic signed [14:0] landing_scaled;
   logic signed [11:0] step_long_value, step_short_value, step_operand, carry_operand, carry_span;
-  logic        confirmed, boost_now, stepping, step_long;
+  logic        confirmed, boost_now, stepping, step_long, beyond, settled_sum, single, acq_end;
+  logic [10:0] error_size;
   logic        carry_second;        // the carry's second edge
   logic [9:0]  carry_n16;
   logic [13:0] carry_fine, carry_landing;
@@ -293,21 +303,52 @@ module pcl_sequencer (
 
   // ACQUISITION STEP
 
-  // The three windows of a step are each under W (at most 256 sixteenths), so ten bits of each serve
-  assign apart_first    = 11'(error[9:0]) - 11'(history[0][9:0]);
-  assign apart_second   = 11'(error[9:0]) - 11'(history[1][9:0]);
-  assign apart_third    = 11'(history[0][9:0]) - 11'(history[1][9:0]);
+  // Each window's error is clamped to 32 counts, twice W at N = 16; a larger error is stepped
+  // in parts
+  function automatic logic signed [9:0] acquired(input logic signed [15:0] value);
+    return value > 16'sd511 ? 10'sd511 : value < -16'sd511 ? -10'sd511 : value[9:0];
+  endfunction
+
+  logic signed [9:0]  acq_error, acq_first, acq_second;
+  logic signed [10:0] wide_sum;
+  logic        wide_agreed, huge, ride_now;
+
+  assign acq_error      = acquired(error);
+  assign acq_first      = history[0];
+  assign acq_second     = history[1];
+  assign apart_first    = 11'(acq_error) - 11'(acq_first);
+  assign apart_second   = 11'(acq_error) - 11'(acq_second);
+  assign apart_third    = 11'(acq_first) - 11'(acq_second);
   assign confirmed      = history_count >= 2'd2 && apart_first >= -11'sd16 && apart_first <= 11'sd16
                        && apart_second >= -11'sd16 && apart_second <= 11'sd16
                        && apart_third >= -11'sd16 && apart_third <= 11'sd16;
-  assign agreed         = 12'($signed(error[9:0])) + 12'($signed(history[0][9:0])) + 12'($signed(history[1][9:0]));
+  assign beyond         = error > 16'sd16 || error < -16'sd16;
+  assign error_size     = acq_error[9] ? 11'(-acq_error) : 11'(acq_error);
+  assign single         = acq_stepped && !acq_quick && !wide_large
+                       && (beyond || step_three && history_count == 2'd0 && error_size >= 11'd16)
+                       && {error_size, 2'b00} <= 13'(step_size) + 13'd64;  // under a quarter of the last step
+  assign agreed         = single && !confirmed ? (beyond ? 12'(acq_error) * 12'sd3 : (12'(acq_error) * 12'sd3) >>> 1)
+                       : 12'(acq_error) + 12'(acq_first) + 12'(acq_second);
+  assign settled_sum    = agreed >= -12'sd16 && agreed <= 12'sd16;
+
+  // WIDE WINDOWS IN AN ACQUISITION
+  // A window off by W or more after the acquisition's first two is an excursion and is ridden,
+  // unless it agrees with the two before within a count and their mean is under W, which a
+  // lasting error near W gives. Half as much again is taken for an excursion at once.
+  assign wide_sum       = 11'({wide_threshold[8:0], 1'b0}) + 11'(wide_threshold[8:0]);
+  assign wide_agreed    = confirmed && agreed > -12'(wide_sum) && agreed < 12'(wide_sum);
+  assign huge           = error_size >= 11'(wide_sum >> 1);
+  assign ride_now       = acquiring && !away && (huge || wide_large && history_count >= 2'd2 && !wide_agreed);
+  assign acq_end        = acq_quick ? !hold_large : history_count >= 2'd2 && (confirmed ? settled_sum : !hold_large);
   assign agreed_scaled  = (16'(agreed) * 16'sd15) >>> 4;
   assign landing_scaled = (15'(error_clamped) * 15'sd5) >>> 2;
-  assign step_long_value  = agreed_scaled[11:0];
+  assign step_long_value  = agreed_scaled[11:0];  // at most 1,437 in size
   assign step_short_value = landing_scaled > 15'sd2047 ? 12'sd2047 : landing_scaled < -15'sd2047 ? -12'sd2047
                           : landing_scaled[11:0];
   assign boost_now = window_end && window_is_long && boost
-                  && (state == FINE_SHORT || state == FINE_LONG && hold_large && !wide_large && confirmed);
+                  && (state == FINE_SHORT || state == FINE_LONG && !ride_now
+                      && (confirmed && (acq_quick ? hold_large : !settled_sum) && (!wide_large || wide_agreed || away)
+                          || single));
 
   // EXCURSION TESTS
 
@@ -450,7 +491,7 @@ module pcl_sequencer (
   logic [2:0]  trial_bit_next;
   logic [10:0] cal_cycles_next, span_held_next;
   logic signed [10:0] offset_held_next;
-  logic signed [15:0] history_next [3];
+  logic signed [9:0]  history_next [3];
   logic [1:0]  history_count_next, group_windows_next, cause_next;
   logic signed [17:0] block_sum_next;
   logic [2:0]  block_windows_next;
@@ -459,6 +500,8 @@ module pcl_sequencer (
   logic signed [17:0] group_error_next, previous_error_next;
   logic [8:0]  target_seen_next, target_from_next;
   logic        lock_next, lol_next, cal_fail_next, armed_next, away_next, away_slow_next, calibrating_next;
+  logic        acq_stepped_next, step_three_next, acq_quick_next;
+  logic [10:0] step_size_next;
   logic        acquiring_next, riding_next, ride_wide_next, within_once_next, outlasted_next, boost_next;
   logic        carry_up_next, gate_wait_next, slow_once_next, stepping_next, step_long_next;
   logic signed [11:0] step_operand_next;
@@ -495,6 +538,7 @@ module pcl_sequencer (
     outlasted_next   = 1'b0;
     away_next        = 1'b0;
     boost_next       = 1'b0;
+    acq_stepped_next = 1'b0;
   endtask
 
   task automatic lose_lock(input logic [1:0] why);
@@ -547,6 +591,8 @@ module pcl_sequencer (
     cal_fail_next    = 1'b0;
     disarm();
     acquiring_next   = 1'b1;
+    acq_stepped_next = 1'b0;
+    acq_quick_next   = 1'b0;
     ref_band_next    = to_band;
     ref_fine_next    = to_fine;
     calibrating_next = 1'b1;
@@ -579,6 +625,7 @@ module pcl_sequencer (
   task automatic start_ride(input logic wide);
     riding_next       = 1'b1;
     ride_wide_next    = wide;
+    acq_stepped_next  = 1'b0;
     hold_count_next   = 5'd1;
     within_once_next  = 1'b0;
     hold_started_next = 1'b1;
@@ -614,7 +661,9 @@ module pcl_sequencer (
       if (!cold && !hold_short) begin
         armed_next     = 1'b0;
         acquiring_next = 1'b1;
+        acq_quick_next = calibrating && !acquiring;
       end
+      acq_stepped_next   = 1'b0;
       history_count_next = '0;
       window_run_next    = 1'b0;
       wait_left_next     = '0;
@@ -647,6 +696,10 @@ module pcl_sequencer (
     away_next            = away;
     away_slow_next       = away_slow;
     boost_next           = boost;
+    acq_stepped_next     = acq_stepped;
+    step_three_next      = step_three;
+    acq_quick_next       = acq_quick;
+    step_size_next       = step_size;
     ref_band_next        = ref_band;
     ref_fine_next        = ref_fine;
     move_band_next       = move_band;
@@ -918,6 +971,9 @@ module pcl_sequencer (
             stepping_next      = 1'b1;
             step_long_next     = 1'b0;
             step_operand_next  = step_short_value;
+            acq_stepped_next   = acquiring;
+            step_three_next    = 1'b1;
+            step_size_next     = 11'h7ff;
             history_count_next = '0;
             if (acquiring) state_next = FINE_LONG;
             clear_groups();
@@ -942,8 +998,8 @@ module pcl_sequencer (
                     state_next         = FINE_LONG;
                     clk_en_next        = 1'b1;
                     fine_next          = fine_seed;
-                    history_next[0]    = 16'(group_error_sum);
-                    history_next[1]    = 16'(previous_error);
+                    history_next[0]    = 10'(group_error_sum);
+                    history_next[1]    = 10'(previous_error);
                     history_count_next = 2'd2;
                     open_window(1'b1);
                   end
@@ -973,7 +1029,7 @@ module pcl_sequencer (
                 fine_next          = fine_update;
                 ref_band_next      = band;
                 ref_fine_next      = fine_update;
-                history_next[0]    = error;
+                history_next[0]    = acq_error;
                 history_count_next = 2'd1;
                 open_window(1'b1);
               end
@@ -990,13 +1046,19 @@ module pcl_sequencer (
                 open_window(1'b1);
               end else begin
                 riding_next    = 1'b0;
-                acquiring_next = 1'b0;
-                boost_next     = 1'b0;
                 away_next      = 1'b1;
                 away_slow_next = error < 0;
-                if (push_up || push_down) begin
+                if (ride_wide) begin
+                  // The error at a go outlasted the hold, so it is no excursion, and it is acquired
+                  history_count_next = '0;
+                  open_window(1'b1);
+                end else if (push_up || push_down) begin
+                  acquiring_next = 1'b0;
+                  boost_next     = 1'b0;
                   rail(1'b0);
                 end else begin
+                  acquiring_next     = 1'b0;
+                  boost_next         = 1'b0;
                   fine_next          = fine_update;
                   history_count_next = '0;
                   open_window(1'b1);
@@ -1008,13 +1070,13 @@ module pcl_sequencer (
               if (error > 0 && !at_reference) return_to_reference();
               else open_window(1'b1);
             end
-          end else if (window_end && away && hold_large && toward_reference) begin
+          end else if (window_end && away && (acquiring ? wide_large : hold_large) && toward_reference) begin
             // The supply is back after an excursion that was followed
             away_next = 1'b0;
             start_ride(1'b0);
-          end else if (window_end && !away && (armed && hold_large || acquiring && wide_large)) begin
+          end else if (window_end && (!away && armed && hold_large || ride_now)) begin
             start_ride(!armed);
-          end else if (window_end && boost && hold_large && (push_up || push_down)) begin
+          end else if (window_end && boost && beyond && (!wide_large || away) && (push_up || push_down)) begin
             // An acquisition at a fine rail with the error pushing outward carries
             rail(1'b0);
           end else if (window_end && boost_now) begin
@@ -1022,11 +1084,15 @@ module pcl_sequencer (
             stepping_next      = 1'b1;
             step_long_next     = 1'b1;
             step_operand_next  = step_long_value;
+            acq_stepped_next   = 1'b1;
+            step_three_next    = !(single && !confirmed);
+            step_size_next     = agreed[11] ? 11'(-agreed) : 11'(agreed);
             history_count_next = '0;
-            pause(START_SETTLE);
-          end else if (window_end && boost && hold_large) begin
-            history_next[0] = error;
+            pause(single && !confirmed || agreed >= -12'sd32 && agreed <= 12'sd32 ? START_SETTLE : STEP_SETTLE);
+          end else if (window_end && boost && !acq_end) begin
+            history_next[0] = acq_error;
             history_next[1] = history[0];
+            history_next[2] = history[1];
             if (history_count != 2'd3) history_count_next = history_count + 2'd1;
             open_window(1'b1);
           end else if (window_end) begin
@@ -1036,7 +1102,7 @@ module pcl_sequencer (
             end else begin
               fine_next       = fine_update;
               open_window(1'b1);
-              history_next[0] = error;
+              history_next[0] = acq_error;
               history_next[1] = history[0];
               history_next[2] = history[1];
               if (history_count != 2'd3) history_count_next = history_count + 2'd1;
@@ -1081,8 +1147,8 @@ module pcl_sequencer (
       // After a relock up, two long windows in a row at or below target once the acquisition's
       // steps are over, or lock, open the gate
       if (gate_wait && window_end && window_is_long && (state == FINE_LONG || state == LOCKED)) begin
-        slow_once_next = error <= 0 && !(boost && hold_large);
-        if (error <= 0 && slow_once && !(boost && hold_large) || lock_next) begin
+        slow_once_next = error <= 0 && !(boost && beyond);
+        if (error <= 0 && slow_once && !(boost && beyond) || lock_next) begin
           gate_wait_next = 1'b0;
           clk_en_next    = 1'b1;
         end
@@ -1108,6 +1174,7 @@ module pcl_sequencer (
               lock_next          = 1'b0;
               fine_next          = jump_fine;
               acquiring_next     = 1'b1;
+              acq_quick_next     = 1'b0;
               boost_next         = 1'b1;
               calibrating_next   = 1'b1;
               cal_cycles_next    = '0;
@@ -1170,6 +1237,7 @@ module pcl_sequencer (
       away           <= 1'b0;
       away_slow      <= 1'b0;
       boost          <= 1'b0;
+      acq_stepped    <= 1'b0;
       calibrating    <= 1'b0;
       history_count  <= '0;
       block_windows  <= '0;
@@ -1207,6 +1275,7 @@ module pcl_sequencer (
       away           <= away_next;
       away_slow      <= away_slow_next;
       boost          <= boost_next;
+      acq_stepped    <= acq_stepped_next;
       calibrating    <= calibrating_next;
       history_count  <= history_count_next;
       block_windows  <= block_windows_next;
@@ -1234,7 +1303,8 @@ module pcl_sequencer (
   // the history under history_count, the reference codes on lock or a relock, the ride's words
   // when it starts, the move's words with MOVE, a step's words with stepping, the carry's
   // span on its first edge, the time-out under calibrating, the old target under
-  // target_pending. None needs a reset.
+  // target_pending, the acquisition's kind where acquiring is set and its last step with
+  // acq_stepped. None needs a reset.
   always_ff @(posedge clk) begin
     trial_bit      <= trial_bit_next;
     count_low      <= count_low_next;
@@ -1245,6 +1315,9 @@ module pcl_sequencer (
     slow_once      <= slow_once_next;
     step_long      <= step_long_next;
     step_operand   <= step_operand_next;
+    step_size      <= step_size_next;
+    step_three     <= step_three_next;
+    acq_quick      <= acq_quick_next;
     carry_span     <= (product >>> 6) > 23'sd2047 ? 12'sd2047 : 12'(product >>> 6);
     ride_wide      <= ride_wide_next;
     hold_count     <= hold_count_next;

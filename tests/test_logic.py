@@ -225,17 +225,42 @@ def test_lock_earned_and_lost_by_the_four_window_sum(errors, earned, lost):
 
 @pytest.mark.parametrize("errors, agree", [([0, 16, 8], True), ([16, 0, 8], True), ([0, 17, 8], False),
                                            ([17, 0, 8], False), ([8, 17, 0], False), ([100, -80, -64, -80], True),
-                                           ([-80, -64], False), ([-64, -80, -100], False), ([-100, -80, -64], False)])
+                                           ([-80, -64], False), ([-64, -80, -100], False), ([-100, -80, -64], False),
+                                           ([0, -16, -8], True), ([-16, 0, 16], False), ([2000, 600, 511], True),
+                                           ([-2000, -511, -496], True), ([2000, 600, 490], False)])
 def test_agreeing_takes_the_spread_of_the_last_three(errors, agree):
     assert expectations.agreeing(errors) == agree
 
 
-def test_acquisition_step_is_fifteen_sixteenths_of_the_mean():
+def test_three_sum_clamps_each_window():
+    assert expectations.three_sum([999, -80, -80, -64]) == -224
+    assert expectations.three_sum([2000, -2000, 5]) == 5
+    assert expectations.three_sum([2000, 2000, 2000]) == 1533
+
+
+@pytest.mark.parametrize("error, total", [(17, 51), (-17, -51), (16, 24), (-16, -24), (15, 22), (-15, -23),
+                                          (5000, 1533)])
+def test_single_sum_is_three_windows_beyond_a_count_and_half_that_at_one(error, total):
+    assert expectations.single_sum(error) == total
+
+
+def test_acquisition_step_is_fifteen_sixteenths_of_the_total():
     # (64 x (15 x -224 >> 4) + 4) >> 3 = -1680 and (64 x (15 x 144 >> 4) + 4) >> 3 = 1080 LSBs
-    assert expectations.acquisition_codes(8192, 64, [-80, -80, -64]) == (8192 + 1680) / 256
-    assert expectations.acquisition_codes(8192, 64, [999, 48, 48, 48]) == (8192 - 1080) / 256
-    # The scaled sum clamps as a window error does
-    assert expectations.acquisition_codes(8192, 1023, [1000, 1000, 1000]) == (8192 - (1023 * 2047 + 4 >> 3)) / 256
+    assert expectations.acquisition_codes(8192, 64, -224) == (8192 + 1680) / 256
+    assert expectations.acquisition_codes(8192, 64, 144) == (8192 - 1080) / 256
+    # The largest totals, three windows clamped to 511: (1023 x (15 x 1533 >> 4) + 4) >> 3 = 183,756 LSBs,
+    # and -183,884 by the arithmetic shifts' rounding down
+    assert expectations.acquisition_codes(8192, 1023, 1533) == (8192 - 183756) / 256
+    assert expectations.acquisition_codes(8192, 1023, -1533) == (8192 + 183884) / 256
+
+
+@pytest.mark.parametrize("error, recorded, rides", [
+    (240, [], True), (-240, [], True), (239, [], False), (-239, [0], False),
+    (160, [150, 155], False), (-160, [-150, -155], False), (160, [160, 160], True), (-160, [-160, -160], True),
+    (160, [100, 170], True), (159, [300, 300], False), (200, [160], False)])
+def test_acquisition_rides_half_again_w_at_once_and_w_unless_three_agree_under_it(error, recorded, rides):
+    # N16 = 160: W is 160 sixteenths and half again 240
+    assert expectations.acquisition_rides(error, recorded, 160) == rides
 
 
 def test_landing_step_rounds_by_the_arithmetic_shift():
@@ -308,7 +333,9 @@ def test_gain_step_word(span, gain):
     lambda: expectations.in_reach(8192, 64, 129),
     lambda: expectations.in_reach(8192, 64, 1.5),
     lambda: expectations.big_step(300, 200),
-    lambda: expectations.acquisition_codes(8192, 64, [0, 0, 1 << 16]),
+    lambda: expectations.acquisition_codes(8192, 64, 1534),
+    lambda: expectations.acquisition_codes(8192, 64, 1.5),
+    lambda: expectations.agreeing([0, 0, 1 << 16]),
     lambda: expectations.landing_codes(-1, 64, 0),
     lambda: expectations.block_lost([8] * 9, 200),
     lambda: expectations.block_limit(True),
@@ -447,16 +474,17 @@ def acquired_script():
 
 
 def acquisition_script():
-    """The 15/16 step on the edge after the third window, then lock."""
+    """The 15/16 step on the edge after the third window and the wait for the DAC after a step of more
+    than two counts, three windows on target that end the acquisition, then lock."""
     script = acquired_script().at(55, fine_word=8192 + 1680)
-    script.window(75, 0).window(91, 0).window(107, 0)
-    return script.window(123, 0, lock=1, state=model.LOCKED).at(130)
+    script.window(81, 0).window(97, 0).window(113, 0)
+    return script.window(129, 0, lock=1, state=model.LOCKED).at(136)
 
 
 def test_acquisition_script_passes():
     misses, events = outcome(acquisition_script())
     assert misses == []
-    assert events == [(54, "step"), (75, "acquired"), (123, "lock_earned")]
+    assert events == [(54, "step"), (113, "acquired"), (129, "lock_earned")]
 
 
 @pytest.mark.parametrize("garble, missed", [
@@ -465,10 +493,11 @@ def test_acquisition_script_passes():
     (lambda script: script.at(54, fine_word=8192 + 1680), "acquisition_step"),
     (lambda script: script.at(55, fine_word=8192), "acquisition_step"),
     (lambda script: script.at(38, fine_word=8300).at(55, fine_word=8300 + 1680), "acquisition_rule"),
-    (lambda script: script.at(75, window_done=0).window(74, 0), "acquisition_wait"),
-    (lambda script: script.at(75, window_done=0).window(76, 0), "acquisition_wait"),
-    (lambda script: script.at(123, lock=0, state=model.FINE_LONG), "lock_rule"),
-    (lambda script: script.at(107, lock=1, state=model.LOCKED), "lock_rule"),
+    (lambda script: script.at(81, window_done=0).window(80, 0), "acquisition_wait"),
+    (lambda script: script.at(81, window_done=0).window(82, 0), "acquisition_wait"),
+    (lambda script: script.at(129, lock=0, state=model.FINE_LONG), "lock_rule"),
+    (lambda script: script.at(113, lock=1, state=model.LOCKED), "lock_rule"),
+    (lambda script: script.at(97, fine_word=8192 + 1700), "acquisition_rule"),
     (lambda script: script.at(1, gain=70), "relock_gain"),
     (lambda script: script.at(1, fine_word=8000).at(6, fine_word=8192), "relock_rule"),
 ])
@@ -650,39 +679,41 @@ def test_timeout_after_768_cycles(fail_at, missed):
 
 
 def timeout_move_script(ended=model.FAIL):
-    """A go down to band 16 at fine word 10400, then long windows 32 sixteenths slow that never earn
-    lock: each steps the word by 128 LSBs until the 47th, at edge 758, pushes it past the top rail.
-    The carry's move up has run 11 edges when the calibration times out at edge 770."""
+    """A go down to band 16 at fine word 10784, three windows on target that end the acquisition, then
+    long windows 32 sixteenths slow that never earn lock: each steps the word by 128 LSBs until the
+    44th, at edge 758, pushes it past the top rail. The carry's move up has run 11 edges when the
+    calibration times out at edge 770."""
     script = Script(band=18, fine_word=5000, lock=1, state=model.LOCKED)
     script.issued[1] = model.GO
-    script.points[1] = {"valid": 1, "fallback": 0, "n16": 200, "band": 16, "gain": 64, "fine_word": 10400}
-    script.at(1, band=16, fine_word=10400, lock=0, state=model.RELOCK).at(6, state=model.FINE_LONG)
-    for index, edge in enumerate(range(22, 758, 16)):
-        script.window(edge, -32, fine_word=10400 + 128 * (index + 1))
+    script.points[1] = {"valid": 1, "fallback": 0, "n16": 200, "band": 16, "gain": 64, "fine_word": 10784}
+    script.at(1, band=16, fine_word=10784, lock=0, state=model.RELOCK).at(6, state=model.FINE_LONG)
+    script.window(22, 0).window(38, 0).window(54, 0)
+    for index, edge in enumerate(range(70, 758, 16)):
+        script.window(edge, -32, fine_word=10784 + 128 * (index + 1))
     script.window(758, -32, state=common.CARRY).at(759, state=common.MOVE, fine_word=LANDING)
     return script.at(770, state=ended, cal_fail=int(ended == model.FAIL)).at(775)
 
 
 def test_move_up_ended_by_the_timeout():
-    assert outcome(timeout_move_script()) == ([], [(22, "acquired"), (758, "carry"), (770, "timeout")])
+    assert outcome(timeout_move_script()) == ([], [(54, "acquired"), (758, "carry"), (770, "timeout")])
     assert "move_rule" in outcome(timeout_move_script(ended=model.FINE_SHORT))[0]
     assert "move_rule" in outcome(timeout_move_script().at(770, cal_fail=0))[0]
 
 
 def acquisition_end_script():
-    """The acquisition of a go ends on a window within T whose step sets the reference codes, and a
-    ride before lock returns to them."""
+    """The acquisition of a go ends on three windows that sum within a count, the last one's step of the
+    long law sets the reference codes, and a ride before lock returns to them."""
     script = Script(band=12, fine_word=5000, lock=1, state=model.LOCKED)
     script.issued[1] = model.GO
     script.points[1] = {"valid": 1, "fallback": 0, "n16": 200, "band": 10, "gain": 64, "fine_word": 8192}
     script.at(1, band=10, fine_word=8192, lock=0, state=model.RELOCK).at(6, state=model.FINE_LONG)
-    script.window(22, -32, fine_word=8192 + 128)
-    return script.window(38, -80, fine_word=8192 + 128, holding=1).window(54, 0).at(60)
+    script.window(22, 0).window(38, 0).window(54, -16, fine_word=8192 + 64)
+    return script.window(70, -80, fine_word=8192 + 64, holding=1).window(86, 0).at(92)
 
 
 def test_acquisition_end_sets_the_reference_codes():
-    assert outcome(acquisition_end_script()) == ([], [(22, "acquired"), (38, "ride")])
-    garbled = acquisition_end_script().at(38, fine_word=8192).at(54, fine_word=8192)
+    assert outcome(acquisition_end_script()) == ([], [(54, "acquired"), (70, "ride")])
+    garbled = acquisition_end_script().at(70, fine_word=8192).at(86, fine_word=8192)
     assert "ride_start" in outcome(garbled)[0]
 
 
@@ -783,21 +814,21 @@ def test_block_restarts_at_a_ride():
 
 def jump_script(new=210, word=8256 + 2880):
     """Lock at N16 = 200, then a TARGET write at edge 100 taken two edges later: a step of 10 jumps
-    64 x 160 x 9 / 32 = 2880 LSBs and acquires, its first window 11 + 16 edges on, and three agreeing
-    windows step on the edge after the third."""
+    64 x 160 x 9 / 32 = 2880 LSBs and acquires, its first window 11 + 16 edges on, three agreeing
+    windows step on the edge after the third, and three on target end the acquisition."""
     script = locked_script()
     script.writes[100] = new
     script.at(100, lock=0)
     script.at(102, fine_word=word, state=model.FINE_LONG)
     script.window(129, -64).window(145, -64).window(161, -64).at(162, fine_word=word + 1440)
-    script.window(182, 0).window(198, 0).window(214, 0)
-    return script.window(230, 0, lock=1, state=model.LOCKED).at(240)
+    script.window(188, 0).window(204, 0).window(220, 0)
+    return script.window(236, 0, lock=1, state=model.LOCKED).at(246)
 
 
 def test_jump_script_passes():
     misses, events = outcome(jump_script())
     assert misses == []
-    assert events[-4:] == [(102, "jump"), (161, "step"), (182, "acquired"), (230, "lock_earned")]
+    assert events[-4:] == [(102, "jump"), (161, "step"), (220, "acquired"), (236, "lock_earned")]
 
 
 @pytest.mark.parametrize("garble, missed", [

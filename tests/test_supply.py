@@ -401,3 +401,45 @@ def test_worst_carries_without_carries_or_with_nan():
         supply.worst_carries([])
     with pytest.raises(ValueError):
         supply.worst_carries([drift(0.0, carries=[carry(math.nan, 1e-9)])])
+
+
+# RELOCK TO OFFSET POINTS
+
+def relock(volts, settle_s, n16=160):
+    return supply.OffsetRelock(n16, volts, 256, settle_s, 0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_relock_takes_the_longest_within_the_offset(order):
+    cases = [relock(0.002, 250e-9, 128), relock(-0.010, 330e-9, 213), relock(0.015, 570e-9, 256),
+             relock(-0.035, math.inf, 160)][::order]
+    assert supply.worst_relock(cases).n16 == 160
+    assert supply.worst_relock(cases, 15).n16 == 256
+    assert supply.worst_relock(cases, 10).n16 == 213
+    assert supply.worst_relock(cases, 1) is None
+
+
+def test_worst_relock_refuses_a_missing_time():
+    with pytest.raises(ValueError):
+        supply.worst_relock([relock(0.002, 250e-9), relock(0.005, math.nan)])
+
+
+def test_temperature_offset_moves_the_ring_by_the_ratio():
+    fit = SimpleNamespace(supply_sensitivity=lambda hertz: 2.5)
+    volts = supply.temperature_offset_v(fit)
+    assert 1 / (1 + 2.5 * volts) == pytest.approx(4.3287 / 5.152, abs=1e-12)
+    assert volts == pytest.approx(0.07608, abs=1e-5)
+    for bad in (0.0, -2.5, math.nan):
+        with pytest.raises(ValueError):
+            supply.temperature_offset_v(SimpleNamespace(supply_sensitivity=lambda hertz, bad=bad: bad))
+
+
+def test_offset_relocks_leave_out_a_point_beyond_reach_only_outside_the_tolerance():
+    # The typical ring 1.7 times faster cannot reach N16 = 128 at 0.78 V, outside the tolerance
+    fast = model.typical_fit().scaled(1.7)
+    left_out = []
+    cases = supply.offset_relocks(fast, 0.080, targets=(128, 256), left_out=left_out)
+    assert left_out == [128] and [case.n16 for case in cases] == [256]
+    assert cases[0].volts == 0.080 and cases[0].from_n16 == 128
+    with pytest.raises(RuntimeError):
+        supply.offset_relocks(fast, 0.080, targets=(128, 256))

@@ -11,7 +11,8 @@ LOCK_SPAN = 64
 DROOP_V = 0.035
 
 HOLD_WINDOWS = 20          # long windows after a ride's first one before the hold runs out
-ACQUISITION_WAIT = 5       # edges from an acquisition step to the opening of the next window
+ACQUISITION_WAIT = 5       # edges from a single-window acquisition step to the opening of the next window
+STEP_WAIT = 11             # edges from a three-window acquisition step to the opening of the next window
 JUMP_WAIT = 11             # edges from a TARGET jump to the opening of the next window
 MOVE_SETTLE = 8            # edges the fine code leads the band on a move up
 SPAN_MIN = 4               # counts over the fine range on a long window below which calibration fails

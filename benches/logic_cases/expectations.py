@@ -6,7 +6,7 @@ from pcl.model import (BAND_SEARCH, FAIL, FINE_LONG, FINE_SHORT, GAIN_CALC, GAIN
                        SWITCH, TRACK)
 
 from .common import (ACQUISITION_WAIT, CAL_TIMEOUT, CALIBRATING, CARRY, HOLD_WINDOWS, JUMP_WAIT, LOCK_SPAN, MOVE,
-                     MOVE_SETTLE, hertz)
+                     MOVE_SETTLE, STEP_WAIT, hertz)
 
 
 # EXPECTED BEHAVIOUR
@@ -22,6 +22,9 @@ FINE_TOP = 16383
 LSB = 1 / 256
 LOCK_ERROR = 16            # sixteenths over four long windows that earn lock
 AGREEMENT = 16             # sixteenths within which three acquisition windows agree
+ONE_COUNT = 16             # sixteenths of a count
+ACQUIRED_LIMIT = 511       # an acquisition window's error is clamped to 32 counts
+STEP_SIZE_OPEN = 2047      # step size after a carry's landing, which bounds no single step
 CARRY_OVERSHOOT = 0.005
 BLOCK_WINDOWS = 8          # integrated windows in lock whose sum is bound
 GAIN_INIT = 73             # gain word from reset
@@ -84,9 +87,36 @@ def hold_large(record, target):
     return abs(window_error(record, target)) > hold_threshold(target)
 
 
+def acquired_error(error):
+    return max(-ACQUIRED_LIMIT, min(ACQUIRED_LIMIT, error_of(error)))
+
+
 def agreeing(errors):
-    """The last three errors lie within one count of each other."""
-    return len(errors) >= 3 and max(errors[-3:]) - min(errors[-3:]) <= AGREEMENT
+    """The last three errors, clamped as the acquisition takes them, lie within one count of each other."""
+    taken = [acquired_error(error) for error in errors[-3:]]
+    return len(errors) >= 3 and max(taken) - min(taken) <= AGREEMENT
+
+
+def three_sum(errors):
+    return sum(acquired_error(error) for error in errors[-3:])
+
+
+def single_sum(error):
+    """The step word of a single window: three times its error beyond a count, half that at one count."""
+    error = acquired_error(error)
+    return 3 * error if abs(error) > ONE_COUNT else 3 * error >> 1
+
+
+def acquisition_rides(error, recorded, target):
+    """A window of an acquisition outside away that is ridden: half again W or more, or W or more after
+    the acquisition's first two windows unless it and the two before agree with a mean under W."""
+    wide = 3 * wide_threshold(target)
+    if abs(error) >= wide >> 1:
+        return True
+    if abs(error) < wide_threshold(target) or len(recorded) < 2:
+        return False
+    errors = recorded + [error]
+    return not (agreeing(errors) and abs(three_sum(errors)) < wide)
 
 
 def integer_word(value, low, high, name):
@@ -108,11 +138,11 @@ def error_of(value):
     return integer_word(value, -ERROR_SPAN, ERROR_SPAN, "error")
 
 
-def acquisition_codes(fine_word, gain, errors):
-    """Fine word in codes after the acquisition's step, 15/16 of the mean of its last three errors:
-    the sum times 15/16, clamped as a window error is, times the gain, moves the word by an eighth
-    of it in LSBs."""
-    total = sum(error_of(error) for error in errors[-3:])
+def acquisition_codes(fine_word, gain, total):
+    """Fine word in codes after an acquisition step on total, the sum of three errors or three times
+    one: the total times 15/16, clamped as a window error is, times the gain, moves the word by an
+    eighth of it in LSBs. Not clamped to the DAC's range."""
+    total = integer_word(total, -3 * ACQUIRED_LIMIT, 3 * ACQUIRED_LIMIT, "step total")
     return (fine_word_of(fine_word) - ((gain_of(gain) * clamped((15 * total) >> 4) + 4) >> 3)) / 256
 
 
@@ -300,6 +330,7 @@ class Expectation:
         self.misses = []
         self.events = []           # (edge, rule) for every rule that fired
         self.lol_causes, self.lock_causes = set(), set()
+        self.boost_ends = set()    # edges where the long law takes a window and the acquisition's steps end
         self.measured = GAIN_INIT  # gain word of the last gain step or point, None when an override hides it
         self.span_low = None       # count at fine 0 of the present gain step
         self.step_word = None      # gain word that step gives
@@ -319,13 +350,17 @@ class Expectation:
         self.next_window = None    # edge at which the window after an acquisition step closes
         self.step = None           # (edge, codes, name) of a step taken on the edge after its window
         self.stepped = None        # edge of the last such step, on which no TARGET change is taken
+        self.quick = False         # the acquisition is a carry of a calibration from cold
         self.disarm()
 
     def disarm(self):
         self.armed = self.acquiring = self.riding = self.away = self.away_slow = False
         self.wide = self.within_once = self.outlasted = False
         self.held = 0              # ride windows after the first
-        self.recorded = []         # the acquisition's large windows in a row
+        self.recorded = []         # the acquisition's windows since its last step, ride or carry
+        self.acq_stepped = False   # the acquisition has taken a step
+        self.step_three = False    # on three windows
+        self.step_size = 0         # magnitude of that step's total
         self.run = []              # (cycles, error) of the integrated windows in a row
         self.block = []            # errors of the present block of eight integrated long windows
         self.shorts = []           # errors of the short windows in a row
@@ -497,6 +532,7 @@ class Expectation:
             self.expect(record.state == FINE_LONG and record.band == before.band and record.fine_word == word
                         and not record.lock, "target_reach", edge, f"the fine word jumps to {word} at {where}")
             self.calibrating, self.acquiring, self.counted = True, True, 0
+            self.quick = False
             self.next_window = edge + JUMP_WAIT + 16
             self.fire(edge, "jump")
         elif before.state in (FINE_SHORT, FINE_LONG, LOCKED, RELOCK) and reach:
@@ -683,7 +719,9 @@ class Expectation:
             at_rail = fit.frequency(before.band, fit.dac_level(before.fine), supply)
             self.carry = (up, before.band, max(window_hz(self.loop, record), at_rail))
             self.run, self.recorded, self.shorts = [], [], []
+            self.acq_stepped = False
             if not cold_short and not self.loop.ctrl_at(edge) & HOLD_SHORT:
+                self.quick = self.calibrating and not self.acquiring
                 self.armed, self.acquiring = False, True
             self.fire(edge, "stall" if stall and not railed else "carry")
             return "carry"
@@ -740,13 +778,15 @@ class Expectation:
         self.expect(record.band == before.band and record.fine_word == before.fine_word, "carry_rule", edge,
                     f"the landing window's step waits for the next edge: {describe(before, record)}")
         self.step = (edge + 1, landing_codes(before.fine_word, before.gain, error), "carry_rule")
+        self.acq_stepped, self.step_three, self.step_size = self.acquiring, True, STEP_SIZE_OPEN
+        self.recorded = []
         state = FINE_LONG if self.acquiring else FINE_SHORT
         self.expect(record.state == state, "carry_rule", edge,
                     f"after a carry's landing window the loop goes to state {state}: {describe(before, record)}")
 
     def start_ride(self, edge, before, record, wide):
         self.riding, self.wide, self.held = True, wide, 0
-        self.within_once = self.outlasted = False
+        self.within_once = self.outlasted = self.acq_stepped = False
         self.run, self.recorded, self.block = [], [], []
         self.expect(record.holding and record.lock == before.lock, "ride_start", edge,
                     f"a {'wide' if wide else 'narrow'} ride starts: {describe(before, record)}")
@@ -783,12 +823,13 @@ class Expectation:
             if self.wide:
                 self.expect(kept and record.lock == before.lock, "ride_rule", edge,
                             f"a wide ride ends without a step: {describe(before, record)}")
-                self.run = []
+                self.run, self.recorded = [], []
             else:
                 codes = law_step(before.fine_word, before.gain, error, 4096)
                 if self.integrate(edge, before, record, codes, False) == "law":
                     self.reference = (record.band, record.fine_word)
                     self.run = [(16, error)]
+                    self.recorded = [error]
                     self.expect(record.lock == before.lock, "lock_rule", edge,
                                 f"lock changed at a ride's end: {describe(before, record)}")
             if outlasted:
@@ -825,11 +866,18 @@ class Expectation:
             self.expect(record.holding and record.band == before.band and record.fine_word == before.fine_word,
                         "hold_outlast", edge, f"in ride mode the ride goes on: {describe(before, record)}")
             return
-        self.riding, self.away, self.away_slow, self.acquiring = False, True, error < 0, False
+        self.riding, self.away, self.away_slow = False, True, error < 0
         self.recorded = []
         self.fire(edge, "away")
         self.expect(not record.holding, "hold_outlast", edge,
                     f"the default mode ends the ride: {describe(before, record)}")
+        if self.wide:
+            # An error at a go that outlasts the hold is acquired
+            self.expect(record.band == before.band and record.fine_word == before.fine_word, "hold_outlast", edge,
+                        f"an acquisition's ride that outlasts the hold keeps the codes: {describe(before, record)}")
+            return
+        self.acquiring = False
+        self.boost_ends.add(edge)
         if self.integrate(edge, before, record, law_step(before.fine_word, before.gain, error, 4096), False) == "law":
             self.run = [(16, error)]
 
@@ -837,41 +885,23 @@ class Expectation:
         error = window_error(record, target)
         large = abs(error) > hold_threshold(target)
         wide = abs(error) >= wide_threshold(target)
-        if self.away and large and (error > 0 if self.away_slow else error < 0):
+        beyond = abs(error) > ONE_COUNT
+        if self.away and (wide if self.acquiring else large) and (error > 0 if self.away_slow else error < 0):
             self.away = False
             self.fire(edge, "away_end")
             self.start_ride(edge, before, record, False)
             return
-        if not self.away and (self.armed and large or self.acquiring and wide):
+        rides = self.acquiring and not self.away and acquisition_rides(error, self.recorded, target)
+        if not self.away and self.armed and large or rides:
             self.start_ride(edge, before, record, not self.armed)
             return
         if record.holding:
             self.miss("ride_start", edge, f"a ride started with no cause: {describe(before, record)}")
-        if self.acquiring and large:
-            normal = law_step(before.fine_word, before.gain, error, 4096)
-            up, down, certain = pushed(before, normal)
-            if (up or down) and certain:
-                # An acquisition at a rail that the long law pushes past carries
-                self.integrate(edge, before, record, normal, False)
-                self.recorded, self.run = [], []
-                return
-            self.recorded.append(error)
-            self.run.append((16, error))
-            if agreeing(self.recorded) and not wide:
-                codes = acquisition_codes(before.fine_word, before.gain, self.recorded)
-                self.expect(record.band == before.band and record.fine_word == before.fine_word, "acquisition_step",
-                            edge, f"the acquisition's step waits for the next edge: {describe(before, record)}")
-                self.step = (edge + 1, codes, "acquisition_step")
-                self.recorded, self.run = [], []
-                self.next_window = edge + ACQUISITION_WAIT + 16
-                self.fire(edge, "step")
-                return
-            self.expect(record.band == before.band and record.fine_word == before.fine_word, "acquisition_rule", edge,
-                        f"a large window in the acquisition is recorded, not integrated: {describe(before, record)}")
-            self.lock_test(edge, before, record, target)
+        if self.acquiring and self.acquisition_window(edge, before, record, target, error):
             return
         codes = law_step(before.fine_word, before.gain, error, 4096)
         stall = stalled(before.fine, span_sum(self.run + [(16, error)]), error) if before.state == FINE_LONG else None
+        self.boost_ends.add(edge)
         if self.integrate(edge, before, record, codes, False, stall=stall) != "law":
             return
         if self.acquiring and not large:
@@ -887,6 +917,56 @@ class Expectation:
         if len(block) == BLOCK_WINDOWS:
             self.block = []
         self.lock_test(edge, before, record, target, block)
+
+    def acquisition_window(self, edge, before, record, target, error):
+        """An acquisition's long window: a carry at a rail, a step, or a record. Returns False when the
+        acquisition ends and the long law takes the window.
+
+        A window beyond a count (below W, or any in away) that the long law pushes past a rail carries.
+        Three windows within a count of each other step on their sum, unless it is within a count
+        (the end), or W or more outside away; after a step, one window beyond a count steps on its
+        own, and so does the first after a three-window step at one count, by half. A carry of a
+        calibration from cold steps only beyond T and ends on a window within T. Any other window
+        is recorded, and the acquisition ends on its third window within T when they disagree."""
+        large = abs(error) > hold_threshold(target)
+        wide = abs(error) >= wide_threshold(target)
+        beyond = abs(error) > ONE_COUNT
+        normal = law_step(before.fine_word, before.gain, error, 4096)
+        up, down, certain = pushed(before, normal)
+        if beyond and (not wide or self.away) and (up or down) and certain:
+            self.integrate(edge, before, record, normal, False)
+            self.recorded, self.run = [], []
+            return True
+        errors = self.recorded + [error]
+        confirmed = agreeing(errors)
+        total = three_sum(errors)
+        settled = abs(total) <= ONE_COUNT
+        taken = acquired_error(error)
+        single = (self.acq_stepped and not self.quick and not wide
+                  and (beyond or self.step_three and not self.recorded and abs(taken) >= ONE_COUNT)
+                  and 4 * abs(taken) <= self.step_size + 64)
+        three = (confirmed and (large if self.quick else not settled)
+                 and (not wide or abs(total) < 3 * wide_threshold(target) or self.away))
+        if three or single:
+            step = total if confirmed else single_sum(error)
+            codes = acquisition_codes(before.fine_word, before.gain, step)
+            self.expect(record.band == before.band and record.fine_word == before.fine_word, "acquisition_step",
+                        edge, f"the acquisition's step waits for the next edge: {describe(before, record)}")
+            self.step = (edge + 1, codes, "acquisition_step")
+            self.recorded, self.run = [], []
+            self.next_window = edge + (STEP_WAIT if confirmed and abs(step) > 2 * ONE_COUNT else ACQUISITION_WAIT) + 16
+            self.acq_stepped, self.step_three, self.step_size = True, confirmed, abs(step)
+            self.fire(edge, "step")
+            return True
+        ended = not large if self.quick else len(self.recorded) >= 2 and (settled if confirmed else not large)
+        if ended:
+            return False
+        self.recorded.append(error)
+        self.run.append((16, error))
+        self.expect(record.band == before.band and record.fine_word == before.fine_word and not record.lock,
+                    "acquisition_rule", edge,
+                    f"a window in the acquisition is recorded, not integrated: {describe(before, record)}")
+        return True
 
     def lock_test(self, edge, before, record, target, block=()):
         """Lock earned on a four-window sum within a cycle away from a rail pushing outward, lost on a

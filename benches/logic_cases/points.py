@@ -9,6 +9,7 @@ from .common import (COLD_CYCLES, ERROR_CYCLES, MOVE, MOVE_SETTLE, SUPPLY_SETTLE
 # STORED POINTS
 
 RELOCK_CYCLES = 100        # 400 ns from the go command
+GATE_CYCLES = 150          # 600 ns: a point a few counts off takes an acquisition step before the gate opens
 RELOCK_TOLERANCE = 0.005
 SWITCH_ORDER = (0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0)  # every ordered pair of the four points
 
@@ -46,7 +47,7 @@ def write_point(loop, point, stored):
 
 def relock(tally, loop, point, stored):
     """go to a stored point; across modes the gate closes, the supply changes behind it and the
-    gate opens again, all within the relock bound."""
+    gate opens again within GATE_CYCLES, and the ring is within the relock bound."""
     loop.go(point)
     command = loop.last.cycle
     across = loop.last.fallback != stored["fallback"]
@@ -70,7 +71,8 @@ def relock(tally, loop, point, stored):
                     and len(moved) >= MOVE_SETTLE, "relock_fine_first",
                     f"{detail}: {len(moved)} edges with the fine word moved ahead of the band")
     check_error(tally, loop, stored["n16"], loop.last.cycle - 16, 16, "relock_400ns", RELOCK_TOLERANCE)
-    watched = loop.records[command + 1:command + RELOCK_CYCLES + 1]
+    loop.run(command + GATE_CYCLES - loop.last.cycle)
+    watched = loop.records[command + 1:command + GATE_CYCLES + 1]
     reopened = next((r.cycle for r in watched if r.clk_en), None)
     tally.check(reopened is not None and all(r.clk_en for r in watched if r.cycle >= reopened)
                 and all(r.fallback == stored["fallback"] for r in watched[SUPPLY_SETTLE:]), "relock_gate",

@@ -1,10 +1,10 @@
 from collections import defaultdict
 
 from pcl import model
-from pcl.model import FAIL, FINE_LONG, FINE_SHORT, HOLD_SHORT, IDLE, LOCKED, RELOCK, RESET, RIDE, SWITCH
+from pcl.model import FAIL, FINE_LONG, FINE_SHORT, HOLD_SHORT, IDLE, LOCKED, RELOCK, RESET, SWITCH
 
 from .common import CAL_TIMEOUT, CARRY, GATE_CLOSED, LOCK_SPAN, MOVE, SPAN_MIN, SUPPLY_SETTLE, Watched
-from .expectations import (Expectation, command_kind, expectation_misses, hold_threshold, span_error, span_low,
+from .expectations import (Expectation, command_kind, ONE_COUNT, expectation_misses, span_error, span_low,
                            window_error)
 
 
@@ -48,7 +48,7 @@ class Tally:
             self.check_lock_spans(loop)
             self.check_fail_codes(loop)
             expect = Expectation(loop).walk()
-            self.check_gate(loop, expect.events)
+            self.check_gate(loop, expect.events, expect.boost_ends)
             misses, lol, events = expectation_misses(loop, expect)
             self.passed += max(0, sum(record.window_done for record in loop.records) - len(misses))
             self.passed += max(0, events - len(lol))
@@ -83,17 +83,18 @@ class Tally:
                        f"{loop.name}: lock rose at edge {record.cycle} after {cycles} cycles of back-to-back "
                        f"windows, {error:+d} cycles against 64 N at N16={target}")
 
-    def check_gate(self, loop, events=()):
+    def check_gate(self, loop, events=(), ends=()):
         """clk_out is gated through a calibration and a change of supply, and the supply changes
         only behind a closed gate, which stays closed for the settling time. A calibration from cold
         opens it at the gear shift (at the gain step under hold_short), and a go up or across modes
         keeps it closed until two long windows in a row read at or below target with the
         acquisition's steps over at their ends, or lock. events are the rule model's, for the TARGET
-        changes it takes."""
+        changes it takes, and ends the edges where its acquisition's steps end."""
         records = loop.records
         changed = None
         closed = None              # (cause, edge, long windows in a row at or below target, steps on)
         targets = {edge: rule for edge, rule in events if rule in ("jump", "target")}
+        targets.update((edge, "boost_end") for edge in ends)
         resets = {edge for first, last in loop.resets for edge in range(first, last + 1)}
         for record in records[1:]:
             before = records[record.cycle - 1]
@@ -157,7 +158,7 @@ class Tally:
             if record.window_done and record.window_long and before.state in (FINE_LONG, LOCKED):
                 target = loop.targets[edge - 1]
                 error = window_error(record, target)
-                counts = error <= 0 and not (stepping and abs(error) > hold_threshold(target))
+                counts = error <= 0 and not (stepping and abs(error) > ONE_COUNT)
                 slow = slow + 1 if counts else 0
             opens = slow >= 2 or record.lock
             where = "two long windows at or below target with no acquisition step on them, or lock"
@@ -173,22 +174,16 @@ class Tally:
     @staticmethod
     def steps_after(loop, record, before, steps, taken):
         """Whether the acquisition's steps go on after this edge. They start with the acquisition of a
-        relock, a carry (not under hold_short) or a TARGET jump, and end at a long window of the long
-        loop within T outside a ride, at a hold that outlasts into away, at a track command and at a
-        TARGET change taken without a jump."""
+        relock, a carry (not under hold_short) or a TARGET jump, and end where the rule model lets the
+        long law take a window (boost_end), at a track command and at a TARGET change taken without a
+        jump."""
         if taken == "jump" or before.state == RELOCK and record.state == FINE_LONG:
             return True
-        if taken == "target":
+        if taken in ("target", "boost_end"):
             return False
         if before.state == CARRY:
             return not loop.ctrl_at(record.cycle) & HOLD_SHORT
-        if not record.window_done or before.state not in (FINE_LONG, LOCKED):
-            return steps
-        if before.holding or record.holding:
-            outlasted = before.holding and not record.holding and record.lol and not before.lol
-            return False if outlasted and not loop.ctrl_at(record.cycle) & RIDE else steps
-        target = loop.targets[record.cycle - 1]
-        return steps and abs(window_error(record, target)) > hold_threshold(target)
+        return steps
 
     def check_fail_codes(self, loop):
         """cal_fail rises only at a fine rail at band 0 or 31 in the short loop, on a gain step whose

@@ -320,9 +320,9 @@ The fit takes the fine curve as measured, so a curve that falls with the code is
 
 The loop's gains differ from the plan's first sizing. The short-window gain word is 2688 / (span + 1), a loop gain of 1/6 a window on the mean slope between fine 0 and 63. The three reference cycles of count latency and the DAC pole raised the first sizing (1/4) to 5.1 to 6.2 MHz, and 3/16 read 4.66 MHz at the cold start of largest loop gain, whose band stepped after its gain step (design notes). The bandwidths are taken at that start: the largest gain word times the fine curve's local slope at the locked code over every cold start, with the relock from the far end of N. The long window uses a quarter of the short gain, and the reset wait is 32 ns. The `model` bench runs cold start over 16 start phases a target (64 phases gave 1128, 1320 and 1256 ns at tt, ss and ff on the ring before its re-sizing).
 
-The `model` bench also runs the supply cases (`pcl/supply.py`), each from a settled lock: the excursions of ±35 mV with a 100 ps edge, 50 ns, 200 ns and 1 us long, at N = 8 and 16, locked (four offsets against the long windows) and 20 ns after a `go`, in the default mode and in the ride mode (`excursion_overshoot`, `excursion_recovery`); ±35 mV for 5 and 20 us and a 2 us droop from 20 ns after a `go`, in each mode (`excursion_fast_time`, `ride_fast_time`); lasting steps of 2 to 35 mV either way at N = 8, 12 and 16, watched for 4 us, and drifts of ±35 mV over 30 us at five N (`lock_truth` over both, `drift_error` over the drifts that end within the supply's 0.665 to 0.735 V); relocks at nominal supply to points stored with `vtile` 10 mV above and below (`relock_offset`); and the gate's overshoot over every go, preset, `TARGET` write, cold start and carry of these runs (`gate_overshoot`). It prints the worst carry (lowest landing, time until within ±0.3%) and a 4 mV droop held 3 us and removed (peak above target, time above +0.5%), neither bound, and the locked period spread from the code dither (rms and peak to peak over 1 us after each cold start's lock, worst start) and the supply sensitivity at 4 GHz in ps a mV, the budget a tile's timing needs beside the random jitter. In the CI run at 4a131c4 the spread is 0.499, 0.596 and 0.485 ps rms (1.29, 1.52 and 1.73 ps peak to peak) and the sensitivity 0.712, 0.635 and 0.621 ps a mV at tt, ss and ff (model). The supply cases took 9 to 11 CPU-seconds a corner, and the model's part of the bench 37 to 39 (the model's reference cycle now costs about 16 us of CPU against 27 before, with identical records).
+The `model` bench also runs the supply cases (`pcl/supply.py`), each from a settled lock: the excursions of ±35 mV with a 100 ps edge, 50 ns, 200 ns and 1 us long, at N = 8 and 16, locked (four offsets against the long windows) and 20 ns after a `go`, in the default mode and in the ride mode (`excursion_overshoot`, `excursion_recovery`); ±35 mV for 5 and 20 us and a 2 us droop from 20 ns after a `go`, in each mode (`excursion_fast_time`, `ride_fast_time`); lasting steps of 2 to 35 mV either way at N = 8, 12 and 16, watched for 4 us, and drifts of ±35 mV over 30 us at five N (`lock_truth` over both, `drift_error` over the drifts that end within the supply's 0.665 to 0.735 V); relocks at nominal supply to points stored with `vtile` 2, 3.5, 5, 7, 10, 15, 20, 25, 30 and 35 mV above and below, and at the offset that leaves the ring 16% slow at 4 GHz, as far as the top of band 31 moves from -40 to 125 °C at ss (`relock_offset` at 10 mV, `relock_offset_small` up to 10 mV, `relock_offset_sweep` over all, each from a cold start at the far end of N; a point the ring cannot reach at a store supply outside the tolerance is left out and printed); and the gate's overshoot over every go, preset, `TARGET` write, cold start and carry of these runs (`gate_overshoot`). It prints the worst carry (lowest landing, time until within ±0.3%) and a 4 mV droop held 3 us and removed (peak above target, time above +0.5%), neither bound, and the locked period spread from the code dither (rms and peak to peak over 1 us after each cold start's lock, worst start) and the supply sensitivity at 4 GHz in ps a mV, the budget a tile's timing needs beside the random jitter. In the CI run at 4a131c4 the spread is 0.499, 0.596 and 0.485 ps rms (1.29, 1.52 and 1.73 ps peak to peak) and the sensitivity 0.712, 0.635 and 0.621 ps a mV at tt, ss and ff (model). The supply cases took 9 to 11 CPU-seconds a corner, and the model's part of the bench 37 to 39 (the model's reference cycle now costs about 16 us of CPU against 27 before, with identical records).
 
-`make model-table` writes `pcl/typical_fit.json` from the block runs at tt. The `logic` bench drives the RTL around that table (cases in `benches/logic_cases/`). Its rule model (`benches/logic_cases/expectations.py`) holds every record to the documented rules, not to the RTL's arithmetic: the band trial, the integrator's law within one LSB, the gain step, rides (their start, the reference codes, the two-window end, the hold outlasted in each mode, the return when the supply comes back), the acquisition (wide rides, three agreeing windows and their step on the next edge, the end within threshold), carries (the landing word from the band table and the measured gain, fine first on a move up, the landing window's step, never landing above the ring before it or target + 0.5%), band ends (fail only in a calibration from cold), lock earned and lost by the four-window and eight-window sums and never at a rail pushing outward, `lock` falling on a `TARGET` write's own edge, jumps for steps of N/32 or more, `lol` and its cause bits, the time-out less ride cycles, and the gate (closed through a calibration until the move to the long window, after a go up until two windows read at or below target with no acquisition step on them). Its cases cover every register, open loop on both supplies, points in each mode and go between them, points written by software, the gate, telemetry (with `HIGHEST_COUNT`), droops in fallback, the stored points in every order, unreachable and refused targets, reset during the band search, window counts against the true count, rails and rail ends, relock gains, lasting droops, the model bench's excursions, track, a flat or falling fine curve, the time-out, `TARGET` changes (in reach, through a stored point, by recalibration, and steps of 25 to 28 sixteenths each way within the cold-start bound), rides that keep the codes, the return of a fast window, carries in drifts, the ride mode, the `TARGET`-store race, relocks to bad points, the `lol` causes, and fixed-seed sequences of random commands; every loop's 1 us spans with `lock` high and no ride are held within 0.3%. The `reset` bench runs `pcl_ctrl` in Icarus from an all-unknown start and counts unknown outputs after reset, reading every address in turn through a cold start, a store, go to a stored and to an empty point, a preset, go to a point written by software in fallback, open loop back in adaptive, refused writes, a flag clear and a track command.
+`make model-table` writes `pcl/typical_fit.json` from the block runs at tt. The `logic` bench drives the RTL around that table (cases in `benches/logic_cases/`). Its rule model (`benches/logic_cases/expectations.py`) holds every record to the documented rules, not to the RTL's arithmetic: the band trial, the integrator's law within one LSB, the gain step, rides (their start, the reference codes, the two-window end, the hold outlasted in each mode, the return when the supply comes back), the acquisition (three agreeing windows and their step on the next edge, single and half steps after a step, the end on a settled sum or a third window within threshold, wide rides after the first two windows unless three agree under 1/16, the acquisition after an outlasted hold, the quick end of a cold start's carry), carries (the landing word from the band table and the measured gain, fine first on a move up, the landing window's step, never landing above the ring before it or target + 0.5%), band ends (fail only in a calibration from cold), lock earned and lost by the four-window and eight-window sums and never at a rail pushing outward, `lock` falling on a `TARGET` write's own edge, jumps for steps of N/32 or more, `lol` and its cause bits, the time-out less ride cycles, and the gate (closed through a calibration until the move to the long window, after a go up until two windows read at or below target with no acquisition step on them). Its cases cover every register, open loop on both supplies, points in each mode and go between them, points written by software, the gate, telemetry (with `HIGHEST_COUNT`), droops in fallback, the stored points in every order, unreachable and refused targets, reset during the band search, window counts against the true count, rails and rail ends, relock gains, lasting droops, the model bench's excursions, track, a flat or falling fine curve, the time-out, `TARGET` changes (in reach, through a stored point, by recalibration, and steps of 25 to 28 sixteenths each way within the cold-start bound), rides that keep the codes, the return of a fast window, carries in drifts, the ride mode, the `TARGET`-store race, relocks to bad points, the `lol` causes, and fixed-seed sequences of random commands; every loop's 1 us spans with `lock` high and no ride are held within 0.3%. The `reset` bench runs `pcl_ctrl` in Icarus from an all-unknown start and counts unknown outputs after reset, reading every address in turn through a cold start, a store, go to a stored and to an empty point, a preset, go to a point written by software in fallback, open loop back in adaptive, refused writes, a flag clear and a track command.
 
 In the model the ring runs from `vclk` in fallback, held at the nominal supply, so excursions of `vtile` leave it alone. The ring's fit is taken as the same in both modes, since a settled read at the same codes differs by 0.01% between the modes (design notes). The fallback ring has no fit of its own.
 

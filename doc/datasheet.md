@@ -96,7 +96,7 @@ A store in lock saves the present N, supply, band, fine word and gain in the poi
 
 In fallback the ring core runs from the clock generator's quiet rail `vclk`, so a droop of `vtile` does not stretch the period, and the tile must be timed with a droop guard band. A write of `CTRL` fallback alone does not move the supply, which changes only through a start, go, preset or open loop whose mode differs from the present one (`STATUS` fallback). A `TARGET` write never changes the supply. Its relock uses only points of the present supply, and its recalibration runs on the present supply.
 
-A change of supply runs in this order, one reference edge apart: the gate on `clk_out` closes, the ring's rail changes and the new codes are loaded, and the gate stays closed for the settling time of `vring` (8 reference cycles, 32 ns) before it opens again. A go across modes then runs the relock, and the relock bound of 400 ns from the command includes the gate's closed time (logic bench, `modes` and `loaded_point`). A calibration that changes the supply takes the rail change into its reset wait.
+A change of supply runs in this order, one reference edge apart: the gate on `clk_out` closes, the ring's rail changes and the new codes are loaded, and the gate stays closed for the settling time of `vring` (8 reference cycles, 32 ns) before it opens again. A go across modes then runs the relock, whose bound of 400 ns from the command includes the gate's closed time. The gate opens after the acquisition's steps, so a point that reads a few counts off keeps it closed for up to about 450 ns (logic bench, `modes` and `loaded_point`). A calibration that changes the supply takes the rail change into its reset wait.
 
 Open loop holds band and fine at the register values, and a write of `BAND` or `FINE` moves the codes on the next edge. The windows run back to back, `LAST_COUNT` and `LOWEST_COUNT` follow them, and the ring's frequency is `LAST_COUNT` / 16 x 250 MHz. Any other command leaves open loop.
 
@@ -126,7 +126,7 @@ The loop corrects what drifts slowly and rides what the supply does quickly, so 
 - **Reference codes.** They are the codes of the last settled lock: set when lock is earned, moved with every window integrated in lock, set to a point's codes by a go and to the end of an acquisition or a carry, and left alone while the loop follows an excursion. A window that shows the ring fast beyond the threshold returns the codes to them at once.
 - **Outlasted holds.** A ride that is still off threshold on the 20th window after its first (1.28 us) drops `lock` and raises `lol` with cause hold outlasted (`FLAGS` bit 3). In the default mode the loop then follows the excursion, as a slow loop must, and the first window off the other way when the supply comes back returns the codes to the reference codes. In the ride mode (`CTRL` bit 3), for a tile timed without a supply guard band, an uncommanded excursion is never integrated: the codes stay until two windows in a row are back within the threshold, and only track integrates a lasting change.
 - **Drift.** Steps and drifts smaller than the threshold are followed at the loop's bandwidth. A fine rail with the error pushing outward carries the band (see Carries), so a drift inside the supply's tolerance is followed at every N.
-- **Acquisition.** A go, a carry outside a calibration from cold, and a `TARGET` step of N/32 or more start an acquisition on the long window. Three windows in a row off by more than the threshold and within a count of each other take one step of 15/16 of their mean error; a window off by 1/16 of target or more is taken for an excursion and ridden (its threshold is 1/16 until it ends); the first window within the threshold ends the acquisition, arms the rides and becomes the reference. A band rail during an acquisition raises `lol` with cause band end (`FLAGS` bit 4), never `cal_fail`, and the calibration time-out of 768 reference cycles, less the cycles spent riding, ends a relock that never locks in fail.
+- **Acquisition.** A go, a carry outside a calibration from cold, and a `TARGET` step of N/32 or more start an acquisition on the long window. It steps by 15/16 of the error on the gain word's mean slope, on the edge after its window. The first step waits for three windows in a row within a count of each other and takes their sum. After a step, a window off by more than a count steps on its own, and the first window after a three-window step steps by half when it reads one count. Three windows that sum within a count end the acquisition, arm the rides and set the reference codes, and so does a third window within the threshold when the three disagree. A step over two counts waits 8 reference cycles for the DAC before the next window. A window off by 1/16 of target or more after the first two is taken for an excursion and ridden (its threshold is 1/16 until it ends), unless it agrees with the two before within a count and their mean is under 1/16, and a window off by 3/32 is ridden at once. In the default mode a ride of an acquisition that outlasts the hold raises `lol` and is then acquired. A carry in a calibration from cold steps only beyond the threshold and ends on its first window within it. A band rail during an acquisition raises `lol` with cause band end (`FLAGS` bit 4), never `cal_fail`, and the calibration time-out of 768 reference cycles, less the cycles spent riding, ends a relock that never locks in fail.
 - **Truth of `lock`.** `lock` is not earned at a fine rail with the error pushing outward, and it falls when the last 64 reference cycles are off by more than 0.39% or the last block of 128 by more than 0.24%, so while `lock` is high and no ride is in progress the mean error over any 1 us is within ±0.3%. It falls on the edge of an accepted `TARGET` write and at every carry.
 
 What the power manager sees:

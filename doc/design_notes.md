@@ -430,7 +430,21 @@ Each note below is from `benches/model.py --fit` on the model bench's fits at tt
 - **Steps of N larger than a few percent missed the cold-start bound.** A plain step of the long loop settles with a time constant of about 384 ns, so 200 to 175, 240 to 212 and 256 to 230 locked in 411 to 523 reference cycles (logic bench, `target_steps`, typical table), and even 16 sixteenths (256 to 240) took 417 on the CI fits. A step of N/32 or more now jumps three quarters of the estimated code change and acquires the rest: 21 steps of 4 to 28 sixteenths from three start phases each locked within 353 cycles on the tt, ss and ff fits, and the logic bench's steps within 322. The model bench's long-window bandwidth runs step by less than N/32, so they still measure the plain loop (0.634 to 0.656 MHz against 0.527 to 0.590 MHz with the larger steps, CI run at 4a131c4).
 - **The new logic missed setup by 1.5 ns.** With the acquisition's step (a three-window sum times 15/16 into the multiplier) and the carry's landing (a table times N16 into the multiplier) behind the window's own count, the flow's repair stalled at -1.497 ns of slack at the slow corner, with 1,150 um^2 of cells after synthesis against 898 before (the tree at 428ed8f). Both steps now take their operands from registers on the edge after their window, which costs one reference cycle a step, and the carry forms its landing word on the integrator's own multiplier in two edges (the gain times the step, then times 3 N16 / 8). The flow then met setup with +12 ps at the slow corner (the tree at 724e193).
 - **The larger logic doubled the flow's CPU.** The sequencer grew from 5,800 to 9,500 generic gates (Yosys `synth` with ABC on simple gates), and the routed design from 7,454 to 10,493 cells; the flow took 2,062 CPU-seconds, 1,642 of them in detailed routing, against 952. The acquisition's agreement and sum on ten bits of each window, the landing step on the clamped error and one rounding adder for every integrator shift took 900 generic gates off (8,846). Two sites of cell padding routed the same logic in 1,375 CPU-seconds against 1,642 with three; a core of 48% failed detailed placement. Layout figures from `signoff sim` of `flow` on the trees at 07073d3 (the first repair, 2,101 CPU-seconds) and 724e193 (both paddings and the 48% core).
-- **The CI run at 75932e6 took 160.5 CPU-minutes**, just over the budget of 160, and its flow 1,725 CPU-seconds, 1,398 of them in detailed routing. Four floorplans were routed from the same tree one beside another (`benches/flow.py`, two threads each, with other jobs on the machine), against 1,741 CPU-seconds for the unchanged configuration in the same batch: a 34% core 1,427, a 30% core 1,433, the global router's M2 at 0.7 and M3 at 0.4 on the 40% core 1,533, and both together 1,393. The 34% core alone is kept. It meets every flow row with the same margins (setup +0.0285 ns slow, hold +0.0286 ns fast, phase-rule margin 90.9 ps fast), and its router starts from 1,534 violations against 1,682.
 - **The CI run at 75932e6 took 160.5 CPU-minutes**, just over the budget of 160, and its flow 1,725 CPU-seconds, 1,398 of them in detailed routing. Four floorplans were routed from the same tree one beside another (`benches/flow.py`, two threads each, with other jobs on the machine), against 1,741 CPU-seconds for the unchanged configuration in the same batch: a 34% core 1,427, a 30% core 1,433, the global router's M2 at 0.7 and M3 at 0.4 on the 40% core 1,533, and both together 1,393. The 34% core alone is kept. It meets every flow row with the same margins (setup +0.0285 ns slow, hold +0.0286 ns fast, phase-rule margin 90.9 ps fast), and its router starts from 1,534 violations against 1,682. The CI run at 4a131c4 then took 1,470 CPU-seconds of flow and 151.7 CPU-minutes in all.
 - **The boosted products overflowed.** `product * 5` and `product * 15` were formed in the multiplier's 23 bits, so a carry's landing window with the ring 12% slow and a gain word of 578 read as a push the other way and the band bounced between two neighbours (logic bench, `command_stress`). The products are now formed from registered operands that are scaled before the multiplier.
 - **A drift of 35 mV below the ss corner leaves the ring's range.** The ss corner already runs at 0.665 V, the bottom of the supply's tolerance, and 35 mV below it the top band reaches 3.94 GHz, so the drift at N = 16 ends at band 31, fine 63, with `lol` raised for band end. The `drift_error` row binds the drifts that end within 0.665 to 0.735 V (both signs at tt, up at ss, down at ff) and prints the others.
+
+## Relock to points stored at another supply
+
+Each note below is from `benches/model.py --fit` on fits that `benches/model.py --corner tt|ss|ff --table` wrote from the block runs on the tree at 0e34dcf (model), run on the tree of the moment, unless it names the logic bench. The case is the `model` bench's relock to points stored with `vtile` off nominal, at offsets of 2 to 35 mV either way and at the offset that leaves the ring 16% slow at 4 GHz.
+
+- **Errors under 1/64 were left to the long loop, and errors near 1/64 stalled.** The acquisition stepped only on three windows off by more than 1/64 of target, and the first window within it ended the acquisition. A point stored 3.5 to 7 mV away (1 to 2% off) was then left to the long loop, whose 0.6 MHz took 400 to 700 ns to bring it within 0.5%, and at 7 mV windows either side of 1/64 (125 and 126 against 128) neither stepped nor ended it, so the ring stayed 2% slow for 2.1 us. The acquisition now steps on any three agreeing windows whose sum is beyond a count and ends on three that sum within one (or a third window within 1/64 when they disagree). Offsets of 2 to 10 mV relock in 244 to 268 ns at tt.
+- **Windows either side of zero never agreed.** The agreement took ten bits of each error zero-extended, so an error of 0 and one of -16 read 1,008 apart. Under the old rule every agreeing window lay beyond 1/64 on one side, and nothing showed it. The bits are sign-extended now.
+- **A large step left a fifth of its error.** The step is 15/16 of the error on the gain word's mean slope, and the local slope runs from 0.77 to 1.25 of that mean, so a 5% error at ff landed 0.56% high and waited three more windows. After a step, one window beyond a count now steps on its own, and the first window after a three-window step steps by half at one count. A first version took a full step on any window of one count after a step, and a window reading one count with the ring 0.08% off moved it 0.6% the other way, back and forth, for 1.2 us (ff, +2 mV). A step over two counts waits 8 reference cycles for the DAC, and a smaller one 2.
+- **The new end of an acquisition slowed the cold start past its bound.** A carry in a calibration's long loop also runs an acquisition, and three windows to end it took the cold start at ss, N16 = 135 to 1,560 ns. A carry of a calibration from cold keeps the old end (its first window within 1/64) and steps only beyond 1/64, and the cold start reads 1,476 ns again.
+- **Wide windows stalled at 1/16.** At tt, +20 mV, N16 = 160 the ring sat 5.9% slow, and windows of -144 and -160 sixteenths alternated against a threshold of 160: each wide one started a ride and two within ended it, so the point never settled. A wide window now starts a ride only after the acquisition's first two, and not when it agrees with the two before and their mean is under 1/16; from 3/32 it rides at once. A ride from an acquisition that outlasts the hold is acquired by the same steps instead of being followed by the long loop, so points 25 to 35 mV away settle in 1.6 to 2.3 us where some never did.
+- **A carry straight from a step landed 18% above target (attempt).** A step whose three quarters passed the top of the fine range carried at once, with half its excess added to the landing. It brought a point 15 mV away at ff from 700 to 388 ns, but in the logic bench's `command_stress` a gain word that was not the band's (a preset) predicted a carry the ring did not need, and it landed 17.85% above target with the gate open. A carry still waits for a window at the rail, which shows the ring below target there.
+- **The wide sum overflowed.** With wide windows in the sum, 15 times a sum of up to 3,069 sixteenths overflowed the 16-bit product and reversed a step (logic bench, `command_stress`). The product has 17 bits.
+- **Points 20 mV or more away are not relocked within 400 ns.** After a go their windows are off by 1/16 of target or more, the same counts as a 35 mV excursion that starts 20 ns after the go, which `excursion_overshoot` binds within a relock for up to 1 us. Acquiring such an error within 400 ns would put the ring 9 to 10% fast when that excursion ends, so the ride is kept. Telling the two apart needs a measure from before the go (the present lock against the codes stored at its own N, say), which the logic does not keep. A point 15 mV away near the top of its band (ss and ff, N16 = 256 to 128) needs a carry, whose window at the rail, fine-first move and landing take it to 576 ns. `relock_offset_sweep` stands on the pending list with these figures after the three attempts above (any error beyond a count, the carry straight from a step, the wide agreement and the acquisition after the hold).
+- **A go across modes keeps the gate closed longer.** The gate opens after two windows at or below target once the acquisition's steps are over. A point 0.29% fast in the other mode now takes a step first, and the gate opened 109 reference cycles after the go in the logic bench's `modes` case, where the old acquisition left the error to the long loop and opened it within 100. The bench watches the gate for 150 cycles (600 ns).
+
