@@ -438,13 +438,14 @@ Each note below is from `benches/model.py --fit` on the model bench's fits at tt
 
 Each note below is from `benches/model.py --fit` on fits that `benches/model.py --corner tt|ss|ff --table` wrote from the block runs on the tree at 0e34dcf (model), run on the tree of the moment, unless it names the logic bench. The case is the `model` bench's relock to points stored with `vtile` off nominal, at offsets of 2 to 35 mV either way and at the offset that leaves the ring 16% slow at 4 GHz.
 
-- **Errors under 1/64 were left to the long loop, and errors near 1/64 stalled.** The acquisition stepped only on three windows off by more than 1/64 of target, and the first window within it ended the acquisition. A point stored 3.5 to 7 mV away (1 to 2% off) was then left to the long loop, whose 0.6 MHz took 400 to 700 ns to bring it within 0.5%, and at 7 mV windows either side of 1/64 (125 and 126 against 128) neither stepped nor ended it, so the ring stayed 2% slow for 2.1 us. The acquisition now steps on any three agreeing windows whose sum is beyond a count and ends on three that sum within one (or a third window within 1/64 when they disagree). Offsets of 2 to 10 mV relock in 244 to 268 ns at tt.
+- **Errors under 1/64 were left to the long loop, and errors near 1/64 stalled.** The acquisition stepped only on three windows off by more than 1/64 of target, and the first window within it ended the acquisition. A point stored 3.5 to 7 mV away (1 to 2% off) was then left to the long loop, whose 0.6 MHz took 400 to 700 ns to bring it within 0.5%, and at 7 mV windows either side of 1/64 (125 and 126 against 128) neither stepped nor ended it, so the ring stayed 2% slow for 2.1 us. The acquisition now steps on any three agreeing windows whose sum is beyond a count and ends on three that sum within one (or a third window within 1/64 when they disagree). Offsets of 2 to 10 mV relock within 268, 356 and 364 ns at tt, ss and ff.
 - **Windows either side of zero never agreed.** The agreement took ten bits of each error zero-extended, so an error of 0 and one of -16 read 1,008 apart. Under the old rule every agreeing window lay beyond 1/64 on one side, and nothing showed it. The bits are sign-extended now.
 - **A large step left a fifth of its error.** The step is 15/16 of the error on the gain word's mean slope, and the local slope runs from 0.77 to 1.25 of that mean, so a 5% error at ff landed 0.56% high and waited three more windows. After a step, one window beyond a count now steps on its own, and the first window after a three-window step steps by half at one count. A first version took a full step on any window of one count after a step, and a window reading one count with the ring 0.08% off moved it 0.6% the other way, back and forth, for 1.2 us (ff, +2 mV). A step over two counts waits 8 reference cycles for the DAC, and a smaller one 2.
 - **The new end of an acquisition slowed the cold start past its bound.** A carry in a calibration's long loop also runs an acquisition, and three windows to end it took the cold start at ss, N16 = 135 to 1,560 ns. A carry of a calibration from cold keeps the old end (its first window within 1/64) and steps only beyond 1/64, and the cold start reads 1,476 ns again.
-- **Wide windows stalled at 1/16.** At tt, +20 mV, N16 = 160 the ring sat 5.9% slow, and windows of -144 and -160 sixteenths alternated against a threshold of 160: each wide one started a ride and two within ended it, so the point never settled. A wide window now starts a ride only after the acquisition's first two, and not when it agrees with the two before and their mean is under 1/16; from 3/32 it rides at once. A ride from an acquisition that outlasts the hold is acquired by the same steps instead of being followed by the long loop, so points 25 to 35 mV away settle in 1.6 to 2.3 us where some never did.
+- **Wide windows stalled at 1/16.** At tt, +20 mV, N16 = 160 the ring sat 5.9% slow, and windows of -144 and -160 sixteenths alternated against a threshold of 160: each wide one started a ride and two within ended it, so the point never settled. A wide window now starts a ride only after the acquisition's first two, and not when it agrees with the two before and their mean is under 1/16; from 3/32 it rides at once. A ride from an acquisition that outlasts the hold is acquired by the same steps instead of being followed by the long loop, so points 25 to 35 mV away settle in 1.7 to 2.3 us where some never did.
 - **A carry straight from a step landed 18% above target (attempt).** A step whose three quarters passed the top of the fine range carried at once, with half its excess added to the landing. It brought a point 15 mV away at ff from 700 to 388 ns, but in the logic bench's `command_stress` a gain word that was not the band's (a preset) predicted a carry the ring did not need, and it landed 17.85% above target with the gate open. A carry still waits for a window at the rail, which shows the ring below target there.
 - **The wide sum overflowed.** With wide windows in the sum, 15 times a sum of up to 3,069 sixteenths overflowed the 16-bit product and reversed a step (logic bench, `command_stress`). The product has 17 bits.
-- **Points 20 mV or more away are not relocked within 400 ns.** After a go their windows are off by 1/16 of target or more, the same counts as a 35 mV excursion that starts 20 ns after the go, which `excursion_overshoot` binds within a relock for up to 1 us. Acquiring such an error within 400 ns would put the ring 9 to 10% fast when that excursion ends, so the ride is kept. Telling the two apart needs a measure from before the go (the present lock against the codes stored at its own N, say), which the logic does not keep. A point 15 mV away near the top of its band (ss and ff, N16 = 256 to 128) needs a carry, whose window at the rail, fine-first move and landing take it to 576 ns. `relock_offset_sweep` stands on the pending list with these figures after the three attempts above (any error beyond a count, the carry straight from a step, the wide agreement and the acquisition after the hold).
+- **Points 20 mV or more away are not relocked within 400 ns.** After a go their windows are off by 1/16 of target or more, the same counts as a 35 mV excursion that starts 20 ns after the go, which `excursion_overshoot` binds within a relock for up to 1 us. Acquiring such an error within 400 ns would put the ring 9 to 10% fast when that excursion ends, so the ride is kept. Telling the two apart needs a measure from before the go (the present lock against the codes stored at its own N, say), which the logic does not keep. A point 15 mV away near the top of its band (ss and ff, N16 = 256 to 128) needs a carry, whose window at the rail, fine-first move and landing take it to 572 and 576 ns. `relock_offset_sweep` stands on the pending list with these figures after the three attempts above (any error beyond a count, the carry straight from a step, the wide agreement and the acquisition after the hold).
+- **The flow timed out in CI on a slow host.** The first `.ci/run` of this logic (a clean clone at 87b45f2) stopped the flow after its 30-minute time-out in detailed routing and the clock-tree flow after its 10, and the flow fault then had no row to fail. Every bench of that run took 2.2 to 3.1 times its CPU of the CI run at 4a131c4 with the same circuits, and the flow of the logic before the change took 3,391 CPU-seconds on that host against 2,899 for the new logic, so the host set the time. The time-outs are 75 and 30 minutes, and the next run (65a773b) ended SIGNOFF OPEN in 73 minutes.
 - **A go across modes keeps the gate closed longer.** The gate opens after two windows at or below target once the acquisition's steps are over. A point 0.29% fast in the other mode now takes a step first, and the gate opened 109 reference cycles after the go in the logic bench's `modes` case, where the old acquisition left the error to the long loop and opened it within 100. The bench watches the gate for 150 cycles (600 ns).
 
