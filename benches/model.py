@@ -108,6 +108,27 @@ def show_offset_sweep(fit, cases, left_out, span_s):
           f"{worst.volts * 1e3:+.1f} mV")
 
 
+def show_phased(cases, span_s):
+    """A line for each stored offset of the paired relocks: the worst settle and clk_out and their gos."""
+    def go(case):
+        start = f"stored N16 = {case.from_n16}" if case.paired else f"a cold start at N16 = {case.from_n16}"
+        return f"N16 = {case.n16} from {start}, start phase {case.start_phase:g}"
+
+    def taken(seconds):
+        return f"{seconds * 1e9:.0f} ns" if math.isfinite(seconds) else f"never within {span_s * 1e9:.0f} ns"
+
+    print(f"relocks to points stored off nominal, from the far end of N and between every ordered pair, at start "
+          f"phases {', '.join(f'{phase:g}' for phase in supply.OFFSET_PHASES)}:")
+    for volts in sorted({case.volts for case in cases}, key=lambda volts: (abs(volts), -volts)):
+        group = [case for case in cases if case.volts == volts]
+        settle = max(group, key=lambda case: case.settle_s)
+        clk_out = max(group, key=lambda case: case.clk_out_s)
+        over = sum(1 for case in group if case.clk_out_s > supply.RELOCK_BOUND_S)
+        print(f"  vtile {volts * 1e3:+.1f} mV at the store, {len(group)} gos: within +-0.5% after {taken(settle.settle_s)} "
+              f"({go(settle)}); clk_out running within it after {taken(clk_out.clk_out_s)} ({go(clk_out)}); "
+              f"{over} over 400 ns at clk_out")
+
+
 def supply_group(name, run, misses, cpu):
     """A group of supply cases, or None with a miss when a loop in it never locked."""
     begin = measure.cpu_seconds()
@@ -120,9 +141,10 @@ def supply_group(name, run, misses, cpu):
         cpu[name] = measure.cpu_seconds() - begin
 
 
-def supply_cases(fit, start_phase, gates, misses):
+def supply_cases(fit, start_phase, gates, misses, relock_clk_out):
     """The supply cases on the model, a line for each group with its worst case; returns the figures
-    as (name, text). A figure that cannot be computed gets a value that fails its row, and a miss."""
+    as (name, text). A figure that cannot be computed gets a value that fails its row, and a miss.
+    relock_clk_out is the worst clk_out time of the stored-point relocks, which relock_clk_out takes too."""
     cpu, begin = {}, measure.cpu_seconds()
     short = supply_group("excursions", lambda: supply.short_excursions(fit, start_phase), misses, cpu)
     lasting = supply_group("lasting excursions", lambda: supply.lasting_excursions(fit, start_phase, LASTING_OFFSETS),
@@ -131,6 +153,7 @@ def supply_cases(fit, start_phase, gates, misses):
     drifts = supply_group("drifts", lambda: supply.drifts(fit, start_phase), misses, cpu)
     sweep = supply_group("offset relocks", lambda: supply.offset_sweep(fit, start_phase), misses, cpu)
     offsets, left_out = sweep if sweep else (None, {})
+    phased = supply_group("paired offset relocks", lambda: supply.offset_phases(fit), misses, cpu)
     small = supply_group("small steps", lambda: supply.small_steps(fit, start_phase), misses, cpu)
     figures = []
     watch_s = model.EXCURSION_WATCH * model.REF_PERIOD
@@ -215,10 +238,22 @@ def supply_cases(fit, start_phase, gates, misses):
         figures += [(name, f"{span_s * 1e9:.1f}") for name in ("relock_offset_ns", "relock_offset_small_ns",
                                                                "relock_offset_sweep_ns")]
 
+    # RELOCKS AT FOUR START PHASES, AT CLK_OUT
+    if phased:
+        show_phased(phased, span_s)
+        offset = [case for case in phased if case.volts != 0]
+        worst = supply.worst_relock(offset)
+        figures.append(("relock_phases_ns", f"{min(worst.settle_s, span_s) * 1e9:.1f}"))
+        worst = supply.worst_clk_out(phased)
+        figures.append(("relock_clk_out_ns", f"{min(max(worst.clk_out_s, relock_clk_out), span_s) * 1e9:.1f}"))
+    else:
+        figures += [(name, f"{span_s * 1e9:.1f}") for name in ("relock_phases_ns", "relock_clk_out_ns")]
+
     # GATE
     counts = dict(gates)
     for name, group in (("excursions", short), ("lasting excursions", lasting), ("lasting steps", steps),
-                        ("drifts", drifts), ("offset relocks", offsets), ("small steps", small)):
+                        ("drifts", drifts), ("offset relocks", offsets), ("paired offset relocks", phased),
+                        ("small steps", small)):
         counts[name] = None if group is None else sum(case.gate_cycles for case in group)
     counts["carries"] = None if drifts is None else sum(case.carry_gate_cycles for case in drifts)
     print("gate overshoot, cycles with clk_en high and the ring over 0.5% above the bound: "
@@ -323,10 +358,12 @@ def main():
     # RELOCK
     points = model.store_points(fit, phases[0])
     times, relock_gate = supply.relock_gate(points)
-    for (first, second), seconds in sorted(times.items()):
-        print(f"relock N16 {model.STORED_N16[first]} to {model.STORED_N16[second]}: {seconds * 1e9:.0f} ns")
-    misses += [f"relock {model.STORED_N16[a]} to {model.STORED_N16[b]} never settled" for (a, b), s in times.items()
-               if not math.isfinite(s)]
+    for (first, second), (settle, clk_out) in sorted(times.items()):
+        print(f"relock N16 {model.STORED_N16[first]} to {model.STORED_N16[second]}: {settle * 1e9:.0f} ns, "
+              f"clk_out running within it after {clk_out * 1e9:.0f} ns")
+    misses += [f"relock {model.STORED_N16[a]} to {model.STORED_N16[b]} never settled at clk_out"
+               for (a, b), (_, clk_out) in times.items() if not math.isfinite(clk_out)]
+    relock_clk_out = max(clk_out for _, clk_out in times.values())
 
     # BANDWIDTH
     # At the cold start of largest loop gain: the gain word times the fine curve's local slope at
@@ -345,7 +382,7 @@ def main():
 
     # SUPPLY CASES
     supply_figures = supply_cases(fit, phases[0], {"cold-start sweep": start_gate, "stored-point relocks": relock_gate},
-                                  misses)
+                                  misses, relock_clk_out)
 
     # FIGURES
     print(f"jitter term: {fit.period_jitter_s * 1e15:.1f} fs rms a cycle at 4 GHz, an estimate from impulse sensitivity and .noise")
@@ -355,7 +392,7 @@ def main():
     print(f"model_cpu_s = {measure.cpu_seconds() - blocks_s:.1f}")
     print(f"cold_start_ns = {slowest.lock_ns:.1f}")
     # A relock that never settles is printed at its span, which fails the row, and its miss is listed.
-    print(f"relock_ns = {min(max(times.values()), model.RELOCK_SPAN * model.REF_PERIOD) * 1e9:.1f}")
+    print(f"relock_ns = {min(max(settle for settle, _ in times.values()), model.RELOCK_SPAN * model.REF_PERIOD) * 1e9:.1f}")
     print(f"freq_error_pct = {abs(worst_error.error_pct):.4f}")
     print(f"bw_short_mhz = {max(h for key, h in widths.items() if key[2] == 'short') / 1e6:.3f}")
     print(f"bw_long_mhz = {max(h for key, h in widths.items() if key[2] == 'long') / 1e6:.3f}")

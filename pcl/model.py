@@ -894,6 +894,25 @@ def settle_time(frequencies, target_hz, tolerance=RELOCK_TOLERANCE):
     return (outside[-1] + 1 if outside else 0) * REF_PERIOD
 
 
+def clk_out_time(records, target_hz, tolerance=RELOCK_TOLERANCE):
+    """Seconds from a command until clk_out runs for good with every later cycle within tolerance:
+    the later of the gate's last opening and settle_time.
+
+    records[0] is the command's edge; the gate's level in records[i] holds over the cycle whose
+    mean records[i + 1] gives. A gate closed over the last cycle or a ring that never settles
+    gives inf."""
+    if len(records) < 2:
+        raise ValueError("clk_out_time needs the command's edge and at least one cycle after it")
+    levels = [record.clk_en for record in records[:-1]]
+    if any(level not in (0, 1) for level in levels):
+        raise ValueError(f"a gate level is not 0 or 1: {sorted(set(map(repr, levels)))}")
+    closed = [i for i, level in enumerate(levels) if level == 0]
+    if closed and closed[-1] == len(levels) - 1:
+        return math.inf
+    opens = (closed[-1] + 1) * REF_PERIOD if closed else 0.0
+    return max(opens, settle_time([record.mean_hz for record in records[1:]], target_hz, tolerance))
+
+
 def store_points(fit, start_phase, *, seed=0, targets=STORED_N16):
     """A loop with each target calibrated from a cold start and stored in points 0 to 3."""
     loop = Loop(fit, start_phase, seed=seed)
@@ -908,7 +927,8 @@ def store_points(fit, start_phase, *, seed=0, targets=STORED_N16):
 
 
 def relock_times(loop, targets=STORED_N16, span=RELOCK_SPAN):
-    """{(from, to): seconds to within tolerance} over every ordered pair of stored points."""
+    """{(from, to): (seconds to within tolerance, seconds until clk_out runs within it)} over every
+    ordered pair of stored points."""
     times = {}
     for first in range(len(targets)):
         for second in range(len(targets)):
@@ -921,8 +941,9 @@ def relock_times(loop, targets=STORED_N16, span=RELOCK_SPAN):
             loop.go(second)
             command = loop.last.cycle
             loop.run(span)
-            frequencies = [record.mean_hz for record in loop.records[command + 1:]]
-            times[first, second] = settle_time(frequencies, targets[second] / 16 * F_REF)
+            watched, target = loop.records[command:], targets[second] / 16 * F_REF
+            times[first, second] = (settle_time([record.mean_hz for record in watched[1:]], target),
+                                    clk_out_time(watched, target))
     return times
 
 

@@ -1,4 +1,5 @@
 import bisect
+import itertools
 import math
 from dataclasses import dataclass, field
 from functools import partial
@@ -35,6 +36,9 @@ OFFSET_V = 0.010
 OFFSET_WATCH = 600              # 2.4 us, so a relock held as an excursion still reads a time
 OFFSET_SWEEP_MV = (2, 3.5, 5, 7, 10, 15, 20, 25, 30, 35)
 OFFSET_SMALL_MV = 10            # the sweep's part that relock_offset_small binds
+OFFSET_PAIRED_MV = (0, 2, 3.5, 5, 7, 10)   # gos from the far end and between stored points
+OFFSET_PHASES = (0.0, 0.25, 0.5, 0.75)     # ring cycles at power-up
+RELOCK_BOUND_S = 400e-9
 # The top of band 31 at ss against slow_cold (-40 C), schematic: 4.3287 GHz (tuning at ss) over
 # 5.152 GHz (crossings). A point stored cold and used hot sits that far slow, which the sweep
 # stands in for by the supply offset that moves the ring as much at 4 GHz.
@@ -471,17 +475,34 @@ class OffsetRelock:
     from_n16: int
     settle_s: float         # from go until every later cycle of OFFSET_WATCH is within tolerance
     gate_cycles: int        # from the point's store start, the far start and the go
+    clk_out_s: float = math.nan   # from go until clk_out runs for good within tolerance
+    start_phase: float = 0.0
+    paired: bool = False    # a go from another stored point, not from a cold start
 
 
-def offset_relocks(fit, volts, start_phase=0.0, targets=model.STORED_N16, left_out=None):
+def _watched_go(loop, point, n16, volts, from_n16, start_phase, paired):
+    """A go to point watched for OFFSET_WATCH cycles, as an OffsetRelock without its gate count."""
+    loop.go(point)
+    command = _index(loop.records, loop.last.cycle)
+    loop.run(OFFSET_WATCH)
+    watched = loop.records[command:]
+    if not all(math.isfinite(record.mean_hz) for record in watched[1:]):
+        raise ValueError("a cycle frequency after the go is not finite")
+    target = target_hz(n16)
+    return OffsetRelock(n16, volts, from_n16, model.settle_time([record.mean_hz for record in watched[1:]], target),
+                        0, model.clk_out_time(watched, target), start_phase, paired)
+
+
+def offset_relocks(fit, volts, start_phase=0.0, targets=model.STORED_N16, left_out=None, pairs=False):
     """Points calibrated and stored with vtile volts off nominal, each reached by a go from a cold
-    start at the far end of the range of N at nominal supply.
+    start at the far end of the range of N at nominal supply, and with pairs by a go between every
+    ordered pair of them after (go to the first, lock, SETTLE cycles, go to the second).
 
     A point that the ring cannot reach at a store supply outside the supply's tolerance is left
     out and its N16 appended to left_out; within the tolerance it raises."""
     loop = SupplyLoop(fit, start_phase)
     loop.droop(-volts)
-    spans = {}
+    stored = {}
     low, high = SUPPLY_RANGE
     for point, n16 in enumerate(targets):
         first = loop.last.cycle
@@ -494,11 +515,11 @@ def offset_relocks(fit, volts, start_phase=0.0, targets=model.STORED_N16, left_o
         loop.run(16)
         loop.store(point)
         loop.run(2)
-        spans[point] = [(first, loop.last.cycle)]
+        stored[point] = (first, loop.last.cycle)
     loop.droop(0.0)
-    found = []
+    found = []      # (case, spans whose gate windows count for it)
     for point, n16 in enumerate(targets):
-        if point not in spans:
+        if point not in stored:
             continue
         first = loop.last.cycle
         other = 256 if n16 - 128 < 256 - n16 else 128
@@ -506,20 +527,21 @@ def offset_relocks(fit, volts, start_phase=0.0, targets=model.STORED_N16, left_o
         if loop.run_until_lock(model.COLD_LIMIT) is None:
             raise RuntimeError(f"no lock at N16 = {other}")
         loop.run(SETTLE)
-        loop.go(point)
-        command = loop.last.cycle
-        loop.run(OFFSET_WATCH)
-        frequencies = [record.mean_hz for record in loop.records[_index(loop.records, command) + 1:]]
-        if not all(math.isfinite(hertz) for hertz in frequencies):
-            raise ValueError("a cycle frequency after the go is not finite")
-        spans[point].append((first, loop.last.cycle))
-        found.append(OffsetRelock(n16, volts, other, model.settle_time(frequencies, target_hz(n16)), 0))
+        case = _watched_go(loop, point, n16, volts, other, start_phase, False)
+        found.append((case, [stored[point], (first, loop.last.cycle)]))
+    for before, after in itertools.permutations(sorted(stored), 2) if pairs else ():
+        first = loop.last.cycle
+        loop.go(before)
+        if loop.run_until_lock(model.COLD_LIMIT) is None:
+            raise RuntimeError(f"no lock after go to N16 = {targets[before]}")
+        loop.run(SETTLE)
+        case = _watched_go(loop, after, targets[after], volts, targets[before], start_phase, True)
+        found.append((case, [(first, loop.last.cycle)]))
     windows = command_windows(loop.records, loop.commands)
-    for case in found:
-        point = targets.index(case.n16)
-        taken = [window for window in windows if any(first < window.first <= last for first, last in spans[point])]
+    for case, spans in found:
+        taken = [window for window in windows if any(first < window.first <= last for first, last in spans)]
         case.gate_cycles = gate_overshoot(loop.records, taken)
-    return found
+    return [case for case, _ in found]
 
 
 def temperature_offset_v(fit):
@@ -543,6 +565,13 @@ def offset_sweep(fit, start_phase=0.0, sweep_mv=OFFSET_SWEEP_MV):
     return cases, left_out
 
 
+def offset_phases(fit, phases=OFFSET_PHASES, offsets_mv=OFFSET_PAIRED_MV):
+    """offset_relocks with pairs at each offset either way and each start phase."""
+    offsets = sorted({sign * millivolts / 1000 for millivolts in offsets_mv for sign in (1, -1)})
+    return [case for phase in phases for volts in offsets
+            for case in offset_relocks(fit, volts, phase, pairs=True)]
+
+
 def worst_relock(cases, limit_mv=None):
     """The case of longest settle over the cases whose offset is within limit_mv, a relock that never
     settles (inf) the longest; None for none."""
@@ -551,6 +580,16 @@ def worst_relock(cases, limit_mv=None):
             raise ValueError(f"relock to N16 = {case.n16} has no settle time or offset")
     taken = [case for case in cases if limit_mv is None or abs(case.volts) * 1e3 <= limit_mv + 1e-6]
     return max(taken, key=lambda case: case.settle_s) if taken else None
+
+
+def worst_clk_out(cases):
+    """The case of longest clk_out time, a gate or ring that never settles (inf) the longest."""
+    if not cases:
+        raise ValueError("no cases")
+    for case in cases:
+        if math.isnan(case.clk_out_s):
+            raise ValueError(f"relock to N16 = {case.n16} has no clk_out time")
+    return max(cases, key=lambda case: case.clk_out_s)
 
 
 # SMALL STEP

@@ -76,7 +76,8 @@ module pcl_sequencer (
   localparam int FINE_SETTLE  = 8;   // full-scale DAC step, 3 loaded time constants at ss
   localparam int LOOP_SETTLE  = 8;   // DAC step of half scale before the long loop runs
   localparam int START_SETTLE = 2;   // the short loop absorbs the rest of the DAC step
-  localparam int STEP_SETTLE  = 8;   // an acquisition step over two counts, as FINE_SETTLE
+  localparam int RELOCK_SETTLE = 4;  // a relock's DAC step, 2 time constants at ss mid-code: under 0.1% in its first window
+  localparam int STEP_SETTLE  = 8;   // an acquisition step of 1/24 or more, as FINE_SETTLE
 
   // SUPPLY CHANGE
   // The ring core's rail changes one edge after the gate closes, and the gate stays closed for
@@ -105,18 +106,25 @@ module pcl_sequencer (
   localparam int HOLD_WINDOWS = 20;
 
   // An acquisition (a relock, a carry or a TARGET jump) runs on long windows and steps by 15/16
-  // of the error on the gain word's mean slope. Its first step waits for three windows in a row
-  // within a count of each other, which no excursion of 64 ns or less can give, and takes their
-  // sum. Three that sum within a count end it, and so does a third window within 1/64 of target
-  // when they disagree. A local slope of 0.8 to 1.25 times the mean leaves up to a fifth of the
-  // error, so after a step one window beyond a count steps on its own, and the first window after
-  // a three-window step reading one count steps by half. A window off by 1/16 or more is taken
-  // for an excursion and ridden (a 35 mV droop moves the ring 9 to 10%), at once from 3/32, and an
-  // error at a go that outlasts the hold is acquired. A carry of a calibration from cold steps only
-  // beyond 1/64 and ends on a window within it, so the cold start keeps its time. The short loop
-  // is left to a calibration from cold, since at N = 8 one count of a short window moves its code
-  // by half a percent of the ring's frequency. The window after a carry's band switch takes its
-  // step at once, since the landing is known to be low.
+  // of the error on the gain word's mean slope, from the middle of the present code, since the
+  // windows measured that code. A window's count moves by up to a count either way with the
+  // sampler's per-state decisions, so windows agree within two counts. Two that agree, with a
+  // mean of at most 1/32 of target, step on their sum, and three on theirs; a 35 mV droop (9 to
+  // 10% of the ring) of 50 ns reads 3.5% over any two windows it falls in. A sum inside the
+  // dead zone (0.29% a window either way) takes no step, and three inside it end the
+  // acquisition, as does a third window within 1/64 of target when they disagree. A local slope
+  // of 0.8 to 1.25 times the mean leaves up to a fifth of the error, so after a step one window
+  // beyond a count steps by half its own error. While the gate waits after a go up, the steps
+  // aim T/512 low, step down by 16/16 and up by 14/16, and the dead zone's top is the gate's
+  // bound, so the ring lands where the gate can open. A step of at most a count (3-window
+  // scale) down opens the next window at once, since its DAC tail reads high; one up waits the
+  // pipeline, and a larger one START_SETTLE, or STEP_SETTLE from 1/24. A window off by 1/16 or
+  // more is taken for an excursion and ridden, at once from 3/32, and an error at a go that
+  // outlasts the hold is acquired. A carry of a calibration from cold keeps three windows
+  // within a count, steps only beyond 1/64 and ends on a window within it, so the cold start
+  // keeps its time. The short loop is left to a calibration from cold, since at N = 8 one count
+  // of a short window moves its code by half a percent of the ring's frequency. The window after
+  // a carry's band switch takes its step at once, since the landing is known to be low.
 
   // LOCK TRUTH
   // In lock, lock falls when the last four long windows together are off by more than the
@@ -198,14 +206,14 @@ module pcl_sequencer (
   logic        away_slow;           // and it slowed the ring
   logic        boost;               // an acquisition: long windows take big steps
   logic        acq_stepped;         // the acquisition has taken a step
-  logic        step_three;          // its last step was on three windows
   logic        acq_quick;           // a carry of a calibration from cold, which ends within threshold
   logic [10:0] step_size;           // magnitude of its last step's total
   logic [4:0]  ref_band, move_band;
   logic [13:0] ref_fine;
   logic        carry_up;
   logic        gate_wait;           // a relock that may run the ring fast holds the gate closed
-  logic        slow_once;           // and its last long window read at or below target
+  logic signed [9:0] gate_prev [3]; // and the long windows before at the same codes
+  logic [1:0]  gate_count;
   logic [1:0]  cause;               // of lol: hold outlasted, band end
   seq_t        move_to;             // state after a move up in band
   logic        calibrating;
@@ -234,6 +242,9 @@ module pcl_sequencer (
   logic signed [14:0] landing_scaled;
   logic signed [11:0] step_long_value, step_short_value, step_operand, carry_operand, carry_span;
   logic        confirmed, boost_now, stepping, step_long, beyond, settled_sum, single, acq_end;
+  logic signed [10:0] pair_sum, pair_plain, agree_limit, pair_low, pair_high, aim, aimed, aimed_size;
+  logic signed [11:0] three_sum, three_plain, settle_low, settle_high;
+  logic        paired, pair_step;
   logic [10:0] error_size;
   logic        carry_second;        // the carry's second edge
   logic [9:0]  carry_n16;
@@ -266,7 +277,7 @@ module pcl_sequencer (
   assign rounded          = product + (correction_shift == 2'd0 ? 23'sd8 : correction_shift == 2'd3 ? 23'sd4 : 23'sd2);
   assign correction       = correction_shift == 2'd0 ? rounded >>> 4 : correction_shift == 2'd3 ? rounded >>> 3
                           : rounded >>> 2;
-  assign fine_sum      = $signed({10'd0, fine}) - 24'(correction);
+  assign fine_sum      = $signed({10'd0, stepping && step_long ? {fine[13:8], 8'h80} : fine}) - 24'(correction);
   assign rail_high     = fine_sum > 24'sd16383;
   assign rail_low      = fine_sum < 24'sd0;
   assign fine_update   = rail_high ? 14'h3fff : rail_low ? 14'h0000 : fine_sum[13:0];
@@ -301,6 +312,25 @@ module pcl_sequencer (
   assign span_lost   = history_count == 2'd3 && (span_error < -18'(hold_threshold) || span_error > 18'(hold_threshold));
   assign error_small = error >= -16'(GEAR_ERROR) && error <= 16'(GEAR_ERROR);
 
+  // GATE AFTER A RELOCK UP
+  // A window's count is off the ring's cycles by under a count and a quarter (the sampler's
+  // per-state decisions at ss, 0.19 cycle), and so is the sum of windows in a row, so k windows
+  // show the ring at most 0.5% above target when their error is within 0.08 k N16 sixteenths
+  // less 20. Windows count in a row at the same codes: the long law's steps and a step down of
+  // at most a count, whose DAC tail reads high, keep the run.
+  logic signed [12:0] gate_sum [4];
+  logic signed [12:0] gate_bound [4];
+  logic        gate_shown;
+
+  always_comb begin
+    gate_sum[0] = 13'(error_clamped);
+    for (int k = 1; k < 4; k++) gate_sum[k] = gate_sum[k - 1] + 13'(gate_prev[k - 1]);
+    for (int k = 0; k < 4; k++) gate_bound[k] = 13'((17'(target) * 17'(41 * (k + 1))) >> 9) - 13'sd20;
+    gate_shown = 1'b0;
+    for (int k = 0; k < 4; k++)
+      if (k <= int'(gate_count) && gate_sum[k] <= gate_bound[k]) gate_shown = 1'b1;
+  end
+
   // ACQUISITION STEP
 
   // Each window's error is clamped to 32 counts, twice W at N = 16; a larger error is stepped
@@ -319,17 +349,35 @@ module pcl_sequencer (
   assign apart_first    = 11'(acq_error) - 11'(acq_first);
   assign apart_second   = 11'(acq_error) - 11'(acq_second);
   assign apart_third    = 11'(acq_first) - 11'(acq_second);
-  assign confirmed      = history_count >= 2'd2 && apart_first >= -11'sd16 && apart_first <= 11'sd16
-                       && apart_second >= -11'sd16 && apart_second <= 11'sd16
-                       && apart_third >= -11'sd16 && apart_third <= 11'sd16;
-  assign beyond         = error > 16'sd16 || error < -16'sd16;
+  assign agree_limit    = acq_quick ? 11'sd16 : 11'sd32;
+  assign confirmed      = history_count >= 2'd2 && apart_first >= -agree_limit && apart_first <= agree_limit
+                       && apart_second >= -agree_limit && apart_second <= agree_limit
+                       && apart_third >= -agree_limit && apart_third <= agree_limit;
+  // Dead zones: 0.29% a window either way, or while the gate waits up to its bound above target
+  assign pair_low       = ({2'd0, target} * 11'd3) >> 5 < 11'd16 ? 11'sd16 : $signed(11'(({2'd0, target} * 11'd3) >> 5));
+  assign pair_high      = gate_wait ? 11'(gate_bound[1]) : pair_low;
+  assign settle_low     = acq_quick || target < 9'd114 ? 12'sd16 : $signed(12'(({3'd0, target} * 12'd9) >> 6));
+  assign settle_high    = gate_wait && !acq_quick ? 12'(gate_bound[2]) : settle_low;
+  assign aim            = gate_wait ? $signed({7'd0, target[8:5]}) : 11'sd0;
+  assign aimed          = 11'(acq_error) + aim;
+  assign aimed_size     = aimed[10] ? -aimed : aimed;
+  assign pair_plain     = 11'(acq_error) + 11'(acq_first);
+  assign pair_sum       = pair_plain + {aim[9:0], 1'b0};
+  assign paired         = !acq_quick && history_count >= 2'd1 && apart_first >= -11'sd32 && apart_first <= 11'sd32
+                       && pair_plain >= -$signed({2'b00, target}) && pair_plain <= $signed({2'b00, target});
+  assign pair_step      = paired && !confirmed && (pair_plain > pair_high || pair_plain < -pair_low);
+  assign beyond         = !error_small;
   assign error_size     = acq_error[9] ? 11'(-acq_error) : 11'(acq_error);
   assign single         = acq_stepped && !acq_quick && !wide_large
-                       && (beyond || step_three && history_count == 2'd0 && error_size >= 11'd16)
-                       && {error_size, 2'b00} <= 13'(step_size) + 13'd64;  // under a quarter of the last step
-  assign agreed         = single && !confirmed ? (beyond ? 12'(acq_error) * 12'sd3 : (12'(acq_error) * 12'sd3) >>> 1)
-                       : 12'(acq_error) + 12'(acq_first) + 12'(acq_second);
-  assign settled_sum    = agreed >= -12'sd16 && agreed <= 12'sd16;
+                       && beyond
+                       && {aimed_size, 2'b00} <= 13'(step_size) + 13'd64;  // under a quarter of the last step
+  assign three_plain    = 12'(acq_error) + 12'(acq_first) + 12'(acq_second);
+  assign three_sum      = three_plain + 12'(aim) * 12'sd3;
+  assign agreed         = confirmed ? three_sum
+                       : pair_step ? (12'(pair_sum) * 12'sd3) >>> 1
+                       : single ? (12'(aimed) * 12'sd3) >>> 1
+                       : three_sum;
+  assign settled_sum    = three_plain >= -settle_low && three_plain <= settle_high;
 
   // WIDE WINDOWS IN AN ACQUISITION
   // A window off by W or more after the acquisition's first two is an excursion and is ridden,
@@ -340,15 +388,15 @@ module pcl_sequencer (
   assign huge           = error_size >= 11'(wide_sum >> 1);
   assign ride_now       = acquiring && !away && (huge || wide_large && history_count >= 2'd2 && !wide_agreed);
   assign acq_end        = acq_quick ? !hold_large : history_count >= 2'd2 && (confirmed ? settled_sum : !hold_large);
-  assign agreed_scaled  = (16'(agreed) * 16'sd15) >>> 4;
+  assign agreed_scaled  = (16'(agreed) * (gate_wait && agreed > 0 ? 16'sd16 : gate_wait ? 16'sd14 : 16'sd15)) >>> 4;
   assign landing_scaled = (15'(error_clamped) * 15'sd5) >>> 2;
-  assign step_long_value  = agreed_scaled[11:0];  // at most 1,437 in size
+  assign step_long_value  = agreed_scaled[11:0];  // at most 1,557 in size
   assign step_short_value = landing_scaled > 15'sd2047 ? 12'sd2047 : landing_scaled < -15'sd2047 ? -12'sd2047
                           : landing_scaled[11:0];
   assign boost_now = window_end && window_is_long && boost
                   && (state == FINE_SHORT || state == FINE_LONG && !ride_now
                       && (confirmed && (acq_quick ? hold_large : !settled_sum) && (!wide_large || wide_agreed || away)
-                          || single));
+                          || single || pair_step));
 
   // EXCURSION TESTS
 
@@ -500,10 +548,12 @@ module pcl_sequencer (
   logic signed [17:0] group_error_next, previous_error_next;
   logic [8:0]  target_seen_next, target_from_next;
   logic        lock_next, lol_next, cal_fail_next, armed_next, away_next, away_slow_next, calibrating_next;
-  logic        acq_stepped_next, step_three_next, acq_quick_next;
+  logic        acq_stepped_next, acq_quick_next;
   logic [10:0] step_size_next;
   logic        acquiring_next, riding_next, ride_wide_next, within_once_next, outlasted_next, boost_next;
-  logic        carry_up_next, gate_wait_next, slow_once_next, stepping_next, step_long_next;
+  logic        carry_up_next, gate_wait_next, stepping_next, step_long_next;
+  logic signed [9:0] gate_prev_next [3];
+  logic [1:0]  gate_count_next;
   logic signed [11:0] step_operand_next;
   logic        window_run_next, window_is_long_next, window_done_next, window_long_next, hold_started_next;
   logic        fallback_next, clk_en_next, supply_to_next, group_small_next, previous_good_next;
@@ -581,7 +631,7 @@ module pcl_sequencer (
     fine_next      = to_fine;
     move_band_next = to_band;
     move_to_next   = then;
-    pause(FINE_SETTLE);
+    pause(then == RELOCK ? RELOCK_SETTLE : FINE_SETTLE);
   endtask
 
   // A point's gain 0 means the gain in use, as GAIN 0 does.
@@ -597,7 +647,7 @@ module pcl_sequencer (
     ref_fine_next    = to_fine;
     calibrating_next = 1'b1;
     cal_cycles_next  = '0;
-    slow_once_next   = 1'b0;
+    gate_count_next  = '0;
     gate_wait_next   = to_band > band || to_band == band && to_fine > fine;
     if (to_band > band || to_band == band && to_fine > fine) clk_en_next = 1'b0;
     if (to_band > band) begin
@@ -606,7 +656,7 @@ module pcl_sequencer (
       state_next = RELOCK;
       band_next  = to_band;
       fine_next  = to_fine;
-      pause(LOOP_SETTLE);
+      pause(RELOCK_SETTLE);
     end
   endtask
 
@@ -697,7 +747,6 @@ module pcl_sequencer (
     away_slow_next       = away_slow;
     boost_next           = boost;
     acq_stepped_next     = acq_stepped;
-    step_three_next      = step_three;
     acq_quick_next       = acq_quick;
     step_size_next       = step_size;
     ref_band_next        = ref_band;
@@ -706,7 +755,8 @@ module pcl_sequencer (
     move_to_next         = move_to;
     carry_up_next        = carry_up;
     gate_wait_next       = gate_wait;
-    slow_once_next       = slow_once;
+    gate_count_next      = gate_count;
+    for (int i = 0; i < 3; i++) gate_prev_next[i] = gate_prev[i];
     stepping_next        = 1'b0;
     step_long_next       = step_long;
     step_operand_next    = step_operand;
@@ -972,7 +1022,6 @@ module pcl_sequencer (
             step_long_next     = 1'b0;
             step_operand_next  = step_short_value;
             acq_stepped_next   = acquiring;
-            step_three_next    = 1'b1;
             step_size_next     = 11'h7ff;
             history_count_next = '0;
             if (acquiring) state_next = FINE_LONG;
@@ -1085,10 +1134,11 @@ module pcl_sequencer (
             step_long_next     = 1'b1;
             step_operand_next  = step_long_value;
             acq_stepped_next   = 1'b1;
-            step_three_next    = !(single && !confirmed);
             step_size_next     = agreed[11] ? 11'(-agreed) : 11'(agreed);
             history_count_next = '0;
-            pause(single && !confirmed || agreed >= -12'sd32 && agreed <= 12'sd32 ? START_SETTLE : STEP_SETTLE);
+            if (agreed > 12'sd0 && agreed <= 12'sd48) open_window(1'b1);
+            else if (agreed >= -12'sd48 && agreed <= 12'sd48) pause(0);
+            else pause(step_size_next >= 11'({target, 1'b0}) ? STEP_SETTLE : START_SETTLE);
           end else if (window_end && boost && !acq_end) begin
             history_next[0] = acq_error;
             history_next[1] = history[0];
@@ -1144,14 +1194,21 @@ module pcl_sequencer (
         default: state_next = IDLE;
       endcase
 
-      // After a relock up, two long windows in a row at or below target once the acquisition's
-      // steps are over, or lock, open the gate
+      // After a relock up the gate opens on a long window that shows the ring at most 0.5% above
+      // target, or at lock: the error of one to four windows in a row at the same codes within
+      // gate_bound, with no step taken on it and, in an acquisition, the window within a count.
       if (gate_wait && window_end && window_is_long && (state == FINE_LONG || state == LOCKED)) begin
-        slow_once_next = error <= 0 && !(boost && beyond);
-        if (error <= 0 && slow_once && !(boost && beyond) || lock_next) begin
+        if ((!stepping_next || agreed < 0 && agreed >= -12'sd48) && !(boost && beyond) && gate_shown || lock_next) begin
           gate_wait_next = 1'b0;
           clk_en_next    = 1'b1;
         end
+        gate_prev_next[0] = acq_error;
+        gate_prev_next[1] = gate_prev[0];
+        gate_prev_next[2] = gate_prev[1];
+        gate_count_next   = !window_opened || stepping_next && agreed <= 0 || band_next != band
+                            || !(fine_next == fine || fine_next == fine_update)
+                            || !(state_next == FINE_LONG || state_next == LOCKED) ? 2'd0
+                          : gate_count == 2'd3 ? 2'd3 : gate_count + 2'd1;
       end
 
       // A new target that the present band reaches keeps the codes, with the hold off until lock
@@ -1312,11 +1369,11 @@ module pcl_sequencer (
     ref_fine       <= ref_fine_next;
     move_band      <= move_band_next;
     carry_up       <= carry_up_next;
-    slow_once      <= slow_once_next;
+    gate_count     <= gate_count_next;
+    for (int i = 0; i < 3; i++) gate_prev[i] <= gate_prev_next[i];
     step_long      <= step_long_next;
     step_operand   <= step_operand_next;
     step_size      <= step_size_next;
-    step_three     <= step_three_next;
     acq_quick      <= acq_quick_next;
     carry_span     <= (product >>> 6) > 23'sd2047 ? 12'sd2047 : 12'(product >>> 6);
     ride_wide      <= ride_wide_next;

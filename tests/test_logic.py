@@ -223,13 +223,53 @@ def test_lock_earned_and_lost_by_the_four_window_sum(errors, earned, lost):
     assert expectations.lock_lost(run, 171) == lost
 
 
-@pytest.mark.parametrize("errors, agree", [([0, 16, 8], True), ([16, 0, 8], True), ([0, 17, 8], False),
-                                           ([17, 0, 8], False), ([8, 17, 0], False), ([100, -80, -64, -80], True),
+@pytest.mark.parametrize("errors, agree", [([0, 32, 8], True), ([32, 0, 8], True), ([0, 33, 8], False),
+                                           ([33, 0, 8], False), ([8, 33, 0], False), ([100, -80, -64, -96], True),
                                            ([-80, -64], False), ([-64, -80, -100], False), ([-100, -80, -64], False),
-                                           ([0, -16, -8], True), ([-16, 0, 16], False), ([2000, 600, 511], True),
-                                           ([-2000, -511, -496], True), ([2000, 600, 490], False)])
+                                           ([0, -32, -8], True), ([-16, 0, 17], False), ([2000, 600, 511], True),
+                                           ([-2000, -511, -480], True), ([2000, 600, 478], False)])
 def test_agreeing_takes_the_spread_of_the_last_three(errors, agree):
     assert expectations.agreeing(errors) == agree
+
+
+@pytest.mark.parametrize("errors, limit, windows, agree", [([0, 16], 16, 2, True), ([16, 0], 16, 2, True),
+                                                           ([0, 17], 16, 2, False), ([17, 0], 16, 2, False),
+                                                           ([0, 17, 8], 16, 3, False), ([-64, -32], 32, 2, True),
+                                                           ([-32, -65], 32, 2, False), ([-65], 32, 2, False)])
+def test_agreeing_takes_its_limit_and_windows(errors, limit, windows, agree):
+    assert expectations.agreeing(errors, limit, windows) == agree
+
+
+def test_pair_sum_clamps_each_window():
+    assert expectations.pair_sum([999, -80, -64]) == -144
+    assert expectations.pair_sum([-2000, 2000]) == 0
+    assert expectations.pair_sum([5, 2000]) == 516
+
+
+@pytest.mark.parametrize("windows, target, bound", [(1, 128, -10), (1, 256, 0), (2, 128, 0), (2, 213, 14),
+                                                    (2, 256, 21), (3, 213, 31), (4, 213, 48), (4, 256, 62)])
+def test_gate_bound_is_half_a_percent_less_a_count_and_a_quarter(windows, target, bound):
+    # 41 k N16 / 512 sixteenths is 0.5% of k windows' count, less 20 for the count's quantisation
+    assert expectations.gate_bound(windows, target) == bound
+
+
+@pytest.mark.parametrize("windows, target, waiting, zone", [(2, 128, False, (-16, 16)), (2, 256, False, (-24, 24)),
+                                                            (2, 256, True, (-24, 21)), (2, 213, True, (-19, 14)),
+                                                            (3, 128, False, (-18, 18)), (3, 100, False, (-16, 16)),
+                                                            (3, 256, True, (-36, 41)), (3, 128, True, (-18, 10))])
+def test_dead_zone_below_and_above_target(windows, target, waiting, zone):
+    assert expectations.dead_zone(windows, target, waiting) == zone
+
+
+@pytest.mark.parametrize("total, waiting, scale", [(48, False, 15), (-48, False, 15), (48, True, 16),
+                                                   (-48, True, 14)])
+def test_step_scale_lands_low_while_the_gate_waits(total, waiting, scale):
+    assert expectations.step_scale(total, waiting) == scale
+
+
+def test_aim_is_a_fifth_of_a_percent_while_the_gate_waits():
+    assert expectations.aim_of(256, True) == 8 and expectations.aim_of(213, True) == 6
+    assert expectations.aim_of(256, False) == 0
 
 
 def test_three_sum_clamps_each_window():
@@ -238,20 +278,17 @@ def test_three_sum_clamps_each_window():
     assert expectations.three_sum([2000, 2000, 2000]) == 1533
 
 
-@pytest.mark.parametrize("error, total", [(17, 51), (-17, -51), (16, 24), (-16, -24), (15, 22), (-15, -23),
-                                          (5000, 1533)])
-def test_single_sum_is_three_windows_beyond_a_count_and_half_that_at_one(error, total):
-    assert expectations.single_sum(error) == total
-
-
-def test_acquisition_step_is_fifteen_sixteenths_of_the_total():
-    # (64 x (15 x -224 >> 4) + 4) >> 3 = -1680 and (64 x (15 x 144 >> 4) + 4) >> 3 = 1080 LSBs
-    assert expectations.acquisition_codes(8192, 64, -224) == (8192 + 1680) / 256
-    assert expectations.acquisition_codes(8192, 64, 144) == (8192 - 1080) / 256
-    # The largest totals, three windows clamped to 511: (1023 x (15 x 1533 >> 4) + 4) >> 3 = 183,756 LSBs,
-    # and -183,884 by the arithmetic shifts' rounding down
-    assert expectations.acquisition_codes(8192, 1023, 1533) == (8192 - 183756) / 256
-    assert expectations.acquisition_codes(8192, 1023, -1533) == (8192 + 183884) / 256
+def test_acquisition_step_is_fifteen_sixteenths_of_the_total_from_the_code_middle():
+    # From 8192 + 128: (64 x (15 x -224 >> 4) + 4) >> 3 = -1680 and (64 x (15 x 144 >> 4) + 4) >> 3 = 1080 LSBs
+    assert expectations.acquisition_codes(8192, 64, -224) == (8320 + 1680) / 256
+    assert expectations.acquisition_codes(8192 + 255, 64, 144) == (8320 - 1080) / 256
+    # 16/16 down and 14/16 up: (64 x 144 + 4) >> 3 = 1152 and (64 x (14 x -224 >> 4) + 4) >> 3 = -1568
+    assert expectations.acquisition_codes(8192, 64, 144, 16) == (8320 - 1152) / 256
+    assert expectations.acquisition_codes(8192, 64, -224, 14) == (8320 + 1568) / 256
+    # The largest totals, three windows clamped to 511 and the aim: (1023 x (15 x 1557 >> 4) + 4) >> 3 =
+    # 186,570 LSBs, and -186,697 by the arithmetic shifts' rounding down
+    assert expectations.acquisition_codes(8192, 1023, 1557) == (8320 - 186570) / 256
+    assert expectations.acquisition_codes(8192, 1023, -1557) == (8320 + 186697) / 256
 
 
 @pytest.mark.parametrize("error, recorded, rides", [
@@ -333,7 +370,7 @@ def test_gain_step_word(span, gain):
     lambda: expectations.in_reach(8192, 64, 129),
     lambda: expectations.in_reach(8192, 64, 1.5),
     lambda: expectations.big_step(300, 200),
-    lambda: expectations.acquisition_codes(8192, 64, 1534),
+    lambda: expectations.acquisition_codes(8192, 64, 1558),
     lambda: expectations.acquisition_codes(8192, 64, 1.5),
     lambda: expectations.agreeing([0, 0, 1 << 16]),
     lambda: expectations.landing_codes(-1, 64, 0),
@@ -465,39 +502,41 @@ def locked_script():
 
 
 def acquired_script():
-    """A go down to band 10 and three agreeing large windows, the third at edge 54."""
+    """A go down to band 10 and two agreeing large windows, the second at edge 38."""
     script = Script(band=12, fine_word=5000, lock=1, state=model.LOCKED)
     script.issued[1] = model.GO
     script.points[1] = {"valid": 1, "fallback": 0, "n16": 200, "band": 10, "gain": 64, "fine_word": 8192}
     script.at(1, band=10, fine_word=8192, lock=0, state=model.RELOCK).at(6, state=model.FINE_LONG)
-    return script.window(22, -80).window(38, -80).window(54, -64)
+    return script.window(22, -80).window(38, -80)
 
 
 def acquisition_script():
-    """The 15/16 step on the edge after the third window and the wait for the DAC after a step of more
-    than two counts, three windows on target that end the acquisition, then lock."""
-    script = acquired_script().at(55, fine_word=8192 + 1680)
-    script.window(81, 0).window(97, 0).window(113, 0)
-    return script.window(129, 0, lock=1, state=model.LOCKED).at(136)
+    """The step on the edge after the second window, 15/16 of 3/2 of the pair's sum from the middle of
+    code 32: 8320 + (64 x (15 x -240 >> 4) + 4 >> 3) = 8320 + 1800, the wait for the DAC after a step
+    over a count and under 1/24, three windows on target that end the acquisition, then lock."""
+    script = acquired_script().at(39, fine_word=10120)
+    script.window(59, 0).window(75, 0).window(91, 0)
+    return script.window(107, 0, lock=1, state=model.LOCKED).at(114)
 
 
 def test_acquisition_script_passes():
     misses, events = outcome(acquisition_script())
     assert misses == []
-    assert events == [(54, "step"), (113, "acquired"), (129, "lock_earned")]
+    assert events == [(38, "step"), (91, "acquired"), (107, "lock_earned")]
 
 
 @pytest.mark.parametrize("garble, missed", [
-    (lambda script: script.at(55, fine_word=8192 + 1568), "acquisition_step"),
-    (lambda script: script.at(55, fine_word=8192 + 1682), "acquisition_step"),
-    (lambda script: script.at(54, fine_word=8192 + 1680), "acquisition_step"),
-    (lambda script: script.at(55, fine_word=8192), "acquisition_step"),
-    (lambda script: script.at(38, fine_word=8300).at(55, fine_word=8300 + 1680), "acquisition_rule"),
-    (lambda script: script.at(81, window_done=0).window(80, 0), "acquisition_wait"),
-    (lambda script: script.at(81, window_done=0).window(82, 0), "acquisition_wait"),
-    (lambda script: script.at(129, lock=0, state=model.FINE_LONG), "lock_rule"),
-    (lambda script: script.at(113, lock=1, state=model.LOCKED), "lock_rule"),
-    (lambda script: script.at(97, fine_word=8192 + 1700), "acquisition_rule"),
+    (lambda script: script.at(39, fine_word=10120 - 120), "acquisition_step"),
+    (lambda script: script.at(39, fine_word=10122), "acquisition_step"),
+    (lambda script: script.at(38, fine_word=10120), "acquisition_step"),
+    (lambda script: script.at(39, fine_word=8192), "acquisition_step"),
+    (lambda script: script.at(39, fine_word=8192 + 1800), "acquisition_step"),
+    (lambda script: script.at(22, fine_word=8300), "acquisition_rule"),
+    (lambda script: script.at(59, window_done=0).window(58, 0), "acquisition_wait"),
+    (lambda script: script.at(59, window_done=0).window(60, 0), "acquisition_wait"),
+    (lambda script: script.at(107, lock=0, state=model.FINE_LONG), "lock_rule"),
+    (lambda script: script.at(91, lock=1, state=model.LOCKED), "lock_rule"),
+    (lambda script: script.at(75, fine_word=10120 + 20), "acquisition_rule"),
     (lambda script: script.at(1, gain=70), "relock_gain"),
     (lambda script: script.at(1, fine_word=8000).at(6, fine_word=8192), "relock_rule"),
 ])
@@ -507,32 +546,32 @@ def test_acquisition_script_garbled(garble, missed):
     assert missed in outcome(script)[0]
 
 
-@pytest.mark.parametrize("edge, missed", [(55, []), (56, ["acquisition_step"])])
+@pytest.mark.parametrize("edge, missed", [(39, []), (40, ["acquisition_step"])])
 def test_command_on_the_step_edge_drops_the_step(edge, missed):
     # A track on the step's edge drops it; one edge later the step is due already
     script = acquired_script()
     script.issued[edge] = model.TRACK
-    script.at(edge, state=model.FINE_SHORT).at(60)
+    script.at(edge, state=model.FINE_SHORT).at(44)
     misses, events = outcome(script)
-    assert misses == missed and events == [(54, "step")]
+    assert misses == missed and events == [(38, "step")]
 
 
-def target_on_step_script(taken=56):
-    """A TARGET write at edge 53 from 200 to 207 while the acquisition's third window closes: the
-    window reads against the new target, its step comes on edge 55, and the change is taken on 56
+def target_on_step_script(taken=40):
+    """A TARGET write at edge 37 from 200 to 207 while the acquisition's second window closes: the
+    window reads against the new target, its step comes on edge 39, and the change is taken on 40
     with a jump of 64 x 112 x 9 / 32 = 2016 LSBs from the stepped word."""
     script = acquired_script()
-    script.writes[53] = 207
-    script.window(54, -64)
-    if taken == 55:
-        return script.at(55, fine_word=8192 + 2016).at(60)
-    return script.at(55, fine_word=8192 + 1680).at(56, fine_word=8192 + 1680 + 2016).at(60)
+    script.writes[37] = 207
+    script.window(38, -80)
+    if taken == 39:
+        return script.at(39, fine_word=8192 + 2016).at(44)
+    return script.at(39, fine_word=10120).at(40, fine_word=10120 + 2016).at(44)
 
 
 def test_no_target_change_on_the_step_edge():
     misses, events = outcome(target_on_step_script())
-    assert misses == [] and events == [(54, "step"), (56, "jump")]
-    misses, _ = outcome(target_on_step_script(taken=55))
+    assert misses == [] and events == [(38, "step"), (40, "jump")]
+    misses, _ = outcome(target_on_step_script(taken=39))
     assert {"acquisition_step", "target_reach"} <= set(misses)
 
 
@@ -814,21 +853,22 @@ def test_block_restarts_at_a_ride():
 
 def jump_script(new=210, word=8256 + 2880):
     """Lock at N16 = 200, then a TARGET write at edge 100 taken two edges later: a step of 10 jumps
-    64 x 160 x 9 / 32 = 2880 LSBs and acquires, its first window 11 + 16 edges on, three agreeing
-    windows step on the edge after the third, and three on target end the acquisition."""
+    64 x 160 x 9 / 32 = 2880 LSBs and acquires, its first window 11 + 16 edges on, two agreeing
+    windows step on the edge after the second, from the middle of the code (the jumped word), and
+    three on target end the acquisition."""
     script = locked_script()
     script.writes[100] = new
     script.at(100, lock=0)
     script.at(102, fine_word=word, state=model.FINE_LONG)
-    script.window(129, -64).window(145, -64).window(161, -64).at(162, fine_word=word + 1440)
-    script.window(188, 0).window(204, 0).window(220, 0)
-    return script.window(236, 0, lock=1, state=model.LOCKED).at(246)
+    script.window(129, -64).window(145, -64).at(146, fine_word=word + 1440)
+    script.window(166, 0).window(182, 0).window(198, 0)
+    return script.window(214, 0, lock=1, state=model.LOCKED).at(224)
 
 
 def test_jump_script_passes():
     misses, events = outcome(jump_script())
     assert misses == []
-    assert events[-4:] == [(102, "jump"), (161, "step"), (220, "acquired"), (236, "lock_earned")]
+    assert events[-4:] == [(102, "jump"), (145, "step"), (198, "acquired"), (214, "lock_earned")]
 
 
 @pytest.mark.parametrize("garble, missed", [
@@ -1181,14 +1221,15 @@ def test_gate_opens_at_the_gear_shift(locked_loop, shift, missed):
     assert tally.misses == {missed: 1}
 
 
-def go_up_script():
-    """A go from band 10 up to band 12: the gate closes at the go and opens at the second long window
-    at or below target."""
+def go_up_script(errors=(16, 0, 0)):
+    """A go from band 10 up to band 12: the gate closes at the go and opens at the third long window,
+    where two in a row at the same codes sum to 0, within gate_bound(2, 200) = 12 sixteenths; the
+    windows alone are over gate_bound(1, 200) = -4, and the first two together too."""
     script = Script(lock=1, state=model.LOCKED)
     script.issued[1] = model.GO
     script.points[1] = {"valid": 1, "fallback": 0, "n16": 200, "band": 12, "gain": 64, "fine_word": 8192}
     script.at(1, state=common.MOVE, lock=0, clk_en=0).at(12, band=12, state=model.RELOCK).at(15, state=model.FINE_LONG)
-    return script.window(31, 16).window(47, -16).window(63, 0, clk_en=1).at(70)
+    return script.window(31, errors[0]).window(47, errors[1]).window(63, errors[2], clk_en=1).at(70)
 
 
 @pytest.mark.parametrize("garble, missed", [
@@ -1207,29 +1248,55 @@ def test_gate_after_a_go_up(garble, missed):
 
 
 
+@pytest.mark.parametrize("moved, missed", [(False, "gate_opens"), (True, None)])
+def test_gate_sums_only_windows_at_the_same_codes(moved, missed):
+    # Three windows on target, the gate open from the third: at the same codes the second opens it
+    # (0 within gate_bound(2, 200) = 12), and after a move of the codes between the first two, the third
+    script = go_up_script(errors=(0, 0, 0))
+    if moved:
+        script.at(32, fine_word=8000)
+    tally = Tally(echo=False)
+    tally.check_gate(script.loop())
+    assert set(tally.misses) == ({missed} if missed else set())
+
+
 def go_up_steps_script():
-    """A go up whose acquisition reads three large windows below target and steps: the two windows
-    within T after the step open the gate, not the large ones before it."""
+    """A go up whose acquisition reads three large windows below target and steps: the window within a
+    count after the step, one count short, opens the gate, not the large ones before it."""
     script = Script(lock=1, state=model.LOCKED)
     script.issued[1] = model.GO
     script.points[1] = {"valid": 1, "fallback": 0, "n16": 200, "band": 12, "gain": 64, "fine_word": 8192}
     script.at(1, state=common.MOVE, lock=0, clk_en=0).at(12, band=12, state=model.RELOCK).at(15, state=model.FINE_LONG)
-    script.window(31, -64).window(47, -64).window(63, -64).window(84, -16).window(100, -16, clk_en=1)
-    return script.at(110)
+    script.window(31, -64).window(47, -64).window(63, -64).at(64, fine_word=9000).window(84, -16, clk_en=1)
+    return script.at(94)
 
 
 @pytest.mark.parametrize("garble, missed", [
     (None, None),
-    (lambda script: [script.at(edge, clk_en=1) for edge in range(47, 100)], "gate_early"),
-    (lambda script: [script.at(edge, clk_en=1) for edge in range(84, 100)], "gate_early"),
-    (lambda script: [script.at(edge, clk_en=0) for edge in range(100, 111)], "gate_opens"),
+    (lambda script: [script.at(edge, clk_en=1) for edge in range(47, 84)], "gate_early"),
+    (lambda script: [script.at(edge, clk_en=1) for edge in range(64, 84)], "gate_early"),
+    (lambda script: [script.at(edge, clk_en=0) for edge in range(84, 95)], "gate_opens"),
 ])
 def test_gate_waits_for_the_acquisition_steps(garble, missed):
     script = go_up_steps_script()
     if garble:
         garble(script)
     tally = Tally(echo=False)
-    tally.check_gate(script.loop())
+    tally.check_gate(script.loop(), [(63, "step")])
+    assert set(tally.misses) == ({missed} if missed else set())
+
+
+@pytest.mark.parametrize("events, missed", [([(47, "step"), (47, "small_step_up")], None),
+                                            ([(47, "step")], "gate_early")])
+def test_gate_opens_on_a_small_step_up(events, missed):
+    # The second window, one count short, shows the ring under target; a step up of at most a count
+    # on it lets the gate open there, a larger one does not
+    script = go_up_script(errors=(0, -16, 0))
+    for edge in range(47, 63):
+        script.at(edge, clk_en=1)
+    script.at(48, fine_word=8300)
+    tally = Tally(echo=False)
+    tally.check_gate(script.loop(), events)
     assert set(tally.misses) == ({missed} if missed else set())
 
 def test_fallback_ring_ignores_vtile(fit):

@@ -580,6 +580,40 @@ def test_settle_time_takes_the_last_excursion():
 
 
 
+def gated(levels, frequencies):
+    """Records from a command's edge: the gate's level at each edge, the mean over the cycle before it."""
+    return [SimpleNamespace(clk_en=level, mean_hz=hertz) for level, hertz in zip(levels, [0.0] + frequencies)]
+
+
+def test_clk_out_time_is_the_later_of_the_gate_and_the_ring():
+    target = 3e9
+    inside, outside = target * 1.001, target * 1.01
+    # The gate closed at edges 0 to 4 runs clk_out from edge 5; the ring settles after cycle 2
+    late_gate = gated([0, 0, 0, 0, 0, 1, 1, 1], [outside, outside, inside, inside, inside, inside, inside])
+    assert model.clk_out_time(late_gate, target) == pytest.approx(5 * model.REF_PERIOD)
+    # The gate closed at edge 0 alone and the ring outside until cycle 6
+    late_ring = gated([0, 1, 1, 1, 1, 1, 1, 1], [outside] * 6 + [inside])
+    assert model.clk_out_time(late_ring, target) == pytest.approx(6 * model.REF_PERIOD)
+    # A gate that never closed leaves the ring's time; one closed again later counts from its last opening
+    assert model.clk_out_time(gated([1] * 5, [outside, inside, inside, inside]), target) == pytest.approx(
+        model.REF_PERIOD)
+    assert model.clk_out_time(gated([0, 1, 1, 0, 1, 1], [inside] * 5), target) == pytest.approx(
+        4 * model.REF_PERIOD)
+
+
+def test_clk_out_time_never_when_the_gate_or_the_ring_ends_outside():
+    target = 3e9
+    assert model.clk_out_time(gated([1, 1, 1, 0, 1], [target] * 4), target) == math.inf
+    assert model.clk_out_time(gated([0, 1, 1, 1], [target, target, target * 1.01]), target) == math.inf
+
+
+@pytest.mark.parametrize("records", [[], gated([0], []), gated([0, 2, 1], [3e9, 3e9]),
+                                     gated([0, None, 1], [3e9, 3e9])])
+def test_clk_out_time_refuses_missing_or_garbled_records(records):
+    with pytest.raises(ValueError):
+        model.clk_out_time(records, 3e9)
+
+
 def test_bandwidth_ignores_dither_after_settling():
     step = first_order(0.9)
     dithered = step + np.where(np.arange(step.size) > 120, 0.02 * (-1) ** np.arange(step.size), 0.0)

@@ -424,6 +424,52 @@ def test_worst_relock_refuses_a_missing_time():
         supply.worst_relock([relock(0.002, 250e-9), relock(0.005, math.nan)])
 
 
+def timed(clk_out_s, n16=160):
+    return supply.OffsetRelock(n16, 0.005, 256, 200e-9, 0, clk_out_s)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_clk_out_takes_the_longest(order):
+    cases = [timed(250e-9, 128), timed(396e-9, 213), timed(330e-9, 256)][::order]
+    assert supply.worst_clk_out(cases).n16 == 213
+    assert supply.worst_clk_out(cases + [timed(math.inf, 160)]).n16 == 160
+
+
+def test_worst_clk_out_refuses_a_missing_time():
+    with pytest.raises(ValueError):
+        supply.worst_clk_out([timed(250e-9), timed(math.nan)])
+    with pytest.raises(ValueError):
+        supply.worst_clk_out([])
+
+
+def test_offset_relocks_with_pairs_go_between_every_ordered_pair():
+    cases = supply.offset_relocks(model.typical_fit(), 0.005, 0.25, targets=(128, 213), pairs=True)
+    assert [(case.from_n16, case.n16, case.paired) for case in cases] == [
+        (256, 128, False), (128, 213, False), (128, 213, True), (213, 128, True)]
+    assert all(case.start_phase == 0.25 and case.volts == 0.005 for case in cases)
+    # clk_out runs within +-0.5% no sooner than the ring is within it, and the go up closes the gate
+    assert all(case.clk_out_s >= case.settle_s for case in cases)
+    assert cases[2].clk_out_s > 0
+
+
+def test_offset_phases_cover_each_offset_either_way_at_each_phase():
+    calls = []
+
+    def relocks(fit, volts, phase, pairs):
+        calls.append((volts, phase, pairs))
+        return [volts]
+
+    original = supply.offset_relocks
+    supply.offset_relocks = relocks
+    try:
+        found = supply.offset_phases(None, phases=(0.0, 0.5), offsets_mv=(0, 2))
+    finally:
+        supply.offset_relocks = original
+    assert sorted(set(calls)) == [(-0.002, 0.0, True), (-0.002, 0.5, True), (0.0, 0.0, True), (0.0, 0.5, True),
+                                  (0.002, 0.0, True), (0.002, 0.5, True)]
+    assert len(found) == 6
+
+
 def test_temperature_offset_moves_the_ring_by_the_ratio():
     fit = SimpleNamespace(supply_sensitivity=lambda hertz: 2.5)
     volts = supply.temperature_offset_v(fit)

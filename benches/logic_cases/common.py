@@ -15,6 +15,7 @@ ACQUISITION_WAIT = 5       # edges from a single-window acquisition step to the 
 STEP_WAIT = 11             # edges from a three-window acquisition step to the opening of the next window
 JUMP_WAIT = 11             # edges from a TARGET jump to the opening of the next window
 MOVE_SETTLE = 8            # edges the fine code leads the band on a move up
+RELOCK_SETTLE = 4          # and on a relock's move up, and the wait before a relock's first window
 SPAN_MIN = 4               # counts over the fine range on a long window below which calibration fails
 CAL_TIMEOUT = 768          # reference cycles a calibration may run without lock
 CALIBRATING = (RESET, BAND_SEARCH, model.GAIN_LOW, model.GAIN_HIGH, model.GAIN_CALC)

@@ -6,7 +6,7 @@ from pcl.model import (BAND_SEARCH, FAIL, FINE_LONG, FINE_SHORT, GAIN_CALC, GAIN
                        SWITCH, TRACK)
 
 from .common import (ACQUISITION_WAIT, CAL_TIMEOUT, CALIBRATING, CARRY, HOLD_WINDOWS, JUMP_WAIT, LOCK_SPAN, MOVE,
-                     MOVE_SETTLE, STEP_WAIT, hertz)
+                     MOVE_SETTLE, RELOCK_SETTLE, STEP_WAIT, hertz)
 
 
 # EXPECTED BEHAVIOUR
@@ -21,10 +21,12 @@ from .common import (ACQUISITION_WAIT, CAL_TIMEOUT, CALIBRATING, CARRY, HOLD_WIN
 FINE_TOP = 16383
 LSB = 1 / 256
 LOCK_ERROR = 16            # sixteenths over four long windows that earn lock
-AGREEMENT = 16             # sixteenths within which three acquisition windows agree
+AGREEMENT = 32             # sixteenths within which acquisition windows agree
+QUICK_AGREEMENT = 16       # and those of a carry of a calibration from cold
 ONE_COUNT = 16             # sixteenths of a count
 ACQUIRED_LIMIT = 511       # an acquisition window's error is clamped to 32 counts
 STEP_SIZE_OPEN = 2047      # step size after a carry's landing, which bounds no single step
+STEP_TOTAL = 3 * ACQUIRED_LIMIT + 3 * (256 >> 5)   # largest step word, three clamped windows and the aim
 CARRY_OVERSHOOT = 0.005
 BLOCK_WINDOWS = 8          # integrated windows in lock whose sum is bound
 GAIN_INIT = 73             # gain word from reset
@@ -91,23 +93,48 @@ def acquired_error(error):
     return max(-ACQUIRED_LIMIT, min(ACQUIRED_LIMIT, error_of(error)))
 
 
-def agreeing(errors):
-    """The last three errors, clamped as the acquisition takes them, lie within one count of each other."""
-    taken = [acquired_error(error) for error in errors[-3:]]
-    return len(errors) >= 3 and max(taken) - min(taken) <= AGREEMENT
+def agreeing(errors, limit=AGREEMENT, windows=3):
+    """The last `windows` errors, clamped as the acquisition takes them, lie within limit of each other."""
+    taken = [acquired_error(error) for error in errors[-windows:]]
+    return len(errors) >= windows and max(taken) - min(taken) <= limit
 
 
 def three_sum(errors):
     return sum(acquired_error(error) for error in errors[-3:])
 
 
-def single_sum(error):
-    """The step word of a single window: three times its error beyond a count, half that at one count."""
-    error = acquired_error(error)
-    return 3 * error if abs(error) > ONE_COUNT else 3 * error >> 1
+def pair_sum(errors):
+    return sum(acquired_error(error) for error in errors[-2:])
 
 
-def acquisition_rides(error, recorded, target):
+def gate_bound(windows, target):
+    """Sixteenths within which the summed error of `windows` long windows in a row at the same codes
+    shows the ring at most 0.5% above target: 0.08 windows N16, less a count and a quarter."""
+    return (41 * windows * target >> 9) - 20
+
+
+def aim_of(target, waiting):
+    """Sixteenths added to each window's error in a step while the gate waits, a step aimed T/512 low."""
+    return target >> 5 if waiting else 0
+
+
+def dead_zone(windows, target, waiting):
+    """(low, high): sums of two or three windows inside them take no step, and three end the
+    acquisition: 3/16 or 9/64 of N16 below or above target (0.29% a window), or while the gate waits
+    up to gate_bound above it."""
+    if windows == 2:
+        low = max(ONE_COUNT, 3 * target >> 5)
+    else:
+        low = max(ONE_COUNT, 9 * target >> 6)
+    return -low, gate_bound(windows, target) if waiting else low
+
+
+def step_scale(total, waiting):
+    """Sixteenths of the step word taken: 15 from a steady gate, 16 down and 14 up while it waits."""
+    return (16 if total > 0 else 14) if waiting else 15
+
+
+def acquisition_rides(error, recorded, target, limit=AGREEMENT, aim=0):
     """A window of an acquisition outside away that is ridden: half again W or more, or W or more after
     the acquisition's first two windows unless it and the two before agree with a mean under W."""
     wide = 3 * wide_threshold(target)
@@ -116,7 +143,7 @@ def acquisition_rides(error, recorded, target):
     if abs(error) < wide_threshold(target) or len(recorded) < 2:
         return False
     errors = recorded + [error]
-    return not (agreeing(errors) and abs(three_sum(errors)) < wide)
+    return not (agreeing(errors, limit) and abs(three_sum(errors) + 3 * aim) < wide)
 
 
 def integer_word(value, low, high, name):
@@ -138,12 +165,13 @@ def error_of(value):
     return integer_word(value, -ERROR_SPAN, ERROR_SPAN, "error")
 
 
-def acquisition_codes(fine_word, gain, total):
-    """Fine word in codes after an acquisition step on total, the sum of three errors or three times
-    one: the total times 15/16, clamped as a window error is, times the gain, moves the word by an
-    eighth of it in LSBs. Not clamped to the DAC's range."""
-    total = integer_word(total, -3 * ACQUIRED_LIMIT, 3 * ACQUIRED_LIMIT, "step total")
-    return (fine_word_of(fine_word) - ((gain_of(gain) * clamped((15 * total) >> 4) + 4) >> 3)) / 256
+def acquisition_codes(fine_word, gain, total, scale=15):
+    """Fine word in codes after an acquisition step on total, the step word on the scale of three
+    windows: the total times scale/16, clamped as a window error is, times the gain, moves the
+    middle of the present code by an eighth of it in LSBs. Not clamped to the DAC's range."""
+    total = integer_word(total, -STEP_TOTAL, STEP_TOTAL, "step total")
+    middle = (fine_word_of(fine_word) & ~0xff) | 0x80
+    return (middle - ((gain_of(gain) * clamped((scale * total) >> 4) + 4) >> 3)) / 256
 
 
 def landing_codes(fine_word, gain, error):
@@ -346,7 +374,7 @@ class Expectation:
         self.target_from = None    # N16 before the first write of that change
         self.carry = None          # (up, band, the pushing window's mean Hz) of a carry that moves the band next
         self.landing = None        # a carry's landing window is next
-        self.move = None           # (first edge, band, fine word) of a move up
+        self.move = None           # (first edge, band, fine word, edges the fine word leads) of a move up
         self.next_window = None    # edge at which the window after an acquisition step closes
         self.step = None           # (edge, codes, name) of a step taken on the edge after its window
         self.stepped = None        # edge of the last such step, on which no TARGET change is taken
@@ -359,7 +387,6 @@ class Expectation:
         self.held = 0              # ride windows after the first
         self.recorded = []         # the acquisition's windows since its last step, ride or carry
         self.acq_stepped = False   # the acquisition has taken a step
-        self.step_three = False    # on three windows
         self.step_size = 0         # magnitude of that step's total
         self.run = []              # (cycles, error) of the integrated windows in a row
         self.block = []            # errors of the present block of eight integrated long windows
@@ -503,7 +530,7 @@ class Expectation:
         elif codes[0] > before.band:
             self.expect(record.state == MOVE and record.band == before.band and record.fine_word == codes[1],
                         "relock_rule", edge, f"a go up to {codes} moves fine first: {describe(before, record)}")
-            self.move = (edge, codes[0], codes[1])
+            self.move = (edge, codes[0], codes[1], RELOCK_SETTLE)
         else:
             self.expect(record.state == RELOCK and (record.band, record.fine_word) == codes, "relock_rule", edge,
                         f"a go to {codes}: {describe(before, record)}")
@@ -551,7 +578,7 @@ class Expectation:
             self.calibrating, self.acquiring, self.counted = True, True, 0
             self.reference = self.entry = None
             if record.state == MOVE:
-                self.move = (edge, None, record.fine_word)
+                self.move = (edge, None, record.fine_word, RELOCK_SETTLE)
             if self.loop.gain_at(edge + 1):
                 # The relock takes the gain of a stored point at the new target, which the override hides
                 self.measured = None
@@ -600,11 +627,11 @@ class Expectation:
         if before.state == record.state == MOVE and record.band != before.band:
             self.miss("move_rule", edge, f"the band moved before the move's end: {describe(before, record)}")
         if before.state == MOVE and record.state != MOVE and self.move is not None:
-            first, band, word = self.move
+            first, band, word, settle = self.move
             # A time-out may end the move in fail
             self.expect(record.state == FAIL and record.cal_fail
                         or (band is None and record.band > before.band or record.band == band)
-                        and record.fine_word == word == before.fine_word and edge - first >= MOVE_SETTLE,
+                        and record.fine_word == word == before.fine_word and edge - first >= settle,
                         "move_rule", edge,
                         f"a move up that began at edge {first} to band {band} fine word {word} ended with "
                         f"{describe(before, record)}")
@@ -630,7 +657,7 @@ class Expectation:
         gain = self.measured
         if up:
             ok = record.state == MOVE and record.band == band
-            self.move = (edge, band + 1, record.fine_word)
+            self.move = (edge, band + 1, record.fine_word, MOVE_SETTLE)
         else:
             ok = record.state == FINE_SHORT and record.band == band - 1
         if gain is None:
@@ -778,7 +805,7 @@ class Expectation:
         self.expect(record.band == before.band and record.fine_word == before.fine_word, "carry_rule", edge,
                     f"the landing window's step waits for the next edge: {describe(before, record)}")
         self.step = (edge + 1, landing_codes(before.fine_word, before.gain, error), "carry_rule")
-        self.acq_stepped, self.step_three, self.step_size = self.acquiring, True, STEP_SIZE_OPEN
+        self.acq_stepped, self.step_size = self.acquiring, STEP_SIZE_OPEN
         self.recorded = []
         state = FINE_LONG if self.acquiring else FINE_SHORT
         self.expect(record.state == state, "carry_rule", edge,
@@ -801,7 +828,7 @@ class Expectation:
         if band > before.band:
             self.expect(record.state == MOVE and record.band == before.band and record.fine_word == word, name, edge,
                         f"the codes go back to {self.reference} fine first: {describe(before, record)}")
-            self.move = (edge, band, word)
+            self.move = (edge, band, word, MOVE_SETTLE)
         else:
             self.expect((record.band, record.fine_word) == self.reference, name, edge,
                         f"the codes go back to {self.reference}: {describe(before, record)}")
@@ -891,7 +918,8 @@ class Expectation:
             self.fire(edge, "away_end")
             self.start_ride(edge, before, record, False)
             return
-        rides = self.acquiring and not self.away and acquisition_rides(error, self.recorded, target)
+        rides = self.acquiring and not self.away and acquisition_rides(
+            error, self.recorded, target, QUICK_AGREEMENT if self.quick else AGREEMENT, aim_of(target, not before.clk_en))
         if not self.away and self.armed and large or rides:
             self.start_ride(edge, before, record, not self.armed)
             return
@@ -923,11 +951,14 @@ class Expectation:
         acquisition ends and the long law takes the window.
 
         A window beyond a count (below W, or any in away) that the long law pushes past a rail carries.
-        Three windows within a count of each other step on their sum, unless it is within a count
-        (the end), or W or more outside away; after a step, one window beyond a count steps on its
-        own, and so does the first after a three-window step at one count, by half. A carry of a
-        calibration from cold steps only beyond T and ends on a window within T. Any other window
-        is recorded, and the acquisition ends on its third window within T when they disagree."""
+        Three windows within two counts of each other step on their sum when it lies outside the
+        dead zone (or W or more outside away), and two in a row within two counts, whose sum is at most
+        W, step on theirs outside it; after a step, one window beyond a count steps by half its own.
+        While the gate waits each window's error gains the aim and the step word is taken at 16/16 down
+        and 14/16 up. A carry of a calibration from cold keeps its rules: three within a count, a step
+        only beyond T and an end on a window within T. Any other window is recorded, and the
+        acquisition ends on a third window whose sum lies in the dead zone, or within T when they
+        disagree."""
         large = abs(error) > hold_threshold(target)
         wide = abs(error) >= wide_threshold(target)
         beyond = abs(error) > ONE_COUNT
@@ -937,26 +968,44 @@ class Expectation:
             self.integrate(edge, before, record, normal, False)
             self.recorded, self.run = [], []
             return True
+        waiting = not before.clk_en
+        aim = aim_of(target, waiting)
         errors = self.recorded + [error]
-        confirmed = agreeing(errors)
-        total = three_sum(errors)
-        settled = abs(total) <= ONE_COUNT
+        confirmed = agreeing(errors, QUICK_AGREEMENT if self.quick else AGREEMENT)
+        plain = three_sum(errors)
+        total = plain + 3 * aim
+        low, high = dead_zone(3, target, waiting and not self.quick)
+        if self.quick:
+            low, high = -ONE_COUNT, ONE_COUNT
+        settled = low <= plain <= high
         taken = acquired_error(error)
-        single = (self.acq_stepped and not self.quick and not wide
-                  and (beyond or self.step_three and not self.recorded and abs(taken) >= ONE_COUNT)
-                  and 4 * abs(taken) <= self.step_size + 64)
+        pair = pair_sum(errors)
+        pair_low, pair_high = dead_zone(2, target, waiting)
+        paired = not self.quick and agreeing(errors, AGREEMENT, 2) and abs(pair) <= target
+        pair_step = paired and not confirmed and not pair_low <= pair <= pair_high
+        single = (self.acq_stepped and not self.quick and not wide and beyond
+                  and 4 * abs(taken + aim) <= self.step_size + 64)
         three = (confirmed and (large if self.quick else not settled)
                  and (not wide or abs(total) < 3 * wide_threshold(target) or self.away))
-        if three or single:
-            step = total if confirmed else single_sum(error)
-            codes = acquisition_codes(before.fine_word, before.gain, step)
+        if three or single or pair_step:
+            step = total if confirmed else 3 * (pair + 2 * aim) >> 1 if pair_step else 3 * (taken + aim) >> 1
+            codes = acquisition_codes(before.fine_word, before.gain, step, step_scale(step, waiting))
             self.expect(record.band == before.band and record.fine_word == before.fine_word, "acquisition_step",
                         edge, f"the acquisition's step waits for the next edge: {describe(before, record)}")
             self.step = (edge + 1, codes, "acquisition_step")
             self.recorded, self.run = [], []
-            self.next_window = edge + (STEP_WAIT if confirmed and abs(step) > 2 * ONE_COUNT else ACQUISITION_WAIT) + 16
-            self.acq_stepped, self.step_three, self.step_size = True, confirmed, abs(step)
+            if 0 < step <= 3 * ONE_COUNT:
+                self.next_window = edge + 16
+            elif abs(step) <= 3 * ONE_COUNT:
+                self.next_window = edge + PIPE + 16
+            else:
+                self.next_window = edge + (STEP_WAIT if abs(step) >= 2 * target else ACQUISITION_WAIT) + 16
+            self.acq_stepped, self.step_size = True, abs(step)
             self.fire(edge, "step")
+            if -3 * ONE_COUNT <= step < 0:
+                self.fire(edge, "small_step_up")
+            if 0 < step <= 3 * ONE_COUNT:
+                self.fire(edge, "small_step_down")
             return True
         ended = not large if self.quick else len(self.recorded) >= 2 and (settled if confirmed else not large)
         if ended:

@@ -21,7 +21,8 @@ def case_modes(fit, tally):
     for previous, point in ((1, 0), (0, 1), (1, 0), (0, 1)):
         loop.name = f"modes {previous} to {point}"
         relock(tally, loop, point, stored[point])
-    tally.say(f"modes: relock across modes within {getattr(loop, 'relock_ns', float('nan')):.0f} ns of go")
+    tally.say(f"modes: relock across modes within {getattr(loop, 'relock_ns', float('nan')):.0f} ns of go, "
+              f"the gate open again {getattr(loop, 'gate_ns', float('nan')):.0f} ns after it")
 
     # A droop of vtile in fallback
     loop.name = "modes droop in fallback"

@@ -2,14 +2,13 @@ from pcl import model
 from pcl.model import (BAND_SEARCH, FLAGS, POINT_BAND, POINT_FALLBACK, POINT_FINE, POINT_N, POINT_VALID, RELOCK, RESET,
                        STORE_REFUSED, SWITCH, TARGET)
 
-from .common import (COLD_CYCLES, ERROR_CYCLES, MOVE, MOVE_SETTLE, SUPPLY_SETTLE, check_error, cold_start, first_record,
+from .common import (COLD_CYCLES, ERROR_CYCLES, MOVE, RELOCK_SETTLE, SUPPLY_SETTLE, check_error, cold_start, first_record,
                      hertz, phases, recalibrated)
 
 
 # STORED POINTS
 
 RELOCK_CYCLES = 100        # 400 ns from the go command
-GATE_CYCLES = 150          # 600 ns: a point a few counts off takes an acquisition step before the gate opens
 RELOCK_TOLERANCE = 0.005
 SWITCH_ORDER = (0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0)  # every ordered pair of the four points
 
@@ -47,7 +46,7 @@ def write_point(loop, point, stored):
 
 def relock(tally, loop, point, stored):
     """go to a stored point; across modes the gate closes, the supply changes behind it and the
-    gate opens again within GATE_CYCLES, and the ring is within the relock bound."""
+    gate opens again, all within the relock bound."""
     loop.go(point)
     command = loop.last.cycle
     across = loop.last.fallback != stored["fallback"]
@@ -68,15 +67,16 @@ def relock(tally, loop, point, stored):
     if entered is not None and stored["band"] > loop.records[command].band and not across:
         tally.check(bool(moved) and moved[0].fine_word == stored["fine_word"]
                     and all(r.band == loop.records[command].band for r in moved)
-                    and len(moved) >= MOVE_SETTLE, "relock_fine_first",
+                    and len(moved) >= RELOCK_SETTLE, "relock_fine_first",
                     f"{detail}: {len(moved)} edges with the fine word moved ahead of the band")
     check_error(tally, loop, stored["n16"], loop.last.cycle - 16, 16, "relock_400ns", RELOCK_TOLERANCE)
-    loop.run(command + GATE_CYCLES - loop.last.cycle)
-    watched = loop.records[command + 1:command + GATE_CYCLES + 1]
+    watched = loop.records[command + 1:command + RELOCK_CYCLES + 1]
     reopened = next((r.cycle for r in watched if r.clk_en), None)
     tally.check(reopened is not None and all(r.clk_en for r in watched if r.cycle >= reopened)
                 and all(r.fallback == stored["fallback"] for r in watched[SUPPLY_SETTLE:]), "relock_gate",
                 f"{detail}: gate open from edge {reopened and reopened - command} after the command")
+    opened_ns = (reopened - command) * model.REF_PERIOD * 1e9 if reopened is not None else float("inf")
+    loop.gate_ns = max(getattr(loop, "gate_ns", 0.0), opened_ns)
     if not loop.last.lock:
         loop.run_until_lock(300)
     locked = first_record(loop, command + 1, lambda r: r.lock, len(loop.records))

@@ -4,8 +4,8 @@ from pcl import model
 from pcl.model import FAIL, FINE_LONG, FINE_SHORT, HOLD_SHORT, IDLE, LOCKED, RELOCK, RESET, SWITCH
 
 from .common import CAL_TIMEOUT, CARRY, GATE_CLOSED, LOCK_SPAN, MOVE, SPAN_MIN, SUPPLY_SETTLE, Watched
-from .expectations import (Expectation, command_kind, ONE_COUNT, expectation_misses, span_error, span_low,
-                           window_error)
+from .expectations import (ACQUIRED_LIMIT, Expectation, command_kind, ONE_COUNT, clamped, expectation_misses,
+                           gate_bound, law_holds, span_error, span_low, window_error)
 
 
 # CHECK RECORD
@@ -87,14 +87,19 @@ class Tally:
         """clk_out is gated through a calibration and a change of supply, and the supply changes
         only behind a closed gate, which stays closed for the settling time. A calibration from cold
         opens it at the gear shift (at the gain step under hold_short), and a go up or across modes
-        keeps it closed until two long windows in a row read at or below target with the
-        acquisition's steps over at their ends, or lock. events are the rule model's, for the TARGET
-        changes it takes, and ends the edges where its acquisition's steps end."""
+        keeps it closed until a long window shows the ring at most 0.5% above target, or lock: its
+        error, alone or summed with up to three windows before it in a row at the same codes, within
+        gate_bound, with no step taken on it but a step up of at most a count, and within a count
+        while the acquisition's steps go on. events are the rule model's, for the TARGET changes it
+        takes and its steps, and ends the edges where its acquisition's steps end."""
         records = loop.records
         changed = None
-        closed = None              # (cause, edge, long windows in a row at or below target, steps on)
+        closed = None              # (cause, edge, [(edge, error) of windows at the same codes], steps on)
         targets = {edge: rule for edge, rule in events if rule in ("jump", "target")}
         targets.update((edge, "boost_end") for edge in ends)
+        self.stepped = {edge for edge, rule in events if rule == "step"}
+        self.small_up = {edge for edge, rule in events if rule == "small_step_up"}
+        self.small_down = {edge for edge, rule in events if rule == "small_step_down"}
         resets = {edge for first, last in loop.resets for edge in range(first, last + 1)}
         for record in records[1:]:
             before = records[record.cycle - 1]
@@ -127,7 +132,7 @@ class Tally:
                 if up or point["fallback"] != before.fallback:
                     self.check(not record.clk_en, "gate_go_up",
                                f"{loop.name}: the gate stays open at a go up at edge {edge}")
-                    return ("go", edge, 0, True)
+                    return ("go", edge, [], True)
                 return None
             if kind == "track" and closed is not None:
                 return closed[:3] + (False,)
@@ -137,10 +142,10 @@ class Tally:
                 return ("cold", edge, 0, False)
             if (record.state in (RELOCK, MOVE) and before.state in (FINE_SHORT, FINE_LONG, LOCKED, RELOCK)
                     and (record.band, record.fine_word) > (before.band, before.fine_word)):
-                return ("go", edge, 0, True)
+                return ("go", edge, [], True)
         if closed is None:
             return None
-        cause, began, slow, steps = closed
+        cause, began, same, steps = closed
         if record.state == FAIL or record.cycle in loop.commands:
             return None
         if cause == "cold":
@@ -152,16 +157,23 @@ class Tally:
                 opens = before.state == FINE_SHORT and record.state == FINE_LONG and record.window_done
                 where = "the gear shift"
         else:
-            # A window counts when it reads at or below target and the acquisition takes no step on it
             stepping = steps
             steps = self.steps_after(loop, record, before, steps, targets.get(edge))
+            shown = False
             if record.window_done and record.window_long and before.state in (FINE_LONG, LOCKED):
                 target = loop.targets[edge - 1]
                 error = window_error(record, target)
-                counts = error <= 0 and not (stepping and abs(error) > ONE_COUNT)
-                slow = slow + 1 if counts else 0
-            opens = slow >= 2 or record.lock
-            where = "two long windows at or below target with no acquisition step on them, or lock"
+                same = same if self.same_codes(loop, same, edge) else []
+                sums = [clamped(error)]
+                for _, earlier in reversed(same[-3:]):
+                    sums.append(sums[-1] + max(-ACQUIRED_LIMIT, min(ACQUIRED_LIMIT, earlier)))
+                shown = (any(total <= gate_bound(k + 1, target) for k, total in enumerate(sums))
+                         and (edge not in self.stepped or edge in self.small_up)
+                         and not (stepping and abs(error) > ONE_COUNT))
+                same = same + [(edge, error)] if edge not in self.stepped or edge in self.small_down else []
+            opens = shown or record.lock
+            where = ("a long window that shows the ring at most 0.5% above target alone or with up to three before "
+                     "it at the same codes, or lock")
         if opens:
             self.check(record.clk_en, "gate_opens",
                        f"{loop.name}: the gate stays closed at edge {edge} after {where}, from edge {began}")
@@ -169,7 +181,25 @@ class Tally:
         self.check(not record.clk_en, "gate_early",
                    f"{loop.name}: the gate opened at edge {edge} in state {record.state}, {edge - began} edges "
                    f"after the {'calibration' if cause == 'cold' else 'go'} began and before {where}")
-        return cause, began, slow, steps
+        return cause, began, same, steps
+
+    def same_codes(self, loop, same, edge):
+        """The window closing at edge ran back to back with the last of `same`, at the codes that
+        window left, which were its own, the long law's step from them or a step down of at most a
+        count on the next edge."""
+        if not same or same[-1][0] != edge - 16:
+            return False
+        last = same[-1][0]
+        records = loop.records
+        before, after = records[last - 1], records[last]
+        if after.band != before.band or after.state not in (FINE_LONG, LOCKED):
+            return False
+        if after.fine_word != before.fine_word and not law_holds(before, after, loop.targets[last - 1]):
+            return False
+        if last in self.small_down:
+            after = records[last + 1]
+            last += 1
+        return all((r.band, r.fine_word) == (after.band, after.fine_word) for r in records[last:edge])
 
     @staticmethod
     def steps_after(loop, record, before, steps, taken):

@@ -79,7 +79,7 @@ After reset the controller is idle with band 0 and fine code 32, the ring on `vt
 | fine, long | 16 | a quarter of the short gain; lock is not earned at a fine rail with the error pushing outward, which carries instead |
 | locked | 16 | `lock` rises when the phase error over the last 64 reference cycles is within ±1 cycle, and falls when those 64 cycles are off by more than 1/64 of a window's count (0.39%) or a block of 128 by more than 0.24%; supply excursions ride as below |
 | fail | | `cal_fail` in a calibration from cold with fine pinned at its rail at band 0 or 31 on the short window, on a gain span under its minimum, or when a calibration or a relock has not locked 768 reference cycles (3.1 us) after its start, not counting cycles in a ride |
-| relock | 16 | loads the band, fine word and gain of a stored point (a stored gain of 0 keeps the gain in use), fine first when the band goes up, then acquires on the long window (see Lock and supply excursions); an empty point runs the full calibration |
+| relock | 16 | loads the band, fine word and gain of a stored point (a stored gain of 0 keeps the gain in use), fine first and the band 4 reference cycles later when the band goes up, and after 4 more for the DAC acquires on the long window (see Lock and supply excursions); an empty point runs the full calibration |
 | carry, band move | | one edge to form the landing code, then fine first and the band 8 edges later on a move up (see Carries) |
 | supply change | | gate closed, then the ring's rail and the codes, then the settling wait (see Modes) |
 | open loop | 16, or 4 with hold_short | band and fine from `BAND` and `FINE`, windows counted and never integrated |
@@ -107,12 +107,12 @@ The gate closes whenever the ring may run above its target. `clk_out` stops low 
 | Cause | `clk_out` stops from | Opens again |
 |---|---|---|
 | calibration (start, go to an empty point, or a `TARGET` write beyond the present band's reach with no stored point) | the edge after the command, or the second edge after the write (the third when a window closes on the second) | at the move from the short to the long window, after the band search, the gain step and the short loop, whose dither at N = 8 runs half a percent above target |
-| go in the same mode to a point whose codes are above the present ones (higher band, or the same band and a higher fine word) | the edge after the command | after two long windows in a row at or below target once the acquisition's steps are over, or at lock |
+| go in the same mode to a point whose codes are above the present ones (higher band, or the same band and a higher fine word) | the edge after the command | on a long window that shows the ring at most 0.5% above target, or at lock: its error alone, or summed with up to three windows before it in a row at the same codes, within the gate's bound, with no acquisition step on it but a step up of at most a count, and within a count while the acquisition's steps go on |
 | go to a point of the other mode | the edge after the command | as the go above, after the settling time of `vring` |
 | preset or open loop on the other supply | the edge after the command | 9 reference cycles (36 ns): the settling time plus 1 |
 | failed calibration | the edge after `cal_fail` rises | at the next start, go, preset or open loop |
 
-A go to lower codes leaves the gate as it is, since the ring then falls from the old frequency to the new one, and the power manager waits for `lock` before it lowers the supply. Every move up in band with the gate open lowers fine first and switches the band 8 reference cycles later, so the ring dips rather than overshoots. A preset in the same mode opens the gate at once. Clearing enable stops the sequencer and leaves the gate as it is. The `model` bench counts the reference cycles in which the gate is open and the ring runs more than 0.5% above the higher of the old and new targets, over every go, preset, `TARGET` write, cold start and carry of its cases, at the supply of lock (row `gate_overshoot`, bound 0). The gate circuit is described under Circuit.
+The gate's bound for k windows is 0.08 k N16 - 20 sixteenths of a count (0.5% of their count less a count and a quarter): the counts of windows in a row add up to the ring's cycles within a count and a quarter, since the sampler's per-state decisions span up to 0.19 cycle at ss. Windows stay in a row at the same codes through the long loop's steps and through an acquisition step down of at most a count, whose DAC tail makes the next window read high. While the gate waits, the acquisition aims its steps low (see Lock and supply excursions), so the ring usually shows under the bound on the first or second window after its last step. A go to lower codes leaves the gate as it is, since the ring then falls from the old frequency to the new one, and the power manager waits for `lock` before it lowers the supply. Every move up in band with the gate open lowers fine first and switches the band 8 reference cycles later, so the ring dips rather than overshoots. A preset in the same mode opens the gate at once. Clearing enable stops the sequencer and leaves the gate as it is. The `model` bench counts the reference cycles in which the gate is open and the ring runs more than 0.5% above the higher of the old and new targets, over every go, preset, `TARGET` write, cold start and carry of its cases, at the supply of lock (row `gate_overshoot`, bound 0). The gate circuit is described under Circuit.
 
 ### Telemetry
 
@@ -126,7 +126,7 @@ The loop corrects what drifts slowly and rides what the supply does quickly, so 
 - **Reference codes.** They are the codes of the last settled lock: set when lock is earned, moved with every window integrated in lock, set to a point's codes by a go and to the end of an acquisition or a carry, and left alone while the loop follows an excursion. A window that shows the ring fast beyond the threshold returns the codes to them at once.
 - **Outlasted holds.** A ride that is still off threshold on the 20th window after its first (1.28 us) drops `lock` and raises `lol` with cause hold outlasted (`FLAGS` bit 3). In the default mode the loop then follows the excursion, as a slow loop must, and the first window off the other way when the supply comes back returns the codes to the reference codes. In the ride mode (`CTRL` bit 3), for a tile timed without a supply guard band, an uncommanded excursion is never integrated: the codes stay until two windows in a row are back within the threshold, and only track integrates a lasting change.
 - **Drift.** Steps and drifts smaller than the threshold are followed at the loop's bandwidth. A fine rail with the error pushing outward carries the band (see Carries), so a drift inside the supply's tolerance is followed at every N.
-- **Acquisition.** A go, a carry outside a calibration from cold, and a `TARGET` step of N/32 or more start an acquisition on the long window. It steps by 15/16 of the error on the gain word's mean slope, on the edge after its window. The first step waits for three windows in a row within a count of each other and takes their sum. After a step, a window off by more than a count steps on its own, and the first window after a three-window step steps by half when it reads one count. Three windows that sum within a count end the acquisition, arm the rides and set the reference codes, and so does a third window within the threshold when the three disagree. A step over two counts waits 8 reference cycles for the DAC before the next window. A window off by 1/16 of target or more after the first two is taken for an excursion and ridden (its threshold is 1/16 until it ends), unless it agrees with the two before within a count and their mean is under 1/16, and a window off by 3/32 is ridden at once. In the default mode a ride of an acquisition that outlasts the hold raises `lol` and is then acquired. A carry in a calibration from cold steps only beyond the threshold and ends on its first window within it. A band rail during an acquisition raises `lol` with cause band end (`FLAGS` bit 4), never `cal_fail`, and the calibration time-out of 768 reference cycles, less the cycles spent riding, ends a relock that never locks in fail.
+- **Acquisition.** A go, a carry outside a calibration from cold, and a `TARGET` step of N/32 or more start an acquisition on the long window. It steps by 15/16 of the error on the gain word's mean slope, from the middle of the present code, on the edge after its window. Windows agree within two counts, since a window's count moves by up to one either way with the sampler's decisions. Two windows in a row that agree, with a mean of at most 1/32 of target, step on their sum, and three that agree step on theirs, unless the sum lies in the dead zone of 0.29% of target a window either way. After a step, a window off by more than a count steps by half its error. Three windows whose sum lies in the dead zone end the acquisition, arm the rides and set the reference codes, and so does a third window within the threshold when the three disagree. While the gate waits after a go up or across modes, each window's error gains an aim of 1/512 of target, a step down takes 16/16 of the error and a step up 14/16, and the dead zone's top is the gate's bound, so the ring lands where the gate can open. After a step of at most a count (over three windows) down the next window opens at once, after one up in 3 reference cycles, after a larger one in 5 and after one of 1/24 of target or more in 11, for the DAC. A window off by 1/16 of target or more after the first two is taken for an excursion and ridden (its threshold is 1/16 until it ends), unless it agrees with the two before and their mean is under 1/16, and a window off by 3/32 is ridden at once. A 35 mV droop of 50 ns moves the two windows it falls in by 3.5% of target together, so it never passes for a lasting error on two windows. In the default mode a ride of an acquisition that outlasts the hold raises `lol` and is then acquired. A carry in a calibration from cold keeps three windows within a count, steps only beyond the threshold and ends on its first window within it. A band rail during an acquisition raises `lol` with cause band end (`FLAGS` bit 4), never `cal_fail`, and the calibration time-out of 768 reference cycles, less the cycles spent riding, ends a relock that never locks in fail.
 - **Truth of `lock`.** `lock` is not earned at a fine rail with the error pushing outward, and it falls when the last 64 reference cycles are off by more than 0.39% or the last block of 128 by more than 0.24%, so while `lock` is high and no ride is in progress the mean error over any 1 us is within ±0.3%. It falls on the edge of an accepted `TARGET` write and at every carry.
 
 What the power manager sees:

@@ -447,5 +447,16 @@ Each note below is from `benches/model.py --fit` on fits that `benches/model.py 
 - **The wide sum overflowed.** With wide windows in the sum, 15 times a sum of up to 3,069 sixteenths overflowed the 16-bit product and reversed a step (logic bench, `command_stress`). The product has 17 bits.
 - **Points 20 mV or more away are not relocked within 400 ns.** After a go their windows are off by 1/16 of target or more, the same counts as a 35 mV excursion that starts 20 ns after the go, which `excursion_overshoot` binds within a relock for up to 1 us. Acquiring such an error within 400 ns would put the ring 9 to 10% fast when that excursion ends, so the ride is kept. Telling the two apart needs a measure from before the go (the present lock against the codes stored at its own N, say), which the logic does not keep. A point 15 mV away near the top of its band (ss and ff, N16 = 256 to 128) needs a carry, whose window at the rail, fine-first move and landing take it to 572 and 576 ns. `relock_offset_sweep` stands on the pending list with these figures after the three attempts above (any error beyond a count, the carry straight from a step, the wide agreement and the acquisition after the hold).
 - **The flow timed out in CI on a slow host.** The first `.ci/run` of this logic (a clean clone at 87b45f2) stopped the flow after its 30-minute time-out in detailed routing and the clock-tree flow after its 10, and the flow fault then had no row to fail. Every bench of that run took 2.2 to 3.1 times its CPU of the CI run at 4a131c4 with the same circuits, and the flow of the logic before the change took 3,391 CPU-seconds on that host against 2,899 for the new logic, so the host set the time. The time-outs are 75 and 30 minutes, and the next run (65a773b) ended SIGNOFF OPEN in 73 minutes.
-- **A go across modes keeps the gate closed longer.** The gate opens after two windows at or below target once the acquisition's steps are over. A point 0.29% fast in the other mode now takes a step first, and the gate opened 109 reference cycles after the go in the logic bench's `modes` case, where the old acquisition left the error to the long loop and opened it within 100. The bench watches the gate for 150 cycles (600 ns).
 
+## Relock at `clk_out`, from every stored point and at four start phases
+
+Each note below is from the `model` bench's relocks on the tree of the moment, with the committed typical table at tt and, at ss and ff, the tables that `benches/model.py --corner ss|ff --table` wrote from the block runs at 618159f (model). The case is `supply.offset_phases`: points stored with `vtile` 0, 2, 3.5, 5, 7 and 10 mV above and below nominal, reached by a go from a cold start at the far end of N and between every ordered pair of them, at ring start phases 0, 0.25, 0.5 and 0.75 cycle, 704 gos a corner, timed at `clk_out` (the later of the gate's last opening and every later reference cycle within ±0.5%). The logic bench and the rest of the `model` bench were run on each version kept.
+
+- **The gate stayed shut long after the ring had settled.** It opened on two long windows in a row at or below target with no acquisition step on them, or at lock. After a go up every step of the acquisition (three windows, the step, an 8-cycle wait) came before those two windows, and a ring 0.23% fast at N16 = 256 reads 256 and 257 in turn, so the gate waited for lock. On the logic of 618159f these gos ran `clk_out` within ±0.5% after 892, 1,084 and 1,000 ns at tt, ss and ff, and in the logic bench's `modes` case a go across modes did not open the gate within the 100 reference cycles the bench watches. The gate now opens on a window that shows the ring at most 0.5% above target: the error of one to four windows in a row at the same codes within 0.08 k N16 - 20 sixteenths, since the counts of windows in a row add up to the ring's cycles within a count and a quarter (the sampler's per-state decisions span 0.19 cycle at ss). A step down of at most a count keeps the run, since its DAC tail reads high, and the gate may open on a window that takes a step up of at most a count.
+- **Three windows seldom agreed within a count at N = 8 to 10.** With the ring 1.56% slow the windows read 126, 127, 125, 127 and 126 against 128 (tt, +5 mV, phase 0.5), so no step came and the long loop took 756 ns. A window's count moves by up to a count either way with the sampler's decisions, so windows now agree within two counts, and two that agree with a mean of at most 1/32 step on their sum. A 35 mV droop of 50 ns reads 3.5% over any two windows it falls in, so it still cannot pass for a lasting error; 5/128 gave the same times and would have let it.
+- **A pair step of a count at N16 = 256 never locked.** Pair sums beyond one count stepped between codes 52 and 54 of band 27, 0.33% either side of target, for the whole watch (tt, +2 mV, phase 0.5). Sums of two or three windows within 0.29% a window either way now take no step, and three of them end the acquisition.
+- **The ring landed just above target, where the gate could not open, or just below the bound, where the dead zone kept it.** The step moved the fine word with its fraction, though the windows measured the truncated code, so it landed up to a code off; at N16 = 213 a ring 0.1 to 0.3% fast needs three or four windows to show it under the gate's bound. The step now starts from the middle of the present code, and while the gate waits it aims 1/512 low, takes 16/16 of the error down and 14/16 up, and the dead zone's top is the gate's bound. Starting from the code's bottom put many landings 0.55 to 0.6% low, outside ±0.5% but inside the dead zone.
+- **A single window's step overshot.** One window beyond a count stepped its whole error, and a window reading -2 with the ring 0.37% slow (ss, +10 mV, N16 = 213) moved it 0.6% the other way. A single window after a step now takes half its error; a pair of one count each taking half left rings at band 31 stuck within one code.
+- **The first window waited for a full-scale DAC step.** A relock loaded its codes and waited 8 reference cycles. It waits 4 now, two time constants of the DAC at ss mid-code, which leaves under 0.1% in the first window, and `relock` reads 32 ns from 48.
+- **Attempts.** The first version (two-window steps, agreement within two counts, the gate on window sums) gave a worst relock at `clk_out` of 552 to 680 ns at tt as it grew. The second (steps from the code's bottom, the aim, the dead zones) gave 472, 548 and 420 ns at tt, ss and ff, with 8, 41 and 7 of the 704 gos over 400 ns. The third (steps from the code's middle, 16/16 down and 14/16 up, half single steps, the 4-cycle relock wait, small steps down keeping the gate's run) gives 396, 600 and 384 ns, with no go over 400 ns at tt and ff and three at ss.
+- **Three gos at ss still miss.** Two go to N16 = 128 stored 10 mV above nominal near the top of band 23: the pair step puts the fine code at its rail, a window there shows the ring still 2.3% slow, and the carry's fine-first move, landing window and landing step take them to 532 and 600 ns. The third goes from 160 to 213 stored 10 mV below: a pair reading one count each lands 0.62% low, and the three windows that show it take 476 ns. `relock_phases` and `relock_clk_out` stand on the pending list at ss with 600 ns after the three attempts above.
