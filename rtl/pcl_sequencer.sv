@@ -1085,8 +1085,9 @@ module pcl_sequencer (
             end else if (ride_within) begin
               within_once_next = 1'b1;
               open_window(1'b1);
-            end else if (hold_count == 5'(HOLD_WINDOWS) && !outlasted) begin
-              // The excursion outlasted the hold
+            end else if (hold_count >= 5'(HOLD_WINDOWS) && !outlasted) begin
+              // The excursion outlasted the hold: the first window beyond from the 20th, since a
+              // lone window within on the 20th would otherwise let the ride run on
               within_once_next = 1'b0;
               lose_lock(2'b01);
               state_next = FINE_LONG;

@@ -596,6 +596,29 @@ def ride_script(ride=False):
     return script.window(576, 0, lock=1, state=model.LOCKED).at(590)
 
 
+def late_outlast_script():
+    """In the ride mode, a ride whose 20th window after its first reads within and the next beyond:
+    the hold outlasts on that next window."""
+    script = locked_script()
+    script.window(112, -80, fine_word=8192, holding=1)
+    script.window(128, 0).window(144, -16, fine_word=8256, holding=0)
+    script.window(160, 80, holding=1)
+    for edge in range(176, 480, 16):
+        script.window(edge, 80)
+    script.window(480, 0)
+    script.window(496, 80, flags=model.LOL | model.LOL_HOLD, lol=1, lock=0, state=model.FINE_LONG)
+    script.window(512, 0).window(528, 0, holding=0)
+    script.window(544, 0).window(560, 0)
+    return script.window(576, 0, lock=1, state=model.LOCKED).at(586)
+
+
+def test_hold_outlasts_on_the_first_window_beyond_from_the_20th():
+    misses, events = outcome(late_outlast_script(), ride=True)
+    assert misses == []
+    assert events == [(64, "lock_earned"), (112, "ride"), (144, "ride_end"), (160, "ride"), (496, "outlast"),
+                      (528, "ride_end"), (576, "lock_earned")]
+
+
 @pytest.mark.parametrize("ride", [False, True])
 def test_ride_script_passes(ride):
     misses, events = outcome(ride_script(ride), ride)

@@ -866,7 +866,7 @@ class Expectation:
             self.within_once = True
             self.expect(kept and record.holding and record.lock == before.lock, "ride_rule", edge,
                         f"a window within keeps the ride and the codes: {describe(before, record)}")
-        elif self.held == HOLD_WINDOWS and not self.outlasted:
+        elif self.held >= HOLD_WINDOWS and not self.outlasted:
             self.outlast(edge, before, record, target, error)
         else:
             self.within_once = False
@@ -879,8 +879,8 @@ class Expectation:
                 self.expect(kept, "ride_rule", edge, f"a ride window keeps the codes: {describe(before, record)}")
 
     def outlast(self, edge, before, record, target, error):
-        """The 20th window after a ride's first one, beyond: lol, lock falls, then ride mode rides on
-        and the default mode follows the excursion away."""
+        """The first window beyond from the 20th after a ride's first one: lol, lock falls, then ride
+        mode rides on and the default mode follows the excursion away."""
         self.within_once = False
         self.lol_causes.add(edge)
         self.lock_causes.add(edge)

@@ -124,7 +124,7 @@ The loop corrects what drifts slowly and rides what the supply does quickly, so 
 
 - **Rides.** While locked, a long window off by more than 1/64 of its target (the hold threshold: 2 cycles at N = 8, 4 at N = 16) starts a ride. The window is not integrated and the codes go back to the reference codes. A ride ends on two long windows in a row within the threshold, and the second is integrated. While it lasts, `STATUS` holding is high, and `HOLDS` counts each ride.
 - **Reference codes.** They are the codes of the last settled lock: set when lock is earned, moved with every window integrated in lock, set to a point's codes by a go and to the end of an acquisition or a carry, and left alone while the loop follows an excursion. A window that shows the ring fast beyond the threshold returns the codes to them at once.
-- **Outlasted holds.** A ride that is still off threshold on the 20th window after its first (1.28 us) drops `lock` and raises `lol` with cause hold outlasted (`FLAGS` bit 3). In the default mode the loop then follows the excursion, as a slow loop must, and the first window off the other way when the supply comes back returns the codes to the reference codes. In the ride mode (`CTRL` bit 3), for a tile timed without a supply guard band, an uncommanded excursion is never integrated: the codes stay until two windows in a row are back within the threshold, and only track integrates a lasting change.
+- **Outlasted holds.** A ride that is off threshold on the 20th window after its first (1.28 us), or on the first later window off it, drops `lock` and raises `lol` with cause hold outlasted (`FLAGS` bit 3). In the default mode the loop then follows the excursion, as a slow loop must, and the first window off the other way when the supply comes back returns the codes to the reference codes. In the ride mode (`CTRL` bit 3), for a tile timed without a supply guard band, an uncommanded excursion is never integrated: the codes stay until two windows in a row are back within the threshold, and only track integrates a lasting change.
 - **Drift.** Steps and drifts smaller than the threshold are followed at the loop's bandwidth. A fine rail with the error pushing outward carries the band (see Carries), so a drift inside the supply's tolerance is followed at every N.
 - **Acquisition.** A go, a carry outside a calibration from cold, and a `TARGET` step of N/32 or more start an acquisition on the long window. It steps by 15/16 of the error on the gain word's mean slope, from the middle of the present code, on the edge after its window. Windows agree within two counts, since a window's count moves by up to one either way with the sampler's decisions. Two windows in a row that agree, with a mean of at most 1/32 of target, step on their sum, and three that agree step on theirs, unless the sum lies in the dead zone of 0.29% of target a window either way. After a step, a window off by more than a count steps by half its error. Three windows whose sum lies in the dead zone end the acquisition, arm the rides and set the reference codes, and so does a third window within the threshold when the three disagree. While the gate waits after a go up or across modes, each window's error gains an aim of 1/512 of target, a step down takes 16/16 of the error and a step up 14/16, and the dead zone's top is the gate's bound, so the ring lands where the gate can open. After a step of at most a count (over three windows) down the next window opens at once, after one up in 3 reference cycles, after a larger one in 5 and after one of 1/24 of target or more in 11, for the DAC. A window off by 1/16 of target or more after the first two is taken for an excursion and ridden (its threshold is 1/16 until it ends), unless it agrees with the two before and their mean is under 1/16, and a window off by 3/32 is ridden at once. A 35 mV droop of 50 ns moves the two windows it falls in by 3.5% of target together, so it never passes for a lasting error on two windows. In the default mode a ride of an acquisition that outlasts the hold raises `lol` and is then acquired. A carry in a calibration from cold keeps three windows within a count, steps only beyond the threshold and ends on its first window within it. A band rail during an acquisition raises `lol` with cause band end (`FLAGS` bit 4), never `cal_fail`, and the calibration time-out of 768 reference cycles, less the cycles spent riding, ends a relock that never locks in fail.
 - **Truth of `lock`.** `lock` is not earned at a fine rail with the error pushing outward, and it falls when the last 64 reference cycles are off by more than 0.39% or the last block of 128 by more than 0.24%, so while `lock` is high and no ride is in progress the mean error over any 1 us is within ±0.3%. It falls on the edge of an accepted `TARGET` write and at every carry.

@@ -459,4 +459,5 @@ Each note below is from the `model` bench's relocks on the tree of the moment, w
 - **A single window's step overshot.** One window beyond a count stepped its whole error, and a window reading -2 with the ring 0.37% slow (ss, +10 mV, N16 = 213) moved it 0.6% the other way. A single window after a step now takes half its error; a pair of one count each taking half left rings at band 31 stuck within one code.
 - **The first window waited for a full-scale DAC step.** A relock loaded its codes and waited 8 reference cycles. It waits 4 now, two time constants of the DAC at ss mid-code, which leaves under 0.1% in the first window, and `relock` reads 32 ns from 48.
 - **Attempts.** The first version (two-window steps, agreement within two counts, the gate on window sums) gave a worst relock at `clk_out` of 552 to 680 ns at tt as it grew. The second (steps from the code's bottom, the aim, the dead zones) gave 472, 548 and 420 ns at tt, ss and ff, with 8, 41 and 7 of the 704 gos over 400 ns. The third (steps from the code's middle, 16/16 down and 14/16 up, half single steps, the 4-cycle relock wait, small steps down keeping the gate's run) gives 396, 600 and 384 ns, with no go over 400 ns at tt and ff and three at ss.
+- **A hold could run on for good.** A ride outlasted the hold only on its 20th window exactly, so a lone window within threshold there let it run on. In the first CI run of this logic (bdd0316) a point stored 20 mV below nominal, reached by a go down to N16 = 160 at tt, rode with the ring 6.15% fast and the gate open past the 2.4 us watch, since its windows read +10 and now and then +9 counts against a wide threshold of 10, and one of them fell on the 20th; `gate_overshoot` counted a cycle at the next `TARGET` write, whose bound is 160's. The 4-cycle relock wait moved the windows onto that case; the rule was the same before. The hold now outlasts on the first window beyond from the 20th, and that go settles in 1.78 us (1.73 us on the logic before).
 - **Three gos at ss still miss.** Two go to N16 = 128 stored 10 mV above nominal near the top of band 23: the pair step puts the fine code at its rail, a window there shows the ring still 2.3% slow, and the carry's fine-first move, landing window and landing step take them to 532 and 600 ns. The third goes from 160 to 213 stored 10 mV below: a pair reading one count each lands 0.62% low, and the three windows that show it take 476 ns. `relock_phases` and `relock_clk_out` stand on the pending list at ss with 600 ns after the three attempts above.
