@@ -434,7 +434,7 @@ The design after the junction, excursion, fallback and modes work was read at it
      - relock bound broken
      - A relock's first windows are acquisition; the hold is armed only after a window within threshold.
      - own model rows ``relock_offset``, ``relock_offset_small``, ``relock_offset_sweep``
-     - partly: lasting errors beyond a count are stepped, and points 2 to 10 mV away relock within 400 ns; 15 mV near a band's top needs a carry, and 20 mV or more is ridden first (``relock_offset_sweep`` pending)
+     - partly: lasting errors beyond a count are stepped, and points 2 to 10 mV away relock within 400 ns from the far end of N; 15 mV near a band's top needs a carry, and 20 mV or more is ridden first (``relock_offset_sweep`` pending); see also 68
    * - 55
      - A same-mode go and the rail rule switch the band up before the DAC slews (+5.4% and +8.5% with ``clk_en`` high).
      - tile timing
@@ -529,3 +529,9 @@ One reading took the specification, findings 49 to 62 and the supply rules as fi
      - The default mode follows an excursion after the hold, with reference codes for the return; a ride mode for a tile timed without a supply guard band; ``lol``'s cause and the highest count in the telemetry.
      - ``logic`` cases; ``model`` rows in both modes
      - closed: ``CTRL`` bit 3 (ride), ``FLAGS`` bits 3 and 4 (hold outlasted, band end), ``HIGHEST_COUNT`` at address 16; logic bench ``ride_mode``, ``lol_cause`` and ``highest_count``; ``excursion_overshoot``, ``excursion_recovery`` and ``ride_fast_time`` in both modes (CI run at 4a131c4)
+   * - 68
+     - Relock timed on the ring alone; at ``clk_out``, from every stored point and four start phases, it took up to 1.08 us.
+     - relock bound broken
+     - Time it at ``clk_out``.
+     - ``relock_phases``, ``relock_clk_out``
+     - partly: ss 600 ns (carries, pending)

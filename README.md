@@ -18,7 +18,7 @@ The ring core, its bank hold taps and band code inverters, the DAC, the offset d
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the model, the schematic, an estimate or the layout of the logic flow. No analog block is drawn, so no analog figure is from an extracted layout. The figures are from the CI run at 65a773b (`.ci/run` in a fresh clone at that commit with an empty HOME, 73.2 minutes on 8 cores of a slow host, see CPU time), except where a line names another run. That run ended SIGNOFF OPEN: the spec check passed 60 of 62 items in 3641 s, and the two left stand on the pending list as out of reach: `agreement_windows`, which read 1 at ss and ff, and `relock_offset_sweep`, which read 2400, 2360 and 2400 ns at tt, ss and ff. The fault check passed 5 of 5 in 713 s, and pytest passed 1444 tests with 3 listed misses. Every schematic row of that run reads the figure of the CI run at 4a131c4, so the lines below that name 4a131c4 for a schematic figure still hold.
+Every figure names the run that made it and whether it comes from the model, the schematic, an estimate or the layout of the logic flow. No analog block is drawn, so no analog figure is from an extracted layout. The figures are from the CI run at e31c8a7 (`.ci/run` in a fresh clone at that commit with an empty HOME, 28.0 minutes on 8 cores, see CPU time), except where a line names another run. That run ended SIGNOFF OPEN: the spec check passed 60 of 64 items in 1438 s, and the four left stand on the pending list as out of reach: `agreement_windows`, which read 1 at ss and ff, `relock_offset_sweep`, which read 2400, 2328 and 2400 ns at tt, ss and ff, and `relock_phases` and `relock_clk_out`, the relock between points stored off the supply at four start phases and timed at `clk_out`, which read 600 ns at ss and hold at tt and ff. The fault check passed 5 of 5 in 219 s, and pytest passed 1484 tests with 3 listed misses. The schematic rows read the figures of the CI runs at 4a131c4 and 65a773b, so the lines below that name those runs for a schematic figure still hold.
 
 | Row (specification) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -36,19 +36,19 @@ Every figure names the run that made it and whether it comes from the model, the
 | `droop_stretch_4g` | >= 2.5% | 10.597 | 9.852 | 9.695 | schematic, `droop` | met |
 | `analog_power` (tt) | <= 1.2 mW | 0.7632 | | | schematic, `power` | met |
 | `cold_start` | <= 1500 ns | 1192 | 1476 | 1256 | model, `model` | met |
-| `relock` | <= 400 ns | 48 | 48 | 48 | model, `model` | met |
+| `relock` | <= 400 ns | 32 | 32 | 32 | model, `model` | met |
 | `freq_error` | <= 0.3% | 0.1283 | 0.1060 | 0.0893 | model, `model` | met |
-| `loop_bw_short` | <= 5 MHz | 2.691 | 3.188 | 2.576 | model, `model` | met |
-| `loop_bw_long` | <= 1 MHz | 0.670 | 0.646 | 0.634 | model, `model` | met |
+| `loop_bw_short` | <= 5 MHz | 2.691 | 3.188 | 2.574 | model, `model` | met |
+| `loop_bw_long` | <= 1 MHz | 0.651 | 0.643 | 0.634 | model, `model` | met |
 | `lock_tt`, `lock_all` | locked = 1 | 1 | 1 | 1 | schematic and model, `loop` | met |
 | `model_agreement` | <= 20% | 2.64 | 1.47 | 1.00 | schematic against model, `loop` | met |
 | `logic_bench` | 0 failures | 0 | | | model (typical table), `logic` | met |
 | `reset_unknowns` | 0 | 0 | | | RTL in Icarus, `reset` | met |
 | `period_jitter` | <= 1.5 ps | 0.0993 | 0.1283 | 0.0692 | estimate, `jitter` | met |
 | `route_violations` | 0 | 0 | | | layout, `flow` | met |
-| `setup_slack_slow`, `hold_slack_slow` | >= 0 ns | +0.0276, +0.0551 | | | layout, `flow` | met |
-| `setup_slack_fast`, `hold_slack_fast` | >= 0 ns | +0.1135, +0.0269 | | | layout, `flow` | met |
-| `relock_stretch` | <= 200 ns (stretch) | 48 | 48 | 48 | model, `model` | printed, not bound |
+| `setup_slack_slow`, `hold_slack_slow` | >= 0 ns | +0.0284, +0.0545 | | | layout, `flow` | met |
+| `setup_slack_fast`, `hold_slack_fast` | >= 0 ns | +0.1141, +0.0255 | | | layout, `flow` | met |
+| `relock_stretch` | <= 200 ns (stretch) | 32 | 32 | 32 | model, `model` | printed, not bound |
 | `period_jitter_stretch` | <= 0.8 ps (stretch) | 0.0993 | 0.1283 | 0.0692 | estimate, `jitter` | printed, not bound |
 
 The flow's rows have no corner of ours, since the flow sets its own slow and fast library corners, and they stand in the tt column. The project's own rows:
@@ -66,19 +66,21 @@ The flow's rows have no corner of ours, since the flow sets its own slow and fas
 | `agreement_windows`: windows of the step whose count differs from the transistors' or whose fine code is over 1/32 code off, from the same matched start | 0 | 0 | 1 | 1 | schematic against model, `loop` | not met at ss and ff (pending list: out of reach, design review, finding 50) |
 | `gate_min_pulse`: shortest pulse at `clk_out` as a share of the ring's period at band 31, code 63, with `clk_en` toggled at 24 seeded phases each way | >= 45% | 50.32 | 50.08 | 50.51 | schematic, `gate` | met |
 | `gate_runts`: pulses at `clk_out` that start more than 3 ring cycles after `clk_en` falls and before it rises | 0 | 0 | 0 | 0 | schematic, `gate` | met |
-| `phase_rule_margin`: two ring cycles at band 31, code 63 less `div_clk`'s insertion delay, the counters' clock-to-output and the sampler's delay | >= 0 ps | 91.0 (fast), 138.3 (slow) | | | layout, `flow` | met |
-| `cts_hold_slack_slow`: slow hold slack of the placed design after the clock tree and its hold repair | >= 0 ns | +0.0601 | | | layout (placement estimate), `flow_cts` | met |
+| `phase_rule_margin`: two ring cycles at band 31, code 63 less `div_clk`'s insertion delay, the counters' clock-to-output and the sampler's delay | >= 0 ps | 89.9 (fast), 135.5 (slow) | | | layout, `flow` | met |
+| `cts_hold_slack_slow`: slow hold slack of the placed design after the clock tree and its hold repair | >= 0 ns | +0.0607 | | | layout (placement estimate), `flow_cts` | met |
 | `cold_start_tt`: the cold start at tt alone, the DAC fault's row | <= 1500 ns | 1192 | | | model, `model` | met |
 | `ring_law_residual`: worst difference between the fitted ring law and six short ring runs the fit does not use | <= 0.3% | 0.0982 | 0.1765 | 0.1043 | model against schematic, `model` | met |
 | `excursion_overshoot`: highest cycle mean above target after a ±35 mV excursion of 50 ns, 200 ns or 1 us, locked or 20 ns after a go, both modes | <= 0.5% | 0.1661 | 0.3349 | 0.2488 | model, `model` | met |
 | `excursion_recovery`: time until every later cycle is within ±0.5% after those excursions | <= 300 ns | 0 | 0 | 0 | model, `model` | met |
-| `excursion_fast_time`: time above +0.5% after ±35 mV of 5 and 20 us and a 2 us droop from 20 ns after a go end, default mode | <= 200 ns | 112 | 116 | 116 | model, `model` | met |
+| `excursion_fast_time`: time above +0.5% after ±35 mV of 5 and 20 us and a 2 us droop from 20 ns after a go end, default mode | <= 200 ns | 124 | 112 | 116 | model, `model` | met |
 | `ride_fast_time`: the same cases in the ride mode | 0 ns | 0 | 0 | 0 | model, `model` | met |
 | `lock_truth`: largest mean error over 1 us with `lock` high and no ride, lasting steps of 2 to 35 mV and the drifts | <= 0.3% | 0.2090 | 0.2505 | 0.1947 | model, `model` | met |
-| `drift_error`: mean error over 1 us after ±35 mV over 30 us at five N, drifts ending within the supply's tolerance | <= 0.3% | 0.0890 | 0.0656 | 0.0734 | model, `model` | met |
-| `relock_offset`: relock to points stored with `vtile` 10 mV above and below, to within ±0.5% | <= 400 ns | 268 | 356 | 364 | model, `model` | met |
-| `relock_offset_small`: the same relock to points stored 2, 3.5, 5, 7 and 10 mV above and below | <= 400 ns | 268 | 356 | 364 | model, `model` | met |
-| `relock_offset_sweep`: the same to points stored 2 to 35 mV above and below and at the offset that leaves the ring 16% slow at 4 GHz, a relock not settled within the 2.4 us watch read at the watch | <= 400 ns | 2400 | 2360 | 2400 | model, `model` | not met (pending list: out of reach from 20 mV, see the table below) |
+| `drift_error`: mean error over 1 us after ±35 mV over 30 us at five N, drifts ending within the supply's tolerance | <= 0.3% | 0.0864 | 0.0656 | 0.0742 | model, `model` | met |
+| `relock_offset`: relock to points stored with `vtile` 10 mV above and below, to within ±0.5% | <= 400 ns | 328 | 324 | 324 | model, `model` | met |
+| `relock_offset_small`: the same relock to points stored 2, 3.5, 5, 7 and 10 mV above and below | <= 400 ns | 328 | 324 | 324 | model, `model` | met |
+| `relock_offset_sweep`: the same to points stored 2 to 35 mV above and below and at the offset that leaves the ring 16% slow at 4 GHz, a relock not settled within the 2.4 us watch read at the watch | <= 400 ns | 2400 | 2328 | 2400 | model, `model` | not met (pending list: out of reach from 15 mV, see the table below) |
+| `relock_phases`: the relock of `relock_offset_small` from the far end of N and between every ordered pair of stored points, at ring start phases 0, 0.25, 0.5 and 0.75 | <= 400 ns | 388 | 600 | 376 | model, `model` | not met at ss (pending list: out of reach, see below) |
+| `relock_clk_out`: the relock timed at `clk_out` (the later of the gate's last opening and the ring within ±0.5%), over the gos of `relock`, of `relock_phases` and of the same to points stored at nominal | <= 400 ns | 396 | 600 | 384 | model, `model` | not met at ss (pending list: out of reach, see below) |
 | `gate_overshoot`: cycles with `clk_en` high and the ring over 0.5% above the higher target, over every go, preset, TARGET write, cold start and carry | 0 | 0 | 0 | 0 | model, `model` | met |
 | `fallback_stretch_2g`, `fallback_stretch_4g`: period change at `clk_out` in the third cycle after a 35 mV, 100 ps droop of `vtile`, ring core on `vclk` | within ±0.5% | +0.001, -0.008 | 0.000, -0.003 | -0.004, +0.143 | schematic, `droop_fallback` | met |
 | `fallback_stretch_worst`: the largest change of any cycle within 20 ns of that edge, 2.0 and 4.0 GHz | within ±1% | +0.401 | +0.809 | +0.199 | schematic, `droop_fallback` | met |
@@ -322,37 +324,50 @@ The fit takes the fine curve as measured, so a curve that falls with the code is
 
 The loop's gains differ from the plan's first sizing. The short-window gain word is 2688 / (span + 1), a loop gain of 1/6 a window on the mean slope between fine 0 and 63. The three reference cycles of count latency and the DAC pole raised the first sizing (1/4) to 5.1 to 6.2 MHz, and 3/16 read 4.66 MHz at the cold start of largest loop gain, whose band stepped after its gain step (design notes). The bandwidths are taken at that start: the largest gain word times the fine curve's local slope at the locked code over every cold start, with the relock from the far end of N. The long window uses a quarter of the short gain, and the reset wait is 32 ns. The `model` bench runs cold start over 16 start phases a target (64 phases gave 1128, 1320 and 1256 ns at tt, ss and ff on the ring before its re-sizing).
 
-The `model` bench also runs the supply cases (`pcl/supply.py`), each from a settled lock: the excursions of ±35 mV with a 100 ps edge, 50 ns, 200 ns and 1 us long, at N = 8 and 16, locked (four offsets against the long windows) and 20 ns after a `go`, in the default mode and in the ride mode (`excursion_overshoot`, `excursion_recovery`); ±35 mV for 5 and 20 us and a 2 us droop from 20 ns after a `go`, in each mode (`excursion_fast_time`, `ride_fast_time`); lasting steps of 2 to 35 mV either way at N = 8, 12 and 16, watched for 4 us, and drifts of ±35 mV over 30 us at five N (`lock_truth` over both, `drift_error` over the drifts that end within the supply's 0.665 to 0.735 V); relocks at nominal supply to points stored with `vtile` 2, 3.5, 5, 7, 10, 15, 20, 25, 30 and 35 mV above and below, and at the offset that leaves the ring 16% slow at 4 GHz, as far as the top of band 31 moves from -40 to 125 °C at ss (`relock_offset` at 10 mV, `relock_offset_small` up to 10 mV, `relock_offset_sweep` over all, each from a cold start at the far end of N; a point the ring cannot reach at a store supply outside the tolerance is left out and printed); and the gate's overshoot over every go, preset, `TARGET` write, cold start and carry of these runs (`gate_overshoot`). It prints the worst carry (lowest landing, time until within ±0.3%) and a 4 mV droop held 3 us and removed (peak above target, time above +0.5%), neither bound, and the locked period spread from the code dither (rms and peak to peak over 1 us after each cold start's lock, worst start) and the supply sensitivity at 4 GHz in ps a mV, the budget a tile's timing needs beside the random jitter. In the CI run at 65a773b the spread is 0.499, 0.596 and 0.485 ps rms (1.29, 1.52 and 1.73 ps peak to peak) and the sensitivity 0.712, 0.635 and 0.621 ps a mV at tt, ss and ff (model). The supply cases took 28 to 37 CPU-seconds a corner, the offset relocks 5 to 7 of them, and the model's part of the bench 87 to 105, on the slow host of that run (9 to 11 and 37 to 39 in the CI run at 4a131c4).
+The `model` bench also runs the supply cases (`pcl/supply.py`), each from a settled lock: the excursions of ±35 mV with a 100 ps edge, 50 ns, 200 ns and 1 us long, at N = 8 and 16, locked (four offsets against the long windows) and 20 ns after a `go`, in the default mode and in the ride mode (`excursion_overshoot`, `excursion_recovery`); ±35 mV for 5 and 20 us and a 2 us droop from 20 ns after a `go`, in each mode (`excursion_fast_time`, `ride_fast_time`); lasting steps of 2 to 35 mV either way at N = 8, 12 and 16, watched for 4 us, and drifts of ±35 mV over 30 us at five N (`lock_truth` over both, `drift_error` over the drifts that end within the supply's 0.665 to 0.735 V); relocks at nominal supply to points stored with `vtile` 2, 3.5, 5, 7, 10, 15, 20, 25, 30 and 35 mV above and below, and at the offset that leaves the ring 16% slow at 4 GHz, as far as the top of band 31 moves from -40 to 125 °C at ss (`relock_offset` at 10 mV, `relock_offset_small` up to 10 mV, `relock_offset_sweep` over all, each from a cold start at the far end of N; a point the ring cannot reach at a store supply outside the tolerance is left out and printed); the same relocks to points stored 0 to 10 mV above and below, from the far end of N and between every ordered pair of stored points, at ring start phases 0, 0.25, 0.5 and 0.75 (`relock_phases` on the ring, `relock_clk_out` at `clk_out`, which also takes the gos of `relock`); and the gate's overshoot over every go, preset, `TARGET` write, cold start and carry of these runs (`gate_overshoot`). It prints the worst carry (lowest landing, time until within ±0.3%) and a 4 mV droop held 3 us and removed (peak above target, time above +0.5%), neither bound, and the locked period spread from the code dither (rms and peak to peak over 1 us after each cold start's lock, worst start) and the supply sensitivity at 4 GHz in ps a mV, the budget a tile's timing needs beside the random jitter. In the CI run at e31c8a7 the spread is 0.499, 0.596 and 0.485 ps rms (1.29, 1.52 and 1.73 ps peak to peak) and the sensitivity 0.712, 0.635 and 0.621 ps a mV at tt, ss and ff (model). The supply cases took 26 to 31 CPU-seconds a corner, the offset relocks 2 to 3 and the relocks at four start phases 13 to 17 of them, and the model's part of the bench 57 to 59.
 
-**Relock to points stored off the supply.** The points are calibrated and stored at N16 = 128, 160, 213 and 256 with `vtile` offset from the corner's supply, and each is reached by a go at the corner's supply from a cold start at the far end of N. The table gives the worst of the four gos in ns, until every later reference cycle's mean is within ±0.5% of target. The offset is `vtile` at the store less `vtile` at the go, "never" means not settled within the 2.4 us watch, and a star marks an offset where one point was not stored because the ring cannot reach its N at a store supply outside the tolerance (N16 = 256 at 0.630 V at ss, 128 at 0.812 V at ff). Model, `model` bench, CI run at 65a773b.
+**Relock to points stored off the supply.** The points are calibrated and stored at N16 = 128, 160, 213 and 256 with `vtile` offset from the corner's supply, and each is reached by a go at the corner's supply from a cold start at the far end of N. The table gives the worst of the four gos in ns, until every later reference cycle's mean is within ±0.5% of target. The offset is `vtile` at the store less `vtile` at the go, "never" means not settled within the 2.4 us watch, and a star marks an offset where one point was not stored because the ring cannot reach its N at a store supply outside the tolerance (N16 = 256 at 0.630 V at ss, 128 at 0.812 V at ff). Model, `model` bench, CI run at e31c8a7.
 
 | Stored offset (mV) | tt | ss | ff |
 |---|---|---|---|
-| +2 / -2 | 256 / 256 | 256 / 256 | 244 / 244 |
-| +3.5 / -3.5 | 260 / 264 | 260 / 260 | 256 / 260 |
-| +5 / -5 | 264 / 264 | 268 / 264 | 260 / 260 |
-| +7 / -7 | 264 / 264 | 264 / 268 | 260 / 260 |
-| +10 / -10 | 264 / 268 | 356 / 272 | 364 / 260 |
-| +15 / -15 | 268 / 268 | 576 / 272 | 572 / 352 |
-| +20 / -20 | 576 / 1732 | 500 / 364 | 1076 / 576 |
-| +25 / -25 | 1980 / 1740 | 1988 / 1836 | 2048 / 1940 |
-| +30 / -30 | 2188 / 1984 | 2144 / 1836 | 2048 / 1940 |
-| +35 / -35 | 2124 / 1820 | 2268 / 1712* | 2252 / 2224 |
-| 16% slow at 4 GHz (+66.8, +74.9, +76.6 at tt, ss, ff) | never | 2360 | never* |
+| +2 / -2 | 228 / 232 | 228 / 176 | 228 / 228 |
+| +3.5 / -3.5 | 180 / 180 | 184 / 180 | 180 / 180 |
+| +5 / -5 | 180 / 180 | 180 / 180 | 184 / 180 |
+| +7 / -7 | 188 / 180 | 324 / 324 | 184 / 260 |
+| +10 / -10 | 328 / 320 | 260 / 324 | 184 / 324 |
+| +15 / -15 | 328 / 384 | 620 / 388 | 660 / 412 |
+| +20 / -20 | 504 / 1776 | 620 / 424 | 1236 / 464 |
+| +25 / -25 | 2096 / 1964 | 1968 / 1968 | 1948 / 2136 |
+| +30 / -30 | 2172 / 1980 | 2328 / 1904 | 2028 / 1860 |
+| +35 / -35 | 2108 / 1804 | 2184 / 1916* | 2172 / 1996 |
+| 16% slow at 4 GHz (+66.8, +74.9, +76.6 at tt, ss, ff) | never | 2272 | never* |
 
-Points 2 to 10 mV away relock within 400 ns at every corner. A go reads three windows that agree within a count, steps 15/16 of their error, and corrects what the local slope leaves with a step on the next window. The misses have two causes. A point 15 mV away near the top of its band (ss and ff, N16 = 256 to 128, and tt at 20 mV) needs a carry, whose window at the rail, fine-first move and landing step take it to 500 to 580 ns. From about 20 mV the error is 1/16 of target or more, the same counts as a 35 mV excursion that starts at the go, which `excursion_overshoot` bounds within a relock for up to 1 us, so the logic rides it for the hold (1.28 us) before it acquires it (design notes, "Relock to points stored at another supply").
+Points 2 to 10 mV away relock within 400 ns from the far end of N at every corner. A go reads two windows that agree within two counts, steps on their sum from the middle of the present code, and corrects what the local slope leaves on the next windows (datasheet, Lock and supply excursions). The misses have two causes. A point 15 mV away near the top of its band (ss and ff, N16 = 256 to 128) needs a carry, whose window at the rail, fine-first move and landing step take it to 620 and 660 ns (and 620 ns at 20 mV at ss), and other points 15 to 20 mV away take 412 to 504 ns for a second step. From about 20 mV the error is 1/16 of target or more, the same counts as a 35 mV excursion that starts at the go, which `excursion_overshoot` bounds within a relock for up to 1 us, so the logic rides it for the hold (1.28 us) before it acquires it (design notes, "Relock to points stored at another supply").
 
-`make model-table` writes `pcl/typical_fit.json` from the block runs at tt. The `logic` bench drives the RTL around that table (cases in `benches/logic_cases/`). Its rule model (`benches/logic_cases/expectations.py`) holds every record to the documented rules, not to the RTL's arithmetic: the band trial, the integrator's law within one LSB, the gain step, rides (their start, the reference codes, the two-window end, the hold outlasted in each mode, the return when the supply comes back), the acquisition (three agreeing windows and their step on the next edge, single and half steps after a step, the end on a settled sum or a third window within threshold, wide rides after the first two windows unless three agree under 1/16, the acquisition after an outlasted hold, the quick end of a cold start's carry), carries (the landing word from the band table and the measured gain, fine first on a move up, the landing window's step, never landing above the ring before it or target + 0.5%), band ends (fail only in a calibration from cold), lock earned and lost by the four-window and eight-window sums and never at a rail pushing outward, `lock` falling on a `TARGET` write's own edge, jumps for steps of N/32 or more, `lol` and its cause bits, the time-out less ride cycles, and the gate (closed through a calibration until the move to the long window, after a go up until two windows read at or below target with no acquisition step on them). Its cases cover every register, open loop on both supplies, points in each mode and go between them, points written by software, the gate, telemetry (with `HIGHEST_COUNT`), droops in fallback, the stored points in every order, unreachable and refused targets, reset during the band search, window counts against the true count, rails and rail ends, relock gains, lasting droops, the model bench's excursions, track, a flat or falling fine curve, the time-out, `TARGET` changes (in reach, through a stored point, by recalibration, and steps of 25 to 28 sixteenths each way within the cold-start bound), rides that keep the codes, the return of a fast window, carries in drifts, the ride mode, the `TARGET`-store race, relocks to bad points, the `lol` causes, and fixed-seed sequences of random commands; every loop's 1 us spans with `lock` high and no ride are held within 0.3%. The `reset` bench runs `pcl_ctrl` in Icarus from an all-unknown start and counts unknown outputs after reset, reading every address in turn through a cold start, a store, go to a stored and to an empty point, a preset, go to a point written by software in fallback, open loop back in adaptive, refused writes, a flag clear and a track command.
+**Relock between stored points at four start phases, timed at `clk_out`.** The same stores at 0 to 10 mV either way, with a go from the far end of N and then one between every ordered pair of stored points (go to the first, lock, 64 cycles, go to the second), at ring start phases 0, 0.25, 0.5 and 0.75: 64 gos an offset and 704 a corner. The table gives the worst settle on the ring / the worst time until `clk_out` runs again within ±0.5% (the later of the gate's last opening and the ring's settle), in ns. Model, `model` bench, CI run at e31c8a7.
+
+| Stored offset (mV) | tt | ss | ff |
+|---|---|---|---|
+| 0 | 32 / 172 | 32 / 256 | 32 / 256 |
+| +2 / -2 | 228 / 320, 324 / 324 | 232 / 320, 228 / 320 | 288 / 320, 228 / 320 |
+| +3.5 / -3.5 | 184 / 320, 180 / 320 | 184 / 320, 180 / 320 | 184 / 320, 324 / 384 |
+| +5 / -5 | 324 / 324, 324 / 324 | 324 / 396, 324 / 384 | 184 / 320, 180 / 320 |
+| +7 / -7 | 324 / 324, 328 / 332 | 324 / 396, 324 / 324 | 324 / 324, 376 / 376 |
+| +10 / -10 | 376 / 396, 388 / 388 | 600 / 600, 476 / 476 | 324 / 324, 376 / 384 |
+
+Every go at tt and ff runs `clk_out` within ±0.5% within 400 ns, and 701 of the 704 at ss. The three at ss that miss are two gos to N16 = 128 stored 10 mV above nominal near the top of band 23, where the first step reaches the fine rail and the carry follows (532 and 600 ns), and a go from N16 = 160 to 213 stored 10 mV below, whose first step on two windows of one count each lands 0.62% low (476 ns). `relock_phases` and `relock_clk_out` stand on the pending list at ss (design notes, "Relock at `clk_out`, from every stored point and at four start phases"). The gos of `relock` itself run `clk_out` again within 172, 256 and 172 ns at tt, ss and ff.
+
+`make model-table` writes `pcl/typical_fit.json` from the block runs at tt. The `logic` bench drives the RTL around that table (cases in `benches/logic_cases/`). Its rule model (`benches/logic_cases/expectations.py`) holds every record to the documented rules, not to the RTL's arithmetic: the band trial, the integrator's law within one LSB, the gain step, rides (their start, the reference codes, the two-window end, the hold outlasted in each mode, the return when the supply comes back), the acquisition (two or three windows agreeing within two counts and their step on the next edge from the middle of the code, the dead zones, the aim and the scales while the gate waits, half single steps after a step, the waits for the DAC, the end on a sum in the dead zone or a third window within threshold, wide rides after the first two windows unless three agree under 1/16, the acquisition after an outlasted hold, the quick end of a cold start's carry), carries (the landing word from the band table and the measured gain, fine first on a move up, the landing window's step, never landing above the ring before it or target + 0.5%), band ends (fail only in a calibration from cold), lock earned and lost by the four-window and eight-window sums and never at a rail pushing outward, `lock` falling on a `TARGET` write's own edge, jumps for steps of N/32 or more, `lol` and its cause bits, the time-out less ride cycles, and the gate (closed through a calibration until the move to the long window, after a go up until a window shows the ring at most 0.5% above target, alone or with up to three before it at the same codes). Its cases cover every register, open loop on both supplies, points in each mode and go between them, points written by software, the gate, telemetry (with `HIGHEST_COUNT`), droops in fallback, the stored points in every order, unreachable and refused targets, reset during the band search, window counts against the true count, rails and rail ends, relock gains, lasting droops, the model bench's excursions, track, a flat or falling fine curve, the time-out, `TARGET` changes (in reach, through a stored point, by recalibration, and steps of 25 to 28 sixteenths each way within the cold-start bound), rides that keep the codes, the return of a fast window, carries in drifts, the ride mode, the `TARGET`-store race, relocks to bad points, the `lol` causes, and fixed-seed sequences of random commands; every loop's 1 us spans with `lock` high and no ride are held within 0.3%. The `reset` bench runs `pcl_ctrl` in Icarus from an all-unknown start and counts unknown outputs after reset, reading every address in turn through a cold start, a store, go to a stored and to an empty point, a preset, go to a point written by software in fallback, open loop back in adaptive, refused writes, a flag clear and a track command.
 
 In the model the ring runs from `vclk` in fallback, held at the nominal supply, so excursions of `vtile` leave it alone. The ring's fit is taken as the same in both modes, since a settled read at the same codes differs by 0.01% between the modes (design notes). The fallback ring has no fit of its own.
 
-| Bench in the CI run at 65a773b | Checks | Failures | CPU |
+| Bench in the CI run at e31c8a7 | Checks | Failures | CPU |
 |---|---|---|---|
-| `logic` (model, typical table) | 500,518 | 0 | 56.1 s |
-| `reset` (RTL in Icarus) | 5,994 output samples, 16 unknown before reset | 0 unknown outputs | 1.45 s |
-| `counting` at tt (schematic with RTL) | 5 windows | 0 misses | 615 s |
+| `logic` (model, typical table) | 500,433 | 0 | 23.9 s |
+| `reset` (RTL in Icarus) | 5,994 output samples, 16 unknown before reset | 0 unknown outputs | 0.52 s |
+| `counting` at tt (schematic with RTL) | 5 windows | 0 misses | 186.5 s |
 
-In the same run the logic bench relocked across modes within 12 ns of the `go`, and its calibrations kept the gate closed over reference edges 1 to 148 (1 to 149 in fallback), with the ring up to 47.7% above its target while closed (cases `modes` and `gate`). The co-simulation wrapper carries `fallback` and `clk_en` at the end of its output vector. In the transistor decks of the `loop` and `counting` benches the logic's `clk_en` drives the gate's kit buffer in `pcl_analog`, and its `fallback` drives the ring supply's switch drivers.
+In the same run the logic bench relocked across modes within 12 ns of the `go`, with `clk_out` running again 244 ns after it, and its calibrations kept the gate closed over reference edges 1 to 148 (1 to 149 in fallback), with the ring up to 47.7% above its target while closed (cases `modes` and `gate`). The co-simulation wrapper carries `fallback` and `clk_en` at the end of its output vector. In the transistor decks of the `loop` and `counting` benches the logic's `clk_en` drives the gate's kit buffer in `pcl_analog`, and its `fallback` drives the ring supply's switch drivers.
 
 ### The closed loop
 
@@ -386,36 +401,36 @@ Schematic against model, CI run at 346e257. The transistor run presets the gain 
 
 `benches/flow.py` takes `pcl_ctrl` through ORFS's stock asap7 flow (`make flow` for a run of its own, `flow/` for its configuration, constraints template and Tcl), with `OR_SEED` 42 and `NUM_CORES` at most 2. Synthesis maps at the slow corner, and placement, the clock tree and routing repair the slow and fast corners with 10 ps of hold margin. Before the flow the bench measures, with short runs of its own at ss and ff, the ring's top (a settled read at band 31, code 63 on the ring deck) and the sampler's delay into the logic's first cells (the loop model's counting run), and fills the constraints from them: `ref_clk` at 250 MHz, `div_clk` at the ff top divided by 8 (937.9 ps), which the band search never exceeds, the state ports' input delays from the two sampler delays, and the counters' crossing bounded by two ring cycles at the top less the sampler's delay at the tighter corner (182.5 ps, ff). Both clocks have a 5% derate. The bench times the routed design with one library corner loaded at a time. The flow's `make lvs` fails as installed, and nothing here uses it.
 
-| Figure (`flow` in the CI run at 65a773b, seed 42, layout) | Slow | Fast |
+| Figure (`flow` in the CI run at e31c8a7, seed 42, layout) | Slow | Fast |
 |---|---|---|
-| setup slack | +0.0276 ns | +0.1135 ns |
-| hold slack | +0.0551 ns | +0.0269 ns |
+| setup slack | +0.0284 ns | +0.1141 ns |
+| hold slack | +0.0545 ns | +0.0255 ns |
 | two ring cycles at band 31, code 63 (measured at ss for slow, ff for fast) | 462.3 ps (4.326 GHz) | 234.5 ps (8.530 GHz) |
-| `div_clk` insertion delay | 43.4 ps | 22.6 ps |
-| counters' clock-to-output, to the sampling flop's input | 135.4 ps | 61.9 ps |
+| `div_clk` insertion delay | 47.0 ps | 24.2 ps |
+| counters' clock-to-output, to the sampling flop's input | 134.7 ps | 61.5 ps |
 | sampler delay into the logic's first cell (measured) | 125.7 ps | 51.9 ps |
-| sampling flop's setup, as STA applies it (the crossing's bound less its least required time) | 19.5 ps | 7.1 ps |
-| phase-rule margin | 138.3 ps | 91.0 ps |
+| sampling flop's setup, as STA applies it (the crossing's bound less its least required time) | 19.3 ps | 6.9 ps |
+| phase-rule margin | 135.5 ps | 89.9 ps |
 
-The detailed router leaves no violation. The design has 10,184 cells and 1171.6 um^2 of logic, and the flow's steps took 4282 CPU-seconds and 2774 s on 2 threads beside the other benches (the bench's own ring and sampler runs are not in that count), on a host that ran every bench about three times as long as the host of the CI run at 4a131c4, where the flow took 1470 CPU-seconds on 10,044 cells (see CPU time). The supply rules' logic grew the design from 7,454 cells and 897.5 um^2 (design notes, "The loop with its supply"), and the relock's acquisition by 140 cells. The core is 34% full and every cell is padded by two sites on each side, which eases pin access on M1 and M2, and the global router is given 40% of M2's tracks, so its routes move to M3 and M4 and the detailed router starts with fewer conflicts (design notes, "Flow and its fault within 25 CPU-minutes"). Only the control state is reset: the point table, the counters' capture and phase registers, the dividers' datapath and the sequencer's datapath words have no reset, and each word of a point reads as zero until it is written or the point is stored. The register bus changes no earlier than a kit flop's clock-to-output at the fast corner (32 ps). The counters reach the ref domain as binary words, so the phase-rule margin is a row of our own. It leaves out the prescaler's own delay to the `div_clk` port, which moves `div_clk` and the counters' clock together. `div_clk` drives 16 registers, so it gets one strong buffer at their centre and no tree (see the design notes).
+The detailed router leaves no violation. The design has 11,864 cells and 1337.5 um^2 of logic, and the flow's steps took 1638 CPU-seconds and 1072 s on 2 threads beside the other benches (the bench's own ring and sampler runs are not in that count). The supply rules' logic grew the design from 7,454 cells and 897.5 um^2 (design notes, "The loop with its supply"), the relock's acquisition by 140 cells, and the gate's window sums with the two-window steps and dead zones from 10,184 cells and 1171.6 um^2 (the flow of the CI run at 65a773b). The core is 34% full and every cell is padded by two sites on each side, which eases pin access on M1 and M2, and the global router is given 40% of M2's tracks, so its routes move to M3 and M4 and the detailed router starts with fewer conflicts (design notes, "Flow and its fault within 25 CPU-minutes"). Only the control state is reset: the point table, the counters' capture and phase registers, the dividers' datapath and the sequencer's datapath words have no reset, and each word of a point reads as zero until it is written or the point is stored. The register bus changes no earlier than a kit flop's clock-to-output at the fast corner (32 ps). The counters reach the ref domain as binary words, so the phase-rule margin is a row of our own. It leaves out the prescaler's own delay to the `div_clk` port, which moves `div_clk` and the counters' clock together. `div_clk` drives 16 registers, so it gets one strong buffer at their centre and no tree (see the design notes).
 
-The `flow_cts` bench runs the same configuration and constraints through the clock tree and its hold repair and times the placed design at each corner on the placement's parasitic estimate. It is the flow fault's run, and `cts_hold_slack_slow` binds its slow hold slack. In the same CI run it read setup slack of +0.0270 and +0.1134 ns and hold slack of +0.0601 and +0.0286 ns at the slow and fast corners, with 10,169 cells in 1170.0 um^2, in 371 CPU-seconds (layout, placement estimate).
+The `flow_cts` bench runs the same configuration and constraints through the clock tree and its hold repair and times the placed design at each corner on the placement's parasitic estimate. It is the flow fault's run, and `cts_hold_slack_slow` binds its slow hold slack. In the same CI run it read setup slack of +0.0283 and +0.1140 ns and hold slack of +0.0607 and +0.0286 ns at the slow and fast corners, with 11,831 cells in 1333.9 um^2, in 204 CPU-seconds (layout, placement estimate).
 
-`make flow` writes `flow/timing.json` (committed, generated by `make flow`), and the model takes its `div_clk` delay from it: insertion plus clock-to-output, 178.9 ps (slow) at tt and ss and 84.5 ps (fast) at ff. The committed file and `doc/flow_routed.png` come from `make flow`'s command, `benches/flow.py` with the committed configuration, run in `build/flow_c1` on the logic of 87b45f2, and that run's layout is the one the CI run at 65a773b routed (the same cells, slacks and delays).
+`make flow` writes `flow/timing.json` (committed, generated by `make flow`), and the model takes its `div_clk` delay from it: insertion plus clock-to-output, 181.7 ps (slow) at tt and ss and 85.7 ps (fast) at ff. The committed file and `doc/flow_routed.png` come from `make flow` in `build/flow` on the logic of e31c8a7, and the CI run at e31c8a7 routed the same layout (the same cells, slacks and delays).
 
 ![Routed pcl_ctrl](doc/flow_routed.png)
 
 ### Faults
 
-Each fault is a patch in `tests/faults/` that the sign-off command applies to a copy, and each first says it is a deliberate test bug. The CI run at 65a773b caught all five with a `[[fault]]` entry, in 713 s:
+Each fault is a patch in `tests/faults/` that the sign-off command applies to a copy, and each first says it is a deliberate test bug. The CI run at e31c8a7 caught all five with a `[[fault]]` entry, in 219 s:
 
 | Fault | Patch | Row that must fail | Seen with the patch |
 |---|---|---|---|
-| `fault_dac_tap_order` | the DAC's coarse string hung upside down | `cold_start_tt` (`model` at tt) | 4000 ns: the first cold start never locks and ends in `cal_fail`, and `ring_law_residual` reads 0.3048% (model, 709 CPU-seconds of block fits) |
-| `fault_sampler_edge` | the sampler clocked on the falling reference edge | `counting_misses_tt` (`counting` at tt) | 2 misses over 5 windows (schematic with RTL, 518 CPU-seconds) |
-| `fault_band_compare` | a band trial keeps its bit when the count is at or above target | `logic_bench` | 6,303 failures (model, 48.8 CPU-seconds) |
-| `fault_flow_crossing_hold` | the constraints drop the counter crossing's hold exception, so STA gives the asynchronous crossing a hold check that its setup bound leaves no room to repair | `cts_hold_slack_slow` (`flow_cts`) | -0.0244 ns slow and -0.0166 ns fast (layout, placement estimate, 421 CPU-seconds of flow) |
-| `fault_offset_on_vtile` | the offset divider hangs from `vtile` instead of `vring` | `fallback_stretch_worst_ff` (`droop_fallback` at ff) | -1.117% in cycle 72 of the 4.0 GHz run, while `fallback_stretch_4g` reads +0.177% (schematic, 435 CPU-seconds) |
+| `fault_dac_tap_order` | the DAC's coarse string hung upside down | `cold_start_tt` (`model` at tt) | 4000 ns: the first cold start never locks and ends in `cal_fail`, and `ring_law_residual` reads 0.3048% (model, 217 CPU-seconds of block fits) |
+| `fault_sampler_edge` | the sampler clocked on the falling reference edge | `counting_misses_tt` (`counting` at tt) | 2 misses over 5 windows (schematic with RTL, 175 CPU-seconds) |
+| `fault_band_compare` | a band trial keeps its bit when the count is at or above target | `logic_bench` | 6,303 failures (model, 19.9 CPU-seconds) |
+| `fault_flow_crossing_hold` | the constraints drop the counter crossing's hold exception, so STA gives the asynchronous crossing a hold check that its setup bound leaves no room to repair | `cts_hold_slack_slow` (`flow_cts`) | -0.0254 ns slow and -0.0188 ns fast (layout, placement estimate, 191 CPU-seconds of flow) |
+| `fault_offset_on_vtile` | the offset divider hangs from `vtile` instead of `vring` | `fallback_stretch_worst_ff` (`droop_fallback` at ff) | -1.117% in cycle 72 of the 4.0 GHz run, while `fallback_stretch_4g` reads +0.177% (schematic, 124 CPU-seconds) |
 | `fault_flow_hold` | the flow repairs the slow corner only | `hold_slack_fast` | not caught: +25.8 ps against +26.7 ps with both corners repaired (a flow run by hand on a patched copy, recorded at 82d1fa4), on `signoff/pending` with no `[[fault]]` entry |
 | `fault_dac_on_vtile` | the DAC string hangs from `vtile` instead of `vring` | `fallback_stretch_4g` | not caught: +0.082, +0.043 and +0.051% at tt, ss and ff against ±0.5%, and `fallback_stretch_worst` +0.850, +0.700 and +0.630% against ±1% (`droop_fallback` on patched copies of the tree at a2c867e), on `signoff/pending` with no `[[fault]]` entry |
 
@@ -423,29 +438,29 @@ Each fault aims at a row of one corner where the slip shows at any corner, and t
 
 ### Area
 
-Area is an estimate and is not bound. `python3 benches/area.py` counts the schematic's devices (a run recorded at fae0597, and the cells have not changed since): 383 transistors with 15,177 fins, 4.23 pF and 23.6 MOhm of passives. The ring supply's two switches take 5,200 of the fins and 23 um^2, the clock gate adds 44 transistors, and the DAC fell from 202 to 40 transistors when it lost its tree's lower levels. At 4,374 nm^2 a fin (27 nm fin pitch and 54 nm gate pitch from the kit's design rules, times 3), kit cells at their LEF size, and an assumed 2 fF/um^2 for capacitors and 0.04 um^2/kOhm for resistors (the kit has neither device), the analog part comes to about 3,130 um^2, 68% of it capacitors and 30% resistors. The bank's mid-supply hold doubled its resistance, and the ring's capacitors grew with its re-sizing. The logic adds 1171.6 um^2 of cells (layout, `flow` in the CI run at 65a773b). Wiring between blocks and guard rings are not included.
+Area is an estimate and is not bound. `python3 benches/area.py` counts the schematic's devices (a run recorded at fae0597, and the cells have not changed since): 383 transistors with 15,177 fins, 4.23 pF and 23.6 MOhm of passives. The ring supply's two switches take 5,200 of the fins and 23 um^2, the clock gate adds 44 transistors, and the DAC fell from 202 to 40 transistors when it lost its tree's lower levels. At 4,374 nm^2 a fin (27 nm fin pitch and 54 nm gate pitch from the kit's design rules, times 3), kit cells at their LEF size, and an assumed 2 fF/um^2 for capacitors and 0.04 um^2/kOhm for resistors (the kit has neither device), the analog part comes to about 3,130 um^2, 68% of it capacitors and 30% resistors. The bank's mid-supply hold doubled its resistance, and the ring's capacitors grew with its re-sizing. The logic adds 1337.5 um^2 of cells (layout, `flow` in the CI run at e31c8a7). Wiring between blocks and guard rings are not included.
 
 ### CPU time
 
-Each bench's own count in the CI run at 65a773b, as the bench prints it (its process and its finished children), beside the CI run at 4a131c4:
+Each bench's own count in the CI run at e31c8a7, as the bench prints it (its process and its finished children), beside the CI run at 4a131c4:
 
 | Bench | tt | ss | ff | at 4a131c4 (tt, ss, ff) |
 |---|---|---|---|---|
-| `loop` | 1123 s | 1224 s | 1349 s | 430, 466, 512 s |
-| `model` (block fits with the held-out reads and the jitter term, then the model and its supply cases) | 595 s | 663 s | 588 s | 249, 286, 240 s |
-| `tuning`, `tuning_wire2` | 408, 391 s | 397, 406 s | 384, 385 s | 162 and 160, 170 and 167, 154 and 154 s |
-| `tuning_mc` | 770 s | | | 322 s |
-| `counting` | 615 s | 502 s | 685 s | 219, 171, 218 s |
-| `dac` | 427 s | 377 s | 384 s | 137, 122, 132 s |
-| `droop`, `droop_fallback` | 294, 535 s | 201, 366 s | 256, 556 s | 126 and 165, 88 and 113, 110 and 179 s |
-| `gate` | 233 s | 219 s | 240 s | 74, 66, 72 s |
-| `jitter` | 281 s | 206 s | 218 s | 128, 90, 94 s |
-| `prescaler` | 286 s | 349 s | 218 s | 93, 117, 71 s |
-| `power`, `power_fallback` | 165, 238 s | | | 77, 81 s |
-| `logic`, `reset` | 56.1 s, 1.5 s | | | 23.0 s, 0.6 s |
-| `flow` (the flow's steps, 2 threads), `flow_cts` | 4282 s, 371 s | | | 1470 s, 163 s |
+| `loop` | 438 s | 477 s | 515 s | 430, 466, 512 s |
+| `model` (block fits with the held-out reads and the jitter term, then the model and its supply cases) | 264 s | 301 s | 259 s | 249, 286, 240 s |
+| `tuning`, `tuning_wire2` | 159, 160 s | 164, 165 s | 152, 147 s | 162 and 160, 170 and 167, 154 and 154 s |
+| `tuning_mc` | 303 s | | | 322 s |
+| `counting` | 187 s | 144 s | 198 s | 219, 171, 218 s |
+| `dac` | 119 s | 106 s | 121 s | 137, 122, 132 s |
+| `droop`, `droop_fallback` | 118, 146 s | 79, 97 s | 101, 153 s | 126 and 165, 88 and 113, 110 and 179 s |
+| `gate` | 65 s | 60 s | 65 s | 74, 66, 72 s |
+| `jitter` | 119 s | 83 s | 86 s | 128, 90, 94 s |
+| `prescaler` | 85 s | 107 s | 66 s | 93, 117, 71 s |
+| `power`, `power_fallback` | 69, 74 s | | | 77, 81 s |
+| `logic`, `reset` | 23.9 s, 0.5 s | | | 23.0 s, 0.6 s |
+| `flow` (the flow's steps, 2 threads), `flow_cts` | 1638 s, 204 s | | | 1470 s, 163 s |
 
-The benches' own counts come to 354 CPU-minutes, and the faults' reruns (`model` at tt, `counting` at tt, the flow through its clock tree, `droop_fallback` at ff and the logic bench) to 36. `/usr/bin/time -v` over the whole of `.ci/run` gives 23,900 s of user time and 446 s of system time, 405.8 CPU-minutes in 73.2 minutes of wall time on 8 cores, against the budget of 160 CPU-minutes (design review, finding 59), so the budget is not met on this host. The run at 4a131c4 took 151.7 CPU-minutes and 34.7 minutes. The circuits, decks and analog benches are the same in both runs and give the same figures, yet each took 2.2 to 3.1 times its CPU here (`tuning` at tt 408 against 162 s, `dac` at tt 427 against 137 s), so the host, not the change, sets most of the difference. The flow on the logic before the change took 3391 CPU-seconds on this host beside one other flow (`benches/flow.py` at 0e34dcf, 10,044 cells), and on the present logic 2899 beside two others (`build/flow_c1`, 10,184 cells), so the relock's logic did not make the flow dearer. On a host of 2 cores at this speed the run would need about 203 minutes of CPU a core, over CI's limit of 120 minutes; at the speed of the run at 4a131c4 it needs about 76. The flow's time-out is 75 minutes and the clock-tree flow's 30 (they were 30 and 10), because the flow had not finished after 30 minutes in a first run on this host. The rest beyond the benches and faults is the build, the package installation, pytest (530 s of wall time beside the sign-off), the faults' builds and the sign-off command's own work.
+The benches' own counts come to 130 CPU-minutes, and the faults' reruns (`model` at tt, `counting` at tt, the flow through its clock tree, `droop_fallback` at ff and the logic bench) to 12. `/usr/bin/time -v` over the whole of `.ci/run` gives 8,678 s of user time and 276 s of system time, 149.2 CPU-minutes in 28.0 minutes of wall time on 8 cores, within the budget of 160 CPU-minutes (design review, finding 59); on 2 cores that is about 75 minutes of CPU a core, within CI's limit of 120 minutes. The relocks at four start phases added 13 to 17 CPU-seconds a corner to the `model` bench, and the larger logic about 170 CPU-seconds to the flow. The CI runs at 87b45f2 and 65a773b ran on a host where every bench took 2.2 to 3.1 times its CPU here (405.8 CPU-minutes for the run at 65a773b); the flow's time-out of 75 minutes and the clock-tree flow's 30 leave room for such a host. The rest beyond the benches and faults is the build, the package installation, pytest (241 s of wall time beside the sign-off), the faults' builds and the sign-off command's own work.
 
 The same count moves by 10 to 20% with the machine's load on one host. The largest costs are the flow and its fault, the `loop` bench and the `model` bench.
 
@@ -476,7 +491,7 @@ The project needs ngspice 45 (with d_cosim and vlnggen), xschem, Verilator, Icar
 
 ## Listed misses
 
-These three tests are marked as strict expected failures. pytest in the CI run at 65a773b reported 1444 passed and 3 xfailed, so each still fails as listed.
+These three tests are marked as strict expected failures. pytest in the CI run at e31c8a7 reported 1484 passed and 3 xfailed, so each still fails as listed.
 
 | Test | What fails and why |
 |---|---|
