@@ -575,14 +575,20 @@ def test_no_target_change_on_the_step_edge():
     assert {"acquisition_step", "target_reach"} <= set(misses)
 
 
-def ride_script(ride=False):
-    """Lock, a ride that ends on two windows within, then a ride that outlasts the hold."""
+def riding_script():
+    """Lock, a ride that ends on two windows within, then a ride of 20 windows beyond after its first."""
     script = locked_script()
     script.window(112, -80, fine_word=8192, holding=1)
     script.window(128, 0).window(144, -16, fine_word=8256, holding=0)
     script.window(160, 80, holding=1)
     for edge in range(176, 480, 16):
         script.window(edge, 80)
+    return script
+
+
+def ride_script(ride=False):
+    """Lock, a ride that ends on two windows within, then a ride that outlasts the hold."""
+    script = riding_script()
     if ride:
         script.window(480, 80, flags=model.LOL | model.LOL_HOLD, lol=1, lock=0, state=model.FINE_LONG)
         script.window(496, 0).window(512, 0, fine_word=8256, holding=0)
@@ -599,12 +605,7 @@ def ride_script(ride=False):
 def late_outlast_script():
     """In the ride mode, a ride whose 20th window after its first reads within and the next beyond:
     the hold outlasts on that next window."""
-    script = locked_script()
-    script.window(112, -80, fine_word=8192, holding=1)
-    script.window(128, 0).window(144, -16, fine_word=8256, holding=0)
-    script.window(160, 80, holding=1)
-    for edge in range(176, 480, 16):
-        script.window(edge, 80)
+    script = riding_script()
     script.window(480, 0)
     script.window(496, 80, flags=model.LOL | model.LOL_HOLD, lol=1, lock=0, state=model.FINE_LONG)
     script.window(512, 0).window(528, 0, holding=0)
