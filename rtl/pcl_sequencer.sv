@@ -1197,7 +1197,8 @@ module pcl_sequencer (
 
       // After a relock up the gate opens on a long window that shows the ring at most 0.5% above
       // target, or at lock: the error of one to four windows in a row at the same codes within
-      // gate_bound, with no step taken on it and, in an acquisition, the window within a count.
+      // gate_bound, with no step taken on it but a step up of at most a count and, in an
+      // acquisition, the window within a count.
       if (gate_wait && window_end && window_is_long && (state == FINE_LONG || state == LOCKED)) begin
         if ((!stepping_next || agreed < 0 && agreed >= -12'sd48) && !(boost && beyond) && gate_shown || lock_next) begin
           gate_wait_next = 1'b0;
