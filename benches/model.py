@@ -129,6 +129,23 @@ def show_phased(cases, span_s):
               f"{over} over 400 ns at clk_out")
 
 
+def show_points(cases, span_s):
+    """A line for each stored offset of the relocks to a point at every N: the worst clk_out and the
+    gos over 400 ns."""
+    print(f"relocks from the far end of N to a point stored at every N16 from {supply.POINT_N16[0]} to "
+          f"{supply.POINT_N16[-1]}, at start phases {', '.join(f'{phase:g}' for phase in supply.POINT_PHASES)}:")
+    for volts in sorted({case.volts for case in cases}, key=lambda volts: (abs(volts), -volts)):
+        group = [case for case in cases if case.volts == volts]
+        worst = max(group, key=lambda case: case.clk_out_s)
+        over = [case for case in group if case.clk_out_s > supply.RELOCK_BOUND_S]
+        taken = (f"{worst.clk_out_s * 1e9:.0f} ns" if math.isfinite(worst.clk_out_s)
+                 else f"never within +-0.5% with the gate open in {span_s * 1e9:.0f} ns")
+        print(f"  vtile {volts * 1e3:+.1f} mV at the store, {len(group)} gos: clk_out running within +-0.5% after "
+              f"{taken} (N16 = {worst.n16} from {worst.from_n16}, start phase {worst.start_phase:g}); {len(over)} over "
+              f"400 ns" + (": " + ", ".join(f"{case.n16} at {case.start_phase:g} "
+                                           f"{case.clk_out_s * 1e9:.0f}" for case in over) if over else ""))
+
+
 def supply_group(name, run, misses, cpu):
     """A group of supply cases, or None with a miss when a loop in it never locked."""
     begin = measure.cpu_seconds()
@@ -154,6 +171,7 @@ def supply_cases(fit, start_phase, gates, misses, relock_clk_out):
     sweep = supply_group("offset relocks", lambda: supply.offset_sweep(fit, start_phase), misses, cpu)
     offsets, left_out = sweep if sweep else (None, {})
     phased = supply_group("paired offset relocks", lambda: supply.offset_phases(fit), misses, cpu)
+    stored = supply_group("relocks to points at every N", lambda: supply.point_relocks(fit), misses, cpu)
     small = supply_group("small steps", lambda: supply.small_steps(fit, start_phase), misses, cpu)
     figures = []
     watch_s = model.EXCURSION_WATCH * model.REF_PERIOD
@@ -249,6 +267,19 @@ def supply_cases(fit, start_phase, gates, misses, relock_clk_out):
     else:
         figures += [(name, f"{span_s * 1e9:.1f}") for name in ("relock_phases_ns", "relock_clk_out_ns")]
 
+    # RELOCKS TO A POINT AT EVERY N, AT CLK_OUT
+    # A relock that raises cal_fail closes the gate for good, so it reads inf, as one that never settles.
+    lock_span_s = (supply.POINT_WATCH + supply.LOCK_WATCH) * model.REF_PERIOD
+    if stored:
+        show_points(stored, lock_span_s)
+        failed = [case for case in stored if not math.isfinite(case.clk_out_s)]
+        misses += [f"relock from N16 = {case.from_n16} to {case.n16} stored {case.volts * 1e3:+.1f} mV at start phase "
+                   f"{case.start_phase:g} never ran clk_out within +-0.5%" for case in failed]
+        worst = supply.worst_clk_out(stored)
+        figures.append(("relock_points_ns", f"{min(worst.clk_out_s, lock_span_s) * 1e9:.1f}"))
+    else:
+        figures.append(("relock_points_ns", f"{lock_span_s * 1e9:.1f}"))
+
     # GATE
     counts = dict(gates)
     for name, group in (("excursions", short), ("lasting excursions", lasting), ("lasting steps", steps),
@@ -256,6 +287,9 @@ def supply_cases(fit, start_phase, gates, misses, relock_clk_out):
                         ("small steps", small)):
         counts[name] = None if group is None else sum(case.gate_cycles for case in group)
     counts["carries"] = None if drifts is None else sum(case.carry_gate_cycles for case in drifts)
+    if stored:
+        print(f"relocks to points at every N, not in the row: {sum(case.gate_cycles for case in stored)} cycles with clk_en "
+              f"high and the ring over 0.5% above the bound")
     print("gate overshoot, cycles with clk_en high and the ring over 0.5% above the bound: "
           + ", ".join(f"{name} {'not run' if count is None else count}" for name, count in counts.items()))
     total = sum(count for count in counts.values() if count is not None)
@@ -356,13 +390,20 @@ def main():
           f"{fit.supply_sensitivity(4e9) / 4e9 * 1e9:.3f} ps a mV, the period moving the other way to the supply")
 
     # RELOCK
-    points = model.store_points(fit, phases[0])
-    times, relock_gate = supply.relock_gate(points)
-    for (first, second), (settle, clk_out) in sorted(times.items()):
-        print(f"relock N16 {model.STORED_N16[first]} to {model.STORED_N16[second]}: {settle * 1e9:.0f} ns, "
-              f"clk_out running within it after {clk_out * 1e9:.0f} ns")
-    misses += [f"relock {model.STORED_N16[a]} to {model.STORED_N16[b]} never settled at clk_out"
-               for (a, b), (_, clk_out) in times.items() if not math.isfinite(clk_out)]
+    # Every ordered pair of stored points at each start phase of the offset relocks
+    times, relock_gate = {}, 0
+    for start_phase in supply.OFFSET_PHASES:
+        found, gate = supply.relock_gate(model.store_points(fit, start_phase))
+        relock_gate += gate
+        times.update({(first, second, start_phase): time for (first, second), time in found.items()})
+    for first, second in sorted({key[:2] for key in times}):
+        settle, clk_out = (max(time[index] for key, time in times.items() if key[:2] == (first, second))
+                           for index in (0, 1))
+        print(f"relock N16 {model.STORED_N16[first]} to {model.STORED_N16[second]}, worst of start phases "
+              f"{', '.join(f'{phase:g}' for phase in supply.OFFSET_PHASES)}: {settle * 1e9:.0f} ns, clk_out running "
+              f"within it after {clk_out * 1e9:.0f} ns")
+    misses += [f"relock {model.STORED_N16[a]} to {model.STORED_N16[b]} at start phase {phase:g} never settled at clk_out"
+               for (a, b, phase), (_, clk_out) in times.items() if not math.isfinite(clk_out)]
     relock_clk_out = max(clk_out for _, clk_out in times.values())
 
     # BANDWIDTH

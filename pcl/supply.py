@@ -38,6 +38,11 @@ OFFSET_SWEEP_MV = (2, 3.5, 5, 7, 10, 15, 20, 25, 30, 35)
 OFFSET_SMALL_MV = 10            # the sweep's part that relock_offset_small binds
 OFFSET_PAIRED_MV = (0, 2, 3.5, 5, 7, 10)   # gos from the far end and between stored points
 OFFSET_PHASES = (0.0, 0.25, 0.5, 0.75)     # ring cycles at power-up
+POINT_N16 = tuple(range(128, 257))         # a point stored at every N
+POINT_MV = (2, 3.5, 5, 7, 10)
+POINT_PHASES = (0.0, 0.5)
+POINT_WATCH = 250              # 1 us, then on until lock or cal_fail
+LOCK_WATCH = 800               # past the logic's calibration time-out of 768 cycles
 RELOCK_BOUND_S = 400e-9
 # The top of band 31 at ss against slow_cold (-40 C), schematic: 4.3287 GHz (tuning at ss) over
 # 5.152 GHz (crossings). A point stored cold and used hot sits that far slow, which the sweep
@@ -480,26 +485,38 @@ class OffsetRelock:
     paired: bool = False    # a go from another stored point, not from a cold start
 
 
-def _watched_go(loop, point, n16, volts, from_n16, start_phase, paired):
-    """A go to point watched for OFFSET_WATCH cycles, as an OffsetRelock without its gate count."""
+def _watched_go(loop, point, n16, volts, from_n16, start_phase, paired, watch=OFFSET_WATCH, until_lock=False):
+    """A go to point watched for watch cycles, as an OffsetRelock without its gate count; with
+    until_lock the watch goes on until lock or cal_fail, up to past the calibration's time-out, and
+    a go that never locks has no clk_out time (inf)."""
     loop.go(point)
     command = _index(loop.records, loop.last.cycle)
-    loop.run(OFFSET_WATCH)
+    loop.run(watch)
+    if until_lock and not any(record.lock for record in loop.records[command:]):
+        loop.run_until_lock(LOCK_WATCH)
+        loop.run(1)
     watched = loop.records[command:]
     if not all(math.isfinite(record.mean_hz) for record in watched[1:]):
         raise ValueError("a cycle frequency after the go is not finite")
     target = target_hz(n16)
+    clk_out = model.clk_out_time(watched, target)
+    if until_lock and not any(record.lock for record in watched):
+        clk_out = math.inf      # never locked: cal_fail follows
     return OffsetRelock(n16, volts, from_n16, model.settle_time([record.mean_hz for record in watched[1:]], target),
-                        0, model.clk_out_time(watched, target), start_phase, paired)
+                        0, clk_out, start_phase, paired)
 
 
-def offset_relocks(fit, volts, start_phase=0.0, targets=model.STORED_N16, left_out=None, pairs=False):
+def offset_relocks(fit, volts, start_phase=0.0, targets=model.STORED_N16, left_out=None, pairs=False,
+                   watch=OFFSET_WATCH, until_lock=False):
     """Points calibrated and stored with vtile volts off nominal, each reached by a go from a cold
     start at the far end of the range of N at nominal supply, and with pairs by a go between every
-    ordered pair of them after (go to the first, lock, SETTLE cycles, go to the second).
+    ordered pair of them after (go to the first, lock, SETTLE cycles, go to the second). Each go
+    is watched as _watched_go watches it.
 
     A point that the ring cannot reach at a store supply outside the supply's tolerance is left
     out and its N16 appended to left_out; within the tolerance it raises."""
+    if len(targets) > 4:
+        raise ValueError(f"{len(targets)} targets for four points")
     loop = SupplyLoop(fit, start_phase)
     loop.droop(-volts)
     stored = {}
@@ -527,7 +544,7 @@ def offset_relocks(fit, volts, start_phase=0.0, targets=model.STORED_N16, left_o
         if loop.run_until_lock(model.COLD_LIMIT) is None:
             raise RuntimeError(f"no lock at N16 = {other}")
         loop.run(SETTLE)
-        case = _watched_go(loop, point, n16, volts, other, start_phase, False)
+        case = _watched_go(loop, point, n16, volts, other, start_phase, False, watch, until_lock)
         found.append((case, [stored[point], (first, loop.last.cycle)]))
     for before, after in itertools.permutations(sorted(stored), 2) if pairs else ():
         first = loop.last.cycle
@@ -535,7 +552,7 @@ def offset_relocks(fit, volts, start_phase=0.0, targets=model.STORED_N16, left_o
         if loop.run_until_lock(model.COLD_LIMIT) is None:
             raise RuntimeError(f"no lock after go to N16 = {targets[before]}")
         loop.run(SETTLE)
-        case = _watched_go(loop, after, targets[after], volts, targets[before], start_phase, True)
+        case = _watched_go(loop, after, targets[after], volts, targets[before], start_phase, True, watch, until_lock)
         found.append((case, [(first, loop.last.cycle)]))
     windows = command_windows(loop.records, loop.commands)
     for case, spans in found:
@@ -570,6 +587,22 @@ def offset_phases(fit, phases=OFFSET_PHASES, offsets_mv=OFFSET_PAIRED_MV):
     offsets = sorted({sign * millivolts / 1000 for millivolts in offsets_mv for sign in (1, -1)})
     return [case for phase in phases for volts in offsets
             for case in offset_relocks(fit, volts, phase, pairs=True)]
+
+
+def point_offsets(fit, offsets_mv=POINT_MV):
+    """The offsets either way whose store supply lies within the supply's tolerance."""
+    low, high = SUPPLY_RANGE
+    offsets = sorted(sign * millivolts / 1000 for millivolts in offsets_mv for sign in (1, -1))
+    return [volts for volts in offsets if low - 1e-9 <= fit.vdd + volts <= high + 1e-9]
+
+
+def point_relocks(fit, phases=POINT_PHASES, offsets_mv=POINT_MV, targets=POINT_N16):
+    """offset_relocks to a point stored at every N16 of targets, four a loop, at each offset of
+    point_offsets and each start phase, each go watched until lock or cal_fail."""
+    return [case for phase in phases for volts in point_offsets(fit, offsets_mv)
+            for first in range(0, len(targets), 4)
+            for case in offset_relocks(fit, volts, phase, targets[first:first + 4], watch=POINT_WATCH,
+                                       until_lock=True)]
 
 
 def worst_relock(cases, limit_mv=None):

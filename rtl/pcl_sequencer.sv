@@ -109,8 +109,9 @@ module pcl_sequencer (
   // of the error on the gain word's mean slope, from the middle of the present code, since the
   // windows measured that code. A window's count moves by up to a count either way with the
   // sampler's per-state decisions, so windows agree within two counts. Two that agree, with a
-  // mean of at most 1/32 of target, step on their sum, and three on theirs; a 35 mV droop (9 to
-  // 10% of the ring) of 50 ns reads 3.5% over any two windows it falls in. A sum inside the
+  // mean of at most 17/512 of target (3.3%, a point stored 10 mV off), step on their sum, and
+  // three on theirs; a 35 mV droop (9 to 10% of the ring) of 50 ns reads 3.5% over any two
+  // windows it falls in. A sum inside the
   // dead zone (0.29% a window either way) takes no step, and three inside it end the
   // acquisition, as does a third window within 1/64 of target when they disagree. A local slope
   // of 0.8 to 1.25 times the mean leaves up to a fifth of the error, so after a step one window
@@ -120,7 +121,8 @@ module pcl_sequencer (
   // scale) down opens the next window at once, since its DAC tail reads high; one up waits the
   // pipeline, and a larger one START_SETTLE, or STEP_SETTLE from 1/24. A window off by 1/16 or
   // more is taken for an excursion and ridden, at once from 3/32, and an error at a go that
-  // outlasts the hold is acquired. A carry of a calibration from cold keeps three windows
+  // outlasts the hold is acquired. A step outward from the code at a fine rail carries, since no
+  // code of the band reaches further. A carry of a calibration from cold keeps three windows
   // within a count, steps only beyond 1/64 and ends on a window within it, so the cold start
   // keeps its time. The short loop is left to a calibration from cold, since at N = 8 one count
   // of a short window moves its code by half a percent of the ring's frequency. The window after
@@ -214,6 +216,7 @@ module pcl_sequencer (
   logic        gate_wait;           // a relock that may run the ring fast holds the gate closed
   logic signed [9:0] gate_prev [3]; // and the long windows before at the same codes
   logic [1:0]  gate_count;
+  logic [1:0]  gate_soon;           // edges until the gate opens after a step down
   logic [1:0]  cause;               // of lol: hold outlasted, band end
   seq_t        move_to;             // state after a move up in band
   logic        calibrating;
@@ -245,6 +248,7 @@ module pcl_sequencer (
   logic signed [10:0] pair_sum, pair_plain, agree_limit, pair_low, pair_high, aim, aimed, aimed_size;
   logic signed [11:0] three_sum, three_plain, settle_low, settle_high;
   logic        paired, pair_step;
+  logic signed [10:0] pair_limit;
   logic [10:0] error_size;
   logic        carry_second;        // the carry's second edge
   logic [9:0]  carry_n16;
@@ -290,22 +294,27 @@ module pcl_sequencer (
 
   // LOCK AND GEAR TESTS
   logic signed [17:0] span_error;
-  logic        error_small, span_small, span_lost, stalled_up, stalled_down, rail_up, rail_down;
-  logic signed [17:0] block_error, block_limit;
+  logic        error_small, span_small, span_lost, stalled_up, stalled_down, locked_up, locked_down, rail_up, rail_down;
+  logic signed [17:0] block_error, block_limit, rail_margin;
   logic        block_lost;
 
   assign span_error  = 18'(error) + 18'(history[0]) + 18'(history[1]) + 18'(history[2]);
   assign span_small  = history_count == 2'd3 && span_error >= -18'(LOCK_ERROR) && span_error <= 18'(LOCK_ERROR)
                      && !(at_top && span_error < 0) && !(at_bottom && span_error > 0);
   // A long loop that would lock at a fine rail with the error pushing outward, on the span and on
-  // the window just closed, carries instead. In lock only the integrator's push carries, since a
-  // code dithering at its rail reads windows either side of target.
+  // the window just closed, carries instead. In lock the integrator's push carries only once the
+  // last four windows push outward by 3/4 of the hold threshold (0.29%), since a code dithering
+  // at its rail reads windows either side of target and a carry costs a few percent for a few
+  // windows.
+  assign rail_margin  = 18'((hold_threshold * 16'sd3) >>> 2);
   assign stalled_up   = state == FINE_LONG && history_count == 2'd3 && at_top && error < 0
                      && span_error < 0 && span_error >= -18'(LOCK_ERROR);
   assign stalled_down = state == FINE_LONG && history_count == 2'd3 && at_bottom && error > 0
                      && span_error > 0 && span_error <= 18'(LOCK_ERROR);
-  assign rail_up      = push_up || stalled_up;
-  assign rail_down    = push_down || stalled_down;
+  assign locked_up    = history_count == 2'd3 && span_error < -rail_margin;
+  assign locked_down  = history_count == 2'd3 && span_error > rail_margin;
+  assign rail_up      = state == LOCKED ? push_up && locked_up : push_up || stalled_up;
+  assign rail_down    = state == LOCKED ? push_down && locked_down : push_down || stalled_down;
   assign block_error = 18'(block_sum) + 18'(error);
   assign block_limit = 18'(({9'd0, target} * 18'd5) >> 4);
   assign block_lost  = block_windows == 3'd7 && (block_error > block_limit || block_error < -block_limit);
@@ -320,7 +329,8 @@ module pcl_sequencer (
   // at most a count, whose DAC tail reads high, keep the run.
   logic signed [12:0] gate_sum [4];
   logic signed [12:0] gate_bound [4];
-  logic        gate_shown;
+  logic        gate_shown, gate_shown_step;
+  logic signed [12:0] gate_credit [4];
 
   always_comb begin
     gate_sum[0] = 13'(error_clamped);
@@ -329,6 +339,16 @@ module pcl_sequencer (
     gate_shown = 1'b0;
     for (int k = 0; k < 4; k++)
       if (k <= int'(gate_count) && gate_sum[k] <= gate_bound[k]) gate_shown = 1'b1;
+  end
+
+  // A step down of the acquisition lowers the ring by at least 9/16 of its aim, so windows just
+  // above the bound may open the gate at that step
+  always_comb begin
+    gate_shown_step = 1'b0;
+    for (int k = 0; k < 4; k++) begin
+      gate_credit[k] = agreed > 0 ? 13'((15'(agreed) * 15'(3 * (k + 1))) >>> 4) : 13'sd0;
+      if (k <= int'(gate_count) && gate_sum[k] <= gate_bound[k] + gate_credit[k]) gate_shown_step = 1'b1;
+    end
   end
 
   // ACQUISITION STEP
@@ -363,8 +383,9 @@ module pcl_sequencer (
   assign aimed_size     = aimed[10] ? -aimed : aimed;
   assign pair_plain     = 11'(acq_error) + 11'(acq_first);
   assign pair_sum       = pair_plain + {aim[9:0], 1'b0};
+  assign pair_limit     = $signed({2'b00, target}) + $signed({6'd0, target[8:4]});
   assign paired         = !acq_quick && history_count >= 2'd1 && apart_first >= -11'sd32 && apart_first <= 11'sd32
-                       && pair_plain >= -$signed({2'b00, target}) && pair_plain <= $signed({2'b00, target});
+                       && pair_plain >= -pair_limit && pair_plain <= pair_limit;
   assign pair_step      = paired && !confirmed && (pair_plain > pair_high || pair_plain < -pair_low);
   assign beyond         = !error_small;
   assign error_size     = acq_error[9] ? 11'(-acq_error) : 11'(acq_error);
@@ -553,7 +574,7 @@ module pcl_sequencer (
   logic        acquiring_next, riding_next, ride_wide_next, within_once_next, outlasted_next, boost_next;
   logic        carry_up_next, gate_wait_next, stepping_next, step_long_next;
   logic signed [9:0] gate_prev_next [3];
-  logic [1:0]  gate_count_next;
+  logic [1:0]  gate_count_next, gate_soon_next;
   logic signed [11:0] step_operand_next;
   logic        window_run_next, window_is_long_next, window_done_next, window_long_next, hold_started_next;
   logic        fallback_next, clk_en_next, supply_to_next, group_small_next, previous_good_next;
@@ -689,8 +710,8 @@ module pcl_sequencer (
 
   // A rail with the error pushing outward moves the band. Past the band ends a calibration from
   // cold fails, and every other loop raises lol and holds the rail.
-  task automatic rail(input logic cold);
-    if ((rail_up && band == 5'd31) || (rail_down && band == 5'd0)) begin
+  task automatic rail(input logic cold, input logic up);
+    if ((up && band == 5'd31) || (!up && band == 5'd0)) begin
       if (cold) begin
         state_next       = FAIL;
         cal_fail_next    = 1'b1;
@@ -706,7 +727,7 @@ module pcl_sequencer (
       end
     end else begin
       state_next         = CARRY;
-      carry_up_next      = rail_up;
+      carry_up_next      = up;
       lock_next          = 1'b0;
       if (!cold && !hold_short) begin
         armed_next     = 1'b0;
@@ -758,6 +779,7 @@ module pcl_sequencer (
     gate_count_next      = gate_count;
     for (int i = 0; i < 3; i++) gate_prev_next[i] = gate_prev[i];
     stepping_next        = 1'b0;
+    gate_soon_next       = 2'd0;
     step_long_next       = step_long;
     step_operand_next    = step_operand;
     calibrating_next     = calibrating;
@@ -863,6 +885,14 @@ module pcl_sequencer (
 
       // A recorded acquisition or landing step; the rail clamps it, and a later window carries
       if (stepping) fine_next = fine_update;
+
+      // The gate opens two edges after the step down that showed the ring within its bound, once
+      // the DAC has moved most of the way, unless the fine rail clamped the step
+      if (gate_soon != 2'd0) gate_soon_next = stepping && rail_low ? 2'd0 : gate_soon - 2'd1;
+      if (gate_soon == 2'd1 && gate_wait && (state == FINE_LONG || state == LOCKED)) begin
+        gate_wait_next = 1'b0;
+        clk_en_next    = 1'b1;
+      end
 
       // Window record for the testbench
       if (window_end) begin
@@ -1015,7 +1045,7 @@ module pcl_sequencer (
             start_ride(1'b0);
           end else if (window_end && boost && (push_up || push_down)) begin
             boost_next = 1'b0;
-            rail(calibrating && !acquiring);
+            rail(calibrating && !acquiring, push_up);
           end else if (window_end && boost) begin
             boost_next         = acquiring;
             stepping_next      = 1'b1;
@@ -1029,7 +1059,7 @@ module pcl_sequencer (
             pause(START_SETTLE);
           end else if (window_end) begin
             if (push_up || push_down) begin
-              rail(calibrating && !acquiring);
+              rail(calibrating && !acquiring, push_up);
             end else begin
               fine_next = fine_update;
               open_window(1'b0);
@@ -1073,7 +1103,7 @@ module pcl_sequencer (
                 history_count_next = '0;
                 open_window(1'b1);
               end else if (push_up || push_down) begin
-                rail(1'b0);
+                rail(1'b0, push_up);
               end else begin
                 fine_next          = fine_update;
                 ref_band_next      = band;
@@ -1105,7 +1135,7 @@ module pcl_sequencer (
                 end else if (push_up || push_down) begin
                   acquiring_next = 1'b0;
                   boost_next     = 1'b0;
-                  rail(1'b0);
+                  rail(1'b0, push_up);
                 end else begin
                   acquiring_next     = 1'b0;
                   boost_next         = 1'b0;
@@ -1128,7 +1158,10 @@ module pcl_sequencer (
             start_ride(!armed);
           end else if (window_end && boost && beyond && (!wide_large || away) && (push_up || push_down)) begin
             // An acquisition at a fine rail with the error pushing outward carries
-            rail(1'b0);
+            rail(1'b0, push_up);
+          end else if (window_end && boost_now && !away && !wide_large && (at_top && agreed < 0 || at_bottom && agreed > 0)) begin
+            // A step outward from the rail's own code: only the next band reaches the target
+            rail(1'b0, agreed < 0);
           end else if (window_end && boost_now) begin
             // Acquisition step on the next edge, then a wait for the DAC before the next window
             stepping_next      = 1'b1;
@@ -1149,7 +1182,7 @@ module pcl_sequencer (
           end else if (window_end) begin
             boost_next = 1'b0;
             if (rail_up || rail_down) begin
-              rail(1'b0);
+              rail(1'b0, rail_up);
             end else begin
               fine_next       = fine_update;
               open_window(1'b1);
@@ -1203,6 +1236,8 @@ module pcl_sequencer (
         if ((!stepping_next || agreed < 0 && agreed >= -12'sd48) && !(boost && beyond) && gate_shown || lock_next) begin
           gate_wait_next = 1'b0;
           clk_en_next    = 1'b1;
+        end else if (stepping_next && agreed > 0 && !(boost && beyond) && gate_shown_step) begin
+          gate_soon_next = 2'd3;
         end
         gate_prev_next[0] = acq_error;
         gate_prev_next[1] = gate_prev[0];
@@ -1312,6 +1347,7 @@ module pcl_sequencer (
       gate_wait      <= 1'b0;
       stepping       <= 1'b0;
       carry_second   <= 1'b0;
+      gate_soon      <= 2'd0;
       group_windows  <= '0;
       group_small    <= 1'b1;
       previous_good  <= 1'b0;
@@ -1350,6 +1386,7 @@ module pcl_sequencer (
       gate_wait      <= gate_wait_next;
       stepping       <= stepping_next;
       carry_second   <= state == CARRY && state_next == CARRY;
+      gate_soon      <= gate_soon_next;
       group_windows  <= group_windows_next;
       group_small    <= group_small_next;
       previous_good  <= previous_good_next;

@@ -1330,3 +1330,23 @@ def test_fallback_ring_ignores_vtile(fit):
     loop._ring_fallback = 1
     assert loop.ring_supply(1e-7) == fit.vdd
     assert loop.supply(1e-7) == pytest.approx(fit.vdd - 0.035, rel=1e-12)
+
+
+@pytest.mark.parametrize("target, margin", [(128, 24), (160, 30), (196, 36), (256, 48)])
+def test_rail_margin_is_three_quarters_of_the_hold_threshold(target, margin):
+    assert expectations.rail_margin(target) == margin
+
+
+@pytest.mark.parametrize("up, down, total, held", [(True, False, -36, True), (True, False, -37, False),
+                                                   (True, False, 40, True), (False, True, 36, True),
+                                                   (False, True, 37, False), (False, True, -40, True),
+                                                   (True, False, None, True), (False, False, -100, False)])
+def test_a_push_in_lock_carries_only_beyond_the_rail_margin(up, down, total, held):
+    assert expectations.rail_held(up, down, total, 196) == held
+
+
+def test_pair_limit_and_gate_credit():
+    assert expectations.pair_limit(128) == 136 and expectations.pair_limit(203) == 215
+    # 9/16 of a step down's aim on each window: 66 over two windows gives 24, a step up none
+    assert expectations.gate_credit(2, 66) == 24 and expectations.gate_credit(1, 66) == 12
+    assert expectations.gate_credit(2, -66) == 0 and expectations.gate_credit(3, 0) == 0

@@ -489,3 +489,78 @@ def test_offset_relocks_leave_out_a_point_beyond_reach_only_outside_the_toleranc
     assert cases[0].volts == 0.080 and cases[0].from_n16 == 128
     with pytest.raises(RuntimeError):
         supply.offset_relocks(fast, 0.080, targets=(128, 256))
+
+
+def test_point_offsets_keep_the_store_supply_within_the_tolerance():
+    volts = lambda vdd: supply.point_offsets(SimpleNamespace(vdd=vdd), (2, 10))
+    assert volts(0.7) == pytest.approx([-0.010, -0.002, 0.002, 0.010])
+    assert volts(0.665) == pytest.approx([0.002, 0.010])
+    assert volts(0.735) == pytest.approx([-0.010, -0.002])
+    assert volts(0.760) == []
+
+
+def test_point_relocks_store_four_points_a_loop_at_each_offset_and_phase():
+    calls = []
+
+    def relocks(fit, volts, phase, targets, watch, until_lock):
+        calls.append((volts, phase, tuple(targets), watch, until_lock))
+        return list(targets)
+
+    original = supply.offset_relocks
+    supply.offset_relocks = relocks
+    try:
+        found = supply.point_relocks(SimpleNamespace(vdd=0.665), phases=(0.0, 0.5), offsets_mv=(2, 10),
+                                     targets=tuple(range(128, 134)))
+    finally:
+        supply.offset_relocks = original
+    assert len(found) == 2 * 2 * 6
+    assert {call[2] for call in calls} == {(128, 129, 130, 131), (132, 133)}
+    assert {(call[0], call[1]) for call in calls} == {(0.002, 0.0), (0.010, 0.0), (0.002, 0.5), (0.010, 0.5)}
+    assert all(call[3] == supply.POINT_WATCH and call[4] for call in calls)
+
+
+def test_offset_relocks_refuse_more_targets_than_points():
+    with pytest.raises(ValueError):
+        supply.offset_relocks(None, 0.002, targets=(128, 160, 192, 224, 256))
+
+
+class _SteadyLoop:
+    """A loop whose ring sits on target with the gate open, locking at lock_at cycles after a go or never."""
+
+    def __init__(self, lock_at=None):
+        self.records, self.lock_at, self.go_at = [], lock_at, None
+        self._cycle()
+
+    def _cycle(self):
+        cycle = len(self.records)
+        locked = self.go_at is not None and self.lock_at is not None and cycle - self.go_at >= self.lock_at
+        self.records.append(SimpleNamespace(cycle=cycle, mean_hz=supply.target_hz(160), clk_en=1, lock=int(locked)))
+
+    @property
+    def last(self):
+        return self.records[-1]
+
+    def go(self, point):
+        self.go_at = len(self.records)
+        self._cycle()
+
+    def run(self, cycles):
+        for _ in range(cycles):
+            self._cycle()
+
+    def run_until_lock(self, limit):
+        for _ in range(limit):
+            self._cycle()
+            if self.last.lock:
+                return self.last.cycle
+        return None
+
+
+def test_a_go_watched_until_lock_that_never_locks_has_no_clk_out_time():
+    never = supply._watched_go(_SteadyLoop(), 0, 160, 0.0, 128, 0.0, False, watch=20, until_lock=True)
+    assert never.clk_out_s == math.inf and never.settle_s == 0.0
+    # Without until_lock the same go reads at once; a lock after the watch extends it until lock
+    assert supply._watched_go(_SteadyLoop(), 0, 160, 0.0, 128, 0.0, False, watch=20).clk_out_s == 0.0
+    late = _SteadyLoop(lock_at=60)
+    assert supply._watched_go(late, 0, 160, 0.0, 128, 0.0, False, watch=20, until_lock=True).clk_out_s == 0.0
+    assert late.records[-1].lock and len(late.records) > 60

@@ -107,6 +107,17 @@ def pair_sum(errors):
     return sum(acquired_error(error) for error in errors[-2:])
 
 
+def pair_limit(target):
+    """Largest sum of two agreeing windows that steps, in sixteenths: 17/16 N16, a mean of 17/512 of target."""
+    return target + (target >> 4)
+
+
+def gate_credit(windows, step):
+    """Sixteenths a step down (3-window scale, positive) adds to gate_bound for `windows` windows: 9/16
+    of its aim on each."""
+    return (step * 3 * windows) >> 4 if step > 0 else 0
+
+
 def gate_bound(windows, target):
     """Sixteenths within which the summed error of `windows` long windows in a row at the same codes
     shows the ring at most 0.5% above target: 0.08 windows N16, less a count and a quarter."""
@@ -210,6 +221,22 @@ def stalled(code, total, error):
     if code == 0 and 1 <= total <= LOCK_ERROR and error > 0:
         return "down"
     return None
+
+
+def rail_margin(target):
+    """Four-window sum, in sixteenths, beyond which a push past a rail carries in lock: 3/4 of the
+    hold threshold."""
+    return ((integer_word(target, 128, 256, "N16") >> 2) * 3) >> 2
+
+
+def rail_held(up, down, total, target):
+    """A push past a rail in lock that does not carry: the lock span, with the window, is not full or
+    does not push outward beyond rail_margin."""
+    if not (up or down):
+        return False
+    if total is None:
+        return True
+    return not (up and total < -rail_margin(target) or down and total > rail_margin(target))
 
 
 def block_limit(target):
@@ -357,6 +384,7 @@ class Expectation:
         self.loop = loop
         self.misses = []
         self.events = []           # (edge, rule) for every rule that fired
+        self.step_values = {}      # edge: an acquisition step's sum, 3-window scale
         self.lol_causes, self.lock_causes = set(), set()
         self.boost_ends = set()    # edges where the long law takes a window and the acquisition's steps end
         self.measured = GAIN_INIT  # gain word of the last gain step or point, None when an override hides it
@@ -704,10 +732,16 @@ class Expectation:
         if record.state == CARRY and self.carry is None:
             self.miss("rail_rule", edge, f"a carry the rules do not give: {describe(before, record)}")
 
-    def integrate(self, edge, before, record, codes, cold_short, name="fine_law", stall=None):
-        """A step to codes: the law, or a carry or a band end when it pushes the word past a rail, or
-        when a lock span stalls at a rail (stall "up" or "down"). Returns "law", "carry" or "end"."""
+    def integrate(self, edge, before, record, codes, cold_short, name="fine_law", stall=None, outward=None,
+                  held=False):
+        """A step to codes: the law, or a carry or a band end when it pushes the word past a rail
+        (unless held, a push in lock that rail_held keeps), when a lock span stalls at a rail (stall
+        "up" or "down"), or when an acquisition steps outward from the rail's own code (outward "up"
+        or "down"). Returns "law", "carry" or "end"."""
         up, down, certain = pushed(before, codes)
+        if held:
+            up = down = False
+            certain = True
         if not certain:
             if record.state == CARRY or record.band != before.band:
                 up, down = before.fine == 63, before.fine == 0
@@ -716,10 +750,12 @@ class Expectation:
             else:
                 up = down = False
         railed = up or down
-        up, down = up or stall == "up", down or stall == "down"
+        up, down = up or stall == "up" or outward == "up", down or stall == "down" or outward == "down"
         where = f"{describe(before, record)}, the step gives {codes:.4f} codes"
         if stall:
             where += f", a lock span stalled {stall}"
+        if outward:
+            where += f", an acquisition step {outward} from the rail's own code"
         if (up and before.band == 31) or (down and before.band == 0):
             rail = FINE_TOP if up else 0
             held = record.fine_word == rail if railed else step_holds(before, record, codes)
@@ -928,9 +964,12 @@ class Expectation:
         if self.acquiring and self.acquisition_window(edge, before, record, target, error):
             return
         codes = law_step(before.fine_word, before.gain, error, 4096)
-        stall = stalled(before.fine, span_sum(self.run + [(16, error)]), error) if before.state == FINE_LONG else None
+        up, down, _ = pushed(before, codes)
+        total = span_sum(self.run + [(16, error)])
+        stall = stalled(before.fine, total, error) if before.state == FINE_LONG else None
+        held = before.state == LOCKED and rail_held(up, down, total, target)
         self.boost_ends.add(edge)
-        if self.integrate(edge, before, record, codes, False, stall=stall) != "law":
+        if self.integrate(edge, before, record, codes, False, stall=stall, held=held) != "law":
             return
         if self.acquiring and not large:
             self.acquiring, self.armed = False, True
@@ -981,7 +1020,7 @@ class Expectation:
         taken = acquired_error(error)
         pair = pair_sum(errors)
         pair_low, pair_high = dead_zone(2, target, waiting)
-        paired = not self.quick and agreeing(errors, AGREEMENT, 2) and abs(pair) <= target
+        paired = not self.quick and agreeing(errors, AGREEMENT, 2) and abs(pair) <= pair_limit(target)
         pair_step = paired and not confirmed and not pair_low <= pair <= pair_high
         single = (self.acq_stepped and not self.quick and not wide and beyond
                   and 4 * abs(taken + aim) <= self.step_size + 64)
@@ -989,6 +1028,11 @@ class Expectation:
                  and (not wide or abs(total) < 3 * wide_threshold(target) or self.away))
         if three or single or pair_step:
             step = total if confirmed else 3 * (pair + 2 * aim) >> 1 if pair_step else 3 * (taken + aim) >> 1
+            if not wide and not self.away and (before.fine == 63 and step < 0 or before.fine == 0 and step > 0):
+                self.integrate(edge, before, record, normal, False, outward="up" if step < 0 else "down")
+                self.recorded, self.run = [], []
+                return True
+            self.step_values[edge] = step
             codes = acquisition_codes(before.fine_word, before.gain, step, step_scale(step, waiting))
             self.expect(record.band == before.band and record.fine_word == before.fine_word, "acquisition_step",
                         edge, f"the acquisition's step waits for the next edge: {describe(before, record)}")

@@ -5,7 +5,7 @@ from pcl.model import FAIL, FINE_LONG, FINE_SHORT, HOLD_SHORT, IDLE, LOCKED, REL
 
 from .common import CAL_TIMEOUT, CARRY, GATE_CLOSED, LOCK_SPAN, MOVE, SPAN_MIN, SUPPLY_SETTLE, Watched
 from .expectations import (ACQUIRED_LIMIT, Expectation, command_kind, ONE_COUNT, clamped, expectation_misses,
-                           gate_bound, law_holds, span_error, span_low, window_error)
+                           gate_bound, gate_credit, law_holds, span_error, span_low, window_error)
 
 
 # CHECK RECORD
@@ -48,7 +48,7 @@ class Tally:
             self.check_lock_spans(loop)
             self.check_fail_codes(loop)
             expect = Expectation(loop).walk()
-            self.check_gate(loop, expect.events, expect.boost_ends)
+            self.check_gate(loop, expect.events, expect.boost_ends, expect.step_values)
             misses, lol, events = expectation_misses(loop, expect)
             self.passed += max(0, sum(record.window_done for record in loop.records) - len(misses))
             self.passed += max(0, events - len(lol))
@@ -83,21 +83,23 @@ class Tally:
                        f"{loop.name}: lock rose at edge {record.cycle} after {cycles} cycles of back-to-back "
                        f"windows, {error:+d} cycles against 64 N at N16={target}")
 
-    def check_gate(self, loop, events=(), ends=()):
+    def check_gate(self, loop, events=(), ends=(), step_values=None):
         """clk_out is gated through a calibration and a change of supply, and the supply changes
         only behind a closed gate, which stays closed for the settling time. A calibration from cold
         opens it at the gear shift (at the gain step under hold_short), and a go up or across modes
         keeps it closed until a long window shows the ring at most 0.5% above target, or lock: its
         error, alone or summed with up to three windows before it in a row at the same codes, within
         gate_bound, with no step taken on it but a step up of at most a count, and within a count
-        while the acquisition's steps go on. events are the rule model's, for the TARGET changes it
-        takes and its steps, and ends the edges where its acquisition's steps end."""
+        while the acquisition's steps go on. A step down that the window shows within gate_bound with gate_credit opens the
+        gate three edges later. events are the rule model's, for the TARGET changes it takes and its
+        steps, ends the edges where its acquisition's steps end, and step_values its steps' sums."""
         records = loop.records
         changed = None
         closed = None              # (cause, edge, [(edge, error) of windows at the same codes], steps on)
         targets = {edge: rule for edge, rule in events if rule in ("jump", "target")}
         targets.update((edge, "boost_end") for edge in ends)
         self.stepped = {edge for edge, rule in events if rule == "step"}
+        self.step_values, self.soon = step_values or {}, None
         self.small_up = {edge for edge, rule in events if rule == "small_step_up"}
         self.small_down = {edge for edge, rule in events if rule == "small_step_down"}
         resets = {edge for first, last in loop.resets for edge in range(first, last + 1)}
@@ -170,7 +172,15 @@ class Tally:
                 shown = (any(total <= gate_bound(k + 1, target) for k, total in enumerate(sums))
                          and (edge not in self.stepped or edge in self.small_up)
                          and not (stepping and abs(error) > ONE_COUNT))
+                step = self.step_values.get(edge, 0)
+                if (not shown and step > 0 and not (stepping and abs(error) > ONE_COUNT)
+                        and any(total <= gate_bound(k + 1, target) + gate_credit(k + 1, step)
+                                for k, total in enumerate(sums))):
+                    self.soon = edge + 3
                 same = same + [(edge, error)] if edge not in self.stepped or edge in self.small_down else []
+            if edge == self.soon:
+                # A step that the fine rail clamped at 0 cancels the opening
+                shown = record.state in (FINE_LONG, LOCKED) and loop.records[edge - 2].fine_word != 0
             opens = shown or record.lock
             where = ("a long window that shows the ring at most 0.5% above target alone or with up to three before "
                      "it at the same codes, or lock")
