@@ -209,6 +209,7 @@ module pcl_sequencer (
   logic        boost;               // an acquisition: long windows take big steps
   logic        acq_stepped;         // the acquisition has taken a step
   logic        acq_quick;           // a carry of a calibration from cold, which ends within threshold
+  logic        acq_carried;         // the acquisition follows a carry
   logic [10:0] step_size;           // magnitude of its last step's total
   logic [4:0]  ref_band, move_band;
   logic [13:0] ref_fine;
@@ -267,7 +268,7 @@ module pcl_sequencer (
   logic signed [11:0] error_clamped, multiplicand;
   logic signed [22:0] product, rounded, correction;
   logic [1:0]  correction_shift;
-  logic signed [23:0] fine_sum;
+  logic signed [23:0] fine_sum, step_far;
   logic        rail_high, rail_low;
   logic [13:0] fine_update;
 
@@ -282,6 +283,7 @@ module pcl_sequencer (
   assign correction       = correction_shift == 2'd0 ? rounded >>> 4 : correction_shift == 2'd3 ? rounded >>> 3
                           : rounded >>> 2;
   assign fine_sum      = $signed({10'd0, stepping && step_long ? {fine[13:8], 8'h80} : fine}) - 24'(correction);
+  assign step_far      = fine_sum - 24'(correction >>> 3);   // a step an eighth longer
   assign rail_high     = fine_sum > 24'sd16383;
   assign rail_low      = fine_sum < 24'sd0;
   assign fine_update   = rail_high ? 14'h3fff : rail_low ? 14'h0000 : fine_sum[13:0];
@@ -569,7 +571,7 @@ module pcl_sequencer (
   logic signed [17:0] group_error_next, previous_error_next;
   logic [8:0]  target_seen_next, target_from_next;
   logic        lock_next, lol_next, cal_fail_next, armed_next, away_next, away_slow_next, calibrating_next;
-  logic        acq_stepped_next, acq_quick_next;
+  logic        acq_stepped_next, acq_quick_next, acq_carried_next;
   logic [10:0] step_size_next;
   logic        acquiring_next, riding_next, ride_wide_next, within_once_next, outlasted_next, boost_next;
   logic        carry_up_next, gate_wait_next, stepping_next, step_long_next;
@@ -664,6 +666,7 @@ module pcl_sequencer (
     acquiring_next   = 1'b1;
     acq_stepped_next = 1'b0;
     acq_quick_next   = 1'b0;
+    acq_carried_next = 1'b0;
     ref_band_next    = to_band;
     ref_fine_next    = to_fine;
     calibrating_next = 1'b1;
@@ -728,6 +731,7 @@ module pcl_sequencer (
     end else begin
       state_next         = CARRY;
       carry_up_next      = up;
+      acq_carried_next   = 1'b1;
       lock_next          = 1'b0;
       if (!cold && !hold_short) begin
         armed_next     = 1'b0;
@@ -769,6 +773,7 @@ module pcl_sequencer (
     boost_next           = boost;
     acq_stepped_next     = acq_stepped;
     acq_quick_next       = acq_quick;
+    acq_carried_next     = acq_carried;
     step_size_next       = step_size;
     ref_band_next        = ref_band;
     ref_fine_next        = ref_fine;
@@ -883,8 +888,16 @@ module pcl_sequencer (
       disarm();
     end else begin
 
-      // A recorded acquisition or landing step; the rail clamps it, and a later window carries
-      if (stepping) fine_next = fine_update;
+      // A recorded acquisition or landing step; the rail clamps it, and a later window carries. A
+      // relock's step of 1% or more (T/2 on three windows) that an eighth more would take past a
+      // rail carries at once, since the fine curve flattens toward its rails and the next band
+      // reaches the target from the middle of its range.
+      if (stepping && step_long && acquiring && !acq_carried && !away && step_size >= 11'(target[8:1])
+          && (step_far > 24'sd16383 || step_far < 24'sd0)) begin
+        rail(1'b0, step_far > 24'sd16383);
+      end else if (stepping) begin
+        fine_next = fine_update;
+      end
 
       // The gate opens two edges after the step down that showed the ring within its bound, once
       // the DAC has moved most of the way, unless the fine rail clamped the step
@@ -1056,7 +1069,9 @@ module pcl_sequencer (
             history_count_next = '0;
             if (acquiring) state_next = FINE_LONG;
             clear_groups();
-            pause(START_SETTLE);
+            // A landing off by 1/32 or more waits for the DAC as a large acquisition step does
+            pause(acquiring && !acq_quick && (error_clamped >= 12'($signed({3'd0, target[8:1]}))
+                                              || error_clamped <= -12'($signed({3'd0, target[8:1]}))) ? STEP_SETTLE : START_SETTLE);
           end else if (window_end) begin
             if (push_up || push_down) begin
               rail(calibrating && !acquiring, push_up);
@@ -1269,6 +1284,7 @@ module pcl_sequencer (
               fine_next          = jump_fine;
               acquiring_next     = 1'b1;
               acq_quick_next     = 1'b0;
+              acq_carried_next   = 1'b0;
               boost_next         = 1'b1;
               calibrating_next   = 1'b1;
               cal_cycles_next    = '0;
@@ -1414,6 +1430,7 @@ module pcl_sequencer (
     step_operand   <= step_operand_next;
     step_size      <= step_size_next;
     acq_quick      <= acq_quick_next;
+    acq_carried    <= acq_carried_next;
     carry_span     <= (product >>> 6) > 23'sd2047 ? 12'sd2047 : 12'(product >>> 6);
     ride_wide      <= ride_wide_next;
     hold_count     <= hold_count_next;

@@ -1174,13 +1174,14 @@ def test_cosim_refuses_preset(library, tmp_path, preset):
     assert "pcl_cosim:" in result.stdout + result.stderr
 
 
-@pytest.mark.parametrize("slow_cycles, outcome, missed", [(1, "carry", False), (1, "held", True), (1, "stepped", True),
-                                                         (10, "stepped", True)])
+@pytest.mark.parametrize("slow_cycles, outcome, missed", [(1, "carry", True), (1, "held", False), (1, "stepped", True),
+                                                         (2, "carry", False), (2, "held", True), (10, "stepped", True)])
 def test_rail_rule_in_lock_carries(locked_loop, slow_cycles, outcome, missed):
-    # A long window in lock with the code at its top rail and the ring slow: within the hold
-    # threshold (N16 / 64 cycles) the law pushes the word past the rail and the window carries,
-    # with the codes left where they were; beyond it the window starts a ride. Neither holds the
-    # rail in lock or steps the band at once.
+    # A long window in lock with the code at its top rail and the ring slow: the law pushes the
+    # word past the rail, and the window carries, with the codes left where they were, when the
+    # lock span with it lies beyond 3/4 of the hold threshold (31 sixteenths at N16 = 171: two
+    # cycles slow), and holds the rail within it (one cycle slow); beyond the hold threshold the
+    # window starts a ride. None steps the band at once.
     tally, loop = locked_loop
     record = windows_of(loop, True)[-1]
     before = loop.records[record.cycle - 1]
@@ -1193,7 +1194,8 @@ def test_rail_rule_in_lock_carries(locked_loop, slow_cycles, outcome, missed):
     elif outcome == "stepped":
         record.band, record.fine, record.fine_word = before.band + 1, 32, 32 << 8
     tally.check_records()
-    assert bool({"rail_rule", "ride_start"} & set(tally.misses)) == missed
+    # The altered count itself always reads as a window_count miss
+    assert bool(set(tally.misses) - {"window_count"}) == missed
 
 
 # GATE CHECKS

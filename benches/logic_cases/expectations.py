@@ -185,6 +185,16 @@ def acquisition_codes(fine_word, gain, total, scale=15):
     return (middle - ((gain_of(gain) * clamped((scale * total) >> 4) + 4) >> 3)) / 256
 
 
+def step_reaches_past_rail(fine_word, gain, total, scale=15):
+    """"up" or "down" when an eighth more of an acquisition step would end past a fine rail, the
+    integrator's sum of the step's middle code less 9/8 of its correction; None otherwise."""
+    total = integer_word(total, -STEP_TOTAL, STEP_TOTAL, "step total")
+    middle = (fine_word_of(fine_word) & ~0xff) | 0x80
+    correction = (gain_of(gain) * clamped((scale * total) >> 4) + 4) >> 3
+    far = middle - correction - (correction >> 3)
+    return "up" if far > FINE_TOP else "down" if far < 0 else None
+
+
 def landing_codes(fine_word, gain, error):
     """Fine word in codes after a carry's landing window, five times the long law: the error times
     5/4, clamped as a window error is, times the gain, moves the word by a quarter of it in LSBs."""
@@ -407,6 +417,8 @@ class Expectation:
         self.step = None           # (edge, codes, name) of a step taken on the edge after its window
         self.stepped = None        # edge of the last such step, on which no TARGET change is taken
         self.quick = False         # the acquisition is a carry of a calibration from cold
+        self.carried = False       # the acquisition follows a carry
+        self.far = None            # (edge, way) of a relock step that carries at once
         self.disarm()
 
     def disarm(self):
@@ -444,6 +456,11 @@ class Expectation:
                 self.measured = GAIN_INIT
                 self.lock_causes.add(edge)
                 continue
+            if self.far is not None and edge == self.far[0]:
+                _, way, codes = self.far
+                self.far = None
+                if edge not in loop.issued:
+                    self.integrate(edge, before, record, codes, False, outward=way)
             if self.step is not None and edge == self.step[0]:
                 due, codes, name = self.step
                 self.step, self.stepped = None, edge
@@ -549,6 +566,7 @@ class Expectation:
     def relock(self, edge, before, record, point):
         self.clear()
         self.calibrating = self.acquiring = True
+        self.carried = False
         codes = (point["band"], point["fine_word"])
         self.reference = self.entry = codes
         across = point["fallback"] != before.fallback
@@ -587,7 +605,7 @@ class Expectation:
             self.expect(record.state == FINE_LONG and record.band == before.band and record.fine_word == word
                         and not record.lock, "target_reach", edge, f"the fine word jumps to {word} at {where}")
             self.calibrating, self.acquiring, self.counted = True, True, 0
-            self.quick = False
+            self.quick = self.carried = False
             self.next_window = edge + JUMP_WAIT + 16
             self.fire(edge, "jump")
         elif before.state in (FINE_SHORT, FINE_LONG, LOCKED, RELOCK) and reach:
@@ -604,6 +622,7 @@ class Expectation:
             self.reference = None
         elif record.state in (RELOCK, MOVE) and not reach:
             self.calibrating, self.acquiring, self.counted = True, True, 0
+            self.carried = False
             self.reference = self.entry = None
             if record.state == MOVE:
                 self.move = (edge, None, record.fine_word, RELOCK_SETTLE)
@@ -681,6 +700,9 @@ class Expectation:
         """The edge after a carry: the band and the landing word from the measured gain. Under
         hold_short the short loop goes on, with no landing window."""
         up, band, pushed_hz = self.carry
+        if record.cal_fail and not before.cal_fail:
+            # The calibration's time-out takes the edge, before the landing
+            return
         target = self.loop.targets[edge - 1]
         gain = self.measured
         if up:
@@ -782,7 +804,7 @@ class Expectation:
             at_rail = fit.frequency(before.band, fit.dac_level(before.fine), supply)
             self.carry = (up, before.band, max(window_hz(self.loop, record), at_rail))
             self.run, self.recorded, self.shorts = [], [], []
-            self.acq_stepped = False
+            self.acq_stepped, self.carried = False, True
             if not cold_short and not self.loop.ctrl_at(edge) & HOLD_SHORT:
                 self.quick = self.calibrating and not self.acquiring
                 self.armed, self.acquiring = False, True
@@ -1033,7 +1055,16 @@ class Expectation:
                 self.recorded, self.run = [], []
                 return True
             self.step_values[edge] = step
-            codes = acquisition_codes(before.fine_word, before.gain, step, step_scale(step, waiting))
+            scale = step_scale(step, waiting)
+            codes = acquisition_codes(before.fine_word, before.gain, step, scale)
+            way = (None if self.carried or self.away or abs(step) < integer_word(target, 128, 256, 'N16') >> 1
+                   else step_reaches_past_rail(before.fine_word, before.gain, step, scale))
+            if way:
+                # A relock's step of T/2 or more that an eighth more would take past a rail carries on the next edge
+                self.far = (edge + 1, way, codes)
+                self.recorded, self.run = [], []
+                self.fire(edge, "step")
+                return True
             self.expect(record.band == before.band and record.fine_word == before.fine_word, "acquisition_step",
                         edge, f"the acquisition's step waits for the next edge: {describe(before, record)}")
             self.step = (edge + 1, codes, "acquisition_step")
