@@ -123,7 +123,7 @@ def show_phased(cases, span_s):
         group = [case for case in cases if case.volts == volts]
         settle = max(group, key=lambda case: case.settle_s)
         clk_out = max(group, key=lambda case: case.clk_out_s)
-        over = sum(1 for case in group if case.clk_out_s > supply.RELOCK_BOUND_S)
+        over = sum(1 for case in group if supply.over_relock_bound(case.clk_out_s))
         print(f"  vtile {volts * 1e3:+.1f} mV at the store, {len(group)} gos: within +-0.5% after {taken(settle.settle_s)} "
               f"({go(settle)}); clk_out running within it after {taken(clk_out.clk_out_s)} ({go(clk_out)}); "
               f"{over} over 400 ns at clk_out")
@@ -137,7 +137,7 @@ def show_points(cases, span_s):
     for volts in sorted({case.volts for case in cases}, key=lambda volts: (abs(volts), -volts)):
         group = [case for case in cases if case.volts == volts]
         worst = max(group, key=lambda case: case.clk_out_s)
-        over = [case for case in group if case.clk_out_s > supply.RELOCK_BOUND_S]
+        over = [case for case in group if supply.over_relock_bound(case.clk_out_s)]
         taken = (f"{worst.clk_out_s * 1e9:.0f} ns" if math.isfinite(worst.clk_out_s)
                  else f"never within +-0.5% with the gate open in {span_s * 1e9:.0f} ns")
         print(f"  vtile {volts * 1e3:+.1f} mV at the store, {len(group)} gos: clk_out running within +-0.5% after "

@@ -615,6 +615,14 @@ def worst_relock(cases, limit_mv=None):
     return max(taken, key=lambda case: case.settle_s) if taken else None
 
 
+def over_relock_bound(seconds):
+    """A relock time beyond RELOCK_BOUND_S; a time of whole reference cycles that equals it in
+    floating point (100 cycles) is not over."""
+    if math.isnan(seconds):
+        raise ValueError("a relock time is not a number")
+    return seconds > RELOCK_BOUND_S * (1 + 1e-9)
+
+
 def worst_clk_out(cases):
     """The case of longest clk_out time, a gate or ring that never settles (inf) the longest."""
     if not cases:

@@ -116,8 +116,9 @@ module pcl_sequencer (
   // acquisition, as does a third window within 1/64 of target when they disagree. A local slope
   // of 0.8 to 1.25 times the mean leaves up to a fifth of the error, so after a step one window
   // beyond a count steps by half its own error. While the gate waits after a go up, the steps
-  // aim T/512 low, step down by 16/16 and up by 14/16, and the dead zone's top is the gate's
-  // bound, so the ring lands where the gate can open. A step of at most a count (3-window
+  // aim T/512 low, step down by 16/16 and up by 14/16, and the top of three windows' dead zone
+  // is the gate's bound, so the ring lands where the gate can open; a pair just above target
+  // keeps its dead zone, since the gate opens on windows in a row. A step of at most a count (3-window
   // scale) down opens the next window at once, since its DAC tail reads high; one up waits the
   // pipeline, and a larger one START_SETTLE, or STEP_SETTLE from 1/24. A window off by 1/16 or
   // more is taken for an excursion and ridden, at once from 3/32, and an error at a go that
@@ -246,7 +247,7 @@ module pcl_sequencer (
   logic signed [14:0] landing_scaled;
   logic signed [11:0] step_long_value, step_short_value, step_operand, carry_operand, carry_span;
   logic        confirmed, boost_now, stepping, step_long, beyond, settled_sum, single, acq_end;
-  logic signed [10:0] pair_sum, pair_plain, agree_limit, pair_low, pair_high, aim, aimed, aimed_size;
+  logic signed [10:0] pair_sum, pair_plain, agree_limit, pair_low, aim, aimed, aimed_size;
   logic signed [11:0] three_sum, three_plain, settle_low, settle_high;
   logic        paired, pair_step;
   logic signed [10:0] pair_limit;
@@ -375,9 +376,8 @@ module pcl_sequencer (
   assign confirmed      = history_count >= 2'd2 && apart_first >= -agree_limit && apart_first <= agree_limit
                        && apart_second >= -agree_limit && apart_second <= agree_limit
                        && apart_third >= -agree_limit && apart_third <= agree_limit;
-  // Dead zones: 0.29% a window either way, or while the gate waits up to its bound above target
+  // Dead zones: 0.29% a window either way, or for three while the gate waits up to its bound above target
   assign pair_low       = ({2'd0, target} * 11'd3) >> 5 < 11'd16 ? 11'sd16 : $signed(11'(({2'd0, target} * 11'd3) >> 5));
-  assign pair_high      = gate_wait ? 11'(gate_bound[1]) : pair_low;
   assign settle_low     = acq_quick || target < 9'd114 ? 12'sd16 : $signed(12'(({3'd0, target} * 12'd9) >> 6));
   assign settle_high    = gate_wait && !acq_quick ? 12'(gate_bound[2]) : settle_low;
   assign aim            = gate_wait ? $signed({7'd0, target[8:5]}) : 11'sd0;
@@ -388,7 +388,7 @@ module pcl_sequencer (
   assign pair_limit     = $signed({2'b00, target}) + $signed({6'd0, target[8:4]});
   assign paired         = !acq_quick && history_count >= 2'd1 && apart_first >= -11'sd32 && apart_first <= 11'sd32
                        && pair_plain >= -pair_limit && pair_plain <= pair_limit;
-  assign pair_step      = paired && !confirmed && (pair_plain > pair_high || pair_plain < -pair_low);
+  assign pair_step      = paired && !confirmed && (pair_plain > pair_low || pair_plain < -pair_low);
   assign beyond         = !error_small;
   assign error_size     = acq_error[9] ? 11'(-acq_error) : 11'(acq_error);
   assign single         = acq_stepped && !acq_quick && !wide_large
@@ -1246,7 +1246,8 @@ module pcl_sequencer (
       // After a relock up the gate opens on a long window that shows the ring at most 0.5% above
       // target, or at lock: the error of one to four windows in a row at the same codes within
       // gate_bound, with no step taken on it but a step up of at most a count and, in an
-      // acquisition, the window within a count.
+      // acquisition, the window within a count; or on a step down whose windows lie within the
+      // bound with 9/16 of its aim, through gate_soon.
       if (gate_wait && window_end && window_is_long && (state == FINE_LONG || state == LOCKED)) begin
         if ((!stepping_next || agreed < 0 && agreed >= -12'sd48) && !(boost && beyond) && gate_shown || lock_next) begin
           gate_wait_next = 1'b0;

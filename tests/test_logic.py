@@ -254,7 +254,7 @@ def test_gate_bound_is_half_a_percent_less_a_count_and_a_quarter(windows, target
 
 
 @pytest.mark.parametrize("windows, target, waiting, zone", [(2, 128, False, (-16, 16)), (2, 256, False, (-24, 24)),
-                                                            (2, 256, True, (-24, 21)), (2, 213, True, (-19, 14)),
+                                                            (2, 256, True, (-24, 24)), (2, 213, True, (-19, 19)),
                                                             (3, 128, False, (-18, 18)), (3, 100, False, (-16, 16)),
                                                             (3, 256, True, (-36, 41)), (3, 128, True, (-18, 10))])
 def test_dead_zone_below_and_above_target(windows, target, waiting, zone):

@@ -564,3 +564,12 @@ def test_a_go_watched_until_lock_that_never_locks_has_no_clk_out_time():
     late = _SteadyLoop(lock_at=60)
     assert supply._watched_go(late, 0, 160, 0.0, 128, 0.0, False, watch=20, until_lock=True).clk_out_s == 0.0
     assert late.records[-1].lock and len(late.records) > 60
+
+
+def test_a_relock_of_whole_cycles_at_the_bound_is_not_over_it():
+    assert 100 * model.REF_PERIOD > supply.RELOCK_BOUND_S
+    assert not supply.over_relock_bound(100 * model.REF_PERIOD)
+    assert supply.over_relock_bound(101 * model.REF_PERIOD) and supply.over_relock_bound(math.inf)
+    assert not supply.over_relock_bound(99 * model.REF_PERIOD)
+    with pytest.raises(ValueError):
+        supply.over_relock_bound(math.nan)

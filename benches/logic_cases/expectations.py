@@ -131,13 +131,13 @@ def aim_of(target, waiting):
 
 def dead_zone(windows, target, waiting):
     """(low, high): sums of two or three windows inside them take no step, and three end the
-    acquisition: 3/16 or 9/64 of N16 below or above target (0.29% a window), or while the gate waits
-    up to gate_bound above it."""
+    acquisition: 3/16 or 9/64 of N16 below or above target (0.29% a window), or for three while the
+    gate waits up to gate_bound above it."""
     if windows == 2:
         low = max(ONE_COUNT, 3 * target >> 5)
     else:
         low = max(ONE_COUNT, 9 * target >> 6)
-    return -low, gate_bound(windows, target) if waiting else low
+    return -low, gate_bound(windows, target) if waiting and windows == 3 else low
 
 
 def step_scale(total, waiting):
