@@ -36,7 +36,7 @@ Every figure names the run that made it and whether it comes from the model, the
 | `droop_stretch_4g` | >= 2.5% | 10.597 | 9.852 | 9.695 | schematic, `droop` | met |
 | `analog_power` (tt) | <= 1.2 mW | 0.7632 | | | schematic, `power` | met |
 | `cold_start` | <= 1500 ns | 1192 | 1476 | 1256 | model, `model` | met |
-| `relock` | <= 400 ns | 32 | 32 | 32 | model, `model` | met |
+| `relock` | <= 400 ns | 32 | 32 | 304 | model, `model` | met |
 | `freq_error` | <= 0.3% | 0.1283 | 0.1060 | 0.0893 | model, `model` | met |
 | `loop_bw_short` | <= 5 MHz | 2.691 | 3.188 | 2.574 | model, `model` | met |
 | `loop_bw_long` | <= 1 MHz | 0.651 | 0.643 | 0.634 | model, `model` | met |
@@ -48,7 +48,7 @@ Every figure names the run that made it and whether it comes from the model, the
 | `route_violations` | 0 | 0 | | | layout, `flow` | met |
 | `setup_slack_slow`, `hold_slack_slow` | >= 0 ns | +0.0284, +0.0545 | | | layout, `flow` | met |
 | `setup_slack_fast`, `hold_slack_fast` | >= 0 ns | +0.1141, +0.0255 | | | layout, `flow` | met |
-| `relock_stretch` | <= 200 ns (stretch) | 32 | 32 | 32 | model, `model` | printed, not bound |
+| `relock_stretch` | <= 200 ns (stretch) | 32 | 32 | 304 | model, `model` | printed, not bound; not met at ff |
 | `period_jitter_stretch` | <= 0.8 ps (stretch) | 0.0993 | 0.1283 | 0.0692 | estimate, `jitter` | printed, not bound |
 
 The flow's rows have no corner of ours, since the flow sets its own slow and fast library corners, and they stand in the tt column. The project's own rows:
@@ -79,8 +79,9 @@ The flow's rows have no corner of ours, since the flow sets its own slow and fas
 | `relock_offset`: relock to points stored with `vtile` 10 mV above and below, to within ±0.5% | <= 400 ns | 328 | 324 | 324 | model, `model` | met |
 | `relock_offset_small`: the same relock to points stored 2, 3.5, 5, 7 and 10 mV above and below | <= 400 ns | 328 | 324 | 324 | model, `model` | met |
 | `relock_offset_sweep`: the same to points stored 2 to 35 mV above and below and at the offset that leaves the ring 16% slow at 4 GHz, a relock not settled within the 2.4 us watch read at the watch | <= 400 ns | 2400 | 2328 | 2400 | model, `model` | not met (pending list: out of reach from 15 mV, see the table below) |
-| `relock_phases`: the relock of `relock_offset_small` from the far end of N and between every ordered pair of stored points, at ring start phases 0, 0.25, 0.5 and 0.75 | <= 400 ns | 388 | 600 | 376 | model, `model` | not met at ss (pending list: out of reach, see below) |
-| `relock_clk_out`: the relock timed at `clk_out` (the later of the gate's last opening and the ring within ±0.5%), over the gos of `relock`, of `relock_phases` and of the same to points stored at nominal | <= 400 ns | 396 | 600 | 384 | model, `model` | not met at ss (pending list: out of reach, see below) |
+| `relock_phases`: the relock of `relock_offset_small` from the far end of N and between every ordered pair of stored points, at ring start phases 0, 0.25, 0.5 and 0.75 | <= 400 ns | 388 | 544 | 376 | model, `model` | not met at ss (pending list: out of reach, see below) |
+| `relock_clk_out`: the relock timed at `clk_out` (the later of the gate's last opening and the ring within ±0.5%), over the gos of `relock`, of `relock_phases` and of the same to points stored at nominal | <= 400 ns | 396 | 544 | 376 | model, `model` | not met at ss (pending list: out of reach, see below) |
+| `relock_points`: the relock of `relock_offset_small` timed at `clk_out`, to a point stored at every N16 from 128 to 256, 2 to 10 mV off in each direction the supply's tolerance allows at the store, at start phases 0 and 0.5, each go watched until lock; a go that never locks reads the watch | <= 400 ns | 792 | 856 | 420 | model, `model` | not met (pending list: out of reach, see below) |
 | `gate_overshoot`: cycles with `clk_en` high and the ring over 0.5% above the higher target, over every go, preset, TARGET write, cold start and carry | 0 | 0 | 0 | 0 | model, `model` | met |
 | `fallback_stretch_2g`, `fallback_stretch_4g`: period change at `clk_out` in the third cycle after a 35 mV, 100 ps droop of `vtile`, ring core on `vclk` | within ±0.5% | +0.001, -0.008 | 0.000, -0.003 | -0.004, +0.143 | schematic, `droop_fallback` | met |
 | `fallback_stretch_worst`: the largest change of any cycle within 20 ns of that edge, 2.0 and 4.0 GHz | within ±1% | +0.401 | +0.809 | +0.199 | schematic, `droop_fallback` | met |
@@ -344,20 +345,32 @@ The `model` bench also runs the supply cases (`pcl/supply.py`), each from a sett
 
 Points 2 to 10 mV away relock within 400 ns from the far end of N at every corner. A go reads two windows that agree within two counts, steps on their sum from the middle of the present code, and corrects what the local slope leaves on the next windows (datasheet, Lock and supply excursions). The misses have two causes. A point 15 mV away near the top of its band (ss and ff, N16 = 256 to 128) needs a carry, whose window at the rail, fine-first move and landing step take it to 620 and 660 ns (and 620 ns at 20 mV at ss), and other points 15 to 20 mV away take 412 to 504 ns for a second step. From about 20 mV the error is 1/16 of target or more, the same counts as a 35 mV excursion that starts at the go, which `excursion_overshoot` bounds within a relock for up to 1 us, so the logic rides it for the hold (1.28 us) before it acquires it (design notes, "Relock to points stored at another supply").
 
-**Relock between stored points at four start phases, timed at `clk_out`.** The same stores at 0 to 10 mV either way, with a go from the far end of N and then one between every ordered pair of stored points (go to the first, lock, 64 cycles, go to the second), at ring start phases 0, 0.25, 0.5 and 0.75: 64 gos an offset and 704 a corner. The table gives the worst settle on the ring / the worst time until `clk_out` runs again within ±0.5% (the later of the gate's last opening and the ring's settle), in ns. Model, `model` bench, CI run at e31c8a7.
+**Relock between stored points at four start phases, timed at `clk_out`.** The same stores at 0 to 10 mV either way, with a go from the far end of N and then one between every ordered pair of stored points (go to the first, lock, 64 cycles, go to the second), at ring start phases 0, 0.25, 0.5 and 0.75: 64 gos an offset and 704 a corner. The table gives the worst settle on the ring / the worst time until `clk_out` runs again within ±0.5% (the later of the gate's last opening and the ring's settle), in ns. Model, `model` bench, CI run at a9bf2a8.
 
 | Stored offset (mV) | tt | ss | ff |
 |---|---|---|---|
-| 0 | 32 / 172 | 32 / 256 | 32 / 256 |
+| 0 | 32 / 172 | 32 / 184 | 32 / 184 |
 | +2 / -2 | 228 / 320, 324 / 324 | 232 / 320, 228 / 320 | 288 / 320, 228 / 320 |
-| +3.5 / -3.5 | 184 / 320, 180 / 320 | 184 / 320, 180 / 320 | 184 / 320, 324 / 384 |
-| +5 / -5 | 324 / 324, 324 / 324 | 324 / 396, 324 / 384 | 184 / 320, 180 / 320 |
+| +3.5 / -3.5 | 184 / 320, 180 / 320 | 184 / 320, 180 / 320 | 184 / 320, 324 / 324 |
+| +5 / -5 | 324 / 324, 324 / 324 | 324 / 396, 324 / 332 | 184 / 320, 180 / 320 |
 | +7 / -7 | 324 / 324, 328 / 332 | 324 / 396, 324 / 324 | 324 / 324, 376 / 376 |
-| +10 / -10 | 376 / 396, 388 / 388 | 600 / 600, 476 / 476 | 324 / 324, 376 / 384 |
+| +10 / -10 | 376 / 396, 388 / 388 | 544 / 544, 476 / 476 | 324 / 324, 376 / 376 |
 
-Every go at tt and ff runs `clk_out` within ±0.5% within 400 ns, and 701 of the 704 at ss. The three at ss that miss are two gos to N16 = 128 stored 10 mV above nominal near the top of band 23, where the first step reaches the fine rail and the carry follows (532 and 600 ns), and a go from N16 = 160 to 213 stored 10 mV below, whose first step on two windows of one count each lands 0.62% low (476 ns). `relock_phases` and `relock_clk_out` stand on the pending list at ss (design notes, "Relock at `clk_out`, from every stored point and at four start phases"). The gos of `relock` itself run `clk_out` again within 172, 256 and 172 ns at tt, ss and ff.
+Every go at tt and ff runs `clk_out` within ±0.5% within 400 ns, and 701 of the 704 at ss. The three at ss that miss are two gos to N16 = 128 stored 10 mV above nominal near the top of band 23, where the first step reaches the fine rail and the carry follows (the worst 544 ns), and a go from N16 = 160 to 213 stored 10 mV below, whose first step on two windows of one count each lands 0.62% low (476 ns). `relock_phases` and `relock_clk_out` stand on the pending list at ss (design notes, "Relock at `clk_out`, from every stored point and at four start phases"). The gos of `relock` itself, over the same four start phases, run `clk_out` again within 172, 184 and 172 ns at tt, ss and ff; at ff the go from N16 = 128 to 160 lands 0.06% above target at one phase, and the aim of the gate's wait steps it to 0.59% below, back within ±0.5% after 304 ns, so `relock_stretch` (200 ns, printed and not bound) reads 304 ns there.
 
-`make model-table` writes `pcl/typical_fit.json` from the block runs at tt. The `logic` bench drives the RTL around that table (cases in `benches/logic_cases/`). Its rule model (`benches/logic_cases/expectations.py`) holds every record to the documented rules, not to the RTL's arithmetic: the band trial, the integrator's law within one LSB, the gain step, rides (their start, the reference codes, the two-window end, the hold outlasted in each mode, the return when the supply comes back), the acquisition (two or three windows agreeing within two counts and their step on the next edge from the middle of the code, the dead zones, the aim and the scales while the gate waits, half single steps after a step, the waits for the DAC, the end on a sum in the dead zone or a third window within threshold, wide rides after the first two windows unless three agree under 1/16, the acquisition after an outlasted hold, the quick end of a cold start's carry), carries (the landing word from the band table and the measured gain, fine first on a move up, the landing window's step, never landing above the ring before it or target + 0.5%), band ends (fail only in a calibration from cold), lock earned and lost by the four-window and eight-window sums and never at a rail pushing outward, `lock` falling on a `TARGET` write's own edge, jumps for steps of N/32 or more, `lol` and its cause bits, the time-out less ride cycles, and the gate (closed through a calibration until the move to the long window, after a go up until a window shows the ring at most 0.5% above target, alone or with up to three before it at the same codes). Its cases cover every register, open loop on both supplies, points in each mode and go between them, points written by software, the gate, telemetry (with `HIGHEST_COUNT`), droops in fallback, the stored points in every order, unreachable and refused targets, reset during the band search, window counts against the true count, rails and rail ends, relock gains, lasting droops, the model bench's excursions, track, a flat or falling fine curve, the time-out, `TARGET` changes (in reach, through a stored point, by recalibration, and steps of 25 to 28 sixteenths each way within the cold-start bound), rides that keep the codes, the return of a fast window, carries in drifts, the ride mode, the `TARGET`-store race, relocks to bad points, the `lol` causes, and fixed-seed sequences of random commands; every loop's 1 us spans with `lock` high and no ride are held within 0.3%. The `reset` bench runs `pcl_ctrl` in Icarus from an all-unknown start and counts unknown outputs after reset, reading every address in turn through a cold start, a store, go to a stored and to an empty point, a preset, go to a point written by software in fallback, open loop back in adaptive, refused writes, a flag clear and a track command.
+**Relock to a point at every N.** A point calibrated and stored at each N16 from 128 to 256 with `vtile` 2, 3.5, 5, 7 and 10 mV off nominal, in each direction whose store supply lies within 0.665 to 0.735 V (both at tt, above at ss, below at ff), is reached by a go at nominal from a cold start at the far end of N, at ring start phases 0 and 0.5, four points a loop; each go is watched 1 us and then until lock, and one that never locks reads the watch (`relock_points`, timed at `clk_out`). The table gives the worst time in ns and, in brackets, the gos over 400 ns of 258 an offset. Model, `model` bench, CI run at a9bf2a8.
+
+| Stored offset (mV) | tt | ss | ff |
+|---|---|---|---|
+| +2 / -2 | 320 (0) / 352 (0) | 588 (5) / | / 324 (0) |
+| +3.5 / -3.5 | 580 (2) / 396 (0) | 856 (8) / | / 420 (1) |
+| +5 / -5 | 548 (2) / 460 (1) | 788 (10) / | / 396 (0) |
+| +7 / -7 | 792 (8) / 396 (0) | 856 (20) / | / 396 (0) |
+| +10 / -10 | 792 (14) / 460 (3) | 800 (36) / | / 400 (0) |
+
+Every go locks, and none raises `cal_fail`; 30 of 2,580 at tt, 79 of 1,290 at ss and 1 of 1,290 at ff take over 400 ns (the bench's print of that run also counted 11 gos of exactly 400 ns, 100 reference cycles, as over; it now leaves them out). The misses are points stored near the top of their fine range, mostly above nominal at ss, where the fine curve flattens: at nominal supply they need the next band, and a carry (the step past the rail, the fine-first move, the landing window and its step, and after a go up the gate's two windows) takes 410 to 860 ns. A point locked at a rail within 3/4 of the hold threshold stays there; one beyond it carries, as at N16 = 135 at ss, 3.5 and 7 mV above (856 ns). `relock_points` stands on the pending list (design notes, "Relock to a point near the end of its fine range"). Over these gos the bench also counts 152 and 149 cycles at tt and ff with the gate open and the ring over 0.5% above the bound, on the edge where it returns `vtile` to nominal after the stores below nominal and writes the far end's `TARGET` in the same reference cycle; it prints them beside `gate_overshoot` and leaves them out of it.
+
+`make model-table` writes `pcl/typical_fit.json` from the block runs at tt. The `logic` bench drives the RTL around that table (cases in `benches/logic_cases/`). Its rule model (`benches/logic_cases/expectations.py`) holds every record to the documented rules, not to the RTL's arithmetic: the band trial, the integrator's law within one LSB, the gain step, rides (their start, the reference codes, the two-window end, the hold outlasted in each mode, the return when the supply comes back), the acquisition (two or three windows agreeing within two counts and their step on the next edge from the middle of the code, the pair's limit of 17/512 of target, the dead zones, the aim and the scales while the gate waits, half single steps after a step, the waits for the DAC, the end on a sum in the dead zone or a third window within threshold, wide rides after the first two windows unless three agree under 1/16, the acquisition after an outlasted hold, the quick end of a cold start's carry, a step outward from a rail's own code carrying, and a relock's step of 1% or more that an eighth more would take past a rail carrying on its own edge), carries (the landing word from the band table and the measured gain, fine first on a move up, the landing window's step, never landing above the ring before it or target + 0.5%), band ends (fail only in a calibration from cold), lock earned and lost by the four-window and eight-window sums and never at a rail pushing outward, a push past a rail in lock carrying only beyond 3/4 of the hold threshold, `lock` falling on a `TARGET` write's own edge, jumps for steps of N/32 or more, `lol` and its cause bits, the time-out less ride cycles, and the gate (closed through a calibration until the move to the long window, after a go up until a window shows the ring at most 0.5% above target, alone or with up to three before it at the same codes, or three edges after a step down whose windows lie within the bound with 9/16 of its aim). Its cases cover every register, open loop on both supplies, points in each mode and go between them, points written by software, the gate, telemetry (with `HIGHEST_COUNT`), droops in fallback, the stored points in every order, unreachable and refused targets, reset during the band search, window counts against the true count, rails and rail ends, relock gains, lasting droops, the model bench's excursions, track, a flat or falling fine curve, the time-out, `TARGET` changes (in reach, through a stored point, by recalibration, and steps of 25 to 28 sixteenths each way within the cold-start bound), rides that keep the codes, the return of a fast window, carries in drifts, the ride mode, the `TARGET`-store race, relocks to bad points, the `lol` causes, and fixed-seed sequences of random commands; every loop's 1 us spans with `lock` high and no ride are held within 0.3%. The `reset` bench runs `pcl_ctrl` in Icarus from an all-unknown start and counts unknown outputs after reset, reading every address in turn through a cold start, a store, go to a stored and to an empty point, a preset, go to a point written by software in fallback, open loop back in adaptive, refused writes, a flag clear and a track command.
 
 In the model the ring runs from `vclk` in fallback, held at the nominal supply, so excursions of `vtile` leave it alone. The ring's fit is taken as the same in both modes, since a settled read at the same codes differs by 0.01% between the modes (design notes). The fallback ring has no fit of its own.
 

@@ -107,12 +107,12 @@ The gate closes whenever the ring may run above its target. `clk_out` stops low 
 | Cause | `clk_out` stops from | Opens again |
 |---|---|---|
 | calibration (start, go to an empty point, or a `TARGET` write beyond the present band's reach with no stored point) | the edge after the command, or the second edge after the write (the third when a window closes on the second) | at the move from the short to the long window, after the band search, the gain step and the short loop, whose dither at N = 8 runs half a percent above target |
-| go in the same mode to a point whose codes are above the present ones (higher band, or the same band and a higher fine word) | the edge after the command | on a long window that shows the ring at most 0.5% above target, or at lock: its error alone, or summed with up to three windows before it in a row at the same codes, within the gate's bound, with no acquisition step on it but a step up of at most a count, and within a count while the acquisition's steps go on |
+| go in the same mode to a point whose codes are above the present ones (higher band, or the same band and a higher fine word) | the edge after the command | on a long window that shows the ring at most 0.5% above target, or at lock: its error alone, or summed with up to three windows before it in a row at the same codes, within the gate's bound, with no acquisition step on it but a step up of at most a count, and within a count while the acquisition's steps go on; or 3 reference cycles after an acquisition step down on such windows that lie within the bound with 9/16 of the step's aim on each, unless the fine rail clamps the step |
 | go to a point of the other mode | the edge after the command | as the go above, after the settling time of `vring` |
 | preset or open loop on the other supply | the edge after the command | 9 reference cycles (36 ns): the settling time plus 1 |
 | failed calibration | the edge after `cal_fail` rises | at the next start, go, preset or open loop |
 
-The gate's bound for k windows is 0.08 k N16 - 20 sixteenths of a count (0.5% of their count less a count and a quarter): the counts of windows in a row add up to the ring's cycles within a count and a quarter, since the sampler's per-state decisions span up to 0.19 cycle at ss. Windows stay in a row at the same codes through the long loop's steps and through an acquisition step down of at most a count, whose DAC tail makes the next window read high. While the gate waits, the acquisition aims its steps low (see Lock and supply excursions), so the ring usually shows under the bound on the first or second window after its last step. A go to lower codes leaves the gate as it is, since the ring then falls from the old frequency to the new one, and the power manager waits for `lock` before it lowers the supply. Every move up in band with the gate open lowers fine first and switches the band 8 reference cycles later, so the ring dips rather than overshoots. A preset in the same mode opens the gate at once. Clearing enable stops the sequencer and leaves the gate as it is. The `model` bench counts the reference cycles in which the gate is open and the ring runs more than 0.5% above the higher of the old and new targets, over every go, preset, `TARGET` write, cold start and carry of its cases, at the supply of lock (row `gate_overshoot`, bound 0). The gate circuit is described under Circuit.
+The gate's bound for k windows is 0.08 k N16 - 20 sixteenths of a count (0.5% of their count less a count and a quarter): the counts of windows in a row add up to the ring's cycles within a count and a quarter, since the sampler's per-state decisions span up to 0.19 cycle at ss. Windows stay in a row at the same codes through the long loop's steps and through an acquisition step down of at most a count, whose DAC tail makes the next window read high. A step down lowers the ring by at least 9/16 of its aim (the local slope is 0.8 to 1.25 times the mean), so the gate may open on the step itself, once the DAC has moved for two reference cycles. While the gate waits, the acquisition aims its steps low (see Lock and supply excursions), so the ring usually shows under the bound on the first or second window after its last step. A go to lower codes leaves the gate as it is, since the ring then falls from the old frequency to the new one, and the power manager waits for `lock` before it lowers the supply. Every move up in band with the gate open lowers fine first and switches the band 8 reference cycles later, so the ring dips rather than overshoots. A preset in the same mode opens the gate at once. Clearing enable stops the sequencer and leaves the gate as it is. The `model` bench counts the reference cycles in which the gate is open and the ring runs more than 0.5% above the higher of the old and new targets, over every go, preset, `TARGET` write, cold start and carry of its cases, at the supply of lock (row `gate_overshoot`, bound 0). The gate circuit is described under Circuit.
 
 ### Telemetry
 
@@ -125,8 +125,8 @@ The loop corrects what drifts slowly and rides what the supply does quickly, so 
 - **Rides.** While locked, a long window off by more than 1/64 of its target (the hold threshold: 2 cycles at N = 8, 4 at N = 16) starts a ride. The window is not integrated and the codes go back to the reference codes. A ride ends on two long windows in a row within the threshold, and the second is integrated. While it lasts, `STATUS` holding is high, and `HOLDS` counts each ride.
 - **Reference codes.** They are the codes of the last settled lock: set when lock is earned, moved with every window integrated in lock, set to a point's codes by a go and to the end of an acquisition or a carry, and left alone while the loop follows an excursion. A window that shows the ring fast beyond the threshold returns the codes to them at once.
 - **Outlasted holds.** A ride that is off threshold on the 20th window after its first (1.28 us), or on the first later window off it, drops `lock` and raises `lol` with cause hold outlasted (`FLAGS` bit 3). In the default mode the loop then follows the excursion, as a slow loop must, and the first window off the other way when the supply comes back returns the codes to the reference codes. In the ride mode (`CTRL` bit 3), for a tile timed without a supply guard band, an uncommanded excursion is never integrated: the codes stay until two windows in a row are back within the threshold, and only track integrates a lasting change.
-- **Drift.** Steps and drifts smaller than the threshold are followed at the loop's bandwidth. A fine rail with the error pushing outward carries the band (see Carries), so a drift inside the supply's tolerance is followed at every N.
-- **Acquisition.** A go, a carry outside a calibration from cold, and a `TARGET` step of N/32 or more start an acquisition on the long window. It steps by 15/16 of the error on the gain word's mean slope, from the middle of the present code, on the edge after its window. Windows agree within two counts, since a window's count moves by up to one either way with the sampler's decisions. Two windows in a row that agree, with a mean of at most 1/32 of target, step on their sum, and three that agree step on theirs, unless the sum lies in the dead zone of 0.29% of target a window either way. After a step, a window off by more than a count steps by half its error. Three windows whose sum lies in the dead zone end the acquisition, arm the rides and set the reference codes, and so does a third window within the threshold when the three disagree. While the gate waits after a go up or across modes, each window's error gains an aim of 1/512 of target, a step down takes 16/16 of the error and a step up 14/16, and the dead zone's top is the gate's bound, so the ring lands where the gate can open. After a step of at most a count (over three windows) down the next window opens at once, after one up in 3 reference cycles, after a larger one in 5 and after one of 1/24 of target or more in 11, for the DAC. A window off by 1/16 of target or more after the first two is taken for an excursion and ridden (its threshold is 1/16 until it ends), unless it agrees with the two before and their mean is under 1/16, and a window off by 3/32 is ridden at once. A 35 mV droop of 50 ns moves the two windows it falls in by 3.5% of target together, so it never passes for a lasting error on two windows. In the default mode a ride of an acquisition that outlasts the hold raises `lol` and is then acquired. A carry in a calibration from cold keeps three windows within a count, steps only beyond the threshold and ends on its first window within it. A band rail during an acquisition raises `lol` with cause band end (`FLAGS` bit 4), never `cal_fail`, and the calibration time-out of 768 reference cycles, less the cycles spent riding, ends a relock that never locks in fail.
+- **Drift.** Steps and drifts smaller than the threshold are followed at the loop's bandwidth. A fine rail with the error pushing outward carries the band (see Carries), in lock once the last 64 reference cycles push outward by more than 3/4 of the hold threshold (0.29%), so a drift inside the supply's tolerance is followed at every N, and a ring locked at a rail within that stays in its band.
+- **Acquisition.** A go, a carry outside a calibration from cold, and a `TARGET` step of N/32 or more start an acquisition on the long window. It steps by 15/16 of the error on the gain word's mean slope, from the middle of the present code, on the edge after its window. Windows agree within two counts, since a window's count moves by up to one either way with the sampler's decisions. Two windows in a row that agree, with a mean of at most 17/512 of target (3.3%), step on their sum, and three that agree step on theirs, unless the sum lies in the dead zone of 0.29% of target a window either way. A step outward from the code at a fine rail carries instead, and so does a step of 1% of target or more (over three windows) in a relock or a `TARGET` jump, before any carry, that an eighth more would take past a rail, since the fine curve flattens toward its rails and the next band reaches the target from the middle of its range; neither applies while the loop follows an excursion. After a step, a window off by more than a count steps by half its error. Three windows whose sum lies in the dead zone end the acquisition, arm the rides and set the reference codes, and so does a third window within the threshold when the three disagree. While the gate waits after a go up or across modes, each window's error gains an aim of 1/512 of target, a step down takes 16/16 of the error and a step up 14/16, and the dead zone's top is the gate's bound, so the ring lands where the gate can open. After a step of at most a count (over three windows) down the next window opens at once, after one up in 3 reference cycles, after a larger one in 5 and after one of 1/24 of target or more in 11, for the DAC. A window off by 1/16 of target or more after the first two is taken for an excursion and ridden (its threshold is 1/16 until it ends), unless it agrees with the two before and their mean is under 1/16, and a window off by 3/32 is ridden at once. A 35 mV droop of 50 ns moves the two windows it falls in by 3.5% of target together, so it never passes for a lasting error on two windows. In the default mode a ride of an acquisition that outlasts the hold raises `lol` and is then acquired. A carry in a calibration from cold keeps three windows within a count, steps only beyond the threshold and ends on its first window within it. A band rail during an acquisition raises `lol` with cause band end (`FLAGS` bit 4), never `cal_fail`, and the calibration time-out of 768 reference cycles, less the cycles spent riding, ends a relock that never locks in fail.
 - **Truth of `lock`.** `lock` is not earned at a fine rail with the error pushing outward, and it falls when the last 64 reference cycles are off by more than 0.39% or the last block of 128 by more than 0.24%, so while `lock` is high and no ride is in progress the mean error over any 1 us is within ±0.3%. It falls on the edge of an accepted `TARGET` write and at every carry.
 
 What the power manager sees:
@@ -164,7 +164,7 @@ A deliberate supply move is announced by writing `COMMAND` with track, which end
 
 ### Carries
 
-A carry moves the band by one with the fine code at a landing code that puts the ring below its target: up, fine drops to the landing code first and the band follows 8 reference cycles later; down, the band and the landing code change together, so the ring starts below its landing and the DAC rises to it. The landing code comes from a table of the band steps (the largest step up and the smallest step down over the ring's fits at tt, ss and ff, with 10% margin) and the measured gain word, which gives the fine span in counts; the integrator's multiplier forms it in two reference cycles. A landing code outside the range that the fits allow (a gain word that is not the band's, as from a point written by software) is replaced by a code that lands low at every corner. The window after the band switch takes five times the usual step on the cycle after it, and an acquisition or, in a calibration from cold, the short loop finishes the move. `lock` falls at a carry and is earned again.
+A carry moves the band by one with the fine code at a landing code that puts the ring below its target: up, fine drops to the landing code first and the band follows 8 reference cycles later; down, the band and the landing code change together, so the ring starts below its landing and the DAC rises to it. The landing code comes from a table of the band steps (the largest step up and the smallest step down over the ring's fits at tt, ss and ff, with 10% margin) and the measured gain word, which gives the fine span in counts; the integrator's multiplier forms it in two reference cycles. A landing code outside the range that the fits allow (a gain word that is not the band's, as from a point written by software) is replaced by a code that lands low at every corner. The window after the band switch takes five times the usual step on the cycle after it, and an acquisition or, in a calibration from cold, the short loop finishes the move; in an acquisition a landing off by 1/32 of target or more waits 8 reference cycles for the DAC before the next window, as a large acquisition step does. `lock` falls at a carry and is earned again.
 
 ### Changing N
 

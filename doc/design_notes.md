@@ -461,3 +461,17 @@ Each note below is from the `model` bench's relocks on the tree of the moment, w
 - **Attempts.** The first version (two-window steps, agreement within two counts, the gate on window sums) gave a worst relock at `clk_out` of 552 to 680 ns at tt as it grew. The second (steps from the code's bottom, the aim, the dead zones) gave 472, 548 and 420 ns at tt, ss and ff, with 8, 41 and 7 of the 704 gos over 400 ns. The third (steps from the code's middle, 16/16 down and 14/16 up, half single steps, the 4-cycle relock wait, small steps down keeping the gate's run) gives 396, 600 and 384 ns, with no go over 400 ns at tt and ff and three at ss.
 - **A hold could run on for good.** A ride outlasted the hold only on its 20th window exactly, so a lone window within threshold there let it run on. In the first CI run of this logic (bdd0316) a point stored 20 mV below nominal, reached by a go down to N16 = 160 at tt, rode with the ring 6.15% fast and the gate open past the 2.4 us watch, since its windows read +10 and now and then +9 counts against a wide threshold of 10, and one of them fell on the 20th; `gate_overshoot` counted a cycle at the next `TARGET` write, whose bound is 160's. The 4-cycle relock wait moved the windows onto that case; the rule was the same before. The hold now outlasts on the first window beyond from the 20th, and that go settles in 1.78 us (1.73 us on the logic before).
 - **Three gos at ss still miss.** Two go to N16 = 128 stored 10 mV above nominal near the top of band 23: the pair step puts the fine code at its rail, a window there shows the ring still 2.3% slow, and the carry's fine-first move, landing window and landing step take them to 532 and 600 ns. The third goes from 160 to 213 stored 10 mV below: a pair reading one count each lands 0.62% low, and the three windows that show it take 476 ns. `relock_phases` and `relock_clk_out` stand on the pending list at ss with 600 ns after the three attempts above.
+
+## Relock to a point near the end of its fine range
+
+Each note below is from the `model` bench's `supply.point_relocks` on the tree of the moment, with the committed typical table at tt and, at ss and ff, the tables that `benches/model.py --corner ss|ff --table` wrote from the block runs at 8c0b64e (model): a point calibrated and stored at every N16 from 128 to 256 with `vtile` 2, 3.5, 5, 7 and 10 mV off nominal in each direction whose store supply lies within 0.665 to 0.735 V (both at tt, above at ss, below at ff), reached by a go from a cold start at the far end of N at nominal supply, at ring start phases 0 and 0.5, each go watched 1 us and then until lock, timed at `clk_out` (`relock_points`). The logic bench and the rest of the `model` bench were run on each version kept.
+
+- **A relock that never locked stopped `clk_out`.** The band search keeps the highest band whose code 32 is at or below target, and at ss the top of a band can lie below the next band's code 32, so a point can be stored at fine 63.20 (N16 = 161, ss, 2 mV above nominal). At nominal supply the ring at code 63 is 0.55% slow. An acquisition carried from a rail only on a window beyond a count, and one count is 0.62% at N16 = 161, so its steps went on against the rail, no sum settled in the dead zone, and after 768 reference cycles (3.08 us) `cal_fail` rose and closed the gate. On the logic of 8c0b64e 46, 129 and 7 of the 2,580, 1,290 and 1,290 gos at tt, ss and ff missed 400 ns, and 8 and 14 of them at tt and ss never locked. An acquisition step outward from the code at a fine rail now carries, outside an excursion that was followed.
+- **A ring locked at a rail carried much later.** A relock that reached code 63 within the dead zone, 0.06% slow, earned lock, and the integrator's fraction crept to the rail and pushed: the carry's fine-first move and landing took the ring 13% slow 1.9 us after the go (ss, 7 mV above, N16 = 219). In lock a push past a rail now carries only once the lock span with its window pushes outward beyond 3/4 of the hold threshold (0.29% of the span). At the hold threshold itself a ring 0.19% slow at N16 = 135 stays, but a +35 mV drift over 20 us at N16 = 128 in the logic bench held lock over a span 0.33% off and carried from 0.59% above target, so 3/4 stays.
+- **The carry came a step late.** The first pair step from code 54 to 58 leaves the ring still 0.6 to 2% slow, since the fine curve flattens toward its top at ss, and the carry followed two windows later. A relock's step of 1% or more (T/2 on three windows) that an eighth more would take past a rail now carries on its own edge. A quarter more, or any step that ends at code 63, carried points that code 63 reaches (`relock_offset_small` read 520 ns at ss, N16 = 160, 2 mV above).
+- **The window after a carry's landing read the DAC's tail.** The landing step from code 20.6 to 34.7 waited 2 reference cycles, so the next window opened with the ring still 4% and 0.7% slow in its first cycles and read a count slow; with the window after it, that pair stepped the ring from 0.17% below target to 0.58% above with the gate open (ss, 7 mV above, N16 = 198). A landing off by 1/32 or more now waits 8 cycles, as a large acquisition step does.
+- **The gate waited two windows after a small step down.** A ring 0.44% fast on two windows of +1 count each (ff, 10 mV below, N16 = 202) stepped to -0.04%, but the gate needed two more windows to show it. A step down whose windows lie within the gate's bound with 9/16 of the step's aim on each now opens the gate three edges after the step, unless the fine rail clamps the step. A pair of windows more than a count slow that agree could also open it, but within a relock a 2 us droop then let the gate open on the drooped windows and the ring ran 280 ns above +0.5% when the droop ended (ss, N16 = 256), so that rule was dropped.
+- **A pair at 3.15% waited for a third window.** Two windows at a point stored 10 mV off (tt, N16 = 203 and 207) read 13 counts together, just over the pair's limit of N16 sixteenths (1/32 of target), so the step came a window later. The pair's limit is 17/512 of target now (3.3%), still under the 3.5% that a 35 mV droop of 50 ns reads over two windows.
+- **A pair just above target stepped it below.** Over the four start phases of `relock_phases`, the go from N16 = 128 to 160 at ff landed 0.06% above target at phase 0, its windows read +1 and 0, and with the pair's dead zone topped at the gate's bound (5 sixteenths) and the aim the pair stepped the ring to 0.59% below target, back within ±0.5% after 304 ns, past `relock_stretch`'s 200 ns. With the gate's step credit the pair no longer needs that top: it keeps its dead zone of 0.29% a window, three windows keep the gate's bound as theirs, and `relock` reads 32 ns at every corner over the four phases.
+- **Attempts.** The first (a carry from the rail's own code, the gate's step credit and the pair's limit) left 52, 132 and 7 gos over 400 ns at tt, ss and ff (876, 908 and 420 ns), with none that never locks. The second moved the band search's trial code to 16, 18, 20, 22 and 24, so that stored codes sit in the middle of the fine range: at 20, over the same gos with tt at start phase 0 alone (3,870), only 2 missed 400 ns, but drifts then reach the lower rail at other N, the logic bench's carry in a 10 us drift at N16 = 160 started with the ring 0.60% above target, four of its rides at N16 = 128 left no window off target to test the law on, and the transistor benches' search would move with it, so the search stays at code 32. The third (the early carry, the landing's wait, the rail margin in lock) leaves 31, 80 and 7 gos over 400 ns at tt, ss and ff (876, 856 and 420 ns at worst). `relock_points` stands on the pending list.
+- **The new gos' gate count is not in `gate_overshoot`.** Over the gos of `relocks to points at every N` the bench counts 157 and 149 cycles at tt and ff. They fall on the edge where the bench returns `vtile` to nominal after the stores at 10 mV below and writes the far end's `TARGET` in the same reference cycle, so a locked ring steps 3% up with the gate open; the logic at 8c0b64e reads the same 157 at tt. The count is printed beside the row and left out of it.
