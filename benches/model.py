@@ -132,8 +132,9 @@ def show_phased(cases, span_s):
 def show_points(cases, span_s):
     """A line for each stored offset of the relocks to a point at every N: the worst clk_out and the
     gos over 400 ns."""
+    phases = sorted({case.start_phase for case in cases})
     print(f"relocks from the far end of N to a point stored at every N16 from {supply.POINT_N16[0]} to "
-          f"{supply.POINT_N16[-1]}, at start phases {', '.join(f'{phase:g}' for phase in supply.POINT_PHASES)}:")
+          f"{supply.POINT_N16[-1]}, at start phase{'s' * (len(phases) > 1)} {', '.join(f'{phase:g}' for phase in phases)}:")
     for volts in sorted({case.volts for case in cases}, key=lambda volts: (abs(volts), -volts)):
         group = [case for case in cases if case.volts == volts]
         worst = max(group, key=lambda case: case.clk_out_s)

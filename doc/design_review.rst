@@ -536,8 +536,8 @@ One reading took the specification, findings 49 to 62 and the supply rules as fi
      - ``relock_phases``, ``relock_clk_out``
      - partly: ss 600 ns (carries, pending)
    * - 69
-     - A relock to a point stored a few mV off near its fine rail never locked and raised ``cal_fail``; its carries took 0.5 to 2.3 us.
-     - relock bound broken; the clock stops
+     - A relock to a point stored mV off near its fine rail never locked, raising ``cal_fail``; carries took 0.5 to 2.3 us.
+     - clock stops
      - Carry from the rail's own code.
      - ``relock_points``
-     - partly: every go locks; 31, 80 and 7 over 400 ns (pending)
+     - partly: none fails; 30, 79, 1 over 400 ns

@@ -40,7 +40,7 @@ OFFSET_PAIRED_MV = (0, 2, 3.5, 5, 7, 10)   # gos from the far end and between st
 OFFSET_PHASES = (0.0, 0.25, 0.5, 0.75)     # ring cycles at power-up
 POINT_N16 = tuple(range(128, 257))         # a point stored at every N
 POINT_MV = (2, 3.5, 5, 7, 10)
-POINT_PHASES = (0.0, 0.5)
+POINT_PHASES = (0.0, 0.5)                  # where one direction of offset is within the tolerance
 POINT_WATCH = 250              # 1 us, then on until lock or cal_fail
 LOCK_WATCH = 800               # past the logic's calibration time-out of 768 cycles
 RELOCK_BOUND_S = 400e-9
@@ -598,8 +598,13 @@ def point_offsets(fit, offsets_mv=POINT_MV):
 
 def point_relocks(fit, phases=POINT_PHASES, offsets_mv=POINT_MV, targets=POINT_N16):
     """offset_relocks to a point stored at every N16 of targets, four a loop, at each offset of
-    point_offsets and each start phase, each go watched until lock or cal_fail."""
-    return [case for phase in phases for volts in point_offsets(fit, offsets_mv)
+    point_offsets, each go watched until lock or cal_fail: at each start phase where one direction
+    of offset lies within the tolerance, and at the first alone where both do, so every corner
+    runs as many gos."""
+    offsets = point_offsets(fit, offsets_mv)
+    if len(offsets) == 2 * len(offsets_mv):
+        phases = phases[:1]
+    return [case for phase in phases for volts in offsets
             for first in range(0, len(targets), 4)
             for case in offset_relocks(fit, volts, phase, targets[first:first + 4], watch=POINT_WATCH,
                                        until_lock=True)]

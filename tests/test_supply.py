@@ -517,6 +517,16 @@ def test_point_relocks_store_four_points_a_loop_at_each_offset_and_phase():
     assert {call[2] for call in calls} == {(128, 129, 130, 131), (132, 133)}
     assert {(call[0], call[1]) for call in calls} == {(0.002, 0.0), (0.010, 0.0), (0.002, 0.5), (0.010, 0.5)}
     assert all(call[3] == supply.POINT_WATCH and call[4] for call in calls)
+    # Both directions within the tolerance: the first phase alone, as many gos
+    calls.clear()
+    supply.offset_relocks = relocks
+    try:
+        found = supply.point_relocks(SimpleNamespace(vdd=0.7), phases=(0.0, 0.5), offsets_mv=(2, 10),
+                                     targets=tuple(range(128, 134)))
+    finally:
+        supply.offset_relocks = original
+    assert len(found) == 4 * 6
+    assert {(call[0], call[1]) for call in calls} == {(-0.010, 0.0), (-0.002, 0.0), (0.002, 0.0), (0.010, 0.0)}
 
 
 def test_offset_relocks_refuse_more_targets_than_points():

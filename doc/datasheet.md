@@ -126,7 +126,7 @@ The loop corrects what drifts slowly and rides what the supply does quickly, so 
 - **Reference codes.** They are the codes of the last settled lock: set when lock is earned, moved with every window integrated in lock, set to a point's codes by a go and to the end of an acquisition or a carry, and left alone while the loop follows an excursion. A window that shows the ring fast beyond the threshold returns the codes to them at once.
 - **Outlasted holds.** A ride that is off threshold on the 20th window after its first (1.28 us), or on the first later window off it, drops `lock` and raises `lol` with cause hold outlasted (`FLAGS` bit 3). In the default mode the loop then follows the excursion, as a slow loop must, and the first window off the other way when the supply comes back returns the codes to the reference codes. In the ride mode (`CTRL` bit 3), for a tile timed without a supply guard band, an uncommanded excursion is never integrated: the codes stay until two windows in a row are back within the threshold, and only track integrates a lasting change.
 - **Drift.** Steps and drifts smaller than the threshold are followed at the loop's bandwidth. A fine rail with the error pushing outward carries the band (see Carries), in lock once the last 64 reference cycles push outward by more than 3/4 of the hold threshold (0.29%), so a drift inside the supply's tolerance is followed at every N, and a ring locked at a rail within that stays in its band.
-- **Acquisition.** A go, a carry outside a calibration from cold, and a `TARGET` step of N/32 or more start an acquisition on the long window. It steps by 15/16 of the error on the gain word's mean slope, from the middle of the present code, on the edge after its window. Windows agree within two counts, since a window's count moves by up to one either way with the sampler's decisions. Two windows in a row that agree, with a mean of at most 17/512 of target (3.3%), step on their sum, and three that agree step on theirs, unless the sum lies in the dead zone of 0.29% of target a window either way. A step outward from the code at a fine rail carries instead, and so does a step of 1% of target or more (over three windows) in a relock or a `TARGET` jump, before any carry, that an eighth more would take past a rail, since the fine curve flattens toward its rails and the next band reaches the target from the middle of its range; neither applies while the loop follows an excursion. After a step, a window off by more than a count steps by half its error. Three windows whose sum lies in the dead zone end the acquisition, arm the rides and set the reference codes, and so does a third window within the threshold when the three disagree. While the gate waits after a go up or across modes, each window's error gains an aim of 1/512 of target, a step down takes 16/16 of the error and a step up 14/16, and the dead zone's top is the gate's bound, so the ring lands where the gate can open. After a step of at most a count (over three windows) down the next window opens at once, after one up in 3 reference cycles, after a larger one in 5 and after one of 1/24 of target or more in 11, for the DAC. A window off by 1/16 of target or more after the first two is taken for an excursion and ridden (its threshold is 1/16 until it ends), unless it agrees with the two before and their mean is under 1/16, and a window off by 3/32 is ridden at once. A 35 mV droop of 50 ns moves the two windows it falls in by 3.5% of target together, so it never passes for a lasting error on two windows. In the default mode a ride of an acquisition that outlasts the hold raises `lol` and is then acquired. A carry in a calibration from cold keeps three windows within a count, steps only beyond the threshold and ends on its first window within it. A band rail during an acquisition raises `lol` with cause band end (`FLAGS` bit 4), never `cal_fail`, and the calibration time-out of 768 reference cycles, less the cycles spent riding, ends a relock that never locks in fail.
+- **Acquisition.** A go, a carry outside a calibration from cold, and a `TARGET` step of N/32 or more start an acquisition on the long window. It steps by 15/16 of the error on the gain word's mean slope, from the middle of the present code, on the edge after its window. Windows agree within two counts, since a window's count moves by up to one either way with the sampler's decisions. Two windows in a row that agree, with a mean of at most 17/512 of target (3.3%), step on their sum, and three that agree step on theirs, unless the sum lies in the dead zone of 0.29% of target a window either way. A step outward from the code at a fine rail carries instead, and so does a step of 1% of target or more (over three windows) in a relock or a `TARGET` jump, before any carry, that an eighth more would take past a rail, since the fine curve flattens toward its rails and the next band reaches the target from the middle of its range; neither applies while the loop follows an excursion. After a step, a window off by more than a count steps by half its error. Three windows whose sum lies in the dead zone end the acquisition, arm the rides and set the reference codes, and so does a third window within the threshold when the three disagree. While the gate waits after a go up or across modes, each window's error gains an aim of 1/512 of target, a step down takes 16/16 of the error and a step up 14/16, and the top of three windows' dead zone is the gate's bound, so the ring lands where the gate can open; a pair keeps its dead zone, since the gate opens on windows in a row and on a step down. After a step of at most a count (over three windows) down the next window opens at once, after one up in 3 reference cycles, after a larger one in 5 and after one of 1/24 of target or more in 11, for the DAC. A window off by 1/16 of target or more after the first two is taken for an excursion and ridden (its threshold is 1/16 until it ends), unless it agrees with the two before and their mean is under 1/16, and a window off by 3/32 is ridden at once. A 35 mV droop of 50 ns moves the two windows it falls in by 3.5% of target together, so it never passes for a lasting error on two windows. In the default mode a ride of an acquisition that outlasts the hold raises `lol` and is then acquired. A carry in a calibration from cold keeps three windows within a count, steps only beyond the threshold and ends on its first window within it. A band rail during an acquisition raises `lol` with cause band end (`FLAGS` bit 4), never `cal_fail`, and the calibration time-out of 768 reference cycles, less the cycles spent riding, ends a relock that never locks in fail.
 - **Truth of `lock`.** `lock` is not earned at a fine rail with the error pushing outward, and it falls when the last 64 reference cycles are off by more than 0.39% or the last block of 128 by more than 0.24%, so while `lock` is high and no ride is in progress the mean error over any 1 us is within ±0.3%. It falls on the edge of an accepted `TARGET` write and at every carry.
 
 What the power manager sees:
@@ -140,22 +140,23 @@ What the power manager sees:
 | `lock` low, `lol` low, busy high | a calibration, relock, carry or `TARGET` change in progress |
 | `LOWEST_COUNT`, `HIGHEST_COUNT` | the slowest and fastest long windows since the last read, in ring cycles a 64 ns window |
 
-| Supply case (model, `model` bench, CI run at e31c8a7) | Bound | tt | ss | ff |
+| Supply case (model, `model` bench, CI run at CIRUN) | Bound | tt | ss | ff |
 |---|---|---|---|---|
 | highest cycle mean above target after ±35 mV of 50 ns, 200 ns or 1 us ends, N = 8 and 16, locked at four offsets or 20 ns after a go, both modes (%) | <= 0.5 | 0.166 | 0.335 | 0.249 |
 | from the end of such an excursion until every later cycle is within ±0.5% (ns) | <= 300 | 0 | 0 | 0 |
-| time above +0.5% after ±35 mV of 5 and 20 us and a 2 us droop from 20 ns after a go end, default mode (ns) | <= 200 | 124 | 112 | 116 |
+| time above +0.5% after ±35 mV of 5 and 20 us and a 2 us droop from 20 ns after a go end, default mode (ns) | <= 200 | 124 | 116 | 128 |
 | the same, ride mode (ns) | 0 | 0 | 0 | 0 |
-| largest mean error over 1 us with `lock` high and no ride, over lasting steps of 2 to 35 mV either way at N = 8, 12 and 16 and the drifts (%) | <= 0.3 | 0.209 | 0.251 | 0.195 |
-| mean error over the 1 us after ±35 mV over 30 us at N = 8 to 16, drifts that end within the supply's tolerance (%) | <= 0.3 | 0.086 | 0.066 | 0.074 |
+| largest mean error over 1 us with `lock` high and no ride, over lasting steps of 2 to 35 mV either way at N = 8, 12 and 16 and the drifts (%) | <= 0.3 | 0.209 | 0.251 | 0.221 |
+| mean error over the 1 us after ±35 mV over 30 us at N = 8 to 16, drifts that end within the supply's tolerance (%) | <= 0.3 | 0.086 | 0.066 | 0.069 |
 | relock to points stored with `vtile` 10 mV above or below, to within ±0.5% (ns) | <= 400 | 328 | 324 | 324 |
 | the same, points stored 2, 3.5, 5, 7 and 10 mV above or below (ns) | <= 400 | 328 | 324 | 324 |
-| the same, points stored 2 to 35 mV above or below and 16% slow at 4 GHz (ns, 2400: not settled within the watch) | <= 400, not met | 2400 | 2328 | 2400 |
-| the same to points stored 2 to 10 mV above or below, from the far end of N and between every ordered pair of stored points, at ring start phases 0, 0.25, 0.5 and 0.75 (ns) | <= 400, not met at ss | 388 | 600 | 376 |
-| the same and to points stored at nominal, and the gos between stored points at nominal supply, until `clk_out` runs again within ±0.5% (ns) | <= 400, not met at ss | 396 | 600 | 384 |
+| the same, points stored 2 to 35 mV above or below and 16% slow at 4 GHz (ns, 2400: not settled within the watch) | <= 400, not met | 2400 | 2320 | 2400 |
+| the same to points stored 2 to 10 mV above or below, from the far end of N and between every ordered pair of stored points, at ring start phases 0, 0.25, 0.5 and 0.75 (ns) | <= 400, not met at ss | 388 | 544 | 376 |
+| the same and to points stored at nominal, and the gos between stored points at nominal supply, until `clk_out` runs again within ±0.5% (ns) | <= 400, not met at ss | 396 | 544 | 384 |
+| the same to a point stored 2 to 10 mV off at every N16 from 128 to 256, in each direction the tolerance allows at the store, from the far end of N, each go watched until lock (ns) | <= 400, not met | TT_PTS | 856 | 420 |
 | reference cycles with the gate open and the ring over 0.5% above the higher target, over every go, preset, `TARGET` write, cold start and carry | 0 | 0 | 0 | 0 |
-| carries in the drifts, lowest landing (%) | printed | -3.84 (7) | -6.17 (5) | -2.74 (12) |
-| longest carry until within ±0.3% (ns) | printed | 552 | 272 | over 600 |
+| carries in the drifts, lowest landing (%) | printed | -3.83 (7) | -6.17 (5) | -2.93 (12) |
+| longest carry until within ±0.3% (ns) | printed | 488 | 596 | over 600 |
 | a 4 mV droop held 3 us, then removed: peak above target (%), time above +0.5% (ns) | printed | 1.21, 444 | 1.32, 396 | 1.23, 392 |
 
 The drifts that leave the supply's tolerance (35 mV below the ss corner's 0.665 V, 35 mV above the ff corner's 0.735 V) are printed, not bound. At ss, N = 16, the ring then cannot reach 4.0 GHz (3.94 GHz at band 31, code 63), and `lol` rises with cause band end. A carry is followed by the drift's own lag of 0.1 to 0.2% and the code dither, so some carries stay outside ±0.3% for longer than the 150-cycle watch. A step smaller than the hold threshold is followed at the loop's bandwidth, so when it reverses the ring runs above target by up to the step's share for a few hundred nanoseconds.
@@ -220,7 +221,7 @@ The table gives the specification's rows at each corner. The corners are tt (0.7
 | period stretch, 35 mV droop, 4.0 GHz (%) | >= 2.5 | 10.597 | 9.852 | 9.695 | schematic, `droop` |
 | random period jitter at 4.0 GHz (ps rms) | <= 1.5 (0.8 stretch) | 0.0993 | 0.1283 | 0.0692 | estimate, `jitter` |
 | cold start to lock (ns) | <= 1500 | 1192 | 1476 | 1256 | model, `model` |
-| relock between stored points (ns) | <= 400 (200 stretch) | 32 | 32 | 32 | model, `model` |
+| relock between stored points, worst of four start phases (ns) | <= 400 (200 stretch) | 32 | 32 | 32 | model, `model` |
 | mean frequency error over 1 us after lock (%) | <= 0.3 | 0.1283 | 0.1060 | 0.0893 | model, `model` |
 | loop bandwidth, 4-cycle window (MHz) | <= 5 | 2.691 | 3.188 | 2.574 | model, `model` |
 | loop bandwidth, 16-cycle window (MHz) | <= 1 | 0.651 | 0.643 | 0.634 | model, `model` |
@@ -230,8 +231,8 @@ The table gives the specification's rows at each corner. The corners are tt (0.7
 | logic bench failures | 0 | 0 | | | model, RTL around the typical model table, `logic` |
 | unknown outputs after reset | 0 | 0 | | | RTL in Icarus, `reset` |
 | detailed router violations | 0 | 0 | | | layout, OpenROAD flow, `flow`, seed 42 |
-| setup slack, slow and fast library corners (ns) | >= 0 | +0.0284, +0.1141 | | | layout, OpenROAD flow, `flow`, seed 42 |
-| hold slack, slow and fast library corners (ns) | >= 0 | +0.0545, +0.0255 | | | layout, OpenROAD flow, `flow`, seed 42 |
+| setup slack, slow and fast library corners (ns) | >= 0 | +0.0366, +0.1172 | | | layout, OpenROAD flow, `flow`, seed 42 |
+| hold slack, slow and fast library corners (ns) | >= 0 | +0.0550, +0.0264 | | | layout, OpenROAD flow, `flow`, seed 42 |
 
 The model rows come from the loop model fitted at each corner to the schematic block runs that the same bench makes. The `model_agreement` row compares step responses taken as the ring's phase at each sample edge, in fine-code units (the start code less the integrator's gain times the phase's departure from the target's). The transistor run of the `loop` bench covers five windows of a step from N16 = 247 to 231. The model runs the same step from 16 start phases, with every frequency scaled to the transistor ring's over the first window's samples, and the row is the difference between the transistors' time constant and the mean of the 16, as a share of the transistors'.
 
@@ -266,19 +267,20 @@ The project's own rows:
 | largest period change within 20 ns of that droop, fallback (%) | within ±1 | +0.401 | +0.809 | +0.199 | schematic, `droop_fallback` |
 | the same at ff, the offset fault's row (%) | within ±1 | | | +0.199 | schematic, `droop_fallback` (`fallback_stretch_worst_ff`) |
 | analog power at 4.0 GHz, fallback, `vtile` and `vclk` (mW) | <= 1.2 at tt | 0.7635 | | | schematic, `power_fallback` |
-| phase-rule margin of the counter crossing (ps) | >= 0 | 89.9 (fast), 135.5 (slow) | | | layout, OpenROAD flow, `flow`, seed 42 |
-| hold slack at the slow library corner after the clock tree, placed design (ns) | >= 0 | +0.0607 | | | layout on the placement's parasitic estimate, `flow_cts`, seed 42 (`cts_hold_slack_slow`) |
-| time above +0.5% after excursions that outlast the hold, default mode (ns) | <= 200 | 124 | 112 | 116 | model, `model` (`excursion_fast_time`) |
+| phase-rule margin of the counter crossing (ps) | >= 0 | 92.4 (fast), 141.6 (slow) | | | layout, OpenROAD flow, `flow`, seed 42 |
+| hold slack at the slow library corner after the clock tree, placed design (ns) | >= 0 | +0.0611 | | | layout on the placement's parasitic estimate, `flow_cts`, seed 42 (`cts_hold_slack_slow`) |
+| time above +0.5% after excursions that outlast the hold, default mode (ns) | <= 200 | 124 | 116 | 128 | model, `model` (`excursion_fast_time`) |
 | the same, ride mode (ns) | 0 | 0 | 0 | 0 | model, `model` (`ride_fast_time`) |
 | highest cycle above target after excursions of 50 ns to 1 us, both modes (%) | <= 0.5 | 0.1661 | 0.3349 | 0.2488 | model, `model` (`excursion_overshoot`) |
 | time to within ±0.5% after those excursions (ns) | <= 300 | 0 | 0 | 0 | model, `model` (`excursion_recovery`) |
-| mean error over 1 us with `lock` high and no ride (%) | <= 0.3 | 0.2090 | 0.2505 | 0.1947 | model, `model` (`lock_truth`) |
-| mean error over 1 us after a drift of ±35 mV over 30 us (%) | <= 0.3 | 0.0864 | 0.0656 | 0.0742 | model, `model` (`drift_error`) |
+| mean error over 1 us with `lock` high and no ride (%) | <= 0.3 | 0.2090 | 0.2505 | 0.2207 | model, `model` (`lock_truth`) |
+| mean error over 1 us after a drift of ±35 mV over 30 us (%) | <= 0.3 | 0.0864 | 0.0656 | 0.0693 | model, `model` (`drift_error`) |
 | relock to points stored 10 mV off the supply (ns) | <= 400 | 328 | 324 | 324 | model, `model` (`relock_offset`) |
 | relock to points stored 2 to 10 mV off the supply (ns) | <= 400 | 328 | 324 | 324 | model, `model` (`relock_offset_small`) |
-| relock to points stored 2 to 35 mV off and 16% slow (ns) | <= 400 | 2400 | 2328 | 2400 | model, `model` (`relock_offset_sweep`), not met |
-| relock to points stored 2 to 10 mV off, between every ordered pair of points and at four start phases (ns) | <= 400 | 388 | 600 | 376 | model, `model` (`relock_phases`), not met at ss |
-| the same and at nominal, until `clk_out` runs again within ±0.5% (ns) | <= 400 | 396 | 600 | 384 | model, `model` (`relock_clk_out`), not met at ss |
+| relock to points stored 2 to 35 mV off and 16% slow (ns) | <= 400 | 2400 | 2320 | 2400 | model, `model` (`relock_offset_sweep`), not met |
+| relock to points stored 2 to 10 mV off, between every ordered pair of points and at four start phases (ns) | <= 400 | 388 | 544 | 376 | model, `model` (`relock_phases`), not met at ss |
+| the same and at nominal, until `clk_out` runs again within ±0.5% (ns) | <= 400 | 396 | 544 | 384 | model, `model` (`relock_clk_out`), not met at ss |
+| relock to a point stored 2 to 10 mV off at every N16 from 128 to 256, until `clk_out` runs again within ±0.5% (ns) | <= 400 | TT_PTS | 856 | 420 | model, `model` (`relock_points`), not met |
 | reference cycles with the gate open and the ring over 0.5% above target | 0 | 0 | 0 | 0 | model, `model` (`gate_overshoot`) |
 
 In fallback the largest change within 20 ns comes in the first cycle after the edge at every corner but ff at 4.0 GHz, where it is the +0.199% of cycle 19. In the first cycle the output tap's last stage, which stays on `vtile`, changes its delay. Over the last ten cycles of the 20 ns the mean change is within 0.03% at every corner and frequency. At ff, 4.0 GHz the period drifts by +0.099% before the edge, and the third-cycle figure carries that drift.
@@ -318,12 +320,12 @@ Each fault reruns its row on a patched copy, and every one failed it in the same
 | fallback change within 20 ns | ss | +0.809% | 0.19 points |
 | DAC ripple | ff | 0.765 LSB | 0.23 LSB |
 | DAC time constant, bound at tt | tt | 7.46 ns | 2.5 ns |
-| setup slack, slow library corner | slow | +0.0284 ns | 28.4 ps |
-| hold slack, fast library corner | fast | +0.0255 ns | 25.5 ps |
-| phase-rule margin | fast | 89.9 ps | 38% of two ring cycles at ff |
+| setup slack, slow library corner | slow | +0.0366 ns | 36.6 ps |
+| hold slack, fast library corner | fast | +0.0264 ns | 26.4 ps |
+| phase-rule margin | fast | 92.4 ps | 39% of two ring cycles at ff |
 | lock truth | ss | 0.2505% | 0.05 points |
 | relock to points 2 to 10 mV off, from the far end of N | tt | 328 ns | 18% under the bound |
-| relock at `clk_out` between points 2 to 10 mV off, four start phases | tt | 396 ns | 1% under the bound (600 ns at ss, not met) |
+| relock at `clk_out` between points 2 to 10 mV off, four start phases | tt | 396 ns | 1% under the bound (544 ns at ss, not met) |
 | time above +0.5% after a long excursion | tt | 124 ns | 38% under the bound |
 
 The tightest margins are the cold start at ss (N16 = 135, where the target sits at the top of a band and the loop carries before it locks), the lock truth at ss, the fallback's largest change within 20 ns at ss, the band overlap at ss (bands 6 and 7), the highest frequency at ss and the setup slack at the slow library corner. The estimated route on the ring nodes with a 10% lower-plate share on every capacitor took the top at ss to 2.15 GHz and the overlap to 39.9% (schematic with an estimated route, `make tuning-route` at ss on the re-sized ring at 68e978c, before the ring supply, the clock gate and the new DAC, not run by CI). A drawn ring must therefore keep its capacitors' lower plates well under that share.
@@ -375,20 +377,20 @@ The logic runs on two clocks, `ref_clk` (250 MHz) and `div_clk` (the ring divide
 
 | Figure (OpenROAD flow, seed 42, `flow` bench) | Slow | Fast |
 |---|---|---|
-| setup slack (layout) | +0.0284 ns | +0.1141 ns |
-| hold slack (layout) | +0.0545 ns | +0.0255 ns |
+| setup slack (layout) | +0.0366 ns | +0.1172 ns |
+| hold slack (layout) | +0.0550 ns | +0.0264 ns |
 | ring top at band 31, code 63 (schematic, measured at ss and ff) | 4.3260 GHz | 8.5300 GHz |
-| `div_clk` insertion delay (layout) | 47.0 ps | 24.2 ps |
-| counters' clock-to-output, to the sampling flop (layout) | 134.7 ps | 61.5 ps |
+| `div_clk` insertion delay (layout) | 46.8 ps | 24.1 ps |
+| counters' clock-to-output, to the sampling flop (layout) | 128.9 ps | 58.9 ps |
 | sampler delay into the logic's first cell (schematic, measured at ss and ff) | 125.7 ps | 51.9 ps |
-| sampling flop's setup, as STA applies it (layout) | 19.3 ps | 6.9 ps |
-| phase-rule margin (layout) | 135.5 ps | 89.9 ps |
+| sampling flop's setup, as STA applies it (layout) | 19.4 ps | 7.0 ps |
+| phase-rule margin (layout) | 141.6 ps | 92.4 ps |
 
 The phase-rule margin is two ring cycles at the ring's top, less the insertion delay, the clock-to-output, the sampler's delay and the setup. It pairs the slow library corner with the ss ring and the fast corner with the ff ring, and it leaves out the prescaler's own delay to the `div_clk` port, which moves `div_clk` and the counters' clock together. The register bus has 1 ns for its input and output delays within the 4 ns reference cycle, and its inputs must not change earlier than 32 ps after the reference edge at `ref_clk` (a kit flop's clock-to-output at the fast corner). The prescaler's worst start state reaches the count within 5 ring cycles at every corner (schematic, `prescaler`).
 
-The flow pads every cell by two sites on each side and runs on at most two threads. The `flow_cts` bench runs the same flow through the clock tree and its hold repair and times the placed design on the placement's parasitic estimate (11,831 cells). It reads setup slack of +0.0283 and +0.1140 ns and hold slack of +0.0607 and +0.0286 ns at the slow and fast corners (layout).
+The flow pads every cell by two sites on each side and runs on at most two threads. The `flow_cts` bench runs the same flow through the clock tree and its hold repair and times the placed design on the placement's parasitic estimate (13,228 cells). It reads setup slack of +0.0256 and +0.1166 ns and hold slack of +0.0611 and +0.0288 ns at the slow and fast corners (layout).
 
-The loop model takes the delay from `div_clk` to the counters from `flow/timing.json`, which `make flow`'s command wrote on the present logic's layout (layout, 181.7 ps slow and 85.7 ps fast, `make flow` in `build/flow` on the logic of e31c8a7, the layout that the CI run routed). The `model` and `loop` benches of the CI run read it. The logic bench's committed typical table (`pcl/typical_fit.json`) was not regenerated either and still carries the earlier flow's 174.8 ps.
+The loop model takes the delay from `div_clk` to the counters from `flow/timing.json`, which `make flow`'s command wrote on the present logic's layout (layout, 175.7 ps slow and 83.1 ps fast, `make flow` in `build/flow` on the logic of cdb9bd5, the layout that the CI run routed). The `model` and `loop` benches of the CI run read it. The logic bench's committed typical table (`pcl/typical_fit.json`) was not regenerated either and still carries the earlier flow's 174.8 ps.
 
 ## Area
 
@@ -402,22 +404,23 @@ Area is an estimate and is not bound. The analog figures are from `python3 bench
 | offset divider | 1.5 pF, 56 kOhm | 752 | estimate |
 | prescaler, sampler, reference buffer, code cells | 212 transistors | 3 | estimate |
 | analog total | 383 transistors, 15,177 fins, 4.23 pF, 23.6 MOhm | 3,126 | estimate |
-| logic (`pcl_ctrl`) | 11,864 cells | 1337.5 | layout, cell area, `flow` |
+| logic (`pcl_ctrl`) | 13,258 cells | 1462.9 | layout, cell area, `flow` |
 
 Fins are counted at 4,374 nm^2 each (27 nm fin pitch and 54 nm gate pitch from the kit's design rules, times 3 for diffusion breaks and contacts), kit cells at their LEF size, capacitors at an assumed 2 fF/um^2 and resistors at an assumed 0.04 um^2/kOhm, since the kit has no resistor or capacitor device. Capacitors take 68% of the analog estimate and resistors 30%, so the estimate moves almost in proportion to those two assumptions. Wiring between blocks and guard rings are not included.
 
 ## Not met, and not done
 
-The CI run ended SIGNOFF OPEN. Every row of the specification's own table was met at every corner, and every fault was caught, but the relock to points stored off the supply misses its 400 ns in rows of our own: between stored points 10 mV off at ss, and from 15 mV away. These items are open:
+The CI run ended SIGNOFF OPEN. Every row of the specification's own table was met at every corner, and every fault was caught, but the relock to points stored off the supply misses its 400 ns in rows of our own: to points stored 2 to 10 mV off near the end of their fine range, between stored points 10 mV off at ss, and from 15 mV away. These items are open:
 
 - **`agreement_windows` is out of reach** and stays listed as unmet. It reads 0, 1 and 1 of the step's five windows at tt, ss and ff (schematic against model, `loop`), the best figures recorded. No fitted model keeps every window's count equal to the transistors' (design review, finding 50). A ring-law residual of 0.1 to 0.3% moves the model's phase by a few tenths of a cycle over the step, a count is one cycle, and one slipped count moves a code by a count, after which the two loops run apart. Three attempts are recorded in the design notes. `agreement_phase`, the largest phase difference from the same matched start, judges the model instead.
-- **A relock between points stored 10 mV off the supply can take 600 ns at ss** (`relock_phases` and `relock_clk_out`, rows of our own, out of reach and on the pending list). Over gos from the far end of N and between every ordered pair of points stored 0 to 10 mV either way, at four ring start phases (704 gos a corner), every go at tt and ff runs `clk_out` within ±0.5% within 396 and 384 ns, and 701 of the 704 at ss. Two gos to N16 = 128 stored 10 mV above nominal near the top of band 23 need a carry after the first step reaches the fine rail (532 and 600 ns), and a go from N16 = 160 to 213 stored 10 mV below lands 0.62% low on two windows of one count each (476 ns) (model, `model`). Three attempts are recorded in the design notes.
-- **A relock to a point stored 15 mV or more off the supply can take over 400 ns** (`relock_offset_sweep`, a row of our own, out of reach and on the pending list). Points 2 to 10 mV away relock from the far end of N within 328, 324 and 324 ns at tt, ss and ff (`relock_offset_small`). A point 15 mV away near the top of its band (ss and ff, N16 = 256 to 128) needs a carry and takes 620 and 660 ns. From about 20 mV the first windows are off by 1/16 of target or more, the same counts as a 35 mV excursion that starts at the go, which `excursion_overshoot` bounds within a relock for up to 1 us, so the loop rides them for the hold (1.28 us) and then acquires them, in 1.7 to 2.3 us for 20 to 35 mV. The point 16% slow at 4 GHz, the move of the top band from -40 to 125 °C at ss, settles in 2.27 us at ss and not within the 2.4 us watch at tt and ff (model, `model`). Three attempts are recorded in the design notes. A driver that stores its points once should store them again when the supply or the temperature has moved by more than about 5 mV or its equivalent.
+- **A relock to a point stored a few mV off near the end of its fine range can take over 400 ns** (`relock_points`, a row of our own, out of reach and on the pending list). Over a point stored at every N16 from 128 to 256, 2 to 10 mV off in each direction the supply's tolerance allows at the store, at two start phases, every go locks and none raises `cal_fail`, and 30 of 2,580 at tt, 79 of 1,290 at ss and 1 of 1,290 at ff take over 400 ns, at worst 792, 856 and 420 ns (model, `model`). Those points sit near the top of their band's fine range, mostly above nominal at ss, where the fine curve flattens; at nominal supply they need the next band, and the carry (the step past the rail, the fine-first move, the landing window and its step, and after a go up the gate's two windows) takes 410 to 860 ns. Three attempts are recorded in the design notes.
+- **A relock between points stored 10 mV off the supply can take 544 ns at ss** (`relock_phases` and `relock_clk_out`, rows of our own, out of reach and on the pending list). Over gos from the far end of N and between every ordered pair of points stored 0 to 10 mV either way, at four ring start phases (704 gos a corner), every go at tt and ff runs `clk_out` within ±0.5% within 396 and 384 ns, and 702 of the 704 at ss. The two at ss go to N16 = 128 stored 10 mV above nominal near the top of band 23 and need a carry after the first step reaches the fine rail (at worst 544 ns) (model, `model`). Three attempts are recorded in the design notes.
+- **A relock to a point stored 15 mV or more off the supply can take over 400 ns** (`relock_offset_sweep`, a row of our own, out of reach and on the pending list). Points 2 to 10 mV away relock from the far end of N within 328, 324 and 324 ns at tt, ss and ff (`relock_offset_small`). Points 15 and 20 mV above nominal near the top of their band at ss need a carry and take 540 ns. From about 20 mV the first windows are off by 1/16 of target or more, the same counts as a 35 mV excursion that starts at the go, which `excursion_overshoot` bounds within a relock for up to 1 us, so the loop rides them for the hold (1.28 us) and then acquires them, in 1.8 to 2.2 us for 25 to 35 mV; the point 35 mV above at ff does not settle within the 2.4 us watch. The point 16% slow at 4 GHz, the move of the top band from -40 to 125 °C at ss, settles in 2.32 us at ss and not within the 2.4 us watch at tt and ff (model, `model`). Three attempts are recorded in the design notes. A driver that stores its points once should store them again when the supply or the temperature has moved by more than about 5 mV or its equivalent.
 - **The offset divider settles more slowly than planned at ss.** After a cold ring start at the 4.0 GHz codes it is back within 0.5 mV in 19.2 ns at tt, 37.9 ns at ss and 1.4 ns at ff, against the plan's 20 ns (schematic, `python3 benches/offset.py` outside CI, recorded at ee71de1 on the ring before its re-sizing). Of 2, 4 and 8 pF on `v_offa`, only 8 pF holds it within 0.5 mV (0.39 mV at ss), at 2.6 times the analog area and with an 8 times slower `v_offa`, so 1 pF is kept.
 - **The change of supply has not run on transistors with the logic.** The transistor run of a go across modes, with `pcl_ctrl` in d_cosim closing and reopening the gate around the change, is not done. `make mode-change` covers the switch and the gate at tt without the logic (see Ring supply).
 - **A DAC wired to `vtile` instead of `vring` is not caught.** The fallback ring then follows the tile's droop only through the DAC's output pole (5 to 8 ns), so `fallback_stretch_4g` reads +0.082, +0.043 and +0.051% at tt, ss and ff against ±0.5%, and `fallback_stretch_worst` +0.850, +0.700 and +0.630% against ±1% (schematic, `droop_fallback` on patched copies, recorded at a2c867e). The fault has no `[[fault]]` entry, and the design is not weakened to make one. The offset divider on `vtile` is the fallback's planted fault instead.
 - **A flow that repairs hold at the slow corner only is not caught.** Hold at the fast corner stayed at +25.8 ps against +26.7 ps with both corners repaired (layout, a flow run on a patched copy of the logic with its control-only reset, recorded at 097bf05, before the cell padding and the supply rules' logic). The fault has no `[[fault]]` entry, and the flow's planted fault is the crossing's hold.
-- **A carry is not always back within ±0.3% in 300 ns.** The supply rules ask it of every carry. In the drifts of the CI run at e31c8a7 the longest read 552 ns at tt and 272 ns at ss and stayed outside ±0.3% for the whole 600 ns watch at ff, where the drift's own lag of 0.1 to 0.2% and the code dither at N = 8 keep the ring near the edge of the band after the landing. Every carry landed low (lowest -6.17% at ss) and none ran the ring over target + 0.5% (model, `model`, printed and not bound).
+- **A carry is not always back within ±0.3% in 300 ns.** The supply rules ask it of every carry. In the drifts of the CI run at CIRUN the longest read 488 ns at tt and 596 ns at ss and stayed outside ±0.3% for the whole 600 ns watch at ff, where the drift's own lag of 0.1 to 0.2% and the code dither at N = 8 keep the ring near the edge of the band after the landing. Every carry landed low (lowest -6.17% at ss) and none ran the ring over target + 0.5% (model, `model`, printed and not bound).
 - **The cold start at ss has 24 ns of margin.** At N16 = 135 the target sits at the top of band 24, and the loop carries to band 25 before it locks (1,476 ns against 1,500, model).
 - **The fine-array oxide has no bound.** At band 0, code 0 the `gate_b` gate peaks 0.96, 0.92 and 0.98 V above its channel at tt, ss and ff, and at band 31, code 63 `gate_a` reaches -0.86 to -0.90 V, 1.3 to 1.4 times the nominal supply and above the 0.8 V bound of the bank switches (design review, finding 57, schematic). Only band 31, code 63 is printed, and the row over every code and band end is not built.
 - **The band trial's settling is not measured.** The band search opens its window 8 ns after a trial bit, while the hold network of a switch just turned off settles with a 10 ns time constant at tt and 13 ns at ss. The ring decks start every such node at its held level, so no bench sees it (design review, finding 58, schematic).

@@ -464,7 +464,7 @@ Each note below is from the `model` bench's relocks on the tree of the moment, w
 
 ## Relock to a point near the end of its fine range
 
-Each note below is from the `model` bench's `supply.point_relocks` on the tree of the moment, with the committed typical table at tt and, at ss and ff, the tables that `benches/model.py --corner ss|ff --table` wrote from the block runs at 8c0b64e (model): a point calibrated and stored at every N16 from 128 to 256 with `vtile` 2, 3.5, 5, 7 and 10 mV off nominal in each direction whose store supply lies within 0.665 to 0.735 V (both at tt, above at ss, below at ff), reached by a go from a cold start at the far end of N at nominal supply, at ring start phases 0 and 0.5, each go watched 1 us and then until lock, timed at `clk_out` (`relock_points`). The logic bench and the rest of the `model` bench were run on each version kept.
+Each note below is from the `model` bench's `supply.point_relocks` on the tree of the moment, with the committed typical table at tt and, at ss and ff, the tables that `benches/model.py --corner ss|ff --table` wrote from the block runs at 8c0b64e (model): a point calibrated and stored at every N16 from 128 to 256 with `vtile` 2, 3.5, 5, 7 and 10 mV off nominal in each direction whose store supply lies within 0.665 to 0.735 V (both at tt, above at ss, below at ff), reached by a go from a cold start at the far end of N at nominal supply, at ring start phases 0 and 0.5 (the bench now runs phase 0 alone at tt, where both directions are within the tolerance), each go watched 1 us and then until lock, timed at `clk_out` (`relock_points`). The logic bench and the rest of the `model` bench were run on each version kept.
 
 - **A relock that never locked stopped `clk_out`.** The band search keeps the highest band whose code 32 is at or below target, and at ss the top of a band can lie below the next band's code 32, so a point can be stored at fine 63.20 (N16 = 161, ss, 2 mV above nominal). At nominal supply the ring at code 63 is 0.55% slow. An acquisition carried from a rail only on a window beyond a count, and one count is 0.62% at N16 = 161, so its steps went on against the rail, no sum settled in the dead zone, and after 768 reference cycles (3.08 us) `cal_fail` rose and closed the gate. On the logic of 8c0b64e 46, 129 and 7 of the 2,580, 1,290 and 1,290 gos at tt, ss and ff missed 400 ns, and 8 and 14 of them at tt and ss never locked. An acquisition step outward from the code at a fine rail now carries, outside an excursion that was followed.
 - **A ring locked at a rail carried much later.** A relock that reached code 63 within the dead zone, 0.06% slow, earned lock, and the integrator's fraction crept to the rail and pushed: the carry's fine-first move and landing took the ring 13% slow 1.9 us after the go (ss, 7 mV above, N16 = 219). In lock a push past a rail now carries only once the lock span with its window pushes outward beyond 3/4 of the hold threshold (0.29% of the span). At the hold threshold itself a ring 0.19% slow at N16 = 135 stays, but a +35 mV drift over 20 us at N16 = 128 in the logic bench held lock over a span 0.33% off and carried from 0.59% above target, so 3/4 stays.
