@@ -534,10 +534,10 @@ One reading took the specification, findings 49 to 62 and the supply rules as fi
      - relock bound broken
      - Time it at ``clk_out``.
      - ``relock_phases``, ``relock_clk_out``
-     - partly: ss 600 ns (carries, pending)
+     - partly: ss 544 ns (carries, pending)
    * - 69
      - A relock to a point stored mV off near its fine rail never locked, raising ``cal_fail``; carries took 0.5 to 2.3 us.
      - clock stops
      - Carry from the rail's own code.
      - ``relock_points``
-     - partly: none fails; 30, 79, 1 over 400 ns
+     - partly: none fails; 15, 79, 1 over 400 ns

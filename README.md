@@ -18,7 +18,7 @@ The ring core, its bank hold taps and band code inverters, the DAC, the offset d
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the model, the schematic, an estimate or the layout of the logic flow. No analog block is drawn, so no analog figure is from an extracted layout. The figures are from the CI run at e31c8a7 (`.ci/run` in a fresh clone at that commit with an empty HOME, 28.0 minutes on 8 cores, see CPU time), except where a line names another run. That run ended SIGNOFF OPEN: the spec check passed 60 of 64 items in 1438 s, and the four left stand on the pending list as out of reach: `agreement_windows`, which read 1 at ss and ff, `relock_offset_sweep`, which read 2400, 2328 and 2400 ns at tt, ss and ff, and `relock_phases` and `relock_clk_out`, the relock between points stored off the supply at four start phases and timed at `clk_out`, which read 600 ns at ss and hold at tt and ff. The fault check passed 5 of 5 in 219 s, and pytest passed 1484 tests with 3 listed misses. The schematic rows read the figures of the CI runs at 4a131c4 and 65a773b, so the lines below that name those runs for a schematic figure still hold.
+Every figure names the run that made it and whether it comes from the model, the schematic, an estimate or the layout of the logic flow. No analog block is drawn, so no analog figure is from an extracted layout. The figures are from the CI run at 26fff05 (`.ci/run` in a fresh clone at that commit with an empty HOME, 54.8 minutes on 8 cores of a host where the benches took about twice their CPU of earlier runs, see CPU time), except where a line names another run. That run ended SIGNOFF OPEN: the spec check passed 60 of 65 items in 2856 s, and the five left stand on the pending list as out of reach: `agreement_windows`, which read 1 at ss and ff, `relock_offset_sweep`, which read 2400, 2320 and 2400 ns at tt, ss and ff, `relock_phases` and `relock_clk_out`, the relock between points stored off the supply at four start phases and timed at `clk_out`, which read 544 ns at ss and hold at tt and ff, and `relock_points`, the relock to a point stored 2 to 10 mV off at every N, which read 792, 856 and 420 ns at tt, ss and ff. The fault check passed 5 of 5 in 392 s, and pytest passed 1504 tests with 3 listed misses. The schematic rows read the figures of the CI runs at 4a131c4 and 65a773b, so the lines below that name those runs for a schematic figure still hold.
 
 | Row (specification) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -325,9 +325,9 @@ The fit takes the fine curve as measured, so a curve that falls with the code is
 
 The loop's gains differ from the plan's first sizing. The short-window gain word is 2688 / (span + 1), a loop gain of 1/6 a window on the mean slope between fine 0 and 63. The three reference cycles of count latency and the DAC pole raised the first sizing (1/4) to 5.1 to 6.2 MHz, and 3/16 read 4.66 MHz at the cold start of largest loop gain, whose band stepped after its gain step (design notes). The bandwidths are taken at that start: the largest gain word times the fine curve's local slope at the locked code over every cold start, with the relock from the far end of N. The long window uses a quarter of the short gain, and the reset wait is 32 ns. The `model` bench runs cold start over 16 start phases a target (64 phases gave 1128, 1320 and 1256 ns at tt, ss and ff on the ring before its re-sizing).
 
-The `model` bench also runs the supply cases (`pcl/supply.py`), each from a settled lock: the excursions of ±35 mV with a 100 ps edge, 50 ns, 200 ns and 1 us long, at N = 8 and 16, locked (four offsets against the long windows) and 20 ns after a `go`, in the default mode and in the ride mode (`excursion_overshoot`, `excursion_recovery`); ±35 mV for 5 and 20 us and a 2 us droop from 20 ns after a `go`, in each mode (`excursion_fast_time`, `ride_fast_time`); lasting steps of 2 to 35 mV either way at N = 8, 12 and 16, watched for 4 us, and drifts of ±35 mV over 30 us at five N (`lock_truth` over both, `drift_error` over the drifts that end within the supply's 0.665 to 0.735 V); relocks at nominal supply to points stored with `vtile` 2, 3.5, 5, 7, 10, 15, 20, 25, 30 and 35 mV above and below, and at the offset that leaves the ring 16% slow at 4 GHz, as far as the top of band 31 moves from -40 to 125 °C at ss (`relock_offset` at 10 mV, `relock_offset_small` up to 10 mV, `relock_offset_sweep` over all, each from a cold start at the far end of N; a point the ring cannot reach at a store supply outside the tolerance is left out and printed); the same relocks to points stored 0 to 10 mV above and below, from the far end of N and between every ordered pair of stored points, at ring start phases 0, 0.25, 0.5 and 0.75 (`relock_phases` on the ring, `relock_clk_out` at `clk_out`, which also takes the gos of `relock`, run over the same four phases); relocks at nominal supply from the far end of N to a point stored at every N16 from 128 to 256, 2 to 10 mV off in each direction the supply's tolerance allows at the store, each watched until lock (`relock_points`, at `clk_out`); and the gate's overshoot over every go, preset, `TARGET` write, cold start and carry of these runs (`gate_overshoot`). It prints the worst carry (lowest landing, time until within ±0.3%) and a 4 mV droop held 3 us and removed (peak above target, time above +0.5%), neither bound, and the locked period spread from the code dither (rms and peak to peak over 1 us after each cold start's lock, worst start) and the supply sensitivity at 4 GHz in ps a mV, the budget a tile's timing needs beside the random jitter. In the CI run at CIRUN the spread is 0.499, 0.596 and 0.485 ps rms (1.29, 1.52 and 1.73 ps peak to peak) and the sensitivity 0.712, 0.635 and 0.621 ps a mV at tt, ss and ff (model). The supply cases took SUPPLYCPU CPU-seconds a corner, the offset relocks OFFCPU, the relocks at four start phases PHCPU and the relocks to a point at every N POINTCPU of them, and the model's part of the bench MODELCPU.
+The `model` bench also runs the supply cases (`pcl/supply.py`), each from a settled lock: the excursions of ±35 mV with a 100 ps edge, 50 ns, 200 ns and 1 us long, at N = 8 and 16, locked (four offsets against the long windows) and 20 ns after a `go`, in the default mode and in the ride mode (`excursion_overshoot`, `excursion_recovery`); ±35 mV for 5 and 20 us and a 2 us droop from 20 ns after a `go`, in each mode (`excursion_fast_time`, `ride_fast_time`); lasting steps of 2 to 35 mV either way at N = 8, 12 and 16, watched for 4 us, and drifts of ±35 mV over 30 us at five N (`lock_truth` over both, `drift_error` over the drifts that end within the supply's 0.665 to 0.735 V); relocks at nominal supply to points stored with `vtile` 2, 3.5, 5, 7, 10, 15, 20, 25, 30 and 35 mV above and below, and at the offset that leaves the ring 16% slow at 4 GHz, as far as the top of band 31 moves from -40 to 125 °C at ss (`relock_offset` at 10 mV, `relock_offset_small` up to 10 mV, `relock_offset_sweep` over all, each from a cold start at the far end of N; a point the ring cannot reach at a store supply outside the tolerance is left out and printed); the same relocks to points stored 0 to 10 mV above and below, from the far end of N and between every ordered pair of stored points, at ring start phases 0, 0.25, 0.5 and 0.75 (`relock_phases` on the ring, `relock_clk_out` at `clk_out`, which also takes the gos of `relock`, run over the same four phases); relocks at nominal supply from the far end of N to a point stored at every N16 from 128 to 256, 2 to 10 mV off in each direction the supply's tolerance allows at the store, each watched until lock (`relock_points`, at `clk_out`); and the gate's overshoot over every go, preset, `TARGET` write, cold start and carry of these runs (`gate_overshoot`). It prints the worst carry (lowest landing, time until within ±0.3%) and a 4 mV droop held 3 us and removed (peak above target, time above +0.5%), neither bound, and the locked period spread from the code dither (rms and peak to peak over 1 us after each cold start's lock, worst start) and the supply sensitivity at 4 GHz in ps a mV, the budget a tile's timing needs beside the random jitter. In the CI run at 26fff05 the spread is 0.499, 0.596 and 0.485 ps rms (1.29, 1.52 and 1.73 ps peak to peak) and the sensitivity 0.712, 0.635 and 0.621 ps a mV at tt, ss and ff (model). The supply cases took 83 to 91 CPU-seconds a corner in the CI run at 26fff05, the offset relocks 4 of them, the relocks at four start phases 23 to 26 and the relocks to a point at every N 41 to 44, and the model's part of the bench 131 to 136.
 
-**Relock to points stored off the supply.** The points are calibrated and stored at N16 = 128, 160, 213 and 256 with `vtile` offset from the corner's supply, and each is reached by a go at the corner's supply from a cold start at the far end of N. The table gives the worst of the four gos in ns, until every later reference cycle's mean is within ±0.5% of target. The offset is `vtile` at the store less `vtile` at the go, "never" means not settled within the 2.4 us watch, and a star marks an offset where one point was not stored because the ring cannot reach its N at a store supply outside the tolerance (N16 = 256 at 0.630 V at ss, 128 at 0.812 V at ff). Model, `model` bench, CI run at cdb9bd5.
+**Relock to points stored off the supply.** The points are calibrated and stored at N16 = 128, 160, 213 and 256 with `vtile` offset from the corner's supply, and each is reached by a go at the corner's supply from a cold start at the far end of N. The table gives the worst of the four gos in ns, until every later reference cycle's mean is within ±0.5% of target. The offset is `vtile` at the store less `vtile` at the go, "never" means not settled within the 2.4 us watch, and a star marks an offset where one point was not stored because the ring cannot reach its N at a store supply outside the tolerance (N16 = 256 at 0.630 V at ss, 128 at 0.812 V at ff). Model, `model` bench, CI run at 26fff05.
 
 | Stored offset (mV) | tt | ss | ff |
 |---|---|---|---|
@@ -345,7 +345,7 @@ The `model` bench also runs the supply cases (`pcl/supply.py`), each from a sett
 
 Points 2 to 10 mV away relock within 400 ns from the far end of N at every corner. A go reads two windows that agree within two counts, steps on their sum from the middle of the present code, and corrects what the local slope leaves on the next windows (datasheet, Lock and supply excursions). The misses have two causes. A point 15 or 20 mV above nominal near the top of its band at ss (N16 = 256 to 128) needs a carry, which the step past the rail, the fine-first move and the landing step take to 540 ns, other points 15 to 20 mV away take 384 to 464 ns, and one 20 mV above at ff (N16 = 128 to 213) takes 1,028 ns. From about 20 mV the error is 1/16 of target or more, the same counts as a 35 mV excursion that starts at the go, which `excursion_overshoot` bounds within a relock for up to 1 us, so the logic rides it for the hold (1.28 us) before it acquires it (design notes, "Relock to points stored at another supply").
 
-**Relock between stored points at four start phases, timed at `clk_out`.** The same stores at 0 to 10 mV either way, with a go from the far end of N and then one between every ordered pair of stored points (go to the first, lock, 64 cycles, go to the second), at ring start phases 0, 0.25, 0.5 and 0.75: 64 gos an offset and 704 a corner. The table gives the worst settle on the ring / the worst time until `clk_out` runs again within ±0.5% (the later of the gate's last opening and the ring's settle), in ns. Model, `model` bench, CI run at cdb9bd5.
+**Relock between stored points at four start phases, timed at `clk_out`.** The same stores at 0 to 10 mV either way, with a go from the far end of N and then one between every ordered pair of stored points (go to the first, lock, 64 cycles, go to the second), at ring start phases 0, 0.25, 0.5 and 0.75: 64 gos an offset and 704 a corner. The table gives the worst settle on the ring / the worst time until `clk_out` runs again within ±0.5% (the later of the gate's last opening and the ring's settle), in ns. Model, `model` bench, CI run at 26fff05.
 
 | Stored offset (mV) | tt | ss | ff |
 |---|---|---|---|
@@ -358,27 +358,27 @@ Points 2 to 10 mV away relock within 400 ns from the far end of N at every corne
 
 Every go at tt and ff runs `clk_out` within ±0.5% within 400 ns, and 702 of the 704 at ss. The two at ss that miss go to N16 = 128 stored 10 mV above nominal near the top of band 23, where the first step reaches the fine rail and the carry follows (at worst 544 ns). `relock_phases` and `relock_clk_out` stand on the pending list at ss (design notes, "Relock at `clk_out`, from every stored point and at four start phases"). The gos of `relock` itself, over the same four start phases, settle within 32 ns and run `clk_out` again within 172, 184 and 236 ns at tt, ss and ff.
 
-**Relock to a point at every N.** A point calibrated and stored at each N16 from 128 to 256 with `vtile` 2, 3.5, 5, 7 and 10 mV off nominal, in each direction whose store supply lies within 0.665 to 0.735 V (both at tt, above at ss, below at ff), is reached by a go at nominal from a cold start at the far end of N, at ring start phase 0 at tt, where both directions lie within the tolerance, and at 0 and 0.5 at ss and ff, 1,290 gos a corner, four points a loop; each go is watched 1 us and then until lock, and one that never locks reads the watch (`relock_points`, timed at `clk_out`). The table gives the worst time in ns and, in brackets, the gos over 400 ns of the offset's 129 at tt and 258 at ss and ff. Model, `model` bench, CI run at cdb9bd5.
+**Relock to a point at every N.** A point calibrated and stored at each N16 from 128 to 256 with `vtile` 2, 3.5, 5, 7 and 10 mV off nominal, in each direction whose store supply lies within 0.665 to 0.735 V (both at tt, above at ss, below at ff), is reached by a go at nominal from a cold start at the far end of N, at ring start phase 0 at tt, where both directions lie within the tolerance, and at 0 and 0.5 at ss and ff, 1,290 gos a corner, four points a loop; each go is watched 1 us and then until lock, and one that never locks reads the watch (`relock_points`, timed at `clk_out`). The table gives the worst time in ns and, in brackets, the gos over 400 ns of the offset's 129 at tt and 258 at ss and ff. Model, `model` bench, CI run at 26fff05.
 
 | Stored offset (mV) | tt | ss | ff |
 |---|---|---|---|
-| +2 / -2 | 320 (0) / 396 (0) | 588 (5) / | / 324 (0) |
-| +3.5 / -3.5 | 580 (2) / 396 (0) | 856 (8) / | / 420 (1) |
-| +5 / -5 | 548 (2) / 460 (1) | 788 (10) / | / 396 (0) |
-| +7 / -7 | 792 (8) / 396 (0) | 856 (20) / | / 396 (0) |
-| +10 / -10 | 792 (14) / 460 (3) | 800 (36) / | / 400 (0) |
+| +2 / -2 | 320 (0) / 324 (0) | 588 (5) / | / 324 (0) |
+| +3.5 / -3.5 | 580 (1) / 396 (0) | 856 (8) / | / 420 (1) |
+| +5 / -5 | 484 (1) / 324 (0) | 788 (10) / | / 396 (0) |
+| +7 / -7 | 788 (4) / 396 (0) | 856 (20) / | / 396 (0) |
+| +10 / -10 | 792 (7) / 460 (2) | 800 (36) / | / 400 (0) |
 
-Every go locks, and none raises `cal_fail`; 30 of 2,580 at tt, 79 of 1,290 at ss and 1 of 1,290 at ff take over 400 ns. The misses are points stored near the top of their fine range, mostly above nominal at ss, where the fine curve flattens: at nominal supply they need the next band, and a carry (the step past the rail, the fine-first move, the landing window and its step, and after a go up the gate's two windows) takes 410 to 860 ns. A point locked at a rail within 3/4 of the hold threshold stays there; one beyond it carries, as at N16 = 135 at ss, 3.5 and 7 mV above (856 ns). `relock_points` stands on the pending list (design notes, "Relock to a point near the end of its fine range"). Over these gos the bench also counts 152 and 149 cycles at tt and ff with the gate open and the ring over 0.5% above the bound, on the edge where it returns `vtile` to nominal after the stores below nominal and writes the far end's `TARGET` in the same reference cycle; it prints them beside `gate_overshoot` and leaves them out of it.
+Every go locks, and none raises `cal_fail`; 15 at tt, 79 at ss and 1 at ff of the 1,290 a corner take over 400 ns. The misses are points stored near the top of their fine range, mostly above nominal at ss, where the fine curve flattens: at nominal supply they need the next band, and a carry (the step past the rail, the fine-first move, the landing window and its step, and after a go up the gate's two windows) takes 410 to 860 ns. A point locked at a rail within 3/4 of the hold threshold stays there; one beyond it carries, as at N16 = 135 at ss, 3.5 and 7 mV above (856 ns). `relock_points` stands on the pending list (design notes, "Relock to a point near the end of its fine range"). Over these gos the bench also counts 76 and 149 cycles at tt and ff with the gate open and the ring over 0.5% above the bound, on the edge where it returns `vtile` to nominal after the stores below nominal and writes the far end's `TARGET` in the same reference cycle; it prints them beside `gate_overshoot` and leaves them out of it.
 
 `make model-table` writes `pcl/typical_fit.json` from the block runs at tt. The `logic` bench drives the RTL around that table (cases in `benches/logic_cases/`). Its rule model (`benches/logic_cases/expectations.py`) holds every record to the documented rules, not to the RTL's arithmetic: the band trial, the integrator's law within one LSB, the gain step, rides (their start, the reference codes, the two-window end, the hold outlasted in each mode, the return when the supply comes back), the acquisition (two or three windows agreeing within two counts and their step on the next edge from the middle of the code, the pair's limit of 17/512 of target, the dead zones, the aim and the scales while the gate waits, half single steps after a step, the waits for the DAC, the end on a sum in the dead zone or a third window within threshold, wide rides after the first two windows unless three agree under 1/16, the acquisition after an outlasted hold, the quick end of a cold start's carry, a step outward from a rail's own code carrying, and a relock's step of 1% or more that an eighth more would take past a rail carrying on its own edge), carries (the landing word from the band table and the measured gain, fine first on a move up, the landing window's step, never landing above the ring before it or target + 0.5%), band ends (fail only in a calibration from cold), lock earned and lost by the four-window and eight-window sums and never at a rail pushing outward, a push past a rail in lock carrying only beyond 3/4 of the hold threshold, `lock` falling on a `TARGET` write's own edge, jumps for steps of N/32 or more, `lol` and its cause bits, the time-out less ride cycles, and the gate (closed through a calibration until the move to the long window, after a go up until a window shows the ring at most 0.5% above target, alone or with up to three before it at the same codes, or three edges after a step down whose windows lie within the bound with 9/16 of its aim). Its cases cover every register, open loop on both supplies, points in each mode and go between them, points written by software, the gate, telemetry (with `HIGHEST_COUNT`), droops in fallback, the stored points in every order, unreachable and refused targets, reset during the band search, window counts against the true count, rails and rail ends, relock gains, lasting droops, the model bench's excursions, track, a flat or falling fine curve, the time-out, `TARGET` changes (in reach, through a stored point, by recalibration, and steps of 25 to 28 sixteenths each way within the cold-start bound), rides that keep the codes, the return of a fast window, carries in drifts, the ride mode, the `TARGET`-store race, relocks to bad points, the `lol` causes, and fixed-seed sequences of random commands; every loop's 1 us spans with `lock` high and no ride are held within 0.3%. The `reset` bench runs `pcl_ctrl` in Icarus from an all-unknown start and counts unknown outputs after reset, reading every address in turn through a cold start, a store, go to a stored and to an empty point, a preset, go to a point written by software in fallback, open loop back in adaptive, refused writes, a flag clear and a track command.
 
 In the model the ring runs from `vclk` in fallback, held at the nominal supply, so excursions of `vtile` leave it alone. The ring's fit is taken as the same in both modes, since a settled read at the same codes differs by 0.01% between the modes (design notes). The fallback ring has no fit of its own.
 
-| Bench in the CI run at e31c8a7 | Checks | Failures | CPU |
+| Bench in the CI run at 26fff05 | Checks | Failures | CPU |
 |---|---|---|---|
-| `logic` (model, typical table) | 500,433 | 0 | 23.9 s |
-| `reset` (RTL in Icarus) | 5,994 output samples, 16 unknown before reset | 0 unknown outputs | 0.52 s |
-| `counting` at tt (schematic with RTL) | 5 windows | 0 misses | 186.5 s |
+| `logic` (model, typical table) | 500,665 | 0 | 38.2 s |
+| `reset` (RTL in Icarus) | 5,994 output samples, 16 unknown before reset | 0 unknown outputs | 1.06 s |
+| `counting` at tt (schematic with RTL) | 5 windows | 0 misses | 435.2 s |
 
 In the same run the logic bench relocked across modes within 12 ns of the `go`, with `clk_out` running again 244 ns after it, and its calibrations kept the gate closed over reference edges 1 to 148 (1 to 149 in fallback), with the ring up to 47.7% above its target while closed (cases `modes` and `gate`). The co-simulation wrapper carries `fallback` and `clk_en` at the end of its output vector. In the transistor decks of the `loop` and `counting` benches the logic's `clk_en` drives the gate's kit buffer in `pcl_analog`, and its `fallback` drives the ring supply's switch drivers.
 
@@ -414,7 +414,7 @@ Schematic against model, CI run at 346e257. The transistor run presets the gain 
 
 `benches/flow.py` takes `pcl_ctrl` through ORFS's stock asap7 flow (`make flow` for a run of its own, `flow/` for its configuration, constraints template and Tcl), with `OR_SEED` 42 and `NUM_CORES` at most 2. Synthesis maps at the slow corner, and placement, the clock tree and routing repair the slow and fast corners with 10 ps of hold margin. Before the flow the bench measures, with short runs of its own at ss and ff, the ring's top (a settled read at band 31, code 63 on the ring deck) and the sampler's delay into the logic's first cells (the loop model's counting run), and fills the constraints from them: `ref_clk` at 250 MHz, `div_clk` at the ff top divided by 8 (937.9 ps), which the band search never exceeds, the state ports' input delays from the two sampler delays, and the counters' crossing bounded by two ring cycles at the top less the sampler's delay at the tighter corner (182.5 ps, ff). Both clocks have a 5% derate. The bench times the routed design with one library corner loaded at a time. The flow's `make lvs` fails as installed, and nothing here uses it.
 
-| Figure (`flow` in the CI run at CIRUN, seed 42, layout) | Slow | Fast |
+| Figure (`flow` in the CI run at 26fff05, seed 42, layout) | Slow | Fast |
 |---|---|---|
 | setup slack | +0.0366 ns | +0.1172 ns |
 | hold slack | +0.0550 ns | +0.0264 ns |
@@ -425,25 +425,25 @@ Schematic against model, CI run at 346e257. The transistor run presets the gain 
 | sampling flop's setup, as STA applies it (the crossing's bound less its least required time) | 19.4 ps | 7.0 ps |
 | phase-rule margin | 141.6 ps | 92.4 ps |
 
-The detailed router leaves no violation. The design has 13,258 cells and 1462.9 um^2 of logic, and the flow's steps took FLOWCPU CPU-seconds and FLOWWALL s on 2 threads beside the other benches (the bench's own ring and sampler runs are not in that count). The supply rules' logic grew the design from 7,454 cells and 897.5 um^2 (design notes, "The loop with its supply"), the relock's acquisition by 140 cells, the gate's window sums with the two-window steps and dead zones from 10,184 cells and 1171.6 um^2 (the flow of the CI run at 65a773b), and the carry from a rail's own code, the early carry, the rail margin in lock and the gate's step credit from 11,864 cells and 1337.5 um^2 (the flow of the CI run at e31c8a7). The core is 34% full and every cell is padded by two sites on each side, which eases pin access on M1 and M2, and the global router is given 40% of M2's tracks, so its routes move to M3 and M4 and the detailed router starts with fewer conflicts (design notes, "Flow and its fault within 25 CPU-minutes"). Only the control state is reset: the point table, the counters' capture and phase registers, the dividers' datapath and the sequencer's datapath words have no reset, and each word of a point reads as zero until it is written or the point is stored. The register bus changes no earlier than a kit flop's clock-to-output at the fast corner (32 ps). The counters reach the ref domain as binary words, so the phase-rule margin is a row of our own. It leaves out the prescaler's own delay to the `div_clk` port, which moves `div_clk` and the counters' clock together. `div_clk` drives 16 registers, so it gets one strong buffer at their centre and no tree (see the design notes).
+The detailed router leaves no violation. The design has 13,258 cells and 1462.9 um^2 of logic, and the flow's steps took 3,129 CPU-seconds and 2,126 s on 2 threads beside the other benches (the bench's own ring and sampler runs are not in that count). The supply rules' logic grew the design from 7,454 cells and 897.5 um^2 (design notes, "The loop with its supply"), the relock's acquisition by 140 cells, the gate's window sums with the two-window steps and dead zones from 10,184 cells and 1171.6 um^2 (the flow of the CI run at 65a773b), and the carry from a rail's own code, the early carry, the rail margin in lock and the gate's step credit from 11,864 cells and 1337.5 um^2 (the flow of the CI run at e31c8a7). The core is 34% full and every cell is padded by two sites on each side, which eases pin access on M1 and M2, and the global router is given 40% of M2's tracks, so its routes move to M3 and M4 and the detailed router starts with fewer conflicts (design notes, "Flow and its fault within 25 CPU-minutes"). Only the control state is reset: the point table, the counters' capture and phase registers, the dividers' datapath and the sequencer's datapath words have no reset, and each word of a point reads as zero until it is written or the point is stored. The register bus changes no earlier than a kit flop's clock-to-output at the fast corner (32 ps). The counters reach the ref domain as binary words, so the phase-rule margin is a row of our own. It leaves out the prescaler's own delay to the `div_clk` port, which moves `div_clk` and the counters' clock together. `div_clk` drives 16 registers, so it gets one strong buffer at their centre and no tree (see the design notes).
 
 The `flow_cts` bench runs the same configuration and constraints through the clock tree and its hold repair and times the placed design at each corner on the placement's parasitic estimate. It is the flow fault's run, and `cts_hold_slack_slow` binds its slow hold slack. In the same CI run it read setup slack of +0.0256 and +0.1166 ns and hold slack of +0.0611 and +0.0288 ns at the slow and fast corners, with 13,228 cells in 1459.2 um^2, in 338 CPU-seconds (layout, placement estimate).
 
-`make flow` writes `flow/timing.json` (committed, generated by `make flow`), and the model takes its `div_clk` delay from it: insertion plus clock-to-output, 175.7 ps (slow) at tt and ss and 83.1 ps (fast) at ff (181.7 and 85.7 ps on the logic of e31c8a7). The committed file and `doc/flow_routed.png` come from `make flow` in `build/flow` on the logic of cdb9bd5, the logic of this tree (2,675 CPU-seconds and 1,430 s of the flow's steps), and the CI runs at cdb9bd5 and CIRUN routed the same layout (the same cells, slacks and delays).
+`make flow` writes `flow/timing.json` (committed, generated by `make flow`), and the model takes its `div_clk` delay from it: insertion plus clock-to-output, 175.7 ps (slow) at tt and ss and 83.1 ps (fast) at ff (181.7 and 85.7 ps on the logic of e31c8a7). The committed file and `doc/flow_routed.png` come from `make flow` in `build/flow` on the logic of cdb9bd5, the logic of this tree (2,675 CPU-seconds and 1,430 s of the flow's steps), and the CI runs at cdb9bd5 and 26fff05 routed the same layout (the same cells, slacks and delays).
 
 ![Routed pcl_ctrl](doc/flow_routed.png)
 
 ### Faults
 
-Each fault is a patch in `tests/faults/` that the sign-off command applies to a copy, and each first says it is a deliberate test bug. The CI run at e31c8a7 caught all five with a `[[fault]]` entry, in 219 s:
+Each fault is a patch in `tests/faults/` that the sign-off command applies to a copy, and each first says it is a deliberate test bug. The CI run at 26fff05 caught all five with a `[[fault]]` entry, in 392 s:
 
 | Fault | Patch | Row that must fail | Seen with the patch |
 |---|---|---|---|
-| `fault_dac_tap_order` | the DAC's coarse string hung upside down | `cold_start_tt` (`model` at tt) | 4000 ns: the first cold start never locks and ends in `cal_fail`, and `ring_law_residual` reads 0.3048% (model, 217 CPU-seconds of block fits) |
-| `fault_sampler_edge` | the sampler clocked on the falling reference edge | `counting_misses_tt` (`counting` at tt) | 2 misses over 5 windows (schematic with RTL, 175 CPU-seconds) |
-| `fault_band_compare` | a band trial keeps its bit when the count is at or above target | `logic_bench` | 6,303 failures (model, 19.9 CPU-seconds) |
-| `fault_flow_crossing_hold` | the constraints drop the counter crossing's hold exception, so STA gives the asynchronous crossing a hold check that its setup bound leaves no room to repair | `cts_hold_slack_slow` (`flow_cts`) | -0.0254 ns slow and -0.0188 ns fast (layout, placement estimate, 191 CPU-seconds of flow) |
-| `fault_offset_on_vtile` | the offset divider hangs from `vtile` instead of `vring` | `fallback_stretch_worst_ff` (`droop_fallback` at ff) | -1.117% in cycle 72 of the 4.0 GHz run, while `fallback_stretch_4g` reads +0.177% (schematic, 124 CPU-seconds) |
+| `fault_dac_tap_order` | the DAC's coarse string hung upside down | `cold_start_tt` (`model` at tt) | 4000 ns: the first cold start never locks and ends in `cal_fail`, and `ring_law_residual` reads 0.3048% (model, 389 CPU-seconds of block fits) |
+| `fault_sampler_edge` | the sampler clocked on the falling reference edge | `counting_misses_tt` (`counting` at tt) | 2 misses over 5 windows (schematic with RTL, 373 CPU-seconds) |
+| `fault_band_compare` | a band trial keeps its bit when the count is at or above target | `logic_bench` | 6,302 failures (model, 25.3 CPU-seconds) |
+| `fault_flow_crossing_hold` | the constraints drop the counter crossing's hold exception, so STA gives the asynchronous crossing a hold check that its setup bound leaves no room to repair | `cts_hold_slack_slow` (`flow_cts`) | -0.0238 ns slow and -0.0178 ns fast (layout, placement estimate, 443 CPU-seconds of flow) |
+| `fault_offset_on_vtile` | the offset divider hangs from `vtile` instead of `vring` | `fallback_stretch_worst_ff` (`droop_fallback` at ff) | -1.117% in cycle 72 of the 4.0 GHz run, while `fallback_stretch_4g` reads +0.177% (schematic, 209 CPU-seconds) |
 | `fault_flow_hold` | the flow repairs the slow corner only | `hold_slack_fast` | not caught: +25.8 ps against +26.7 ps with both corners repaired (a flow run by hand on a patched copy, recorded at 82d1fa4), on `signoff/pending` with no `[[fault]]` entry |
 | `fault_dac_on_vtile` | the DAC string hangs from `vtile` instead of `vring` | `fallback_stretch_4g` | not caught: +0.082, +0.043 and +0.051% at tt, ss and ff against ±0.5%, and `fallback_stretch_worst` +0.850, +0.700 and +0.630% against ±1% (`droop_fallback` on patched copies of the tree at a2c867e), on `signoff/pending` with no `[[fault]]` entry |
 
@@ -451,31 +451,29 @@ Each fault aims at a row of one corner where the slip shows at any corner, and t
 
 ### Area
 
-Area is an estimate and is not bound. `python3 benches/area.py` counts the schematic's devices (a run recorded at fae0597, and the cells have not changed since): 383 transistors with 15,177 fins, 4.23 pF and 23.6 MOhm of passives. The ring supply's two switches take 5,200 of the fins and 23 um^2, the clock gate adds 44 transistors, and the DAC fell from 202 to 40 transistors when it lost its tree's lower levels. At 4,374 nm^2 a fin (27 nm fin pitch and 54 nm gate pitch from the kit's design rules, times 3), kit cells at their LEF size, and an assumed 2 fF/um^2 for capacitors and 0.04 um^2/kOhm for resistors (the kit has neither device), the analog part comes to about 3,130 um^2, 68% of it capacitors and 30% resistors. The bank's mid-supply hold doubled its resistance, and the ring's capacitors grew with its re-sizing. The logic adds 1337.5 um^2 of cells (layout, `flow` in the CI run at e31c8a7). Wiring between blocks and guard rings are not included.
+Area is an estimate and is not bound. `python3 benches/area.py` counts the schematic's devices (a run recorded at fae0597, and the cells have not changed since): 383 transistors with 15,177 fins, 4.23 pF and 23.6 MOhm of passives. The ring supply's two switches take 5,200 of the fins and 23 um^2, the clock gate adds 44 transistors, and the DAC fell from 202 to 40 transistors when it lost its tree's lower levels. At 4,374 nm^2 a fin (27 nm fin pitch and 54 nm gate pitch from the kit's design rules, times 3), kit cells at their LEF size, and an assumed 2 fF/um^2 for capacitors and 0.04 um^2/kOhm for resistors (the kit has neither device), the analog part comes to about 3,130 um^2, 68% of it capacitors and 30% resistors. The bank's mid-supply hold doubled its resistance, and the ring's capacitors grew with its re-sizing. The logic adds 1462.9 um^2 of cells (layout, `flow` in the CI run at 26fff05). Wiring between blocks and guard rings are not included.
 
 ### CPU time
 
-Each bench's own count in the CI run at e31c8a7, as the bench prints it (its process and its finished children), beside the CI run at 4a131c4:
+Each bench's own count in the CI run at 26fff05, as the bench prints it (its process and its finished children), beside the CI run at e31c8a7:
 
-| Bench | tt | ss | ff | at 4a131c4 (tt, ss, ff) |
+| Bench | tt | ss | ff | at e31c8a7 (tt, ss, ff) |
 |---|---|---|---|---|
-| `loop` | 438 s | 477 s | 515 s | 430, 466, 512 s |
-| `model` (block fits with the held-out reads and the jitter term, then the model and its supply cases) | 264 s | 301 s | 259 s | 249, 286, 240 s |
-| `tuning`, `tuning_wire2` | 159, 160 s | 164, 165 s | 152, 147 s | 162 and 160, 170 and 167, 154 and 154 s |
-| `tuning_mc` | 303 s | | | 322 s |
-| `counting` | 187 s | 144 s | 198 s | 219, 171, 218 s |
-| `dac` | 119 s | 106 s | 121 s | 137, 122, 132 s |
-| `droop`, `droop_fallback` | 118, 146 s | 79, 97 s | 101, 153 s | 126 and 165, 88 and 113, 110 and 179 s |
-| `gate` | 65 s | 60 s | 65 s | 74, 66, 72 s |
-| `jitter` | 119 s | 83 s | 86 s | 128, 90, 94 s |
-| `prescaler` | 85 s | 107 s | 66 s | 93, 117, 71 s |
-| `power`, `power_fallback` | 69, 74 s | | | 77, 81 s |
-| `logic`, `reset` | 23.9 s, 0.5 s | | | 23.0 s, 0.6 s |
-| `flow` (the flow's steps, 2 threads), `flow_cts` | 1638 s, 204 s | | | 1470 s, 163 s |
+| `loop` | 922 s | 995 s | 1085 s | 438, 477, 515 s |
+| `model` (block fits with the held-out reads and the jitter term, then the model and its supply cases) | 562 s | 649 s | 545 s | 264, 301, 259 s |
+| `tuning`, `tuning_wire2` | 331, 329 s | 344, 340 s | 320, 319 s | 159 and 160, 164 and 165, 152 and 147 s |
+| `tuning_mc` | 660 s | | | 303 s |
+| `counting` | 435 s | 346 s | 421 s | 187, 144, 198 s |
+| `dac` | 238 s | 201 s | 258 s | 119, 106, 121 s |
+| `droop`, `droop_fallback` | 255, 300 s | 185, 209 s | 227, 300 s | 118 and 146, 79 and 97, 101 and 153 s |
+| `gate` | 125 s | 106 s | 118 s | 65, 60, 65 s |
+| `jitter` | 260 s | 187 s | 201 s | 119, 83, 86 s |
+| `prescaler` | 160 s | 201 s | 129 s | 85, 107, 66 s |
+| `power`, `power_fallback` | 151, 147 s | | | 69, 74 s |
+| `logic`, `reset` | 38.2 s, 1.1 s | | | 23.9 s, 0.5 s |
+| `flow` (the flow's steps, 2 threads), `flow_cts` | 3129 s, 456 s | | | 1638 s, 204 s |
 
-The benches' own counts come to 130 CPU-minutes, and the faults' reruns (`model` at tt, `counting` at tt, the flow through its clock tree, `droop_fallback` at ff and the logic bench) to 12. `/usr/bin/time -v` over the whole of `.ci/run` gives 8,678 s of user time and 276 s of system time, 149.2 CPU-minutes in 28.0 minutes of wall time on 8 cores, within the budget of 160 CPU-minutes (design review, finding 59); on 2 cores that is about 75 minutes of CPU a core, within CI's limit of 120 minutes. The relocks at four start phases added 13 to 17 CPU-seconds a corner to the `model` bench, and the larger logic about 170 CPU-seconds to the flow. The CI runs at 87b45f2 and 65a773b ran on a host where every bench took 2.2 to 3.1 times its CPU here (405.8 CPU-minutes for the run at 65a773b); the flow's time-out of 75 minutes and the clock-tree flow's 30 leave room for such a host. The rest beyond the benches and faults is the build, the package installation, pytest (241 s of wall time beside the sign-off), the faults' builds and the sign-off command's own work.
-
-The same count moves by 10 to 20% with the machine's load on one host. The largest costs are the flow and its fault, the `loop` bench and the `model` bench.
+The benches' own counts come to 270 CPU-minutes, and the faults' reruns (`model` at tt, `counting` at tt, the flow through its clock tree, `droop_fallback` at ff and the logic bench) to 24. `/usr/bin/time -v` over the whole of `.ci/run` gives 17,806 s of user time and 569 s of system time, 306.2 CPU-minutes in 54.8 minutes of wall time on 8 cores. That host ran every bench whose work did not change at 1.9 to 2.3 times its CPU of the CI run at e31c8a7 (the transistor benches 1.9 to 2.3, the flow 1.9), so this run does not show the budget of 160 CPU-minutes (design review, finding 59) to hold, nor CI's limit of 120 minutes on 2 cores, which at this host's speed would take about 153 minutes a core. At the speed of the run at e31c8a7, whose total was 149.2 CPU-minutes, 306.2 CPU-minutes divided by 1.9 to 2.3 comes to 133 to 161, an estimate. The change since adds the relocks to a point at every N, 41 to 44 CPU-seconds a corner in this run (about 20 at the earlier speed), and 1,394 cells of logic to the flow. The CI runs at 87b45f2 and 65a773b ran on a host where every bench took 2.2 to 3.1 times its CPU of the run at e31c8a7's host; the flow's time-out of 75 minutes and the clock-tree flow's 30 leave room for such a host. The rest beyond the benches and faults is the build, the package installation, pytest (441 s of wall time beside the sign-off), the faults' builds and the sign-off command's own work.
 
 ## Setting up and running
 
@@ -504,7 +502,7 @@ The project needs ngspice 45 (with d_cosim and vlnggen), xschem, Verilator, Icar
 
 ## Listed misses
 
-These three tests are marked as strict expected failures. pytest in the CI run at e31c8a7 reported 1484 passed and 3 xfailed, so each still fails as listed.
+These three tests are marked as strict expected failures. pytest in the CI run at 26fff05 reported 1504 passed and 3 xfailed, so each still fails as listed.
 
 | Test | What fails and why |
 |---|---|

@@ -96,7 +96,7 @@ A store in lock saves the present N, supply, band, fine word and gain in the poi
 
 In fallback the ring core runs from the clock generator's quiet rail `vclk`, so a droop of `vtile` does not stretch the period, and the tile must be timed with a droop guard band. A write of `CTRL` fallback alone does not move the supply, which changes only through a start, go, preset or open loop whose mode differs from the present one (`STATUS` fallback). A `TARGET` write never changes the supply. Its relock uses only points of the present supply, and its recalibration runs on the present supply.
 
-A change of supply runs in this order, one reference edge apart: the gate on `clk_out` closes, the ring's rail changes and the new codes are loaded, and the gate stays closed for the settling time of `vring` (8 reference cycles, 32 ns) before it opens again. A go across modes then runs the relock, whose bound of 400 ns from the command includes the gate's closed time. The gate opens on the first long window that shows the ring at most 0.5% above target (see Clock gate): in the logic bench's `modes` case the ring is within ±0.5% 12 ns after the go and `clk_out` runs again 244 ns after it (CI run at e31c8a7). A calibration that changes the supply takes the rail change into its reset wait.
+A change of supply runs in this order, one reference edge apart: the gate on `clk_out` closes, the ring's rail changes and the new codes are loaded, and the gate stays closed for the settling time of `vring` (8 reference cycles, 32 ns) before it opens again. A go across modes then runs the relock, whose bound of 400 ns from the command includes the gate's closed time. The gate opens on the first long window that shows the ring at most 0.5% above target (see Clock gate): in the logic bench's `modes` case the ring is within ±0.5% 12 ns after the go and `clk_out` runs again 244 ns after it (CI run at 26fff05). A calibration that changes the supply takes the rail change into its reset wait.
 
 Open loop holds band and fine at the register values, and a write of `BAND` or `FINE` moves the codes on the next edge. The windows run back to back, `LAST_COUNT` and `LOWEST_COUNT` follow them, and the ring's frequency is `LAST_COUNT` / 16 x 250 MHz. Any other command leaves open loop.
 
@@ -140,7 +140,7 @@ What the power manager sees:
 | `lock` low, `lol` low, busy high | a calibration, relock, carry or `TARGET` change in progress |
 | `LOWEST_COUNT`, `HIGHEST_COUNT` | the slowest and fastest long windows since the last read, in ring cycles a 64 ns window |
 
-| Supply case (model, `model` bench, CI run at CIRUN) | Bound | tt | ss | ff |
+| Supply case (model, `model` bench, CI run at 26fff05) | Bound | tt | ss | ff |
 |---|---|---|---|---|
 | highest cycle mean above target after ±35 mV of 50 ns, 200 ns or 1 us ends, N = 8 and 16, locked at four offsets or 20 ns after a go, both modes (%) | <= 0.5 | 0.166 | 0.335 | 0.249 |
 | from the end of such an excursion until every later cycle is within ±0.5% (ns) | <= 300 | 0 | 0 | 0 |
@@ -153,7 +153,7 @@ What the power manager sees:
 | the same, points stored 2 to 35 mV above or below and 16% slow at 4 GHz (ns, 2400: not settled within the watch) | <= 400, not met | 2400 | 2320 | 2400 |
 | the same to points stored 2 to 10 mV above or below, from the far end of N and between every ordered pair of stored points, at ring start phases 0, 0.25, 0.5 and 0.75 (ns) | <= 400, not met at ss | 388 | 544 | 376 |
 | the same and to points stored at nominal, and the gos between stored points at nominal supply, until `clk_out` runs again within ±0.5% (ns) | <= 400, not met at ss | 396 | 544 | 384 |
-| the same to a point stored 2 to 10 mV off at every N16 from 128 to 256, in each direction the tolerance allows at the store, from the far end of N, each go watched until lock (ns) | <= 400, not met | TT_PTS | 856 | 420 |
+| the same to a point stored 2 to 10 mV off at every N16 from 128 to 256, in each direction the tolerance allows at the store, from the far end of N, each go watched until lock (ns) | <= 400, not met | 792 | 856 | 420 |
 | reference cycles with the gate open and the ring over 0.5% above the higher target, over every go, preset, `TARGET` write, cold start and carry | 0 | 0 | 0 | 0 |
 | carries in the drifts, lowest landing (%) | printed | -3.83 (7) | -6.17 (5) | -2.93 (12) |
 | longest carry until within ±0.3% (ns) | printed | 488 | 596 | over 600 |
@@ -203,7 +203,7 @@ The window count is the phase difference P(k) - P(k-M), where P is the prescaler
 
 ## Performance
 
-The table gives the specification's rows at each corner. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C), with passives at their nominal, +15% and -15% values. The CI run at e31c8a7 is `.ci/run` on a fresh clone of that commit with an empty HOME (28.0 minutes on 8 cores, 149.2 CPU-minutes of user and system time). It ended SIGNOFF OPEN, with spec 60 of 64 items in 1438 s, faults 5 of 5 in 219 s and pytest 1484 passed with 3 listed misses. The four open items stand on the pending list as out of reach: `agreement_windows`, which missed at ss and ff, `relock_offset_sweep`, the relock to points stored 15 mV or more off the supply, and `relock_phases` and `relock_clk_out`, the relock between points stored 10 mV off at ss (see Not met, and not done). The schematic rows read the figures of the CI runs at 4a131c4 and 65a773b.
+The table gives the specification's rows at each corner. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C), with passives at their nominal, +15% and -15% values. The CI run at 26fff05 is `.ci/run` on a fresh clone of that commit with an empty HOME (54.8 minutes on 8 cores, 306.2 CPU-minutes of user and system time on a host where the benches took about twice their CPU of earlier runs). It ended SIGNOFF OPEN, with spec 60 of 65 items in 2856 s, faults 5 of 5 in 392 s and pytest 1504 passed with 3 listed misses. The five open items stand on the pending list as out of reach: `agreement_windows`, which missed at ss and ff, `relock_offset_sweep`, the relock to points stored 15 mV or more off the supply, `relock_phases` and `relock_clk_out`, the relock between points stored 10 mV off at ss, and `relock_points`, the relock to points stored a few mV off near the end of their fine range (see Not met, and not done). The schematic rows read the figures of the CI runs at 4a131c4 and 65a773b.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -280,7 +280,7 @@ The project's own rows:
 | relock to points stored 2 to 35 mV off and 16% slow (ns) | <= 400 | 2400 | 2320 | 2400 | model, `model` (`relock_offset_sweep`), not met |
 | relock to points stored 2 to 10 mV off, between every ordered pair of points and at four start phases (ns) | <= 400 | 388 | 544 | 376 | model, `model` (`relock_phases`), not met at ss |
 | the same and at nominal, until `clk_out` runs again within ±0.5% (ns) | <= 400 | 396 | 544 | 384 | model, `model` (`relock_clk_out`), not met at ss |
-| relock to a point stored 2 to 10 mV off at every N16 from 128 to 256, until `clk_out` runs again within ±0.5% (ns) | <= 400 | TT_PTS | 856 | 420 | model, `model` (`relock_points`), not met |
+| relock to a point stored 2 to 10 mV off at every N16 from 128 to 256, until `clk_out` runs again within ±0.5% (ns) | <= 400 | 792 | 856 | 420 | model, `model` (`relock_points`), not met |
 | reference cycles with the gate open and the ring over 0.5% above target | 0 | 0 | 0 | 0 | model, `model` (`gate_overshoot`) |
 
 In fallback the largest change within 20 ns comes in the first cycle after the edge at every corner but ff at 4.0 GHz, where it is the +0.199% of cycle 19. In the first cycle the output tap's last stage, which stays on `vtile`, changes its delay. Over the last ten cycles of the 20 ns the mean change is within 0.03% at every corner and frequency. At ff, 4.0 GHz the period drifts by +0.099% before the edge, and the third-cycle figure carries that drift.
@@ -292,9 +292,9 @@ Each fault reruns its row on a patched copy, and every one failed it in the same
 | Fault | Row | Figure with the fault |
 |---|---|---|
 | `fault_sampler_edge` (sampler on the falling reference edge) | `counting_misses_tt` | 2 misses of 5 windows |
-| `fault_band_compare` (a band trial keeps its bit at or above target) | `logic_bench` | 6,303 failed checks |
+| `fault_band_compare` (a band trial keeps its bit at or above target) | `logic_bench` | 6,302 failed checks |
 | `fault_dac_tap_order` (the DAC's coarse string hung upside down) | `cold_start_tt` | 4000 ns, no lock, `cal_fail` |
-| `fault_flow_crossing_hold` (the counter crossing's hold exception dropped) | `cts_hold_slack_slow` | -0.0244 ns (-0.0166 ns at the fast corner) |
+| `fault_flow_crossing_hold` (the counter crossing's hold exception dropped) | `cts_hold_slack_slow` | -0.0238 ns (-0.0178 ns at the fast corner) |
 | `fault_offset_on_vtile` (offset divider on `vtile`) | `fallback_stretch_worst_ff` | -1.117% in cycle 72 at 4.0 GHz |
 
 ### Margins
@@ -394,7 +394,7 @@ The loop model takes the delay from `div_clk` to the counters from `flow/timing.
 
 ## Area
 
-Area is an estimate and is not bound. The analog figures are from `python3 benches/area.py` (schematic device counts) at fae0597, whose cells and netlists are unchanged at e31c8a7. CI does not run it.
+Area is an estimate and is not bound. The analog figures are from `python3 benches/area.py` (schematic device counts) at fae0597, whose cells and netlists are unchanged at 26fff05. CI does not run it.
 
 | Part | Devices | Area (um^2) | Basis |
 |---|---|---|---|
@@ -413,14 +413,14 @@ Fins are counted at 4,374 nm^2 each (27 nm fin pitch and 54 nm gate pitch from t
 The CI run ended SIGNOFF OPEN. Every row of the specification's own table was met at every corner, and every fault was caught, but the relock to points stored off the supply misses its 400 ns in rows of our own: to points stored 2 to 10 mV off near the end of their fine range, between stored points 10 mV off at ss, and from 15 mV away. These items are open:
 
 - **`agreement_windows` is out of reach** and stays listed as unmet. It reads 0, 1 and 1 of the step's five windows at tt, ss and ff (schematic against model, `loop`), the best figures recorded. No fitted model keeps every window's count equal to the transistors' (design review, finding 50). A ring-law residual of 0.1 to 0.3% moves the model's phase by a few tenths of a cycle over the step, a count is one cycle, and one slipped count moves a code by a count, after which the two loops run apart. Three attempts are recorded in the design notes. `agreement_phase`, the largest phase difference from the same matched start, judges the model instead.
-- **A relock to a point stored a few mV off near the end of its fine range can take over 400 ns** (`relock_points`, a row of our own, out of reach and on the pending list). Over a point stored at every N16 from 128 to 256, 2 to 10 mV off in each direction the supply's tolerance allows at the store, at two start phases, every go locks and none raises `cal_fail`, and 30 of 2,580 at tt, 79 of 1,290 at ss and 1 of 1,290 at ff take over 400 ns, at worst 792, 856 and 420 ns (model, `model`). Those points sit near the top of their band's fine range, mostly above nominal at ss, where the fine curve flattens; at nominal supply they need the next band, and the carry (the step past the rail, the fine-first move, the landing window and its step, and after a go up the gate's two windows) takes 410 to 860 ns. Three attempts are recorded in the design notes.
+- **A relock to a point stored a few mV off near the end of its fine range can take over 400 ns** (`relock_points`, a row of our own, out of reach and on the pending list). Over a point stored at every N16 from 128 to 256, 2 to 10 mV off in each direction the supply's tolerance allows at the store (1,290 gos a corner), every go locks and none raises `cal_fail`, and 15, 79 and 1 at tt, ss and ff take over 400 ns, at worst 792, 856 and 420 ns (model, `model`). Those points sit near the top of their band's fine range, mostly above nominal at ss, where the fine curve flattens; at nominal supply they need the next band, and the carry (the step past the rail, the fine-first move, the landing window and its step, and after a go up the gate's two windows) takes 410 to 860 ns. Three attempts are recorded in the design notes.
 - **A relock between points stored 10 mV off the supply can take 544 ns at ss** (`relock_phases` and `relock_clk_out`, rows of our own, out of reach and on the pending list). Over gos from the far end of N and between every ordered pair of points stored 0 to 10 mV either way, at four ring start phases (704 gos a corner), every go at tt and ff runs `clk_out` within ±0.5% within 396 and 384 ns, and 702 of the 704 at ss. The two at ss go to N16 = 128 stored 10 mV above nominal near the top of band 23 and need a carry after the first step reaches the fine rail (at worst 544 ns) (model, `model`). Three attempts are recorded in the design notes.
 - **A relock to a point stored 15 mV or more off the supply can take over 400 ns** (`relock_offset_sweep`, a row of our own, out of reach and on the pending list). Points 2 to 10 mV away relock from the far end of N within 328, 324 and 324 ns at tt, ss and ff (`relock_offset_small`). Points 15 and 20 mV above nominal near the top of their band at ss need a carry and take 540 ns. From about 20 mV the first windows are off by 1/16 of target or more, the same counts as a 35 mV excursion that starts at the go, which `excursion_overshoot` bounds within a relock for up to 1 us, so the loop rides them for the hold (1.28 us) and then acquires them, in 1.8 to 2.2 us for 25 to 35 mV; the point 35 mV above at ff does not settle within the 2.4 us watch. The point 16% slow at 4 GHz, the move of the top band from -40 to 125 °C at ss, settles in 2.32 us at ss and not within the 2.4 us watch at tt and ff (model, `model`). Three attempts are recorded in the design notes. A driver that stores its points once should store them again when the supply or the temperature has moved by more than about 5 mV or its equivalent.
 - **The offset divider settles more slowly than planned at ss.** After a cold ring start at the 4.0 GHz codes it is back within 0.5 mV in 19.2 ns at tt, 37.9 ns at ss and 1.4 ns at ff, against the plan's 20 ns (schematic, `python3 benches/offset.py` outside CI, recorded at ee71de1 on the ring before its re-sizing). Of 2, 4 and 8 pF on `v_offa`, only 8 pF holds it within 0.5 mV (0.39 mV at ss), at 2.6 times the analog area and with an 8 times slower `v_offa`, so 1 pF is kept.
 - **The change of supply has not run on transistors with the logic.** The transistor run of a go across modes, with `pcl_ctrl` in d_cosim closing and reopening the gate around the change, is not done. `make mode-change` covers the switch and the gate at tt without the logic (see Ring supply).
 - **A DAC wired to `vtile` instead of `vring` is not caught.** The fallback ring then follows the tile's droop only through the DAC's output pole (5 to 8 ns), so `fallback_stretch_4g` reads +0.082, +0.043 and +0.051% at tt, ss and ff against ±0.5%, and `fallback_stretch_worst` +0.850, +0.700 and +0.630% against ±1% (schematic, `droop_fallback` on patched copies, recorded at a2c867e). The fault has no `[[fault]]` entry, and the design is not weakened to make one. The offset divider on `vtile` is the fallback's planted fault instead.
 - **A flow that repairs hold at the slow corner only is not caught.** Hold at the fast corner stayed at +25.8 ps against +26.7 ps with both corners repaired (layout, a flow run on a patched copy of the logic with its control-only reset, recorded at 097bf05, before the cell padding and the supply rules' logic). The fault has no `[[fault]]` entry, and the flow's planted fault is the crossing's hold.
-- **A carry is not always back within ±0.3% in 300 ns.** The supply rules ask it of every carry. In the drifts of the CI run at CIRUN the longest read 488 ns at tt and 596 ns at ss and stayed outside ±0.3% for the whole 600 ns watch at ff, where the drift's own lag of 0.1 to 0.2% and the code dither at N = 8 keep the ring near the edge of the band after the landing. Every carry landed low (lowest -6.17% at ss) and none ran the ring over target + 0.5% (model, `model`, printed and not bound).
+- **A carry is not always back within ±0.3% in 300 ns.** The supply rules ask it of every carry. In the drifts of the CI run at 26fff05 the longest read 488 ns at tt and 596 ns at ss and stayed outside ±0.3% for the whole 600 ns watch at ff, where the drift's own lag of 0.1 to 0.2% and the code dither at N = 8 keep the ring near the edge of the band after the landing. Every carry landed low (lowest -6.17% at ss) and none ran the ring over target + 0.5% (model, `model`, printed and not bound).
 - **The cold start at ss has 24 ns of margin.** At N16 = 135 the target sits at the top of band 24, and the loop carries to band 25 before it locks (1,476 ns against 1,500, model).
 - **The fine-array oxide has no bound.** At band 0, code 0 the `gate_b` gate peaks 0.96, 0.92 and 0.98 V above its channel at tt, ss and ff, and at band 31, code 63 `gate_a` reaches -0.86 to -0.90 V, 1.3 to 1.4 times the nominal supply and above the 0.8 V bound of the bank switches (design review, finding 57, schematic). Only band 31, code 63 is printed, and the row over every code and band end is not built.
 - **The band trial's settling is not measured.** The band search opens its window 8 ns after a trial bit, while the hold network of a switch just turned off settles with a 10 ns time constant at tt and 13 ns at ss. The ring decks start every such node at its held level, so no bench sees it (design review, finding 58, schematic).

@@ -473,5 +473,5 @@ Each note below is from the `model` bench's `supply.point_relocks` on the tree o
 - **The gate waited two windows after a small step down.** A ring 0.44% fast on two windows of +1 count each (ff, 10 mV below, N16 = 202) stepped to -0.04%, but the gate needed two more windows to show it. A step down whose windows lie within the gate's bound with 9/16 of the step's aim on each now opens the gate three edges after the step, unless the fine rail clamps the step. A pair of windows more than a count slow that agree could also open it, but within a relock a 2 us droop then let the gate open on the drooped windows and the ring ran 280 ns above +0.5% when the droop ended (ss, N16 = 256), so that rule was dropped.
 - **A pair at 3.15% waited for a third window.** Two windows at a point stored 10 mV off (tt, N16 = 203 and 207) read 13 counts together, just over the pair's limit of N16 sixteenths (1/32 of target), so the step came a window later. The pair's limit is 17/512 of target now (3.3%), still under the 3.5% that a 35 mV droop of 50 ns reads over two windows.
 - **A pair just above target stepped it below.** Over the four start phases of `relock_phases`, the go from N16 = 128 to 160 at ff landed 0.06% above target at phase 0, its windows read +1 and 0, and with the pair's dead zone topped at the gate's bound (5 sixteenths) and the aim the pair stepped the ring to 0.59% below target, back within ±0.5% after 304 ns, past `relock_stretch`'s 200 ns. With the gate's step credit the pair no longer needs that top: it keeps its dead zone of 0.29% a window, three windows keep the gate's bound as theirs, and `relock` reads 32 ns at every corner over the four phases.
-- **Attempts.** The first (a carry from the rail's own code, the gate's step credit and the pair's limit) left 52, 132 and 7 gos over 400 ns at tt, ss and ff (876, 908 and 420 ns), with none that never locks. The second moved the band search's trial code to 16, 18, 20, 22 and 24, so that stored codes sit in the middle of the fine range: at 20, over the same gos with tt at start phase 0 alone (3,870), only 2 missed 400 ns, but drifts then reach the lower rail at other N, the logic bench's carry in a 10 us drift at N16 = 160 started with the ring 0.60% above target, four of its rides at N16 = 128 left no window off target to test the law on, and the transistor benches' search would move with it, so the search stays at code 32. The third (the early carry, the landing's wait, the rail margin in lock) leaves 31, 80 and 7 gos over 400 ns at tt, ss and ff (876, 856 and 420 ns at worst). `relock_points` stands on the pending list.
+- **Attempts.** The first (a carry from the rail's own code, the gate's step credit and the pair's limit) left 52, 132 and 7 gos over 400 ns at tt, ss and ff (876, 908 and 420 ns), with none that never locks. The second moved the band search's trial code to 16, 18, 20, 22 and 24, so that stored codes sit in the middle of the fine range: at 20, over the same gos with tt at start phase 0 alone (3,870), only 2 missed 400 ns, but drifts then reach the lower rail at other N, the logic bench's carry in a 10 us drift at N16 = 160 started with the ring 0.60% above target, four of its rides at N16 = 128 left no window off target to test the law on, and the transistor benches' search would move with it, so the search stays at code 32. The third (the early carry, the landing's wait, the rail margin in lock) leaves 31, 80 and 7 gos over 400 ns at tt, ss and ff (876, 856 and 420 ns at worst); with the pair's own dead zone and phase 0 alone at tt, the CI run at 26fff05 reads 15, 79 and 1 of the 1,290 gos a corner over 400 ns (792, 856 and 420 ns). `relock_points` stands on the pending list.
 - **The new gos' gate count is not in `gate_overshoot`.** Over the gos of `relocks to points at every N` the bench counts 157 and 149 cycles at tt and ff. They fall on the edge where the bench returns `vtile` to nominal after the stores at 10 mV below and writes the far end's `TARGET` in the same reference cycle, so a locked ring steps 3% up with the gate open; the logic at 8c0b64e reads the same 157 at tt. The count is printed beside the row and left out of it.
