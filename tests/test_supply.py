@@ -499,33 +499,23 @@ def test_point_offsets_keep_the_store_supply_within_the_tolerance():
     assert volts(0.760) == []
 
 
-def test_point_relocks_store_four_points_a_loop_at_each_offset_and_phase():
+def test_point_relocks_store_four_points_a_loop_at_each_offset_and_phase(monkeypatch):
     calls = []
 
     def relocks(fit, volts, phase, targets, watch, until_lock):
         calls.append((volts, phase, tuple(targets), watch, until_lock))
         return list(targets)
 
-    original = supply.offset_relocks
-    supply.offset_relocks = relocks
-    try:
-        found = supply.point_relocks(SimpleNamespace(vdd=0.665), phases=(0.0, 0.5), offsets_mv=(2, 10),
-                                     targets=tuple(range(128, 134)))
-    finally:
-        supply.offset_relocks = original
-    assert len(found) == 2 * 2 * 6
+    monkeypatch.setattr(supply, "offset_relocks", relocks)
+    run = lambda vdd: supply.point_relocks(SimpleNamespace(vdd=vdd), phases=(0.0, 0.5), offsets_mv=(2, 10),
+                                           targets=tuple(range(128, 134)))
+    assert len(run(0.665)) == 2 * 2 * 6
     assert {call[2] for call in calls} == {(128, 129, 130, 131), (132, 133)}
     assert {(call[0], call[1]) for call in calls} == {(0.002, 0.0), (0.010, 0.0), (0.002, 0.5), (0.010, 0.5)}
     assert all(call[3] == supply.POINT_WATCH and call[4] for call in calls)
     # Both directions within the tolerance: the first phase alone, as many gos
     calls.clear()
-    supply.offset_relocks = relocks
-    try:
-        found = supply.point_relocks(SimpleNamespace(vdd=0.7), phases=(0.0, 0.5), offsets_mv=(2, 10),
-                                     targets=tuple(range(128, 134)))
-    finally:
-        supply.offset_relocks = original
-    assert len(found) == 4 * 6
+    assert len(run(0.7)) == 4 * 6
     assert {(call[0], call[1]) for call in calls} == {(-0.010, 0.0), (-0.002, 0.0), (0.002, 0.0), (0.010, 0.0)}
 
 
