@@ -468,6 +468,8 @@ Each note below is from the `model` bench's `supply.point_relocks` on the tree o
 
 - **A relock that never locked stopped `clk_out`.** The band search keeps the highest band whose code 32 is at or below target, and at ss the top of a band can lie below the next band's code 32, so a point can be stored at fine 63.20 (N16 = 161, ss, 2 mV above nominal). At nominal supply the ring at code 63 is 0.55% slow. An acquisition carried from a rail only on a window beyond a count, and one count is 0.62% at N16 = 161, so its steps went on against the rail, no sum settled in the dead zone, and after 768 reference cycles (3.08 us) `cal_fail` rose and closed the gate. On the logic of 8c0b64e 46, 129 and 7 of the 2,580, 1,290 and 1,290 gos at tt, ss and ff missed 400 ns, and 8 and 14 of them at tt and ss never locked. An acquisition step outward from the code at a fine rail now carries, outside an excursion that was followed.
 - **A ring locked at a rail carried much later.** A relock that reached code 63 within the dead zone, 0.06% slow, earned lock, and the integrator's fraction crept to the rail and pushed: the carry's fine-first move and landing took the ring 13% slow 1.9 us after the go (ss, 7 mV above, N16 = 219). In lock a push past a rail now carries only once the lock span with its window pushes outward beyond 3/4 of the hold threshold (0.29% of the span). At the hold threshold itself a ring 0.19% slow at N16 = 135 stays, but a +35 mV drift over 20 us at N16 = 128 in the logic bench held lock over a span 0.33% off and carried from 0.59% above target, so 3/4 stays.
+- **Lock earned at a rail let a cold start lock off target.** Letting lock stand at a rail with the error pushing outward, the first form of the rail fix, locked the cold start at N16 = 135 at ss at the top of band 24, where its target lies beyond the rail, and `freq_error` read 0.53% there. Lock is again not earned at a rail pushing outward; only the carry out of lock waits for the rail margin.
+- **A carry from the rail's own code during an excursion ran the ring fast.** The first form carried on any step outward at a rail, also while the loop followed an outlasted 2 us droop within a relock, and when the droop ended the ring stayed above +0.5% for 280 ns at ss (N16 = 256, `excursion_fast_time`, bound 200). It now carries only outside an excursion that was followed and on windows under 1/16 of target, and that case reads 96 ns (the row 116 ns at ss).
 - **The carry came a step late.** The first pair step from code 54 to 58 leaves the ring still 0.6 to 2% slow, since the fine curve flattens toward its top at ss, and the carry followed two windows later. A relock's step of 1% or more (T/2 on three windows) that an eighth more would take past a rail now carries on its own edge. A quarter more, or any step that ends at code 63, carried points that code 63 reaches (`relock_offset_small` read 520 ns at ss, N16 = 160, 2 mV above).
 - **The window after a carry's landing read the DAC's tail.** The landing step from code 20.6 to 34.7 waited 2 reference cycles, so the next window opened with the ring still 4% and 0.7% slow in its first cycles and read a count slow; with the window after it, that pair stepped the ring from 0.17% below target to 0.58% above with the gate open (ss, 7 mV above, N16 = 198). A landing off by 1/32 or more now waits 8 cycles, as a large acquisition step does.
 - **The gate waited two windows after a small step down.** A ring 0.44% fast on two windows of +1 count each (ff, 10 mV below, N16 = 202) stepped to -0.04%, but the gate needed two more windows to show it. A step down whose windows lie within the gate's bound with 9/16 of the step's aim on each now opens the gate three edges after the step, unless the fine rail clamps the step. A pair of windows more than a count slow that agree could also open it, but within a relock a 2 us droop then let the gate open on the drooped windows and the ring ran 280 ns above +0.5% when the droop ended (ss, N16 = 256), so that rule was dropped.
