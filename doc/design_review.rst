@@ -434,7 +434,7 @@ The design after the junction, excursion, fallback and modes work was read at it
      - relock bound broken
      - A relock's first windows are acquisition; the hold is armed only after a window within threshold.
      - own model rows ``relock_offset``, ``relock_offset_small``, ``relock_offset_sweep``
-     - partly: lasting errors beyond a count are stepped, and points 2 to 10 mV away relock within 400 ns from the far end of N; 15 mV near a band's top needs a carry, and 20 mV or more is ridden first (``relock_offset_sweep`` pending); see also 68
+     - partly: lasting errors beyond a count are stepped, and points 2 to 10 mV away at N16 = 128, 160, 213 and 256 relock within 400 ns from the far end of N, not at every N (``relock_points`` pending); 15 mV near a band's top needs a carry, and 20 mV or more is ridden first (``relock_offset_sweep`` pending); see also 68
    * - 55
      - A same-mode go and the rail rule switch the band up before the DAC slews (+5.4% and +8.5% with ``clk_en`` high).
      - tile timing
@@ -541,3 +541,9 @@ One reading took the specification, findings 49 to 62 and the supply rules as fi
      - Carry from the rail's own code.
      - ``relock_points``
      - partly: none fails; 15, 79, 1 over 400 ns
+   * - 70
+     - Documents gave four-point relock figures as every point's, and advised storing again beyond 5 mV.
+     - driver misled
+     - Narrow them; store again whenever supply moves.
+     - ``relock_points`` (CI run at 26fff05)
+     - closed

@@ -18,7 +18,7 @@ The ring core, its bank hold taps and band code inverters, the DAC, the offset d
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the model, the schematic, an estimate or the layout of the logic flow. No analog block is drawn, so no analog figure is from an extracted layout. The figures are from the CI run at 26fff05 (`.ci/run` in a fresh clone at that commit with an empty HOME, 54.8 minutes on 8 cores of a host where the benches took about twice their CPU of earlier runs, see CPU time), except where a line names another run. That run ended SIGNOFF OPEN: the spec check passed 60 of 65 items in 2856 s, and the five left stand on the pending list as out of reach: `agreement_windows`, which read 1 at ss and ff, `relock_offset_sweep`, which read 2400, 2320 and 2400 ns at tt, ss and ff, `relock_phases` and `relock_clk_out`, the relock between points stored off the supply at four start phases and timed at `clk_out`, which read 544 ns at ss and hold at tt and ff, and `relock_points`, the relock to a point stored 2 to 10 mV off at every N, which read 792, 856 and 420 ns at tt, ss and ff. The fault check passed 5 of 5 in 392 s, and pytest passed 1504 tests with 3 listed misses. The schematic rows read the figures of the CI runs at 4a131c4 and 65a773b, so the lines below that name those runs for a schematic figure still hold.
+Every figure names the run that made it and whether it comes from the model, the schematic, an estimate or the layout of the logic flow. No analog block is drawn, so no analog figure is from an extracted layout. The figures are from the CI run at 26fff05 (`.ci/run` in a fresh clone at that commit with an empty HOME, 54.8 minutes on 8 cores of a host where the benches took about twice their CPU of earlier runs, see CPU time), except where a line names another run. That run ended SIGNOFF OPEN: the spec check passed 60 of 65 items in 2856 s, and the five left stand on the pending list as out of reach: `agreement_windows`, which read 1 at ss and ff, `relock_offset_sweep`, which read 2400, 2320 and 2400 ns at tt, ss and ff, `relock_phases` and `relock_clk_out`, the relock between points stored off the supply at N16 = 128, 160, 213 and 256 at four start phases and timed at `clk_out`, which read 544 ns at ss and hold at tt and ff, and `relock_points`, the relock to a point stored 2 to 10 mV off at every N, which read 792, 856 and 420 ns at tt, ss and ff. The fault check passed 5 of 5 in 392 s, and pytest passed 1504 tests with 3 listed misses. The schematic rows read the figures of the CI runs at 4a131c4 and 65a773b, so the lines below that name those runs for a schematic figure still hold.
 
 | Row (specification) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -36,7 +36,7 @@ Every figure names the run that made it and whether it comes from the model, the
 | `droop_stretch_4g` | >= 2.5% | 10.597 | 9.852 | 9.695 | schematic, `droop` | met |
 | `analog_power` (tt) | <= 1.2 mW | 0.7632 | | | schematic, `power` | met |
 | `cold_start` | <= 1500 ns | 1192 | 1476 | 1256 | model, `model` | met |
-| `relock` | <= 400 ns | 32 | 32 | 32 | model, `model` | met |
+| `relock`: between points stored at the supply of the go, worst of four start phases | <= 400 ns | 32 | 32 | 32 | model, `model` | met |
 | `freq_error` | <= 0.3% | 0.1283 | 0.1060 | 0.0893 | model, `model` | met |
 | `loop_bw_short` | <= 5 MHz | 2.691 | 3.188 | 2.574 | model, `model` | met |
 | `loop_bw_long` | <= 1 MHz | 0.651 | 0.643 | 0.634 | model, `model` | met |
@@ -48,7 +48,7 @@ Every figure names the run that made it and whether it comes from the model, the
 | `route_violations` | 0 | 0 | | | layout, `flow` | met |
 | `setup_slack_slow`, `hold_slack_slow` | >= 0 ns | +0.0366, +0.0550 | | | layout, `flow` | met |
 | `setup_slack_fast`, `hold_slack_fast` | >= 0 ns | +0.1172, +0.0264 | | | layout, `flow` | met |
-| `relock_stretch` | <= 200 ns (stretch) | 32 | 32 | 32 | model, `model` | printed, not bound |
+| `relock_stretch`: the same, points stored at the supply of the go | <= 200 ns (stretch) | 32 | 32 | 32 | model, `model` | printed, not bound |
 | `period_jitter_stretch` | <= 0.8 ps (stretch) | 0.0993 | 0.1283 | 0.0692 | estimate, `jitter` | printed, not bound |
 
 The flow's rows have no corner of ours, since the flow sets its own slow and fast library corners, and they stand in the tt column. The project's own rows:
@@ -76,11 +76,11 @@ The flow's rows have no corner of ours, since the flow sets its own slow and fas
 | `ride_fast_time`: the same cases in the ride mode | 0 ns | 0 | 0 | 0 | model, `model` | met |
 | `lock_truth`: largest mean error over 1 us with `lock` high and no ride, lasting steps of 2 to 35 mV and the drifts | <= 0.3% | 0.2090 | 0.2505 | 0.2207 | model, `model` | met |
 | `drift_error`: mean error over 1 us after ±35 mV over 30 us at five N, drifts ending within the supply's tolerance | <= 0.3% | 0.0864 | 0.0656 | 0.0693 | model, `model` | met |
-| `relock_offset`: relock to points stored with `vtile` 10 mV above and below, to within ±0.5% | <= 400 ns | 328 | 324 | 324 | model, `model` | met |
-| `relock_offset_small`: the same relock to points stored 2, 3.5, 5, 7 and 10 mV above and below | <= 400 ns | 328 | 324 | 324 | model, `model` | met |
+| `relock_offset`: relock to points stored at N16 = 128, 160, 213 and 256 with `vtile` 10 mV above and below, to within ±0.5% | <= 400 ns | 328 | 324 | 324 | model, `model` | met |
+| `relock_offset_small`: the same relock to points stored at N16 = 128, 160, 213 and 256, 2, 3.5, 5, 7 and 10 mV above and below | <= 400 ns | 328 | 324 | 324 | model, `model` | met |
 | `relock_offset_sweep`: the same to points stored 2 to 35 mV above and below and at the offset that leaves the ring 16% slow at 4 GHz, a relock not settled within the 2.4 us watch read at the watch | <= 400 ns | 2400 | 2320 | 2400 | model, `model` | not met (pending list: out of reach from 15 mV, see the table below) |
-| `relock_phases`: the relock of `relock_offset_small` from the far end of N and between every ordered pair of stored points, at ring start phases 0, 0.25, 0.5 and 0.75 | <= 400 ns | 388 | 544 | 376 | model, `model` | not met at ss (pending list: out of reach, see below) |
-| `relock_clk_out`: the relock timed at `clk_out` (the later of the gate's last opening and the ring within ±0.5%), over the gos of `relock`, of `relock_phases` and of the same to points stored at nominal | <= 400 ns | 396 | 544 | 384 | model, `model` | not met at ss (pending list: out of reach, see below) |
+| `relock_phases`: the relock of `relock_offset_small` (at N16 = 128, 160, 213 and 256) from the far end of N and between every ordered pair of stored points, at ring start phases 0, 0.25, 0.5 and 0.75 | <= 400 ns | 388 | 544 | 376 | model, `model` | not met at ss (pending list: out of reach, see below) |
+| `relock_clk_out`: the relock timed at `clk_out` (the later of the gate's last opening and the ring within ±0.5%), over the gos of `relock`, of `relock_phases` and of the same to points stored at nominal, at N16 = 128, 160, 213 and 256 | <= 400 ns | 396 | 544 | 384 | model, `model` | not met at ss (pending list: out of reach, see below) |
 | `relock_points`: the relock of `relock_offset_small` timed at `clk_out`, to a point stored at every N16 from 128 to 256, 2 to 10 mV off in each direction the supply's tolerance allows at the store, at start phases 0 and 0.5 where one direction does and 0 where both do, each go watched until lock; a go that never locks reads the watch | <= 400 ns | 792 | 856 | 420 | model, `model` | not met (pending list: out of reach, see below) |
 | `gate_overshoot`: cycles with `clk_en` high and the ring over 0.5% above the higher target, over every go, preset, TARGET write, cold start and carry | 0 | 0 | 0 | 0 | model, `model` | met |
 | `fallback_stretch_2g`, `fallback_stretch_4g`: period change at `clk_out` in the third cycle after a 35 mV, 100 ps droop of `vtile`, ring core on `vclk` | within ±0.5% | +0.001, -0.008 | 0.000, -0.003 | -0.004, +0.143 | schematic, `droop_fallback` | met |
@@ -325,7 +325,7 @@ The fit takes the fine curve as measured, so a curve that falls with the code is
 
 The loop's gains differ from the plan's first sizing. The short-window gain word is 2688 / (span + 1), a loop gain of 1/6 a window on the mean slope between fine 0 and 63. The three reference cycles of count latency and the DAC pole raised the first sizing (1/4) to 5.1 to 6.2 MHz, and 3/16 read 4.66 MHz at the cold start of largest loop gain, whose band stepped after its gain step (design notes). The bandwidths are taken at that start: the largest gain word times the fine curve's local slope at the locked code over every cold start, with the relock from the far end of N. The long window uses a quarter of the short gain, and the reset wait is 32 ns. The `model` bench runs cold start over 16 start phases a target (64 phases gave 1128, 1320 and 1256 ns at tt, ss and ff on the ring before its re-sizing).
 
-The `model` bench also runs the supply cases (`pcl/supply.py`), each from a settled lock: the excursions of ±35 mV with a 100 ps edge, 50 ns, 200 ns and 1 us long, at N = 8 and 16, locked (four offsets against the long windows) and 20 ns after a `go`, in the default mode and in the ride mode (`excursion_overshoot`, `excursion_recovery`); ±35 mV for 5 and 20 us and a 2 us droop from 20 ns after a `go`, in each mode (`excursion_fast_time`, `ride_fast_time`); lasting steps of 2 to 35 mV either way at N = 8, 12 and 16, watched for 4 us, and drifts of ±35 mV over 30 us at five N (`lock_truth` over both, `drift_error` over the drifts that end within the supply's 0.665 to 0.735 V); relocks at nominal supply to points stored with `vtile` 2, 3.5, 5, 7, 10, 15, 20, 25, 30 and 35 mV above and below, and at the offset that leaves the ring 16% slow at 4 GHz, as far as the top of band 31 moves from -40 to 125 °C at ss (`relock_offset` at 10 mV, `relock_offset_small` up to 10 mV, `relock_offset_sweep` over all, each from a cold start at the far end of N; a point the ring cannot reach at a store supply outside the tolerance is left out and printed); the same relocks to points stored 0 to 10 mV above and below, from the far end of N and between every ordered pair of stored points, at ring start phases 0, 0.25, 0.5 and 0.75 (`relock_phases` on the ring, `relock_clk_out` at `clk_out`, which also takes the gos of `relock`, run over the same four phases); relocks at nominal supply from the far end of N to a point stored at every N16 from 128 to 256, 2 to 10 mV off in each direction the supply's tolerance allows at the store, each watched until lock (`relock_points`, at `clk_out`); and the gate's overshoot over every go, preset, `TARGET` write, cold start and carry of these runs (`gate_overshoot`). It prints the worst carry (lowest landing, time until within ±0.3%) and a 4 mV droop held 3 us and removed (peak above target, time above +0.5%), neither bound, and the locked period spread from the code dither (rms and peak to peak over 1 us after each cold start's lock, worst start) and the supply sensitivity at 4 GHz in ps a mV, the budget a tile's timing needs beside the random jitter. In the CI run at 26fff05 the spread is 0.499, 0.596 and 0.485 ps rms (1.29, 1.52 and 1.73 ps peak to peak) and the sensitivity 0.712, 0.635 and 0.621 ps a mV at tt, ss and ff (model). The supply cases took 83 to 91 CPU-seconds a corner in the CI run at 26fff05, the offset relocks 4 of them, the relocks at four start phases 23 to 26 and the relocks to a point at every N 41 to 44, and the model's part of the bench 131 to 136.
+The `model` bench also runs the supply cases (`pcl/supply.py`), each from a settled lock: the excursions of ±35 mV with a 100 ps edge, 50 ns, 200 ns and 1 us long, at N = 8 and 16, locked (four offsets against the long windows) and 20 ns after a `go`, in the default mode and in the ride mode (`excursion_overshoot`, `excursion_recovery`); ±35 mV for 5 and 20 us and a 2 us droop from 20 ns after a `go`, in each mode (`excursion_fast_time`, `ride_fast_time`); lasting steps of 2 to 35 mV either way at N = 8, 12 and 16, watched for 4 us, and drifts of ±35 mV over 30 us at five N (`lock_truth` over both, `drift_error` over the drifts that end within the supply's 0.665 to 0.735 V); relocks at nominal supply to points stored at N16 = 128, 160, 213 and 256 with `vtile` 2, 3.5, 5, 7, 10, 15, 20, 25, 30 and 35 mV above and below, and at the offset that leaves the ring 16% slow at 4 GHz, as far as the top of band 31 moves from -40 to 125 °C at ss (`relock_offset` at 10 mV, `relock_offset_small` up to 10 mV, `relock_offset_sweep` over all, each from a cold start at the far end of N; a point the ring cannot reach at a store supply outside the tolerance is left out and printed); the same relocks to points stored 0 to 10 mV above and below, from the far end of N and between every ordered pair of stored points, at ring start phases 0, 0.25, 0.5 and 0.75 (`relock_phases` on the ring, `relock_clk_out` at `clk_out`, which also takes the gos of `relock`, run over the same four phases); relocks at nominal supply from the far end of N to a point stored at every N16 from 128 to 256, 2 to 10 mV off in each direction the supply's tolerance allows at the store, each watched until lock (`relock_points`, at `clk_out`); and the gate's overshoot over every go, preset, `TARGET` write, cold start and carry of these runs (`gate_overshoot`). It prints the worst carry (lowest landing, time until within ±0.3%) and a 4 mV droop held 3 us and removed (peak above target, time above +0.5%), neither bound, and the locked period spread from the code dither (rms and peak to peak over 1 us after each cold start's lock, worst start) and the supply sensitivity at 4 GHz in ps a mV, the budget a tile's timing needs beside the random jitter. In the CI run at 26fff05 the spread is 0.499, 0.596 and 0.485 ps rms (1.29, 1.52 and 1.73 ps peak to peak) and the sensitivity 0.712, 0.635 and 0.621 ps a mV at tt, ss and ff (model). The supply cases took 83 to 91 CPU-seconds a corner in the CI run at 26fff05, the offset relocks 4 of them, the relocks at four start phases 23 to 26 and the relocks to a point at every N 41 to 44, and the model's part of the bench 131 to 136.
 
 **Relock to points stored off the supply.** The points are calibrated and stored at N16 = 128, 160, 213 and 256 with `vtile` offset from the corner's supply, and each is reached by a go at the corner's supply from a cold start at the far end of N. The table gives the worst of the four gos in ns, until every later reference cycle's mean is within ±0.5% of target. The offset is `vtile` at the store less `vtile` at the go, "never" means not settled within the 2.4 us watch, and a star marks an offset where one point was not stored because the ring cannot reach its N at a store supply outside the tolerance (N16 = 256 at 0.630 V at ss, 128 at 0.812 V at ff). Model, `model` bench, CI run at 26fff05.
 
@@ -343,7 +343,7 @@ The `model` bench also runs the supply cases (`pcl/supply.py`), each from a sett
 | +35 / -35 | 2132 / 1804 | 2076 / 1916* | never / 2020 |
 | 16% slow at 4 GHz (+66.8, +74.9, +76.6 at tt, ss, ff) | never | 2320 | never* |
 
-Points 2 to 10 mV away relock within 400 ns from the far end of N at every corner. A go reads two windows that agree within two counts, steps on their sum from the middle of the present code, and corrects what the local slope leaves on the next windows (datasheet, Lock and supply excursions). The misses have two causes. A point 15 or 20 mV above nominal near the top of its band at ss (N16 = 256 to 128) needs a carry, which the step past the rail, the fine-first move and the landing step take to 540 ns, other points 15 to 20 mV away take 384 to 464 ns, and one 20 mV above at ff (N16 = 128 to 213) takes 1,028 ns. From about 20 mV the error is 1/16 of target or more, the same counts as a 35 mV excursion that starts at the go, which `excursion_overshoot` bounds within a relock for up to 1 us, so the logic rides it for the hold (1.28 us) before it acquires it (design notes, "Relock to points stored at another supply").
+Points stored 2 to 10 mV away at N16 = 128, 160, 213 and 256 relock within 400 ns from the far end of N at every corner; at other N, see `relock_points`. A go reads two windows that agree within two counts, steps on their sum from the middle of the present code, and corrects what the local slope leaves on the next windows (datasheet, Lock and supply excursions). The misses have two causes. A point 15 or 20 mV above nominal near the top of its band at ss (N16 = 256 to 128) needs a carry, which the step past the rail, the fine-first move and the landing step take to 540 ns, other points 15 to 20 mV away take 384 to 464 ns, and one 20 mV above at ff (N16 = 128 to 213) takes 1,028 ns. From about 20 mV the error is 1/16 of target or more, the same counts as a 35 mV excursion that starts at the go, which `excursion_overshoot` bounds within a relock for up to 1 us, so the logic rides it for the hold (1.28 us) before it acquires it (design notes, "Relock to points stored at another supply").
 
 **Relock between stored points at four start phases, timed at `clk_out`.** The same stores at 0 to 10 mV either way, with a go from the far end of N and then one between every ordered pair of stored points (go to the first, lock, 64 cycles, go to the second), at ring start phases 0, 0.25, 0.5 and 0.75: 64 gos an offset and 704 a corner. The table gives the worst settle on the ring / the worst time until `clk_out` runs again within ±0.5% (the later of the gate's last opening and the ring's settle), in ns. Model, `model` bench, CI run at 26fff05.
 
@@ -356,7 +356,7 @@ Points 2 to 10 mV away relock within 400 ns from the far end of N at every corne
 | +7 / -7 | 324 / 324, 328 / 332 | 324 / 396, 324 / 324 | 324 / 324, 376 / 376 |
 | +10 / -10 | 376 / 396, 388 / 388 | 544 / 544, 388 / 396 | 324 / 324, 376 / 384 |
 
-Every go at tt and ff runs `clk_out` within ±0.5% within 400 ns, and 702 of the 704 at ss. The two at ss that miss go to N16 = 128 stored 10 mV above nominal near the top of band 23, where the first step reaches the fine rail and the carry follows (at worst 544 ns). `relock_phases` and `relock_clk_out` stand on the pending list at ss (design notes, "Relock at `clk_out`, from every stored point and at four start phases"). The gos of `relock` itself, over the same four start phases, settle within 32 ns and run `clk_out` again within 172, 184 and 236 ns at tt, ss and ff.
+Every go between these four points at tt and ff runs `clk_out` within ±0.5% within 400 ns, and 702 of the 704 at ss; at other N, see `relock_points`. The two at ss that miss go to N16 = 128 stored 10 mV above nominal near the top of band 23, where the first step reaches the fine rail and the carry follows (at worst 544 ns). `relock_phases` and `relock_clk_out` stand on the pending list at ss (design notes, "Relock at `clk_out`, from every stored point and at four start phases"). The gos of `relock` itself, over the same four start phases, settle within 32 ns and run `clk_out` again within 172, 184 and 236 ns at tt, ss and ff.
 
 **Relock to a point at every N.** A point calibrated and stored at each N16 from 128 to 256 with `vtile` 2, 3.5, 5, 7 and 10 mV off nominal, in each direction whose store supply lies within 0.665 to 0.735 V (both at tt, above at ss, below at ff), is reached by a go at nominal from a cold start at the far end of N, at ring start phase 0 at tt, where both directions lie within the tolerance, and at 0 and 0.5 at ss and ff, 1,290 gos a corner, four points a loop; each go is watched 1 us and then until lock, and one that never locks reads the watch (`relock_points`, timed at `clk_out`). The table gives the worst time in ns and, in brackets, the gos over 400 ns of the offset's 129 at tt and 258 at ss and ff. Model, `model` bench, CI run at 26fff05.
 

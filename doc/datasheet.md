@@ -148,7 +148,7 @@ What the power manager sees:
 | the same, ride mode (ns) | 0 | 0 | 0 | 0 |
 | largest mean error over 1 us with `lock` high and no ride, over lasting steps of 2 to 35 mV either way at N = 8, 12 and 16 and the drifts (%) | <= 0.3 | 0.209 | 0.251 | 0.221 |
 | mean error over the 1 us after ±35 mV over 30 us at N = 8 to 16, drifts that end within the supply's tolerance (%) | <= 0.3 | 0.086 | 0.066 | 0.069 |
-| relock to points stored with `vtile` 10 mV above or below, to within ±0.5% (ns) | <= 400 | 328 | 324 | 324 |
+| relock to points stored at N16 = 128, 160, 213 and 256 with `vtile` 10 mV above or below, to within ±0.5% (ns) | <= 400 | 328 | 324 | 324 |
 | the same, points stored 2, 3.5, 5, 7 and 10 mV above or below (ns) | <= 400 | 328 | 324 | 324 |
 | the same, points stored 2 to 35 mV above or below and 16% slow at 4 GHz (ns, 2400: not settled within the watch) | <= 400, not met | 2400 | 2320 | 2400 |
 | the same to points stored 2 to 10 mV above or below, from the far end of N and between every ordered pair of stored points, at ring start phases 0, 0.25, 0.5 and 0.75 (ns) | <= 400, not met at ss | 388 | 544 | 376 |
@@ -203,7 +203,7 @@ The window count is the phase difference P(k) - P(k-M), where P is the prescaler
 
 ## Performance
 
-The table gives the specification's rows at each corner. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C), with passives at their nominal, +15% and -15% values. The CI run at 26fff05 is `.ci/run` on a fresh clone of that commit with an empty HOME (54.8 minutes on 8 cores, 306.2 CPU-minutes of user and system time on a host where the benches took about twice their CPU of earlier runs). It ended SIGNOFF OPEN, with spec 60 of 65 items in 2856 s, faults 5 of 5 in 392 s and pytest 1504 passed with 3 listed misses. The five open items stand on the pending list as out of reach: `agreement_windows`, which missed at ss and ff, `relock_offset_sweep`, the relock to points stored 15 mV or more off the supply, `relock_phases` and `relock_clk_out`, the relock between points stored 10 mV off at ss, and `relock_points`, the relock to points stored a few mV off near the end of their fine range (see Not met, and not done). The schematic rows read the figures of the CI runs at 4a131c4 and 65a773b.
+The table gives the specification's rows at each corner. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C), with passives at their nominal, +15% and -15% values. The CI run at 26fff05 is `.ci/run` on a fresh clone of that commit with an empty HOME (54.8 minutes on 8 cores, 306.2 CPU-minutes of user and system time on a host where the benches took about twice their CPU of earlier runs). It ended SIGNOFF OPEN, with spec 60 of 65 items in 2856 s, faults 5 of 5 in 392 s and pytest 1504 passed with 3 listed misses. The five open items stand on the pending list as out of reach: `agreement_windows`, which missed at ss and ff, `relock_offset_sweep`, the relock to points stored 2 to 35 mV off the supply at N16 = 128, 160, 213 and 256 (missed from 15 mV), `relock_phases` and `relock_clk_out`, the relock between points stored 0 to 10 mV off at those four N (missed at ss), and `relock_points`, the relock to a point stored 2 to 10 mV off at every N16 from 128 to 256 (missed near the end of a fine range) (see Not met, and not done). The schematic rows read the figures of the CI runs at 4a131c4 and 65a773b.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -221,7 +221,7 @@ The table gives the specification's rows at each corner. The corners are tt (0.7
 | period stretch, 35 mV droop, 4.0 GHz (%) | >= 2.5 | 10.597 | 9.852 | 9.695 | schematic, `droop` |
 | random period jitter at 4.0 GHz (ps rms) | <= 1.5 (0.8 stretch) | 0.0993 | 0.1283 | 0.0692 | estimate, `jitter` |
 | cold start to lock (ns) | <= 1500 | 1192 | 1476 | 1256 | model, `model` |
-| relock between stored points, worst of four start phases (ns) | <= 400 (200 stretch) | 32 | 32 | 32 | model, `model` |
+| relock between points stored at the supply of the go, worst of four start phases (ns) | <= 400 (200 stretch) | 32 | 32 | 32 | model, `model` |
 | mean frequency error over 1 us after lock (%) | <= 0.3 | 0.1283 | 0.1060 | 0.0893 | model, `model` |
 | loop bandwidth, 4-cycle window (MHz) | <= 5 | 2.691 | 3.188 | 2.574 | model, `model` |
 | loop bandwidth, 16-cycle window (MHz) | <= 1 | 0.651 | 0.643 | 0.634 | model, `model` |
@@ -275,10 +275,10 @@ The project's own rows:
 | time to within ±0.5% after those excursions (ns) | <= 300 | 0 | 0 | 0 | model, `model` (`excursion_recovery`) |
 | mean error over 1 us with `lock` high and no ride (%) | <= 0.3 | 0.2090 | 0.2505 | 0.2207 | model, `model` (`lock_truth`) |
 | mean error over 1 us after a drift of ±35 mV over 30 us (%) | <= 0.3 | 0.0864 | 0.0656 | 0.0693 | model, `model` (`drift_error`) |
-| relock to points stored 10 mV off the supply (ns) | <= 400 | 328 | 324 | 324 | model, `model` (`relock_offset`) |
-| relock to points stored 2 to 10 mV off the supply (ns) | <= 400 | 328 | 324 | 324 | model, `model` (`relock_offset_small`) |
-| relock to points stored 2 to 35 mV off and 16% slow (ns) | <= 400 | 2400 | 2320 | 2400 | model, `model` (`relock_offset_sweep`), not met |
-| relock to points stored 2 to 10 mV off, between every ordered pair of points and at four start phases (ns) | <= 400 | 388 | 544 | 376 | model, `model` (`relock_phases`), not met at ss |
+| relock to points stored 10 mV off the supply at N16 = 128, 160, 213 and 256 (ns) | <= 400 | 328 | 324 | 324 | model, `model` (`relock_offset`) |
+| relock to points stored 2 to 10 mV off the supply at N16 = 128, 160, 213 and 256 (ns) | <= 400 | 328 | 324 | 324 | model, `model` (`relock_offset_small`) |
+| relock to points stored 2 to 35 mV off and 16% slow at N16 = 128, 160, 213 and 256 (ns) | <= 400 | 2400 | 2320 | 2400 | model, `model` (`relock_offset_sweep`), not met |
+| relock to points stored 2 to 10 mV off at N16 = 128, 160, 213 and 256, between every ordered pair of points and at four start phases (ns) | <= 400 | 388 | 544 | 376 | model, `model` (`relock_phases`), not met at ss |
 | the same and at nominal, until `clk_out` runs again within ±0.5% (ns) | <= 400 | 396 | 544 | 384 | model, `model` (`relock_clk_out`), not met at ss |
 | relock to a point stored 2 to 10 mV off at every N16 from 128 to 256, until `clk_out` runs again within ±0.5% (ns) | <= 400 | 792 | 856 | 420 | model, `model` (`relock_points`), not met |
 | reference cycles with the gate open and the ring over 0.5% above target | 0 | 0 | 0 | 0 | model, `model` (`gate_overshoot`) |
@@ -310,7 +310,7 @@ Each fault reruns its row on a patched copy, and every one failed it in the same
 | random period jitter | ss | 0.1283 ps | 11.7 times under the limit |
 | analog power | tt | 0.7632 mW | 36% under the limit |
 | cold start | ss | 1476 ns | 1.6% under the limit |
-| relock | tt, ss, ff | 32 ns | 92% under the limit, also under the 200 ns stretch |
+| relock, points stored at the supply of the go | tt, ss, ff | 32 ns | 92% under the limit, also under the 200 ns stretch |
 | mean frequency error | tt | 0.1283% | 57% under the limit |
 | short-window bandwidth | ss | 3.188 MHz | 36% under the limit |
 | long-window bandwidth | tt | 0.651 MHz | 35% under the limit |
@@ -324,8 +324,8 @@ Each fault reruns its row on a patched copy, and every one failed it in the same
 | hold slack, fast library corner | fast | +0.0264 ns | 26.4 ps |
 | phase-rule margin | fast | 92.4 ps | 39% of two ring cycles at ff |
 | lock truth | ss | 0.2505% | 0.05 points |
-| relock to points 2 to 10 mV off, from the far end of N | tt | 328 ns | 18% under the bound |
-| relock at `clk_out` between points 2 to 10 mV off, four start phases | tt | 396 ns | 1% under the bound (544 ns at ss, not met) |
+| relock to points 2 to 10 mV off at N16 = 128, 160, 213 and 256, from the far end of N | tt | 328 ns | 18% under the bound |
+| relock at `clk_out` between points 2 to 10 mV off at N16 = 128, 160, 213 and 256, four start phases | tt | 396 ns | 1% under the bound (544 ns at ss, not met) |
 | time above +0.5% after a long excursion | tt | 124 ns | 38% under the bound |
 
 The tightest margins are the cold start at ss (N16 = 135, where the target sits at the top of a band and the loop carries before it locks), the lock truth at ss, the fallback's largest change within 20 ns at ss, the band overlap at ss (bands 6 and 7), the highest frequency at ss and the setup slack at the slow library corner. The estimated route on the ring nodes with a 10% lower-plate share on every capacitor took the top at ss to 2.15 GHz and the overlap to 39.9% (schematic with an estimated route, `make tuning-route` at ss on the re-sized ring at 68e978c, before the ring supply, the clock gate and the new DAC, not run by CI). A drawn ring must therefore keep its capacitors' lower plates well under that share.
@@ -410,12 +410,12 @@ Fins are counted at 4,374 nm^2 each (27 nm fin pitch and 54 nm gate pitch from t
 
 ## Not met, and not done
 
-The CI run ended SIGNOFF OPEN. Every row of the specification's own table was met at every corner, and every fault was caught, but the relock to points stored off the supply misses its 400 ns in rows of our own: to points stored 2 to 10 mV off near the end of their fine range, between stored points 10 mV off at ss, and from 15 mV away. These items are open:
+The CI run ended SIGNOFF OPEN. Every fault was caught, and every row of the specification's own table was met at every corner, its relock row for points stored at the supply of the go. The specification's relock limit of 400 ns is missed, in rows of our own, for points stored 2 to 10 mV off (`relock_points`, near the end of their fine range at any N, and `relock_phases` and `relock_clk_out`, 10 mV off at ss) and for points stored 15 mV or more off (`relock_offset_sweep`). These items are open:
 
 - **`agreement_windows` is out of reach** and stays listed as unmet. It reads 0, 1 and 1 of the step's five windows at tt, ss and ff (schematic against model, `loop`), the best figures recorded. No fitted model keeps every window's count equal to the transistors' (design review, finding 50). A ring-law residual of 0.1 to 0.3% moves the model's phase by a few tenths of a cycle over the step, a count is one cycle, and one slipped count moves a code by a count, after which the two loops run apart. Three attempts are recorded in the design notes. `agreement_phase`, the largest phase difference from the same matched start, judges the model instead.
 - **A relock to a point stored a few mV off near the end of its fine range can take over 400 ns** (`relock_points`, a row of our own, out of reach and on the pending list). Over a point stored at every N16 from 128 to 256, 2 to 10 mV off in each direction the supply's tolerance allows at the store (1,290 gos a corner), every go locks and none raises `cal_fail`, and 15, 79 and 1 at tt, ss and ff take over 400 ns, at worst 792, 856 and 420 ns (model, `model`). Those points sit near the top of their band's fine range, mostly above nominal at ss, where the fine curve flattens; at nominal supply they need the next band, and the carry (the step past the rail, the fine-first move, the landing window and its step, and after a go up the gate's two windows) takes 410 to 860 ns. Three attempts are recorded in the design notes.
-- **A relock between points stored 10 mV off the supply can take 544 ns at ss** (`relock_phases` and `relock_clk_out`, rows of our own, out of reach and on the pending list). Over gos from the far end of N and between every ordered pair of points stored 0 to 10 mV either way, at four ring start phases (704 gos a corner), every go at tt and ff runs `clk_out` within ±0.5% within 396 and 384 ns, and 702 of the 704 at ss. The two at ss go to N16 = 128 stored 10 mV above nominal near the top of band 23 and need a carry after the first step reaches the fine rail (at worst 544 ns) (model, `model`). Three attempts are recorded in the design notes.
-- **A relock to a point stored 15 mV or more off the supply can take over 400 ns** (`relock_offset_sweep`, a row of our own, out of reach and on the pending list). Points 2 to 10 mV away relock from the far end of N within 328, 324 and 324 ns at tt, ss and ff (`relock_offset_small`). Points 15 and 20 mV above nominal near the top of their band at ss need a carry and take 540 ns. From about 20 mV the first windows are off by 1/16 of target or more, the same counts as a 35 mV excursion that starts at the go, which `excursion_overshoot` bounds within a relock for up to 1 us, so the loop rides them for the hold (1.28 us) and then acquires them, in 1.8 to 2.2 us for 25 to 35 mV; the point 35 mV above at ff does not settle within the 2.4 us watch. The point 16% slow at 4 GHz, the move of the top band from -40 to 125 °C at ss, settles in 2.32 us at ss and not within the 2.4 us watch at tt and ff (model, `model`). Three attempts are recorded in the design notes. A driver that stores its points once should store them again when the supply or the temperature has moved by more than about 5 mV or its equivalent.
+- **A relock between points stored 10 mV off the supply at N16 = 128, 160, 213 and 256 can take 544 ns at ss** (`relock_phases` and `relock_clk_out`, rows of our own, out of reach and on the pending list). Over gos from the far end of N and between every ordered pair of points stored at N16 = 128, 160, 213 and 256, 0 to 10 mV either way, at four ring start phases (704 gos a corner), every go at tt and ff runs `clk_out` within ±0.5% within 396 and 384 ns, and 702 of the 704 at ss. The two at ss go to N16 = 128 stored 10 mV above nominal near the top of band 23 and need a carry after the first step reaches the fine rail (at worst 544 ns) (model, `model`). Three attempts are recorded in the design notes.
+- **A relock to a point stored 2 to 35 mV off the supply can take over 400 ns** (`relock_offset_sweep`, a row of our own, out of reach and on the pending list). Points stored 2 to 10 mV away at N16 = 128, 160, 213 and 256 relock from the far end of N within 328, 324 and 324 ns at tt, ss and ff (`relock_offset_small`); at other N, points 2 mV off take up to 588 ns (`relock_points`). Of those four, points 15 and 20 mV above nominal near the top of their band at ss need a carry and take 540 ns. From about 20 mV the first windows are off by 1/16 of target or more, the same counts as a 35 mV excursion that starts at the go, which `excursion_overshoot` bounds within a relock for up to 1 us, so the loop rides them for the hold (1.28 us) and then acquires them, in 1.8 to 2.2 us for 25 to 35 mV; the point 35 mV above at ff does not settle within the 2.4 us watch. The point 16% slow at 4 GHz, the move of the top band from -40 to 125 °C at ss, settles in 2.32 us at ss and not within the 2.4 us watch at tt and ff (model, `model`). Three attempts are recorded in the design notes. A relock to a point stored 2 mV or more off the present supply can take over 400 ns (`relock_points`), so a driver should store its points again whenever the supply or the temperature has moved.
 - **The offset divider settles more slowly than planned at ss.** After a cold ring start at the 4.0 GHz codes it is back within 0.5 mV in 19.2 ns at tt, 37.9 ns at ss and 1.4 ns at ff, against the plan's 20 ns (schematic, `python3 benches/offset.py` outside CI, recorded at ee71de1 on the ring before its re-sizing). Of 2, 4 and 8 pF on `v_offa`, only 8 pF holds it within 0.5 mV (0.39 mV at ss), at 2.6 times the analog area and with an 8 times slower `v_offa`, so 1 pF is kept.
 - **The change of supply has not run on transistors with the logic.** The transistor run of a go across modes, with `pcl_ctrl` in d_cosim closing and reopening the gate around the change, is not done. `make mode-change` covers the switch and the gate at tt without the logic (see Ring supply).
 - **A DAC wired to `vtile` instead of `vring` is not caught.** The fallback ring then follows the tile's droop only through the DAC's output pole (5 to 8 ns), so `fallback_stretch_4g` reads +0.082, +0.043 and +0.051% at tt, ss and ff against ±0.5%, and `fallback_stretch_worst` +0.850, +0.700 and +0.630% against ±1% (schematic, `droop_fallback` on patched copies, recorded at a2c867e). The fault has no `[[fault]]` entry, and the design is not weakened to make one. The offset divider on `vtile` is the fallback's planted fault instead.

@@ -436,7 +436,7 @@ Each note below is from `benches/model.py --fit` on the model bench's fits at tt
 
 ## Relock to points stored at another supply
 
-Each note below is from `benches/model.py --fit` on fits that `benches/model.py --corner tt|ss|ff --table` wrote from the block runs on the tree at 0e34dcf (model), run on the tree of the moment, unless it names the logic bench. The case is the `model` bench's relock to points stored with `vtile` off nominal, at offsets of 2 to 35 mV either way and at the offset that leaves the ring 16% slow at 4 GHz.
+Each note below is from `benches/model.py --fit` on fits that `benches/model.py --corner tt|ss|ff --table` wrote from the block runs on the tree at 0e34dcf (model), run on the tree of the moment, unless it names the logic bench. The case is the `model` bench's relock to points stored at N16 = 128, 160, 213 and 256 with `vtile` off nominal, at offsets of 2 to 35 mV either way and at the offset that leaves the ring 16% slow at 4 GHz.
 
 - **Errors under 1/64 were left to the long loop, and errors near 1/64 stalled.** The acquisition stepped only on three windows off by more than 1/64 of target, and the first window within it ended the acquisition. A point stored 3.5 to 7 mV away (1 to 2% off) was then left to the long loop, whose 0.6 MHz took 400 to 700 ns to bring it within 0.5%, and at 7 mV windows either side of 1/64 (125 and 126 against 128) neither stepped nor ended it, so the ring stayed 2% slow for 2.1 us. The acquisition now steps on any three agreeing windows whose sum is beyond a count and ends on three that sum within one (or a third window within 1/64 when they disagree). Offsets of 2 to 10 mV relock within 268, 356 and 364 ns at tt, ss and ff.
 - **Windows either side of zero never agreed.** The agreement took ten bits of each error zero-extended, so an error of 0 and one of -16 read 1,008 apart. Under the old rule every agreeing window lay beyond 1/64 on one side, and nothing showed it. The bits are sign-extended now.
