@@ -79,7 +79,7 @@ The flow's rows have no corner of ours, since the flow sets its own slow and fas
 | `relock_offset`: relock to points stored at N16 = 128, 160, 213 and 256 with `vtile` 10 mV above and below, to within ±0.5% | <= 400 ns | 328 | 324 | 324 | model, `model` | met |
 | `relock_offset_small`: the same relock to points stored at N16 = 128, 160, 213 and 256, 2, 3.5, 5, 7 and 10 mV above and below | <= 400 ns | 328 | 324 | 324 | model, `model` | met |
 | `relock_offset_sweep`: the same to points stored 2 to 35 mV above and below and at the offset that leaves the ring 16% slow at 4 GHz, a relock not settled within the 2.4 us watch read at the watch | <= 400 ns | 2400 | 2320 | 2400 | model, `model` | not met (pending list: out of reach from 15 mV, see the table below) |
-| `relock_phases`: the relock of `relock_offset_small` (at N16 = 128, 160, 213 and 256) from the far end of N and between every ordered pair of stored points, at ring start phases 0, 0.25, 0.5 and 0.75 | <= 400 ns | 388 | 544 | 376 | model, `model` | not met at ss (pending list: out of reach, see below) |
+| `relock_phases`: the relock of `relock_offset_small` from the far end of N and between every ordered pair of its stored points (N16 = 128, 160, 213 and 256), at ring start phases 0, 0.25, 0.5 and 0.75 | <= 400 ns | 388 | 544 | 376 | model, `model` | not met at ss (pending list: out of reach, see below) |
 | `relock_clk_out`: the relock timed at `clk_out` (the later of the gate's last opening and the ring within ±0.5%), over the gos of `relock`, of `relock_phases` and of the same to points stored at nominal, at N16 = 128, 160, 213 and 256 | <= 400 ns | 396 | 544 | 384 | model, `model` | not met at ss (pending list: out of reach, see below) |
 | `relock_points`: the relock of `relock_offset_small` timed at `clk_out`, to a point stored at every N16 from 128 to 256, 2 to 10 mV off in each direction the supply's tolerance allows at the store, at start phases 0 and 0.5 where one direction does and 0 where both do, each go watched until lock; a go that never locks reads the watch | <= 400 ns | 792 | 856 | 420 | model, `model` | not met (pending list: out of reach, see below) |
 | `gate_overshoot`: cycles with `clk_en` high and the ring over 0.5% above the higher target, over every go, preset, TARGET write, cold start and carry | 0 | 0 | 0 | 0 | model, `model` | met |

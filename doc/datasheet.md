@@ -414,7 +414,7 @@ The CI run ended SIGNOFF OPEN. Every fault was caught, and every row of the spec
 
 - **`agreement_windows` is out of reach** and stays listed as unmet. It reads 0, 1 and 1 of the step's five windows at tt, ss and ff (schematic against model, `loop`), the best figures recorded. No fitted model keeps every window's count equal to the transistors' (design review, finding 50). A ring-law residual of 0.1 to 0.3% moves the model's phase by a few tenths of a cycle over the step, a count is one cycle, and one slipped count moves a code by a count, after which the two loops run apart. Three attempts are recorded in the design notes. `agreement_phase`, the largest phase difference from the same matched start, judges the model instead.
 - **A relock to a point stored a few mV off near the end of its fine range can take over 400 ns** (`relock_points`, a row of our own, out of reach and on the pending list). Over a point stored at every N16 from 128 to 256, 2 to 10 mV off in each direction the supply's tolerance allows at the store (1,290 gos a corner), every go locks and none raises `cal_fail`, and 15, 79 and 1 at tt, ss and ff take over 400 ns, at worst 792, 856 and 420 ns (model, `model`). Those points sit near the top of their band's fine range, mostly above nominal at ss, where the fine curve flattens; at nominal supply they need the next band, and the carry (the step past the rail, the fine-first move, the landing window and its step, and after a go up the gate's two windows) takes 410 to 860 ns. Three attempts are recorded in the design notes.
-- **A relock between points stored 10 mV off the supply at N16 = 128, 160, 213 and 256 can take 544 ns at ss** (`relock_phases` and `relock_clk_out`, rows of our own, out of reach and on the pending list). Over gos from the far end of N and between every ordered pair of points stored at N16 = 128, 160, 213 and 256, 0 to 10 mV either way, at four ring start phases (704 gos a corner), every go at tt and ff runs `clk_out` within ±0.5% within 396 and 384 ns, and 702 of the 704 at ss. The two at ss go to N16 = 128 stored 10 mV above nominal near the top of band 23 and need a carry after the first step reaches the fine rail (at worst 544 ns) (model, `model`). Three attempts are recorded in the design notes.
+- **A relock between points stored 10 mV off the supply at N16 = 128, 160, 213 and 256 can take 544 ns at ss** (`relock_phases` and `relock_clk_out`, rows of our own, out of reach and on the pending list). Over gos from the far end of N and between every ordered pair of those points stored 0 to 10 mV either way, at four ring start phases (704 gos a corner), every go at tt and ff runs `clk_out` within ±0.5% within 396 and 384 ns, and 702 of the 704 at ss. The two at ss go to N16 = 128 stored 10 mV above nominal near the top of band 23 and need a carry after the first step reaches the fine rail (at worst 544 ns) (model, `model`). Three attempts are recorded in the design notes.
 - **A relock to a point stored 2 to 35 mV off the supply can take over 400 ns** (`relock_offset_sweep`, a row of our own, out of reach and on the pending list). Points stored 2 to 10 mV away at N16 = 128, 160, 213 and 256 relock from the far end of N within 328, 324 and 324 ns at tt, ss and ff (`relock_offset_small`); at other N, points 2 mV off take up to 588 ns (`relock_points`). Of those four, points 15 and 20 mV above nominal near the top of their band at ss need a carry and take 540 ns. From about 20 mV the first windows are off by 1/16 of target or more, the same counts as a 35 mV excursion that starts at the go, which `excursion_overshoot` bounds within a relock for up to 1 us, so the loop rides them for the hold (1.28 us) and then acquires them, in 1.8 to 2.2 us for 25 to 35 mV; the point 35 mV above at ff does not settle within the 2.4 us watch. The point 16% slow at 4 GHz, the move of the top band from -40 to 125 °C at ss, settles in 2.32 us at ss and not within the 2.4 us watch at tt and ff (model, `model`). Three attempts are recorded in the design notes. A relock to a point stored 2 mV or more off the present supply can take over 400 ns (`relock_points`), so a driver should store its points again whenever the supply or the temperature has moved.
 - **The offset divider settles more slowly than planned at ss.** After a cold ring start at the 4.0 GHz codes it is back within 0.5 mV in 19.2 ns at tt, 37.9 ns at ss and 1.4 ns at ff, against the plan's 20 ns (schematic, `python3 benches/offset.py` outside CI, recorded at ee71de1 on the ring before its re-sizing). Of 2, 4 and 8 pF on `v_offa`, only 8 pF holds it within 0.5 mV (0.39 mV at ss), at 2.6 times the analog area and with an 8 times slower `v_offa`, so 1 pF is kept.
 - **The change of supply has not run on transistors with the logic.** The transistor run of a go across modes, with `pcl_ctrl` in d_cosim closing and reopening the gate around the change, is not done. `make mode-change` covers the switch and the gate at tt without the logic (see Ring supply).
